@@ -1,0 +1,1 @@
+"""Moori 16 Gb/s NRZ receiver slice: design scripts, benches and measurements."""
