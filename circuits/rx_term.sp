@@ -1,7 +1,21 @@
-* rx_term probe
+* rx_term
 .subckt rx_term padp padn cal_short vdd vss
-R1 padp ctr {50*res_scale}
-R2 padn ctr {50*res_scale}
-C1 ctr vss {1p*cap_scale}
-Nn1 padp cal_short padn vss nmos_rvt nfin=4
+
+* pads
+Cpadp padp vss {150f*cap_scale}
+Cpadn padn vss {150f*cap_scale}
+
+* termination
+Rtermp padp ctr {50*res_scale}
+Rtermn padn ctr {50*res_scale}
+Cctr ctr vss {1p*cap_scale} $ tap decoupling, 1 pF holds the tap against a 50 ps edge mismatch
+
+* calibration short
+Nshortn padp cal_short padn vss nmos_slvt nfin=240 asej=2.203e-13 adej=2.203e-13 psej=1.303e-05 pdej=1.303e-05 $ helps the pmos near the low end of the common mode
+Nshortp padp cal_shortb padn vdd pmos_slvt nfin=240 asej=2.203e-13 adej=2.203e-13 psej=1.303e-05 pdej=1.303e-05 $ carries the short at ss with 0.45 V of drive, gate about 40 ohm with the nmos
+Ninvn cal_shortb cal_short vss vss nmos_lvt nfin=2 $ static control, minimum drive
+Ninvp cal_shortb cal_short vdd vdd pmos_lvt nfin=2 $ static control, minimum drive
+
+Cw_ctr ctr vss {wire_ff*cap_scale*1f}
+Cw_cal_shortb cal_shortb vss {wire_ff*cap_scale*1f}
 .ends

@@ -1,0 +1,121 @@
+* clock_divider
+.subckt clock_divider ck ckb rstb ck4 ck4b ck2 ck2b vdd vss
+* Both flip-flops run on ck, so ck4 and ck2 move one clock-to-q after a rising edge of ck and ck2 turns
+* where ck4 falls. The reset is synchronous, so ck must run while rstb is low.
+
+* half-rate master, clocked nand with reset
+Nhalf_pd half_mu half_sb vdd vdd pmos_lvt nfin=2 $ 62 ps to settle at 8 GHz, two fins is ample
+Nhalf_pr half_mu rstb vdd vdd pmos_lvt nfin=2 $ matches nhalf_pd
+Nhalf_pck half_m ck half_mu vdd pmos_lvt nfin=2 $ same as the data devices in its stack
+Nhalf_nck half_m ckb half_md vss nmos_lvt nfin=3 $ three-high stack, one fin wider than the pmos side
+Nhalf_nd half_md half_sb half_mr vss nmos_lvt nfin=3 $ matches nhalf_nck
+Nhalf_nr half_mr rstb vss vss nmos_lvt nfin=3 $ matches nhalf_nck
+Nhalf_pinv half_mb half_m vdd vdd pmos_lvt nfin=1 $ drives only the slave and keeper
+Nhalf_ninv half_mb half_m vss vss nmos_lvt nfin=1 $ drives only the slave and keeper
+Nhalf_pkf half_mk half_mb vdd vdd pmos_lvt nfin=1 $ keeper only holds the node
+Nhalf_pkc half_m ckb half_mk vdd pmos_lvt nfin=1 $ keeper only holds the node
+Nhalf_nkc half_m ck half_mj vss nmos_lvt nfin=1 $ keeper only holds the node
+Nhalf_nkf half_mj half_mb vss vss nmos_lvt nfin=1 $ keeper only holds the node
+
+* half-rate slave, both polarities written at once
+Nhalf_psp half_su half_m vdd vdd pmos_lvt nfin=3 $ sets the edge of ck4, drives the buffer and the mux gates
+Nhalf_psc half_s ckb half_su vdd pmos_lvt nfin=3 $ same as nhalf_psp
+Nhalf_nsc half_s ck half_sd vss nmos_lvt nfin=3 $ same as nhalf_psp
+Nhalf_nsp half_sd half_m vss vss nmos_lvt nfin=3 $ same as nhalf_psp
+Nhalf_pbp half_bu half_mb vdd vdd pmos_lvt nfin=3 $ mirror of nhalf_psp so ck4 and ck4b line up
+Nhalf_pbc half_sb ckb half_bu vdd pmos_lvt nfin=3 $ mirror of nhalf_psc
+Nhalf_nbc half_sb ck half_bd vss nmos_lvt nfin=3 $ mirror of nhalf_nsc
+Nhalf_nbp half_bd half_mb vss vss nmos_lvt nfin=3 $ mirror of nhalf_nsp
+Nhalf_pks half_sk half_sb vdd vdd pmos_lvt nfin=1 $ keeper only holds the node
+Nhalf_pkcs half_s ck half_sk vdd pmos_lvt nfin=1 $ keeper only holds the node
+Nhalf_nkcs half_s ckb half_sj vss nmos_lvt nfin=1 $ keeper only holds the node
+Nhalf_nks half_sj half_sb vss vss nmos_lvt nfin=1 $ keeper only holds the node
+Nhalf_pkb half_bk half_s vdd vdd pmos_lvt nfin=1 $ keeper only holds the node
+Nhalf_pkcb half_sb ck half_bk vdd pmos_lvt nfin=1 $ keeper only holds the node
+Nhalf_nkcb half_sb ckb half_bj vss nmos_lvt nfin=1 $ keeper only holds the node
+Nhalf_nkb half_bj half_s vss vss nmos_lvt nfin=1 $ keeper only holds the node
+
+* quarter-rate toggle when ck4 is high
+Nmux_nt quarter_d half_s quarter_sb vss nmos_lvt nfin=1 $ drives only the master gates
+Nmux_pt quarter_d half_sb quarter_sb vdd pmos_lvt nfin=1 $ drives only the master gates
+Nmux_nh quarter_d half_sb quarter_s vss nmos_lvt nfin=1 $ drives only the master gates
+Nmux_ph quarter_d half_s quarter_s vdd pmos_lvt nfin=1 $ drives only the master gates
+
+* quarter-rate master, clocked nand with reset
+Nquarter_pd quarter_mu quarter_d vdd vdd pmos_lvt nfin=2 $ same as the half-rate master
+Nquarter_pr quarter_mu rstb vdd vdd pmos_lvt nfin=2 $ same as the half-rate master
+Nquarter_pck quarter_m ck quarter_mu vdd pmos_lvt nfin=2 $ same as the half-rate master
+Nquarter_nck quarter_m ckb quarter_md vss nmos_lvt nfin=3 $ same as the half-rate master
+Nquarter_nd quarter_md quarter_d quarter_mr vss nmos_lvt nfin=3 $ same as the half-rate master
+Nquarter_nr quarter_mr rstb vss vss nmos_lvt nfin=3 $ same as the half-rate master
+Nquarter_pinv quarter_mb quarter_m vdd vdd pmos_lvt nfin=1 $ drives only the slave and keeper
+Nquarter_ninv quarter_mb quarter_m vss vss nmos_lvt nfin=1 $ drives only the slave and keeper
+Nquarter_pkf quarter_mk quarter_mb vdd vdd pmos_lvt nfin=1 $ keeper only holds the node
+Nquarter_pkc quarter_m ckb quarter_mk vdd pmos_lvt nfin=1 $ keeper only holds the node
+Nquarter_nkc quarter_m ck quarter_mj vss nmos_lvt nfin=1 $ keeper only holds the node
+Nquarter_nkf quarter_mj quarter_mb vss vss nmos_lvt nfin=1 $ keeper only holds the node
+
+* quarter-rate slave
+Nquarter_psp quarter_su quarter_m vdd vdd pmos_lvt nfin=3 $ same as the half-rate slave so ck2 and ck4 turn together
+Nquarter_psc quarter_s ckb quarter_su vdd pmos_lvt nfin=3 $ same as nquarter_psp
+Nquarter_nsc quarter_s ck quarter_sd vss nmos_lvt nfin=3 $ same as nquarter_psp
+Nquarter_nsp quarter_sd quarter_m vss vss nmos_lvt nfin=3 $ same as nquarter_psp
+Nquarter_pbp quarter_bu quarter_mb vdd vdd pmos_lvt nfin=3 $ mirror of nquarter_psp
+Nquarter_pbc quarter_sb ckb quarter_bu vdd pmos_lvt nfin=3 $ mirror of nquarter_psc
+Nquarter_nbc quarter_sb ck quarter_bd vss nmos_lvt nfin=3 $ mirror of nquarter_nsc
+Nquarter_nbp quarter_bd quarter_mb vss vss nmos_lvt nfin=3 $ mirror of nquarter_nsp
+Nquarter_pks quarter_sk quarter_sb vdd vdd pmos_lvt nfin=1 $ keeper only holds the node
+Nquarter_pkcs quarter_s ck quarter_sk vdd pmos_lvt nfin=1 $ keeper only holds the node
+Nquarter_nkcs quarter_s ckb quarter_sj vss nmos_lvt nfin=1 $ keeper only holds the node
+Nquarter_nks quarter_sj quarter_sb vss vss nmos_lvt nfin=1 $ keeper only holds the node
+Nquarter_pkb quarter_bk quarter_s vdd vdd pmos_lvt nfin=1 $ keeper only holds the node
+Nquarter_pkcb quarter_sb ck quarter_bk vdd pmos_lvt nfin=1 $ keeper only holds the node
+Nquarter_nkcb quarter_sb ckb quarter_bj vss nmos_lvt nfin=1 $ keeper only holds the node
+Nquarter_nkb quarter_bj quarter_s vss vss nmos_lvt nfin=1 $ keeper only holds the node
+
+* output drivers
+Nck4_p ck4 half_sb vdd vdd pmos_lvt nfin=4 $ about 30 fins of demux clock pins plus wire
+Nck4_n ck4 half_sb vss vss nmos_lvt nfin=4 $ about 30 fins of demux clock pins plus wire
+Nck4b_p ck4b half_s vdd vdd pmos_lvt nfin=4 $ mirror of nck4_p
+Nck4b_n ck4b half_s vss vss nmos_lvt nfin=4 $ mirror of nck4_n
+Nck2_p ck2 quarter_sb vdd vdd pmos_lvt nfin=6 $ about 60 fins of demux clock pins, wire and the logic
+Nck2_n ck2 quarter_sb vss vss nmos_lvt nfin=6 $ about 60 fins of demux clock pins, wire and the logic
+Nck2b_p ck2b quarter_s vdd vdd pmos_lvt nfin=6 $ mirror of nck2_p
+Nck2b_n ck2b quarter_s vss vss nmos_lvt nfin=6 $ mirror of nck2_n
+
+Cw_half_bd half_bd vss {wire_ff*cap_scale*1f}
+Cw_half_bj half_bj vss {wire_ff*cap_scale*1f}
+Cw_half_bk half_bk vss {wire_ff*cap_scale*1f}
+Cw_half_bu half_bu vss {wire_ff*cap_scale*1f}
+Cw_half_m half_m vss {wire_ff*cap_scale*1f}
+Cw_half_mb half_mb vss {wire_ff*cap_scale*1f}
+Cw_half_md half_md vss {wire_ff*cap_scale*1f}
+Cw_half_mj half_mj vss {wire_ff*cap_scale*1f}
+Cw_half_mk half_mk vss {wire_ff*cap_scale*1f}
+Cw_half_mr half_mr vss {wire_ff*cap_scale*1f}
+Cw_half_mu half_mu vss {wire_ff*cap_scale*1f}
+Cw_half_s half_s vss {wire_ff*cap_scale*1f}
+Cw_half_sb half_sb vss {wire_ff*cap_scale*1f}
+Cw_half_sd half_sd vss {wire_ff*cap_scale*1f}
+Cw_half_sj half_sj vss {wire_ff*cap_scale*1f}
+Cw_half_sk half_sk vss {wire_ff*cap_scale*1f}
+Cw_half_su half_su vss {wire_ff*cap_scale*1f}
+Cw_quarter_bd quarter_bd vss {wire_ff*cap_scale*1f}
+Cw_quarter_bj quarter_bj vss {wire_ff*cap_scale*1f}
+Cw_quarter_bk quarter_bk vss {wire_ff*cap_scale*1f}
+Cw_quarter_bu quarter_bu vss {wire_ff*cap_scale*1f}
+Cw_quarter_d quarter_d vss {wire_ff*cap_scale*1f}
+Cw_quarter_m quarter_m vss {wire_ff*cap_scale*1f}
+Cw_quarter_mb quarter_mb vss {wire_ff*cap_scale*1f}
+Cw_quarter_md quarter_md vss {wire_ff*cap_scale*1f}
+Cw_quarter_mj quarter_mj vss {wire_ff*cap_scale*1f}
+Cw_quarter_mk quarter_mk vss {wire_ff*cap_scale*1f}
+Cw_quarter_mr quarter_mr vss {wire_ff*cap_scale*1f}
+Cw_quarter_mu quarter_mu vss {wire_ff*cap_scale*1f}
+Cw_quarter_s quarter_s vss {wire_ff*cap_scale*1f}
+Cw_quarter_sb quarter_sb vss {wire_ff*cap_scale*1f}
+Cw_quarter_sd quarter_sd vss {wire_ff*cap_scale*1f}
+Cw_quarter_sj quarter_sj vss {wire_ff*cap_scale*1f}
+Cw_quarter_sk quarter_sk vss {wire_ff*cap_scale*1f}
+Cw_quarter_su quarter_su vss {wire_ff*cap_scale*1f}
+.ends

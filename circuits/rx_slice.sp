@@ -1,0 +1,119 @@
+* Moori receiver slice: pads to the 8-bit 2 GHz word
+.subckt rx_slice padp padn ckp ckn iref rstb cal_short
++ cpe0 cpe1 cpe2 cpe3 cpe4 cpe5 cpe6 cme0 cme1 cme2 cme3 cme4 cme5 cme6
++ cpo0 cpo1 cpo2 cpo3 cpo4 cpo5 cpo6 cmo0 cmo1 cmo2 cmo3 cmo4 cmo5 cmo6
++ d0 d1 d2 d3 d4 d5 d6 d7 ck2 vdd vss
++ dvt_pe_p=0 dvt_pe_n=0 dvt_me_p=0 dvt_me_n=0 dvt_po_p=0 dvt_po_n=0 dvt_mo_p=0 dvt_mo_n=0
+
+* front end
+Xterm padp padn cal_short vdd vss rx_term
+Xbias iref vbn1 vbn2 vbdac vdd vss bias_gen
+Xctle1 padp padn c1p c1n vbn1 vdd vss ctle_stage1
+Xctle2 c1p c1n sp sn vbn2 vdd vss ctle_stage2
+Xclk ckp ckn ck ckb vdd vss clock_buffer
+
+* even phase, sampled on ck
+Xspe sp sn ck pe_p pe_n ipe_p ipe_n vdd vss slicer dvt_p={dvt_pe_p} dvt_n={dvt_pe_n}
+Xsme sp sn ck me_p me_n ime_p ime_n vdd vss slicer dvt_p={dvt_me_p} dvt_n={dvt_me_n}
+Xdpe cpe0 cpe1 cpe2 cpe3 cpe4 cpe5 cpe6 vbdac ipe_p ipe_n vdd vss offset_dac
+Xdme cme0 cme1 cme2 cme3 cme4 cme5 cme6 vbdac ime_p ime_n vdd vss offset_dac
+Xsle pe_p pe_n me_p me_n qo qob ck qe qeb vdd vss select_latch
+
+* odd phase, sampled on ckb
+Xspo sp sn ckb po_p po_n ipo_p ipo_n vdd vss slicer dvt_p={dvt_po_p} dvt_n={dvt_po_n}
+Xsmo sp sn ckb mo_p mo_n imo_p imo_n vdd vss slicer dvt_p={dvt_mo_p} dvt_n={dvt_mo_n}
+Xdpo cpo0 cpo1 cpo2 cpo3 cpo4 cpo5 cpo6 vbdac ipo_p ipo_n vdd vss offset_dac
+Xdmo cmo0 cmo1 cmo2 cmo3 cmo4 cmo5 cmo6 vbdac imo_p imo_n vdd vss offset_dac
+Xslo po_p po_n mo_p mo_n qe qeb ckb qo qob vdd vss select_latch
+
+* divider and demux tree
+Xdiv ck ckb rstb ck4 ck4b ck2 ck2b vdd vss clock_divider
+Xdm_e qe ck4 ck4b ea eb vdd vss demux_1to2
+Xdm_ea ea ck2 ck2b d0 d4 vdd vss demux_1to2
+Xdm_eb eb ck2 ck2b d2 d6 vdd vss demux_1to2
+Xdm_o qo ck4 ck4b oa ob vdd vss demux_1to2
+Xdm_oa oa ck2 ck2b d1 d5 vdd vss demux_1to2
+Xdm_ob ob ck2 ck2b d3 d7 vdd vss demux_1to2
+
+* wire loads on the nets between blocks
+Cw_padp padp vss {wire_ff*cap_scale*1f}
+Cw_padn padn vss {wire_ff*cap_scale*1f}
+Cw_ckp ckp vss {wire_ff*cap_scale*1f}
+Cw_ckn ckn vss {wire_ff*cap_scale*1f}
+Cw_iref iref vss {wire_ff*cap_scale*1f}
+Cw_rstb rstb vss {wire_ff*cap_scale*1f}
+Cw_cal cal_short vss {wire_ff*cap_scale*1f}
+Cw_vbn1 vbn1 vss {wire_ff*cap_scale*1f}
+Cw_vbn2 vbn2 vss {wire_ff*cap_scale*1f}
+Cw_vbdac vbdac vss {wire_ff*cap_scale*1f}
+Cw_c1p c1p vss {wire_ff*cap_scale*1f}
+Cw_c1n c1n vss {wire_ff*cap_scale*1f}
+Cw_sp sp vss {wire_ff*cap_scale*1f}
+Cw_sn sn vss {wire_ff*cap_scale*1f}
+Cw_ck ck vss {wire_ff*cap_scale*1f}
+Cw_ckb ckb vss {wire_ff*cap_scale*1f}
+Cw_pe_p pe_p vss {wire_ff*cap_scale*1f}
+Cw_pe_n pe_n vss {wire_ff*cap_scale*1f}
+Cw_me_p me_p vss {wire_ff*cap_scale*1f}
+Cw_me_n me_n vss {wire_ff*cap_scale*1f}
+Cw_po_p po_p vss {wire_ff*cap_scale*1f}
+Cw_po_n po_n vss {wire_ff*cap_scale*1f}
+Cw_mo_p mo_p vss {wire_ff*cap_scale*1f}
+Cw_mo_n mo_n vss {wire_ff*cap_scale*1f}
+Cw_ipe_p ipe_p vss {wire_ff*cap_scale*1f}
+Cw_ipe_n ipe_n vss {wire_ff*cap_scale*1f}
+Cw_ime_p ime_p vss {wire_ff*cap_scale*1f}
+Cw_ime_n ime_n vss {wire_ff*cap_scale*1f}
+Cw_ipo_p ipo_p vss {wire_ff*cap_scale*1f}
+Cw_ipo_n ipo_n vss {wire_ff*cap_scale*1f}
+Cw_imo_p imo_p vss {wire_ff*cap_scale*1f}
+Cw_imo_n imo_n vss {wire_ff*cap_scale*1f}
+Cw_qe qe vss {wire_ff*cap_scale*1f}
+Cw_qeb qeb vss {wire_ff*cap_scale*1f}
+Cw_qo qo vss {wire_ff*cap_scale*1f}
+Cw_qob qob vss {wire_ff*cap_scale*1f}
+Cw_ck4 ck4 vss {wire_ff*cap_scale*1f}
+Cw_ck4b ck4b vss {wire_ff*cap_scale*1f}
+Cw_ck2 ck2 vss {wire_ff*cap_scale*1f}
+Cw_ck2b ck2b vss {wire_ff*cap_scale*1f}
+Cw_ea ea vss {wire_ff*cap_scale*1f}
+Cw_eb eb vss {wire_ff*cap_scale*1f}
+Cw_oa oa vss {wire_ff*cap_scale*1f}
+Cw_ob ob vss {wire_ff*cap_scale*1f}
+Cw_d0 d0 vss {wire_ff*cap_scale*1f}
+Cw_d1 d1 vss {wire_ff*cap_scale*1f}
+Cw_d2 d2 vss {wire_ff*cap_scale*1f}
+Cw_d3 d3 vss {wire_ff*cap_scale*1f}
+Cw_d4 d4 vss {wire_ff*cap_scale*1f}
+Cw_d5 d5 vss {wire_ff*cap_scale*1f}
+Cw_d6 d6 vss {wire_ff*cap_scale*1f}
+Cw_d7 d7 vss {wire_ff*cap_scale*1f}
+Cw_cpe0 cpe0 vss {wire_ff*cap_scale*1f}
+Cw_cpe1 cpe1 vss {wire_ff*cap_scale*1f}
+Cw_cpe2 cpe2 vss {wire_ff*cap_scale*1f}
+Cw_cpe3 cpe3 vss {wire_ff*cap_scale*1f}
+Cw_cpe4 cpe4 vss {wire_ff*cap_scale*1f}
+Cw_cpe5 cpe5 vss {wire_ff*cap_scale*1f}
+Cw_cpe6 cpe6 vss {wire_ff*cap_scale*1f}
+Cw_cme0 cme0 vss {wire_ff*cap_scale*1f}
+Cw_cme1 cme1 vss {wire_ff*cap_scale*1f}
+Cw_cme2 cme2 vss {wire_ff*cap_scale*1f}
+Cw_cme3 cme3 vss {wire_ff*cap_scale*1f}
+Cw_cme4 cme4 vss {wire_ff*cap_scale*1f}
+Cw_cme5 cme5 vss {wire_ff*cap_scale*1f}
+Cw_cme6 cme6 vss {wire_ff*cap_scale*1f}
+Cw_cpo0 cpo0 vss {wire_ff*cap_scale*1f}
+Cw_cpo1 cpo1 vss {wire_ff*cap_scale*1f}
+Cw_cpo2 cpo2 vss {wire_ff*cap_scale*1f}
+Cw_cpo3 cpo3 vss {wire_ff*cap_scale*1f}
+Cw_cpo4 cpo4 vss {wire_ff*cap_scale*1f}
+Cw_cpo5 cpo5 vss {wire_ff*cap_scale*1f}
+Cw_cpo6 cpo6 vss {wire_ff*cap_scale*1f}
+Cw_cmo0 cmo0 vss {wire_ff*cap_scale*1f}
+Cw_cmo1 cmo1 vss {wire_ff*cap_scale*1f}
+Cw_cmo2 cmo2 vss {wire_ff*cap_scale*1f}
+Cw_cmo3 cmo3 vss {wire_ff*cap_scale*1f}
+Cw_cmo4 cmo4 vss {wire_ff*cap_scale*1f}
+Cw_cmo5 cmo5 vss {wire_ff*cap_scale*1f}
+Cw_cmo6 cmo6 vss {wire_ff*cap_scale*1f}
+.ends rx_slice

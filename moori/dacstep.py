@@ -1,0 +1,245 @@
+"""Slicer threshold against offset DAC code, found by bisection on short transients."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from moori import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PERIOD = 125e-12
+FIRST_EDGE = 100e-12
+CLOCK_EDGE = 12e-12
+INPUT_EDGE = 20e-12
+SOURCE_OHMS = 1000
+COMMON_MODE = 0.525
+SPAN = 0.25
+RESOLUTION = 0.2e-3
+POINTS = 9
+MAX_ROUNDS = 8
+
+# Sample the outputs late in evaluation and just before the next edge
+DECIDE_AFTER = 54e-12
+RESET_BEFORE = 8e-12
+
+STAND_IN = "stand-in diode, nmos_lvt nfin=1 at 2 uA"
+BIAS_GEN = "bias_gen with 20 uA into iref"
+LOAD = "surrogate inverter, nmos_rvt nfin=2 and pmos_rvt nfin=2"
+
+
+class DecisionError(spice.SimulationError):
+    """A slicer decision that is missing, garbled or out of the searched range."""
+
+
+def code_bits(code):
+    """Bits b0..b6 of a 7-bit two's complement code."""
+    if int(code) != code or not -64 <= code <= 63:
+        raise ValueError(f"DAC code {code} is outside -64..63")
+    return [(int(code) >> i) & 1 for i in range(7)]
+
+
+def _ladder(levels):
+    """PWL points that hold each level for one clock period and move during reset."""
+    points = [f"0 {levels[0]:.6f}"]
+    for k in range(1, len(levels)):
+        start = FIRST_EDGE + (k - 1) * PERIOD + 0.55 * PERIOD
+        points.append(f"{start:.5e} {levels[k - 1]:.6f}")
+        points.append(f"{start + INPUT_EDGE:.5e} {levels[k]:.6f}")
+    return " ".join(points)
+
+
+def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=COMMON_MODE, dvt=(0.0, 0.0)):
+    """One transient that tries every input level of every code, one level per clock period.
+
+    plan is a list of (code, levels in volts). Each entry gets its own slicer and DAC, and the first
+    level is repeated in a warm-up period so that every tried level follows a real decision.
+    """
+    circuits = Path(circuits).resolve()
+    for name in ("slicer.sp", "offset_dac.sp"):
+        if not (circuits / name).is_file():
+            raise spice.SimulationError(f"{circuits / name} is missing")
+    bias_file = circuits / "bias_gen.sp"
+    cycles = len(plan[0][1]) + 1
+    if any(len(levels) + 1 != cycles for _, levels in plan):
+        raise ValueError("every code must try the same number of levels")
+
+    lines = [header_text.rstrip(), f".include {circuits / 'slicer.sp'}",
+             f".include {circuits / 'offset_dac.sp'}"]
+    if bias_file.is_file():
+        lines += [f".include {bias_file}",
+                  "Iref vdd iref 20u",
+                  "Xbias iref vbn1 vbn2 vbdac vdd 0 bias_gen"]
+    else:
+        lines += ["Iref vdd vbdac 2u",
+                  "Nref vbdac vbdac 0 0 nmos_lvt nfin=1"]
+    lines += ["Vdd vdd 0 {vdd}",
+              f"Vclk clks 0 pulse(0 {{vdd}} {FIRST_EDGE - CLOCK_EDGE / 2:.5e} {CLOCK_EDGE:.5e} "
+              f"{CLOCK_EDGE:.5e} {PERIOD / 2 - CLOCK_EDGE:.5e} {PERIOD:.5e})"]
+
+    for j, (code, levels) in enumerate(plan):
+        tried = [levels[0]] + list(levels)
+        lines.append(f"* code {code}")
+        lines.append(f"Vp{j} srcp{j} 0 pwl({_ladder([common_mode + v / 2 for v in tried])})")
+        lines.append(f"Vn{j} srcn{j} 0 pwl({_ladder([common_mode - v / 2 for v in tried])})")
+        lines.append(f"Rp{j} srcp{j} inp{j} {{{SOURCE_OHMS}*res_scale}}")
+        lines.append(f"Rn{j} srcn{j} inn{j} {{{SOURCE_OHMS}*res_scale}}")
+        lines.append(f"Rclk{j} clks clk{j} 100")
+        for i, b in enumerate(code_bits(code)):
+            lines.append(f"Vb{j}_{i} b{j}_{i} 0 {{{'vdd' if b else '0'}}}")
+        bits = " ".join(f"b{j}_{i}" for i in range(7))
+        lines.append(f"Xs{j} inp{j} inn{j} clk{j} outp{j} outn{j} dacp{j} dacn{j} vdd 0 slicer "
+                     f"dvt_p={dvt[0]} dvt_n={dvt[1]}")
+        lines.append(f"Xd{j} {bits} vbdac dacp{j} dacn{j} vdd 0 offset_dac")
+        for side in "pn":
+            lines.append(f"Nlp{side}{j} load{side}{j} out{side}{j} vdd vdd pmos_rvt nfin=2")
+            lines.append(f"Nln{side}{j} load{side}{j} out{side}{j} 0 0 nmos_rvt nfin=2")
+        for net in (f"inp{j}", f"inn{j}", f"clk{j}", f"outp{j}", f"outn{j}", f"dacp{j}",
+                    f"dacn{j}", f"loadp{j}", f"loadn{j}"):
+            lines.append(f"Cw_{net} {net} 0 {{wire_ff*cap_scale*1f}}")
+
+    stop = FIRST_EDGE + (cycles - 1) * PERIOD + DECIDE_AFTER + 2e-12
+    lines += [f".tran 1p {stop:.5e}", ".control", "run",
+              f"meas tran supply find v(vdd) at={FIRST_EDGE:.5e}"]
+    for j in range(len(plan)):
+        for k in range(1, cycles):
+            edge = FIRST_EDGE + k * PERIOD
+            for side in "pn":
+                lines.append(f"meas tran decide{side}_{j}_{k} find v(out{side}{j}) "
+                             f"at={edge + DECIDE_AFTER:.5e}")
+                lines.append(f"meas tran reset{side}_{j}_{k} find v(out{side}{j}) "
+                             f"at={edge - RESET_BEFORE:.5e}")
+    lines += [f"echo {spice.DONE_MARK}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_decisions(log_text, plan):
+    """Decisions from a run's log: +1 for outp high, -1 for outn high, 0 for still undecided.
+
+    Anything missing, a failed measurement, an output not reset, or both outputs high raises.
+    """
+    if re.search(r"^\s*meas.*failed", log_text, re.IGNORECASE | re.MULTILINE) or \
+            re.search(r"\bfailed!", log_text):
+        raise DecisionError("a decision measurement failed in the run")
+    figures = spice.parse_figures(log_text)
+    if "supply" not in figures or not 0.3 < figures["supply"] < 1.5:
+        raise DecisionError("the run's log has no usable supply reading")
+    half = figures["supply"] / 2
+    low = 0.2 * figures["supply"]
+    out = []
+    for j, (code, levels) in enumerate(plan):
+        row = []
+        for k in range(1, len(levels) + 1):
+            try:
+                dp, dn = figures[f"decidep_{j}_{k}"], figures[f"deciden_{j}_{k}"]
+                rp, rn = figures[f"resetp_{j}_{k}"], figures[f"resetn_{j}_{k}"]
+            except KeyError as exc:
+                raise DecisionError(f"decision {exc} of code {code} is missing from the log") from None
+            if rp > low or rn > low:
+                raise DecisionError(f"code {code}, level {levels[k - 1] * 1e3:.3f} mV: outputs "
+                                    f"not reset ({rp:.3f} V, {rn:.3f} V)")
+            if dp > half and dn > half:
+                raise DecisionError(f"code {code}, level {levels[k - 1] * 1e3:.3f} mV: both "
+                                    f"outputs high")
+            row.append(1 if dp > half else -1 if dn > half else 0)
+        out.append(row)
+    return out
+
+
+def _narrow(levels, decisions, code):
+    """The new bracket (low, high) from one row of ascending levels, or (v, v) if undecided at v."""
+    d = np.asarray(decisions)
+    if d[0] != -1 or d[-1] != 1:
+        raise DecisionError(f"code {code}: the decision does not flip between "
+                            f"{levels[0] * 1e3:.2f} and {levels[-1] * 1e3:.2f} mV")
+    undecided = np.flatnonzero(d == 0)
+    if len(undecided) > 1:
+        raise DecisionError(f"code {code}: {len(undecided)} levels left the slicer undecided")
+    rises = np.flatnonzero(np.diff(d) != 0)
+    if np.any(np.diff(d) < 0) or (len(undecided) == 0 and len(rises) != 1):
+        raise DecisionError(f"code {code}: decisions {d.tolist()} are not monotonic in the input")
+    if len(undecided) == 1:
+        v = levels[undecided[0]]
+        return v, v
+    i = rises[0]
+    return levels[i], levels[i + 1]
+
+
+def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
+    """Threshold in volts for each code.
+
+    decide(plan) takes [(code, ascending levels)] and returns a row of decisions per code. Each
+    round tries `points` levels inside every open bracket, so the bracket shrinks by points + 1.
+    """
+    brackets = {c: (-span, span) for c in codes}
+    for _ in range(MAX_ROUNDS):
+        open_codes = [c for c in codes if brackets[c][1] - brackets[c][0] > resolution]
+        if not open_codes:
+            break
+        plan = []
+        for c in open_codes:
+            low, high = brackets[c]
+            if low == -span and high == span:
+                levels = np.linspace(low, high, points)
+            else:
+                levels = np.linspace(low, high, points + 2)[1:-1]
+            plan.append((c, levels))
+        rows = decide(plan)
+        if len(rows) != len(plan):
+            raise DecisionError(f"{len(rows)} decision rows for {len(plan)} codes")
+        for (c, levels), row in zip(plan, rows):
+            if len(row) != len(levels):
+                raise DecisionError(f"code {c}: {len(row)} decisions for {len(levels)} levels")
+            low, high = brackets[c]
+            if low == -span and high == span:
+                low, high = _narrow(list(levels), row, c)
+            else:
+                low, high = _narrow([low] + list(levels) + [high], [-1] + list(row) + [1], c)
+            brackets[c] = (low, high)
+    else:
+        raise DecisionError(f"brackets still wider than {resolution * 1e3} mV after "
+                            f"{MAX_ROUNDS} rounds")
+    return {c: 0.5 * (brackets[c][0] + brackets[c][1]) for c in codes}
+
+
+def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mode=COMMON_MODE,
+               dvt=(0.0, 0.0)):
+    """Input differential voltage (mV) at which the slicer's decision flips, for each code."""
+    codes = [int(c) for c in codes]
+    for c in codes:
+        code_bits(c)
+    folder = Path(folder)
+    runs = []
+
+    def decide(plan):
+        name = f"dacstep_{len(runs)}"
+        text = deck(header_text, plan, circuits, common_mode, dvt)
+        _, log = spice.run(text, folder, name)
+        runs.append(name)
+        return read_decisions(log, plan)
+
+    found = bisect(decide, codes)
+    bias = BIAS_GEN if (Path(circuits) / "bias_gen.sp").is_file() else STAND_IN
+    return {"threshold_mv": {c: found[c] * 1e3 for c in codes}, "bias": bias, "load": LOAD,
+            "runs": len(runs)}
+
+
+def fit_step(threshold_mv):
+    """Least-squares step (mV per code) and threshold at code 0 (mV) over two or more codes."""
+    codes = np.array(sorted(threshold_mv), dtype=float)
+    if len(codes) < 2:
+        raise ValueError("a step needs thresholds at two codes at least")
+    values = np.array([threshold_mv[c] for c in sorted(threshold_mv)], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a threshold is not a number")
+    slope, intercept = np.polyfit(codes, values, 1)
+    return float(slope), float(intercept)
+
+
+def step_mv(header_text, folder, codes=(-32, 31), circuits=ROOT / "circuits"):
+    """DAC step in mV per code from the thresholds at the given codes."""
+    found = thresholds(header_text, codes, folder, circuits)
+    step, offset = fit_step(found["threshold_mv"])
+    return {"step_mv": step, "offset_mv": offset, "threshold_mv": found["threshold_mv"],
+            "bias": found["bias"], "load": found["load"]}

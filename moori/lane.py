@@ -1,0 +1,338 @@
+"""The lane bench: PRBS7 from the transmitter through channel, pads and rx_slice to the word."""
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from moori import measure, spice
+from moori.prbs import prbs7
+
+ROOT = Path(__file__).resolve().parents[1]
+UI = 62.5e-12
+BIT_RATE = 1 / UI
+LEAVES = ["rx_term", "ctle_stage1", "ctle_stage2", "bias_gen", "clock_buffer", "slicer",
+          "offset_dac", "select_latch", "clock_divider", "demux_1to2"]
+LANE_UI = 240
+START_UI = 48
+TX_SWING = 0.5            # open circuit, differential peak to peak
+TX_EDGE = 20e-12
+PAD_CAP = 150e-15
+IREF = 20e-6
+CLOCK_EDGE = 12e-12
+RESET_RELEASE = 200e-12
+WORD_ORDER = list(range(8))          # d0 holds a word's earliest bit
+SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
+
+
+class Corner:
+    """What signoff tells a command bench about its corner, or our own table outside it."""
+
+    def __init__(self, name):
+        env = os.environ
+        self.name = env.get("SIGNOFF_CORNER", name)
+        if "SIGNOFF_HEADER" in env:
+            self.header = Path(env["SIGNOFF_HEADER"]).read_text()
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+        else:
+            self.header = spice.header(name)
+            self.vdd = spice.CORNERS[name]["vdd"]
+            self.temp = spice.CORNERS[name]["temp"]
+
+
+def cells_netlist(standins=()):
+    """The leaf subcircuits: signoff's netlist when it gave one, else ours (stand-ins swapped in)."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        if standins:
+            raise SystemExit("stand-ins are for bring-up runs outside signoff")
+        return Path(given).read_text()
+    parts = []
+    for leaf in LEAVES:
+        path = ROOT / ("benches/standins" if leaf in standins else "circuits") / f"{leaf}.sp"
+        if not path.is_file():
+            raise spice.SimulationError(f"leaf {leaf} has no netlist at {path}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def channel_netlist(folder):
+    from moori import channel
+    path = Path(folder) / "channel.sp"
+    path.write_text(channel.netlist())
+    return path
+
+
+# Decks
+
+def _code_bits(code):
+    """Two's complement bits b0..b6 of a code in -64..63."""
+    if not -64 <= code <= 63:
+        raise ValueError(f"DAC code {code} is out of range")
+    return [(code >> i) & 1 for i in range(7)]
+
+
+def _common(corner, cells, channel, vcm):
+    return (corner.header + cells + f"\n.include {ROOT / 'circuits' / 'rx_slice.sp'}\n"
+            f".include {channel}\n"
+            f".param vcm={vcm}\n"
+            "Vdd vdd 0 {vdd}\n"
+            f"Iref vdd iref {IREF}\n"
+            "* transmitter pads and channel\n"
+            f"Rtxp txsp txp 50\nRtxn txsn txn 50\nCtxp txp 0 {PAD_CAP}\nCtxn txn 0 {PAD_CAP}\n"
+            "Xch txp txn padp padn channel\n")
+
+
+def _slice_instance(codes, mismatch):
+    lines = []
+    ports = "padp padn ckp ckn iref rstb cal_short"
+    names = {"pe": "cpe", "me": "cme", "po": "cpo", "mo": "cmo"}
+    for s in SLICERS:
+        ports += " " + " ".join(f"{names[s]}{i}" for i in range(7))
+        for i, bit in enumerate(_code_bits(codes[s])):
+            lines.append(f"V{names[s]}{i} {names[s]}{i} 0 {{{'vdd' if bit else '0'}}}")
+    ports += " d0 d1 d2 d3 d4 d5 d6 d7 ck2 vdd 0"
+    params = " ".join(f"dvt_{s}_p={mismatch[s][0]} dvt_{s}_n={mismatch[s][1]}" for s in SLICERS)
+    return "\n".join(lines) + f"\nXrx {ports} rx_slice {params}\n"
+
+
+def _pwl(times, values):
+    pts = " ".join(f"{t:.4e} {v:.6g}" for t, v in zip(times, values))
+    return f"PWL({pts})"
+
+
+def _tx_sources(levels, t0):
+    """Differential transmitter from per-UI levels in -1..1, 20 ps edges, centred on vcm."""
+    times, values = [0.0], [levels[0]]
+    for n, level in enumerate(levels):
+        start = t0 + n * UI
+        if level != values[-1]:
+            times += [start, start + TX_EDGE]
+            values += [values[-1], level]
+    times.append(t0 + len(levels) * UI + 1e-9)
+    values.append(values[-1])
+    half = TX_SWING / 4
+    p = _pwl(times, [half * v for v in values])
+    n = _pwl(times, [-half * v for v in values])
+    return f"Vtxp txsp txcm {p}\nVtxn txsn txcm {n}\nVtxcm txcm 0 {{vcm}}\n"
+
+
+def _clock_sources(vdd, delay, run_clock=True):
+    if not run_clock:
+        return "Vckp ckps 0 0\nVckn ckns 0 {vdd}\nRckp ckps ckp 50\nRckn ckns ckn 50\n"
+    period = 2 * UI
+    width = UI - CLOCK_EDGE
+    return (f"Vckp ckps 0 PULSE(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})\n"
+            f"Vckn ckns 0 PULSE({{vdd}} 0 {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})\n"
+            "Rckp ckps ckp 50\nRckn ckns ckn 50\n")
+
+
+def _control(stop, vectors, extra=""):
+    return (f".tran 1p {stop:.4e}\n.control\nset wr_singlescale\noption interp\nrun\n{extra}"
+            f"wrdata wave.txt {' '.join(vectors)}\necho moori_run_complete\n.endc\n.end\n")
+
+
+# Block runs
+
+def pulse_response(corner, cells, channel, vcm, folder):
+    """Response at the slicer input to one 1 UI pulse at the real swing, minus the idle level.
+
+    The clocks stand still, so no slicer kicks back into the CTLE during the run.
+    """
+    t0 = 300e-12
+    stop = t0 + 60 * UI
+    times = [0.0, t0, t0 + TX_EDGE, t0 + UI, t0 + UI + TX_EDGE, stop]
+    vals = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0]
+    half = TX_SWING / 2
+    deck = (_common(corner, cells, channel, vcm)
+            + f"Vtxp txsp txcm {_pwl(times, [half / 2 * v for v in vals])}\n"
+            + f"Vtxn txsn txcm {_pwl(times, [-half / 2 * v for v in vals])}\nVtxcm txcm 0 {{vcm}}\n"
+            + _clock_sources(corner.vdd, 0, run_clock=False)
+            + "Vrstb rstb 0 0\nVcal cal_short 0 0\n"
+            + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS})
+            + _control(stop, ["v(padp,padn)", "v(xrx.sp,xrx.sn)"]))
+    spice.run(deck, folder, "pulse")
+    wave = spice.read_wrdata(Path(folder) / "wave.txt", ["pad", "slicer_in"])
+    t = wave["time"] - t0
+    idle = np.interp(-20e-12, t, wave["slicer_in"])
+    return t, wave["slicer_in"] - idle
+
+
+def clock_delay(corner, cells, channel, vcm, folder):
+    """Bench clock pin to the even slicers' clock, rising at vdd/2, through the real load."""
+    delay = 100e-12
+    deck = (_common(corner, cells, channel, vcm)
+            + "Vtxp txsp txcm 0\nVtxn txsn txcm 0\nVtxcm txcm 0 {vcm}\n"
+            + _clock_sources(corner.vdd, delay)
+            + "Vrstb rstb 0 0\nVcal cal_short 0 0\n"
+            + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS})
+            + _control(delay + 8 * UI, ["v(ckp)", "v(xrx.ck)"]))
+    spice.run(deck, folder, "clock")
+    wave = spice.read_wrdata(Path(folder) / "wave.txt", ["ckp", "ck"])
+    pin = measure.crossings(wave["time"], wave["ckp"], corner.vdd / 2, rising=True)
+    slicer = measure.crossings(wave["time"], wave["ck"], corner.vdd / 2, rising=True)
+    pin, slicer = pin[pin > delay + 2 * UI], slicer[slicer > delay + 2 * UI]
+    if len(pin) == 0 or len(slicer) == 0:
+        raise measure.MeasurementError("the clock did not reach the slicers")
+    return float(slicer[slicer > pin[0]][0] - pin[0])
+
+
+def sampling_phase(t, pulse, points=125):
+    """Best sampling offset from the pulse's start for the unrolled tap.
+
+    h1 is cancelled by the speculative slicers, so the phase maximises the cursor less every
+    other ISI term (the peak-distortion inner eye of the tapped path).
+    """
+    best = None
+    peak = t[np.argmax(pulse)]
+    for offset in np.linspace(peak - UI / 2, peak + UI / 2, points):
+        taps = np.interp(offset + UI * np.arange(-3, 40), t, pulse)
+        h0 = taps[3]
+        rest = np.abs(taps).sum() - abs(h0) - abs(taps[4])
+        inner = h0 - rest
+        if best is None or inner > best[0]:
+            best = (inner, offset, h0, taps[4])
+    return best[1], best[2], best[3], best[0]
+
+
+# The lane
+
+def lane_deck(corner, cells, channel, vcm, clock_src_delay, codes, mismatch, bits, t0):
+    stop = t0 + len(bits) * UI
+    return (_common(corner, cells, channel, vcm)
+            + _tx_sources([1.0 if b else -1.0 for b in bits], t0)
+            + _clock_sources(corner.vdd, clock_src_delay)
+            + f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})\n"
+            + "Vcal cal_short 0 0\n"
+            + _slice_instance(codes, mismatch)
+            + _control(stop, ["v(padp,padn)", "v(xrx.sp,xrx.sn)", "v(ck2)"]
+                       + [f"v(d{i})" for i in range(8)] + ["idd"],
+                       "let idd = -i(vdd)\n"))
+
+
+def run_lane(corner, cells, folder, dac_step_mv=None, vcm=None):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+    children = os.times()
+    channel = channel_netlist(folder)
+    vcm = CTLE_INPUT_CM if vcm is None else vcm
+
+    t, pulse = pulse_response(corner, cells, channel, vcm, folder / "pulse")
+    offset, h0, h1, inner = sampling_phase(t, pulse)
+    insertion = clock_delay(corner, cells, channel, vcm, folder / "clock")
+    if dac_step_mv is None:
+        from moori import dacstep
+        dac_step_mv = dacstep.step_mv(corner.header, cells, folder / "dac")
+    h1_code = int(round(h1 * 1e3 / dac_step_mv))
+    h1_code = max(-64, min(63, h1_code))
+    codes = {"pe": h1_code, "me": -h1_code, "po": h1_code, "mo": -h1_code}
+    mismatch = {s: (0, 0) for s in SLICERS}
+
+    # Bit n leaves the transmitter at t0 + n UI; the slicers must sample at t0 + n UI + offset.
+    t0 = 100e-12
+    bits = prbs7(LANE_UI)
+    clock_src_delay = (t0 + offset - insertion) % (2 * UI)
+    deck = lane_deck(corner, cells, channel, vcm, clock_src_delay, codes, mismatch, bits, t0)
+    spice.run(deck, folder / "lane", "lane")
+    names = ["pad", "slicer_in", "ck2"] + [f"d{i}" for i in range(8)] + ["idd"]
+    wave = spice.read_wrdata(folder / "lane" / "wave.txt", names)
+    tt = wave["time"]
+
+    # Pad delay: the first transition (bit 7) reaching the pad
+    falls = measure.crossings(tt, wave["pad"], 0.0, rising=False)
+    if len(falls) == 0:
+        raise measure.MeasurementError("the data never crossed at the pad")
+    pad_delay = falls[0] - (t0 + 7 * UI + TX_EDGE / 2)
+    start_time = t0 + pad_delay + START_UI * UI
+
+    edges, words = measure.sample_words(tt, [wave[f"d{i}"] for i in range(8)], wave["ck2"],
+                                        corner.vdd)
+    keep = edges > start_time
+    stream, launch, place = measure.words_to_stream(edges[keep], words[keep], WORD_ORDER)
+    first_launch = launch[0]
+    newest = int(np.floor((first_launch - t0 - pad_delay) / UI))
+    starts = range(max(0, newest - 100), max(0, newest) + 1)
+    start, errors, wrong = measure.compare(bits, stream, starts)
+    tx_index = start + np.arange(len(stream))
+    first_bits = tx_index[place == 0]
+    latency = measure.latency_ui(launch[place == 0], t0 + first_bits * UI + pad_delay, UI)
+
+    cursor = t0 + np.arange(LANE_UI) * UI + offset
+    usable = (cursor > start_time) & (cursor + UI < tt[-1])
+    height, width, heights, phases = measure.eye(tt, wave["slicer_in"], cursor[usable],
+                                                  bits[usable], UI, 0.0)
+    energy = measure.energy_pj_per_bit(tt, wave["idd"], corner.vdd, start_time, tt[-1], BIT_RATE)
+
+    cpu = time.process_time() - started + (os.times().children_user - children.children_user)
+    return {
+        "prbs_errors": errors,
+        "prbs_bits": len(stream),
+        "eye_height_mv": height * 1e3,
+        "eye_width_ui": width,
+        "latency_ui": latency,
+        "energy_pj_per_bit": energy,
+        "pulse_h0_mv": h0 * 1e3,
+        "pulse_h1_mv": h1 * 1e3,
+        "model_inner_eye_mv": 2 * inner * 1e3,
+        "sampling_offset_ps": offset * 1e12,
+        "clock_insertion_ps": insertion * 1e12,
+        "dac_step_mv": dac_step_mv,
+        "h1_code": h1_code,
+        "pad_delay_ui": pad_delay / UI,
+        "cpu_s": cpu,
+    }, dict(t=tt, wave=wave, cursor=cursor[usable], bits=bits[usable], heights=heights,
+            phases=phases, wrong=wrong)
+
+
+CTLE_INPUT_CM = 0.45
+
+
+def plot_eye(result, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t, v = result["t"], result["wave"]["slicer_in"]
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for c, b in zip(result["cursor"][1:], result["bits"][1:]):
+        keep = (t > c - UI) & (t < c + UI)
+        ax.plot((t[keep] - c) / UI, v[keep] * 1e3, color="tab:blue" if b else "tab:red",
+                lw=0.4, alpha=0.5)
+    ax.set_xlabel("time from sampling instant (UI)")
+    ax.set_ylabel("slicer input (mV)")
+    ax.set_xlim(-1, 1)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--standin", default="", help="comma-separated leaves to run as stand-ins")
+    parser.add_argument("--dac-step-mv", type=float, default=None)
+    parser.add_argument("--plot", default=None)
+    args = parser.parse_args(argv)
+    corner = Corner(args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "lane" / corner.name)
+    standins = [s for s in args.standin.split(",") if s]
+    try:
+        figures, result = run_lane(corner, cells_netlist(standins), folder, args.dac_step_mv)
+    except (spice.SimulationError, measure.MeasurementError) as exc:
+        print(f"lane failed: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if args.plot:
+        plot_eye(result, args.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,212 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from moori import measure, spice
+from moori.prbs import prbs7, self_sync_errors
+
+CASES = Path(__file__).parent / "cases" / "waveforms"
+UI = 62.5e-12
+
+
+# PRBS
+
+def test_prbs7_period_and_balance():
+    bits = prbs7(300)
+    assert np.array_equal(bits[:127], bits[127:254])
+    assert bits[:127].sum() == 64
+    assert not self_sync_errors(bits).any()
+
+
+def test_self_sync_check_spreads_one_error_to_three():
+    bits = prbs7(200)
+    bits[100] ^= 1
+    assert self_sync_errors(bits).sum() == 3
+
+
+# Comparison
+
+def test_compare_finds_delay_and_planted_errors():
+    sent = prbs7(400)
+    received = sent[37:37 + 150].copy()
+    for k in (5, 80, 149):
+        received[k] ^= 1
+    start, errors, where = measure.compare(sent, received, range(0, 120))
+    assert start == 37
+    assert errors == 3
+    assert list(where) == [5, 80, 149]
+
+
+def test_compare_counts_unreadable_bits():
+    sent = prbs7(200)
+    received = sent[10:150].copy()
+    received[0] = -1
+    assert measure.compare(sent, received, range(0, 20))[1] == 1
+
+
+def test_compare_refuses_empty_stream():
+    with pytest.raises(measure.MeasurementError):
+        measure.compare(prbs7(50), [], range(5))
+
+
+def _square(t, edges_high, vdd):
+    return np.where(edges_high(t), vdd, 0.0)
+
+
+def test_words_read_before_next_edge_in_order():
+    vdd = 0.7
+    t = np.arange(0, 3e-9, 1e-12)
+    ck2 = np.where((t % 500e-12) < 250e-12, vdd, 0.0)
+    ck2[:50] = 0.0                               # first rising edge at 50 ps
+    words = [[1, 0, 0, 1], [0, 1, 1, 0], [1, 1, 0, 0]]
+    d = [np.zeros_like(t) for _ in range(4)]
+    for k, word in enumerate(words):
+        window = (t >= k * 500e-12 + 20e-12) & (t < (k + 1) * 500e-12 + 20e-12)
+        for b in range(4):
+            d[b][window] = vdd * word[b]
+    edges, read = measure.sample_words(t, d, ck2, vdd)
+    assert np.allclose(edges[:3], [50e-12, 500e-12, 1000e-12], atol=2e-12)
+    assert read[:3].tolist() == words
+    stream, times, place = measure.words_to_stream(edges[:2], read[:2], [3, 2, 1, 0])
+    assert stream.tolist() == [1, 0, 0, 1, 0, 1, 1, 0]
+    assert place.tolist() == [0, 1, 2, 3, 0, 1, 2, 3]
+
+
+def test_mid_level_bit_reads_as_unknown():
+    vdd = 0.7
+    t = np.arange(0, 2e-9, 1e-12)
+    ck2 = np.where((t % 500e-12) >= 250e-12, vdd, 0.0)
+    d = [np.full_like(t, 0.35)]
+    _, read = measure.sample_words(t, d, ck2, vdd)
+    assert (read == -1).all()
+
+
+# Conditional eye
+
+def _staircase(values, ui=UI, per_ui=50):
+    t = np.arange(len(values) * per_ui) * ui / per_ui
+    v = np.repeat(values, per_ui)
+    centres = (np.arange(len(values)) + 0.5) * ui
+    return t, v, centres
+
+
+def _class_stream(after_one, after_zero):
+    """Bits and cursor values whose classes take the given (ones, zeros) levels."""
+    bits, values = [0], [-0.1]
+    pattern = [1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 0]
+    counters = {}
+    for b in pattern * 3:
+        prev = bits[-1]
+        table = after_one if prev == 1 else after_zero
+        levels = table[0] if b == 1 else table[1]
+        k = counters.get((prev, b), 0)
+        counters[(prev, b)] = k + 1
+        bits.append(b)
+        values.append(levels[k % len(levels)])
+    return np.array(bits), np.array(values)
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_eye_height_is_smaller_conditional_opening(worse):
+    good = ([0.10, 0.12], [-0.02, 0.01])          # opening 0.09
+    bad = ([0.05, 0.06], [-0.08, -0.03])          # opening 0.08
+    after_one, after_zero = (bad, good) if worse == 0 else (good, bad)
+    bits, values = _class_stream(after_one, after_zero)
+    t, v, centres = _staircase(values)
+    bits, centres = bits[1:-1], centres[1:-1]
+    openings, _ = measure.conditional_openings(t, v, centres, bits, [0.0])
+    assert openings[0, worse] == pytest.approx(0.08)
+    assert openings[0, 1 - worse] == pytest.approx(0.09)
+    height, width, _, _ = measure.eye(t, v, centres, bits, UI, 0.0)
+    assert height == pytest.approx(0.08)
+    height_inverted, width_inverted, _, _ = measure.eye(t, -v, centres, bits, UI, 0.0)
+    assert height_inverted < 0 and width_inverted == 0.0
+
+
+def _ramped_nrz(bits, ramp, ui=UI, per_ui=64, level=0.1):
+    """NRZ whose transitions ramp linearly from the bit boundary over `ramp` seconds."""
+    t = np.arange(len(bits) * per_ui) * ui / per_ui
+    v = np.empty_like(t)
+    for n, b in enumerate(bits):
+        new = level if b else -level
+        old = (level if bits[n - 1] else -level) if n else new
+        tau = t[n * per_ui:(n + 1) * per_ui] - n * ui
+        v[n * per_ui:(n + 1) * per_ui] = old + (new - old) * np.clip(tau / ramp, 0, 1)
+    return t, v, (np.arange(len(bits)) + 0.5) * ui
+
+
+def test_eye_width_of_ramped_edges():
+    bits = prbs7(127)
+    t, v, centres = _ramped_nrz(bits, 0.5 * UI)
+    height, width, _, _ = measure.eye(t, v, centres[1:-1], bits[1:-1], UI, 0.0)
+    assert height == pytest.approx(0.2, abs=0.01)
+    assert width == pytest.approx(0.75, abs=1.5 / 64)
+
+
+def test_eye_width_holds_threshold_fixed():
+    # Both classes ride a ramp across the UI: the opening never closes, but a slicer
+    # with its threshold set at the centre reads zeros as ones late in the UI.
+    bits = prbs7(127)
+    per_ui = 64
+    t = np.arange(len(bits) * per_ui) * UI / per_ui
+    tau = (t % UI) / UI - 0.5
+    v = np.repeat(np.where(bits == 1, 0.05, -0.05), per_ui) + 0.2 * tau
+    centres = (np.arange(len(bits)) + 0.5) * UI
+    height, width, heights, _ = measure.eye(t, v, centres[1:-1], bits[1:-1], UI, 0.0)
+    # the first phase sits on the bit boundary, where the test signal jumps
+    assert (heights[1:] > 0.09).all()
+    assert width == pytest.approx(0.5, abs=1.5 / 64)
+
+
+def test_eye_refuses_samples_outside_wave():
+    bits = prbs7(20)
+    t, v, centres = _ramped_nrz(bits, 0.2 * UI)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye(t, v, centres + 5 * UI, bits, UI, 0.0)
+
+
+# Latency and energy
+
+def test_latency_known_answer():
+    pad = np.array([100e-12, 600e-12])
+    launch = pad + np.array([10, 12]) * UI
+    assert measure.latency_ui(launch, pad, UI) == pytest.approx(12.0)
+    assert measure.latency_ui(launch, pad, UI / 2) == pytest.approx(24.0)
+
+
+def test_latency_refuses_word_before_its_bits():
+    with pytest.raises(measure.MeasurementError):
+        measure.latency_ui([50e-12], [100e-12], UI)
+
+
+def test_energy_known_answer():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.full_like(t, 1e-3)
+    e = measure.energy_pj_per_bit(t, i, 0.7, 2e-9, 10e-9, 16e9)
+    assert e == pytest.approx(0.7e-3 / 16e9 * 1e12, rel=1e-6)
+    assert measure.energy_pj_per_bit(t, 2 * i, 0.7, 2e-9, 10e-9, 16e9) == pytest.approx(2 * e)
+    with pytest.raises(measure.MeasurementError):
+        measure.energy_pj_per_bit(t, -i, 0.7, 2e-9, 10e-9, 16e9)
+    with pytest.raises(measure.MeasurementError):
+        measure.energy_pj_per_bit(t, i, 0.7, 2e-9, 12e-9, 16e9)
+
+
+# Waveform files
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "none.txt", ["a", "b"])
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "empty.txt"])
+def test_garbled_or_empty_waveform_file_fails(name):
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(CASES / name, ["a", "b"])
+
+
+def test_waveform_file_with_wrong_columns_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(CASES / "two_signals.txt", ["a", "b", "c"])
+    data = spice.read_wrdata(CASES / "two_signals.txt", ["a", "b"])
+    assert data["b"][1] == pytest.approx(0.3)
