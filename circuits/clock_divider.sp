@@ -73,11 +73,23 @@ Nquarter_pkcb quarter_sb ck quarter_bk vdd pmos_lvt nfin=1 $ keeper only holds t
 Nquarter_nkcb quarter_sb ckb quarter_bj vss nmos_lvt nfin=1 $ keeper only holds the node
 Nquarter_nkb quarter_bj quarter_s vss vss nmos_lvt nfin=1 $ keeper only holds the node
 
+* ck4 delay
+* Two extra inverters put the first demux stage's sampling edges near the middle of the window that
+* the even and odd streams share, about 25 ps after ck rises.
+Nd4a_p ck4_first half_sb vdd vdd pmos_lvt nfin=1 $ delay stage, light load on the slave
+Nd4a_n ck4_first half_sb vss vss nmos_lvt nfin=1 $ delay stage, light load on the slave
+Nd4b_p ck4_pre ck4_first vdd vdd pmos_lvt nfin=2 $ fanout of about 2 into the driver
+Nd4b_n ck4_pre ck4_first vss vss nmos_lvt nfin=2 $ fanout of about 2 into the driver
+Nd4c_p ck4b_first half_s vdd vdd pmos_lvt nfin=1 $ mirror of nd4a_p
+Nd4c_n ck4b_first half_s vss vss nmos_lvt nfin=1 $ mirror of nd4a_n
+Nd4d_p ck4b_pre ck4b_first vdd vdd pmos_lvt nfin=2 $ mirror of nd4b_p
+Nd4d_n ck4b_pre ck4b_first vss vss nmos_lvt nfin=2 $ mirror of nd4b_n
+
 * output drivers
-Nck4_p ck4 half_sb vdd vdd pmos_lvt nfin=4 $ about 30 fins of demux clock pins plus wire
-Nck4_n ck4 half_sb vss vss nmos_lvt nfin=4 $ about 30 fins of demux clock pins plus wire
-Nck4b_p ck4b half_s vdd vdd pmos_lvt nfin=4 $ mirror of nck4_p
-Nck4b_n ck4b half_s vss vss nmos_lvt nfin=4 $ mirror of nck4_n
+Nck4_p ck4 ck4_pre vdd vdd pmos_lvt nfin=4 $ about 30 fins of demux clock pins plus wire
+Nck4_n ck4 ck4_pre vss vss nmos_lvt nfin=4 $ about 30 fins of demux clock pins plus wire
+Nck4b_p ck4b ck4b_pre vdd vdd pmos_lvt nfin=4 $ mirror of nck4_p
+Nck4b_n ck4b ck4b_pre vss vss nmos_lvt nfin=4 $ mirror of nck4_n
 Nck2_p ck2 quarter_sb vdd vdd pmos_lvt nfin=6 $ about 60 fins of demux clock pins, wire and the logic
 Nck2_n ck2 quarter_sb vss vss nmos_lvt nfin=6 $ about 60 fins of demux clock pins, wire and the logic
 Nck2b_p ck2b quarter_s vdd vdd pmos_lvt nfin=6 $ mirror of nck2_p
@@ -118,4 +130,8 @@ Cw_quarter_sd quarter_sd vss {wire_ff*cap_scale*1f}
 Cw_quarter_sj quarter_sj vss {wire_ff*cap_scale*1f}
 Cw_quarter_sk quarter_sk vss {wire_ff*cap_scale*1f}
 Cw_quarter_su quarter_su vss {wire_ff*cap_scale*1f}
+Cw_ck4_first ck4_first vss {wire_ff*cap_scale*1f}
+Cw_ck4_pre ck4_pre vss {wire_ff*cap_scale*1f}
+Cw_ck4b_first ck4b_first vss {wire_ff*cap_scale*1f}
+Cw_ck4b_pre ck4b_pre vss {wire_ff*cap_scale*1f}
 .ends

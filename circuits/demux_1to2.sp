@@ -3,10 +3,10 @@
 * q0 is d at the falling edge of ckdiv and q1 is d at the next rising edge, both shown from that rising edge for one period
 
 * later bit, closes on the rising edge
-Nlate_pin late_pu d vdd vdd pmos_rvt nfin=2 $ tracks one bit per half period
-Nlate_pck late_n ckdiv late_pu vdd pmos_rvt nfin=2 $ same as the data device in its stack
-Nlate_nck late_n ckdivb late_pd vss nmos_rvt nfin=2 $ same as the data device in its stack
-Nlate_nin late_pd d vss vss nmos_rvt nfin=2 $ tracks one bit per half period
+Nlate_pin late_pu d vdd vdd pmos_rvt nfin=1 $ one fin keeps the load on the select latch small
+Nlate_pck late_n ckdiv late_pu vdd pmos_rvt nfin=1 $ same as the data device in its stack
+Nlate_nck late_n ckdivb late_pd vss nmos_rvt nfin=1 $ same as the data device in its stack
+Nlate_nin late_pd d vss vss nmos_rvt nfin=1 $ one fin keeps the load on the select latch small
 Nlate_pout late late_n vdd vdd pmos_rvt nfin=1 $ drives one latch
 Nlate_nout late late_n vss vss nmos_rvt nfin=1 $ drives one latch
 Nlate_pfb late_fu late vdd vdd pmos_rvt nfin=1 $ keeper only holds the node
@@ -27,10 +27,10 @@ Nrise_nfck q1_n ckdivb rise_fd vss nmos_rvt nfin=1 $ keeper only holds the node
 Nrise_nfb rise_fd q1 vss vss nmos_rvt nfin=1 $ keeper only holds the node
 
 * earlier bit, closes on the falling edge
-Nearly_pin early_pu d vdd vdd pmos_rvt nfin=2 $ tracks one bit per half period
-Nearly_pck early_n ckdivb early_pu vdd pmos_rvt nfin=2 $ same as the data device in its stack
-Nearly_nck early_n ckdiv early_pd vss nmos_rvt nfin=2 $ same as the data device in its stack
-Nearly_nin early_pd d vss vss nmos_rvt nfin=2 $ tracks one bit per half period
+Nearly_pin early_pu d vdd vdd pmos_rvt nfin=1 $ one fin keeps the load on the select latch small
+Nearly_pck early_n ckdivb early_pu vdd pmos_rvt nfin=1 $ same as the data device in its stack
+Nearly_nck early_n ckdiv early_pd vss nmos_rvt nfin=1 $ same as the data device in its stack
+Nearly_nin early_pd d vss vss nmos_rvt nfin=1 $ one fin keeps the load on the select latch small
 Nearly_pout early early_n vdd vdd pmos_rvt nfin=1 $ drives one latch
 Nearly_nout early early_n vss vss nmos_rvt nfin=1 $ drives one latch
 Nearly_pfb early_fu early vdd vdd pmos_rvt nfin=1 $ keeper only holds the node

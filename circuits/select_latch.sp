@@ -1,30 +1,36 @@
 * select_latch
 .subckt select_latch pp pn mp mn sel selb clk qp qn vdd vss
 
-* set trees pull qn low
-Nsetp qn pp set_plus vss nmos_slvt nfin=6 $ late input on top, wide enough to flip the keeper in a few ps
-Nsetps set_plus sel foot vss nmos_slvt nfin=6 $ matches nsetp in the three-high stack
-Nsetm qn mp set_minus vss nmos_slvt nfin=6 $ matches nsetp
-Nsetms set_minus selb foot vss nmos_slvt nfin=6 $ matches nsetps
+* clock foot
+Nfoot foot clk vss vss nmos_slvt nfin=10 $ bottom of a three-high stack, widest device keeps it fast
 
-* reset trees pull qp low
-Nrstp qp pn reset_plus vss nmos_slvt nfin=6 $ mirror of nsetp
-Nrstps reset_plus sel foot vss nmos_slvt nfin=6 $ mirror of nsetps
-Nrstm qp mn reset_minus vss nmos_slvt nfin=6 $ mirror of nsetm
-Nrstms reset_minus selb foot vss nmos_slvt nfin=6 $ mirror of nsetms
+* select, one device per tap sign so sel sees a single gate
+Nsel plus_tail sel foot vss nmos_slvt nfin=8 $ sel settles a UI early, width only lowers the stack resistance
+Nselb minus_tail selb foot vss nmos_slvt nfin=8 $ matches nsel
 
-* clock foot shared by all four branches
-Nfoot foot clk vss vss nmos_slvt nfin=8 $ carries one branch at a time, wider to keep the stack fast
+* decision pairs
+Npp qn pp plus_tail vss nmos_slvt nfin=6 $ pulls qn through the 3-fin keeper within a few ps
+Npn qp pn plus_tail vss nmos_slvt nfin=6 $ matches npp
+Nmp qn mp minus_tail vss nmos_slvt nfin=6 $ matches npp
+Nmn qp mn minus_tail vss nmos_slvt nfin=6 $ matches npp
+
+* follower pull-ups, so the rising output moves in the same stage as the falling one
+Nselu plus_head sel vdd vss nmos_slvt nfin=8 $ holds plus_head near vdd less a threshold
+Nselbu minus_head selb vdd vss nmos_slvt nfin=8 $ matches nselu
+Nppu qp pp plus_head vss nmos_slvt nfin=6 $ lifts qp past half supply before the keeper flips
+Npnu qn pn plus_head vss nmos_slvt nfin=6 $ matches nppu
+Nmpu qp mp minus_head vss nmos_slvt nfin=6 $ matches nppu
+Nmnu qn mn minus_head vss nmos_slvt nfin=6 $ matches nppu
 
 * keeper
-Npkp qp qn vdd vdd pmos_lvt nfin=2 $ pulls qp up once qn falls, drives the sel pins and demux
-Nnkp qp qn vss vss nmos_lvt nfin=1 $ weak, the reset tree does the pull-down
-Npkn qn qp vdd vdd pmos_lvt nfin=2 $ mirror of npkp
-Nnkn qn qp vss vss nmos_lvt nfin=1 $ mirror of nnkp
+Npkp qp qn vdd vdd pmos_slvt nfin=2 $ second stage of the set path, drives sel, demux and wire
+Nnkp qp qn vss vss nmos_slvt nfin=1 $ weak, the decision pairs do the pull-down
+Npkn qn qp vdd vdd pmos_slvt nfin=2 $ mirror of npkp
+Nnkn qn qp vss vss nmos_slvt nfin=1 $ mirror of nnkp
 
-Cw_set_plus set_plus vss {wire_ff*cap_scale*1f}
-Cw_set_minus set_minus vss {wire_ff*cap_scale*1f}
-Cw_reset_plus reset_plus vss {wire_ff*cap_scale*1f}
-Cw_reset_minus reset_minus vss {wire_ff*cap_scale*1f}
 Cw_foot foot vss {wire_ff*cap_scale*1f}
+Cw_plus_tail plus_tail vss {wire_ff*cap_scale*1f}
+Cw_minus_tail minus_tail vss {wire_ff*cap_scale*1f}
+Cw_plus_head plus_head vss {wire_ff*cap_scale*1f}
+Cw_minus_head minus_head vss {wire_ff*cap_scale*1f}
 .ends

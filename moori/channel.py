@@ -163,8 +163,13 @@ def propagation_loss(f):
 def fit_ladder():
     """Residues r_k >= 0 and a delay term e so that sum r_k s/(s + p_k) + s e matches the loss.
 
-    The ladder applies the same function Z0 times in its series arms and 1/Z0 times in its shunt
-    arms, so its image impedance stays at 50 ohm although its delay is a few percent of the line's.
+    Each series arm carries Z0 times this function as parallel R-L sections and each shunt arm 1/Z0
+    times it as series R-C branches, so the arms' losses stay balanced and the image impedance stays
+    at 50 ohm although the ladder holds only 2 % of the line's delay. A skin branch and a dielectric
+    branch of the same pole merge into one, so every R-L and R-C carries both losses of its band.
+    We split it this way because 16 sections of 2 ps with the skin loss only in series and the
+    dielectric loss only in shunt miss the target by 1.3 dB at 8 GHz, and 64 such sections still miss
+    it by up to 0.5 dB below 16 GHz (split_ladder_s21).
     """
     f = np.logspace(math.log10(FIT_LOW), math.log10(FIT_HIGH), 400)
     s = 2j * math.pi * f
@@ -265,6 +270,25 @@ def ladder_s21(f, elements=None):
     return _s21(_cascade(*stages))
 
 
+def split_ladder_s21(f, sections, section_delay):
+    """S21 of the ladder we did not build, with skin loss in series arms and dielectric loss in shunt.
+
+    The arms use the exact R(f) and G(f) rather than a fit, so what is left is the lumping error.
+    """
+    f = _frequencies(f)
+    s = 2j * math.pi * f
+    p = line_constants(skin_coefficient())
+    z = (p["r_dc"] + p["r_skin"] * np.sqrt(s / math.pi)) * LENGTH / sections + s * Z0 * section_delay
+    y = s * p["k"] * _ds_log(s) * LENGTH / sections + s * section_delay / Z0
+    stages = [_abcd_series(s * PACKAGE_L), _abcd_shunt(s * PACKAGE_C)]
+    for _ in range(sections):
+        stages += [_abcd_series(z / 2), _abcd_shunt(y), _abcd_series(z / 2)]
+    theta = s * (line_delay_inf() - sections * section_delay)
+    stages.append(np.array([[np.cosh(theta), Z0 * np.sinh(theta)], [np.sinh(theta) / Z0, np.cosh(theta)]]))
+    stages += [_abcd_shunt(s * PACKAGE_C), _abcd_series(s * PACKAGE_L)]
+    return _s21(_cascade(*stages))
+
+
 # Netlist
 
 def _num(x):
@@ -316,6 +340,9 @@ def netlist(elements=None):
     e = elements or ladder_elements()
     lines = ["* Moori bench channel: 25 cm stripline and package, RLGC ladder and lossless T line",
              f"* loss {LOSS_TARGET_DB:.1f} dB at {F_REF / 1e9:g} GHz between 50 ohm ports, pads excluded",
+             f"* package {PACKAGE_L * 1e9:g} nH series and {PACKAGE_C * 1e12:g} pF shunt at each end",
+             f"* {e['sections']} balanced sections of {SECTION_DELAY * 1e12:g} ps,"
+             " T line for the rest of the delay",
              "* Bench element, not IP, so nothing here scales with res_scale or cap_scale.",
              ".subckt channel inp inn outp outn"]
     lines += _side_lines("a", "inp", "outp", e)
@@ -370,7 +397,10 @@ echo moori_run_complete
 
 def ladder_pulse(netlist_path, folder, amplitude=0.25, edge=20e-12, stop=4e-9, step=0.5e-12,
                  name="pulse"):
-    """Differential far-end response of the netlist to a pulse launched at `amplitude`, from ngspice."""
+    """Differential far-end response of the netlist to a pulse launched at `amplitude`, from ngspice.
+
+    The sources swing +-amplitude open circuit behind 50 ohm, which launches `amplitude` differentially.
+    """
     netlist_path = Path(netlist_path).resolve()
     check_netlist(netlist_path)
     deck = TRAN_DECK.format(netlist=netlist_path, v=amplitude, vneg=-amplitude, edge=edge,

@@ -19,6 +19,10 @@ SPAN = 0.25
 RESOLUTION = 0.2e-3
 POINTS = 9
 MAX_ROUNDS = 8
+FUZZ = 0.5e-3
+
+# The DAC's bias line takes several periods to reach its periodic steady state
+WARMUP = 8
 
 # Sample the outputs late in evaluation and just before the next edge
 DECIDE_AFTER = 54e-12
@@ -53,34 +57,35 @@ def _ladder(levels):
 def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=COMMON_MODE, dvt=(0.0, 0.0)):
     """One transient that tries every input level of every code, one level per clock period.
 
-    plan is a list of (code, levels in volts). Each entry gets its own slicer and DAC, and the first
-    level is repeated in a warm-up period so that every tried level follows a real decision.
+    plan is a list of (code, levels in volts). Each entry gets its own slicer, DAC and bias, and
+    the first level is held through the warm-up so that every tried level follows a real decision.
     """
     circuits = Path(circuits).resolve()
     for name in ("slicer.sp", "offset_dac.sp"):
         if not (circuits / name).is_file():
             raise spice.SimulationError(f"{circuits / name} is missing")
     bias_file = circuits / "bias_gen.sp"
-    cycles = len(plan[0][1]) + 1
-    if any(len(levels) + 1 != cycles for _, levels in plan):
+    cycles = len(plan[0][1]) + WARMUP
+    if any(len(levels) + WARMUP != cycles for _, levels in plan):
         raise ValueError("every code must try the same number of levels")
 
     lines = [header_text.rstrip(), f".include {circuits / 'slicer.sp'}",
              f".include {circuits / 'offset_dac.sp'}"]
     if bias_file.is_file():
-        lines += [f".include {bias_file}",
-                  "Iref vdd iref 20u",
-                  "Xbias iref vbn1 vbn2 vbdac vdd 0 bias_gen"]
-    else:
-        lines += ["Iref vdd vbdac 2u",
-                  "Nref vbdac vbdac 0 0 nmos_lvt nfin=1"]
+        lines.append(f".include {bias_file}")
     lines += ["Vdd vdd 0 {vdd}",
               f"Vclk clks 0 pulse(0 {{vdd}} {FIRST_EDGE - CLOCK_EDGE / 2:.5e} {CLOCK_EDGE:.5e} "
               f"{CLOCK_EDGE:.5e} {PERIOD / 2 - CLOCK_EDGE:.5e} {PERIOD:.5e})"]
 
     for j, (code, levels) in enumerate(plan):
-        tried = [levels[0]] + list(levels)
+        tried = [levels[0]] * WARMUP + list(levels)
         lines.append(f"* code {code}")
+        if bias_file.is_file():
+            lines.append(f"Iref{j} vdd iref{j} 20u")
+            lines.append(f"Xbias{j} iref{j} vbn1_{j} vbn2_{j} vbdac{j} vdd 0 bias_gen")
+        else:
+            lines.append(f"Iref{j} vdd vbdac{j} 2u")
+            lines.append(f"Nref{j} vbdac{j} vbdac{j} 0 0 nmos_lvt nfin=1")
         lines.append(f"Vp{j} srcp{j} 0 pwl({_ladder([common_mode + v / 2 for v in tried])})")
         lines.append(f"Vn{j} srcn{j} 0 pwl({_ladder([common_mode - v / 2 for v in tried])})")
         lines.append(f"Rp{j} srcp{j} inp{j} {{{SOURCE_OHMS}*res_scale}}")
@@ -91,7 +96,7 @@ def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=COMMON_MODE,
         bits = " ".join(f"b{j}_{i}" for i in range(7))
         lines.append(f"Xs{j} inp{j} inn{j} clk{j} outp{j} outn{j} dacp{j} dacn{j} vdd 0 slicer "
                      f"dvt_p={dvt[0]} dvt_n={dvt[1]}")
-        lines.append(f"Xd{j} {bits} vbdac dacp{j} dacn{j} vdd 0 offset_dac")
+        lines.append(f"Xd{j} {bits} vbdac{j} dacp{j} dacn{j} vdd 0 offset_dac")
         for side in "pn":
             lines.append(f"Nlp{side}{j} load{side}{j} out{side}{j} vdd vdd pmos_rvt nfin=2")
             lines.append(f"Nln{side}{j} load{side}{j} out{side}{j} 0 0 nmos_rvt nfin=2")
@@ -103,8 +108,8 @@ def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=COMMON_MODE,
     lines += [f".tran 1p {stop:.5e}", ".control", "run",
               f"meas tran supply find v(vdd) at={FIRST_EDGE:.5e}"]
     for j in range(len(plan)):
-        for k in range(1, cycles):
-            edge = FIRST_EDGE + k * PERIOD
+        for k in range(1, cycles - WARMUP + 1):
+            edge = FIRST_EDGE + (k + WARMUP - 1) * PERIOD
             for side in "pn":
                 lines.append(f"meas tran decide{side}_{j}_{k} find v(out{side}{j}) "
                              f"at={edge + DECIDE_AFTER:.5e}")
@@ -148,22 +153,23 @@ def read_decisions(log_text, plan):
 
 
 def _narrow(levels, decisions, code):
-    """The new bracket (low, high) from one row of ascending levels, or (v, v) if undecided at v."""
+    """The new bracket (low, high) from one row of ascending levels.
+
+    Near the threshold the slicer's memory of earlier periods can swap a pair of neighbouring
+    decisions, and a level right at the threshold leaves it undecided. A mixed stretch up to FUZZ
+    wide becomes the new bracket, and a wider one raises.
+    """
     d = np.asarray(decisions)
     if d[0] != -1 or d[-1] != 1:
         raise DecisionError(f"code {code}: the decision does not flip between "
                             f"{levels[0] * 1e3:.2f} and {levels[-1] * 1e3:.2f} mV")
-    undecided = np.flatnonzero(d == 0)
-    if len(undecided) > 1:
-        raise DecisionError(f"code {code}: {len(undecided)} levels left the slicer undecided")
-    rises = np.flatnonzero(np.diff(d) != 0)
-    if np.any(np.diff(d) < 0) or (len(undecided) == 0 and len(rises) != 1):
+    first_high = int(np.flatnonzero(d >= 0)[0])
+    last_low = int(np.flatnonzero(d <= 0)[-1])
+    if last_low < first_high:
+        return levels[last_low], levels[first_high]
+    if levels[last_low] - levels[first_high] > FUZZ:
         raise DecisionError(f"code {code}: decisions {d.tolist()} are not monotonic in the input")
-    if len(undecided) == 1:
-        v = levels[undecided[0]]
-        return v, v
-    i = rises[0]
-    return levels[i], levels[i + 1]
+    return levels[first_high], levels[last_low]
 
 
 def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):

@@ -1,6 +1,7 @@
 """Bench channel: loss, pulse response against the target, bad inputs and the FFT code."""
 
 import math
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -9,14 +10,22 @@ import pytest
 from moori import channel, spice
 
 CASES = Path(__file__).parent / "cases" / "channel"
+RUNS = Path(__file__).parents[1] / "build" / "scratch_channel" / "tests"
 
 # Ladder against target, at every UI from 2 before the cursor to 30 after it
 PULSE_TOLERANCE = 0.005
 
 
+@pytest.fixture
+def run_folder(request):
+    RUNS.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=request.node.name + "_", dir=RUNS))
+
+
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    out = tmp_path_factory.mktemp("channel")
+def netlist():
+    RUNS.mkdir(parents=True, exist_ok=True)
+    out = Path(tempfile.mkdtemp(prefix="netlist_", dir=RUNS))
     channel.main(["--out", str(out)])
     return out / "channel.sp"
 
@@ -25,8 +34,8 @@ def test_target_loss():
     assert channel.loss_db(channel.target_s21(channel.F_REF))[0] == pytest.approx(14.0, abs=0.01)
 
 
-def test_ladder_loss_at_8ghz(netlist, tmp_path):
-    _, _, figures = channel.ladder_ac(netlist, tmp_path, points=81)
+def test_ladder_loss_at_8ghz(netlist, run_folder):
+    _, _, figures = channel.ladder_ac(netlist, run_folder, points=81)
     assert figures["loss_8g_ladder_db"] == pytest.approx(14.0, abs=0.3)
 
 
@@ -43,10 +52,10 @@ def test_ladder_structure(netlist):
     assert 10 <= e["sections"] < 100
 
 
-def test_pulse_matches_target(netlist, tmp_path):
+def test_pulse_matches_target(netlist, run_folder):
     t, v = channel.target_pulse()
     peak, k, target = channel.cursor_samples(t, v)
-    tl, vl, _ = channel.ladder_pulse(netlist, tmp_path)
+    tl, vl, _ = channel.ladder_pulse(netlist, run_folder)
     peak_ladder, _, ladder = channel.cursor_samples(tl, vl)
 
     cursor = target[k == 0][0]
@@ -56,24 +65,24 @@ def test_pulse_matches_target(netlist, tmp_path):
     assert worst < PULSE_TOLERANCE * cursor, f"worst UI off by {worst / cursor:.2%} of the cursor"
 
 
-def test_missing_netlist(tmp_path):
+def test_missing_netlist(run_folder):
     with pytest.raises(channel.ChannelError, match="missing"):
-        channel.ladder_ac(tmp_path / "channel.sp", tmp_path)
+        channel.ladder_ac(run_folder / "channel.sp", run_folder)
 
 
-def test_wrong_subckt_line(tmp_path):
+def test_wrong_subckt_line(run_folder):
     with pytest.raises(channel.ChannelError, match="subckt channel inp inn outp outn"):
-        channel.ladder_pulse(CASES / "no_subckt.sp", tmp_path)
+        channel.ladder_pulse(CASES / "no_subckt.sp", run_folder)
 
 
-def test_truncated_netlist(tmp_path):
+def test_truncated_netlist(run_folder):
     with pytest.raises(channel.ChannelError, match="cut short"):
-        channel.ladder_ac(CASES / "truncated.sp", tmp_path)
+        channel.ladder_ac(CASES / "truncated.sp", run_folder)
 
 
-def test_unreadable_element(tmp_path):
+def test_unreadable_element(run_folder):
     with pytest.raises(spice.SimulationError):
-        channel.ladder_ac(CASES / "bad_element.sp", tmp_path, points=5)
+        channel.ladder_ac(CASES / "bad_element.sp", run_folder, points=5)
 
 
 def test_garbled_waveform():

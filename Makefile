@@ -1,0 +1,42 @@
+# Moori receiver slice
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CORNER ?= tt
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all venv tables sizes channel lane check test signoff clean
+
+all: tables channel sizes
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+tables: venv
+	$(PY) -m moori.devices --corner $(CORNER) --out build/tables
+
+sizes: tables
+	$(PY) -m moori.sizing --tables build/tables
+
+channel: venv
+	$(PY) -m moori.channel --out build/channel --plot build/channel/channel_loss.png
+
+# the lane at one corner, with its eye plot
+lane: venv
+	$(PY) benches/lane.py --corner $(CORNER) --folder build/lane/$(CORNER) --plot build/lane/$(CORNER)/eye.png
+
+test: venv tables channel
+	$(PY) -m pytest -q tests
+
+signoff: venv
+	signoff run signoff/moori.toml
+
+check: test signoff
+
+clean:
+	rm -rf build
