@@ -74,16 +74,33 @@ Nquarter_nkcb quarter_sb ckb quarter_bj vss nmos_lvt nfin=1 $ keeper only holds 
 Nquarter_nkb quarter_bj quarter_s vss vss nmos_lvt nfin=1 $ keeper only holds the node
 
 * ck4 delay
-* Two extra inverters put the first demux stage's sampling edges near the middle of the window that
-* the even and odd streams share, about 25 ps after ck rises.
+* Six extra inverters put the first demux stage's sampling edges near the middle of the window that
+* the even and odd streams share. The latches decide about 20 ps before
+* the 50 % crossing of ck4, so ck4 lands near 45 ps after ck.
 Nd4a_p ck4_first half_sb vdd vdd pmos_lvt nfin=1 $ delay stage, light load on the slave
 Nd4a_n ck4_first half_sb vss vss nmos_lvt nfin=1 $ delay stage, light load on the slave
-Nd4b_p ck4_pre ck4_first vdd vdd pmos_lvt nfin=2 $ fanout of about 2 into the driver
-Nd4b_n ck4_pre ck4_first vss vss nmos_lvt nfin=2 $ fanout of about 2 into the driver
-Nd4c_p ck4b_first half_s vdd vdd pmos_lvt nfin=1 $ mirror of nd4a_p
-Nd4c_n ck4b_first half_s vss vss nmos_lvt nfin=1 $ mirror of nd4a_n
-Nd4d_p ck4b_pre ck4b_first vdd vdd pmos_lvt nfin=2 $ mirror of nd4b_p
-Nd4d_n ck4b_pre ck4b_first vss vss nmos_lvt nfin=2 $ mirror of nd4b_n
+Nd4b_p ck4_second ck4_first vdd vdd pmos_lvt nfin=1 $ delay stage
+Nd4b_n ck4_second ck4_first vss vss nmos_lvt nfin=1 $ delay stage
+Nd4c_p ck4_third ck4_second vdd vdd pmos_lvt nfin=1 $ delay stage
+Nd4c_n ck4_third ck4_second vss vss nmos_lvt nfin=1 $ delay stage
+Nd4i_p ck4_fourth ck4_third vdd vdd pmos_lvt nfin=1 $ delay stage
+Nd4i_n ck4_fourth ck4_third vss vss nmos_lvt nfin=1 $ delay stage
+Nd4j_p ck4_fifth ck4_fourth vdd vdd pmos_lvt nfin=1 $ delay stage
+Nd4j_n ck4_fifth ck4_fourth vss vss nmos_lvt nfin=1 $ delay stage
+Nd4d_p ck4_pre ck4_fifth vdd vdd pmos_lvt nfin=2 $ fanout of about 2 into the driver
+Nd4d_n ck4_pre ck4_fifth vss vss nmos_lvt nfin=2 $ fanout of about 2 into the driver
+Nd4e_p ck4b_first half_s vdd vdd pmos_lvt nfin=1 $ mirror of nd4a_p
+Nd4e_n ck4b_first half_s vss vss nmos_lvt nfin=1 $ mirror of nd4a_n
+Nd4f_p ck4b_second ck4b_first vdd vdd pmos_lvt nfin=1 $ mirror of nd4b_p
+Nd4f_n ck4b_second ck4b_first vss vss nmos_lvt nfin=1 $ mirror of nd4b_n
+Nd4g_p ck4b_third ck4b_second vdd vdd pmos_lvt nfin=1 $ mirror of nd4c_p
+Nd4g_n ck4b_third ck4b_second vss vss nmos_lvt nfin=1 $ mirror of nd4c_n
+Nd4k_p ck4b_fourth ck4b_third vdd vdd pmos_lvt nfin=1 $ mirror of nd4i_p
+Nd4k_n ck4b_fourth ck4b_third vss vss nmos_lvt nfin=1 $ mirror of nd4i_n
+Nd4l_p ck4b_fifth ck4b_fourth vdd vdd pmos_lvt nfin=1 $ mirror of nd4j_p
+Nd4l_n ck4b_fifth ck4b_fourth vss vss nmos_lvt nfin=1 $ mirror of nd4j_n
+Nd4h_p ck4b_pre ck4b_fifth vdd vdd pmos_lvt nfin=2 $ mirror of nd4d_p
+Nd4h_n ck4b_pre ck4b_fifth vss vss nmos_lvt nfin=2 $ mirror of nd4d_n
 
 * output drivers
 Nck4_p ck4 ck4_pre vdd vdd pmos_lvt nfin=4 $ about 30 fins of demux clock pins plus wire
@@ -134,4 +151,12 @@ Cw_ck4_first ck4_first vss {wire_ff*cap_scale*1f}
 Cw_ck4_pre ck4_pre vss {wire_ff*cap_scale*1f}
 Cw_ck4b_first ck4b_first vss {wire_ff*cap_scale*1f}
 Cw_ck4b_pre ck4b_pre vss {wire_ff*cap_scale*1f}
+Cw_ck4_second ck4_second vss {wire_ff*cap_scale*1f}
+Cw_ck4_third ck4_third vss {wire_ff*cap_scale*1f}
+Cw_ck4b_second ck4b_second vss {wire_ff*cap_scale*1f}
+Cw_ck4b_third ck4b_third vss {wire_ff*cap_scale*1f}
+Cw_ck4_fourth ck4_fourth vss {wire_ff*cap_scale*1f}
+Cw_ck4_fifth ck4_fifth vss {wire_ff*cap_scale*1f}
+Cw_ck4b_fourth ck4b_fourth vss {wire_ff*cap_scale*1f}
+Cw_ck4b_fifth ck4b_fifth vss {wire_ff*cap_scale*1f}
 .ends

@@ -14,17 +14,17 @@ Nlate_pfck late_n ckdivb late_fu vdd pmos_rvt nfin=1 $ keeper only holds the nod
 Nlate_nfck late_n ckdiv late_fd vss nmos_rvt nfin=1 $ keeper only holds the node
 Nlate_nfb late_fd late vss vss nmos_rvt nfin=1 $ keeper only holds the node
 
-* q1 out, opens on the rising edge
-Nrise_pin rise_pu late vdd vdd pmos_rvt nfin=1 $ input holds during the high phase
-Nrise_pck q1_n ckdivb rise_pu vdd pmos_rvt nfin=1 $ same as the data device in its stack
-Nrise_nck q1_n ckdiv rise_pd vss nmos_rvt nfin=1 $ same as the data device in its stack
-Nrise_nin rise_pd late vss vss nmos_rvt nfin=1 $ input holds during the high phase
-Nrise_pout q1 q1_n vdd vdd pmos_rvt nfin=2 $ drives the next stage and wire
-Nrise_nout q1 q1_n vss vss nmos_rvt nfin=2 $ drives the next stage and wire
-Nrise_pfb rise_fu q1 vdd vdd pmos_rvt nfin=1 $ keeper only holds the node
-Nrise_pfck q1_n ckdiv rise_fu vdd pmos_rvt nfin=1 $ keeper only holds the node
-Nrise_nfck q1_n ckdivb rise_fd vss nmos_rvt nfin=1 $ keeper only holds the node
-Nrise_nfb rise_fd q1 vss vss nmos_rvt nfin=1 $ keeper only holds the node
+* q1 output, opens on the rising edge
+Nout1_pin out1_pu late vdd vdd pmos_rvt nfin=1 $ input holds during the high phase
+Nout1_pck q1_n ckdivb out1_pu vdd pmos_rvt nfin=1 $ same as the data device in its stack
+Nout1_nck q1_n ckdiv out1_pd vss nmos_rvt nfin=1 $ same as the data device in its stack
+Nout1_nin out1_pd late vss vss nmos_rvt nfin=1 $ input holds during the high phase
+Nout1_pout q1 q1_n vdd vdd pmos_rvt nfin=2 $ drives the next stage and wire
+Nout1_nout q1 q1_n vss vss nmos_rvt nfin=2 $ drives the next stage and wire
+Nout1_pfb out1_fu q1 vdd vdd pmos_rvt nfin=1 $ keeper only holds the node
+Nout1_pfck q1_n ckdiv out1_fu vdd pmos_rvt nfin=1 $ keeper only holds the node
+Nout1_nfck q1_n ckdivb out1_fd vss nmos_rvt nfin=1 $ keeper only holds the node
+Nout1_nfb out1_fd q1 vss vss nmos_rvt nfin=1 $ keeper only holds the node
 
 * earlier bit, closes on the falling edge
 Nearly_pin early_pu d vdd vdd pmos_rvt nfin=1 $ one fin keeps the load on the select latch small
@@ -50,17 +50,17 @@ Nhold_pfck hold_n ckdivb hold_fu vdd pmos_rvt nfin=1 $ keeper only holds the nod
 Nhold_nfck hold_n ckdiv hold_fd vss nmos_rvt nfin=1 $ keeper only holds the node
 Nhold_nfb hold_fd hold vss vss nmos_rvt nfin=1 $ keeper only holds the node
 
-* q0 out, opens on the rising edge
-Nfall_pin fall_pu hold vdd vdd pmos_rvt nfin=1 $ input holds during the high phase
-Nfall_pck q0_n ckdivb fall_pu vdd pmos_rvt nfin=1 $ same as the data device in its stack
-Nfall_nck q0_n ckdiv fall_pd vss nmos_rvt nfin=1 $ same as the data device in its stack
-Nfall_nin fall_pd hold vss vss nmos_rvt nfin=1 $ input holds during the high phase
-Nfall_pout q0 q0_n vdd vdd pmos_rvt nfin=2 $ drives the next stage and wire
-Nfall_nout q0 q0_n vss vss nmos_rvt nfin=2 $ drives the next stage and wire
-Nfall_pfb fall_fu q0 vdd vdd pmos_rvt nfin=1 $ keeper only holds the node
-Nfall_pfck q0_n ckdiv fall_fu vdd pmos_rvt nfin=1 $ keeper only holds the node
-Nfall_nfck q0_n ckdivb fall_fd vss nmos_rvt nfin=1 $ keeper only holds the node
-Nfall_nfb fall_fd q0 vss vss nmos_rvt nfin=1 $ keeper only holds the node
+* q0 output, opens on the rising edge
+Nout0_pin out0_pu hold vdd vdd pmos_rvt nfin=1 $ input holds during the high phase
+Nout0_pck q0_n ckdivb out0_pu vdd pmos_rvt nfin=1 $ same as the data device in its stack
+Nout0_nck q0_n ckdiv out0_pd vss nmos_rvt nfin=1 $ same as the data device in its stack
+Nout0_nin out0_pd hold vss vss nmos_rvt nfin=1 $ input holds during the high phase
+Nout0_pout q0 q0_n vdd vdd pmos_rvt nfin=2 $ drives the next stage and wire
+Nout0_nout q0 q0_n vss vss nmos_rvt nfin=2 $ drives the next stage and wire
+Nout0_pfb out0_fu q0 vdd vdd pmos_rvt nfin=1 $ keeper only holds the node
+Nout0_pfck q0_n ckdiv out0_fu vdd pmos_rvt nfin=1 $ keeper only holds the node
+Nout0_nfck q0_n ckdivb out0_fd vss nmos_rvt nfin=1 $ keeper only holds the node
+Nout0_nfb out0_fd q0 vss vss nmos_rvt nfin=1 $ keeper only holds the node
 
 Cw_late_pu late_pu vss {wire_ff*cap_scale*1f}
 Cw_late_pd late_pd vss {wire_ff*cap_scale*1f}
@@ -68,10 +68,10 @@ Cw_late_fu late_fu vss {wire_ff*cap_scale*1f}
 Cw_late_fd late_fd vss {wire_ff*cap_scale*1f}
 Cw_late_n late_n vss {wire_ff*cap_scale*1f}
 Cw_late late vss {wire_ff*cap_scale*1f}
-Cw_rise_pu rise_pu vss {wire_ff*cap_scale*1f}
-Cw_rise_pd rise_pd vss {wire_ff*cap_scale*1f}
-Cw_rise_fu rise_fu vss {wire_ff*cap_scale*1f}
-Cw_rise_fd rise_fd vss {wire_ff*cap_scale*1f}
+Cw_out1_pu out1_pu vss {wire_ff*cap_scale*1f}
+Cw_out1_pd out1_pd vss {wire_ff*cap_scale*1f}
+Cw_out1_fu out1_fu vss {wire_ff*cap_scale*1f}
+Cw_out1_fd out1_fd vss {wire_ff*cap_scale*1f}
 Cw_q1_n q1_n vss {wire_ff*cap_scale*1f}
 Cw_early_pu early_pu vss {wire_ff*cap_scale*1f}
 Cw_early_pd early_pd vss {wire_ff*cap_scale*1f}
@@ -85,9 +85,9 @@ Cw_hold_fu hold_fu vss {wire_ff*cap_scale*1f}
 Cw_hold_fd hold_fd vss {wire_ff*cap_scale*1f}
 Cw_hold_n hold_n vss {wire_ff*cap_scale*1f}
 Cw_hold hold vss {wire_ff*cap_scale*1f}
-Cw_fall_pu fall_pu vss {wire_ff*cap_scale*1f}
-Cw_fall_pd fall_pd vss {wire_ff*cap_scale*1f}
-Cw_fall_fu fall_fu vss {wire_ff*cap_scale*1f}
-Cw_fall_fd fall_fd vss {wire_ff*cap_scale*1f}
+Cw_out0_pu out0_pu vss {wire_ff*cap_scale*1f}
+Cw_out0_pd out0_pd vss {wire_ff*cap_scale*1f}
+Cw_out0_fu out0_fu vss {wire_ff*cap_scale*1f}
+Cw_out0_fd out0_fd vss {wire_ff*cap_scale*1f}
 Cw_q0_n q0_n vss {wire_ff*cap_scale*1f}
 .ends

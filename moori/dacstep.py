@@ -15,14 +15,14 @@ CLOCK_EDGE = 12e-12
 INPUT_EDGE = 20e-12
 SOURCE_OHMS = 1000
 COMMON_MODE = 0.525
-SPAN = 0.25
+SPAN = 0.3
 RESOLUTION = 0.2e-3
 POINTS = 9
 MAX_ROUNDS = 8
 FUZZ = 0.5e-3
 
-# The DAC's bias line takes several periods to reach its periodic steady state
-WARMUP = 8
+# Periods of the first level before the first tried one, so the DAC bias lines settle
+WARMUP = 2
 
 # Sample the outputs late in evaluation and just before the next edge
 DECIDE_AFTER = 54e-12
@@ -30,7 +30,8 @@ RESET_BEFORE = 8e-12
 
 STAND_IN = "stand-in diode, nmos_lvt nfin=1 at 2 uA"
 BIAS_GEN = "bias_gen with 20 uA into iref"
-LOAD = "surrogate inverter, nmos_rvt nfin=2 and pmos_rvt nfin=2"
+SELECT_LATCH = "select_latch on the plus inputs, sel high"
+SURROGATE = "surrogate inverter, nmos_rvt nfin=2 and pmos_rvt nfin=2"
 
 
 class DecisionError(spice.SimulationError):
@@ -57,22 +58,29 @@ def _ladder(levels):
 def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=COMMON_MODE, dvt=(0.0, 0.0)):
     """One transient that tries every input level of every code, one level per clock period.
 
-    plan is a list of (code, levels in volts). Each entry gets its own slicer, DAC and bias, and
-    the first level is held through the warm-up so that every tried level follows a real decision.
+    plan is a list of (code, levels in volts). Each entry gets its own slicer, DAC and load on one
+    shared bias, and the first level is held through the warm-up so that every tried level follows
+    a real decision.
     """
     circuits = Path(circuits).resolve()
     for name in ("slicer.sp", "offset_dac.sp"):
         if not (circuits / name).is_file():
             raise spice.SimulationError(f"{circuits / name} is missing")
     bias_file = circuits / "bias_gen.sp"
+    latch_file = circuits / "select_latch.sp"
     cycles = len(plan[0][1]) + WARMUP
     if any(len(levels) + WARMUP != cycles for _, levels in plan):
         raise ValueError("every code must try the same number of levels")
 
     lines = [header_text.rstrip(), f".include {circuits / 'slicer.sp'}",
              f".include {circuits / 'offset_dac.sp'}"]
+    for extra in (bias_file, latch_file):
+        if extra.is_file():
+            lines.append(f".include {extra}")
     if bias_file.is_file():
-        lines.append(f".include {bias_file}")
+        lines += ["Iref vdd iref 20u", "Xbias iref vbn1 vbn2 vbdac vdd 0 bias_gen"]
+    else:
+        lines += ["Iref vdd vbdac 2u", "Nref vbdac vbdac 0 0 nmos_lvt nfin=1"]
     lines += ["Vdd vdd 0 {vdd}",
               f"Vclk clks 0 pulse(0 {{vdd}} {FIRST_EDGE - CLOCK_EDGE / 2:.5e} {CLOCK_EDGE:.5e} "
               f"{CLOCK_EDGE:.5e} {PERIOD / 2 - CLOCK_EDGE:.5e} {PERIOD:.5e})"]
@@ -80,12 +88,6 @@ def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=COMMON_MODE,
     for j, (code, levels) in enumerate(plan):
         tried = [levels[0]] * WARMUP + list(levels)
         lines.append(f"* code {code}")
-        if bias_file.is_file():
-            lines.append(f"Iref{j} vdd iref{j} 20u")
-            lines.append(f"Xbias{j} iref{j} vbn1_{j} vbn2_{j} vbdac{j} vdd 0 bias_gen")
-        else:
-            lines.append(f"Iref{j} vdd vbdac{j} 2u")
-            lines.append(f"Nref{j} vbdac{j} vbdac{j} 0 0 nmos_lvt nfin=1")
         lines.append(f"Vp{j} srcp{j} 0 pwl({_ladder([common_mode + v / 2 for v in tried])})")
         lines.append(f"Vn{j} srcn{j} 0 pwl({_ladder([common_mode - v / 2 for v in tried])})")
         lines.append(f"Rp{j} srcp{j} inp{j} {{{SOURCE_OHMS}*res_scale}}")
@@ -96,10 +98,13 @@ def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=COMMON_MODE,
         bits = " ".join(f"b{j}_{i}" for i in range(7))
         lines.append(f"Xs{j} inp{j} inn{j} clk{j} outp{j} outn{j} dacp{j} dacn{j} vdd 0 slicer "
                      f"dvt_p={dvt[0]} dvt_n={dvt[1]}")
-        lines.append(f"Xd{j} {bits} vbdac{j} dacp{j} dacn{j} vdd 0 offset_dac")
-        for side in "pn":
-            lines.append(f"Nlp{side}{j} load{side}{j} out{side}{j} vdd vdd pmos_rvt nfin=2")
-            lines.append(f"Nln{side}{j} load{side}{j} out{side}{j} 0 0 nmos_rvt nfin=2")
+        lines.append(f"Xd{j} {bits} vbdac dacp{j} dacn{j} vdd 0 offset_dac")
+        if latch_file.is_file():
+            lines.append(f"Xl{j} outp{j} outn{j} 0 0 vdd 0 clk{j} loadp{j} loadn{j} vdd 0 select_latch")
+        else:
+            for side in "pn":
+                lines.append(f"Nlp{side}{j} load{side}{j} out{side}{j} vdd vdd pmos_rvt nfin=2")
+                lines.append(f"Nln{side}{j} load{side}{j} out{side}{j} 0 0 nmos_rvt nfin=2")
         for net in (f"inp{j}", f"inn{j}", f"clk{j}", f"outp{j}", f"outn{j}", f"dacp{j}",
                     f"dacn{j}", f"loadp{j}", f"loadn{j}"):
             lines.append(f"Cw_{net} {net} 0 {{wire_ff*cap_scale*1f}}")
@@ -210,7 +215,7 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
 
 
 def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mode=COMMON_MODE,
-               dvt=(0.0, 0.0)):
+               dvt=(0.0, 0.0), resolution=RESOLUTION):
     """Input differential voltage (mV) at which the slicer's decision flips, for each code."""
     codes = [int(c) for c in codes]
     for c in codes:
@@ -218,16 +223,21 @@ def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mo
     folder = Path(folder)
     runs = []
 
+    # One code a deck, because three or more slicers with their DACs and latches in one deck
+    # lose the operating point at ss 0 C
     def decide(plan):
-        name = f"dacstep_{len(runs)}"
-        text = deck(header_text, plan, circuits, common_mode, dvt)
-        _, log = spice.run(text, folder, name)
-        runs.append(name)
-        return read_decisions(log, plan)
+        rows = []
+        for entry in plan:
+            name = f"dacstep_{len(runs)}"
+            _, log = spice.run(deck(header_text, [entry], circuits, common_mode, dvt), folder, name)
+            runs.append(name)
+            rows += read_decisions(log, [entry])
+        return rows
 
-    found = bisect(decide, codes)
+    found = bisect(decide, codes, resolution=resolution)
     bias = BIAS_GEN if (Path(circuits) / "bias_gen.sp").is_file() else STAND_IN
-    return {"threshold_mv": {c: found[c] * 1e3 for c in codes}, "bias": bias, "load": LOAD,
+    load = SELECT_LATCH if (Path(circuits) / "select_latch.sp").is_file() else SURROGATE
+    return {"threshold_mv": {c: found[c] * 1e3 for c in codes}, "bias": bias, "load": load,
             "runs": len(runs)}
 
 
