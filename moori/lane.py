@@ -60,6 +60,23 @@ def cells_netlist(standins=()):
     return "\n".join(parts)
 
 
+def split_cells(cells, folder):
+    """Write each subcircuit of a netlist to its own file, so block runs use the same cells."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    current, lines = None, []
+    for line in cells.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current, lines = words[1], []
+        if current:
+            lines.append(line)
+        if words and words[0].lower() == ".ends" and current:
+            (folder / f"{current}.sp").write_text("\n".join(lines) + "\n")
+            current = None
+    return folder
+
+
 def channel_netlist(folder):
     from moori import channel
     path = Path(folder) / "channel.sp"
@@ -227,7 +244,8 @@ def run_lane(corner, cells, folder, dac_step_mv=None, vcm=None):
     insertion = clock_delay(corner, cells, channel, vcm, folder / "clock")
     if dac_step_mv is None:
         from moori import dacstep
-        dac_step_mv = dacstep.step_mv(corner.header, cells, folder / "dac")
+        cells_folder = split_cells(cells, folder / "cells")
+        dac_step_mv = dacstep.step_mv(corner.header, folder / "dac", circuits=cells_folder)["step_mv"]
     h1_code = int(round(h1 * 1e3 / dac_step_mv))
     h1_code = max(-64, min(63, h1_code))
     codes = {"pe": h1_code, "me": -h1_code, "po": h1_code, "mo": -h1_code}
