@@ -1,7 +1,7 @@
 * clock_divider
 .subckt clock_divider ck ckb rstb ck4 ck4b ck2 ck2b vdd vss
-* Both flip-flops run on ck, so ck4 and ck2 move one clock-to-q after a rising edge of ck and ck2 turns
-* where ck4 falls. The reset is synchronous, so ck must run while rstb is low.
+* Both flip-flops run on ck. ck2 turns on the ck edge where the half-rate flop falls, about 28 ps ahead of
+* ck4 at tt because ck4 goes through a delay line. The reset is synchronous, so ck must run while rstb is low.
 
 * half-rate master, clocked nand with reset
 Nhalf_pd half_mu half_sb vdd vdd pmos_lvt nfin=2 $ 62 ps to settle at 8 GHz, two fins is ample
@@ -35,7 +35,7 @@ Nhalf_pkcb half_sb ck half_bk vdd pmos_lvt nfin=1 $ keeper only holds the node
 Nhalf_nkcb half_sb ckb half_bj vss nmos_lvt nfin=1 $ keeper only holds the node
 Nhalf_nkb half_bj half_s vss vss nmos_lvt nfin=1 $ keeper only holds the node
 
-* quarter-rate toggle when ck4 is high
+* quarter-rate toggle while the half-rate flop is high
 Nmux_nt quarter_d half_s quarter_sb vss nmos_lvt nfin=1 $ drives only the master gates
 Nmux_pt quarter_d half_sb quarter_sb vdd pmos_lvt nfin=1 $ drives only the master gates
 Nmux_nh quarter_d half_sb quarter_s vss nmos_lvt nfin=1 $ drives only the master gates
@@ -56,7 +56,7 @@ Nquarter_nkc quarter_m ck quarter_mj vss nmos_lvt nfin=1 $ keeper only holds the
 Nquarter_nkf quarter_mj quarter_mb vss vss nmos_lvt nfin=1 $ keeper only holds the node
 
 * quarter-rate slave
-Nquarter_psp quarter_su quarter_m vdd vdd pmos_lvt nfin=3 $ same as the half-rate slave so ck2 and ck4 turn together
+Nquarter_psp quarter_su quarter_m vdd vdd pmos_lvt nfin=3 $ same as the half-rate slave
 Nquarter_psc quarter_s ckb quarter_su vdd pmos_lvt nfin=3 $ same as nquarter_psp
 Nquarter_nsc quarter_s ck quarter_sd vss nmos_lvt nfin=3 $ same as nquarter_psp
 Nquarter_nsp quarter_sd quarter_m vss vss nmos_lvt nfin=3 $ same as nquarter_psp
@@ -73,34 +73,34 @@ Nquarter_pkcb quarter_sb ck quarter_bk vdd pmos_lvt nfin=1 $ keeper only holds t
 Nquarter_nkcb quarter_sb ckb quarter_bj vss nmos_lvt nfin=1 $ keeper only holds the node
 Nquarter_nkb quarter_bj quarter_s vss vss nmos_lvt nfin=1 $ keeper only holds the node
 
-* ck4 delay
-* Six extra inverters put the first demux stage's sampling edges near the middle of the window that
-* the even and odd streams share. The latches decide about 20 ps before
-* the 50 % crossing of ck4, so ck4 lands near 45 ps after ck.
-Nd4a_p ck4_first half_sb vdd vdd pmos_lvt nfin=1 $ delay stage, light load on the slave
-Nd4a_n ck4_first half_sb vss vss nmos_lvt nfin=1 $ delay stage, light load on the slave
-Nd4b_p ck4_second ck4_first vdd vdd pmos_lvt nfin=1 $ delay stage
-Nd4b_n ck4_second ck4_first vss vss nmos_lvt nfin=1 $ delay stage
-Nd4c_p ck4_third ck4_second vdd vdd pmos_lvt nfin=1 $ delay stage
-Nd4c_n ck4_third ck4_second vss vss nmos_lvt nfin=1 $ delay stage
-Nd4i_p ck4_fourth ck4_third vdd vdd pmos_lvt nfin=1 $ delay stage
-Nd4i_n ck4_fourth ck4_third vss vss nmos_lvt nfin=1 $ delay stage
-Nd4j_p ck4_fifth ck4_fourth vdd vdd pmos_lvt nfin=1 $ delay stage
-Nd4j_n ck4_fifth ck4_fourth vss vss nmos_lvt nfin=1 $ delay stage
-Nd4d_p ck4_pre ck4_fifth vdd vdd pmos_lvt nfin=2 $ fanout of about 2 into the driver
-Nd4d_n ck4_pre ck4_fifth vss vss nmos_lvt nfin=2 $ fanout of about 2 into the driver
-Nd4e_p ck4b_first half_s vdd vdd pmos_lvt nfin=1 $ mirror of nd4a_p
-Nd4e_n ck4b_first half_s vss vss nmos_lvt nfin=1 $ mirror of nd4a_n
-Nd4f_p ck4b_second ck4b_first vdd vdd pmos_lvt nfin=1 $ mirror of nd4b_p
-Nd4f_n ck4b_second ck4b_first vss vss nmos_lvt nfin=1 $ mirror of nd4b_n
-Nd4g_p ck4b_third ck4b_second vdd vdd pmos_lvt nfin=1 $ mirror of nd4c_p
-Nd4g_n ck4b_third ck4b_second vss vss nmos_lvt nfin=1 $ mirror of nd4c_n
-Nd4k_p ck4b_fourth ck4b_third vdd vdd pmos_lvt nfin=1 $ mirror of nd4i_p
-Nd4k_n ck4b_fourth ck4b_third vss vss nmos_lvt nfin=1 $ mirror of nd4i_n
-Nd4l_p ck4b_fifth ck4b_fourth vdd vdd pmos_lvt nfin=1 $ mirror of nd4j_p
-Nd4l_n ck4b_fifth ck4b_fourth vss vss nmos_lvt nfin=1 $ mirror of nd4j_n
-Nd4h_p ck4b_pre ck4b_fifth vdd vdd pmos_lvt nfin=2 $ mirror of nd4d_p
-Nd4h_n ck4b_pre ck4b_fifth vss vss nmos_lvt nfin=2 $ mirror of nd4d_n
+* ck4 delay line
+* Six extra inverters put the first demux stage's sampling instant near the middle of the window that the
+* even and odd streams share. The demux latches decide 15 to 28 ps before the 50 % crossing of ck4, so ck4
+* lands about 45 ps after ck at tt.
+Nd4_1_p ck4_first half_sb vdd vdd pmos_lvt nfin=1 $ one fin gives the most delay per stage and loads the slave lightly
+Nd4_1_n ck4_first half_sb vss vss nmos_lvt nfin=1 $ one fin gives the most delay per stage and loads the slave lightly
+Nd4_2_p ck4_second ck4_first vdd vdd pmos_lvt nfin=1 $ one fin gives the most delay per stage
+Nd4_2_n ck4_second ck4_first vss vss nmos_lvt nfin=1 $ one fin gives the most delay per stage
+Nd4_3_p ck4_third ck4_second vdd vdd pmos_lvt nfin=1 $ one fin gives the most delay per stage
+Nd4_3_n ck4_third ck4_second vss vss nmos_lvt nfin=1 $ one fin gives the most delay per stage
+Nd4_4_p ck4_fourth ck4_third vdd vdd pmos_lvt nfin=1 $ one fin gives the most delay per stage
+Nd4_4_n ck4_fourth ck4_third vss vss nmos_lvt nfin=1 $ one fin gives the most delay per stage
+Nd4_5_p ck4_fifth ck4_fourth vdd vdd pmos_lvt nfin=1 $ one fin gives the most delay per stage
+Nd4_5_n ck4_fifth ck4_fourth vss vss nmos_lvt nfin=1 $ one fin gives the most delay per stage
+Nd4_6_p ck4_pre ck4_fifth vdd vdd pmos_lvt nfin=2 $ fanout of about 2 into the driver
+Nd4_6_n ck4_pre ck4_fifth vss vss nmos_lvt nfin=2 $ fanout of about 2 into the driver
+Nd4b_1_p ck4b_first half_s vdd vdd pmos_lvt nfin=1 $ mirror of nd4_1_p
+Nd4b_1_n ck4b_first half_s vss vss nmos_lvt nfin=1 $ mirror of nd4_1_n
+Nd4b_2_p ck4b_second ck4b_first vdd vdd pmos_lvt nfin=1 $ mirror of nd4_2_p
+Nd4b_2_n ck4b_second ck4b_first vss vss nmos_lvt nfin=1 $ mirror of nd4_2_n
+Nd4b_3_p ck4b_third ck4b_second vdd vdd pmos_lvt nfin=1 $ mirror of nd4_3_p
+Nd4b_3_n ck4b_third ck4b_second vss vss nmos_lvt nfin=1 $ mirror of nd4_3_n
+Nd4b_4_p ck4b_fourth ck4b_third vdd vdd pmos_lvt nfin=1 $ mirror of nd4_4_p
+Nd4b_4_n ck4b_fourth ck4b_third vss vss nmos_lvt nfin=1 $ mirror of nd4_4_n
+Nd4b_5_p ck4b_fifth ck4b_fourth vdd vdd pmos_lvt nfin=1 $ mirror of nd4_5_p
+Nd4b_5_n ck4b_fifth ck4b_fourth vss vss nmos_lvt nfin=1 $ mirror of nd4_5_n
+Nd4b_6_p ck4b_pre ck4b_fifth vdd vdd pmos_lvt nfin=2 $ mirror of nd4_6_p
+Nd4b_6_n ck4b_pre ck4b_fifth vss vss nmos_lvt nfin=2 $ mirror of nd4_6_n
 
 * output drivers
 Nck4_p ck4 ck4_pre vdd vdd pmos_lvt nfin=4 $ about 30 fins of demux clock pins plus wire

@@ -149,7 +149,9 @@ def _clock_sources(vdd, delay, run_clock=True):
 
 
 def _control(stop, vectors, extra=""):
-    return (f".tran 1p {stop:.4e}\n.control\nset wr_singlescale\noption interp\nrun\n{extra}"
+    # KLU runs the lane about a fifth faster than Sparse with the same waveforms. A maximum step
+    # above 1 ps ends ASAP7 runs early with exit code 0, so the step stays at 1 ps.
+    return (f".options klu\n.tran 1p {stop:.4e}\n.control\nset wr_singlescale\noption interp\nrun\n{extra}"
             f"wrdata wave.txt {' '.join(vectors)}\necho moori_run_complete\n.endc\n.end\n")
 
 
@@ -161,7 +163,7 @@ def pulse_response(corner, cells, channel, vcm, folder):
     The clocks stand still, so no slicer kicks back into the CTLE during the run.
     """
     t0 = 300e-12
-    stop = t0 + 60 * UI
+    stop = t0 + 48 * UI
     times = [0.0, t0, t0 + TX_EDGE, t0 + UI, t0 + UI + TX_EDGE, stop]
     vals = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0]
     half = TX_SWING / 2
@@ -173,7 +175,7 @@ def pulse_response(corner, cells, channel, vcm, folder):
             + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS})
             + _control(stop, ["v(padp,padn)", "v(xrx.sp,xrx.sn)"]))
     spice.run(deck, folder, "pulse")
-    wave = spice.read_wrdata(Path(folder) / "wave.txt", ["pad", "slicer_in"])
+    wave = spice.read_wrdata(Path(folder) / "wave.txt", ["pad", "slicer_in"], until=stop)
     t = wave["time"] - t0
     idle = np.interp(-20e-12, t, wave["slicer_in"])
     return t, wave["slicer_in"] - idle
@@ -188,8 +190,9 @@ def clock_delay(corner, cells, channel, vcm, folder):
             + "Vrstb rstb 0 0\nVcal cal_short 0 0\n"
             + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS})
             + _control(delay + 8 * UI, ["v(ckp)", "v(xrx.ck)"]))
+    stop = delay + 8 * UI
     spice.run(deck, folder, "clock")
-    wave = spice.read_wrdata(Path(folder) / "wave.txt", ["ckp", "ck"])
+    wave = spice.read_wrdata(Path(folder) / "wave.txt", ["ckp", "ck"], until=stop)
     pin = measure.crossings(wave["time"], wave["ckp"], corner.vdd / 2, rising=True)
     slicer = measure.crossings(wave["time"], wave["ck"], corner.vdd / 2, rising=True)
     pin, slicer = pin[pin > delay + 2 * UI], slicer[slicer > delay + 2 * UI]
@@ -258,7 +261,7 @@ def run_lane(corner, cells, folder, dac_step_mv=None, vcm=None):
     deck = lane_deck(corner, cells, channel, vcm, clock_src_delay, codes, mismatch, bits, t0)
     spice.run(deck, folder / "lane", "lane")
     names = ["pad", "slicer_in", "ck2"] + [f"d{i}" for i in range(8)] + ["idd"]
-    wave = spice.read_wrdata(folder / "lane" / "wave.txt", names)
+    wave = spice.read_wrdata(folder / "lane" / "wave.txt", names, until=t0 + LANE_UI * UI)
     tt = wave["time"]
 
     # Pad delay: the first transition (bit 7) reaching the pad

@@ -19,7 +19,7 @@ CORNERS = {
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(" + _NUMBER + r")(?:\s|$)")
 _FAILURES = ("timestep too small", "simulation(s) aborted", "run simulation(s) aborted",
-             "error:", "fatal", "singular matrix: check node", "no such vector")
+             "error:", "fatal", "no such vector")
 
 
 class SimulationError(RuntimeError):
@@ -97,8 +97,12 @@ def run(deck, folder, name="deck", timeout=3600):
     return parse_figures(text), text
 
 
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file written with `set wr_singlescale` into a dict of arrays."""
+def read_wrdata(path, names, until=None):
+    """Read an ngspice wrdata file written with `set wr_singlescale` into a dict of arrays.
+
+    With until, the file must reach that time: an ASAP7 run can stop early, print its
+    completion and exit 0, and only the short waveform shows it.
+    """
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise SimulationError(f"waveform file {path} is missing or empty")
@@ -111,6 +115,9 @@ def read_wrdata(path, names):
                               f"expected time and {len(names)}")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"waveform file {path} holds values that are not numbers")
+    if until is not None and data[-1, 0] < until - 1e-12:
+        raise SimulationError(f"waveform file {path} ends at {data[-1, 0]:.4e} s, "
+                              f"before the run's stop time {until:.4e} s")
     out = {"time": data[:, 0]}
     for i, n in enumerate(names):
         out[n] = data[:, i + 1]

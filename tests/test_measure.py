@@ -210,3 +210,9 @@ def test_waveform_file_with_wrong_columns_fails():
         spice.read_wrdata(CASES / "two_signals.txt", ["a", "b", "c"])
     data = spice.read_wrdata(CASES / "two_signals.txt", ["a", "b"])
     assert data["b"][1] == pytest.approx(0.3)
+
+
+def test_waveform_that_stops_early_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(CASES / "two_signals.txt", ["a", "b"], until=5e-12)
+    spice.read_wrdata(CASES / "two_signals.txt", ["a", "b"], until=1e-12)
