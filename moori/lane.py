@@ -23,7 +23,7 @@ TX_EDGE = 20e-12
 PAD_CAP = 150e-15
 IREF = 20e-6
 CLOCK_EDGE = 12e-12
-RESET_RELEASE = 200e-12
+RESET_RELEASE = 600e-12
 WORD_ORDER = list(range(8))          # d0 holds a word's earliest bit
 SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
 
@@ -140,7 +140,7 @@ def _tx_sources(levels, t0):
 
 def _clock_sources(vdd, delay, run_clock=True):
     if not run_clock:
-        return "Vckp ckps 0 0\nVckn ckns 0 {vdd}\nRckp ckps ckp 50\nRckn ckns ckn 50\n"
+        return "Vckp ckps 0 0\nVckn ckns 0 0\nRckp ckps ckp 50\nRckn ckns ckn 50\n"
     period = 2 * UI
     width = UI - CLOCK_EDGE
     return (f"Vckp ckps 0 PULSE(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})\n"
@@ -151,7 +151,11 @@ def _clock_sources(vdd, delay, run_clock=True):
 def _control(stop, vectors, extra=""):
     # KLU runs the lane about a fifth faster than Sparse with the same waveforms. A maximum step
     # above 1 ps ends ASAP7 runs early with exit code 0, so the step stays at 1 ps.
-    return (f".options klu\n.tran 1p {stop:.4e}\n.control\nset wr_singlescale\noption interp\nrun\n{extra}"
+    # A stop time on a source breakpoint can end in "timestep too small" at the very last step,
+    # so every run goes on 0.7 ps past its stop. The operating point of the whole slice fails
+    # at ss 0 C and ff whatever the solver and stepping, so every run starts from zero (uic)
+    # and its benches leave the circuit time to settle.
+    return (f".options klu\n.tran 1p {stop + 0.7e-12:.5e} uic\n.control\nset wr_singlescale\noption interp\nrun\n{extra}"
             f"wrdata wave.txt {' '.join(vectors)}\necho moori_run_complete\n.endc\n.end\n")
 
 
@@ -160,11 +164,13 @@ def _control(stop, vectors, extra=""):
 def pulse_response(corner, cells, channel, vcm, folder):
     """Response at the slicer input to one 1 UI pulse at the real swing, minus the idle level.
 
-    The clocks stand still, so no slicer kicks back into the CTLE during the run.
+    Both clocks stand low, so every slicer rests in reset and none kicks back into the CTLE.
+    The pulse leaves after 2.5 ns, when the line, the pads and the bias have settled from the
+    run's zero start.
     """
-    t0 = 300e-12
+    t0 = 2.5e-9
     stop = t0 + 48 * UI
-    times = [0.0, t0, t0 + TX_EDGE, t0 + UI, t0 + UI + TX_EDGE, stop]
+    times = [0.0, t0, t0 + TX_EDGE, t0 + UI, t0 + UI + TX_EDGE, stop + 1e-9]
     vals = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0]
     half = TX_SWING / 2
     deck = (_common(corner, cells, channel, vcm)
@@ -184,18 +190,19 @@ def pulse_response(corner, cells, channel, vcm, folder):
 def clock_delay(corner, cells, channel, vcm, folder):
     """Bench clock pin to the even slicers' clock, rising at vdd/2, through the real load."""
     delay = 100e-12
+    settle = delay + 8 * UI
     deck = (_common(corner, cells, channel, vcm)
             + "Vtxp txsp txcm 0\nVtxn txsn txcm 0\nVtxcm txcm 0 {vcm}\n"
             + _clock_sources(corner.vdd, delay)
             + "Vrstb rstb 0 0\nVcal cal_short 0 0\n"
             + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS})
-            + _control(delay + 8 * UI, ["v(ckp)", "v(xrx.ck)"]))
-    stop = delay + 8 * UI
+            + _control(settle + 4 * UI, ["v(ckp)", "v(xrx.ck)"]))
+    stop = settle + 4 * UI
     spice.run(deck, folder, "clock")
     wave = spice.read_wrdata(Path(folder) / "wave.txt", ["ckp", "ck"], until=stop)
     pin = measure.crossings(wave["time"], wave["ckp"], corner.vdd / 2, rising=True)
     slicer = measure.crossings(wave["time"], wave["ck"], corner.vdd / 2, rising=True)
-    pin, slicer = pin[pin > delay + 2 * UI], slicer[slicer > delay + 2 * UI]
+    pin, slicer = pin[pin > settle], slicer[slicer > settle]
     if len(pin) == 0 or len(slicer) == 0:
         raise measure.MeasurementError("the clock did not reach the slicers")
     return float(slicer[slicer > pin[0]][0] - pin[0])
