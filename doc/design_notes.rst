@@ -38,6 +38,32 @@ lane was run at tt after each swap (``python -m moori.lane --standin ...``).
      - + ctle_stage2
      - 0 / 160
      - 245.0
+   * - 5
+     - + clock_buffer
+     - 0 / 160
+     - 245.0
+   * - 6
+     - + slicer and offset_dac (as a pair, because the stand-in DAC feeds current into the
+       stand-in slicer's sense resistors, which the real slicer doesn't have)
+     - 0 / 160
+     - 244.8
+   * - 7
+     - + select_latch
+     - 0 / 160
+     - 244.8
+   * - 8
+     - + clock_divider
+     - 37 / 160
+     - 244.8
+   * - 9
+     - + demux_1to2 (every block on transistors)
+     - 0 / 160
+     - 244.8
+
+Step 8 failed because the stand-in demux samples at its clock edge, while the real demux
+decides 16 to 28 ps before it. The real divider delays ck4 by about 45 ps to centre the real
+demux, so the stand-in sampled on the select latches' transitions. With the real demux in
+step 9 the lane was clean again.
 
 Lane bench
 ----------
@@ -49,6 +75,21 @@ XSPICE stand-ins did nothing at first
 The supply current was read as part of a data bit
    ``wrdata ... v(d7) -i(vdd)`` is parsed as one expression, so the file had one column too
    few and the reader refused it. The current is now a vector of its own (``let idd``).
+
+A 2 ps maximum step ended the lane early with exit code 0
+   With ``.tran 1p 15n 0 2p`` the run stopped at 9.66 ns, printed its completion and exited 0.
+   The step stays at 1 ps, and every waveform is now checked to reach its run's stop time.
+
+The run ended in "timestep too small" at its very last step
+   The pulse deck stopped exactly on a source breakpoint. Every run now goes on 0.7 ps past
+   its stop time.
+
+The operating point of the whole slice failed at ss 0 C and ff
+   Once every device carried junction areas, neither Sparse nor KLU, gmin or source stepping
+   nor a 1 Tohm shunt found it ("trouble with node iref"). Every lane run now starts from zero
+   (``uic``): the pulse leaves at 2.5 ns, after the line, pads and bias have settled, the
+   clock delay is read after eight UI, the divider's reset is held for 600 ps with the clocks
+   running, and no bit is compared before 48 UI after data reaches the pads.
 
 Channel
 -------
@@ -104,3 +145,69 @@ The first cut had too little gain at the corners and too much noise
 
 A 350-fin stage-2 pair loaded stage 1 to a peak gain of 1.96 at ff
    240 fins fixed it.
+
+Slicer and offset DAC
+---------------------
+
+An unsigned two's complement DAC held the slicer out of reset
+   Code -1 sank 127 units from both nodes, more than the 1-fin reset devices could supply, so
+   the outputs never reset. The DAC is now sign-magnitude inside, the sign applied by pass
+   logic.
+
+Switches above hidden current sources moved the threshold the wrong way
+   Each switched-on cell added its internal capacitance to the integration node, which
+   cancelled and even reversed its current (code 31 gave +2.4 mV, code -32 gave +16.8 mV).
+   The unit drains now sit directly on the nodes and are switched at the gate, so the load is
+   the same at every code.
+
+The threshold drifted within a run
+   vbdac from the 2 uA diode carried about 500 fins of gate and settled over nanoseconds,
+   kicked by each decision. A local 2-fin mirror now feeds low-impedance local diodes.
+
+The DAC expanded at the top of its range
+   25 uA through 1 to 2 fin reset devices dropped the node about 0.1 V during reset, so code
+   63 gave more than 250 mV while code 32 gave 90 mV. The reset devices went to 8 fins and the
+   pair to 4.
+
+A steering DAC was worse
+   With a constant common-mode current the expansion reached 450 mV at code 63, so the DAC
+   sinks from one side only.
+
+The slicer looked 10 ps fast without junction areas
+   With them it took 49 ps at ss 105 C. slvt devices and a 6-fin tail brought it to 36 ps.
+
+Three slicers with DACs and latches in one deck lost the operating point at ss 0 C
+   The DAC step measurement runs one code a deck.
+
+Clock buffer
+------------
+
+The first cut was too slow and too sensitive to load
+   With 8-fin outputs the rising edge took 9.6 ps at tt, and with 12-fin outputs 2 fF more on
+   ck added 2 ps. The outputs went to 22 fins.
+
+The cross-coupled pair was too weak
+   At 1 fin it cut a 2 ps input skew only to 1.3 ps. At about 0.7 times the input nmos it
+   cuts it to 0.6 ps, for about 1 ps more delay.
+
+The duty cycle moved when the real slicers arrived
+   Their clock pins grew to 24 fins, mostly slvt pmos, and duty fell to 49.5 %. The input
+   stage was resized (nmos 8, pmos 9).
+
+Select latch, divider and demux
+-------------------------------
+
+The first select latch was too slow
+   Cross-coupled inverters as the only pull-up needed a second stage, and the rising output
+   took 22.2 ps at tt. One sel device a tap sign on shared tails, with nmos followers lifting
+   the rising output, brought it to 8.5 ps at tt and 10.3 ps at ss 0 C.
+
+The first demux stage sampled too early
+   ck4 came about 15 ps after ck, and the latch decides up to 28 ps before its clock
+   crossing, so the odd stream failed for select-latch delays of 70 ps. A 6-inverter lvt
+   delay line puts ck4 about 45 ps after ck. A first chain had an even inversion count that
+   flipped ck4, and a 4-inverter rvt version overshot to 52 ps.
+
+The divider's synchronous reset never acted in the first bench
+   The clocks started after rstb was released. The clocks must run while rstb is low, and the
+   lane starts them at time zero.

@@ -228,6 +228,22 @@ def sampling_phase(t, pulse, points=125):
 
 # The lane
 
+def first_fall_delay(t, pad, t0, arrived=0.02):
+    """Transmitter to pad delay of the first falling transition (PRBS7 bit 7).
+
+    The run starts from zero, so the differential only counts once the line has brought the
+    first bits' level (arrived, in volts) to the pad.
+    """
+    above = np.nonzero(pad > arrived)[0]
+    if len(above) == 0:
+        raise measure.MeasurementError("the data never reached the pad")
+    later = t >= t[above[0]]
+    falls = measure.crossings(t[later], pad[later], 0.0, rising=False)
+    if len(falls) == 0:
+        raise measure.MeasurementError("the data never crossed at the pad")
+    return float(falls[0] - (t0 + 7 * UI + TX_EDGE / 2))
+
+
 def lane_deck(corner, cells, channel, vcm, clock_src_delay, codes, mismatch, bits, t0):
     stop = t0 + len(bits) * UI
     return (_common(corner, cells, channel, vcm)
@@ -271,11 +287,7 @@ def run_lane(corner, cells, folder, dac_step_mv=None, vcm=None):
     wave = spice.read_wrdata(folder / "lane" / "wave.txt", names, until=t0 + LANE_UI * UI)
     tt = wave["time"]
 
-    # Pad delay: the first transition (bit 7) reaching the pad
-    falls = measure.crossings(tt, wave["pad"], 0.0, rising=False)
-    if len(falls) == 0:
-        raise measure.MeasurementError("the data never crossed at the pad")
-    pad_delay = falls[0] - (t0 + 7 * UI + TX_EDGE / 2)
+    pad_delay = first_fall_delay(tt, wave["pad"], t0)
     start_time = t0 + pad_delay + START_UI * UI
 
     edges, words = measure.sample_words(tt, [wave[f"d{i}"] for i in range(8)], wave["ck2"],
