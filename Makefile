@@ -26,9 +26,9 @@ sizes: tables
 channel: venv
 	$(PY) -m moori.channel --out build/channel --plot build/channel/channel_loss.png
 
-# the lane at one corner, with its eye plot
+# the lane at one corner; its eye plot goes to doc/
 lane: venv
-	$(PY) benches/lane.py --corner $(CORNER) --folder build/lane/$(CORNER) --plot build/lane/$(CORNER)/eye.png
+	$(PY) benches/lane.py --corner $(CORNER) --folder build/lane/$(CORNER) --plot doc/lane_eye_$(CORNER).png
 
 test: venv tables channel
 	$(PY) -m pytest -q tests

@@ -5,7 +5,7 @@ Moori receives 16 Gb/s NRZ through a lossy channel and hands 8 bits at 2 GHz to 
 sheet gives the receiver's figures and the block figures behind them. Every figure is from
 ngspice on the schematic (ASAP7 models, junction areas on every device, 0.15 fF of wire on
 every net) unless it says otherwise. Lane figures come from the lane bench in
-``signoff run signoff/moori.toml``. Block figures come from the block runs made while each
+``signoff run signoff/moori.toml`` and are in the README's results table. Block figures come from the block runs made while each
 block was designed, which are not kept in the project, and will move into the project's own
 benches (slicer, offset, model) as those are built.
 

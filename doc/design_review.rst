@@ -46,21 +46,23 @@ First review
      - The sampling delay is taken from the bench's clock pins through clock_buffer with its
        real load, at each corner.
      - The lane runs the clock path through rx_slice at its corner and places the clock on
-       the pulse response's best phase less that delay (``clock_insertion_ps``). The model
-       bench will print it too (pending row ``model_bench``).
+       the pulse response's best phase less that delay (``clock_insertion_ps``: 14.6 ps at
+       tt, 16.8 and 17.8 ps at ss 0 and 105 C, 12.6 ps at ff). The model bench will print it
+       too (pending row ``model_bench``).
    * - R4
      - 175 UI less the channel, the latency and a word leaves only 105 to 121 bits.
      - blocks the bits rows
      - 240 UI, comparing only bits that left the demux after 48 UI of start-up at the pad.
-     - The lane's ``prbs_bits`` (row prbs_typical_bits).
+     - The lane's ``prbs_bits`` (rows prbs_typical_bits and prbs_corners_bits): 160 bits at
+       every corner.
    * - R5
      - 45 + 12 + 5 ps closed the unrolled tap's loop with 0.5 ps to spare.
      - risks prbs_corners at ss
      - Slicer design target 40 ps at 20 mV, a duty-cycle allowance and 5 ps of margin.
      - The slicer's resolve time was run at 10 and 20 mV at ss 0 C and 105 C while it was
        designed (36.0 ps at 20 mV, 38.5 ps at 10 mV, ss 105 C). The slicer bench that will
-       hold the row is not built yet (pending row ``slicer_bench``). The lane runs at ss 0 C
-       in sign-off.
+       hold the row is not built yet (pending row ``slicer_bench``). The lane at ss 0 C in
+       sign-off made no error in 160 bits.
    * - R6
      - At 0.665 V low-overdrive analog devices of this kit may be slower cold than hot.
      - risks the datasheet rows

@@ -24,6 +24,7 @@ PAD_CAP = 150e-15
 IREF = 20e-6
 CLOCK_EDGE = 12e-12
 RESET_RELEASE = 600e-12
+CTLE_INPUT_CM = 0.45               # the transmitter's common mode
 WORD_ORDER = list(range(8))          # d0 holds a word's earliest bit
 SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
 
@@ -318,7 +319,7 @@ def run_lane(corner, cells, folder, dac_step_mv=None, vcm=None):
         "energy_pj_per_bit": energy,
         "pulse_h0_mv": h0 * 1e3,
         "pulse_h1_mv": h1 * 1e3,
-        "model_inner_eye_mv": 2 * inner * 1e3,
+        "pulse_inner_eye_mv": 2 * inner * 1e3,
         "sampling_offset_ps": offset * 1e12,
         "clock_insertion_ps": insertion * 1e12,
         "dac_step_mv": dac_step_mv,
@@ -329,10 +330,8 @@ def run_lane(corner, cells, folder, dac_step_mv=None, vcm=None):
             phases=phases, wrong=wrong)
 
 
-CTLE_INPUT_CM = 0.45
 
-
-def plot_eye(result, path):
+def plot_eye(result, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -345,6 +344,7 @@ def plot_eye(result, path):
     ax.set_xlabel("time from sampling instant (UI)")
     ax.set_ylabel("slicer input (mV)")
     ax.set_xlim(-1, 1)
+    ax.set_title(title, fontsize=9)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path)
@@ -370,7 +370,7 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot:
-        plot_eye(result, args.plot)
+        plot_eye(result, args.plot, f"Slicer input, transistor lane at {corner.name} (schematic)")
     return 0
 
 

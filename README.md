@@ -41,23 +41,34 @@ subcircuit simulated in ngspice with junction areas and estimated wire loads.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (no layout is drawn on ASAP7), at the
-typical corner (0.7 V, 25 C), with 0.15 fF of wire on every net, from the run named beside it.
-The DAC codes in the lane come from a plain stand-in until the logic and the model land: the
-trims are 0 with no mismatch drawn, and the h1 code is h1 from the lane's own pulse response
-divided by the DAC step that the lane measures at its corner. A short run proves no low error
-rate, and ngspice's devices are silent in transient, so the PRBS figure is a count of bits.
+Every figure below comes from ngspice on the schematic (no layout is drawn on ASAP7), with
+junction areas on every device and 0.15 fF of wire on every net, from the lane bench in
+`signoff run signoff/moori.toml` at the corner named. The DAC codes in the lane come from a
+plain stand-in until the logic and the model land: the trims are 0 with no mismatch drawn, and
+the h1 code is h1 from the lane's own pulse response divided by the DAC step that the lane
+measures at its corner. A short run proves no low error rate, and ngspice's devices are silent
+in transient, so the PRBS figures are counts of bits.
 
-| figure | value | limit | source and run |
-|---|---|---|---|
-| PRBS7 errors / bits compared | RESULT_ERRORS / RESULT_BITS | 0 / at least 127 | schematic, `signoff run` lane at tt |
-| conditional eye height at the slicer input | RESULT_EYE mVppd | at least 40 (at ss) | schematic, lane at tt |
-| eye width there | RESULT_WIDTH UI | at least 0.35 (at ss) | schematic, lane at tt |
-| latency, pad to the ck2 edge | RESULT_LATENCY UI | at most 16 (at ss) | schematic, lane at tt |
-| energy, clock buffer included | RESULT_ENERGY pJ/bit | at most 0.6 | schematic, lane at tt |
+| figure | tt | ss 0 C | ss 105 C | ff 0 C | limit |
+|---|---|---|---|---|---|
+| PRBS7 errors / bits compared | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 | 0 / at least 127 |
+| conditional eye height at the slicer input (mVppd) | 245.8 | 311.4 | 253.6 | 185.2 | at least 40 at ss |
+| eye width there (UI) | 0.95 | 0.91 | 0.92 | 0.97 | at least 0.35 at ss |
+| latency, pad to the ck2 edge (UI) | 10.5 | 14.6 | 14.7 | 10.5 | at most 16 at ss |
+| energy, clock buffer included (pJ/bit) | 0.091 | 0.077 | 0.083 | 0.105 | at most 0.6 at tt |
+| cursor h0 / h1 at the slicer input (mV) | 130.4 / 10.4 | 174.2 / 7.3 | 142.1 / 13.0 | 98.8 / 12.8 | |
+| clock insertion delay, bench pin to slicer clock (ps) | 14.6 | 16.8 | 17.8 | 12.6 | |
+| DAC step (mV per code) and h1 code | 2.15, 5 | 2.35, 3 | 3.23, 4 | 1.73, 7 | at most 3 mV per code |
 
-The rows at the slow and fast corners, the model, the logic and its flow are not built or not
-met yet. `signoff/pending` lists each, and CI prints it.
+The PRBS rows at the corners are met with the stand-in codes, not yet with codes that the
+logic trained on the model. The DAC step is over its 3 mV limit at ss 105 C, and its reach is
+short at ff 0 C (see the datasheet). With every wire load doubled at ss 105 C (a stretch run)
+the eye holds at 253 mVppd but 13 of 160 bits are wrong, all on the even phase. The lane costs
+about 450 CPU s a corner against a goal of 300. The slicer, offset and model benches, the
+model, the logic and its flow are not built yet. `signoff/pending` lists each open item, and
+CI prints it.
+
+![eye at tt](doc/lane_eye_tt.png)
 
 ## Tools and use
 
