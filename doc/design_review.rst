@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second
-review of the plan added five cases (S1 to S5). This table keeps each finding with its failing
+The plan was reviewed against the specification before design work (findings R1 to R8), and
+a second reading of the plan added five cases (S1 to S5). This table keeps each finding with its failing
 case, its severity, the fix and the test or run that covers it. Where the part that would
 cover a finding is not built yet, the row says so and names the bench that will cover it.
 Every part not built yet also stands in ``signoff/pending``.

@@ -64,7 +64,7 @@ The PRBS rows at the corners are met with the stand-in codes, not yet with codes
 logic trained on the model. The DAC step is over its 3 mV limit at ss 105 C, and its reach is
 short at ff 0 C (see the datasheet). With every wire load doubled at ss 105 C (a stretch run)
 the eye holds at 253 mVppd but 13 of 160 bits are wrong, all on the even phase. The lane costs
-about 450 CPU s a corner against a goal of 300. The slicer, offset and model benches, the
+420 to 490 CPU s a corner against a goal of 300. The slicer, offset and model benches, the
 model, the logic and its flow are not built yet. `signoff/pending` lists each open item, and
 CI prints it.
 
@@ -78,12 +78,14 @@ with numpy, scipy, matplotlib and pytest (installed into `build/venv` by make), 
 signed off. Until then the verdict is SIGNOFF OPEN, with every open item in `signoff/pending`.
 
 ```
-make lane        # the lane at tt, with its eye plot in build/lane/tt/eye.png
+make lane        # the lane at tt; writes its eye plot to doc/lane_eye_tt.png
 make check       # pytest, then signoff run signoff/moori.toml
 ```
 
 `make tables` sweeps the device tables into `build/tables`, `make sizes` prints the first-cut
-sizes from them, and `make channel` writes the channel netlist and its loss plot. CI runs
+sizes from them, and `make channel` writes the channel netlist and its loss plot. The two
+committed plots are generated: `doc/lane_eye_tt.png` by `make lane` and `doc/channel_loss.png`
+by `python -m moori.channel --out build/channel --plot doc/channel_loss.png`. CI runs
 `bash .ci/run`, which installs what it uses and calls `make check`.
 
 The behavioural stand-ins in `benches/standins` served the lane's bring-up only (see
