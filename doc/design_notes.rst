@@ -91,6 +91,11 @@ The operating point of the whole slice failed at ss 0 C and ff
    clock delay is read after eight UI, the divider's reset is held for 600 ps with the clocks
    running, and no bit is compared before 48 UI after data reaches the pads.
 
+The latency read 45 UI once runs started from zero
+   The pad delay came from the first falling zero crossing of the pad differential, and a
+   glitch of the zero start crossed first, so the delay came out 8 UI negative. The delay is
+   now taken from the first fall after the data's level has reached the pad (20 mV).
+
 Channel
 -------
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moori import measure, spice
+from moori import dacstep, measure, spice
 from moori.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,12 +35,11 @@ class Corner:
     def __init__(self, name):
         env = os.environ
         self.name = env.get("SIGNOFF_CORNER", name)
+        self.header = spice.header(self.name)
         if "SIGNOFF_HEADER" in env:
-            self.header = Path(env["SIGNOFF_HEADER"]).read_text()
             self.vdd = float(env["SIGNOFF_VDD"])
             self.temp = float(env["SIGNOFF_TEMP"])
         else:
-            self.header = spice.header(name)
             self.vdd = spice.CORNERS[name]["vdd"]
             self.temp = spice.CORNERS[name]["temp"]
 
@@ -87,13 +86,6 @@ def channel_netlist(folder):
 
 # Decks
 
-def _code_bits(code):
-    """Two's complement bits b0..b6 of a code in -64..63."""
-    if not -64 <= code <= 63:
-        raise ValueError(f"DAC code {code} is out of range")
-    return [(code >> i) & 1 for i in range(7)]
-
-
 def _common(corner, cells, channel, vcm):
     return (corner.header + cells + f"\n.include {ROOT / 'circuits' / 'rx_slice.sp'}\n"
             f".include {channel}\n"
@@ -111,7 +103,7 @@ def _slice_instance(codes, mismatch):
     names = {"pe": "cpe", "me": "cme", "po": "cpo", "mo": "cmo"}
     for s in SLICERS:
         ports += " " + " ".join(f"{names[s]}{i}" for i in range(7))
-        for i, bit in enumerate(_code_bits(codes[s])):
+        for i, bit in enumerate(dacstep.code_bits(codes[s])):
             lines.append(f"V{names[s]}{i} {names[s]}{i} 0 {{{'vdd' if bit else '0'}}}")
     ports += " d0 d1 d2 d3 d4 d5 d6 d7 ck2 vdd 0"
     params = " ".join(f"dvt_{s}_p={mismatch[s][0]} dvt_{s}_n={mismatch[s][1]}" for s in SLICERS)
@@ -139,7 +131,7 @@ def _tx_sources(levels, t0):
     return f"Vtxp txsp txcm {p}\nVtxn txsn txcm {n}\nVtxcm txcm 0 {{vcm}}\n"
 
 
-def _clock_sources(vdd, delay, run_clock=True):
+def _clock_sources(delay, run_clock=True):
     if not run_clock:
         return "Vckp ckps 0 0\nVckn ckns 0 0\nRckp ckps ckp 50\nRckn ckns ckn 50\n"
     period = 2 * UI
@@ -173,11 +165,11 @@ def pulse_response(corner, cells, channel, vcm, folder):
     stop = t0 + 48 * UI
     times = [0.0, t0, t0 + TX_EDGE, t0 + UI, t0 + UI + TX_EDGE, stop + 1e-9]
     vals = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0]
-    half = TX_SWING / 2
+    half = TX_SWING / 4
     deck = (_common(corner, cells, channel, vcm)
-            + f"Vtxp txsp txcm {_pwl(times, [half / 2 * v for v in vals])}\n"
-            + f"Vtxn txsn txcm {_pwl(times, [-half / 2 * v for v in vals])}\nVtxcm txcm 0 {{vcm}}\n"
-            + _clock_sources(corner.vdd, 0, run_clock=False)
+            + f"Vtxp txsp txcm {_pwl(times, [half * v for v in vals])}\n"
+            + f"Vtxn txsn txcm {_pwl(times, [-half * v for v in vals])}\nVtxcm txcm 0 {{vcm}}\n"
+            + _clock_sources(0, run_clock=False)
             + "Vrstb rstb 0 0\nVcal cal_short 0 0\n"
             + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS})
             + _control(stop, ["v(padp,padn)", "v(xrx.sp,xrx.sn)"]))
@@ -194,7 +186,7 @@ def clock_delay(corner, cells, channel, vcm, folder):
     settle = delay + 8 * UI
     deck = (_common(corner, cells, channel, vcm)
             + "Vtxp txsp txcm 0\nVtxn txsn txcm 0\nVtxcm txcm 0 {vcm}\n"
-            + _clock_sources(corner.vdd, delay)
+            + _clock_sources(delay)
             + "Vrstb rstb 0 0\nVcal cal_short 0 0\n"
             + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS})
             + _control(settle + 4 * UI, ["v(ckp)", "v(xrx.ck)"]))
@@ -249,7 +241,7 @@ def lane_deck(corner, cells, channel, vcm, clock_src_delay, codes, mismatch, bit
     stop = t0 + len(bits) * UI
     return (_common(corner, cells, channel, vcm)
             + _tx_sources([1.0 if b else -1.0 for b in bits], t0)
-            + _clock_sources(corner.vdd, clock_src_delay)
+            + _clock_sources(clock_src_delay)
             + f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})\n"
             + "Vcal cal_short 0 0\n"
             + _slice_instance(codes, mismatch)
@@ -270,7 +262,6 @@ def run_lane(corner, cells, folder, dac_step_mv=None, vcm=None):
     offset, h0, h1, inner = sampling_phase(t, pulse)
     insertion = clock_delay(corner, cells, channel, vcm, folder / "clock")
     if dac_step_mv is None:
-        from moori import dacstep
         cells_folder = split_cells(cells, folder / "cells")
         dac_step_mv = dacstep.step_mv(corner.header, folder / "dac", circuits=cells_folder)["step_mv"]
     h1_code = int(round(h1 * 1e3 / dac_step_mv))

@@ -6,16 +6,6 @@ from moori import lane
 UI = lane.UI
 
 
-def test_code_bits_twos_complement():
-    assert lane._code_bits(0) == [0] * 7
-    assert lane._code_bits(5) == [1, 0, 1, 0, 0, 0, 0]
-    assert lane._code_bits(-1) == [1] * 7
-    assert lane._code_bits(-64) == [0, 0, 0, 0, 0, 0, 1]
-    assert lane._code_bits(63) == [1, 1, 1, 1, 1, 1, 0]
-    with pytest.raises(ValueError):
-        lane._code_bits(64)
-
-
 def _pulse(h, t):
     """A pulse with taps h[k] at k UI after a cursor at 1 ns, linear between taps."""
     taps_t = 1e-9 + UI * np.arange(-2, len(h) - 2)
