@@ -13,6 +13,7 @@ DONE_MARK = "moori_run_complete"
 CORNERS = {
     "tt": dict(process="TT", vdd=0.70, temp=25, res_scale=1.0, cap_scale=1.0, wire_ff=0.15),
     "ss": dict(process="SS", vdd=0.665, temp=105, res_scale=1.2, cap_scale=1.1, wire_ff=0.15),
+    "ss_cold": dict(process="SS", vdd=0.665, temp=0, res_scale=1.2, cap_scale=1.1, wire_ff=0.15),
     "ff": dict(process="FF", vdd=0.735, temp=0, res_scale=0.8, cap_scale=0.9, wire_ff=0.15),
 }
 
