@@ -19,3 +19,27 @@ def self_sync_errors(bits):
     if len(r) < 8:
         raise ValueError("a PRBS7 check needs at least 8 bits")
     return r[7:] ^ r[1:-6] ^ r[:-7]
+
+
+def prbs31(count, seed=0x7FFFFFFF):
+    """PRBS31 (x^31 + x^28 + 1): b[n] = b[n-31] xor b[n-28], started from a 31-bit seed."""
+    if not 0 < seed < 1 << 31:
+        raise ValueError("a PRBS31 seed must be a nonzero 31-bit value")
+    bits = np.zeros(max(count, 31), dtype=np.int8)
+    bits[:31] = [(seed >> (30 - i)) & 1 for i in range(31)]
+
+    # 28 new bits at a time, because none of them depends on another of the same block
+    n = 31
+    while n < count:
+        m = min(28, count - n)
+        bits[n:n + m] = bits[n - 31:n - 31 + m] ^ bits[n - 28:n - 28 + m]
+        n += m
+    return bits[:count]
+
+
+def seed_of(bits):
+    """The seed that restarts a generator from these bits, earliest bit as the MSB."""
+    value = 0
+    for b in bits:
+        value = (value << 1) | int(b)
+    return value

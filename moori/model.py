@@ -1,0 +1,660 @@
+"""Link model of one corner, and the analog side of the logic bench."""
+
+import argparse
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.special import log_ndtr
+
+from moori import measure
+from moori.prbs import prbs7, prbs31, seed_of
+
+UI = 62.5e-12
+SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
+PLUS = {"pe": True, "me": False, "po": True, "mo": False}
+CODES = np.arange(-64, 64)
+PHASE_STEP = 0.1e-12
+PATTERNS = ("prbs7", "prbs31", "zeros")
+
+
+class ModelError(ValueError):
+    """Model input that is missing, garbled or out of range."""
+
+
+# Inputs
+
+def _check_pulse(t, v, name):
+    try:
+        t = np.asarray(t, dtype=float)
+        v = np.asarray(v, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name}: the pulse holds values that are not numbers") from None
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ModelError(f"{name}: the pulse needs time and voltage columns of equal length, two "
+                         f"rows at least")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ModelError(f"{name}: the pulse holds values that are not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ModelError(f"{name}: the pulse's time does not increase")
+    return t, v
+
+
+def read_pulse(path):
+    """Time (s) and slicer input (V, idle removed) of a pulse file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise ModelError(f"pulse file {path}: {exc.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise ModelError(f"{path}:{number}: expected two columns, found {len(words)}")
+        try:
+            rows.append((float(words[0]), float(words[1])))
+        except ValueError:
+            raise ModelError(f"{path}:{number}: '{line}' is not two numbers") from None
+    if not rows:
+        raise ModelError(f"pulse file {path} holds no data")
+    t, v = zip(*rows)
+    return _check_pulse(t, v, str(path))
+
+
+def write_pulse(path, t, v, note=""):
+    lines = [f"# {note}"] if note else []
+    lines.append("# time (s) from the pulse's start, slicer input (V) minus idle")
+    lines += [f"{a:.6e} {b:.6e}" for a, b in zip(t, v)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _is_number(value):
+    return not isinstance(value, bool) and \
+        isinstance(value, (int, float, np.integer, np.floating)) and math.isfinite(value)
+
+
+def _slicer_table(table, name):
+    if not isinstance(table, dict) or set(table) != set(SLICERS):
+        raise ModelError(f"{name} must name exactly the slicers {', '.join(SLICERS)}")
+    out = {}
+    for s in SLICERS:
+        value = table[s]
+        if not _is_number(value):
+            raise ModelError(f"{name}[{s}] = {value!r} is not a finite number")
+        out[s] = float(value)
+    return out
+
+
+@dataclass
+class ModelParams:
+    pulse_t: np.ndarray
+    pulse_v: np.ndarray
+    offset_mv: dict
+    step_mv: dict
+    clock_delay_s: float
+    noise_mv: float = 1.0
+    jitter_ps: float = 1.0
+    corner: str = "tt"
+    measured_noise_mv: float | None = None
+    source: str = ""
+
+    def __post_init__(self):
+        self.pulse_t, self.pulse_v = _check_pulse(self.pulse_t, self.pulse_v, "pulse")
+        self.offset_mv = _slicer_table(self.offset_mv, "offset_mv")
+        self.step_mv = _slicer_table(self.step_mv, "step_mv")
+        if any(step == 0 for step in self.step_mv.values()):
+            raise ModelError("a DAC step of zero leaves the threshold fixed")
+        for name in ("clock_delay_s", "noise_mv", "jitter_ps", "measured_noise_mv"):
+            value = getattr(self, name)
+            if value is None and name == "measured_noise_mv":
+                continue
+            if not _is_number(value):
+                raise ModelError(f"{name} = {value!r} is not a finite number")
+            if name != "clock_delay_s" and value < 0:
+                raise ModelError(f"{name} = {value} is negative")
+            setattr(self, name, float(value))
+        self.corner = str(self.corner)
+        self.source = str(self.source)
+
+    def threshold_mv(self, slicer, code):
+        return self.offset_mv[slicer] + self.step_mv[slicer] * code
+
+    def to_json(self, path):
+        data = {"corner": self.corner, "source": self.source, "clock_delay_s": self.clock_delay_s,
+                "noise_mv": self.noise_mv, "jitter_ps": self.jitter_ps,
+                "measured_noise_mv": self.measured_noise_mv,
+                "offset_mv": self.offset_mv, "step_mv": self.step_mv,
+                "pulse_t": self.pulse_t.tolist(), "pulse_v": self.pulse_v.tolist()}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        """Parameters from a JSON file that holds the pulse or names a pulse file beside it."""
+        path = Path(path)
+        try:
+            data = json.loads(path.read_text())
+        except OSError as exc:
+            raise ModelError(f"parameter file {path}: {exc.strerror}") from None
+        except json.JSONDecodeError as exc:
+            raise ModelError(f"parameter file {path} is not valid JSON: {exc}") from None
+        if not isinstance(data, dict):
+            raise ModelError(f"parameter file {path} does not hold an object")
+
+        allowed = {"corner", "source", "clock_delay_s", "noise_mv", "jitter_ps",
+                   "measured_noise_mv", "offset_mv", "step_mv", "pulse_t", "pulse_v", "pulse_file"}
+        unknown = set(data) - allowed
+        if unknown:
+            raise ModelError(f"parameter file {path} has unknown keys {sorted(unknown)}")
+        missing = {"offset_mv", "step_mv", "clock_delay_s"} - set(data)
+        if missing:
+            raise ModelError(f"parameter file {path} lacks {sorted(missing)}")
+
+        if "pulse_file" in data:
+            if "pulse_t" in data or "pulse_v" in data:
+                raise ModelError(f"parameter file {path} gives the pulse twice")
+            t, v = read_pulse(path.parent / data.pop("pulse_file"))
+        elif "pulse_t" in data and "pulse_v" in data:
+            t, v = data.pop("pulse_t"), data.pop("pulse_v")
+        else:
+            raise ModelError(f"parameter file {path} holds no pulse")
+        try:
+            return cls(pulse_t=t, pulse_v=v, **data)
+        except TypeError as exc:
+            raise ModelError(f"parameter file {path}: {exc}") from None
+
+
+# Taps
+
+def taps(t, v, phase_s):
+    """Pulse samples one UI apart with the cursor at phase_s, as (index k, mV).
+
+    Tap k is what a bit adds k UI after its own cursor, so h1 is k = 1 and precursors are
+    negative. Only samples inside the pulse's time span are kept.
+    """
+    if not t[0] <= phase_s <= t[-1]:
+        raise ModelError(f"sampling phase {phase_s:.4e} s lies outside the pulse")
+    first = -int(np.floor((phase_s - t[0]) / UI + 1e-9))
+    last = int(np.floor((t[-1] - phase_s) / UI + 1e-9))
+    k = np.arange(first, last + 1)
+    return k, np.interp(phase_s + k * UI, t, v) * 1e3
+
+
+def tap_slopes(t, v, phase_s):
+    """Slope of the pulse at each tap's instant, in mV/s."""
+    k, _ = taps(t, v, phase_s)
+    return k, np.interp(phase_s + k * UI, t, np.gradient(v, t)) * 1e3
+
+
+def _split(k, h):
+    h0 = float(h[k == 0][0]) if np.any(k == 0) else 0.0
+    h1 = float(h[k == 1][0]) if np.any(k == 1) else 0.0
+    rest = float(np.abs(h[(k != 0) & (k != 1)]).sum())
+    return h0, h1, rest
+
+
+def pd_levels(k, h):
+    """Peak distortion with the unrolled tap: {previous bit: (lowest 1, highest 0)} in mV."""
+    h0, h1, rest = _split(k, h)
+    return {1: (h0 + h1 - rest, -h0 + h1 + rest), 0: (h0 - h1 - rest, -h0 - h1 + rest)}
+
+
+def worst_patterns(k, h):
+    """The bit patterns that give the lowest 1 after a 1 and after a 0, as {k: bit}."""
+    out = {}
+    for previous in (1, 0):
+        bits = {int(i): int(value < 0) for i, value in zip(k, h) if i not in (0, 1)}
+        bits[0], bits[1] = 1, previous
+        out[previous] = dict(sorted(bits.items()))
+    return out
+
+
+def _phase_grid(centre):
+    """One UI of phases in PHASE_STEP steps with centre on the grid."""
+    count = int(round(UI / PHASE_STEP))
+    return centre + PHASE_STEP * (np.arange(count) - count // 2)
+
+
+def tap_matrix(t, v, phases):
+    """Taps (mV) and their slopes (mV/s) at many phases: (k, taps[phase, k], slopes[phase, k])."""
+    phases = np.asarray(phases, dtype=float)
+    first = -int(np.ceil((phases.max() - t[0]) / UI))
+    last = int(np.ceil((t[-1] - phases.min()) / UI))
+    k = np.arange(first, last + 1)
+    times = phases[:, None] + k[None, :] * UI
+    h = np.interp(times, t, v, left=0.0, right=0.0) * 1e3
+    slope = np.interp(times, t, np.gradient(v, t), left=0.0, right=0.0) * 1e3
+    return k, h, slope
+
+
+def pd_heights(k, h):
+    """Peak-distortion conditional eye height (mV) for each row of taps, h1 cancelled."""
+    h = np.atleast_2d(h)
+    h0 = h[:, k == 0].sum(axis=1)
+    rest = np.abs(h[:, (k != 0) & (k != 1)]).sum(axis=1)
+    return 2 * (h0 - rest)
+
+
+def best_phase(t, v=None):
+    """Cursor instant after the pulse's start at which the peak-distortion eye is widest open.
+
+    Takes a pulse (t, v) or ModelParams. The unrolled tap cancels h1, so h1 costs nothing here.
+    """
+    if v is None:
+        t, v = t.pulse_t, t.pulse_v
+    phases = _phase_grid(t[np.argmax(v)])
+    phases = phases[(phases >= t[0]) & (phases <= t[-1])]
+    k, h, _ = tap_matrix(t, v, phases)
+    return float(phases[np.argmax(pd_heights(k, h))])
+
+
+# Pattern levels
+
+def _symbols(bits):
+    return 2 * np.asarray(bits, dtype=float) - 1
+
+
+def pattern_matrix(k, bits):
+    """Symbols of a periodic pattern arranged so that taps @ matrix gives each bit's level."""
+    symbols = _symbols(bits)
+    n = np.arange(len(bits))
+    return symbols[(n[None, :] - k[:, None]) % len(bits)]
+
+
+def periodic_levels(k, h, bits):
+    """Noise-free slicer input (mV) at each bit of a periodic pattern, steady state."""
+    return np.asarray(h) @ pattern_matrix(k, bits)
+
+
+def superposition_levels(k, h):
+    """{previous bit: (lowest 1, highest 0)} in mV over the PRBS7 sequence."""
+    bits = prbs7(127)
+    levels = periodic_levels(k, h, bits)
+    cursor = np.arange(128) * UI
+    wrapped = np.concatenate([[bits[-1]], bits])
+    samples = np.concatenate([[levels[-1]], levels])
+    openings, middles = measure.conditional_openings(cursor, samples, cursor, wrapped, [0.0])
+    out = {}
+    for column, prev in enumerate((1, 0)):
+        half = openings[0, column] / 2
+        out[prev] = (float(middles[0, column] + half), float(middles[0, column] - half))
+    return out
+
+
+def class_levels(params, phase_s, pattern="prbs7"):
+    """Lowest 1 and highest 0 for each previous bit at one phase.
+
+    PRBS31 holds every pattern of up to 31 bits, so its bound is taken as peak distortion.
+    """
+    k, h = taps(params.pulse_t, params.pulse_v, phase_s)
+    if pattern == "prbs7":
+        return superposition_levels(k, h)
+    if pattern in ("worst", "prbs31"):
+        return pd_levels(k, h)
+    raise ValueError(f"no error-free range for pattern {pattern!r}")
+
+
+# Ideal thresholds
+
+def error_free_codes(params, phase_s=None, pattern="prbs7"):
+    """Noise-free error-free codes of each slicer with the select live.
+
+    The +h1 slicers see the bits after a 1 and the -h1 slicers the bits after a 0. The run is
+    kept to the DAC's codes and centred on what is left of it, and `cut` says a rail cut it.
+    """
+    phase_s = best_phase(params) if phase_s is None else phase_s
+    levels = class_levels(params, phase_s, pattern)
+    out = {}
+    for s in SLICERS:
+        lowest_one, highest_zero = levels[1 if PLUS[s] else 0]
+
+        def inside(code):
+            threshold = params.threshold_mv(s, code)
+            return (threshold > highest_zero) & (threshold < lowest_one)
+
+        good = CODES[inside(CODES)]
+        entry = {"opening_mv": (highest_zero, lowest_one), "low": None, "high": None,
+                 "centre": None, "code": None, "cut": False}
+        if len(good):
+            low, high = int(good.min()), int(good.max())
+            centre = 0.5 * (low + high)
+            entry.update(low=low, high=high, centre=centre, code=int(np.floor(centre + 0.5)),
+                         cut=bool(inside(high + 1) or inside(low - 1)))
+        out[s] = entry
+    return out
+
+
+def ideal_codes(params, phase_s=None, pattern="prbs7"):
+    """Centre code of each slicer's error-free run."""
+    found = error_free_codes(params, phase_s, pattern)
+    empty = [s for s in SLICERS if found[s]["code"] is None]
+    if empty:
+        raise ModelError(f"no error-free code for {', '.join(empty)}")
+    return {s: found[s]["code"] for s in SLICERS}
+
+
+# Eye, budgets and error rate
+
+def _class_masks(bits):
+    previous = np.roll(bits, 1)
+    return {prev: (bits == 1) & (previous == prev) for prev in (1, 0)}, \
+           {prev: (bits == 0) & (previous == prev) for prev in (1, 0)}
+
+
+def prbs7_heights(k, h):
+    """Conditional eye height (mV) over the PRBS7 sequence for each row of taps."""
+    bits = prbs7(127)
+    levels = np.atleast_2d(h) @ pattern_matrix(k, bits)
+    ones, zeros = _class_masks(bits)
+    return np.min([levels[:, ones[prev]].min(axis=1) - levels[:, zeros[prev]].max(axis=1)
+                   for prev in (1, 0)], axis=0)
+
+
+def _open_span(is_open, centre_index):
+    """Steps the open run around centre_index reaches (early, late); (0, 0) if closed there."""
+    if not is_open[centre_index]:
+        return 0, 0
+    early = late = 0
+    while centre_index - early - 1 >= 0 and is_open[centre_index - early - 1]:
+        early += 1
+    while centre_index + late + 1 < len(is_open) and is_open[centre_index + late + 1]:
+        late += 1
+    return early, late
+
+
+def slicer_margins(k, h, slope, thresholds, noise_mv, jitter_ps):
+    """Worst margin of each slicer over PRBS7 in its own class, and the error rate it gives.
+
+    Each bit's sigma is the noise and the jitter times that bit's own slope, so a bit on a
+    steep edge counts for more than one at the top of the eye. Returns, per slicer, the smallest
+    margin (mV), the smallest margin over sigma (q) and the sigma at that bit (mV).
+    """
+    bits = prbs7(127)
+    matrix = pattern_matrix(k, bits)
+    levels = np.asarray(h) @ matrix
+    slopes = np.asarray(slope) @ matrix
+    sigma = np.hypot(noise_mv, jitter_ps * 1e-12 * slopes)
+    ones, zeros = _class_masks(bits)
+    out = {}
+    for s in SLICERS:
+        prev = 1 if PLUS[s] else 0
+        member = ones[prev] | zeros[prev]
+        margin = np.where(bits == 1, levels - thresholds[s], thresholds[s] - levels)[member]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            q = np.where(sigma[member] > 0, margin / sigma[member], np.sign(margin) * np.inf)
+        worst = int(np.lexsort((margin, q))[0])
+        out[s] = {"margin_mv": float(margin.min()), "q": float(q[worst]),
+                  "sigma_mv": float(sigma[member][worst])}
+    return out
+
+
+def ber_log10(q):
+    """log10 of 0.5 erfc(q / sqrt 2), which holds its precision far past 1e-300."""
+    return float(log_ndtr(-q) / math.log(10))
+
+
+def ideal_thresholds(params, phase_s):
+    """Threshold (mV) of each slicer in the middle of its class's opening over PRBS7."""
+    levels = class_levels(params, phase_s, "prbs7")
+    return {s: 0.5 * sum(levels[1 if PLUS[s] else 0]) for s in SLICERS}
+
+
+def analyse(params, codes=None, phase_s=None):
+    """Figures of the link at one corner, from the pulse and the slicers' thresholds.
+
+    With codes the error rate is taken at the thresholds they set, else at the ideal ones.
+    """
+    t, v = params.pulse_t, params.pulse_v
+    phase = best_phase(params) if phase_s is None else float(phase_s)
+    k, h = taps(t, v, phase)
+    _, slope = tap_slopes(t, v, phase)
+    h0, h1, isi = _split(k, h)
+
+    # eyes over one UI around the sampling phase
+    phases = _phase_grid(phase)
+    centre = len(phases) // 2
+    kk, hh, _ = tap_matrix(t, v, phases)
+    heights = prbs7_heights(kk, hh)
+    pd = pd_heights(kk, hh)
+
+    figures = {
+        "sampling_phase_s": phase,
+        "clock_delay_s": params.clock_delay_s,
+        "clock_pin_delay_s": (phase - params.clock_delay_s) % (2 * UI),
+        "h0_mv": h0,
+        "h1_mv": h1,
+        "precursor_mv": float(np.abs(h[k < 0]).sum()),
+        "isi_mv": isi,
+        "eye_height_mv": float(heights.max()),
+        "eye_height_at_phase_mv": float(heights[centre]),
+        "eye_width_ui": float(np.mean(heights > 0)),
+        "pd_eye_height_mv": float(pd.max()),
+        "pd_eye_width_ui": float(np.mean(pd > 0)),
+        "cursor_slope_mv_per_ps": float(slope[k == 0][0]) * 1e-12,
+        "noise_mv": params.noise_mv,
+        "jitter_ps": params.jitter_ps,
+    }
+    figures["eye_width_ps"] = figures["eye_width_ui"] * UI * 1e12
+
+    # thresholds held where they are while the phase moves
+    ideal = ideal_thresholds(params, phase)
+    if codes is None:
+        thresholds = ideal
+    else:
+        for s in SLICERS:
+            if s not in codes or int(codes[s]) != codes[s] or not -64 <= codes[s] <= 63:
+                raise ModelError(f"code of {s} is missing or outside -64..63")
+        thresholds = {s: params.threshold_mv(s, codes[s]) for s in SLICERS}
+    bits = prbs7(127)
+    levels = hh @ pattern_matrix(kk, bits)
+    ones, zeros = _class_masks(bits)
+    is_open = np.ones(len(phases), dtype=bool)
+    for s in SLICERS:
+        prev = 1 if PLUS[s] else 0
+        is_open &= (levels[:, ones[prev]].min(axis=1) > thresholds[s]) & \
+                   (levels[:, zeros[prev]].max(axis=1) < thresholds[s])
+    early, late = _open_span(is_open, centre)
+
+    # The edge lies between the last open step and the first closed one, so each side gets
+    # half a step more than it counted.
+    if is_open[centre]:
+        early, late = [(steps + 0.5) * PHASE_STEP * 1e12 for steps in (early, late)]
+    figures["timing_margin_early_ps"] = float(early)
+    figures["timing_margin_late_ps"] = float(late)
+    figures["timing_margin_ps"] = float(min(early, late))
+    figures["eye_width_held_ui"] = (early + late) * 1e-12 / UI
+
+    # error rate at the worst slicer
+    def worst(thresholds, noise_mv):
+        margins = slicer_margins(k, h, slope, thresholds, noise_mv, params.jitter_ps)
+        return min(margins.values(), key=lambda m: (m["q"], m["margin_mv"]))
+
+    chosen = worst(thresholds, params.noise_mv)
+    figures["margin_mv"] = chosen["margin_mv"]
+    figures["sigma_mv"] = chosen["sigma_mv"]
+    figures["q"] = chosen["q"]
+    figures["ber_log10"] = ber_log10(chosen["q"])
+    figures["ber_log10_ideal"] = ber_log10(worst(ideal, params.noise_mv)["q"])
+    if params.measured_noise_mv is not None:
+        figures["ber_log10_measured_noise"] = \
+            ber_log10(worst(thresholds, params.measured_noise_mv)["q"])
+    for s in SLICERS:
+        figures[f"threshold_{s}_mv"] = thresholds[s]
+    return figures
+
+
+# The logic bench's analog side
+
+class _Pattern:
+    def __init__(self, name):
+        if name not in PATTERNS:
+            raise ValueError(f"pattern {name!r} is not one of {', '.join(PATTERNS)}")
+        self.name = name
+        self._last = np.zeros(0, dtype=np.int8)
+
+    def next(self, count):
+        if self.name == "zeros":
+            return np.zeros(count, dtype=np.int8)
+        length, generate = (7, prbs7) if self.name == "prbs7" else (31, prbs31)
+        if len(self._last) == 0:
+            bits = generate(count)
+        else:
+            bits = generate(count + length, seed=seed_of(self._last))[length:]
+        self._last = np.concatenate([self._last, bits])[-length:]
+        return bits
+
+
+class AnalogSide:
+    """Demux words from the superposed pulse, seeded noise and jitter, and each slicer's code.
+
+    Received bit n is the decision on sent_bits[n + lag_bits], and aligned_sent holds the sent
+    bits in step with every bit returned so far.
+    """
+
+    CHUNK = 4096
+
+    def __init__(self, params, pattern="prbs7", seed=1, phase_s=None, stuck=None):
+        self.params = params
+        self.phase_s = best_phase(params) if phase_s is None else float(phase_s)
+        self.pattern = pattern
+        self._source = _Pattern(pattern)
+        self._rng = np.random.default_rng(seed)
+
+        self.stuck = {}
+        for s, codes in (stuck or {}).items():
+            if s not in SLICERS:
+                raise ValueError(f"no slicer named {s!r}")
+            self.stuck[s] = {int(c) for c in codes}
+
+        k, h = taps(params.pulse_t, params.pulse_v, self.phase_s)
+        _, slope = tap_slopes(params.pulse_t, params.pulse_v, self.phase_s)
+        self._kmin, self._kmax = int(k.min()), int(k.max())
+        self._h = h
+        self._slope = slope
+        self.lag_bits = max(self._kmax, 0)
+        self._lead = max(-self._kmin, 0)
+
+        self._bits = np.zeros(0, dtype=np.int8)
+        self._input = np.zeros(0)
+        self._idle = np.zeros(0)
+        self._start = 0
+        self._used = 0
+        self._decided = 0
+        self._previous = 0
+        self.last_input_mv = np.zeros(8)
+
+    def _refill(self):
+        # Signal for UIs [n0, n0 + CHUNK), which needs bits up to n0 + CHUNK - 1 + lag + lead
+        n0 = self._start + len(self._input)
+        need = n0 + self.CHUNK + self.lag_bits + self._lead
+        if len(self._bits) < need:
+            self._bits = np.concatenate([self._bits, self._source.next(need - len(self._bits))])
+
+        first = n0 + self.lag_bits - self._kmax
+        segment = _symbols(self._bits[max(first, 0):n0 + self.CHUNK + self.lag_bits - self._kmin])
+        if first < 0:
+            segment = np.concatenate([np.zeros(-first), segment])
+        signal = np.convolve(segment, self._h, "valid")
+        slope = np.convolve(segment, self._slope, "valid")
+
+        noise = self._rng.standard_normal(self.CHUNK) * self.params.noise_mv
+        jitter = self._rng.standard_normal(self.CHUNK) * self.params.jitter_ps * 1e-12
+        self._input = np.concatenate([self._input[self._used:], signal + jitter * slope + noise])
+        self._idle = np.concatenate([self._idle[self._used:], noise])
+        self._start += self._used
+        self._used = 0
+
+    def word(self, codes, cal_short):
+        """The next 8 received bits, d0 earliest, for the given DAC codes."""
+        if not isinstance(codes, dict) or set(codes) != set(SLICERS):
+            raise ValueError(f"codes must name exactly the slicers {', '.join(SLICERS)}")
+        thresholds = {}
+        for s in SLICERS:
+            code = codes[s]
+            if int(code) != code or not -64 <= code <= 63:
+                raise ValueError(f"code {code!r} of {s} is outside -64..63")
+            thresholds[s] = self.params.threshold_mv(s, int(code))
+
+        if self._used + 8 > len(self._input):
+            self._refill()
+        source = self._idle if cal_short else self._input
+        levels = source[self._used:self._used + 8]
+        self._used += 8
+        self._decided += 8
+        self.last_input_mv = levels
+
+        even, odd = levels[0::2], levels[1::2]
+        plus = np.empty(8, dtype=bool)
+        minus = np.empty(8, dtype=bool)
+        plus[0::2], minus[0::2] = even > thresholds["pe"], even > thresholds["me"]
+        plus[1::2], minus[1::2] = odd > thresholds["po"], odd > thresholds["mo"]
+        for s, rows, where in (("pe", plus, slice(0, None, 2)), ("me", minus, slice(0, None, 2)),
+                               ("po", plus, slice(1, None, 2)), ("mo", minus, slice(1, None, 2))):
+            if codes[s] in self.stuck.get(s, ()):
+                rows[where] = False
+
+        out = []
+        previous = self._previous
+        for j in range(8):
+            previous = int(plus[j] if previous else minus[j])
+            out.append(previous)
+        self._previous = previous
+        return out
+
+    @property
+    def sent_bits(self):
+        """Every transmitted bit up to the newest one decided."""
+        return self._bits[:self._decided + self.lag_bits].copy()
+
+    @property
+    def aligned_sent(self):
+        return self._bits[self.lag_bits:self._decided + self.lag_bits].copy()
+
+
+# Command line
+
+def _parse_codes(text):
+    codes = {}
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        try:
+            codes[name.strip()] = int(value)
+        except ValueError:
+            raise ModelError(f"'{item}' is not slicer=code") from None
+    if set(codes) != set(SLICERS):
+        raise ModelError(f"codes must name exactly the slicers {', '.join(SLICERS)}")
+    return codes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m moori.model",
+                                     description="Link model figures of one corner.")
+    parser.add_argument("--params", required=True, help="parameter file (JSON)")
+    parser.add_argument("--codes", help="trained codes, for example pe=8,me=-12,po=2,mo=3")
+    parser.add_argument("--phase", type=float, help="sampling instant after the pulse's start (s)")
+    args = parser.parse_args(argv)
+    try:
+        params = ModelParams.from_json(args.params)
+        codes = _parse_codes(args.codes) if args.codes else None
+        figures = analyse(params, codes, args.phase)
+        runs = error_free_codes(params, figures["sampling_phase_s"])
+    except ModelError as exc:
+        raise SystemExit(f"model: {exc}") from None
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for s in SLICERS:
+        run = runs[s]
+        print(f"run_{s}_codes = {0 if run['low'] is None else run['high'] - run['low'] + 1}")
+        if run["code"] is not None:
+            print(f"code_{s} = {run['code']}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
