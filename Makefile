@@ -36,7 +36,24 @@ test: venv tables channel
 signoff: venv
 	signoff run signoff/moori.toml
 
-check: test signoff
+check: test lint signoff
 
 clean:
 	rm -rf build
+
+# rx_logic
+RTL := rtl/rx_prbs_pkg.sv rtl/rx_checker.sv rtl/rx_train.sv rtl/rx_regs.sv rtl/rx_logic.sv
+
+.PHONY: lint logic
+
+# Verilator's lint, then Yosys through slang and a generic synth that must leave no warning
+# (ABC's own notes are not Yosys warnings)
+lint:
+	verilator --lint-only -Wall --top-module rx_logic $(RTL)
+	mkdir -p build/lint
+	yosys -q -l build/lint/yosys.log -p "read_slang $(RTL) --top rx_logic; synth -top rx_logic; check -assert"
+	! grep "^Warning:" build/lint/yosys.log
+
+# the logic bench: cases in Icarus against the model
+logic: venv
+	$(PY) benches/logic.py

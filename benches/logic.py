@@ -1,0 +1,268 @@
+"""The logic bench: rx_logic in Icarus with the model as its analog side."""
+
+import argparse
+import os
+import resource
+import sys
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from moori import mismatch, model, rtl_sim  # noqa: E402
+from moori.rtl_sim import SLICERS  # noqa: E402
+
+CASES_DIR = ROOT / "tests" / "cases" / "logic"
+BENCH_DIR = Path(__file__).resolve().parent / "logic"
+UI = model.UI
+CURSOR = 3
+INJECTED_ERRORS = 48
+
+
+def corner_params(corner):
+    return model.ModelParams.from_json(CASES_DIR / f"{corner}.json")
+
+
+def seed_offsets():
+    return {s: (p - n) * 1e3 for s, (p, n) in mismatch.draw(1).items()}
+
+
+def tap_params(h0, h1, other, step=2.6, offsets=None, source="", noise_mv=1.0, jitter_ps=1.0):
+    """A pulse made of UI-spaced taps, cursor at CURSOR UI.
+
+    other maps a UI index relative to the cursor (not 0 or 1) to its tap in mV.
+    """
+    values = np.zeros(16)
+    values[CURSOR] = h0
+    values[CURSOR + 1] = h1
+    for k, value in other.items():
+        values[CURSOR + k] = value
+    return model.ModelParams(pulse_t=UI * np.arange(16), pulse_v=values * 1e-3,
+                             offset_mv=offsets or seed_offsets(),
+                             step_mv={s: step for s in SLICERS}, clock_delay_s=0.0,
+                             noise_mv=noise_mv, jitter_ps=jitter_ps,
+                             corner="taps", source=source or "UI-spaced taps for the logic bench")
+
+
+# Cases: each returns (passed, note) from its own run folder
+
+def near_ideal(result, ideal):
+    off = {s: result["codes"][s] - ideal[s] for s in SLICERS}
+    return all(abs(v) <= 1 for v in off.values()), off
+
+
+def clean_training(result, ideal, label):
+    close, off = near_ideal(result, ideal)
+    pins = result["pins"] == result["codes"]
+    ok = close and pins and result["training_failures"] == 0
+    return ok, (f"{label}: codes {result['codes']}, model centre {ideal}, off by {off}, "
+                f"failures {result['training_failures']}, {result['words_to_done']} words")
+
+
+def case_training(corner, folder):
+    params = corner_params(corner)
+    result = rtl_sim.train(params, folder)
+    return clean_training(result, model.ideal_codes(params), f"{corner} case file")
+
+
+# 25 mV of ISI beside h0 and h1
+OTHER_ISI = {-1: -5.0, 2: 10.0, 3: 6.0, 4: 4.0}
+
+
+def case_large_h1(folder):
+    params = tap_params(h0=60.0, h1=70.0, other=OTHER_ISI, source="h1 larger than half the eye")
+    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI)
+    ideal = model.ideal_codes(params, phase_s=CURSOR * UI)
+    return clean_training(result, ideal, "h0 60, h1 70, ISI 25 mV")
+
+
+def stuck_case():
+    """Narrow eye, and the -h1 slicers stuck at 0 below their clean runs.
+
+    At those coarse steps the stream is all zeros, which passes the self-synchronising check,
+    and that stretch is longer than the clean run. Codes -64 and -32 stay live, because
+    calibration parks the other phase at -64 and tries -32 on its way.
+    """
+    params = tap_params(h0=45.0, h1=30.0, other=OTHER_ISI, source="narrow eye with stuck -h1 slicers")
+    runs = model.error_free_codes(params, phase_s=CURSOR * UI)
+    stuck = {s: list(range(-63, min(runs[s]["low"] - 1, -32))) for s in ("me", "mo")}
+    return params, stuck
+
+
+def case_stuck(folder):
+    params, stuck = stuck_case()
+    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI, stuck=stuck)
+    ideal = model.ideal_codes(params, phase_s=CURSOR * UI)
+    return clean_training(result, ideal, f"me and mo stuck at 0 up to code {max(stuck['me'])}")
+
+
+def case_rail(folder):
+    """pe's run is cut by code 63 and keeps 39 codes, po keeps fewer than 17 and must fail.
+
+    Noise and jitter are cut to a fifth here, because they move only the inner edge of a cut run
+    and the expected centres come from the noise-free model.
+    """
+    offsets = seed_offsets()
+    offsets.update(pe=-30.0, po=-75.0)
+    params = tap_params(h0=80.0, h1=70.0, other=OTHER_ISI, step=1.8, offsets=offsets,
+                        source="runs cut by the DAC's rail", noise_mv=0.2, jitter_ps=0.2)
+    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI)
+    runs = model.error_free_codes(params, phase_s=CURSOR * UI)
+    notes, ok = [], not (result["lock_timeout"] or result["state_timeout"])
+    for s in SLICERS:
+        run = runs[s]
+        length = run["high"] - run["low"] + 1
+        fail = run["cut"] and length < 17
+        if fail:
+            good = result["h1_fail_slicers"][s]
+        else:
+            good = not result["h1_fail_slicers"][s] and abs(result["codes"][s] - run["code"]) <= 1
+        ok &= good and not result["cal_fail_slicers"][s]
+        notes.append(f"{s} run {run['low']}..{run['high']}{' cut' if run['cut'] else ''} "
+                     f"{'h1_fail expected' if fail else 'centre ' + str(run['code'])}, "
+                     f"got {'h1_fail' if result['h1_fail_slicers'][s] else result['codes'][s]}")
+    return ok, "; ".join(notes)
+
+
+def case_cal_fail(folder):
+    params = corner_params("tt")
+    params.offset_mv["pe"] = 250.0
+    result = rtl_sim.train(params, folder)
+    flags = result["cal_fail_slicers"]
+    ok = (flags == {"pe": True, "me": False, "po": False, "mo": False} and result["cal_fail"]
+          and not result["state_timeout"] and result["done"] and result["trims"]["pe"] == -64)
+    return ok, (f"pe offset 250 mV: cal_fail {flags}, trim pe {result['trims']['pe']}, "
+                f"state time-out {result['state_timeout']}, {result['words_to_done']} words")
+
+
+def case_no_h1(folder):
+    params = tap_params(h0=30.0, h1=10.0, other={-1: -10.0, 2: 20.0, 3: 10.0, 4: 5.0},
+                        source="closed eye")
+    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI)
+    ok = all(result["h1_fail_slicers"].values()) and result["h1_fail"] and result["done"] \
+        and not result["state_timeout"]
+    return ok, (f"closed eye: h1_fail {result['h1_fail_slicers']}, coarse_fail "
+                f"{result['coarse_fail']}, lock time-out {result['lock_timeout']}")
+
+
+def case_lock_timeout(folder):
+    result = rtl_sim.train(corner_params("tt"), folder, pattern="zeros")
+    ok = result["lock_timeout"] and result["done"] and not result["state_timeout"] \
+        and not result["locked"]
+    return ok, (f"transmitter stuck at 0: lock time-out {result['lock_timeout']}, locked "
+                f"{result['locked']}, {result['words_to_done']} words")
+
+
+def case_injected(folder):
+    params = corner_params("tt")
+    path = Path(folder).resolve()
+    path.mkdir(parents=True, exist_ok=True)
+    params.to_json(path / "params.json")
+    config = {"params": str(path / "params.json"), "seed": 1, "pattern": "prbs31",
+              "errors": INJECTED_ERRORS}
+    result = rtl_sim.simulate(path, "cases", "injected_errors", config, python_path=[BENCH_DIR])
+    trained = rtl_sim.summarize(result)
+    injected = result["injected"]
+    total = sum(injected.values())
+    counted = {s: result["after"][s] - result["before"][s] for s in SLICERS}
+    sync = result["after"]["sync_errors"] - result["before"]["sync_errors"]
+    clean_before = all(result["before"][s] == 0 for s in (*SLICERS, "sync_errors"))
+    ok = (trained["training_failures"] == 0 and clean_before and result["flips_left"] == 0
+          and total == INJECTED_ERRORS and counted == injected and sync == 3 * total)
+    return ok, (f"PRBS31: injected {injected}, counted {counted}, self-synchronising {sync} "
+                f"(3 per error), errors before injection {result['before']}")
+
+
+def case_registers(folder):
+    result = rtl_sim.simulate(folder, "cases", "registers", {}, python_path=[BENCH_DIR])
+    missed = [c for c in result["checks"] if not c["ok"]]
+    note = f"{len(result['checks'])} checks"
+    if missed:
+        note += "; missed: " + "; ".join(f"{c['name']} (got {c['got']}, want {c['want']})"
+                                          for c in missed)
+    return not missed and len(result["checks"]) > 0, note
+
+
+def case_reset(folder):
+    result = rtl_sim.simulate(folder, "cases", "reset_outputs", {}, python_path=[BENCH_DIR])
+    unknown = int(result["unknown_bits"])
+    bad = {k: v for part in ("in_reset", "after_reset") for k, v in result[part].items() if v}
+    return unknown == 0, f"unknown output bits {unknown}{', ' + str(bad) if bad else ''}", unknown
+
+
+CASES = {
+    "train_tt": lambda f: case_training("tt", f),
+    "train_ss": lambda f: case_training("ss", f),
+    "train_ff": lambda f: case_training("ff", f),
+    "large_h1": case_large_h1,
+    "stuck_coarse": case_stuck,
+    "rail_cut": case_rail,
+    "cal_fail": case_cal_fail,
+    "no_h1_code": case_no_h1,
+    "lock_timeout": case_lock_timeout,
+    "prbs31_injected": case_injected,
+    "registers": case_registers,
+    "reset": case_reset,
+}
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_case(name, folder):
+    """(name, passed, note, unknown reset bits or None, error text or None)."""
+    try:
+        out = CASES[name](Path(folder) / name)
+    except Exception as exc:  # a crash is reported by the caller, never counted as a pass
+        return name, False, "", None, f"{type(exc).__name__}: {exc}\n{traceback.format_exc()}"
+    unknown = out[2] if len(out) > 2 else None
+    return name, bool(out[0]), out[1], unknown, None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR")
+                        or str(ROOT / "build" / "work" / "logic"))
+    parser.add_argument("--case", action="append", choices=sorted(CASES))
+    parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
+    args = parser.parse_args(argv)
+    names = args.case or list(CASES)
+    folder = Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Threads are enough, because every case runs in its own simulator process
+    start = cpu_seconds()
+    with ThreadPoolExecutor(max(1, args.jobs)) as pool:
+        outcomes = list(pool.map(run_case, names, [folder] * len(names)))
+    print(f"logic bench: {cpu_seconds() - start:.1f} s CPU in all")
+
+    crashed = [o for o in outcomes if o[4]]
+    for name, passed, note, _, error in outcomes:
+        if error:
+            print(f"CRASH {name}: {error}", file=sys.stderr)
+        else:
+            print(f"{'pass' if passed else 'MISS'}  {name:16s} {note}")
+    if crashed:
+        print(f"logic bench: {len(crashed)} case(s) could not run", file=sys.stderr)
+        return 1
+    reset = [o[3] for o in outcomes if o[0] == "reset"]
+    if args.case is None and (len(reset) != 1 or reset[0] is None):
+        print("logic bench: the reset test left no count", file=sys.stderr)
+        return 1
+
+    print(f"failures = {sum(not o[1] for o in outcomes)}")
+    print(f"cases = {len(outcomes)}")
+    if reset and reset[0] is not None:
+        print(f"reset_unknown_bits = {reset[0]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

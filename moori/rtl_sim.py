@@ -1,0 +1,303 @@
+"""rx_logic in Icarus under cocotb, with the model's AnalogSide as the slicers and demux."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "rtl" / name for name in
+           ("rx_prbs_pkg.sv", "rx_checker.sv", "rx_train.sv", "rx_regs.sv", "rx_logic.sv")]
+TOP = "rx_logic"
+ICARUS_MAJOR = 13
+CK2_PS = 500
+SLICERS = ("pe", "me", "po", "mo")
+
+# Register map
+CONTROL, STATUS, TRIM, H1, CODES, OVERRIDE, COARSE, RUNS = range(8)
+SYNC_ERRORS, ERRORS_PE, ERRORS_ME, ERRORS_PO, ERRORS_MO, WORDS = range(8, 14)
+START, PRBS31, SKIP_CALIBRATION, CODE_OVERRIDE, CLEAR, CAL_SHORT_FORCE = (1 << i for i in range(6))
+
+# Words from start to done, far above what a bring-up with the default counts takes
+MAX_WORDS = 40000
+
+
+class RtlSimError(RuntimeError):
+    """A logic simulation that could not be built, did not run or left no result."""
+
+
+# Running Icarus
+
+def icarus_version():
+    try:
+        out = subprocess.run(["iverilog", "-V"], capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise RtlSimError(f"iverilog -V did not run: {exc}") from None
+    found = re.search(r"Icarus Verilog version (\d+)", out)
+    if not found:
+        raise RtlSimError("iverilog -V printed no version")
+    return int(found.group(1))
+
+
+def build(folder, parameters=None):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RtlSimError(f"{tool} is not on PATH")
+    version = icarus_version()
+    if version < ICARUS_MAJOR:
+        raise RtlSimError(f"{shutil.which('iverilog')} is Icarus {version}; the RTL needs "
+                          f"{ICARUS_MAJOR} or later")
+    missing = [str(p) for p in SOURCES if not p.is_file()]
+    if missing:
+        raise RtlSimError(f"RTL sources missing: {', '.join(missing)}")
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=folder / "sim_build",
+                     parameters=dict(parameters or {}), timescale=("1ps", "1ps"), always=True,
+                     log_file=folder / "build.log")
+    except (subprocess.CalledProcessError, RuntimeError, SystemExit, OSError) as exc:
+        raise RtlSimError(f"Icarus could not build {TOP}: {exc}; see {folder / 'build.log'}") from None
+    return runner
+
+
+def simulate(folder, module, testcase, config, parameters=None, python_path=()):
+    """Run one cocotb test on a fresh build and return the result it wrote."""
+    from cocotb_tools.runner import get_results
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    config_path = folder / "config.json"
+    result_path = folder / "result.json"
+    results_xml = folder / "results.xml"
+    for stale in (result_path, results_xml):
+        stale.unlink(missing_ok=True)
+    config_path.write_text(json.dumps(config, indent=1) + "\n")
+
+    runner = build(folder, parameters)
+    env = {"MOORI_RTL_CONFIG": str(config_path), "MOORI_RTL_RESULT": str(result_path)}
+    log = folder / "sim.log"
+
+    # The runner hands its own sys.path to the simulator's Python as PYTHONPATH. Paths are only
+    # ever added, so that runs in several threads see the same list.
+    for entry in (str(ROOT), *(str(Path(p).resolve()) for p in python_path)):
+        if entry not in sys.path:
+            sys.path.append(entry)
+    try:
+        runner.test(test_module=module, testcase=testcase, hdl_toplevel=TOP, test_dir=folder,
+                    extra_env=env, log_file=log, results_xml=results_xml)
+    except (subprocess.CalledProcessError, RuntimeError, SystemExit, OSError) as exc:
+        raise RtlSimError(f"the simulation of {testcase} failed ({exc}); see {log}") from None
+    try:
+        tests, failed = get_results(results_xml)
+    except RuntimeError as exc:
+        raise RtlSimError(f"{testcase} left no usable results: {exc}; see {log}") from None
+    if tests != 1 or failed:
+        raise RtlSimError(f"{testcase}: {failed} of {tests} cocotb tests failed; see {log}")
+    try:
+        return json.loads(result_path.read_text())
+    except (OSError, json.JSONDecodeError) as exc:
+        raise RtlSimError(f"{testcase} left no readable result at {result_path}: {exc}") from None
+
+
+def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, parameters=None):
+    """Bring-up of rx_logic against AnalogSide(params): final codes, trims, h1 codes and flags.
+
+    cal_fail and h1_fail are the status flags, and cal_fail_slicers and h1_fail_slicers hold them
+    per slicer. training_failures counts the slicers whose calibration or h1 search did not
+    converge, and a lock time-out or a state time-out fails all four.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = folder / "params.json"
+    params.to_json(params_path)
+    config = {"params": str(params_path), "seed": int(seed), "pattern": pattern,
+              "phase_s": phase_s, "stuck": {s: sorted(int(c) for c in codes)
+                                            for s, codes in (stuck or {}).items()}}
+    result = simulate(folder, "moori.rtl_sim", "bring_up", config, parameters)
+    return summarize(result)
+
+
+def summarize(result):
+    failed = {s for s in SLICERS if result["cal_fail_slicers"][s] or result["h1_fail_slicers"][s]}
+    if result["lock_timeout"] or result["state_timeout"] or not result["done"]:
+        failed = set(SLICERS)
+    out = dict(result)
+    out["training_failures"] = len(failed)
+    return out
+
+
+# cocotb side
+
+def signed_byte(value):
+    return value - 256 if value & 0x80 else value
+
+
+def unpack(value):
+    """Four signed bytes, pe in the low byte."""
+    return {s: signed_byte((value >> (8 * i)) & 0xFF) for i, s in enumerate(SLICERS)}
+
+
+def pack(codes):
+    return sum((int(codes[s]) & 0xFF) << (8 * i) for i, s in enumerate(SLICERS))
+
+
+class Harness:
+    """Clock, reset, register access and the analog side's words for one rx_logic."""
+
+    def __init__(self, dut, analog=None):
+        self.dut = dut
+        self.analog = analog
+        self.count = 0
+        self.flips = {}
+        self.injected = {s: 0 for s in SLICERS}
+        self._previous_bit = 0
+        self._codes = [getattr(dut, f"code_{s}") for s in SLICERS]
+
+    async def reset(self, cycles=8):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.reg_write.value = 0
+        dut.reg_address.value = 0
+        dut.reg_write_data.value = 0
+        dut.d.value = 0
+        Clock(dut.ck2, CK2_PS, unit="ps", impl="gpi").start()
+        await ClockCycles(dut.ck2, cycles)
+        dut.rst_n.value = 1
+        await ClockCycles(dut.ck2, 16)
+        if self.analog is not None:
+            cocotb.start_soon(self._feed())
+
+    def _outputs(self):
+        codes = {s: handle.value.to_signed() for s, handle in zip(SLICERS, self._codes)}
+        return codes, int(self.dut.cal_short.value)
+
+    async def _feed(self):
+        dut = self.dut
+        edge = RisingEdge(dut.ck2)
+        word_clock = dut.ck_word
+        codes, cal_short = self._outputs()
+        was_high = True
+        while True:
+            await edge
+
+            # Codes and cal_short only change on the word clock's rising edge, so they are read
+            # again on the first ck2 edge after it
+            high = int(word_clock.value) == 1
+            if high and not was_high:
+                codes, cal_short = self._outputs()
+            was_high = high
+
+            bits = self.analog.word(codes, cal_short)
+            flip = self.flips.pop(self.count, 0)
+
+            # A flipped bit is classed by the received bit before it, which is the reference's
+            # own bit as long as the link makes no errors of its own
+            previous = self._previous_bit
+            for i, bit in enumerate(bits):
+                if flip >> i & 1:
+                    plus, minus = ("pe", "me") if i % 2 == 0 else ("po", "mo")
+                    self.injected[plus if previous else minus] += 1
+                previous = bit
+            self._previous_bit = bits[-1]
+            dut.d.value = sum(b << i for i, b in enumerate(bits)) ^ flip
+            self.count += 1
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ck_word)
+        dut.reg_address.value = address
+        dut.reg_write_data.value = data & 0xFFFFFFFF
+        dut.reg_write.value = 1
+        await FallingEdge(dut.ck_word)
+        dut.reg_write.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.ck_word)
+        dut.reg_address.value = address
+        await FallingEdge(dut.ck_word)
+        return int(dut.reg_read_data.value)
+
+    async def words(self, count):
+        await ClockCycles(self.dut.ck_word, count)
+
+    async def wait_done(self, limit=MAX_WORDS, step=16):
+        """Words until done rises, or None past the limit."""
+        waited = 0
+        while waited < limit:
+            await ClockCycles(self.dut.ck_word, step)
+            waited += step
+            if self.dut.done.value == 1:
+                return waited
+        return None
+
+    async def snapshot(self):
+        status = await self.read(STATUS)
+        out = {"status": status, "done": bool(status & 1), "locked": bool(status >> 4 & 1),
+               "lock_timeout": bool(status >> 3 & 1), "state_timeout": bool(status >> 5 & 1),
+               "coarse_fail": bool(status >> 6 & 1), "state": status >> 8 & 7,
+               "cal_fail": bool(status >> 1 & 1), "h1_fail": bool(status >> 2 & 1),
+               "cal_fail_slicers": {s: bool(status >> (12 + i) & 1) for i, s in enumerate(SLICERS)},
+               "h1_fail_slicers": {s: bool(status >> (16 + i) & 1) for i, s in enumerate(SLICERS)}}
+        out["trims"] = unpack(await self.read(TRIM))
+        out["h1_codes"] = unpack(await self.read(H1))
+        out["codes"] = unpack(await self.read(CODES))
+        out["pins"] = {s: handle.value.to_signed() for s, handle in zip(SLICERS, self._codes)}
+        out["coarse"] = await self.read(COARSE)
+        runs = await self.read(RUNS)
+        out["run_lengths"] = {s: runs >> (8 * i) & 0xFF for i, s in enumerate(SLICERS)}
+        out["counters"] = await self.counters()
+        return out
+
+    async def counters(self):
+        out = {"sync_errors": await self.read(SYNC_ERRORS), "words": await self.read(WORDS)}
+        for s, address in zip(SLICERS, (ERRORS_PE, ERRORS_ME, ERRORS_PO, ERRORS_MO)):
+            out[s] = await self.read(address)
+        return out
+
+
+def load_config():
+    try:
+        return json.loads(Path(os.environ["MOORI_RTL_CONFIG"]).read_text())
+    except KeyError:
+        raise RtlSimError("MOORI_RTL_CONFIG is not set") from None
+
+
+def save_result(result):
+    Path(os.environ["MOORI_RTL_RESULT"]).write_text(json.dumps(result, indent=1) + "\n")
+
+
+def analog_side(config):
+    from moori.model import AnalogSide, ModelParams
+
+    params = ModelParams.from_json(config["params"])
+    return AnalogSide(params, pattern=config.get("pattern", "prbs7"), seed=config.get("seed", 1),
+                      phase_s=config.get("phase_s"), stuck=config.get("stuck") or None)
+
+
+async def start_bring_up(bench, pattern):
+    await bench.write(CONTROL, START | (PRBS31 if pattern == "prbs31" else 0))
+    return await bench.wait_done(MAX_WORDS)
+
+
+@cocotb.test()
+async def bring_up(dut):
+    """Reset, start, and the registers once done."""
+    config = load_config()
+    bench = Harness(dut, analog_side(config))
+    await bench.reset()
+    words = await start_bring_up(bench, config.get("pattern", "prbs7"))
+    result = await bench.snapshot()
+    result["words_to_done"] = words
+    save_result(result)

@@ -1,0 +1,250 @@
+// Receiver logic behind the demux: gearbox, pattern checks, training and registers.
+// The 8-bit word is captured on the falling edge of ck2, half a period after the demux launches
+// it, and four of them are packed into a 32-bit word for the 500 MHz domain. The word clock is
+// ck2 divided by four, and it rises two ck2 periods after the packed word settles.
+module rx_logic #(
+  // New codes reach the first clean word four words after the sequencer moves, and the PRBS31
+  // check also looks 31 bits into the word before, so counting starts at the fifth word
+  parameter int SETTLE_WORDS = 5,
+  parameter int CAL_DECISIONS = 128,
+  parameter int COARSE_WORDS = 8,
+  parameter int LOCK_WORDS = 16,
+  parameter int LOCK_TIMEOUT_WORDS = 512,
+  parameter int FINE_WORDS = 12,
+  parameter int MIN_CONDITIONED = 48,
+  parameter int MIN_RUN = 17
+) (
+  input  logic        ck2,
+  input  logic        rst_n,
+  input  logic [7:0]  d,
+
+  output logic [6:0]  code_pe,
+  output logic [6:0]  code_me,
+  output logic [6:0]  code_po,
+  output logic [6:0]  code_mo,
+  output logic        cal_short,
+
+  output logic        ck_word,
+  input  logic        reg_write,
+  input  logic [3:0]  reg_address,
+  input  logic [31:0] reg_write_data,
+  output logic [31:0] reg_read_data,
+
+  output logic        done,
+  output logic        cal_fail,
+  output logic        h1_fail,
+  output logic        lock_timeout
+);
+
+  // ck2 domain reset, released on a falling edge
+  logic [1:0] ck2_reset_sync;
+  logic ck2_reset_n;
+
+  always_ff @(negedge ck2 or negedge rst_n) begin
+    if (!rst_n) ck2_reset_sync <= '0;
+    else ck2_reset_sync <= {ck2_reset_sync[0], 1'b1};
+  end
+
+  assign ck2_reset_n = ck2_reset_sync[1];
+
+  // Gearbox
+  logic [1:0]  slot;
+  logic [23:0] packing;
+  logic [31:0] packed_word;
+
+  always_ff @(negedge ck2 or negedge ck2_reset_n) begin
+    if (!ck2_reset_n) begin
+      slot <= '0;
+      packing <= '0;
+      packed_word <= '0;
+    end else begin
+      slot <= slot + 2'd1;
+      case (slot)
+        2'd0: packing[7:0] <= d;
+        2'd1: packing[15:8] <= d;
+        2'd2: packing[23:16] <= d;
+        default: packed_word <= {d, packing};
+      endcase
+    end
+  end
+
+  // The word clock is a flop output, so the flow must declare it a generated clock
+  assign ck_word = slot[1];
+
+  // Word domain reset
+  logic [1:0] word_reset_sync;
+  logic reset_n;
+
+  always_ff @(posedge ck_word or negedge rst_n) begin
+    if (!rst_n) word_reset_sync <= '0;
+    else word_reset_sync <= {word_reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = word_reset_sync[1];
+
+  logic [31:0] rx_word;
+
+  always_ff @(posedge ck_word or negedge reset_n) begin
+    if (!reset_n) rx_word <= '0;
+    else rx_word <= packed_word;
+  end
+
+  // Checker
+  logic        prbs31;
+  logic        seed;
+  logic        count_enable;
+  logic        clear_counters;
+  logic        clear;
+  logic [4:0]  ones_even;
+  logic [4:0]  ones_odd;
+  logic [5:0]  sync_errors;
+  logic        flat;
+  logic        reference_zero;
+  logic [19:0] class_errors;
+  logic [19:0] class_bits;
+  logic [31:0] sync_count;
+  logic [127:0] class_count;
+  logic [31:0] word_count;
+
+  rx_checker check (
+    .clk(ck_word),
+    .reset_n,
+    .rx_word,
+    .prbs31,
+    .seed,
+    .count_enable,
+    .clear(clear || clear_counters),
+    .ones_even,
+    .ones_odd,
+    .sync_errors,
+    .flat,
+    .reference_zero,
+    .class_errors,
+    .class_bits,
+    .sync_count,
+    .class_count,
+    .word_count
+  );
+
+  // Training
+  logic        start;
+  logic        skip_calibration;
+  logic        trim_write;
+  logic        h1_write;
+  logic [27:0] codes;
+  logic        training_cal_short;
+  logic [27:0] trims;
+  logic [31:0] h1_codes;
+  logic [5:0]  coarse_code;
+  logic [31:0] run_lengths;
+  logic [2:0]  state_code;
+  logic        training_done;
+  logic        locked;
+  logic        state_timeout;
+  logic        coarse_fail;
+  logic [3:0]  slicer_cal_fail;
+  logic [3:0]  slicer_h1_fail;
+
+  rx_train #(
+    .SETTLE_WORDS(SETTLE_WORDS),
+    .CAL_DECISIONS(CAL_DECISIONS),
+    .COARSE_WORDS(COARSE_WORDS),
+    .LOCK_WORDS(LOCK_WORDS),
+    .LOCK_TIMEOUT_WORDS(LOCK_TIMEOUT_WORDS),
+    .FINE_WORDS(FINE_WORDS),
+    .MIN_CONDITIONED(MIN_CONDITIONED),
+    .MIN_RUN(MIN_RUN)
+  ) train (
+    .clk(ck_word),
+    .reset_n,
+    .start,
+    .skip_calibration,
+    .trim_write,
+    .trim_data({reg_write_data[30:24], reg_write_data[22:16], reg_write_data[14:8],
+                reg_write_data[6:0]}),
+    .h1_write,
+    .h1_data(reg_write_data),
+    .ones_even,
+    .ones_odd,
+    .sync_errors,
+    .flat,
+    .reference_zero,
+    .class_errors,
+    .class_bits,
+    .seed,
+    .count_enable,
+    .clear_counters,
+    .codes,
+    .cal_short(training_cal_short),
+    .trims,
+    .h1_codes,
+    .coarse_code,
+    .run_lengths,
+    .state_code,
+    .done(training_done),
+    .locked,
+    .lock_timeout,
+    .state_timeout,
+    .coarse_fail,
+    .cal_fail(slicer_cal_fail),
+    .h1_fail(slicer_h1_fail)
+  );
+
+  // Registers
+  logic        code_override;
+  logic        cal_short_force;
+  logic [27:0] override_codes;
+  logic [27:0] driven_codes;
+
+  rx_regs regs (
+    .clk(ck_word),
+    .reset_n,
+    .write(reg_write),
+    .address(reg_address),
+    .write_data(reg_write_data),
+    .read_data(reg_read_data),
+    .start,
+    .prbs31,
+    .skip_calibration,
+    .code_override,
+    .cal_short_force,
+    .clear,
+    .trim_write,
+    .h1_write,
+    .override_codes,
+    .state_code,
+    .done(training_done),
+    .locked,
+    .lock_timeout,
+    .state_timeout,
+    .coarse_fail,
+    .cal_fail(slicer_cal_fail),
+    .h1_fail(slicer_h1_fail),
+    .trims,
+    .h1_codes,
+    .codes(driven_codes),
+    .coarse_code,
+    .run_lengths,
+    .sync_count,
+    .class_count,
+    .word_count
+  );
+
+  // Outputs
+  assign driven_codes = code_override ? override_codes : codes;
+  assign {code_mo, code_po, code_me, code_pe} = driven_codes;
+  assign cal_fail = |slicer_cal_fail;
+  assign h1_fail = |slicer_h1_fail;
+
+  // Registered like the codes, so that no pin glitches while the state changes
+  always_ff @(posedge ck_word or negedge reset_n) begin
+    if (!reset_n) begin
+      cal_short <= 1'b0;
+      done <= 1'b0;
+    end else begin
+      cal_short <= training_cal_short || cal_short_force;
+      done <= training_done;
+    end
+  end
+
+endmodule

@@ -1,0 +1,84 @@
+"""rx_logic in Icarus: a training with a known answer, register packing, and runs that can't work."""
+
+import numpy as np
+import pytest
+
+from moori import model, rtl_sim
+from moori.rtl_sim import SLICERS, RtlSimError
+
+BENCH = rtl_sim.ROOT / "benches" / "logic"
+UI = model.UI
+
+
+def taps_only(h0, h1, offsets, step):
+    values = np.zeros(12)
+    values[3], values[4] = h0, h1
+    return model.ModelParams(pulse_t=UI * np.arange(12), pulse_v=values * 1e-3,
+                             offset_mv=offsets, step_mv={s: step for s in SLICERS},
+                             clock_delay_s=0.0, noise_mv=0.5, jitter_ps=0.0, source="test taps")
+
+
+def test_training_finds_known_codes(tmp_path):
+    # h1 = 20 mV at 2.5 mV a code gives +8 and -8, moved by each slicer's own offset
+    offsets = {"pe": 10.0, "me": -5.0, "po": 0.0, "mo": 7.5}
+    result = rtl_sim.train(taps_only(100.0, 20.0, offsets, 2.5), tmp_path, phase_s=3 * UI)
+    want = {"pe": 4, "me": -6, "po": 8, "mo": -11}
+    assert result["training_failures"] == 0
+    assert not (result["cal_fail"] or result["h1_fail"] or result["lock_timeout"])
+    assert all(abs(result["codes"][s] - want[s]) <= 1 for s in SLICERS), result["codes"]
+    assert all(abs(result["trims"][s] + offsets[s] / 2.5) <= 1 for s in SLICERS), result["trims"]
+    assert result["pins"] == result["codes"]
+
+
+def test_codes_pack_and_unpack_signed_bytes():
+    codes = {"pe": -64, "me": 63, "po": -1, "mo": 0}
+    assert rtl_sim.unpack(rtl_sim.pack(codes)) == codes
+    assert rtl_sim.pack(codes) == 0x00FF3FC0
+    swapped = {"pe": 63, "me": -64, "po": 0, "mo": -1}
+    assert rtl_sim.unpack(rtl_sim.pack(swapped)) == swapped
+
+
+def test_failures_counted_per_slicer():
+    base = {"cal_fail_slicers": {s: False for s in SLICERS},
+            "h1_fail_slicers": {s: False for s in SLICERS},
+            "lock_timeout": False, "state_timeout": False, "done": True}
+    assert rtl_sim.summarize(base)["training_failures"] == 0
+    one = dict(base, cal_fail_slicers={"pe": True, "me": False, "po": False, "mo": False},
+               h1_fail_slicers={"pe": True, "me": False, "po": False, "mo": True})
+    assert rtl_sim.summarize(one)["training_failures"] == 2
+    assert rtl_sim.summarize(dict(base, lock_timeout=True))["training_failures"] == 4
+    assert rtl_sim.summarize(dict(base, done=False))["training_failures"] == 4
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    result = rtl_sim.simulate(tmp_path, "cases", "reset_outputs", {}, python_path=[BENCH])
+    assert result["unknown_bits"] == 0
+    assert set(result["after_reset"]) >= {"code_pe", "cal_short", "reg_read_data"}
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RtlSimError, match="iverilog"):
+        rtl_sim.build(tmp_path)
+
+
+def test_unknown_test_fails(tmp_path):
+    with pytest.raises(RtlSimError):
+        rtl_sim.simulate(tmp_path, "cases", "no_such_test", {}, python_path=[BENCH])
+
+
+def test_garbled_parameters_fail(tmp_path):
+    (tmp_path / "params.json").write_text("{not json")
+    with pytest.raises(RtlSimError):
+        rtl_sim.simulate(tmp_path, "moori.rtl_sim", "bring_up",
+                         {"params": str(tmp_path / "params.json")})
+
+
+def test_old_simulator_fails(tmp_path, monkeypatch):
+    for tool, text in (("iverilog", "Icarus Verilog version 12.0 (stable)"), ("vvp", "")):
+        path = tmp_path / tool
+        path.write_text(f"#!/bin/sh\necho '{text}'\n")
+        path.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RtlSimError, match="Icarus 12"):
+        rtl_sim.build(tmp_path / "build")
