@@ -80,6 +80,13 @@ def case_large_h1(folder):
     return clean_training(result, ideal, "h0 60, h1 70, ISI 25 mV")
 
 
+def case_tap_over_cursor(folder):
+    params = tap_params(h0=40.0, h1=70.0, other=OTHER_ISI, source="h1 larger than the cursor")
+    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI)
+    ideal = model.ideal_codes(params, phase_s=CURSOR * UI)
+    return clean_training(result, ideal, "h0 40, h1 70, ISI 25 mV")
+
+
 def stuck_case():
     """Narrow eye, and the -h1 slicers stuck at 0 below their clean runs.
 
@@ -207,7 +214,12 @@ CASES = {
     "prbs31_injected": case_injected,
     "registers": case_registers,
     "reset": case_reset,
+    "tap_over_cursor": case_tap_over_cursor,
 }
+
+# Cases that fail today. They run and print, and stand in signoff/pending, but don't count
+# in failures. With h1 over the cursor the coarse step locks onto the pattern one UI late.
+LISTED_MISSES = {"tap_over_cursor"}
 
 
 def cpu_seconds():
@@ -257,7 +269,12 @@ def main(argv=None):
         print("logic bench: the reset test left no count", file=sys.stderr)
         return 1
 
-    print(f"failures = {sum(not o[1] for o in outcomes)}")
+    listed = [o for o in outcomes if o[0] in LISTED_MISSES]
+    for name, passed, *_ in listed:
+        if passed:
+            print(f"logic bench: listed miss {name} now passes, so take it off the list")
+    print(f"failures = {sum(not o[1] for o in outcomes if o[0] not in LISTED_MISSES)}")
+    print(f"listed_misses = {sum(not o[1] for o in listed)}")
     print(f"cases = {len(outcomes)}")
     if reset and reset[0] is not None:
         print(f"reset_unknown_bits = {reset[0]}")
