@@ -2,11 +2,11 @@
 .subckt offset_dac b0 b1 b2 b3 b4 b5 b6 vbdac dacp dacn vdd vss
 
 * local bias lines, one coarse fin near eight fine units
-Nncopy mirror vbdac vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 uA, and only two gates on the shared vbdac line
-Npdiode mirror mirror vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins against 9 for the copies give 9 uA per line
-Npfine fine mirror vdd vdd pmos_lvt nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07 $ 9 uA into the fine diode, sets reach at tt near 155 mV
-Nnfine fine fine vss vss nmos_lvt nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.04e-06 pdej=1.04e-06 $ 18 fins set about 0.7 uA per unit fin
-Npcoarse coarse mirror vdd vdd pmos_lvt nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07 $ 9 uA into the coarse diode
+Nncopy mirror vbdac vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ copies the 2-fin unit diode in bias_gen, and only two gates on the shared vbdac line
+Npdiode mirror mirror vdd vdd pmos_lvt nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins against 9 for the copies give each line 1.8 times its current
+Npfine fine mirror vdd vdd pmos_lvt nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07 $ into the fine diode
+Nnfine fine fine vss vss nmos_lvt nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.04e-06 pdej=1.04e-06 $ 18 fins set about 0.8 uA per unit fin at tt
+Npcoarse coarse mirror vdd vdd pmos_lvt nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07 $ into the coarse diode
 Nncoarse coarse coarse vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 9 times the fine density in fins gives about 7.7 fine units per coarse fin at tt
 
 * sign

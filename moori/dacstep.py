@@ -1,6 +1,7 @@
 """Slicer threshold against offset DAC code, found by bisection on short transients."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,13 +14,20 @@ PERIOD = 125e-12
 FIRST_EDGE = 100e-12
 CLOCK_EDGE = 12e-12
 INPUT_EDGE = 20e-12
-SOURCE_OHMS = 1000
-COMMON_MODE = 0.525
+TX_COMMON_MODE = 0.45
 SPAN = 0.3
 RESOLUTION = 0.2e-3
 POINTS = 9
 MAX_ROUNDS = 8
 FUZZ = 0.5e-3
+
+# ctle_stage2 output: its load resistor and its drain capacitance at 8 GHz
+SOURCE_OHMS = 295
+SOURCE_FARADS = 12.6e-15
+
+# Codes for an offset and a step, and the coarser bracket the model can live with
+OFFSET_CODES = (-32, 0, 31)
+OFFSET_RESOLUTION = 0.8e-3
 
 # Periods of the first level before the first tried one, so the DAC bias lines settle
 WARMUP = 2
@@ -55,13 +63,37 @@ def _ladder(levels):
     return " ".join(points)
 
 
-def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=COMMON_MODE, dvt=(0.0, 0.0)):
+def front_end_common_mode(header_text, folder, circuits=ROOT / "circuits"):
+    """ctle_stage2's output common mode in volts, from an operating point of the front end."""
+    circuits = Path(circuits).resolve()
+    names = ("rx_term.sp", "ctle_stage1.sp", "ctle_stage2.sp", "bias_gen.sp")
+    for name in names:
+        if not (circuits / name).is_file():
+            raise spice.SimulationError(f"{circuits / name} is missing")
+    lines = [header_text.rstrip()] + [f".include {circuits / name}" for name in names]
+    lines += ["Vdd vdd 0 {vdd}", "Iref vdd iref 20u", f"Vtx tx 0 {TX_COMMON_MODE}",
+              "Rtxp tx padp 50", "Rtxn tx padn 50",
+              "Xterm padp padn 0 vdd 0 rx_term", "Xbias iref vbn1 vbn2 vbdac vdd 0 bias_gen",
+              "Xctle1 padp padn c1p c1n vbn1 vdd 0 ctle_stage1",
+              "Xctle2 c1p c1n outp outn vbn2 vdd 0 ctle_stage2",
+              ".control", "op", "let common_mode = (v(outp) + v(outn)) / 2", "print common_mode",
+              f"echo {spice.DONE_MARK}", ".endc", ".end", ""]
+    figures, _ = spice.run("\n".join(lines), folder, "common_mode")
+    value = figures.get("common_mode")
+    if value is None or not 0.2 < value < 1.0:
+        raise spice.SimulationError(f"no usable common mode from the front end ({value})")
+    return value
+
+
+def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=None, dvt=(0.0, 0.0)):
     """One transient that tries every input level of every code, one level per clock period.
 
     plan is a list of (code, levels in volts). Each entry gets its own slicer, DAC and load on one
     shared bias, and the first level is held through the warm-up so that every tried level follows
     a real decision.
     """
+    if common_mode is None:
+        raise ValueError("a slicer deck needs the input common mode")
     circuits = Path(circuits).resolve()
     for name in ("slicer.sp", "offset_dac.sp"):
         if not (circuits / name).is_file():
@@ -92,6 +124,8 @@ def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=COMMON_MODE,
         lines.append(f"Vn{j} srcn{j} 0 pwl({_ladder([common_mode - v / 2 for v in tried])})")
         lines.append(f"Rp{j} srcp{j} inp{j} {{{SOURCE_OHMS}*res_scale}}")
         lines.append(f"Rn{j} srcn{j} inn{j} {{{SOURCE_OHMS}*res_scale}}")
+        lines.append(f"Csp{j} inp{j} 0 {SOURCE_FARADS:.4g}")
+        lines.append(f"Csn{j} inn{j} 0 {SOURCE_FARADS:.4g}")
         lines.append(f"Rclk{j} clks clk{j} 100")
         for i, b in enumerate(code_bits(code)):
             lines.append(f"Vb{j}_{i} b{j}_{i} 0 {{{'vdd' if b else '0'}}}")
@@ -109,8 +143,9 @@ def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=COMMON_MODE,
                     f"dacn{j}", f"loadp{j}", f"loadn{j}"):
             lines.append(f"Cw_{net} {net} 0 {{wire_ff*cap_scale*1f}}")
 
+    # Sparse can find the DAC's gate nodes singular at ss 0 C and lose the operating point
     stop = FIRST_EDGE + (cycles - 1) * PERIOD + DECIDE_AFTER + 2e-12
-    lines += [f".tran 1p {stop:.5e}", ".control", "run",
+    lines += [".options klu", f".tran 1p {stop:.5e}", ".control", "run",
               f"meas tran supply find v(vdd) at={FIRST_EDGE:.5e}"]
     for j in range(len(plan)):
         for k in range(1, cycles - WARMUP + 1):
@@ -214,13 +249,18 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
     return {c: 0.5 * (brackets[c][0] + brackets[c][1]) for c in codes}
 
 
-def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mode=COMMON_MODE,
+def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mode=None,
                dvt=(0.0, 0.0), resolution=RESOLUTION):
-    """Input differential voltage (mV) at which the slicer's decision flips, for each code."""
+    """Input differential voltage (mV) at which the slicer's decision flips, for each code.
+
+    Without a common mode the slicer sits at the front end's own, found at the corner first.
+    """
     codes = [int(c) for c in codes]
     for c in codes:
         code_bits(c)
     folder = Path(folder)
+    if common_mode is None:
+        common_mode = front_end_common_mode(header_text, folder, circuits)
     runs = []
 
     # One code a deck, because three or more slicers with their DACs and latches in one deck
@@ -238,7 +278,7 @@ def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mo
     bias = BIAS_GEN if (Path(circuits) / "bias_gen.sp").is_file() else STAND_IN
     load = SELECT_LATCH if (Path(circuits) / "select_latch.sp").is_file() else SURROGATE
     return {"threshold_mv": {c: found[c] * 1e3 for c in codes}, "bias": bias, "load": load,
-            "runs": len(runs)}
+            "runs": len(runs), "common_mode_v": common_mode}
 
 
 def fit_step(threshold_mv):
@@ -258,4 +298,39 @@ def step_mv(header_text, folder, codes=(-32, 31), circuits=ROOT / "circuits"):
     found = thresholds(header_text, codes, folder, circuits)
     step, offset = fit_step(found["threshold_mv"])
     return {"step_mv": step, "offset_mv": offset, "threshold_mv": found["threshold_mv"],
-            "bias": found["bias"], "load": found["load"]}
+            "bias": found["bias"], "load": found["load"], "common_mode_v": found["common_mode_v"]}
+
+
+def offset_and_step(threshold_mv):
+    """Threshold at code 0 and the mean step over -32..31, both in mV, from found thresholds."""
+    missing = [c for c in OFFSET_CODES if c not in threshold_mv]
+    if missing:
+        raise ValueError(f"thresholds at codes {missing} are missing")
+    values = [threshold_mv[c] for c in OFFSET_CODES]
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a threshold is not a number")
+    return threshold_mv[0], (threshold_mv[31] - threshold_mv[-32]) / 63
+
+
+def slicer_offsets(header_text, folder, draw, circuits=ROOT / "circuits", workers=4):
+    """Threshold at code 0 and DAC step (mV) of each slicer in a mismatch draw.
+
+    draw maps a slicer to (dvt_p, dvt_n) as moori.mismatch.draw gives it. The slicers run side by
+    side, each in its own folder, at the front end's common mode for the corner.
+    """
+    if not draw:
+        raise ValueError("the mismatch draw names no slicer")
+    for name, pair in draw.items():
+        if len(pair) != 2 or not np.all(np.isfinite(pair)):
+            raise ValueError(f"slicer {name}: the draw {pair} is not two numbers")
+    folder = Path(folder)
+    level = front_end_common_mode(header_text, folder, circuits)
+
+    def one(name):
+        found = thresholds(header_text, OFFSET_CODES, folder / name, circuits, level,
+                           tuple(draw[name]), OFFSET_RESOLUTION)
+        offset, step = offset_and_step(found["threshold_mv"])
+        return name, {"offset_mv": offset, "step_mv": step, "common_mode_v": level}
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(pool.map(one, list(draw)))

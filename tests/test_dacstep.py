@@ -1,7 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from moori import dacstep, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "slicer"
+STANDINS = ROOT / "benches" / "standins"
 
 
 def comparator(offset_mv, step_mv):
@@ -155,7 +161,9 @@ def test_codes_outside_seven_bits_fail():
 
 def test_missing_circuit_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="missing"):
-        dacstep.deck("* nokit\n", [(0, [0.0])], circuits=tmp_path)
+        dacstep.deck("* nokit\n", [(0, [0.0])], circuits=tmp_path, common_mode=0.55)
+    with pytest.raises(ValueError, match="common mode"):
+        dacstep.deck("* nokit\n", [(0, [0.0])])
 
 
 # one short run on the ASAP7 models
@@ -165,3 +173,105 @@ def test_threshold_on_transistors(tmp_path):
     assert abs(found["threshold_mv"][0]) < 3.0
     assert found["threshold_mv"][8] > 10.0
     assert found["bias"] in (dacstep.STAND_IN, dacstep.BIAS_GEN)
+
+
+def test_common_mode_of_the_front_end_on_transistors(tmp_path):
+    level = dacstep.front_end_common_mode(spice.header("tt"), tmp_path)
+    assert 0.55 < level < 0.60
+
+
+def test_common_mode_needs_the_front_end(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        dacstep.front_end_common_mode("* nokit\n", tmp_path, circuits=tmp_path)
+
+
+# offsets and steps for the model
+
+def test_offset_and_step_from_thresholds():
+    offset, step = dacstep.offset_and_step({-32: 1.0 - 32 * 2.5, 0: 1.0, 31: 1.0 + 31 * 2.5})
+    assert offset == pytest.approx(1.0)
+    assert step == pytest.approx(2.5)
+    offset, step = dacstep.offset_and_step({-32: 32 * 2.5, 0: -3.0, 31: -31 * 2.5})
+    assert (offset, step) == (pytest.approx(-3.0), pytest.approx(-2.5))
+
+
+def test_offset_and_step_need_three_good_codes():
+    with pytest.raises(ValueError, match="missing"):
+        dacstep.offset_and_step({-32: -80.0, 31: 77.5})
+    with pytest.raises(ValueError):
+        dacstep.offset_and_step({-32: -80.0, 0: float("nan"), 31: 77.5})
+
+
+def fake_thresholds(calls):
+    """thresholds() for slicers whose offset is (dvt_n - dvt_p) and whose step is 2.6 mV."""
+    def thresholds(header_text, codes, folder, circuits, common_mode, dvt, resolution):
+        calls.append((Path(folder).name, common_mode, dvt))
+        offset = (dvt[1] - dvt[0]) * 1e3
+        return {"threshold_mv": {c: offset + 2.6 * c for c in codes}}
+    return thresholds
+
+
+@pytest.mark.parametrize("order", [("pe", "me"), ("me", "pe")])
+def test_slicer_offsets_keeps_each_slicer_apart(tmp_path, monkeypatch, order):
+    calls = []
+    monkeypatch.setattr(dacstep, "thresholds", fake_thresholds(calls))
+    monkeypatch.setattr(dacstep, "front_end_common_mode", lambda *args: 0.57)
+    draw = {"pe": (0.005, 0.012), "me": (0.004, -0.020)}
+    found = dacstep.slicer_offsets("* nokit\n", tmp_path, {s: draw[s] for s in order})
+    assert found["pe"]["offset_mv"] == pytest.approx(7.0)
+    assert found["me"]["offset_mv"] == pytest.approx(-24.0)
+    assert all(found[s]["step_mv"] == pytest.approx(2.6) for s in order)
+    assert sorted(name for name, _, _ in calls) == ["me", "pe"]
+    assert all(level == 0.57 for _, level, _ in calls)
+
+
+def test_slicer_offsets_rejects_a_garbled_draw(tmp_path):
+    with pytest.raises(ValueError):
+        dacstep.slicer_offsets("* nokit\n", tmp_path, {})
+    with pytest.raises(ValueError):
+        dacstep.slicer_offsets("* nokit\n", tmp_path, {"pe": (0.01,)})
+    with pytest.raises(ValueError):
+        dacstep.slicer_offsets("* nokit\n", tmp_path, {"pe": (0.01, float("nan"))})
+
+
+def test_slicer_offsets_needs_its_circuits(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        dacstep.slicer_offsets("* nokit\n", tmp_path, {"pe": (0.0, 0.0)}, circuits=tmp_path)
+
+
+# the slicer bench on behavioural stand-ins with known answers
+
+def standin_bench(tmp_path, dac):
+    names = ("rx_term", "ctle_stage1", "ctle_stage2", "bias_gen", "slicer", "select_latch")
+    title, body = (ROOT / "benches" / "slicer.sp").read_text().split("\n", 1)
+    head = ".param vdd=0.7 res_scale=1 cap_scale=1 wire_ff=0.15\n"
+    head += "".join(f".include {STANDINS / name}.sp\n" for name in names)
+    head += f".include {dac}\n"
+    body = body.replace(".endc", f"echo {spice.DONE_MARK}\n.endc")
+    figures, _ = spice.run(title + "\n" + head + body, tmp_path, "slicer")
+    return figures
+
+
+def test_bench_on_standins(tmp_path):
+    figures = standin_bench(tmp_path, STANDINS / "offset_dac.sp")
+    assert figures["common_mode_v"] == pytest.approx(0.55)
+    assert figures["dac_step_mv"] == pytest.approx(2.4, abs=0.02)
+    assert figures["dac_reach_mv"] == pytest.approx(63 * 2.4, abs=1.0)
+    assert figures["threshold_plus63_mv"] > 0 > figures["threshold_minus64_mv"]
+    assert abs(figures["threshold_code0_mv"]) < 0.7
+    assert 34 < figures["resolve_ps"] < 44
+    assert figures["resolve_10mv_ps"] == pytest.approx(figures["resolve_ps"], abs=1.0)
+
+
+def test_bench_shows_a_flipped_dac(tmp_path):
+    figures = standin_bench(tmp_path, CASES / "flipped_dac.sp")
+    assert figures["dac_step_mv"] == pytest.approx(-2.4, abs=0.02)
+    assert figures["threshold_plus63_mv"] < 0
+
+
+def test_bench_prints_no_step_for_a_threshold_out_of_span(tmp_path):
+    try:
+        figures = standin_bench(tmp_path, CASES / "wide_dac.sp")
+    except spice.SimulationError:
+        return
+    assert "dac_step_mv" not in figures and "dac_reach_mv" not in figures
