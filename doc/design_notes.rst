@@ -261,3 +261,12 @@ Noise moves the centre of a run cut by the rail
 The bench was slow
    Bit-by-bit PRBS and popcount loops cost 2.9 s per 17,000 ck2 cycles in Icarus. Computing
    them a slice at a time with ``$countones`` brought that to 0.42 s.
+
+The calibration case flagged a second slicer once the offsets had the right sign
+   The logic bench's parameters first took each slicer's offset as dvt_p - dvt_n, but a
+   positive delvtrand strengthens an ASAP7 device, so the offset is dvt_n - dvt_p (the slicer
+   bench reads pe at +7.1 mV for the seed-1 draw). With the sign mended, the case with pe's
+   offset at 250 mV flagged po as well. That is the select's doing, not a fault of the
+   calibration: po is observed with both even slicers forced to 1 at code -64, and pe can't
+   be forced there, so po sees a mix of its own and mo's decisions. The case now judges pe,
+   me and mo only.
