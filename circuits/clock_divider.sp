@@ -1,7 +1,8 @@
 * clock_divider
-.subckt clock_divider ck ckb rstb ck4 ck4b ck2 ck2b vdd vss
-* Both flip-flops run on ck. ck2 turns on the ck edge where the half-rate flop falls, about 28 ps ahead of
-* ck4 at tt because ck4 goes through a delay line. The reset is synchronous, so ck must run while rstb is low.
+.subckt clock_divider ck ckb rstb ck4e ck4eb ck4o ck4ob ck2 ck2b vdd vss
+* Both flip-flops run on ck and ck4e turns on ck's rising edge. ck4o and ck2 are moved to the next falling
+* edge of ck by latches that open while ck is low, so the odd stream's first demux stage and the second
+* stages sample half a bit after their data leaves. The reset is synchronous, so ck must run while rstb is low.
 
 * half-rate master, clocked nand with reset
 Nhalf_pd half_mu half_sb vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 62 ps to settle at 8 GHz, two fins is ample
@@ -18,11 +19,11 @@ Nhalf_nkc half_m ck half_mj vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej
 Nhalf_nkf half_mj half_mb vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 
 * half-rate slave, both polarities written at once
-Nhalf_psp half_su half_m vdd vdd pmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ sets the edge of ck4, drives the buffer and the mux gates
+Nhalf_psp half_su half_m vdd vdd pmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ sets the edge of ck4e, drives its driver, the offset latch and the mux gates
 Nhalf_psc half_s ckb half_su vdd pmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ same as nhalf_psp
 Nhalf_nsc half_s ck half_sd vss nmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ same as nhalf_psp
 Nhalf_nsp half_sd half_m vss vss nmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ same as nhalf_psp
-Nhalf_pbp half_bu half_mb vdd vdd pmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ mirror of nhalf_psp so ck4 and ck4b line up
+Nhalf_pbp half_bu half_mb vdd vdd pmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ mirror of nhalf_psp so ck4e and ck4eb line up
 Nhalf_pbc half_sb ckb half_bu vdd pmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ mirror of nhalf_psc
 Nhalf_nbc half_sb ck half_bd vss nmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ mirror of nhalf_nsc
 Nhalf_nbp half_bd half_mb vss vss nmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ mirror of nhalf_nsp
@@ -73,44 +74,56 @@ Nquarter_pkcb quarter_sb ck quarter_bk vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.
 Nquarter_nkcb quarter_sb ckb quarter_bj vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 Nquarter_nkb quarter_bj quarter_s vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 
-* ck4 delay line
-* Six extra inverters put the first demux stage's sampling instant near the middle of the window that the
-* even and odd streams share. The demux latches decide 15 to 28 ps before the 50 % crossing of ck4, so ck4
-* lands about 45 ps after ck at tt.
-Nd4_1_p ck4_first half_sb vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin gives the most delay per stage and loads the slave lightly
-Nd4_1_n ck4_first half_sb vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin gives the most delay per stage and loads the slave lightly
-Nd4_2_p ck4_second ck4_first vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin gives the most delay per stage
-Nd4_2_n ck4_second ck4_first vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin gives the most delay per stage
-Nd4_3_p ck4_third ck4_second vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin gives the most delay per stage
-Nd4_3_n ck4_third ck4_second vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin gives the most delay per stage
-Nd4_4_p ck4_fourth ck4_third vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin gives the most delay per stage
-Nd4_4_n ck4_fourth ck4_third vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin gives the most delay per stage
-Nd4_5_p ck4_fifth ck4_fourth vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin gives the most delay per stage
-Nd4_5_n ck4_fifth ck4_fourth vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin gives the most delay per stage
-Nd4_6_p ck4_pre ck4_fifth vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ fanout of about 2 into the driver
-Nd4_6_n ck4_pre ck4_fifth vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ fanout of about 2 into the driver
-Nd4b_1_p ck4b_first half_s vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ mirror of nd4_1_p
-Nd4b_1_n ck4b_first half_s vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ mirror of nd4_1_n
-Nd4b_2_p ck4b_second ck4b_first vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ mirror of nd4_2_p
-Nd4b_2_n ck4b_second ck4b_first vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ mirror of nd4_2_n
-Nd4b_3_p ck4b_third ck4b_second vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ mirror of nd4_3_p
-Nd4b_3_n ck4b_third ck4b_second vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ mirror of nd4_3_n
-Nd4b_4_p ck4b_fourth ck4b_third vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ mirror of nd4_4_p
-Nd4b_4_n ck4b_fourth ck4b_third vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ mirror of nd4_4_n
-Nd4b_5_p ck4b_fifth ck4b_fourth vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ mirror of nd4_5_p
-Nd4b_5_n ck4b_fifth ck4b_fourth vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ mirror of nd4_5_n
-Nd4b_6_p ck4b_pre ck4b_fifth vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ mirror of nd4_6_p
-Nd4b_6_n ck4b_pre ck4b_fifth vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ mirror of nd4_6_n
+* offset latches for ck4o and ck2, open while ck is low
+* They close on ck's rising edge, when the flops they copy are about to change, so their hold rests on the
+* flops' own clock-to-output delay. Both come from the same ck, so it tracks over corners.
+Noff_pd off_pu half_s vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ fanout of 2 into the ck4o driver
+Noff_pck off_n ck off_pu vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ same as the data device in its stack
+Noff_nck off_n ckb off_pd vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ same as the data device in its stack
+Noff_nd off_pd half_s vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ fanout of 2 into the ck4o driver
+Noff_pkd off_ku ck4o vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Noff_pkc off_n ckb off_ku vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Noff_nkc off_n ck off_kd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Noff_nkd off_kd ck4o vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Noffb_pd offb_pu half_sb vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ mirror of noff_pd
+Noffb_pck offb_n ck offb_pu vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ mirror of noff_pck
+Noffb_nck offb_n ckb offb_pd vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ mirror of noff_nck
+Noffb_nd offb_pd half_sb vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ mirror of noff_nd
+Noffb_pkd offb_ku ck4ob vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Noffb_pkc offb_n ckb offb_ku vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Noffb_nkc offb_n ck offb_kd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Noffb_nkd offb_kd ck4ob vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+
+Nq2_pd q2_pu quarter_s vdd vdd pmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ fanout of 2 into the 6-fin ck2 driver
+Nq2_pck q2_n ck q2_pu vdd pmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ same as the data device in its stack
+Nq2_nck q2_n ckb q2_pd vss nmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ same as the data device in its stack
+Nq2_nd q2_pd quarter_s vss vss nmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ fanout of 2 into the 6-fin ck2 driver
+Nq2_pkd q2_ku ck2 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nq2_pkc q2_n ckb q2_ku vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nq2_nkc q2_n ck q2_kd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nq2_nkd q2_kd ck2 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nq2b_pd q2b_pu quarter_sb vdd vdd pmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ mirror of nq2_pd
+Nq2b_pck q2b_n ck q2b_pu vdd pmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ mirror of nq2_pck
+Nq2b_nck q2b_n ckb q2b_pd vss nmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ mirror of nq2_nck
+Nq2b_nd q2b_pd quarter_sb vss vss nmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ mirror of nq2_nd
+Nq2b_pkd q2b_ku ck2b vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nq2b_pkc q2b_n ckb q2b_ku vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nq2b_nkc q2b_n ck q2b_kd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nq2b_nkd q2b_kd ck2b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 
 * output drivers
-Nck4_p ck4 ck4_pre vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ about 30 fins of demux clock pins plus wire
-Nck4_n ck4 ck4_pre vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ about 30 fins of demux clock pins plus wire
-Nck4b_p ck4b ck4b_pre vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror of nck4_p
-Nck4b_n ck4b ck4b_pre vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror of nck4_n
-Nck2_p ck2 quarter_sb vdd vdd pmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ about 60 fins of demux clock pins, wire and the logic
-Nck2_n ck2 quarter_sb vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ about 60 fins of demux clock pins, wire and the logic
-Nck2b_p ck2b quarter_s vdd vdd pmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ mirror of nck2_p
-Nck2b_n ck2b quarter_s vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ mirror of nck2_n
+Nck4e_p ck4e half_sb vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ one demux's clock pins plus wire, as fast as the ck4o driver
+Nck4e_n ck4e half_sb vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ one demux's clock pins plus wire, as fast as the ck4o driver
+Nck4eb_p ck4eb half_s vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror of nck4e_p
+Nck4eb_n ck4eb half_s vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror of nck4e_n
+Nck4o_p ck4o off_n vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ one demux's clock pins, the keeper and wire
+Nck4o_n ck4o off_n vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ one demux's clock pins, the keeper and wire
+Nck4ob_p ck4ob offb_n vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror of nck4o_p
+Nck4ob_n ck4ob offb_n vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror of nck4o_n
+Nck2_p ck2 q2_n vdd vdd pmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ about 60 fins of demux clock pins, wire and the logic
+Nck2_n ck2 q2_n vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ about 60 fins of demux clock pins, wire and the logic
+Nck2b_p ck2b q2b_n vdd vdd pmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ mirror of nck2_p
+Nck2b_n ck2b q2b_n vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ mirror of nck2_n
 
 Cw_half_bd half_bd vss {wire_ff*cap_scale*1f}
 Cw_half_bj half_bj vss {wire_ff*cap_scale*1f}
@@ -147,16 +160,24 @@ Cw_quarter_sd quarter_sd vss {wire_ff*cap_scale*1f}
 Cw_quarter_sj quarter_sj vss {wire_ff*cap_scale*1f}
 Cw_quarter_sk quarter_sk vss {wire_ff*cap_scale*1f}
 Cw_quarter_su quarter_su vss {wire_ff*cap_scale*1f}
-Cw_ck4_first ck4_first vss {wire_ff*cap_scale*1f}
-Cw_ck4_pre ck4_pre vss {wire_ff*cap_scale*1f}
-Cw_ck4b_first ck4b_first vss {wire_ff*cap_scale*1f}
-Cw_ck4b_pre ck4b_pre vss {wire_ff*cap_scale*1f}
-Cw_ck4_second ck4_second vss {wire_ff*cap_scale*1f}
-Cw_ck4_third ck4_third vss {wire_ff*cap_scale*1f}
-Cw_ck4b_second ck4b_second vss {wire_ff*cap_scale*1f}
-Cw_ck4b_third ck4b_third vss {wire_ff*cap_scale*1f}
-Cw_ck4_fourth ck4_fourth vss {wire_ff*cap_scale*1f}
-Cw_ck4_fifth ck4_fifth vss {wire_ff*cap_scale*1f}
-Cw_ck4b_fourth ck4b_fourth vss {wire_ff*cap_scale*1f}
-Cw_ck4b_fifth ck4b_fifth vss {wire_ff*cap_scale*1f}
+Cw_off_pu off_pu vss {wire_ff*cap_scale*1f}
+Cw_off_pd off_pd vss {wire_ff*cap_scale*1f}
+Cw_off_n off_n vss {wire_ff*cap_scale*1f}
+Cw_off_ku off_ku vss {wire_ff*cap_scale*1f}
+Cw_off_kd off_kd vss {wire_ff*cap_scale*1f}
+Cw_offb_pu offb_pu vss {wire_ff*cap_scale*1f}
+Cw_offb_pd offb_pd vss {wire_ff*cap_scale*1f}
+Cw_offb_n offb_n vss {wire_ff*cap_scale*1f}
+Cw_offb_ku offb_ku vss {wire_ff*cap_scale*1f}
+Cw_offb_kd offb_kd vss {wire_ff*cap_scale*1f}
+Cw_q2_pu q2_pu vss {wire_ff*cap_scale*1f}
+Cw_q2_pd q2_pd vss {wire_ff*cap_scale*1f}
+Cw_q2_n q2_n vss {wire_ff*cap_scale*1f}
+Cw_q2_ku q2_ku vss {wire_ff*cap_scale*1f}
+Cw_q2_kd q2_kd vss {wire_ff*cap_scale*1f}
+Cw_q2b_pu q2b_pu vss {wire_ff*cap_scale*1f}
+Cw_q2b_pd q2b_pd vss {wire_ff*cap_scale*1f}
+Cw_q2b_n q2b_n vss {wire_ff*cap_scale*1f}
+Cw_q2b_ku q2b_ku vss {wire_ff*cap_scale*1f}
+Cw_q2b_kd q2b_kd vss {wire_ff*cap_scale*1f}
 .ends

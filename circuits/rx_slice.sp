@@ -26,12 +26,16 @@ Xdpo cpo0 cpo1 cpo2 cpo3 cpo4 cpo5 cpo6 vbdac ipo_p ipo_n vdd vss offset_dac
 Xdmo cmo0 cmo1 cmo2 cmo3 cmo4 cmo5 cmo6 vbdac imo_p imo_n vdd vss offset_dac
 Xslo po_p po_n mo_p mo_n qe qeb ckb qo qob vdd vss select_latch
 
-* divider and demux tree
-Xdiv ck ckb rstb ck4 ck4b ck2 ck2b vdd vss clock_divider
-Xdm_e qe ck4 ck4b ea eb vdd vss demux_1to2
+* retimers, divider and demux tree
+* Each stream is retimed by a latch that closes on its own phase's next rising edge, so it leaves on the
+* opposite 8 GHz edge whatever the select latch's delay, and its first demux stage samples it half a bit later.
+Xrt_e qe ck ckb re vdd vss retimer
+Xrt_o qo ckb ck ro vdd vss retimer
+Xdiv ck ckb rstb ck4e ck4eb ck4o ck4ob ck2 ck2b vdd vss clock_divider
+Xdm_e re ck4e ck4eb ea eb vdd vss demux_1to2
 Xdm_ea ea ck2 ck2b d0 d4 vdd vss demux_1to2
 Xdm_eb eb ck2 ck2b d2 d6 vdd vss demux_1to2
-Xdm_o qo ck4 ck4b oa ob vdd vss demux_1to2
+Xdm_o ro ck4o ck4ob oa ob vdd vss demux_1to2
 Xdm_oa oa ck2 ck2b d1 d5 vdd vss demux_1to2
 Xdm_ob ob ck2 ck2b d3 d7 vdd vss demux_1to2
 
@@ -72,8 +76,12 @@ Cw_qe qe vss {wire_ff*cap_scale*1f}
 Cw_qeb qeb vss {wire_ff*cap_scale*1f}
 Cw_qo qo vss {wire_ff*cap_scale*1f}
 Cw_qob qob vss {wire_ff*cap_scale*1f}
-Cw_ck4 ck4 vss {wire_ff*cap_scale*1f}
-Cw_ck4b ck4b vss {wire_ff*cap_scale*1f}
+Cw_re re vss {wire_ff*cap_scale*1f}
+Cw_ro ro vss {wire_ff*cap_scale*1f}
+Cw_ck4e ck4e vss {wire_ff*cap_scale*1f}
+Cw_ck4eb ck4eb vss {wire_ff*cap_scale*1f}
+Cw_ck4o ck4o vss {wire_ff*cap_scale*1f}
+Cw_ck4ob ck4ob vss {wire_ff*cap_scale*1f}
 Cw_ck2 ck2 vss {wire_ff*cap_scale*1f}
 Cw_ck2b ck2b vss {wire_ff*cap_scale*1f}
 Cw_ea ea vss {wire_ff*cap_scale*1f}

@@ -1,0 +1,560 @@
+"""The timing bench: setup and hold margins from the select latches through the demux tree."""
+
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from moori import measure, spice
+from moori.lane import cells_netlist
+from moori.prbs import prbs7
+
+ROOT = Path(__file__).resolve().parents[1]
+UI = 62.5e-12
+CLOCK_EDGE = 12e-12
+CLOCK_DELAY = 100e-12
+INSERTION_GUESS = 15e-12
+RESET_RELEASE = 300e-12
+DATA_EDGE = 20e-12
+TEST_EDGE = 10e-12
+SOURCE_OHMS = 295          # ctle_stage2's load resistor
+SLICER_HEADROOM = 0.13     # ctle_stage2's output common mode below vdd
+SMALL_INPUT = 0.020        # differential, the smallest input a slicer must resolve
+LARGE_INPUT = 0.150
+ARRIVAL_UI = 28
+START = 0.9e-9
+OFFSET_RANGE = (-20e-12, 60e-12)     # closing clock edge less data edge
+SEARCH_STEPS = 7
+CHECK_GUARD = 5e-12
+WINDOW_SETTLE = 100e-12
+WINDOW_LENGTH = 1.0e-9
+FRONT_END = ("xterm", "xctle1", "xctle2")
+
+# Stages of the path: each data net and the clock whose edges capture it
+STAGES = {
+    "select_to_retimer": {"qe": "ck", "qo": "ckb"},
+    "retimer_to_demux": {"re": "ck4e", "ro": "ck4o"},
+    "demux_to_demux": {"ea": "ck2", "eb": "ck2", "oa": "ck2", "ob": "ck2"},
+    "demux_to_logic": {f"d{i}": "ck2" for i in range(8)},
+}
+
+# The latch that each edge of a capturing clock closes; the logic captures on ck2's fall
+CLOSING = {
+    ("select_to_retimer", "ck"): {"rise": "rt_e"},
+    ("select_to_retimer", "ckb"): {"rise": "rt_o"},
+    ("retimer_to_demux", "ck4e"): {"fall": "dm_e.early", "rise": "dm_e.late"},
+    ("retimer_to_demux", "ck4o"): {"fall": "dm_o.early", "rise": "dm_o.late"},
+    ("demux_to_demux", "ck2"): {"fall": "second.early", "rise": "second.late"},
+    ("demux_to_logic", "ck2"): {"fall": None},
+}
+
+# Test cells of the window runs: cell, clock pair, first closing edge, and the events in order
+TEST_CELLS = {
+    "rt_e": ("retimer", ("ck", "ckb"), "rise", [("rt_e", "rise"), ("rt_e", "fall")]),
+    "rt_o": ("retimer", ("ckb", "ck"), "rise", [("rt_o", "rise"), ("rt_o", "fall")]),
+    "dm_e": ("demux_1to2", ("ck4e", "ck4eb"), "fall",
+             [("dm_e.early", "rise"), ("dm_e.late", "fall"), ("dm_e.early", "fall"),
+              ("dm_e.late", "rise")]),
+    "dm_o": ("demux_1to2", ("ck4o", "ck4ob"), "fall",
+             [("dm_o.early", "rise"), ("dm_o.late", "fall"), ("dm_o.early", "fall"),
+              ("dm_o.late", "rise")]),
+    "second_a": ("demux_1to2", ("ck2", "ck2b"), "fall",
+                 [("second.early", "rise"), ("second.late", "fall")]),
+    "second_b": ("demux_1to2", ("ck2", "ck2b"), "fall",
+                 [("second.early", "fall"), ("second.late", "rise")]),
+}
+
+CLOCKS = ["ck", "ckb", "ck4e", "ck4eb", "ck4o", "ck4ob", "ck2", "ck2b"]
+DATA = ["qe", "qo", "re", "ro", "ea", "eb", "oa", "ob"] + [f"d{i}" for i in range(8)]
+
+
+class BenchCorner:
+    """The corner's header and supply, from signoff or from our own table with overrides."""
+
+    def __init__(self, name, **overrides):
+        self.name = os.environ.get("SIGNOFF_CORNER", name)
+        self.header = spice.header(self.name, **overrides)
+        if "SIGNOFF_HEADER" in os.environ and not overrides:
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            self.vdd = overrides.get("vdd", spice.CORNERS[self.name]["vdd"])
+
+
+# Netlist
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def back_end(slice_text, test_inputs=(), dropped=()):
+    """rx_slice's body at the top level without the front end, so the bench drives sp and sn.
+
+    An instance named in test_inputs takes its data input (its first node) from net t_<name>,
+    and an instance named in dropped is left out.
+    Returns (netlist, parameter lines, DAC code nets).
+    """
+    lines = _logical_lines(slice_text)
+    header = [w for w in lines if w.lower().startswith(".subckt")]
+    if len(header) != 1 or not any(w.lower().startswith(".ends") for w in lines):
+        raise spice.SimulationError("rx_slice has no single .subckt ... .ends block")
+    words = header[0].split()
+    ports = [w for w in words[2:] if "=" not in w]
+    params = [f".param {w}" for w in words[2:] if "=" in w]
+    inside, kept, caps = False, [], []
+    for line in lines:
+        key = line.split()[0].lower() if line else ""
+        if key == ".subckt":
+            inside = True
+            continue
+        if key.startswith(".ends"):
+            break
+        if not inside or not key or key.startswith("*") or key in FRONT_END or key in dropped:
+            continue
+        if key.startswith("c"):
+            caps.append(line)
+            continue
+        parts = line.split()
+        if key in test_inputs:
+            parts[1] = f"t_{key[1:]}"
+        kept.append(" ".join(parts))
+    used = {n for line in kept for n in line.split()[1:] if "=" not in n}
+    used |= {"sp", "sn"}
+    for line in caps:
+        if line.split()[1] in used:
+            kept.append(line)
+    missing = [k for k in test_inputs if not any(x.split()[0].lower() == k for x in kept)]
+    if missing:
+        raise spice.SimulationError(f"rx_slice has no instance {', '.join(missing)}")
+    codes = [p for p in ports if re.fullmatch(r"c[pm][eo]\d", p) and p in used]
+    if "iref" in used:
+        codes.append("iref")
+    return "\n".join(kept) + "\n", params, codes
+
+
+def _pwl(times, values):
+    return "PWL(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in zip(times, values)) + ")"
+
+
+def _sources(corner, codes):
+    period = 2 * UI
+    width = UI - CLOCK_EDGE
+    lines = [
+        "Vss vss 0 0",
+        "Vdd vdd vss {vdd}",
+        f"Vckp ckps 0 PULSE(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})",
+        f"Vckn ckns 0 PULSE({{vdd}} 0 {CLOCK_DELAY:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})",
+        "Rckp ckps ckp 50",
+        "Rckn ckns ckn 50",
+        f"Vrstb rstbs 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})",
+        "Rrstb rstbs rstb 1k",
+    ]
+    lines += [f"V{c} {c} vss 0" for c in codes if c != "iref"]
+    if "iref" in codes:
+        lines.append("Iref vdd iref 20u")
+    return "\n".join(lines) + "\n"
+
+
+def _control(stop, vectors):
+    return (f".options klu\n.tran 1p {stop + 0.7e-12:.5e} uic\n.control\nset wr_singlescale\n"
+            f"option interp\nrun\nwrdata wave.txt {' '.join(f'v({v})' for v in vectors)}\n"
+            "echo moori_run_complete\n.endc\n.end\n")
+
+
+def _deck(corner, cells, body, params, codes, stimulus, stop, vectors, title):
+    return (f"* {title}\n" + corner.header + cells + "\n" + "\n".join(params) + "\n"
+            + _sources(corner, codes) + stimulus + body + _control(stop, vectors))
+
+
+TEST_DRIVER = """.subckt timing_driver in out vdd vss
+Np out in vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+Nn out in vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+.ends
+"""
+
+
+# Waveforms
+
+def edges(t, v, vdd):
+    """Every crossing of vdd/2, as (times, directions) in time order, direction +1 rising."""
+    rises = measure.crossings(t, v, vdd / 2, rising=True)
+    falls = measure.crossings(t, v, vdd / 2, rising=False)
+    times = np.concatenate([rises, falls])
+    kinds = np.concatenate([np.ones(len(rises), int), -np.ones(len(falls), int)])
+    order = np.argsort(times)
+    return times[order], kinds[order]
+
+
+def level_at(t, v, when, vdd):
+    """The bit that v holds at each time in when (1 above vdd/2)."""
+    return (np.interp(when, t, v) > vdd / 2).astype(int)
+
+
+# Arrivals and margins
+
+def stage_margins(data_edges, capture_edges, offsets, start):
+    """Worst setup and hold margin of one data net against the edges that capture it.
+
+    data_edges is (times, directions) of the net and capture_edges those of the capturing
+    clock. offsets maps (clock direction, data direction) to the sampling offset of the latch
+    that that clock edge closes: a data edge leading the clock edge by more than the offset is
+    taken. A transition's setup margin is its lead on the next closing edge less the offset,
+    and its hold margin is its lag behind the previous closing edge plus the offset. Returns
+    None when no transition after start falls between two closing edges.
+    """
+    times, dirs = data_edges
+    clock_times, clock_dirs = capture_edges
+    if len(clock_times) < 2:
+        raise measure.MeasurementError("the capturing clock has fewer than two edges")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(clock_times)):
+        raise measure.MeasurementError("edge times that are not numbers")
+    keys = {1: "rise", -1: "fall"}
+    closing = [(c, keys[d]) for c, d in zip(clock_times, clock_dirs)
+               if any(k[0] == keys[d] for k in offsets)]
+    if len(closing) < 2:
+        raise measure.MeasurementError("no clock edge closes a latch")
+    closing_times = np.array([c for c, _ in closing])
+    setup, hold = np.inf, np.inf
+    counted = 0
+    for t_d, d in zip(times, dirs):
+        if t_d < start:
+            continue
+        after = np.nonzero(closing_times > t_d)[0]
+        before = np.nonzero(closing_times <= t_d)[0]
+        if len(after) == 0 or len(before) == 0:
+            continue
+        next_time, next_kind = closing[after[0]]
+        prev_time, prev_kind = closing[before[-1]]
+        setup = min(setup, next_time - t_d - offsets[(next_kind, keys[d])])
+        hold = min(hold, t_d - prev_time + offsets[(prev_kind, keys[d])])
+        counted += 1
+    if counted == 0:
+        return None
+    return setup, hold
+
+
+# Capture windows
+
+def simplify(times, values, tolerance):
+    """The fewest points whose straight segments stay within tolerance of the waveform."""
+    keep = np.zeros(len(times), bool)
+    keep[[0, -1]] = True
+    stack = [(0, len(times) - 1)]
+    while stack:
+        first, last = stack.pop()
+        if last - first < 2:
+            continue
+        inner = np.arange(first + 1, last)
+        line = np.interp(times[inner], times[[first, last]], values[[first, last]])
+        worst = int(np.argmax(np.abs(values[inner] - line)))
+        if abs(values[inner][worst] - line[worst]) > tolerance:
+            split = inner[worst]
+            keep[split] = True
+            stack += [(first, split), (split, last)]
+    return times[keep], values[keep]
+
+
+def replay(t, v, start, period, stop, step=1e-12, tolerance=8e-3):
+    """One period of a recorded clock from start, repeated from time zero to stop.
+
+    The PWL keeps only the points needed within tolerance, because a breakpoint every
+    picosecond slows the window runs several times over.
+    """
+    times = np.arange(0.0, stop + step, step)
+    return simplify(times, np.interp(start + np.mod(times, period), t, v), tolerance)
+
+
+def quiet_point(edge_lists, start, span):
+    """The middle of the longest stretch in [start, start + span) with no clock edge, where a
+    replayed clock can wrap around without a glitch on an edge."""
+    inside = sorted(e for times in edge_lists for e in times if start <= e < start + span)
+    points = [start] + inside + [start + span]
+    gaps = np.diff(points)
+    best = int(np.argmax(gaps))
+    return (points[best] + points[best + 1]) / 2
+
+
+def _clock_source(name, times, values):
+    return f"V{name} {name} vss {_pwl(times, values)}\n"
+
+
+def plan_cell(clock_edges, first, events, offsets, begin):
+    """Data edges and checks for one test cell.
+
+    events lists (latch, data direction) at successive closing edges, the first of direction
+    first after begin. Each event moves one data edge to offsets[event] before its closing
+    edge (the clock less the edge). Returns the data edge times (the input starts low), and
+    per event (latch, direction, closing time, check time, planned edge time).
+    """
+    all_times, all_dirs = clock_edges
+    sign = 1 if first == "rise" else -1
+    times, dirs = all_times, all_dirs
+    if not any(latch.endswith(".late") for latch, _ in events):
+        times, dirs = times[dirs == sign], dirs[dirs == sign]
+    start = np.nonzero((times > begin) & (dirs == sign))[0]
+    if len(start) == 0:
+        raise measure.MeasurementError("no clock edge to start the test events")
+    index = start[0]
+    level, data, rows = 0, [], []
+    previous = None
+    for latch, direction in events:
+        if index >= len(times):
+            raise measure.MeasurementError("the clock ends before the test events do")
+        close, close_dir = times[index], dirs[index]
+        before = 0 if direction == "rise" else 1
+        earliest = close - OFFSET_RANGE[1]
+        if level != before:
+            last = earliest - 60e-12 if previous is None else previous - OFFSET_RANGE[0]
+            data.append((last + earliest) / 2)
+        edge = close - offsets[(latch, direction)]
+        data.append(edge)
+        level = 1 - before
+        later = all_times[all_times > close]
+        later_dirs = all_dirs[all_times > close]
+        if latch.endswith(".early"):
+            shown = later[later_dirs == 1][0]
+            check = later[(later_dirs == -1) & (later > shown)][0]
+        else:
+            check = later[later_dirs == -close_dir][0]
+        rows.append((latch, direction, close, check - CHECK_GUARD, edge))
+        previous = close
+        index += 1
+    if np.any(np.diff(data) < 2 * TEST_EDGE):
+        raise measure.MeasurementError(f"test events overlap at {np.round(np.array(data) * 1e12, 1)} ps")
+    return data, rows
+
+
+def _test_source(name, times, vdd):
+    """An inverted PWL into the test driver, so the driver's output steps at the given times."""
+    pts_t, pts_v = [0.0], [vdd]
+    level = 0
+    for t in times:
+        pts_t += [t - TEST_EDGE / 2, t + TEST_EDGE / 2]
+        pts_v += [vdd * (1 - level), vdd * level]
+        level = 1 - level
+    pts_t.append(times[-1] + 1e-9)
+    pts_v.append(pts_v[-1])
+    return (f"Vs_{name} s_{name} vss {_pwl(pts_t, pts_v)}\n"
+            f"Xtd_{name} s_{name} t_{name} vdd vss timing_driver\n"
+            f"Cw_t_{name} t_{name} vss {{wire_ff*cap_scale*1f}}\n")
+
+
+def _test_cell(name, cell, clocks):
+    outputs = f"o_{name}" if cell == "retimer" else f"o_{name}0 o_{name}1"
+    nets = [f"o_{name}"] if cell == "retimer" else [f"o_{name}0", f"o_{name}1"]
+    caps = "".join(f"Cw_{n} {n} vss {{wire_ff*cap_scale*1f}}\n" for n in nets)
+    return f"Xw_{name} t_{name} {clocks[0]} {clocks[1]} {outputs} vdd vss {cell}\n" + caps
+
+
+def output_of(name, latch):
+    if TEST_CELLS[name][0] == "retimer":
+        return f"o_{name}"
+    return f"o_{name}0" if latch.endswith(".early") else f"o_{name}1"
+
+
+def measured_offset(test_edges, close, planned):
+    """The offset as it came out at the cell's pins, from the test edge nearest the plan."""
+    times, _ = test_edges
+    if len(times) == 0:
+        raise measure.MeasurementError("the test input never switched")
+    edge = times[np.argmin(np.abs(times - planned))]
+    if abs(edge - planned) > 30e-12:
+        raise measure.MeasurementError("a test edge came out far from its planned time")
+    return close - edge
+
+
+class Search:
+    """Bisection of one offset: where the latch stops taking the new bit."""
+
+    def __init__(self, low, high):
+        self.low, self.high = low, high
+        self.passed, self.failed = [], []
+
+    def value(self):
+        return (self.low + self.high) / 2
+
+    def update(self, tried, measured, took_new_bit):
+        if took_new_bit:
+            self.high = tried
+            self.passed.append(measured)
+        else:
+            self.low = tried
+            self.failed.append(measured)
+
+    def result(self):
+        """Midway between the smallest offset that took the new bit and the largest that did not."""
+        if not self.passed or not self.failed:
+            raise measure.MeasurementError("a search never both passed and failed inside its range")
+        return (min(self.passed) + max(self.failed)) / 2
+
+
+def search_windows(corner, cells, folder, clocks, steps=SEARCH_STEPS):
+    """The sampling offset of every latch for each data direction, from test cells clocked by
+    the recorded clocks. A data edge that leads the closing clock edge by more than the offset
+    is taken.
+
+    clocks maps each clock net to (times, values) from time zero. Returns
+    {latch: {data direction: offset}}.
+    """
+    vdd = corner.vdd
+    stop = clocks["ck"][0][-1]
+    clock_edges = {c: edges(*clocks[c], vdd) for c in clocks}
+    searches = {event: Search(*OFFSET_RANGE) for v in TEST_CELLS.values() for event in v[3]}
+    fixed = (TEST_DRIVER + "".join(_clock_source(c, *clocks[c]) for c in clocks)
+             + "".join(_test_cell(name, cell, pair) for name, (cell, pair, _, _)
+                       in TEST_CELLS.items()))
+    probes = [f"t_{name}" for name in TEST_CELLS]
+    probes += sorted({output_of(name, latch) for name, v in TEST_CELLS.items() for latch, _ in v[3]})
+    for step in range(steps):
+        offsets = {event: search.value() for event, search in searches.items()}
+        plans = {}
+        end = 0.0
+        for name, (_, pair, first, events) in TEST_CELLS.items():
+            data, rows = plan_cell(clock_edges[pair[0]], first, events, offsets, WINDOW_SETTLE)
+            plans[name] = (data, rows)
+            end = max(end, max(r[3] for r in rows) + 20e-12)
+        if end > stop:
+            raise measure.MeasurementError("the recorded clocks are shorter than the test events")
+        stimulus = fixed + "".join(_test_source(name, plans[name][0], vdd) for name in plans)
+        deck = (f"* timing windows, step {step}\n" + corner.header + cells + "\n"
+                + "Vss vss 0 0\nVdd vdd vss {vdd}\n" + stimulus
+                + _control(end, probes))
+        spice.run(deck, folder / "windows", f"step{step}")
+        wave = spice.read_wrdata(folder / "windows" / "wave.txt", probes, until=end)
+        t = wave["time"]
+        for name, (data, rows) in plans.items():
+            test_edges = edges(t, wave[f"t_{name}"], vdd)
+            for latch, direction, close, check, planned in rows:
+                got = level_at(t, wave[output_of(name, latch)], [check], vdd)[0]
+                seen = measured_offset(test_edges, close, planned)
+                new_bit = 1 if direction == "rise" else 0
+                searches[(latch, direction)].update(offsets[(latch, direction)], seen,
+                                                    got == new_bit)
+    windows = {}
+    for (latch, direction), search in searches.items():
+        windows.setdefault(latch, {})[direction] = search.result()
+    return windows
+
+
+# The bench
+
+def _arrival_input(corner, bits, amplitudes):
+    """Differential NRZ at the slicer input, each bit centred on its sampling clock edge."""
+    vcm = corner.vdd - SLICER_HEADROOM
+    start = CLOCK_DELAY + CLOCK_EDGE / 2 + INSERTION_GUESS - UI / 2
+    levels = [(1.0 if b else -1.0) * a / 2 for b, a in zip(bits, amplitudes)]
+    times, values = [0.0], [levels[0]]
+    for n in range(1, len(bits)):
+        if levels[n] != values[-1]:
+            edge = start + n * UI
+            times += [edge - DATA_EDGE / 2, edge + DATA_EDGE / 2]
+            values += [values[-1], levels[n]]
+    times.append(start + len(bits) * UI + 1e-9)
+    values.append(values[-1])
+    return (f"Vsp sps 0 {_pwl(times, [vcm + v for v in values])}\n"
+            f"Vsn sns 0 {_pwl(times, [vcm - v for v in values])}\n"
+            f"Rsp sps sp {{{SOURCE_OHMS}*res_scale}}\nRsn sns sn {{{SOURCE_OHMS}*res_scale}}\n")
+
+
+def arrival_pattern(count):
+    """PRBS7 bits, each at the small or the large input by a second PRBS7 phase."""
+    bits = prbs7(count)
+    amplitudes = np.where(prbs7(count + 40)[40:] == 1, SMALL_INPUT, LARGE_INPUT)
+    return bits, amplitudes
+
+
+def margins(arrivals, windows, vdd, start):
+    """Worst setup and hold margin of each stage, in seconds."""
+    t = arrivals["time"]
+    result = {}
+    for stage, nets in STAGES.items():
+        setup, hold = np.inf, np.inf
+        for net, clock in nets.items():
+            table = {}
+            for clock_dir, latch in CLOSING[(stage, clock)].items():
+                for data_dir in ("rise", "fall"):
+                    table[(clock_dir, data_dir)] = (0.0 if latch is None
+                                                    else windows[latch][data_dir])
+            found = stage_margins(edges(t, arrivals[net], vdd), edges(t, arrivals[clock], vdd),
+                                  table, start)
+            if found:
+                setup, hold = min(setup, found[0]), min(hold, found[1])
+        if not np.isfinite(setup):
+            raise measure.MeasurementError(f"no data transition of {stage} between two capturing edges")
+        result[stage] = (setup, hold)
+    return result
+
+
+def run(corner, cells, folder, steps=SEARCH_STEPS):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    body, params, codes = back_end((ROOT / "circuits" / "rx_slice.sp").read_text())
+    vdd = corner.vdd
+
+    # arrivals through the real blocks
+    bits, amplitudes = arrival_pattern(ARRIVAL_UI)
+    stop = CLOCK_DELAY + ARRIVAL_UI * UI
+    deck = _deck(corner, cells, body, params, codes, _arrival_input(corner, bits, amplitudes),
+                 stop, CLOCKS + DATA, "timing arrivals")
+    spice.run(deck, folder / "arrivals", "arrivals")
+    arrivals = spice.read_wrdata(folder / "arrivals" / "wave.txt", CLOCKS + DATA, until=stop)
+
+    # one period of every clock after the divider settled, replayed for the window runs
+    t = arrivals["time"]
+    ck2_rises = edges(t, arrivals["ck2"], vdd)
+    ck2_rises = ck2_rises[0][(ck2_rises[1] == 1) & (ck2_rises[0] > START)]
+    period = 8 * UI
+    if len(ck2_rises) == 0 or ck2_rises[0] + period > t[-1]:
+        raise measure.MeasurementError("ck2 did not settle into a whole period inside the run")
+    begin = quiet_point([edges(t, arrivals[c], vdd)[0] for c in CLOCKS], ck2_rises[0], UI)
+    clocks = {c: replay(t, arrivals[c], begin, period, WINDOW_LENGTH) for c in CLOCKS}
+
+    windows = search_windows(corner, cells, folder, clocks, steps)
+    found = margins(arrivals, windows, vdd, START)
+    figures = {}
+    for stage, (setup, hold) in found.items():
+        figures[f"{stage}_setup_ps"] = setup * 1e12
+        figures[f"{stage}_hold_ps"] = hold * 1e12
+    figures["margin_ps"] = min(min(v) for v in found.values()) * 1e12
+    for latch, table in windows.items():
+        for direction, offset in table.items():
+            figures[f"{latch.replace('.', '_')}_{direction}_offset_ps"] = offset * 1e12
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--process", default=None, help="TT, SS or FF, for a crossed corner")
+    for name in ("vdd", "temp", "res-scale", "cap-scale", "wire-ff"):
+        parser.add_argument(f"--{name}", type=float, default=None)
+    args = parser.parse_args(argv)
+    overrides = {k: getattr(args, k) for k in ("process", "vdd", "temp", "res_scale",
+                                               "cap_scale", "wire_ff")
+                 if getattr(args, k) is not None}
+    started = time.process_time()
+    children = os.times()
+    try:
+        corner = BenchCorner(args.corner, **overrides)
+        folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
+                      or ROOT / "build" / "timing" / corner.name)
+        figures = run(corner, cells_netlist(), folder)
+    except (spice.SimulationError, measure.MeasurementError, KeyError) as exc:
+        print(f"timing failed: {exc}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = time.process_time() - started + (os.times().children_user
+                                                        - children.children_user)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
