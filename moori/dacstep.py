@@ -192,61 +192,78 @@ def read_decisions(log_text, plan):
     return out
 
 
-def _narrow(levels, decisions, code):
-    """The new bracket (low, high) from one row of ascending levels.
+def _update(edges, levels, decisions, code):
+    """Edges of the undecided band from one row of ascending levels and its decisions.
 
-    Near the threshold the slicer's memory of earlier periods can swap a pair of neighbouring
-    decisions, and a level right at the threshold leaves it undecided. A mixed stretch up to FUZZ
-    wide becomes the new bracket, and a wider one raises.
+    edges is (low_a, low_b, high_a, high_b): the band's lower edge lies between low_a (highest
+    level read low) and low_b (lowest level not read low), its upper edge between high_a
+    (highest level not read high) and high_b (lowest level read high). A fast slicer has no
+    band, so both edges meet at the threshold. Near the threshold the slicer's memory of
+    earlier periods can swap a pair of neighbouring decisions, so a swap up to FUZZ wide
+    becomes a bracket of both edges, and a wider one raises.
     """
-    d = np.asarray(decisions)
-    if d[0] != -1 or d[-1] != 1:
-        raise DecisionError(f"code {code}: the decision does not flip between "
-                            f"{levels[0] * 1e3:.2f} and {levels[-1] * 1e3:.2f} mV")
-    first_high = int(np.flatnonzero(d >= 0)[0])
-    last_low = int(np.flatnonzero(d <= 0)[-1])
-    if last_low < first_high:
-        return levels[last_low], levels[first_high]
-    if levels[last_low] - levels[first_high] > FUZZ:
-        raise DecisionError(f"code {code}: decisions {d.tolist()} are not monotonic in the input")
-    return levels[first_high], levels[last_low]
+    low_a, low_b, high_a, high_b = edges
+    for level, decision in zip(levels, decisions):
+        if decision < 0:
+            low_a, high_a = max(low_a, level), max(high_a, level)
+        elif decision > 0:
+            low_b, high_b = min(low_b, level), min(high_b, level)
+        else:
+            low_b, high_a = min(low_b, level), max(high_a, level)
+    for below, above in ((low_a, low_b), (high_a, high_b)):
+        if below > above + FUZZ:
+            raise DecisionError(f"code {code}: decisions {list(decisions)} are not monotonic "
+                                f"in the input")
+    if low_a > low_b or high_a > high_b:
+        low, high = min(low_a, low_b, high_a, high_b), max(low_a, low_b, high_a, high_b)
+        return low, high, low, high
+    return low_a, low_b, high_a, high_b
+
+
+def _levels(edges, points):
+    """Levels to try inside the open brackets of both edges, `points` in all."""
+    low_a, low_b, high_a, high_b = edges
+    if low_b >= high_a:
+        return np.linspace(low_a, high_b, points + 2)[1:-1]
+    lower = low_b - low_a > 0
+    upper = high_b - high_a > 0
+    first = points // 2 if lower and upper else (points if lower else 0)
+    return np.concatenate([np.linspace(low_a, low_b, first + 2)[1:-1],
+                           np.linspace(high_a, high_b, points - first + 2)[1:-1]])
 
 
 def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
     """Threshold in volts for each code.
 
-    decide(plan) takes [(code, ascending levels)] and returns a row of decisions per code. Each
-    round tries `points` levels inside every open bracket, so the bracket shrinks by points + 1.
+    decide(plan) takes [(code, ascending levels)] and returns a row of decisions per code (-1
+    low, +1 high, 0 undecided at the sampling instant). A slow slicer leaves a band around its
+    threshold undecided, and regeneration time depends only on the input's distance from the
+    threshold, so the threshold is the centre of that band. Each round tries `points` levels
+    inside the open brackets of the band's edges.
     """
-    brackets = {c: (-span, span) for c in codes}
+    edges = {}
+    plan = [(c, np.linspace(-span, span, points)) for c in codes]
     for _ in range(MAX_ROUNDS):
-        open_codes = [c for c in codes if brackets[c][1] - brackets[c][0] > resolution]
-        if not open_codes:
-            break
-        plan = []
-        for c in open_codes:
-            low, high = brackets[c]
-            if low == -span and high == span:
-                levels = np.linspace(low, high, points)
-            else:
-                levels = np.linspace(low, high, points + 2)[1:-1]
-            plan.append((c, levels))
         rows = decide(plan)
         if len(rows) != len(plan):
             raise DecisionError(f"{len(rows)} decision rows for {len(plan)} codes")
         for (c, levels), row in zip(plan, rows):
             if len(row) != len(levels):
                 raise DecisionError(f"code {c}: {len(row)} decisions for {len(levels)} levels")
-            low, high = brackets[c]
-            if low == -span and high == span:
-                low, high = _narrow(list(levels), row, c)
-            else:
-                low, high = _narrow([low] + list(levels) + [high], [-1] + list(row) + [1], c)
-            brackets[c] = (low, high)
+            if c not in edges:
+                if row[0] != -1 or row[-1] != 1:
+                    raise DecisionError(f"code {c}: the decision does not flip between "
+                                        f"{levels[0] * 1e3:.2f} and {levels[-1] * 1e3:.2f} mV")
+                edges[c] = (-span, span, -span, span)
+            edges[c] = _update(edges[c], levels, row, c)
+        plan = [(c, _levels(edges[c], points)) for c in codes
+                if max(edges[c][1] - edges[c][0], edges[c][3] - edges[c][2]) > resolution]
+        if not plan:
+            break
     else:
         raise DecisionError(f"brackets still wider than {resolution * 1e3} mV after "
                             f"{MAX_ROUNDS} rounds")
-    return {c: 0.5 * (brackets[c][0] + brackets[c][1]) for c in codes}
+    return {c: 0.25 * sum(edges[c]) for c in codes}
 
 
 def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mode=None,

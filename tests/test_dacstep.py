@@ -99,8 +99,32 @@ def test_wrong_number_of_rows_fails():
 
 def test_a_swap_inside_the_fuzz_is_accepted():
     levels = list(np.linspace(-1e-3, 1e-3, 11))
-    low, high = dacstep._narrow(levels, [-1] * 5 + [1, -1] + [1] * 4, 0)
-    assert low == pytest.approx(levels[5]) and high == pytest.approx(levels[6])
+    edges = dacstep._update((-1.0, 1.0, -1.0, 1.0), levels, [-1] * 5 + [1, -1] + [1] * 4, 0)
+    assert edges == pytest.approx((levels[5], levels[6], levels[5], levels[6]))
+
+
+def test_an_undecided_band_keeps_both_edges():
+    levels = [float(v) for v in range(7)]
+    edges = dacstep._update((-9.0, 9.0, -9.0, 9.0), levels, [-1, -1, 0, 0, 0, 1, 1], 0)
+    assert edges == pytest.approx((1.0, 2.0, 4.0, 5.0))
+
+
+def test_an_undecided_band_out_of_order_fails():
+    levels = [float(v) for v in range(7)]
+    with pytest.raises(dacstep.DecisionError):
+        dacstep._update((-9.0, 9.0, -9.0, 9.0), levels, [-1, 0, 1, 0, -1, 1, 1], 0)
+
+
+@pytest.mark.parametrize("threshold", [0.0123, -0.0871])
+def test_bisect_finds_the_threshold_through_a_wide_undecided_band(threshold):
+    band = 3e-3
+
+    def decide(plan):
+        return [[0 if abs(v - threshold) < band else (1 if v > threshold else -1) for v in levels]
+                for _, levels in plan]
+
+    found = dacstep.bisect(decide, [0])
+    assert found[0] == pytest.approx(threshold, abs=dacstep.RESOLUTION)
 
 
 # reading the decision log
