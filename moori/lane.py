@@ -1,4 +1,4 @@
-"""The lane bench: PRBS7 from the transmitter through channel, pads and rx_slice to the word."""
+"""The model and lane benches: block runs, the model, training on it, and PRBS7 through the lane."""
 
 import argparse
 import os
@@ -8,14 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from moori import dacstep, measure, spice
+from moori import dacstep, measure, mismatch, model, rtl_sim, spice
 from moori.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = 62.5e-12
 BIT_RATE = 1 / UI
 LEAVES = ["rx_term", "ctle_stage1", "ctle_stage2", "bias_gen", "clock_buffer", "slicer",
-          "offset_dac", "select_latch", "clock_divider", "demux_1to2"]
+          "offset_dac", "select_latch", "clock_divider", "demux_1to2", "retimer"]
 LANE_UI = 240
 START_UI = 48
 TX_SWING = 0.5            # open circuit, differential peak to peak
@@ -24,6 +24,10 @@ PAD_CAP = 150e-15
 IREF = 20e-6
 CLOCK_EDGE = 12e-12
 RESET_RELEASE = 600e-12
+LONGEST_PAD_DELAY = 64 * UI        # the channel alone takes about 25 UI
+NOISE_MV = 1.0                     # the error-rate estimate's noise and jitter, rms
+JITTER_PS = 1.0
+SEED = 1
 CTLE_INPUT_CM = 0.45               # the transmitter's common mode
 WORD_ORDER = list(range(8))          # d0 holds a word's earliest bit
 SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
@@ -97,7 +101,7 @@ def _common(corner, cells, channel, vcm):
             "Xch txp txn padp padn channel\n")
 
 
-def _slice_instance(codes, mismatch):
+def _slice_instance(codes, draw):
     lines = []
     ports = "padp padn ckp ckn iref rstb cal_short"
     names = {"pe": "cpe", "me": "cme", "po": "cpo", "mo": "cmo"}
@@ -106,7 +110,7 @@ def _slice_instance(codes, mismatch):
         for i, bit in enumerate(dacstep.code_bits(codes[s])):
             lines.append(f"V{names[s]}{i} {names[s]}{i} 0 {{{'vdd' if bit else '0'}}}")
     ports += " d0 d1 d2 d3 d4 d5 d6 d7 ck2 vdd 0"
-    params = " ".join(f"dvt_{s}_p={mismatch[s][0]} dvt_{s}_n={mismatch[s][1]}" for s in SLICERS)
+    params = " ".join(f"dvt_{s}_p={draw[s][0]} dvt_{s}_n={draw[s][1]}" for s in SLICERS)
     return "\n".join(lines) + f"\nXrx {ports} rx_slice {params}\n"
 
 
@@ -180,146 +184,181 @@ def pulse_response(corner, cells, channel, vcm, folder):
     return t, wave["slicer_in"] - idle
 
 
-def clock_delay(corner, cells, channel, vcm, folder):
-    """Bench clock pin to the even slicers' clock, rising at vdd/2, through the real load."""
+def clock_timing(corner, cells, channel, vcm, folder):
+    """Clock insertion delay and the pin's lead on its source, both in seconds.
+
+    The insertion delay runs from the bench's clock pin to the even slicers' clock, rising at
+    vdd/2, through the real load. The lead is the time from the start of the source's rising
+    ramp to the pin's vdd/2 crossing, which the lane must take off its source delay to put the
+    slicers' edge where the model wants it. The divider stays in reset here, which moves the
+    insertion delay by 0.02 ps at tt.
+    """
     delay = 100e-12
     settle = delay + 8 * UI
+    stop = settle + 4 * UI
     deck = (_common(corner, cells, channel, vcm)
             + "Vtxp txsp txcm 0\nVtxn txsn txcm 0\nVtxcm txcm 0 {vcm}\n"
             + _clock_sources(delay)
             + "Vrstb rstb 0 0\nVcal cal_short 0 0\n"
             + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS})
-            + _control(settle + 4 * UI, ["v(ckp)", "v(xrx.ck)"]))
-    stop = settle + 4 * UI
+            + _control(stop, ["v(ckp)", "v(xrx.ck)"]))
     spice.run(deck, folder, "clock")
     wave = spice.read_wrdata(Path(folder) / "wave.txt", ["ckp", "ck"], until=stop)
     pin = measure.crossings(wave["time"], wave["ckp"], corner.vdd / 2, rising=True)
     slicer = measure.crossings(wave["time"], wave["ck"], corner.vdd / 2, rising=True)
     pin, slicer = pin[pin > settle], slicer[slicer > settle]
-    if len(pin) == 0 or len(slicer) == 0:
+    if len(pin) == 0 or len(slicer) == 0 or slicer[-1] <= pin[0]:
         raise measure.MeasurementError("the clock did not reach the slicers")
-    return float(slicer[slicer > pin[0]][0] - pin[0])
+    insertion = float(slicer[slicer > pin[0]][0] - pin[0])
+    lead = float((pin[0] - delay) % (2 * UI))
+    return insertion, lead
 
 
-def sampling_phase(t, pulse, points=125):
-    """Best sampling offset from the pulse's start for the unrolled tap.
+def clock_delay(corner, cells, channel, vcm, folder):
+    """Bench clock pin to the even slicers' clock, rising at vdd/2, through the real load."""
+    return clock_timing(corner, cells, channel, vcm, folder)[0]
 
-    h1 is cancelled by the speculative slicers, so the phase maximises the cursor less every
-    other ISI term (the peak-distortion inner eye of the tapped path).
-    """
-    best = None
-    peak = t[np.argmax(pulse)]
-    for offset in np.linspace(peak - UI / 2, peak + UI / 2, points):
-        taps = np.interp(offset + UI * np.arange(-3, 40), t, pulse)
-        h0 = taps[3]
-        rest = np.abs(taps).sum() - abs(h0) - abs(taps[4])
-        inner = h0 - rest
-        if best is None or inner > best[0]:
-            best = (inner, offset, h0, taps[4])
-    return best[1], best[2], best[3], best[0]
+
+def clock_start(t0, phase, insertion, lead):
+    """Source delay of the 8 GHz clock that puts the slicers' rising ck at t0 + phase."""
+    return (t0 + phase - insertion - lead) % (2 * UI)
 
 
 # The lane
 
-def first_fall_delay(t, pad, t0, arrived=0.02):
-    """Transmitter to pad delay of the first falling transition (PRBS7 bit 7).
-
-    The run starts from zero, so the differential only counts once the line has brought the
-    first bits' level (arrived, in volts) to the pad.
-    """
-    above = np.nonzero(pad > arrived)[0]
-    if len(above) == 0:
-        raise measure.MeasurementError("the data never reached the pad")
-    later = t >= t[above[0]]
-    falls = measure.crossings(t[later], pad[later], 0.0, rising=False)
-    if len(falls) == 0:
-        raise measure.MeasurementError("the data never crossed at the pad")
-    return float(falls[0] - (t0 + 7 * UI + TX_EDGE / 2))
-
-
-def lane_deck(corner, cells, channel, vcm, clock_src_delay, codes, mismatch, bits, t0):
+def lane_deck(corner, cells, channel, vcm, source_delay, codes, draw, bits, t0):
     stop = t0 + len(bits) * UI
     return (_common(corner, cells, channel, vcm)
             + _tx_sources([1.0 if b else -1.0 for b in bits], t0)
-            + _clock_sources(clock_src_delay)
+            + _clock_sources(source_delay)
             + f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})\n"
             + "Vcal cal_short 0 0\n"
-            + _slice_instance(codes, mismatch)
+            + _slice_instance(codes, draw)
             + _control(stop, ["v(padp,padn)", "v(xrx.sp,xrx.sn)", "v(ck2)"]
                        + [f"v(d{i})" for i in range(8)] + ["idd"],
                        "let idd = -i(vdd)\n"))
 
 
-def run_lane(corner, cells, folder, dac_step_mv=None, vcm=None):
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    started = time.process_time()
-    children = os.times()
-    channel = channel_netlist(folder)
-    vcm = CTLE_INPUT_CM if vcm is None else vcm
+def measure_lane(wave, bits, t0, offset, thresholds, vdd):
+    """The lane's figures from its waveforms, bit n having left the transmitter at t0 + n UI.
 
-    t, pulse = pulse_response(corner, cells, channel, vcm, folder / "pulse")
-    offset, h0, h1, inner = sampling_phase(t, pulse)
-    insertion = clock_delay(corner, cells, channel, vcm, folder / "clock")
-    if dac_step_mv is None:
-        cells_folder = split_cells(cells, folder / "cells")
-        dac_step_mv = dacstep.step_mv(corner.header, folder / "dac", circuits=cells_folder)["step_mv"]
-    h1_code = int(round(h1 * 1e3 / dac_step_mv))
-    h1_code = max(-64, min(63, h1_code))
-    codes = {"pe": h1_code, "me": -h1_code, "po": h1_code, "mo": -h1_code}
-    mismatch = {s: (0, 0) for s in SLICERS}
+    offset is the slicers' sampling instant after a bit leaves, and thresholds holds each
+    slicer's threshold in volts at the slicer input.
+    """
+    t = wave["time"]
+    delay = measure.pad_delay(t, wave["pad"], bits, t0, UI, TX_EDGE, LONGEST_PAD_DELAY)
+    start_time = t0 + delay + START_UI * UI
 
-    # Bit n leaves the transmitter at t0 + n UI; the slicers must sample at t0 + n UI + offset.
-    t0 = 100e-12
-    bits = prbs7(LANE_UI)
-    clock_src_delay = (t0 + offset - insertion) % (2 * UI)
-    deck = lane_deck(corner, cells, channel, vcm, clock_src_delay, codes, mismatch, bits, t0)
-    spice.run(deck, folder / "lane", "lane")
-    names = ["pad", "slicer_in", "ck2"] + [f"d{i}" for i in range(8)] + ["idd"]
-    wave = spice.read_wrdata(folder / "lane" / "wave.txt", names, until=t0 + LANE_UI * UI)
-    tt = wave["time"]
-
-    pad_delay = first_fall_delay(tt, wave["pad"], t0)
-    start_time = t0 + pad_delay + START_UI * UI
-
-    edges, words = measure.sample_words(tt, [wave[f"d{i}"] for i in range(8)], wave["ck2"],
-                                        corner.vdd)
+    data = [wave[f"d{i}"] for i in range(8)]
+    edges, words = measure.sample_words(t, data, wave["ck2"], vdd)
     keep = edges > start_time
     stream, launch, place = measure.words_to_stream(edges[keep], words[keep], WORD_ORDER)
-    first_launch = launch[0]
-    newest = int(np.floor((first_launch - t0 - pad_delay) / UI))
-    starts = range(max(0, newest - 100), max(0, newest) + 1)
+
+    # d0 is an even bit, and the clocks put even bits on ck
+    starts = measure.aligned_starts(launch[0], t0, delay, offset - delay, UI)
     start, errors, wrong = measure.compare(bits, stream, starts)
-    tx_index = start + np.arange(len(stream))
-    first_bits = tx_index[place == 0]
-    latency = measure.latency_ui(launch[place == 0], t0 + first_bits * UI + pad_delay, UI)
+    sent_index = start + np.arange(len(stream))
+    first_bits = sent_index[place == 0]
+    latency = measure.latency_ui(launch[place == 0], t0 + first_bits * UI + delay, UI)
 
-    cursor = t0 + np.arange(LANE_UI) * UI + offset
-    usable = (cursor > start_time) & (cursor + UI < tt[-1])
-    height, width, heights, phases = measure.eye(tt, wave["slicer_in"], cursor[usable],
-                                                  bits[usable], UI, 0.0)
-    energy = measure.energy_pj_per_bit(tt, wave["idd"], corner.vdd, start_time, tt[-1], BIT_RATE)
+    index = np.arange(len(bits))
+    cursor = t0 + index * UI + offset
+    usable = (cursor > start_time) & (cursor + UI < t[-1])
+    height, width, heights, phases = measure.eye(t, wave["slicer_in"], cursor[usable],
+                                                  bits[usable], UI, 0.0, thresholds,
+                                                  index[usable] % 2 == 0)
+    ck2_min, ck2_max = measure.ck2_to_d(t, wave["ck2"], data, vdd, start_time)
+    energy = measure.energy_pj_per_bit(t, wave["idd"], vdd, start_time, t[-1], BIT_RATE)
 
-    cpu = time.process_time() - started + (os.times().children_user - children.children_user)
-    return {
+    figures = {
         "prbs_errors": errors,
         "prbs_bits": len(stream),
         "eye_height_mv": height * 1e3,
         "eye_width_ui": width,
         "latency_ui": latency,
         "energy_pj_per_bit": energy,
-        "pulse_h0_mv": h0 * 1e3,
-        "pulse_h1_mv": h1 * 1e3,
-        "pulse_inner_eye_mv": 2 * inner * 1e3,
-        "sampling_offset_ps": offset * 1e12,
-        "clock_insertion_ps": insertion * 1e12,
-        "dac_step_mv": dac_step_mv,
-        "h1_code": h1_code,
-        "pad_delay_ui": pad_delay / UI,
-        "cpu_s": cpu,
-    }, dict(t=tt, wave=wave, cursor=cursor[usable], bits=bits[usable], heights=heights,
-            phases=phases, wrong=wrong)
+        "ck2_to_d_min_ps": ck2_min * 1e12,
+        "ck2_to_d_max_ps": ck2_max * 1e12,
+        "pad_delay_ui": delay / UI,
+    }
+    return figures, dict(t=t, wave=wave, cursor=cursor[usable], bits=bits[usable],
+                         heights=heights, phases=phases, wrong=wrong)
 
+
+def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM):
+    """The model's parameters from the corner's own block runs, with the seed-1 draw."""
+    folder = Path(folder)
+    channel = channel_netlist(folder)
+    t, pulse = pulse_response(corner, cells, channel, vcm, folder / "pulse")
+    model.write_pulse(folder / "pulse.txt", t, pulse,
+                      f"pulse response at {corner.name}, schematic")
+    insertion, lead = clock_timing(corner, cells, channel, vcm, folder / "clock")
+    cells_folder = split_cells(cells, folder / "cells")
+    slicers = dacstep.slicer_offsets(corner.header, folder / "dac", mismatch.draw(SEED), cells_folder)
+    params = model.ModelParams(pulse_t=t, pulse_v=pulse,
+                               offset_mv={s: slicers[s]["offset_mv"] for s in SLICERS},
+                               step_mv={s: slicers[s]["step_mv"] for s in SLICERS},
+                               clock_delay_s=insertion, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
+                               corner=corner.name, source="schematic block runs")
+    return params, channel, lead
+
+
+def run_model(corner, cells, folder):
+    """Block runs, the model, and rx_logic trained on it in Icarus."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params, channel, lead = block_runs(corner, cells, folder)
+    phase = model.best_phase(params)
+    trained = rtl_sim.train(params, folder / "train", seed=SEED, phase_s=phase)
+    codes = {s: int(trained["codes"][s]) for s in SLICERS}
+    analysis = model.analyse(params, codes, phase)
+
+    figures = {"training_failures": trained["training_failures"]}
+    figures.update({f"code_{s}": codes[s] for s in SLICERS})
+    figures.update({
+        "model_eye_height_mv": analysis["eye_height_mv"],
+        "model_eye_width_ui": analysis["eye_width_held_ui"],
+        "ber_log10": analysis["ber_log10"],
+        "clock_insertion_ps": params.clock_delay_s * 1e12,
+        "sampling_phase_ps": phase * 1e12,
+        "pulse_h0_mv": analysis["h0_mv"],
+        "pulse_h1_mv": analysis["h1_mv"],
+    })
+    for s in SLICERS:
+        figures[f"offset_{s}_mv"] = params.offset_mv[s]
+        figures[f"step_{s}_mv"] = params.step_mv[s]
+    return figures, dict(params=params, channel=channel, lead=lead, phase=phase, codes=codes)
+
+
+def run_lane(corner, cells, folder, vcm=CTLE_INPUT_CM):
+    """The model bench, then the transistor lane with the trained codes and the same draw."""
+    folder = Path(folder).resolve()
+    figures, trained = run_model(corner, cells, folder)
+    params, phase, codes = trained["params"], trained["phase"], trained["codes"]
+    thresholds = {s: params.threshold_mv(s, codes[s]) * 1e-3 for s in SLICERS}
+
+    # Bit n leaves the transmitter at t0 + n UI and is sampled at t0 + n UI + phase
+    t0 = 100e-12
+    bits = prbs7(LANE_UI)
+    source_delay = clock_start(t0, phase, params.clock_delay_s, trained["lead"])
+    deck = lane_deck(corner, cells, trained["channel"], vcm, source_delay, codes,
+                     mismatch.draw(SEED), bits, t0)
+    spice.run(deck, folder / "lane", "lane")
+    names = ["pad", "slicer_in", "ck2"] + [f"d{i}" for i in range(8)] + ["idd"]
+    wave = spice.read_wrdata(folder / "lane" / "wave.txt", names, until=t0 + LANE_UI * UI)
+    lane_figures, result = measure_lane(wave, bits, t0, phase, thresholds, corner.vdd)
+
+    figures.update(lane_figures)
+    figures["model_eye_error_pct"] = eye_error_pct(figures["model_eye_height_mv"],
+                                                   lane_figures["eye_height_mv"])
+    return figures, result
+
+
+def eye_error_pct(model_mv, transistors_mv):
+    """The model's eye height error as a share of the transistors' eye."""
+    if transistors_mv <= 0:
+        raise measure.MeasurementError("the transistor eye is closed, so the model can't be held to it")
+    return 100 * abs(model_mv - transistors_mv) / transistors_mv
 
 
 def plot_eye(result, path, title):
@@ -342,25 +381,33 @@ def plot_eye(result, path, title):
     plt.close(fig)
 
 
-def main(argv=None):
+def main(argv=None, bench="lane"):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--standin", default="", help="comma-separated leaves to run as stand-ins")
-    parser.add_argument("--dac-step-mv", type=float, default=None)
     parser.add_argument("--plot", default=None)
     args = parser.parse_args(argv)
     corner = Corner(args.corner)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "lane" / corner.name)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
+                  or ROOT / "build" / bench / corner.name)
     standins = [s for s in args.standin.split(",") if s]
+    started = time.process_time()
+    children = os.times().children_user
     try:
-        figures, result = run_lane(corner, cells_netlist(standins), folder, args.dac_step_mv)
-    except (spice.SimulationError, measure.MeasurementError) as exc:
-        print(f"lane failed: {exc}", file=sys.stderr)
+        cells = cells_netlist(standins)
+        if bench == "model":
+            figures, result = run_model(corner, cells, folder)
+        else:
+            figures, result = run_lane(corner, cells, folder)
+    except (spice.SimulationError, measure.MeasurementError, model.ModelError,
+            rtl_sim.RtlSimError) as exc:
+        print(f"{bench} failed: {exc}", file=sys.stderr)
         return 1
+    figures["cpu_s"] = time.process_time() - started + os.times().children_user - children
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if args.plot:
+    if args.plot and bench == "lane":
         plot_eye(result, args.plot, f"Slicer input, transistor lane at {corner.name} (schematic)")
     return 0
 

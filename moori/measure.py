@@ -1,6 +1,7 @@
-"""Measurements of the lane: bit comparison, conditional eye, latency and energy."""
+"""Measurements of the lane: bit comparison, pad delay, conditional eye, latency and energy."""
 
 import numpy as np
+from scipy import signal
 
 
 class MeasurementError(ValueError):
@@ -93,7 +94,91 @@ def compare(sent, received, starts):
     return best
 
 
+# Pad delay and alignment
+
+def nrz_levels(t, bits, t0, ui, edge):
+    """The transmitter's levels (+1 or -1) at times t, bit n leaving at t0 + n ui with linear edges."""
+    levels = np.where(np.asarray(bits) > 0, 1.0, -1.0)
+    if len(levels) < 2:
+        raise MeasurementError("a pattern needs two bits at least")
+    if not 0 < edge < ui:
+        raise MeasurementError("the edge must be shorter than a UI")
+    starts = t0 + ui * np.arange(len(levels))
+    times = np.concatenate([[starts[0] - ui], np.ravel(np.column_stack([starts, starts + edge]))])
+    values = np.concatenate([[levels[0]], np.ravel(np.column_stack([np.r_[levels[0], levels[:-1]],
+                                                                    levels]))])
+    return np.interp(t, times, values)
+
+
+def pad_delay(t, pad, bits, t0, ui, edge, longest, points_per_ui=64, least_match=0.5):
+    """Transmitter to pad delay, the lag at which the pad best matches the sent levels.
+
+    The lags from 0 to longest are tried on a grid of points_per_ui a UI, and the peak of the
+    cross-correlation is placed between grid points by a parabola. Only the pad after t0 +
+    longest is used, so every lag sees sent bits, and the line's start from zero stays out.
+    A best match whose correlation coefficient is under least_match (a swapped sign, another
+    pattern) fails.
+    """
+    t, pad = _check_wave(t, pad, "pad")
+    step = ui / points_per_ui
+    lags = int(np.ceil(longest / step))
+    first = t0 + lags * step
+    last = min(t[-1], t0 + len(bits) * ui)
+    if last - first < 8 * ui:
+        raise MeasurementError("the pad waveform is too short for the delays searched")
+    grid = first + step * np.arange(int((last - first) / step) + 1)
+    received = np.interp(grid, t, pad)
+    received = received - received.mean()
+    sent = nrz_levels(first - lags * step + step * np.arange(len(grid) + lags), bits, t0, ui, edge)
+
+    # sent[k + j] lines up with received[j] at a lag of (lags - k) steps
+    score = signal.correlate(sent, received, mode="valid", method="fft")[::-1]
+    sums = np.concatenate([[0.0], np.cumsum(sent)])
+    squares = np.concatenate([[0.0], np.cumsum(sent ** 2)])
+    total = (sums[len(grid):] - sums[:-len(grid)])[::-1]
+    energy = (squares[len(grid):] - squares[:-len(grid)])[::-1]
+    spread = np.sqrt(np.maximum(energy - total ** 2 / len(grid), 1e-30))
+    match = score / (spread * np.linalg.norm(received) + 1e-30)
+    k = int(np.argmax(match))
+    if match[k] < least_match:
+        raise MeasurementError(f"the pad matches the sent bits at {match[k]:.2f} at best")
+    if k == 0 or k == lags:
+        raise MeasurementError("the pad's best match lies at the end of the searched delays")
+    below, peak, above = score[k - 1], score[k], score[k + 1]
+    shift = 0.5 * (below - above) / (below - 2 * peak + above)
+    return float((k + shift) * step)
+
+
+def aligned_starts(launch, t0, delay, sampling_delay, ui, word_bits=8, parity=0):
+    """The sent indices that a word launched at `launch` can start with.
+
+    A word leaves after its newest bit was sampled (sampling_delay after that bit's pad
+    crossing) and within one word time of it, and its first bit has the given parity.
+    """
+    pad_first = launch - t0 - delay
+    earliest = (word_bits - 1) * ui + sampling_delay
+    newest = int(np.floor((pad_first - earliest) / ui))
+    starts = [n for n in range(newest - word_bits + 1, newest + 1) if n % 2 == parity and n >= 0]
+    if not starts:
+        raise MeasurementError("no sent bit fits the first word's launch time")
+    return starts
+
+
 # Conditional eye
+
+def _classes(bits, even=None):
+    """Masks of the bits (from the second) by class: previous bit 1 or 0, even or odd phase."""
+    bits = np.asarray(bits)
+    current, previous = bits[1:], bits[:-1]
+    if even is None:
+        phases = {"": np.ones(len(current), dtype=bool)}
+    else:
+        even = np.asarray(even, dtype=bool)
+        if even.shape != bits.shape:
+            raise MeasurementError("the eye needs a phase for each bit")
+        phases = {"e": even[1:], "o": ~even[1:]}
+    return current, previous, phases
+
 
 def conditional_openings(t, v, cursor_times, bits, phases):
     """The two conditional openings at each phase offset from the bits' cursor times.
@@ -101,7 +186,7 @@ def conditional_openings(t, v, cursor_times, bits, phases):
     For the class of bits whose previous bit is 1, and the class whose previous bit is 0, the
     opening is the lowest sample of a 1 minus the highest sample of a 0. Returns an array of
     shape (len(phases), 2): column 0 previous bit 1, column 1 previous bit 0, plus the
-    thresholds (midpoints) in the same shape.
+    midpoints in the same shape.
     """
     t, v = _check_wave(t, v, "eye waveform")
     bits = np.asarray(bits)
@@ -110,7 +195,7 @@ def conditional_openings(t, v, cursor_times, bits, phases):
         raise MeasurementError("the eye needs a cursor time for each of at least three bits")
     if cursor_times.min() + min(phases) < t[0] or cursor_times.max() + max(phases) > t[-1]:
         raise MeasurementError("the eye's samples fall outside the waveform")
-    current, previous = bits[1:], bits[:-1]
+    current, previous, _ = _classes(bits)
     openings = np.zeros((len(phases), 2))
     middles = np.zeros((len(phases), 2))
     for i, phase in enumerate(phases):
@@ -125,43 +210,98 @@ def conditional_openings(t, v, cursor_times, bits, phases):
     return openings, middles
 
 
-def eye(t, v, cursor_times, bits, ui, sampling_phase, points=64):
+# Slicer serving each class: (phase, previous bit)
+CLASS_SLICERS = {("e", 1): "pe", ("e", 0): "me", ("o", 1): "po", ("o", 0): "mo"}
+
+
+def threshold_margin(t, v, cursor_times, bits, even, thresholds, phase):
+    """Smallest distance, at one phase, of any bit from its own slicer's threshold.
+
+    thresholds maps pe, me, po and mo to volts. A 1 must sit above its threshold and a 0
+    below, so the margin is negative where any bit would be read wrong.
+    """
+    current, previous, phases = _classes(bits, even)
+    samples = np.interp(np.asarray(cursor_times, dtype=float)[1:] + phase, t, v)
+    margin = np.inf
+    for (name, prev), slicer in CLASS_SLICERS.items():
+        members = phases[name] & (previous == prev)
+        if not members.any():
+            continue
+        distance = np.where(current[members] == 1, 1, -1) * (samples[members] - thresholds[slicer])
+        margin = min(margin, float(distance.min()))
+    if margin == np.inf:
+        raise MeasurementError("no bit falls in any class")
+    return margin
+
+
+def eye(t, v, cursor_times, bits, ui, sampling_phase, thresholds, even, points=64):
     """Conditional eye height and width at the slicer input.
 
     The height is the smaller of the two conditional openings, at its best phase over the UI.
-    The width holds each class's threshold where it sits at the sampling phase (the middle of
-    its opening there, as trained slicers would) and is the continuous span around the sampling
-    phase over which every 1 of the class stays above it and every 0 below, for both classes.
+    The width holds each slicer's threshold fixed and is the continuous span around the
+    sampling phase over which every bit sits on its right side of its own slicer's threshold
+    (pe and me for even bits after a 1 and a 0, po and mo for odd ones). Each edge of the span
+    is placed between grid points by bisection.
     Returns (height, width in UI, heights over the phase grid, the phase grid).
     """
+    missing = [s for s in CLASS_SLICERS.values() if s not in thresholds]
+    if missing:
+        raise MeasurementError(f"no threshold for {', '.join(missing)}")
     phases = sampling_phase + ui * (np.arange(points) / points - 0.5)
     openings, _ = conditional_openings(t, v, cursor_times, bits, phases)
     heights = openings.min(axis=1)
     height = float(heights.max())
 
-    _, thresholds = conditional_openings(t, v, cursor_times, bits, [sampling_phase])
-    step = ui / points
+    def margin(phase):
+        return threshold_margin(t, v, cursor_times, bits, even, thresholds, phase)
 
-    def open_at(phase):
-        current, previous = np.asarray(bits)[1:], np.asarray(bits)[:-1]
-        samples = np.interp(np.asarray(cursor_times, dtype=float)[1:] + phase, t, v)
-        for column, prev in enumerate((1, 0)):
-            threshold = thresholds[0, column]
-            ones = samples[(previous == prev) & (current == 1)]
-            zeros = samples[(previous == prev) & (current == 0)]
-            if ones.min() <= threshold or zeros.max() >= threshold:
-                return False
-        return True
-
-    if not open_at(sampling_phase):
+    if margin(sampling_phase) <= 0:
         return height, 0.0, heights, phases
+    step = ui / points
     span = 0.0
     for direction in (-1, 1):
         k = 1
-        while k <= points // 2 and open_at(sampling_phase + direction * k * step):
+        while k <= points // 2 and margin(sampling_phase + direction * k * step) > 0:
             k += 1
-        span += (k - 1) * step + step / 2
+        if k > points // 2:
+            span += ui / 2
+            continue
+        inside, outside = (k - 1) * step, k * step
+        for _ in range(12):
+            middle = 0.5 * (inside + outside)
+            if margin(sampling_phase + direction * middle) > 0:
+                inside = middle
+            else:
+                outside = middle
+        span += 0.5 * (inside + outside)
     return height, min(span / ui, 1.0), heights, phases
+
+
+def ck2_to_d(t, ck2, bits, vdd, start):
+    """Smallest and largest delay from a rising ck2 edge to a data bit crossing, after start.
+
+    Both are measured at vdd/2, each data crossing from the last rising ck2 edge before it,
+    so the largest is the delay to the last bit that settles.
+    """
+    t, ck2 = _check_wave(t, ck2, "ck2")
+    if not bits:
+        raise MeasurementError("no data bits given")
+    edges = crossings(t, ck2, vdd / 2, rising=True)
+    edges = edges[edges >= start]
+    if len(edges) < 2:
+        raise MeasurementError("ck2 has fewer than two rising edges after the start")
+    delays = []
+    for wave in bits:
+        _, wave = _check_wave(t, wave, "data bit")
+        both = np.concatenate([crossings(t, wave, vdd / 2, rising=True),
+                               crossings(t, wave, vdd / 2, rising=False)])
+        both = both[(both > edges[0]) & (both < edges[-1])]
+        before = edges[np.searchsorted(edges, both) - 1]
+        delays.append(both - before)
+    delays = np.concatenate(delays)
+    if len(delays) == 0:
+        raise MeasurementError("no data bit changed between ck2 edges")
+    return float(delays.min()), float(delays.max())
 
 
 # Latency and energy

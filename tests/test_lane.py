@@ -1,33 +1,15 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
+from scipy.ndimage import gaussian_filter1d
 
-from moori import lane
+from moori import lane, measure
+from moori.prbs import prbs7
 
 UI = lane.UI
-
-
-def _pulse(h, t):
-    """A pulse with taps h[k] at k UI after a cursor at 1 ns, linear between taps."""
-    taps_t = 1e-9 + UI * np.arange(-2, len(h) - 2)
-    return np.interp(t, taps_t, h, left=0, right=0)
-
-
-def test_sampling_phase_finds_cursor_and_h1():
-    t = np.arange(0, 3e-9, 0.5e-12)
-    h = [0.0, 0.005, 0.100, 0.040, 0.010, 0.0, 0.0]
-    offset, h0, h1, inner = lane.sampling_phase(t, _pulse(h, t))
-    assert offset == pytest.approx(1e-9, abs=1e-12)
-    assert h0 == pytest.approx(0.100, abs=1e-4)
-    assert h1 == pytest.approx(0.040, abs=1e-4)
-    # h1 is cancelled by the tap; the rest (0.005 + 0.010) is not
-    assert inner == pytest.approx(0.085, abs=1e-4)
-
-
-def test_sampling_phase_of_inverted_pulse_has_no_eye():
-    t = np.arange(0, 3e-9, 0.5e-12)
-    h = [0.0, 0.005, 0.100, 0.040, 0.010, 0.0, 0.0]
-    _, h0, _, inner = lane.sampling_phase(t, -_pulse(h, t))
-    assert inner < 0
+CASES = Path(__file__).parent / "cases" / "lane"
 
 
 def test_split_cells_writes_each_subcircuit(tmp_path):
@@ -38,18 +20,174 @@ def test_split_cells_writes_each_subcircuit(tmp_path):
     assert "between" not in (folder / "a.sp").read_text()
 
 
-def test_first_fall_delay_skips_start_glitch():
-    t = np.arange(0, 4e-9, 1e-12)
-    t0, delay = 100e-12, 1.6e-9
-    fall = t0 + 7 * UI + lane.TX_EDGE / 2 + delay
-    pad = np.where(t < 1.5e-9, 0.0, 0.1)
-    pad[(t > 5e-12) & (t < 8e-12)] = -0.001        # a glitch of the zero start
-    pad = np.where(t > fall, -0.1, pad)
-    assert lane.first_fall_delay(t, pad, t0) == pytest.approx(delay, abs=1.5e-12)
-    assert lane.first_fall_delay(t, pad, t0 + UI) == pytest.approx(delay - UI, abs=1.5e-12)
+# Lane figures from synthetic waveforms
+
+def _prbs9(count):
+    bits = [1] * 9
+    while len(bits) < count:
+        bits.append(bits[-9] ^ bits[-5])
+    return np.array(bits[:count], dtype=np.int8)
 
 
-def test_first_fall_delay_needs_data():
-    t = np.arange(0, 1e-9, 1e-12)
+T0, DELAY, LATENCY, VDD = 100e-12, 1.6e-9, 10.3, 0.7
+OFFSET = DELAY + 40e-12 + UI / 2          # bit centres at the slicer input
+
+
+def _lane_waves(bits, shift=0, launch_delay=25e-12):
+    """Pad and slicer input of a smoothed NRZ, and words that leave LATENCY UI after their
+    first bit crosses the pad, each carrying sent bits from `shift` later."""
+    step = 0.5e-12
+    t = np.arange(0, T0 + len(bits) * UI + 1e-12, step)
+
+    def sent(late):
+        return gaussian_filter1d(measure.nrz_levels(t - late, bits, T0, UI, lane.TX_EDGE),
+                                 12e-12 / step)
+
+    wave = {"time": t, "pad": 0.1 * sent(DELAY), "slicer_in": 0.1 * sent(DELAY + 40e-12)}
+    first = np.arange(2, len(bits) - 8, 8)
+    edges = T0 + DELAY + (first + LATENCY) * UI
+    wave["ck2"] = np.zeros_like(t)
+    for edge in edges:
+        wave["ck2"][(t >= edge) & (t < edge + 4 * UI)] = VDD
+    for i in range(8):
+        d = np.zeros_like(t)
+        for n, edge in zip(first, edges):
+            d[t >= edge + launch_delay] = VDD * bits[min(n + i + shift, len(bits) - 1)]
+        wave[f"d{i}"] = d
+    wave["idd"] = np.full_like(t, 5e-3)
+    return wave
+
+
+def _figures(wave, bits, thresholds=None):
+    thresholds = thresholds or {s: 0.0 for s in lane.SLICERS}
+    return lane.measure_lane(wave, bits, T0, OFFSET, thresholds, VDD)[0]
+
+
+@pytest.mark.parametrize("pattern", ["prbs9", "rotated prbs7"])
+def test_lane_latency_of_any_pattern(pattern):
+    bits = _prbs9(lane.LANE_UI) if pattern == "prbs9" else np.roll(prbs7(lane.LANE_UI), 50)
+    figures = _figures(_lane_waves(bits), bits)
+    assert figures["prbs_errors"] == 0
+    assert figures["prbs_bits"] >= 127
+    assert figures["latency_ui"] == pytest.approx(LATENCY, abs=0.02)
+    assert figures["pad_delay_ui"] == pytest.approx(DELAY / UI, abs=0.01)
+    assert figures["ck2_to_d_min_ps"] == pytest.approx(25, abs=1)
+    assert figures["ck2_to_d_max_ps"] == pytest.approx(25, abs=1)
+    assert figures["eye_height_mv"] == pytest.approx(195, abs=5)
+    assert figures["energy_pj_per_bit"] == pytest.approx(0.7 * 5e-3 / 16e9 * 1e12, rel=1e-3)
+
+
+def test_lane_refuses_wrong_reference():
+    bits = _prbs9(lane.LANE_UI)
     with pytest.raises(lane.measure.MeasurementError):
-        lane.first_fall_delay(t, np.zeros_like(t), 0.0)
+        _figures(_lane_waves(bits), prbs7(lane.LANE_UI))
+
+
+@pytest.mark.parametrize("shift", [1, 8])
+def test_lane_shifted_words_are_errors_not_latency(shift):
+    bits = prbs7(lane.LANE_UI)
+    figures = _figures(_lane_waves(bits, shift), bits)
+    assert figures["prbs_errors"] > 20
+
+
+def test_lane_eye_width_uses_the_thresholds():
+    bits = prbs7(lane.LANE_UI)
+    wave = _lane_waves(bits)
+    centred = _figures(wave, bits)["eye_width_ui"]
+    off = _figures(wave, bits, {"pe": 0.05, "me": 0.05, "po": 0.0, "mo": 0.0})["eye_width_ui"]
+    assert 0.6 < centred <= 1.0
+    assert off < centred - 0.1
+
+
+def test_clock_start_takes_off_insertion_and_lead():
+    assert lane.clock_start(100e-12, 1.6735e-9, 15e-12, 6e-12) == pytest.approx(2.5e-12, abs=1e-16)
+    assert lane.clock_start(100e-12, 1.6735e-9, 15e-12, 0.0) == pytest.approx(8.5e-12, abs=1e-16)
+    assert lane.clock_start(100e-12, 1.6735e-9, 20e-12, 6e-12) == pytest.approx(122.5e-12, abs=1e-16)
+
+
+def test_model_error_is_a_share_of_the_transistors():
+    assert lane.eye_error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert lane.eye_error_pct(100.0, 110.0) == pytest.approx(100 / 11)
+    assert lane.eye_error_pct(50.0, 100.0) == pytest.approx(50.0)
+    with pytest.raises(measure.MeasurementError):
+        lane.eye_error_pct(100.0, 0.0)
+
+
+# Model and lane benches with their simulations replaced
+
+TAPS_MV = {0: 130.0, 1: 10.0, 2: 4.0, 3: -2.0}
+PHASE = 1.67e-9
+
+
+def _fake_runs(monkeypatch, trained_codes=None, failures=0):
+    def pulse(corner, cells, channel, vcm, folder):
+        t = np.arange(-0.5e-9, 3e-9, 0.5e-12)
+        k = np.arange(-3, 30)
+        points = np.array([TAPS_MV.get(int(i), 0.0) for i in k]) * 1e-3
+        return t, np.interp(t, PHASE + k * UI, points, left=0.0, right=0.0)
+
+    def offsets(header, folder, draw, circuits):
+        assert set(draw) == set(lane.SLICERS)
+        return {s: {"offset_mv": 4.0 if s == "pe" else -2.0, "step_mv": 2.0} for s in draw}
+
+    def train(params, folder, seed=1, phase_s=None, **_):
+        codes = trained_codes or lane.model.ideal_codes(params, phase_s)
+        return {"codes": codes, "training_failures": failures}
+
+    monkeypatch.setattr(lane, "pulse_response", pulse)
+    monkeypatch.setattr(lane, "clock_timing", lambda *args: (15e-12, 6e-12))
+    monkeypatch.setattr(lane.dacstep, "slicer_offsets", offsets)
+    monkeypatch.setattr(lane.rtl_sim, "train", train)
+
+
+class _Corner:
+    name, header, vdd = "tt", "* tt\n", 0.7
+
+
+def test_model_bench_figures(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch)
+    figures, _ = lane.run_model(_Corner(), "", tmp_path)
+    assert figures["training_failures"] == 0
+    assert figures["clock_insertion_ps"] == pytest.approx(15.0)
+    assert figures["sampling_phase_ps"] == pytest.approx(PHASE * 1e12, abs=0.5)
+    # pe after a 1 sees 130 + 10 +- 6 mV, centred at 140 mV: (140 - 4) / 2 = 68, cut at 63
+    assert figures["code_pe"] <= 63 and figures["code_me"] < 0
+    assert figures["step_mo_mv"] == 2.0 and figures["offset_pe_mv"] == 4.0
+    # PRBS7 reaches the worst pattern of three taps: 2 * (130 - 6)
+    assert figures["model_eye_height_mv"] == pytest.approx(248.0, abs=0.5)
+    assert figures["ber_log10"] < -15
+    assert lane.model.read_pulse(tmp_path / "pulse.txt")[0][0] == pytest.approx(-0.5e-9)
+
+
+def test_model_bench_passes_training_failures_on(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch, {"pe": 0, "me": 0, "po": 0, "mo": 0}, failures=2)
+    figures, _ = lane.run_model(_Corner(), "", tmp_path)
+    assert figures["training_failures"] == 2
+    assert [figures[f"code_{s}"] for s in lane.SLICERS] == [0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("bench", ["lane", "model"])
+def test_failed_simulation_exits_non_zero(monkeypatch, tmp_path, bench):
+    def fails(*args):
+        raise lane.spice.SimulationError("the run stopped early")
+
+    monkeypatch.setattr(lane, "pulse_response", fails)
+    monkeypatch.setattr(lane, "cells_netlist", lambda standins: "")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert lane.main(["--corner", "tt"], bench=bench) == 1
+
+
+@pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt", "missing.txt"])
+def test_lane_refuses_a_bad_waveform_file(monkeypatch, tmp_path, name):
+    _fake_runs(monkeypatch)
+
+    def run(deck, folder, name_of_run):
+        folder.mkdir(parents=True, exist_ok=True)
+        case = CASES / name
+        if case.is_file():
+            shutil.copy(case, folder / "wave.txt")
+        return {}, ""
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    with pytest.raises(lane.spice.SimulationError):
+        lane.run_lane(_Corner(), "", tmp_path)

@@ -3,6 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from scipy.ndimage import gaussian_filter1d
+
 from moori import measure, spice
 from moori.prbs import prbs7, self_sync_errors
 
@@ -84,6 +86,14 @@ def test_mid_level_bit_reads_as_unknown():
 
 # Conditional eye
 
+def _fixed(threshold=0.0):
+    return {s: threshold for s in ("pe", "me", "po", "mo")}
+
+
+def _alternate(bits):
+    return np.arange(len(bits)) % 2 == 0
+
+
 def _staircase(values, ui=UI, per_ui=50):
     t = np.arange(len(values) * per_ui) * ui / per_ui
     v = np.repeat(values, per_ui)
@@ -118,9 +128,11 @@ def test_eye_height_is_smaller_conditional_opening(worse):
     openings, _ = measure.conditional_openings(t, v, centres, bits, [0.0])
     assert openings[0, worse] == pytest.approx(0.08)
     assert openings[0, 1 - worse] == pytest.approx(0.09)
-    height, width, _, _ = measure.eye(t, v, centres, bits, UI, 0.0)
+    height, width, _, _ = measure.eye(t, v, centres, bits, UI, 0.0, _fixed(0.03), _alternate(bits))
     assert height == pytest.approx(0.08)
-    height_inverted, width_inverted, _, _ = measure.eye(t, -v, centres, bits, UI, 0.0)
+    assert width > 0.9
+    height_inverted, width_inverted, _, _ = measure.eye(t, -v, centres, bits, UI, 0.0,
+                                                        _fixed(0.03), _alternate(bits))
     assert height_inverted < 0 and width_inverted == 0.0
 
 
@@ -139,9 +151,10 @@ def _ramped_nrz(bits, ramp, ui=UI, per_ui=64, level=0.1):
 def test_eye_width_of_ramped_edges():
     bits = prbs7(127)
     t, v, centres = _ramped_nrz(bits, 0.5 * UI)
-    height, width, _, _ = measure.eye(t, v, centres[1:-1], bits[1:-1], UI, 0.0)
+    height, width, _, _ = measure.eye(t, v, centres[1:-1], bits[1:-1], UI, 0.0, _fixed(),
+                                      _alternate(bits[1:-1]))
     assert height == pytest.approx(0.2, abs=0.01)
-    assert width == pytest.approx(0.75, abs=1.5 / 64)
+    assert width == pytest.approx(0.75, abs=0.5 / 64)
 
 
 def test_eye_width_holds_threshold_fixed():
@@ -153,17 +166,148 @@ def test_eye_width_holds_threshold_fixed():
     tau = (t % UI) / UI - 0.5
     v = np.repeat(np.where(bits == 1, 0.05, -0.05), per_ui) + 0.2 * tau
     centres = (np.arange(len(bits)) + 0.5) * UI
-    height, width, heights, _ = measure.eye(t, v, centres[1:-1], bits[1:-1], UI, 0.0)
+    height, width, heights, _ = measure.eye(t, v, centres[1:-1], bits[1:-1], UI, 0.0, _fixed(),
+                                            _alternate(bits[1:-1]))
     # the first phase sits on the bit boundary, where the test signal jumps
     assert (heights[1:] > 0.09).all()
-    assert width == pytest.approx(0.5, abs=1.5 / 64)
+    assert width == pytest.approx(0.5, abs=0.5 / 64)
 
 
 def test_eye_refuses_samples_outside_wave():
     bits = prbs7(20)
     t, v, centres = _ramped_nrz(bits, 0.2 * UI)
     with pytest.raises(measure.MeasurementError):
-        measure.eye(t, v, centres + 5 * UI, bits, UI, 0.0)
+        measure.eye(t, v, centres + 5 * UI, bits, UI, 0.0, _fixed(), _alternate(bits))
+
+
+def _eye_with_thresholds(even_set, odd_set):
+    bits = prbs7(127)
+    t, v, centres = _ramped_nrz(bits, 0.5 * UI)
+    thresholds = {"pe": even_set[0], "me": even_set[1], "po": odd_set[0], "mo": odd_set[1]}
+    even = np.arange(len(bits)) % 2 == 0
+    return measure.eye(t, v, centres[1:-1], bits[1:-1], UI, 0.0, thresholds, even[1:-1])
+
+
+def test_eye_width_from_each_slicers_threshold():
+    # A 1 after a 0 ramps from -0.1 V over half a UI and passes a threshold th at
+    # 0.5 * (th + 0.1) / 0.2 UI; a 0 after a 1 mirrors it.
+    _, width, _, _ = _eye_with_thresholds((0.05, -0.05), (0.05, -0.05))
+    assert width == pytest.approx(0.875, abs=0.5 / 64)
+    _, width, _, _ = _eye_with_thresholds((0.0, 0.0), (0.0, 0.0))
+    assert width == pytest.approx(0.75, abs=0.5 / 64)
+
+
+@pytest.mark.parametrize("swapped", ["even", "odd"])
+def test_eye_width_takes_worse_phase(swapped):
+    good, bad = (0.05, -0.05), (-0.05, 0.05)
+    even_set, odd_set = (bad, good) if swapped == "even" else (good, bad)
+    height, width, _, _ = _eye_with_thresholds(even_set, odd_set)
+    assert width == pytest.approx(0.625, abs=0.5 / 64)
+    assert height == pytest.approx(0.2, abs=0.01)
+
+
+def test_eye_width_closed_by_threshold_outside_opening():
+    _, width, _, _ = _eye_with_thresholds((0.12, -0.05), (0.05, -0.05))
+    assert width == 0.0
+
+
+def test_eye_needs_every_threshold_and_phase():
+    bits = prbs7(40)
+    t, v, centres = _ramped_nrz(bits, 0.5 * UI)
+    even = np.arange(len(bits)) % 2 == 0
+    with pytest.raises(measure.MeasurementError):
+        measure.eye(t, v, centres[1:-1], bits[1:-1], UI, 0.0, {"pe": 0, "me": 0, "po": 0},
+                    even[1:-1])
+    with pytest.raises(measure.MeasurementError):
+        measure.eye(t, v, centres[1:-1], bits[1:-1], UI, 0.0, _fixed(), even)
+
+
+# Pad delay and alignment
+
+def _prbs9(count):
+    bits = [1] * 9
+    while len(bits) < count:
+        bits.append(bits[-9] ^ bits[-5])
+    return np.array(bits[:count], dtype=np.int8)
+
+
+def _pad(bits, delay, t0=100e-12, sign=1.0, blur=12e-12):
+    """Sent levels delayed and smoothed by a symmetric filter, so the delay is exact."""
+    step = 0.5e-12
+    t = np.arange(0, t0 + (len(bits) + 2) * UI, step)
+    sent = measure.nrz_levels(t - delay, bits, t0, UI, 20e-12)
+    return t, sign * 0.1 * gaussian_filter1d(sent, blur / step)
+
+
+@pytest.mark.parametrize("pattern", ["prbs9", "rotated prbs7"])
+def test_pad_delay_by_correlation(pattern):
+    bits = _prbs9(240) if pattern == "prbs9" else np.roll(prbs7(240), 40)
+    for delay in (1.6e-9, 0.8e-9):
+        t, pad = _pad(bits, delay)
+        found = measure.pad_delay(t, pad, bits, 100e-12, UI, 20e-12, 64 * UI)
+        assert found == pytest.approx(delay, abs=0.3e-12)
+
+
+def test_pad_delay_refuses_swapped_sign_and_other_pattern():
+    bits = prbs7(240)
+    t, pad = _pad(bits, 1.6e-9, sign=-1.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.pad_delay(t, pad, bits, 100e-12, UI, 20e-12, 64 * UI)
+    t, pad = _pad(_prbs9(240), 1.6e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.pad_delay(t, pad, bits, 100e-12, UI, 20e-12, 64 * UI)
+
+
+def test_pad_delay_refuses_short_or_garbled_wave():
+    bits = prbs7(240)
+    t, pad = _pad(bits, 1.6e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.pad_delay(t[:4000], pad[:4000], bits, 100e-12, UI, 20e-12, 64 * UI)
+    pad[5000] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.pad_delay(t, pad, bits, 100e-12, UI, 20e-12, 64 * UI)
+
+
+def test_aligned_starts_follow_the_launch():
+    # First bit 10 UI before the launch, newest bit sampled 0.7 UI after its pad crossing
+    t0, delay = 100e-12, 1.6e-9
+    launch = t0 + delay + (40 + 10.2) * UI
+    starts = measure.aligned_starts(launch, t0, delay, 0.7 * UI, UI)
+    assert starts == [36, 38, 40, 42]
+    assert measure.aligned_starts(launch + UI, t0, delay, 0.7 * UI, UI) == [36, 38, 40, 42]
+    assert measure.aligned_starts(launch + 2 * UI, t0, delay, 0.7 * UI, UI) == [38, 40, 42, 44]
+    with pytest.raises(measure.MeasurementError):
+        measure.aligned_starts(t0 + delay + 3 * UI, t0, delay, 0.7 * UI, UI)
+
+
+# ck2 to data
+
+def _launches(delays, vdd=0.7):
+    t = np.arange(0, 3e-9, 0.5e-12)
+    ck2 = np.where((t % 500e-12) < 250e-12, 0.0, vdd)   # rising at 250 ps, 750 ps, ...
+    data = []
+    for delay in delays:
+        toggles = np.floor((t - 250e-12 - delay) / 500e-12).clip(-1)
+        data.append(np.where(toggles % 2 == 0, vdd, 0.0))
+    return t, ck2, data
+
+
+@pytest.mark.parametrize("delays", [(20e-12, 35e-12), (35e-12, 20e-12)])
+def test_ck2_to_d_known_answer(delays):
+    t, ck2, data = _launches(delays)
+    low, high = measure.ck2_to_d(t, ck2, data, 0.7, 200e-12)
+    assert low == pytest.approx(20e-12, abs=1e-12)
+    assert high == pytest.approx(35e-12, abs=1e-12)
+
+
+def test_ck2_to_d_refuses_quiet_or_missing_data():
+    t, ck2, data = _launches((20e-12,))
+    with pytest.raises(measure.MeasurementError):
+        measure.ck2_to_d(t, ck2, [np.zeros_like(t)], 0.7, 200e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.ck2_to_d(t, ck2, [], 0.7, 200e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.ck2_to_d(t, np.zeros_like(t), data, 0.7, 200e-12)
 
 
 # Latency and energy
