@@ -44,7 +44,7 @@ clean:
 # rx_logic
 RTL := rtl/rx_prbs_pkg.sv rtl/rx_checker.sv rtl/rx_train.sv rtl/rx_regs.sv rtl/rx_logic.sv
 
-.PHONY: lint logic
+.PHONY: lint logic crossed
 
 # Verilator's lint, then Yosys through slang and a generic synth that must leave no warning
 # (ABC's own notes are not Yosys warnings)
@@ -53,6 +53,10 @@ lint:
 	mkdir -p build/lint
 	yosys -q -l build/lint/yosys.log -p "read_slang $(RTL) --top rx_logic; synth -top rx_logic; check -assert"
 	! grep "^Warning:" build/lint/yosys.log
+
+# the model's eye at the crossed corners, a sweep outside CI
+crossed: venv
+	$(PY) benches/crossed.py --folder build/crossed
 
 # the logic bench: cases in Icarus against the model
 logic: venv

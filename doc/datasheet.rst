@@ -1,13 +1,14 @@
 Moori datasheet
 ===============
 
-Moori receives 16 Gb/s NRZ through a lossy channel and hands 8 bits at 2 GHz to logic. This
-sheet gives the receiver's figures and the block figures behind them. Every figure is from
-ngspice on the schematic (ASAP7 models, junction areas on every device, 0.15 fF of wire on
-every net) unless it says otherwise. Lane figures come from the lane bench in
-``signoff run signoff/moori.toml`` and are in the README's results table. Block figures come from the block runs made while each
-block was designed, which are not kept in the project, and will move into the project's own
-benches (slicer, offset, model) as those are built.
+Moori receives 16 Gb/s NRZ through a lossy channel, hands 8 bits at 2 GHz to its logic and
+trains its own slicer offsets and h1 thresholds. This sheet gives the receiver's figures and
+the block figures behind them. Every figure says where it comes from: the schematic (ngspice on
+the ASAP7 models, junction areas on every device, 0.15 fF of wire on every net), the model
+(``moori.model`` fed by block runs of the same corner) or the logic (``rx_logic`` in Icarus).
+Lane figures come from the lane bench and are in the README's results table. Block figures come
+from the project's own benches, each named beside its table, run as
+``signoff sim signoff/moori.toml BENCH --corner C`` and again by ``signoff run`` in CI.
 
 Operating conditions
 --------------------
@@ -30,7 +31,13 @@ Operating conditions
    * - ss
      - ss
      - 0.665
-     - 0 and 105
+     - 105
+     - +20 %
+     - +10 %
+   * - ss_cold
+     - ss
+     - 0.665
+     - 0
      - +20 %
      - +10 %
    * - ff
@@ -254,6 +261,23 @@ misses are open, and the CTLE is unchanged.
 Slicer and DAC
 --------------
 
+Each slicer is a StrongARM latch whose offset DAC sinks current from one of its integration
+nodes, never from the input. The DAC's code is 7-bit two's complement, sign-magnitude inside,
+and a positive code raises the threshold. Its unit current comes from bias_gen, which adds a
+replica of the slicer's clocked tail (one slvt fin with its gate at vdd, mirrored 1:12) to a
+share of iref and takes back an rvt copy of an iref diode. The replica makes the step follow
+the slicer's gain over process and supply, and the rvt copy, which grows with temperature,
+cancels the slicer's higher gain when cold. No resistor sets it, so the step does not follow
+res_scale.
+
+The figures come from the slicer testbench, ``benches/slicer.sp``, on the schematic. Each
+column is one run of ``signoff sim signoff/moori.toml slicer --corner NAME``. One slicer with
+its DAC and the real bias_gen is fed from ctle_stage2's output impedance at the front end's own
+common mode, and loaded by its select latch and wire. Thresholds are found by bisection inside
+the deck. The resolve time is the slowest clock-to-output (50 % to 50 %) for an input 20 mV
+(or 10 mV) beyond the actual threshold, either sign, each after an opposite decision, at codes
+0, -64 and +63.
+
 .. list-table::
    :header-rows: 1
 
@@ -262,55 +286,292 @@ Slicer and DAC
      - ss 0 C
      - ss 105 C
      - ff 0 C
+   * - common mode at the slicer input
+     - 0.575 V
+     - 0.531 V
+     - 0.522 V
+     - 0.625 V
    * - resolve time at 20 mV
-     - 27.0 ps
-     - 32.9 ps
+     - 26.1 ps
+     - 32.8 ps
      - 36.0 ps
-     - not run
+     - 20.3 ps
    * - resolve time at 10 mV
-     - 28.7 ps
-     - 35.1 ps
-     - 38.5 ps
-     - not run
+     - 27.8 ps
+     - 35.0 ps
+     - 38.6 ps
+     - 21.6 ps
    * - DAC step (codes -32 to +31)
-     - 2.15 mV
-     - 2.35 mV
-     - 3.23 mV
-     - 1.73 mV
-   * - DAC reach (codes -64 / +63)
-     - -156 / +153 mV
-     - -183 / +179 mV
-     - -266 / +260 mV
-     - -119 / +116 mV
+     - 2.67 mV
+     - 2.58 mV
+     - 2.62 mV
+     - 2.73 mV
+   * - DAC reach (smaller of codes +63 and -64)
+     - 198 mV
+     - 198 mV
+     - 193 mV
+     - 199 mV
 
-The step is over the 3 mV limit at ss 105 C and the reach under 150 mV at ff 0 C, because the
-DAC's unit current does not track the slicer's gm yet (review finding R2).
+The row limits are 45 ps at 20 mV (design target 40 ps), at most 3.0 mV per code and at least
+150 mV of reach. The DAC reach covers a 3 sigma offset (64 mV), h1 and the far edge of the
+error-free run with room to spare. Four DACs at full code and the replica bias together draw
+about 0.27 mW at tt (operating-point runs made while the DAC was designed, not kept).
+
+At the crossings of supply, temperature and the passives' spread, run once outside CI with the
+same bench, the step stays within 2.54 to 2.72 mV, the reach at 185 mV or more and the resolve
+time at 20 mV within 34.0 ps (ss 0 C 0.665 V with resistors -20 %, ff 105 C 0.665 V with
+resistors +20 %, ff 0 C 0.735 V with resistors +20 %, ss 105 C 0.665 V with resistors -20 %).
+
+In this kit a positive delvtrand strengthens a device, so a slicer's input offset is
+dvt_n - dvt_p. For the seed-1 draw (``moori.mismatch.draw(1)``) the lane's block runs find the
+offsets pe +7.1, me -24.4, po -7.1 and mo +16.9 mV at every corner.
 
 Clocking and demux
 ------------------
 
+The clock buffer drives ck to the even slicers, select latch and retimer, and ckb to the odd
+ones. Each select latch's stream is retimed by a latch that closes on its own phase's next
+rising edge, so the even stream leaves on ck's falling edge and the odd stream on its rising
+edge, whatever the slicer and select-latch delays. The divider gives ck4e on ck's rising edge,
+and ck4o and ck2 half an 8 GHz period later through latches that are open while ck is low. Every
+demux stage therefore samples half a bit or more after its data leaves, and the timing tracks
+over corners with no delay line. The word changes on the rising edge of ck2, and the logic
+captures it on the falling edge.
+
+The margins come from the timing testbench, ``benches/timing.py`` (a command bench), on the
+schematic, one run of ``signoff sim signoff/moori.toml timing --corner NAME`` a column. One run
+of rx_slice's back end from PRBS7 at the slicer inputs gives each stage's data arrivals, then
+each latch is clocked by one recorded period of the real clocks while a bisection moves one data
+edge, for both polarities, until the captured bit changes. The last stage is judged against
+ck2's falling edge with an ideal capture.
+
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - setup / hold margin
      - tt
      - ss 0 C
      - ss 105 C
      - ff 0 C
-   * - clock buffer insertion delay, ckp to ck
-     - 13.2 ps
-     - 14.8 ps
-     - 15.6 ps
-     - 11.7 ps
-   * - select latch, selected input to q
-     - 8.5 ps
-     - 10.3 ps
-     - 10.0 ps
-     - 7.3 ps
-   * - ck2 rising to d[7:0], min / max
-     - 20.7 / 23.7 ps
-     - 27.3 / 33.6 ps
-     - 29.1 / 38.4 ps
-     - 15.7 / 16.9 ps
+   * - select latch to retimer
+     - 71.5 / 48.9 ps
+     - 57.7 / 60.7 ps
+     - 52.9 / 65.8 ps
+     - 83.1 / 37.3 ps
+   * - retimer to first demux stage
+     - 40.4 / 75.0 ps
+     - 32.8 / 78.0 ps
+     - 27.6 / 79.6 ps
+     - 46.7 / 72.9 ps
+   * - first to second demux stage
+     - 79.7 / 95.0 ps
+     - 65.5 / 103.3 ps
+     - 57.5 / 105.2 ps
+     - 92.1 / 88.6 ps
+   * - d to ck2's falling edge
+     - 230.7 / 264.9 ps
+     - 224.6 / 268.8 ps
+     - 222.3 / 269.3 ps
+     - 235.6 / 261.9 ps
+   * - smallest (``margin_ps``)
+     - 40.4 ps
+     - 32.8 ps
+     - 27.6 ps
+     - 37.3 ps
 
-The ck2-to-d delays are what the logic's capture must be constrained with (review case S1).
+The row asks at least 5 ps at every corner. At the four crossings named under Slicer and DAC
+the smallest margin is 29.9 ps, and at ss with every wire load doubled it is 12.6 ps (retimer
+to first demux stage, setup), from runs of the same bench outside CI.
+
+The lane measures the delay from ck2's rising edge to each data bit on its own waveforms. The
+logic's flow will constrain d with these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ck2 rising to d (lane bench)
+     - tt
+     - ss 0 C
+     - ss 105 C
+     - ff 0 C
+   * - min / max
+     - 16.4 / 21.2 ps
+     - 21.3 / 28.1 ps
+     - 22.8 / 31.5 ps
+     - 12.5 / 15.4 ps
+   * - clock insertion delay, bench pin to slicer clock
+     - 14.9 ps
+     - 17.2 ps
+     - 18.4 ps
+     - 12.9 ps
+
+Model
+-----
+
+The link model (``moori.model``) takes from the block runs of one corner the pulse response at
+the slicer input (a 1 UI pulse at the real swing through the channel, pads and CTLE, less the
+idle level), each slicer's offset and DAC step with the seed-1 draw, and the clock insertion
+delay. It gives the conditional eye by superposition over PRBS7 and by peak distortion, h0, h1
+and the residual ISI that the unrolled tap leaves, the best sampling phase, and an error-rate
+estimate, 0.5 erfc(m / (sqrt 2 sigma)), with sigma from 1 mV rms noise and 1 ps rms jitter
+times the signal's slope at the sampling instant. The estimate is not a measurement, and the
+front end's measured noise (1.9 to 2.3 mV rms) is about twice what it assumes. The same model
+is the analog side of the logic bench, turning each slicer's code into decisions UI by UI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model bench, model)
+     - tt
+     - ss 0 C
+     - ss 105 C
+     - ff 0 C
+   * - h0 / h1
+     - 130.4 / 10.4 mV
+     - 174.2 / 7.2 mV
+     - 142.1 / 13.0 mV
+     - 98.8 / 12.7 mV
+   * - residual ISI
+     - 9.9 mV
+     - 28.1 mV
+     - 20.1 mV
+     - 8.3 mV
+   * - conditional eye by superposition over PRBS7
+     - 243.1 mV
+     - 299.2 mV
+     - 247.7 mV
+     - 183.4 mV
+   * - error-rate estimate at the trained codes, log10
+     - -570
+     - -412
+     - -409
+     - -620
+
+The residual ISI is over its 20 mV budget at both slow corners, which the eye easily absorbs.
+The figures are printed by the model bench (``signoff sim signoff/moori.toml model --corner
+NAME``) and by the lane bench, which runs the same block runs and model first.
+
+Logic
+-----
+
+``rx_logic`` captures the demux word on the falling edge of ck2, half a period from the demux's
+launch, and packs four words into 32 bits on a 500 MHz clock (ck_word) divided from ck2. After a
+start it trims each slicer's offset by successive approximation with cal_short high, parking
+the other phase at a full-scale code so that its select is constant. It then sweeps +c and -c
+with the unrolled tap live, scored by a self-synchronising PRBS check that also fails a word
+with no transition, locks a free-running PRBS reference at the centre of the clean run, and
+sweeps one code on all four slicers, scoring each slicer only on bits whose previous reference
+bit selects it. Each DAC code is the saturating sum of its trim and h1 code. With the default
+counts a bring-up takes about 4,000 words (8 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - function
+   * - ck2
+     - in
+     - 1
+     - 2 GHz demux clock, d captured on its falling edge
+   * - rst_n
+     - in
+     - 1
+     - reset, active low, asserted asynchronously and released synchronously in each domain
+   * - d
+     - in
+     - 8
+     - demux word, d[0] earliest, even-phase bits at d[0], d[2], d[4], d[6]
+   * - code_pe, code_me, code_po, code_mo
+     - out
+     - 7 each
+     - two's complement DAC codes, registered on ck_word
+   * - cal_short
+     - out
+     - 1
+     - high during offset calibration or when forced
+   * - ck_word
+     - out
+     - 1
+     - 500 MHz word clock (ck2 divided by 4), the register bus's clock
+   * - reg_write, reg_address, reg_write_data
+     - in
+     - 1, 4, 32
+     - register write strobe, address and data, sampled on ck_word's rising edge
+   * - reg_read_data
+     - out
+     - 32
+     - registered read data, one word after the address
+   * - done, cal_fail, h1_fail, lock_timeout
+     - out
+     - 1 each
+     - status flags
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - access
+     - contents
+   * - 0
+     - CONTROL
+     - rw
+     - [0] start or restart (self-clearing), [1] PRBS31 (0 for PRBS7), [2] skip calibration,
+       [3] code override, [4] clear counters (self-clearing), [5] force cal_short
+   * - 1
+     - STATUS
+     - ro
+     - [0] done, [1] cal_fail, [2] h1_fail, [3] lock time-out, [4] locked, [5] state time-out,
+       [6] coarse fail, [10:8] state, [15:12] cal_fail per slicer, [19:16] h1_fail per slicer
+   * - 2
+     - TRIM
+     - rw
+     - signed bytes, pe [7:0], me [15:8], po [23:16], mo [31:24]
+   * - 3
+     - H1
+     - rw
+     - h1 codes as signed bytes, same order
+   * - 4
+     - CODES
+     - ro
+     - codes on the pins
+   * - 5
+     - OVERRIDE
+     - rw
+     - codes driven while CONTROL[3] is set
+   * - 6
+     - COARSE
+     - ro
+     - coarse code c
+   * - 7
+     - RUNS
+     - ro
+     - longest fine run per slicer
+   * - 8
+     - SYNC_ERRORS
+     - ro
+     - self-synchronising check failures
+   * - 9 to 12
+     - ERRORS_PE, ERRORS_ME, ERRORS_PO, ERRORS_MO
+     - ro
+     - reference errors on even bits after a 1, even after a 0, odd after a 1, odd after a 0
+   * - 13
+     - WORDS
+     - ro
+     - words counted
+
+The states are 0 idle, 1 calibrate, 2 coarse, 3 coarse pick, 4 lock, 5 fine, 6 fine pick and 7
+done, each with a time-out of twice its nominal length (lock: 512 words). The counts are
+parameters: 128 decisions a calibration step, 8 words a coarse code, 16 lock words, 12 words a
+fine code with at least 48 conditioned bits, and runs of at least 17 codes.
+
+The logic bench (``benches/logic.py``, Icarus with cocotb, the model as the analog side) runs
+training with the tt, ss and ff case files, h1 larger than half the eye (finding R1), a stuck
+coarse code (case S2), runs cut by the DAC's rail (finding R2), a calibration that can't
+succeed, no error-free h1 code, a lock time-out, PRBS31 with 48 injected errors counted exactly
+by phase and class, register access and a reset test that fails on any unknown output bit. All
+12 pass in ``signoff sim signoff/moori.toml logic``. A case with h1 larger than the cursor
+(h0 40, h1 70 mV) trains 23 codes off without a flag, because the coarse step locks onto the
+pattern one UI late. It stays in the bench as a listed miss. The channel's h1 is 7 to 13 mV.

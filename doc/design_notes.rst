@@ -184,6 +184,28 @@ The slicer looked 10 ps fast without junction areas
 Three slicers with DACs and latches in one deck lost the operating point at ss 0 C
    The DAC step measurement runs one code a deck.
 
+A DAC step from a replica pair at the CTLE's common mode followed the resistors
+   A replica of ctle_stage2's load and tail with a half-size slicer pair split 30 mV either
+   side of its common mode gave 2.58 to 2.70 mV at the four corners, but 3.05 mV at ff 0 C
+   with resistors +20 % and 2.15 mV at ss 105 C with resistors -20 %. The split was the drop of
+   a mirrored current across a resistor, and the locked corners pair the resistor spread with
+   process, which hid it. The unit current now comes from a replica of the slicer's clocked
+   tail, which has no resistor in it.
+
+A replica current or gm alone left the cold slow corner short
+   Either way ss 0 C came out about 15 % under ss 105 C, because the slicer gains more than the
+   replica when cold. An rvt copy of an iref diode, whose current grows with temperature, is
+   now taken back from the unit line.
+
+The slicer bench lost its operating point at ss 0 C
+   Sparse found the DAC's gate nodes singular. The bench and the threshold decks run KLU.
+
+A slow slicer's undecided band stopped the threshold search
+   With every wire load doubled at ss, levels a few mV either side of the threshold were still
+   undecided at the sampling instant, and the bisection took the band for decisions out of
+   order. The search now brackets both edges of the band and takes its centre, since
+   regeneration time depends only on the input's distance from the threshold.
+
 Clock buffer
 ------------
 
@@ -216,6 +238,26 @@ The first demux stage sampled too early
 The divider's synchronous reset never acted in the first bench
    The clocks started after rstb was released. The clocks must run while rstb is low, and the
    lane starts them at time zero.
+
+The delay line was replaced by retimers
+   The even stream reached the first demux stage 2 ps before its sampling instant at tt and
+   -8.5 to -15.5 ps at ss with doubled wire, and the delay line moved from 44 to 80 ps over the
+   corners. Each select latch's stream is now retimed on its phase's next rising edge, and the
+   divider gives ck4o and ck2 half an 8 GHz period after ck4e.
+
+ck2 left on ck's rising edge made 19 errors in 160 bits at tt
+   The odd first stage launches 62.5 ps after the even one, which left the rvt demux latches too
+   little time (38 errors with doubled wire). ck2 now comes through a latch open while ck is
+   low, which costs about 1 UI of latency.
+
+One rvt fin sampled 30 ps before its clock
+   The demux's input latches went to two lvt fins, which take 15 to 24 ps at tt.
+
+The first-to-second demux setup margin was 2 ps at ss with doubled wire
+   lvt output latches and a 3-fin retimer output raised it to 37.7 ps.
+
+The timing bench without the DACs ran for 12 CPU minutes a nanosecond
+   The DACs stay in the bench's back end.
 
 Link model
 ----------
@@ -270,3 +312,24 @@ The calibration case flagged a second slicer once the offsets had the right sign
    calibration: po is observed with both even slicers forced to 1 at code -64, and pe can't
    be forced there, so po sees a mix of its own and mo's decisions. The case now judges pe,
    me and mo only.
+
+Trained lane
+------------
+
+The bench clock was placed 6.1 ps late
+   The clock insertion delay is measured from the pin's vdd/2 crossing, but the lane set the
+   source's ramp start, which leads it by 6.05 ps at tt. The lane now takes the lead off.
+
+27 errors in 160 bits at ss 105 C
+   Every error was a 0 read as 1 where the same phase's previous bit was 1. A rerun with
+   probes showed the slicers, select latches and retimers right at every errored bit, and ck2
+   to d at 94 ps on d5, so the fault was in the demux tree. It cleared with the demux's lvt
+   latches and the clock placement above.
+
+One pad correlation took 65 s
+   ``np.correlate`` on the whole waveform was replaced by an FFT correlation with running sums
+   for the normalisation.
+
+The pulse had not settled at 2.5 ns
+   Starting the pulse at 1 ns saved 20 s a run but moved h1 at tt from 10.40 to 10.65 mV (and
+   10.21 mV at 4 ns). The pulse stays at 2.5 ns.

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work (findings R1 to R8), and
-a second reading of the plan added five cases (S1 to S5). This table keeps each finding with its failing
-case, its severity, the fix and the test or run that covers it. Where the part that would
-cover a finding is not built yet, the row says so and names the bench that will cover it.
-Every part not built yet also stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work (findings R1 to R8), a
+second reading of the plan added five cases (S1 to S5), and a review of the first transistor
+lane added seven more (L1 to L7). This table keeps each finding with its failing case, its
+severity, the fix and the test or run that covers it. Where the part that would cover a
+finding is not built yet, the row says so and names the bench that will cover it. Every part
+not built yet also stands in ``signoff/pending``.
 
 First review
 ------------
@@ -26,29 +27,28 @@ First review
      - blocks training and the PRBS rows
      - Coarse sweep of +c and -c with the select live, lock a free-running reference there,
        then a fine sweep classified by the reference's bits.
-     - Not built yet. The logic bench will carry a case with h1 larger than half the eye,
-       trained to within one code of the model's centre (pending row ``logic``).
+     - The logic bench's case ``large_h1`` (h0 = 60, h1 = 70 and 25 mV of other ISI) trains
+       every slicer to within one code of the model's centre. With h1 larger than the cursor
+       (h0 = 40) the coarse step locks one UI late, a listed miss of the same bench.
    * - R2
      - The DAC was budgeted to h1 alone, and a fixed-current step shrinks at ff, so the far
        edge of the error-free run (about 169 mV) lies beyond the reach.
      - blocks training at ff
      - Step tracks the slicer's gm through a replica bias, reach sized at ff 0 C, and a run
        cut by a rail is centred on its visible part.
-     - Partly open. The first-cut DAC mirrors a fixed 2 uA from bias_gen, and its step moves
-       from 1.73 mV at ff 0 C to 3.23 mV at ss 105 C (slicer and DAC bench runs), so the reach
-       at ff 0 C is about 117 mV. The lane measures the step at its own corner
-       (``dac_step_mv``). The slicer bench will print step and reach at every corner, and the
-       logic bench will carry a run cut by the rail (pending rows ``slicer_bench``,
-       ``logic``).
+     - The unit current now comes from a replica of the slicer's clocked tail (finding L1).
+       The slicer bench's rows ``dac_step`` and ``dac_reach`` hold 2.58 to 2.73 mV and at
+       least 193 mV at every corner, and the logic bench's case ``rail_cut`` centres runs cut
+       by code 63 and -64 on their visible part and flags h1_fail on one under 17 codes.
    * - R3
      - The model's sampling phase left out the clock buffer's insertion delay, up to 0.6 UI.
      - blocks prbs_corners at ss
      - The sampling delay is taken from the bench's clock pins through clock_buffer with its
        real load, at each corner.
-     - The lane runs the clock path through rx_slice at its corner and places the clock on
-       the pulse response's best phase less that delay (``clock_insertion_ps``: 14.6 ps at
-       tt, 16.8 and 17.8 ps at ss 0 and 105 C, 12.6 ps at ff). The model bench will print it
-       too (pending row ``model_bench``).
+     - The model and lane benches run the clock path through rx_slice at their corner
+       (``clock_insertion_ps``: 14.9 ps at tt, 17.2 and 18.4 ps at ss 0 and 105 C, 12.9 ps at
+       ff), and the lane places the bench clock at the model's best phase less that delay.
+       The lane's PRBS rows are met at every corner with the model's phase.
    * - R4
      - 175 UI less the channel, the latency and a word leaves only 105 to 121 bits.
      - blocks the bits rows
@@ -59,23 +59,23 @@ First review
      - 45 + 12 + 5 ps closed the unrolled tap's loop with 0.5 ps to spare.
      - risks prbs_corners at ss
      - Slicer design target 40 ps at 20 mV, a duty-cycle allowance and 5 ps of margin.
-     - The slicer's resolve time was run at 10 and 20 mV at ss 0 C and 105 C while it was
-       designed (36.0 ps at 20 mV, 38.5 ps at 10 mV, ss 105 C). The slicer bench that will
-       hold the row is not built yet (pending row ``slicer_bench``). The lane at ss 0 C in
-       sign-off made no error in 160 bits.
+     - The slicer bench prints the resolve time at 20 and 10 mV at every corner (row
+       ``slicer_resolve``: 36.0 and 38.6 ps at ss 105 C, 32.8 and 35.0 ps at ss 0 C). The
+       lane at ss_cold makes no error in 160 bits.
    * - R6
      - At 0.665 V low-overdrive analog devices of this kit may be slower cold than hot.
      - risks the datasheet rows
      - The datasheet rows at the slow corner run at 0 C and at 105 C.
-     - The locked rows' ``at = {temp = [0, 105]}``; every sign-off run takes both.
+     - The locked corners ``ss`` (105 C) and ``ss_cold`` (0 C) on every datasheet row. The
+       slicer is slower hot (36.0 against 32.8 ps at 20 mV), and the eye is smaller hot.
    * - R7
      - An NMOS calibration short has about 0.2 V of drive at a 0.45 V common mode, so the
        inputs are not shorted.
      - risks offset_after_trim
      - A transmission gate, with the transmitter idle during calibration.
-     - rx_term's short is a transmission gate (about 40 ohm at ss in a block run). The lane's
-       calibration step on transistors is not built yet (pending rows ``logic``,
-       ``offset_bench``).
+     - rx_term's short is a transmission gate, 40 and 42 ohm at ss 0 and 105 C in the
+       front-end bench. The calibration's steps on transistors belong to the offset bench,
+       not built yet (pending row ``offset_bench``).
    * - R8
      - 128 draws of 22 transients is about 850 CPU s, and with V* = 200 mV a 150 mV load
        drop allows a peak gain of only 1.5 a stage.
@@ -103,26 +103,27 @@ Second review
      - blocks the logic at some corners
      - The gearbox captures d on the falling edge of ck2, and the flow is constrained with
        the ck2-to-d delays measured on the transistor lane at ss and ff.
-     - Not built yet (pending row ``review_s1_gearbox_edge``). The demux block runs give the
-       delays the constraints need (table in the datasheet).
+     - ``rx_logic`` captures d on ck2's falling edge, and the timing bench gives the margin
+       from d to that edge (222 ps or more). The lane prints the ck2-to-d delays that the
+       flow's constraints need (12.5 to 31.5 ps over the corners). The flow is not built yet
+       (pending row ``review_s1_gearbox_edge``).
    * - S2
      - A coarse h1 code whose output is stuck at 0 passes the self-synchronising check, so the
        search can centre on a stuck run.
      - blocks bring-up
      - The coarse step fails a code whose words hold no transition, as the lock step does.
-     - Not built yet (pending row ``review_s2_stuck_code``). The logic bench will carry the
-       stuck case.
+     - The logic bench's case ``stuck_coarse`` trains within one code with the -h1 slicers
+       stuck at 0 below their clean runs, and the logic fault that lets a word with no
+       transition pass the coarse step is caught by it.
    * - S3
      - A transmitter idling at logic 0 leaves about 40 mV at the slicers through the
        calibration short, and offset calibration absorbs it.
      - blocks training
      - Idle is zero differential with the common mode driven, and the differential left at
        the slicer inputs with the short closed is limited.
-     - Held for the plan. Block runs of rx_term and both CTLE stages with cal_short high:
-       with the transmitter idle the differential left at the slicer inputs is under
-       1e-7 mV at every corner; with it held at logic 0 it is -53 mV at tt and -76 mV at
-       ss 0 C. The lane's pulse response uses the zero-differential idle. The offset bench
-       will hold the limit (pending row ``review_s3_idle_limit``).
+     - The front-end bench's row ``idle_residual`` (at most 1 mV): under 1e-7 mV at every
+       corner. The model bench's pulse response uses the zero-differential idle, and the
+       logic bench's model idles at zero with cal_short high.
    * - S4
      - Eye width counted a phase open wherever the lowest 1 was above the highest 0, though
        the slicer's thresholds stay where training put them.
@@ -137,6 +138,84 @@ Second review
      - risks slicer_resolve
      - Measure 20 mV either side of the actual threshold at code 0 and at both extreme
        codes, after an opposite decision, and print the slowest.
-     - Run while the slicer was designed: the slowest was code 0 at every corner (27.0 ps
-       at tt, 36.0 ps at ss 105 C), the extreme codes resolving faster. The slicer bench that
-       will print it in sign-off is not built yet (pending row ``review_s5_resolve_codes``).
+     - The slicer bench's ``resolve_ps`` is the slowest of codes 0, -64 and +63, either
+       sign, each after an opposite decision (row ``slicer_resolve``).
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The DAC's unit current followed iref, so at each corner's own common mode the step was
+       1.97 mV at ff 0 C and 3.26 mV at ss 105 C, and the reach at ff 0 C about 135 mV.
+     - blocks training at ff
+     - The unit current comes from a replica of the slicer's clocked tail, plus a share of
+       iref less an rvt copy that cancels the slicer's higher gain when cold.
+     - Slicer bench rows ``dac_step`` and ``dac_reach`` at every corner: 2.58 to 2.73 mV
+       and 193 mV or more.
+   * - L2
+     - Block figures in the datasheet came from design runs that the project does not keep.
+     - blocks the datasheet
+     - Slicer, front-end and timing benches, and the model bench's block runs.
+     - ``benches/slicer.sp``, ``benches/frontend.sp``, ``benches/timing.py`` and the model
+       bench in sign-off. Each datasheet table names its bench.
+   * - L3
+     - The lane's codes came from the bench's own pulse response, with no mismatch, so the
+       PRBS rows proved nothing about training.
+     - blocks prbs_corners and training
+     - The lane trains rx_logic in Icarus on the model of its own corner, with the seed-1
+       draw on all four slicers, and runs the transistors with those codes.
+     - Model bench row ``training`` and the lane's PRBS rows at every corner.
+   * - L4
+     - The eye width held each class's threshold at the middle of its opening.
+     - overstates eye_width
+     - Each class's threshold is the one the trained codes set on that phase's slicer.
+     - ``tests/test_measure.py`` eye-width tests, and the lane's ``eye_width_ui``.
+   * - L5
+     - The pad delay came from PRBS7's first fall, and the alignment accepted any start, so a
+       PRBS9 reference gave 8.5 UI of latency where 10.5 was right.
+     - risks latency
+     - The pad delay comes from correlating the pad differential with the sent levels, and
+       the comparison only accepts starts whose latency lies within one word of the newest
+       bit's sampling instant.
+     - ``tests/test_measure.py`` and ``tests/test_lane.py`` cases with a pattern whose first
+       fall sits elsewhere than PRBS7's, and the lane's ``latency_ui``.
+   * - L6
+     - The first demux stage sampled the even stream at its transition, 2 ps of margin at tt
+       and -8.5 to -15.5 ps at ss with doubled wire, from a delay line that moved 44 to 80 ps.
+     - blocks prbs_corners at ss and the wire-load study
+     - Retimers on the 8 GHz clocks ahead of the demux, ck4o and ck2 half an 8 GHz period
+       after ck4e, no delay line.
+     - Timing bench row ``timing_margin`` (at least 5 ps): 27.6 ps or more at every corner,
+       12.6 ps at ss with doubled wire.
+   * - L7
+     - The DAC step behind the lane's h1 code was measured at a fixed 0.525 V common mode, 8
+       to 14 % off at tt and ff.
+     - risks model_agreement
+     - Every threshold is measured at the corner's own front-end common mode (0.52 to
+       0.63 V).
+     - Slicer bench and the model bench's block runs. The model's eye is within 0.8 to 3.8 %
+       of the lane's at every corner (row ``model_agreement``).
+
+Crossed corners
+---------------
+
+The locked corners pair the slow process with high resistors and the fast one with low. Each
+block's shortest bench was run once outside CI at the crossings that the specification's
+ranges allow: ss 0 C 0.665 V and ss 105 C 0.665 V with resistors -20 % and capacitors -10 %,
+and ff 105 C 0.665 V and ff 0 C 0.735 V with resistors +20 % and capacitors +10 %. The slicer
+bench (DAC step, reach and resolve time) and the timing bench held every row there. The
+front-end bench found the CTLE's load drop at 165 mV (ff 105 C) against the 150 mV headroom
+budget, and the stage peak gains at 1.54 and 1.42 (ss 105 C, resistors -20 %) against 2, both
+because the tail currents are mirrored from a fixed reference while the loads spread. The
+model on the pulse responses at those crossings still gives at least 106 mVppd of eye. Both
+misses stand in ``signoff/pending`` (``crossed_corners_frontend``), and the CTLE is unchanged.
+

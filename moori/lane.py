@@ -323,6 +323,8 @@ def run_model(corner, cells, folder):
         "sampling_phase_ps": phase * 1e12,
         "pulse_h0_mv": analysis["h0_mv"],
         "pulse_h1_mv": analysis["h1_mv"],
+        "residual_isi_mv": analysis["isi_mv"],
+        "pd_eye_height_mv": analysis["pd_eye_height_mv"],
     })
     for s in SLICERS:
         figures[f"offset_{s}_mv"] = params.offset_mv[s]

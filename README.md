@@ -5,10 +5,11 @@ designed on the ASAP7 predictive FinFET models at 0.7 V. It takes a differential
 pads, equalises it with a 50 ohm termination, a two-stage source-degenerated CTLE and a
 loop-unrolled first DFE tap, samples it with half-rate 8 GHz clocks in four StrongARM slicers
 whose 7-bit current DACs set the +h1 and -h1 thresholds, picks the right decision in
-speculative select latches, and demultiplexes it in transistor latches to 8 bits at 2 GHz.
-SystemVerilog logic will widen the word to 32 bits at 500 MHz, calibrate the slicer offsets
-and centre the h1 thresholds. It is a pre-layout design: every block is a hand-written SPICE
-subcircuit simulated in ngspice with junction areas and estimated wire loads.
+speculative select latches, retimes both streams on the 8 GHz clocks and demultiplexes them in
+transistor latches to 8 bits at 2 GHz. The logic, `rx_logic` in SystemVerilog, widens the word
+to 32 bits at 500 MHz, calibrates the slicer offsets and centres the h1 thresholds. It is a
+pre-layout design: every analog block is a hand-written SPICE subcircuit simulated in ngspice
+with junction areas and estimated wire loads.
 
 ## Block diagram
 
@@ -16,13 +17,16 @@ subcircuit simulated in ngspice with junction areas and estimated wire loads.
  TX (bench)   channel (bench)       rx_slice (transistors)
  0.5 Vppd     25 cm stripline  pad  +------+   +-------+   +-------+   even phase (ck)
  50 ohm       + package       150f | rx_  |-->| ctle_ |-->| ctle_ |-+-> slicer +h1 --+
- 20 ps edge   RLGC ladder  ======== | term |   | stage1|   | stage2| +-> slicer -h1 --+-> select_latch --> demux 1:4 --+
- 150 fF pad   14 dB at 8 GHz        +------+   +-------+   +-------+ |                    ^   |                        +--> d[7:0], ck2
-                                       ^ cal_short                   |   odd phase (ckb)  |   v                        |    (2 GHz)
-                                                                     +-> slicer +h1 --+-> select_latch --> demux 1:4 --+
+ 20 ps edge   RLGC ladder  ======== | term |   | stage1|   | stage2| +-> slicer -h1 --+-> select_latch -> retimer -> demux 1:4 --+
+ 150 fF pad   14 dB at 8 GHz        +------+   +-------+   +-------+ |                    ^   |                                   +--> d[7:0], ck2
+                                       ^ cal_short                   |   odd phase (ckb)  |   v                                   |    (2 GHz)
+                                                                     +-> slicer +h1 --+-> select_latch -> retimer -> demux 1:4 --+
                                                                      +-> slicer -h1 --+
- 8 GHz ckp/ckn (bench) --> clock_buffer --> ck, ckb --> slicers, select latches, clock_divider (ck4 4 GHz, ck2 2 GHz)
- iref 20 uA (bench)    --> bias_gen --> CTLE tails, DAC unit current      offset_dac (7 b) x4 <-- code = trim + h1
+ 8 GHz ckp/ckn (bench) --> clock_buffer --> ck, ckb --> slicers, select latches, retimers, clock_divider (ck4e, ck4o, ck2)
+ iref 20 uA (bench)    --> bias_gen --> CTLE tails, DAC unit current (slicer tail replica)    offset_dac (7 b) x4 <-- code = trim + h1
+
+ d[7:0], ck2 --> rx_logic: gearbox to 32 b at 500 MHz, PRBS7/PRBS31 checkers, offset calibration, h1 search,
+                 sequencer, registers --> four DAC codes, cal_short
 ```
 
 | block | file | function |
@@ -30,63 +34,85 @@ subcircuit simulated in ngspice with junction areas and estimated wire loads.
 | rx_term | `circuits/rx_term.sp` | 150 fF pad and 50 ohm per pin to a decoupled centre tap, transmission-gate calibration short |
 | ctle_stage1 | `circuits/ctle_stage1.sp` | source-degenerated slvt pair, 2 GHz zero, resistive load, split tail |
 | ctle_stage2 | `circuits/ctle_stage2.sp` | gain stage with a high-frequency zero and a 300 to 500 MHz shelf for the channel's long tail |
-| bias_gen | `circuits/bias_gen.sp` | mirrors 20 uA into the CTLE tails and the DAC's 2 uA reference |
+| bias_gen | `circuits/bias_gen.sp` | mirrors 20 uA into the CTLE tails, and makes the DAC unit current from a replica of the slicer's clocked tail |
 | clock_buffer | `circuits/clock_buffer.sp` | two inverters a side with a cross-coupled pair, rail-to-rail ck/ckb |
 | slicer | `circuits/slicer.sp` | StrongARM with return-to-zero outputs, DAC on its integration nodes |
 | offset_dac | `circuits/offset_dac.sp` | 7-bit two's complement sink DAC, sign-magnitude inside |
 | select_latch | `circuits/select_latch.sp` | speculative select of the +h1 or -h1 decision by the other phase's bit |
-| clock_divider | `circuits/clock_divider.sp` | divides ck by 2 and 4, synchronous reset |
+| retimer | `circuits/retimer.sp` | latch that retimes a select latch's stream on its phase's next rising edge |
+| clock_divider | `circuits/clock_divider.sp` | divides ck by 2 and 4 into ck4e, ck4o and ck2 with no delay line, synchronous reset |
 | demux_1to2 | `circuits/demux_1to2.sp` | latch pair and retiming latch, six of them form the 1:4 trees |
 | rx_slice | `circuits/rx_slice.sp` | wires the leaves and loads every net between them |
+| rx_logic | `rtl/rx_logic.sv` and the files beside it | gearbox, PRBS checkers, calibration, h1 search, sequencer, registers |
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (no layout is drawn on ASAP7), with
-junction areas on every device and 0.15 fF of wire on every net, from the lane bench in
-`signoff run signoff/moori.toml` at the corner named. The DAC codes in the lane come from a
-plain stand-in until the logic and the model land: the trims are 0 with no mismatch drawn, and
-the h1 code is h1 from the lane's own pulse response divided by the DAC step that the lane
-measures at its corner. A short run proves no low error rate, and ngspice's devices are silent
-in transient, so the PRBS figures are counts of bits.
+The lane figures come from the schematic: ngspice on the ASAP7 models, with junction areas on
+every device and 0.15 fF of wire on every net. Each corner's lane first runs its own block runs
+(the pulse response, the clock insertion delay, and each slicer's offset and DAC step with the
+seed-1 mismatch draw), feeds them to the model, and trains `rx_logic` on the model in Icarus.
+The transistor lane then runs with the codes that the logic found and the same mismatch draw.
+The table is from the lane bench at each corner (`signoff sim signoff/moori.toml lane --corner
+tt,ss,ss_cold,ff`, the run whose folder was `build/work/lane/so_lane_final`), and the same
+figures are printed by `signoff run signoff/moori.toml` in CI. A short run proves no low error
+rate, and ngspice's devices are silent in transient, so the PRBS figures are counts of bits.
 
-| figure | tt | ss 0 C | ss 105 C | ff 0 C | limit |
-|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 | 0 / at least 127 |
-| conditional eye height at the slicer input (mVppd) | 245.8 | 311.4 | 253.6 | 185.2 | at least 40 at ss |
-| eye width there (UI) | 0.95 | 0.91 | 0.92 | 0.97 | at least 0.35 at ss |
-| latency, pad to the ck2 edge (UI) | 10.5 | 14.6 | 14.7 | 10.5 | at most 16 at ss |
-| energy, clock buffer included (pJ/bit) | 0.091 | 0.077 | 0.083 | 0.105 | at most 0.6 at tt |
-| cursor h0 / h1 at the slicer input (mV) | 130.4 / 10.4 | 174.2 / 7.3 | 142.1 / 13.0 | 98.8 / 12.8 | |
-| clock insertion delay, bench pin to slicer clock (ps) | 14.6 | 16.8 | 17.8 | 12.6 | |
-| DAC step (mV per code) and h1 code | 2.15, 5 | 2.35, 3 | 3.23, 4 | 1.73, 7 | at most 3 mV per code |
+| figure | source | tt | ss 0 C | ss 105 C | ff 0 C | limit |
+|---|---|---|---|---|---|---|
+| PRBS7 errors / bits compared | schematic | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 | 0 / at least 127 |
+| conditional eye height at the slicer input (mVppd) | schematic | 245.4 | 311.0 | 253.2 | 184.8 | at least 40 at ss |
+| eye width there, at the trained thresholds (UI) | schematic | 0.95 | 0.90 | 0.92 | 0.97 | at least 0.35 at ss |
+| latency, pad to the ck2 edge (UI) | schematic | 11.8 | 11.9 | 12.0 | 11.7 | at most 16 at ss |
+| energy, clock buffer included (pJ/bit) | schematic | 0.097 | 0.081 | 0.086 | 0.113 | at most 0.6 at tt |
+| model eye height (mVppd) and its error against the lane | model | 243.1, 0.9 % | 299.2, 3.8 % | 247.7, 2.2 % | 183.4, 0.8 % | within 20 % at ss |
+| error-rate estimate, log10 (1 mV rms, 1 ps rms) | model | -570 | -412 | -409 | -620 | stretch: below -15 at ss |
+| slicers that failed training | model and logic | 0 | 0 | 0 | 0 | 0 |
+| trained codes pe / me / po / mo | logic | 1 / 6 / 7 / -9 | 1 / 7 / 6 / -8 | 2 / 4 / 8 / -11 | 3 / 4 / 8 / -11 | |
+| ck2 rising to d, min / max (ps) | schematic | 16.4 / 21.2 | 21.3 / 28.1 | 22.8 / 31.5 | 12.5 / 15.4 | |
 
-The PRBS rows at the corners are met with the stand-in codes, not yet with codes that the
-logic trained on the model. The DAC step is over its 3 mV limit at ss 105 C, and its reach is
-short at ff 0 C (see the datasheet). With every wire load doubled at ss 105 C (a stretch run)
-the eye holds at 253 mVppd but 13 of 160 bits are wrong, all on the even phase. The lane costs
-420 to 490 CPU s a corner against a goal of 300. The slicer, offset and model benches, the
-model, the logic and its flow are not built yet. `signoff/pending` lists each open item, and
-CI prints it.
+The block benches give the rest (`signoff sim signoff/moori.toml BENCH --corner C`, schematic).
+
+| figure | bench | tt | ss 0 C | ss 105 C | ff 0 C | limit |
+|---|---|---|---|---|---|---|
+| slicer resolve time, 20 mV beyond the threshold, codes 0, -64, +63 (ps) | slicer | 26.1 | 32.8 | 36.0 | 20.3 | at most 45 at ss |
+| DAC step, codes -32 to +31 (mV per code) | slicer | 2.67 | 2.58 | 2.62 | 2.73 | at most 3.0 |
+| DAC reach, smaller of codes +63 and -64 (mV) | slicer | 198 | 198 | 193 | 199 | at least 150 |
+| smallest setup or hold margin, select latch to ck2 (ps) | timing | 40.4 | 32.8 | 27.6 | 37.3 | at least 5 |
+| differential left at the slicer inputs, cal_short high, idle (mV) | frontend | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 | at most 1 |
+
+The logic bench (`signoff sim signoff/moori.toml logic`) runs 13 cases in Icarus against the
+model. Twelve pass, and one is a listed miss that stands in `signoff/pending` (h1 larger than
+the cursor). The reset test leaves no output bit unknown.
+
+Not built yet: the offset bench (so the residual offset after trim is open), the logic's
+OpenROAD flow and its layout fault, the second circuit fault and the wire-load study. The lane
+costs 464 to 502 CPU s a corner against a goal of 300. `signoff/pending` lists each open item,
+and CI prints it.
 
 ![eye at tt](doc/lane_eye_tt.png)
 
 ## Tools and use
 
-The project needs ngspice 45 with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, Python 3
-with numpy, scipy, matplotlib and pytest (installed into `build/venv` by make), and
-`signoff`, the project's sign-off command. Only a `signoff run` that ends SIGNOFF PASS is
-signed off. Until then the verdict is SIGNOFF OPEN, with every open item in `signoff/pending`.
+The project needs ngspice 45 with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, Icarus
+Verilog 13, Verilator, Yosys with its built-in `read_slang`, Python 3 with numpy, scipy,
+matplotlib, pytest and cocotb (installed into `build/venv` by make), and `signoff`, the
+project's sign-off command. Only a `signoff run` that ends SIGNOFF PASS is signed off. Until
+then the verdict is SIGNOFF OPEN, with every open item in `signoff/pending`.
 
 ```
-make lane        # the lane at tt; writes its eye plot to doc/lane_eye_tt.png
-make check       # pytest, then signoff run signoff/moori.toml
+make lane        # the trained lane at tt; writes its eye plot to doc/lane_eye_tt.png
+make lint        # Verilator lint and a Yosys read of rx_logic through slang
+make logic       # the logic bench in Icarus
+make check       # pytest, the lint, then signoff run signoff/moori.toml
 ```
 
 `make tables` sweeps the device tables into `build/tables`, `make sizes` prints the first-cut
 sizes from them, and `make channel` writes the channel netlist and its loss plot. The two
 committed plots are generated: `doc/lane_eye_tt.png` by `make lane` and `doc/channel_loss.png`
-by `python -m moori.channel --out build/channel --plot doc/channel_loss.png`. CI runs
+by `python -m moori.channel --out build/channel --plot doc/channel_loss.png`. The logic bench's
+case files in `tests/cases/logic` are generated by `tests/cases/logic/generate.py`. CI runs
 `bash .ci/run`, which installs what it uses and calls `make check`.
 
-The behavioural stand-ins in `benches/standins` served the lane's bring-up only (see
-`doc/design_notes.rst`) and are not part of the receiver.
+The behavioural stand-ins in `benches/standins` served the first lane's bring-up only (see
+`doc/design_notes.rst`) and are not part of the receiver. The divider's stand-in was removed
+when the divider's ports changed, and the retimer has none.
