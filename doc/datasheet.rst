@@ -258,6 +258,34 @@ currents stay put while the resistors grow. With them 20 % low at ss, the stages
 to 1.8, under the gain budget of 2 a stage. The pair and tail VDS hold at every crossing. Both
 misses are open, and the CTLE is unchanged.
 
+``make crossed`` runs the transistor pulse response at the four crossings and gives the
+model's conditional eye by superposition over PRBS7 (ideal slicers, model on the schematic's
+pulses). The eye stays far above the 40 mVppd row, so neither miss closes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (make crossed, model)
+     - ss 0 C 0.665 V, R -20 %, C -10 %
+     - ff 105 C 0.665 V, R +20 %, C +10 %
+     - ff 0 C 0.735 V, R +20 %, C +10 %
+     - ss 105 C 0.665 V, R -20 %, C -10 %
+   * - h0 / h1
+     - 75.1 / 12.3 mV
+     - 171.1 / 9.0 mV
+     - 222.1 / -3.6 mV
+     - 60.4 / 11.5 mV
+   * - residual ISI
+     - 9.5 mV
+     - 28.1 mV
+     - 40.3 mV
+     - 9.6 mV
+   * - conditional eye
+     - 135.6 mV
+     - 293.8 mV
+     - 377.6 mV
+     - 106.4 mV
+
 Slicer and DAC
 --------------
 
