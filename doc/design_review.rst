@@ -216,6 +216,7 @@ bench (DAC step, reach and resolve time) and the timing bench held every row the
 front-end bench found the CTLE's load drop at 165 mV (ff 105 C) against the 150 mV headroom
 budget, and the stage peak gains at 1.54 and 1.42 (ss 105 C, resistors -20 %) against 2, both
 because the tail currents are mirrored from a fixed reference while the loads spread. The
-model on the pulse responses at those crossings still gives at least 106 mVppd of eye. Both
+model on the pulse responses at those crossings (``make crossed``) still gives at least
+106 mVppd of eye. Both
 misses stand in ``signoff/pending`` (``crossed_corners_frontend``), and the CTLE is unchanged.
 
