@@ -220,13 +220,13 @@ def _update(edges, levels, decisions, code):
     return low_a, low_b, high_a, high_b
 
 
-def _levels(edges, points):
+def _levels(edges, points, resolution):
     """Levels to try inside the open brackets of both edges, `points` in all."""
     low_a, low_b, high_a, high_b = edges
     if low_b >= high_a:
         return np.linspace(low_a, high_b, points + 2)[1:-1]
-    lower = low_b - low_a > 0
-    upper = high_b - high_a > 0
+    lower = low_b - low_a > resolution
+    upper = high_b - high_a > resolution
     first = points // 2 if lower and upper else (points if lower else 0)
     return np.concatenate([np.linspace(low_a, low_b, first + 2)[1:-1],
                            np.linspace(high_a, high_b, points - first + 2)[1:-1]])
@@ -256,7 +256,7 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
                                         f"{levels[0] * 1e3:.2f} and {levels[-1] * 1e3:.2f} mV")
                 edges[c] = (-span, span, -span, span)
             edges[c] = _update(edges[c], levels, row, c)
-        plan = [(c, _levels(edges[c], points)) for c in codes
+        plan = [(c, _levels(edges[c], points, resolution)) for c in codes
                 if max(edges[c][1] - edges[c][0], edges[c][3] - edges[c][2]) > resolution]
         if not plan:
             break
@@ -296,26 +296,6 @@ def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mo
     load = SELECT_LATCH if (Path(circuits) / "select_latch.sp").is_file() else SURROGATE
     return {"threshold_mv": {c: found[c] * 1e3 for c in codes}, "bias": bias, "load": load,
             "runs": len(runs), "common_mode_v": common_mode}
-
-
-def fit_step(threshold_mv):
-    """Least-squares step (mV per code) and threshold at code 0 (mV) over two or more codes."""
-    codes = np.array(sorted(threshold_mv), dtype=float)
-    if len(codes) < 2:
-        raise ValueError("a step needs thresholds at two codes at least")
-    values = np.array([threshold_mv[c] for c in sorted(threshold_mv)], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise ValueError("a threshold is not a number")
-    slope, intercept = np.polyfit(codes, values, 1)
-    return float(slope), float(intercept)
-
-
-def step_mv(header_text, folder, codes=(-32, 31), circuits=ROOT / "circuits"):
-    """DAC step in mV per code from the thresholds at the given codes."""
-    found = thresholds(header_text, codes, folder, circuits)
-    step, offset = fit_step(found["threshold_mv"])
-    return {"step_mv": step, "offset_mv": offset, "threshold_mv": found["threshold_mv"],
-            "bias": found["bias"], "load": found["load"], "common_mode_v": found["common_mode_v"]}
 
 
 def offset_and_step(threshold_mv):

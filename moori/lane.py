@@ -44,8 +44,8 @@ class Corner:
             self.vdd = float(env["SIGNOFF_VDD"])
             self.temp = float(env["SIGNOFF_TEMP"])
         else:
-            self.vdd = spice.CORNERS[name]["vdd"]
-            self.temp = spice.CORNERS[name]["temp"]
+            self.vdd = spice.CORNERS[self.name]["vdd"]
+            self.temp = spice.CORNERS[self.name]["temp"]
 
 
 def cells_netlist(standins=()):

@@ -34,8 +34,9 @@ def crossings(t, v, level, rising=True):
 
 # Words and bits
 
-def sample_words(t, bits, ck2, vdd, guard=5e-12):
-    """Each word that the demux launched on a rising ck2 edge, read just before the next edge.
+def sample_words(t, bits, ck2, vdd, guard=2e-12):
+    """Each word that the demux launched on a rising ck2 edge, read just before the falling edge
+    that follows, where the logic captures it.
 
     bits is a list of waveforms, d0 first. Returns (edge times, words), where a word holds 0, 1,
     or -1 for a level that is not within 25 % of a rail, which the comparison counts as an error.
@@ -43,17 +44,25 @@ def sample_words(t, bits, ck2, vdd, guard=5e-12):
     t, ck2 = _check_wave(t, ck2, "ck2")
     if not bits:
         raise MeasurementError("no data bits given")
-    edges = crossings(t, ck2, vdd / 2, rising=True)
-    if len(edges) < 2:
+    rises = crossings(t, ck2, vdd / 2, rising=True)
+    falls = crossings(t, ck2, vdd / 2, rising=False)
+    if len(rises) < 2:
         raise MeasurementError("ck2 has fewer than two rising edges")
-    reads = edges[1:] - guard
+    launches, reads = [], []
+    for rise, next_rise in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > rise) & (falls < next_rise)]
+        if len(fall) != 1:
+            raise MeasurementError(f"ck2 has {len(fall)} falling edges after its rise at "
+                                   f"{rise * 1e12:.1f} ps")
+        launches.append(rise)
+        reads.append(fall[0] - guard)
     words = []
     for wave in bits:
         _, wave = _check_wave(t, wave, "data bit")
         level = np.interp(reads, t, wave) / vdd
         word = np.where(level > 0.75, 1, np.where(level < 0.25, 0, -1))
         words.append(word)
-    return edges[:-1], np.array(words, dtype=np.int8).T
+    return np.array(launches), np.array(words, dtype=np.int8).T
 
 
 def words_to_stream(edge_times, words, order):

@@ -425,7 +425,6 @@ def analyse(params, codes=None, phase_s=None):
     figures = {
         "sampling_phase_s": phase,
         "clock_delay_s": params.clock_delay_s,
-        "clock_pin_delay_s": (phase - params.clock_delay_s) % (2 * UI),
         "h0_mv": h0,
         "h1_mv": h1,
         "precursor_mv": float(np.abs(h[k < 0]).sum()),

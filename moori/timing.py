@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from moori import measure, spice
-from moori.lane import cells_netlist
+from moori import dacstep, measure, spice
+from moori.lane import cells_netlist, split_cells
 from moori.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,11 +21,9 @@ INSERTION_GUESS = 15e-12
 RESET_RELEASE = 300e-12
 DATA_EDGE = 20e-12
 TEST_EDGE = 10e-12
-SOURCE_OHMS = 295          # ctle_stage2's load resistor
-SLICER_HEADROOM = 0.13     # ctle_stage2's output common mode below vdd
 SMALL_INPUT = 0.020        # differential, the smallest input a slicer must resolve
 LARGE_INPUT = 0.150
-ARRIVAL_UI = 28
+ARRIVAL_UI = 64
 START = 0.9e-9
 OFFSET_RANGE = (-20e-12, 60e-12)     # closing clock edge less data edge
 SEARCH_STEPS = 7
@@ -448,9 +446,9 @@ def search_windows(corner, cells, folder, clocks, steps=SEARCH_STEPS):
 
 # The bench
 
-def _arrival_input(corner, bits, amplitudes):
-    """Differential NRZ at the slicer input, each bit centred on its sampling clock edge."""
-    vcm = corner.vdd - SLICER_HEADROOM
+def _arrival_input(bits, amplitudes, vcm):
+    """Differential NRZ at the slicer input from ctle_stage2's output impedance, each bit
+    centred on its sampling clock edge."""
     start = CLOCK_DELAY + CLOCK_EDGE / 2 + INSERTION_GUESS - UI / 2
     levels = [(1.0 if b else -1.0) * a / 2 for b, a in zip(bits, amplitudes)]
     times, values = [0.0], [levels[0]]
@@ -463,7 +461,9 @@ def _arrival_input(corner, bits, amplitudes):
     values.append(values[-1])
     return (f"Vsp sps 0 {_pwl(times, [vcm + v for v in values])}\n"
             f"Vsn sns 0 {_pwl(times, [vcm - v for v in values])}\n"
-            f"Rsp sps sp {{{SOURCE_OHMS}*res_scale}}\nRsn sns sn {{{SOURCE_OHMS}*res_scale}}\n")
+            f"Rsp sps sp {{{dacstep.SOURCE_OHMS}*res_scale}}\n"
+            f"Rsn sns sn {{{dacstep.SOURCE_OHMS}*res_scale}}\n"
+            f"Csp sp 0 {dacstep.SOURCE_FARADS:.4g}\nCsn sn 0 {dacstep.SOURCE_FARADS:.4g}\n")
 
 
 def arrival_pattern(count):
@@ -487,8 +487,10 @@ def margins(arrivals, windows, vdd, start):
                                                     else windows[latch][data_dir])
             found = stage_margins(edges(t, arrivals[net], vdd), edges(t, arrivals[clock], vdd),
                                   table, start)
-            if found:
-                setup, hold = min(setup, found[0]), min(hold, found[1])
+            if found is None:
+                raise measure.MeasurementError(f"{net} has no transition between two capturing "
+                                               f"edges of {clock}")
+            setup, hold = min(setup, found[0]), min(hold, found[1])
         if not np.isfinite(setup):
             raise measure.MeasurementError(f"no data transition of {stage} between two capturing edges")
         result[stage] = (setup, hold)
@@ -501,10 +503,12 @@ def run(corner, cells, folder, steps=SEARCH_STEPS):
     body, params, codes = back_end((ROOT / "circuits" / "rx_slice.sp").read_text())
     vdd = corner.vdd
 
-    # arrivals through the real blocks
+    # arrivals through the real blocks, at the front end's own common mode
+    vcm = dacstep.front_end_common_mode(corner.header, folder / "common_mode",
+                                        split_cells(cells, folder / "cells"))
     bits, amplitudes = arrival_pattern(ARRIVAL_UI)
     stop = CLOCK_DELAY + ARRIVAL_UI * UI
-    deck = _deck(corner, cells, body, params, codes, _arrival_input(corner, bits, amplitudes),
+    deck = _deck(corner, cells, body, params, codes, _arrival_input(bits, amplitudes, vcm),
                  stop, CLOCKS + DATA, "timing arrivals")
     spice.run(deck, folder / "arrivals", "arrivals")
     arrivals = spice.read_wrdata(folder / "arrivals" / "wave.txt", CLOCKS + DATA, until=stop)

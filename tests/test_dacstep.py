@@ -47,26 +47,13 @@ def test_bisection_finds_known_thresholds(step):
         assert volts * 1e3 == pytest.approx(1.3 + code * step, abs=0.2)
 
 
-def test_step_fit_tells_2p4_from_4p8_and_the_sign():
+def test_offset_and_step_tell_2p4_from_4p8_and_the_sign():
     for step in (2.4, -2.4, 4.8):
         decide, _ = comparator(offset_mv=-0.7, step_mv=step)
-        found = dacstep.bisect(decide, [-32, 31])
-        slope, offset = dacstep.fit_step({c: v * 1e3 for c, v in found.items()})
+        found = dacstep.bisect(decide, list(dacstep.OFFSET_CODES))
+        offset, slope = dacstep.offset_and_step({c: v * 1e3 for c, v in found.items()})
         assert slope == pytest.approx(step, abs=0.01)
         assert offset == pytest.approx(-0.7, abs=0.2)
-
-
-def test_step_fit_over_several_codes():
-    slope, offset = dacstep.fit_step({-32: -76.8 + 1.0, 0: 1.0, 31: 74.4 + 1.0})
-    assert slope == pytest.approx(2.4)
-    assert offset == pytest.approx(1.0)
-
-
-def test_step_fit_needs_two_numbers():
-    with pytest.raises(ValueError):
-        dacstep.fit_step({5: 12.0})
-    with pytest.raises(ValueError):
-        dacstep.fit_step({-32: float("nan"), 31: 74.0})
 
 
 def test_each_round_shrinks_the_bracket():

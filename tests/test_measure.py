@@ -56,7 +56,7 @@ def _square(t, edges_high, vdd):
     return np.where(edges_high(t), vdd, 0.0)
 
 
-def test_words_read_before_next_edge_in_order():
+def test_words_read_before_the_falling_edge_in_order():
     vdd = 0.7
     t = np.arange(0, 3e-9, 1e-12)
     ck2 = np.where((t % 500e-12) < 250e-12, vdd, 0.0)
@@ -73,6 +73,19 @@ def test_words_read_before_next_edge_in_order():
     stream, times, place = measure.words_to_stream(edges[:2], read[:2], [3, 2, 1, 0])
     assert stream.tolist() == [1, 0, 0, 1, 0, 1, 1, 0]
     assert place.tolist() == [0, 1, 2, 3, 0, 1, 2, 3]
+
+
+def test_a_word_that_settles_after_the_falling_edge_reads_wrong():
+    vdd = 0.7
+    t = np.arange(0, 2.2e-9, 1e-12)
+    ck2 = np.where((t % 500e-12) < 250e-12, vdd, 0.0)
+    ck2[:50] = 0.0
+    d = [np.where((t % 500e-12) >= 300e-12, vdd, 0.0)]     # high only from 300 ps into each word
+    _, read = measure.sample_words(t, d, ck2, vdd)
+    assert (read[1:, 0] == 0).all()
+    d = [np.where((t % 500e-12) >= 200e-12, vdd, 0.0) * ((t % 500e-12) < 480e-12)]
+    _, read = measure.sample_words(t, d, ck2, vdd)
+    assert (read[1:, 0] == 1).all()
 
 
 def test_mid_level_bit_reads_as_unknown():

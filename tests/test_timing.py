@@ -209,3 +209,21 @@ def test_margins_fail_when_a_stage_never_switches():
                 "second.early", "second.late")}
     with pytest.raises(measure.MeasurementError):
         timing.margins(arrivals, windows, 0.7, 0.0)
+
+
+def test_margins_fail_when_one_net_never_switches():
+    t = np.arange(0, 4000) * PS
+    clock = np.where((t % (125 * PS)) < 62.5 * PS, 0.0, 0.7)
+    data = np.where(((t - 31 * PS) % (250 * PS)) < 125 * PS, 0.0, 0.7)
+    arrivals = {"time": t}
+    for net in timing.CLOCKS:
+        arrivals[net] = clock
+    for net in timing.DATA:
+        arrivals[net] = data
+    windows = {latch: {"rise": 0.0, "fall": 0.0} for latch in
+               ("rt_e", "rt_o", "dm_e.early", "dm_e.late", "dm_o.early", "dm_o.late",
+                "second.early", "second.late")}
+    timing.margins(arrivals, windows, 0.7, 0.0)
+    arrivals["d1"] = np.zeros_like(t)
+    with pytest.raises(measure.MeasurementError, match="d1"):
+        timing.margins(arrivals, windows, 0.7, 0.0)

@@ -52,7 +52,8 @@ every device and 0.15 fF of wire on every net. Each corner's lane first runs its
 (the pulse response, the clock insertion delay, and each slicer's offset and DAC step with the
 seed-1 mismatch draw), feeds them to the model, and trains `rx_logic` on the model in Icarus.
 The transistor lane then runs with the codes that the logic found and the same mismatch draw.
-The table is from the lane bench at each corner (`signoff sim signoff/moori.toml lane --corner
+The eye is read on the lane's slicer input, and the eye width holds each slicer's threshold
+where its trained code puts it by the block runs' offset and step. The table is from the lane bench at each corner (`signoff sim signoff/moori.toml lane --corner
 tt,ss,ss_cold,ff`, the run whose folder was `build/work/lane/so_lane_final`), and the same
 figures are printed by `signoff run signoff/moori.toml` in CI. A short run proves no low error
 rate, and ngspice's devices are silent in transient, so the PRBS figures are counts of bits.
@@ -61,7 +62,7 @@ rate, and ngspice's devices are silent in transient, so the PRBS figures are cou
 |---|---|---|---|---|---|---|
 | PRBS7 errors / bits compared | schematic | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 | 0 / at least 127 |
 | conditional eye height at the slicer input (mVppd) | schematic | 245.4 | 311.0 | 253.2 | 184.8 | at least 40 at ss |
-| eye width there, at the trained thresholds (UI) | schematic | 0.95 | 0.90 | 0.92 | 0.97 | at least 0.35 at ss |
+| eye width there, at the trained thresholds (UI) | schematic, thresholds from the block runs | 0.95 | 0.90 | 0.92 | 0.97 | at least 0.35 at ss |
 | latency, pad to the ck2 edge (UI) | schematic | 11.8 | 11.9 | 12.0 | 11.7 | at most 16 at ss |
 | energy, clock buffer included (pJ/bit) | schematic | 0.097 | 0.081 | 0.086 | 0.113 | at most 0.6 at tt |
 | model eye height (mVppd) and its error against the lane | model | 243.1, 0.9 % | 299.2, 3.8 % | 247.7, 2.2 % | 183.4, 0.8 % | within 20 % at ss |
