@@ -382,34 +382,36 @@ ck2's falling edge with an ideal capture.
      - ss 105 C
      - ff 0 C
    * - select latch to retimer
-     - 71.5 / 48.9 ps
-     - 57.7 / 60.7 ps
-     - 52.9 / 65.8 ps
-     - 83.1 / 37.3 ps
+     - 71.4 / 48.7 ps
+     - 57.2 / 60.7 ps
+     - 50.3 / 64.4 ps
+     - 82.8 / 37.3 ps
    * - retimer to first demux stage
-     - 40.4 / 75.0 ps
-     - 32.8 / 78.0 ps
-     - 27.6 / 79.6 ps
-     - 46.7 / 72.9 ps
+     - 40.1 / 74.5 ps
+     - 32.3 / 77.0 ps
+     - 26.9 / 78.0 ps
+     - 46.5 / 72.4 ps
    * - first to second demux stage
-     - 79.7 / 95.0 ps
-     - 65.5 / 103.3 ps
-     - 57.5 / 105.2 ps
-     - 92.1 / 88.6 ps
+     - 79.7 / 94.5 ps
+     - 65.5 / 102.4 ps
+     - 57.5 / 104.5 ps
+     - 92.1 / 88.4 ps
    * - d to ck2's falling edge
-     - 230.7 / 264.9 ps
-     - 224.6 / 268.8 ps
-     - 222.3 / 269.3 ps
-     - 235.6 / 261.9 ps
+     - 230.7 / 264.6 ps
+     - 224.6 / 268.5 ps
+     - 222.3 / 269.0 ps
+     - 235.6 / 261.6 ps
    * - smallest (``margin_ps``)
-     - 40.4 ps
-     - 32.8 ps
-     - 27.6 ps
+     - 40.1 ps
+     - 32.3 ps
+     - 26.9 ps
      - 37.3 ps
 
 The row asks at least 5 ps at every corner. At the four crossings named under Slicer and DAC
-the smallest margin is 29.9 ps, and at ss with every wire load doubled it is 12.6 ps (retimer
-to first demux stage, setup), from runs of the same bench outside CI.
+the smallest margin was 29.9 ps, and at ss with every wire load doubled 12.6 ps (retimer to
+first demux stage, setup). Those runs were made outside CI with the bench as it was before it
+drove the slicers at the front end's own common mode, which moved the margins at the locked
+corners by under 1 ps.
 
 The lane measures the delay from ck2's rising edge to each data bit on its own waveforms. The
 logic's flow will constrain d with these.
@@ -427,7 +429,7 @@ logic's flow will constrain d with these.
      - 21.3 / 28.1 ps
      - 22.8 / 31.5 ps
      - 12.5 / 15.4 ps
-   * - clock insertion delay, bench pin to slicer clock
+   * - clock insertion delay, bench pin to slicer clock (lane bench)
      - 14.9 ps
      - 17.2 ps
      - 18.4 ps
@@ -449,7 +451,7 @@ is the analog side of the logic bench, turning each slicer's code into decisions
 .. list-table::
    :header-rows: 1
 
-   * - figure (model bench, model)
+   * - figure (lane bench in signoff run, model)
      - tt
      - ss 0 C
      - ss 105 C
@@ -460,10 +462,10 @@ is the analog side of the logic bench, turning each slicer's code into decisions
      - 142.1 / 13.0 mV
      - 98.8 / 12.7 mV
    * - residual ISI
-     - 9.9 mV
-     - 28.1 mV
-     - 20.1 mV
-     - 8.3 mV
+     - 10.2 mV
+     - 28.5 mV
+     - 20.4 mV
+     - 8.6 mV
    * - conditional eye by superposition over PRBS7
      - 243.1 mV
      - 299.2 mV

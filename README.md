@@ -53,9 +53,8 @@ every device and 0.15 fF of wire on every net. Each corner's lane first runs its
 seed-1 mismatch draw), feeds them to the model, and trains `rx_logic` on the model in Icarus.
 The transistor lane then runs with the codes that the logic found and the same mismatch draw.
 The eye is read on the lane's slicer input, and the eye width holds each slicer's threshold
-where its trained code puts it by the block runs' offset and step. The table is from the lane bench at each corner (`signoff sim signoff/moori.toml lane --corner
-tt,ss,ss_cold,ff`, the run whose folder was `build/work/lane/so_lane_final`), and the same
-figures are printed by `signoff run signoff/moori.toml` in CI. A short run proves no low error
+where its trained code puts it by the block runs' offset and step. The tables are from `signoff run signoff/moori.toml` as `.ci/run` runs it on a clean clone
+(its report is `build/signoff/moori/spec/table.md`, each bench's output beside it). A short run proves no low error
 rate, and ngspice's devices are silent in transient, so the PRBS figures are counts of bits.
 
 | figure | source | tt | ss 0 C | ss 105 C | ff 0 C | limit |
@@ -64,30 +63,34 @@ rate, and ngspice's devices are silent in transient, so the PRBS figures are cou
 | conditional eye height at the slicer input (mVppd) | schematic | 245.4 | 311.0 | 253.2 | 184.8 | at least 40 at ss |
 | eye width there, at the trained thresholds (UI) | schematic, thresholds from the block runs | 0.95 | 0.90 | 0.92 | 0.97 | at least 0.35 at ss |
 | latency, pad to the ck2 edge (UI) | schematic | 11.8 | 11.9 | 12.0 | 11.7 | at most 16 at ss |
-| energy, clock buffer included (pJ/bit) | schematic | 0.097 | 0.081 | 0.086 | 0.113 | at most 0.6 at tt |
+| energy, clock buffer included (pJ/bit) | schematic | 0.096 | 0.081 | 0.086 | 0.113 | at most 0.6 at tt |
 | model eye height (mVppd) and its error against the lane | model | 243.1, 0.9 % | 299.2, 3.8 % | 247.7, 2.2 % | 183.4, 0.8 % | within 20 % at ss |
 | error-rate estimate, log10 (1 mV rms, 1 ps rms) | model | -570 | -412 | -409 | -620 | stretch: below -15 at ss |
 | slicers that failed training | model and logic | 0 | 0 | 0 | 0 | 0 |
 | trained codes pe / me / po / mo | logic | 1 / 6 / 7 / -9 | 1 / 7 / 6 / -8 | 2 / 4 / 8 / -11 | 3 / 4 / 8 / -11 | |
 | ck2 rising to d, min / max (ps) | schematic | 16.4 / 21.2 | 21.3 / 28.1 | 22.8 / 31.5 | 12.5 / 15.4 | |
 
-The block benches give the rest (`signoff sim signoff/moori.toml BENCH --corner C`, schematic).
+The block benches give the rest (the same run, or `signoff sim signoff/moori.toml BENCH --corner
+C` alone, schematic).
 
 | figure | bench | tt | ss 0 C | ss 105 C | ff 0 C | limit |
 |---|---|---|---|---|---|---|
 | slicer resolve time, 20 mV beyond the threshold, codes 0, -64, +63 (ps) | slicer | 26.1 | 32.8 | 36.0 | 20.3 | at most 45 at ss |
 | DAC step, codes -32 to +31 (mV per code) | slicer | 2.67 | 2.58 | 2.62 | 2.73 | at most 3.0 |
 | DAC reach, smaller of codes +63 and -64 (mV) | slicer | 198 | 198 | 193 | 199 | at least 150 |
-| smallest setup or hold margin, select latch to ck2 (ps) | timing | 40.4 | 32.8 | 27.6 | 37.3 | at least 5 |
+| smallest setup or hold margin, select latch to ck2 (ps) | timing | 40.1 | 32.3 | 26.9 | 37.3 | at least 5 |
 | differential left at the slicer inputs, cal_short high, idle (mV) | frontend | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 | at most 1 |
 
 The logic bench (`signoff sim signoff/moori.toml logic`) runs 13 cases in Icarus against the
 model. Twelve pass, and one is a listed miss that stands in `signoff/pending` (h1 larger than
 the cursor). The reset test leaves no output bit unknown.
 
+With every wire load doubled at ss the lane made no error in 160 bits and its eye was
+253.0 mVppd (the stretch row, same run).
+
 Not built yet: the offset bench (so the residual offset after trim is open), the logic's
 OpenROAD flow and its layout fault, the second circuit fault and the wire-load study. The lane
-costs 464 to 502 CPU s a corner against a goal of 300. `signoff/pending` lists each open item,
+costs 484 to 503 CPU s a corner against a goal of 300. `signoff/pending` lists each open item,
 and CI prints it.
 
 ![eye at tt](doc/lane_eye_tt.png)
