@@ -210,9 +210,10 @@ Crossed corners
 ~~~~~~~~~~~~~~~
 
 The signoff corners pair the slow process with high resistors and the fast one with low. The
-specification's ranges also allow the crossings below, which we ran once outside signoff with
-the same deck and the corner lines of its header changed (``signoff sim --at`` refuses
-``res_scale`` for a deck whose cells alone use it). These runs are not kept in the project.
+specification's ranges also allow the crossings below. ``make crossed``
+(``benches/crossed.py``) runs this deck, the slicer and timing benches and the model outside CI
+with each crossing's header in place of signoff's (``signoff sim --at`` refuses ``res_scale``
+for a deck whose cells alone use it).
 
 .. list-table::
    :header-rows: 1
@@ -342,11 +343,12 @@ the deck. The resolve time is the slowest clock-to-output (50 % to 50 %) for an 
 
 The row limits are 45 ps at 20 mV (design target 40 ps), at most 3.0 mV per code and at least
 150 mV of reach. The DAC reach covers a 3 sigma offset (64 mV), h1 and the far edge of the
-error-free run with room to spare. Four DACs at full code and the replica bias together draw
-about 0.27 mW at tt (operating-point runs made while the DAC was designed, not kept).
+error-free run with room to spare. The lane bench's supply energy at tt, every block and the
+clock buffer included, is 0.096 pJ/bit (1.54 mW at 16 Gb/s) against the 9.6 mW budget. The DACs'
+own share of it was not measured apart.
 
-At the crossings of supply, temperature and the passives' spread, run once outside CI with the
-same bench, the step stays within 2.54 to 2.72 mV, the reach at 185 mV or more and the resolve
+At the crossings of supply, temperature and the passives' spread (``make crossed``, outside
+CI), the step stays within 2.54 to 2.72 mV, the reach at 185 mV or more and the resolve
 time at 20 mV within 34.0 ps (ss 0 C 0.665 V with resistors -20 %, ff 105 C 0.665 V with
 resistors +20 %, ff 0 C 0.735 V with resistors +20 %, ss 105 C 0.665 V with resistors -20 %).
 
@@ -408,10 +410,10 @@ ck2's falling edge with an ideal capture.
      - 37.3 ps
 
 The row asks at least 5 ps at every corner. At the four crossings named under Slicer and DAC
-the smallest margin was 29.9 ps, and at ss with every wire load doubled 12.6 ps (retimer to
-first demux stage, setup). Those runs were made outside CI with the bench as it was before it
-drove the slicers at the front end's own common mode, which moved the margins at the locked
-corners by under 1 ps.
+the smallest margin is 29.2 ps (``make crossed``). At ss with every wire load doubled it was
+12.6 ps (retimer to first demux stage, setup) in a run outside CI with the bench as it was
+before it drove the slicers at the front end's own common mode, a change that moved the
+margins at the locked corners by under 1 ps.
 
 The lane measures the delay from ck2's rising edge to each data bit on its own waveforms. The
 logic's flow will constrain d with these.

@@ -208,15 +208,15 @@ Review of the first lane
 Crossed corners
 ---------------
 
-The locked corners pair the slow process with high resistors and the fast one with low. Each
-block's shortest bench was run once outside CI at the crossings that the specification's
-ranges allow: ss 0 C 0.665 V and ss 105 C 0.665 V with resistors -20 % and capacitors -10 %,
-and ff 105 C 0.665 V and ff 0 C 0.735 V with resistors +20 % and capacitors +10 %. The slicer
-bench (DAC step, reach and resolve time) and the timing bench held every row there. The
-front-end bench found the CTLE's load drop at 165 mV (ff 105 C) against the 150 mV headroom
-budget, and the stage peak gains at 1.54 and 1.42 (ss 105 C, resistors -20 %) against 2, both
-because the tail currents are mirrored from a fixed reference while the loads spread. The
-model on the pulse responses at those crossings (``make crossed``) still gives at least
-106 mVppd of eye. Both
-misses stand in ``signoff/pending`` (``crossed_corners_frontend``), and the CTLE is unchanged.
+The locked corners pair the slow process with high resistors and the fast one with low.
+``make crossed`` runs the front-end, slicer and timing benches and the model outside CI at the
+crossings that the specification's ranges allow: ss 0 C 0.665 V and ss 105 C 0.665 V with
+resistors -20 % and capacitors -10 %, and ff 105 C 0.665 V and ff 0 C 0.735 V with resistors
++20 % and capacitors +10 %. The slicer bench (DAC step, reach and resolve time) and the timing
+bench held every row there. The front-end bench found the CTLE's load drop at 165 mV (ff 105 C)
+against the 150 mV headroom budget, and the stage peak gains at 1.54 and 1.42 (ss 105 C,
+resistors -20 %) against 2, both because the tail currents are mirrored from a fixed reference
+while the loads spread. The model on the pulse responses there still gives at least 106 mVppd
+of eye. Both misses stand in ``signoff/pending`` (``crossed_corners_frontend``), and the CTLE
+is unchanged.
 
