@@ -54,7 +54,7 @@ lint:
 	yosys -q -l build/lint/yosys.log -p "read_slang $(RTL) --top rx_logic; synth -top rx_logic; check -assert"
 	! grep "^Warning:" build/lint/yosys.log
 
-# the model's eye at the crossed corners, a sweep outside CI
+# block benches and the model's eye at the crossed corners, a sweep outside CI
 crossed: venv
 	$(PY) benches/crossed.py --folder build/crossed
 
