@@ -311,7 +311,8 @@ The calibration case flagged a second slicer once the offsets had the right sign
    offset at 250 mV flagged po as well. That is the select's doing, not a fault of the
    calibration: po is observed with both even slicers forced to 1 at code -64, and pe can't
    be forced there, so po sees a mix of its own and mo's decisions. The case now judges pe,
-   me and mo only.
+   me and mo only. The case files now take their offsets and steps from the block runs
+   that the lane makes, so no sign is guessed.
 
 Trained lane
 ------------

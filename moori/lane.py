@@ -214,11 +214,6 @@ def clock_timing(corner, cells, channel, vcm, folder):
     return insertion, lead
 
 
-def clock_delay(corner, cells, channel, vcm, folder):
-    """Bench clock pin to the even slicers' clock, rising at vdd/2, through the real load."""
-    return clock_timing(corner, cells, channel, vcm, folder)[0]
-
-
 def clock_start(t0, phase, insertion, lead):
     """Source delay of the 8 GHz clock that puts the slicers' rising ck at t0 + phase."""
     return (t0 + phase - insertion - lead) % (2 * UI)
