@@ -34,18 +34,39 @@ SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
 
 
 class Corner:
-    """What signoff tells a command bench about its corner, or our own table outside it."""
+    """What signoff tells a command bench about its corner, or our own table with overrides."""
 
-    def __init__(self, name):
+    def __init__(self, name, **overrides):
         env = os.environ
         self.name = env.get("SIGNOFF_CORNER", name)
-        self.header = spice.header(self.name)
-        if "SIGNOFF_HEADER" in env:
+        self.header = spice.header(self.name, **overrides)
+        if "SIGNOFF_HEADER" in env and not overrides:
             self.vdd = float(env["SIGNOFF_VDD"])
             self.temp = float(env["SIGNOFF_TEMP"])
         else:
-            self.vdd = spice.CORNERS[self.name]["vdd"]
-            self.temp = spice.CORNERS[self.name]["temp"]
+            conditions = dict(spice.CORNERS[self.name], **overrides)
+            self.vdd = conditions["vdd"]
+            self.temp = conditions["temp"]
+
+
+class Stress:
+    """Departures from the nominal lane for the tolerance runs and the margin scan.
+
+    The transmitter's common mode reaches the block runs as well, because rx_term has no DC
+    path for it and the CTLE's bias follows it. Ripple, duty cycle and the phase shift apply to
+    the transistor lane alone, after training at the nominal condition.
+    """
+
+    def __init__(self, common_mode_v=CTLE_INPUT_CM, ripple_vpp=0.0, ripple_hz=500e6,
+                 duty=0.5, phase_shift_s=0.0):
+        self.common_mode_v = common_mode_v
+        self.ripple_vpp = ripple_vpp
+        self.ripple_hz = ripple_hz
+        self.duty = duty
+        self.phase_shift_s = phase_shift_s
+
+
+NOMINAL = Stress()
 
 
 def cells_netlist(standins=()):
@@ -90,11 +111,14 @@ def channel_netlist(folder):
 
 # Decks
 
-def _common(corner, cells, channel, vcm):
+def _common(corner, cells, channel, vcm, ripple_vpp=0.0, ripple_hz=500e6):
+    supply = "{vdd}"
+    if ripple_vpp:
+        supply = f"SIN({{vdd}} {ripple_vpp / 2:.6g} {ripple_hz:.6g})"
     return (corner.header + cells + f"\n.include {ROOT / 'circuits' / 'rx_slice.sp'}\n"
             f".include {channel}\n"
             f".param vcm={vcm}\n"
-            "Vdd vdd 0 {vdd}\n"
+            f"Vdd vdd 0 {supply}\n"
             f"Iref vdd iref {IREF}\n"
             "* transmitter pads and channel\n"
             f"Rtxp txsp txp 50\nRtxn txsn txn 50\nCtxp txp 0 {PAD_CAP}\nCtxn txn 0 {PAD_CAP}\n"
@@ -135,11 +159,11 @@ def _tx_sources(levels, t0):
     return f"Vtxp txsp txcm {p}\nVtxn txsn txcm {n}\nVtxcm txcm 0 {{vcm}}\n"
 
 
-def _clock_sources(delay, run_clock=True):
+def _clock_sources(delay, run_clock=True, duty=0.5):
     if not run_clock:
         return "Vckp ckps 0 0\nVckn ckns 0 0\nRckp ckps ckp 50\nRckn ckns ckn 50\n"
     period = 2 * UI
-    width = UI - CLOCK_EDGE
+    width = duty * period - CLOCK_EDGE
     return (f"Vckp ckps 0 PULSE(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})\n"
             f"Vckn ckns 0 PULSE({{vdd}} 0 {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})\n"
             "Rckp ckps ckp 50\nRckn ckns ckn 50\n")
@@ -221,11 +245,12 @@ def clock_start(t0, phase, insertion, lead):
 
 # The lane
 
-def lane_deck(corner, cells, channel, vcm, source_delay, codes, draw, bits, t0):
+def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, stress=NOMINAL):
     stop = t0 + len(bits) * UI
-    return (_common(corner, cells, channel, vcm)
+    return (_common(corner, cells, channel, stress.common_mode_v, stress.ripple_vpp,
+                    stress.ripple_hz)
             + _tx_sources([1.0 if b else -1.0 for b in bits], t0)
-            + _clock_sources(source_delay)
+            + _clock_sources(source_delay, duty=stress.duty)
             + f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})\n"
             + "Vcal cal_short 0 0\n"
             + _slice_instance(codes, draw)
@@ -298,11 +323,11 @@ def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM):
     return params, channel, lead
 
 
-def run_model(corner, cells, folder):
+def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM):
     """Block runs, the model, and rx_logic trained on it in Icarus."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    params, channel, lead = block_runs(corner, cells, folder)
+    params, channel, lead = block_runs(corner, cells, folder, vcm)
     phase = model.best_phase(params)
     trained = rtl_sim.train(params, folder / "train", seed=SEED, phase_s=phase)
     codes = {s: int(trained["codes"][s]) for s in SLICERS}
@@ -327,23 +352,29 @@ def run_model(corner, cells, folder):
     return figures, dict(params=params, channel=channel, lead=lead, phase=phase, codes=codes)
 
 
-def run_lane(corner, cells, folder, vcm=CTLE_INPUT_CM):
-    """The model bench, then the transistor lane with the trained codes and the same draw."""
+def run_lane(corner, cells, folder, stress=NOMINAL):
+    """The model bench, then the transistor lane with the trained codes and the same draw.
+
+    A phase shift moves the slicers' clock against the data after training, and the bit
+    comparison and the eye follow the shifted sampling instant.
+    """
     folder = Path(folder).resolve()
-    figures, trained = run_model(corner, cells, folder)
+    figures, trained = run_model(corner, cells, folder, stress.common_mode_v)
     params, phase, codes = trained["params"], trained["phase"], trained["codes"]
     thresholds = {s: params.threshold_mv(s, codes[s]) * 1e-3 for s in SLICERS}
 
     # Bit n leaves the transmitter at t0 + n UI and is sampled at t0 + n UI + phase
     t0 = 100e-12
     bits = prbs7(LANE_UI)
-    source_delay = clock_start(t0, phase, params.clock_delay_s, trained["lead"])
-    deck = lane_deck(corner, cells, trained["channel"], vcm, source_delay, codes,
-                     mismatch.draw(SEED), bits, t0)
+    source_delay = clock_start(t0, phase + stress.phase_shift_s, params.clock_delay_s,
+                               trained["lead"])
+    deck = lane_deck(corner, cells, trained["channel"], source_delay, codes,
+                     mismatch.draw(SEED), bits, t0, stress)
     spice.run(deck, folder / "lane", "lane")
     names = ["pad", "slicer_in", "ck2"] + [f"d{i}" for i in range(8)] + ["idd"]
     wave = spice.read_wrdata(folder / "lane" / "wave.txt", names, until=t0 + LANE_UI * UI)
-    lane_figures, result = measure_lane(wave, bits, t0, phase, thresholds, corner.vdd)
+    lane_figures, result = measure_lane(wave, bits, t0, phase + stress.phase_shift_s,
+                                        thresholds, corner.vdd)
 
     figures.update(lane_figures)
     figures["model_eye_error_pct"] = eye_error_pct(figures["model_eye_height_mv"],
@@ -384,8 +415,19 @@ def main(argv=None, bench="lane"):
     parser.add_argument("--folder", default=None)
     parser.add_argument("--standin", default="", help="comma-separated leaves to run as stand-ins")
     parser.add_argument("--plot", default=None)
+    for name in ("vdd", "temp", "res-scale", "cap-scale", "wire-ff"):
+        parser.add_argument(f"--{name}", type=float, default=None)
+    parser.add_argument("--common-mode", type=float, default=CTLE_INPUT_CM,
+                        help="transmitter common mode (V)")
+    parser.add_argument("--ripple-mvpp", type=float, default=0.0, help="supply ripple at 500 MHz")
+    parser.add_argument("--duty", type=float, default=0.5, help="8 GHz clock duty cycle")
+    parser.add_argument("--phase-shift-ps", type=float, default=0.0)
     args = parser.parse_args(argv)
-    corner = Corner(args.corner)
+    overrides = {k: getattr(args, k) for k in ("vdd", "temp", "res_scale", "cap_scale", "wire_ff")
+                 if getattr(args, k) is not None}
+    corner = Corner(args.corner, **overrides)
+    stress = Stress(common_mode_v=args.common_mode, ripple_vpp=args.ripple_mvpp * 1e-3,
+                    duty=args.duty, phase_shift_s=args.phase_shift_ps * 1e-12)
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
                   or ROOT / "build" / bench / corner.name)
     standins = [s for s in args.standin.split(",") if s]
@@ -394,9 +436,9 @@ def main(argv=None, bench="lane"):
     try:
         cells = cells_netlist(standins)
         if bench == "model":
-            figures, result = run_model(corner, cells, folder)
+            figures, result = run_model(corner, cells, folder, stress.common_mode_v)
         else:
-            figures, result = run_lane(corner, cells, folder)
+            figures, result = run_lane(corner, cells, folder, stress)
     except (spice.SimulationError, measure.MeasurementError, model.ModelError,
             rtl_sim.RtlSimError) as exc:
         print(f"{bench} failed: {exc}", file=sys.stderr)

@@ -191,3 +191,42 @@ def test_lane_refuses_a_bad_waveform_file(monkeypatch, tmp_path, name):
     monkeypatch.setattr(lane.spice, "run", run)
     with pytest.raises(lane.spice.SimulationError):
         lane.run_lane(_Corner(), "", tmp_path)
+
+
+def test_stress_reaches_the_lane_deck():
+    bits = np.array([1, 0, 1, 1])
+    codes = {s: 0 for s in lane.SLICERS}
+    draw = {s: (0.0, 0.0) for s in lane.SLICERS}
+    nominal = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12)
+    assert "Vdd vdd 0 {vdd}" in nominal and ".param vcm=0.45" in nominal
+    assert f"{50.5e-12:.4e} {125e-12:.4e}" in nominal
+    stress = lane.Stress(common_mode_v=0.5, ripple_vpp=0.02, duty=0.45)
+    deck = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12, stress)
+    assert "Vdd vdd 0 SIN({vdd} 0.01 5e+08)" in deck and ".param vcm=0.5" in deck
+    assert f"{44.25e-12:.4e} {125e-12:.4e}" in deck
+    wide = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12,
+                          lane.Stress(duty=0.55))
+    assert f"{56.75e-12:.4e} {125e-12:.4e}" in wide
+
+
+def test_phase_shift_moves_the_clock_and_the_comparison(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch)
+    seen = {}
+
+    def deck(corner, cells, channel, source_delay, codes, draw, bits, t0, stress):
+        seen["delay"] = source_delay
+        return ""
+
+    def measure_lane(wave, bits, t0, offset, thresholds, vdd):
+        seen["offset"] = offset
+        return {"eye_height_mv": 100.0}, {}
+
+    monkeypatch.setattr(lane, "lane_deck", deck)
+    monkeypatch.setattr(lane, "measure_lane", measure_lane)
+    monkeypatch.setattr(lane.spice, "run", lambda *args: ({}, ""))
+    monkeypatch.setattr(lane.spice, "read_wrdata", lambda *args, **kw: {})
+    lane.run_lane(_Corner(), "", tmp_path)
+    base = dict(seen)
+    lane.run_lane(_Corner(), "", tmp_path, lane.Stress(phase_shift_s=10e-12))
+    assert seen["offset"] - base["offset"] == pytest.approx(10e-12)
+    assert (seen["delay"] - base["delay"]) % (2 * lane.UI) == pytest.approx(10e-12)
