@@ -61,3 +61,20 @@ crossed: venv
 # the logic bench: cases in Icarus against the model
 logic: venv
 	$(PY) benches/logic.py
+
+# Wire-load study, tolerance runs and margin scan, outside CI. JOBS runs go at once, each one
+# ngspice process. The study's page also shows the tolerance runs, so they come first.
+JOBS ?= 8
+
+.PHONY: wire-study tolerances margin-scan
+
+wire-study: venv
+	@test -f build/study/tolerances.json || { echo "no build/study/tolerances.json: run make tolerances first"; exit 1; }
+	$(PY) benches/study.py wire --jobs $(JOBS)
+	$(PY) benches/study.py doc
+
+tolerances: venv
+	$(PY) benches/study.py tolerances --jobs $(JOBS)
+
+margin-scan: venv
+	$(PY) benches/margin_scan.py --jobs $(JOBS)

@@ -89,7 +89,8 @@ The operating point of the whole slice failed at ss 0 C and ff
    nor a 1 Tohm shunt found it ("trouble with node iref"). Every lane run now starts from zero
    (``uic``): the pulse leaves at 2.5 ns, after the line, pads and bias have settled, the
    clock delay is read after eight UI, the divider's reset is held for 600 ps with the clocks
-   running, and no bit is compared before 48 UI after data reaches the pads.
+   running, and no bit is compared before 48 UI after data reaches the pads (16 UI since the
+   lane's cost was cut, see below).
 
 The latency read 45 UI once runs started from zero
    The pad delay came from the first falling zero crossing of the pad differential, and a
@@ -334,3 +335,68 @@ One pad correlation took 65 s
 The pulse had not settled at 2.5 ns
    Starting the pulse at 1 ns saved 20 s a run but moved h1 at tt from 10.40 to 10.65 mV (and
    10.21 mV at 4 ns). The pulse stays at 2.5 ns.
+
+Wire-load study and margins
+---------------------------
+
+The select latch looked late against the half period
+   With every wire load doubled at ss 105 C the select latch's output crosses vdd/2 about
+   57 ps after its clock, which looked like a failure against the 62.5 ps half period. sel
+   only has to settle before the other phase's decision reaches its select latch, and the
+   fastest slicer decision there comes 34.6 ps after that phase's clock edge. Read at 80 % of
+   the swing, the loop keeps 18.9 ps at ss with doubled wire (timing bench,
+   ``loop_slack_ps``). The 13 errors of the early lane at that corner came from the first demux
+   stage (finding L6 of the design review), which the retimers mended.
+
+A full-swing select latch moved the slack to the retimer
+   The NMOS followers stop a threshold below vdd and the keeper finishes the swing. We tried
+   PMOS pull-ups gated by a NAND of each decision with clk. The loop slack rose by 3 to 4 ps
+   at the slow corners, but qe crossed vdd/2 about 6 ps later, and through the transparent
+   retimer that took the retimer-to-demux setup margin at ss with doubled wire from 11.7 to
+   5.2 ps. PMOS pull-ups with a 1-fin keeper NMOS were slower still, because only the keeper
+   finishes the fall once clk turns the foot off (loop slack 16.9 against 19.1 ps). The
+   followers were kept.
+
+The DAC needs about 225 ps after a large code change
+   With the code stepped from 0 to -32 at ss, the slicer still gave the old decision 100 ps
+   later and the new one after 225 ps, while the coarse and fine bias lines recovered from
+   charging the unit gates just switched onto them. rx_train waits five words after every
+   code change, so the calibration is not affected. The offset bench's first version waited
+   one clock period a step and returned trims up to 13 codes off at ss (residual 37 mV). It
+   now waits two periods and uses the third.
+
+Decks with several slicers and DACs lost their operating point at ss 0 C
+   The calibration deck and a slicer deck with two codes failed their operating point under
+   KLU ("trouble with node iref" or "padp"). A 1 Gohm shunt on every node (under 1 nA, a
+   thousandth of a DAC unit) finds it for most draws, and the offset bench tries 3 and then
+   0.1 Gohm on a draw that still fails.
+
+An 8 ps time step is right on SS models only
+   On the SS models an 8 ps ceiling gave the same trims as 1 ps for two draws at ss, with
+   offsets within 0.4 mV and residuals within 1.3 mV, at 2.3 times less CPU. On TT, 43 of 87
+   slicer bisections then read decisions that went back on themselves and one run stopped with
+   "timestep too small", and at 16 ps the decisions went wrong with no abort. The offset bench
+   keeps 8 ps on SS and 1 ps on TT and FF, and reruns at 1 ps any bisection that fails at 8 ps.
+
+A bracket within rounding of the resolution crashed the bisection
+   ``dacstep.bisect`` kept a code open when its bracket was wider than the resolution by a
+   rounding error, while the level planner gave it no level, so the deck builder met an empty
+   list. Both now use the same count of needed levels.
+
+The block runs simulated the whole slice
+   The pulse response and the clock insertion runs held all 897 devices of rx_slice, although
+   with both clocks low nothing behind the slicers moves. With the slicer bisection they took
+   36 % of the lane bench. The pulse run now keeps the front end, the clock buffer and the
+   slicers (99 devices) and the clock run adds the devices on ck (257), which moved the tt
+   pulse by 11 uV and the insertion delay by 0.006 ps. The outer DAC codes, which only set the
+   step, stop at a 2 mV bracket, and the lane compares its 160 bits from 16 UI after data
+   reaches the pads instead of 48 (12 UI gave no error, 8 UI gave 76).
+
+The lane still costs more than 300 CPU s
+   Three attempts were recorded. The block-run cuts above brought the lane bench to 0.72 of
+   its cost in a side-by-side run at tt (1027.9 against 738.2 CPU s on a loaded machine, about
+   350 s at the sign-off run's load). A relative tolerance of 2e-3 saved under 2 % and was not
+   kept. Counting the transistor lane's steps (``rusage``) showed 15046 time points for
+   13.1 ns at 3.2 iterations each, 89 % of the time in device evaluation, so with the time
+   step held at 1 ps its cost follows devices times simulated time. What is left is fewer bits
+   than 160 or fewer devices (the four DACs hold 340 of the 897).

@@ -25,12 +25,16 @@ FUZZ = 0.5e-3
 SOURCE_OHMS = 295
 SOURCE_FARADS = 12.6e-15
 
-# Codes for an offset and a step, and the coarser bracket the model can live with
+# Codes for an offset and a step, and the coarser brackets the model can live with. The step
+# comes from the two outer codes over 63 codes, so a 2 mV bracket on each moves it by 0.03 mV
+# a code at most.
 OFFSET_CODES = (-32, 0, 31)
 OFFSET_RESOLUTION = 0.8e-3
+STEP_RESOLUTION = 2e-3
 
-# Periods of the first level before the first tried one, so the DAC bias lines settle
-WARMUP = 2
+# Periods of the first level before the first tried one. The operating point has settled the
+# DAC bias lines already, so one period is enough to put a real decision before every level.
+WARMUP = 1
 
 # Sample the outputs late in evaluation and just before the next edge
 DECIDE_AFTER = 54e-12
@@ -220,16 +224,32 @@ def _update(edges, levels, decisions, code):
     return low_a, low_b, high_a, high_b
 
 
+def _needed(width, resolution):
+    """Evenly spaced levels that cut a bracket `width` wide into pieces within the resolution."""
+    if width <= resolution:
+        return 0
+    return int(np.ceil(width / resolution - 1e-9)) - 1
+
+
 def _levels(edges, points, resolution):
-    """Levels to try inside the open brackets of both edges, `points` in all."""
+    """Levels to try inside the open brackets of both edges, at most `points` in all.
+
+    A bracket gets no more levels than it needs to reach the resolution in this round.
+    """
     low_a, low_b, high_a, high_b = edges
     if low_b >= high_a:
-        return np.linspace(low_a, high_b, points + 2)[1:-1]
-    lower = low_b - low_a > resolution
-    upper = high_b - high_a > resolution
-    first = points // 2 if lower and upper else (points if lower else 0)
+        count = min(points, _needed(high_b - low_a, resolution))
+        return np.linspace(low_a, high_b, count + 2)[1:-1]
+    lower = _needed(low_b - low_a, resolution) > 0
+    upper = _needed(high_b - high_a, resolution) > 0
+    if lower and upper:
+        first, second = points // 2, points - points // 2
+    else:
+        first, second = (points, 0) if lower else (0, points)
+    first = min(first, _needed(low_b - low_a, resolution))
+    second = min(second, _needed(high_b - high_a, resolution))
     return np.concatenate([np.linspace(low_a, low_b, first + 2)[1:-1],
-                           np.linspace(high_a, high_b, points - first + 2)[1:-1]])
+                           np.linspace(high_a, high_b, second + 2)[1:-1]])
 
 
 def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
@@ -238,9 +258,15 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
     decide(plan) takes [(code, ascending levels)] and returns a row of decisions per code (-1
     low, +1 high, 0 undecided at the sampling instant). A slow slicer leaves a band around its
     threshold undecided, and regeneration time depends only on the input's distance from the
-    threshold, so the threshold is the centre of that band. Each round tries `points` levels
-    inside the open brackets of the band's edges.
+    threshold, so the threshold is the centre of that band. Each round tries up to `points`
+    levels inside the open brackets of the band's edges. resolution is one width for every
+    code or a width for each code.
     """
+    if not isinstance(resolution, dict):
+        resolution = {c: resolution for c in codes}
+    missing = [c for c in codes if c not in resolution]
+    if missing:
+        raise ValueError(f"codes {missing} have no resolution")
     edges = {}
     plan = [(c, np.linspace(-span, span, points)) for c in codes]
     for _ in range(MAX_ROUNDS):
@@ -256,13 +282,15 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
                                         f"{levels[0] * 1e3:.2f} and {levels[-1] * 1e3:.2f} mV")
                 edges[c] = (-span, span, -span, span)
             edges[c] = _update(edges[c], levels, row, c)
-        plan = [(c, _levels(edges[c], points, resolution)) for c in codes
-                if max(edges[c][1] - edges[c][0], edges[c][3] - edges[c][2]) > resolution]
+        # a bracket within rounding of the resolution needs no level, so it counts as closed
+        plan = [(c, _levels(edges[c], points, resolution[c])) for c in codes
+                if _needed(max(edges[c][1] - edges[c][0], edges[c][3] - edges[c][2]),
+                           resolution[c]) > 0]
         if not plan:
             break
     else:
-        raise DecisionError(f"brackets still wider than {resolution * 1e3} mV after "
-                            f"{MAX_ROUNDS} rounds")
+        raise DecisionError(f"brackets still wider than {min(resolution.values()) * 1e3} mV "
+                            f"after {MAX_ROUNDS} rounds")
     return {c: 0.25 * sum(edges[c]) for c in codes}
 
 
@@ -323,9 +351,11 @@ def slicer_offsets(header_text, folder, draw, circuits=ROOT / "circuits", worker
     folder = Path(folder)
     level = front_end_common_mode(header_text, folder, circuits)
 
+    resolution = {c: OFFSET_RESOLUTION if c == 0 else STEP_RESOLUTION for c in OFFSET_CODES}
+
     def one(name):
         found = thresholds(header_text, OFFSET_CODES, folder / name, circuits, level,
-                           tuple(draw[name]), OFFSET_RESOLUTION)
+                           tuple(draw[name]), resolution)
         offset, step = offset_and_step(found["threshold_mv"])
         return name, {"offset_mv": offset, "step_mv": step, "common_mode_v": level}
 

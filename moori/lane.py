@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -16,8 +17,10 @@ UI = 62.5e-12
 BIT_RATE = 1 / UI
 LEAVES = ["rx_term", "ctle_stage1", "ctle_stage2", "bias_gen", "clock_buffer", "slicer",
           "offset_dac", "select_latch", "clock_divider", "demux_1to2", "retimer"]
-LANE_UI = 240
-START_UI = 48
+# 192 UI after the start-up leave 160 compared bits. The first words still carry the zero
+# start 8 UI after data reaches the pads at tt and ss 105 C, so we wait 16.
+LANE_UI = 208
+START_UI = 16
 TX_SWING = 0.5            # open circuit, differential peak to peak
 TX_EDGE = 20e-12
 PAD_CAP = 150e-15
@@ -31,6 +34,14 @@ SEED = 1
 CTLE_INPUT_CM = 0.45               # the transmitter's common mode
 WORD_ORDER = list(range(8))          # d0 holds a word's earliest bit
 SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
+
+# Blocks kept in the pulse and clock runs. Nothing behind the slicers loads the slicer input,
+# the demux hangs on ck4 and ck2 alone, and the DACs sit on slicer nodes that the reset holds
+# near vdd. Leaving them out moves the tt pulse by 11 uV and the insertion delay by 0.006 ps,
+# and cuts the devices that every time step evaluates from 897 to 99 and 257.
+PULSE_CELLS = ("rx_term", "bias_gen", "ctle_stage1", "ctle_stage2", "clock_buffer", "slicer")
+CLOCK_CELLS = PULSE_CELLS + ("select_latch", "retimer", "clock_divider")
+GROUND_NETS = ("vss", "0", "gnd")
 
 
 class Corner:
@@ -102,6 +113,69 @@ def split_cells(cells, folder):
     return folder
 
 
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def trimmed_slice(text, cells, name):
+    """rx_slice with only the instances of the given cells, as subcircuit `name`.
+
+    A wire load or other two-terminal element stays when a kept instance reaches every net it
+    touches, and the ports shrink to the nets still in use. Returns (netlist, ports).
+    """
+    lines = _logical_lines(text)
+    heads = [n for n, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [n for n, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
+        raise spice.SimulationError("rx_slice has no single .subckt ... .ends block")
+    words = lines[heads[0]].split()
+    ports = [w for w in words[2:] if "=" not in w]
+    params = [w for w in words[2:] if "=" in w]
+
+    kept, others, found = [], [], set()
+    for line in lines[heads[0] + 1:ends[0]]:
+        if not line or line.startswith("*"):
+            continue
+        nodes = [w for w in line.split() if "=" not in w]
+        kind = line[0].lower()
+        if kind == "x":
+            found.add(nodes[-1])
+            if nodes[-1] in cells:
+                kept.append(line)
+        elif kind in "crl" and len(nodes) >= 3:
+            others.append(line)
+        else:
+            raise spice.SimulationError(f"rx_slice line {line.split()[0]} can't be trimmed")
+    missing = [c for c in cells if c not in found]
+    if missing:
+        raise spice.SimulationError(f"rx_slice has no instance of {', '.join(missing)}")
+
+    used = {n for line in kept for n in [w for w in line.split() if "=" not in w][1:-1]}
+    for line in others:
+        if all(n in used or n in GROUND_NETS for n in line.split()[1:3]):
+            kept.append(line)
+    ports = [p for p in ports if p in used or p in ("vdd", "vss")]
+    netlist = "\n".join([f".subckt {name} {' '.join(ports + params)}"] + kept + [f".ends {name}", ""])
+    return netlist, ports
+
+
+def block_slice(folder, cells, name):
+    """Write a trimmed rx_slice into folder and return its path and ports."""
+    text, ports = trimmed_slice((ROOT / "circuits" / "rx_slice.sp").read_text(), cells, name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path, ports
+
+
 def channel_netlist(folder):
     from moori import channel
     path = Path(folder) / "channel.sp"
@@ -111,11 +185,12 @@ def channel_netlist(folder):
 
 # Decks
 
-def _common(corner, cells, channel, vcm, ripple_vpp=0.0, ripple_hz=500e6):
+def _common(corner, cells, channel, vcm, ripple_vpp=0.0, ripple_hz=500e6,
+            slice_path=ROOT / "circuits" / "rx_slice.sp"):
     supply = "{vdd}"
     if ripple_vpp:
         supply = f"SIN({{vdd}} {ripple_vpp / 2:.6g} {ripple_hz:.6g})"
-    return (corner.header + cells + f"\n.include {ROOT / 'circuits' / 'rx_slice.sp'}\n"
+    return (corner.header + cells + f"\n.include {slice_path}\n"
             f".include {channel}\n"
             f".param vcm={vcm}\n"
             f"Vdd vdd 0 {supply}\n"
@@ -125,17 +200,21 @@ def _common(corner, cells, channel, vcm, ripple_vpp=0.0, ripple_hz=500e6):
             "Xch txp txn padp padn channel\n")
 
 
-def _slice_instance(codes, draw):
+def _slice_instance(codes, draw, ports=None, cell="rx_slice"):
+    """Xrx with its DAC code sources. ports names a trimmed slice's ports, which the bench's
+    nets follow by name."""
     lines = []
-    ports = "padp padn ckp ckn iref rstb cal_short"
+    nets = "padp padn ckp ckn iref rstb cal_short"
     names = {"pe": "cpe", "me": "cme", "po": "cpo", "mo": "cmo"}
     for s in SLICERS:
-        ports += " " + " ".join(f"{names[s]}{i}" for i in range(7))
+        nets += " " + " ".join(f"{names[s]}{i}" for i in range(7))
         for i, bit in enumerate(dacstep.code_bits(codes[s])):
             lines.append(f"V{names[s]}{i} {names[s]}{i} 0 {{{'vdd' if bit else '0'}}}")
-    ports += " d0 d1 d2 d3 d4 d5 d6 d7 ck2 vdd 0"
+    nets += " d0 d1 d2 d3 d4 d5 d6 d7 ck2 vdd 0"
+    if ports is not None:
+        nets = " ".join("0" if p == "vss" else p for p in ports)
     params = " ".join(f"dvt_{s}_p={draw[s][0]} dvt_{s}_n={draw[s][1]}" for s in SLICERS)
-    return "\n".join(lines) + f"\nXrx {ports} rx_slice {params}\n"
+    return "\n".join(lines) + f"\nXrx {nets} {cell} {params}\n"
 
 
 def _pwl(times, values):
@@ -169,14 +248,27 @@ def _clock_sources(delay, run_clock=True, duty=0.5):
             "Rckp ckps ckp 50\nRckn ckns ckn 50\n")
 
 
-def _control(stop, vectors, extra=""):
+def saved_vectors(vectors):
+    """The node voltages that the wrdata vectors need, for .save."""
+    saved = []
+    for vector in vectors:
+        match = re.fullmatch(r"v\((.+)\)", vector)
+        if match:
+            saved += [f"v({net.strip()})" for net in match.group(1).split(",")
+                      if f"v({net.strip()})" not in saved]
+    return saved
+
+
+def _control(stop, vectors, extra="", saves=()):
     # KLU runs the lane about a fifth faster than Sparse with the same waveforms. A maximum step
     # above 1 ps ends ASAP7 runs early with exit code 0, so the step stays at 1 ps.
     # A stop time on a source breakpoint can end in "timestep too small" at the very last step,
     # so every run goes on 0.7 ps past its stop. The operating point of the whole slice fails
     # at ss 0 C and ff whatever the solver and stepping, so every run starts from zero (uic)
     # and its benches leave the circuit time to settle.
-    return (f".options klu\n.tran 1p {stop + 0.7e-12:.5e} uic\n.control\nset wr_singlescale\noption interp\nrun\n{extra}"
+    save = " ".join(saved_vectors(vectors) + list(saves))
+    return (f".options klu\n.save {save}\n.tran 1p {stop + 0.7e-12:.5e} uic\n.control\n"
+            f"set wr_singlescale\noption interp\nrun\n{extra}"
             f"wrdata wave.txt {' '.join(vectors)}\necho moori_run_complete\n.endc\n.end\n")
 
 
@@ -194,12 +286,14 @@ def pulse_response(corner, cells, channel, vcm, folder):
     times = [0.0, t0, t0 + TX_EDGE, t0 + UI, t0 + UI + TX_EDGE, stop + 1e-9]
     vals = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0]
     half = TX_SWING / 4
-    deck = (_common(corner, cells, channel, vcm)
+    front, ports = block_slice(folder, PULSE_CELLS, "rx_front")
+    deck = (_common(corner, cells, channel, vcm, slice_path=front)
             + f"Vtxp txsp txcm {_pwl(times, [half * v for v in vals])}\n"
             + f"Vtxn txsn txcm {_pwl(times, [-half * v for v in vals])}\nVtxcm txcm 0 {{vcm}}\n"
             + _clock_sources(0, run_clock=False)
             + "Vrstb rstb 0 0\nVcal cal_short 0 0\n"
-            + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS})
+            + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS}, ports,
+                              "rx_front")
             + _control(stop, ["v(padp,padn)", "v(xrx.sp,xrx.sn)"]))
     spice.run(deck, folder, "pulse")
     wave = spice.read_wrdata(Path(folder) / "wave.txt", ["pad", "slicer_in"], until=stop)
@@ -220,11 +314,13 @@ def clock_timing(corner, cells, channel, vcm, folder):
     delay = 100e-12
     settle = delay + 8 * UI
     stop = settle + 4 * UI
-    deck = (_common(corner, cells, channel, vcm)
+    clocked, ports = block_slice(folder, CLOCK_CELLS, "rx_clocked")
+    deck = (_common(corner, cells, channel, vcm, slice_path=clocked)
             + "Vtxp txsp txcm 0\nVtxn txsn txcm 0\nVtxcm txcm 0 {vcm}\n"
             + _clock_sources(delay)
             + "Vrstb rstb 0 0\nVcal cal_short 0 0\n"
-            + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS})
+            + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS}, ports,
+                              "rx_clocked")
             + _control(stop, ["v(ckp)", "v(xrx.ck)"]))
     spice.run(deck, folder, "clock")
     wave = spice.read_wrdata(Path(folder) / "wave.txt", ["ckp", "ck"], until=stop)
@@ -256,7 +352,7 @@ def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, stres
             + _slice_instance(codes, draw)
             + _control(stop, ["v(padp,padn)", "v(xrx.sp,xrx.sn)", "v(ck2)"]
                        + [f"v(d{i})" for i in range(8)] + ["idd"],
-                       "let idd = -i(vdd)\n"))
+                       "let idd = -i(vdd)\n", ["i(vdd)"]))
 
 
 def measure_lane(wave, bits, t0, offset, thresholds, vdd):
@@ -377,8 +473,12 @@ def run_lane(corner, cells, folder, stress=NOMINAL):
                                         thresholds, corner.vdd)
 
     figures.update(lane_figures)
-    figures["model_eye_error_pct"] = eye_error_pct(figures["model_eye_height_mv"],
-                                                   lane_figures["eye_height_mv"])
+
+    # A closed transistor eye leaves the agreement unprinted, so its row fails on the missing
+    # figure while the errors and the eye still reach the tolerance runs and the margin scan.
+    if lane_figures["eye_height_mv"] > 0:
+        figures["model_eye_error_pct"] = eye_error_pct(figures["model_eye_height_mv"],
+                                                       lane_figures["eye_height_mv"])
     return figures, result
 
 

@@ -487,6 +487,46 @@ def analyse(params, codes=None, phase_s=None):
     return figures
 
 
+# Bathtubs
+
+def _finite_values(values, name):
+    try:
+        values = np.atleast_1d(np.asarray(values, dtype=float))
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} holds values that are not numbers") from None
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise ModelError(f"{name} must be a list of finite numbers")
+    return values
+
+
+def _worst_ber_log10(params, phase_s, thresholds):
+    k, h = taps(params.pulse_t, params.pulse_v, phase_s)
+    _, slope = tap_slopes(params.pulse_t, params.pulse_v, phase_s)
+    margins = slicer_margins(k, h, slope, thresholds, params.noise_mv, params.jitter_ps)
+    worst = min(margins.values(), key=lambda m: (m["q"], m["margin_mv"]))
+    return ber_log10(worst["q"])
+
+
+def voltage_bathtub(params, thresholds_mv, phase_s, offsets_mv):
+    """Error-rate estimate (log10, worst slicer) with offsets_mv added to every threshold."""
+    thresholds = _slicer_table(thresholds_mv, "thresholds_mv")
+    offsets = _finite_values(offsets_mv, "offsets_mv")
+    if params.noise_mv == 0 and params.jitter_ps == 0:
+        raise ModelError("a bathtub needs noise or jitter")
+    return np.array([_worst_ber_log10(params, float(phase_s),
+                                      {s: thresholds[s] + d for s in SLICERS})
+                     for d in offsets])
+
+
+def timing_bathtub(params, thresholds_mv, phases_s):
+    """Error-rate estimate (log10, worst slicer) at each sampling phase, thresholds held."""
+    thresholds = _slicer_table(thresholds_mv, "thresholds_mv")
+    phases = _finite_values(phases_s, "phases_s")
+    if params.noise_mv == 0 and params.jitter_ps == 0:
+        raise ModelError("a bathtub needs noise or jitter")
+    return np.array([_worst_ber_log10(params, p, thresholds) for p in phases])
+
+
 # The logic bench's analog side
 
 class _Pattern:

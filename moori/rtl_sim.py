@@ -28,6 +28,10 @@ START, PRBS31, SKIP_CALIBRATION, CODE_OVERRIDE, CLEAR, CAL_SHORT_FORCE = (1 << i
 # Words from start to done, far above what a bring-up with the default counts takes
 MAX_WORDS = 40000
 
+# rx_train's calibration state, and words for one calibration, about twice its time-out
+CALIBRATE_STATE = 1
+CALIBRATION_WORDS = 2000
+
 
 class RtlSimError(RuntimeError):
     """A logic simulation that could not be built, did not run or left no result."""
@@ -126,6 +130,33 @@ def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, par
                                             for s, codes in (stuck or {}).items()}}
     result = simulate(folder, "moori.rtl_sim", "bring_up", config, parameters)
     return summarize(result)
+
+
+def calibrate(params_list, folder, seeds, parameters=None):
+    """Offset calibration alone against AnalogSide(params) for each entry, in one Icarus run.
+
+    Each entry restarts the sequencer and is read once it leaves calibration. Returns, per
+    entry, the trims and the per-slicer cal_fail flags.
+    """
+    if len(seeds) != len(params_list) or not params_list:
+        raise RtlSimError(f"{len(params_list)} parameter sets for {len(seeds)} seeds")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for i, params in enumerate(params_list):
+        path = folder / f"params_{i}.json"
+        params.to_json(path)
+        paths.append(str(path))
+    config = {"params_list": paths, "seeds": [int(s) for s in seeds]}
+    result = simulate(folder, "moori.rtl_sim", "calibrations", config, parameters)
+    runs = result.get("calibrations")
+    if not isinstance(runs, list) or len(runs) != len(paths):
+        raise RtlSimError(f"the calibrations left {0 if not isinstance(runs, list) else len(runs)} "
+                          f"results for {len(paths)} parameter sets")
+    for i, found in enumerate(runs):
+        if found.get("timed_out"):
+            raise RtlSimError(f"calibration {i} did not finish within {CALIBRATION_WORDS} words")
+    return runs
 
 
 def summarize(result):
@@ -286,6 +317,24 @@ def analog_side(config):
                       phase_s=config.get("phase_s"), stuck=config.get("stuck") or None)
 
 
+async def calibrate_once(bench, limit=CALIBRATION_WORDS, poll=8):
+    """Start the sequencer, and read the trims once it has been through calibration."""
+    await bench.write(CONTROL, START)
+    seen, waited = False, 0
+    while waited < limit:
+        state = (await bench.read(STATUS)) >> 8 & 7
+        if state == CALIBRATE_STATE:
+            seen = True
+        elif seen:
+            status = await bench.read(STATUS)
+            return {"timed_out": False, "trims": unpack(await bench.read(TRIM)),
+                    "cal_fail_slicers": {s: bool(status >> (12 + i) & 1)
+                                         for i, s in enumerate(SLICERS)}}
+        await bench.words(poll)
+        waited += poll + 2
+    return {"timed_out": True}
+
+
 async def start_bring_up(bench, pattern):
     await bench.write(CONTROL, START | (PRBS31 if pattern == "prbs31" else 0))
     return await bench.wait_done(MAX_WORDS)
@@ -301,3 +350,20 @@ async def bring_up(dut):
     result = await bench.snapshot()
     result["words_to_done"] = words
     save_result(result)
+
+
+@cocotb.test()
+async def calibrations(dut):
+    """Calibration alone, once for each parameter set, each with its own idle noise."""
+    from moori.model import AnalogSide, ModelParams
+
+    config = load_config()
+    sides = [AnalogSide(ModelParams.from_json(path), seed=seed)
+             for path, seed in zip(config["params_list"], config["seeds"])]
+    bench = Harness(dut, sides[0])
+    await bench.reset()
+    out = []
+    for side in sides:
+        bench.analog = side
+        out.append(await calibrate_once(bench))
+    save_result({"calibrations": out})

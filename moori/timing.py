@@ -1,4 +1,5 @@
-"""The timing bench: setup and hold margins from the select latches through the demux tree."""
+"""The timing bench: setup and hold margins from the select latches through the demux tree,
+and the unrolled tap's loop slack."""
 
 import argparse
 import os
@@ -497,6 +498,119 @@ def margins(arrivals, windows, vdd, start):
     return result
 
 
+# Loop slack of the unrolled tap
+
+# Each phase's slicer outputs, the clock that fires them, and the other phase's select latch
+# output that steers the latch they feed
+LOOP = {
+    "even": ("ck", ("pe_p", "pe_n", "me_p", "me_n"), ("qo", "qob"), "ckb"),
+    "odd": ("ckb", ("po_p", "po_n", "mo_p", "mo_n"), ("qe", "qeb"), "ck"),
+}
+LOOP_NETS = sorted({n for clock, outs, sel, other in LOOP.values() for n in (*outs, *sel)}
+                   - set(DATA))
+
+# At half supply both select pairs conduct alike and the latch is not steered. We count a sel
+# half as settled at 80 % of the way to its new rail, where the winning select device has most
+# of its drive and the losing one passes little current.
+SEL_SETTLED = 0.8
+
+
+def sel_settled(t, sel, selb, begin, end, vdd):
+    """When a complementary sel pair that changed in [begin, end) last crossed its settling
+    level, the rising half upwards through SEL_SETTLED * vdd and the falling half downwards
+    through (1 - SEL_SETTLED) * vdd. Returns None when the pair did not change.
+    """
+    inside = (t >= begin) & (t < end)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasurementError("no samples of sel inside its window")
+    before = [level_at(t, v, begin, vdd) for v in (sel, selb)]
+    after = [level_at(t, v, end, vdd) for v in (sel, selb)]
+    if before[0] == before[1] or after[0] == after[1]:
+        raise measure.MeasurementError(f"sel and selb are not complementary near "
+                                       f"{begin * 1e12:.1f} ps")
+    if before[0] == after[0]:
+        return None
+    settled = []
+    for v, rising in ((sel, after[0] == 1), (selb, after[1] == 1)):
+        level = SEL_SETTLED * vdd if rising else (1 - SEL_SETTLED) * vdd
+        final = np.interp(end, t, v)
+        if (final <= level) if rising else (final >= level):
+            raise measure.MeasurementError(f"sel never settled in the window from "
+                                           f"{begin * 1e12:.1f} ps")
+        found = measure.crossings(t[inside], v[inside], level, rising=rising)
+        if len(found) == 0:
+            raise measure.MeasurementError(f"sel changed without a crossing near "
+                                           f"{begin * 1e12:.1f} ps")
+        settled.append(found[-1])
+    return max(settled)
+
+
+def decision_arrival(t, outputs, clock_rise, ui, vdd):
+    """The first of a phase's slicer outputs to rise through vdd/2 within a UI of its clock's
+    rising edge. Every output must be in reset (low) at the edge."""
+    if any(level_at(t, v, clock_rise, vdd) for v in outputs):
+        raise measure.MeasurementError(f"a slicer output was high at its clock edge, "
+                                       f"{clock_rise * 1e12:.1f} ps")
+    inside = (t >= clock_rise) & (t < clock_rise + ui)
+    first = np.inf
+    for v in outputs:
+        found = measure.crossings(t[inside], v[inside], vdd / 2, rising=True)
+        if len(found):
+            first = min(first, found[0])
+    if not np.isfinite(first):
+        raise measure.MeasurementError(f"no slicer decided after the clock edge at "
+                                       f"{clock_rise * 1e12:.1f} ps")
+    return first
+
+
+def loop_slack(arrivals, vdd, start, ui=UI):
+    """The unrolled tap's loop slack of each phase, in seconds.
+
+    For each rising edge of a phase's clock after start, the decision arrives at that phase's
+    select latch when the first of its four slicer outputs rises through vdd/2. Its sel comes
+    from the other phase's select latch, which evaluates on the other clock's rising edge just
+    before. If sel changed between that edge and the other clock's next rising edge, the
+    evaluation's slack is the arrival time less the time sel settled (see sel_settled), and
+    negative when sel settles late. Evaluations with a steady sel are not judged. Returns
+    {"even": worst, "odd": worst}.
+    """
+    t = arrivals["time"]
+    missing = [n for c, outs, sel, other in LOOP.values() for n in (c, other, *outs, *sel)
+               if n not in arrivals]
+    if missing:
+        raise measure.MeasurementError(f"the arrivals run lacks {', '.join(sorted(set(missing)))}")
+
+    # garbled waveforms fail here
+    for net in {n for c, outs, sel, other in LOOP.values() for n in (c, other, *outs, *sel)}:
+        measure.crossings(t, arrivals[net], vdd / 2)
+
+    result = {}
+    for phase, (clock, outputs, sel, other) in LOOP.items():
+        rises = measure.crossings(t, arrivals[clock], vdd / 2, rising=True)
+        other_rises = measure.crossings(t, arrivals[other], vdd / 2, rising=True)
+        worst = np.inf
+        for rise in rises[rises > start]:
+            earlier = other_rises[other_rises < rise]
+            later = other_rises[other_rises > rise]
+            if len(earlier) == 0 or len(later) == 0 or rise + ui > t[-1]:
+                continue
+            settled = sel_settled(t, arrivals[sel[0]], arrivals[sel[1]], earlier[-1], later[0], vdd)
+            arrival = decision_arrival(t, [arrivals[n] for n in outputs], rise, ui, vdd)
+            if settled is not None:
+                worst = min(worst, arrival - settled)
+        if not np.isfinite(worst):
+            raise measure.MeasurementError(f"no {phase} evaluation had a sel that changed")
+        result[phase] = worst
+    return result
+
+
+def loop_figures(arrivals, vdd, start):
+    slack = loop_slack(arrivals, vdd, start)
+    return {"loop_slack_ps": min(slack.values()) * 1e12,
+            "loop_slack_even_ps": slack["even"] * 1e12,
+            "loop_slack_odd_ps": slack["odd"] * 1e12}
+
+
 def run(corner, cells, folder, steps=SEARCH_STEPS):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -509,9 +623,11 @@ def run(corner, cells, folder, steps=SEARCH_STEPS):
     bits, amplitudes = arrival_pattern(ARRIVAL_UI)
     stop = CLOCK_DELAY + ARRIVAL_UI * UI
     deck = _deck(corner, cells, body, params, codes, _arrival_input(bits, amplitudes, vcm),
-                 stop, CLOCKS + DATA, "timing arrivals")
+                 stop, CLOCKS + DATA + LOOP_NETS, "timing arrivals")
     spice.run(deck, folder / "arrivals", "arrivals")
-    arrivals = spice.read_wrdata(folder / "arrivals" / "wave.txt", CLOCKS + DATA, until=stop)
+    arrivals = spice.read_wrdata(folder / "arrivals" / "wave.txt", CLOCKS + DATA + LOOP_NETS,
+                                 until=stop)
+    loop = loop_figures(arrivals, vdd, START)
 
     # one period of every clock after the divider settled, replayed for the window runs
     t = arrivals["time"]
@@ -530,6 +646,7 @@ def run(corner, cells, folder, steps=SEARCH_STEPS):
         figures[f"{stage}_setup_ps"] = setup * 1e12
         figures[f"{stage}_hold_ps"] = hold * 1e12
     figures["margin_ps"] = min(min(v) for v in found.values()) * 1e12
+    figures.update(loop)
     for latch, table in windows.items():
         for direction, offset in table.items():
             figures[f"{latch.replace('.', '_')}_{direction}_offset_ps"] = offset * 1e12

@@ -64,6 +64,48 @@ def test_each_round_shrinks_the_bracket():
     assert all(b < a / 5 for a, b in zip(widths, widths[1:]))
 
 
+def test_each_round_stops_at_the_levels_it_needs():
+    assert dacstep._needed(7.5e-3, 0.8e-3) == 9
+    assert dacstep._needed(7.5e-3, 2e-3) == 3
+    assert dacstep._needed(0.6e-3, 0.8e-3) == 0
+    assert len(dacstep._levels((0.0, 7.5e-3, 0.0, 7.5e-3), 9, 2e-3)) == 3
+    assert len(dacstep._levels((0.0, 75e-3, 0.0, 75e-3), 9, 2e-3)) == 9
+    both = dacstep._levels((0.0, 1.6e-3, 5e-3, 9e-3), 9, 0.8e-3)
+    assert list(both) == pytest.approx([0.8e-3, 5.8e-3, 6.6e-3, 7.4e-3, 8.2e-3])
+
+
+def test_a_bracket_within_rounding_of_the_resolution_is_closed():
+    # 8 mV cut by six levels gives 1.6 mV brackets, then 0.8 mV within a rounding error
+    decide, _ = comparator(offset_mv=1.3, step_mv=2.4)
+    found = dacstep.bisect(decide, [0, 1], span=4e-3, resolution=0.8e-3, points=6)
+    assert found[0] * 1e3 == pytest.approx(1.3, abs=0.5)
+    assert len(dacstep._levels((0.0, 0.8e-3 * (1 + 1e-10), 0.0, 0.8e-3), 9, 0.8e-3)) == 0
+
+
+def test_a_coarser_code_leaves_the_offset_code_alone():
+    fine = {0: 0.8e-3, -32: 0.8e-3, 31: 0.8e-3}
+    mixed = {0: 0.8e-3, -32: 2e-3, 31: 2e-3}
+    found = {}
+    for name, resolution in (("fine", fine), ("mixed", mixed)):
+        decide, calls = comparator(offset_mv=1.37, step_mv=2.61)
+        found[name] = dacstep.bisect(decide, [-32, 0, 31], resolution=resolution)
+        found[name + "_plans"] = calls
+    for a, b in zip(found["fine_plans"], found["mixed_plans"]):
+        assert list(dict(a)[0]) == list(dict(b)[0])
+    assert found["mixed"][0] == found["fine"][0]
+    for code in (-32, 31):
+        assert found["mixed"][code] * 1e3 == pytest.approx(1.37 + 2.61 * code, abs=1.0)
+    levels = {name: sum(len(dict(plan).get(31, ())) for plan in found[name + "_plans"])
+              for name in ("fine", "mixed")}
+    assert levels["mixed"] < levels["fine"]
+
+
+def test_a_code_without_a_resolution_fails():
+    decide, _ = comparator(offset_mv=0.0, step_mv=2.4)
+    with pytest.raises(ValueError, match="resolution"):
+        dacstep.bisect(decide, [0, 31], resolution={0: 0.8e-3})
+
+
 # decisions that can't be trusted
 
 def test_threshold_outside_the_span_fails():

@@ -20,6 +20,63 @@ def test_split_cells_writes_each_subcircuit(tmp_path):
     assert "between" not in (folder / "a.sp").read_text()
 
 
+# Trimmed slices for the block runs
+
+def test_trimmed_slice_keeps_the_named_cells_and_their_loads():
+    text = (CASES / "small_slice.sp").read_text()
+    netlist, ports = lane.trimmed_slice(text, ("amp", "slicer", "offset_dac"), "front")
+    assert ports == ["inp", "inn", "clk", "code0", "vdd", "vss"]
+    assert netlist.startswith(".subckt front inp inn clk code0 vdd vss dvt=0\n")
+    assert "Xlatch a b clk c vdd vss slicer dvt_p={dvt}" in netlist
+    assert "Xback" not in netlist and "Cw_q" not in netlist
+    assert "Cw_a a vss" in netlist and "Cw_c c vss" in netlist and "Rlink a c 1k" in netlist
+    assert netlist.rstrip().endswith(".ends front")
+
+
+def test_trimmed_slice_drops_loads_on_nets_it_left():
+    text = (CASES / "small_slice.sp").read_text()
+    netlist, ports = lane.trimmed_slice(text, ("amp", "offset_dac"), "front")
+    assert "clk" not in ports and "Cw_c" not in netlist and "Rlink" not in netlist
+    assert "Cw_a a vss" in netlist
+
+
+def test_trimmed_slice_refuses_a_missing_cell_or_a_garbled_slice():
+    text = (CASES / "small_slice.sp").read_text()
+    with pytest.raises(lane.spice.SimulationError, match="retimer"):
+        lane.trimmed_slice(text, ("amp", "retimer"), "front")
+    with pytest.raises(lane.spice.SimulationError, match="subckt"):
+        lane.trimmed_slice(text.replace(".ends", ""), ("amp",), "front")
+    with pytest.raises(lane.spice.SimulationError, match="Nstray"):
+        lane.trimmed_slice(text.replace("Rlink", "Nstray a c vss vss nmos_rvt\nRlink"),
+                           ("amp",), "front")
+
+
+def test_block_runs_cells_are_in_the_slice(tmp_path):
+    for cells in (lane.PULSE_CELLS, lane.CLOCK_CELLS):
+        path, ports = lane.block_slice(tmp_path, cells, "trimmed")
+        assert path.is_file()
+        assert {"padp", "padn", "ckp", "ckn", "vdd", "vss"} <= set(ports)
+        assert "d0" not in ports
+    front = lane.block_slice(tmp_path, lane.PULSE_CELLS, "front")[1]
+    assert "rstb" not in front and "ck2" not in front
+
+
+def test_trimmed_instance_follows_the_ports():
+    codes = {s: 0 for s in lane.SLICERS}
+    draw = {s: (0.0, 0.0) for s in lane.SLICERS}
+    line = lane._slice_instance(codes, draw, ["padp", "padn", "cpe0", "vdd", "vss"], "front")
+    assert "\nXrx padp padn cpe0 vdd 0 front dvt_pe_p=0.0" in line
+    full = lane._slice_instance(codes, draw)
+    assert " d7 ck2 vdd 0 rx_slice " in full
+
+
+def test_saved_vectors_cover_every_written_vector():
+    saved = lane.saved_vectors(["v(padp,padn)", "v(xrx.sp, xrx.sn)", "v(ck2)", "v(padp)", "idd"])
+    assert saved == ["v(padp)", "v(padn)", "v(xrx.sp)", "v(xrx.sn)", "v(ck2)"]
+    control = lane._control(1e-9, ["v(a,b)", "idd"], "let idd = -i(vdd)\n", ["i(vdd)"])
+    assert ".save v(a) v(b) i(vdd)\n" in control
+
+
 # Lane figures from synthetic waveforms
 
 def _prbs9(count):
@@ -230,3 +287,16 @@ def test_phase_shift_moves_the_clock_and_the_comparison(monkeypatch, tmp_path):
     lane.run_lane(_Corner(), "", tmp_path, lane.Stress(phase_shift_s=10e-12))
     assert seen["offset"] - base["offset"] == pytest.approx(10e-12)
     assert (seen["delay"] - base["delay"]) % (2 * lane.UI) == pytest.approx(10e-12)
+
+
+def test_closed_eye_prints_the_lane_but_no_agreement(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch)
+    monkeypatch.setattr(lane, "lane_deck", lambda *args: "")
+    monkeypatch.setattr(lane.spice, "run", lambda *args: ({}, ""))
+    monkeypatch.setattr(lane.spice, "read_wrdata", lambda *args, **kw: {})
+    for eye, shown in ((-12.0, False), (80.0, True)):
+        monkeypatch.setattr(lane, "measure_lane",
+                            lambda *args, eye=eye: ({"eye_height_mv": eye, "prbs_errors": 9}, {}))
+        figures, _ = lane.run_lane(_Corner(), "", tmp_path)
+        assert figures["prbs_errors"] == 9 and figures["eye_height_mv"] == eye
+        assert ("model_eye_error_pct" in figures) == shown

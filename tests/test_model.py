@@ -562,3 +562,79 @@ def test_tt_case_runs_clean_at_the_ideal_codes():
     figures = model.analyse(params, codes)
     assert 100 < figures["h0_mv"] < 160 and 0 < figures["h1_mv"] < 20
     assert figures["eye_height_mv"] > 200
+
+
+# Bathtubs
+
+def skewed_pulse(phase=4 * UI):
+    """60 mV at the cursor, a rise over one UI before it and a fall over half a UI after it.
+
+    With thresholds at zero the worst margin is 60 - 180 d/UI late (zero at UI/3) and
+    120 - 180 d/UI early past UI/2 (zero at 2 UI/3).
+    """
+    t = np.array([0.0, phase - UI, phase, phase + UI / 2, 40 * UI])
+    v = np.array([0.0, 0.0, 0.06, 0.0, 0.0])
+    return params_for(t, v, noise=1.0), phase
+
+
+ZERO = {s: 0.0 for s in SLICERS}
+HALF = np.log10(0.5)
+
+
+def test_voltage_bathtub_crosses_one_half_at_half_the_eye():
+    params, phase = skewed_pulse()
+    half = model.analyse(params, phase_s=phase)["eye_height_at_phase_mv"] / 2
+    assert half == pytest.approx(60.0, abs=1e-6)
+    at = model.voltage_bathtub(params, ZERO, phase, [-half, -half / 2, 0.0, half / 2, half])
+    assert at[0] == pytest.approx(HALF, abs=1e-6)
+    assert at[4] == pytest.approx(HALF, abs=1e-6)
+    assert at[2] == pytest.approx(model.ber_log10(60.0))
+    assert at[1] == pytest.approx(model.ber_log10(30.0))
+    assert at[3] == pytest.approx(model.ber_log10(30.0))
+
+
+def test_voltage_bathtub_follows_one_slicer_off_centre():
+    params, phase = skewed_pulse()
+    thresholds = dict(ZERO, me=-20.0)
+    at = model.voltage_bathtub(params, thresholds, phase, [-40.0, 40.0])
+    assert at[0] == pytest.approx(HALF, abs=1e-6)
+    assert at[1] == pytest.approx(model.ber_log10(20.0))
+
+
+def test_timing_bathtub_closes_late_side_first():
+    params, phase = skewed_pulse()
+    late, early = UI / 3, 2 * UI / 3
+    at = model.timing_bathtub(params, ZERO, [phase + late, phase - late, phase - early,
+                                             phase + UI / 6])
+    assert at[0] == pytest.approx(HALF, abs=1e-3)
+    assert at[1] == pytest.approx(model.ber_log10(40.0), rel=1e-3)
+    assert at[2] == pytest.approx(HALF, abs=1e-3)
+    assert at[3] == pytest.approx(model.ber_log10(30.0), rel=1e-3)
+
+
+@pytest.mark.parametrize("thresholds, values", [
+    ({"pe": 0.0, "me": 0.0, "po": 0.0}, [0.0]),
+    (dict(ZERO, pe=float("nan")), [0.0]),
+    (ZERO, [0.0, float("nan")]),
+    (ZERO, []),
+    (ZERO, ["a"]),
+])
+def test_bathtubs_fail_on_garbled_input(thresholds, values):
+    params, phase = skewed_pulse()
+    with pytest.raises(ModelError):
+        model.voltage_bathtub(params, thresholds, phase, values)
+    with pytest.raises(ModelError):
+        model.timing_bathtub(params, thresholds, [phase + v if isinstance(v, float) else v
+                                                  for v in values])
+
+
+def test_bathtub_outside_the_pulse_fails():
+    params, phase = skewed_pulse()
+    with pytest.raises(ModelError):
+        model.timing_bathtub(params, ZERO, [-1e-9])
+
+
+def test_bathtub_without_noise_or_jitter_fails():
+    t, v = skewed_pulse()[0].pulse_t, skewed_pulse()[0].pulse_v
+    with pytest.raises(ModelError):
+        model.voltage_bathtub(params_for(t, v), ZERO, 4 * UI, [0.0])

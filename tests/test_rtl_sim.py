@@ -82,3 +82,29 @@ def test_old_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(RtlSimError, match="Icarus 12"):
         rtl_sim.build(tmp_path / "build")
+
+
+def test_calibration_alone_trims_each_parameter_set(tmp_path):
+    # Offsets half a step off the grid leave every code at least 1.25 mV from zero
+    first = {"pe": 11.25, "me": -6.25, "po": 1.25, "mo": 8.75}
+    second = {s: -v for s, v in first.items()}
+    runs = rtl_sim.calibrate([taps_only(100.0, 20.0, first, 2.5),
+                              taps_only(100.0, 20.0, second, 2.5)], tmp_path, seeds=[1, 2])
+    assert [r["trims"] for r in runs] == [{"pe": -5, "me": 2, "po": -1, "mo": -4},
+                                          {"pe": 4, "me": -3, "po": 0, "mo": 3}]
+    assert not any(any(r["cal_fail_slicers"].values()) for r in runs)
+
+
+def test_calibration_out_of_reach_flags_the_slicer(tmp_path):
+    offsets = {"pe": 0.0, "me": 400.0, "po": 0.0, "mo": 0.0}
+    runs = rtl_sim.calibrate([taps_only(100.0, 20.0, offsets, 2.5)], tmp_path, seeds=[3])
+    assert runs[0]["trims"]["me"] == -64
+    assert runs[0]["cal_fail_slicers"] == {"pe": False, "me": True, "po": False, "mo": False}
+
+
+def test_calibration_needs_a_seed_for_each_parameter_set(tmp_path):
+    params = taps_only(100.0, 20.0, {s: 0.0 for s in SLICERS}, 2.5)
+    with pytest.raises(RtlSimError):
+        rtl_sim.calibrate([params, params], tmp_path, seeds=[1])
+    with pytest.raises(RtlSimError):
+        rtl_sim.calibrate([], tmp_path, seeds=[])

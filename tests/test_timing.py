@@ -227,3 +227,143 @@ def test_margins_fail_when_one_net_never_switches():
     arrivals["d1"] = np.zeros_like(t)
     with pytest.raises(measure.MeasurementError, match="d1"):
         timing.margins(arrivals, windows, 0.7, 0.0)
+
+
+# Loop slack
+
+VDD = 0.7
+LOOP_T = np.arange(0, 800, 0.25) * PS
+EVEN_RISES = [50, 175, 300, 425, 550, 675]
+ODD_RISES = [112.5, 237.5, 362.5, 487.5, 612.5, 737.5]
+
+
+def ramps(steps, start=0.0):
+    """A waveform from (centre ps, length ps, new level) ramps, starting at start."""
+    times, values = [0.0], [start]
+    for centre, length, level in steps:
+        times += [(centre - length / 2) * PS, (centre + length / 2) * PS]
+        values += [values[-1], level]
+    times.append(LOOP_T[-1] + PS)
+    values.append(values[-1])
+    return np.interp(LOOP_T, times, values)
+
+
+def pulses(rises, high_for=45):
+    return ramps([s for r in rises for s in ((r, 4, VDD), (r + high_for, 4, 0.0))])
+
+
+def loop_waves(qo_steps=(), qe_steps=(), even_decisions=None, odd_decisions=None):
+    """Clocks, slicer outputs and sels of both phases. Each sel step is (centre ps, sel ramp ps,
+    selb ramp ps, new sel level as a share of VDD). Every slicer decides 25 ps after its clock
+    on pe_p or po_p unless a decisions map {clock ps: (net, delay ps)} says otherwise."""
+    waves = {"time": LOOP_T}
+    clock = [s for r in EVEN_RISES for s in ((r, 4, VDD), (r + 62.5, 4, 0.0))]
+    waves["ck"] = ramps(clock)
+    waves["ckb"] = VDD - waves["ck"]
+    phases = ((EVEN_RISES, even_decisions or {}, ("pe_p", "pe_n", "me_p", "me_n")),
+              (ODD_RISES, odd_decisions or {}, ("po_p", "po_n", "mo_p", "mo_n")))
+    for rises, decisions, names in phases:
+        fired = {n: [] for n in names}
+        for r in rises:
+            net, delay = decisions.get(r, (names[0], 25))
+            fired[net].append(r + delay)
+        for net, times in fired.items():
+            waves[net] = pulses(times)
+    for sel, selb, steps in (("qo", "qob", qo_steps), ("qe", "qeb", qe_steps)):
+        first = 1 - steps[0][3] if steps else 0
+        waves[sel] = ramps([(c, up, VDD * level) for c, up, down, level in steps], VDD * first)
+        waves[selb] = ramps([(c, down, VDD * (1 - level)) for c, up, down, level in steps],
+                            VDD * (1 - first))
+    return waves
+
+
+# qo rises slowly (20 ps ramp, 80 % at 283.5 ps) and qob falls fast, both centred at 277.5 ps
+SLOW_QO = [(277.5, 20, 2, 1)]
+# qe falls and qeb rises over 10 ps centred at 455 ps, both settled at 458 ps
+QE_FALL = [(455, 10, 10, 0)]
+
+
+def test_loop_slack_of_known_edges():
+    waves = loop_waves(SLOW_QO, QE_FALL, even_decisions={300: ("me_n", 12)})
+    slack = timing.loop_slack(waves, VDD, 0.0)
+    assert slack["even"] == pytest.approx(312 * PS - 283.5 * PS, abs=0.1 * PS)
+    assert slack["odd"] == pytest.approx(487.5 * PS + 25 * PS - 458 * PS, abs=0.1 * PS)
+
+
+def test_loop_slack_is_negative_when_sel_settles_late():
+    waves = loop_waves([(320, 20, 2, 1)], QE_FALL, even_decisions={300: ("pe_n", 12)})
+    assert timing.loop_slack(waves, VDD, 0.0)["even"] == pytest.approx(-14 * PS, abs=0.1 * PS)
+
+
+def test_loop_slack_takes_the_first_slicer_to_decide():
+    waves = loop_waves(SLOW_QO, QE_FALL, even_decisions={300: ("pe_p", 40)})
+    waves["me_p"] = np.maximum(waves["me_p"], ramps([(318, 4, VDD), (360, 4, 0.0)]))
+    assert timing.loop_slack(waves, VDD, 0.0)["even"] == pytest.approx(34.5 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_slack_takes_the_worst_evaluation_in_either_order(order):
+    delays = [10, 30][::order]
+    waves = loop_waves([(277.5, 20, 2, 1), (527.5, 20, 2, 0)], QE_FALL,
+                       even_decisions={300: ("pe_p", delays[0]), 550: ("me_p", delays[1])})
+    assert timing.loop_slack(waves, VDD, 0.0)["even"] == pytest.approx(26.5 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("late", ["even", "odd"])
+def test_loop_figures_take_the_worse_phase(late):
+    qo = [(300 if late == "even" else 277.5, 20, 2, 1)]
+    qe = [(480 if late == "odd" else 455, 10, 10, 0)]
+    figures = timing.loop_figures(loop_waves(qo, qe), VDD, 0.0)
+    worst = figures[f"loop_slack_{late}_ps"]
+    other = figures["loop_slack_odd_ps" if late == "even" else "loop_slack_even_ps"]
+    assert worst < other
+    assert figures["loop_slack_ps"] == worst
+
+
+def test_loop_slack_skips_evaluations_before_start():
+    waves = loop_waves(SLOW_QO + [(527.5, 20, 2, 0)], QE_FALL,
+                       even_decisions={300: ("pe_p", 5), 550: ("pe_p", 30)})
+    assert timing.loop_slack(waves, VDD, 0.0)["even"] == pytest.approx(21.5 * PS, abs=0.1 * PS)
+    assert timing.loop_slack(waves, VDD, 400 * PS)["even"] == pytest.approx(46.5 * PS, abs=0.1 * PS)
+
+
+def test_loop_slack_fails_on_a_missing_net():
+    waves = loop_waves(SLOW_QO, QE_FALL)
+    del waves["qob"]
+    with pytest.raises(measure.MeasurementError, match="qob"):
+        timing.loop_slack(waves, VDD, 0.0)
+
+
+def test_loop_slack_fails_when_no_sel_changes():
+    with pytest.raises(measure.MeasurementError, match="even"):
+        timing.loop_slack(loop_waves([], QE_FALL), VDD, 0.0)
+    with pytest.raises(measure.MeasurementError, match="odd"):
+        timing.loop_slack(loop_waves(SLOW_QO, []), VDD, 0.0)
+
+
+def test_loop_slack_fails_on_garbled_waveforms():
+    waves = loop_waves(SLOW_QO, QE_FALL)
+    waves["qo"] = waves["qo"].copy()
+    waves["qo"][100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        timing.loop_slack(waves, VDD, 0.0)
+
+    waves = loop_waves(SLOW_QO, QE_FALL)
+    waves["qob"] = waves["qo"]
+    with pytest.raises(measure.MeasurementError, match="complementary"):
+        timing.loop_slack(waves, VDD, 0.0)
+
+    # sel stops short of its settling level
+    waves = loop_waves([(277.5, 20, 2, 0.7)], QE_FALL)
+    with pytest.raises(measure.MeasurementError, match="settled"):
+        timing.loop_slack(waves, VDD, 0.0)
+
+    waves = loop_waves(SLOW_QO, QE_FALL)
+    waves["me_n"] = np.full_like(LOOP_T, VDD)
+    with pytest.raises(measure.MeasurementError, match="high at its clock edge"):
+        timing.loop_slack(waves, VDD, 0.0)
+
+    waves = loop_waves(SLOW_QO, QE_FALL)
+    waves["po_p"] = np.zeros_like(LOOP_T)
+    with pytest.raises(measure.MeasurementError, match="no slicer decided"):
+        timing.loop_slack(waves, VDD, 0.0)

@@ -1,0 +1,588 @@
+"""The offset bench: seeded mismatch, the calibration on transistors, residual by bisection."""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from moori import dacstep, mismatch, model, rtl_sim, spice
+from moori.lane import IREF, JITTER_PS, NOISE_MV, PAD_CAP, cells_netlist, split_cells
+from moori.timing import BenchCorner
+
+ROOT = Path(__file__).resolve().parents[1]
+DRAWS = 32
+WORKERS = 4
+SLICERS = mismatch.SLICERS
+CODE_NETS = {"pe": "cpe", "me": "cme", "po": "cpo", "mo": "cmo"}
+CLOCK_OF = {"pe": "ck", "me": "ck", "po": "ckb", "mo": "ckb"}
+TX_COMMON_MODE = dacstep.TX_COMMON_MODE
+
+# rx_slice instances that the calibration needs: the front end, the clocks, the slicers and
+# their DACs, and the select latches that load the slicers
+KEEP = ("xterm", "xbias", "xctle1", "xctle2", "xclk", "xspe", "xsme", "xspo", "xsmo",
+        "xdpe", "xdme", "xdpo", "xdmo", "xsle", "xslo")
+
+# Successive approximation as rx_train runs it. A transient has no noise, so every settled
+# decision at one code is the same and one of them stands for rx_train's 128.
+CODE_BITS = 7
+STEPS = CODE_BITS + 1
+COUNTED = 1
+
+# A step from code 0 to -32 at ss still gives the old decision 100 ps later and the new one
+# after 225 ps, while the DAC lines recover from the unit gates they charge. rx_train waits
+# 5 words, so we throw away the first two decisions of each phase after a code change.
+SETTLE_PERIODS = 2
+STEP_PERIODS = SETTLE_PERIODS + COUNTED
+
+# Clock and step timing of the calibration run. The codes change BOUNDARY after a source clock
+# edge, once the odd slicers have decided and while the even ones evaluate.
+PERIOD = 2 * model.UI
+CLOCK_EDGE = 12e-12
+CLOCK_DELAY = 30e-12
+BOUNDARY = 40e-12
+LONGEST_INSERTION = 30e-12
+
+# On the SS models an 8 ps ceiling on the time step gave the same trims as 1 ps and runs 2.3
+# times faster. On TT half the slicers then made decisions that went back on themselves, so TT
+# and FF keep 1 ps. At 16 ps the decisions go wrong with no abort.
+MAX_STEP = 8e-12
+STEP_OF_PROCESS = {"SS": MAX_STEP}
+
+# The calibration deck and a slicer deck with two codes miss their operating point at ss 0 C
+# (iref, padp) unless every node has a path to ground. 1 Gohm takes under 1 nA, a thousandth
+# of a DAC unit. Some draws still miss it with one shunt and find it with another, so a run
+# that fails is tried again with the next.
+SHUNTS = (1e9, 3e9, 1e8)
+
+# At tt the 8 ps step sometimes gives decisions that go back on themselves by more than
+# dacstep's fuzz, or a run that stops with "timestep too small", so such a slicer is run again
+# at 1 ps
+FINE_STEP = 1e-12
+
+# Bisection around the expected threshold, one round of 0.8 mV when the guess holds. The
+# resolution sits above the grid so that float rounding can't ask for a second round.
+GUESS_SPAN = 3.2e-3
+WIDER_SPAN = 16e-3
+POINTS = 9
+RESOLUTION = 0.85e-3
+STEP_CODES = (-32, 31)
+SECANT_CODES = 4
+
+# The calibration sees the idle input alone, so the model's pulse is a bare cursor
+CURSOR_MV = 100.0
+
+
+class OffsetError(dacstep.DecisionError):
+    """A calibration or offset result that is missing, garbled or inconsistent."""
+
+
+class OutsideGuess(dacstep.DecisionError):
+    """The first bisection round did not bracket the threshold."""
+
+
+# Successive approximation
+
+def trial(level, step):
+    """Offset-binary code tried at a step: the next bit set, or the level itself at the check."""
+    return level if step == CODE_BITS else level | (0x40 >> step)
+
+
+def approximate(ones_at, decisions=COUNTED):
+    """rx_train's calibration of one slicer: (trim, cal_fail, [(code, ones)] per step).
+
+    ones_at(code) returns how many of `decisions` decisions came out one at that two's
+    complement code. A bit is kept when more than half were ones, because ones mean the
+    threshold lies below the shorted input and a positive code raises it.
+    """
+    half = decisions // 2
+    level, tried = 0, []
+    for step in range(STEPS):
+        code = trial(level, step) - 64
+        ones = ones_at(code)
+        if not isinstance(ones, (int, np.integer)) or isinstance(ones, bool) or \
+                not 0 <= ones <= decisions:
+            raise OffsetError(f"{ones!r} ones out of {decisions} decisions at code {code}")
+        tried.append((code, int(ones)))
+        if step < CODE_BITS and ones > half:
+            level = trial(level, step)
+    ones = tried[-1][1]
+    failed = (level == 127 and ones > half) or (level == 0 and ones <= half)
+    return level - 64, failed, tried
+
+
+def worst_magnitude(values):
+    """The largest magnitude among values, which must all be finite."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise OffsetError("no offsets, or an offset that is not a number")
+    return float(np.max(np.abs(values)))
+
+
+# The calibration deck
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def calibration_body(slice_text):
+    """rx_slice's front end, clock buffer, slicers, DACs and select latches at the top level,
+    with the wire loads on the nets they use."""
+    inside, kept, caps = False, [], []
+    for line in _logical_lines(slice_text):
+        key = line.split()[0].lower() if line else ""
+        if key == ".subckt":
+            inside = True
+            continue
+        if key.startswith(".ends"):
+            break
+        if not inside or not key or key.startswith("*"):
+            continue
+        if key.startswith("c"):
+            caps.append(line)
+        elif key in KEEP:
+            kept.append(line)
+    missing = sorted(set(KEEP) - {line.split()[0].lower() for line in kept})
+    if missing:
+        raise spice.SimulationError(f"rx_slice has no instance {', '.join(missing)}")
+    used = {n for line in kept for n in line.split()[1:] if "=" not in n}
+    kept += [line for line in caps if line.split()[1] in used]
+    return "\n".join(kept) + "\n"
+
+
+def _sources(draw, vdd):
+    width = PERIOD / 2 - CLOCK_EDGE
+    lines = [" ".join([".param"] + [f"dvt_{s}_{side}={draw[s][i]:.6g}" for s in SLICERS
+                                    for i, side in enumerate("pn")]),
+             "Vss vss 0 0", "Vdd vdd vss {vdd}", f"Iref vdd iref {IREF}",
+             "Vcal cal_short vss {vdd}",
+             f"Vtx txcm 0 {TX_COMMON_MODE}", "Rtxp txcm padp 50", "Rtxn txcm padn 50",
+             f"Ctxp padp 0 {PAD_CAP}", f"Ctxn padn 0 {PAD_CAP}",
+             f"Vckp ckps 0 PULSE(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
+             f"{width:.4e} {PERIOD:.4e})",
+             f"Vckn ckns 0 PULSE({{vdd}} 0 {CLOCK_DELAY:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
+             f"{width:.4e} {PERIOD:.4e})",
+             "Rckp ckps ckp 50", "Rckn ckns ckn 50"]
+    for s in SLICERS:
+        lines += [f"V{CODE_NETS[s]}{i} {CODE_NETS[s]}{i} vss 0" for i in range(CODE_BITS)]
+    return "\n".join(lines) + "\n"
+
+
+def evaluation_start(slicer, period):
+    """Source clock time at which a slicer's evaluation in a period begins, before insertion."""
+    return CLOCK_DELAY + period * PERIOD + (PERIOD / 2 if CLOCK_OF[slicer] == "ckb" else 0.0)
+
+
+def boundary(step):
+    """When the codes of a step are set, just after the odd slicers' last decision."""
+    return CLOCK_DELAY + step * STEP_PERIODS * PERIOD + BOUNDARY
+
+
+def stop_time():
+    return boundary(STEPS)
+
+
+def _measures(step, vdd):
+    """Decisions at the end of each counted evaluation, outputs at its start, and the codes."""
+    lines = []
+    high, low = 0.9 * vdd, 0.1 * vdd
+    for s in SLICERS:
+        clock = CLOCK_OF[s]
+        for n in range(1, COUNTED + 1):
+            start = evaluation_start(s, step * STEP_PERIODS + SETTLE_PERIODS + n - 1)
+            for side in "pn":
+                lines.append(f"meas tran d{side}_{step}_{s}_{n} find v({s}_{side}) "
+                             f"when v({clock})={high:.5g} fall=1 td={start:.5e}")
+                lines.append(f"meas tran r{side}_{step}_{s}_{n} find v({s}_{side}) "
+                             f"when v({clock})={low:.5g} rise=1 td={start - PERIOD / 4:.5e}")
+        settled = CLOCK_DELAY + (step * STEP_PERIODS + SETTLE_PERIODS) * PERIOD
+        for i in range(CODE_BITS):
+            lines.append(f"meas tran bit_{step}_{s}_{i} find v({CODE_NETS[s]}{i}) "
+                         f"at={settled:.5e}")
+    return lines
+
+
+def _decide(step, vdd):
+    """Keep or clear the step's trial bit of every slicer, then set the next one.
+
+    Offset binary becomes two's complement by inverting bit 6, so bit 6's source is high
+    when the offset-binary bit is clear.
+    """
+    bit = CODE_BITS - 1 - step
+    clear = f"{vdd:.6g}" if bit == 6 else "0"
+    lines = []
+    for s in SLICERS:
+        ones = " + ".join(f"(dp_{step}_{s}_{n} gt {vdd / 2:.6g})" for n in range(1, COUNTED + 1))
+        lines += [f"let ones_{step}_{s} = {ones}",
+                  f"if ones_{step}_{s} le {COUNTED // 2}",
+                  f"alter v{CODE_NETS[s]}{bit} dc = {clear}", "end"]
+        if bit > 0:
+            lines.append(f"alter v{CODE_NETS[s]}{bit - 1} dc = {vdd:.6g}")
+    return lines
+
+
+def calibration_deck(header, cells, body, draw, vdd, max_step=MAX_STEP):
+    """One transient that runs all eight steps of the approximation on all four slicers.
+
+    The control script stops the run after each step, decides from the slicer outputs,
+    alters the code sources and resumes, so the circuit is parsed and solved for its
+    operating point once.
+    """
+    lines = [".options klu", ".control", f"stop when time > {boundary(1):.5e}",
+             f"tran 1p {stop_time():.5e} 0 {max_step:.3g}", "delete all",
+             f"meas tran clock_insertion when v(ck)={vdd / 2:.5g} rise=1"]
+    for step in range(STEPS):
+        if step > 0:
+            if step < STEPS - 1:
+                lines.append(f"stop when time > {boundary(step + 1):.5e}")
+            lines += ["resume", "delete all"]
+        lines += _measures(step, vdd)
+        if step < CODE_BITS:
+            lines += _decide(step, vdd)
+    lines += [f"echo {spice.DONE_MARK}", ".endc", ".end", ""]
+    return ("* offset calibration on rx_slice's front end and slicers\n" + header.rstrip()
+            + "\n" + cells + "\n" + _sources(draw, vdd) + body + "\n".join(lines))
+
+
+def read_steps(figures, vdd):
+    """Per step and slicer, the code its sources held and its decisions (+1, -1, 0 undecided).
+
+    A missing figure, outputs not reset before evaluation, both outputs high, or a code bit
+    between the rails raises.
+    """
+    half, low = vdd / 2, 0.2 * vdd
+    steps = []
+    for step in range(STEPS):
+        row = {}
+        for s in SLICERS:
+            try:
+                bits = [figures[f"bit_{step}_{s}_{i}"] for i in range(CODE_BITS)]
+                outputs = [(figures[f"dp_{step}_{s}_{n}"], figures[f"dn_{step}_{s}_{n}"],
+                            figures[f"rp_{step}_{s}_{n}"], figures[f"rn_{step}_{s}_{n}"])
+                           for n in range(1, COUNTED + 1)]
+            except KeyError as exc:
+                raise OffsetError(f"step {step} of {s}: {exc} is missing from the log") from None
+            if any(low < b < vdd - low for b in bits):
+                raise OffsetError(f"step {step} of {s}: a code bit sits at {bits}")
+            code = sum(1 << i for i, b in enumerate(bits[:6]) if b > half) - 64 * (bits[6] > half)
+            decisions = []
+            for dp, dn, rp, rn in outputs:
+                if rp > low or rn > low:
+                    raise OffsetError(f"step {step} of {s}: outputs not reset ({rp:.3f} V, "
+                                      f"{rn:.3f} V)")
+                if dp > half and dn > half:
+                    raise OffsetError(f"step {step} of {s}: both outputs high")
+                decisions.append(1 if dp > half else -1 if dn > half else 0)
+            row[s] = (code, decisions)
+        steps.append(row)
+    return steps
+
+
+def replay(steps, slicer):
+    """The approximation over one slicer's recorded steps, checking that the run applied the
+    codes it asks for."""
+    record = iter(range(STEPS))
+
+    def ones_at(code):
+        step = next(record)
+        applied, decisions = steps[step][slicer]
+        if applied != code:
+            raise OffsetError(f"{slicer}: step {step} ran at code {applied}, the approximation "
+                              f"asks for {code}")
+        return sum(d > 0 for d in decisions)
+
+    return approximate(ones_at)
+
+
+def with_shunt(deck, shunt):
+    deck, count = re.subn(r"^\.options klu$", f".options klu rshunt={shunt:.0e}", deck,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise spice.SimulationError("the deck has no single '.options klu' line")
+    return deck
+
+
+def run_shunted(deck, folder, name):
+    """spice.run with each shunt in turn until the run completes."""
+    for number, shunt in enumerate(SHUNTS, 1):
+        try:
+            return spice.run(with_shunt(deck, shunt), folder, name)
+        except spice.SimulationError:
+            if number == len(SHUNTS):
+                raise
+
+
+def run_calibration(header, cells, body, draw, vdd, folder, max_step=MAX_STEP):
+    """Trim, cal_fail and the tried codes of each slicer, from the transistor run."""
+    deck = calibration_deck(header, cells, body, draw, vdd, max_step)
+    figures, _ = run_shunted(deck, folder, "calibration")
+    insertion = figures.get("clock_insertion", math.nan) - CLOCK_DELAY
+    if not 0 < insertion < LONGEST_INSERTION:
+        raise OffsetError(f"the slicers' clock rises {insertion * 1e12:.1f} ps after its source, "
+                          f"outside the step timing")
+    steps = read_steps(figures, vdd)
+    out = {}
+    for s in SLICERS:
+        trim, failed, tried = replay(steps, s)
+        out[s] = {"trim": trim, "cal_fail": failed, "tried": tried}
+    return out
+
+
+# Bisection in the slicer bench
+
+def prepared(deck, max_step=MAX_STEP):
+    """A dacstep slicer deck with our maximum step."""
+    deck, count = re.subn(r"^\.tran 1p (\S+)$", rf".tran 1p \1 0 {max_step:.3g}", deck,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise spice.SimulationError("the slicer deck has no single '.tran 1p stop' line")
+    return deck
+
+
+def bisect_around(run_entries, guessed, span=GUESS_SPAN):
+    """Threshold (mV) at each code in guessed {code: guess in mV}.
+
+    run_entries([(code, levels in volts)]) returns a row of decisions for each entry. The codes
+    are bisected within span of their guesses, and a first round that does not bracket a
+    threshold starts again wider, and last over dacstep's whole span.
+    """
+    def attempt(centres, width):
+        def decide(plan):
+            rows = run_entries([(code, np.asarray(levels) + centres[code] * 1e-3)
+                                for code, levels in plan])
+            if len(plan) == len(centres) and all(levels[0] == -width and levels[-1] == width
+                                                 for _, levels in plan):
+                for (code, _), row in zip(plan, rows):
+                    if row[0] != -1 or row[-1] != 1:
+                        raise OutsideGuess(f"code {code}: no flip within {width * 1e3:.1f} mV "
+                                           f"of {centres[code]:.1f} mV")
+            return rows
+
+        found = dacstep.bisect(decide, list(centres), span=width, resolution=RESOLUTION,
+                               points=POINTS)
+        return {c: found[c] * 1e3 + centres[c] for c in centres}
+
+    tries = [(dict(guessed), span)]
+    if span < WIDER_SPAN:
+        tries += [(dict(guessed), WIDER_SPAN), ({c: 0.0 for c in guessed}, dacstep.SPAN)]
+    for number, (centres, width) in enumerate(tries, 1):
+        try:
+            return attempt(centres, width)
+        except OutsideGuess:
+            if number == len(tries):
+                raise
+
+
+def slicer_thresholds(header, folder, circuits, common_mode, dvt, guessed, span=GUESS_SPAN,
+                      max_step=MAX_STEP):
+    """Threshold (mV) of one slicer at each guessed code, and the decks it took.
+
+    The codes run side by side in one slicer deck of dacstep's.
+    """
+    folder = Path(folder)
+    runs = []
+
+    def run_entries(entries):
+        if any(len(levels) == 0 for _, levels in entries):
+            raise OffsetError("the bisection asks for a code with no levels")
+
+        # The deck wants as many levels for every code, so a short row repeats its last
+        longest = max(len(levels) for _, levels in entries)
+        padded = [(code, np.concatenate([levels, np.full(longest - len(levels), levels[-1])]))
+                  for code, levels in entries]
+        name = f"bisect_{len(runs)}"
+        deck = prepared(dacstep.deck(header, padded, circuits, common_mode, dvt), max_step)
+        _, log = run_shunted(deck, folder, name)
+        runs.append(name)
+        return [row[:len(levels)] for row, (_, levels)
+                in zip(dacstep.read_decisions(log, padded), entries)]
+
+    try:
+        return bisect_around(run_entries, guessed, span), len(runs)
+    except OutsideGuess:
+        raise
+    except spice.SimulationError:
+        if max_step <= FINE_STEP:
+            raise
+        max_step = FINE_STEP
+        return bisect_around(run_entries, guessed, span), len(runs)
+
+
+def nominal_step(header, folder, circuits, common_mode, max_step=MAX_STEP):
+    """DAC step (mV per code) of a slicer without mismatch, over codes -32..31."""
+    found, _ = slicer_thresholds(header, folder, circuits, common_mode, (0.0, 0.0),
+                                 {c: 0.0 for c in STEP_CODES}, dacstep.SPAN, max_step)
+    return (found[STEP_CODES[1]] - found[STEP_CODES[0]]) / (STEP_CODES[1] - STEP_CODES[0])
+
+
+def threshold_guesses(trim, step_mv, dvt):
+    """Where the thresholds at code 0 and at the trim should lie, in mV.
+
+    A positive delvtrand strengthens its device, so the offset is close to dvt_n - dvt_p. The
+    trim is the highest code whose threshold lies below zero, so its threshold sits about half
+    a step under zero.
+    """
+    out = {0: 1e3 * (dvt[1] - dvt[0])}
+    if trim != 0:
+        out[trim] = -step_mv / 2
+    return out
+
+
+def secant_step(trim, before_mv, after_mv, step_mv):
+    """The draw's own step over the codes it used, or the nominal one for a trim near zero."""
+    if abs(trim) < SECANT_CODES:
+        return step_mv
+    return (after_mv - before_mv) / trim
+
+
+# One draw
+
+def run_draw(seed, corner, cells, body, circuits, common_mode, step_mv, folder,
+             max_step=MAX_STEP):
+    folder = Path(folder)
+    draw = mismatch.draw(seed)
+    found = run_calibration(corner.header, cells, body, draw, corner.vdd, folder, max_step)
+    result = {"seed": seed, "slicers": {}}
+    for s in SLICERS:
+        trim = found[s]["trim"]
+        thresholds, runs = slicer_thresholds(corner.header, folder / s, circuits, common_mode,
+                                             draw[s], threshold_guesses(trim, step_mv, draw[s]),
+                                             max_step=max_step)
+        before, after = thresholds[0], thresholds[trim]
+        result["slicers"][s] = {
+            "dvt_mv": [1e3 * v for v in draw[s]], "trim": trim,
+            "cal_fail": found[s]["cal_fail"], "tried": found[s]["tried"],
+            "before_mv": before, "residual_mv": after, "bisection_runs": runs,
+            "step_mv": secant_step(trim, before, after, step_mv)}
+    return result
+
+
+# The logic against the model
+
+def draw_params(result, corner_name):
+    """Model parameters that put each slicer's threshold where the transistors put it."""
+    slicers = result["slicers"]
+    t = model.UI * np.arange(8)
+    v = np.zeros(8)
+    v[3] = CURSOR_MV * 1e-3
+    return model.ModelParams(pulse_t=t, pulse_v=v,
+                             offset_mv={s: slicers[s]["before_mv"] for s in SLICERS},
+                             step_mv={s: slicers[s]["step_mv"] for s in SLICERS},
+                             clock_delay_s=0.0, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
+                             corner=corner_name,
+                             source=f"offset bench, seed {result['seed']}, schematic")
+
+
+def disagreements(results, logic):
+    """Draws in which the logic's trim of any slicer lies more than one code from the
+    transistors' trim."""
+    if len(logic) != len(results):
+        raise OffsetError(f"{len(logic)} logic calibrations for {len(results)} draws")
+    count = 0
+    for result, found in zip(results, logic):
+        trims = found.get("trims")
+        if not isinstance(trims, dict) or set(trims) != set(SLICERS):
+            raise OffsetError(f"seed {result['seed']}: the logic returned no trims")
+        if any(abs(trims[s] - result["slicers"][s]["trim"]) > 1 for s in SLICERS):
+            count += 1
+    return count
+
+
+# The bench
+
+def run(corner, cells, folder, draws=DRAWS, workers=WORKERS, max_step=MAX_STEP):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    circuits = split_cells(cells, folder / "cells")
+    body = calibration_body((ROOT / "circuits" / "rx_slice.sp").read_text())
+    common_mode = dacstep.front_end_common_mode(corner.header, folder / "common_mode", circuits)
+    step_mv = nominal_step(corner.header, folder / "step", circuits, common_mode, max_step)
+    if not 0.5 < step_mv < 10:
+        raise OffsetError(f"the DAC step of {step_mv:.3f} mV per code is not usable")
+
+    def one(seed):
+        return run_draw(seed, corner, cells, body, circuits, common_mode, step_mv,
+                        folder / f"seed_{seed:02d}", max_step)
+
+    # A failed draw cancels the draws not yet started
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(one, seed) for seed in range(1, draws + 1)]
+        try:
+            results = [f.result() for f in futures]
+        except BaseException:
+            for f in futures:
+                f.cancel()
+            raise
+
+    logic = rtl_sim.calibrate([draw_params(r, corner.name) for r in results], folder / "logic",
+                              seeds=[r["seed"] for r in results])
+    for result, found in zip(results, logic):
+        result["logic"] = found
+    (folder / "draws.json").write_text(json.dumps(results, indent=1) + "\n")
+
+    slicers = [r["slicers"][s] for r in results for s in SLICERS]
+    return {
+        "residual_mv": worst_magnitude(x["residual_mv"] for x in slicers),
+        "before_trim_mv": worst_magnitude(x["before_mv"] for x in slicers),
+        "draws": len(results),
+        "rtl_disagreements": disagreements(results, logic),
+        "cal_failures": sum(x["cal_fail"] for x in slicers),
+        "step_mv": step_mv,
+        "common_mode_v": common_mode,
+    }
+
+
+def max_step_of(corner_name, overrides):
+    """The largest time step for a corner, 1 ps unless its models are SS."""
+    process = overrides.get("process") or spice.CORNERS.get(corner_name, {}).get("process")
+    return STEP_OF_PROCESS.get(process, FINE_STEP)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--draws", type=int, default=DRAWS, help="seeds 1 to this")
+    parser.add_argument("--max-step-ps", type=float, default=None,
+                        help="largest transient step, 8 at ss corners and 1 elsewhere")
+    parser.add_argument("--process", default=None, help="TT, SS or FF, for a crossed corner")
+    for name in ("vdd", "temp", "res-scale", "cap-scale", "wire-ff"):
+        parser.add_argument(f"--{name}", type=float, default=None)
+    args = parser.parse_args(argv)
+    overrides = {k: getattr(args, k) for k in ("process", "vdd", "temp", "res_scale",
+                                               "cap_scale", "wire_ff")
+                 if getattr(args, k) is not None}
+    started = time.process_time()
+    children = os.times()
+    try:
+        if args.workers < 1 or args.draws < 1:
+            raise OffsetError("--workers and --draws must be at least 1")
+        corner = BenchCorner(args.corner, **overrides)
+        folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
+                      or ROOT / "build" / "offset" / corner.name)
+        max_step = (max_step_of(corner.name, overrides) if args.max_step_ps is None
+                    else args.max_step_ps * 1e-12)
+        figures = run(corner, cells_netlist(), folder, args.draws, args.workers, max_step)
+        figures["max_step_ps"] = max_step * 1e12
+    except (spice.SimulationError, model.ModelError, rtl_sim.RtlSimError, KeyError) as exc:
+        print(f"offset failed: {exc}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = time.process_time() - started + (os.times().children_user
+                                                        - children.children_user)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,0 +1,312 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from moori import dacstep, offset
+from moori.offset import CODE_BITS, SLICERS, STEPS, OffsetError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "offset"
+
+
+def slicer(offset_mv, step_mv, decisions=offset.COUNTED):
+    """ones_at() of an ideal slicer with its inputs shorted: all ones when the threshold is
+    below zero."""
+    def ones_at(code):
+        return decisions if offset_mv + step_mv * code < 0 else 0
+    return ones_at
+
+
+# The approximation
+
+@pytest.mark.parametrize("offset_mv, trim", [(7.3, -4), (-7.3, 3), (0.5, -1), (-0.5, 0)])
+def test_approximation_lands_on_the_highest_code_below_zero(offset_mv, trim):
+    found, failed, tried = offset.approximate(slicer(offset_mv, 2.4))
+    assert (found, failed) == (trim, False)
+    assert -2.4 < offset_mv + 2.4 * found < 0
+    assert [code for code, _ in tried[:2]] == [0, 32 if offset_mv < 0 else -32]
+    assert len(tried) == STEPS and tried[-1][0] == found
+
+
+def test_approximation_tries_bits_from_the_top():
+    _, _, tried = offset.approximate(slicer(-50.0, 1.0))
+    assert [code for code, _ in tried] == [0, 32, 48, 56, 52, 50, 49, 49]
+
+
+def test_a_tie_keeps_no_bit():
+    # ones must exceed half of the decisions, as rx_train's count does
+    _, _, tried = offset.approximate(lambda code: 2, decisions=4)
+    assert tried[-1][0] == -64
+    found, failed, _ = offset.approximate(lambda code: 3, decisions=4)
+    assert (found, failed) == (63, True)
+
+
+@pytest.mark.parametrize("offset_mv, trim", [(200.0, -64), (-200.0, 63)])
+def test_offset_out_of_reach_flags_the_rail(offset_mv, trim):
+    assert offset.approximate(slicer(offset_mv, 2.4))[:2] == (trim, True)
+
+
+def test_offset_just_inside_the_rail_passes():
+    assert offset.approximate(slicer(150.0, 2.4))[:2] == (-63, False)
+
+
+@pytest.mark.parametrize("ones", [None, -1, 3, 1.5, True])
+def test_garbled_ones_fail(ones):
+    with pytest.raises(OffsetError):
+        offset.approximate(lambda code: ones, decisions=2)
+
+
+# The worst offset
+
+@pytest.mark.parametrize("values", [[3.0, -7.5, 1.0], [-7.5, 3.0, 1.0], [1.0, 3.0, -7.5]])
+def test_worst_magnitude_in_any_order(values):
+    assert offset.worst_magnitude(values) == 7.5
+
+
+def test_worst_magnitude_takes_a_positive_maximum_too():
+    assert offset.worst_magnitude([-2.0, 6.0]) == 6.0
+    assert offset.worst_magnitude([6.0, -2.0]) == 6.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf]])
+def test_worst_magnitude_of_nothing_fails(values):
+    with pytest.raises(OffsetError):
+        offset.worst_magnitude(values)
+
+
+# Reading the calibration run
+
+def figures_for(codes, decisions, vdd=0.7, reset=0.0):
+    """Figures as the control script measures them, for {slicer: code} and {slicer: +1/-1/0}
+    held at every step."""
+    figures = {}
+    for step in range(STEPS):
+        for s in SLICERS:
+            for i, bit in enumerate(dacstep.code_bits(codes[s])):
+                figures[f"bit_{step}_{s}_{i}"] = vdd if bit else 0.0
+            for n in range(1, offset.COUNTED + 1):
+                figures[f"dp_{step}_{s}_{n}"] = vdd if decisions[s] > 0 else 0.0
+                figures[f"dn_{step}_{s}_{n}"] = vdd if decisions[s] < 0 else 0.0
+                figures[f"rp_{step}_{s}_{n}"] = reset
+                figures[f"rn_{step}_{s}_{n}"] = reset
+    return figures
+
+
+def test_steps_decode_codes_and_decisions():
+    codes = {"pe": -64, "me": 63, "po": -1, "mo": 5}
+    decisions = {"pe": 1, "me": -1, "po": 0, "mo": 1}
+    steps = offset.read_steps(figures_for(codes, decisions), 0.7)
+    assert len(steps) == STEPS
+    assert steps[3] == {s: (codes[s], [decisions[s]] * offset.COUNTED) for s in SLICERS}
+
+
+def test_a_missing_decision_fails():
+    figures = figures_for({s: 0 for s in SLICERS}, {s: 1 for s in SLICERS})
+    del figures["dp_5_mo_1"]
+    with pytest.raises(OffsetError, match="dp_5_mo_1"):
+        offset.read_steps(figures, 0.7)
+
+
+def test_both_outputs_high_fails():
+    figures = figures_for({s: 0 for s in SLICERS}, {s: 1 for s in SLICERS})
+    figures["dn_2_pe_1"] = 0.7
+    with pytest.raises(OffsetError, match="both"):
+        offset.read_steps(figures, 0.7)
+
+
+def test_outputs_not_reset_fail():
+    with pytest.raises(OffsetError, match="not reset"):
+        offset.read_steps(figures_for({s: 0 for s in SLICERS}, {s: 1 for s in SLICERS},
+                                      reset=0.5), 0.7)
+
+
+def test_a_code_bit_between_the_rails_fails():
+    figures = figures_for({s: 0 for s in SLICERS}, {s: 1 for s in SLICERS})
+    figures["bit_0_po_6"] = 0.35
+    with pytest.raises(OffsetError, match="code bit"):
+        offset.read_steps(figures, 0.7)
+
+
+def test_replay_follows_a_run_that_applied_the_right_codes():
+    ones_at = slicer(7.3, 2.4)
+    _, _, tried = offset.approximate(ones_at)
+    steps = [{s: (code, [1 if ones else -1] * offset.COUNTED) for s in SLICERS}
+             for code, ones in tried]
+    assert offset.replay(steps, "me")[:2] == (-4, False)
+
+
+def test_replay_catches_a_run_that_applied_another_code():
+    _, _, tried = offset.approximate(slicer(7.3, 2.4))
+    steps = [{s: (code, [1 if ones else -1] * offset.COUNTED) for s in SLICERS}
+             for code, ones in tried]
+    steps[2]["po"] = (16, steps[2]["po"][1])
+    with pytest.raises(OffsetError, match="step 2 ran at code 16"):
+        offset.replay(steps, "po")
+
+
+# The control script on a behavioural slicer
+
+def behavioural_body(offsets_mv, step_mv, vdd):
+    """Clock buffer and slicers as ideal sources: each slicer's outputs follow its clock and
+    the sign of offset + step x code."""
+    lines = ["Bck ck 0 V = v(ckp)", "Bckb ckb 0 V = v(ckn)", "Riref iref 0 1k"]
+    for s in SLICERS:
+        net = offset.CODE_NETS[s]
+        code = " + ".join(f"{1 << i}*u(v({net}{i})-{vdd / 2})" for i in range(6))
+        threshold = f"({offsets_mv[s]} + {step_mv}*({code} - 64*u(v({net}6)-{vdd / 2})))"
+        clock = f"u(v({offset.CLOCK_OF[s]})-{vdd / 2})"
+        lines.append(f"B{s}p {s}_p 0 V = {vdd}*{clock}*u(-{threshold})")
+        lines.append(f"B{s}n {s}_n 0 V = {vdd}*{clock}*u({threshold})")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_control_script_calibrates_known_offsets(tmp_path):
+    vdd = 0.7
+    offsets = {"pe": 7.3, "me": -7.3, "po": 0.5, "mo": 160.0}
+    header = f"* behavioural slicers\n.param vdd={vdd}\n"
+    draw = {s: (0.0, 0.0) for s in SLICERS}
+    found = offset.run_calibration(header, "", behavioural_body(offsets, 2.4, vdd), draw, vdd,
+                                   tmp_path)
+    assert {s: found[s]["trim"] for s in SLICERS} == {"pe": -4, "me": 3, "po": -1, "mo": -64}
+    assert {s: found[s]["cal_fail"] for s in SLICERS} == \
+        {"pe": False, "me": False, "po": False, "mo": True}
+
+
+# The calibration deck
+
+def test_calibration_body_keeps_the_front_end_and_slicers_alone():
+    body = offset.calibration_body((ROOT / "circuits" / "rx_slice.sp").read_text())
+    names = {line.split()[0].lower() for line in body.splitlines()}
+    assert set(offset.KEEP) <= names
+    assert not names & {"xrt_e", "xdiv", "xdm_e", "cw_d0", "cw_ck2", "cw_re"}
+    assert {"cw_sp", "cw_qe", "cw_ipe_p", "cw_cpe6", "cw_cal"} <= names
+
+
+def test_calibration_body_without_a_select_latch_fails():
+    text = (CASES / "no_select_latch.sp").read_text()
+    with pytest.raises(Exception, match="xslo"):
+        offset.calibration_body(text)
+
+
+def test_prepared_deck_sets_the_step_and_the_shunt():
+    deck = ".options klu\n.tran 1p 1.5e-09\n.control\n"
+    out = offset.with_shunt(offset.prepared(deck, 8e-12), 3e9)
+    assert ".tran 1p 1.5e-09 0 8e-12" in out
+    assert ".options klu rshunt=3e+09" in out
+    with pytest.raises(Exception, match="tran"):
+        offset.prepared(".options klu\n.control\n")
+    with pytest.raises(Exception, match="options"):
+        offset.with_shunt(".tran 1p 1n\n", 1e9)
+
+
+# Bisection around a guess
+
+def comparator(thresholds_mv):
+    calls = []
+
+    def run_entries(entries):
+        calls.append(entries)
+        return [[1 if v * 1e3 > thresholds_mv[code] else -1 for v in levels]
+                for code, levels in entries]
+    return run_entries, calls
+
+
+def test_bisection_around_good_guesses_takes_one_round():
+    run_entries, calls = comparator({0: 11.3, 4: -1.1})
+    found = offset.bisect_around(run_entries, {0: 10.0, 4: -1.2})
+    assert found[0] == pytest.approx(11.3, abs=0.45)
+    assert found[4] == pytest.approx(-1.1, abs=0.45)
+    assert len(calls) == 1
+
+
+def test_bisection_widens_after_a_bad_guess():
+    run_entries, calls = comparator({0: -40.0})
+    found = offset.bisect_around(run_entries, {0: 5.0})
+    assert found[0] == pytest.approx(-40.0, abs=0.45)
+    assert len(calls) > 2
+
+
+def test_bisection_out_of_every_span_fails():
+    run_entries, _ = comparator({0: 400.0})
+    with pytest.raises(dacstep.DecisionError):
+        offset.bisect_around(run_entries, {0: 0.0})
+
+
+def test_guesses_follow_the_mismatch_sign():
+    guessed = offset.threshold_guesses(-4, 2.4, (0.005, 0.012))
+    assert guessed[0] == pytest.approx(7.0)
+    assert guessed[-4] == pytest.approx(-1.2)
+    assert offset.threshold_guesses(0, 2.4, (0.012, 0.005)) == pytest.approx({0: -7.0})
+
+
+def test_secant_step_and_its_fallback():
+    assert offset.secant_step(10, -24.0, -0.3, 2.6) == pytest.approx(2.37)
+    assert offset.secant_step(-10, 24.0, 0.3, 2.6) == pytest.approx(2.37)
+    assert offset.secant_step(2, -5.0, -0.2, 2.6) == 2.6
+
+
+# Logic against transistors
+
+def results_with(trims):
+    return [{"seed": i + 1, "slicers": {s: {"trim": t[s]} for s in SLICERS}}
+            for i, t in enumerate(trims)]
+
+
+def test_disagreement_counts_draws_beyond_one_code():
+    base = {"pe": 3, "me": -7, "po": 0, "mo": 12}
+    results = results_with([base, base, base])
+    logic = [{"trims": dict(base, pe=4)}, {"trims": dict(base, me=-9)},
+             {"trims": dict(base, mo=14, po=-2)}]
+    assert offset.disagreements(results, logic) == 2
+    assert offset.disagreements(results, [{"trims": dict(base)}] * 3) == 0
+
+
+def test_disagreement_without_logic_trims_fails():
+    results = results_with([{s: 0 for s in SLICERS}])
+    with pytest.raises(OffsetError):
+        offset.disagreements(results, [{"trims": {"pe": 0}}])
+    with pytest.raises(OffsetError):
+        offset.disagreements(results, [])
+
+
+def test_draw_params_put_thresholds_where_measured():
+    result = {"seed": 3, "slicers": {s: {"before_mv": -12.0 + i, "step_mv": 2.5}
+                                     for i, s in enumerate(SLICERS)}}
+    params = offset.draw_params(result, "ss")
+    assert params.threshold_mv("po", 5) == pytest.approx(-10.0 + 12.5)
+    assert params.threshold_mv("pe", -CODE_BITS) == pytest.approx(-12.0 - 17.5)
+
+
+def test_a_failed_run_is_tried_with_the_next_shunt(monkeypatch):
+    tried = []
+
+    def run(deck, folder, name):
+        tried.append(deck.split("rshunt=")[1].split()[0])
+        if len(tried) == 1:
+            raise offset.spice.SimulationError("timestep too small")
+        return {}, "log"
+
+    monkeypatch.setattr(offset.spice, "run", run)
+    assert offset.run_shunted(".options klu\n", "folder", "deck") == ({}, "log")
+    assert tried == ["1e+09", "3e+09"]
+
+
+def test_a_run_that_fails_with_every_shunt_fails(monkeypatch):
+    def run(deck, folder, name):
+        raise offset.spice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(offset.spice, "run", run)
+    with pytest.raises(offset.spice.SimulationError):
+        offset.run_shunted(".options klu\n", "folder", "deck")
+
+
+def test_step_ceiling_follows_the_models():
+    assert offset.max_step_of("ss", {}) == 8e-12
+    assert offset.max_step_of("ss_cold", {}) == 8e-12
+    assert offset.max_step_of("tt", {}) == 1e-12
+    assert offset.max_step_of("ss", {"process": "FF"}) == 1e-12
+    assert offset.max_step_of("nokit", {}) == 1e-12
