@@ -356,6 +356,61 @@ In this kit a positive delvtrand strengthens a device, so a slicer's input offse
 dvt_n - dvt_p. For the seed-1 draw (``moori.mismatch.draw(1)``) the lane's block runs find the
 offsets pe +7.1, me -24.4, po -7.1 and mo +16.9 mV at every corner.
 
+Offset trim
+-----------
+
+Each slicer's offset is trimmed by rx_logic's calibration with cal_short high and the
+transmitter idle. It takes one slicer at a time, with the other phase parked at a full-scale
+code so that the select stays put, and runs a successive approximation from bit 6 down. Each
+step waits five words for the DAC and counts the ones among 128 decisions, and a check step
+follows. The trim stays in the slicer's code when the h1 search adds to it. The offset bench, ``benches/offset.py`` (a command bench, schematic), runs
+the same steps on transistors for 32 seeded draws of 15 mV sigma on each slicer input device
+(``moori.mismatch.draw(seed)``, seeds 1 to 32, all four slicers). One deck per draw holds the
+front end, the clock buffer, the four slicers with their DACs and both select latches. All four
+slicers step together there, and the bench reads the slicer outputs rather than the word. The
+control script stops after each step, reads every slicer's decision in the step's third clock
+period (a transient has no noise, so one decision stands for 128), sets or clears the bit as
+rx_train does and resumes. The offset before and after trim is
+then bisected at codes 0 and the trim in the slicer bench's harness, and rx_logic calibrates the
+model set up with each draw's measured offsets and DAC step in Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (32 draws, 128 slicers)
+     - tt
+     - ss 0 C
+     - ss 105 C
+     - ff 0 C
+   * - worst offset before trim
+     - 74.0 mV
+     - 74.0 mV
+     - 73.2 mV
+     - 74.0 mV
+   * - worst residual after trim
+     - 4.13 mV
+     - 4.10 mV
+     - 4.16 mV
+     - 6.56 mV
+   * - draws where the logic's trim is more than one code from the transistors'
+     - 0
+     - 0
+     - 0
+     - 1
+
+The row asks at most 10 mV after trim at ss 0 and 105 C. The residual of an ideal
+approximation lies between one step below zero and zero, because it keeps the highest code
+whose threshold is below the shorted input. The rest of the spread, about 1.5 mV either way,
+comes from the slicer in place (real CTLE, four slicers kicking back, two periods of settling)
+against the slicer bench's harness and from the 0.8 mV bisection grid. At ff the two largest
+offsets (about -70 mV) come out two to three codes short, and one draw's logic trim lands more
+than a code from the transistors'. The bench waits two clock periods after each code change
+and the DAC's bias lines are likely still settling after a coarse-bit change, while rx_train
+waits five words, so the chip's own calibration is not expected to show it. It stands open in
+``signoff/pending``. The figures are from ``make wire-study`` at 0.15 fF (offset bench,
+schematic). On the SS models the bench steps at up to 8 ps, which gave the same trims as 1 ps,
+and elsewhere at 1 ps.
+
 Clocking and demux
 ------------------
 
@@ -410,10 +465,41 @@ ck2's falling edge with an ideal capture.
      - 37.3 ps
 
 The row asks at least 5 ps at every corner. At the four crossings named under Slicer and DAC
-the smallest margin is 29.2 ps (``make crossed``). At ss with every wire load doubled it was
-12.6 ps (retimer to first demux stage, setup) in a run outside CI with the bench as it was
-before it drove the slicers at the front end's own common mode, a change that moved the
-margins at the locked corners by under 1 ps.
+the smallest margin is 29.2 ps (``make crossed``). With every wire load doubled the smallest
+margin is 11.7 ps at ss 105 C (``make wire-study``), and the window search that places each latch's
+sampling offset can move by 3 to 6 ps when the recorded clocks move by 0.2 ps, which stands
+open in ``signoff/pending``.
+
+The unrolled tap closes a loop between the phases: the odd select latch's output is the even
+select latch's sel, and it must settle before the even slicers' decision reaches that latch,
+and the other way round. The timing bench reads the loop slack on the same arrivals run, from
+the first slicer output of a phase crossing vdd/2 back to the moment the other phase's sel
+pair settled (80 % of the swing for the rising half, 20 % for the falling half, because at half
+supply both select pairs conduct alike).
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop slack (``loop_slack_ps``)
+     - tt
+     - ss 0 C
+     - ss 105 C
+     - ff 0 C
+   * - wire_ff 0.15
+     - 33.9 ps
+     - 27.6 ps
+     - 24.1 ps
+     - 39.7 ps
+   * - wire_ff 0.30
+     - 31.4 ps
+     - 23.8 ps
+     - 18.9 ps
+     - 38.1 ps
+
+The row asks at least 5 ps at every corner. The figures are from ``make wire-study`` (timing
+bench, schematic). The select latch's NMOS followers stop a threshold below vdd, so its rising
+output is slow, but it only has to beat the other phase's decision, which comes 34.6 ps or more
+after that phase's clock.
 
 The lane measures the delay from ck2's rising edge to each data bit on its own waveforms. The
 logic's flow will constrain d with these.
@@ -482,6 +568,57 @@ is the analog side of the logic bench, turning each slicer's code into decisions
 The residual ISI is over its 20 mV budget at both slow corners, which the eye easily absorbs.
 The figures are printed by the model bench (``signoff sim signoff/moori.toml model --corner
 NAME``) and by the lane bench, which runs the same block runs and model first.
+
+Tolerances and margins
+----------------------
+
+The lane was run off its nominal conditions at ss 105 C and ff 0 C (``make tolerances``,
+schematic, 160 bits each). rx_term has no DC path for the common mode, so the CTLE's bias
+follows the transmitter, and its common mode reaches the block runs and the training as well
+as the lane. The ripple and the duty cycle apply to the transistor lane after training at the
+nominal conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - ss 105 C: errors / bits, eye height, eye width
+     - ff 0 C: errors / bits, eye height, eye width
+   * - transmitter common mode 0.40 V
+     - 0 / 160, 254.0 mVppd, 0.92 UI
+     - 0 / 160, 183.1 mVppd, 0.96 UI
+   * - transmitter common mode 0.50 V
+     - 0 / 160, 250.3 mVppd, 0.92 UI
+     - 0 / 160, 186.0 mVppd, 0.96 UI
+   * - 20 mVpp at 500 MHz on vdd
+     - 0 / 160, 250.6 mVppd, 0.92 UI
+     - 0 / 160, 184.3 mVppd, 0.96 UI
+   * - 8 GHz clock duty 45 %
+     - 0 / 160, 253.3 mVppd, 0.92 UI
+     - 0 / 160, 184.8 mVppd, 0.96 UI
+   * - 8 GHz clock duty 55 %
+     - 0 / 160, 253.3 mVppd, 0.92 UI
+     - 0 / 160, 184.8 mVppd, 0.96 UI
+
+At nominal conditions the wire-load study's lanes give 253.2 and 184.8 mVppd. The trained codes moved by at
+most one code with the common mode and not at all with the ripple or the duty cycle, and the
+duty cycle moved the latency by 0.1 UI either way because the odd phase samples on ck's
+falling edge.
+
+``make margin-scan`` plots the model's voltage and timing bathtubs at the trained codes at tt
+and ss 105 C (error-rate estimate with 1 mV rms noise and 1 ps rms jitter), and overlays the
+errors that the transistor lane makes in 160 bits when its clock is shifted against the data
+after training.
+
+.. image:: margin_scan.png
+
+The model keeps its estimate below 1e-15 for a threshold offset of up to about 106 mV
+either way at both corners, and for a sampling phase from -20 to +21 ps of the trained phase
+at ss 105 C (-21.5 to +22.5 ps at tt). The lane made no error from -30 to +20 ps at either
+corner, and 76 errors at +30 ps at both. At -40 ps it made 49 errors at ss 105 C and 76 at tt
+(``make margin-scan``, 160 bits a run, schematic). So the model's timing bathtub lies inside
+the lane's error-free span, and it is the more pessimistic of the two on the early side, where
+the lane still samples right 30 ps early.
 
 Logic
 -----

@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work (findings R1 to R8), a
-second reading of the plan added five cases (S1 to S5), and a review of the first transistor
-lane added seven more (L1 to L7). This table keeps each finding with its failing case, its
-severity, the fix and the test or run that covers it. Where the part that would cover a
-finding is not built yet, the row says so and names the bench that will cover it. Every part
-not built yet also stands in ``signoff/pending``.
+second reading of the plan added five cases (S1 to S5), a review of the first transistor
+lane added seven more (L1 to L7), and the wire-load study and margin work added W1 to W9.
+These tables keep each finding with its failing case, its severity, the fix and the test or
+run that covers it. Where the part that would cover a finding is not built yet, the row says
+so and names the bench that will cover it. Every part not built yet also stands in
+``signoff/pending``.
 
 First review
 ------------
@@ -76,16 +77,20 @@ First review
      - risks offset_after_trim
      - A transmission gate, with the transmitter idle during calibration.
      - rx_term's short is a transmission gate, 40 and 42 ohm at ss 0 and 105 C in the
-       front-end bench. The calibration's steps on transistors belong to the offset bench,
-       not built yet (pending row ``offset_bench``).
+       front-end bench. The offset bench runs the calibration's steps on transistors through
+       the real front end with cal_short high and the transmitter idle (row
+       ``offset_after_trim``, see W3).
    * - R8
      - 128 draws of 22 transients is about 850 CPU s, and with V* = 200 mV a 150 mV load
        drop allows a peak gain of only 1.5 a stage.
      - minor
      - 32 draws on parallel workers, the transmitter stated as 0.5 Vppd open circuit, and
        V* at most 0.15 V.
-     - ``tests/test_sizing.py`` checks the CTLE sizing at V* = 0.15 V. The offset bench and its
-       CPU time are not built yet (pending row ``offset_bench``).
+     - ``tests/test_sizing.py`` checks the CTLE sizing at V* = 0.15 V. The offset bench runs
+       32 draws, one deck per draw for all eight calibration steps, on parallel workers. Its
+       runs of ``benches/offset.py`` on a loaded machine took 823 CPU s at ss 105 C and
+       1090 s at ss 0 C (8 ps time step on SS), and 3248 s at tt, where the step must stay at
+       1 ps. Sign-off runs it at the two slow corners only.
 
 Second review
 -------------
@@ -222,3 +227,88 @@ while the loads spread. The model on the pulse responses there still gives at le
 of eye. Both misses stand in ``signoff/pending`` (``crossed_corners_frontend``), and the CTLE
 is unchanged.
 
+Wire-load study and margins
+---------------------------
+
+Nothing analog is drawn, so every local net carries an estimated 0.15 fF, and the study
+(``make wire-study``, ``doc/wire_load_study.rst``) runs every bench with it doubled. This
+review of the margins found W1 to W9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - The unrolled tap's loop (R5) had no measured slack: nothing showed that the other
+       phase's sel settles before this phase's decision reaches the select latch.
+     - risks prbs_corners
+     - The timing bench measures it, with sel counted as settled at 80 % of its swing.
+     - Timing bench row ``loop_slack`` (at least 5 ps): 33.9, 27.6, 24.1 and 39.7 ps at tt,
+       ss 0 C, ss 105 C and ff, and 18.9 ps or more with doubled wire (wire-load study).
+   * - W2
+     - The select latch's output comes 57 to 59 ps after its clock at ss 105 C with doubled
+       wire, against a 62.5 ps half period, because its NMOS followers stop a threshold below
+       vdd.
+     - none, the deadline was wrong
+     - The deadline is the other phase's decision, 34.6 ps or more after its clock, not the
+       half period. A full-swing latch gained 3 to 4 ps of loop slack but cost the retimer
+       stage 6.5 ps of setup margin, so the followers were kept.
+     - Timing bench ``loop_slack_ps`` and ``margin_ps`` at both loads, and the lane at every
+       corner with doubled wire (wire-load study).
+   * - W3
+     - The residual offset after trim had no bench.
+     - blocks offset_after_trim
+     - The offset bench: 32 seeded draws, rx_train's successive approximation on transistors
+       through the front end with cal_short high, the residual bisected at the trimmed code,
+       and the logic's calibration on the model with each draw's offsets.
+     - Rows ``offset_after_trim`` and ``offset_logic_agreement`` at ss 0 and 105 C, with the
+       stretch row ``offset_before_trim`` beside them.
+   * - W4
+     - The DAC settles in about 225 ps after a large code change, so a bench that decides one
+       clock period after the change returned trims up to 13 codes off.
+     - risks offset_after_trim
+     - The offset bench decides in the third period after each change. rx_train waits five
+       words.
+     - Offset bench, ``rtl_disagreements`` 0 at ss 0 and 105 C and at tt.
+   * - W5
+     - Only one circuit fault was planted, and none aimed at the DAC's weights.
+     - blocks the faults
+     - ``tests/faults/dac_coarse_bit_halved.patch`` draws the positive bit-5 unit with bit 4's
+       two fins.
+     - Caught by the slicer bench's ``dac_reach`` row (145.9 mV at tt against 150).
+   * - W6
+     - The receiver's tolerance to the transmitter's common mode, supply ripple and clock
+       duty cycle was never run.
+     - risks prbs_corners
+     - None needed.
+     - ``make tolerances``: 0 errors in 160 bits at ss 105 C and ff 0 C with the common mode
+       at 0.40 and 0.50 V, 20 mVpp at 500 MHz on the supply, and 45 and 55 % duty.
+   * - W7
+     - The lane bench cost 484 to 503 CPU s a corner in the sign-off run against a goal of
+       300 s.
+     - CI time
+     - The block runs keep only the devices they need and the lane compares its 160 bits
+       from 16 UI after data reaches the pads, 0.72 of the former cost.
+     - Lane ``cpu_s`` in the sign-off run. The goal is still missed after three recorded
+       attempts (``doc/design_notes.rst``) and stands in ``signoff/pending``.
+   * - W8
+     - The timing bench's window search moved the first demux stage's offsets by 3 to 6 ps
+       at ss 105 C with doubled wire when the recorded clocks moved by 0.2 ps.
+     - risks timing_margin near its limit
+     - Not fixed. The smallest margin, 11.7 ps at that corner, stays clear of the noise.
+     - Pending row ``timing_window_noise``.
+   * - W9
+     - At ff 0 C the offset bench trims the two largest offsets of the 32 draws (about
+       -70 mV, trims 23 to 25) two to three codes short: residual 6.6 mV (7.4 mV with doubled
+       wire), and one draw's logic trim on the model lands more than a code away. The
+       calibration deck and the residual harness disagree by about 5 mV there, likely the
+       DAC still settling two periods after a coarse-bit change in the bench, while rx_train
+       waits five words.
+     - outside the offset rows' corners, risks offset_after_trim at ff
+     - Not fixed. A longer settling wait in the bench costs a third more CPU at every corner.
+     - Wire-load study, offset bench at ff. Pending row ``offset_bench_ff_settling``.
