@@ -400,3 +400,9 @@ The lane still costs more than 300 CPU s
    13.1 ns at 3.2 iterations each, 89 % of the time in device evaluation, so with the time
    step held at 1 ps its cost follows devices times simulated time. What is left is fewer bits
    than 160 or fewer devices (the four DACs hold 340 of the 897).
+
+The first DAC fault crashed the slicer bench at ss 0 C
+   The first planted fault drew only the positive bit-5 unit with two fins. Its reach fell to
+   145.9 mV at tt, but at ss 0 C the slicer deck lost its operating point ("timestep too
+   small"), and a crash is no catch. With both bit-5 units at two fins the deck converges at
+   every corner and the reach falls to 132.2 to 137.8 mV.

@@ -278,9 +278,10 @@ review of the margins found W1 to W9.
    * - W5
      - Only one circuit fault was planted, and none aimed at the DAC's weights.
      - blocks the faults
-     - ``tests/faults/dac_coarse_bit_halved.patch`` draws the positive bit-5 unit with bit 4's
-       two fins.
-     - Caught by the slicer bench's ``dac_reach`` row (145.9 mV at tt against 150).
+     - ``tests/faults/dac_coarse_bit_halved.patch`` draws both bit-5 units with bit 4's two
+       fins, so bit 5 weighs 16 units.
+     - Caught by the slicer bench's ``dac_reach`` row: 132.2 to 137.8 mV over the four corners
+       against 150 (slicer deck runs on a patched copy).
    * - W6
      - The receiver's tolerance to the transmitter's common mode, supply ripple and clock
        duty cycle was never run.
