@@ -113,24 +113,13 @@ def split_cells(cells, folder):
     return folder
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def trimmed_slice(text, cells, name):
     """rx_slice with only the instances of the given cells, as subcircuit `name`.
 
     A wire load or other two-terminal element stays when a kept instance reaches every net it
     touches, and the ports shrink to the nets still in use. Returns (netlist, ports).
     """
-    lines = _logical_lines(text)
+    lines = spice.logical_lines(text)
     heads = [n for n, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [n for n, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
@@ -140,9 +129,7 @@ def trimmed_slice(text, cells, name):
     params = [w for w in words[2:] if "=" in w]
 
     kept, others, found = [], [], set()
-    for line in lines[heads[0] + 1:ends[0]]:
-        if not line or line.startswith("*"):
-            continue
+    for line in spice.subckt_body(text):
         nodes = [w for w in line.split() if "=" not in w]
         kind = line[0].lower()
         if kind == "x":

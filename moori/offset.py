@@ -1,12 +1,8 @@
 """The offset bench: seeded mismatch, the calibration on transistors, residual by bisection."""
 
-import argparse
 import json
 import math
-import os
 import re
-import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,7 +10,7 @@ import numpy as np
 
 from moori import dacstep, mismatch, model, rtl_sim, spice
 from moori.lane import IREF, JITTER_PS, NOISE_MV, PAD_CAP, cells_netlist, split_cells
-from moori.timing import BenchCorner
+from moori.timing import bench_main
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAWS = 32
@@ -127,30 +123,12 @@ def worst_magnitude(values):
 
 # The calibration deck
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def calibration_body(slice_text):
     """rx_slice's front end, clock buffer, slicers, DACs and select latches at the top level,
     with the wire loads on the nets they use."""
-    inside, kept, caps = False, [], []
-    for line in _logical_lines(slice_text):
-        key = line.split()[0].lower() if line else ""
-        if key == ".subckt":
-            inside = True
-            continue
-        if key.startswith(".ends"):
-            break
-        if not inside or not key or key.startswith("*"):
-            continue
+    kept, caps = [], []
+    for line in spice.subckt_body(slice_text):
+        key = line.split()[0].lower()
         if key.startswith("c"):
             caps.append(line)
         elif key in KEEP:
@@ -551,38 +529,26 @@ def max_step_of(corner_name, overrides):
     return STEP_OF_PROCESS.get(process, FINE_STEP)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder", default=None)
+def _options(parser):
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--draws", type=int, default=DRAWS, help="seeds 1 to this")
     parser.add_argument("--max-step-ps", type=float, default=None,
                         help="largest transient step, 8 at ss corners and 1 elsewhere")
-    parser.add_argument("--process", default=None, help="TT, SS or FF, for a crossed corner")
-    for name in ("vdd", "temp", "res-scale", "cap-scale", "wire-ff"):
-        parser.add_argument(f"--{name}", type=float, default=None)
-    args = parser.parse_args(argv)
-    overrides = {k: getattr(args, k) for k in ("process", "vdd", "temp", "res_scale",
-                                               "cap_scale", "wire_ff")
-                 if getattr(args, k) is not None}
-    started = time.process_time()
-    children = os.times()
-    try:
-        if args.workers < 1 or args.draws < 1:
-            raise OffsetError("--workers and --draws must be at least 1")
-        corner = BenchCorner(args.corner, **overrides)
-        folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
-                      or ROOT / "build" / "offset" / corner.name)
-        max_step = (max_step_of(corner.name, overrides) if args.max_step_ps is None
-                    else args.max_step_ps * 1e-12)
-        figures = run(corner, cells_netlist(), folder, args.draws, args.workers, max_step)
-        figures["max_step_ps"] = max_step * 1e12
-    except (spice.SimulationError, model.ModelError, rtl_sim.RtlSimError, KeyError) as exc:
-        print(f"offset failed: {exc}", file=sys.stderr)
-        return 1
-    figures["cpu_s"] = time.process_time() - started + (os.times().children_user
-                                                        - children.children_user)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+
+def _check(args):
+    if args.workers < 1 or args.draws < 1:
+        raise OffsetError("--workers and --draws must be at least 1")
+
+
+def _figures(corner, folder, args, overrides):
+    max_step = (max_step_of(corner.name, overrides) if args.max_step_ps is None
+                else args.max_step_ps * 1e-12)
+    figures = run(corner, cells_netlist(), folder, args.draws, args.workers, max_step)
+    figures["max_step_ps"] = max_step * 1e12
+    return figures
+
+
+def main(argv=None):
+    return bench_main("offset", _figures, argv, __doc__, _options, _check,
+                      (model.ModelError, rtl_sim.RtlSimError))

@@ -58,6 +58,44 @@ def write_spiceinit(folder):
         f"osdi {osdi}\n")
 
 
+def logical_lines(text):
+    """The text's lines, stripped, with every '+' continuation joined to its statement.
+
+    Comment and blank lines stay in place, and a continuation after them joins the last
+    statement above, because ngspice reads a deck that way.
+    """
+    lines, statement = [], None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+"):
+            if statement is None:
+                raise SimulationError(f"line {number} continues no statement")
+            rest = line[1:].strip()
+            if rest:
+                lines[statement] += " " + rest
+            continue
+        if line and not line.startswith("*"):
+            statement = len(lines)
+        lines.append(line)
+    return lines
+
+
+def subckt_body(text):
+    """The statements between a netlist's .subckt line and its first .ends, without comments
+    and blank lines."""
+    inside, body = False, []
+    for line in logical_lines(text):
+        key = line.split()[0].lower() if line else ""
+        if key == ".subckt":
+            inside = True
+            continue
+        if key.startswith(".ends"):
+            break
+        if inside and key and not key.startswith("*"):
+            body.append(line)
+    return body
+
+
 def parse_figures(text):
     """Every 'name = number' line, the last value of each name winning."""
     figures = {}

@@ -85,17 +85,6 @@ class BenchCorner:
 
 # Netlist
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def back_end(slice_text, test_inputs=(), dropped=()):
     """rx_slice's body at the top level without the front end, so the bench drives sp and sn.
 
@@ -103,22 +92,17 @@ def back_end(slice_text, test_inputs=(), dropped=()):
     and an instance named in dropped is left out.
     Returns (netlist, parameter lines, DAC code nets).
     """
-    lines = _logical_lines(slice_text)
+    lines = spice.logical_lines(slice_text)
     header = [w for w in lines if w.lower().startswith(".subckt")]
     if len(header) != 1 or not any(w.lower().startswith(".ends") for w in lines):
         raise spice.SimulationError("rx_slice has no single .subckt ... .ends block")
     words = header[0].split()
     ports = [w for w in words[2:] if "=" not in w]
     params = [f".param {w}" for w in words[2:] if "=" in w]
-    inside, kept, caps = False, [], []
-    for line in lines:
-        key = line.split()[0].lower() if line else ""
-        if key == ".subckt":
-            inside = True
-            continue
-        if key.startswith(".ends"):
-            break
-        if not inside or not key or key.startswith("*") or key in FRONT_END or key in dropped:
+    kept, caps = [], []
+    for line in spice.subckt_body(slice_text):
+        key = line.split()[0].lower()
+        if key in FRONT_END or key in dropped:
             continue
         if key.startswith("c"):
             caps.append(line)
@@ -653,29 +637,51 @@ def run(corner, cells, folder, steps=SEARCH_STEPS):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+# Command line
+
+OVERRIDES = ("process", "vdd", "temp", "res_scale", "cap_scale", "wire_ff")
+
+
+def bench_main(bench, figures_of, argv=None, description=None, options=None, check=None,
+               errors=()):
+    """Run a corner bench from its command line and print its figures and CPU time.
+
+    options(parser) adds the bench's own arguments after --folder, check(args) raises on
+    arguments it can't use, and figures_of(corner, folder, args, overrides) runs the bench.
+    A SimulationError, a KeyError (an unknown corner) or one of errors prints
+    '<bench> failed: ...' and returns 1.
+    """
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
+    if options:
+        options(parser)
     parser.add_argument("--process", default=None, help="TT, SS or FF, for a crossed corner")
     for name in ("vdd", "temp", "res-scale", "cap-scale", "wire-ff"):
         parser.add_argument(f"--{name}", type=float, default=None)
     args = parser.parse_args(argv)
-    overrides = {k: getattr(args, k) for k in ("process", "vdd", "temp", "res_scale",
-                                               "cap_scale", "wire_ff")
-                 if getattr(args, k) is not None}
+    overrides = {k: getattr(args, k) for k in OVERRIDES if getattr(args, k) is not None}
     started = time.process_time()
     children = os.times()
     try:
+        if check:
+            check(args)
         corner = BenchCorner(args.corner, **overrides)
         folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
-                      or ROOT / "build" / "timing" / corner.name)
-        figures = run(corner, cells_netlist(), folder)
-    except (spice.SimulationError, measure.MeasurementError, KeyError) as exc:
-        print(f"timing failed: {exc}", file=sys.stderr)
+                      or ROOT / "build" / bench / corner.name)
+        figures = figures_of(corner, folder, args, overrides)
+    except (spice.SimulationError, KeyError, *errors) as exc:
+        print(f"{bench} failed: {exc}", file=sys.stderr)
         return 1
     figures["cpu_s"] = time.process_time() - started + (os.times().children_user
                                                         - children.children_user)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    def figures_of(corner, folder, args, overrides):
+        return run(corner, cells_netlist(), folder)
+
+    return bench_main("timing", figures_of, argv, __doc__, errors=(measure.MeasurementError,))

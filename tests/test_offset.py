@@ -310,3 +310,29 @@ def test_step_ceiling_follows_the_models():
     assert offset.max_step_of("tt", {}) == 1e-12
     assert offset.max_step_of("ss", {"process": "FF"}) == 1e-12
     assert offset.max_step_of("nokit", {}) == 1e-12
+
+
+def test_main_passes_its_own_options_and_prints_the_step(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    seen = []
+
+    def run(corner, cells, folder, draws, workers, max_step):
+        seen.append((corner.name, folder, draws, workers, max_step))
+        return {"residual_mv": 0.4}
+
+    monkeypatch.setattr(offset, "run", run)
+    argv = ["--corner", "ss", "--folder", str(tmp_path), "--draws", "3", "--workers", "2"]
+    assert offset.main(argv) == 0
+    assert offset.main(argv + ["--max-step-ps", "2"]) == 0
+    assert seen == [("ss", tmp_path, 3, 2, 8e-12), ("ss", tmp_path, 3, 2, 2e-12)]
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["residual_mv = 0.4", "max_step_ps = 8"]
+    assert lines[3:5] == ["residual_mv = 0.4", "max_step_ps = 2"]
+
+
+def test_main_refuses_no_draws_or_workers(monkeypatch, capsys):
+    monkeypatch.setattr(offset, "run", lambda *args: pytest.fail("ran with no draws"))
+    assert offset.main(["--draws", "0"]) == 1
+    assert offset.main(["--workers", "0"]) == 1
+    assert capsys.readouterr().err.count("offset failed: --workers and --draws") == 2
