@@ -114,12 +114,14 @@ def simulate(folder, module, testcase, config, parameters=None, python_path=()):
         raise RtlSimError(f"{testcase} left no readable result at {result_path}: {exc}") from None
 
 
-def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, parameters=None):
+def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, parameters=None,
+          trace=False):
     """Bring-up of rx_logic against AnalogSide(params): final codes, trims, h1 codes and flags.
 
     cal_fail and h1_fail are the status flags, and cal_fail_slicers and h1_fail_slicers hold them
     per slicer. training_failures counts the slicers whose calibration or h1 search did not
-    converge, and a lock time-out or a state time-out fails all four.
+    converge, and a lock time-out or a state time-out fails all four. With trace set, the result
+    also holds the Harness.record rows from reset on (trace) and the words recorded (trace_words).
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -127,7 +129,8 @@ def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, par
     params.to_json(params_path)
     config = {"params": str(params_path), "seed": int(seed), "pattern": pattern,
               "phase_s": phase_s, "stuck": {s: sorted(int(c) for c in codes)
-                                            for s, codes in (stuck or {}).items()}}
+                                            for s, codes in (stuck or {}).items()},
+              "trace": bool(trace)}
     result = simulate(folder, "moori.rtl_sim", "bring_up", config, parameters)
     return summarize(result)
 
@@ -192,6 +195,8 @@ class Harness:
         self.count = 0
         self.flips = {}
         self.injected = {s: 0 for s in SLICERS}
+        self.trace = []
+        self.trace_words = 0
         self._previous_bit = 0
         self._codes = [getattr(dut, f"code_{s}") for s in SLICERS]
 
@@ -243,6 +248,24 @@ class Harness:
             self._previous_bit = bits[-1]
             dut.d.value = sum(b << i for i, b in enumerate(bits)) ^ flip
             self.count += 1
+
+    async def record(self):
+        """Rows of [word, state, pe, me, po, mo] in self.trace, one each time a value changes.
+
+        Start it before reset. Word 0 is the first falling edge of ck_word after rst_n rises,
+        and values are read on falling edges, where the state and the pins have settled.
+        """
+        dut = self.dut
+        await RisingEdge(dut.rst_n)
+        edge = FallingEdge(dut.ck_word)
+        last = None
+        while True:
+            await edge
+            row = [int(dut.state_code.value), *(h.value.to_signed() for h in self._codes)]
+            if row != last:
+                self.trace.append([self.trace_words, *row])
+                last = row
+            self.trace_words += 1
 
     async def write(self, address, data):
         dut = self.dut
@@ -345,10 +368,15 @@ async def bring_up(dut):
     """Reset, start, and the registers once done."""
     config = load_config()
     bench = Harness(dut, analog_side(config))
+    if config.get("trace"):
+        cocotb.start_soon(bench.record())
     await bench.reset()
     words = await start_bring_up(bench, config.get("pattern", "prbs7"))
     result = await bench.snapshot()
     result["words_to_done"] = words
+    if config.get("trace"):
+        result["trace"] = bench.trace
+        result["trace_words"] = bench.trace_words
     save_result(result)
 
 

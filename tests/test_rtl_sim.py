@@ -108,3 +108,28 @@ def test_calibration_needs_a_seed_for_each_parameter_set(tmp_path):
         rtl_sim.calibrate([params, params], tmp_path, seeds=[1])
     with pytest.raises(RtlSimError):
         rtl_sim.calibrate([], tmp_path, seeds=[])
+
+
+def test_trace_follows_the_sequencer(tmp_path):
+    offsets = {"pe": 10.0, "me": -5.0, "po": 0.0, "mo": 7.5}
+    result = rtl_sim.train(taps_only(100.0, 20.0, offsets, 2.5), tmp_path, phase_s=3 * UI,
+                           trace=True)
+    rows = result["trace"]
+    words = [row[0] for row in rows]
+    assert words[0] == 0 and all(a < b for a, b in zip(words, words[1:]))
+    assert result["trace_words"] > words[-1]
+
+    # Every state once, in order, from the reset state to done
+    states = [row[1] for row in rows]
+    visited = [s for i, s in enumerate(states) if i == 0 or s != states[i - 1]]
+    assert visited == list(range(8))
+
+    # Words counted on ck_word: start to done as wait_done saw it, which polls every 16 words
+    start = words[states.index(1)]
+    done = words[states.index(7)]
+    assert 0 <= result["words_to_done"] - (done - start) <= 20
+
+    # Calibration parks the odd pair at -64 while pe is trimmed, and the pins end at the codes
+    first_cal = rows[states.index(1) + 1]
+    assert first_cal[4:] == [-64, -64]
+    assert dict(zip(SLICERS, rows[-1][2:])) == result["codes"]
