@@ -5,10 +5,115 @@ Moori receives 16 Gb/s NRZ through a lossy channel, hands 8 bits at 2 GHz to its
 trains its own slicer offsets and h1 thresholds. This sheet gives the receiver's figures and
 the block figures behind them. Every figure says where it comes from: the schematic (ngspice on
 the ASAP7 models, junction areas on every device, 0.15 fF of wire on every net), the model
-(``moori.model`` fed by block runs of the same corner) or the logic (``rx_logic`` in Icarus).
-Lane figures come from the lane bench and are in the README's results table. Block figures come
-from the project's own benches, each named beside its table, run as
-``signoff sim signoff/moori.toml BENCH --corner C`` and again by ``signoff run`` in CI.
+(``moori.model`` fed by block runs of the same corner), the RTL (``rx_logic`` in Icarus) or the
+routed logic. Block figures come from the project's own benches, each named beside its table,
+run as ``signoff sim signoff/moori.toml BENCH --corner C`` and again by ``signoff run`` in CI.
+
+Results
+-------
+
+The table holds every row that sign-off judges, the specification's rows first and then our
+own from ``dac_step`` on. Each figure is the worst over the row's corners in the sign-off run of
+commit 2976598, made on a clean clone, and the circuits have not changed since. Stretch rows are
+printed and gate nothing. A row marked unmet stays in the table with its figure, and its reason
+stands in ``signoff/pending``. The six ``flow_`` rows are measured on the routed logic and are
+given under Logic layout. That run had no flow yet, so they failed there as pending rows.
+
+The lane compares 160 bits of PRBS7 at each corner, so the PRBS rows show that the trained lane
+closes, not a low error rate. The error-rate estimate is the model's, with 1 mV rms noise and
+1 ps rms jitter.
+
+.. include:: results_table.rst
+
+The table is generated from the run's report and the rows of ``signoff/moori.toml`` and its
+limits file, so it is never edited by hand:
+
+.. code-block:: sh
+
+   build/venv/bin/python benches/datasheet_table.py build/signoff/moori/report.json \
+       --run "the sign-off run of commit 2976598"
+
+Lane
+----
+
+Each corner's lane bench first runs its own block runs (the pulse response, the clock insertion
+delay, and each slicer's offset and DAC step with the seed-1 mismatch draw), feeds them to the
+model and trains ``rx_logic`` on the model in Icarus. The transistor lane then carries 208 UI of
+PRBS7 through the transmitter, channel, pads and ``rx_slice`` with the trained codes and the same
+draw. It compares the bits of every word that leaves the demux more than 16 UI after the data
+reaches the pads, 160 bits at each corner. The eye is read on the lane's slicer input,
+conditioned on the previous bit. The eye width holds each slicer's threshold where its trained
+code puts it by the block runs' offset and step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (lane bench in the sign-off run of commit 2976598)
+     - source
+     - tt
+     - ss 0 C
+     - ss 105 C
+     - ff 0 C
+   * - PRBS7 errors / bits compared
+     - schematic
+     - 0 / 160
+     - 0 / 160
+     - 0 / 160
+     - 0 / 160
+   * - conditional eye height at the slicer input
+     - schematic
+     - 245.4 mVppd
+     - 310.5 mVppd
+     - 253.2 mVppd
+     - 184.8 mVppd
+   * - eye width there, at the trained thresholds
+     - schematic
+     - 0.95 UI
+     - 0.90 UI
+     - 0.92 UI
+     - 0.96 UI
+   * - latency, pad to the ck2 edge
+     - schematic
+     - 11.8 UI
+     - 11.9 UI
+     - 12.0 UI
+     - 11.7 UI
+   * - energy, clock buffer included
+     - schematic
+     - 0.096 pJ/bit
+     - 0.081 pJ/bit
+     - 0.085 pJ/bit
+     - 0.113 pJ/bit
+   * - model eye height, and its error against the lane
+     - model
+     - 243.1 mVppd, 0.9 %
+     - 299.1 mVppd, 3.6 %
+     - 247.7 mVppd, 2.2 %
+     - 183.4 mVppd, 0.8 %
+   * - trained codes pe / me / po / mo
+     - RTL on the model
+     - 1 / 6 / 7 / -9
+     - 1 / 7 / 6 / -8
+     - 2 / 4 / 8 / -11
+     - 2 / 4 / 8 / -11
+
+With every wire load doubled (ss 105 C, wire_ff 0.30, same run) the lane makes no error in 160
+bits, with an eye of 253.1 mVppd and 0.92 UI and a latency of 12.0 UI.
+
+The eyes below are drawn from the transistor lane's own slicer-input waveforms (schematic), each
+from one run of the lane bench. The tt plot is from ``make lane`` at commit ab68519. The ss 105 C
+plot is from ``make lane CORNER=ss`` at commit 2976598, whose printed figures equal the sign-off
+run's at ss, CPU time aside.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, 25 C (``make lane``)
+     - ss, 105 C (``make lane CORNER=ss``)
+   * - .. image:: lane_eye_tt.png
+          :width: 100%
+     - .. image:: lane_eye_ss.png
+          :width: 100%
 
 Operating conditions
 --------------------
@@ -539,7 +644,7 @@ is the analog side of the logic bench, turning each slicer's code into decisions
 .. list-table::
    :header-rows: 1
 
-   * - figure (lane bench in signoff run, model)
+   * - figure (lane bench in the sign-off run of commit 2976598, model)
      - tt
      - ss 0 C
      - ss 105 C
@@ -556,14 +661,14 @@ is the analog side of the logic bench, turning each slicer's code into decisions
      - 8.6 mV
    * - conditional eye by superposition over PRBS7
      - 243.1 mV
-     - 299.2 mV
+     - 299.1 mV
      - 247.7 mV
      - 183.4 mV
    * - error-rate estimate at the trained codes, log10
-     - -570
+     - -569
      - -412
      - -409
-     - -620
+     - -600
 
 The residual ISI is over its 20 mV budget at both slow corners, which the eye easily absorbs.
 The figures are printed by the model bench (``signoff sim signoff/moori.toml model --corner
@@ -633,49 +738,95 @@ sweeps one code on all four slicers, scoring each slicer only on bits whose prev
 bit selects it. Each DAC code is the saturating sum of its trim and h1 code. With the default
 counts a bring-up takes about 4,000 words (8 us).
 
+The ports are listed below. ck_word is ck2 divided by four in flops clocked on ck2's falling
+edge, and the flow declares it a generated clock. Every output in the ck_word domain comes from a flop
+clocked by ck_word's rising edge, either directly or through the override select (the codes)
+or an OR of four flags (cal_fail, h1_fail).
+
 .. list-table::
    :header-rows: 1
 
    * - port
      - direction
      - width
-     - function
+     - clock domain
+     - meaning
    * - ck2
      - in
      - 1
-     - 2 GHz demux clock, d captured on its falling edge
+     - clock
+     - 2 GHz word clock from the demux
    * - rst_n
      - in
      - 1
-     - reset, active low, asserted asynchronously and released synchronously in each domain
+     - asynchronous
+     - reset, active low, asserted asynchronously and released by a two-flop synchroniser in
+       each domain
    * - d
      - in
      - 8
-     - demux word, d[0] earliest, even-phase bits at d[0], d[2], d[4], d[6]
-   * - code_pe, code_me, code_po, code_mo
-     - out
-     - 7 each
-     - two's complement DAC codes, registered on ck_word
-   * - cal_short
-     - out
-     - 1
-     - high during offset calibration or when forced
+     - ck2, falling edge
+     - demux word, d[0] the earliest bit, even-phase bits at d[0], d[2], d[4] and d[6]
    * - ck_word
      - out
      - 1
-     - 500 MHz word clock (ck2 divided by 4), the register bus's clock
-   * - reg_write, reg_address, reg_write_data
+     - generated from ck2
+     - 500 MHz word clock (ck2 divided by 4), the clock of the training and register bus
+   * - code_pe, code_me, code_po, code_mo
+     - out
+     - 7 each
+     - ck_word
+     - two's complement DAC codes of the even +h1, even -h1, odd +h1 and odd -h1 slicers
+   * - cal_short
+     - out
+     - 1
+     - ck_word
+     - high during offset calibration or while CONTROL[5] is set
+   * - reg_write
      - in
-     - 1, 4, 32
-     - register write strobe, address and data, sampled on ck_word's rising edge
+     - 1
+     - ck_word
+     - register write strobe
+   * - reg_address
+     - in
+     - 4
+     - ck_word
+     - register address, for writes and reads
+   * - reg_write_data
+     - in
+     - 32
+     - ck_word
+     - write data
    * - reg_read_data
      - out
      - 32
-     - registered read data, one word after the address
-   * - done, cal_fail, h1_fail, lock_timeout
+     - ck_word
+     - read data of the address presented one word earlier
+   * - done
      - out
-     - 1 each
-     - status flags
+     - 1
+     - ck_word
+     - bring-up finished, whether or not it succeeded
+   * - cal_fail
+     - out
+     - 1
+     - ck_word
+     - a slicer's trim ended at a rail with its ones count still one-sided
+   * - h1_fail
+     - out
+     - 1
+     - ck_word
+     - a slicer has no usable error-free h1 run, or the coarse step found no clean code
+   * - lock_timeout
+     - out
+     - 1
+     - ck_word
+     - the reference did not lock within 512 words, and the coarse code was kept as h1
+
+Writes are sampled on ck_word's rising edge and there is no read strobe. reg_read_data is a
+register loaded every word from the address, so a read returns the value one word after the
+address is set. Every register resets to 0. Codes sit one to a byte, pe in the low byte. A trim
+or override written as a byte keeps its low 7 bits, and 7-bit codes read back sign-extended.
 
 .. list-table::
    :header-rows: 1
@@ -683,58 +834,161 @@ counts a bring-up takes about 4,000 words (8 us).
    * - address
      - register
      - access
-     - contents
+     - bits
+     - field
    * - 0
      - CONTROL
      - rw
-     - [0] start or restart (self-clearing), [1] PRBS31 (0 for PRBS7), [2] skip calibration,
-       [3] code override, [4] clear counters (self-clearing), [5] force cal_short
+     - [0]
+     - start or restart the bring-up, acted on one word after the write and read as 0
+   * -
+     -
+     -
+     - [1]
+     - PRBS31 when set, PRBS7 when clear
+   * -
+     -
+     -
+     - [2]
+     - skip calibration, so that a start goes straight to the coarse step with the trims as
+       they are
+   * -
+     -
+     -
+     - [3]
+     - drive the OVERRIDE codes on the pins
+   * -
+     -
+     -
+     - [4]
+     - clear the error and word counters, acted on one word after the write and read as 0
+   * -
+     -
+     -
+     - [5]
+     - force cal_short high
    * - 1
      - STATUS
      - ro
-     - [0] done, [1] cal_fail, [2] h1_fail, [3] lock time-out, [4] locked, [5] state time-out,
-       [6] coarse fail, [10:8] state, [15:12] cal_fail per slicer, [19:16] h1_fail per slicer
+     - [0]
+     - bring-up done (the done pin follows a word later)
+   * -
+     -
+     -
+     - [1], [2]
+     - cal_fail and h1_fail, the OR of [15:12] and [19:16]
+   * -
+     -
+     -
+     - [3]
+     - lock time-out
+   * -
+     -
+     -
+     - [4]
+     - reference locked
+   * -
+     -
+     -
+     - [5]
+     - time-out of the calibration, coarse or fine state
+   * -
+     -
+     -
+     - [6]
+     - coarse step found no error-free code
+   * -
+     -
+     -
+     - [10:8]
+     - state: 0 idle, 1 calibrate, 2 coarse, 3 coarse pick, 4 lock, 5 fine, 6 fine pick, 7 done
+   * -
+     -
+     -
+     - [15:12]
+     - cal_fail of pe, me, po and mo, pe at bit 12
+   * -
+     -
+     -
+     - [19:16]
+     - h1_fail of pe, me, po and mo, pe at bit 16
    * - 2
      - TRIM
      - rw
-     - signed bytes, pe [7:0], me [15:8], po [23:16], mo [31:24]
+     - [6:0], [14:8], [22:16], [30:24]
+     - offset trims of pe, me, po and mo, 7-bit two's complement
    * - 3
      - H1
      - rw
-     - h1 codes as signed bytes, same order
+     - [7:0], [15:8], [23:16], [31:24]
+     - h1 codes of pe, me, po and mo, 8-bit two's complement
    * - 4
      - CODES
      - ro
-     - codes on the pins
+     - [7:0] to [31:24]
+     - the codes on the pins, pe to mo
    * - 5
      - OVERRIDE
      - rw
-     - codes driven while CONTROL[3] is set
+     - [6:0], [14:8], [22:16], [30:24]
+     - codes of pe, me, po and mo driven while CONTROL[3] is set
    * - 6
      - COARSE
      - ro
+     - [5:0]
      - coarse code c
    * - 7
      - RUNS
      - ro
-     - longest fine run per slicer
+     - [7:0] to [31:24]
+     - longest error-free fine run of pe to mo, in codes
    * - 8
      - SYNC_ERRORS
      - ro
-     - self-synchronising check failures
-   * - 9 to 12
-     - ERRORS_PE, ERRORS_ME, ERRORS_PO, ERRORS_MO
+     - [31:0]
+     - errors of the self-synchronising check
+   * - 9
+     - ERRORS_PE
      - ro
-     - reference errors on even bits after a 1, even after a 0, odd after a 1, odd after a 0
+     - [31:0]
+     - reference errors on even bits after a 1
+   * - 10
+     - ERRORS_ME
+     - ro
+     - [31:0]
+     - reference errors on even bits after a 0
+   * - 11
+     - ERRORS_PO
+     - ro
+     - [31:0]
+     - reference errors on odd bits after a 1
+   * - 12
+     - ERRORS_MO
+     - ro
+     - [31:0]
+     - reference errors on odd bits after a 0
    * - 13
      - WORDS
      - ro
+     - [31:0]
      - words counted
+   * - 14, 15
+     - none
+     - ro
+     - [31:0]
+     - read as 0
 
-The states are 0 idle, 1 calibrate, 2 coarse, 3 coarse pick, 4 lock, 5 fine, 6 fine pick and 7
-done, each with a time-out of twice its nominal length (lock: 512 words). The counts are
-parameters: 128 decisions a calibration step, 8 words a coarse code, 16 lock words, 12 words a
-fine code with at least 48 conditioned bits, and runs of at least 17 codes.
+A write to CONTROL sets every control bit at once, so a start must be written with the PRBS,
+skip and override bits that it needs. Start and clear act a word late, so that those bits are
+already in place. TRIM and H1 can be written in any state, and a running calibration or search
+overwrites them. Each slicer's code is the saturating sum of its trim and h1 code. The counters
+(addresses 8 to 13) run only once a bring-up is done and its final codes have reached the words.
+They are cleared when it finishes and by CONTROL[4], and stop just short of full scale.
+
+The four measuring states (calibrate, coarse, lock and fine) each have a time-out of twice their
+nominal length, except lock, which times out after 512 words. The counts are parameters: 128
+decisions a calibration step, 8 words a coarse code, 16 lock words, 12 words a fine code with at
+least 48 conditioned bits, and runs of at least 17 codes.
 
 The logic bench (``benches/logic.py``, Icarus with cocotb, the model as the analog side) runs
 training with the tt, ss and ff case files, h1 larger than half the eye (finding R1), a stuck

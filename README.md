@@ -47,56 +47,44 @@ with junction areas and estimated wire loads.
 
 ## Results
 
-The lane figures come from the schematic: ngspice on the ASAP7 models, with junction areas on
-every device and 0.15 fF of wire on every net. Each corner's lane first runs its own block runs
-(the pulse response, the clock insertion delay, and each slicer's offset and DAC step with the
-seed-1 mismatch draw), feeds them to the model, and trains `rx_logic` on the model in Icarus.
-The transistor lane then runs with the codes that the logic found and the same mismatch draw.
-The eye is read on the lane's slicer input, and the eye width holds each slicer's threshold
-where its trained code puts it by the block runs' offset and step. The tables are from the wire-load study's runs at the nominal 0.15 fF of wire (`make
-wire-study`, which runs the same benches at the same corners as `signoff run
-signoff/moori.toml`, and the lane carries the model bench's block runs and training). CI's
-sign-off run leaves its own report in `build/signoff/moori/spec/table.md`. A short run proves no low error
-rate, and ngspice's devices are silent in transient, so the PRBS figures are counts of bits.
+Each figure below is the worst over its row's corners in the sign-off run of commit 2976598,
+made on a clean clone, which ended SIGNOFF OPEN with only the logic's flow rows failed, as
+pending rows. The schematic figures come from ngspice on the ASAP7 models, with junction areas
+on every device and 0.15 fF of wire on every net. Each corner's lane first runs its own block
+runs (the pulse response, the clock insertion delay, and each slicer's offset and DAC step with
+the seed-1 mismatch draw), feeds them to the model and trains `rx_logic` on the model in Icarus.
+The transistor lane then runs with the codes that the logic found and the same draw. A short run
+proves no low error rate, and ngspice's devices are silent in transient, so the PRBS figures are
+counts of bits. The datasheet, `doc/datasheet.rst`, gives every row with its run and source, the
+lane at each corner, and the block figures behind them.
 
-| figure | source | tt | ss 0 C | ss 105 C | ff 0 C | limit |
-|---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | schematic | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 | 0 / at least 127 |
-| conditional eye height at the slicer input (mVppd) | schematic | 245.4 | 310.5 | 253.2 | 184.8 | at least 40 at ss |
-| eye width there, at the trained thresholds (UI) | schematic, thresholds from the block runs | 0.95 | 0.90 | 0.92 | 0.96 | at least 0.35 at ss |
-| latency, pad to the ck2 edge (UI) | schematic | 11.8 | 11.9 | 12.0 | 11.7 | at most 16 at ss |
-| energy, clock buffer included (pJ/bit) | schematic | 0.096 | 0.081 | 0.085 | 0.113 | at most 0.6 at tt |
-| model eye height (mVppd) and its error against the lane | model | 243.1, 0.9 % | 299.1, 3.6 % | 247.7, 2.2 % | 183.4, 0.8 % | within 20 % at ss |
-| error-rate estimate, log10 (1 mV rms, 1 ps rms) | model | -569 | -412 | -409 | -600 | stretch: below -15 at ss |
-| slicers that failed training | model and logic | 0 | 0 | 0 | 0 | 0 |
-| trained codes pe / me / po / mo | logic | 1 / 6 / 7 / -9 | 1 / 7 / 6 / -8 | 2 / 4 / 8 / -11 | 2 / 4 / 8 / -11 |  |
-| ck2 rising to d, min / max (ps) | schematic | 16.4 / 21.2 | 21.3 / 28.1 | 22.8 / 31.5 | 12.5 / 15.4 |  |
+| row | limit | worst figure (corner) | source |
+|---|---|---|---|
+| conditional eye height at the slicer input | at least 40 mVppd | 253.2 mVppd (ss) | schematic |
+| eye width there, at the trained thresholds | at least 0.35 UI | 0.8986 UI (ss_cold) | schematic |
+| slicer resolve time for a 20 mV input | at most 45 ps | 36.02 ps (ss) | schematic |
+| slicer offset after trim, 32 draws of 15 mV sigma a device | at most 10 mV | 4.162 mV (ss) | schematic |
+| slicer offset before trim, same draws | printed | 73.18 mV (ss) | schematic |
+| latency, pad to the ck2 edge | at most 16 UI | 11.95 UI (ss) | schematic |
+| energy, clock buffer included | at most 0.6 pJ/bit at tt | 0.09632 pJ/bit (tt) | schematic |
+| model eye height against the lane's | at most 20 % apart | 3.646 % (ss_cold) | model against schematic |
+| error-rate estimate, log10, 1 mV rms noise and 1 ps rms jitter | stretch: at most -15 | -409.2 (ss) | model |
+| eye height with every wire load doubled | stretch: at least 30 mVppd | 253.1 mVppd (ss, wire_ff 0.3) | schematic |
+| PRBS7 errors / bits compared | 0 / at least 127 | 0 / 160 (every corner) | schematic |
+| slicers that failed training | 0 | 0 (every corner) | RTL trained on the model |
+| logic bench: failed cases / cases run, unknown output bits after reset | 0 / at least 5, 0 | 0 / 13, 0 | RTL in Icarus on the model |
+| DAC step, codes -32 to +31 | at most 3 mV | 2.728 mV (ff) | schematic |
+| DAC reach, smaller of codes +63 and -64 | at least 150 mV | 193.4 mV (ss) | schematic |
+| differential left at the slicer inputs, cal_short high, idle | at most 1 mV | 4.4e-08 mV (tt) | schematic |
+| draws where the logic's trim is more than a code from the transistors' | 0 | 0 (ss and ss_cold) | schematic against RTL on the model |
+| loop slack of the unrolled tap | at least 5 ps | 24.12 ps (ss) | schematic |
+| smallest setup or hold margin, select latch to ck2 | at least 5 ps | 26.9 ps (ss) | schematic |
+| logic layout | | area, cell count, power and slack: see the datasheet's Logic layout section | routed logic |
 
-The block benches give the rest (the same study, or `signoff sim signoff/moori.toml BENCH
---corner C` alone, schematic). The offset bench runs in sign-off at ss 0 and 105 C only.
-
-| figure | bench | tt | ss 0 C | ss 105 C | ff 0 C | limit |
-|---|---|---|---|---|---|---|
-| slicer resolve time, 20 mV beyond the threshold, codes 0, -64, +63 (ps) | slicer | 26.1 | 32.8 | 36.0 | 20.3 | at most 45 at ss |
-| DAC step, codes -32 to +31 (mV per code) | slicer | 2.67 | 2.58 | 2.62 | 2.73 | at most 3.0 |
-| DAC reach, smaller of codes +63 and -64 (mV) | slicer | 198 | 198 | 193 | 199 | at least 150 |
-| smallest setup or hold margin, select latch to ck2 (ps) | timing | 40.1 | 32.3 | 26.9 | 37.3 | at least 5 |
-| loop slack of the unrolled tap (ps) | timing | 33.9 | 27.6 | 24.1 | 39.7 | at least 5 |
-| differential left at the slicer inputs, cal_short high, idle (mV) | frontend | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 | at most 1 |
-| worst offset after trim, 32 draws (mV) | offset | 4.13 | 4.10 | 4.16 | 6.56 | at most 10 at ss |
-| worst offset before trim, same draws (mV) | offset | 74.0 | 74.0 | 73.2 | 74.0 | printed |
-
-The offset bench (`signoff sim signoff/moori.toml offset --corner ss`, schematic) trims 32
-seeded mismatch draws with the calibration's own steps on transistors. The worst residual is
-4.16 mV at ss 105 C and 4.10 mV at ss 0 C against 10 mV, from 74.0 mV before trim, and
-the logic's calibration on the model lands within one code of the transistors in every draw
-at both slow corners. At ff one draw misses by more, an open item in `signoff/pending`.
-The timing bench also gives the unrolled tap's loop slack, 24.1 ps or more at every corner
-against the 5 ps row.
-
-The logic bench (`signoff sim signoff/moori.toml logic`) runs 13 cases in Icarus against the
-model. Twelve pass, and one is a listed miss that stands in `signoff/pending` (h1 larger than
-the cursor). The reset test leaves no output bit unknown.
+The logic bench runs 13 cases in Icarus against the model. One of them is a listed miss that
+stands in `signoff/pending` (h1 larger than the cursor), and the reset test leaves no output bit
+unknown. At ff 0 C, outside the offset rows' corners, one mismatch draw's logic trim lands more
+than a code from the transistors', also an open item in `signoff/pending`.
 
 Nothing analog is drawn, so every net carries an estimated 0.15 fF of wire. `make wire-study`
 runs every bench again with it doubled and writes [doc/wire_load_study.rst](doc/wire_load_study.rst).
@@ -104,14 +92,18 @@ With doubled wire the lane makes no error at any corner, and the smallest eye is
 `make tolerances` runs the lane at ss 105 C and ff 0 C with the transmitter's common mode
 50 mV either side, 20 mVpp of 500 MHz ripple on the supply and a 45 or 55 % clock duty cycle,
 with no error in any run. `make margin-scan` draws the model's bathtubs with the lane's errors
-at shifted phases (below). The datasheet, `doc/datasheet.rst`, names the run behind each
-figure.
+at shifted phases (below).
 
-Not built yet: the logic's OpenROAD flow and its layout fault. The lane bench costs about
-350 CPU s a corner against a goal of 300. `signoff/pending` lists each open item, and CI prints
+Not built yet: the sign-off run of commit 2976598 had no flow for the logic, so its six flow rows
+failed there as pending rows, and the layout fault was not built either. The logic's layout
+figures are given in the datasheet's Logic layout section. In that run the lane bench cost 737 to
+765 CPU s a run against a goal of 300 s. `signoff/pending` lists each open item, and CI prints
 it.
 
-![eye at tt](doc/lane_eye_tt.png)
+The eyes at the slicer input of the trained transistor lane (schematic) at tt, from `make lane`,
+and at ss 105 C, from `make lane CORNER=ss`:
+
+![eye at tt](doc/lane_eye_tt.png) ![eye at ss 105 C](doc/lane_eye_ss.png)
 
 ![margin scan](doc/margin_scan.png)
 
@@ -124,7 +116,7 @@ project's sign-off command. Only a `signoff run` that ends SIGNOFF PASS is signe
 then the verdict is SIGNOFF OPEN, with every open item in `signoff/pending`.
 
 ```
-make lane        # the trained lane at tt; writes its eye plot to doc/lane_eye_tt.png
+make lane        # the trained lane at CORNER (tt by default); writes doc/lane_eye_CORNER.png
 make lint        # Verilator lint and a Yosys read of rx_logic through slang
 make logic       # the logic bench in Icarus
 make check       # pytest, the lint, then signoff run signoff/moori.toml
@@ -135,9 +127,12 @@ make crossed     # block benches and the model at the crossed corners
 ```
 
 `make tables` sweeps the device tables into `build/tables`, `make sizes` prints the first-cut
-sizes from them, and `make channel` writes the channel netlist and its loss plot. The two
-committed plots are generated: `doc/lane_eye_tt.png` by `make lane` and `doc/channel_loss.png`
-by `python -m moori.channel --out build/channel --plot doc/channel_loss.png`. The logic bench's
+sizes from them, and `make channel` writes the channel netlist and its loss plot. The
+committed plots are generated: `doc/lane_eye_tt.png` by `make lane`, `doc/lane_eye_ss.png` by
+`make lane CORNER=ss` and `doc/channel_loss.png` by
+`python -m moori.channel --out build/channel --plot doc/channel_loss.png`. The datasheet's
+results table, `doc/results_table.rst`, is written by `benches/datasheet_table.py` from a
+sign-off run's `report.json` and the rows of `signoff/moori.toml`. The logic bench's
 case files in `tests/cases/logic` are generated by `tests/cases/logic/generate.py`.
 `doc/wire_load_study.rst` is generated by `make wire-study` (`benches/study.py`, after
 `make tolerances`), and `doc/margin_scan.png` by `make margin-scan` (`benches/margin_scan.py`).
