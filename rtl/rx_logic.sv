@@ -52,13 +52,20 @@ module rx_logic #(
   logic [23:0] packing;
   logic [31:0] packed_word;
 
+  // The word clock has a register of its own that drives nothing but clock pins and the port,
+  // because slot[1] also feeds the gearbox's logic. It holds the same value as slot[1] but
+  // toggles on itself, so that synthesis does not merge the two registers.
+  logic word_clock;
+
   always_ff @(negedge ck2 or negedge ck2_reset_n) begin
     if (!ck2_reset_n) begin
       slot <= '0;
+      word_clock <= 1'b0;
       packing <= '0;
       packed_word <= '0;
     end else begin
       slot <= slot + 2'd1;
+      word_clock <= word_clock ^ slot[0];
       case (slot)
         2'd0: packing[7:0] <= d;
         2'd1: packing[15:8] <= d;
@@ -68,8 +75,10 @@ module rx_logic #(
     end
   end
 
-  // The word clock is a flop output, so the flow must declare it a generated clock
-  assign ck_word = slot[1];
+  // The word clock is held low in reset by a gate behind its register. The gate is also where
+  // the flow creates the generated clock, since the tree builder fails on one created on a
+  // register's own output.
+  assign ck_word = word_clock & ck2_reset_n;
 
   // Word domain reset
   logic [1:0] word_reset_sync;
