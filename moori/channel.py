@@ -113,11 +113,11 @@ def _frequencies(f):
     return np.where(f > 0, f, 1e-3)
 
 
-def target_s21(f, skin=None):
+def target_s21(f, skin=None, loss=LOSS_TARGET_DB):
     """S21 between 50 ohm ports of package, stripline and package."""
     f = _frequencies(f)
     s = 2j * math.pi * f
-    p = line_constants(skin if skin is not None else skin_coefficient())
+    p = line_constants(skin if skin is not None else skin_coefficient(loss))
     package_in = _cascade(_abcd_series(s * PACKAGE_L), _abcd_shunt(s * PACKAGE_C))
     package_out = _cascade(_abcd_shunt(s * PACKAGE_C), _abcd_series(s * PACKAGE_L))
     return _s21(_cascade(package_in, _abcd_line(s, p), package_out))
@@ -130,16 +130,16 @@ def loss_db(s21):
 _SKIN = {}
 
 
-def skin_coefficient():
-    """R_s in ohm/(m sqrt(Hz)) that brings the whole channel to LOSS_TARGET_DB at F_REF."""
-    if "value" not in _SKIN:
-        _SKIN["value"] = brentq(lambda r: loss_db(target_s21(F_REF, r))[0] - LOSS_TARGET_DB,
-                                1e-6, 1e-1, xtol=1e-12)
-    return _SKIN["value"]
+def skin_coefficient(loss=LOSS_TARGET_DB):
+    """R_s in ohm/(m sqrt(Hz)) that brings the whole channel to `loss` dB at F_REF."""
+    if loss not in _SKIN:
+        _SKIN[loss] = brentq(lambda r: loss_db(target_s21(F_REF, r))[0] - loss,
+                             1e-6, 1e-1, xtol=1e-12)
+    return _SKIN[loss]
 
 
-def line_delay_inf():
-    p = line_constants(skin_coefficient())
+def line_delay_inf(loss=LOSS_TARGET_DB):
+    p = line_constants(skin_coefficient(loss))
     return LENGTH * math.sqrt(p["l"] * p["c_inf"])
 
 
@@ -151,16 +151,16 @@ def _poles():
     return 2 * math.pi * np.logspace(math.log10(POLE_LOW), math.log10(POLE_HIGH), count)
 
 
-def propagation_loss(f):
+def propagation_loss(f, loss=LOSS_TARGET_DB):
     """The line's propagation exponent with its high-frequency delay and R_dc term taken out."""
     f = _frequencies(f)
     s = 2j * math.pi * f
-    p = line_constants(skin_coefficient())
+    p = line_constants(skin_coefficient(loss))
     gamma = np.sqrt(series_impedance(s, p) * shunt_admittance(s, p)) * LENGTH
-    return gamma - s * line_delay_inf() - p["r_dc"] * LENGTH / (2 * Z0)
+    return gamma - s * line_delay_inf(loss) - p["r_dc"] * LENGTH / (2 * Z0)
 
 
-def fit_ladder():
+def fit_ladder(loss=LOSS_TARGET_DB):
     """Residues r_k >= 0 and a delay term e so that sum r_k s/(s + p_k) + s e matches the loss.
 
     Each series arm carries Z0 times this function as parallel R-L sections and each shunt arm 1/Z0
@@ -174,7 +174,7 @@ def fit_ladder():
     f = np.logspace(math.log10(FIT_LOW), math.log10(FIT_HIGH), 400)
     s = 2j * math.pi * f
     poles = _poles()
-    target = propagation_loss(f)
+    target = propagation_loss(f, loss)
     basis = np.column_stack([s[:, None] / (s[:, None] + poles[None, :]), s * 1e-12])
     weight = 1.0 / np.maximum(np.abs(target), 1e-3)
     a = np.vstack([(basis * weight[:, None]).real, (basis * weight[:, None]).imag])
@@ -188,10 +188,10 @@ def fit_ladder():
                 error=float(np.max(np.abs(fitted - target))))
 
 
-def _elements(residues, poles, extra_delay):
-    p = line_constants(skin_coefficient())
+def _elements(residues, poles, extra_delay, loss=LOSS_TARGET_DB):
+    p = line_constants(skin_coefficient(loss))
     n = SECTIONS
-    tline = line_delay_inf() + extra_delay - n * SECTION_DELAY
+    tline = line_delay_inf(loss) + extra_delay - n * SECTION_DELAY
     if tline <= 0:
         raise ChannelError("the ladder holds more delay than the line")
     series = dict(r=p["r_dc"] * LENGTH / n, l=Z0 * SECTION_DELAY,
@@ -201,30 +201,30 @@ def _elements(residues, poles, extra_delay):
     return dict(series=series, shunt=shunt, sections=n, tline_delay=tline)
 
 
-def _refine_weight(f):
+def _refine_weight(f, loss=LOSS_TARGET_DB):
     # Where the pulse has its energy, with a floor so that the tail's low frequencies still count
-    return np.abs(pulse_spectrum(f) * target_s21(f)) / (0.25 * UI) + 0.05
+    return np.abs(pulse_spectrum(f) * target_s21(f, loss=loss)) / (0.25 * UI) + 0.05
 
 
 _LADDER = {}
 
 
-def ladder_elements():
-    """Element values of one ladder section and the T line's delay.
+def ladder_elements(loss=LOSS_TARGET_DB):
+    """Element values of one ladder section and the T line's delay, for a channel of `loss` dB.
 
     We start from the fit of the propagation loss and then adjust the residues and the delay on the
     S21 of the whole ladder, so that the sections' own lumping error is fitted out as well.
     """
-    if "value" in _LADDER:
-        return _LADDER["value"]
-    fit = fit_ladder()
+    if loss in _LADDER:
+        return _LADDER[loss]
+    fit = fit_ladder(loss)
     poles = fit["poles"]
     f = np.logspace(7, math.log10(25e9), 300)
-    target = target_s21(f)
-    weight = _refine_weight(f)
+    target = target_s21(f, loss=loss)
+    weight = _refine_weight(f, loss)
 
     def error(x):
-        e = _elements(np.exp(x[:-1]), poles, x[-1] * 1e-12)
+        e = _elements(np.exp(x[:-1]), poles, x[-1] * 1e-12, loss)
         r = np.log(ladder_s21(f, e) / target) * weight
         return np.concatenate([r.real, r.imag])
 
@@ -232,10 +232,10 @@ def ladder_elements():
     result = least_squares(error, start, x_scale=1.0, xtol=1e-10, ftol=1e-10)
     if not result.success:
         raise ChannelError(f"the ladder fit did not converge: {result.message}")
-    e = _elements(np.exp(result.x[:-1]), poles, result.x[-1] * 1e-12)
+    e = _elements(np.exp(result.x[:-1]), poles, result.x[-1] * 1e-12, loss)
     e["fit"] = dict(fit, residues=np.exp(result.x[:-1]), extra_delay=result.x[-1] * 1e-12,
                     rms=float(np.sqrt(np.mean(result.fun ** 2))))
-    _LADDER["value"] = e
+    _LADDER[loss] = e
     return e
 
 
@@ -336,10 +336,10 @@ def _side_lines(side, start, end, e):
     return lines
 
 
-def netlist(elements=None):
-    e = elements or ladder_elements()
+def netlist(elements=None, loss=LOSS_TARGET_DB):
+    e = elements or ladder_elements(loss)
     lines = ["* Moori bench channel: 25 cm stripline and package, RLGC ladder and lossless T line",
-             f"* loss {LOSS_TARGET_DB:.1f} dB at {F_REF / 1e9:g} GHz between 50 ohm ports, pads excluded",
+             f"* loss {loss:.1f} dB at {F_REF / 1e9:g} GHz between 50 ohm ports, pads excluded",
              f"* package {PACKAGE_L * 1e9:g} nH series and {PACKAGE_C * 1e12:g} pF shunt at each end",
              f"* {e['sections']} balanced sections of {SECTION_DELAY * 1e12:g} ps,"
              " T line for the rest of the delay",

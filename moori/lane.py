@@ -163,10 +163,11 @@ def block_slice(folder, cells, name):
     return path, ports
 
 
-def channel_netlist(folder):
+def channel_netlist(folder, loss_db=None):
+    """The bench channel, or the same line at another loss in dB at 8 GHz."""
     from moori import channel
     path = Path(folder) / "channel.sp"
-    path.write_text(channel.netlist())
+    path.write_text(channel.netlist() if loss_db is None else channel.netlist(loss=loss_db))
     return path
 
 
@@ -388,16 +389,18 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
                          heights=heights, phases=phases, wrong=wrong)
 
 
-def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM):
+def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
     """The model's parameters from the corner's own block runs, with the seed-1 draw."""
     folder = Path(folder)
-    channel = channel_netlist(folder)
+    channel = channel_netlist(folder, loss_db)
     t, pulse = pulse_response(corner, cells, channel, vcm, folder / "pulse")
     model.write_pulse(folder / "pulse.txt", t, pulse,
                       f"pulse response at {corner.name}, schematic")
     insertion, lead = clock_timing(corner, cells, channel, vcm, folder / "clock")
     cells_folder = split_cells(cells, folder / "cells")
-    slicers = dacstep.slicer_offsets(corner.header, folder / "dac", mismatch.draw(SEED), cells_folder)
+    workers = {} if dac_workers is None else {"workers": dac_workers}
+    slicers = dacstep.slicer_offsets(corner.header, folder / "dac", mismatch.draw(SEED),
+                                     cells_folder, **workers)
     params = model.ModelParams(pulse_t=t, pulse_v=pulse,
                                offset_mv={s: slicers[s]["offset_mv"] for s in SLICERS},
                                step_mv={s: slicers[s]["step_mv"] for s in SLICERS},
@@ -406,11 +409,11 @@ def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM):
     return params, channel, lead
 
 
-def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM):
+def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
     """Block runs, the model, and rx_logic trained on it in Icarus."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    params, channel, lead = block_runs(corner, cells, folder, vcm)
+    params, channel, lead = block_runs(corner, cells, folder, vcm, loss_db, dac_workers)
     phase = model.best_phase(params)
     trained = rtl_sim.train(params, folder / "train", seed=SEED, phase_s=phase)
     codes = {s: int(trained["codes"][s]) for s in SLICERS}
@@ -435,14 +438,14 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM):
     return figures, dict(params=params, channel=channel, lead=lead, phase=phase, codes=codes)
 
 
-def run_lane(corner, cells, folder, stress=NOMINAL):
+def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=None):
     """The model bench, then the transistor lane with the trained codes and the same draw.
 
     A phase shift moves the slicers' clock against the data after training, and the bit
     comparison and the eye follow the shifted sampling instant.
     """
     folder = Path(folder).resolve()
-    figures, trained = run_model(corner, cells, folder, stress.common_mode_v)
+    figures, trained = run_model(corner, cells, folder, stress.common_mode_v, loss_db, dac_workers)
     params, phase, codes = trained["params"], trained["phase"], trained["codes"]
     thresholds = {s: params.threshold_mv(s, codes[s]) * 1e-3 for s in SLICERS}
 
