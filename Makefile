@@ -36,7 +36,9 @@ test: venv tables channel
 signoff: venv
 	signoff run signoff/moori.toml
 
-check: test lint signoff
+# The tests and the lint run beside the sign-off run, one line of output at a time
+check:
+	$(MAKE) --no-print-directory -j3 -Oline test lint signoff
 
 clean:
 	rm -rf build
@@ -61,6 +63,30 @@ crossed: venv
 # the logic bench: cases in Icarus against the model
 logic: venv
 	$(PY) benches/logic.py
+
+# bring-up trace of the logic on the model at tt; the plot goes to doc/
+training-trace: venv
+	$(PY) benches/training_trace.py --folder build/trace/train_tt --out doc/training_trace.png
+
+# rx_logic through the stock ORFS flow, timed at the slow, fast and typical corners; then the
+# routed layout as a PNG, drawn by KLayout from the flow's GDS
+PYTHON_EXE ?= python3
+
+.PHONY: flow layout-png datasheet-table training-trace channel-reach
+
+flow: venv
+	$(PY) benches/flow.py --folder build/flow/run
+
+layout-png:
+	$(PYTHON_EXE) flow/layout_png.py build/flow/run doc/rx_logic_layout.png
+
+# the channel loss at which the model's eye at ss falls to 40 mVppd, with one transistor lane
+channel-reach: venv
+	$(PY) benches/channel_reach.py --jobs 2
+
+# the datasheet's results table from a sign-off report; RUN names the run in the table
+datasheet-table: venv
+	$(PY) benches/datasheet_table.py build/signoff/moori/report.json --run "$(RUN)"
 
 # Wire-load study, tolerance runs and margin scan, outside CI. JOBS runs go at once, each one
 # ngspice process. The study's page also shows the tolerance runs, so they come first.

@@ -738,8 +738,9 @@ sweeps one code on all four slicers, scoring each slicer only on bits whose prev
 bit selects it. Each DAC code is the saturating sum of its trim and h1 code. With the default
 counts a bring-up takes about 4,000 words (8 us).
 
-The ports are listed below. ck_word is ck2 divided by four in flops clocked on ck2's falling
-edge, and the flow declares it a generated clock. Every output in the ck_word domain comes from a flop
+The ports are listed below. ck_word is ck2 divided by four in a register of its own, clocked on
+ck2's falling edge, and it leaves through a gate that holds it low in reset. The flow declares it
+a generated clock on that gate. Every output in the ck_word domain comes from a flop
 clocked by ck_word's rising edge, either directly or through the override select (the codes)
 or an OR of four flags (cal_fail, h1_fail).
 
@@ -998,3 +999,114 @@ by phase and class, register access and a reset test that fails on any unknown o
 12 pass in ``signoff sim signoff/moori.toml logic``. A case with h1 larger than the cursor
 (h0 40, h1 70 mV) trains 23 codes off without a flag, because the coarse step locks onto the
 pattern one UI late. It stays in the bench as a listed miss. The channel's h1 is 7 to 13 mV.
+
+The figure below traces one bring-up in Icarus against the model at tt (the tt case file, seed
+1, PRBS7), from ``make training-trace`` (``benches/training_trace.py``). Calibration trims each
+slicer in turn while the other phase is parked at a rail, the coarse search sweeps +c and -c
+from the trims, and after the lock the fine search sweeps every slicer and leaves the codes at
++1, +6, +7 and -10, the model's centre, 3968 words after the start.
+
+.. image:: training_trace.png
+
+Logic layout
+------------
+
+``rx_logic`` goes through the stock OpenROAD flow for ASAP7 (``$FLOW_HOME``) by one script,
+``flow/run.sh``, which runs the flow to its end with ``flow/config.mk`` and then times the
+routed layout with its extracted parasitics in one OpenROAD session a corner (``flow/sta.tcl``:
+slow, fast and typical Liberty, each alone, with the same SDC). Synthesis maps at the slow
+corner, and timing repair sees the slow and fast corners together with 10 ps of hold margin.
+Timing is repaired once the clock tree is built, after the SDC is read again, because the
+register port's budgets count from the tree's arrival at the ck_word port. The flow bench
+(``benches/flow.py``, ``signoff sim signoff/moori.toml flow``) prints the figures below from the
+flow's own reports and fails when one is missing or can't be read.
+
+The SDC (``flow/rx_logic.sdc``, in ps and fF) holds these constraints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - what
+     - constraint
+     - reason
+   * - ck2
+     - 500 ps clock at the ck2 port
+     - the demux's 2 GHz word clock
+   * - ck_word
+     - generated from ck2, edges 2, 6 and 10 (2000 ps), on the gate behind its register
+     - the gearbox divides ck2 by four on falling edges
+   * - d
+     - input delay 12.5 ps (min) and 31.5 ps (max) from ck2's rising edge at the port
+     - the transistor lane's ck2-to-d delays at ff and at ss 105 C (review S1); the tree's
+       latency to the falling-edge capture flops is added by the propagated clock
+   * - packed_word to rx_word
+     - setup multicycle 2 and hold multicycle 2, both from the launch clock
+     - the gearbox loads the packed word two ck2 periods before ck_word takes it, and the
+       next word leaves a ck2 period after that capture
+   * - register port
+     - 800 ps outside (40 % of the word period), from ck_word at the port
+     - the host runs on the forwarded ck_word
+   * - DAC codes and cal_short
+     - at most 2000 ps, no hold check
+     - static analog inputs, trained codes settle for several words before they count
+   * - rst_n
+     - at most 500 ps to the synchronisers, no hold check
+     - asynchronous assertion, synchronised release in each domain
+   * - derate
+     - 0.95 early and 1.05 late on cell and net delays
+     - 5 % on-chip variation at every corner
+
+The figures below come from the routed logic, in a run of ``signoff sim signoff/moori.toml
+flow`` on this revision that took 2532 CPU s and 11 minutes on 8 cores. The kit's slow corner is
+SS at 0.63 V and 100 C, and its fast corner FF at 0.77 V and 25 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - limit
+   * - worst setup slack
+     - 84.3 ps
+     - 192.4 ps
+     - at least 0
+   * - worst hold slack
+     - 49.1 ps
+     - 13.5 ps
+     - at least 0
+   * - detailed router violations
+     - 0
+     -
+     - 0
+   * - on-chip-variation derate
+     - 5 %
+     - 5 %
+     - at least 5 %
+
+The routed logic holds 7816 standard cells (fill and tap cells left out) in 990 um² of
+cell area, 40 % of its core. Its power at the typical corner is 3.25 mW, with ck2 at
+2 GHz, ck_word at 500 MHz, d at an activity of 0.5 and every other input at OpenSTA's default
+activity, so it is an estimate. The flow's ``make lvs`` fails as installed, so no LVS
+was run on the logic, and no DRC was run beyond the detailed router's own check. The layout
+below is drawn by KLayout from the flow's GDS (``make flow layout-png``; M2 blue, M3 red, M4
+green, M5 orange, M6 purple).
+
+.. image:: rx_logic_layout.png
+
+The layout fault (``tests/faults/flow_router_iterations_capped.patch``) sets the detailed
+router's last iteration to 1, a setting for looking at a routing problem quickly. The router then
+stops after its first route and one repair pass with violations left, and the
+``flow_violations`` row fails.
+
+Beyond the specification
+------------------------
+
+The channel's loss can grow well past the specification's 14 dB at 8 GHz. At ss 105 C the
+model's eye falls to 40 mVppd at 28.1 dB, and one transistor lane at 28 dB confirms it
+(``benches/channel_reach.py``, ``make channel-reach``). The table and plot are generated by
+that bench.
+
+.. include:: channel_reach.rst
+
+.. image:: channel_reach.png

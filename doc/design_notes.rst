@@ -406,3 +406,72 @@ The first DAC fault crashed the slicer bench at ss 0 C
    145.9 mV at tt, but at ss 0 C the slicer deck lost its operating point ("timestep too
    small"), and a crash is no catch. With both bit-5 units at two fins the deck converges at
    every corner and the reach falls to 132.2 to 137.8 mV.
+
+Logic flow
+----------
+
+The runs named here are ``flow/run.sh`` runs of the stock ORFS flow for ASAP7 on ``rx_logic``.
+
+The word clock was also gearbox data
+   ``ck_word`` was ``slot[1]`` of the gearbox counter, so the net that the word clock was
+   created on also fed the counter's adder, and the timer saw clock-as-data paths into the ck2
+   domain (2.0 ns arrival on an unbuffered net at synthesis). The word clock now has its own
+   register, which toggles on itself and drives nothing but clock pins and the port. A copy
+   written as ``slot[1] ^ slot[0]`` with a keep attribute was still merged with ``slot[1]`` by
+   synthesis, and the toggle form was not.
+
+The tree builder crashed on the word clock
+   With the generated clock on the inverter behind the register's QN, clock tree synthesis
+   ended in signal 11. The flow clones clock inverters next to their loads before it builds
+   the tree, and the clock's own pin was cloned away. On QN itself it crashed too. The word
+   clock now leaves through a gate that holds it low in reset (``word_clock & ck2_reset_n``),
+   and the clock is created on that gate.
+
+The word clock's tree was never built
+   Placement buffers every output port, and with the buffer on ``ck_word`` the tree builder
+   skipped the word clock's net as already buffered (CTS-0105), so one NOR2x1 drove 817 clock
+   pins in 3.4 ns and post-tree repair met -3.2 ns that it could not fix. A pre-tree hook
+   (``flow/pre_cts.tcl``) removes that buffer, and the tree now drives the port.
+
+The gearbox crossing was checked for hold at the capture edge
+   The timer checked ``packed_word`` into ``rx_word`` for hold on the edge that takes the word,
+   against the word clock's divider and tree latency, and met -415 ps at the slow corner. Hold
+   repair put in 685 buffers and still left -274 ps. The gearbox loads ``packed_word`` only on
+   the edge where ``ck_word`` falls, two ck2 periods before the capture, so the SDC gives that
+   path a setup multicycle of 2 and moves its hold check one ck2 period past the capture
+   (``-start``). The slow corner's worst hold slack of that path is then 93 ps before repair.
+
+The register port's hold counted from the ideal clock edge
+   The host runs on ``ck_word`` as it leaves the block, some 320 ps after ck2 at the slow
+   corner, while the port budgets counted from the clock's ideal edge. The budgets now count
+   from the clock at the ``ck_word`` port (``-reference_pin``). The leaf registers sit about
+   180 ps later than the port, so hold repair delays the register inputs (263 buffers at the
+   slow and fast corners together).
+
+Reports redirected with ``>>`` stopped the timing session
+   ``report_units`` takes no redirection (STA-0564), so the per-corner session's report is
+   its own output, written by ``flow/run.sh``.
+
+The detailed router sets the flow's cost
+   The flow took 21 minutes and 55 CPU minutes with four threads on a loaded machine. The
+   detailed router alone took 36 CPU minutes, 13 and 15 of them in its first two iterations
+   (1653 and then 167 violations, end-of-line keep-outs on M2 above all). Three attempts were
+   recorded to cut it. A core of 35 % and a placement density of 0.5 in place of 45 % and 0.6
+   gave the same first iteration (13 CPU minutes, 1730 violations). Padding each cell by a site
+   (two while placing) cut the router's pin access from 54 to 79 s to 8 s, but its first
+   iteration still took 15 CPU minutes (1614 violations). Leaving out the flow's stage reports
+   and IR-drop analysis saved a few seconds a stage. The flow now takes about 11 minutes and
+   2532 CPU s with eight threads on an idle machine (``signoff sim signoff/moori.toml flow``). The layout fault stops the router after two passes, which
+   still cost 31 CPU minutes, so the fault's run costs about as much as the row's. CI runs both,
+   and with the tests moved beside the sign-off run it still passes 30 minutes
+   (``ci_time`` in ``signoff/pending``).
+
+Netlist reading
+---------------
+
+A continuation after a comment was lost
+   The block-run and timing benches joined a ``+`` line to the line directly above it, so a
+   continuation after a comment or a blank line went into the comment and its nodes or
+   parameters were dropped without an error. One joiner (``moori.spice.logical_lines``) now
+   joins the last statement above, as ngspice does, and a continuation with nothing above it
+   is an error. No circuit had the pattern, so no figure changed.

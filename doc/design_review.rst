@@ -3,11 +3,10 @@ Design review
 
 The plan was reviewed against the specification before design work (findings R1 to R8), a
 second reading of the plan added five cases (S1 to S5), a review of the first transistor
-lane added seven more (L1 to L7), and the wire-load study and margin work added W1 to W9.
+lane added seven more (L1 to L7), the wire-load study and margin work added W1 to W9, and the
+logic's flow added F1 to F6.
 These tables keep each finding with its failing case, its severity, the fix and the test or
-run that covers it. Where the part that would cover a finding is not built yet, the row says
-so and names the bench that will cover it. Every part not built yet also stands in
-``signoff/pending``.
+run that covers it. A finding that stays open stands in ``signoff/pending`` with its reason.
 
 First review
 ------------
@@ -111,9 +110,10 @@ Second review
      - The gearbox captures d on the falling edge of ck2, and the flow is constrained with
        the ck2-to-d delays measured on the transistor lane at ss and ff.
      - ``rx_logic`` captures d on ck2's falling edge, and the timing bench gives the margin
-       from d to that edge (222 ps or more). The lane prints the ck2-to-d delays that the
-       flow's constraints need (12.5 to 31.5 ps over the corners). The flow is not built yet
-       (pending row ``review_s1_gearbox_edge``).
+       from d to that edge (222 ps or more). The lane prints the ck2-to-d delays (12.5 to
+       31.5 ps over the corners), which are d's input delays in ``flow/rx_logic.sdc``. The flow
+       bench times them on the routed logic at the slow and fast corners (rows
+       ``flow_setup_slow`` to ``flow_hold_fast``).
    * - S2
      - A coarse h1 code whose output is stuck at 0 passes the self-synchronising check, so the
        search can centre on a stuck run.
@@ -313,3 +313,61 @@ review of the margins found W1 to W9.
      - outside the offset rows' corners, risks offset_after_trim at ff
      - Not fixed. A longer settling wait in the bench costs a third more CPU at every corner.
      - Wire-load study, offset bench at ff. Pending row ``offset_bench_ff_settling``.
+
+Logic flow
+----------
+
+Taking ``rx_logic`` through the stock OpenROAD flow changed the word clock's structure in the
+RTL and added constraints. These findings were met on the way, each with a failing run of
+``flow/run.sh`` (``doc/design_notes.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - ck_word was ``slot[1]``, which also fed the gearbox counter, so the word clock's net
+       carried data into the ck2 domain.
+     - blocks the flow
+     - A register of its own for the word clock, toggling on itself so that synthesis does not
+       merge it with ``slot[1]``.
+     - Logic bench (13 cases, unchanged results) and the flow bench.
+   * - F2
+     - Clock tree synthesis crashed with the generated clock on the inverter behind the
+       register, and on the register's QN, once the flow cloned clock inverters.
+     - blocks the flow
+     - ck_word leaves through a gate that holds it low in reset, and the clock is created on
+       that gate.
+     - Flow bench: the flow runs to its end.
+   * - F3
+     - Placement's buffer on the ck_word port made the tree builder skip the word clock, so one
+       gate drove 817 clock pins in 3.4 ns.
+     - blocks setup at the slow corner
+     - ``flow/pre_cts.tcl`` removes that buffer before the tree is built.
+     - Flow bench, ``flow_setup_slow``.
+   * - F4
+     - The packed word's hold into ``rx_word`` was checked at the capture edge, -415 ps at the
+       slow corner, and 685 hold buffers left -274 ps.
+     - blocks hold
+     - Setup and hold multicycles of 2 from the launch clock, from the gearbox's loading
+       order.
+     - Flow bench, ``flow_hold_slow`` and ``flow_hold_fast``.
+   * - F5
+     - The register port's budgets counted from the ideal clock edge, while the host's clock is
+       ck_word at the port, about 320 ps later at the slow corner.
+     - risks the host interface
+     - Budgets count from ck_word at its port (``-reference_pin``), and hold repair delays the
+       inputs.
+     - Flow bench, ``flow_hold_fast``.
+   * - F6
+     - The flow costs 2532 CPU s, most of it in the detailed router, against the plan's 300 s,
+       and CI runs it twice (the rows and the layout fault), so CI passes 30 minutes.
+     - CI time
+     - Pin access was cut to seconds by padding the cells. The router's first two passes set
+       the cost and were not cut (``doc/design_notes.rst``).
+     - Flow bench time in the sign-off run. Pending row ``ci_time``.

@@ -47,8 +47,8 @@ with junction areas and estimated wire loads.
 
 ## Results
 
-Each figure below is the worst over its row's corners in the sign-off run of commit 2976598,
-made on a clean clone, which ended SIGNOFF OPEN with only the logic's flow rows failed, as
+Each figure below, the routed logic's aside, is the worst over its row's corners in the sign-off
+run of commit 2976598, made on a clean clone, which ended SIGNOFF OPEN with only the logic's flow rows failed, as
 pending rows. The schematic figures come from ngspice on the ASAP7 models, with junction areas
 on every device and 0.15 fF of wire on every net. Each corner's lane first runs its own block
 runs (the pulse response, the clock insertion delay, and each slicer's offset and DAC step with
@@ -79,7 +79,9 @@ lane at each corner, and the block figures behind them.
 | draws where the logic's trim is more than a code from the transistors' | 0 | 0 (ss and ss_cold) | schematic against RTL on the model |
 | loop slack of the unrolled tap | at least 5 ps | 24.12 ps (ss) | schematic |
 | smallest setup or hold margin, select latch to ck2 | at least 5 ps | 26.9 ps (ss) | schematic |
-| logic layout | | area, cell count, power and slack: see the datasheet's Logic layout section | routed logic |
+| worst setup / hold slack of the routed logic, 5 % derate, slow corner | at least 0 ns | 84.3 / 49.1 ps | routed logic |
+| worst setup / hold slack of the routed logic, 5 % derate, fast corner | at least 0 ns | 192.4 / 13.5 ps | routed logic |
+| detailed router violations, derate applied | 0, at least 5 % | 0, 5 % | routed logic |
 
 The logic bench runs 13 cases in Icarus against the model. One of them is a listed miss that
 stands in `signoff/pending` (h1 larger than the cursor), and the reset test leaves no output bit
@@ -94,11 +96,15 @@ With doubled wire the lane makes no error at any corner, and the smallest eye is
 with no error in any run. `make margin-scan` draws the model's bathtubs with the lane's errors
 at shifted phases (below).
 
-Not built yet: the sign-off run of commit 2976598 had no flow for the logic, so its six flow rows
-failed there as pending rows, and the layout fault was not built either. The logic's layout
-figures are given in the datasheet's Logic layout section. In that run the lane bench cost 737 to
-765 CPU s a run against a goal of 300 s. `signoff/pending` lists each open item, and CI prints
-it.
+The routed logic's figures come from the flow bench (`signoff sim signoff/moori.toml flow` on this revision), which takes
+`rx_logic` through the stock OpenROAD flow for ASAP7 and times the routed layout at the slow
+and fast corners, one at a time. It holds 7816 standard cells in 990 um² and draws an
+estimated 3.25 mW at the typical corner. The datasheet's Logic layout section gives its
+constraints. The sign-off run of commit 2976598 had no flow yet, so the flow rows failed there
+as pending rows. Beyond the specification, the model's eye at ss 105 C falls to 40 mVppd at a
+channel loss of 28.1 dB at 8 GHz, and one transistor lane at 28 dB confirms it with no error in
+160 bits (`make channel-reach`). `signoff/pending` lists each open item, among them the lane's
+cost against its 300 CPU s goal and CI's time against 30 minutes, and CI prints it.
 
 The eyes at the slicer input of the trained transistor lane (schematic) at tt, from `make lane`,
 and at ss 105 C, from `make lane CORNER=ss`:
@@ -110,16 +116,21 @@ and at ss 105 C, from `make lane CORNER=ss`:
 ## Tools and use
 
 The project needs ngspice 45 with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, Icarus
-Verilog 13, Verilator, Yosys with its built-in `read_slang`, Python 3 with numpy, scipy,
-matplotlib, pytest and cocotb (installed into `build/venv` by make), and `signoff`, the
-project's sign-off command. Only a `signoff run` that ends SIGNOFF PASS is signed off. Until
+Verilog 13, Verilator, Yosys with its built-in `read_slang`, OpenROAD with the OpenROAD flow
+scripts and their asap7 platform under `$FLOW_HOME`, KLayout's Python module for the layout
+plot, Python 3 with numpy, scipy, matplotlib, pytest and cocotb (installed into `build/venv` by
+make), and `signoff`, the project's sign-off command. Only a `signoff run` that ends SIGNOFF PASS is signed off. Until
 then the verdict is SIGNOFF OPEN, with every open item in `signoff/pending`.
 
 ```
 make lane        # the trained lane at CORNER (tt by default); writes doc/lane_eye_CORNER.png
 make lint        # Verilator lint and a Yosys read of rx_logic through slang
 make logic       # the logic bench in Icarus
-make check       # pytest, the lint, then signoff run signoff/moori.toml
+make flow        # rx_logic through the stock OpenROAD flow, timed at slow, fast and typical
+make layout-png  # the routed logic as doc/rx_logic_layout.png, from the flow's GDS (PYTHON_EXE)
+make training-trace  # one bring-up on the model at tt; writes doc/training_trace.png
+make channel-reach   # the channel loss at which the eye at ss falls to 40 mVppd
+make check       # pytest and the lint beside signoff run signoff/moori.toml
 make tolerances  # lane runs off nominal at ss and ff, into build/study/tolerances.json
 make wire-study  # every bench at both wire loads; writes doc/wire_load_study.rst
 make margin-scan # model bathtubs and shifted-phase lanes; writes doc/margin_scan.png
@@ -131,8 +142,11 @@ sizes from them, and `make channel` writes the channel netlist and its loss plot
 committed plots are generated: `doc/lane_eye_tt.png` by `make lane`, `doc/lane_eye_ss.png` by
 `make lane CORNER=ss` and `doc/channel_loss.png` by
 `python -m moori.channel --out build/channel --plot doc/channel_loss.png`. The datasheet's
-results table, `doc/results_table.rst`, is written by `benches/datasheet_table.py` from a
-sign-off run's `report.json` and the rows of `signoff/moori.toml`. The logic bench's
+results table, `doc/results_table.rst`, is written by `benches/datasheet_table.py` (`make
+datasheet-table RUN="..."`) from a sign-off run's `report.json` and the rows of
+`signoff/moori.toml`. `doc/rx_logic_layout.png` is drawn by `make layout-png` after `make flow`,
+`doc/training_trace.png` by `make training-trace`, and `doc/channel_reach.png` and
+`doc/channel_reach.rst` by `make channel-reach`. The logic bench's
 case files in `tests/cases/logic` are generated by `tests/cases/logic/generate.py`.
 `doc/wire_load_study.rst` is generated by `make wire-study` (`benches/study.py`, after
 `make tolerances`), and `doc/margin_scan.png` by `make margin-scan` (`benches/margin_scan.py`).
