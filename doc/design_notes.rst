@@ -452,6 +452,13 @@ Reports redirected with ``>>`` stopped the timing session
    ``report_units`` takes no redirection (STA-0564), so the per-corner session's report is
    its own output, written by ``flow/run.sh``.
 
+The flow stopped at once under ``make check``
+   With the tests moved beside the sign-off run, ``make check`` runs its targets with ``-j3``,
+   and the jobserver and flags in ``MAKEFLAGS`` reached the flow's own make through the bench.
+   Its steps then ran at once and it stopped at floorplan ("No rule to make target
+   2_1_floorplan.sdc") on the first clean-clone CI run. ``flow/run.sh`` now clears the parent
+   make's flags before it calls the flow.
+
 The detailed router sets the flow's cost
    The flow took 21 minutes and 55 CPU minutes with four threads on a loaded machine. The
    detailed router alone took 36 CPU minutes, 13 and 15 of them in its first two iterations

@@ -5,6 +5,8 @@ set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$(mkdir -p "$1" && cd "$1" && pwd)"
 
+# The flow's make runs one step at a time; a parent make's jobserver and flags must not reach it
+unset MAKEFLAGS MFLAGS MAKELEVEL
 export MOORI_ROOT="$root"
 orfs=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk"
       WORK_HOME="$work" NUM_CORES="${FLOW_THREADS:-8}")

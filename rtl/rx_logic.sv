@@ -52,9 +52,9 @@ module rx_logic #(
   logic [23:0] packing;
   logic [31:0] packed_word;
 
-  // The word clock has a register of its own that drives nothing but clock pins and the port,
-  // because slot[1] also feeds the gearbox's logic. It holds the same value as slot[1] but
-  // toggles on itself, so that synthesis does not merge the two registers.
+  // The word clock has a register of its own, which drives nothing but its own toggle, clock pins
+  // and the port, because slot[1] also feeds the gearbox's logic. It holds the same value as
+  // slot[1] but toggles on itself, so that synthesis does not merge the two registers.
   logic word_clock;
 
   always_ff @(negedge ck2 or negedge ck2_reset_n) begin
