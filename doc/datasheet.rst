@@ -1057,8 +1057,9 @@ The SDC (``flow/rx_logic.sdc``, in ps and fF) holds these constraints:
      - 5 % on-chip variation at every corner
 
 The figures below come from the routed logic, in a run of ``signoff sim signoff/moori.toml
-flow`` on this revision that took 2532 CPU s and 11 minutes on 8 cores. The kit's slow corner is
-SS at 0.63 V and 100 C, and its fast corner FF at 0.77 V and 25 C.
+flow`` on this revision that took 2532 CPU s and 11 minutes on 8 cores. The clean-clone sign-off
+run of commit d3a1b71 gave the same figures. The kit's slow corner is SS at 0.63 V and 100 C,
+and its fast corner FF at 0.77 V and 25 C.
 
 .. list-table::
    :header-rows: 1
@@ -1096,8 +1097,8 @@ green, M5 orange, M6 purple).
 
 The layout fault (``tests/faults/flow_router_iterations_capped.patch``) sets the detailed
 router's last iteration to 1, a setting for looking at a routing problem quickly. The router then
-stops after its first route and one repair pass with violations left, and the
-``flow_violations`` row fails.
+stops after its first route and one repair pass with violations left, 95 of them in the
+clean-clone sign-off run of commit d3a1b71, and the ``flow_violations`` row fails.
 
 Beyond the specification
 ------------------------

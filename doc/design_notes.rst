@@ -470,8 +470,9 @@ The detailed router sets the flow's cost
    and IR-drop analysis saved a few seconds a stage. The flow now takes about 11 minutes and
    2532 CPU s with eight threads on an idle machine (``signoff sim signoff/moori.toml flow``). The layout fault stops the router after two passes, which
    still cost 31 CPU minutes, so the fault's run costs about as much as the row's. CI runs both,
-   and with the tests moved beside the sign-off run it still passes 30 minutes
-   (``ci_time`` in ``signoff/pending``).
+   and with the tests moved beside the sign-off run it took 41.6 minutes on a clean clone of
+   commit d3a1b71 (spec checks 1657 s, faults 820 s), an open item (``ci_time`` in
+   ``signoff/pending``).
 
 Netlist reading
 ---------------

@@ -366,7 +366,8 @@ RTL and added constraints. These findings were met on the way, each with a faili
      - Flow bench, ``flow_hold_fast``.
    * - F6
      - The flow costs 2532 CPU s, most of it in the detailed router, against the plan's 300 s,
-       and CI runs it twice (the rows and the layout fault), so CI passes 30 minutes.
+       and CI runs it twice (the rows and the layout fault), so CI took 41.6 minutes on a clean
+       clone of commit d3a1b71.
      - CI time
      - Pin access was cut to seconds by padding the cells. The router's first two passes set
        the cost and were not cut (``doc/design_notes.rst``).
