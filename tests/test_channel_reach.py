@@ -1,9 +1,9 @@
-import importlib.util
 import json
 import tempfile
 from pathlib import Path
 
 import pytest
+from conftest import load_bench
 
 from moori import channel, lane
 
@@ -12,11 +12,7 @@ RUNS = ROOT / "build" / "reach" / "tests"
 
 
 def load_reach():
-    path = ROOT / "benches" / "channel_reach.py"
-    spec = importlib.util.spec_from_file_location("channel_reach", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("channel_reach")
 
 
 reach = load_reach()

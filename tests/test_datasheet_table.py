@@ -1,8 +1,8 @@
-import importlib.util
 import json
 from pathlib import Path
 
 import pytest
+from conftest import load_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -10,11 +10,7 @@ CONFIG = "signoff/small.toml"
 
 
 def load_generator():
-    path = ROOT / "benches" / "datasheet_table.py"
-    spec = importlib.util.spec_from_file_location("datasheet_table", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("datasheet_table")
 
 
 table = load_generator()

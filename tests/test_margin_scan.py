@@ -1,8 +1,8 @@
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import load_bench
 
 from moori import model, study
 from moori.model import ModelParams
@@ -14,11 +14,7 @@ SLICERS = ("pe", "me", "po", "mo")
 
 
 def load_scan():
-    path = ROOT / "benches" / "margin_scan.py"
-    spec = importlib.util.spec_from_file_location("margin_scan", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("margin_scan")
 
 
 # Which shifts to run next
