@@ -18,6 +18,11 @@ PLUS = {"pe": True, "me": False, "po": True, "mo": False}
 CODES = np.arange(-64, 64)
 PHASE_STEP = 0.1e-12
 PATTERNS = ("prbs7", "prbs31", "zeros")
+IDLE_LEVELS = ("zero", "low")
+
+# Share of the far end's signal that still reaches the slicers with cal_short high. The figure
+# is the front-end bench's measured leak ratio.
+CAL_LEAK = 0.0
 
 
 class ModelError(ValueError):
@@ -103,6 +108,7 @@ class ModelParams:
     corner: str = "tt"
     measured_noise_mv: float | None = None
     source: str = ""
+    cal_leak: float = CAL_LEAK
 
     def __post_init__(self):
         self.pulse_t, self.pulse_v = _check_pulse(self.pulse_t, self.pulse_v, "pulse")
@@ -119,6 +125,9 @@ class ModelParams:
             if name != "clock_delay_s" and value < 0:
                 raise ModelError(f"{name} = {value} is negative")
             setattr(self, name, float(value))
+        if not _is_number(self.cal_leak) or not 0 <= self.cal_leak <= 1:
+            raise ModelError(f"cal_leak = {self.cal_leak!r} is not a fraction from 0 to 1")
+        self.cal_leak = float(self.cal_leak)
         self.corner = str(self.corner)
         self.source = str(self.source)
 
@@ -128,7 +137,7 @@ class ModelParams:
     def to_json(self, path):
         data = {"corner": self.corner, "source": self.source, "clock_delay_s": self.clock_delay_s,
                 "noise_mv": self.noise_mv, "jitter_ps": self.jitter_ps,
-                "measured_noise_mv": self.measured_noise_mv,
+                "measured_noise_mv": self.measured_noise_mv, "cal_leak": self.cal_leak,
                 "offset_mv": self.offset_mv, "step_mv": self.step_mv,
                 "pulse_t": self.pulse_t.tolist(), "pulse_v": self.pulse_v.tolist()}
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
@@ -147,7 +156,8 @@ class ModelParams:
             raise ModelError(f"parameter file {path} does not hold an object")
 
         allowed = {"corner", "source", "clock_delay_s", "noise_mv", "jitter_ps",
-                   "measured_noise_mv", "offset_mv", "step_mv", "pulse_t", "pulse_v", "pulse_file"}
+                   "measured_noise_mv", "cal_leak", "offset_mv", "step_mv", "pulse_t", "pulse_v",
+                   "pulse_file"}
         unknown = set(data) - allowed
         if unknown:
             raise ModelError(f"parameter file {path} has unknown keys {sorted(unknown)}")
@@ -271,9 +281,11 @@ def periodic_levels(k, h, bits):
     return np.asarray(h) @ pattern_matrix(k, bits)
 
 
-def superposition_levels(k, h):
-    """{previous bit: (lowest 1, highest 0)} in mV over the PRBS7 sequence."""
+def superposition_levels(k, h, inverted=False):
+    """{previous bit: (lowest 1, highest 0)} in mV over the PRBS7 sequence, or its complement."""
     bits = prbs7(127)
+    if inverted:
+        bits = 1 - bits
     levels = periodic_levels(k, h, bits)
     cursor = np.arange(128) * UI
     wrapped = np.concatenate([[bits[-1]], bits])
@@ -286,14 +298,15 @@ def superposition_levels(k, h):
     return out
 
 
-def class_levels(params, phase_s, pattern="prbs7"):
+def class_levels(params, phase_s, pattern="prbs7", inverted=False):
     """Lowest 1 and highest 0 for each previous bit at one phase.
 
-    PRBS31 holds every pattern of up to 31 bits, so its bound is taken as peak distortion.
+    PRBS31 holds every pattern of up to 31 bits, so its bound is taken as peak distortion. A
+    channel with P and N swapped carries the complement of the pattern to the slicers.
     """
     k, h = taps(params.pulse_t, params.pulse_v, phase_s)
     if pattern == "prbs7":
-        return superposition_levels(k, h)
+        return superposition_levels(k, h, inverted)
     if pattern in ("worst", "prbs31"):
         return pd_levels(k, h)
     raise ValueError(f"no error-free range for pattern {pattern!r}")
@@ -301,14 +314,14 @@ def class_levels(params, phase_s, pattern="prbs7"):
 
 # Ideal thresholds
 
-def error_free_codes(params, phase_s=None, pattern="prbs7"):
+def error_free_codes(params, phase_s=None, pattern="prbs7", inverted=False):
     """Noise-free error-free codes of each slicer with the select live.
 
     The +h1 slicers see the bits after a 1 and the -h1 slicers the bits after a 0. The run is
     kept to the DAC's codes and centred on what is left of it, and `cut` says a rail cut it.
     """
     phase_s = best_phase(params) if phase_s is None else phase_s
-    levels = class_levels(params, phase_s, pattern)
+    levels = class_levels(params, phase_s, pattern, inverted)
     out = {}
     for s in SLICERS:
         lowest_one, highest_zero = levels[1 if PLUS[s] else 0]
@@ -329,9 +342,9 @@ def error_free_codes(params, phase_s=None, pattern="prbs7"):
     return out
 
 
-def ideal_codes(params, phase_s=None, pattern="prbs7"):
+def ideal_codes(params, phase_s=None, pattern="prbs7", inverted=False):
     """Centre code of each slicer's error-free run."""
-    found = error_free_codes(params, phase_s, pattern)
+    found = error_free_codes(params, phase_s, pattern, inverted)
     empty = [s for s in SLICERS if found[s]["code"] is None]
     if empty:
         raise ModelError(f"no error-free code for {', '.join(empty)}")
@@ -552,12 +565,17 @@ class AnalogSide:
     """Demux words from the superposed pulse, seeded noise and jitter, and each slicer's code.
 
     Received bit n is the decision on sent_bits[n + lag_bits], and aligned_sent holds the sent
-    bits in step with every bit returned so far.
+    bits in step with every bit returned so far. The transmitter sends throughout, and with
+    cal_short high the slicers see params.cal_leak times the signal plus the noise. It sends no
+    transitions over the received words [idle_from, idle_until), either at zero differential
+    (idle "zero") or as a static 0 (idle "low"), and those sent bits read as 0. With swapped
+    set, P and N are crossed on the board, so every level at the slicers is inverted.
     """
 
     CHUNK = 4096
 
-    def __init__(self, params, pattern="prbs7", seed=1, phase_s=None, stuck=None):
+    def __init__(self, params, pattern="prbs7", seed=1, phase_s=None, stuck=None, idle_from=None,
+                 idle_until=None, idle="zero", swapped=False):
         self.params = params
         self.phase_s = best_phase(params) if phase_s is None else float(phase_s)
         self.pattern = pattern
@@ -570,6 +588,18 @@ class AnalogSide:
                 raise ValueError(f"no slicer named {s!r}")
             self.stuck[s] = {int(c) for c in codes}
 
+        if idle not in IDLE_LEVELS:
+            raise ValueError(f"idle {idle!r} is not one of {', '.join(IDLE_LEVELS)}")
+        for name, value in (("idle_from", idle_from), ("idle_until", idle_until)):
+            if value is not None and (isinstance(value, bool) or int(value) != value or value < 0):
+                raise ValueError(f"{name} = {value!r} is not a word count")
+        if idle_until is not None and idle_from is None:
+            raise ValueError("idle_until needs idle_from")
+        if idle_from is not None and idle_until is not None and idle_until <= idle_from:
+            raise ValueError(f"idle words {idle_from}..{idle_until} hold no word")
+        self.idle = idle
+        self.swapped = bool(swapped)
+
         k, h = taps(params.pulse_t, params.pulse_v, self.phase_s)
         _, slope = tap_slopes(params.pulse_t, params.pulse_v, self.phase_s)
         self._kmin, self._kmax = int(k.min()), int(k.max())
@@ -578,24 +608,44 @@ class AnalogSide:
         self.lag_bits = max(self._kmax, 0)
         self._lead = max(-self._kmin, 0)
 
+        # Idle span in sent bits, so that word idle_from is the first whose cursors are idle
+        self._idle_bits = (None if idle_from is None else 8 * int(idle_from) + self.lag_bits,
+                           None if idle_until is None else 8 * int(idle_until) + self.lag_bits)
+
         self._bits = np.zeros(0, dtype=np.int8)
-        self._input = np.zeros(0)
-        self._idle = np.zeros(0)
+        self._sent = np.zeros(0)
+        self._signal = np.zeros(0)
+        self._noise = np.zeros(0)
         self._start = 0
         self._used = 0
         self._decided = 0
         self._previous = 0
         self.last_input_mv = np.zeros(8)
 
+    def _extend(self, count):
+        first = len(self._bits)
+        bits = self._source.next(count)
+        symbols = _symbols(bits)
+        start, stop = self._idle_bits
+        if start is not None:
+            index = first + np.arange(count)
+            idle = index >= start
+            if stop is not None:
+                idle &= index < stop
+            bits = np.where(idle, 0, bits).astype(np.int8)
+            symbols[idle] = 0.0 if self.idle == "zero" else -1.0
+        self._bits = np.concatenate([self._bits, bits])
+        self._sent = np.concatenate([self._sent, symbols])
+
     def _refill(self):
         # Signal for UIs [n0, n0 + CHUNK), which needs bits up to n0 + CHUNK - 1 + lag + lead
-        n0 = self._start + len(self._input)
+        n0 = self._start + len(self._signal)
         need = n0 + self.CHUNK + self.lag_bits + self._lead
         if len(self._bits) < need:
-            self._bits = np.concatenate([self._bits, self._source.next(need - len(self._bits))])
+            self._extend(need - len(self._bits))
 
         first = n0 + self.lag_bits - self._kmax
-        segment = _symbols(self._bits[max(first, 0):n0 + self.CHUNK + self.lag_bits - self._kmin])
+        segment = self._sent[max(first, 0):n0 + self.CHUNK + self.lag_bits - self._kmin]
         if first < 0:
             segment = np.concatenate([np.zeros(-first), segment])
         signal = np.convolve(segment, self._h, "valid")
@@ -603,8 +653,11 @@ class AnalogSide:
 
         noise = self._rng.standard_normal(self.CHUNK) * self.params.noise_mv
         jitter = self._rng.standard_normal(self.CHUNK) * self.params.jitter_ps * 1e-12
-        self._input = np.concatenate([self._input[self._used:], signal + jitter * slope + noise])
-        self._idle = np.concatenate([self._idle[self._used:], noise])
+        signal = signal + jitter * slope
+        if self.swapped:
+            signal = -signal
+        self._signal = np.concatenate([self._signal[self._used:], signal])
+        self._noise = np.concatenate([self._noise[self._used:], noise])
         self._start += self._used
         self._used = 0
 
@@ -619,10 +672,11 @@ class AnalogSide:
                 raise ValueError(f"code {code!r} of {s} is outside -64..63")
             thresholds[s] = self.params.threshold_mv(s, int(code))
 
-        if self._used + 8 > len(self._input):
+        if self._used + 8 > len(self._signal):
             self._refill()
-        source = self._idle if cal_short else self._input
-        levels = source[self._used:self._used + 8]
+        span = slice(self._used, self._used + 8)
+        gain = self.params.cal_leak if cal_short else 1.0
+        levels = gain * self._signal[span] + self._noise[span]
         self._used += 8
         self._decided += 8
         self.last_input_mv = levels

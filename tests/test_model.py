@@ -233,6 +233,100 @@ def test_noise_is_seeded():
     assert not np.array_equal(first, other)
 
 
+
+def levels_of(side, codes, count, cal_short=False):
+    out = []
+    for _ in range(count):
+        side.word(codes, cal_short)
+        out.append(side.last_input_mv.copy())
+    return np.concatenate(out)
+
+
+@pytest.mark.parametrize("leak", [0.0, 0.25, 1.0])
+def test_cal_short_passes_the_leak_times_the_signal(leak):
+    # no noise, so a leak of 0 leaves nothing and a leak of 1 the whole signal
+    t, v = tap_pulse(BIG_H1, PHASE)
+    codes = {s: 0 for s in SLICERS}
+    shorted = levels_of(AnalogSide(params_for(t, v, cal_leak=leak), phase_s=PHASE), codes, 300,
+                        cal_short=True)
+    sending = levels_of(AnalogSide(params_for(t, v), phase_s=PHASE), codes, 300)
+    assert np.abs(sending).max() > 50.0
+    assert np.allclose(shorted, leak * sending, rtol=0, atol=1e-12)
+
+
+def test_cal_short_with_a_leak_keeps_the_noise():
+    t, v = tap_pulse(BIG_H1, PHASE)
+    codes = {s: 0 for s in SLICERS}
+    quiet = levels_of(AnalogSide(params_for(t, v, noise=1.0), phase_s=PHASE, seed=4), codes, 500,
+                      cal_short=True)
+    leaky = levels_of(AnalogSide(params_for(t, v, noise=1.0, cal_leak=0.1), phase_s=PHASE, seed=4),
+                      codes, 500, cal_short=True)
+    signal = levels_of(AnalogSide(params_for(t, v), phase_s=PHASE), codes, 500)
+    assert np.std(quiet) == pytest.approx(1.0, rel=0.05)
+    assert np.allclose(leaky - quiet, 0.1 * signal, atol=1e-9)
+
+
+@pytest.mark.parametrize("leak", [-0.01, 1.5, float("nan"), "0.1", None])
+def test_bad_leak_fails(leak):
+    t, v = tap_pulse(BIG_H1, PHASE)
+    with pytest.raises(ModelError):
+        params_for(t, v, cal_leak=leak)
+
+
+def test_leak_round_trip_and_default(tmp_path):
+    t, v = tap_pulse(BIG_H1, PHASE)
+    assert params_for(t, v).cal_leak == model.CAL_LEAK
+    params_for(t, v, cal_leak=0.0123).to_json(tmp_path / "params.json")
+    assert ModelParams.from_json(tmp_path / "params.json").cal_leak == 0.0123
+
+
+def test_swapped_channel_inverts_every_level():
+    t, v = tap_pulse(BIG_H1, PHASE)
+    codes = {s: 0 for s in SLICERS}
+    straight = levels_of(AnalogSide(params_for(t, v), phase_s=PHASE), codes, 300)
+    swapped = levels_of(AnalogSide(params_for(t, v), phase_s=PHASE, swapped=True), codes, 300)
+    assert np.abs(straight).max() > 50.0
+    assert np.array_equal(swapped, -straight)
+
+
+def test_swapped_channel_delivers_the_complement_at_its_centres():
+    side = big_h1_side(swapped=True)
+    centres = model.ideal_codes(side.params, phase_s=PHASE, inverted=True)
+    received = run_words(side, centres, 400).reshape(-1)
+    assert np.array_equal(received, 1 - side.aligned_sent)
+
+
+@pytest.mark.parametrize("idle, level", [("zero", 0.0), ("low", -sum(BIG_H1.values()))])
+def test_idle_transmitter_sends_no_transitions(idle, level):
+    # idle over words 40 to 99; the taps reach 3 UI, so word 41 on is settled
+    side = big_h1_side(idle_from=40, idle_until=100, idle=idle)
+    codes = {s: 5 for s in SLICERS}
+    levels = levels_of(side, codes, 160).reshape(-1, 8)
+    assert np.allclose(levels[41:100], level, atol=1e-9)
+    assert np.ptp(levels[:40]) > 100.0 and np.ptp(levels[101:]) > 100.0
+
+    # a threshold of 15 mV and no noise: the idle words read all 0
+    side = big_h1_side(idle_from=40, idle_until=100, idle=idle)
+    words = run_words(side, codes, 160)
+    assert not words[41:100].any()
+    assert words[:40].any() and words[101:].any()
+    assert not side.sent_bits[8 * 40 + side.lag_bits:8 * 100 + side.lag_bits].any()
+
+
+def test_idle_to_the_end():
+    side = big_h1_side(idle_from=3)
+    levels = levels_of(side, {s: 0 for s in SLICERS}, 1200).reshape(-1, 8)
+    assert not levels[4:].any()
+
+
+@pytest.mark.parametrize("kwargs", [{"idle": "high"}, {"idle_from": -1}, {"idle_from": 2.5},
+                                    {"idle_from": True}, {"idle_until": 10},
+                                    {"idle_from": 10, "idle_until": 10}])
+def test_garbled_idle_fails(kwargs):
+    with pytest.raises(ValueError):
+        big_h1_side(**kwargs)
+
+
 def test_jitter_scales_with_the_slope():
     # cursor on a straight 2.4 mV/ps edge, every other tap zero
     t = np.arange(0, 400e-12, 0.25e-12)
