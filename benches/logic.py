@@ -22,9 +22,21 @@ UI = model.UI
 CURSOR = 3
 INJECTED_ERRORS = 48
 
+# The transmitter sends through calibration in every case, and this share of its signal leaks
+# past the short. It is at least ten times what a 1 mV residual on a 100 mV cursor gives, so a
+# calibration that the signal disturbs shows up.
+LEAK = max(model.CAL_LEAK, 1e-2)
+
+# Received words before the transmitter goes quiet or starts. Calibration ends about 1800 words
+# after reset, so 1600 falls in the last slicer's calibration and 2400 in the wait after it.
+QUIET_FROM = 1600
+SENDING_FROM = 2400
+
 
 def corner_params(corner):
-    return model.ModelParams.from_json(CASES_DIR / f"{corner}.json")
+    params = model.ModelParams.from_json(CASES_DIR / f"{corner}.json")
+    params.cal_leak = LEAK
+    return params
 
 
 def seed_offsets():
@@ -44,7 +56,7 @@ def tap_params(h0, h1, other, step=2.6, offsets=None, source="", noise_mv=1.0, j
     return model.ModelParams(pulse_t=UI * np.arange(16), pulse_v=values * 1e-3,
                              offset_mv=offsets or seed_offsets(),
                              step_mv={s: step for s in SLICERS}, clock_delay_s=0.0,
-                             noise_mv=noise_mv, jitter_ps=jitter_ps,
+                             noise_mv=noise_mv, jitter_ps=jitter_ps, cal_leak=LEAK,
                              corner="taps", source=source or "UI-spaced taps for the logic bench")
 
 
@@ -67,6 +79,64 @@ def case_training(corner, folder):
     params = corner_params(corner)
     result = rtl_sim.train(params, folder)
     return clean_training(result, model.ideal_codes(params), f"{corner} case file")
+
+
+def trims_off(result, params, input_mv=0.0):
+    """Each trim less the code that puts its threshold at input_mv, in codes."""
+    return {s: round(result["trims"][s] + (params.offset_mv[s] - input_mv) / params.step_mv[s], 2)
+            for s in SLICERS}
+
+
+def case_sending_through_cal(folder):
+    params = corner_params("tt")
+    result = rtl_sim.train(params, folder, seed=2)
+    ok, note = clean_training(result, model.ideal_codes(params), f"tt, leak {LEAK:g}, seed 2")
+    off = trims_off(result, params)
+    ok &= result["calibrated"] and all(abs(v) <= 1 for v in off.values())
+    return ok, f"{note}; trims {result['trims']} off the offsets by {off} codes"
+
+
+def quiet_flags(result, params, label, input_mv=0.0):
+    off = trims_off(result, params, input_mv)
+    ok = (result["wait_timeout"] and result["done"] and result["calibrated"]
+          and not (result["h1_fail"] or result["cal_fail"] or result["coarse_fail"]
+                   or result["lock_timeout"] or result["state_timeout"])
+          and not any(result["h1_fail_slicers"].values())
+          and all(abs(v) <= 1 for v in off.values()))
+    return ok, (f"{label}: wait time-out {result['wait_timeout']}, h1_fail "
+                f"{result['h1_fail_slicers']}, calibrated {result['calibrated']}, trims off by "
+                f"{off} codes, {result['words_to_done']} words")
+
+
+def case_quiet_after_cal(folder):
+    params = corner_params("tt")
+    result = rtl_sim.train(params, folder, idle_from=QUIET_FROM, idle="zero")
+    return quiet_flags(result, params, f"electrical idle from word {QUIET_FROM}")
+
+
+def case_never_sends(folder):
+    # The leak of a static 0 is a steady input that calibration trims out with the offset
+    params = corner_params("tt")
+    _, h = model.taps(params.pulse_t, params.pulse_v, model.best_phase(params))
+    leaked = -LEAK * float(h.sum())
+    result = rtl_sim.train(params, folder, idle_from=0, idle="low")
+    return quiet_flags(result, params, f"static 0 from reset, {leaked:.2f} mV leaked", leaked)
+
+
+def case_late_start(folder):
+    params = corner_params("tt")
+    result = rtl_sim.train(params, folder, idle_from=0, idle_until=SENDING_FROM, idle="zero")
+    ok, note = clean_training(result, model.ideal_codes(params),
+                              f"electrical idle up to word {SENDING_FROM}")
+    return ok and result["calibrated"], note
+
+
+def case_polarity(folder):
+    params = corner_params("tt")
+    result = rtl_sim.train(params, folder, swapped=True, invert=True)
+    ok, note = clean_training(result, model.ideal_codes(params, inverted=True),
+                              "P and N swapped, polarity bit set")
+    return ok and result["calibrated"], note
 
 
 # 25 mV of ISI beside h0 and h1
@@ -160,11 +230,14 @@ def case_no_h1(folder):
 
 
 def case_lock_timeout(folder):
-    result = rtl_sim.train(corner_params("tt"), folder, pattern="zeros")
+    # A transmitter stuck at 0 now ends in the wait. PRBS31 against the PRBS7 check has
+    # transitions but no clean word, so the search reaches the lock and stays there.
+    result = rtl_sim.train(corner_params("tt"), folder, pattern="prbs31", checked="prbs7")
     ok = result["lock_timeout"] and result["done"] and not result["state_timeout"] \
-        and not result["locked"]
-    return ok, (f"transmitter stuck at 0: lock time-out {result['lock_timeout']}, locked "
-                f"{result['locked']}, {result['words_to_done']} words")
+        and not result["locked"] and not result["wait_timeout"]
+    return ok, (f"PRBS31 sent, PRBS7 checked: lock time-out {result['lock_timeout']}, locked "
+                f"{result['locked']}, wait time-out {result['wait_timeout']}, "
+                f"{result['words_to_done']} words")
 
 
 def case_injected(folder):
@@ -208,6 +281,11 @@ CASES = {
     "train_tt": lambda f: case_training("tt", f),
     "train_ss": lambda f: case_training("ss", f),
     "train_ff": lambda f: case_training("ff", f),
+    "sending_through_cal": case_sending_through_cal,
+    "quiet_after_cal": case_quiet_after_cal,
+    "never_sends": case_never_sends,
+    "late_start": case_late_start,
+    "polarity_swap": case_polarity,
     "large_h1": case_large_h1,
     "stuck_coarse": case_stuck,
     "rail_cut": case_rail,
@@ -263,7 +341,7 @@ def main(argv=None):
         if error:
             print(f"CRASH {name}: {error}", file=sys.stderr)
         else:
-            print(f"{'pass' if passed else 'MISS'}  {name:16s} {note}")
+            print(f"{'pass' if passed else 'MISS'}  {name:19s} {note}")
     if crashed:
         print(f"logic bench: {len(crashed)} case(s) could not run", file=sys.stderr)
         return 1

@@ -23,7 +23,8 @@ SLICERS = ("pe", "me", "po", "mo")
 # Register map
 CONTROL, STATUS, TRIM, H1, CODES, OVERRIDE, COARSE, RUNS = range(8)
 SYNC_ERRORS, ERRORS_PE, ERRORS_ME, ERRORS_PO, ERRORS_MO, WORDS = range(8, 14)
-START, PRBS31, SKIP_CALIBRATION, CODE_OVERRIDE, CLEAR, CAL_SHORT_FORCE = (1 << i for i in range(6))
+START, PRBS31, SKIP_CALIBRATION, CODE_OVERRIDE, CLEAR, CAL_SHORT_FORCE, INVERT = \
+    (1 << i for i in range(7))
 
 # Words from start to done, far above what a bring-up with the default counts takes
 MAX_WORDS = 40000
@@ -115,13 +116,16 @@ def simulate(folder, module, testcase, config, parameters=None, python_path=()):
 
 
 def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, parameters=None,
-          trace=False):
+          trace=False, idle_from=None, idle_until=None, idle="zero", swapped=False, invert=False,
+          checked=None):
     """Bring-up of rx_logic against AnalogSide(params): final codes, trims, h1 codes and flags.
 
     cal_fail and h1_fail are the status flags, and cal_fail_slicers and h1_fail_slicers hold them
     per slicer. training_failures counts the slicers whose calibration or h1 search did not
-    converge, and a lock time-out or a state time-out fails all four. With trace set, the result
+    converge, and a wait, lock or state time-out fails all four. With trace set, the result
     also holds the Harness.record rows from reset on (trace) and the words recorded (trace_words).
+    idle_from, idle_until, idle and swapped go to AnalogSide, and invert sets the polarity bit
+    with the start. The logic checks the transmitter's pattern unless checked names another.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -130,7 +134,9 @@ def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, par
     config = {"params": str(params_path), "seed": int(seed), "pattern": pattern,
               "phase_s": phase_s, "stuck": {s: sorted(int(c) for c in codes)
                                             for s, codes in (stuck or {}).items()},
-              "trace": bool(trace)}
+              "trace": bool(trace), "idle_from": idle_from, "idle_until": idle_until,
+              "idle": idle, "swapped": bool(swapped), "invert": bool(invert),
+              "checked": checked or pattern}
     result = simulate(folder, "moori.rtl_sim", "bring_up", config, parameters)
     return summarize(result)
 
@@ -164,7 +170,8 @@ def calibrate(params_list, folder, seeds, parameters=None):
 
 def summarize(result):
     failed = {s for s in SLICERS if result["cal_fail_slicers"][s] or result["h1_fail_slicers"][s]}
-    if result["lock_timeout"] or result["state_timeout"] or not result["done"]:
+    if result["wait_timeout"] or result["lock_timeout"] or result["state_timeout"] \
+            or not result["done"]:
         failed = set(SLICERS)
     out = dict(result)
     out["training_failures"] = len(failed)
@@ -300,7 +307,8 @@ class Harness:
         status = await self.read(STATUS)
         out = {"status": status, "done": bool(status & 1), "locked": bool(status >> 4 & 1),
                "lock_timeout": bool(status >> 3 & 1), "state_timeout": bool(status >> 5 & 1),
-               "coarse_fail": bool(status >> 6 & 1), "state": status >> 8 & 7,
+               "coarse_fail": bool(status >> 6 & 1), "calibrated": bool(status >> 7 & 1),
+               "state": status >> 8 & 15, "wait_timeout": bool(status >> 20 & 1),
                "cal_fail": bool(status >> 1 & 1), "h1_fail": bool(status >> 2 & 1),
                "cal_fail_slicers": {s: bool(status >> (12 + i) & 1) for i, s in enumerate(SLICERS)},
                "h1_fail_slicers": {s: bool(status >> (16 + i) & 1) for i, s in enumerate(SLICERS)}}
@@ -337,7 +345,9 @@ def analog_side(config):
 
     params = ModelParams.from_json(config["params"])
     return AnalogSide(params, pattern=config.get("pattern", "prbs7"), seed=config.get("seed", 1),
-                      phase_s=config.get("phase_s"), stuck=config.get("stuck") or None)
+                      phase_s=config.get("phase_s"), stuck=config.get("stuck") or None,
+                      idle_from=config.get("idle_from"), idle_until=config.get("idle_until"),
+                      idle=config.get("idle", "zero"), swapped=config.get("swapped", False))
 
 
 async def calibrate_once(bench, limit=CALIBRATION_WORDS, poll=8):
@@ -345,7 +355,7 @@ async def calibrate_once(bench, limit=CALIBRATION_WORDS, poll=8):
     await bench.write(CONTROL, START)
     seen, waited = False, 0
     while waited < limit:
-        state = (await bench.read(STATUS)) >> 8 & 7
+        state = (await bench.read(STATUS)) >> 8 & 15
         if state == CALIBRATE_STATE:
             seen = True
         elif seen:
@@ -358,8 +368,9 @@ async def calibrate_once(bench, limit=CALIBRATION_WORDS, poll=8):
     return {"timed_out": True}
 
 
-async def start_bring_up(bench, pattern):
-    await bench.write(CONTROL, START | (PRBS31 if pattern == "prbs31" else 0))
+async def start_bring_up(bench, pattern, invert=False):
+    await bench.write(CONTROL, START | (PRBS31 if pattern == "prbs31" else 0)
+                      | (INVERT if invert else 0))
     return await bench.wait_done(MAX_WORDS)
 
 
@@ -371,7 +382,8 @@ async def bring_up(dut):
     if config.get("trace"):
         cocotb.start_soon(bench.record())
     await bench.reset()
-    words = await start_bring_up(bench, config.get("pattern", "prbs7"))
+    checked = config.get("checked") or config.get("pattern", "prbs7")
+    words = await start_bring_up(bench, checked, config.get("invert", False))
     result = await bench.snapshot()
     result["words_to_done"] = words
     if config.get("trace"):

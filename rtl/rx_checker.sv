@@ -2,11 +2,13 @@
 // The self-synchronising check needs no state beyond the previous word. The reference is loaded
 // from one received word when the sequencer asks and then runs on its own, so every later error
 // is seen as a single flipped bit and is classed by phase and by the reference's previous bit.
+// With invert set, the word is inverted ahead of both checks.
 module rx_checker (
   input  logic        clk,
   input  logic        reset_n,
   input  logic [31:0] rx_word,
   input  logic        prbs31,
+  input  logic        invert,
   input  logic        seed,
   input  logic        count_enable,
   input  logic        clear,
@@ -27,6 +29,8 @@ module rx_checker (
 );
   import rx_prbs_pkg::*;
 
+  logic [31:0] data;
+  logic [31:0] previous_sliced;
   logic [30:0] rx_history;
   logic [30:0] ref_history;
   logic [31:0] expected;
@@ -37,14 +41,19 @@ module rx_checker (
   logic [19:0] errors_now;
   logic [19:0] bits_now;
 
-  // Reference and classes
+  // Polarity
+  assign data = rx_word ^ {32{invert}};
+
+  // Reference and classes. The select latch acts on the sliced bit, before the inversion, so
+  // the classes do as well.
   assign expected = prbs_next(ref_history, prbs31);
-  assign wrong = rx_word ^ expected;
+  assign wrong = data ^ expected;
   assign previous = {expected[30:0], ref_history[30]};
-  assign class_mask[0] = phase_bits(previous, 1'b0);
-  assign class_mask[1] = ~phase_bits(previous, 1'b0);
-  assign class_mask[2] = phase_bits(previous, 1'b1);
-  assign class_mask[3] = ~phase_bits(previous, 1'b1);
+  assign previous_sliced = previous ^ {32{invert}};
+  assign class_mask[0] = phase_bits(previous_sliced, 1'b0);
+  assign class_mask[1] = ~phase_bits(previous_sliced, 1'b0);
+  assign class_mask[2] = phase_bits(previous_sliced, 1'b1);
+  assign class_mask[3] = ~phase_bits(previous_sliced, 1'b1);
   assign class_wrong[0] = phase_bits(wrong, 1'b0);
   assign class_wrong[1] = phase_bits(wrong, 1'b0);
   assign class_wrong[2] = phase_bits(wrong, 1'b1);
@@ -69,11 +78,14 @@ module rx_checker (
       class_errors <= '0;
       class_bits <= '0;
     end else begin
-      rx_history <= rx_word[31:1];
-      ref_history <= seed ? rx_word[31:1] : expected[31:1];
+      rx_history <= data[31:1];
+      ref_history <= seed ? data[31:1] : expected[31:1];
+
+      // Calibration trims the slicers themselves, so their ones are counted before the inversion
       ones_even <= count16(phase_bits(rx_word, 1'b0));
       ones_odd <= count16(phase_bits(rx_word, 1'b1));
-      sync_errors <= popcount(self_sync_errors(rx_word, rx_history, prbs31));
+
+      sync_errors <= popcount(self_sync_errors(data, rx_history, prbs31));
       flat <= (rx_word == '0) || (rx_word == '1);
       reference_zero <= prbs31 ? (ref_history == '0) : (ref_history[30:24] == '0);
       class_errors <= errors_now;

@@ -7,6 +7,9 @@ module rx_logic #(
   // check also looks 31 bits into the word before, so counting starts at the fifth word
   parameter int SETTLE_WORDS = 5,
   parameter int CAL_DECISIONS = 128,
+  parameter int WAIT_CODE = 8,
+  parameter int WAIT_WORDS = 16,
+  parameter int WAIT_TIMEOUT_WORDS = 1024,
   parameter int COARSE_WORDS = 8,
   parameter int LOCK_WORDS = 16,
   parameter int LOCK_TIMEOUT_WORDS = 512,
@@ -31,7 +34,9 @@ module rx_logic #(
   output logic [31:0] reg_read_data,
 
   output logic        done,
+  output logic        calibrated,
   output logic        cal_fail,
+  output logic        wait_timeout,
   output logic        h1_fail,
   output logic        lock_timeout
 );
@@ -100,6 +105,7 @@ module rx_logic #(
 
   // Checker
   logic        prbs31;
+  logic        invert;
   logic        seed;
   logic        count_enable;
   logic        clear_counters;
@@ -120,6 +126,7 @@ module rx_logic #(
     .reset_n,
     .rx_word,
     .prbs31,
+    .invert,
     .seed,
     .count_enable,
     .clear(clear || clear_counters),
@@ -146,7 +153,7 @@ module rx_logic #(
   logic [31:0] h1_codes;
   logic [5:0]  coarse_code;
   logic [31:0] run_lengths;
-  logic [2:0]  state_code;
+  logic [3:0]  state_code;
   logic        training_done;
   logic        locked;
   logic        state_timeout;
@@ -157,6 +164,9 @@ module rx_logic #(
   rx_train #(
     .SETTLE_WORDS(SETTLE_WORDS),
     .CAL_DECISIONS(CAL_DECISIONS),
+    .WAIT_CODE(WAIT_CODE),
+    .WAIT_WORDS(WAIT_WORDS),
+    .WAIT_TIMEOUT_WORDS(WAIT_TIMEOUT_WORDS),
     .COARSE_WORDS(COARSE_WORDS),
     .LOCK_WORDS(LOCK_WORDS),
     .LOCK_TIMEOUT_WORDS(LOCK_TIMEOUT_WORDS),
@@ -191,6 +201,8 @@ module rx_logic #(
     .run_lengths,
     .state_code,
     .done(training_done),
+    .calibrated,
+    .wait_timeout,
     .locked,
     .lock_timeout,
     .state_timeout,
@@ -214,6 +226,7 @@ module rx_logic #(
     .read_data(reg_read_data),
     .start,
     .prbs31,
+    .invert,
     .skip_calibration,
     .code_override,
     .cal_short_force,
@@ -223,6 +236,8 @@ module rx_logic #(
     .override_codes,
     .state_code,
     .done(training_done),
+    .calibrated,
+    .wait_timeout,
     .locked,
     .lock_timeout,
     .state_timeout,

@@ -10,6 +10,7 @@ module rx_regs (
   // control
   output logic         start,
   output logic         prbs31,
+  output logic         invert,
   output logic         skip_calibration,
   output logic         code_override,
   output logic         cal_short_force,
@@ -19,8 +20,10 @@ module rx_regs (
   output logic [27:0]  override_codes,
 
   // status and results
-  input  logic [2:0]   state_code,
+  input  logic [3:0]   state_code,
   input  logic         done,
+  input  logic         calibrated,
+  input  logic         wait_timeout,
   input  logic         locked,
   input  logic         lock_timeout,
   input  logic         state_timeout,
@@ -64,6 +67,7 @@ module rx_regs (
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       prbs31 <= 1'b0;
+      invert <= 1'b0;
       skip_calibration <= 1'b0;
       code_override <= 1'b0;
       cal_short_force <= 1'b0;
@@ -74,15 +78,17 @@ module rx_regs (
         skip_calibration <= write_data[2];
         code_override <= write_data[3];
         cal_short_force <= write_data[5];
+        invert <= write_data[6];
       end
       if (address == 4'h5) override_codes <= {write_data[30:24], write_data[22:16],
                                               write_data[14:8], write_data[6:0]};
     end
   end
 
-  assign control = {26'b0, cal_short_force, 1'b0, code_override, skip_calibration, prbs31, 1'b0};
-  assign status = {12'b0, h1_fail, cal_fail, 1'b0, state_code, 1'b0, coarse_fail, state_timeout,
-                   locked, lock_timeout, |h1_fail, |cal_fail, done};
+  assign control = {25'b0, invert, cal_short_force, 1'b0, code_override, skip_calibration, prbs31,
+                    1'b0};
+  assign status = {11'b0, wait_timeout, h1_fail, cal_fail, state_code, calibrated, coarse_fail,
+                   state_timeout, locked, lock_timeout, |h1_fail, |cal_fail, done};
 
   // Codes are sign-extended to bytes, pe in the low byte
   function automatic logic [31:0] bytes(input logic [27:0] packed_codes);

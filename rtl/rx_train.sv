@@ -1,12 +1,17 @@
-// Bring-up sequencer: offset calibration, h1 search and the codes it drives.
+// Bring-up sequencer: offset calibration, a wait for the far end, h1 search and the codes it drives.
 // Calibration shorts the inputs and sets each slicer's trim by successive approximation, with the
-// other phase parked at a full-scale code so that the select is constant. The h1 search sweeps
-// +c and -c with the unrolled tap live, locks the free-running reference at the centre of the
-// clean run, then sweeps one code on every slicer and scores each one only on the bits whose
-// previous reference bit selects it. Every state is bounded by a count of words.
+// other phase parked at a full-scale code so that the select is constant. We then wait for a run
+// of words with transitions, with every threshold a few codes above zero so that noise alone
+// makes none, before the h1 search sweeps +c and -c with the unrolled tap live, locks the
+// free-running reference at the centre of the clean run, then sweeps one code on every slicer and
+// scores each one only on the bits whose previous bit selects it. Every state is bounded by a
+// count of words.
 module rx_train #(
   parameter int SETTLE_WORDS = 5,
   parameter int CAL_DECISIONS = 128,
+  parameter int WAIT_CODE = 8,
+  parameter int WAIT_WORDS = 16,
+  parameter int WAIT_TIMEOUT_WORDS = 1024,
   parameter int COARSE_WORDS = 8,
   parameter int LOCK_WORDS = 16,
   parameter int LOCK_TIMEOUT_WORDS = 512,
@@ -41,8 +46,10 @@ module rx_train #(
   output logic [31:0] h1_codes,
   output logic [5:0]  coarse_code,
   output logic [31:0] run_lengths,
-  output logic [2:0]  state_code,
+  output logic [3:0]  state_code,
   output logic        done,
+  output logic        calibrated,
+  output logic        wait_timeout,
   output logic        locked,
   output logic        lock_timeout,
   output logic        state_timeout,
@@ -59,15 +66,16 @@ module rx_train #(
   localparam int LOCK_START = SETTLE_WORDS + 2;
   localparam logic [15:0] HALF = 16'(CAL_DECISIONS / 2);
 
-  typedef enum logic [2:0] {
-    IDLE = 3'd0,
-    CALIBRATE = 3'd1,
-    COARSE = 3'd2,
-    COARSE_PICK = 3'd3,
-    LOCK = 3'd4,
-    FINE = 3'd5,
-    FINE_PICK = 3'd6,
-    DONE = 3'd7
+  typedef enum logic [3:0] {
+    IDLE = 4'd0,
+    CALIBRATE = 4'd1,
+    WAIT = 4'd2,
+    COARSE = 4'd3,
+    COARSE_PICK = 4'd4,
+    LOCK = 4'd5,
+    FINE = 4'd6,
+    FINE_PICK = 4'd7,
+    DONE = 4'd8
   } state_t;
 
   state_t state;
@@ -85,6 +93,9 @@ module rx_train #(
   logic [6:0]  cal_level;
   logic [6:0]  cal_trial;
   logic [15:0] ones_total;
+
+  // Wait for transitions
+  logic [15:0] transition_words;
 
   // Coarse sweep and lock
   logic [6:0]  coarse;
@@ -182,6 +193,7 @@ module rx_train #(
           else if (cal_slicer == 2'(k)) code[k] = cal_trial ^ 7'h40;
           else code[k] = 7'h00;
         end
+        WAIT: code[k] = saturate(10'(trim[k]) + 10'(WAIT_CODE));
         COARSE, COARSE_PICK, LOCK: begin
           if (k % 2 == 0) code[k] = saturate(10'(trim[k]) + 10'(coarse));
           else code[k] = saturate(10'(trim[k]) - 10'(coarse));
@@ -201,6 +213,7 @@ module rx_train #(
   always_comb begin
     case (state)
       CALIBRATE: timed_out = state_words >= 24'(CAL_LIMIT);
+      WAIT: timed_out = state_words >= 24'(WAIT_TIMEOUT_WORDS);
       COARSE: timed_out = state_words >= 24'(COARSE_LIMIT);
       LOCK: timed_out = state_words >= 24'(LOCK_TIMEOUT_WORDS);
       FINE: timed_out = state_words >= 24'(FINE_LIMIT);
@@ -218,6 +231,7 @@ module rx_train #(
       cal_step <= '0;
       cal_level <= '0;
       ones_total <= '0;
+      transition_words <= '0;
       coarse <= '0;
       dirty <= 1'b0;
       coarse_run_start <= '0;
@@ -226,6 +240,8 @@ module rx_train #(
       coarse_best_length <= '0;
       sweep <= '0;
       class_dirty <= '0;
+      calibrated <= 1'b0;
+      wait_timeout <= 1'b0;
       locked <= 1'b0;
       lock_timeout <= 1'b0;
       state_timeout <= 1'b0;
@@ -245,11 +261,15 @@ module rx_train #(
     end else begin
       clear_counters <= 1'b0;
       if (state_words != '1) state_words <= state_words + 24'd1;
-      if (active || (state == DONE && !count_enable)) word_index <= word_index + 16'd1;
+      if (active || state == WAIT || (state == DONE && !count_enable))
+        word_index <= word_index + 16'd1;
 
-      // Register writes land in any state, and a running search overwrites them
-      if (trim_write)
+      // Register writes land in any state, and a running search overwrites them. Written
+      // trims are no longer a calibration's.
+      if (trim_write) begin
         for (int k = 0; k < 4; k++) trim[k] <= trim_data[7*k +: 7];
+        calibrated <= 1'b0;
+      end
       if (h1_write)
         for (int k = 0; k < 4; k++) h1[k] <= h1_data[8*k +: 8];
 
@@ -264,7 +284,7 @@ module rx_train #(
       end
 
       if (start) begin
-        if (skip_calibration) state <= COARSE;
+        if (skip_calibration) state <= WAIT;
         else state <= CALIBRATE;
         state_words <= '0;
         word_index <= '0;
@@ -272,6 +292,7 @@ module rx_train #(
         cal_step <= '0;
         cal_level <= '0;
         ones_total <= '0;
+        transition_words <= '0;
         coarse <= '0;
         dirty <= 1'b0;
         coarse_run_length <= '0;
@@ -279,16 +300,22 @@ module rx_train #(
         coarse_best_length <= '0;
         class_dirty <= '0;
         for (int k = 0; k < 4; k++) class_total[k] <= '0;
+        wait_timeout <= 1'b0;
         locked <= 1'b0;
         lock_timeout <= 1'b0;
         state_timeout <= 1'b0;
         coarse_fail <= 1'b0;
-        if (!skip_calibration) cal_fail <= '0;
+        if (!skip_calibration) begin
+          cal_fail <= '0;
+          calibrated <= 1'b0;
+        end
         h1_fail <= '0;
       end else if (timed_out) begin
         if (state == LOCK) begin
           lock_timeout <= 1'b1;
           for (int k = 0; k < 4; k++) h1[k] <= (k % 2 == 0) ? 8'(coarse) : -8'(coarse);
+        end else if (state == WAIT) begin
+          wait_timeout <= 1'b1;
         end else begin
           state_timeout <= 1'b1;
         end
@@ -305,6 +332,21 @@ module rx_train #(
           coarse <= '0;
           coarse_fail <= 1'b1;
           h1_fail <= '1;
+        end
+      end else if (state == WAIT) begin
+        // A word with no transition starts the run again
+        if (word_index >= 16'(SETTLE_WORDS)) begin
+          if (flat) begin
+            transition_words <= '0;
+          end else if (transition_words == 16'(WAIT_WORDS - 1)) begin
+            state <= COARSE;
+            state_words <= '0;
+            word_index <= '0;
+            coarse <= '0;
+            dirty <= 1'b0;
+          end else begin
+            transition_words <= transition_words + 16'd1;
+          end
         end
       end else if (state == FINE_PICK) begin
         for (int k = 0; k < 4; k++) begin
@@ -338,9 +380,10 @@ module rx_train #(
               cal_step <= '0;
               cal_slicer <= cal_slicer + 2'd1;
               if (cal_slicer == 2'd3) begin
-                state <= COARSE;
+                state <= WAIT;
                 state_words <= '0;
-                coarse <= '0;
+                transition_words <= '0;
+                calibrated <= 1'b1;
               end
             end
           end

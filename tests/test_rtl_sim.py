@@ -41,12 +41,13 @@ def test_codes_pack_and_unpack_signed_bytes():
 def test_failures_counted_per_slicer():
     base = {"cal_fail_slicers": {s: False for s in SLICERS},
             "h1_fail_slicers": {s: False for s in SLICERS},
-            "lock_timeout": False, "state_timeout": False, "done": True}
+            "wait_timeout": False, "lock_timeout": False, "state_timeout": False, "done": True}
     assert rtl_sim.summarize(base)["training_failures"] == 0
     one = dict(base, cal_fail_slicers={"pe": True, "me": False, "po": False, "mo": False},
                h1_fail_slicers={"pe": True, "me": False, "po": False, "mo": True})
     assert rtl_sim.summarize(one)["training_failures"] == 2
     assert rtl_sim.summarize(dict(base, lock_timeout=True))["training_failures"] == 4
+    assert rtl_sim.summarize(dict(base, wait_timeout=True))["training_failures"] == 4
     assert rtl_sim.summarize(dict(base, done=False))["training_failures"] == 4
 
 
@@ -122,11 +123,11 @@ def test_trace_follows_the_sequencer(tmp_path):
     # Every state once, in order, from the reset state to done
     states = [row[1] for row in rows]
     visited = [s for i, s in enumerate(states) if i == 0 or s != states[i - 1]]
-    assert visited == list(range(8))
+    assert visited == list(range(9))
 
     # Words counted on ck_word: start to done as wait_done saw it, which polls every 16 words
     start = words[states.index(1)]
-    done = words[states.index(7)]
+    done = words[states.index(8)]
     assert 0 <= result["words_to_done"] - (done - start) <= 20
 
     # Calibration parks the odd pair at -64 while pe is trimmed, and the pins end at the codes

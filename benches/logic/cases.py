@@ -6,11 +6,11 @@ from cocotb.triggers import ClockCycles
 
 from moori import rtl_sim
 from moori.rtl_sim import (CAL_SHORT_FORCE, CLEAR, CODE_OVERRIDE, CODES, CONTROL, COARSE, H1,
-                           OVERRIDE, PRBS31, SKIP_CALIBRATION, SLICERS, START, STATUS, TRIM,
-                           Harness, pack, unpack)
+                           INVERT, OVERRIDE, PRBS31, SKIP_CALIBRATION, SLICERS, START, STATUS,
+                           TRIM, Harness, pack, unpack)
 
 OUTPUTS = ("code_pe", "code_me", "code_po", "code_mo", "cal_short", "ck_word", "reg_read_data",
-           "done", "cal_fail", "h1_fail", "lock_timeout")
+           "done", "calibrated", "cal_fail", "wait_timeout", "h1_fail", "lock_timeout")
 ERROR_SPACING_WORDS = 5
 
 
@@ -80,29 +80,58 @@ async def registers(dut):
     await bench.write(CONTROL, 0)
     check("override released", await pins(), summed)
 
-    await bench.write(CONTROL, CAL_SHORT_FORCE | PRBS31)
+    await bench.write(CONTROL, CAL_SHORT_FORCE | PRBS31 | INVERT)
     await bench.words(3)
-    check("control read-back", await bench.read(CONTROL), CAL_SHORT_FORCE | PRBS31)
+    check("control read-back", await bench.read(CONTROL), CAL_SHORT_FORCE | PRBS31 | INVERT)
     check("cal_short forced", int(dut.cal_short.value), 1)
     await bench.write(CONTROL, CLEAR)
     await bench.words(3)
     check("control bits cleared", await bench.read(CONTROL), 0)
     check("cal_short released", int(dut.cal_short.value), 0)
 
-    # With d held at 0 nothing locks, so this start ends on the lock time-out
+    def flags(status):
+        return {"done": status & 1, "cal_fail": status >> 1 & 1, "h1_fail": status >> 16 & 15,
+                "lock_timeout": status >> 3 & 1, "coarse_fail": status >> 6 & 1,
+                "calibrated": status >> 7 & 1, "wait_timeout": status >> 20 & 1}
+
+    def pins_flags():
+        return {name: int(getattr(dut, name).value)
+                for name in ("done", "calibrated", "cal_fail", "wait_timeout", "h1_fail",
+                             "lock_timeout")}
+
+    # With d held at 0 there is no transition, so this start ends on the wait's time-out
     await bench.write(CONTROL, START | SKIP_CALIBRATION)
     await bench.words(4)
-    check("skip goes straight to the coarse step", (await bench.read(STATUS)) >> 8 & 7, 2)
+    check("skip goes straight to the wait", (await bench.read(STATUS)) >> 8 & 15, 2)
     check("no short while skipping calibration", int(dut.cal_short.value), 0)
+    check("wait codes 8 above the trims", await pins(),
+          {"pe": 13, "me": 1, "po": 63, "mo": -52})
     waited = await bench.wait_done(20000)
-    check("done after the lock time-out", waited is not None, True)
+    check("done after the wait's time-out", waited is not None, True)
     status = await bench.read(STATUS)
-    check("status flags", {"done": status & 1, "cal_fail": status >> 1 & 1,
-                           "lock_timeout": status >> 3 & 1, "coarse_fail": status >> 6 & 1,
-                           "h1_fail": status >> 16 & 15},
-          {"done": 1, "cal_fail": 0, "lock_timeout": 1, "coarse_fail": 1, "h1_fail": 15})
+    check("status flags", flags(status),
+          {"done": 1, "cal_fail": 0, "h1_fail": 0, "lock_timeout": 0, "coarse_fail": 0,
+           "calibrated": 0, "wait_timeout": 1})
+    check("status pins", pins_flags(), {"done": 1, "calibrated": 0, "cal_fail": 0,
+                                        "wait_timeout": 1, "h1_fail": 0, "lock_timeout": 0})
+    check("state after the wait's time-out", status >> 8 & 15, 8)
     check("trims kept", unpack(await bench.read(TRIM)), trims)
-    check("coarse code after a failed sweep", await bench.read(COARSE), 0)
+    check("h1 codes kept", unpack(await bench.read(H1)), h1)
+    check("coarse code untouched", await bench.read(COARSE), 0)
+
+    # With d at 0 every trim runs to a rail, but calibration finishes and says so
+    await bench.write(CONTROL, START)
+    waited = 0
+    while (await bench.read(STATUS)) >> 8 & 15 in (0, 1, 8) and waited < 2000:
+        await bench.words(16)
+        waited += 16
+    status = await bench.read(STATUS)
+    check("calibration finished", {"state": status >> 8 & 15, "calibrated": status >> 7 & 1,
+                                   "wait_timeout": status >> 20 & 1},
+          {"state": 2, "calibrated": 1, "wait_timeout": 0})
+    check("calibrated pin", int(dut.calibrated.value), 1)
+    await bench.write(TRIM, pack(trims))
+    check("a trim write clears calibrated", (await bench.read(STATUS)) >> 7 & 1, 0)
     rtl_sim.save_result({"checks": checks})
 
 
