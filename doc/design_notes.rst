@@ -315,6 +315,19 @@ The calibration case flagged a second slicer once the offsets had the right sign
    me and mo only. The case files now take their offsets and steps from the block runs
    that the lane makes, so no sign is guessed.
 
+The lock time-out case ended in the wait for transitions
+   The case sent a static 0, which now never leaves the wait after calibration and ends on
+   its time-out, with no h1_fail. That is what the never-sending case checks. The lock
+   time-out case now sends PRBS31 to the PRBS7 check, which has transitions but no clean
+   word, so the search reaches the lock and times out there.
+
+The trims followed a static 0 that leaked past the short
+   With a leak of 1e-2 and the transmitter at a static 0 from reset, the slicers see -1.39 mV
+   during calibration at tt (the pulse's DC level is 139 mV). Calibration trims that out with
+   the offset, so the trims sat up to 1.35 codes from the offset alone and the case missed.
+   The logic is right to do so. The case now expects each trim at the leaked level, and a
+   static input adds its leak to every slicer's offset.
+
 Trained lane
 ------------
 
