@@ -28,9 +28,11 @@ INJECTED_ERRORS = 48
 LEAK = max(model.CAL_LEAK, 1e-2)
 
 # Received words before the transmitter goes quiet or starts. Calibration ends about 1800 words
-# after reset, so 1600 falls in the last slicer's calibration and 2400 in the wait after it.
+# after reset and the wait gives up about 4100 words later, so 1600 falls in the last slicer's
+# calibration and 5000 late in the wait, where a search that did not wait would have swept
+# most of its coarse codes on a flat input.
 QUIET_FROM = 1600
-SENDING_FROM = 2400
+SENDING_FROM = 5000
 
 
 def corner_params(corner):
@@ -230,8 +232,8 @@ def case_no_h1(folder):
 
 
 def case_lock_timeout(folder):
-    # A transmitter stuck at 0 now ends in the wait. PRBS31 against the PRBS7 check has
-    # transitions but no clean word, so the search reaches the lock and stays there.
+    # A transmitter stuck at 0 ends in the wait, so this one sends PRBS31 to the PRBS7 check.
+    # That has transitions but no clean word, and the search reaches the lock and stays there.
     result = rtl_sim.train(corner_params("tt"), folder, pattern="prbs31", checked="prbs7")
     ok = result["lock_timeout"] and result["done"] and not result["state_timeout"] \
         and not result["locked"] and not result["wait_timeout"]

@@ -18,7 +18,7 @@ from moori import model, rtl_sim  # noqa: E402
 from moori.rtl_sim import SLICERS  # noqa: E402
 
 # Sequencer states of rx_train, grouped as they are shown
-PHASES = (("offset calibration", (1,)), ("wait for transitions", (2,)),
+PHASES = (("calibration", (1,)), ("wait", (2,)),
           ("coarse h1 search", (3, 4)), ("lock", (5,)), ("fine search", (6, 7)), ("done", (8,)))
 COLOURS = {"pe": "tab:blue", "me": "tab:orange", "po": "tab:green", "mo": "tab:red"}
 SHADES = ("#f2f2f2", "#ffffff")

@@ -20,8 +20,8 @@ PHASE_STEP = 0.1e-12
 PATTERNS = ("prbs7", "prbs31", "zeros")
 IDLE_LEVELS = ("zero", "low")
 
-# Share of the far end's signal that still reaches the slicers with cal_short high. The figure
-# is the front-end bench's measured leak ratio.
+# Share of the far end's signal that still reaches the slicers with cal_short high, from the
+# front-end bench's measured leak ratio. It stays 0.0 until that figure is entered here.
 CAL_LEAK = 0.0
 
 
