@@ -55,7 +55,8 @@ set_multicycle_path 2 -hold -start -from $gearbox_words -to $word_inputs
 set host_budget [expr {0.4 * $word_period}]
 set host_clock [list -clock ck_word -reference_pin [get_ports ck_word]]
 set host_inputs [get_ports {reg_write reg_address[*] reg_write_data[*]}]
-set host_outputs [get_ports {reg_read_data[*] done calibrated cal_fail wait_timeout h1_fail lock_timeout}]
+set host_outputs [get_ports {reg_read_data[*] done calibrated cal_fail wait_timeout h1_fail
+  lock_timeout}]
 set_input_delay {*}$host_clock -max $host_budget $host_inputs
 set_input_delay {*}$host_clock -min 0 $host_inputs
 set_output_delay {*}$host_clock -max $host_budget $host_outputs

@@ -1,4 +1,4 @@
-// Bring-up sequencer: offset calibration, a wait for the far end, h1 search and the codes it drives.
+// Bring-up sequencer: offset calibration, wait for the far end, h1 search and the codes it drives.
 // Calibration shorts the inputs and sets each slicer's trim by successive approximation, with the
 // other phase parked at a full-scale code so that the select is constant. We then wait for a run
 // of words with transitions, with every threshold a few codes above zero so that noise alone
