@@ -19,8 +19,8 @@ Xbias iref vbn1 vbn2 vbdac vddbias 0 bias_gen
 Vtx tx 0 0.45
 Rtxp tx padp 50
 Rtxn tx padn 50
-Xterm padp padn 0 vdd 0 rx_term
-Xctle1 padp padn c1p c1n vbn1 vdd 0 ctle_stage1
+Xterm padp padn tp tn 0 vdd 0 rx_term
+Xctle1 tp tn c1p c1n vbn1 vdd 0 ctle_stage1
 Xctle2 c1p c1n fep fen vbn2 vdd 0 ctle_stage2
 
 * 8 GHz clock, 12 ps edges through 100 ohm
@@ -61,6 +61,8 @@ Cw_fep fep 0 {wire_ff*cap_scale*1f}
 Cw_fen fen 0 {wire_ff*cap_scale*1f}
 Cw_padp padp 0 {wire_ff*cap_scale*1f}
 Cw_padn padn 0 {wire_ff*cap_scale*1f}
+Cw_tp tp 0 {wire_ff*cap_scale*1f}
+Cw_tn tn 0 {wire_ff*cap_scale*1f}
 Cw_c1p c1p 0 {wire_ff*cap_scale*1f}
 Cw_c1n c1n 0 {wire_ff*cap_scale*1f}
 Cw_vbn1 vbn1 0 {wire_ff*cap_scale*1f}

@@ -6,9 +6,9 @@
 + dvt_pe_p=0 dvt_pe_n=0 dvt_me_p=0 dvt_me_n=0 dvt_po_p=0 dvt_po_n=0 dvt_mo_p=0 dvt_mo_n=0
 
 * front end
-Xterm padp padn cal_short vdd vss rx_term
+Xterm padp padn tp tn cal_short vdd vss rx_term
 Xbias iref vbn1 vbn2 vbdac vdd vss bias_gen
-Xctle1 padp padn c1p c1n vbn1 vdd vss ctle_stage1
+Xctle1 tp tn c1p c1n vbn1 vdd vss ctle_stage1
 Xctle2 c1p c1n sp sn vbn2 vdd vss ctle_stage2
 Xclk ckp ckn ck ckb vdd vss clock_buffer
 
@@ -47,6 +47,8 @@ Cw_ckn ckn vss {wire_ff*cap_scale*1f}
 Cw_iref iref vss {wire_ff*cap_scale*1f}
 Cw_rstb rstb vss {wire_ff*cap_scale*1f}
 Cw_cal cal_short vss {wire_ff*cap_scale*1f}
+Cw_tp tp vss {wire_ff*cap_scale*1f}
+Cw_tn tn vss {wire_ff*cap_scale*1f}
 Cw_vbn1 vbn1 vss {wire_ff*cap_scale*1f}
 Cw_vbn2 vbn2 vss {wire_ff*cap_scale*1f}
 Cw_vbdac vbdac vss {wire_ff*cap_scale*1f}

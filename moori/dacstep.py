@@ -77,8 +77,8 @@ def front_end_common_mode(header_text, folder, circuits=ROOT / "circuits"):
     lines = [header_text.rstrip()] + [f".include {circuits / name}" for name in names]
     lines += ["Vdd vdd 0 {vdd}", "Iref vdd iref 20u", f"Vtx tx 0 {TX_COMMON_MODE}",
               "Rtxp tx padp 50", "Rtxn tx padn 50",
-              "Xterm padp padn 0 vdd 0 rx_term", "Xbias iref vbn1 vbn2 vbdac vdd 0 bias_gen",
-              "Xctle1 padp padn c1p c1n vbn1 vdd 0 ctle_stage1",
+              "Xterm padp padn tp tn 0 vdd 0 rx_term", "Xbias iref vbn1 vbn2 vbdac vdd 0 bias_gen",
+              "Xctle1 tp tn c1p c1n vbn1 vdd 0 ctle_stage1",
               "Xctle2 c1p c1n outp outn vbn2 vdd 0 ctle_stage2",
               ".control", "op", "let common_mode = (v(outp) + v(outn)) / 2", "print common_mode",
               f"echo {spice.DONE_MARK}", ".endc", ".end", ""]

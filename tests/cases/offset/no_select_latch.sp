@@ -1,8 +1,8 @@
 * rx_slice with the odd select latch left out
 .subckt rx_slice padp padn ckp ckn iref cal_short vdd vss
-Xterm padp padn cal_short vdd vss rx_term
+Xterm padp padn tp tn cal_short vdd vss rx_term
 Xbias iref vbn1 vbn2 vbdac vdd vss bias_gen
-Xctle1 padp padn c1p c1n vbn1 vdd vss ctle_stage1
+Xctle1 tp tn c1p c1n vbn1 vdd vss ctle_stage1
 Xctle2 c1p c1n sp sn vbn2 vdd vss ctle_stage2
 Xclk ckp ckn ck ckb vdd vss clock_buffer
 Xspe sp sn ck pe_p pe_n ipe_p ipe_n vdd vss slicer
