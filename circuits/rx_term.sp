@@ -11,16 +11,16 @@ Rtermn padn ctr {50*res_scale}
 Cctr ctr vss {1p*cap_scale} $ common-mode return for the pads, the tap has no dc path
 
 * series switches, closed unless calibrating
-Nseriesnp padp cal_shortb outp vss nmos_slvt nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5.252e-06 pdej=5.252e-06 $ takes over from the pmos at the low end of the common mode and at ff
-Nseriespp padp cal_short outp vdd pmos_slvt nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.044e-05 pdej=1.044e-05 $ carries the switch at ss with 0.45 V of drive, the pair is about 110 ohm there into the ctle's gate
+Nseriesnp padp cal_shortb outp vss nmos_slvt nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5.252e-06 pdej=5.252e-06 $ half the pmos, helps it at the low end of the common mode and at ff
+Nseriespp padp cal_short outp vdd pmos_slvt nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.044e-05 pdej=1.044e-05 $ carries the switch at ss with 0.45 V of drive against the nmos's 0.2 V, pair 61 ohm at ss 105 C, half the size added 0.14 mV rms of noise at tt
 Nseriesnn padn cal_shortb outn vss nmos_slvt nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5.252e-06 pdej=5.252e-06 $ matches nseriesnp
 Nseriespn padn cal_short outn vdd pmos_slvt nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.044e-05 pdej=1.044e-05 $ matches nseriespp
 
 * calibration short of the ctle input to the centre tap
 * Both outputs go to the tap rather than to each other, so the ctle keeps the transmitter's common
 * mode while the pads are cut off and its inputs never float.
-Nshortnp outp cal_short ctr vss nmos_slvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ small, only holds the gate against the series switch's leakage
-Nshortpp outp cal_shortb ctr vdd pmos_slvt nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ twice the nmos for its 0.45 V of drive at ss, little load on the ctle input when open
+Nshortnp outp cal_short ctr vss nmos_slvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ only holds the gate against the open switch's leakage, small to keep its load off the ctle input
+Nshortpp outp cal_shortb ctr vdd pmos_slvt nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ twice the nmos, 370 ohm for the pair at ss 105 C
 Nshortnn outn cal_short ctr vss nmos_slvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ matches nshortnp
 Nshortpn outn cal_shortb ctr vdd pmos_slvt nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ matches nshortpp
 

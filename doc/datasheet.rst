@@ -175,7 +175,8 @@ Interface
      - divider reset, active low, synchronous to ck (the clock must run while it is low)
    * - cal_short
      - in
-     - shorts padp to padn for offset calibration
+     - cuts the CTLE off the pads and shorts its inputs to the line's common mode for offset
+       calibration
    * - cpe0..6, cme0..6, cpo0..6, cmo0..6
      - in
      - DAC codes of the even +h1, even -h1, odd +h1 and odd -h1 slicers, two's complement
@@ -201,8 +202,11 @@ Front end
 ---------
 
 The pads carry 150 fF and 50 ohm per pin to a centre tap that is decoupled by 1 pF and has no
-DC path, so the input common mode is the transmitter's (0.45 V). A transmission gate across
-the pads shorts them for offset calibration while cal_short is high. Stage 1 is a
+DC path, so the input common mode is the transmitter's (0.45 V). Each pad reaches stage 1
+through a series transmission gate (96 nmos and 192 pmos fins). While cal_short is high these
+gates open and two small gates tie both stage 1 inputs to the centre tap, so the CTLE keeps the
+transmitter's common mode and sees no differential whatever the far end sends. The line stays
+terminated throughout. Stage 1 is a
 source-degenerated slvt pair with a zero near 2 GHz and gives most of the boost. Stage 2 adds
 gain, a zero near 10 GHz and a shelf between 300 and 500 MHz for the channel's long tail. Both
 tails are mirrored by bias_gen from the 20 uA reference (vbn1, vbn2), so the stage currents do
@@ -213,8 +217,9 @@ column is one run of ``signoff sim signoff/moori.toml frontend --corner NAME`` a
 The bench drives the pads straight from the transmitter (0.5 Vppd open circuit behind 50 ohm
 per side, 150 fF per pin, common mode 0.45 V), with no channel. Gains are taken from the pad
 differential to the slicer input, so the channel does not enter them. The second stage drives
-the four slicers with their DACs at code 0, and the clock buffer drives the slicer clocks. Both
-bench clocks are held low, so every slicer rests in reset.
+the four slicers, and the clock buffer drives the slicer clocks. Both bench clocks are held
+low, so every slicer rests in reset. The DACs are left out of this bench because they hang on
+the slicers' integration nodes, which the reset holds, and cost most of its transient CPU.
 
 .. list-table::
    :header-rows: 1
@@ -230,13 +235,13 @@ bench clocks are held low, so every slicer rests in reset.
      - 1.17
      - 1.21
    * - peak gain (frequency)
-     - 4.54 (12.9 GHz)
-     - 5.62 (11.0 GHz)
-     - 4.16 (10.5 GHz)
-     - 4.01 (15.8 GHz)
+     - 4.51 (12.4 GHz)
+     - 5.57 (10.6 GHz)
+     - 4.12 (10.1 GHz)
+     - 3.99 (15.3 GHz)
    * - stage 1 DC / peak gain
      - 0.93 / 2.26
-     - 0.96 / 2.55
+     - 0.96 / 2.54
      - 0.91 / 2.19
      - 0.91 / 2.10
    * - stage 2 DC / peak gain
@@ -285,15 +290,35 @@ bench clocks are held low, so every slicer rests in reset.
      - 645 / 805 uA
      - 699 / 928 uA
    * - noise at the slicer input, 10 MHz to 100 GHz
-     - 2.11 mV rms
-     - 2.28 mV rms
-     - 2.32 mV rms
-     - 1.88 mV rms
-   * - calibration short
-     - 27 ohm
-     - 40 ohm
-     - 42 ohm
-     - 18 ohm
+     - 2.27 mV rms
+     - 2.50 mV rms
+     - 2.51 mV rms
+     - 1.99 mV rms
+   * - series switch, on
+     - 41 ohm
+     - 56 ohm
+     - 61 ohm
+     - 29 ohm
+   * - calibration short, CTLE input to centre tap
+     - 246 ohm
+     - 334 ohm
+     - 369 ohm
+     - 173 ohm
+   * - residual with cal_short high, static logic 0 / PRBS7 mean
+     - 3.7e-5 / 2.4e-7 mV
+     - 3.7e-5 / 2.2e-7 mV
+     - 1.2e-2 / 7.8e-5 mV
+     - 7.7e-7 / 2.7e-8 mV
+   * - residual rms with cal_short high, PRBS7
+     - 7.6e-5 mV
+     - 8.5e-5 mV
+     - 2.6e-2 mV
+     - 1.5e-6 mV
+   * - slicer input rms, PRBS7, cal_short high against low
+     - 3.6e-7
+     - 3.5e-7
+     - 1.1e-4
+     - 8.5e-9
 
 At 0.665 V each input device must keep a VDS of at least 150 mV and each tail device at least
 100 mV, and each load may drop at most 150 mV. The table gives the worse device of each pair and tail,
@@ -301,15 +326,22 @@ and VDSAT is the model's own vdssat operating-point value. Every corner above me
 The tightest are stage 1's load drop of 147 mV and stage 2's tail, 99 mV above its VDSAT, both
 at ss 105 C.
 
-The noise comes from ``.noise`` and includes the transmitter's 50 ohm resistors. It is about
-twice the 1 mV rms that the model assumes, so the model's error-rate estimate is optimistic.
+The noise comes from ``.noise`` and includes the transmitter's 50 ohm resistors and the series
+switches, which raise it by 0.11 to 0.22 mV rms. It is about twice the 1 mV rms that the model
+assumes, so the model's error-rate estimate is optimistic.
 
-With cal_short high and the transmitter idle at zero differential, its common mode driven, the
-differential left at the slicer inputs (``idle_residual_mv``) is under 1e-7 mV at every corner.
-That is below the simulator's 1 uV tolerance, so it reads as zero. No mismatch is drawn in the
-front end and the circuit is symmetric, so the figure shows that the short and the idle close
-the input, not how well a real part matches. The short's resistance is taken from the pad
-divider at 1 MHz with and without it.
+Offset calibration must not depend on the far end, so the bench closes cal_short with the
+transmitter at full swing, once at static logic 0 (an operating point) and once sending PRBS7
+(a transient of 32 lead bits and one whole 127-bit period, 20 ps steps). ``idle_residual_mv``
+is the larger magnitude of the static differential at the slicer inputs and of its mean over
+the period, and must stay under 1 mV at every corner. The rms over the period and its ratio to
+the rms with cal_short low for the same drive (``cal_leak_ratio``) are printed beside it. The
+worst case is ss 105 C, where the open switches' leakage leaves 0.012 mV for a static 0. The
+open switches couple almost nothing across in the schematic, and what reaches their shared gate
+lines cancels between the two sides, so the leak figure is a lower bound until layout coupling
+is known. With the series gates replaced by wires the same bench reads 135 mV at tt, and the
+old short across the pads read 55 mV there. The switch resistances are 1/gds of each pair at
+its operating point, the worse side.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -464,8 +496,8 @@ offsets pe +7.1, me -24.4, po -7.1 and mo +16.9 mV at every corner.
 Offset trim
 -----------
 
-Each slicer's offset is trimmed by rx_logic's calibration with cal_short high and the
-transmitter idle. It takes one slicer at a time, with the other phase parked at a full-scale
+Each slicer's offset is trimmed by rx_logic's calibration with cal_short high, which cuts the
+CTLE off the pads, so the transmitter need not idle. It takes one slicer at a time, with the other phase parked at a full-scale
 code so that the select stays put, and runs a successive approximation from bit 6 down. Each
 step waits five words for the DAC and counts the ones among 128 decisions, and a check step
 follows. The trim stays in the slicer's code when the h1 search adds to it. The offset bench, ``benches/offset.py`` (a command bench, schematic), runs

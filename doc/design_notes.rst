@@ -152,6 +152,21 @@ The first cut had too little gain at the corners and too much noise
 A 350-fin stage-2 pair loaded stage 1 to a peak gain of 1.96 at ff
    240 fins fixed it.
 
+Calibration passed the far end's signal
+   The calibration short sat across the pads, about 42 ohm against the line's 100 ohm, so it
+   passed 23 % of whatever the far end sent. A transmitter sending PRBS7 through calibration
+   left about ±69 mV at the slicers and a static logic 0 left -53 mV at tt (-76 mV at ss 0 C),
+   so the trims followed the far end. The idle-residual row drove the transmitter at zero
+   differential and read zero even with the short deleted. rx_term now feeds stage 1 through a
+   series transmission gate per pin (96 nmos and 192 pmos fins, 41 ohm at tt and 61 ohm at
+   ss 105 C), and while cal_short is high these open and two small gates tie both stage 1
+   inputs to the termination's centre tap, so the CTLE keeps the transmitter's common mode. The
+   front-end bench now closes cal_short with the transmitter at static logic 0 and sending
+   PRBS7. The residual is at most 0.012 mV (static 0 at ss 105 C, from the open gates'
+   leakage) and the slicer-input rms with cal_short high is at most 1.1e-4 of that with it low.
+   The same bench with the series gates replaced by wires reads 135 mV at tt. The gates add
+   0.11 to 0.22 mV rms of noise at the slicer input.
+
 Slicer and offset DAC
 ---------------------
 

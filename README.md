@@ -31,7 +31,7 @@ with junction areas and estimated wire loads.
 
 | block | file | function |
 |---|---|---|
-| rx_term | `circuits/rx_term.sp` | 150 fF pad and 50 ohm per pin to a decoupled centre tap, transmission-gate calibration short |
+| rx_term | `circuits/rx_term.sp` | 150 fF pad and 50 ohm per pin to a decoupled centre tap, series transmission gates to the CTLE that open for calibration while the CTLE inputs are tied to the tap |
 | ctle_stage1 | `circuits/ctle_stage1.sp` | source-degenerated slvt pair, 2 GHz zero, resistive load, split tail |
 | ctle_stage2 | `circuits/ctle_stage2.sp` | gain stage with a high-frequency zero and a 300 to 500 MHz shelf for the channel's long tail |
 | bias_gen | `circuits/bias_gen.sp` | mirrors 20 uA into the CTLE tails, and makes the DAC unit current from a replica of the slicer's clocked tail |
@@ -75,7 +75,7 @@ lane at each corner, and the block figures behind them.
 | logic bench: failed cases / cases run, unknown output bits after reset | 0 / at least 5, 0 | 0 / 13, 0 | RTL in Icarus on the model |
 | DAC step, codes -32 to +31 | at most 3 mV | 2.728 mV (ff) | schematic |
 | DAC reach, smaller of codes +63 and -64 | at least 150 mV | 193.4 mV (ss) | schematic |
-| differential left at the slicer inputs, cal_short high, idle | at most 1 mV | 4.4e-08 mV (tt) | schematic |
+| differential left at the slicer inputs, cal_short high, transmitter at static 0 or PRBS7 | at most 1 mV | 0.012 mV (ss) | schematic |
 | draws where the logic's trim is more than a code from the transistors' | 0 | 0 (ss and ss_cold) | schematic against RTL on the model |
 | loop slack of the unrolled tap | at least 5 ps | 24.12 ps (ss) | schematic |
 | smallest setup or hold margin, select latch to ck2 | at least 5 ps | 26.9 ps (ss) | schematic |
