@@ -75,10 +75,10 @@ First review
        inputs are not shorted.
      - risks offset_after_trim
      - A transmission gate, with the transmitter idle during calibration.
-     - rx_term's short is a transmission gate, 40 and 42 ohm at ss 0 and 105 C in the
-       front-end bench. The offset bench runs the calibration's steps on transistors through
-       the real front end with cal_short high and the transmitter idle (row
-       ``offset_after_trim``, see W3).
+     - rx_term's series switches and its short of the CTLE inputs to the centre tap are
+       transmission gates, 61 and 369 ohm at ss 105 C in the front-end bench. The offset bench
+       runs the calibration's steps on transistors through the real front end with cal_short
+       high and the transmitter idle (row ``offset_after_trim``, see W3).
    * - R8
      - 128 draws of 22 transients is about 850 CPU s, and with V* = 200 mV a 150 mV load
        drop allows a peak gain of only 1.5 a stage.
@@ -128,8 +128,9 @@ Second review
      - blocks training
      - Idle is zero differential with the common mode driven, and the differential left at
        the slicer inputs with the short closed is limited.
-     - The front-end bench's row ``idle_residual`` (at most 1 mV): under 1e-7 mV at every
-       corner. The model bench's pulse response uses the zero-differential idle, and the
+     - The front-end bench's row ``idle_residual`` (at most 1 mV), now with the transmitter
+       at static logic 0 and sending PRBS7 through calibration: at most 0.012 mV (ss 105 C).
+       The model bench's pulse response uses the zero-differential idle, and the
        logic bench's model idles at zero with cal_short high.
    * - S4
      - Eye width counted a phase open wherever the lowest 1 was above the highest 0, though
