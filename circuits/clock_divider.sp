@@ -1,8 +1,10 @@
 * clock_divider
-.subckt clock_divider ck ckb rstb ck4e ck4eb ck4o ck4ob ck2 ck2b vdd vss
+.subckt clock_divider ck ckb rstb ck4e ck4eb ck4o ck4ob ck2 ck2b ck2_logic vdd vss
 * Both flip-flops run on ck and ck4e turns on ck's rising edge. ck4o and ck2 are moved to the next falling
 * edge of ck by latches that open while ck is low, so the odd stream's first demux stage and the second
-* stages sample half a bit after their data leaves. The reset is synchronous, so ck must run while rstb is low.
+* stages sample half a bit after their data leaves. ck2_logic is ck2 inverted and one ck period late, so the
+* logic's falling-edge capture comes 2 UI after the demux launches a word, not 4 UI.
+* The reset is synchronous, so ck must run while rstb is low.
 
 * half-rate master, clocked nand with reset
 Nhalf_pd half_mu half_sb vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 62 ps to settle at 8 GHz, two fins is ample
@@ -111,6 +113,29 @@ Nq2b_pkc q2b_n ckb q2b_ku vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1
 Nq2b_nkc q2b_n ck q2b_kd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 Nq2b_nkd q2b_kd ck2b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 
+* logic clock, ck2 through a flop on ck, inverted
+* The master copies ck2 while ck is high, when ck2 is steady, and the slave passes it on ck's next
+* falling edge, so every edge of ck2_logic lies exactly one ck period after ck2's, whatever the corner.
+Nlm_pd lm_pu ck2 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ a light load on ck2, a whole UI to settle
+Nlm_pck lm_n ckb lm_pu vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ same as the data device in its stack
+Nlm_nck lm_n ck lm_pd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ same as the data device in its stack
+Nlm_nd lm_pd ck2 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ a light load on ck2, a whole UI to settle
+Nlm_pinv lm lm_n vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ drives only the keeper
+Nlm_ninv lm lm_n vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ drives only the keeper
+Nlm_pkd lm_ku lm vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nlm_pkc lm_n ck lm_ku vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nlm_nkc lm_n ckb lm_kd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nlm_nkd lm_kd lm vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+
+Nls_pd ls_pu lm_n vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ fanout of 2 into the ck2_logic driver, as in the ck4o latch
+Nls_pck ls_n ck ls_pu vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ same as the data device in its stack
+Nls_nck ls_n ckb ls_pd vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ same as the data device in its stack
+Nls_nd ls_pd lm_n vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ fanout of 2 into the ck2_logic driver, as in the ck4o latch
+Nls_pkd ls_ku ck2_logic vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nls_pkc ls_n ckb ls_ku vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nls_nkc ls_n ck ls_kd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+Nls_nkd ls_kd ck2_logic vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
+
 * output drivers
 Nck4e_p ck4e half_sb vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ one demux's clock pins plus wire, as fast as the ck4o driver
 Nck4e_n ck4e half_sb vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ one demux's clock pins plus wire, as fast as the ck4o driver
@@ -120,10 +145,12 @@ Nck4o_p ck4o off_n vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.
 Nck4o_n ck4o off_n vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ one demux's clock pins, the keeper and wire
 Nck4ob_p ck4ob offb_n vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror of nck4o_p
 Nck4ob_n ck4ob offb_n vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror of nck4o_n
-Nck2_p ck2 q2_n vdd vdd pmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ about 60 fins of demux clock pins, wire and the logic
-Nck2_n ck2 q2_n vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ about 60 fins of demux clock pins, wire and the logic
+Nck2_p ck2 q2_n vdd vdd pmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ about 60 fins of demux clock pins and wire
+Nck2_n ck2 q2_n vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ about 60 fins of demux clock pins and wire
 Nck2b_p ck2b q2b_n vdd vdd pmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ mirror of nck2_p
 Nck2b_n ck2b q2b_n vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ mirror of nck2_n
+Nck2l_p ck2_logic ls_n vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ the logic's clock port, the keeper and wire, as fast as the ck4o driver
+Nck2l_n ck2_logic ls_n vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ the logic's clock port, the keeper and wire, as fast as the ck4o driver
 
 Cw_half_bd half_bd vss {wire_ff*cap_scale*1f}
 Cw_half_bj half_bj vss {wire_ff*cap_scale*1f}
@@ -180,4 +207,15 @@ Cw_q2b_pd q2b_pd vss {wire_ff*cap_scale*1f}
 Cw_q2b_n q2b_n vss {wire_ff*cap_scale*1f}
 Cw_q2b_ku q2b_ku vss {wire_ff*cap_scale*1f}
 Cw_q2b_kd q2b_kd vss {wire_ff*cap_scale*1f}
+Cw_lm_pu lm_pu vss {wire_ff*cap_scale*1f}
+Cw_lm_pd lm_pd vss {wire_ff*cap_scale*1f}
+Cw_lm_n lm_n vss {wire_ff*cap_scale*1f}
+Cw_lm lm vss {wire_ff*cap_scale*1f}
+Cw_lm_ku lm_ku vss {wire_ff*cap_scale*1f}
+Cw_lm_kd lm_kd vss {wire_ff*cap_scale*1f}
+Cw_ls_pu ls_pu vss {wire_ff*cap_scale*1f}
+Cw_ls_pd ls_pd vss {wire_ff*cap_scale*1f}
+Cw_ls_n ls_n vss {wire_ff*cap_scale*1f}
+Cw_ls_ku ls_ku vss {wire_ff*cap_scale*1f}
+Cw_ls_kd ls_kd vss {wire_ff*cap_scale*1f}
 .ends

@@ -2,7 +2,7 @@
 .subckt rx_slice padp padn ckp ckn iref rstb cal_short
 + cpe0 cpe1 cpe2 cpe3 cpe4 cpe5 cpe6 cme0 cme1 cme2 cme3 cme4 cme5 cme6
 + cpo0 cpo1 cpo2 cpo3 cpo4 cpo5 cpo6 cmo0 cmo1 cmo2 cmo3 cmo4 cmo5 cmo6
-+ d0 d1 d2 d3 d4 d5 d6 d7 ck2 vdd vss
++ d0 d1 d2 d3 d4 d5 d6 d7 ck2_logic vdd vss
 + dvt_pe_p=0 dvt_pe_n=0 dvt_me_p=0 dvt_me_n=0 dvt_po_p=0 dvt_po_n=0 dvt_mo_p=0 dvt_mo_n=0
 
 * front end
@@ -31,7 +31,7 @@ Xslo po_p po_n mo_p mo_n qe qeb ckb qo qob vdd vss select_latch
 * opposite 8 GHz edge whatever the select latch's delay, and its first demux stage samples it half a bit later.
 Xrt_e qe ck ckb re vdd vss retimer
 Xrt_o qo ckb ck ro vdd vss retimer
-Xdiv ck ckb rstb ck4e ck4eb ck4o ck4ob ck2 ck2b vdd vss clock_divider
+Xdiv ck ckb rstb ck4e ck4eb ck4o ck4ob ck2 ck2b ck2_logic vdd vss clock_divider
 Xdm_e re ck4e ck4eb ea eb vdd vss demux_1to2
 Xdm_ea ea ck2 ck2b d0 d4 vdd vss demux_1to2
 Xdm_eb eb ck2 ck2b d2 d6 vdd vss demux_1to2
@@ -84,6 +84,7 @@ Cw_ck4o ck4o vss {wire_ff*cap_scale*1f}
 Cw_ck4ob ck4ob vss {wire_ff*cap_scale*1f}
 Cw_ck2 ck2 vss {wire_ff*cap_scale*1f}
 Cw_ck2b ck2b vss {wire_ff*cap_scale*1f}
+Cw_ck2_logic ck2_logic vss {wire_ff*cap_scale*1f}
 Cw_ea ea vss {wire_ff*cap_scale*1f}
 Cw_eb eb vss {wire_ff*cap_scale*1f}
 Cw_oa oa vss {wire_ff*cap_scale*1f}

@@ -198,7 +198,7 @@ def _slice_instance(codes, draw, ports=None, cell="rx_slice"):
         nets += " " + " ".join(f"{names[s]}{i}" for i in range(7))
         for i, bit in enumerate(dacstep.code_bits(codes[s])):
             lines.append(f"V{names[s]}{i} {names[s]}{i} 0 {{{'vdd' if bit else '0'}}}")
-    nets += " d0 d1 d2 d3 d4 d5 d6 d7 ck2 vdd 0"
+    nets += " d0 d1 d2 d3 d4 d5 d6 d7 ck2_logic vdd 0"
     if ports is not None:
         nets = " ".join("0" if p == "vss" else p for p in ports)
     params = " ".join(f"dvt_{s}_p={draw[s][0]} dvt_{s}_n={draw[s][1]}" for s in SLICERS)
@@ -338,7 +338,7 @@ def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, stres
             + f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})\n"
             + "Vcal cal_short 0 0\n"
             + _slice_instance(codes, draw)
-            + _control(stop, ["v(padp,padn)", "v(xrx.sp,xrx.sn)", "v(ck2)"]
+            + _control(stop, ["v(padp,padn)", "v(xrx.sp,xrx.sn)", "v(xrx.ck2)", "v(ck2_logic)"]
                        + [f"v(d{i})" for i in range(8)] + ["idd"],
                        "let idd = -i(vdd)\n", ["i(vdd)"]))
 
@@ -354,16 +354,24 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
     start_time = t0 + delay + START_UI * UI
 
     data = [wave[f"d{i}"] for i in range(8)]
-    edges, words = measure.sample_words(t, data, wave["ck2"], vdd)
+    edges, words = measure.sample_words(t, data, wave["ck2_logic"], vdd)
     keep = edges > start_time
-    stream, launch, place = measure.words_to_stream(edges[keep], words[keep], WORD_ORDER)
+    stream, capture, place = measure.words_to_stream(edges[keep], words[keep], WORD_ORDER)
 
     # d0 is an even bit, and the clocks put even bits on ck
-    starts = measure.aligned_starts(launch[0], t0, delay, offset - delay, UI)
+    starts = measure.aligned_starts(capture[0], t0, delay, offset - delay, UI)
     start, errors, wrong = measure.compare(bits, stream, starts)
     sent_index = start + np.arange(len(stream))
-    first_bits = sent_index[place == 0]
-    latency = measure.latency_ui(launch[place == 0], t0 + first_bits * UI + delay, UI)
+    first_pad = t0 + sent_index[place == 0] * UI + delay
+    latency = measure.latency_ui(capture[place == 0], first_pad, UI)
+
+    # the demux launched each word on the last rise of ck2 before its capture
+    launches = measure.crossings(t, wave["ck2"], vdd / 2, rising=True)
+    before = np.searchsorted(launches, capture[place == 0]) - 1
+    if np.any(before < 0):
+        raise measure.MeasurementError("ck2 did not rise before a word was captured")
+    launch = launches[before]
+    launch_latency = measure.latency_ui(launch, first_pad, UI)
 
     index = np.arange(len(bits))
     cursor = t0 + index * UI + offset
@@ -371,7 +379,7 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
     height, width, heights, phases = measure.eye(t, wave["slicer_in"], cursor[usable],
                                                   bits[usable], UI, 0.0, thresholds,
                                                   index[usable] % 2 == 0)
-    ck2_min, ck2_max = measure.ck2_to_d(t, wave["ck2"], data, vdd, start_time)
+    ck2_min, ck2_max = measure.ck2_to_d(t, wave["ck2_logic"], data, vdd, start_time)
     energy = measure.energy_pj_per_bit(t, wave["idd"], vdd, start_time, t[-1], BIT_RATE)
 
     figures = {
@@ -380,6 +388,7 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
         "eye_height_mv": height * 1e3,
         "eye_width_ui": width,
         "latency_ui": latency,
+        "launch_latency_ui": launch_latency,
         "energy_pj_per_bit": energy,
         "ck2_to_d_min_ps": ck2_min * 1e12,
         "ck2_to_d_max_ps": ck2_max * 1e12,
@@ -457,7 +466,7 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
     deck = lane_deck(corner, cells, trained["channel"], source_delay, codes,
                      mismatch.draw(SEED), bits, t0, stress)
     spice.run(deck, folder / "lane", "lane")
-    names = ["pad", "slicer_in", "ck2"] + [f"d{i}" for i in range(8)] + ["idd"]
+    names = ["pad", "slicer_in", "ck2", "ck2_logic"] + [f"d{i}" for i in range(8)] + ["idd"]
     wave = spice.read_wrdata(folder / "lane" / "wave.txt", names, until=t0 + LANE_UI * UI)
     lane_figures, result = measure_lane(wave, bits, t0, phase + stress.phase_shift_s,
                                         thresholds, corner.vdd)

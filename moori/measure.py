@@ -34,35 +34,33 @@ def crossings(t, v, level, rising=True):
 
 # Words and bits
 
-def sample_words(t, bits, ck2, vdd, guard=2e-12):
-    """Each word that the demux launched on a rising ck2 edge, read just before the falling edge
-    that follows, where the logic captures it.
+def sample_words(t, bits, clock, vdd, guard=2e-12):
+    """Each word as the logic captures it, read just before each falling edge of its clock.
 
-    bits is a list of waveforms, d0 first. Returns (edge times, words), where a word holds 0, 1,
-    or -1 for a level that is not within 25 % of a rail, which the comparison counts as an error.
+    bits is a list of waveforms, d0 first. Returns (capture edge times, words), where a word
+    holds 0, 1, or -1 for a level that is not within 25 % of a rail, which the comparison
+    counts as an error.
     """
-    t, ck2 = _check_wave(t, ck2, "ck2")
+    t, clock = _check_wave(t, clock, "logic clock")
     if not bits:
         raise MeasurementError("no data bits given")
-    rises = crossings(t, ck2, vdd / 2, rising=True)
-    falls = crossings(t, ck2, vdd / 2, rising=False)
-    if len(rises) < 2:
-        raise MeasurementError("ck2 has fewer than two rising edges")
-    launches, reads = [], []
-    for rise, next_rise in zip(rises[:-1], rises[1:]):
-        fall = falls[(falls > rise) & (falls < next_rise)]
-        if len(fall) != 1:
-            raise MeasurementError(f"ck2 has {len(fall)} falling edges after its rise at "
-                                   f"{rise * 1e12:.1f} ps")
-        launches.append(rise)
-        reads.append(fall[0] - guard)
+    falls = crossings(t, clock, vdd / 2, rising=False)
+    if len(falls) < 3:
+        raise MeasurementError("the logic clock has fewer than three falling edges")
+    periods = np.diff(falls)
+    typical = np.median(periods)
+    odd = np.nonzero(np.abs(periods - typical) > 0.25 * typical)[0]
+    if len(odd):
+        raise MeasurementError(f"the logic clock's period changes after its fall at "
+                               f"{falls[odd[0]] * 1e12:.1f} ps")
+    reads = falls - guard
     words = []
     for wave in bits:
         _, wave = _check_wave(t, wave, "data bit")
         level = np.interp(reads, t, wave) / vdd
         word = np.where(level > 0.75, 1, np.where(level < 0.25, 0, -1))
         words.append(word)
-    return np.array(launches), np.array(words, dtype=np.int8).T
+    return falls, np.array(words, dtype=np.int8).T
 
 
 def words_to_stream(edge_times, words, order):
@@ -315,15 +313,18 @@ def ck2_to_d(t, ck2, bits, vdd, start):
 
 # Latency and energy
 
-def latency_ui(launch_times, first_bit_pad_times, ui):
-    """Worst time from a word's first bit crossing the pad to the ck2 edge that launches it."""
-    launch = np.asarray(launch_times, dtype=float)
+def latency_ui(capture_times, first_bit_pad_times, ui):
+    """Worst time from a word's first bit crossing the pad to the clock edge at which the
+    logic captures the word."""
+    capture = np.asarray(capture_times, dtype=float)
     pad = np.asarray(first_bit_pad_times, dtype=float)
-    if launch.shape != pad.shape or len(launch) == 0:
+    if capture.shape != pad.shape or len(capture) == 0:
         raise MeasurementError("latency needs one pad time for each word")
-    delay = (launch - pad) / ui
+    if not (np.all(np.isfinite(capture)) and np.all(np.isfinite(pad))):
+        raise MeasurementError("latency was given times that are not numbers")
+    delay = (capture - pad) / ui
     if np.any(delay <= 0):
-        raise MeasurementError("a word left the demux before its first bit reached the pad")
+        raise MeasurementError("a word was captured before its first bit reached the pad")
     return float(delay.max())
 
 

@@ -38,17 +38,18 @@ STAGES = {
     "select_to_retimer": {"qe": "ck", "qo": "ckb"},
     "retimer_to_demux": {"re": "ck4e", "ro": "ck4o"},
     "demux_to_demux": {"ea": "ck2", "eb": "ck2", "oa": "ck2", "ob": "ck2"},
-    "demux_to_logic": {f"d{i}": "ck2" for i in range(8)},
+    "demux_to_logic": {f"d{i}": "ck2_logic" for i in range(8)},
 }
 
-# The latch that each edge of a capturing clock closes; the logic captures on ck2's fall
+# The latch that each edge of a capturing clock closes. The logic captures on the fall of
+# ck2_logic, the divider's clock for it.
 CLOSING = {
     ("select_to_retimer", "ck"): {"rise": "rt_e"},
     ("select_to_retimer", "ckb"): {"rise": "rt_o"},
     ("retimer_to_demux", "ck4e"): {"fall": "dm_e.early", "rise": "dm_e.late"},
     ("retimer_to_demux", "ck4o"): {"fall": "dm_o.early", "rise": "dm_o.late"},
     ("demux_to_demux", "ck2"): {"fall": "second.early", "rise": "second.late"},
-    ("demux_to_logic", "ck2"): {"fall": None},
+    ("demux_to_logic", "ck2_logic"): {"fall": None},
 }
 
 # Test cells of the window runs: cell, clock pair, first closing edge, and the events in order
@@ -68,6 +69,7 @@ TEST_CELLS = {
 }
 
 CLOCKS = ["ck", "ckb", "ck4e", "ck4eb", "ck4o", "ck4ob", "ck2", "ck2b"]
+LOGIC_CLOCK = "ck2_logic"
 DATA = ["qe", "qo", "re", "ro", "ea", "eb", "oa", "ob"] + [f"d{i}" for i in range(8)]
 
 
@@ -607,10 +609,10 @@ def run(corner, cells, folder, steps=SEARCH_STEPS):
     bits, amplitudes = arrival_pattern(ARRIVAL_UI)
     stop = CLOCK_DELAY + ARRIVAL_UI * UI
     deck = _deck(corner, cells, body, params, codes, _arrival_input(bits, amplitudes, vcm),
-                 stop, CLOCKS + DATA + LOOP_NETS, "timing arrivals")
+                 stop, CLOCKS + [LOGIC_CLOCK] + DATA + LOOP_NETS, "timing arrivals")
     spice.run(deck, folder / "arrivals", "arrivals")
-    arrivals = spice.read_wrdata(folder / "arrivals" / "wave.txt", CLOCKS + DATA + LOOP_NETS,
-                                 until=stop)
+    arrivals = spice.read_wrdata(folder / "arrivals" / "wave.txt",
+                                 CLOCKS + [LOGIC_CLOCK] + DATA + LOOP_NETS, until=stop)
     loop = loop_figures(arrivals, vdd, START)
 
     # one period of every clock after the divider settled, replayed for the window runs

@@ -67,7 +67,7 @@ def test_trimmed_instance_follows_the_ports():
     line = lane._slice_instance(codes, draw, ["padp", "padn", "cpe0", "vdd", "vss"], "front")
     assert "\nXrx padp padn cpe0 vdd 0 front dvt_pe_p=0.0" in line
     full = lane._slice_instance(codes, draw)
-    assert " d7 ck2 vdd 0 rx_slice " in full
+    assert " d7 ck2_logic vdd 0 rx_slice " in full
 
 
 def test_saved_vectors_cover_every_written_vector():
@@ -87,12 +87,13 @@ def _prbs9(count):
 
 
 T0, DELAY, LATENCY, VDD = 100e-12, 1.6e-9, 10.3, 0.7
+CAPTURE_UI = 2                            # from the demux's launch to the logic's capture
 OFFSET = DELAY + 40e-12 + UI / 2          # bit centres at the slicer input
 
 
 def _lane_waves(bits, shift=0, launch_delay=25e-12):
-    """Pad and slicer input of a smoothed NRZ, and words that leave LATENCY UI after their
-    first bit crosses the pad, each carrying sent bits from `shift` later."""
+    """Pad and slicer input of a smoothed NRZ, and words captured LATENCY UI after their first
+    bit crosses the pad, each carrying sent bits from `shift` later."""
     step = 0.5e-12
     t = np.arange(0, T0 + len(bits) * UI + 1e-12, step)
 
@@ -102,10 +103,13 @@ def _lane_waves(bits, shift=0, launch_delay=25e-12):
 
     wave = {"time": t, "pad": 0.1 * sent(DELAY), "slicer_in": 0.1 * sent(DELAY + 40e-12)}
     first = np.arange(2, len(bits) - 8, 8)
-    edges = T0 + DELAY + (first + LATENCY) * UI
+    captures = T0 + DELAY + (first + LATENCY) * UI
+    edges = captures - CAPTURE_UI * UI
     wave["ck2"] = np.zeros_like(t)
-    for edge in edges:
+    wave["ck2_logic"] = np.zeros_like(t)
+    for edge, capture in zip(edges, captures):
         wave["ck2"][(t >= edge) & (t < edge + 4 * UI)] = VDD
+        wave["ck2_logic"][(t >= capture - 4 * UI) & (t < capture)] = VDD
     for i in range(8):
         d = np.zeros_like(t)
         for n, edge in zip(first, edges):
@@ -127,9 +131,11 @@ def test_lane_latency_of_any_pattern(pattern):
     assert figures["prbs_errors"] == 0
     assert figures["prbs_bits"] >= 127
     assert figures["latency_ui"] == pytest.approx(LATENCY, abs=0.02)
+    assert figures["launch_latency_ui"] == pytest.approx(LATENCY - CAPTURE_UI, abs=0.02)
     assert figures["pad_delay_ui"] == pytest.approx(DELAY / UI, abs=0.01)
-    assert figures["ck2_to_d_min_ps"] == pytest.approx(25, abs=1)
-    assert figures["ck2_to_d_max_ps"] == pytest.approx(25, abs=1)
+    # d from the rise of the logic's clock, 4 UI before its capture
+    assert figures["ck2_to_d_min_ps"] == pytest.approx(2 * UI * 1e12 + 25, abs=1)
+    assert figures["ck2_to_d_max_ps"] == pytest.approx(2 * UI * 1e12 + 25, abs=1)
     assert figures["eye_height_mv"] == pytest.approx(195, abs=5)
     assert figures["energy_pj_per_bit"] == pytest.approx(0.7 * 5e-3 / 16e9 * 1e12, rel=1e-3)
 

@@ -59,42 +59,70 @@ def _square(t, edges_high, vdd):
 def test_words_read_before_the_falling_edge_in_order():
     vdd = 0.7
     t = np.arange(0, 3e-9, 1e-12)
-    ck2 = np.where((t % 500e-12) < 250e-12, vdd, 0.0)
-    ck2[:50] = 0.0                               # first rising edge at 50 ps
+    clock = np.where((t % 500e-12) < 250e-12, vdd, 0.0)
+    clock[:50] = 0.0                             # first rising edge at 50 ps
     words = [[1, 0, 0, 1], [0, 1, 1, 0], [1, 1, 0, 0]]
     d = [np.zeros_like(t) for _ in range(4)]
     for k, word in enumerate(words):
         window = (t >= k * 500e-12 + 20e-12) & (t < (k + 1) * 500e-12 + 20e-12)
         for b in range(4):
             d[b][window] = vdd * word[b]
-    edges, read = measure.sample_words(t, d, ck2, vdd)
-    assert np.allclose(edges[:3], [50e-12, 500e-12, 1000e-12], atol=2e-12)
+    edges, read = measure.sample_words(t, d, clock, vdd)
+    assert np.allclose(edges[:3], [250e-12, 750e-12, 1250e-12], atol=2e-12)
     assert read[:3].tolist() == words
     stream, times, place = measure.words_to_stream(edges[:2], read[:2], [3, 2, 1, 0])
     assert stream.tolist() == [1, 0, 0, 1, 0, 1, 1, 0]
     assert place.tolist() == [0, 1, 2, 3, 0, 1, 2, 3]
 
 
+def test_words_follow_the_falling_edge_not_the_rising_one():
+    # The same data read on a clock and on its inverse
+    vdd = 0.7
+    t = np.arange(0, 3e-9, 1e-12)
+    d = [np.where((t % 1000e-12) >= 600e-12, vdd, 0.0)]      # high from 600 to 1000 ps
+    high_first = np.where((t % 500e-12) >= 100e-12, vdd, 0.0) * ((t % 500e-12) < 350e-12)
+    edges, read = measure.sample_words(t, d, high_first, vdd)
+    assert np.allclose(edges[:4], [350e-12, 850e-12, 1350e-12, 1850e-12], atol=2e-12)
+    assert read[:4, 0].tolist() == [0, 1, 0, 1]
+    edges, read = measure.sample_words(t, d, vdd - high_first, vdd)
+    assert np.allclose(edges[:4], [100e-12, 600e-12, 1100e-12, 1600e-12], atol=2e-12)
+    assert read[:4, 0].tolist() == [0, 0, 0, 0]
+
+
 def test_a_word_that_settles_after_the_falling_edge_reads_wrong():
     vdd = 0.7
     t = np.arange(0, 2.2e-9, 1e-12)
-    ck2 = np.where((t % 500e-12) < 250e-12, vdd, 0.0)
-    ck2[:50] = 0.0
+    clock = np.where((t % 500e-12) < 250e-12, vdd, 0.0)
+    clock[:50] = 0.0
     d = [np.where((t % 500e-12) >= 300e-12, vdd, 0.0)]     # high only from 300 ps into each word
-    _, read = measure.sample_words(t, d, ck2, vdd)
+    _, read = measure.sample_words(t, d, clock, vdd)
     assert (read[1:, 0] == 0).all()
     d = [np.where((t % 500e-12) >= 200e-12, vdd, 0.0) * ((t % 500e-12) < 480e-12)]
-    _, read = measure.sample_words(t, d, ck2, vdd)
+    _, read = measure.sample_words(t, d, clock, vdd)
     assert (read[1:, 0] == 1).all()
 
 
 def test_mid_level_bit_reads_as_unknown():
     vdd = 0.7
     t = np.arange(0, 2e-9, 1e-12)
-    ck2 = np.where((t % 500e-12) >= 250e-12, vdd, 0.0)
+    clock = np.where((t % 500e-12) >= 250e-12, vdd, 0.0)
     d = [np.full_like(t, 0.35)]
-    _, read = measure.sample_words(t, d, ck2, vdd)
+    _, read = measure.sample_words(t, d, clock, vdd)
     assert (read == -1).all()
+
+
+def test_words_refuse_a_missing_or_glitching_clock():
+    vdd = 0.7
+    t = np.arange(0, 2e-9, 1e-12)
+    d = [np.zeros_like(t)]
+    with pytest.raises(measure.MeasurementError):
+        measure.sample_words(t, d, np.zeros_like(t), vdd)
+    clock = np.where((t % 500e-12) >= 250e-12, vdd, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.sample_words(t, [], clock, vdd)
+    clock[(t > 1010e-12) & (t < 1030e-12)] = vdd           # a runt pulse inside a low phase
+    with pytest.raises(measure.MeasurementError):
+        measure.sample_words(t, d, clock, vdd)
 
 
 # Conditional eye
@@ -325,16 +353,38 @@ def test_ck2_to_d_refuses_quiet_or_missing_data():
 
 # Latency and energy
 
-def test_latency_known_answer():
-    pad = np.array([100e-12, 600e-12])
-    launch = pad + np.array([10, 12]) * UI
-    assert measure.latency_ui(launch, pad, UI) == pytest.approx(12.0)
-    assert measure.latency_ui(launch, pad, UI / 2) == pytest.approx(24.0)
+@pytest.mark.parametrize("order", [1, -1])
+def test_latency_known_answer(order):
+    pad = np.array([100e-12, 600e-12])[::order]
+    capture = pad + np.array([10, 12])[::order] * UI
+    assert measure.latency_ui(capture, pad, UI) == pytest.approx(12.0)
+    assert measure.latency_ui(capture, pad, UI / 2) == pytest.approx(24.0)
+
+
+def test_latency_counts_to_the_capture_edge():
+    # A clock that rises 2 UI after the pad crossing and falls 4 UI after that
+    vdd = 0.7
+    t = np.arange(0, 2e-9, 1e-12)
+    pad = 200e-12
+    clock = np.where((t % 500e-12 >= 325e-12) | (t % 500e-12 < 75e-12), vdd, 0.0)
+    d = [np.zeros_like(t)]
+    edges, _ = measure.sample_words(t, d, clock, vdd)
+    first = edges[edges > pad][0]
+    assert measure.latency_ui([first], [pad], UI) == pytest.approx(6.0, abs=0.05)
 
 
 def test_latency_refuses_word_before_its_bits():
     with pytest.raises(measure.MeasurementError):
         measure.latency_ui([50e-12], [100e-12], UI)
+
+
+def test_latency_refuses_missing_or_garbled_times():
+    with pytest.raises(measure.MeasurementError):
+        measure.latency_ui([], [], UI)
+    with pytest.raises(measure.MeasurementError):
+        measure.latency_ui([900e-12, 1400e-12], [100e-12], UI)
+    with pytest.raises(measure.MeasurementError):
+        measure.latency_ui([900e-12, np.nan], [100e-12, 600e-12], UI)
 
 
 def test_energy_known_answer():

@@ -216,7 +216,7 @@ def test_margins_fail_when_one_net_never_switches():
     clock = np.where((t % (125 * PS)) < 62.5 * PS, 0.0, 0.7)
     data = np.where(((t - 31 * PS) % (250 * PS)) < 125 * PS, 0.0, 0.7)
     arrivals = {"time": t}
-    for net in timing.CLOCKS:
+    for net in timing.CLOCKS + [timing.LOGIC_CLOCK]:
         arrivals[net] = clock
     for net in timing.DATA:
         arrivals[net] = data
