@@ -354,9 +354,9 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
     start_time = t0 + delay + START_UI * UI
 
     data = [wave[f"d{i}"] for i in range(8)]
-    edges, words = measure.sample_words(t, data, wave["ck2_logic"], vdd)
-    keep = edges > start_time
-    stream, capture, place = measure.words_to_stream(edges[keep], words[keep], WORD_ORDER)
+    # the divider's reset and the zero start leave odd edges early on
+    edges, words = measure.sample_words(t, data, wave["ck2_logic"], vdd, after=start_time)
+    stream, capture, place = measure.words_to_stream(edges, words, WORD_ORDER)
 
     # d0 is an even bit, and the clocks put even bits on ck
     starts = measure.aligned_starts(capture[0], t0, delay, offset - delay, UI)
@@ -379,6 +379,7 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
     height, width, heights, phases = measure.eye(t, wave["slicer_in"], cursor[usable],
                                                   bits[usable], UI, 0.0, thresholds,
                                                   index[usable] % 2 == 0)
+    # d from the rise of ck2_logic, which reaches rx_logic's ck2 port, for the logic's SDC
     ck2_min, ck2_max = measure.ck2_to_d(t, wave["ck2_logic"], data, vdd, start_time)
     energy = measure.energy_pj_per_bit(t, wave["idd"], vdd, start_time, t[-1], BIT_RATE)
 

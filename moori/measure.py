@@ -34,8 +34,9 @@ def crossings(t, v, level, rising=True):
 
 # Words and bits
 
-def sample_words(t, bits, clock, vdd, guard=2e-12):
-    """Each word as the logic captures it, read just before each falling edge of its clock.
+def sample_words(t, bits, clock, vdd, after=0.0, guard=2e-12):
+    """Each word as the logic captures it, read just before each falling edge of its clock
+    after the given time.
 
     bits is a list of waveforms, d0 first. Returns (capture edge times, words), where a word
     holds 0, 1, or -1 for a level that is not within 25 % of a rail, which the comparison
@@ -45,6 +46,7 @@ def sample_words(t, bits, clock, vdd, guard=2e-12):
     if not bits:
         raise MeasurementError("no data bits given")
     falls = crossings(t, clock, vdd / 2, rising=False)
+    falls = falls[falls > after]
     if len(falls) < 3:
         raise MeasurementError("the logic clock has fewer than three falling edges")
     periods = np.diff(falls)

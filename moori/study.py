@@ -36,7 +36,7 @@ NEEDED = {
     "timing": ("margin_ps", "loop_slack_ps", "cpu_s"),
     "offset": ("residual_mv", "before_trim_mv", "rtl_disagreements", "cpu_s"),
 }
-TOLERANCE_NEEDED = ("prbs_errors", "prbs_bits", "eye_height_mv", "eye_width_ui")
+TOLERANCE_NEEDED = ("prbs_errors", "prbs_bits", "eye_height_mv", "eye_width_ui", "latency_ui")
 
 # Tolerance runs: lane options away from the nominal transmitter, supply and clock
 TOLERANCES = {
@@ -320,10 +320,10 @@ ROWS = (
     Row("lane", "eye_width_ui", "eye width (UI)", SCHEMATIC, "{:.3f}"),
     Row("lane", "prbs_errors", "PRBS7 errors", SCHEMATIC, "{:.0f}"),
     Row("lane", "prbs_bits", "bits compared", SCHEMATIC, "{:.0f}"),
-    Row("lane", "latency_ui", "latency (UI)", SCHEMATIC, "{:.2f}"),
+    Row("lane", "latency_ui", "latency to the capture edge (UI)", SCHEMATIC, "{:.2f}"),
     Row("lane", "energy_pj_per_bit", "energy (pJ/bit)", SCHEMATIC, "{:.3f}"),
-    Row("lane", "ck2_to_d_min_ps", "ck2 to d, shortest (ps)", SCHEMATIC),
-    Row("lane", "ck2_to_d_max_ps", "ck2 to d, longest (ps)", SCHEMATIC),
+    Row("lane", "ck2_to_d_min_ps", "ck2_logic rising to d, shortest (ps)", SCHEMATIC),
+    Row("lane", "ck2_to_d_max_ps", "ck2_logic rising to d, longest (ps)", SCHEMATIC),
     Row("lane", "model_eye_height_mv", "model eye height (mV)", MODEL),
     Row("lane", "model_eye_width_ui", "model eye width (UI)", MODEL, "{:.3f}"),
     Row("lane", "model_eye_error_pct", "model eye height error (%)", "model against schematic"),
@@ -430,9 +430,9 @@ def tolerance_table(wire, tolerances):
                                  f"{', '.join(missing)}")
             rows.append([condition, corner, f"{figures['prbs_errors']:.0f}",
                          f"{figures['prbs_bits']:.0f}", f"{figures['eye_height_mv']:.1f}",
-                         f"{figures['eye_width_ui']:.3f}"])
+                         f"{figures['eye_width_ui']:.3f}", f"{figures['latency_ui']:.2f}"])
     return _list_table(["condition", "corner", "errors", "bits", "eye height (mV)",
-                        "eye width (UI)"], rows)
+                        "eye width (UI)", "latency (UI)"], rows)
 
 
 def _span(data, bench, key):

@@ -125,6 +125,19 @@ def test_words_refuse_a_missing_or_glitching_clock():
         measure.sample_words(t, d, clock, vdd)
 
 
+def test_words_skip_odd_edges_before_the_start():
+    vdd = 0.7
+    t = np.arange(0, 3e-9, 1e-12)
+    d = [np.zeros_like(t)]
+    clock = np.where((t % 500e-12) >= 250e-12, vdd, 0.0)
+    clock[(t > 110e-12) & (t < 130e-12)] = vdd             # a start-up glitch
+    with pytest.raises(measure.MeasurementError):
+        measure.sample_words(t, d, clock, vdd)
+    edges, read = measure.sample_words(t, d, clock, vdd, after=200e-12)
+    assert np.allclose(edges, [500e-12, 1000e-12, 1500e-12, 2000e-12, 2500e-12], atol=2e-12)
+    assert len(read) == 5
+
+
 # Conditional eye
 
 def _fixed(threshold=0.0):

@@ -129,7 +129,8 @@ def make_tolerances():
         runs.append({"bench": "lane", "corner": job.corner, "wire_ff": job.wire_ff,
                      "tag": job.tag, "folder": "f",
                      "figures": {"prbs_errors": errors, "prbs_bits": 160.0,
-                                 "eye_height_mv": 40.5, "eye_width_ui": 0.41}})
+                                 "eye_height_mv": 40.5, "eye_width_ui": 0.41,
+                                 "latency_ui": 14.05 if job.tag == "duty_55" else 13.95}})
     return {"runs": runs}
 
 
@@ -197,6 +198,13 @@ def test_page_with_a_hole_fails(change):
         study.wire_page(wire, make_tolerances())
 
 
+def test_tolerance_run_without_latency_fails():
+    tolerances = make_tolerances()
+    del tolerances["runs"][3]["figures"]["latency_ui"]
+    with pytest.raises(StudyError, match="latency_ui"):
+        study.wire_page(make_wire(), tolerances)
+
+
 def test_page_without_a_tolerance_run_fails():
     tolerances = make_tolerances()
     tolerances["runs"] = [r for r in tolerances["runs"] if r["tag"] != "ripple_20mvpp"
@@ -213,9 +221,11 @@ def test_page_holds_every_table_and_the_tolerances():
     assert "the lane made errors: 15 in 16 bits at tt" in " ".join(text.split())
     rows = table_rows(text.split("Tolerance runs")[1])
     assert rows[0] == ["condition", "corner", "errors", "bits", "eye height (mV)",
-                       "eye width (UI)"]
+                       "eye width (UI)", "latency (UI)"]
     duty = [r for r in rows if r[0] == "clock duty 45 %" and r[1] == "ss"][0]
-    assert duty[2:] == ["3", "160", "40.5", "0.410"]
+    assert duty[2:] == ["3", "160", "40.5", "0.410", "13.95"]
+    duty = [r for r in rows if r[0] == "clock duty 55 %" and r[1] == "ss"][0]
+    assert duty[6] == "14.05"
     nominal = [r for r in rows if r[0] == "nominal" and r[1] == "ff"][0]
     assert nominal[2:5] == ["40", "41", "53.0"]
     assert len(rows) == 1 + 2 * (1 + len(study.TOLERANCES))
