@@ -34,11 +34,14 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 set_load 2.0 [all_outputs]
 
-# d is launched by the demux on the rising edge of ck2 at this block's ck2 pin. The transistor
-# lane gives 12.5 ps (ff) to 31.5 ps (ss at 105 C) from that edge. The gearbox captures on the
-# falling edge behind this block's own tree, whose latency the propagated clocks add.
-set_input_delay -clock ck2 -min 12.5 [get_ports {d[*]}]
-set_input_delay -clock ck2 -max 31.5 [get_ports {d[*]}]
+# The slice drives this block's ck2 pin with ck2_logic, its demux clock inverted and one 8 GHz
+# period (125 ps) late, so d changes about 2 UI after a rising edge and 2 UI before the falling
+# edge that follows. The delays are counted from that rising edge at the pin, where the transistor
+# lane gives 140.3 ps (ff) to 158.2 ps (ss at 105 C) from ck2_logic's rise to the data bits.
+# The gearbox captures on the falling edge behind this block's own tree, whose latency the
+# propagated clocks add. That leaves about 90 ps for setup and about 390 ps for hold.
+set_input_delay -clock ck2 -min 140.3 [get_ports {d[*]}]
+set_input_delay -clock ck2 -max 158.2 [get_ports {d[*]}]
 
 # The gearbox loads packed_word only on the ck2 falling edge where ck_word falls, and ck_word
 # rises two ck2 periods later to take it into rx_word. The setup launch is moved back one ck2
