@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from moori import dacstep, mismatch, model, rtl_sim, spice
-from moori.lane import IREF, JITTER_PS, NOISE_MV, PAD_CAP, cells_netlist, split_cells
+from moori.lane import (IREF, JITTER_PS, NOISE_MV, PAD_CAP, TX_EDGE, TX_SWING, UI, cells_netlist,
+                        split_cells)
+from moori.prbs import prbs7
 from moori.timing import bench_main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,9 +35,9 @@ COUNTED = 1
 
 # A step from code 0 to -32 at ss still gives the old decision 100 ps later and the new one
 # after 225 ps, while the DAC lines recover from the unit gates they charge. rx_train waits
-# 5 words, so we throw away the first two decisions of each phase after a code change.
-SETTLE_PERIODS = 2
-STEP_PERIODS = SETTLE_PERIODS + COUNTED
+# 5 words, so we throw away the first two decisions of each phase after a code change. The
+# first step runs at the operating point's code 0 and only needs one period for the clocks.
+SETTLE_PERIODS = (1, 2, 2, 2, 2, 2, 2, 2)
 
 # Clock and step timing of the calibration run. The codes change BOUNDARY after a source clock
 # edge, once the odd slicers have decided and while the even ones evaluate.
@@ -64,15 +66,18 @@ FINE_STEP = 1e-12
 
 # Bisection around the expected threshold, one round of 0.8 mV when the guess holds. The
 # resolution sits above the grid so that float rounding can't ask for a second round.
-GUESS_SPAN = 3.2e-3
+GUESS_SPAN = 2.4e-3
 WIDER_SPAN = 16e-3
-POINTS = 9
+POINTS = 7
 RESOLUTION = 0.85e-3
 STEP_CODES = (-32, 31)
 SECANT_CODES = 4
 
 # The calibration sees the idle input alone, so the model's pulse is a bare cursor
 CURSOR_MV = 100.0
+
+# What the far end sends while we calibrate, straight into the pads
+TRANSMITTER = ("static_zero", "prbs7", "idle")
 
 
 class OffsetError(dacstep.DecisionError):
@@ -141,14 +146,43 @@ def calibration_body(slice_text):
     return "\n".join(kept) + "\n"
 
 
-def _sources(draw, vdd):
+def transmitter_levels(pattern, count):
+    """Per-UI levels in -1..1 of the far end during calibration."""
+    if pattern == "static_zero":
+        return np.full(count, -1)
+    if pattern == "idle":
+        return np.zeros(count, dtype=int)
+    if pattern == "prbs7":
+        return 2 * prbs7(count).astype(int) - 1
+    raise OffsetError(f"no transmitter pattern {pattern!r}")
+
+
+def transmitter_sources(pattern, stop):
+    """The far end's 0.5 Vppd open-circuit source behind 50 ohm a side, with its own pad."""
+    levels = transmitter_levels(pattern, int(np.ceil(stop / UI)) + 1)
+    half = TX_SWING / 4
+    if np.all(levels == levels[0]):
+        p, n = f"{half * levels[0]:.6g}", f"{-half * levels[0]:.6g}"
+    else:
+        times, values = [0.0], [levels[0]]
+        for k, level in enumerate(levels[1:], 1):
+            if level != values[-1]:
+                times += [k * UI, k * UI + TX_EDGE]
+                values += [values[-1], level]
+        points = " ".join(f"{t:.4e} {half * v:.6g}" for t, v in zip(times, values))
+        p = f"PWL({points})"
+        n = "PWL(" + " ".join(f"{t:.4e} {-half * v:.6g}" for t, v in zip(times, values)) + ")"
+    return [f"Vtx txcm 0 {TX_COMMON_MODE}", f"Vtxp txp txcm {p}", f"Vtxn txn txcm {n}",
+            "Rtxp txp padp 50", "Rtxn txn padn 50",
+            f"Ctxp padp 0 {PAD_CAP}", f"Ctxn padn 0 {PAD_CAP}"]
+
+
+def _sources(draw, vdd, transmitter, stop):
     width = PERIOD / 2 - CLOCK_EDGE
     lines = [" ".join([".param"] + [f"dvt_{s}_{side}={draw[s][i]:.6g}" for s in SLICERS
                                     for i, side in enumerate("pn")]),
              "Vss vss 0 0", "Vdd vdd vss {vdd}", f"Iref vdd iref {IREF}",
-             "Vcal cal_short vss {vdd}",
-             f"Vtx txcm 0 {TX_COMMON_MODE}", "Rtxp txcm padp 50", "Rtxn txcm padn 50",
-             f"Ctxp padp 0 {PAD_CAP}", f"Ctxn padn 0 {PAD_CAP}",
+             "Vcal cal_short vss {vdd}"] + transmitter_sources(transmitter, stop) + [
              f"Vckp ckps 0 PULSE(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
              f"{width:.4e} {PERIOD:.4e})",
              f"Vckn ckns 0 PULSE({{vdd}} 0 {CLOCK_DELAY:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
@@ -164,29 +198,35 @@ def evaluation_start(slicer, period):
     return CLOCK_DELAY + period * PERIOD + (PERIOD / 2 if CLOCK_OF[slicer] == "ckb" else 0.0)
 
 
-def boundary(step):
+def first_period(step, settle=SETTLE_PERIODS):
+    """Clock period in which a step's codes are set."""
+    return sum(settle[k] + COUNTED for k in range(step))
+
+
+def boundary(step, settle=SETTLE_PERIODS):
     """When the codes of a step are set, just after the odd slicers' last decision."""
-    return CLOCK_DELAY + step * STEP_PERIODS * PERIOD + BOUNDARY
+    return CLOCK_DELAY + first_period(step, settle) * PERIOD + BOUNDARY
 
 
-def stop_time():
-    return boundary(STEPS)
+def stop_time(settle=SETTLE_PERIODS):
+    return boundary(STEPS, settle)
 
 
-def _measures(step, vdd):
+def _measures(step, vdd, settle=SETTLE_PERIODS):
     """Decisions at the end of each counted evaluation, outputs at its start, and the codes."""
     lines = []
     high, low = 0.9 * vdd, 0.1 * vdd
+    counted = first_period(step, settle) + settle[step]
     for s in SLICERS:
         clock = CLOCK_OF[s]
         for n in range(1, COUNTED + 1):
-            start = evaluation_start(s, step * STEP_PERIODS + SETTLE_PERIODS + n - 1)
+            start = evaluation_start(s, counted + n - 1)
             for side in "pn":
                 lines.append(f"meas tran d{side}_{step}_{s}_{n} find v({s}_{side}) "
                              f"when v({clock})={high:.5g} fall=1 td={start:.5e}")
                 lines.append(f"meas tran r{side}_{step}_{s}_{n} find v({s}_{side}) "
                              f"when v({clock})={low:.5g} rise=1 td={start - PERIOD / 4:.5e}")
-        settled = CLOCK_DELAY + (step * STEP_PERIODS + SETTLE_PERIODS) * PERIOD
+        settled = CLOCK_DELAY + counted * PERIOD
         for i in range(CODE_BITS):
             lines.append(f"meas tran bit_{step}_{s}_{i} find v({CODE_NETS[s]}{i}) "
                          f"at={settled:.5e}")
@@ -212,27 +252,34 @@ def _decide(step, vdd):
     return lines
 
 
-def calibration_deck(header, cells, body, draw, vdd, max_step=MAX_STEP):
+def calibration_deck(header, cells, body, draw, vdd, max_step=MAX_STEP, settle=SETTLE_PERIODS,
+                     transmitter="static_zero"):
     """One transient that runs all eight steps of the approximation on all four slicers.
 
     The control script stops the run after each step, decides from the slicer outputs,
     alters the code sources and resumes, so the circuit is parsed and solved for its
     operating point once.
     """
-    lines = [".options klu", ".control", f"stop when time > {boundary(1):.5e}",
-             f"tran 1p {stop_time():.5e} 0 {max_step:.3g}", "delete all",
+    lines = [".options klu", ".control", f"stop when time > {boundary(1, settle):.5e}",
+             f"tran 1p {stop_time(settle):.5e} 0 {max_step:.3g}", "delete all",
              f"meas tran clock_insertion when v(ck)={vdd / 2:.5g} rise=1"]
     for step in range(STEPS):
         if step > 0:
             if step < STEPS - 1:
-                lines.append(f"stop when time > {boundary(step + 1):.5e}")
+                lines.append(f"stop when time > {boundary(step + 1, settle):.5e}")
             lines += ["resume", "delete all"]
-        lines += _measures(step, vdd)
+        lines += _measures(step, vdd, settle)
         if step < CODE_BITS:
             lines += _decide(step, vdd)
-    lines += [f"echo {spice.DONE_MARK}", ".endc", ".end", ""]
+
+    # differential left at the slicer inputs once the clocks run
+    lines += ["let input = v(sp) - v(sn)",
+              f"meas tran input_high max input from={boundary(0, settle):.5e}",
+              f"meas tran input_low min input from={boundary(0, settle):.5e}",
+              f"echo {spice.DONE_MARK}", ".endc", ".end", ""]
     return ("* offset calibration on rx_slice's front end and slicers\n" + header.rstrip()
-            + "\n" + cells + "\n" + _sources(draw, vdd) + body + "\n".join(lines))
+            + "\n" + cells + "\n" + _sources(draw, vdd, transmitter, stop_time(settle)) + body
+            + "\n".join(lines))
 
 
 def read_steps(figures, vdd):
@@ -303,16 +350,28 @@ def run_shunted(deck, folder, name):
                 raise
 
 
-def run_calibration(header, cells, body, draw, vdd, folder, max_step=MAX_STEP):
+def input_leak_mv(figures):
+    """Largest differential magnitude at the slicer inputs during calibration, in mV."""
+    try:
+        high, low = figures["input_high"], figures["input_low"]
+    except KeyError as exc:
+        raise OffsetError(f"{exc} is missing from the calibration log") from None
+    if not (math.isfinite(high) and math.isfinite(low)) or low > high:
+        raise OffsetError(f"the slicer input range {low} to {high} V is garbled")
+    return 1e3 * max(abs(high), abs(low))
+
+
+def run_calibration(header, cells, body, draw, vdd, folder, max_step=MAX_STEP,
+                    settle=SETTLE_PERIODS, transmitter="static_zero"):
     """Trim, cal_fail and the tried codes of each slicer, from the transistor run."""
-    deck = calibration_deck(header, cells, body, draw, vdd, max_step)
+    deck = calibration_deck(header, cells, body, draw, vdd, max_step, settle, transmitter)
     figures, _ = run_shunted(deck, folder, "calibration")
     insertion = figures.get("clock_insertion", math.nan) - CLOCK_DELAY
     if not 0 < insertion < LONGEST_INSERTION:
         raise OffsetError(f"the slicers' clock rises {insertion * 1e12:.1f} ps after its source, "
                           f"outside the step timing")
     steps = read_steps(figures, vdd)
-    out = {}
+    out = {"input_mv": input_leak_mv(figures)}
     for s in SLICERS:
         trim, failed, tried = replay(steps, s)
         out[s] = {"trim": trim, "cal_fail": failed, "tried": tried}
@@ -429,11 +488,12 @@ def secant_step(trim, before_mv, after_mv, step_mv):
 # One draw
 
 def run_draw(seed, corner, cells, body, circuits, common_mode, step_mv, folder,
-             max_step=MAX_STEP):
+             max_step=MAX_STEP, transmitter="static_zero"):
     folder = Path(folder)
     draw = mismatch.draw(seed)
-    found = run_calibration(corner.header, cells, body, draw, corner.vdd, folder, max_step)
-    result = {"seed": seed, "slicers": {}}
+    found = run_calibration(corner.header, cells, body, draw, corner.vdd, folder, max_step,
+                            transmitter=transmitter)
+    result = {"seed": seed, "input_mv": found["input_mv"], "slicers": {}}
     for s in SLICERS:
         trim = found[s]["trim"]
         thresholds, runs = slicer_thresholds(corner.header, folder / s, circuits, common_mode,
@@ -481,7 +541,8 @@ def disagreements(results, logic):
 
 # The bench
 
-def run(corner, cells, folder, draws=DRAWS, workers=WORKERS, max_step=MAX_STEP):
+def run(corner, cells, folder, draws=DRAWS, workers=WORKERS, max_step=MAX_STEP,
+        transmitter="static_zero"):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     circuits = split_cells(cells, folder / "cells")
@@ -493,7 +554,7 @@ def run(corner, cells, folder, draws=DRAWS, workers=WORKERS, max_step=MAX_STEP):
 
     def one(seed):
         return run_draw(seed, corner, cells, body, circuits, common_mode, step_mv,
-                        folder / f"seed_{seed:02d}", max_step)
+                        folder / f"seed_{seed:02d}", max_step, transmitter)
 
     # A failed draw cancels the draws not yet started
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -518,6 +579,7 @@ def run(corner, cells, folder, draws=DRAWS, workers=WORKERS, max_step=MAX_STEP):
         "draws": len(results),
         "rtl_disagreements": disagreements(results, logic),
         "cal_failures": sum(x["cal_fail"] for x in slicers),
+        "calibration_input_mv": worst_magnitude(r["input_mv"] for r in results),
         "step_mv": step_mv,
         "common_mode_v": common_mode,
     }
@@ -534,6 +596,8 @@ def _options(parser):
     parser.add_argument("--draws", type=int, default=DRAWS, help="seeds 1 to this")
     parser.add_argument("--max-step-ps", type=float, default=None,
                         help="largest transient step, 8 at ss corners and 1 elsewhere")
+    parser.add_argument("--transmitter", choices=TRANSMITTER, default="static_zero",
+                        help="what the far end sends through calibration")
 
 
 def _check(args):
@@ -544,7 +608,8 @@ def _check(args):
 def _figures(corner, folder, args, overrides):
     max_step = (max_step_of(corner.name, overrides) if args.max_step_ps is None
                 else args.max_step_ps * 1e-12)
-    figures = run(corner, cells_netlist(), folder, args.draws, args.workers, max_step)
+    figures = run(corner, cells_netlist(), folder, args.draws, args.workers, max_step,
+                  args.transmitter)
     figures["max_step_ps"] = max_step * 1e12
     return figures
 

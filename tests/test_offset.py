@@ -149,10 +149,11 @@ def test_replay_catches_a_run_that_applied_another_code():
 
 # The control script on a behavioural slicer
 
-def behavioural_body(offsets_mv, step_mv, vdd):
+def behavioural_body(offsets_mv, step_mv, vdd, input_mv=0.0):
     """Clock buffer and slicers as ideal sources: each slicer's outputs follow its clock and
-    the sign of offset + step x code."""
-    lines = ["Bck ck 0 V = v(ckp)", "Bckb ckb 0 V = v(ckn)", "Riref iref 0 1k"]
+    the sign of offset + step x code. The slicer inputs hold input_mv apart."""
+    lines = ["Bck ck 0 V = v(ckp)", "Bckb ckb 0 V = v(ckn)", "Riref iref 0 1k",
+             "Vsp sp 0 0.45", f"Vsn sn 0 {0.45 - input_mv * 1e-3:.6g}"]
     for s in SLICERS:
         net = offset.CODE_NETS[s]
         code = " + ".join(f"{1 << i}*u(v({net}{i})-{vdd / 2})" for i in range(6))
@@ -169,11 +170,24 @@ def test_control_script_calibrates_known_offsets(tmp_path):
     offsets = {"pe": 7.3, "me": -7.3, "po": 0.5, "mo": 160.0}
     header = f"* behavioural slicers\n.param vdd={vdd}\n"
     draw = {s: (0.0, 0.0) for s in SLICERS}
-    found = offset.run_calibration(header, "", behavioural_body(offsets, 2.4, vdd), draw, vdd,
-                                   tmp_path)
+    found = offset.run_calibration(header, "", behavioural_body(offsets, 2.4, vdd, -1.3), draw,
+                                   vdd, tmp_path)
     assert {s: found[s]["trim"] for s in SLICERS} == {"pe": -4, "me": 3, "po": -1, "mo": -64}
     assert {s: found[s]["cal_fail"] for s in SLICERS} == \
         {"pe": False, "me": False, "po": False, "mo": True}
+    assert found["input_mv"] == pytest.approx(1.3, abs=1e-6)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_control_script_runs_with_the_far_end_sending(tmp_path):
+    vdd = 0.7
+    offsets = {"pe": 7.3, "me": -7.3, "po": 0.5, "mo": -20.0}
+    header = f"* behavioural slicers\n.param vdd={vdd}\n"
+    draw = {s: (0.0, 0.0) for s in SLICERS}
+    found = offset.run_calibration(header, "", behavioural_body(offsets, 2.4, vdd, 0.4), draw,
+                                   vdd, tmp_path, transmitter="prbs7")
+    assert {s: found[s]["trim"] for s in SLICERS} == {"pe": -4, "me": 3, "po": -1, "mo": 8}
+    assert found["input_mv"] == pytest.approx(0.4, abs=1e-6)
 
 
 # The calibration deck
@@ -317,15 +331,16 @@ def test_main_passes_its_own_options_and_prints_the_step(monkeypatch, tmp_path, 
         monkeypatch.delenv(name, raising=False)
     seen = []
 
-    def run(corner, cells, folder, draws, workers, max_step):
-        seen.append((corner.name, folder, draws, workers, max_step))
+    def run(corner, cells, folder, draws, workers, max_step, transmitter):
+        seen.append((corner.name, folder, draws, workers, max_step, transmitter))
         return {"residual_mv": 0.4}
 
     monkeypatch.setattr(offset, "run", run)
     argv = ["--corner", "ss", "--folder", str(tmp_path), "--draws", "3", "--workers", "2"]
     assert offset.main(argv) == 0
-    assert offset.main(argv + ["--max-step-ps", "2"]) == 0
-    assert seen == [("ss", tmp_path, 3, 2, 8e-12), ("ss", tmp_path, 3, 2, 2e-12)]
+    assert offset.main(argv + ["--max-step-ps", "2", "--transmitter", "prbs7"]) == 0
+    assert seen == [("ss", tmp_path, 3, 2, 8e-12, "static_zero"),
+                    ("ss", tmp_path, 3, 2, 2e-12, "prbs7")]
     lines = capsys.readouterr().out.splitlines()
     assert lines[:2] == ["residual_mv = 0.4", "max_step_ps = 8"]
     assert lines[3:5] == ["residual_mv = 0.4", "max_step_ps = 2"]
