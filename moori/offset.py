@@ -427,7 +427,9 @@ def slicer_thresholds(header, folder, circuits, common_mode, dvt, guessed, span=
                       max_step=MAX_STEP):
     """Threshold (mV) of one slicer at each guessed code, and the decks it took.
 
-    The codes run side by side in one slicer deck of dacstep's.
+    The codes run side by side in one slicer deck of dacstep's. Its input levels move along
+    tanh steps, because the PWL ramps' breakpoints cost a fifth of the CPU and fall in the
+    reset phase, where they bought no accuracy (the same decisions at ss).
     """
     folder = Path(folder)
     runs = []
@@ -441,7 +443,8 @@ def slicer_thresholds(header, folder, circuits, common_mode, dvt, guessed, span=
         padded = [(code, np.concatenate([levels, np.full(longest - len(levels), levels[-1])]))
                   for code, levels in entries]
         name = f"bisect_{len(runs)}"
-        deck = prepared(dacstep.deck(header, padded, circuits, common_mode, dvt), max_step)
+        deck = prepared(dacstep.deck(header, padded, circuits, common_mode, dvt, smooth=True),
+                        max_step)
         _, log = run_shunted(deck, folder, name)
         runs.append(name)
         return [row[:len(levels)] for row, (_, levels)

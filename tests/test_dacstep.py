@@ -219,6 +219,46 @@ def test_missing_circuit_fails(tmp_path):
         dacstep.deck("* nokit\n", [(0, [0.0])])
 
 
+def smooth_value(expression, time):
+    """A tanh ladder's voltage at a time, evaluated as ngspice would."""
+    return eval(expression.replace("tanh", "np.tanh"), {"np": np, "time": time})
+
+
+def ladder_value(points, time):
+    values = [float(v) for v in points.split()]
+    return np.interp(time, values[0::2], values[1::2])
+
+
+@pytest.mark.parametrize("levels", [[0.5, 0.5008, 0.4992, 0.4992, 0.52],
+                                    [0.52, 0.4992, 0.4992, 0.5008, 0.5]])
+def test_smooth_ladder_holds_each_level_when_the_slicer_evaluates(levels):
+    # the tanh tails leave under 1e-4 of the largest step at the clock edge
+    expression = dacstep._smooth_ladder(levels)
+    tail = 1e-4 * np.max(np.abs(np.diff(levels)))
+    assert smooth_value(expression, 0.0) == pytest.approx(levels[0], abs=1e-9)
+    for k, level in enumerate(levels):
+        edge = dacstep.FIRST_EDGE + k * dacstep.PERIOD
+        assert smooth_value(expression, edge) == pytest.approx(level, abs=tail)
+        assert ladder_value(dacstep._ladder(levels), edge) == pytest.approx(level, abs=1e-9)
+
+
+def test_smooth_ladder_crosses_halfway_where_the_ramp_does():
+    levels = [0.5, 0.51]
+    middle = dacstep.FIRST_EDGE + 0.55 * dacstep.PERIOD + dacstep.INPUT_EDGE / 2
+    assert smooth_value(dacstep._smooth_ladder(levels), middle) == pytest.approx(0.505, abs=1e-9)
+    assert ladder_value(dacstep._ladder(levels), middle) == pytest.approx(0.505, abs=1e-9)
+
+
+def test_smooth_deck_has_no_pwl_sources(tmp_path):
+    for name in ("slicer.sp", "offset_dac.sp"):
+        (tmp_path / name).write_text("* stand-in\n")
+    plan = [(0, [0.0, 1e-3]), (4, [-1e-3, 0.0])]
+    text = dacstep.deck("* nokit\n", plan, tmp_path, 0.55, smooth=True)
+    assert "pwl(" not in text
+    assert len([line for line in text.splitlines() if line.startswith(("Bp", "Bn"))]) == 4
+    assert "pwl(" in dacstep.deck("* nokit\n", plan, tmp_path, 0.55)
+
+
 # one short run on the ASAP7 models
 
 def test_threshold_on_transistors(tmp_path):
