@@ -95,16 +95,23 @@ def trial(level, step):
     return level if step == CODE_BITS else level | (0x40 >> step)
 
 
+def at_rail(level):
+    return level in (0, 127)
+
+
 def approximate(ones_at, decisions=COUNTED):
     """rx_train's calibration of one slicer: (trim, cal_fail, [(code, ones)] per step).
 
     ones_at(code) returns how many of `decisions` decisions came out one at that two's
     complement code. A bit is kept when more than half were ones, because ones mean the
-    threshold lies below the shorted input and a positive code raises it.
+    threshold lies below the shorted input and a positive code raises it. The check step
+    only sets cal_fail, which needs a code at a rail, so it is asked for only there.
     """
     half = decisions // 2
     level, tried = 0, []
     for step in range(STEPS):
+        if step == CODE_BITS and not at_rail(level):
+            return level - 64, False, tried
         code = trial(level, step) - 64
         ones = ones_at(code)
         if not isinstance(ones, (int, np.integer)) or isinstance(ones, bool) or \
@@ -252,18 +259,31 @@ def _decide(step, vdd):
     return lines
 
 
+def _rail_check():
+    """Run the check step only if some slicer kept every bit or none."""
+    lines = ["let rails = 0"]
+    for s in SLICERS:
+        kept = [f"(ones_{k}_{s} gt {COUNTED // 2})" for k in range(CODE_BITS)]
+        cleared = [f"(ones_{k}_{s} le {COUNTED // 2})" for k in range(CODE_BITS)]
+        lines.append(f"let rails = rails + {' * '.join(kept)} + {' * '.join(cleared)}")
+    return lines + ["if rails gt 0"]
+
+
 def calibration_deck(header, cells, body, draw, vdd, max_step=MAX_STEP, settle=SETTLE_PERIODS,
                      transmitter="static_zero"):
-    """One transient that runs all eight steps of the approximation on all four slicers.
+    """One transient that runs the approximation's steps on all four slicers.
 
     The control script stops the run after each step, decides from the slicer outputs,
     alters the code sources and resumes, so the circuit is parsed and solved for its
-    operating point once.
+    operating point once. The check step runs only when a slicer sits at a rail, and
+    otherwise the transient ends with the last bit's step.
     """
     lines = [".options klu", ".control", f"stop when time > {boundary(1, settle):.5e}",
              f"tran 1p {stop_time(settle):.5e} 0 {max_step:.3g}", "delete all",
              f"meas tran clock_insertion when v(ck)={vdd / 2:.5g} rise=1"]
     for step in range(STEPS):
+        if step == CODE_BITS:
+            lines += _rail_check()
         if step > 0:
             if step < STEPS - 1:
                 lines.append(f"stop when time > {boundary(step + 1, settle):.5e}")
@@ -271,6 +291,7 @@ def calibration_deck(header, cells, body, draw, vdd, max_step=MAX_STEP, settle=S
         lines += _measures(step, vdd, settle)
         if step < CODE_BITS:
             lines += _decide(step, vdd)
+    lines.append("end")
 
     # differential left at the slicer inputs once the clocks run
     lines += ["let input = v(sp) - v(sn)",
@@ -285,12 +306,14 @@ def calibration_deck(header, cells, body, draw, vdd, max_step=MAX_STEP, settle=S
 def read_steps(figures, vdd):
     """Per step and slicer, the code its sources held and its decisions (+1, -1, 0 undecided).
 
-    A missing figure, outputs not reset before evaluation, both outputs high, or a code bit
-    between the rails raises.
+    The check step may be missing as a whole. A missing figure, outputs not reset before
+    evaluation, both outputs high, or a code bit between the rails raises.
     """
     half, low = vdd / 2, 0.2 * vdd
     steps = []
     for step in range(STEPS):
+        if step == CODE_BITS and not any(f"_{step}_{s}_" in k for k in figures for s in SLICERS):
+            break
         row = {}
         for s in SLICERS:
             try:
@@ -323,6 +346,9 @@ def replay(steps, slicer):
 
     def ones_at(code):
         step = next(record)
+        if step >= len(steps):
+            raise OffsetError(f"{slicer}: the run has no step {step}, which a code at a rail "
+                              f"needs")
         applied, decisions = steps[step][slicer]
         if applied != code:
             raise OffsetError(f"{slicer}: step {step} ran at code {applied}, the approximation "

@@ -28,12 +28,12 @@ def test_approximation_lands_on_the_highest_code_below_zero(offset_mv, trim):
     assert (found, failed) == (trim, False)
     assert -2.4 < offset_mv + 2.4 * found < 0
     assert [code for code, _ in tried[:2]] == [0, 32 if offset_mv < 0 else -32]
-    assert len(tried) == STEPS and tried[-1][0] == found
+    assert len(tried) == CODE_BITS and found in (tried[-1][0], tried[-1][0] - 1)
 
 
 def test_approximation_tries_bits_from_the_top():
     _, _, tried = offset.approximate(slicer(-50.0, 1.0))
-    assert [code for code, _ in tried] == [0, 32, 48, 56, 52, 50, 49, 49]
+    assert [code for code, _ in tried] == [0, 32, 48, 56, 52, 50, 49]
 
 
 def test_a_tie_keeps_no_bit():
@@ -46,7 +46,15 @@ def test_a_tie_keeps_no_bit():
 
 @pytest.mark.parametrize("offset_mv, trim", [(200.0, -64), (-200.0, 63)])
 def test_offset_out_of_reach_flags_the_rail(offset_mv, trim):
-    assert offset.approximate(slicer(offset_mv, 2.4))[:2] == (trim, True)
+    found, failed, tried = offset.approximate(slicer(offset_mv, 2.4))
+    assert (found, failed) == (trim, True)
+    assert len(tried) == STEPS and tried[-1][0] == trim
+
+
+def test_offset_just_reached_at_the_lower_rail_passes_the_check():
+    found, failed, tried = offset.approximate(slicer(152.0, 2.4))
+    assert (found, failed) == (-64, False)
+    assert len(tried) == STEPS
 
 
 def test_offset_just_inside_the_rail_passes():
@@ -138,6 +146,27 @@ def test_replay_follows_a_run_that_applied_the_right_codes():
     assert offset.replay(steps, "me")[:2] == (-4, False)
 
 
+def test_steps_without_the_check_step_stop_after_the_bits():
+    figures = figures_for({s: 5 for s in SLICERS}, {s: 1 for s in SLICERS})
+    figures = {k: v for k, v in figures.items() if f"_{CODE_BITS}_" not in k}
+    assert len(offset.read_steps(figures, 0.7)) == CODE_BITS
+
+
+def test_a_check_step_missing_for_one_slicer_fails():
+    figures = figures_for({s: 5 for s in SLICERS}, {s: 1 for s in SLICERS})
+    figures = {k: v for k, v in figures.items() if f"_{CODE_BITS}_po_" not in k}
+    with pytest.raises(OffsetError, match="po"):
+        offset.read_steps(figures, 0.7)
+
+
+def test_replay_of_a_rail_without_the_check_step_fails():
+    _, _, tried = offset.approximate(slicer(200.0, 2.4))
+    steps = [{s: (code, [1 if ones else -1] * offset.COUNTED) for s in SLICERS}
+             for code, ones in tried[:CODE_BITS]]
+    with pytest.raises(OffsetError, match="no step 7"):
+        offset.replay(steps, "pe")
+
+
 def test_replay_catches_a_run_that_applied_another_code():
     _, _, tried = offset.approximate(slicer(7.3, 2.4))
     steps = [{s: (code, [1 if ones else -1] * offset.COUNTED) for s in SLICERS}
@@ -175,6 +204,7 @@ def test_control_script_calibrates_known_offsets(tmp_path):
     assert {s: found[s]["trim"] for s in SLICERS} == {"pe": -4, "me": 3, "po": -1, "mo": -64}
     assert {s: found[s]["cal_fail"] for s in SLICERS} == \
         {"pe": False, "me": False, "po": False, "mo": True}
+    assert len(found["mo"]["tried"]) == STEPS
     assert found["input_mv"] == pytest.approx(1.3, abs=1e-6)
 
 
@@ -187,6 +217,9 @@ def test_control_script_runs_with_the_far_end_sending(tmp_path):
     found = offset.run_calibration(header, "", behavioural_body(offsets, 2.4, vdd, 0.4), draw,
                                    vdd, tmp_path, transmitter="prbs7")
     assert {s: found[s]["trim"] for s in SLICERS} == {"pe": -4, "me": 3, "po": -1, "mo": 8}
+    assert not any(found[s]["cal_fail"] for s in SLICERS)
+    assert all(len(found[s]["tried"]) == CODE_BITS for s in SLICERS)
+    assert "bit_7_pe_0" not in (tmp_path / "calibration.log").read_text()
     assert found["input_mv"] == pytest.approx(0.4, abs=1e-6)
 
 
