@@ -164,22 +164,27 @@ def transmitter_levels(pattern, count):
     raise OffsetError(f"no transmitter pattern {pattern!r}")
 
 
+def tanh_steps(levels, width):
+    """Per-UI levels as a B-source expression of tanh edges, each going from 1 % to 99 % of
+    its step within `width` from the start of its UI.
+
+    It sets no breakpoints, which a PWL source would at every edge of the pattern.
+    """
+    scale = width / 4.6
+    terms = [f"{levels[0]:.6g}"]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            terms.append(f"{levels[k] - levels[k - 1]:.6g}*(1+tanh((time-{k * UI + width / 2:.5e})/"
+                         f"{scale:.4e}))/2")
+    return " + ".join(terms)
+
+
 def transmitter_sources(pattern, stop):
     """The far end's 0.5 Vppd open-circuit source behind 50 ohm a side, with its own pad."""
-    levels = transmitter_levels(pattern, int(np.ceil(stop / UI)) + 1)
-    half = TX_SWING / 4
-    if np.all(levels == levels[0]):
-        p, n = f"{half * levels[0]:.6g}", f"{-half * levels[0]:.6g}"
-    else:
-        times, values = [0.0], [levels[0]]
-        for k, level in enumerate(levels[1:], 1):
-            if level != values[-1]:
-                times += [k * UI, k * UI + TX_EDGE]
-                values += [values[-1], level]
-        points = " ".join(f"{t:.4e} {half * v:.6g}" for t, v in zip(times, values))
-        p = f"PWL({points})"
-        n = "PWL(" + " ".join(f"{t:.4e} {-half * v:.6g}" for t, v in zip(times, values)) + ")"
-    return [f"Vtx txcm 0 {TX_COMMON_MODE}", f"Vtxp txp txcm {p}", f"Vtxn txn txcm {n}",
+    levels = transmitter_levels(pattern, int(np.ceil(stop / UI)) + 1) * TX_SWING / 4
+    return [f"Vtx txcm 0 {TX_COMMON_MODE}",
+            f"Btxp txp txcm V = {tanh_steps(levels, TX_EDGE)}",
+            f"Btxn txn txcm V = {tanh_steps(-levels, TX_EDGE)}",
             "Rtxp txp padp 50", "Rtxn txn padn 50",
             f"Ctxp padp 0 {PAD_CAP}", f"Ctxn padn 0 {PAD_CAP}"]
 

@@ -223,6 +223,47 @@ def test_control_script_runs_with_the_far_end_sending(tmp_path):
     assert found["input_mv"] == pytest.approx(0.4, abs=1e-6)
 
 
+# The far end during calibration
+
+def expression_at(expression, time):
+    return eval(expression.replace("tanh", "np.tanh"), {"np": np, "time": time})
+
+
+def test_far_end_patterns():
+    assert list(offset.transmitter_levels("prbs7", 9)) == [1] * 7 + [-1, -1]
+    assert list(offset.transmitter_levels("static_zero", 3)) == [-1, -1, -1]
+    assert list(offset.transmitter_levels("idle", 2)) == [0, 0]
+    with pytest.raises(OffsetError, match="prbs9"):
+        offset.transmitter_levels("prbs9", 4)
+
+
+@pytest.mark.parametrize("levels", [[0.125, -0.125, -0.125, 0.125], [-0.125, 0.125, 0.125, -0.125]])
+def test_tanh_steps_hold_each_level_mid_bit(levels):
+    expression = offset.tanh_steps(np.array(levels), 20e-12)
+    for k, level in enumerate(levels):
+        assert expression_at(expression, (k + 0.5) * offset.UI) == pytest.approx(level, abs=1e-4)
+    assert expression_at(expression, offset.UI + 10e-12) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_far_end_sends_logic_zero_with_padp_low():
+    lines = offset.transmitter_sources("static_zero", 1e-9)
+    p = next(line for line in lines if line.startswith("Btxp")).split("V = ")[1]
+    n = next(line for line in lines if line.startswith("Btxn")).split("V = ")[1]
+    assert expression_at(p, 0.5e-9) == pytest.approx(-0.125)
+    assert expression_at(n, 0.5e-9) == pytest.approx(0.125)
+
+
+def test_far_end_prbs7_is_differential():
+    lines = offset.transmitter_sources("prbs7", 1e-9)
+    p = next(line for line in lines if line.startswith("Btxp")).split("V = ")[1]
+    n = next(line for line in lines if line.startswith("Btxn")).split("V = ")[1]
+    bits = offset.transmitter_levels("prbs7", 16)
+    for k in range(16):
+        time = (k + 0.5) * offset.UI
+        assert expression_at(p, time) == pytest.approx(0.125 * bits[k], abs=1e-4)
+        assert expression_at(n, time) == pytest.approx(-expression_at(p, time), abs=1e-12)
+
+
 # The calibration deck
 
 def test_calibration_body_keeps_the_front_end_and_slicers_alone():
