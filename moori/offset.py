@@ -16,7 +16,7 @@ from moori.timing import bench_main
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAWS = 32
-WORKERS = 4
+WORKERS = 2
 SLICERS = mismatch.SLICERS
 CODE_NETS = {"pe": "cpe", "me": "cme", "po": "cpo", "mo": "cmo"}
 CLOCK_OF = {"pe": "ck", "me": "ck", "po": "ckb", "mo": "ckb"}
@@ -503,12 +503,14 @@ def threshold_guesses(trim, step_mv, dvt):
     """Where the thresholds at code 0 and at the trim should lie, in mV.
 
     A positive delvtrand strengthens its device, so the offset is close to dvt_n - dvt_p. The
-    trim is the highest code whose threshold lies below zero, so its threshold sits about half
-    a step under zero.
+    trim is the highest code whose threshold lies below zero, so its threshold sits under
+    zero by up to a step. We guess three quarters of a step, because a trim after a large code
+    change sometimes lands a code low (residuals down to -1.5 steps at ss), and a guess of half
+    a step sent 7 of 128 slicers to the wider search.
     """
     out = {0: 1e3 * (dvt[1] - dvt[0])}
     if trim != 0:
-        out[trim] = -step_mv / 2
+        out[trim] = -0.75 * step_mv
     return out
 
 
