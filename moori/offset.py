@@ -66,9 +66,9 @@ FINE_STEP = 1e-12
 
 # Bisection around the expected threshold, one round of 0.8 mV when the guess holds. The
 # resolution sits above the grid so that float rounding can't ask for a second round.
-GUESS_SPAN = 2.4e-3
+GUESS_SPAN = 2.8e-3
 WIDER_SPAN = 16e-3
-POINTS = 7
+POINTS = 8
 RESOLUTION = 0.85e-3
 STEP_CODES = (-32, 31)
 SECANT_CODES = 4
@@ -504,13 +504,13 @@ def threshold_guesses(trim, step_mv, dvt):
 
     A positive delvtrand strengthens its device, so the offset is close to dvt_n - dvt_p. The
     trim is the highest code whose threshold lies below zero, so its threshold sits under
-    zero by up to a step. We guess three quarters of a step, because a trim after a large code
-    change sometimes lands a code low (residuals down to -1.5 steps at ss), and a guess of half
-    a step sent 7 of 128 slicers to the wider search.
+    zero by up to a step. The residuals at ss ran from -1.5 steps (a trim after a large code
+    change that landed a code low) to a few tenths of a mV above zero, so we centre the
+    search 0.65 of a step under zero.
     """
     out = {0: 1e3 * (dvt[1] - dvt[0])}
     if trim != 0:
-        out[trim] = -0.75 * step_mv
+        out[trim] = -0.65 * step_mv
     return out
 
 

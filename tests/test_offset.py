@@ -327,7 +327,7 @@ def test_bisection_out_of_every_span_fails():
 def test_guesses_follow_the_mismatch_sign():
     guessed = offset.threshold_guesses(-4, 2.4, (0.005, 0.012))
     assert guessed[0] == pytest.approx(7.0)
-    assert guessed[-4] == pytest.approx(-1.8)
+    assert guessed[-4] == pytest.approx(-1.56)
     assert offset.threshold_guesses(0, 2.4, (0.012, 0.005)) == pytest.approx({0: -7.0})
 
 
