@@ -264,6 +264,22 @@ def test_far_end_prbs7_is_differential():
         assert expression_at(n, time) == pytest.approx(-expression_at(p, time), abs=1e-12)
 
 
+# The slicer inputs during calibration
+
+@pytest.mark.parametrize("high, low", [(0.2e-3, -0.5e-3), (0.5e-3, -0.2e-3), (0.5e-3, 0.1e-3),
+                                       (-0.1e-3, -0.5e-3)])
+def test_input_leak_takes_the_larger_magnitude(high, low):
+    assert offset.input_leak_mv({"input_high": high, "input_low": low}) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("figures", [{"input_high": 1e-3}, {"input_low": -1e-3}, {},
+                                     {"input_high": math.nan, "input_low": 0.0},
+                                     {"input_high": -1e-3, "input_low": 1e-3}])
+def test_input_leak_missing_or_garbled_fails(figures):
+    with pytest.raises(OffsetError):
+        offset.input_leak_mv(figures)
+
+
 # The calibration deck
 
 def test_calibration_body_keeps_the_front_end_and_slicers_alone():
