@@ -471,11 +471,13 @@ step waits five words for the DAC and counts the ones among 128 decisions, and a
 follows. The trim stays in the slicer's code when the h1 search adds to it. The offset bench, ``benches/offset.py`` (a command bench, schematic), runs
 the same steps on transistors for 32 seeded draws of 15 mV sigma on each slicer input device
 (``moori.mismatch.draw(seed)``, seeds 1 to 32, all four slicers). One deck per draw holds the
-front end, the clock buffer, the four slicers with their DACs and both select latches. All four
-slicers step together there, and the bench reads the slicer outputs rather than the word. The
-control script stops after each step, reads every slicer's decision in the step's third clock
-period (a transient has no noise, so one decision stands for 128), sets or clears the bit as
-rx_train does and resumes. The offset before and after trim is
+front end, the clock buffer, the four slicers with their DACs and both select latches, and the
+transmitter sends static logic 0 into the pads throughout. All four slicers step together
+there, and the bench reads the slicer outputs rather than the word. The control script stops
+after each step, reads every slicer's decision in the step's third clock period (a transient
+has no noise, so one decision stands for 128), sets or clears the bit as rx_train does and
+resumes. The check step only decides cal_fail at a rail, so the bench runs it only when a
+slicer sits at one. The offset before and after trim is
 then bisected at codes 0 and the trim in the slicer bench's harness, and rx_logic calibrates the
 model set up with each draw's measured offsets and DAC step in Icarus.
 

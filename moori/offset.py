@@ -504,9 +504,10 @@ def threshold_guesses(trim, step_mv, dvt):
 
     A positive delvtrand strengthens its device, so the offset is close to dvt_n - dvt_p. The
     trim is the highest code whose threshold lies below zero, so its threshold sits under
-    zero by up to a step. The residuals at ss ran from -1.5 steps (a trim after a large code
-    change that landed a code low) to a few tenths of a mV above zero, so we centre the
-    search 0.65 of a step under zero.
+    zero by up to a step. At ss the residuals ran from -1.5 steps (a trim after a large code
+    change that landed a code low) to 1.7 mV above zero (the slicer in place against the
+    slicer deck), so we centre the search 0.65 of a step under zero, which settled 125 of
+    128 slicers in one round.
     """
     out = {0: 1e3 * (dvt[1] - dvt[0])}
     if trim != 0:
