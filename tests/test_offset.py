@@ -28,12 +28,12 @@ def test_approximation_lands_on_the_highest_code_below_zero(offset_mv, trim):
     assert (found, failed) == (trim, False)
     assert -2.4 < offset_mv + 2.4 * found < 0
     assert [code for code, _ in tried[:2]] == [0, 32 if offset_mv < 0 else -32]
-    assert len(tried) == STEPS and tried[-1][0] == found
+    assert len(tried) == CODE_BITS and found in (tried[-1][0], tried[-1][0] - 1)
 
 
 def test_approximation_tries_bits_from_the_top():
     _, _, tried = offset.approximate(slicer(-50.0, 1.0))
-    assert [code for code, _ in tried] == [0, 32, 48, 56, 52, 50, 49, 49]
+    assert [code for code, _ in tried] == [0, 32, 48, 56, 52, 50, 49]
 
 
 def test_a_tie_keeps_no_bit():
@@ -46,7 +46,15 @@ def test_a_tie_keeps_no_bit():
 
 @pytest.mark.parametrize("offset_mv, trim", [(200.0, -64), (-200.0, 63)])
 def test_offset_out_of_reach_flags_the_rail(offset_mv, trim):
-    assert offset.approximate(slicer(offset_mv, 2.4))[:2] == (trim, True)
+    found, failed, tried = offset.approximate(slicer(offset_mv, 2.4))
+    assert (found, failed) == (trim, True)
+    assert len(tried) == STEPS and tried[-1][0] == trim
+
+
+def test_offset_just_reached_at_the_lower_rail_passes_the_check():
+    found, failed, tried = offset.approximate(slicer(152.0, 2.4))
+    assert (found, failed) == (-64, False)
+    assert len(tried) == STEPS
 
 
 def test_offset_just_inside_the_rail_passes():
@@ -138,6 +146,27 @@ def test_replay_follows_a_run_that_applied_the_right_codes():
     assert offset.replay(steps, "me")[:2] == (-4, False)
 
 
+def test_steps_without_the_check_step_stop_after_the_bits():
+    figures = figures_for({s: 5 for s in SLICERS}, {s: 1 for s in SLICERS})
+    figures = {k: v for k, v in figures.items() if f"_{CODE_BITS}_" not in k}
+    assert len(offset.read_steps(figures, 0.7)) == CODE_BITS
+
+
+def test_a_check_step_missing_for_one_slicer_fails():
+    figures = figures_for({s: 5 for s in SLICERS}, {s: 1 for s in SLICERS})
+    figures = {k: v for k, v in figures.items() if f"_{CODE_BITS}_po_" not in k}
+    with pytest.raises(OffsetError, match="po"):
+        offset.read_steps(figures, 0.7)
+
+
+def test_replay_of_a_rail_without_the_check_step_fails():
+    _, _, tried = offset.approximate(slicer(200.0, 2.4))
+    steps = [{s: (code, [1 if ones else -1] * offset.COUNTED) for s in SLICERS}
+             for code, ones in tried[:CODE_BITS]]
+    with pytest.raises(OffsetError, match="no step 7"):
+        offset.replay(steps, "pe")
+
+
 def test_replay_catches_a_run_that_applied_another_code():
     _, _, tried = offset.approximate(slicer(7.3, 2.4))
     steps = [{s: (code, [1 if ones else -1] * offset.COUNTED) for s in SLICERS}
@@ -149,10 +178,11 @@ def test_replay_catches_a_run_that_applied_another_code():
 
 # The control script on a behavioural slicer
 
-def behavioural_body(offsets_mv, step_mv, vdd):
+def behavioural_body(offsets_mv, step_mv, vdd, input_mv=0.0):
     """Clock buffer and slicers as ideal sources: each slicer's outputs follow its clock and
-    the sign of offset + step x code."""
-    lines = ["Bck ck 0 V = v(ckp)", "Bckb ckb 0 V = v(ckn)", "Riref iref 0 1k"]
+    the sign of offset + step x code. The slicer inputs hold input_mv apart."""
+    lines = ["Bck ck 0 V = v(ckp)", "Bckb ckb 0 V = v(ckn)", "Riref iref 0 1k",
+             "Vsp sp 0 0.45", f"Vsn sn 0 {0.45 - input_mv * 1e-3:.6g}"]
     for s in SLICERS:
         net = offset.CODE_NETS[s]
         code = " + ".join(f"{1 << i}*u(v({net}{i})-{vdd / 2})" for i in range(6))
@@ -169,11 +199,85 @@ def test_control_script_calibrates_known_offsets(tmp_path):
     offsets = {"pe": 7.3, "me": -7.3, "po": 0.5, "mo": 160.0}
     header = f"* behavioural slicers\n.param vdd={vdd}\n"
     draw = {s: (0.0, 0.0) for s in SLICERS}
-    found = offset.run_calibration(header, "", behavioural_body(offsets, 2.4, vdd), draw, vdd,
-                                   tmp_path)
+    found = offset.run_calibration(header, "", behavioural_body(offsets, 2.4, vdd, -1.3), draw,
+                                   vdd, tmp_path)
     assert {s: found[s]["trim"] for s in SLICERS} == {"pe": -4, "me": 3, "po": -1, "mo": -64}
     assert {s: found[s]["cal_fail"] for s in SLICERS} == \
         {"pe": False, "me": False, "po": False, "mo": True}
+    assert len(found["mo"]["tried"]) == STEPS
+    assert found["input_mv"] == pytest.approx(1.3, abs=1e-6)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_control_script_runs_with_the_far_end_sending(tmp_path):
+    vdd = 0.7
+    offsets = {"pe": 7.3, "me": -7.3, "po": 0.5, "mo": -20.0}
+    header = f"* behavioural slicers\n.param vdd={vdd}\n"
+    draw = {s: (0.0, 0.0) for s in SLICERS}
+    found = offset.run_calibration(header, "", behavioural_body(offsets, 2.4, vdd, 0.4), draw,
+                                   vdd, tmp_path, transmitter="prbs7")
+    assert {s: found[s]["trim"] for s in SLICERS} == {"pe": -4, "me": 3, "po": -1, "mo": 8}
+    assert not any(found[s]["cal_fail"] for s in SLICERS)
+    assert all(len(found[s]["tried"]) == CODE_BITS for s in SLICERS)
+    assert "bit_7_pe_0" not in (tmp_path / "calibration.log").read_text()
+    assert found["input_mv"] == pytest.approx(0.4, abs=1e-6)
+
+
+# The far end during calibration
+
+def expression_at(expression, time):
+    return eval(expression.replace("tanh", "np.tanh"), {"np": np, "time": time})
+
+
+def test_far_end_patterns():
+    assert list(offset.transmitter_levels("prbs7", 9)) == [1] * 7 + [-1, -1]
+    assert list(offset.transmitter_levels("static_zero", 3)) == [-1, -1, -1]
+    assert list(offset.transmitter_levels("idle", 2)) == [0, 0]
+    with pytest.raises(OffsetError, match="prbs9"):
+        offset.transmitter_levels("prbs9", 4)
+
+
+@pytest.mark.parametrize("levels", [[0.125, -0.125, -0.125, 0.125], [-0.125, 0.125, 0.125, -0.125]])
+def test_tanh_steps_hold_each_level_mid_bit(levels):
+    expression = offset.tanh_steps(np.array(levels), 20e-12)
+    for k, level in enumerate(levels):
+        assert expression_at(expression, (k + 0.5) * offset.UI) == pytest.approx(level, abs=1e-4)
+    assert expression_at(expression, offset.UI + 10e-12) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_far_end_sends_logic_zero_with_padp_low():
+    lines = offset.transmitter_sources("static_zero", 1e-9)
+    p = next(line for line in lines if line.startswith("Btxp")).split("V = ")[1]
+    n = next(line for line in lines if line.startswith("Btxn")).split("V = ")[1]
+    assert expression_at(p, 0.5e-9) == pytest.approx(-0.125)
+    assert expression_at(n, 0.5e-9) == pytest.approx(0.125)
+
+
+def test_far_end_prbs7_is_differential():
+    lines = offset.transmitter_sources("prbs7", 1e-9)
+    p = next(line for line in lines if line.startswith("Btxp")).split("V = ")[1]
+    n = next(line for line in lines if line.startswith("Btxn")).split("V = ")[1]
+    bits = offset.transmitter_levels("prbs7", 16)
+    for k in range(16):
+        time = (k + 0.5) * offset.UI
+        assert expression_at(p, time) == pytest.approx(0.125 * bits[k], abs=1e-4)
+        assert expression_at(n, time) == pytest.approx(-expression_at(p, time), abs=1e-12)
+
+
+# The slicer inputs during calibration
+
+@pytest.mark.parametrize("high, low", [(0.2e-3, -0.5e-3), (0.5e-3, -0.2e-3), (0.5e-3, 0.1e-3),
+                                       (-0.1e-3, -0.5e-3)])
+def test_input_leak_takes_the_larger_magnitude(high, low):
+    assert offset.input_leak_mv({"input_high": high, "input_low": low}) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("figures", [{"input_high": 1e-3}, {"input_low": -1e-3}, {},
+                                     {"input_high": math.nan, "input_low": 0.0},
+                                     {"input_high": -1e-3, "input_low": 1e-3}])
+def test_input_leak_missing_or_garbled_fails(figures):
+    with pytest.raises(OffsetError):
+        offset.input_leak_mv(figures)
 
 
 # The calibration deck
@@ -239,7 +343,7 @@ def test_bisection_out_of_every_span_fails():
 def test_guesses_follow_the_mismatch_sign():
     guessed = offset.threshold_guesses(-4, 2.4, (0.005, 0.012))
     assert guessed[0] == pytest.approx(7.0)
-    assert guessed[-4] == pytest.approx(-1.2)
+    assert guessed[-4] == pytest.approx(-1.56)
     assert offset.threshold_guesses(0, 2.4, (0.012, 0.005)) == pytest.approx({0: -7.0})
 
 
@@ -317,15 +421,16 @@ def test_main_passes_its_own_options_and_prints_the_step(monkeypatch, tmp_path, 
         monkeypatch.delenv(name, raising=False)
     seen = []
 
-    def run(corner, cells, folder, draws, workers, max_step):
-        seen.append((corner.name, folder, draws, workers, max_step))
+    def run(corner, cells, folder, draws, workers, max_step, transmitter):
+        seen.append((corner.name, folder, draws, workers, max_step, transmitter))
         return {"residual_mv": 0.4}
 
     monkeypatch.setattr(offset, "run", run)
     argv = ["--corner", "ss", "--folder", str(tmp_path), "--draws", "3", "--workers", "2"]
     assert offset.main(argv) == 0
-    assert offset.main(argv + ["--max-step-ps", "2"]) == 0
-    assert seen == [("ss", tmp_path, 3, 2, 8e-12), ("ss", tmp_path, 3, 2, 2e-12)]
+    assert offset.main(argv + ["--max-step-ps", "2", "--transmitter", "prbs7"]) == 0
+    assert seen == [("ss", tmp_path, 3, 2, 8e-12, "static_zero"),
+                    ("ss", tmp_path, 3, 2, 2e-12, "prbs7")]
     lines = capsys.readouterr().out.splitlines()
     assert lines[:2] == ["residual_mv = 0.4", "max_step_ps = 8"]
     assert lines[3:5] == ["residual_mv = 0.4", "max_step_ps = 2"]
