@@ -5,6 +5,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -291,13 +292,14 @@ def pulse_response(corner, cells, channel, vcm, folder):
 
 
 def clock_timing(corner, cells, channel, vcm, folder):
-    """Clock insertion delay and the pin's lead on its source, both in seconds.
+    """Clock insertion delays of ck and ckb and the pin's lead on its source, in seconds.
 
     The insertion delay runs from the bench's clock pin to the even slicers' clock, rising at
-    vdd/2, through the real load. The lead is the time from the start of the source's rising
-    ramp to the pin's vdd/2 crossing, which the lane must take off its source delay to put the
-    slicers' edge where the model wants it. The divider stays in reset here, which moves the
-    insertion delay by 0.02 ps at tt.
+    vdd/2, through the real load, and ckb's runs from the ckn pin's rise to the odd slicers'
+    clock. The lead is the time from the start of the source's rising ramp to the pin's vdd/2
+    crossing, which the lane must take off its source delay to put the slicers' edge where the
+    model wants it. The divider stays in reset here, which moves the insertion delay by 0.02 ps
+    at tt. Returns (insertion, lead, insertion of ckb).
     """
     delay = 100e-12
     settle = delay + 8 * UI
@@ -309,17 +311,22 @@ def clock_timing(corner, cells, channel, vcm, folder):
             + "Vrstb rstb 0 0\nVcal cal_short 0 0\n"
             + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS}, ports,
                               "rx_clocked")
-            + _control(stop, ["v(ckp)", "v(xrx.ck)"]))
+            + _control(stop, ["v(ckp)", "v(xrx.ck)", "v(ckn)", "v(xrx.ckb)"]))
     spice.run(deck, folder, "clock")
-    wave = spice.read_wrdata(Path(folder) / "wave.txt", ["ckp", "ck"], until=stop)
-    pin = measure.crossings(wave["time"], wave["ckp"], corner.vdd / 2, rising=True)
-    slicer = measure.crossings(wave["time"], wave["ck"], corner.vdd / 2, rising=True)
-    pin, slicer = pin[pin > settle], slicer[slicer > settle]
-    if len(pin) == 0 or len(slicer) == 0 or slicer[-1] <= pin[0]:
-        raise measure.MeasurementError("the clock did not reach the slicers")
-    insertion = float(slicer[slicer > pin[0]][0] - pin[0])
-    lead = float((pin[0] - delay) % (2 * UI))
-    return insertion, lead
+    wave = spice.read_wrdata(Path(folder) / "wave.txt", ["ckp", "ck", "ckn", "ckb"], until=stop)
+
+    def insertion_of(pin_name, slicer_name):
+        pin = measure.crossings(wave["time"], wave[pin_name], corner.vdd / 2, rising=True)
+        slicer = measure.crossings(wave["time"], wave[slicer_name], corner.vdd / 2, rising=True)
+        pin, slicer = pin[pin > settle], slicer[slicer > settle]
+        if len(pin) == 0 or len(slicer) == 0 or slicer[-1] <= pin[0]:
+            raise measure.MeasurementError(f"the clock did not reach the slicers' {slicer_name}")
+        return float(slicer[slicer > pin[0]][0] - pin[0]), float(pin[0])
+
+    insertion, pin_rise = insertion_of("ckp", "ck")
+    insertion_ckb, _ = insertion_of("ckn", "ckb")
+    lead = float((pin_rise - delay) % (2 * UI))
+    return insertion, lead, insertion_ckb
 
 
 def clock_start(t0, phase, insertion, lead):
@@ -339,7 +346,7 @@ def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, stres
             + "Vcal cal_short 0 0\n"
             + _slice_instance(codes, draw)
             + _control(stop, ["v(padp,padn)", "v(xrx.sp,xrx.sn)", "v(ck2)"]
-                       + [f"v(d{i})" for i in range(8)] + ["idd"],
+                       + [f"v(d{i})" for i in range(8)] + ["idd", "v(xrx.ck)", "v(xrx.ckb)"],
                        "let idd = -i(vdd)\n", ["i(vdd)"]))
 
 
@@ -347,7 +354,8 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
     """The lane's figures from its waveforms, bit n having left the transmitter at t0 + n UI.
 
     offset is the slicers' sampling instant after a bit leaves, and thresholds holds each
-    slicer's threshold in volts at the slicer input.
+    slicer's threshold in volts at the slicer input. The eye reads each bit at its own phase's
+    recorded clock edge nearest that instant, even bits on ck and odd bits on ckb.
     """
     t = wave["time"]
     delay = measure.pad_delay(t, wave["pad"], bits, t0, UI, TX_EDGE, LONGEST_PAD_DELAY)
@@ -365,12 +373,17 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
     first_bits = sent_index[place == 0]
     latency = measure.latency_ui(launch[place == 0], t0 + first_bits * UI + delay, UI)
 
+    # eye per phase at the recorded clock edges
     index = np.arange(len(bits))
-    cursor = t0 + index * UI + offset
-    usable = (cursor > start_time) & (cursor + UI < t[-1])
-    height, width, heights, phases = measure.eye(t, wave["slicer_in"], cursor[usable],
-                                                  bits[usable], UI, 0.0, thresholds,
-                                                  index[usable] % 2 == 0)
+    nominal = t0 + index * UI + offset
+    usable = (nominal > start_time) & (nominal + UI < t[-1])
+    even = index[usable] % 2 == 0
+    cursor = measure.phase_instants(t, wave["ck"], wave["ckb"], vdd, nominal[usable], even, UI)
+    eyes = measure.phase_eyes(t, wave["slicer_in"], cursor, bits[usable], UI, thresholds, even)
+    height, width = measure.worse_phase(eyes)
+    late = cursor - nominal[usable]
+    ckb_skew = float(late[~even].mean() - late[even].mean())
+
     ck2_min, ck2_max = measure.ck2_to_d(t, wave["ck2"], data, vdd, start_time)
     energy = measure.energy_pj_per_bit(t, wave["idd"], vdd, start_time, t[-1], BIT_RATE)
 
@@ -379,14 +392,19 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
         "prbs_bits": len(stream),
         "eye_height_mv": height * 1e3,
         "eye_width_ui": width,
+        "eye_height_even_mv": eyes["even"][0] * 1e3,
+        "eye_height_odd_mv": eyes["odd"][0] * 1e3,
+        "eye_width_even_ui": eyes["even"][1],
+        "eye_width_odd_ui": eyes["odd"][1],
+        "ckb_skew_ps": ckb_skew * 1e12,
         "latency_ui": latency,
         "energy_pj_per_bit": energy,
         "ck2_to_d_min_ps": ck2_min * 1e12,
         "ck2_to_d_max_ps": ck2_max * 1e12,
         "pad_delay_ui": delay / UI,
     }
-    return figures, dict(t=t, wave=wave, cursor=cursor[usable], bits=bits[usable],
-                         heights=heights, phases=phases, wrong=wrong)
+    return figures, dict(t=t, wave=wave, cursor=cursor, bits=bits[usable], eyes=eyes,
+                         wrong=wrong)
 
 
 def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
@@ -396,7 +414,7 @@ def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worke
     t, pulse = pulse_response(corner, cells, channel, vcm, folder / "pulse")
     model.write_pulse(folder / "pulse.txt", t, pulse,
                       f"pulse response at {corner.name}, schematic")
-    insertion, lead = clock_timing(corner, cells, channel, vcm, folder / "clock")
+    insertion, lead, insertion_ckb = clock_timing(corner, cells, channel, vcm, folder / "clock")
     cells_folder = split_cells(cells, folder / "cells")
     workers = {} if dac_workers is None else {"workers": dac_workers}
     slicers = dacstep.slicer_offsets(corner.header, folder / "dac", mismatch.draw(SEED),
@@ -406,14 +424,14 @@ def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worke
                                step_mv={s: slicers[s]["step_mv"] for s in SLICERS},
                                clock_delay_s=insertion, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
                                corner=corner.name, source="schematic block runs")
-    return params, channel, lead
+    return params, channel, {"lead": lead, "insertion_ckb": insertion_ckb}
 
 
 def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
     """Block runs, the model, and rx_logic trained on it in Icarus."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    params, channel, lead = block_runs(corner, cells, folder, vcm, loss_db, dac_workers)
+    params, channel, clock = block_runs(corner, cells, folder, vcm, loss_db, dac_workers)
     phase = model.best_phase(params)
     trained = rtl_sim.train(params, folder / "train", seed=SEED, phase_s=phase)
     codes = {s: int(trained["codes"][s]) for s in SLICERS}
@@ -426,6 +444,7 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
         "model_eye_width_ui": analysis["eye_width_held_ui"],
         "ber_log10": analysis["ber_log10"],
         "clock_insertion_ps": params.clock_delay_s * 1e12,
+        "clock_insertion_ckb_ps": clock["insertion_ckb"] * 1e12,
         "sampling_phase_ps": phase * 1e12,
         "pulse_h0_mv": analysis["h0_mv"],
         "pulse_h1_mv": analysis["h1_mv"],
@@ -435,7 +454,28 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
     for s in SLICERS:
         figures[f"offset_{s}_mv"] = params.offset_mv[s]
         figures[f"step_{s}_mv"] = params.step_mv[s]
-    return figures, dict(params=params, channel=channel, lead=lead, phase=phase, codes=codes)
+    return figures, dict(params=params, channel=channel, lead=clock["lead"], phase=phase,
+                         codes=codes)
+
+
+def transistor_thresholds(corner, cells, folder, codes, dac_workers=None):
+    """Each slicer's threshold (mV) bisected on transistors at its trained code.
+
+    Every slicer gets the seed-1 draw and sits at the front end's common mode for the corner,
+    as in the block runs that gave the model its offsets and steps.
+    """
+    folder = Path(folder)
+    cells_folder = split_cells(cells, folder / "cells")
+    level = dacstep.front_end_common_mode(corner.header, folder, cells_folder)
+    draw = mismatch.draw(SEED)
+
+    def one(slicer):
+        found = dacstep.thresholds(corner.header, [codes[slicer]], folder / slicer, cells_folder,
+                                   level, tuple(draw[slicer]), dacstep.OFFSET_RESOLUTION)
+        return slicer, found["threshold_mv"][codes[slicer]]
+
+    with ThreadPoolExecutor(max_workers=dac_workers or len(SLICERS)) as pool:
+        return dict(pool.map(one, SLICERS))
 
 
 def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=None):
@@ -449,6 +489,17 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
     params, phase, codes = trained["params"], trained["phase"], trained["codes"]
     thresholds = {s: params.threshold_mv(s, codes[s]) * 1e-3 for s in SLICERS}
 
+    # thresholds on transistors at the trained codes
+    children = os.times().children_user
+    bisected = transistor_thresholds(corner, cells, folder / "thresholds", codes, dac_workers)
+    worst, errors = measure.threshold_errors({s: params.threshold_mv(s, codes[s]) for s in SLICERS},
+                                             bisected)
+    figures["threshold_error_mv"] = worst
+    for s in SLICERS:
+        figures[f"threshold_{s}_mv"] = bisected[s]
+        figures[f"threshold_error_{s}_mv"] = errors[s]
+    figures["threshold_cpu_s"] = os.times().children_user - children
+
     # Bit n leaves the transmitter at t0 + n UI and is sampled at t0 + n UI + phase
     t0 = 100e-12
     bits = prbs7(LANE_UI)
@@ -457,7 +508,7 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
     deck = lane_deck(corner, cells, trained["channel"], source_delay, codes,
                      mismatch.draw(SEED), bits, t0, stress)
     spice.run(deck, folder / "lane", "lane")
-    names = ["pad", "slicer_in", "ck2"] + [f"d{i}" for i in range(8)] + ["idd"]
+    names = ["pad", "slicer_in", "ck2"] + [f"d{i}" for i in range(8)] + ["idd", "ck", "ckb"]
     wave = spice.read_wrdata(folder / "lane" / "wave.txt", names, until=t0 + LANE_UI * UI)
     lane_figures, result = measure_lane(wave, bits, t0, phase + stress.phase_shift_s,
                                         thresholds, corner.vdd)

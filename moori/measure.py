@@ -173,6 +173,51 @@ def aligned_starts(launch, t0, delay, sampling_delay, ui, word_bits=8, parity=0)
     return starts
 
 
+# Sampling instants
+
+def clock_instants(t, clock, vdd, nominal, ui):
+    """The clock's rising vdd/2 crossing that belongs to each nominal sampling instant.
+
+    Exactly one rising edge must fall within a UI either side of an instant, and it must lie
+    within a quarter UI of it. A clock that stops, runs at another rate, glitches or sits a
+    phase away fails.
+    """
+    t, clock = _check_wave(t, clock, "clock")
+    nominal = np.asarray(nominal, dtype=float)
+    if nominal.ndim != 1 or len(nominal) == 0:
+        raise MeasurementError("no sampling instants given")
+    edges = crossings(t, clock, vdd / 2, rising=True)
+    if len(edges) == 0:
+        raise MeasurementError("the clock never rises through vdd/2")
+    count = np.searchsorted(edges, nominal + ui) - np.searchsorted(edges, nominal - ui)
+    if np.any(count != 1):
+        first = int(np.nonzero(count != 1)[0][0])
+        raise MeasurementError(f"the clock rises {count[first]} times within a UI of the "
+                               f"instant at {nominal[first] * 1e12:.1f} ps")
+    nearest = edges[np.searchsorted(edges, nominal - ui)]
+    far = np.abs(nearest - nominal) > ui / 4
+    if np.any(far):
+        first = int(np.nonzero(far)[0][0])
+        raise MeasurementError(f"the clock's edge sits {(nearest[first] - nominal[first]) * 1e12:.1f}"
+                               f" ps from the instant at {nominal[first] * 1e12:.1f} ps")
+    return nearest
+
+
+def phase_instants(t, ck, ckb, vdd, nominal, even, ui):
+    """Each bit's sampling instant from its own phase's recorded clock, even bits on ck and
+    odd bits on ckb."""
+    nominal = np.asarray(nominal, dtype=float)
+    even = np.asarray(even, dtype=bool)
+    if even.shape != nominal.shape:
+        raise MeasurementError("every sampling instant needs a phase")
+    instants = np.empty_like(nominal)
+    for clock, members in ((ck, even), (ckb, ~even)):
+        if not members.any():
+            raise MeasurementError("both phases need bits")
+        instants[members] = clock_instants(t, clock, vdd, nominal[members], ui)
+    return instants
+
+
 # Conditional eye
 
 def _classes(bits, even=None):
@@ -189,13 +234,23 @@ def _classes(bits, even=None):
     return current, previous, phases
 
 
-def conditional_openings(t, v, cursor_times, bits, phases):
+def _chosen(bits, members):
+    """Mask of the bits from the second that the eye counts, every one without members."""
+    if members is None:
+        return np.ones(len(bits) - 1, dtype=bool)
+    members = np.asarray(members, dtype=bool)
+    if members.shape != np.shape(bits):
+        raise MeasurementError("the eye's member mask must have one entry for each bit")
+    return members[1:]
+
+
+def conditional_openings(t, v, cursor_times, bits, phases, members=None):
     """The two conditional openings at each phase offset from the bits' cursor times.
 
     For the class of bits whose previous bit is 1, and the class whose previous bit is 0, the
-    opening is the lowest sample of a 1 minus the highest sample of a 0. Returns an array of
-    shape (len(phases), 2): column 0 previous bit 1, column 1 previous bit 0, plus the
-    midpoints in the same shape.
+    opening is the lowest sample of a 1 minus the highest sample of a 0. members, a mask over
+    the bits, limits both classes to some of them. Returns an array of shape (len(phases), 2):
+    column 0 previous bit 1, column 1 previous bit 0, plus the midpoints in the same shape.
     """
     t, v = _check_wave(t, v, "eye waveform")
     bits = np.asarray(bits)
@@ -205,13 +260,14 @@ def conditional_openings(t, v, cursor_times, bits, phases):
     if cursor_times.min() + min(phases) < t[0] or cursor_times.max() + max(phases) > t[-1]:
         raise MeasurementError("the eye's samples fall outside the waveform")
     current, previous, _ = _classes(bits)
+    chosen = _chosen(bits, members)
     openings = np.zeros((len(phases), 2))
     middles = np.zeros((len(phases), 2))
     for i, phase in enumerate(phases):
         samples = np.interp(cursor_times[1:] + phase, t, v)
         for column, prev in enumerate((1, 0)):
-            ones = samples[(previous == prev) & (current == 1)]
-            zeros = samples[(previous == prev) & (current == 0)]
+            ones = samples[chosen & (previous == prev) & (current == 1)]
+            zeros = samples[chosen & (previous == prev) & (current == 0)]
             if len(ones) == 0 or len(zeros) == 0:
                 raise MeasurementError(f"no {'1' if len(ones) == 0 else '0'} follows a {prev}")
             openings[i, column] = ones.min() - zeros.max()
@@ -223,46 +279,48 @@ def conditional_openings(t, v, cursor_times, bits, phases):
 CLASS_SLICERS = {("e", 1): "pe", ("e", 0): "me", ("o", 1): "po", ("o", 0): "mo"}
 
 
-def threshold_margin(t, v, cursor_times, bits, even, thresholds, phase):
+def threshold_margin(t, v, cursor_times, bits, even, thresholds, phase, members=None):
     """Smallest distance, at one phase, of any bit from its own slicer's threshold.
 
     thresholds maps pe, me, po and mo to volts. A 1 must sit above its threshold and a 0
     below, so the margin is negative where any bit would be read wrong.
     """
     current, previous, phases = _classes(bits, even)
+    chosen = _chosen(bits, members)
     samples = np.interp(np.asarray(cursor_times, dtype=float)[1:] + phase, t, v)
     margin = np.inf
     for (name, prev), slicer in CLASS_SLICERS.items():
-        members = phases[name] & (previous == prev)
-        if not members.any():
+        counted = chosen & phases[name] & (previous == prev)
+        if not counted.any():
             continue
-        distance = np.where(current[members] == 1, 1, -1) * (samples[members] - thresholds[slicer])
+        distance = np.where(current[counted] == 1, 1, -1) * (samples[counted] - thresholds[slicer])
         margin = min(margin, float(distance.min()))
     if margin == np.inf:
         raise MeasurementError("no bit falls in any class")
     return margin
 
 
-def eye(t, v, cursor_times, bits, ui, sampling_phase, thresholds, even, points=64):
+def eye(t, v, cursor_times, bits, ui, sampling_phase, thresholds, even, points=64,
+        members=None):
     """Conditional eye height and width at the slicer input.
 
     The height is the smaller of the two conditional openings, at its best phase over the UI.
     The width holds each slicer's threshold fixed and is the continuous span around the
     sampling phase over which every bit sits on its right side of its own slicer's threshold
     (pe and me for even bits after a 1 and a 0, po and mo for odd ones). Each edge of the span
-    is placed between grid points by bisection.
+    is placed between grid points by bisection. members limits both to some of the bits.
     Returns (height, width in UI, heights over the phase grid, the phase grid).
     """
     missing = [s for s in CLASS_SLICERS.values() if s not in thresholds]
     if missing:
         raise MeasurementError(f"no threshold for {', '.join(missing)}")
     phases = sampling_phase + ui * (np.arange(points) / points - 0.5)
-    openings, _ = conditional_openings(t, v, cursor_times, bits, phases)
+    openings, _ = conditional_openings(t, v, cursor_times, bits, phases, members)
     heights = openings.min(axis=1)
     height = float(heights.max())
 
     def margin(phase):
-        return threshold_margin(t, v, cursor_times, bits, even, thresholds, phase)
+        return threshold_margin(t, v, cursor_times, bits, even, thresholds, phase, members)
 
     if margin(sampling_phase) <= 0:
         return height, 0.0, heights, phases
@@ -284,6 +342,42 @@ def eye(t, v, cursor_times, bits, ui, sampling_phase, thresholds, even, points=6
                 outside = middle
         span += 0.5 * (inside + outside)
     return height, min(span / ui, 1.0), heights, phases
+
+
+def phase_eyes(t, v, cursor_times, bits, ui, thresholds, even, points=64):
+    """Eye height and width of each phase about its own bits' sampling instants.
+
+    Returns {"even": (height, width in UI), "odd": (...)}. The previous bit of an odd bit is
+    the even bit before it, so the classes come from the whole stream.
+    """
+    even = np.asarray(even, dtype=bool)
+    eyes = {}
+    for name, members in (("even", even), ("odd", ~even)):
+        height, width, _, _ = eye(t, v, cursor_times, bits, ui, 0.0, thresholds, even, points,
+                                  members)
+        eyes[name] = (height, width)
+    return eyes
+
+
+def worse_phase(eyes):
+    """The lower height and the narrower width of the two phases' eyes."""
+    missing = [name for name in ("even", "odd") if name not in eyes]
+    if missing:
+        raise MeasurementError(f"no eye for the {' and '.join(missing)} phase")
+    return (min(eyes["even"][0], eyes["odd"][0]), min(eyes["even"][1], eyes["odd"][1]))
+
+
+def threshold_errors(model_mv, transistor_mv, slicers=tuple(CLASS_SLICERS.values())):
+    """Each slicer's transistor threshold minus the model's, and the largest magnitude, in mV."""
+    errors = {}
+    for slicer in slicers:
+        if slicer not in model_mv or slicer not in transistor_mv:
+            raise MeasurementError(f"slicer {slicer} has no threshold to compare")
+        error = float(transistor_mv[slicer]) - float(model_mv[slicer])
+        if not np.isfinite(error):
+            raise MeasurementError(f"slicer {slicer}'s threshold is not a number")
+        errors[slicer] = error
+    return max(abs(e) for e in errors.values()), errors
 
 
 def ck2_to_d(t, ck2, bits, vdd, start):

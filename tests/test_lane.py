@@ -90,9 +90,21 @@ T0, DELAY, LATENCY, VDD = 100e-12, 1.6e-9, 10.3, 0.7
 OFFSET = DELAY + 40e-12 + UI / 2          # bit centres at the slicer input
 
 
-def _lane_waves(bits, shift=0, launch_delay=25e-12):
+def _clock(t, rises, duty, edge=12e-12):
+    """Slicer clock with linear edges centred on rises, high for duty of its 2 UI period."""
+    points = []
+    for rise in rises:
+        fall = rise + duty * 2 * UI
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, VDD),
+                   (fall - edge / 2, VDD), (fall + edge / 2, 0.0)]
+    times, values = zip(*points)
+    return np.interp(t, times, values, left=0.0, right=0.0)
+
+
+def _lane_waves(bits, shift=0, launch_delay=25e-12, duty=0.5):
     """Pad and slicer input of a smoothed NRZ, and words that leave LATENCY UI after their
-    first bit crosses the pad, each carrying sent bits from `shift` later."""
+    first bit crosses the pad, each carrying sent bits from `shift` later. ck rises at the
+    even bits' centres and ckb where ck falls."""
     step = 0.5e-12
     t = np.arange(0, T0 + len(bits) * UI + 1e-12, step)
 
@@ -112,6 +124,9 @@ def _lane_waves(bits, shift=0, launch_delay=25e-12):
             d[t >= edge + launch_delay] = VDD * bits[min(n + i + shift, len(bits) - 1)]
         wave[f"d{i}"] = d
     wave["idd"] = np.full_like(t, 5e-3)
+    rises = T0 + OFFSET + 2 * UI * np.arange(-1, len(bits) // 2 + 1)
+    wave["ck"] = _clock(t, rises, duty)
+    wave["ckb"] = _clock(t, rises + duty * 2 * UI, 1 - duty)
     return wave
 
 
@@ -156,6 +171,39 @@ def test_lane_eye_width_uses_the_thresholds():
     assert off < centred - 0.1
 
 
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_lane_reads_odd_bits_at_ckb(duty):
+    # The smoothed NRZ crosses zero 10 ps after each boundary, so the width ends early at that
+    # crossing and late at the half UI that the search reaches. Odd instants 6.25 ps (0.1 UI)
+    # early or late move only the odd width, by 0.1 UI.
+    bits = prbs7(lane.LANE_UI)
+    centred = _figures(_lane_waves(bits), bits)
+    figures = _figures(_lane_waves(bits, duty=duty), bits)
+    assert centred["ckb_skew_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["ckb_skew_ps"] == pytest.approx((duty - 0.5) * 125, abs=0.01)
+    assert centred["eye_width_odd_ui"] == pytest.approx(centred["eye_width_even_ui"], abs=0.01)
+    assert figures["eye_width_even_ui"] == pytest.approx(centred["eye_width_even_ui"], abs=0.01)
+    assert figures["eye_width_odd_ui"] == pytest.approx(
+        centred["eye_width_odd_ui"] + 2 * (duty - 0.5), abs=0.02)
+    assert figures["eye_width_ui"] == min(figures["eye_width_even_ui"],
+                                          figures["eye_width_odd_ui"])
+    assert figures["eye_height_mv"] == min(figures["eye_height_even_mv"],
+                                           figures["eye_height_odd_mv"])
+
+
+def test_lane_refuses_a_stopped_or_garbled_clock():
+    bits = prbs7(lane.LANE_UI)
+    for name in ("ck", "ckb"):
+        wave = _lane_waves(bits)
+        wave[name] = np.zeros_like(wave[name])
+        with pytest.raises(measure.MeasurementError):
+            _figures(wave, bits)
+        wave = _lane_waves(bits)
+        wave[name][len(wave[name]) // 2] = np.nan
+        with pytest.raises(measure.MeasurementError):
+            _figures(wave, bits)
+
+
 def test_clock_start_takes_off_insertion_and_lead():
     assert lane.clock_start(100e-12, 1.6735e-9, 15e-12, 6e-12) == pytest.approx(2.5e-12, abs=1e-16)
     assert lane.clock_start(100e-12, 1.6735e-9, 15e-12, 0.0) == pytest.approx(8.5e-12, abs=1e-16)
@@ -176,7 +224,7 @@ TAPS_MV = {0: 130.0, 1: 10.0, 2: 4.0, 3: -2.0}
 PHASE = 1.67e-9
 
 
-def _fake_runs(monkeypatch, trained_codes=None, failures=0):
+def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}):
     def pulse(corner, cells, channel, vcm, folder):
         t = np.arange(-0.5e-9, 3e-9, 0.5e-12)
         k = np.arange(-3, 30)
@@ -192,9 +240,14 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0):
         return {"codes": codes, "training_failures": failures}
 
     monkeypatch.setattr(lane, "pulse_response", pulse)
-    monkeypatch.setattr(lane, "clock_timing", lambda *args: (15e-12, 6e-12))
+    def bisected(corner, cells, folder, codes, dac_workers=None):
+        return {s: (4.0 if s == "pe" else -2.0) + 2.0 * codes[s] + errors_mv.get(s, 0.0)
+                for s in lane.SLICERS}
+
+    monkeypatch.setattr(lane, "clock_timing", lambda *args: (15e-12, 6e-12, 17e-12))
     monkeypatch.setattr(lane.dacstep, "slicer_offsets", offsets)
     monkeypatch.setattr(lane.rtl_sim, "train", train)
+    monkeypatch.setattr(lane, "transistor_thresholds", bisected)
 
 
 class _Corner:
@@ -206,6 +259,7 @@ def test_model_bench_figures(monkeypatch, tmp_path):
     figures, _ = lane.run_model(_Corner(), "", tmp_path)
     assert figures["training_failures"] == 0
     assert figures["clock_insertion_ps"] == pytest.approx(15.0)
+    assert figures["clock_insertion_ckb_ps"] == pytest.approx(17.0)
     assert figures["sampling_phase_ps"] == pytest.approx(PHASE * 1e12, abs=0.5)
     # pe after a 1 sees 130 + 10 +- 6 mV, centred at 140 mV: (140 - 4) / 2 = 68, cut at 63
     assert figures["code_pe"] <= 63 and figures["code_me"] < 0
@@ -300,3 +354,62 @@ def test_closed_eye_prints_the_lane_but_no_agreement(monkeypatch, tmp_path):
         figures, _ = lane.run_lane(_Corner(), "", tmp_path)
         assert figures["prbs_errors"] == 9 and figures["eye_height_mv"] == eye
         assert ("model_eye_error_pct" in figures) == shown
+
+
+@pytest.mark.parametrize("errors_mv", [{"me": -1.5, "po": 0.5}, {"me": 0.5, "po": -1.5}])
+def test_lane_prints_the_largest_threshold_error(monkeypatch, tmp_path, errors_mv):
+    _fake_runs(monkeypatch, errors_mv=errors_mv)
+    monkeypatch.setattr(lane, "lane_deck", lambda *args: "")
+    monkeypatch.setattr(lane.spice, "run", lambda *args: ({}, ""))
+    monkeypatch.setattr(lane.spice, "read_wrdata", lambda *args, **kw: {})
+    monkeypatch.setattr(lane, "measure_lane", lambda *args: ({"eye_height_mv": 80.0}, {}))
+    figures, _ = lane.run_lane(_Corner(), "", tmp_path)
+    assert figures["threshold_error_mv"] == pytest.approx(1.5)
+    for s in lane.SLICERS:
+        assert figures[f"threshold_error_{s}_mv"] == pytest.approx(errors_mv.get(s, 0.0))
+        model_mv = (4.0 if s == "pe" else -2.0) + 2.0 * figures[f"code_{s}"]
+        assert figures[f"threshold_{s}_mv"] == pytest.approx(model_mv + errors_mv.get(s, 0.0))
+
+
+def test_lane_fails_without_every_slicers_threshold(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch)
+    monkeypatch.setattr(lane, "transistor_thresholds",
+                        lambda corner, cells, folder, codes, dac_workers=None:
+                        {s: 0.0 for s in ("pe", "me", "po")})
+    with pytest.raises(measure.MeasurementError, match="mo"):
+        lane.run_lane(_Corner(), "", tmp_path)
+
+
+def test_transistor_thresholds_bisect_each_trained_code(monkeypatch, tmp_path):
+    seen = {}
+
+    def thresholds(header, codes, folder, circuits, common_mode, dvt, resolution):
+        seen[Path(folder).name] = (list(codes), common_mode, dvt, resolution)
+        return {"threshold_mv": {codes[0]: 0.5 * codes[0]}}
+
+    monkeypatch.setattr(lane.dacstep, "front_end_common_mode", lambda *args: 0.47)
+    monkeypatch.setattr(lane.dacstep, "thresholds", thresholds)
+    codes = {"pe": 20, "me": -18, "po": 21, "mo": -17}
+    found = lane.transistor_thresholds(_Corner(), "", tmp_path, codes, dac_workers=1)
+    assert found == {s: 0.5 * codes[s] for s in lane.SLICERS}
+    draw = lane.mismatch.draw(1)
+    for s in lane.SLICERS:
+        assert seen[s] == ([codes[s]], 0.47, tuple(draw[s]), lane.dacstep.OFFSET_RESOLUTION)
+
+
+def test_clock_timing_reads_both_insertion_delays(monkeypatch, tmp_path):
+    def read(path, names, until):
+        t = np.arange(0, until, 0.25e-12)
+        ckp = _clock(t, 100e-12 + 6e-12 + 2 * UI * np.arange(8), 0.5)
+        ckn = _clock(t, 100e-12 + 6e-12 + UI + 2 * UI * np.arange(8), 0.5)
+        ck = _clock(t, 100e-12 + 21e-12 + 2 * UI * np.arange(8), 0.5)
+        ckb = _clock(t, 100e-12 + 23e-12 + UI + 2 * UI * np.arange(8), 0.5)
+        waves = {"ckp": ckp, "ck": ck, "ckn": ckn, "ckb": ckb}
+        return dict({"time": t}, **{name: waves[name] for name in names})
+
+    monkeypatch.setattr(lane.spice, "run", lambda *args: ({}, ""))
+    monkeypatch.setattr(lane.spice, "read_wrdata", read)
+    insertion, lead, insertion_ckb = lane.clock_timing(_Corner(), "", "channel.sp", 0.45, tmp_path)
+    assert insertion == pytest.approx(15e-12, abs=0.01e-12)
+    assert insertion_ckb == pytest.approx(17e-12, abs=0.01e-12)
+    assert lead == pytest.approx(6e-12, abs=0.01e-12)

@@ -235,6 +235,105 @@ def test_eye_needs_every_threshold_and_phase():
         measure.eye(t, v, centres[1:-1], bits[1:-1], UI, 0.0, _fixed(), even)
 
 
+# Sampling instants per phase
+
+def _clock(t, rises, falls, vdd=0.7, edge=12e-12):
+    """A clock with linear edges centred on the given rise and fall times."""
+    points = sorted([(r - edge / 2, 0.0) for r in rises] + [(r + edge / 2, vdd) for r in rises]
+                    + [(f - edge / 2, vdd) for f in falls] + [(f + edge / 2, 0.0) for f in falls])
+    times, values = zip(*points)
+    return np.interp(t, times, values, left=values[0], right=values[-1])
+
+
+def _clocks(t, duty, phase=0.3 * UI, periods=40):
+    """ck rising at phase + 2k UI, and ckb its complement, so ckb rises where ck falls."""
+    rises = phase + 2 * UI * np.arange(periods)
+    falls = rises + duty * 2 * UI
+    return _clock(t, rises, falls), _clock(t, falls, rises + 2 * UI)
+
+
+@pytest.mark.parametrize("duty, odd_shift", [(0.5, 0.0), (0.45, -6.25e-12), (0.55, 6.25e-12)])
+def test_odd_instants_follow_the_duty_cycle(duty, odd_shift):
+    t = np.arange(0, 80 * UI, 0.25e-12)
+    ck, ckb = _clocks(t, duty)
+    nominal = 0.3 * UI + UI * np.arange(4, 70)
+    even = np.arange(4, 70) % 2 == 0
+    instants = measure.phase_instants(t, ck, ckb, 0.7, nominal, even, UI)
+    assert instants[even] - nominal[even] == pytest.approx(np.zeros(even.sum()), abs=1e-15)
+    assert instants[~even] - nominal[~even] == pytest.approx(np.full((~even).sum(), odd_shift),
+                                                             abs=1e-15)
+
+
+def test_instants_refuse_a_missing_or_garbled_clock():
+    t = np.arange(0, 80 * UI, 0.25e-12)
+    ck, ckb = _clocks(t, 0.5)
+    nominal = 0.3 * UI + UI * np.arange(4, 70)
+    even = np.arange(4, 70) % 2 == 0
+    stopped = np.zeros_like(t)
+    broken = ckb.copy()
+    broken[1000] = np.nan
+    late = _clocks(t, 0.5, phase=0.8 * UI)[1]
+    double_rate = _clock(t, 0.3 * UI + UI * np.arange(80), 0.8 * UI + UI * np.arange(80))
+    for ck_wave, ckb_wave in ((ck, stopped), (stopped, ckb), (ck, broken), (ck, late),
+                              (double_rate, ckb)):
+        with pytest.raises(measure.MeasurementError):
+            measure.phase_instants(t, ck_wave, ckb_wave, 0.7, nominal, even, UI)
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_instants(t, ck, ckb, 0.7, nominal, even[1:], UI)
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_instants(t, ck, ckb, 0.7, nominal, np.ones_like(even), UI)
+
+
+def test_phase_eyes_read_each_phase_at_its_own_instants():
+    # The ramped NRZ of 0.5 UI edges opens 0.75 UI about each bit centre at a zero threshold.
+    # Odd instants 0.1 UI early leave the odd phase 0.65 UI.
+    bits = prbs7(127)
+    t, v, centres = _ramped_nrz(bits, 0.5 * UI)
+    even = np.arange(len(bits)) % 2 == 0
+    cursor = centres - np.where(even, 0.0, 0.1 * UI)
+    eyes = measure.phase_eyes(t, v, cursor[1:-1], bits[1:-1], UI, _fixed(), even[1:-1])
+    assert eyes["even"][1] == pytest.approx(0.75, abs=0.5 / 64)
+    assert eyes["odd"][1] == pytest.approx(0.65, abs=0.5 / 64)
+    assert eyes["even"][0] == pytest.approx(0.2, abs=0.01)
+    assert eyes["odd"][0] == pytest.approx(0.2, abs=0.01)
+    assert measure.worse_phase(eyes)[1] == eyes["odd"][1]
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_worse_phase_in_either_order(swapped):
+    low_and_wide, high_and_narrow = (0.08, 0.8), (0.1, 0.6)
+    eyes = {"even": low_and_wide, "odd": high_and_narrow}
+    if swapped:
+        eyes = {"even": high_and_narrow, "odd": low_and_wide}
+    assert measure.worse_phase(eyes) == (0.08, 0.6)
+    with pytest.raises(measure.MeasurementError):
+        measure.worse_phase({"even": low_and_wide})
+
+
+# Thresholds against the model
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_threshold_errors_take_the_largest_magnitude(swapped):
+    model_mv = {"pe": 40.0, "me": -38.0, "po": 42.0, "mo": -36.0}
+    errors = {"pe": 1.0, "me": -2.5, "po": 0.5, "mo": 2.0}
+    if swapped:
+        errors = {"pe": 1.0, "me": 2.0, "po": 0.5, "mo": -2.5}
+    transistor_mv = {s: model_mv[s] + errors[s] for s in model_mv}
+    worst, found = measure.threshold_errors(model_mv, transistor_mv)
+    assert worst == pytest.approx(2.5)
+    assert found == pytest.approx(errors)
+
+
+def test_threshold_errors_refuse_a_missing_slicer():
+    model_mv = {"pe": 40.0, "me": -38.0, "po": 42.0, "mo": -36.0}
+    with pytest.raises(measure.MeasurementError, match="mo"):
+        measure.threshold_errors(model_mv, {"pe": 40.0, "me": -38.0, "po": 42.0})
+    with pytest.raises(measure.MeasurementError, match="pe"):
+        measure.threshold_errors({k: v for k, v in model_mv.items() if k != "pe"}, model_mv)
+    with pytest.raises(measure.MeasurementError):
+        measure.threshold_errors(model_mv, dict(model_mv, po=float("nan")))
+
+
 # Pad delay and alignment
 
 def _prbs9(count):
