@@ -474,7 +474,7 @@ def transistor_thresholds(corner, cells, folder, codes, dac_workers=None):
                                    level, tuple(draw[slicer]), dacstep.OFFSET_RESOLUTION)
         return slicer, found["threshold_mv"][codes[slicer]]
 
-    with ThreadPoolExecutor(max_workers=dac_workers or len(SLICERS)) as pool:
+    with ThreadPoolExecutor(max_workers=dac_workers or 2) as pool:
         return dict(pool.map(one, SLICERS))
 
 
