@@ -252,7 +252,7 @@ def _levels(edges, points, resolution):
                            np.linspace(high_a, high_b, second + 2)[1:-1]])
 
 
-def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
+def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS, centre=0.0):
     """Threshold in volts for each code.
 
     decide(plan) takes [(code, ascending levels)] and returns a row of decisions per code (-1
@@ -260,7 +260,7 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
     threshold undecided, and regeneration time depends only on the input's distance from the
     threshold, so the threshold is the centre of that band. Each round tries up to `points`
     levels inside the open brackets of the band's edges. resolution is one width for every
-    code or a width for each code.
+    code or a width for each code. The first round spans centre +- span.
     """
     if not isinstance(resolution, dict):
         resolution = {c: resolution for c in codes}
@@ -268,7 +268,7 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
     if missing:
         raise ValueError(f"codes {missing} have no resolution")
     edges = {}
-    plan = [(c, np.linspace(-span, span, points)) for c in codes]
+    plan = [(c, centre + np.linspace(-span, span, points)) for c in codes]
     for _ in range(MAX_ROUNDS):
         rows = decide(plan)
         if len(rows) != len(plan):
@@ -280,7 +280,7 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
                 if row[0] != -1 or row[-1] != 1:
                     raise DecisionError(f"code {c}: the decision does not flip between "
                                         f"{levels[0] * 1e3:.2f} and {levels[-1] * 1e3:.2f} mV")
-                edges[c] = (-span, span, -span, span)
+                edges[c] = (centre - span, centre + span, centre - span, centre + span)
             edges[c] = _update(edges[c], levels, row, c)
         # a bracket within rounding of the resolution needs no level, so it counts as closed
         plan = [(c, _levels(edges[c], points, resolution[c])) for c in codes
@@ -295,10 +295,11 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
 
 
 def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mode=None,
-               dvt=(0.0, 0.0), resolution=RESOLUTION):
+               dvt=(0.0, 0.0), resolution=RESOLUTION, centre=0.0, span=SPAN):
     """Input differential voltage (mV) at which the slicer's decision flips, for each code.
 
     Without a common mode the slicer sits at the front end's own, found at the corner first.
+    The search starts over centre +- span (volts).
     """
     codes = [int(c) for c in codes]
     for c in codes:
@@ -319,7 +320,7 @@ def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mo
             rows += read_decisions(log, [entry])
         return rows
 
-    found = bisect(decide, codes, resolution=resolution)
+    found = bisect(decide, codes, span=span, resolution=resolution, centre=centre)
     bias = BIAS_GEN if (Path(circuits) / "bias_gen.sp").is_file() else STAND_IN
     load = SELECT_LATCH if (Path(circuits) / "select_latch.sp").is_file() else SURROGATE
     return {"threshold_mv": {c: found[c] * 1e3 for c in codes}, "bias": bias, "load": load,

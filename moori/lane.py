@@ -35,6 +35,9 @@ SEED = 1
 CTLE_INPUT_CM = 0.45               # the transmitter's common mode
 WORD_ORDER = list(range(8))          # d0 holds a word's earliest bit
 SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
+# Nine levels over +-6 mV about the model's threshold and one more level reach the 0.8 mV
+# bracket in two decks of 12 periods in all, where dacstep's whole span takes 30.
+THRESHOLD_WINDOW = 6e-3
 
 # Blocks kept in the pulse and clock runs. Nothing behind the slicers loads the slicer input,
 # the demux hangs on ck4 and ck2 alone, and the DACs sit on slicer nodes that the reset holds
@@ -458,11 +461,12 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
                          codes=codes)
 
 
-def transistor_thresholds(corner, cells, folder, codes, dac_workers=None):
+def transistor_thresholds(corner, cells, folder, codes, expected_mv, dac_workers=None):
     """Each slicer's threshold (mV) bisected on transistors at its trained code.
 
     Every slicer gets the seed-1 draw and sits at the front end's common mode for the corner,
-    as in the block runs that gave the model its offsets and steps.
+    as in the block runs that gave the model its offsets and steps. The search starts within
+    THRESHOLD_WINDOW of the expected threshold.
     """
     folder = Path(folder)
     cells_folder = split_cells(cells, folder / "cells")
@@ -470,8 +474,15 @@ def transistor_thresholds(corner, cells, folder, codes, dac_workers=None):
     draw = mismatch.draw(SEED)
 
     def one(slicer):
-        found = dacstep.thresholds(corner.header, [codes[slicer]], folder / slicer, cells_folder,
-                                   level, tuple(draw[slicer]), dacstep.OFFSET_RESOLUTION)
+        common = (corner.header, [codes[slicer]])
+        setting = (cells_folder, level, tuple(draw[slicer]), dacstep.OFFSET_RESOLUTION)
+        # A threshold outside the window is searched again over the whole span, so that a
+        # large error still prints as a figure instead of stopping the lane.
+        try:
+            found = dacstep.thresholds(*common, folder / slicer, *setting,
+                                       centre=expected_mv[slicer] * 1e-3, span=THRESHOLD_WINDOW)
+        except dacstep.DecisionError:
+            found = dacstep.thresholds(*common, folder / slicer / "wide", *setting)
         return slicer, found["threshold_mv"][codes[slicer]]
 
     with ThreadPoolExecutor(max_workers=dac_workers or 2) as pool:
@@ -491,9 +502,10 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
 
     # thresholds on transistors at the trained codes
     children = os.times().children_user
-    bisected = transistor_thresholds(corner, cells, folder / "thresholds", codes, dac_workers)
-    worst, errors = measure.threshold_errors({s: params.threshold_mv(s, codes[s]) for s in SLICERS},
-                                             bisected)
+    expected = {s: params.threshold_mv(s, codes[s]) for s in SLICERS}
+    bisected = transistor_thresholds(corner, cells, folder / "thresholds", codes, expected,
+                                     dac_workers)
+    worst, errors = measure.threshold_errors(expected, bisected)
     figures["threshold_error_mv"] = worst
     for s in SLICERS:
         figures[f"threshold_{s}_mv"] = bisected[s]

@@ -240,7 +240,7 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}):
         return {"codes": codes, "training_failures": failures}
 
     monkeypatch.setattr(lane, "pulse_response", pulse)
-    def bisected(corner, cells, folder, codes, dac_workers=None):
+    def bisected(corner, cells, folder, codes, expected_mv, dac_workers=None):
         return {s: (4.0 if s == "pe" else -2.0) + 2.0 * codes[s] + errors_mv.get(s, 0.0)
                 for s in lane.SLICERS}
 
@@ -374,7 +374,7 @@ def test_lane_prints_the_largest_threshold_error(monkeypatch, tmp_path, errors_m
 def test_lane_fails_without_every_slicers_threshold(monkeypatch, tmp_path):
     _fake_runs(monkeypatch)
     monkeypatch.setattr(lane, "transistor_thresholds",
-                        lambda corner, cells, folder, codes, dac_workers=None:
+                        lambda corner, cells, folder, codes, expected_mv, dac_workers=None:
                         {s: 0.0 for s in ("pe", "me", "po")})
     with pytest.raises(measure.MeasurementError, match="mo"):
         lane.run_lane(_Corner(), "", tmp_path)
@@ -383,18 +383,27 @@ def test_lane_fails_without_every_slicers_threshold(monkeypatch, tmp_path):
 def test_transistor_thresholds_bisect_each_trained_code(monkeypatch, tmp_path):
     seen = {}
 
-    def thresholds(header, codes, folder, circuits, common_mode, dvt, resolution):
-        seen[Path(folder).name] = (list(codes), common_mode, dvt, resolution)
+    def thresholds(header, codes, folder, circuits, common_mode, dvt, resolution,
+                   centre=0.0, span=lane.dacstep.SPAN):
+        seen.setdefault(Path(folder).name, []).append(
+            (list(codes), common_mode, dvt, resolution, centre, span))
+        # mo's threshold lies outside the window about the model's
+        if Path(folder).name == "mo":
+            raise lane.dacstep.DecisionError("code -17: the decision does not flip")
         return {"threshold_mv": {codes[0]: 0.5 * codes[0]}}
 
     monkeypatch.setattr(lane.dacstep, "front_end_common_mode", lambda *args: 0.47)
     monkeypatch.setattr(lane.dacstep, "thresholds", thresholds)
     codes = {"pe": 20, "me": -18, "po": 21, "mo": -17}
-    found = lane.transistor_thresholds(_Corner(), "", tmp_path, codes, dac_workers=1)
+    expected = {"pe": 11.0, "me": -9.0, "po": 10.0, "mo": -8.0}
+    found = lane.transistor_thresholds(_Corner(), "", tmp_path, codes, expected, dac_workers=1)
     assert found == {s: 0.5 * codes[s] for s in lane.SLICERS}
     draw = lane.mismatch.draw(1)
     for s in lane.SLICERS:
-        assert seen[s] == ([codes[s]], 0.47, tuple(draw[s]), lane.dacstep.OFFSET_RESOLUTION)
+        assert seen[s][0] == ([codes[s]], 0.47, tuple(draw[s]), lane.dacstep.OFFSET_RESOLUTION,
+                              pytest.approx(expected[s] * 1e-3), lane.THRESHOLD_WINDOW)
+    assert seen["wide"] == [([-17], 0.47, tuple(draw["mo"]), lane.dacstep.OFFSET_RESOLUTION, 0.0,
+                             lane.dacstep.SPAN)]
 
 
 def test_clock_timing_reads_both_insertion_delays(monkeypatch, tmp_path):
