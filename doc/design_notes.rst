@@ -336,6 +336,14 @@ The pulse had not settled at 2.5 ns
    Starting the pulse at 1 ns saved 20 s a run but moved h1 at tt from 10.40 to 10.65 mV (and
    10.21 mV at 4 ns). The pulse stays at 2.5 ns.
 
+The threshold check first searched the whole DAC span
+   The lane's first threshold check bisected each slicer at its trained code from dacstep's
+   ±300 mV span, which took three decks (30 clock periods) a slicer and 63.7 of the lane's
+   850.5 CPU s at tt (``signoff sim``, schematic). The operating point and the model load take
+   under 0.5 s of a deck, so its cost follows its simulated periods. The check now starts with
+   nine levels within 6 mV of the model's threshold and closes the 0.8 mV bracket with one
+   more level, and a threshold outside that window is searched again over the whole span.
+
 Wire-load study and margins
 ---------------------------
 
