@@ -260,7 +260,7 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS, centr
     threshold undecided, and regeneration time depends only on the input's distance from the
     threshold, so the threshold is the centre of that band. Each round tries up to `points`
     levels inside the open brackets of the band's edges. resolution is one width for every
-    code or a width for each code. The first round spans centre +- span.
+    code or a width for each code. The first round runs from centre - span to centre + span.
     """
     if not isinstance(resolution, dict):
         resolution = {c: resolution for c in codes}
@@ -299,7 +299,7 @@ def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mo
     """Input differential voltage (mV) at which the slicer's decision flips, for each code.
 
     Without a common mode the slicer sits at the front end's own, found at the corner first.
-    The search starts over centre +- span (volts).
+    The search starts from centre - span to centre + span (volts).
     """
     codes = [int(c) for c in codes]
     for c in codes:

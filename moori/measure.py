@@ -198,8 +198,9 @@ def clock_instants(t, clock, vdd, nominal, ui):
     far = np.abs(nearest - nominal) > ui / 4
     if np.any(far):
         first = int(np.nonzero(far)[0][0])
-        raise MeasurementError(f"the clock's edge sits {(nearest[first] - nominal[first]) * 1e12:.1f}"
-                               f" ps from the instant at {nominal[first] * 1e12:.1f} ps")
+        away = (nearest[first] - nominal[first]) * 1e12
+        raise MeasurementError(f"the clock's edge sits {away:.1f} ps from the instant at "
+                               f"{nominal[first] * 1e12:.1f} ps")
     return nearest
 
 
