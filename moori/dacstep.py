@@ -32,6 +32,14 @@ OFFSET_CODES = (-32, 0, 31)
 OFFSET_RESOLUTION = 0.8e-3
 STEP_RESOLUTION = 2e-3
 
+# Where the block runs look first. A positive delvtrand strengthens its device, so a slicer's
+# offset lies close to dvt_n - dvt_p, and the outer codes sit about STEP_GUESS a code away from
+# it. A guess window is as wide as one round of POINTS levels closes at the code's resolution.
+# A round that finds no flip in it tries again over WIDER_SPAN around the guess, then over SPAN.
+STEP_GUESS = 2.6e-3
+WINDOW_MARGIN = 0.95
+WIDER_SPAN = 24e-3
+
 # Periods of the first level before the first tried one. The operating point has settled the
 # DAC bias lines already, so one period is enough to put a real decision before every level.
 WARMUP = 1
@@ -48,6 +56,10 @@ SURROGATE = "surrogate inverter, nmos_rvt nfin=2 and pmos_rvt nfin=2"
 
 class DecisionError(spice.SimulationError):
     """A slicer decision that is missing, garbled or out of the searched range."""
+
+
+class NoFlip(DecisionError):
+    """A first round whose lowest level is not read low or whose highest is not read high."""
 
 
 def code_bits(code):
@@ -278,8 +290,8 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
                 raise DecisionError(f"code {c}: {len(row)} decisions for {len(levels)} levels")
             if c not in edges:
                 if row[0] != -1 or row[-1] != 1:
-                    raise DecisionError(f"code {c}: the decision does not flip between "
-                                        f"{levels[0] * 1e3:.2f} and {levels[-1] * 1e3:.2f} mV")
+                    raise NoFlip(f"code {c}: the decision does not flip between "
+                                 f"{levels[0] * 1e3:.2f} and {levels[-1] * 1e3:.2f} mV")
                 edges[c] = (-span, span, -span, span)
             edges[c] = _update(edges[c], levels, row, c)
         # a bracket within rounding of the resolution needs no level, so it counts as closed
@@ -294,15 +306,41 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
     return {c: 0.25 * sum(edges[c]) for c in codes}
 
 
+def guess_window(resolution, points=POINTS):
+    """Half width of a window that one round of `points` levels closes at the resolution."""
+    return WINDOW_MARGIN * resolution * (points - 1) / 2
+
+
+def bisect_near(decide, code, guess, resolution, points=POINTS):
+    """Threshold in volts of one code, bisected first within a window around guess (V).
+
+    A first round that finds no flip in the window starts again over WIDER_SPAN around the
+    guess, and last over SPAN around zero.
+    """
+    tries = [(guess, guess_window(resolution, points)), (guess, WIDER_SPAN), (0.0, SPAN)]
+    for number, (centre, span) in enumerate(tries, 1):
+        def shifted(plan, centre=centre):
+            return decide([(c, np.asarray(levels) + centre) for c, levels in plan])
+        try:
+            return centre + bisect(shifted, [code], span, resolution, points)[code]
+        except NoFlip:
+            if number == len(tries):
+                raise
+
+
 def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mode=None,
-               dvt=(0.0, 0.0), resolution=RESOLUTION):
+               dvt=(0.0, 0.0), resolution=RESOLUTION, guesses=None):
     """Input differential voltage (mV) at which the slicer's decision flips, for each code.
 
     Without a common mode the slicer sits at the front end's own, found at the corner first.
+    guesses maps each code to where its threshold should lie (mV), which lets most codes
+    close in one deck.
     """
     codes = [int(c) for c in codes]
     for c in codes:
         code_bits(c)
+    if guesses is not None and set(guesses) != set(codes):
+        raise ValueError(f"guesses for codes {sorted(guesses)} do not match {sorted(codes)}")
     folder = Path(folder)
     if common_mode is None:
         common_mode = front_end_common_mode(header_text, folder, circuits)
@@ -319,7 +357,11 @@ def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mo
             rows += read_decisions(log, [entry])
         return rows
 
-    found = bisect(decide, codes, resolution=resolution)
+    if guesses is None:
+        found = bisect(decide, codes, resolution=resolution)
+    else:
+        each = resolution if isinstance(resolution, dict) else {c: resolution for c in codes}
+        found = {c: bisect_near(decide, c, guesses[c] * 1e-3, each[c]) for c in codes}
     bias = BIAS_GEN if (Path(circuits) / "bias_gen.sp").is_file() else STAND_IN
     load = SELECT_LATCH if (Path(circuits) / "select_latch.sp").is_file() else SURROGATE
     return {"threshold_mv": {c: found[c] * 1e3 for c in codes}, "bias": bias, "load": load,
@@ -341,7 +383,8 @@ def slicer_offsets(header_text, folder, draw, circuits=ROOT / "circuits", worker
     """Threshold at code 0 and DAC step (mV) of each slicer in a mismatch draw.
 
     draw maps a slicer to (dvt_p, dvt_n) as moori.mismatch.draw gives it. The slicers run side by
-    side, each in its own folder, at the front end's common mode for the corner.
+    side, each in its own folder, at the front end's common mode for the corner. Code 0 runs
+    first, and the outer codes are looked for a guessed step away from its threshold.
     """
     if not draw:
         raise ValueError("the mismatch draw names no slicer")
@@ -351,12 +394,15 @@ def slicer_offsets(header_text, folder, draw, circuits=ROOT / "circuits", worker
     folder = Path(folder)
     level = front_end_common_mode(header_text, folder, circuits)
 
-    resolution = {c: OFFSET_RESOLUTION if c == 0 else STEP_RESOLUTION for c in OFFSET_CODES}
-
     def one(name):
-        found = thresholds(header_text, OFFSET_CODES, folder / name, circuits, level,
-                           tuple(draw[name]), resolution)
-        offset, step = offset_and_step(found["threshold_mv"])
+        dvt = tuple(draw[name])
+        found = thresholds(header_text, [0], folder / name / "offset", circuits, level, dvt,
+                           OFFSET_RESOLUTION, {0: 1e3 * (dvt[1] - dvt[0])})["threshold_mv"]
+        outer = [c for c in OFFSET_CODES if c != 0]
+        guesses = {c: found[0] + 1e3 * STEP_GUESS * c for c in outer}
+        found.update(thresholds(header_text, outer, folder / name / "step", circuits, level, dvt,
+                                STEP_RESOLUTION, guesses)["threshold_mv"])
+        offset, step = offset_and_step(found)
         return name, {"offset_mv": offset, "step_mv": step, "common_mode_v": level}
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

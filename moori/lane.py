@@ -17,9 +17,10 @@ UI = 62.5e-12
 BIT_RATE = 1 / UI
 LEAVES = ["rx_term", "ctle_stage1", "ctle_stage2", "bias_gen", "clock_buffer", "slicer",
           "offset_dac", "select_latch", "clock_divider", "demux_1to2", "retimer"]
-# 192 UI after the start-up leave 160 compared bits. The first words still carry the zero
-# start 8 UI after data reaches the pads at tt and ss 105 C, so we wait 16.
-LANE_UI = 208
+# The first words still carry the zero start 8 UI after data reaches the pads at tt and ss
+# 105 C, so we wait 16. The 168 UI after that hold 17 whole words (136 bits) with the pad delay
+# of about 26 UI, and never fewer than 16 while the pad delay stays under 32 UI.
+LANE_UI = 184
 START_UI = 16
 TX_SWING = 0.5            # open circuit, differential peak to peak
 TX_EDGE = 20e-12
@@ -34,6 +35,10 @@ SEED = 1
 CTLE_INPUT_CM = 0.45               # the transmitter's common mode
 WORD_ORDER = list(range(8))          # d0 holds a word's earliest bit
 SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
+
+# The DAC block runs take about a tenth of the bench, so one worker keeps the bench to one
+# simulator process, and CI's two cores run two benches side by side.
+DAC_WORKERS = 1
 
 # Blocks kept in the pulse and clock runs. Nothing behind the slicers loads the slicer input,
 # the demux hangs on ck4 and ck2 alone, and the DACs sit on slicer nodes that the reset holds
@@ -398,9 +403,8 @@ def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worke
                       f"pulse response at {corner.name}, schematic")
     insertion, lead = clock_timing(corner, cells, channel, vcm, folder / "clock")
     cells_folder = split_cells(cells, folder / "cells")
-    workers = {} if dac_workers is None else {"workers": dac_workers}
     slicers = dacstep.slicer_offsets(corner.header, folder / "dac", mismatch.draw(SEED),
-                                     cells_folder, **workers)
+                                     cells_folder, workers=dac_workers or DAC_WORKERS)
     params = model.ModelParams(pulse_t=t, pulse_v=pulse,
                                offset_mv={s: slicers[s]["offset_mv"] for s in SLICERS},
                                step_mv={s: slicers[s]["step_mv"] for s in SLICERS},

@@ -108,6 +108,48 @@ def test_a_code_without_a_resolution_fails():
 
 # decisions that can't be trusted
 
+# bisection around a guess
+
+@pytest.mark.parametrize("resolution", [0.8e-3, 2e-3])
+def test_a_good_guess_closes_in_one_deck(resolution):
+    decide, calls = comparator(offset_mv=7.14, step_mv=2.6)
+    found = dacstep.bisect_near(decide, 0, 7.5e-3, resolution)
+    assert len(calls) == 1
+    assert found == pytest.approx(7.14e-3, abs=resolution / 2)
+
+
+@pytest.mark.parametrize("guess, decks", [(19e-3, 3), (-5e-3, 3), (120e-3, 5), (-120e-3, 5)])
+def test_a_wrong_guess_widens_the_search(guess, decks):
+    decide, calls = comparator(offset_mv=7.14, step_mv=2.6)
+    found = dacstep.bisect_near(decide, 0, guess, 0.8e-3)
+    assert found == pytest.approx(7.14e-3, abs=0.4e-3)
+    assert len(calls) == decks
+    assert calls[0][0][1][0] == pytest.approx(guess - dacstep.guess_window(0.8e-3))
+
+
+def test_a_guess_outside_the_whole_span_fails():
+    decide, _ = comparator(offset_mv=0.0, step_mv=5.0)
+    with pytest.raises(dacstep.NoFlip):
+        dacstep.bisect_near(decide, 63, 0.0, 2e-3)
+
+
+def test_scrambled_decisions_around_a_guess_fail_at_once():
+    calls = []
+
+    def decide(plan):
+        calls.append(plan)
+        return [[-1, 1] + [-1] * (len(levels) - 3) + [1] for _, levels in plan]
+    with pytest.raises(dacstep.DecisionError, match="not monotonic"):
+        dacstep.bisect_near(decide, 0, 0.0, 0.8e-3)
+    assert len(calls) == 1
+
+
+def test_guesses_must_name_every_code(tmp_path):
+    with pytest.raises(ValueError, match="guesses"):
+        dacstep.thresholds("* nokit\n", [-32, 31], tmp_path, common_mode=0.57,
+                           guesses={-32: -80.0})
+
+
 def test_threshold_outside_the_span_fails():
     decide, _ = comparator(offset_mv=0.0, step_mv=5.0)
     with pytest.raises(dacstep.DecisionError, match="does not flip"):
@@ -255,12 +297,13 @@ def test_offset_and_step_need_three_good_codes():
         dacstep.offset_and_step({-32: -80.0, 0: float("nan"), 31: 77.5})
 
 
-def fake_thresholds(calls):
-    """thresholds() for slicers whose offset is (dvt_n - dvt_p) and whose step is 2.6 mV."""
-    def thresholds(header_text, codes, folder, circuits, common_mode, dvt, resolution):
-        calls.append((Path(folder).name, common_mode, dvt))
+def fake_thresholds(calls, step_mv=2.6):
+    """thresholds() for slicers whose offset is (dvt_n - dvt_p) and whose step is step_mv."""
+    def thresholds(header_text, codes, folder, circuits, common_mode, dvt, resolution,
+                   guesses=None):
+        calls.append((Path(folder).parent.name, common_mode, dvt, list(codes), guesses))
         offset = (dvt[1] - dvt[0]) * 1e3
-        return {"threshold_mv": {c: offset + 2.6 * c for c in codes}}
+        return {"threshold_mv": {c: offset + step_mv * c for c in codes}}
     return thresholds
 
 
@@ -274,8 +317,22 @@ def test_slicer_offsets_keeps_each_slicer_apart(tmp_path, monkeypatch, order):
     assert found["pe"]["offset_mv"] == pytest.approx(7.0)
     assert found["me"]["offset_mv"] == pytest.approx(-24.0)
     assert all(found[s]["step_mv"] == pytest.approx(2.6) for s in order)
-    assert sorted(name for name, _, _ in calls) == ["me", "pe"]
-    assert all(level == 0.57 for _, level, _ in calls)
+    assert sorted({name for name, *_ in calls}) == ["me", "pe"]
+    assert all(level == 0.57 for _, level, *_ in calls)
+
+
+@pytest.mark.parametrize("step", [2.4, 4.8])
+def test_slicer_offsets_guesses_the_outer_codes_from_code_0(tmp_path, monkeypatch, step):
+    calls = []
+    monkeypatch.setattr(dacstep, "thresholds", fake_thresholds(calls, step))
+    monkeypatch.setattr(dacstep, "front_end_common_mode", lambda *args: 0.57)
+    found = dacstep.slicer_offsets("* nokit\n", tmp_path, {"pe": (0.012, 0.005)}, workers=1)
+    assert found["pe"]["offset_mv"] == pytest.approx(-7.0)
+    assert found["pe"]["step_mv"] == pytest.approx(step)
+    (_, _, _, first, offset_guess), (_, _, _, outer, outer_guesses) = calls
+    assert first == [0] and offset_guess == {0: pytest.approx(-7.0)}
+    assert outer == [-32, 31]
+    assert outer_guesses == {-32: pytest.approx(-7.0 - 83.2), 31: pytest.approx(-7.0 + 80.6)}
 
 
 def test_slicer_offsets_rejects_a_garbled_draw(tmp_path):

@@ -183,7 +183,7 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0):
         points = np.array([TAPS_MV.get(int(i), 0.0) for i in k]) * 1e-3
         return t, np.interp(t, PHASE + k * UI, points, left=0.0, right=0.0)
 
-    def offsets(header, folder, draw, circuits):
+    def offsets(header, folder, draw, circuits, workers=4):
         assert set(draw) == set(lane.SLICERS)
         return {s: {"offset_mv": 4.0 if s == "pe" else -2.0, "step_mv": 2.0} for s in draw}
 
