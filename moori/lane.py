@@ -236,17 +236,8 @@ def _clock_sources(delay, run_clock=True, duty=0.5):
         return "Vckp ckps 0 0\nVckn ckns 0 0\nRckp ckps ckp 50\nRckn ckns ckn 50\n"
     period = 2 * UI
     width = duty * period - CLOCK_EDGE
-
-    # A behavioural source draws the same trapezoid as PULSE without its four breakpoints a
-    # period. ngspice restarts at a tenth of the step after each breakpoint, which made 13 % of
-    # the lane's time points, and the edges downstream move by under 0.02 ps without them.
-    phase = f"(time-{delay:.4e}-{period:.4e}*floor((time-{delay:.4e})/{period:.4e}))"
-    high, low = CLOCK_EDGE + width, 2 * CLOCK_EDGE + width
-    shape = (f"(time<{delay:.4e} ? 0 : {phase}<{CLOCK_EDGE:.4e} ? {phase}/{CLOCK_EDGE:.4e} : "
-             f"{phase}<{high:.4e} ? 1 : {phase}<{low:.4e} ? ({low:.4e}-{phase})/{CLOCK_EDGE:.4e} "
-             f": 0)")
-    return (f"Bckp ckps 0 V={{vdd}}*{shape}\n"
-            f"Bckn ckns 0 V={{vdd}}*(1-{shape})\n"
+    return (f"Vckp ckps 0 PULSE(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})\n"
+            f"Vckn ckns 0 PULSE({{vdd}} 0 {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})\n"
             "Rckp ckps ckp 50\nRckn ckns ckn 50\n")
 
 

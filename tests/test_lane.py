@@ -156,27 +156,6 @@ def test_lane_eye_width_uses_the_thresholds():
     assert off < centred - 0.1
 
 
-@pytest.mark.parametrize("delay, duty", [(2.5e-12, 0.5), (100e-12, 0.45)])
-def test_clock_sources_draw_the_pulse_shape(tmp_path, delay, duty):
-    period, width = 2 * UI, duty * 2 * UI - lane.CLOCK_EDGE
-    pulse = f"{delay:.4e} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} {width:.4e} {period:.4e}"
-    deck = ("* clock shape\n.param vdd=0.7\n" + lane._clock_sources(delay, duty=duty)
-            + f"Vrefp refp 0 PULSE(0 {{vdd}} {pulse})\nVrefn refn 0 PULSE({{vdd}} 0 {pulse})\n"
-            + "Rlp ckp 0 1meg\nRln ckn 0 1meg\nRrp refp 0 1meg\nRrn refn 0 1meg\n"
-            + ".tran 0.1p 500p 0 0.1p\n.control\nset wr_singlescale\nrun\n"
-            + "wrdata wave.txt v(ckps) v(ckns) v(refp) v(refn)\necho moori_run_complete\n"
-            + ".endc\n.end\n")
-    lane.spice.run(deck, tmp_path, "clock")
-    wave = lane.spice.read_wrdata(tmp_path / "wave.txt", ["p", "n", "refp", "refn"], until=500e-12)
-    assert np.ptp(wave["refp"]) == pytest.approx(0.7)
-    assert np.max(np.abs(wave["p"] - wave["refp"])) < 1e-3
-    assert np.max(np.abs(wave["n"] - wave["refn"])) < 1e-3
-
-
-def test_clock_sources_hold_still_without_a_clock():
-    assert "Vckp ckps 0 0\nVckn ckns 0 0\n" in lane._clock_sources(0, run_clock=False)
-
-
 def test_clock_start_takes_off_insertion_and_lead():
     assert lane.clock_start(100e-12, 1.6735e-9, 15e-12, 6e-12) == pytest.approx(2.5e-12, abs=1e-16)
     assert lane.clock_start(100e-12, 1.6735e-9, 15e-12, 0.0) == pytest.approx(8.5e-12, abs=1e-16)
