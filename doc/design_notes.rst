@@ -407,6 +407,67 @@ The first DAC fault crashed the slicer bench at ss 0 C
    small"), and a crash is no catch. With both bit-5 units at two fins the deck converges at
    every corner and the reach falls to 132.2 to 137.8 mV.
 
+The lane cost 780 CPU s at tt, two thirds of it in the transistor lane
+   We timed the parts of the lane bench at tt by calling its functions in turn and reading
+   the CPU time of Python and of its children (``os.times``), on a machine loaded to 13 to
+   15 on 8 cores, so the figures are high against CI's. The same code run by
+   ``signoff sim signoff/moori.toml lane --corner tt`` printed cpu_s = 758.7.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - part
+        - before (CPU s)
+        - after (CPU s)
+      * - pulse run
+        - 17.8
+        - 17.1
+      * - clock run
+        - 11.2
+        - 10.2
+      * - DAC block runs
+        - 207.9 (36 decks)
+        - 63.0 (12 decks)
+      * - model
+        - 0.2
+        - 0.1
+      * - training in Icarus
+        - 16.9
+        - 11.5
+      * - transistor lane
+        - 525.4 (208 UI)
+        - 490.9 (184 UI)
+      * - reading and measurement
+        - 0.3
+        - 0.2
+      * - total
+        - 779.7
+        - 593.0
+
+   The DAC block runs searched every code over ±300 mV in three rounds. They now start at
+   a guess, because a positive delvtrand strengthens its device and the offset lies close to
+   dvt_n - dvt_p (within 0.4 mV for the seed-1 draw at tt), and the outer codes sit about
+   2.6 mV a code away from code 0. The guess window is one round of 9 levels at the code's
+   resolution, and a round without a flip tries 24 mV around the guess and then the whole
+   span. Each code now takes one deck. The offsets moved by 0.14 to 0.51 mV and the steps
+   by up to 0.041 mV a code, inside the brackets of both searches, and mo's trained code
+   went from -9 to -10. The lane now runs 184 UI, which leaves 17 words (136 bits) at tt.
+   At tt the eye height stayed at 245.37 mVppd, the eye width went from 0.951 to 0.956 UI
+   (mo's code), the latency from 11.810 to 11.811 UI and the energy from 0.09632 to
+   0.09629 pJ/bit. The model's eye height stayed at 243.06 mVppd and its held width went
+   from 0.947 to 0.952 UI. The training's CPU is mostly Icarus's own, since cocotb's
+   profile put 6 s of it in Python (2 s in ``AnalogSide.word``), so the harness was left
+   as it was.
+
+A behavioural clock stopped the lane with "timestep too small"
+   A PULSE source sets four breakpoints a period, and ngspice restarts at a tenth of the
+   step after each. Drawing the same trapezoid with a B source cut the first 4 ns of the tt
+   lane from 4585 to 4171 time points and from 156.5 to 136.4 CPU s, with the slicer input
+   within 0.15 mV and the demux outputs' edges within 0.02 ps. The whole tt lane then
+   stopped with "timestep too small" at 8.475 ns, so the clock stays a PULSE. A trtol of 20
+   and gear integration left the time points where they were (4583 and 4585), and the
+   transmitter as a B source with ``pwl()`` brought them to 4024 without saving CPU.
+
 Logic flow
 ----------
 
