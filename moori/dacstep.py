@@ -32,6 +32,14 @@ OFFSET_CODES = (-32, 0, 31)
 OFFSET_RESOLUTION = 0.8e-3
 STEP_RESOLUTION = 2e-3
 
+# Where the block runs look first. A positive delvtrand strengthens its device, so a slicer's
+# offset lies close to dvt_n - dvt_p, and the outer codes sit about STEP_GUESS a code away from
+# it. A guess window is as wide as one round of POINTS levels closes at the code's resolution.
+# A round that finds no flip in it tries again over WIDER_SPAN around the guess, then over SPAN.
+STEP_GUESS = 2.6e-3
+WINDOW_MARGIN = 0.95
+WIDER_SPAN = 24e-3
+
 # Periods of the first level before the first tried one. The operating point has settled the
 # DAC bias lines already, so one period is enough to put a real decision before every level.
 WARMUP = 1
@@ -48,6 +56,10 @@ SURROGATE = "surrogate inverter, nmos_rvt nfin=2 and pmos_rvt nfin=2"
 
 class DecisionError(spice.SimulationError):
     """A slicer decision that is missing, garbled or out of the searched range."""
+
+
+class NoFlip(DecisionError):
+    """A first round whose lowest level is not read low or whose highest is not read high."""
 
 
 def code_bits(code):
@@ -67,18 +79,6 @@ def _ladder(levels):
     return " ".join(points)
 
 
-def _smooth_ladder(levels):
-    """The ladder as a B-source expression of tanh steps, which sets no breakpoints."""
-    width = INPUT_EDGE / 2.2
-    terms = [f"{levels[0]:.6f}"]
-    for k in range(1, len(levels)):
-        if levels[k] != levels[k - 1]:
-            middle = FIRST_EDGE + (k - 1) * PERIOD + 0.55 * PERIOD + INPUT_EDGE / 2
-            terms.append(f"{levels[k] - levels[k - 1]:.9g}*(1+tanh((time-{middle:.5e})/"
-                         f"{width:.4e}))/2")
-    return " + ".join(terms)
-
-
 def front_end_common_mode(header_text, folder, circuits=ROOT / "circuits"):
     """ctle_stage2's output common mode in volts, from an operating point of the front end."""
     circuits = Path(circuits).resolve()
@@ -89,8 +89,8 @@ def front_end_common_mode(header_text, folder, circuits=ROOT / "circuits"):
     lines = [header_text.rstrip()] + [f".include {circuits / name}" for name in names]
     lines += ["Vdd vdd 0 {vdd}", "Iref vdd iref 20u", f"Vtx tx 0 {TX_COMMON_MODE}",
               "Rtxp tx padp 50", "Rtxn tx padn 50",
-              "Xterm padp padn tp tn 0 vdd 0 rx_term", "Xbias iref vbn1 vbn2 vbdac vdd 0 bias_gen",
-              "Xctle1 tp tn c1p c1n vbn1 vdd 0 ctle_stage1",
+              "Xterm padp padn 0 vdd 0 rx_term", "Xbias iref vbn1 vbn2 vbdac vdd 0 bias_gen",
+              "Xctle1 padp padn c1p c1n vbn1 vdd 0 ctle_stage1",
               "Xctle2 c1p c1n outp outn vbn2 vdd 0 ctle_stage2",
               ".control", "op", "let common_mode = (v(outp) + v(outn)) / 2", "print common_mode",
               f"echo {spice.DONE_MARK}", ".endc", ".end", ""]
@@ -101,13 +101,12 @@ def front_end_common_mode(header_text, folder, circuits=ROOT / "circuits"):
     return value
 
 
-def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=None, dvt=(0.0, 0.0),
-         smooth=False):
+def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=None, dvt=(0.0, 0.0)):
     """One transient that tries every input level of every code, one level per clock period.
 
     plan is a list of (code, levels in volts). Each entry gets its own slicer, DAC and load on one
     shared bias, and the first level is held through the warm-up so that every tried level follows
-    a real decision. With smooth, the levels move along tanh steps instead of PWL ramps.
+    a real decision.
     """
     if common_mode is None:
         raise ValueError("a slicer deck needs the input common mode")
@@ -137,14 +136,8 @@ def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=None, dvt=(0
     for j, (code, levels) in enumerate(plan):
         tried = [levels[0]] * WARMUP + list(levels)
         lines.append(f"* code {code}")
-        positive = [common_mode + v / 2 for v in tried]
-        negative = [common_mode - v / 2 for v in tried]
-        if smooth:
-            lines.append(f"Bp{j} srcp{j} 0 V = {_smooth_ladder(positive)}")
-            lines.append(f"Bn{j} srcn{j} 0 V = {_smooth_ladder(negative)}")
-        else:
-            lines.append(f"Vp{j} srcp{j} 0 pwl({_ladder(positive)})")
-            lines.append(f"Vn{j} srcn{j} 0 pwl({_ladder(negative)})")
+        lines.append(f"Vp{j} srcp{j} 0 pwl({_ladder([common_mode + v / 2 for v in tried])})")
+        lines.append(f"Vn{j} srcn{j} 0 pwl({_ladder([common_mode - v / 2 for v in tried])})")
         lines.append(f"Rp{j} srcp{j} inp{j} {{{SOURCE_OHMS}*res_scale}}")
         lines.append(f"Rn{j} srcn{j} inn{j} {{{SOURCE_OHMS}*res_scale}}")
         lines.append(f"Csp{j} inp{j} 0 {SOURCE_FARADS:.4g}")
@@ -271,7 +264,7 @@ def _levels(edges, points, resolution):
                            np.linspace(high_a, high_b, second + 2)[1:-1]])
 
 
-def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS, centre=0.0):
+def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
     """Threshold in volts for each code.
 
     decide(plan) takes [(code, ascending levels)] and returns a row of decisions per code (-1
@@ -279,7 +272,7 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS, centr
     threshold undecided, and regeneration time depends only on the input's distance from the
     threshold, so the threshold is the centre of that band. Each round tries up to `points`
     levels inside the open brackets of the band's edges. resolution is one width for every
-    code or a width for each code. The first round runs from centre - span to centre + span.
+    code or a width for each code.
     """
     if not isinstance(resolution, dict):
         resolution = {c: resolution for c in codes}
@@ -287,7 +280,7 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS, centr
     if missing:
         raise ValueError(f"codes {missing} have no resolution")
     edges = {}
-    plan = [(c, centre + np.linspace(-span, span, points)) for c in codes]
+    plan = [(c, np.linspace(-span, span, points)) for c in codes]
     for _ in range(MAX_ROUNDS):
         rows = decide(plan)
         if len(rows) != len(plan):
@@ -297,9 +290,9 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS, centr
                 raise DecisionError(f"code {c}: {len(row)} decisions for {len(levels)} levels")
             if c not in edges:
                 if row[0] != -1 or row[-1] != 1:
-                    raise DecisionError(f"code {c}: the decision does not flip between "
-                                        f"{levels[0] * 1e3:.2f} and {levels[-1] * 1e3:.2f} mV")
-                edges[c] = (centre - span, centre + span, centre - span, centre + span)
+                    raise NoFlip(f"code {c}: the decision does not flip between "
+                                 f"{levels[0] * 1e3:.2f} and {levels[-1] * 1e3:.2f} mV")
+                edges[c] = (-span, span, -span, span)
             edges[c] = _update(edges[c], levels, row, c)
         # a bracket within rounding of the resolution needs no level, so it counts as closed
         plan = [(c, _levels(edges[c], points, resolution[c])) for c in codes
@@ -313,16 +306,41 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS, centr
     return {c: 0.25 * sum(edges[c]) for c in codes}
 
 
+def guess_window(resolution, points=POINTS):
+    """Half width of a window that one round of `points` levels closes at the resolution."""
+    return WINDOW_MARGIN * resolution * (points - 1) / 2
+
+
+def bisect_near(decide, code, guess, resolution, points=POINTS):
+    """Threshold in volts of one code, bisected first within a window around guess (V).
+
+    A first round that finds no flip in the window starts again over WIDER_SPAN around the
+    guess, and last over SPAN around zero.
+    """
+    tries = [(guess, guess_window(resolution, points)), (guess, WIDER_SPAN), (0.0, SPAN)]
+    for number, (centre, span) in enumerate(tries, 1):
+        def shifted(plan, centre=centre):
+            return decide([(c, np.asarray(levels) + centre) for c, levels in plan])
+        try:
+            return centre + bisect(shifted, [code], span, resolution, points)[code]
+        except NoFlip:
+            if number == len(tries):
+                raise
+
+
 def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mode=None,
-               dvt=(0.0, 0.0), resolution=RESOLUTION, centre=0.0, span=SPAN):
+               dvt=(0.0, 0.0), resolution=RESOLUTION, guesses=None):
     """Input differential voltage (mV) at which the slicer's decision flips, for each code.
 
     Without a common mode the slicer sits at the front end's own, found at the corner first.
-    The search starts from centre - span to centre + span (volts).
+    guesses maps each code to where its threshold should lie (mV), which lets most codes
+    close in one deck.
     """
     codes = [int(c) for c in codes]
     for c in codes:
         code_bits(c)
+    if guesses is not None and set(guesses) != set(codes):
+        raise ValueError(f"guesses for codes {sorted(guesses)} do not match {sorted(codes)}")
     folder = Path(folder)
     if common_mode is None:
         common_mode = front_end_common_mode(header_text, folder, circuits)
@@ -339,7 +357,11 @@ def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mo
             rows += read_decisions(log, [entry])
         return rows
 
-    found = bisect(decide, codes, span=span, resolution=resolution, centre=centre)
+    if guesses is None:
+        found = bisect(decide, codes, resolution=resolution)
+    else:
+        each = resolution if isinstance(resolution, dict) else {c: resolution for c in codes}
+        found = {c: bisect_near(decide, c, guesses[c] * 1e-3, each[c]) for c in codes}
     bias = BIAS_GEN if (Path(circuits) / "bias_gen.sp").is_file() else STAND_IN
     load = SELECT_LATCH if (Path(circuits) / "select_latch.sp").is_file() else SURROGATE
     return {"threshold_mv": {c: found[c] * 1e3 for c in codes}, "bias": bias, "load": load,
@@ -361,7 +383,8 @@ def slicer_offsets(header_text, folder, draw, circuits=ROOT / "circuits", worker
     """Threshold at code 0 and DAC step (mV) of each slicer in a mismatch draw.
 
     draw maps a slicer to (dvt_p, dvt_n) as moori.mismatch.draw gives it. The slicers run side by
-    side, each in its own folder, at the front end's common mode for the corner.
+    side, each in its own folder, at the front end's common mode for the corner. Code 0 runs
+    first, and the outer codes are looked for a guessed step away from its threshold.
     """
     if not draw:
         raise ValueError("the mismatch draw names no slicer")
@@ -371,12 +394,15 @@ def slicer_offsets(header_text, folder, draw, circuits=ROOT / "circuits", worker
     folder = Path(folder)
     level = front_end_common_mode(header_text, folder, circuits)
 
-    resolution = {c: OFFSET_RESOLUTION if c == 0 else STEP_RESOLUTION for c in OFFSET_CODES}
-
     def one(name):
-        found = thresholds(header_text, OFFSET_CODES, folder / name, circuits, level,
-                           tuple(draw[name]), resolution)
-        offset, step = offset_and_step(found["threshold_mv"])
+        dvt = tuple(draw[name])
+        found = thresholds(header_text, [0], folder / name / "offset", circuits, level, dvt,
+                           OFFSET_RESOLUTION, {0: 1e3 * (dvt[1] - dvt[0])})["threshold_mv"]
+        outer = [c for c in OFFSET_CODES if c != 0]
+        guesses = {c: found[0] + 1e3 * STEP_GUESS * c for c in outer}
+        found.update(thresholds(header_text, outer, folder / name / "step", circuits, level, dvt,
+                                STEP_RESOLUTION, guesses)["threshold_mv"])
+        offset, step = offset_and_step(found)
         return name, {"offset_mv": offset, "step_mv": step, "common_mode_v": level}
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

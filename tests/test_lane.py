@@ -237,7 +237,7 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}):
         points = np.array([TAPS_MV.get(int(i), 0.0) for i in k]) * 1e-3
         return t, np.interp(t, PHASE + k * UI, points, left=0.0, right=0.0)
 
-    def offsets(header, folder, draw, circuits):
+    def offsets(header, folder, draw, circuits, workers=4):
         assert set(draw) == set(lane.SLICERS)
         return {s: {"offset_mv": 4.0 if s == "pe" else -2.0, "step_mv": 2.0} for s in draw}
 
@@ -389,13 +389,8 @@ def test_lane_fails_without_every_slicers_threshold(monkeypatch, tmp_path):
 def test_transistor_thresholds_bisect_each_trained_code(monkeypatch, tmp_path):
     seen = {}
 
-    def thresholds(header, codes, folder, circuits, common_mode, dvt, resolution,
-                   centre=0.0, span=lane.dacstep.SPAN):
-        seen.setdefault(Path(folder).name, []).append(
-            (list(codes), common_mode, dvt, resolution, centre, span))
-        # mo's threshold lies outside the window about the model's
-        if Path(folder).name == "mo":
-            raise lane.dacstep.DecisionError("code -17: the decision does not flip")
+    def thresholds(header, codes, folder, circuits, common_mode, dvt, resolution, guesses=None):
+        seen[Path(folder).name] = (list(codes), common_mode, dvt, resolution, guesses)
         return {"threshold_mv": {codes[0]: 0.5 * codes[0]}}
 
     monkeypatch.setattr(lane.dacstep, "front_end_common_mode", lambda *args: 0.47)
@@ -406,10 +401,8 @@ def test_transistor_thresholds_bisect_each_trained_code(monkeypatch, tmp_path):
     assert found == {s: 0.5 * codes[s] for s in lane.SLICERS}
     draw = lane.mismatch.draw(1)
     for s in lane.SLICERS:
-        assert seen[s][0] == ([codes[s]], 0.47, tuple(draw[s]), lane.dacstep.OFFSET_RESOLUTION,
-                              pytest.approx(expected[s] * 1e-3), lane.THRESHOLD_WINDOW)
-    assert seen["wide"] == [([-17], 0.47, tuple(draw["mo"]), lane.dacstep.OFFSET_RESOLUTION, 0.0,
-                             lane.dacstep.SPAN)]
+        assert seen[s] == ([codes[s]], 0.47, tuple(draw[s]), lane.dacstep.OFFSET_RESOLUTION,
+                           {codes[s]: expected[s]})
 
 
 def test_clock_timing_reads_both_insertion_delays(monkeypatch, tmp_path):
