@@ -29,7 +29,9 @@ def main():
             done = subprocess.run([str(ROOT / "flow" / "run.sh"), str(args.folder)], cwd=ROOT,
                                   stdout=out, stderr=subprocess.STDOUT)
         if done.returncode != 0:
-            print(f"flow bench: the flow failed with exit code {done.returncode}, see {log}",
+            error = flow_reports.first_error(log.read_text(errors="replace"))
+            print(f"flow bench: the flow stopped with exit code {done.returncode} before its "
+                  f"reports were written ({error or 'no error line in its log'}), see {log}",
                   file=sys.stderr)
             return 1
 

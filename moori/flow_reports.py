@@ -25,6 +25,14 @@ def _one(pattern, text, what):
     return found[0]
 
 
+def first_error(log):
+    """The first error line of a flow log (OpenROAD's or Yosys'), or None when it has none."""
+    for line in log.splitlines():
+        if re.match(r"\s*(\[ERROR [A-Z]+-\d+\]|ERROR:)", line):
+            return line.strip()
+    return None
+
+
 def sta_slack(text, corner):
     """Worst setup and hold slack in ns from one corner's STA report."""
     named = _one(r"^corner (\S+)$", text, "corner line")

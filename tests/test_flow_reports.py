@@ -12,6 +12,22 @@ def text(name):
     return (CASES / name).read_text()
 
 
+def test_first_error_of_placement_and_synthesis():
+    log = ("[INFO GPL-0019] Utilization:                   145.210 %\n"
+           "[ERROR GPL-0301] Utilization 145.210 % exceeds 100%.\n"
+           "Error: global_place_skip_io.tcl, 15 GPL-0301\n"
+           "[ERROR GPL-0302] Use a higher -density.\n")
+    assert flow_reports.first_error(log) == "[ERROR GPL-0301] Utilization 145.210 % exceeds 100%."
+    assert flow_reports.first_error("1. Executing\nERROR: Module `rx_train' not found\n") == \
+        "ERROR: Module `rx_train' not found"
+
+
+def test_first_error_none_in_a_clean_log():
+    assert flow_reports.first_error("[INFO DRT-0199]   Number of violations = 0.\n"
+                                    "[WARNING STA-1212] unused\n") is None
+    assert flow_reports.first_error("") is None
+
+
 def test_slack_in_ns_from_ps_report():
     slack = flow_reports.sta_slack(text("sta_slow.rpt"), "slow")
     assert slack["setup_ns"] == pytest.approx(0.07397)
