@@ -474,6 +474,15 @@ The detailed router sets the flow's cost
    commit d3a1b71 (spec checks 1657 s, faults 820 s), an open item (``ci_time`` in
    ``signoff/pending``).
 
+The layout fault routed the logic a second time
+   The layout fault capped the detailed router at one iteration, so its copy still went
+   through synthesis, placement, the clock tree and the router's first passes, and CI paid for
+   about two routes. The fault now raises the core utilization from 35 to 85 %. With the cells'
+   placement padding, global placement then finds 145 % utilization and stops the flow
+   (GPL-0301) before any routing. The flow bench has no report to read, prints the flow's first
+   error and fails, so no flow row is measured. On a patched copy, ``signoff sim
+   signoff/moori.toml flow`` took 117 CPU s and under three minutes.
+
 Netlist reading
 ---------------
 
