@@ -79,6 +79,18 @@ def _ladder(levels):
     return " ".join(points)
 
 
+def _smooth_ladder(levels):
+    """The ladder as a B-source expression of tanh steps, which sets no breakpoints."""
+    width = INPUT_EDGE / 2.2
+    terms = [f"{levels[0]:.6f}"]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            middle = FIRST_EDGE + (k - 1) * PERIOD + 0.55 * PERIOD + INPUT_EDGE / 2
+            terms.append(f"{levels[k] - levels[k - 1]:.9g}*(1+tanh((time-{middle:.5e})/"
+                         f"{width:.4e}))/2")
+    return " + ".join(terms)
+
+
 def front_end_common_mode(header_text, folder, circuits=ROOT / "circuits"):
     """ctle_stage2's output common mode in volts, from an operating point of the front end."""
     circuits = Path(circuits).resolve()
@@ -89,8 +101,8 @@ def front_end_common_mode(header_text, folder, circuits=ROOT / "circuits"):
     lines = [header_text.rstrip()] + [f".include {circuits / name}" for name in names]
     lines += ["Vdd vdd 0 {vdd}", "Iref vdd iref 20u", f"Vtx tx 0 {TX_COMMON_MODE}",
               "Rtxp tx padp 50", "Rtxn tx padn 50",
-              "Xterm padp padn 0 vdd 0 rx_term", "Xbias iref vbn1 vbn2 vbdac vdd 0 bias_gen",
-              "Xctle1 padp padn c1p c1n vbn1 vdd 0 ctle_stage1",
+              "Xterm padp padn tp tn 0 vdd 0 rx_term", "Xbias iref vbn1 vbn2 vbdac vdd 0 bias_gen",
+              "Xctle1 tp tn c1p c1n vbn1 vdd 0 ctle_stage1",
               "Xctle2 c1p c1n outp outn vbn2 vdd 0 ctle_stage2",
               ".control", "op", "let common_mode = (v(outp) + v(outn)) / 2", "print common_mode",
               f"echo {spice.DONE_MARK}", ".endc", ".end", ""]
@@ -101,12 +113,13 @@ def front_end_common_mode(header_text, folder, circuits=ROOT / "circuits"):
     return value
 
 
-def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=None, dvt=(0.0, 0.0)):
+def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=None, dvt=(0.0, 0.0),
+         smooth=False):
     """One transient that tries every input level of every code, one level per clock period.
 
     plan is a list of (code, levels in volts). Each entry gets its own slicer, DAC and load on one
     shared bias, and the first level is held through the warm-up so that every tried level follows
-    a real decision.
+    a real decision. With smooth, the levels move along tanh steps instead of PWL ramps.
     """
     if common_mode is None:
         raise ValueError("a slicer deck needs the input common mode")
@@ -136,8 +149,14 @@ def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=None, dvt=(0
     for j, (code, levels) in enumerate(plan):
         tried = [levels[0]] * WARMUP + list(levels)
         lines.append(f"* code {code}")
-        lines.append(f"Vp{j} srcp{j} 0 pwl({_ladder([common_mode + v / 2 for v in tried])})")
-        lines.append(f"Vn{j} srcn{j} 0 pwl({_ladder([common_mode - v / 2 for v in tried])})")
+        positive = [common_mode + v / 2 for v in tried]
+        negative = [common_mode - v / 2 for v in tried]
+        if smooth:
+            lines.append(f"Bp{j} srcp{j} 0 V = {_smooth_ladder(positive)}")
+            lines.append(f"Bn{j} srcn{j} 0 V = {_smooth_ladder(negative)}")
+        else:
+            lines.append(f"Vp{j} srcp{j} 0 pwl({_ladder(positive)})")
+            lines.append(f"Vn{j} srcn{j} 0 pwl({_ladder(negative)})")
         lines.append(f"Rp{j} srcp{j} inp{j} {{{SOURCE_OHMS}*res_scale}}")
         lines.append(f"Rn{j} srcn{j} inn{j} {{{SOURCE_OHMS}*res_scale}}")
         lines.append(f"Csp{j} inp{j} 0 {SOURCE_FARADS:.4g}")

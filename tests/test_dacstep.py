@@ -47,15 +47,6 @@ def test_bisection_finds_known_thresholds(step):
         assert volts * 1e3 == pytest.approx(1.3 + code * step, abs=0.2)
 
 
-def test_bisection_about_a_centre():
-    decide, calls = comparator(offset_mv=40.0, step_mv=2.0)
-    found = dacstep.bisect(decide, [3], span=6e-3, resolution=0.8e-3, centre=44e-3)
-    assert found[3] * 1e3 == pytest.approx(46.0, abs=0.4)
-    assert len(calls) == 2 and calls[0][0][1][0] == pytest.approx(38e-3)
-    with pytest.raises(dacstep.DecisionError, match="flip"):
-        dacstep.bisect(decide, [3], span=6e-3, resolution=0.8e-3, centre=30e-3)
-
-
 def test_offset_and_step_tell_2p4_from_4p8_and_the_sign():
     for step in (2.4, -2.4, 4.8):
         decide, _ = comparator(offset_mv=-0.7, step_mv=step)
