@@ -483,6 +483,18 @@ The layout fault routed the logic a second time
    error and fails, so no flow row is measured. On a patched copy, ``signoff sim
    signoff/moori.toml flow`` took 117 CPU s and under three minutes.
 
+Fewer flow threads saved little CPU
+   We ran the flow with two threads and then with one (``FLOW_THREADS``, the flow's
+   ``NUM_CORES``) on a loaded machine, to see whether the detailed router's cost falls with
+   fewer threads. It hardly does. The router's first two passes took 1030 and 1009 CPU s with
+   two threads and 998 and 987 CPU s with one, with the same 1614, 95 and 37 violations after
+   the first three passes. The two-thread run cost 3193 CPU s in 57 minutes and the one-thread
+   run 3062 CPU s in 67 minutes, against 3163 CPU s with eight threads in the clean-clone CI
+   run of commit d3a1b71. Both gave the eight-thread run's figures (0 violations, setup slack
+   84.3 and 192.4 ps and hold slack 49.1 and 13.5 ps at slow and fast, 5 % derate, 7816
+   cells). The flow now takes one thread a core (``nproc``), which is eight here and two on a
+   2-core machine, because one thread would keep the flow alone past CI's 30 minutes.
+
 Netlist reading
 ---------------
 

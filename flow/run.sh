@@ -8,8 +8,11 @@ work="$(mkdir -p "$1" && cd "$1" && pwd)"
 # The flow's make runs one step at a time; a parent make's jobserver and flags must not reach it
 unset MAKEFLAGS MFLAGS MAKELEVEL
 export MOORI_ROOT="$root"
+
+# One thread a core, because fewer threads saved under 5 % of the flow's CPU and took several
+# times as long
 orfs=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk"
-      WORK_HOME="$work" NUM_CORES="${FLOW_THREADS:-8}")
+      WORK_HOME="$work" NUM_CORES="${FLOW_THREADS:-$(nproc)}")
 "${orfs[@]}" finish
 
 # One corner a session, because a divided clock's latency mixes corners in a shared one
