@@ -457,9 +457,9 @@ The lane cost 780 CPU s at tt, two thirds of it in the transistor lane
    0.09629 pJ/bit. The model's eye height stayed at 243.06 mVppd and its held width went
    from 0.947 to 0.952 UI. The training's CPU is mostly Icarus's own, since cocotb's
    profile put 6 s of it in Python (2 s in ``AnalogSide.word``), so the harness was left
-   as it was. The sign-off command then printed cpu_s = 578.3 at tt (against 758.7), 562.5
-   at ss_cold and 590.1 at ss_cold with doubled wire, each with 0 errors in 136 bits and no
-   training failure.
+   as it was. The sign-off command then printed cpu_s = 578.3 at tt (against 758.7), 548.1
+   at tt with doubled wire, 562.5 at ss_cold and 590.1 at ss_cold with doubled wire, each
+   with 0 errors in 136 bits and no training failure.
 
 A behavioural clock stopped the lane with "timestep too small"
    A PULSE source sets four breakpoints a period, and ngspice restarts at a tenth of the
