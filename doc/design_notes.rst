@@ -407,6 +407,94 @@ The first DAC fault crashed the slicer bench at ss 0 C
    small"), and a crash is no catch. With both bit-5 units at two fins the deck converges at
    every corner and the reach falls to 132.2 to 137.8 mV.
 
+The offset bench cost twice its CPU share
+   The bench took 1000 and 1164 CPU s at ss 105 C and ss 0 C in the clean-clone CI run, against a
+   share of 500 s a corner. We counted each run's CPU on two draws at ss, with ngspice's
+   ``rusage`` for the time points. A draw was one calibration transient (473 devices for
+   3.07 ns, 691 time points at about four Newton iterations each, 18.5 CPU s) and four bisection
+   decks (249 devices for 1.28 ns, 4.3 s each). The nominal step took 12 s a corner and the
+   logic's 32 calibrations about 23 s. Device evaluation took over 90 % of every transient, so
+   the cost follows devices times time points. The front end is 27 of the 473 devices, and
+   sources at its common mode in its place saved 3 %. It stays in the deck, and the transmitter
+   now sends static logic 0 into the pads through calibration, which is the worse mean leak at
+   both slow corners in the front-end bench. PRBS7 gave the same trims and thresholds on two
+   draws at the same cost.
+
+   Four changes went in. None of them moved a trim, or a threshold by more than the bisection's
+   0.8 mV grid, on seeds 1 and 2 at ss.
+
+   - The bisection tries eight levels over 5.6 mV instead of nine over 6.4 mV, centred on the
+     code-0 guess and 0.65 of a step under zero at the trim. That is still one round at 0.8 mV
+     for 125 of 128 slicers at ss and 122 at ss 0 C.
+   - The slicer deck's input levels move on tanh steps rather than PWL ramps. The ramps'
+     breakpoints fall in the reset phase and cost a quarter of the deck's time points (314
+     against 229 for a seven-level deck).
+   - The check step only sets cal_fail at a rail, so it runs only when a slicer sits at one.
+   - The first step counts its second period, since the operating point already holds code 0.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run (32 draws)
+        - corner
+        - CPU s
+        - residual after trim
+        - before trim
+        - logic disagreements
+      * - clean-clone CI run of commit d3a1b71, bench before the changes
+        - ss / ss 0 C
+        - 1000 / 1164
+        - 4.16 mV at ss
+        - not read
+        - not read
+      * - bench before the changes, on this machine with one worker, rx_term with the short
+        - ss
+        - 1028
+        - 4.16 mV
+        - 73.2 mV
+        - 0
+      * - the same
+        - ss 0 C
+        - 1178
+        - 4.10 mV
+        - 74.0 mV
+        - 0
+      * - ``signoff sim signoff/moori.toml offset`` with two workers, rx_term with the
+          isolating switches
+        - ss
+        - 829
+        - 4.17 mV
+        - 73.6 mV
+        - 0
+      * - the same
+        - ss 0 C
+        - 1089
+        - 4.09 mV
+        - 73.6 mV
+        - 0
+
+   Against the earlier bench on the same machine, the cost fell to 0.81 of it at ss and 0.92 at
+   ss 0 C, where 6 slicers (3 at ss) took the wider search. Three trims of 128 at ss and four at
+   ss 0 C moved by one code, with the new rx_term and the transmitter in the same runs, and the
+   worst residuals stayed within the grid. The share of 500 s is not met. The calibration
+   transients alone take 14 to 16 s a draw at ss, 450 to 500 s for 32 draws. Their length is
+   set by the two settling periods after each code change and their time points by the 8 ps
+   step with the clock's breakpoints, and the next two notes show why neither was cut.
+
+Settling of one period moved trims by a code
+   With one settling period after each code change from the fourth step on, seed 3 at ss came
+   out a code off at two slicers, and with one period at every step seed 13's pe came out at 32
+   against 28. Three periods gave the same trims as two on seeds 1, 3 and 13, but seed 21's me
+   came out at -21 against -20, so two periods already leave some DAC settling in the
+   transistor trims. The bench keeps two.
+
+A clock without breakpoints made the 8 ps step wrong
+   An 8 GHz clock source built from tanh edges or from three harmonics, in place of the 12 ps
+   PULSE, cut the calibration transient from 691 to 417 time points and its CPU by about a
+   quarter. At an 8 ps step both flipped me's decision at code 10 of seed 1 at ss, about 1.8 mV
+   from its threshold, while the tanh clock at a 1 ps step gave the PULSE clock's trims. The
+   PULSE clock's breakpoints keep the 8 ps step right at the slicers' clock edges, so it stays.
+
 Logic flow
 ----------
 
