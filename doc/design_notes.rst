@@ -165,7 +165,9 @@ Calibration passed the far end's signal
    PRBS7. The residual is at most 0.012 mV (static 0 at ss 105 C, from the open gates'
    leakage) and the slicer-input rms with cal_short high is at most 1.1e-4 of that with it low.
    The same bench with the series gates replaced by wires reads 135 mV at tt. The gates add
-   0.11 to 0.22 mV rms of noise at the slicer input.
+   0.11 to 0.22 mV rms of noise at the slicer input and cost the lane's eye at most 0.6 % in
+   height (253.2 to 251.7 mVppd at ss 105 C). The width moved within the datasheet's rounding
+   (0.8986 to 0.8955 UI at ss 0 C), and no corner made an error in 160 bits.
 
 Slicer and offset DAC
 ---------------------
