@@ -20,9 +20,10 @@ PHASE_STEP = 0.1e-12
 PATTERNS = ("prbs7", "prbs31", "zeros")
 IDLE_LEVELS = ("zero", "low")
 
-# Share of the far end's signal that still reaches the slicers with cal_short high, from the
-# front-end bench's measured leak ratio. It stays 0.0 until that figure is entered here.
-CAL_LEAK = 0.0
+# Share of the far end's signal that still reaches the slicers with cal_short high: the largest
+# cal_leak_ratio of the front-end bench over the corners (1.1e-4 at ss 105 C, schematic, so a
+# layout's coupling across the open switches will raise it)
+CAL_LEAK = 1.1e-4
 
 
 class ModelError(ValueError):
