@@ -97,6 +97,12 @@ The latency read 45 UI once runs started from zero
    glitch of the zero start crossed first, so the delay came out 8 UI negative. The delay is
    now taken from the first fall after the data's level has reached the pad (20 mV).
 
+ck2_logic's start-up edges stopped the word reading
+   The first lane at ss with doubled wire failed with "the logic clock's period changes". The
+   zero start leaves ck2_logic a falling edge at 116 ps, long before the divider's reset ends,
+   and the check for a steady clock period refused it. Words are now read only at capture
+   edges after the lane's start (16 UI after data reaches the pads).
+
 Channel
 -------
 
@@ -259,6 +265,45 @@ The first-to-second demux setup margin was 2 ps at ss with doubled wire
 
 The timing bench without the DACs ran for 12 CPU minutes a nanosecond
    The DACs stay in the bench's back end.
+
+Latency was read at the launching edge
+   The lane took latency to the rising edge of ck2 that launches a word from the demux, while
+   rx_logic captures the word on ck2's falling edge 4 UI later. Counted to the capture, that
+   was 15.95 UI at ss 105 C and 16.06 UI with a 55 % clock duty cycle, against the 16 UI
+   limit. The divider now gives the logic a clock of its own (ck2_logic), which is ck2 passed
+   through a flop on ck and inverted, so its falling edge comes one 8 GHz period (2 UI) after
+   the launch at every corner. The timing bench gives the words 95.7 ps of setup into the
+   logic at ss 105 C, and its smallest margin there stays 26.9 ps (retimer to demux).
+   The lane now reads the words and the latency at that falling edge, and prints the launch
+   edge's figure beside it:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run (lane bench, schematic)
+        - capture edge (UI)
+        - launch edge (UI)
+        - errors
+      * - ss 105 C
+        - 13.98
+        - 11.96
+        - 0 / 168
+      * - ss 0 C
+        - 13.92
+        - 11.91
+        - 0 / 168
+      * - ff
+        - 13.70
+        - 11.72
+        - 0 / 168
+      * - ss 105 C, clock duty 45 %
+        - 13.89
+        - 11.86
+        - 0 / 168
+      * - ss 105 C, clock duty 55 %
+        - 14.08
+        - 12.06
+        - 0 / 168
 
 Link model
 ----------
