@@ -115,7 +115,7 @@ Nq2b_nkd q2b_kd ck2b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.
 
 * logic clock, ck2 through a flop on ck, inverted
 * The master copies ck2 while ck is high, when ck2 is steady, and the slave passes it on ck's next
-* falling edge, so every edge of ck2_logic lies exactly one ck period after ck2's, whatever the corner.
+* falling edge, so every edge of ck2_logic comes one ck period after ck2's at every corner.
 Nlm_pd lm_pu ck2 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ a light load on ck2, a whole UI to settle
 Nlm_pck lm_n ckb lm_pu vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ same as the data device in its stack
 Nlm_nck lm_n ck lm_pd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ same as the data device in its stack
@@ -127,6 +127,10 @@ Nlm_pkc lm_n ck lm_ku vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Nlm_nkc lm_n ckb lm_kd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 Nlm_nkd lm_kd lm vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 
+* The slave's keeper reads ck2_logic at the port, as the ck2 latch reads ck2, so a heavy load there
+* can hold the old level once ck rises. With ideal 12 ps clocks at tt the capture came 2.3 UI after
+* the launch at 10 fF and 2.7 UI at 20 fF, and at 40 fF ck2_logic lost edges. The logic's clock port
+* must therefore be one small buffer next to the slice.
 Nls_pd ls_pu lm_n vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ fanout of 2 into the ck2_logic driver, as in the ck4o latch
 Nls_pck ls_n ck ls_pu vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ same as the data device in its stack
 Nls_nck ls_n ckb ls_pd vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ same as the data device in its stack
