@@ -274,6 +274,8 @@ Latency was read at the launching edge
    through a flop on ck and inverted, so its falling edge comes one 8 GHz period (2 UI) after
    the launch at every corner. The timing bench gives the words 95.7 ps of setup into the
    logic at ss 105 C, and its smallest margin there stays 26.9 ps (retimer to demux).
+   The logic's SDC now counts d's input delays from the rise of ck2_logic at its ck2 pin, 140.3
+   ps at ff to 158.2 ps at ss 105 C.
    The lane now reads the words and the latency at that falling edge, and prints the launch
    edge's figure beside it:
 
@@ -284,6 +286,10 @@ Latency was read at the launching edge
         - capture edge (UI)
         - launch edge (UI)
         - errors
+      * - tt
+        - 13.80
+        - 11.81
+        - 0 / 168
       * - ss 105 C
         - 13.98
         - 11.96
