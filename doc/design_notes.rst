@@ -273,11 +273,10 @@ Latency was read at the launching edge
    limit. The divider now gives the logic a clock of its own (ck2_logic), which is ck2 passed
    through a flop on ck and inverted, so its falling edge comes one 8 GHz period (2 UI) after
    the launch at every corner. The timing bench gives the words 95.7 ps of setup into the
-   logic at ss 105 C, and its smallest margin there stays 26.9 ps (retimer to demux).
-   The logic's SDC now counts d's input delays from the rise of ck2_logic at its ck2 pin, 140.3
-   ps at ff to 158.2 ps at ss 105 C.
-   The lane now reads the words and the latency at that falling edge, and prints the launch
-   edge's figure beside it:
+   logic at ss 105 C, and its smallest margin there stays 26.9 ps (retimer to demux). The
+   logic's SDC now counts d's input delays from the rise of ck2_logic at its ck2 pin, from
+   140.3 ps at ff to 158.2 ps at ss 105 C. The lane reads the words and the latency at the
+   falling edge, and prints the launch edge's figure beside it:
 
    .. list-table::
       :header-rows: 1
