@@ -257,8 +257,8 @@ def test_cal_short_passes_the_leak_times_the_signal(leak):
 def test_cal_short_with_a_leak_keeps_the_noise():
     t, v = tap_pulse(BIG_H1, PHASE)
     codes = {s: 0 for s in SLICERS}
-    quiet = levels_of(AnalogSide(params_for(t, v, noise=1.0), phase_s=PHASE, seed=4), codes, 500,
-                      cal_short=True)
+    quiet = levels_of(AnalogSide(params_for(t, v, noise=1.0, cal_leak=0.0), phase_s=PHASE, seed=4),
+                      codes, 500, cal_short=True)
     leaky = levels_of(AnalogSide(params_for(t, v, noise=1.0, cal_leak=0.1), phase_s=PHASE, seed=4),
                       codes, 500, cal_short=True)
     signal = levels_of(AnalogSide(params_for(t, v), phase_s=PHASE), codes, 500)
