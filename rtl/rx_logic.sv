@@ -1,7 +1,8 @@
 // Receiver logic behind the demux: gearbox, pattern checks, training and registers.
-// The 8-bit word is captured on the falling edge of ck2, half a period after the demux launches
-// it, and four of them are packed into a 32-bit word for the 500 MHz domain. The word clock is
-// ck2 divided by four, and it rises two ck2 periods after the packed word settles.
+// The 8-bit word is captured on the falling edge of ck2, which the slice drives with its demux
+// clock inverted and one 8 GHz period late, so the capture comes 2 UI after the demux launches the
+// word. Four words are packed into a 32-bit word for the 500 MHz domain. The word clock is ck2
+// divided by four, and it rises two ck2 periods after the packed word settles.
 module rx_logic #(
   // New codes reach the first clean word four words after the sequencer moves, and the PRBS31
   // check also looks 31 bits into the word before, so counting starts at the fifth word
