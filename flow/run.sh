@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# rx_logic through the stock ORFS flow, then timed one corner at a time.
-# Usage: flow/run.sh WORK_FOLDER
+# rx_logic through the stock ORFS flow in three stages, each timed one corner at a time.
+# Usage: flow/run.sh place|gate|route WORK_FOLDER
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
-work="$(mkdir -p "$1" && cd "$1" && pwd)"
+stage="$1"
+work="$(mkdir -p "$2" && cd "$2" && pwd)"
 
 # The flow's make runs one step at a time; a parent make's jobserver and flags must not reach it
 unset MAKEFLAGS MFLAGS MAKELEVEL
@@ -13,15 +14,40 @@ export MOORI_ROOT="$root"
 # times as long
 orfs=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk"
       WORK_HOME="$work" NUM_CORES="${FLOW_THREADS:-$(nproc)}")
-"${orfs[@]}" finish
 
-# One corner a session, because a divided clock's latency mixes corners in a shared one
 export RESULTS_DIR="$work/results/asap7/rx_logic/base"
 export REPORTS_DIR="$work/reports/asap7/rx_logic/base"
 export MOORI_SDC="$root/flow/rx_logic.sdc"
-for corner in slow:SLOW_LIB_FILES fast:FAST_LIB_FILES typical:TC_NLDM_LIB_FILES; do
-  name="${corner%%:*}"
-  libs="$("${orfs[@]}" "print-${corner#*:}" | sed -n "s/^${corner#*:}: //p")"
-  STA_CORNER="$name" STA_LIBS="$libs" openroad -exit -no_init "$root/flow/sta.tcl" \
-    > "$REPORTS_DIR/sta_$name.rpt" 2>&1
-done
+
+flow_variable() {
+  "${orfs[@]}" "print-$1" | sed -n "s/^$1: //p"
+}
+
+# One corner a session, because a divided clock's latency mixes corners in a shared one
+time_corners() {
+  local corner name
+  for corner in $1; do
+    name="${corner%%:*}"
+    STA_STAGE="$STA_STAGE" STA_CORNER="$name" STA_LIBS="$(flow_variable "${corner#*:}")" \
+      openroad -exit -no_init "$root/flow/sta.tcl" > "$REPORTS_DIR/sta_$2$name.rpt" 2>&1
+  done
+}
+
+case "$stage" in
+  place)
+    "${orfs[@]}" cts
+    ;;
+  gate)
+    export STA_STAGE=cts STA_RC="$(flow_variable SET_RC_TCL)"
+    time_corners "slow:SLOW_LIB_FILES fast:FAST_LIB_FILES" cts_
+    ;;
+  route)
+    "${orfs[@]}" finish
+    export STA_STAGE=final
+    time_corners "slow:SLOW_LIB_FILES fast:FAST_LIB_FILES typical:TC_NLDM_LIB_FILES" ""
+    ;;
+  *)
+    echo "flow/run.sh: unknown stage $stage" >&2
+    exit 2
+    ;;
+esac

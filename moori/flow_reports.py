@@ -117,12 +117,32 @@ def cell_count(final_log):
     return counts["Total"] - counts.get("Fill cell", 0) - counts.get("Tap cell", 0)
 
 
+def _folders(work):
+    base = ("asap7", "rx_logic", "base")
+    return [Path(work, kind, *base) for kind in ("reports", "logs", "results")]
+
+
+def gate_figures(work):
+    """Slack per corner and derate of the placed design with its clock tree, from the timing
+    that flow/run.sh runs before routing."""
+    reports, _, results = _folders(work)
+    out = {}
+    for corner in ("slow", "fast"):
+        slack = sta_slack(_read(reports / f"sta_cts_{corner}.rpt"), corner)
+        out[f"setup_slack_{corner}_ns"] = slack["setup_ns"]
+        out[f"hold_slack_{corner}_ns"] = slack["hold_ns"]
+    out["derate_pct"] = derate_pct(_read(results / "4_cts.sdc"))
+    return out
+
+
+def gate_passes(gate):
+    """Whether routing is worth its cost: no negative setup or hold slack before it."""
+    return all(value >= 0 for name, value in gate.items() if name.endswith("_ns"))
+
+
 def figures(work):
-    """Every figure of the flow bench from the run folder that flow/run.sh filled."""
-    work = Path(work)
-    reports = work / "reports" / "asap7" / "rx_logic" / "base"
-    logs = work / "logs" / "asap7" / "rx_logic" / "base"
-    results = work / "results" / "asap7" / "rx_logic" / "base"
+    """Every figure of the routed layout from the run folder that flow/run.sh filled."""
+    reports, logs, results = _folders(work)
 
     out = {}
     for corner in ("slow", "fast"):
