@@ -4,6 +4,7 @@ import pytest
 
 from moori import flow_reports
 from moori.flow_reports import FlowReportError
+from conftest import load_bench
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -125,3 +126,84 @@ def test_cell_count_bad_total_or_line_fails():
         flow_reports.cell_count(text("final_report.log").replace("880 ", "88o "))
     with pytest.raises(FlowReportError):
         flow_reports.cell_count("")
+
+
+def gate_folder(tmp_path, slow=None, fast=None, sdc=None):
+    """A run folder that stopped after the timing gate, with the given reports."""
+    reports = tmp_path / "reports" / "asap7" / "rx_logic" / "base"
+    results = tmp_path / "results" / "asap7" / "rx_logic" / "base"
+    reports.mkdir(parents=True)
+    results.mkdir(parents=True)
+    if slow is None:
+        slow = text("sta_slow.rpt")
+    if fast is None:
+        fast = text("sta_slow.rpt").replace("corner slow", "corner fast").replace(
+            "worst slack max 73.97", "worst slack max -21.40")
+    if sdc is None:
+        sdc = "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n"
+    for name, content in (("sta_cts_slow.rpt", slow), ("sta_cts_fast.rpt", fast)):
+        if content is not False:
+            (reports / name).write_text(content)
+    if sdc is not False:
+        (results / "4_cts.sdc").write_text(sdc)
+    return tmp_path
+
+
+def test_gate_figures_per_corner(tmp_path):
+    gate = flow_reports.gate_figures(gate_folder(tmp_path))
+    assert gate == pytest.approx({"setup_slack_slow_ns": 0.07397, "hold_slack_slow_ns": 0.0125,
+                                  "setup_slack_fast_ns": -0.0214, "hold_slack_fast_ns": 0.0125,
+                                  "derate_pct": 5.0})
+
+
+def test_gate_figures_swapped_corners_fail(tmp_path):
+    slow = text("sta_slow.rpt")
+    fast = slow.replace("corner slow", "corner fast")
+    with pytest.raises(FlowReportError):
+        flow_reports.gate_figures(gate_folder(tmp_path, slow=fast, fast=slow))
+
+
+@pytest.mark.parametrize("missing", ["slow", "fast", "sdc"])
+def test_gate_figures_missing_report_fails(tmp_path, missing):
+    with pytest.raises(FlowReportError, match="missing report"):
+        flow_reports.gate_figures(gate_folder(tmp_path, **{missing: False}))
+
+
+def test_gate_figures_garbled_report_fails(tmp_path):
+    garbled = text("sta_slow.rpt").replace("worst slack min 12.50", "worst slack min 12.5.0")
+    with pytest.raises(FlowReportError):
+        flow_reports.gate_figures(gate_folder(tmp_path, slow=garbled))
+
+
+def test_gate_passes_only_without_negative_slack():
+    clean = {"setup_slack_slow_ns": 0.03, "hold_slack_slow_ns": 0.0,
+             "setup_slack_fast_ns": 0.06, "hold_slack_fast_ns": 0.01, "derate_pct": 5.0}
+    assert flow_reports.gate_passes(clean)
+    for name in [n for n in clean if n.endswith("_ns")]:
+        assert not flow_reports.gate_passes({**clean, name: -0.001})
+    assert flow_reports.gate_passes({**clean, "derate_pct": 0.0})
+
+
+def run_bench(folder, monkeypatch, capsys):
+    bench = load_bench("flow")
+    monkeypatch.setattr("sys.argv", ["flow.py", "--folder", str(folder), "--reports-only"])
+    code = bench.main()
+    out = capsys.readouterr().out
+    return code, dict(line.split(" = ") for line in out.splitlines())
+
+
+def test_bench_stops_before_routing_with_the_gate_figures(tmp_path, monkeypatch, capsys):
+    code, printed = run_bench(gate_folder(tmp_path), monkeypatch, capsys)
+    assert code == 0
+    assert float(printed["setup_slack_fast_ns"]) == pytest.approx(-0.0214)
+    assert float(printed["cts_setup_slack_fast_ns"]) == pytest.approx(-0.0214)
+    assert float(printed["derate_pct"]) == pytest.approx(5.0)
+    assert printed["routed"] == "0"
+    assert "route_violations" not in printed
+
+
+def test_bench_without_routed_reports_fails(tmp_path, monkeypatch, capsys):
+    fast = text("sta_slow.rpt").replace("corner slow", "corner fast")
+    code, printed = run_bench(gate_folder(tmp_path, fast=fast), monkeypatch, capsys)
+    assert code == 1
+    assert "routed" not in printed and "setup_slack_slow_ns" not in printed
