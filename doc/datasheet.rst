@@ -1048,12 +1048,18 @@ Logic layout
 ``rx_logic`` goes through the stock OpenROAD flow for ASAP7 (``$FLOW_HOME``) by one script,
 ``flow/run.sh``, which runs the flow to its end with ``flow/config.mk`` and then times the
 routed layout with its extracted parasitics in one OpenROAD session a corner (``flow/sta.tcl``:
-slow, fast and typical Liberty, each alone, with the same SDC). Synthesis maps at the slow
-corner, and timing repair sees the slow and fast corners together with 10 ps of hold margin.
+slow, fast and typical Liberty, each alone, with the same SDC). Before routing, the placed design
+with its clock tree is timed the same way at the slow and fast corners, with parasitics estimated
+from placement. If a setup or hold slack is negative there, the logic is not routed. Synthesis
+maps at the slow corner, and timing repair sees the slow and fast corners together with 10 ps of
+hold margin.
 Timing is repaired once the clock tree is built, after the SDC is read again, because the
 register port's budgets count from the tree's arrival at the ck_word port. The flow bench
 (``benches/flow.py``, ``signoff sim signoff/moori.toml flow``) prints the figures below from the
-flow's own reports and fails when one is missing or can't be read.
+flow's own reports and fails when one is missing or can't be read. It prints ``routed = 1``
+after a route. A design stopped before routing gets ``routed = 0`` and the slack and derate of
+the placed design under the routed figures' names, so its timing rows fail with a figure and its
+router violations have no value.
 
 The SDC (``flow/rx_logic.sdc``, in ps and fF) holds these constraints:
 
@@ -1129,10 +1135,11 @@ green, M5 orange, M6 purple).
 
 .. image:: rx_logic_layout.png
 
-The layout fault (``tests/faults/flow_router_iterations_capped.patch``) sets the detailed
-router's last iteration to 1, a setting for looking at a routing problem quickly. The router then
-stops after its first route and one repair pass with violations left, 95 of them in the
-clean-clone sign-off run of commit d3a1b71, and the ``flow_violations`` row fails.
+The layout fault (``tests/faults/flow_d_delay_from_demux_clock.patch``) counts d's input delays
+from the rise of the slice's demux clock instead of ck2_logic's, which adds 125 ps to both. The
+placed design then fails setup from d into the gearbox (-73.2 ps at slow and -54.0 ps at fast),
+the logic is not routed, and the ``flow_setup_slow`` row fails. The patched copy's flow bench
+took 344 CPU s with two threads.
 
 Beyond the specification
 ------------------------
