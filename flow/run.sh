@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# rx_logic through the stock ORFS flow in three stages, each timed one corner at a time.
+# rx_logic through the stock ORFS flow, with a timing gate between the clock tree and the route
 # Usage: flow/run.sh place|gate|route WORK_FOLDER
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
