@@ -582,6 +582,27 @@ The layout fault routed the logic a second time
    error and fails, so no flow row is measured. On a patched copy, ``signoff sim
    signoff/moori.toml flow`` took 117 CPU s and under three minutes.
 
+The layout fault was a crash, which sign-off does not count
+   With the core at 85 %, the fault's copy stopped in global placement and the flow bench
+   exited with 1, so sign-off's fault check found no value for ``flow_violations`` and did
+   not count the fault as caught. The flow bench now times the placed design with its clock
+   tree and its post-tree repair (``4_cts.odb``) at the slow and fast corners, one session a
+   corner with parasitics estimated from placement. If a setup or hold slack is negative
+   there, the logic is not routed, because the route only adds wire delay to what repair
+   has already left. The bench then prints the placed design's slack and derate under the
+   routed figures' names, ``routed = 0`` and no router figure, and exits 0. A routed run
+   prints ``routed = 1``, and both print the gate's slack as ``cts_setup_slack_slow_ns`` and
+   so on.
+
+   The layout fault is now an SDC slip (``tests/faults/flow_d_delay_from_demux_clock.patch``).
+   It counts d's input delays from the demux clock's rise, which adds the 125 ps by which
+   ck2_logic lags it. On a patched copy the gate found -73.2 ps of setup slack at slow and
+   -54.0 ps at fast, both from d into the gearbox, and the bench took 344 CPU s, 30 of them
+   in the gate (``FLOW_THREADS=2 benches/flow.py``). We did not try a ck2 period written in
+   ns (0.5), because every path would fail and post-tree repair would work on all of them.
+   The clean design passed the gate with setup slack of 39.2 and 65.8 ps and hold slack of
+   34.2 and 10.9 ps at slow and fast.
+
 Fewer flow threads saved little CPU
    We ran the flow with two threads and then with one (``FLOW_THREADS``, the flow's
    ``NUM_CORES``) on a loaded machine, to see whether the detailed router's cost falls with
