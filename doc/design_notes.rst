@@ -601,7 +601,9 @@ The layout fault was a crash, which sign-off does not count
    in the gate (``FLOW_THREADS=2 benches/flow.py``). We did not try a ck2 period written in
    ns (0.5), because every path would fail and post-tree repair would work on all of them.
    The clean design passed the gate with setup slack of 39.2 and 65.8 ps and hold slack of
-   34.2 and 10.9 ps at slow and fast.
+   34.2 and 10.9 ps at slow and fast. Its route went on as before (0 violations, setup slack
+   43.5 and 67.3 ps and hold slack 51.6 and 14.4 ps at slow and fast, 5 % derate), and the
+   whole bench took 3930 CPU s with two threads on a loaded machine, 31 of them in the gate.
 
 Fewer flow threads saved little CPU
    We ran the flow with two threads and then with one (``FLOW_THREADS``, the flow's
