@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed against the specification before design work (findings R1 to R8), a
 second reading of the plan added five cases (S1 to S5), a review of the first transistor
-lane added seven more (L1 to L7), the wire-load study and margin work added W1 to W9, and the
-logic's flow added F1 to F6.
+lane added seven more (L1 to L7), the wire-load study and margin work added W1 to W9, the
+logic's flow added F1 to F6, and a review of the built receiver found B1 to B5. C2, from the
+review of the clock-recovery plan, is the CI cost that this round also covers.
 These tables keep each finding with its failing case, its severity, the fix and the test or
 run that covers it. A finding that stays open stands in ``signoff/pending`` with its reason.
 
@@ -181,7 +182,8 @@ Review of the first lane
      - blocks prbs_corners and training
      - The lane trains rx_logic in Icarus on the model of its own corner, with the seed-1
        draw on all four slicers, and runs the transistors with those codes.
-     - Model bench row ``training`` and the lane's PRBS rows at every corner.
+     - The locked row ``training``, now read from the lane bench at every corner, and the
+       lane's PRBS rows at every corner.
    * - L4
      - The eye width held each class's threshold at the middle of its opening.
      - overstates eye_width
@@ -366,10 +368,11 @@ RTL and added constraints. These findings were met on the way, each with a faili
        inputs.
      - Flow bench, ``flow_hold_fast``.
    * - F6
-     - The flow costs 2532 CPU s, most of it in the detailed router, against the plan's 300 s,
-       and CI runs it twice (the rows and the layout fault), so CI took 41.6 minutes on a clean
-       clone of commit d3a1b71.
+     - The flow costs about 2500 to 3200 CPU s, most of it in the detailed router, and CI ran
+       it twice (the rows and a layout fault that stopped the router after two passes).
      - CI time
-     - Pin access was cut to seconds by padding the cells. The router's first two passes set
-       the cost and were not cut (``doc/design_notes.rst``).
-     - Flow bench time in the sign-off run. Pending row ``ci_time``.
+     - Pin access was cut to seconds by padding the cells. The layout fault is now a
+       constraint slip caught by a timing gate before routing (finding C2), so the route runs
+       once in CI.
+     - Flow bench in the sign-off run, and the fault ``flow_d_delay_from_demux_clock``.
+       Pending row ``ci_time``.

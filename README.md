@@ -11,6 +11,12 @@ to 32 bits at 500 MHz, calibrates the slicer offsets and centres the h1 threshol
 pre-layout design: every analog block is a hand-written SPICE subcircuit simulated in ngspice
 with junction areas and estimated wire loads.
 
+Two commands get a newcomer going. `make lane` runs the trained lane at tt: block runs, the
+model, `rx_logic` trained on it in Icarus, then PRBS7 through the transistor lane, with its
+figures printed and its eye plot written to `doc/lane_eye_tt.png`. `make check` (or `bash
+.ci/run`, which installs the tools first) runs the tests, the lint and the whole sign-off run,
+`signoff run signoff/moori.toml`.
+
 ## Block diagram
 
 ```
@@ -18,15 +24,16 @@ with junction areas and estimated wire loads.
  0.5 Vppd     25 cm stripline  pad  +------+   +-------+   +-------+   even phase (ck)
  50 ohm       + package       150f | rx_  |-->| ctle_ |-->| ctle_ |-+-> slicer +h1 --+
  20 ps edge   RLGC ladder  ======== | term |   | stage1|   | stage2| +-> slicer -h1 --+-> select_latch -> retimer -> demux 1:4 --+
- 150 fF pad   14 dB at 8 GHz        +------+   +-------+   +-------+ |                    ^   |                                   +--> d[7:0], ck2
-                                       ^ cal_short                   |   odd phase (ckb)  |   v                                   |    (2 GHz)
+ 150 fF pad   14 dB at 8 GHz        +------+   +-------+   +-------+ |                    ^   |                                   +--> d[7:0], ck2_logic
+                                       ^ cal_short (pads cut off,    |   odd phase (ckb)  |   v                                   |    (2 GHz)
+                                         CTLE input to the tap)      |                    |   |                                   |
                                                                      +-> slicer +h1 --+-> select_latch -> retimer -> demux 1:4 --+
                                                                      +-> slicer -h1 --+
- 8 GHz ckp/ckn (bench) --> clock_buffer --> ck, ckb --> slicers, select latches, retimers, clock_divider (ck4e, ck4o, ck2)
+ 8 GHz ckp/ckn (bench) --> clock_buffer --> ck, ckb --> slicers, select latches, retimers, clock_divider (ck4e, ck4o, ck2, ck2_logic)
  iref 20 uA (bench)    --> bias_gen --> CTLE tails, DAC unit current (slicer tail replica)    offset_dac (7 b) x4 <-- code = trim + h1
 
- d[7:0], ck2 --> rx_logic: gearbox to 32 b at 500 MHz, PRBS7/PRBS31 checkers, offset calibration, h1 search,
-                 sequencer, registers --> four DAC codes, cal_short
+ d[7:0], ck2_logic --> rx_logic: gearbox to 32 b at 500 MHz, polarity, PRBS7/PRBS31 checkers, offset calibration,
+                       wait for transitions, h1 search, sequencer, registers --> four DAC codes, cal_short, status
 ```
 
 | block | file | function |
@@ -40,10 +47,10 @@ with junction areas and estimated wire loads.
 | offset_dac | `circuits/offset_dac.sp` | 7-bit two's complement sink DAC, sign-magnitude inside |
 | select_latch | `circuits/select_latch.sp` | speculative select of the +h1 or -h1 decision by the other phase's bit |
 | retimer | `circuits/retimer.sp` | latch that retimes a select latch's stream on its phase's next rising edge |
-| clock_divider | `circuits/clock_divider.sp` | divides ck by 2 and 4 into ck4e, ck4o and ck2 with no delay line, synchronous reset |
+| clock_divider | `circuits/clock_divider.sp` | divides ck by 2 and 4 into ck4e, ck4o and ck2 with no delay line, synchronous reset, and makes ck2_logic for rx_logic, ck2 inverted one 8 GHz period late so that the logic captures a word 2 UI after the demux launches it |
 | demux_1to2 | `circuits/demux_1to2.sp` | latch pair and retiming latch, six of them form the 1:4 trees |
 | rx_slice | `circuits/rx_slice.sp` | wires the leaves and loads every net between them |
-| rx_logic | `rtl/rx_logic.sv` and the files beside it | gearbox, PRBS checkers, calibration, h1 search, sequencer, registers |
+| rx_logic | `rtl/rx_logic.sv` and the files beside it | gearbox, polarity, PRBS checkers, calibration, wait for transitions, h1 search, sequencer, registers |
 
 ## Results
 
