@@ -11,9 +11,11 @@ unset MAKEFLAGS MFLAGS MAKELEVEL
 export MOORI_ROOT="$root"
 
 # One thread a core, because fewer threads saved under 5 % of the flow's CPU and took several
-# times as long
+# times as long. The sign-off command sets OMP_NUM_THREADS=1 for its simulators, and nproc
+# follows it, so the count is taken without it (the machine's CPU affinity still applies).
+threads="${FLOW_THREADS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}"
 orfs=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk"
-      WORK_HOME="$work" NUM_CORES="${FLOW_THREADS:-$(nproc)}")
+      WORK_HOME="$work" NUM_CORES="$threads")
 
 export RESULTS_DIR="$work/results/asap7/rx_logic/base"
 export REPORTS_DIR="$work/reports/asap7/rx_logic/base"
