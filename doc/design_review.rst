@@ -376,3 +376,90 @@ RTL and added constraints. These findings were met on the way, each with a faili
        once in CI.
      - Flow bench in the sign-off run, and the fault ``flow_d_delay_from_demux_clock``.
        Pending row ``ci_time``.
+
+Review of the built receiver
+----------------------------
+
+The signed-off receiver was read again as a whole (netlists, logic, benches and documents),
+with one operating-point run of the front end at ss 105 C. The review found B1 to B5, which
+change the front end, the sequencer, the latency's definition and the lane's measurements.
+C2 comes from the review of the clock-recovery plan and is taken here because that plan needs
+CI's cost brought down first. The sign-off figures below come from the clean-clone sign-off
+run of commit 7e6a73d (schematic unless named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - Offset calibration worked only if the far end idled at zero differential. The short
+       across the pads passed 23 % of the line, so a transmitter sending PRBS7 through
+       calibration left about ±69 mV at the slicers and the trims followed the pattern, and
+       one that waited for calibration to end left every coarse word flat, so every slicer
+       flagged h1_fail.
+     - blocks bring-up in any real link
+     - ``rx_term`` cuts the pads off the CTLE with series transmission gates while
+       ``cal_short`` is high and ties both CTLE inputs to the termination's centre tap. After
+       calibration the sequencer waits for 16 words with transitions (1024-word time-out,
+       ``wait_timeout``) before the h1 search, and reports ``calibrated``.
+     - Front-end bench row ``idle_residual`` with the transmitter at static logic 0 and
+       sending PRBS7 (at most 0.0122 mV, at ss 105 C with static logic 0, rms 0.026 mV there). Logic bench cases ``sending_through_cal`` (PRBS7 from reset,
+       every slicer on the model's centre), ``quiet_after_cal`` and ``never_sends``
+       (``wait_timeout``, no h1_fail), ``late_start``, all with a leak of 1e-2. The offset
+       bench sends static logic 0 through calibration (residual after trim 4.169 mV at ss 105 C and 4.087 mV at ss 0 C, no draw more than a code from the logic's trim). The former RTL fails
+       ``quiet_after_cal`` with h1_fail on all four slicers.
+   * - B2
+     - The idle residual row could not fail: with a zero-differential idle the residual is 0
+       whatever the short does. A static logic 0 left -53 to -76 mV at the slicers.
+     - the row guarded nothing
+     - The row drives the transmitter at static logic 0 and with PRBS7, limit 1 mV unchanged,
+       and prints the residual's rms and the leak ratio beside it.
+     - Front-end bench at every corner (at most 0.0122 mV, at ss 105 C with static logic 0, rms 0.026 mV there). A copy with the series gates replaced by
+       wires read 135 mV static and 203 mV rms at tt, and the former rx_term 54.8 mV and
+       116 mV, so the row now fails on a front end that leaks.
+   * - B3
+     - The eye was read at ideal odd-phase instants, the even clock's plus one UI, so a 45 or
+       55 % duty cycle moved the odd samples by 6.25 ps while the width read its nominal
+       value.
+     - overstated eye_width
+     - The lane records ck and ckb at the slicers and reads each bit at its own phase's edge.
+       It prints the height and width of each phase and the ckb insertion delay, and the
+       locked eye rows read the worse phase.
+     - Lane rows ``eye_height`` and ``eye_width`` (worse phase 251.8 mVppd at ss 105 C and 0.892 UI at ss 0 C, where the odd phase is the narrower). A lane at tt with a 45 % duty
+       cycle moved the odd instants 6.22 ps early and the odd width from 0.957 to 0.864 UI
+       while the even width stayed at 0.957 UI. ``tests/test_lane.py`` reads a synthetic
+       45 and 55 % clock.
+   * - B4
+     - Latency was taken to the ck2 edge that launches the byte, while rx_logic captures it
+       4 UI later: 11.95 + 4 = 15.95 UI at ss against 16, and 16.05 UI in the duty-cycle runs.
+     - hid a missed row
+     - Latency is taken to the capture edge. The divider makes ck2_logic, ck2 inverted one
+       8 GHz period late, which rx_logic runs on, so the capture comes 2 UI after the launch.
+       The SDC's d input delays follow (140.3 to 158.2 ps from ck2_logic's rise).
+     - Lane rows ``latency`` and ``latency_margin`` (at most 15 UI at every corner, 13.71 to 14.01 UI to the capture edge and 11.73 to 11.99 UI to the launching one).
+       Lanes at ss with a 45 and 55 % duty cycle gave 13.89 and 14.08 UI. The timing bench
+       checks the capture into the logic (setup 95.7 ps, hold 396.4 ps at ss).
+   * - B5
+     - The model's thresholds at the trained codes were never compared with the
+       transistors'. A DAC step off by 10 % or an h1 code of the wrong sign left 0 errors and
+       the eye agreement within 4 %.
+     - risked training on other channels
+     - After training, the lane bisects each slicer's threshold on transistors at its trained
+       code with the seed-1 draw at the corner's own common mode.
+     - Lane row ``threshold_agreement``, at most 3 mV at every corner (1.52 to 2.66 mV, the largest at ss 0 C).
+   * - C2
+     - The CI budget could not hold: lane 5 x 656 to 707, offset 1000 and 1164, model bench
+       4 x 199 to 236, the flow twice, the DAC fault rerunning the model bench at every
+       corner, about 15,000 CPU s in all.
+     - CI would not land on a 2-core machine
+     - No separate model bench in the rows (the lane prints training and the error rate),
+       the model bench kept at tt for the DAC fault, timing at ss, ss 0 C and ff, the layout
+       fault caught by a timing gate before routing, the lane's DAC block runs started at
+       guessed thresholds and its run cut to 184 UI, the offset bench's bisection narrowed.
+     - The sign-off report's CPU and the whole ``.ci/run`` under ``/usr/bin/time``
+       (@CPU@). Pending row ``ci_time``.
