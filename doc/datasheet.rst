@@ -13,13 +13,12 @@ Results
 -------
 
 The table holds every row that sign-off judges, the specification's rows first and then our
-own from ``dac_step`` on. Each figure is the worst over the row's corners in the sign-off run of
-commit 2976598, made on a clean clone, and the circuits have not changed since. Stretch rows are
-printed and gate nothing. A row marked unmet stays in the table with its figure, and its reason
-stands in ``signoff/pending``. The six ``flow_`` rows are measured on the routed logic and are
-given under Logic layout. That run had no flow yet, so they failed there as pending rows.
+own from ``dac_step`` on. Each figure is the worst over the row's corners in the clean-clone
+sign-off run that its row names. Stretch rows are printed and gate nothing. A row marked unmet
+stays in the table with its figure, and its reason stands in ``signoff/pending``. The six
+``flow_`` rows are measured on the routed logic and are given under Logic layout.
 
-The lane compares 160 bits of PRBS7 at each corner, so the PRBS rows show that the trained lane
+The lane compares 136 bits of PRBS7 at each corner, so the PRBS rows show that the trained lane
 closes, not a low error rate. The error-rate estimate is the model's, with 1 mV rms noise and
 1 ps rms jitter.
 
@@ -31,19 +30,43 @@ limits file, so it is never edited by hand:
 .. code-block:: sh
 
    build/venv/bin/python benches/datasheet_table.py build/signoff/moori/report.json \
-       --run "the sign-off run of commit 2976598"
+       --run "the clean-clone sign-off run of commit 7e6a73d"
 
 Lane
 ----
 
 Each corner's lane bench first runs its own block runs (the pulse response, the clock insertion
-delay, and each slicer's offset and DAC step with the seed-1 mismatch draw), feeds them to the
-model and trains ``rx_logic`` on the model in Icarus. The transistor lane then carries 208 UI of
-PRBS7 through the transmitter, channel, pads and ``rx_slice`` with the trained codes and the same
-draw. It compares the bits of every word that leaves the demux more than 16 UI after the data
-reaches the pads, 160 bits at each corner. The eye is read on the lane's slicer input,
-conditioned on the previous bit. The eye width holds each slicer's threshold where its trained
-code puts it by the block runs' offset and step.
+delay of ck and ckb, and each slicer's offset and DAC step with the seed-1 mismatch draw), feeds
+them to the model and trains ``rx_logic`` on the model in Icarus. The transistor lane then
+carries 184 UI of PRBS7 through the transmitter, channel, pads and ``rx_slice`` with the trained
+codes and the same draw. It compares the bits of every word that leaves the demux more than
+16 UI after the data reaches the pads, which is 17 words or 136 bits at each corner.
+
+The eye is read on the lane's slicer input, conditioned on the previous bit, once for each phase.
+The lane records ck and ckb at the slicers and samples every bit at the rising edge of its own
+phase's clock, so a skew or duty-cycle error between the phases shows up in that phase's eye.
+The ``eye_height`` and ``eye_width`` rows read the worse phase, and both phases are printed
+(``eye_height_even_mv``, ``eye_height_odd_mv``, ``eye_width_even_ui``, ``eye_width_odd_ui``).
+The eye width holds each slicer's threshold where its trained code puts it by the block runs'
+offset and step. ``ckb_skew_ps`` is the skew of ckb against ck in the lane's record, and
+``clock_insertion_ckb_ps`` is the clock block run's delay from the ckn pin's rise to ckb at the
+slicers.
+
+``latency_ui`` runs from the pad crossing of a byte's first bit to the falling edge of ck2_logic
+at which ``rx_logic`` captures it. ``launch_latency_ui``, to the ck2 edge at which the demux
+launches the word, is printed beside it and is 2 UI shorter. Our ``latency_margin`` row allows at
+most 15 UI at every corner, 1 UI inside the specification's limit.
+
+After training, the lane checks the model's thresholds on transistors. Each slicer's threshold
+is bisected at its trained code with the seed-1 draw at the front end's common mode, to 0.8 mV,
+starting from the model's threshold as the guess. ``threshold_error_mv`` is the largest
+difference from the model, and the signed difference of each slicer and its threshold are
+printed as well (``threshold_error_pe_mv``, ``threshold_pe_mv`` and so on). Our
+``threshold_agreement`` row allows at most 3 mV at every corner. The model places each slicer's
+threshold on a straight line, with the block runs' offset at code 0 and their mean step over
+codes -32 to 31. On transistors codes 6 and 7 sit 1.9 to 2.6 mV off that line, so the slicers
+trained there come closest to the limit. The check costs 25 to 37 CPU s a corner
+(``threshold_cpu_s``).
 
 .. list-table::
    :header-rows: 1
@@ -102,8 +125,9 @@ bits, with an eye of 253.1 mVppd and 0.92 UI and a latency of 12.0 UI.
 
 The eyes below are drawn from the transistor lane's own slicer-input waveforms (schematic), each
 from one run of the lane bench. The tt plot is from ``make lane`` at commit ab68519. The ss 105 C
-plot is from ``make lane CORNER=ss`` at commit 2976598, whose printed figures equal the sign-off
-run's at ss, CPU time aside.
+plot is from ``make lane CORNER=ss`` at commit 2976598. Both come from the lane as it was before
+the isolating switches, ck2_logic and the per-phase eye, on a run of 208 UI. The switches cost the eye under 1 % (see Front end), so the plots still show
+its shape.
 
 .. list-table::
    :header-rows: 1
@@ -175,17 +199,19 @@ Interface
      - divider reset, active low, synchronous to ck (the clock must run while it is low)
    * - cal_short
      - in
-     - cuts the CTLE off the pads and shorts its inputs to the line's common mode for offset
-       calibration
+     - opens the series switches between the pads and the CTLE and ties both CTLE inputs to the
+       termination's centre tap, for offset calibration
    * - cpe0..6, cme0..6, cpo0..6, cmo0..6
      - in
      - DAC codes of the even +h1, even -h1, odd +h1 and odd -h1 slicers, two's complement
    * - d0..d7
      - out
-     - the word, d0 the earliest bit, changing together after a rising edge of ck2
-   * - ck2
+     - the word, d0 the earliest bit, changing together 140 to 158 ps after a rising edge of
+       ck2_logic
+   * - ck2_logic
      - out
-     - 2 GHz word clock
+     - 2 GHz clock for ``rx_logic``'s ck2 port, falling 2 UI after the demux launches a word. It
+       must drive one small buffer placed next to the slice (see Clocking and demux).
 
 Channel
 -------
@@ -203,11 +229,12 @@ Front end
 
 The pads carry 150 fF and 50 ohm per pin to a centre tap that is decoupled by 1 pF and has no
 DC path, so the input common mode is the transmitter's (0.45 V). Each pad reaches stage 1
-through a series transmission gate (96 nmos and 192 pmos fins). While cal_short is high these
-gates open and two small gates tie both stage 1 inputs to the centre tap, so the CTLE keeps the
-transmitter's common mode and sees no differential whatever the far end sends. The line stays
-terminated throughout. Stage 1 is a
-source-degenerated slvt pair with a zero near 2 GHz and gives most of the boost. Stage 2 adds
+through a series transmission gate of 96 nmos and 192 pmos slvt fins, which is on while
+cal_short is low. While cal_short is high these gates open and a smaller gate on each side
+(16 nmos and 32 pmos slvt fins) ties that stage 1 input to the centre tap. The CTLE then keeps
+the transmitter's common mode and sees no differential whatever the far end sends, and its
+inputs never float. The line stays terminated throughout. The series gates are not smaller
+because 48 and 96 fins raised the noise at the slicer input from 2.27 to 2.41 mV rms at tt. Stage 1 is a source-degenerated slvt pair with a zero near 2 GHz and gives most of the boost. Stage 2 adds
 gain, a zero near 10 GHz and a shelf between 300 and 500 MHz for the channel's long tail. Both
 tails are mirrored by bias_gen from the 20 uA reference (vbn1, vbn2), so the stage currents do
 not follow the load resistors.
@@ -219,7 +246,9 @@ per side, 150 fF per pin, common mode 0.45 V), with no channel. Gains are taken 
 differential to the slicer input, so the channel does not enter them. The second stage drives
 the four slicers, and the clock buffer drives the slicer clocks. Both bench clocks are held
 low, so every slicer rests in reset. The DACs are left out of this bench because they hang on
-the slicers' integration nodes, which the reset holds, and cost most of its transient CPU.
+the slicers' integration nodes, which the reset holds. With them in, gain, noise and bias moved
+by under 1e-5 of their values at tt, and they took four fifths of the bench's CPU. A run now
+costs 11 to 16 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -294,31 +323,37 @@ the slicers' integration nodes, which the reset holds, and cost most of its tran
      - 2.50 mV rms
      - 2.51 mV rms
      - 1.99 mV rms
-   * - series switch, on
+   * - series switch, on (``series_switch_ohm``)
      - 41 ohm
      - 56 ohm
      - 61 ohm
      - 29 ohm
-   * - calibration short, CTLE input to centre tap
+   * - calibration short, CTLE input to centre tap (``short_switch_ohm``)
      - 246 ohm
      - 334 ohm
      - 369 ohm
      - 173 ohm
-   * - residual with cal_short high, static logic 0 / PRBS7 mean
+   * - residual with cal_short high, static logic 0 / PRBS7 mean, magnitude
+       (``idle_static_mv`` / ``idle_prbs_mean_mv``)
      - 3.7e-5 / 2.4e-7 mV
      - 3.7e-5 / 2.2e-7 mV
      - 1.2e-2 / 7.8e-5 mV
      - 7.7e-7 / 2.7e-8 mV
-   * - residual rms with cal_short high, PRBS7
+   * - residual rms with cal_short high, PRBS7 (``idle_residual_rms_mv``)
      - 7.6e-5 mV
      - 8.5e-5 mV
      - 2.6e-2 mV
      - 1.5e-6 mV
-   * - slicer input rms, PRBS7, cal_short high against low
+   * - slicer input rms, PRBS7, cal_short high against low (``cal_leak_ratio``)
      - 3.6e-7
      - 3.5e-7
      - 1.1e-4
      - 8.5e-9
+   * - bench CPU
+     - 10.7 s
+     - 16.3 s
+     - 14.7 s
+     - 15.7 s
 
 At 0.665 V each input device must keep a VDS of at least 150 mV and each tail device at least
 100 mV, and each load may drop at most 150 mV. The table gives the worse device of each pair and tail,
@@ -339,9 +374,34 @@ the rms with cal_short low for the same drive (``cal_leak_ratio``) are printed b
 worst case is ss 105 C, where the open switches' leakage leaves 0.012 mV for a static 0. The
 open switches couple almost nothing across in the schematic, and what reaches their shared gate
 lines cancels between the two sides, so the leak figure is a lower bound until layout coupling
-is known. With the series gates replaced by wires the same bench reads 135 mV at tt, and the
-old short across the pads read 55 mV there. The switch resistances are 1/gds of each pair at
-its operating point, the worse side.
+is known. The switch resistances are 1/gds of each pair at its operating point, the worse side.
+The PRBS7 drive is a PWL source that the deck builds in its control language, and
+``tests/test_frontend_deck.py`` checks its bits against ``moori.prbs``.
+
+The row does catch a missing isolation. In a copy of rx_term with the series gates replaced by
+wires, the bench read 135 mV static and 203 mV rms at tt (a leak ratio of 0.97). The former
+rx_term, with its short across the pads, read 54.8 mV static and 116 mV rms there (0.55).
+
+The switches cost the lane little. Against the sign-off run of commit 2976598, lane runs with
+the new rx_term (``signoff sim signoff/moori.toml lane --corner NAME``, 0 errors in 160 bits
+each) lost 0.1 to 0.6 % of eye height.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane eye height (schematic), before / with the switches
+     - tt
+     - ss 0 C
+     - ss 105 C
+     - ff 0 C
+   * - conditional eye height
+     - 245.4 / 244.7 mVppd
+     - 310.5 / 309.0 mVppd
+     - 253.2 / 251.7 mVppd
+     - 184.8 / 184.6 mVppd
+
+The eye width at ss 0 C went from 0.8986 to 0.8955 UI. At tt the front end's peak gain went from
+4.54 to 4.51 and its noise from 2.11 to 2.27 mV rms.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -496,15 +556,18 @@ offsets pe +7.1, me -24.4, po -7.1 and mo +16.9 mV at every corner.
 Offset trim
 -----------
 
-Each slicer's offset is trimmed by rx_logic's calibration with cal_short high, which cuts the
-CTLE off the pads, so the transmitter need not idle. It takes one slicer at a time, with the other phase parked at a full-scale
+Each slicer's offset is trimmed by rx_logic's calibration with cal_short high, which opens the
+series switches and ties the CTLE inputs to the centre tap, so the far end may keep sending
+throughout. It takes one slicer at a time, with the other phase parked at a full-scale
 code so that the select stays put, and runs a successive approximation from bit 6 down. Each
 step waits five words for the DAC and counts the ones among 128 decisions, and a check step
 follows. The trim stays in the slicer's code when the h1 search adds to it. The offset bench, ``benches/offset.py`` (a command bench, schematic), runs
 the same steps on transistors for 32 seeded draws of 15 mV sigma on each slicer input device
 (``moori.mismatch.draw(seed)``, seeds 1 to 32, all four slicers). One deck per draw holds the
 front end, the clock buffer, the four slicers with their DACs and both select latches, and the
-transmitter sends static logic 0 into the pads throughout. All four slicers step together
+transmitter sends static logic 0 into the pads throughout. We chose static 0 because it left
+the larger mean at the slicer inputs in the front-end bench at both slow corners, and PRBS7 gave
+the same trims on the two draws we tried. All four slicers step together
 there, and the bench reads the slicer outputs rather than the word. The control script stops
 after each step, reads every slicer's decision in the step's third clock period (a transient
 has no noise, so one decision stands for 128), sets or clears the bit as rx_train does and
@@ -547,8 +610,40 @@ than a code from the transistors'. The bench waits two clock periods after each 
 and the DAC's bias lines are likely still settling after a coarse-bit change, while rx_train
 waits five words, so the chip's own calibration is not expected to show it. It stands open in
 ``signoff/pending``. The figures are from ``make wire-study`` at 0.15 fF (offset bench,
-schematic). On the SS models the bench steps at up to 8 ps, which gave the same trims as 1 ps,
-and elsewhere at 1 ps.
+schematic), made before the isolating switches. On the SS models the bench steps at up to 8 ps,
+which gave the same trims as 1 ps, and elsewhere at 1 ps.
+
+With the switches in and the transmitter sending, the offset bench
+(``signoff sim signoff/moori.toml offset --corner NAME``, schematic) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (32 draws, 128 slicers)
+     - ss 0 C
+     - ss 105 C
+   * - worst offset before trim
+     - 73.58 mV
+     - 73.58 mV
+   * - worst residual after trim
+     - 4.087 mV
+     - 4.169 mV
+   * - draws where the logic's trim is more than one code from the transistors'
+     - 0
+     - 0
+   * - slicers whose calibration failed
+     - 0
+     - 0
+   * - CPU, this bench / the former bench, same loaded machine
+     - 1089 / 1178 s
+     - 829 / 1028 s
+
+The former bench cost 1164 and 1000 CPU s at ss 0 C and ss 105 C in the clean-clone sign-off run
+of commit d3a1b71. Both are over the offset bench's share of 500 CPU s a corner, which is not met.
+The calibration transients alone take 14 to 16 CPU s a draw, or 450 to 500 s for the 32 draws.
+Four attempts fell short: sources in place of the front end saved 3 %, one settling period
+instead of two moved the trims, a clock without breakpoints gave wrong decisions at the 8 ps
+step, and the solver options we tried changed nothing.
 
 Clocking and demux
 ------------------
@@ -559,15 +654,29 @@ rising edge, so the even stream leaves on ck's falling edge and the odd stream o
 edge, whatever the slicer and select-latch delays. The divider gives ck4e on ck's rising edge,
 and ck4o and ck2 half an 8 GHz period later through latches that are open while ck is low. Every
 demux stage therefore samples half a bit or more after its data leaves, and the timing tracks
-over corners with no delay line. The word changes on the rising edge of ck2, and the logic
-captures it on the falling edge.
+over corners with no delay line. The word changes on the rising edge of ck2.
+
+The logic does not take ck2 itself. The divider passes ck2 through a master-slave flop on ck and
+inverts it (22 devices), and this ck2_logic goes to ``rx_logic``'s ck2 port, which captures on
+the falling edge. That edge comes one ck period, or 2 UI, after the demux launches a word (2.00 UI
+at tt and 2.03 UI at ss 105 C in the timing bench). On ck2's own falling edge the capture would
+come 4 UI after the launch, and the latency would grow by 2 UI. For example the ss 105 C lane with
+a 55 % clock duty cycle captures 14.08 UI after the pad crossing, and it would have come to about
+16.1 UI, past the specification's 16 UI.
+
+Note that ck2_logic must not drive a load of its own. The slave latch's keeper reads ck2_logic
+at the port, as the ck2 latch's keeper reads ck2, so a heavy load there holds the old level for
+a while once ck rises. With ideal clocks at tt, 10 fF on the port moved the capture to 2.3 UI
+after the launch, and at 40 fF ck2_logic lost edges. The logic's clock port must therefore be one
+small buffer placed next to the slice, which then drives the logic's clock tree.
 
 The margins come from the timing testbench, ``benches/timing.py`` (a command bench), on the
 schematic, one run of ``signoff sim signoff/moori.toml timing --corner NAME`` a column. One run
 of rx_slice's back end from PRBS7 at the slicer inputs gives each stage's data arrivals, then
 each latch is clocked by one recorded period of the real clocks while a bisection moves one data
 edge, for both polarities, until the captured bit changes. The last stage is judged against
-ck2's falling edge with an ideal capture.
+ck2_logic's falling edge from the same run, with an ideal capture, so the logic's own setup and
+hold are left to its flow.
 
 .. list-table::
    :header-rows: 1
@@ -592,11 +701,11 @@ ck2's falling edge with an ideal capture.
      - 65.5 / 102.4 ps
      - 57.5 / 104.5 ps
      - 92.1 / 88.4 ps
-   * - d to ck2's falling edge
-     - 230.7 / 264.6 ps
-     - 224.6 / 268.5 ps
-     - 222.3 / 269.0 ps
-     - 235.6 / 261.6 ps
+   * - d to ck2_logic's falling edge, into the logic
+     - 103.8 / 392.1 ps
+     - 98.2 / 395.6 ps
+     - 95.7 / 396.4 ps
+     - 108.6 / 389.1 ps
    * - smallest (``margin_ps``)
      - 40.1 ps
      - 32.3 ps
@@ -640,8 +749,9 @@ bench, schematic). The select latch's NMOS followers stop a threshold below vdd,
 output is slow, but it only has to beat the other phase's decision, which comes 34.6 ps or more
 after that phase's clock.
 
-The lane measures the delay from ck2's rising edge to each data bit on its own waveforms. The
-logic's flow will constrain d with these.
+The lane measures the delay from the rise of ck2_logic, the clock at the logic's ck2 port, to
+each data bit on its own waveforms. The logic's SDC takes the input delays on d from these
+(see Logic layout). The lane also gives the clock insertion delay of each phase.
 
 .. list-table::
    :header-rows: 1
@@ -672,8 +782,15 @@ delay. It gives the conditional eye by superposition over PRBS7 and by peak dist
 and the residual ISI that the unrolled tap leaves, the best sampling phase, and an error-rate
 estimate, 0.5 erfc(m / (sqrt 2 sigma)), with sigma from 1 mV rms noise and 1 ps rms jitter
 times the signal's slope at the sampling instant. The estimate is not a measurement, and the
-front end's measured noise (1.9 to 2.3 mV rms) is about twice what it assumes. The same model
+front end's measured noise (2.0 to 2.5 mV rms) is about twice what it assumes. The same model
 is the analog side of the logic bench, turning each slicer's code into decisions UI by UI.
+
+As the analog side, the model lets the transmitter send through calibration. While cal_short
+is high the slicers see ``cal_leak`` times the signal, plus the noise. ``CAL_LEAK`` in
+``moori.model`` is 1.1e-4, the largest ``cal_leak_ratio`` of the front-end bench (ss 105 C,
+schematic), and each parameter set can carry its own. The analog side can also stop the
+transmitter's transitions from a given word on, at zero differential or as a static 0, and can
+swap P and N on the board.
 
 .. list-table::
    :header-rows: 1
@@ -706,13 +823,17 @@ is the analog side of the logic bench, turning each slicer's code into decisions
 
 The residual ISI is over its 20 mV budget at both slow corners, which the eye easily absorbs.
 The figures are printed by the model bench (``signoff sim signoff/moori.toml model --corner
-NAME``) and by the lane bench, which runs the same block runs and model first.
+NAME``) and by the lane bench, which runs the same block runs and model first. Sign-off runs the
+model bench only at tt, for its own ``model_training`` row. That row gives the fault with the
+DAC's output ports swapped (``tests/faults/dac_ports_swapped.patch``) a short bench of 243 CPU s,
+which reads 4 training failures under the fault.
 
 Tolerances and margins
 ----------------------
 
 The lane was run off its nominal conditions at ss 105 C and ff 0 C (``make tolerances``,
-schematic, 160 bits each). rx_term has no DC path for the common mode, so the CTLE's bias
+schematic, 160 bits each). These runs, and the margin scan below, were made on the lane before
+this round's changes, with the former rx_term, 208 UI and no per-phase eye. rx_term has no DC path for the common mode, so the CTLE's bias
 follows the transmitter, and its common mode reaches the block runs and the training as well
 as the lane. The ripple and the duty cycle apply to the transistor lane after training at the
 nominal conditions.
@@ -743,6 +864,14 @@ At nominal conditions the wire-load study's lanes give 253.2 and 184.8 mVppd. Th
 most one code with the common mode and not at all with the ripple or the duty cycle, and the
 duty cycle moved the latency by 0.1 UI either way because the odd phase samples on ck's
 falling edge.
+
+The current lane keeps that latency shift. At ss 105 C a 45 % duty cycle gave 13.89 UI to the
+capture edge (11.86 UI to the launch) and a 55 % duty cycle 14.08 UI (12.06 UI), against
+13.98 UI (11.96 UI) at 50 % (``benches/study.py lane --corner ss`` with ``--duty 0.45`` and
+``--duty 0.55``, schematic, no errors). Because each phase is now sampled on its own clock, the duty cycle also shows in the
+odd eye. In a lane run at tt with a 45 % duty cycle the odd sampling instants moved 6.22 ps early
+and the odd eye width fell from 0.957 to 0.864 UI, while the even eye width stayed at 0.957 UI,
+with no errors.
 
 ``make margin-scan`` plots the model's voltage and timing bathtubs at the trained codes at tt
 and ss 105 C (error-rate estimate with 1 mV rms noise and 1 ps rms jitter), and overlays the
