@@ -891,15 +891,31 @@ the lane still samples right 30 ps early.
 Logic
 -----
 
-``rx_logic`` captures the demux word on the falling edge of ck2, half a period from the demux's
-launch, and packs four words into 32 bits on a 500 MHz clock (ck_word) divided from ck2. After a
-start it trims each slicer's offset by successive approximation with cal_short high, parking
-the other phase at a full-scale code so that its select is constant. It then sweeps +c and -c
-with the unrolled tap live, scored by a self-synchronising PRBS check that also fails a word
-with no transition, locks a free-running PRBS reference at the centre of the clean run, and
+``rx_logic`` captures the demux word on the falling edge of its ck2 port, which the slice drives
+with ck2_logic, 2 UI after the demux's launch. It packs four words into 32 bits on a 500 MHz
+clock (ck_word) divided from ck2. After a start it trims each slicer's offset by successive
+approximation with cal_short high, parking the other phase at a full-scale code so that its
+select is constant. It then waits for the far end to send (see below). The h1 search sweeps +c
+and -c with the unrolled tap live, scored by a self-synchronising PRBS check that also fails a
+word with no transition, locks a free-running PRBS reference at the centre of the clean run, and
 sweeps one code on all four slicers, scoring each slicer only on bits whose previous reference
 bit selects it. Each DAC code is the saturating sum of its trim and h1 code. With the default
-counts a bring-up takes about 4,000 words (8 us).
+counts and a far end that sends from the start, a bring-up takes about 4,000 words (8 us). A word
+here is a ck_word period of 32 bits.
+
+The far end need not be sending while the slicers calibrate, and it may start late. So after
+calibration, and after a start that skips calibration, the sequencer waits for 16 consecutive
+words with transitions before it starts the h1 search. During the wait every slicer sits
+8 codes (about 21 mV) above its trim, so noise on an idle line makes no transitions. If no such
+run comes within 1024 words of the wait's start, the sequencer stops with wait_timeout set. The
+search has not run then, so h1_fail stays clear. Without the wait, a line that goes quiet after
+calibration sends the search through a flat input, and the former RTL ended that case with
+h1_fail on all four slicers.
+
+The polarity bit (CONTROL[6]) inverts the received data in the checker, ahead of both PRBS
+checks, for a board that swaps P and N. The ones counts of calibration and the error classes of
+each slicer stay on the bits as the slicers decided them, because the select latches act on
+those.
 
 The ports are listed below. ck_word is ck2 divided by four in a register of its own, clocked on
 ck2's falling edge, and it leaves through a gate that holds it low in reset. The flow declares it
@@ -919,7 +935,7 @@ or an OR of four flags (cal_fail, h1_fail).
      - in
      - 1
      - clock
-     - 2 GHz word clock from the demux
+     - 2 GHz word clock, ck2_logic from the slice through one small buffer
    * - rst_n
      - in
      - 1
@@ -971,11 +987,23 @@ or an OR of four flags (cal_fail, h1_fail).
      - 1
      - ck_word
      - bring-up finished, whether or not it succeeded
+   * - calibrated
+     - out
+     - 1
+     - ck_word
+     - calibration finished and the trims are its result, cleared by a start that calibrates
+       and by a TRIM write
    * - cal_fail
      - out
      - 1
      - ck_word
      - a slicer's trim ended at a rail with its ones count still one-sided
+   * - wait_timeout
+     - out
+     - 1
+     - ck_word
+     - no run of 16 words with transitions within 1024 words of the wait's start, so the h1
+       search did not run
    * - h1_fail
      - out
      - 1
@@ -1014,8 +1042,8 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      -
      -
      - [2]
-     - skip calibration, so that a start goes straight to the coarse step with the trims as
-       they are
+     - skip calibration, so that a start goes straight to the wait for transitions with the
+       trims as they are
    * -
      -
      -
@@ -1031,6 +1059,11 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      -
      - [5]
      - force cal_short high
+   * -
+     -
+     -
+     - [6]
+     - polarity, inverts the received data ahead of both PRBS checks
    * - 1
      - STATUS
      - ro
@@ -1064,8 +1097,14 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
    * -
      -
      -
-     - [10:8]
-     - state: 0 idle, 1 calibrate, 2 coarse, 3 coarse pick, 4 lock, 5 fine, 6 fine pick, 7 done
+     - [7]
+     - calibrated (as the pin)
+   * -
+     -
+     -
+     - [11:8]
+     - state: 0 idle, 1 calibrate, 2 wait, 3 coarse, 4 coarse pick, 5 lock, 6 fine, 7 fine pick,
+       8 done
    * -
      -
      -
@@ -1076,6 +1115,11 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      -
      - [19:16]
      - h1_fail of pe, me, po and mo, pe at bit 16
+   * -
+     -
+     -
+     - [20]
+     - wait time-out (as the wait_timeout pin)
    * - 2
      - TRIM
      - rw
@@ -1143,31 +1187,79 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      - read as 0
 
 A write to CONTROL sets every control bit at once, so a start must be written with the PRBS,
-skip and override bits that it needs. Start and clear act a word late, so that those bits are
+skip, override and polarity bits that it needs. Start and clear act a word late, so that those bits are
 already in place. TRIM and H1 can be written in any state, and a running calibration or search
 overwrites them. Each slicer's code is the saturating sum of its trim and h1 code. The counters
 (addresses 8 to 13) run only once a bring-up is done and its final codes have reached the words.
 They are cleared when it finishes and by CONTROL[4], and stop just short of full scale.
 
-The four measuring states (calibrate, coarse, lock and fine) each have a time-out of twice their
-nominal length, except lock, which times out after 512 words. The counts are parameters: 128
-decisions a calibration step, 8 words a coarse code, 16 lock words, 12 words a fine code with at
-least 48 conditioned bits, and runs of at least 17 codes.
+The calibrate, coarse and fine states each have a time-out of twice their nominal length, which
+sets STATUS[5]. Lock times out after 512 words and the wait after 1024, each with its own flag.
+The counts are parameters: 128 decisions a calibration step, 16 words with transitions and a
+code 8 above the trims for the wait, 8 words a coarse code, 16 lock words, 12 words a fine code
+with at least 48 conditioned bits, and runs of at least 17 codes.
 
-The logic bench (``benches/logic.py``, Icarus with cocotb, the model as the analog side) runs
-training with the tt, ss and ff case files, h1 larger than half the eye (finding R1), a stuck
-coarse code (case S2), runs cut by the DAC's rail (finding R2), a calibration that can't
-succeed, no error-free h1 code, a lock time-out, PRBS31 with 48 injected errors counted exactly
-by phase and class, register access and a reset test that fails on any unknown output bit. All
-12 pass in ``signoff sim signoff/moori.toml logic``. A case with h1 larger than the cursor
-(h0 40, h1 70 mV) trains 23 codes off without a flag, because the coarse step locks onto the
-pattern one UI late. It stays in the bench as a listed miss. The channel's h1 is 7 to 13 mV.
+The logic bench (``benches/logic.py``, Icarus with cocotb, the model as the analog side) has
+18 cases, listed below. In every case the transmitter keeps sending through calibration, and the
+model leaks max(``CAL_LEAK``, 1e-2) of its signal past cal_short, which is 1e-2. That is far
+more than the front end's 1.1e-4 on purpose, so that a calibration which the signal disturbs
+shows up. In ``signoff sim signoff/moori.toml logic`` 17 cases pass and the listed miss
+(``tap_over_cursor``) fails as expected. The bench took 244.4 CPU s with two jobs
+(``benches/logic.py --jobs 2`` under ``/usr/bin/time``), against 168.9 s before the wait and its
+cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what it checks
+   * - ``train_tt``, ``train_ss``, ``train_ff``
+     - training on the tt, ss and ff case files
+   * - ``sending_through_cal``
+     - PRBS7 from reset through training (seed 2): codes on the model's centre, trims within
+       0.7 code
+   * - ``quiet_after_cal``
+     - zero differential from 8-bit word 1600, in the last slicer's calibration: wait_timeout
+       set, h1_fail clear, calibrated set
+   * - ``never_sends``
+     - static logic 0 from reset: the same flags as ``quiet_after_cal``
+   * - ``late_start``
+     - quiet until 8-bit word 5000, late in the wait: trains to within one code
+   * - ``polarity_swap``
+     - P and N swapped on the board and the polarity bit set: trains to within one code
+   * - ``large_h1``
+     - h1 larger than half the eye (finding R1)
+   * - ``stuck_coarse``
+     - a stuck coarse code (case S2)
+   * - ``rail_cut``
+     - runs cut by the DAC's rail (finding R2)
+   * - ``cal_fail``
+     - a calibration that can't succeed
+   * - ``no_h1_code``
+     - no error-free h1 code
+   * - ``lock_timeout``
+     - PRBS31 sent to the PRBS7 check, so the reference never locks
+   * - ``prbs31_injected``
+     - PRBS31 with 48 injected errors, counted exactly by phase and class
+   * - ``registers``
+     - register access
+   * - ``reset``
+     - fails on any unknown output bit
+   * - ``tap_over_cursor``
+     - listed miss: h0 40 mV and h1 70 mV
+
+With the polarity bit clear, a swapped board ends with h1_fail on all four slicers. In
+``tap_over_cursor`` the logic trains 23 codes off without a flag, because the coarse step locks
+onto the pattern one UI late. The case stays in the bench as a listed miss. The channel's h1 is
+7 to 13 mV.
 
 The figure below traces one bring-up in Icarus against the model at tt (the tt case file, seed
 1, PRBS7), from ``make training-trace`` (``benches/training_trace.py``). Calibration trims each
 slicer in turn while the other phase is parked at a rail, the coarse search sweeps +c and -c
 from the trims, and after the lock the fine search sweeps every slicer and leaves the codes at
-+1, +6, +7 and -10, the model's centre, 3968 words after the start.
++1, +6, +7 and -10, the model's centre, 3968 words after the start. The plot was made at
+commit 4e05235, before the wait for transitions, so it shows no wait between calibration and
+the coarse search.
 
 .. image:: training_trace.png
 
