@@ -126,8 +126,8 @@ bits, with an eye of 253.1 mVppd and 0.92 UI and a latency of 12.0 UI.
 The eyes below are drawn from the transistor lane's own slicer-input waveforms (schematic), each
 from one run of the lane bench. The tt plot is from ``make lane`` at commit ab68519. The ss 105 C
 plot is from ``make lane CORNER=ss`` at commit 2976598. Both come from the lane as it was before
-the isolating switches, ck2_logic and the per-phase eye, on a run of 208 UI. The switches cost the eye under 1 % (see Front end), so the plots still show
-its shape.
+the isolating switches, ck2_logic and the per-phase eye, on a run of 208 UI. The switches cost
+the eye under 1 % (see Front end), so the plots still show its shape.
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +138,44 @@ its shape.
           :width: 100%
      - .. image:: lane_eye_ss.png
           :width: 100%
+
+A lane run at tt (``signoff sim signoff/moori.toml lane --corner tt``, on a loaded machine)
+costs 578.3 CPU s, against 758.7 s before the DAC block runs were cut and the lane shortened to
+184 UI. The DAC block runs now start each slicer's bisection at a guessed threshold (code 0 at
+the draw's dvt_n - dvt_p, the outer codes 2.6 mV a code away) and take one deck a code. The
+transistor lane is still most of the cost, and the lane stays above its goal of 300 CPU s a
+corner, which stands open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of the lane bench at tt
+     - before (CPU s)
+     - now (CPU s)
+   * - pulse response run
+     - 17.8
+     - 17.1
+   * - clock run
+     - 11.2
+     - 10.2
+   * - DAC block runs
+     - 207.9 (36 decks)
+     - 63.0 (12 decks)
+   * - model
+     - 0.2
+     - 0.1
+   * - training in Icarus
+     - 16.9
+     - 11.5
+   * - transistor lane
+     - 525.4 (208 UI)
+     - 490.9 (184 UI)
+   * - reading the waveforms
+     - 0.3
+     - 0.2
+
+The parts were timed on the same loaded machine and do not add up exactly to the whole
+bench's figures. The threshold check on transistors (25 to 37 CPU s) is not among them.
 
 Operating conditions
 --------------------
@@ -833,9 +871,9 @@ Tolerances and margins
 
 The lane was run off its nominal conditions at ss 105 C and ff 0 C (``make tolerances``,
 schematic, 160 bits each). These runs, and the margin scan below, were made on the lane before
-this round's changes, with the former rx_term, 208 UI and no per-phase eye. rx_term has no DC path for the common mode, so the CTLE's bias
-follows the transmitter, and its common mode reaches the block runs and the training as well
-as the lane. The ripple and the duty cycle apply to the transistor lane after training at the
+the isolating switches, ck2_logic and the per-phase eye, with the former rx_term and 208 UI.
+rx_term has no DC path for the common mode, so the CTLE's bias follows the transmitter, and its
+common mode reaches the block runs and the training as well as the lane. The ripple and the duty cycle apply to the transistor lane after training at the
 nominal conditions.
 
 .. list-table::
@@ -1292,14 +1330,15 @@ The SDC (``flow/rx_logic.sdc``, in ps and fF) holds these constraints:
      - reason
    * - ck2
      - 500 ps clock at the ck2 port
-     - the demux's 2 GHz word clock
+     - the slice's ck2_logic, 2 GHz
    * - ck_word
      - generated from ck2, edges 2, 6 and 10 (2000 ps), on the gate behind its register
      - the gearbox divides ck2 by four on falling edges
    * - d
-     - input delay 12.5 ps (min) and 31.5 ps (max) from ck2's rising edge at the port
-     - the transistor lane's ck2-to-d delays at ff and at ss 105 C (review S1); the tree's
-       latency to the falling-edge capture flops is added by the propagated clock
+     - input delay 140.3 ps (min) and 158.2 ps (max) from ck2's rising edge at the port
+     - the transistor lane's delays from ck2_logic's rise to d at ff and at ss 105 C (review
+       S1). The propagated clock adds the tree's latency to the falling-edge capture flops,
+       which leaves about 90 ps for setup and 390 ps for hold.
    * - packed_word to rx_word
      - setup multicycle 2 and hold multicycle 2, both from the launch clock
      - the gearbox loads the packed word two ck2 periods before ck_word takes it, and the
