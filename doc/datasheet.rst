@@ -54,8 +54,8 @@ slicers.
 
 ``latency_ui`` runs from the pad crossing of a byte's first bit to the falling edge of ck2_logic
 at which ``rx_logic`` captures it. ``launch_latency_ui``, to the ck2 edge at which the demux
-launches the word, is printed beside it and is 2 UI shorter. Our ``latency_margin`` row allows at
-most 15 UI at every corner, 1 UI inside the specification's limit.
+launches the word, is printed beside it and is about 2 UI shorter. Our ``latency_margin`` row
+allows at most 15 UI at every corner, 1 UI inside the specification's limit.
 
 After training, the lane checks the model's thresholds on transistors. Each slicer's threshold
 is bisected at its trained code with the seed-1 draw at the front end's common mode, to 0.8 mV,
@@ -272,10 +272,12 @@ cal_short is low. While cal_short is high these gates open and a smaller gate on
 (16 nmos and 32 pmos slvt fins) ties that stage 1 input to the centre tap. The CTLE then keeps
 the transmitter's common mode and sees no differential whatever the far end sends, and its
 inputs never float. The line stays terminated throughout. The series gates are not smaller
-because 48 and 96 fins raised the noise at the slicer input from 2.27 to 2.41 mV rms at tt. Stage 1 is a source-degenerated slvt pair with a zero near 2 GHz and gives most of the boost. Stage 2 adds
-gain, a zero near 10 GHz and a shelf between 300 and 500 MHz for the channel's long tail. Both
-tails are mirrored by bias_gen from the 20 uA reference (vbn1, vbn2), so the stage currents do
-not follow the load resistors.
+because 48 and 96 fins raised the noise at the slicer input from 2.27 to 2.41 mV rms at tt.
+
+Stage 1 is a source-degenerated slvt pair with a zero near 2 GHz and gives most of the boost.
+Stage 2 adds gain, a zero near 10 GHz and a shelf between 300 and 500 MHz for the channel's long
+tail. Both tails are mirrored by bias_gen from the 20 uA reference (vbn1, vbn2), so the stage
+currents do not follow the load resistors.
 
 The figures come from the front-end testbench, ``benches/frontend.sp``, on the schematic. Each
 column is one run of ``signoff sim signoff/moori.toml frontend --corner NAME`` at that corner.
@@ -394,10 +396,10 @@ costs 11 to 16 CPU s.
      - 15.7 s
 
 At 0.665 V each input device must keep a VDS of at least 150 mV and each tail device at least
-100 mV, and each load may drop at most 150 mV. The table gives the worse device of each pair and tail,
-and VDSAT is the model's own vdssat operating-point value. Every corner above meets the rules.
-The tightest are stage 1's load drop of 147 mV and stage 2's tail, 99 mV above its VDSAT, both
-at ss 105 C.
+100 mV, and each load may drop at most 150 mV. The table gives the worse device of each pair and
+tail, and VDSAT is the model's own vdssat operating-point value. Every corner above meets the
+rules. The tightest are stage 1's load drop of 147 mV and stage 2's tail, 99 mV above its VDSAT,
+both at ss 105 C.
 
 The noise comes from ``.noise`` and includes the transmitter's 50 ohm resistors and the series
 switches, which raise it by 0.11 to 0.22 mV rms. It is about twice the 1 mV rms that the model
@@ -596,23 +598,23 @@ Offset trim
 
 Each slicer's offset is trimmed by rx_logic's calibration with cal_short high, which opens the
 series switches and ties the CTLE inputs to the centre tap, so the far end may keep sending
-throughout. It takes one slicer at a time, with the other phase parked at a full-scale
-code so that the select stays put, and runs a successive approximation from bit 6 down. Each
-step waits five words for the DAC and counts the ones among 128 decisions, and a check step
-follows. The trim stays in the slicer's code when the h1 search adds to it. The offset bench, ``benches/offset.py`` (a command bench, schematic), runs
-the same steps on transistors for 32 seeded draws of 15 mV sigma on each slicer input device
-(``moori.mismatch.draw(seed)``, seeds 1 to 32, all four slicers). One deck per draw holds the
-front end, the clock buffer, the four slicers with their DACs and both select latches, and the
-transmitter sends static logic 0 into the pads throughout. We chose static 0 because it left
-the larger mean at the slicer inputs in the front-end bench at both slow corners, and PRBS7 gave
-the same trims on the two draws we tried. All four slicers step together
-there, and the bench reads the slicer outputs rather than the word. The control script stops
-after each step, reads every slicer's decision in the step's third clock period (a transient
-has no noise, so one decision stands for 128), sets or clears the bit as rx_train does and
-resumes. The check step only decides cal_fail at a rail, so the bench runs it only when a
-slicer sits at one. The offset before and after trim is
-then bisected at codes 0 and the trim in the slicer bench's harness, and rx_logic calibrates the
-model set up with each draw's measured offsets and DAC step in Icarus.
+throughout. It takes one slicer at a time, with the other phase parked at a full-scale code so
+that the select stays put, and runs a successive approximation from bit 6 down. Each step waits
+five words for the DAC and counts the ones among 128 decisions, and a check step follows. The
+trim stays in the slicer's code when the h1 search adds to it. The offset bench,
+``benches/offset.py`` (a command bench, schematic), runs the same steps on transistors for 32
+seeded draws of 15 mV sigma on each slicer input device (``moori.mismatch.draw(seed)``, seeds 1
+to 32, all four slicers). One deck per draw holds the front end, the clock buffer, the four
+slicers with their DACs and both select latches, and the transmitter sends static logic 0 into
+the pads throughout. We chose static 0 because it left the larger mean at the slicer inputs in
+the front-end bench at both slow corners, and PRBS7 gave the same trims on the two draws we
+tried. All four slicers step together there, and the bench reads the slicer outputs rather than
+the word. The control script stops after each step, reads every slicer's decision in the step's
+third clock period (a transient has no noise, so one decision stands for 128), sets or clears
+the bit as rx_train does and resumes. The check step only decides cal_fail at a rail, so the
+bench runs it only when a slicer sits at one. The offset before and after trim is then bisected
+at codes 0 and the trim in the slicer bench's harness, and rx_logic calibrates the model set up
+with each draw's measured offsets and DAC step in Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -873,8 +875,8 @@ The lane was run off its nominal conditions at ss 105 C and ff 0 C (``make toler
 schematic, 160 bits each). These runs, and the margin scan below, were made on the lane before
 the isolating switches, ck2_logic and the per-phase eye, with the former rx_term and 208 UI.
 rx_term has no DC path for the common mode, so the CTLE's bias follows the transmitter, and its
-common mode reaches the block runs and the training as well as the lane. The ripple and the duty cycle apply to the transistor lane after training at the
-nominal conditions.
+common mode reaches the block runs and the training as well as the lane. The ripple and the duty
+cycle apply to the transistor lane after training at the nominal conditions.
 
 .. list-table::
    :header-rows: 1
@@ -898,18 +900,18 @@ nominal conditions.
      - 0 / 160, 253.3 mVppd, 0.92 UI
      - 0 / 160, 184.8 mVppd, 0.96 UI
 
-At nominal conditions the wire-load study's lanes give 253.2 and 184.8 mVppd. The trained codes moved by at
-most one code with the common mode and not at all with the ripple or the duty cycle, and the
-duty cycle moved the latency by 0.1 UI either way because the odd phase samples on ck's
+At nominal conditions the wire-load study's lanes give 253.2 and 184.8 mVppd. The trained codes
+moved by at most one code with the common mode and not at all with the ripple or the duty cycle,
+and the duty cycle moved the latency by 0.1 UI either way because the odd phase samples on ck's
 falling edge.
 
 The current lane keeps that latency shift. At ss 105 C a 45 % duty cycle gave 13.89 UI to the
-capture edge (11.86 UI to the launch) and a 55 % duty cycle 14.08 UI (12.06 UI), against
-13.98 UI (11.96 UI) at 50 % (``benches/study.py lane --corner ss`` with ``--duty 0.45`` and
-``--duty 0.55``, schematic, no errors). Because each phase is now sampled on its own clock, the duty cycle also shows in the
-odd eye. In a lane run at tt with a 45 % duty cycle the odd sampling instants moved 6.22 ps early
-and the odd eye width fell from 0.957 to 0.864 UI, while the even eye width stayed at 0.957 UI,
-with no errors.
+capture edge (11.86 UI to the launch) and a 55 % duty cycle 14.08 UI (12.06 UI), against 13.98
+UI (11.96 UI) at 50 % (``benches/study.py lane --corner ss`` with ``--duty 0.45`` and ``--duty
+0.55``, schematic, no errors). Because each phase is now sampled on its own clock, the duty
+cycle also shows in the odd eye. In a lane run at tt with a 45 % duty cycle the odd sampling
+instants moved 6.22 ps early and the odd eye width fell from 0.957 to 0.864 UI, while the even
+eye width stayed at 0.957 UI, with no errors.
 
 ``make margin-scan`` plots the model's voltage and timing bathtubs at the trained codes at tt
 and ss 105 C (error-rate estimate with 1 mV rms noise and 1 ps rms jitter), and overlays the
@@ -1225,11 +1227,12 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      - read as 0
 
 A write to CONTROL sets every control bit at once, so a start must be written with the PRBS,
-skip, override and polarity bits that it needs. Start and clear act a word late, so that those bits are
-already in place. TRIM and H1 can be written in any state, and a running calibration or search
-overwrites them. Each slicer's code is the saturating sum of its trim and h1 code. The counters
-(addresses 8 to 13) run only once a bring-up is done and its final codes have reached the words.
-They are cleared when it finishes and by CONTROL[4], and stop just short of full scale.
+skip, override and polarity bits that it needs. Start and clear act a word late, so that those
+bits are already in place. TRIM and H1 can be written in any state, and a running calibration or
+search overwrites them. Each slicer's code is the saturating sum of its trim and h1 code. The
+counters (addresses 8 to 13) run only once a bring-up is done and its final codes have reached
+the words. They are cleared when it finishes and by CONTROL[4], and stop just short of full
+scale.
 
 The calibrate, coarse and fine states each have a time-out of twice their nominal length, which
 sets STATUS[5]. Lock times out after 512 words and the wait after 1024, each with its own flag.
