@@ -679,9 +679,9 @@ With the switches in and the transmitter sending, the offset bench
      - 829 / 1028 s
 
 The former bench cost 1164 and 1000 CPU s at ss 0 C and ss 105 C in the clean-clone sign-off run
-of commit d3a1b71. Both are over the offset bench's share of 500 CPU s a corner, which is not met.
-The calibration transients alone take 14 to 16 CPU s a draw, or 450 to 500 s for the 32 draws.
-Four attempts fell short: sources in place of the front end saved 3 %, one settling period
+of commit d3a1b71. The bench is still well over its share of 500 CPU s a corner, and that aim is
+not met. The calibration transients alone take 14 to 16 CPU s a draw, or 450 to 500 s for the
+32 draws. Four attempts fell short: sources in place of the front end saved 3 %, one settling period
 instead of two moved the trims, a clock without breakpoints gave wrong decisions at the 8 ps
 step, and the solver options we tried changed nothing.
 
@@ -943,7 +943,7 @@ bit selects it. Each DAC code is the saturating sum of its trim and h1 code. Wit
 counts and a far end that sends from the start, a bring-up takes about 4,000 words (8 us). A word
 here is a ck_word period of 32 bits.
 
-The far end need not be sending while the slicers calibrate, and it may start late. So after
+The far end may send or stay quiet while the slicers calibrate, and it may start late. So after
 calibration, and after a start that skips calibration, the sequencer waits for 16 consecutive
 words with transitions before it starts the h1 search. During the wait every slicer sits
 8 codes (about 21 mV) above its trim, so noise on an idle line makes no transitions. If no such
