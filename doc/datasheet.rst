@@ -18,7 +18,7 @@ sign-off run that its row names. Stretch rows are printed and gate nothing. A ro
 stays in the table with its figure, and its reason stands in ``signoff/pending``. The six
 ``flow_`` rows are measured on the routed logic and are given under Logic layout.
 
-The lane compares 136 bits of PRBS7 at each corner, so the PRBS rows show that the trained lane
+The lane compares 136 to 144 bits of PRBS7 at each corner, so the PRBS rows show that the trained lane
 closes, not a low error rate. The error-rate estimate is the model's, with 1 mV rms noise and
 1 ps rms jitter.
 
@@ -40,7 +40,9 @@ delay of ck and ckb, and each slicer's offset and DAC step with the seed-1 misma
 them to the model and trains ``rx_logic`` on the model in Icarus. The transistor lane then
 carries 184 UI of PRBS7 through the transmitter, channel, pads and ``rx_slice`` with the trained
 codes and the same draw. It compares the bits of every word that leaves the demux more than
-16 UI after the data reaches the pads, which is 17 words or 136 bits at each corner.
+16 UI after the data reaches the pads. That is 17 or 18 words, depending on the corner's
+delays, and the clean-clone sign-off run of commit 7e6a73d compared 144 bits at each corner and
+136 bits with doubled wire.
 
 The eye is read on the lane's slicer input, conditioned on the previous bit, once for each phase.
 The lane records ck and ckb at the slicers and samples every bit at the rising edge of its own
@@ -64,14 +66,14 @@ difference from the model, and the signed difference of each slicer and its thre
 printed as well (``threshold_error_pe_mv``, ``threshold_pe_mv`` and so on). Our
 ``threshold_agreement`` row allows at most 3 mV at every corner. The model places each slicer's
 threshold on a straight line, with the block runs' offset at code 0 and their mean step over
-codes -32 to 31. On transistors codes 6 and 7 sit 1.9 to 2.6 mV off that line, so the slicers
-trained there come closest to the limit. The check costs 25 to 37 CPU s a corner
+codes -32 to 31. On transistors the trained codes sit up to 2.66 mV off that line (ss 0 C in
+the table below), so the row has about 0.3 mV to spare. The check costs 22 to 28 CPU s a corner
 (``threshold_cpu_s``).
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (lane bench in the sign-off run of commit 2976598)
+   * - figure (lane bench in the clean-clone sign-off run of commit 7e6a73d)
      - source
      - tt
      - ss 0 C
@@ -79,49 +81,73 @@ trained there come closest to the limit. The check costs 25 to 37 CPU s a corner
      - ff 0 C
    * - PRBS7 errors / bits compared
      - schematic
-     - 0 / 160
-     - 0 / 160
-     - 0 / 160
-     - 0 / 160
-   * - conditional eye height at the slicer input
+     - 0 / 144
+     - 0 / 144
+     - 0 / 144
+     - 0 / 144
+   * - conditional eye height at the slicer input, even / odd phase
      - schematic
-     - 245.4 mVppd
-     - 310.5 mVppd
-     - 253.2 mVppd
-     - 184.8 mVppd
-   * - eye width there, at the trained thresholds
+     - 246.6 / 244.6 mVppd
+     - 309.4 / 309.7 mVppd
+     - 251.8 / 251.9 mVppd
+     - 184.6 / 185.4 mVppd
+   * - eye width there at the trained thresholds, even / odd phase
      - schematic
-     - 0.95 UI
-     - 0.90 UI
-     - 0.92 UI
-     - 0.96 UI
-   * - latency, pad to the ck2 edge
+     - 0.960 / 0.958 UI
+     - 0.902 / 0.892 UI
+     - 0.917 / 0.920 UI
+     - 0.953 / 0.969 UI
+   * - latency, pad to the capture edge (ck2_logic falling) / to the launch edge (ck2 rising)
      - schematic
-     - 11.8 UI
-     - 11.9 UI
-     - 12.0 UI
-     - 11.7 UI
+     - 13.82 / 11.83 UI
+     - 13.95 / 11.94 UI
+     - 14.01 / 11.99 UI
+     - 13.71 / 11.73 UI
+   * - ckb skew against ck in the lane / ckb insertion delay, ckn pin to slicers
+     - schematic
+     - 0.02 / 15.0 ps
+     - 0.01 / 17.4 ps
+     - 0.01 / 18.5 ps
+     - 0.01 / 12.9 ps
+   * - largest threshold error, transistors against the model
+     - schematic against model
+     - 1.90 mV
+     - 2.66 mV
+     - 1.52 mV
+     - 1.90 mV
    * - energy, clock buffer included
      - schematic
-     - 0.096 pJ/bit
+     - 0.097 pJ/bit
      - 0.081 pJ/bit
-     - 0.085 pJ/bit
+     - 0.086 pJ/bit
      - 0.113 pJ/bit
    * - model eye height, and its error against the lane
      - model
-     - 243.1 mVppd, 0.9 %
-     - 299.1 mVppd, 3.6 %
-     - 247.7 mVppd, 2.2 %
-     - 183.4 mVppd, 0.8 %
+     - 242.4 mVppd, 0.9 %
+     - 297.5 mVppd, 3.9 %
+     - 246.1 mVppd, 2.3 %
+     - 183.3 mVppd, 0.7 %
    * - trained codes pe / me / po / mo
      - RTL on the model
-     - 1 / 6 / 7 / -9
-     - 1 / 7 / 6 / -8
-     - 2 / 4 / 8 / -11
-     - 2 / 4 / 8 / -11
+     - 2 / 6 / 7 / -10
+     - 0 / 7 / 7 / -8
+     - 3 / 4 / 8 / -12
+     - 3 / 6 / 8 / -11
+   * - lane bench CPU
+     -
+     - 640 s
+     - 626 s
+     - 619 s
+     - 652 s
 
-With every wire load doubled (ss 105 C, wire_ff 0.30, same run) the lane makes no error in 160
-bits, with an eye of 253.1 mVppd and 0.92 UI and a latency of 12.0 UI.
+The worse phase sets the eye rows: 244.6 mVppd and 0.958 UI at tt, 309.4 mVppd and 0.892 UI at
+ss 0 C, 251.8 mVppd and 0.917 UI at ss 105 C, and 184.6 mVppd and 0.953 UI at ff. The clocks
+of the two phases stay within 0.03 ps of each other in the lane, so the phases' eyes differ by
+little at nominal duty cycle.
+
+With every wire load doubled (ss 105 C, wire_ff 0.30, same run) the lane makes no error in
+136 bits, with an eye of 251.6 mVppd and 0.916 UI (worse phases), a latency of 14.13 UI to the
+capture edge and 12.05 UI to the launch, and a threshold error of 1.90 mV.
 
 The eyes below are drawn from the transistor lane's own slicer-input waveforms (schematic), each
 from one run of the lane bench. The tt plot is from ``make lane`` at commit ab68519. The ss 105 C
@@ -581,7 +607,7 @@ the deck. The resolve time is the slowest clock-to-output (50 % to 50 %) for an 
 The row limits are 45 ps at 20 mV (design target 40 ps), at most 3.0 mV per code and at least
 150 mV of reach. The DAC reach covers a 3 sigma offset (64 mV), h1 and the far edge of the
 error-free run with room to spare. The lane bench's supply energy at tt, every block and the
-clock buffer included, is 0.096 pJ/bit (1.54 mW at 16 Gb/s) against the 9.6 mW budget. The DACs'
+clock buffer included, is 0.097 pJ/bit (1.55 mW at 16 Gb/s) against the 9.6 mW budget. The DACs'
 own share of it was not measured apart.
 
 At the crossings of supply, temperature and the passives' spread (``make crossed``, outside
@@ -591,7 +617,9 @@ resistors +20 %, ff 0 C 0.735 V with resistors +20 %, ss 105 C 0.665 V with resi
 
 In this kit a positive delvtrand strengthens a device, so a slicer's input offset is
 dvt_n - dvt_p. For the seed-1 draw (``moori.mismatch.draw(1)``) the lane's block runs find the
-offsets pe +7.1, me -24.4, po -7.1 and mo +16.9 mV at every corner.
+offsets pe +6.8 to +7.5, me -24.9 to -24.1, po -7.3 to -6.5 and mo +16.4 to +17.2 mV over the
+corners, a spread within the 0.8 mV resolution of their bisection (clean-clone sign-off run of
+commit 7e6a73d).
 
 Offset trim
 -----------
@@ -796,21 +824,25 @@ each data bit on its own waveforms. The logic's SDC takes the input delays on d 
 .. list-table::
    :header-rows: 1
 
-   * - ck2 rising to d (lane bench)
+   * - lane bench, clean-clone sign-off run of commit 7e6a73d
      - tt
      - ss 0 C
      - ss 105 C
      - ff 0 C
-   * - min / max
-     - 16.4 / 21.2 ps
-     - 21.3 / 28.1 ps
-     - 22.8 / 31.5 ps
-     - 12.5 / 15.4 ps
-   * - clock insertion delay, bench pin to slicer clock (lane bench)
-     - 14.9 ps
-     - 17.2 ps
-     - 18.4 ps
-     - 12.9 ps
+   * - ck2_logic rising to d, min / max
+     - 144.5 / 148.5 ps
+     - 148.9 / 155.0 ps
+     - 150.3 / 158.1 ps
+     - 140.4 / 142.6 ps
+   * - clock insertion delay, ckp pin to ck / ckn pin to ckb at the slicers
+     - 15.0 / 15.0 ps
+     - 17.3 / 17.4 ps
+     - 18.5 / 18.5 ps
+     - 12.9 / 12.9 ps
+
+With every wire load doubled at ss 105 C, d comes 138.5 to 148.7 ps after the rise of
+ck2_logic. The early end lies 1.9 ps before the SDC's minimum, against about 390 ps of hold
+room at the capture edge.
 
 Model
 -----
@@ -835,31 +867,31 @@ swap P and N on the board.
 .. list-table::
    :header-rows: 1
 
-   * - figure (lane bench in the sign-off run of commit 2976598, model)
+   * - figure (lane bench in the clean-clone sign-off run of commit 7e6a73d, model)
      - tt
      - ss 0 C
      - ss 105 C
      - ff 0 C
    * - h0 / h1
-     - 130.4 / 10.4 mV
-     - 174.2 / 7.2 mV
-     - 142.1 / 13.0 mV
-     - 98.8 / 12.7 mV
+     - 130.4 / 10.6 mV
+     - 174.1 / 7.4 mV
+     - 141.9 / 13.3 mV
+     - 98.6 / 13.0 mV
    * - residual ISI
-     - 10.2 mV
-     - 28.5 mV
-     - 20.4 mV
-     - 8.6 mV
+     - 10.4 mV
+     - 29.2 mV
+     - 21.0 mV
+     - 8.5 mV
    * - conditional eye by superposition over PRBS7
-     - 243.1 mV
-     - 299.1 mV
-     - 247.7 mV
-     - 183.4 mV
+     - 242.4 mV
+     - 297.5 mV
+     - 246.1 mV
+     - 183.3 mV
    * - error-rate estimate at the trained codes, log10
-     - -569
-     - -412
-     - -409
-     - -600
+     - -565
+     - -397
+     - -401
+     - -542
 
 The residual ISI is over its 20 mV budget at both slow corners, which the eye easily absorbs.
 The figures are printed by the model bench (``signoff sim signoff/moori.toml model --corner
