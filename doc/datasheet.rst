@@ -739,7 +739,11 @@ after the launch, and at 40 fF ck2_logic lost edges. The logic's clock port must
 small buffer placed next to the slice, which then drives the logic's clock tree.
 
 The margins come from the timing testbench, ``benches/timing.py`` (a command bench), on the
-schematic, one run of ``signoff sim signoff/moori.toml timing --corner NAME`` a column. One run
+schematic. The ss and ff columns are from the clean-clone sign-off run of commit 7e6a73d, which
+runs the bench at ss 0 C, ss 105 C and ff only because tt never binds. At tt the last row and
+the smallest margin are from one run of ``signoff sim signoff/moori.toml timing --corner tt -j 1``
+with ck2_logic, and the other rows from an earlier run. At the other corners those rows moved by
+under 1 ps with ck2_logic. One run
 of rx_slice's back end from PRBS7 at the slicer inputs gives each stage's data arrivals, then
 each latch is clocked by one recorded period of the real clocks while a bisection moves one data
 edge, for both polarities, until the captured bit changes. The last stage is judged against
@@ -756,8 +760,8 @@ hold are left to its flow.
      - ff 0 C
    * - select latch to retimer
      - 71.4 / 48.7 ps
-     - 57.2 / 60.7 ps
-     - 50.3 / 64.4 ps
+     - 57.1 / 60.7 ps
+     - 50.2 / 64.4 ps
      - 82.8 / 37.3 ps
    * - retimer to first demux stage
      - 40.1 / 74.5 ps
@@ -766,9 +770,9 @@ hold are left to its flow.
      - 46.5 / 72.4 ps
    * - first to second demux stage
      - 79.7 / 94.5 ps
-     - 65.5 / 102.4 ps
-     - 57.5 / 104.5 ps
-     - 92.1 / 88.4 ps
+     - 65.8 / 102.3 ps
+     - 57.9 / 104.3 ps
+     - 91.7 / 87.6 ps
    * - d to ck2_logic's falling edge, into the logic
      - 103.8 / 392.1 ps
      - 98.2 / 395.6 ps
@@ -780,11 +784,13 @@ hold are left to its flow.
      - 26.9 ps
      - 37.3 ps
 
-The row asks at least 5 ps at every corner. At the four crossings named under Slicer and DAC
-the smallest margin is 29.2 ps (``make crossed``). With every wire load doubled the smallest
-margin is 11.7 ps at ss 105 C (``make wire-study``), and the window search that places each latch's
-sampling offset can move by 3 to 6 ps when the recorded clocks move by 0.2 ps, which stands
-open in ``signoff/pending``.
+The row asks at least 5 ps at every corner. Setup into the logic is about 96 to 109 ps here,
+which the SDC's d delays turn into the logic's own budget (see Logic layout). At the four
+crossings named under Slicer and DAC the smallest margin is 29.2 ps (``make crossed``). With
+every wire load doubled the smallest margin is 11.7 ps at ss 105 C (``make wire-study``), and
+the window search that places each latch's sampling offset can move by 3 to 6 ps when the
+recorded clocks move by 0.2 ps, which stands open in ``signoff/pending``. These two studies were
+made before ck2_logic, when the last stage was judged against ck2's falling edge.
 
 The unrolled tap closes a loop between the phases: the odd select latch's output is the even
 select latch's sel, and it must settle before the even slicers' decision reaches that latch,
