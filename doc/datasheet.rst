@@ -819,7 +819,8 @@ supply both select pairs conduct alike).
      - 38.1 ps
 
 The row asks at least 5 ps at every corner. The figures are from ``make wire-study`` (timing
-bench, schematic). The select latch's NMOS followers stop a threshold below vdd, so its rising
+bench, schematic), and the clean-clone sign-off run of commit 7e6a73d gave the same figures at
+0.15 fF. The select latch's NMOS followers stop a threshold below vdd, so its rising
 output is slow, but it only has to beat the other phase's decision, which comes 34.6 ps or more
 after that phase's clock.
 
@@ -1282,9 +1283,9 @@ The logic bench (``benches/logic.py``, Icarus with cocotb, the model as the anal
 18 cases, listed below. In every case the transmitter keeps sending through calibration, and the
 model leaks max(``CAL_LEAK``, 1e-2) of its signal past cal_short, which is 1e-2. That is far
 more than the front end's 1.1e-4 on purpose, so that a calibration which the signal disturbs
-shows up. In ``signoff sim signoff/moori.toml logic`` 17 cases pass and the listed miss
-(``tap_over_cursor``) fails as expected. The bench took 244.4 CPU s with two jobs
-(``benches/logic.py --jobs 2`` under ``/usr/bin/time``), against 168.9 s before the wait and its
+shows up. In the clean-clone sign-off run of commit 7e6a73d, 17 cases pass and the listed miss
+(``tap_over_cursor``) fails, for 290 CPU s. Run alone with two jobs (``benches/logic.py --jobs 2``
+under ``/usr/bin/time``) the bench took 244.4 CPU s, against 168.9 s before the wait and its
 cases.
 
 .. list-table::
