@@ -18,9 +18,9 @@ sign-off run that its row names. Stretch rows are printed and gate nothing. A ro
 stays in the table with its figure, and its reason stands in ``signoff/pending``. The six
 ``flow_`` rows are measured on the routed logic and are given under Logic layout.
 
-The lane compares 136 to 144 bits of PRBS7 at each corner, so the PRBS rows show that the trained lane
-closes, not a low error rate. The error-rate estimate is the model's, with 1 mV rms noise and
-1 ps rms jitter.
+The lane compares 136 to 144 bits of PRBS7 at each corner, so the PRBS rows show that the
+trained lane closes, not a low error rate. The error-rate estimate is the model's, with 1 mV rms
+noise and 1 ps rms jitter.
 
 .. include:: results_table.rst
 
@@ -201,7 +201,8 @@ corner, which stands open in ``signoff/pending``.
      - 0.2
 
 The parts were timed on the same loaded machine and do not add up exactly to the whole
-bench's figures. The threshold check on transistors (25 to 37 CPU s) is not among them.
+bench's figures. The threshold check on transistors is not among them. In the clean-clone
+sign-off run of commit 7e6a73d, with the check, the lane cost 619 to 652 CPU s a corner.
 
 Operating conditions
 --------------------
@@ -682,7 +683,9 @@ schematic), made before the isolating switches. On the SS models the bench steps
 which gave the same trims as 1 ps, and elsewhere at 1 ps.
 
 With the switches in and the transmitter sending, the offset bench
-(``signoff sim signoff/moori.toml offset --corner NAME``, schematic) gave the figures below.
+(``signoff sim signoff/moori.toml offset --corner NAME``, schematic) gave the figures below. The
+clean-clone sign-off run of commit 7e6a73d gave the same figures and cost 1078 CPU s at ss 0 C
+and 875 CPU s at ss 105 C.
 
 .. list-table::
    :header-rows: 1
