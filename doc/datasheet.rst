@@ -732,12 +732,12 @@ inverts it (22 devices), and this ck2_logic goes to ``rx_logic``'s ck2 port, whi
 the falling edge. That edge comes one ck period, or 2 UI, after the demux launches a word (2.00 UI
 at tt and 2.03 UI at ss 105 C in the timing bench). On ck2's own falling edge the capture would
 come 4 UI after the launch, and the latency would grow by 2 UI. For example the ss 105 C lane with
-a 55 % clock duty cycle captures 14.08 UI after the pad crossing, and it would have come to about
-16.1 UI, past the specification's 16 UI.
+a 55 % clock duty cycle captures 14.08 UI after the pad crossing, and on ck2's falling edge the
+capture would have come at about 16.1 UI, past the specification's 16 UI.
 
-Note that ck2_logic must not drive a load of its own. The slave latch's keeper reads ck2_logic
-at the port, as the ck2 latch's keeper reads ck2, so a heavy load there holds the old level for
-a while once ck rises. With ideal clocks at tt, 10 fF on the port moved the capture to 2.3 UI
+Note that ck2_logic can drive only a light load. The slave latch's keeper reads ck2_logic at
+the port, as the ck2 latch's keeper reads ck2, so a heavy load there can hold the old level
+once ck rises. With ideal clocks at tt, 10 fF on the port moved the capture to 2.3 UI
 after the launch, and at 40 fF ck2_logic lost edges. The logic's clock port must therefore be one
 small buffer placed next to the slice, which then drives the logic's clock tree.
 
@@ -1364,6 +1364,10 @@ flow's own reports and fails when one is missing or can't be read. It prints ``r
 after a route. A design stopped before routing gets ``routed = 0`` and the slack and derate of
 the placed design under the routed figures' names, so its timing rows fail with a figure and its
 router violations have no value.
+
+The flow runs one thread a core (``NUM_CORES`` is the machine's core count unless
+``FLOW_THREADS`` is set), because fewer threads save little CPU and take several times as long.
+On a loaded machine a whole flow run cost 3,062 CPU s with one thread and 3,193 CPU s with two.
 
 The SDC (``flow/rx_logic.sdc``, in ps and fF) holds these constraints:
 
