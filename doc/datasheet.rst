@@ -1406,8 +1406,10 @@ The SDC (``flow/rx_logic.sdc``, in ps and fF) holds these constraints:
      - 5 % on-chip variation at every corner
 
 The figures below come from the routed logic, in a run of ``signoff sim signoff/moori.toml
-flow`` on this revision that took 2532 CPU s and 11 minutes on 8 cores. The clean-clone sign-off
-run of commit d3a1b71 gave the same figures. The kit's slow corner is SS at 0.63 V and 100 C,
+flow`` that took 2532 CPU s and 11 minutes on 8 cores, and the clean-clone sign-off run of
+commit d3a1b71 gave the same figures. Both were made with the former d input delays (12.5 and
+31.5 ps from the rise of ck2, captured on ck2's falling edge), so they are not yet the figures
+of the SDC above. The kit's slow corner is SS at 0.63 V and 100 C,
 and its fast corner FF at 0.77 V and 25 C.
 
 .. list-table::
