@@ -18,6 +18,12 @@ sign-off run that its row names. Stretch rows are printed and gate nothing. A ro
 stays in the table with its figure, and its reason stands in ``signoff/pending``. The six
 ``flow_`` rows are measured on the routed logic and are given under Logic layout.
 
+The table below is from the run of commit 2976598, before the isolating switches, ck2_logic and
+the wait for transitions. The sections below cite the clean-clone sign-off run of commit 7e6a73d
+for their bench figures. In that run every row but the six ``flow_`` rows passed, and the flow
+gave no figures because its detailed route was ended by a terminate signal (exit code -15), so
+the run has no complete report for this table.
+
 The lane compares 136 to 144 bits of PRBS7 at each corner, so the PRBS rows show that the
 trained lane closes, not a low error rate. The error-rate estimate is the model's, with 1 mV rms
 noise and 1 ps rms jitter.
@@ -30,7 +36,7 @@ limits file, so it is never edited by hand:
 .. code-block:: sh
 
    build/venv/bin/python benches/datasheet_table.py build/signoff/moori/report.json \
-       --run "the clean-clone sign-off run of commit 7e6a73d"
+       --run "the sign-off run of commit 2976598"
 
 Lane
 ----
