@@ -24,9 +24,9 @@ for their bench figures. In that run every row but the six ``flow_`` rows passed
 gave no figures because its detailed route was ended by a terminate signal (exit code -15), so
 the run has no complete report for this table.
 
-The lane compares 136 to 144 bits of PRBS7 at each corner, so the PRBS rows show that the
-trained lane closes, not a low error rate. The error-rate estimate is the model's, with 1 mV rms
-noise and 1 ps rms jitter.
+The lane now compares 136 to 144 bits of PRBS7 at each corner (160 in the table's run), so the
+PRBS rows show that the trained lane closes, not a low error rate. The error-rate estimate is
+the model's, with 1 mV rms noise and 1 ps rms jitter.
 
 .. include:: results_table.rst
 
