@@ -13,15 +13,20 @@ Results
 -------
 
 The table holds every row that sign-off judges, the specification's rows first and then our
-own from ``dac_step`` on. Each figure is the worst over the row's corners in the sign-off run of
-commit 2976598, made on a clean clone, and the circuits have not changed since. Stretch rows are
-printed and gate nothing. A row marked unmet stays in the table with its figure, and its reason
-stands in ``signoff/pending``. The six ``flow_`` rows are measured on the routed logic and are
-given under Logic layout. That run had no flow yet, so they failed there as pending rows.
+own from ``dac_step`` on. Each figure is the worst over the row's corners in the clean-clone
+sign-off run that its row names. Stretch rows are printed and gate nothing. A row marked unmet
+stays in the table with its figure, and its reason stands in ``signoff/pending``. The six
+``flow_`` rows are measured on the routed logic and are given under Logic layout.
 
-The lane compares 160 bits of PRBS7 at each corner, so the PRBS rows show that the trained lane
-closes, not a low error rate. The error-rate estimate is the model's, with 1 mV rms noise and
-1 ps rms jitter.
+The table below is from the run of commit 2976598, before the isolating switches, ck2_logic and
+the wait for transitions. The sections below cite the clean-clone sign-off run of commit 7e6a73d
+for their bench figures. In that run every row but the six ``flow_`` rows passed, and the flow
+gave no figures because its detailed route was ended by a terminate signal (exit code -15), so
+the run has no complete report for this table.
+
+The lane now compares 136 to 144 bits of PRBS7 at each corner (160 in the table's run), so the
+PRBS rows show that the trained lane closes, not a low error rate. The error-rate estimate is
+the model's, with 1 mV rms noise and 1 ps rms jitter.
 
 .. include:: results_table.rst
 
@@ -37,18 +42,44 @@ Lane
 ----
 
 Each corner's lane bench first runs its own block runs (the pulse response, the clock insertion
-delay, and each slicer's offset and DAC step with the seed-1 mismatch draw), feeds them to the
-model and trains ``rx_logic`` on the model in Icarus. The transistor lane then carries 208 UI of
-PRBS7 through the transmitter, channel, pads and ``rx_slice`` with the trained codes and the same
-draw. It compares the bits of every word that leaves the demux more than 16 UI after the data
-reaches the pads, 160 bits at each corner. The eye is read on the lane's slicer input,
-conditioned on the previous bit. The eye width holds each slicer's threshold where its trained
-code puts it by the block runs' offset and step.
+delay of ck and ckb, and each slicer's offset and DAC step with the seed-1 mismatch draw), feeds
+them to the model and trains ``rx_logic`` on the model in Icarus. The transistor lane then
+carries 184 UI of PRBS7 through the transmitter, channel, pads and ``rx_slice`` with the trained
+codes and the same draw. It compares the bits of every word that leaves the demux more than
+16 UI after the data reaches the pads. That is 17 or 18 words, depending on the corner's
+delays, and the clean-clone sign-off run of commit 7e6a73d compared 144 bits at each corner and
+136 bits with doubled wire.
+
+The eye is read on the lane's slicer input, conditioned on the previous bit, once for each phase.
+The lane records ck and ckb at the slicers and samples every bit at the rising edge of its own
+phase's clock, so a skew or duty-cycle error between the phases shows up in that phase's eye.
+The ``eye_height`` and ``eye_width`` rows read the worse phase, and both phases are printed
+(``eye_height_even_mv``, ``eye_height_odd_mv``, ``eye_width_even_ui``, ``eye_width_odd_ui``).
+The eye width holds each slicer's threshold where its trained code puts it by the block runs'
+offset and step. ``ckb_skew_ps`` is the skew of ckb against ck in the lane's record, and
+``clock_insertion_ckb_ps`` is the clock block run's delay from the ckn pin's rise to ckb at the
+slicers.
+
+``latency_ui`` runs from the pad crossing of a byte's first bit to the falling edge of ck2_logic
+at which ``rx_logic`` captures it. ``launch_latency_ui``, to the ck2 edge at which the demux
+launches the word, is printed beside it and is about 2 UI shorter. Our ``latency_margin`` row
+allows at most 15 UI at every corner, 1 UI inside the specification's limit.
+
+After training, the lane checks the model's thresholds on transistors. Each slicer's threshold
+is bisected at its trained code with the seed-1 draw at the front end's common mode, to 0.8 mV,
+starting from the model's threshold as the guess. ``threshold_error_mv`` is the largest
+difference from the model, and the signed difference of each slicer and its threshold are
+printed as well (``threshold_error_pe_mv``, ``threshold_pe_mv`` and so on). Our
+``threshold_agreement`` row allows at most 3 mV at every corner. The model places each slicer's
+threshold on a straight line, with the block runs' offset at code 0 and their mean step over
+codes -32 to 31. On transistors the trained codes sit up to 2.66 mV off that line (ss 0 C in
+the table below), so the row has about 0.3 mV to spare. The check costs 22 to 28 CPU s a corner
+(``threshold_cpu_s``).
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (lane bench in the sign-off run of commit 2976598)
+   * - figure (lane bench in the clean-clone sign-off run of commit 7e6a73d)
      - source
      - tt
      - ss 0 C
@@ -56,54 +87,79 @@ code puts it by the block runs' offset and step.
      - ff 0 C
    * - PRBS7 errors / bits compared
      - schematic
-     - 0 / 160
-     - 0 / 160
-     - 0 / 160
-     - 0 / 160
-   * - conditional eye height at the slicer input
+     - 0 / 144
+     - 0 / 144
+     - 0 / 144
+     - 0 / 144
+   * - conditional eye height at the slicer input, even / odd phase
      - schematic
-     - 245.4 mVppd
-     - 310.5 mVppd
-     - 253.2 mVppd
-     - 184.8 mVppd
-   * - eye width there, at the trained thresholds
+     - 246.6 / 244.6 mVppd
+     - 309.4 / 309.7 mVppd
+     - 251.8 / 251.9 mVppd
+     - 184.6 / 185.4 mVppd
+   * - eye width there at the trained thresholds, even / odd phase
      - schematic
-     - 0.95 UI
-     - 0.90 UI
-     - 0.92 UI
-     - 0.96 UI
-   * - latency, pad to the ck2 edge
+     - 0.960 / 0.958 UI
+     - 0.902 / 0.892 UI
+     - 0.917 / 0.920 UI
+     - 0.953 / 0.969 UI
+   * - latency, pad to the capture edge (ck2_logic falling) / to the launch edge (ck2 rising)
      - schematic
-     - 11.8 UI
-     - 11.9 UI
-     - 12.0 UI
-     - 11.7 UI
+     - 13.82 / 11.83 UI
+     - 13.95 / 11.94 UI
+     - 14.01 / 11.99 UI
+     - 13.71 / 11.73 UI
+   * - ckb skew against ck in the lane / ckb insertion delay, ckn pin to slicers
+     - schematic
+     - 0.02 / 15.0 ps
+     - 0.01 / 17.4 ps
+     - 0.01 / 18.5 ps
+     - 0.01 / 12.9 ps
+   * - largest threshold error, transistors against the model
+     - schematic against model
+     - 1.90 mV
+     - 2.66 mV
+     - 1.52 mV
+     - 1.90 mV
    * - energy, clock buffer included
      - schematic
-     - 0.096 pJ/bit
+     - 0.097 pJ/bit
      - 0.081 pJ/bit
-     - 0.085 pJ/bit
+     - 0.086 pJ/bit
      - 0.113 pJ/bit
    * - model eye height, and its error against the lane
      - model
-     - 243.1 mVppd, 0.9 %
-     - 299.1 mVppd, 3.6 %
-     - 247.7 mVppd, 2.2 %
-     - 183.4 mVppd, 0.8 %
+     - 242.4 mVppd, 0.9 %
+     - 297.5 mVppd, 3.9 %
+     - 246.1 mVppd, 2.3 %
+     - 183.3 mVppd, 0.7 %
    * - trained codes pe / me / po / mo
      - RTL on the model
-     - 1 / 6 / 7 / -9
-     - 1 / 7 / 6 / -8
-     - 2 / 4 / 8 / -11
-     - 2 / 4 / 8 / -11
+     - 2 / 6 / 7 / -10
+     - 0 / 7 / 7 / -8
+     - 3 / 4 / 8 / -12
+     - 3 / 6 / 8 / -11
+   * - lane bench CPU
+     -
+     - 640 s
+     - 626 s
+     - 619 s
+     - 652 s
 
-With every wire load doubled (ss 105 C, wire_ff 0.30, same run) the lane makes no error in 160
-bits, with an eye of 253.1 mVppd and 0.92 UI and a latency of 12.0 UI.
+The worse phase sets the eye rows: 244.6 mVppd and 0.958 UI at tt, 309.4 mVppd and 0.892 UI at
+ss 0 C, 251.8 mVppd and 0.917 UI at ss 105 C, and 184.6 mVppd and 0.953 UI at ff. The clocks
+of the two phases stay within 0.03 ps of each other in the lane, so the phases' eyes differ by
+little at nominal duty cycle.
+
+With every wire load doubled (ss 105 C, wire_ff 0.30, same run) the lane makes no error in
+136 bits, with an eye of 251.6 mVppd and 0.916 UI (worse phases), a latency of 14.13 UI to the
+capture edge and 12.05 UI to the launch, and a threshold error of 1.90 mV.
 
 The eyes below are drawn from the transistor lane's own slicer-input waveforms (schematic), each
 from one run of the lane bench. The tt plot is from ``make lane`` at commit ab68519. The ss 105 C
-plot is from ``make lane CORNER=ss`` at commit 2976598, whose printed figures equal the sign-off
-run's at ss, CPU time aside.
+plot is from ``make lane CORNER=ss`` at commit 2976598. Both come from the lane as it was before
+the isolating switches, ck2_logic and the per-phase eye, on a run of 208 UI. The switches cost
+the eye under 1 % (see Front end), so the plots still show its shape.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +170,45 @@ run's at ss, CPU time aside.
           :width: 100%
      - .. image:: lane_eye_ss.png
           :width: 100%
+
+A lane run at tt (``signoff sim signoff/moori.toml lane --corner tt``, on a loaded machine)
+costs 578.3 CPU s, against 758.7 s before the DAC block runs were cut and the lane shortened to
+184 UI. The DAC block runs now start each slicer's bisection at a guessed threshold (code 0 at
+the draw's dvt_n - dvt_p, the outer codes 2.6 mV a code away) and take one deck a code. The
+transistor lane is still most of the cost, and the lane stays above its goal of 300 CPU s a
+corner, which stands open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of the lane bench at tt
+     - before (CPU s)
+     - now (CPU s)
+   * - pulse response run
+     - 17.8
+     - 17.1
+   * - clock run
+     - 11.2
+     - 10.2
+   * - DAC block runs
+     - 207.9 (36 decks)
+     - 63.0 (12 decks)
+   * - model
+     - 0.2
+     - 0.1
+   * - training in Icarus
+     - 16.9
+     - 11.5
+   * - transistor lane
+     - 525.4 (208 UI)
+     - 490.9 (184 UI)
+   * - reading the waveforms
+     - 0.3
+     - 0.2
+
+The parts were timed on the same loaded machine and do not add up exactly to the whole
+bench's figures. The threshold check on transistors is not among them. In the clean-clone
+sign-off run of commit 7e6a73d, with the check, the lane cost 619 to 652 CPU s a corner.
 
 Operating conditions
 --------------------
@@ -175,17 +270,19 @@ Interface
      - divider reset, active low, synchronous to ck (the clock must run while it is low)
    * - cal_short
      - in
-     - cuts the CTLE off the pads and shorts its inputs to the line's common mode for offset
-       calibration
+     - opens the series switches between the pads and the CTLE and ties both CTLE inputs to the
+       termination's centre tap, for offset calibration
    * - cpe0..6, cme0..6, cpo0..6, cmo0..6
      - in
      - DAC codes of the even +h1, even -h1, odd +h1 and odd -h1 slicers, two's complement
    * - d0..d7
      - out
-     - the word, d0 the earliest bit, changing together after a rising edge of ck2
-   * - ck2
+     - the word, d0 the earliest bit, changing together 140 to 158 ps after a rising edge of
+       ck2_logic
+   * - ck2_logic
      - out
-     - 2 GHz word clock
+     - 2 GHz clock for ``rx_logic``'s ck2 port, falling 2 UI after the demux launches a word. It
+       must drive one small buffer placed next to the slice (see Clocking and demux).
 
 Channel
 -------
@@ -203,14 +300,17 @@ Front end
 
 The pads carry 150 fF and 50 ohm per pin to a centre tap that is decoupled by 1 pF and has no
 DC path, so the input common mode is the transmitter's (0.45 V). Each pad reaches stage 1
-through a series transmission gate (96 nmos and 192 pmos fins). While cal_short is high these
-gates open and two small gates tie both stage 1 inputs to the centre tap, so the CTLE keeps the
-transmitter's common mode and sees no differential whatever the far end sends. The line stays
-terminated throughout. Stage 1 is a
-source-degenerated slvt pair with a zero near 2 GHz and gives most of the boost. Stage 2 adds
-gain, a zero near 10 GHz and a shelf between 300 and 500 MHz for the channel's long tail. Both
-tails are mirrored by bias_gen from the 20 uA reference (vbn1, vbn2), so the stage currents do
-not follow the load resistors.
+through a series transmission gate of 96 nmos and 192 pmos slvt fins, which is on while
+cal_short is low. While cal_short is high these gates open and a smaller gate on each side
+(16 nmos and 32 pmos slvt fins) ties that stage 1 input to the centre tap. The CTLE then keeps
+the transmitter's common mode and sees no differential whatever the far end sends, and its
+inputs never float. The line stays terminated throughout. The series gates are not smaller
+because 48 and 96 fins raised the noise at the slicer input from 2.27 to 2.41 mV rms at tt.
+
+Stage 1 is a source-degenerated slvt pair with a zero near 2 GHz and gives most of the boost.
+Stage 2 adds gain, a zero near 10 GHz and a shelf between 300 and 500 MHz for the channel's long
+tail. Both tails are mirrored by bias_gen from the 20 uA reference (vbn1, vbn2), so the stage
+currents do not follow the load resistors.
 
 The figures come from the front-end testbench, ``benches/frontend.sp``, on the schematic. Each
 column is one run of ``signoff sim signoff/moori.toml frontend --corner NAME`` at that corner.
@@ -219,7 +319,9 @@ per side, 150 fF per pin, common mode 0.45 V), with no channel. Gains are taken 
 differential to the slicer input, so the channel does not enter them. The second stage drives
 the four slicers, and the clock buffer drives the slicer clocks. Both bench clocks are held
 low, so every slicer rests in reset. The DACs are left out of this bench because they hang on
-the slicers' integration nodes, which the reset holds, and cost most of its transient CPU.
+the slicers' integration nodes, which the reset holds. With them in, gain, noise and bias moved
+by under 1e-5 of their values at tt, and they took four fifths of the bench's CPU. A run now
+costs 11 to 16 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -294,37 +396,43 @@ the slicers' integration nodes, which the reset holds, and cost most of its tran
      - 2.50 mV rms
      - 2.51 mV rms
      - 1.99 mV rms
-   * - series switch, on
+   * - series switch, on (``series_switch_ohm``)
      - 41 ohm
      - 56 ohm
      - 61 ohm
      - 29 ohm
-   * - calibration short, CTLE input to centre tap
+   * - calibration short, CTLE input to centre tap (``short_switch_ohm``)
      - 246 ohm
      - 334 ohm
      - 369 ohm
      - 173 ohm
-   * - residual with cal_short high, static logic 0 / PRBS7 mean
+   * - residual with cal_short high, static logic 0 / PRBS7 mean, magnitude
+       (``idle_static_mv`` / ``idle_prbs_mean_mv``)
      - 3.7e-5 / 2.4e-7 mV
      - 3.7e-5 / 2.2e-7 mV
      - 1.2e-2 / 7.8e-5 mV
      - 7.7e-7 / 2.7e-8 mV
-   * - residual rms with cal_short high, PRBS7
+   * - residual rms with cal_short high, PRBS7 (``idle_residual_rms_mv``)
      - 7.6e-5 mV
      - 8.5e-5 mV
      - 2.6e-2 mV
      - 1.5e-6 mV
-   * - slicer input rms, PRBS7, cal_short high against low
+   * - slicer input rms, PRBS7, cal_short high against low (``cal_leak_ratio``)
      - 3.6e-7
      - 3.5e-7
      - 1.1e-4
      - 8.5e-9
+   * - bench CPU
+     - 10.7 s
+     - 16.3 s
+     - 14.7 s
+     - 15.7 s
 
 At 0.665 V each input device must keep a VDS of at least 150 mV and each tail device at least
-100 mV, and each load may drop at most 150 mV. The table gives the worse device of each pair and tail,
-and VDSAT is the model's own vdssat operating-point value. Every corner above meets the rules.
-The tightest are stage 1's load drop of 147 mV and stage 2's tail, 99 mV above its VDSAT, both
-at ss 105 C.
+100 mV, and each load may drop at most 150 mV. The table gives the worse device of each pair and
+tail, and VDSAT is the model's own vdssat operating-point value. Every corner above meets the
+rules. The tightest are stage 1's load drop of 147 mV and stage 2's tail, 99 mV above its VDSAT,
+both at ss 105 C.
 
 The noise comes from ``.noise`` and includes the transmitter's 50 ohm resistors and the series
 switches, which raise it by 0.11 to 0.22 mV rms. It is about twice the 1 mV rms that the model
@@ -339,9 +447,34 @@ the rms with cal_short low for the same drive (``cal_leak_ratio``) are printed b
 worst case is ss 105 C, where the open switches' leakage leaves 0.012 mV for a static 0. The
 open switches couple almost nothing across in the schematic, and what reaches their shared gate
 lines cancels between the two sides, so the leak figure is a lower bound until layout coupling
-is known. With the series gates replaced by wires the same bench reads 135 mV at tt, and the
-old short across the pads read 55 mV there. The switch resistances are 1/gds of each pair at
-its operating point, the worse side.
+is known. The switch resistances are 1/gds of each pair at its operating point, the worse side.
+The PRBS7 drive is a PWL source that the deck builds in its control language, and
+``tests/test_frontend_deck.py`` checks its bits against ``moori.prbs``.
+
+The row does catch a missing isolation. In a copy of rx_term with the series gates replaced by
+wires, the bench read 135 mV static and 203 mV rms at tt (a leak ratio of 0.97). The former
+rx_term, with its short across the pads, read 54.8 mV static and 116 mV rms there (0.55).
+
+The switches cost the lane little. Against the sign-off run of commit 2976598, lane runs with
+the new rx_term (``signoff sim signoff/moori.toml lane --corner NAME``, 0 errors in 160 bits
+each) lost 0.1 to 0.6 % of eye height.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane eye height (schematic), before / with the switches
+     - tt
+     - ss 0 C
+     - ss 105 C
+     - ff 0 C
+   * - conditional eye height
+     - 245.4 / 244.7 mVppd
+     - 310.5 / 309.0 mVppd
+     - 253.2 / 251.7 mVppd
+     - 184.8 / 184.6 mVppd
+
+The eye width at ss 0 C went from 0.8986 to 0.8955 UI. At tt the front end's peak gain went from
+4.54 to 4.51 and its noise from 2.11 to 2.27 mV rms.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -481,7 +614,7 @@ the deck. The resolve time is the slowest clock-to-output (50 % to 50 %) for an 
 The row limits are 45 ps at 20 mV (design target 40 ps), at most 3.0 mV per code and at least
 150 mV of reach. The DAC reach covers a 3 sigma offset (64 mV), h1 and the far edge of the
 error-free run with room to spare. The lane bench's supply energy at tt, every block and the
-clock buffer included, is 0.096 pJ/bit (1.54 mW at 16 Gb/s) against the 9.6 mW budget. The DACs'
+clock buffer included, is 0.097 pJ/bit (1.55 mW at 16 Gb/s) against the 9.6 mW budget. The DACs'
 own share of it was not measured apart.
 
 At the crossings of supply, temperature and the passives' spread (``make crossed``, outside
@@ -491,27 +624,32 @@ resistors +20 %, ff 0 C 0.735 V with resistors +20 %, ss 105 C 0.665 V with resi
 
 In this kit a positive delvtrand strengthens a device, so a slicer's input offset is
 dvt_n - dvt_p. For the seed-1 draw (``moori.mismatch.draw(1)``) the lane's block runs find the
-offsets pe +7.1, me -24.4, po -7.1 and mo +16.9 mV at every corner.
+offsets pe +6.8 to +7.5, me -24.9 to -24.1, po -7.3 to -6.5 and mo +16.4 to +17.2 mV over the
+corners, a spread within the 0.8 mV resolution of their bisection (clean-clone sign-off run of
+commit 7e6a73d).
 
 Offset trim
 -----------
 
-Each slicer's offset is trimmed by rx_logic's calibration with cal_short high, which cuts the
-CTLE off the pads, so the transmitter need not idle. It takes one slicer at a time, with the other phase parked at a full-scale
-code so that the select stays put, and runs a successive approximation from bit 6 down. Each
-step waits five words for the DAC and counts the ones among 128 decisions, and a check step
-follows. The trim stays in the slicer's code when the h1 search adds to it. The offset bench, ``benches/offset.py`` (a command bench, schematic), runs
-the same steps on transistors for 32 seeded draws of 15 mV sigma on each slicer input device
-(``moori.mismatch.draw(seed)``, seeds 1 to 32, all four slicers). One deck per draw holds the
-front end, the clock buffer, the four slicers with their DACs and both select latches, and the
-transmitter sends static logic 0 into the pads throughout. All four slicers step together
-there, and the bench reads the slicer outputs rather than the word. The control script stops
-after each step, reads every slicer's decision in the step's third clock period (a transient
-has no noise, so one decision stands for 128), sets or clears the bit as rx_train does and
-resumes. The check step only decides cal_fail at a rail, so the bench runs it only when a
-slicer sits at one. The offset before and after trim is
-then bisected at codes 0 and the trim in the slicer bench's harness, and rx_logic calibrates the
-model set up with each draw's measured offsets and DAC step in Icarus.
+Each slicer's offset is trimmed by rx_logic's calibration with cal_short high, which opens the
+series switches and ties the CTLE inputs to the centre tap, so the far end may keep sending
+throughout. It takes one slicer at a time, with the other phase parked at a full-scale code so
+that the select stays put, and runs a successive approximation from bit 6 down. Each step waits
+five words for the DAC and counts the ones among 128 decisions, and a check step follows. The
+trim stays in the slicer's code when the h1 search adds to it. The offset bench,
+``benches/offset.py`` (a command bench, schematic), runs the same steps on transistors for 32
+seeded draws of 15 mV sigma on each slicer input device (``moori.mismatch.draw(seed)``, seeds 1
+to 32, all four slicers). One deck per draw holds the front end, the clock buffer, the four
+slicers with their DACs and both select latches, and the transmitter sends static logic 0 into
+the pads throughout. We chose static 0 because it left the larger mean at the slicer inputs in
+the front-end bench at both slow corners, and PRBS7 gave the same trims on the two draws we
+tried. All four slicers step together there, and the bench reads the slicer outputs rather than
+the word. The control script stops after each step, reads every slicer's decision in the step's
+third clock period (a transient has no noise, so one decision stands for 128), sets or clears
+the bit as rx_train does and resumes. The check step only decides cal_fail at a rail, so the
+bench runs it only when a slicer sits at one. The offset before and after trim is then bisected
+at codes 0 and the trim in the slicer bench's harness, and rx_logic calibrates the model set up
+with each draw's measured offsets and DAC step in Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -547,8 +685,42 @@ than a code from the transistors'. The bench waits two clock periods after each 
 and the DAC's bias lines are likely still settling after a coarse-bit change, while rx_train
 waits five words, so the chip's own calibration is not expected to show it. It stands open in
 ``signoff/pending``. The figures are from ``make wire-study`` at 0.15 fF (offset bench,
-schematic). On the SS models the bench steps at up to 8 ps, which gave the same trims as 1 ps,
-and elsewhere at 1 ps.
+schematic), made before the isolating switches. On the SS models the bench steps at up to 8 ps,
+which gave the same trims as 1 ps, and elsewhere at 1 ps.
+
+With the switches in and the transmitter sending, the offset bench
+(``signoff sim signoff/moori.toml offset --corner NAME``, schematic) gave the figures below. The
+clean-clone sign-off run of commit 7e6a73d gave the same figures and cost 1078 CPU s at ss 0 C
+and 875 CPU s at ss 105 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (32 draws, 128 slicers)
+     - ss 0 C
+     - ss 105 C
+   * - worst offset before trim
+     - 73.58 mV
+     - 73.58 mV
+   * - worst residual after trim
+     - 4.087 mV
+     - 4.169 mV
+   * - draws where the logic's trim is more than one code from the transistors'
+     - 0
+     - 0
+   * - slicers whose calibration failed
+     - 0
+     - 0
+   * - CPU, this bench / the former bench, same loaded machine
+     - 1089 / 1178 s
+     - 829 / 1028 s
+
+The former bench cost 1164 and 1000 CPU s at ss 0 C and ss 105 C in the clean-clone sign-off run
+of commit d3a1b71. The bench is still well over its share of 500 CPU s a corner, and that aim is
+not met. The calibration transients alone take 14 to 16 CPU s a draw, or 450 to 500 s for the
+32 draws. Four attempts fell short: sources in place of the front end saved 3 %, one settling period
+instead of two moved the trims, a clock without breakpoints gave wrong decisions at the 8 ps
+step, and the solver options we tried changed nothing.
 
 Clocking and demux
 ------------------
@@ -559,15 +731,33 @@ rising edge, so the even stream leaves on ck's falling edge and the odd stream o
 edge, whatever the slicer and select-latch delays. The divider gives ck4e on ck's rising edge,
 and ck4o and ck2 half an 8 GHz period later through latches that are open while ck is low. Every
 demux stage therefore samples half a bit or more after its data leaves, and the timing tracks
-over corners with no delay line. The word changes on the rising edge of ck2, and the logic
-captures it on the falling edge.
+over corners with no delay line. The word changes on the rising edge of ck2.
+
+The logic does not take ck2 itself. The divider passes ck2 through a master-slave flop on ck and
+inverts it (22 devices), and this ck2_logic goes to ``rx_logic``'s ck2 port, which captures on
+the falling edge. That edge comes one ck period, or 2 UI, after the demux launches a word (2.00 UI
+at tt and 2.03 UI at ss 105 C in the timing bench). On ck2's own falling edge the capture would
+come 4 UI after the launch, and the latency would grow by 2 UI. For example the ss 105 C lane with
+a 55 % clock duty cycle captures 14.08 UI after the pad crossing, and on ck2's falling edge the
+capture would have come at about 16.1 UI, past the specification's 16 UI.
+
+Note that ck2_logic can drive only a light load. The slave latch's keeper reads ck2_logic at
+the port, as the ck2 latch's keeper reads ck2, so a heavy load there can hold the old level
+once ck rises. With ideal clocks at tt, 10 fF on the port moved the capture to 2.3 UI
+after the launch, and at 40 fF ck2_logic lost edges. The logic's clock port must therefore be one
+small buffer placed next to the slice, which then drives the logic's clock tree.
 
 The margins come from the timing testbench, ``benches/timing.py`` (a command bench), on the
-schematic, one run of ``signoff sim signoff/moori.toml timing --corner NAME`` a column. One run
+schematic. The ss and ff columns are from the clean-clone sign-off run of commit 7e6a73d, which
+runs the bench at ss 0 C, ss 105 C and ff only because tt never binds. At tt the last row and
+the smallest margin are from one run of ``signoff sim signoff/moori.toml timing --corner tt -j 1``
+with ck2_logic, and the other rows from an earlier run. At the other corners those rows moved by
+under 1 ps with ck2_logic. One run
 of rx_slice's back end from PRBS7 at the slicer inputs gives each stage's data arrivals, then
 each latch is clocked by one recorded period of the real clocks while a bisection moves one data
 edge, for both polarities, until the captured bit changes. The last stage is judged against
-ck2's falling edge with an ideal capture.
+ck2_logic's falling edge from the same run, with an ideal capture, so the logic's own setup and
+hold are left to its flow.
 
 .. list-table::
    :header-rows: 1
@@ -579,8 +769,8 @@ ck2's falling edge with an ideal capture.
      - ff 0 C
    * - select latch to retimer
      - 71.4 / 48.7 ps
-     - 57.2 / 60.7 ps
-     - 50.3 / 64.4 ps
+     - 57.1 / 60.7 ps
+     - 50.2 / 64.4 ps
      - 82.8 / 37.3 ps
    * - retimer to first demux stage
      - 40.1 / 74.5 ps
@@ -589,25 +779,27 @@ ck2's falling edge with an ideal capture.
      - 46.5 / 72.4 ps
    * - first to second demux stage
      - 79.7 / 94.5 ps
-     - 65.5 / 102.4 ps
-     - 57.5 / 104.5 ps
-     - 92.1 / 88.4 ps
-   * - d to ck2's falling edge
-     - 230.7 / 264.6 ps
-     - 224.6 / 268.5 ps
-     - 222.3 / 269.0 ps
-     - 235.6 / 261.6 ps
+     - 65.8 / 102.3 ps
+     - 57.9 / 104.3 ps
+     - 91.7 / 87.6 ps
+   * - d to ck2_logic's falling edge, into the logic
+     - 103.8 / 392.1 ps
+     - 98.2 / 395.6 ps
+     - 95.7 / 396.4 ps
+     - 108.6 / 389.1 ps
    * - smallest (``margin_ps``)
      - 40.1 ps
      - 32.3 ps
      - 26.9 ps
      - 37.3 ps
 
-The row asks at least 5 ps at every corner. At the four crossings named under Slicer and DAC
-the smallest margin is 29.2 ps (``make crossed``). With every wire load doubled the smallest
-margin is 11.7 ps at ss 105 C (``make wire-study``), and the window search that places each latch's
-sampling offset can move by 3 to 6 ps when the recorded clocks move by 0.2 ps, which stands
-open in ``signoff/pending``.
+The row asks at least 5 ps at every corner. Setup into the logic is about 96 to 109 ps here,
+which the SDC's d delays turn into the logic's own budget (see Logic layout). At the four
+crossings named under Slicer and DAC the smallest margin is 29.2 ps (``make crossed``). With
+every wire load doubled the smallest margin is 11.7 ps at ss 105 C (``make wire-study``), and
+the window search that places each latch's sampling offset can move by 3 to 6 ps when the
+recorded clocks move by 0.2 ps, which stands open in ``signoff/pending``. These two studies were
+made before ck2_logic, when the last stage was judged against ck2's falling edge.
 
 The unrolled tap closes a loop between the phases: the odd select latch's output is the even
 select latch's sel, and it must settle before the even slicers' decision reaches that latch,
@@ -636,31 +828,37 @@ supply both select pairs conduct alike).
      - 38.1 ps
 
 The row asks at least 5 ps at every corner. The figures are from ``make wire-study`` (timing
-bench, schematic). The select latch's NMOS followers stop a threshold below vdd, so its rising
+bench, schematic), and the clean-clone sign-off run of commit 7e6a73d gave the same figures at
+0.15 fF. The select latch's NMOS followers stop a threshold below vdd, so its rising
 output is slow, but it only has to beat the other phase's decision, which comes 34.6 ps or more
 after that phase's clock.
 
-The lane measures the delay from ck2's rising edge to each data bit on its own waveforms. The
-logic's flow will constrain d with these.
+The lane measures the delay from the rise of ck2_logic, the clock at the logic's ck2 port, to
+each data bit on its own waveforms. The logic's SDC takes the input delays on d from these
+(see Logic layout). The lane also gives the clock insertion delay of each phase.
 
 .. list-table::
    :header-rows: 1
 
-   * - ck2 rising to d (lane bench)
+   * - lane bench, clean-clone sign-off run of commit 7e6a73d
      - tt
      - ss 0 C
      - ss 105 C
      - ff 0 C
-   * - min / max
-     - 16.4 / 21.2 ps
-     - 21.3 / 28.1 ps
-     - 22.8 / 31.5 ps
-     - 12.5 / 15.4 ps
-   * - clock insertion delay, bench pin to slicer clock (lane bench)
-     - 14.9 ps
-     - 17.2 ps
-     - 18.4 ps
-     - 12.9 ps
+   * - ck2_logic rising to d, min / max
+     - 144.5 / 148.5 ps
+     - 148.9 / 155.0 ps
+     - 150.3 / 158.1 ps
+     - 140.4 / 142.6 ps
+   * - clock insertion delay, ckp pin to ck / ckn pin to ckb at the slicers
+     - 15.0 / 15.0 ps
+     - 17.3 / 17.4 ps
+     - 18.5 / 18.5 ps
+     - 12.9 / 12.9 ps
+
+With every wire load doubled at ss 105 C, d comes 138.5 to 148.7 ps after the rise of
+ck2_logic. The early end lies 1.9 ps before the SDC's minimum, against about 390 ps of hold
+room at the capture edge.
 
 Model
 -----
@@ -672,50 +870,61 @@ delay. It gives the conditional eye by superposition over PRBS7 and by peak dist
 and the residual ISI that the unrolled tap leaves, the best sampling phase, and an error-rate
 estimate, 0.5 erfc(m / (sqrt 2 sigma)), with sigma from 1 mV rms noise and 1 ps rms jitter
 times the signal's slope at the sampling instant. The estimate is not a measurement, and the
-front end's measured noise (1.9 to 2.3 mV rms) is about twice what it assumes. The same model
+front end's measured noise (2.0 to 2.5 mV rms) is about twice what it assumes. The same model
 is the analog side of the logic bench, turning each slicer's code into decisions UI by UI.
+
+As the analog side, the model lets the transmitter send through calibration. While cal_short
+is high the slicers see ``cal_leak`` times the signal, plus the noise. ``CAL_LEAK`` in
+``moori.model`` is 1.1e-4, the largest ``cal_leak_ratio`` of the front-end bench (ss 105 C,
+schematic), and each parameter set can carry its own. The analog side can also stop the
+transmitter's transitions from a given word on, at zero differential or as a static 0, and can
+swap P and N on the board.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (lane bench in the sign-off run of commit 2976598, model)
+   * - figure (lane bench in the clean-clone sign-off run of commit 7e6a73d, model)
      - tt
      - ss 0 C
      - ss 105 C
      - ff 0 C
    * - h0 / h1
-     - 130.4 / 10.4 mV
-     - 174.2 / 7.2 mV
-     - 142.1 / 13.0 mV
-     - 98.8 / 12.7 mV
+     - 130.4 / 10.6 mV
+     - 174.1 / 7.4 mV
+     - 141.9 / 13.3 mV
+     - 98.6 / 13.0 mV
    * - residual ISI
-     - 10.2 mV
-     - 28.5 mV
-     - 20.4 mV
-     - 8.6 mV
+     - 10.4 mV
+     - 29.2 mV
+     - 21.0 mV
+     - 8.5 mV
    * - conditional eye by superposition over PRBS7
-     - 243.1 mV
-     - 299.1 mV
-     - 247.7 mV
-     - 183.4 mV
+     - 242.4 mV
+     - 297.5 mV
+     - 246.1 mV
+     - 183.3 mV
    * - error-rate estimate at the trained codes, log10
-     - -569
-     - -412
-     - -409
-     - -600
+     - -565
+     - -397
+     - -401
+     - -542
 
 The residual ISI is over its 20 mV budget at both slow corners, which the eye easily absorbs.
 The figures are printed by the model bench (``signoff sim signoff/moori.toml model --corner
-NAME``) and by the lane bench, which runs the same block runs and model first.
+NAME``) and by the lane bench, which runs the same block runs and model first. Sign-off runs the
+model bench only at tt, for its own ``model_training`` row. That row gives the fault with the
+DAC's output ports swapped (``tests/faults/dac_ports_swapped.patch``) a short bench of 243 CPU s,
+which reads 4 training failures under the fault.
 
 Tolerances and margins
 ----------------------
 
 The lane was run off its nominal conditions at ss 105 C and ff 0 C (``make tolerances``,
-schematic, 160 bits each). rx_term has no DC path for the common mode, so the CTLE's bias
-follows the transmitter, and its common mode reaches the block runs and the training as well
-as the lane. The ripple and the duty cycle apply to the transistor lane after training at the
-nominal conditions.
+schematic, 160 bits each). These runs, and the margin scan below, were made on the lane before
+the isolating switches, ck2_logic and the per-phase eye, with the former rx_term and 208 UI.
+rx_term has no DC path for the common mode, so the CTLE's bias follows the transmitter, and its
+common mode reaches the block runs and the training as well as the lane. The ripple and the duty
+cycle apply to the transistor lane after training at the nominal conditions.
 
 .. list-table::
    :header-rows: 1
@@ -739,10 +948,18 @@ nominal conditions.
      - 0 / 160, 253.3 mVppd, 0.92 UI
      - 0 / 160, 184.8 mVppd, 0.96 UI
 
-At nominal conditions the wire-load study's lanes give 253.2 and 184.8 mVppd. The trained codes moved by at
-most one code with the common mode and not at all with the ripple or the duty cycle, and the
-duty cycle moved the latency by 0.1 UI either way because the odd phase samples on ck's
+At nominal conditions the wire-load study's lanes give 253.2 and 184.8 mVppd. The trained codes
+moved by at most one code with the common mode and not at all with the ripple or the duty cycle,
+and the duty cycle moved the latency by 0.1 UI either way because the odd phase samples on ck's
 falling edge.
+
+The current lane keeps that latency shift. At ss 105 C a 45 % duty cycle gave 13.89 UI to the
+capture edge (11.86 UI to the launch) and a 55 % duty cycle 14.08 UI (12.06 UI), against 13.98
+UI (11.96 UI) at 50 % (``benches/study.py lane --corner ss`` with ``--duty 0.45`` and ``--duty
+0.55``, schematic, no errors). Because each phase is now sampled on its own clock, the duty
+cycle also shows in the odd eye. In a lane run at tt with a 45 % duty cycle the odd sampling
+instants moved 6.22 ps early and the odd eye width fell from 0.957 to 0.864 UI, while the even
+eye width stayed at 0.957 UI, with no errors.
 
 ``make margin-scan`` plots the model's voltage and timing bathtubs at the trained codes at tt
 and ss 105 C (error-rate estimate with 1 mV rms noise and 1 ps rms jitter), and overlays the
@@ -762,15 +979,31 @@ the lane still samples right 30 ps early.
 Logic
 -----
 
-``rx_logic`` captures the demux word on the falling edge of ck2, half a period from the demux's
-launch, and packs four words into 32 bits on a 500 MHz clock (ck_word) divided from ck2. After a
-start it trims each slicer's offset by successive approximation with cal_short high, parking
-the other phase at a full-scale code so that its select is constant. It then sweeps +c and -c
-with the unrolled tap live, scored by a self-synchronising PRBS check that also fails a word
-with no transition, locks a free-running PRBS reference at the centre of the clean run, and
+``rx_logic`` captures the demux word on the falling edge of its ck2 port, which the slice drives
+with ck2_logic, 2 UI after the demux's launch. It packs four words into 32 bits on a 500 MHz
+clock (ck_word) divided from ck2. After a start it trims each slicer's offset by successive
+approximation with cal_short high, parking the other phase at a full-scale code so that its
+select is constant. It then waits for the far end to send (see below). The h1 search sweeps +c
+and -c with the unrolled tap live, scored by a self-synchronising PRBS check that also fails a
+word with no transition, locks a free-running PRBS reference at the centre of the clean run, and
 sweeps one code on all four slicers, scoring each slicer only on bits whose previous reference
 bit selects it. Each DAC code is the saturating sum of its trim and h1 code. With the default
-counts a bring-up takes about 4,000 words (8 us).
+counts and a far end that sends from the start, a bring-up takes about 4,000 words (8 us). A word
+here is a ck_word period of 32 bits.
+
+The far end may send or stay quiet while the slicers calibrate, and it may start late. So after
+calibration, and after a start that skips calibration, the sequencer waits for 16 consecutive
+words with transitions before it starts the h1 search. During the wait every slicer sits
+8 codes (about 21 mV) above its trim, so noise on an idle line makes no transitions. If no such
+run comes within 1024 words of the wait's start, the sequencer stops with wait_timeout set. The
+search has not run then, so h1_fail stays clear. Without the wait, a line that goes quiet after
+calibration sends the search through a flat input, and the former RTL ended that case with
+h1_fail on all four slicers.
+
+The polarity bit (CONTROL[6]) inverts the received data in the checker, ahead of both PRBS
+checks, for a board that swaps P and N. The ones counts of calibration and the error classes of
+each slicer stay on the bits as the slicers decided them, because the select latches act on
+those.
 
 The ports are listed below. ck_word is ck2 divided by four in a register of its own, clocked on
 ck2's falling edge, and it leaves through a gate that holds it low in reset. The flow declares it
@@ -790,7 +1023,7 @@ or an OR of four flags (cal_fail, h1_fail).
      - in
      - 1
      - clock
-     - 2 GHz word clock from the demux
+     - 2 GHz word clock, ck2_logic from the slice through one small buffer
    * - rst_n
      - in
      - 1
@@ -842,11 +1075,23 @@ or an OR of four flags (cal_fail, h1_fail).
      - 1
      - ck_word
      - bring-up finished, whether or not it succeeded
+   * - calibrated
+     - out
+     - 1
+     - ck_word
+     - calibration finished and the trims are its result, cleared by a start that calibrates
+       and by a TRIM write
    * - cal_fail
      - out
      - 1
      - ck_word
      - a slicer's trim ended at a rail with its ones count still one-sided
+   * - wait_timeout
+     - out
+     - 1
+     - ck_word
+     - no run of 16 words with transitions within 1024 words of the wait's start, so the h1
+       search did not run
    * - h1_fail
      - out
      - 1
@@ -885,8 +1130,8 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      -
      -
      - [2]
-     - skip calibration, so that a start goes straight to the coarse step with the trims as
-       they are
+     - skip calibration, so that a start goes straight to the wait for transitions with the
+       trims as they are
    * -
      -
      -
@@ -902,6 +1147,11 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      -
      - [5]
      - force cal_short high
+   * -
+     -
+     -
+     - [6]
+     - polarity, inverts the received data ahead of both PRBS checks
    * - 1
      - STATUS
      - ro
@@ -935,8 +1185,14 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
    * -
      -
      -
-     - [10:8]
-     - state: 0 idle, 1 calibrate, 2 coarse, 3 coarse pick, 4 lock, 5 fine, 6 fine pick, 7 done
+     - [7]
+     - calibrated (as the pin)
+   * -
+     -
+     -
+     - [11:8]
+     - state: 0 idle, 1 calibrate, 2 wait, 3 coarse, 4 coarse pick, 5 lock, 6 fine, 7 fine pick,
+       8 done
    * -
      -
      -
@@ -947,6 +1203,11 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      -
      - [19:16]
      - h1_fail of pe, me, po and mo, pe at bit 16
+   * -
+     -
+     -
+     - [20]
+     - wait time-out (as the wait_timeout pin)
    * - 2
      - TRIM
      - rw
@@ -1014,31 +1275,80 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      - read as 0
 
 A write to CONTROL sets every control bit at once, so a start must be written with the PRBS,
-skip and override bits that it needs. Start and clear act a word late, so that those bits are
-already in place. TRIM and H1 can be written in any state, and a running calibration or search
-overwrites them. Each slicer's code is the saturating sum of its trim and h1 code. The counters
-(addresses 8 to 13) run only once a bring-up is done and its final codes have reached the words.
-They are cleared when it finishes and by CONTROL[4], and stop just short of full scale.
+skip, override and polarity bits that it needs. Start and clear act a word late, so that those
+bits are already in place. TRIM and H1 can be written in any state, and a running calibration or
+search overwrites them. Each slicer's code is the saturating sum of its trim and h1 code. The
+counters (addresses 8 to 13) run only once a bring-up is done and its final codes have reached
+the words. They are cleared when it finishes and by CONTROL[4], and stop just short of full
+scale.
 
-The four measuring states (calibrate, coarse, lock and fine) each have a time-out of twice their
-nominal length, except lock, which times out after 512 words. The counts are parameters: 128
-decisions a calibration step, 8 words a coarse code, 16 lock words, 12 words a fine code with at
-least 48 conditioned bits, and runs of at least 17 codes.
+The calibrate, coarse and fine states each have a time-out of twice their nominal length, which
+sets STATUS[5]. Lock times out after 512 words and the wait after 1024, each with its own flag.
+The counts are parameters: 128 decisions a calibration step, 16 words with transitions and a
+code 8 above the trims for the wait, 8 words a coarse code, 16 lock words, 12 words a fine code
+with at least 48 conditioned bits, and runs of at least 17 codes.
 
-The logic bench (``benches/logic.py``, Icarus with cocotb, the model as the analog side) runs
-training with the tt, ss and ff case files, h1 larger than half the eye (finding R1), a stuck
-coarse code (case S2), runs cut by the DAC's rail (finding R2), a calibration that can't
-succeed, no error-free h1 code, a lock time-out, PRBS31 with 48 injected errors counted exactly
-by phase and class, register access and a reset test that fails on any unknown output bit. All
-12 pass in ``signoff sim signoff/moori.toml logic``. A case with h1 larger than the cursor
-(h0 40, h1 70 mV) trains 23 codes off without a flag, because the coarse step locks onto the
-pattern one UI late. It stays in the bench as a listed miss. The channel's h1 is 7 to 13 mV.
+The logic bench (``benches/logic.py``, Icarus with cocotb, the model as the analog side) has
+18 cases, listed below. In every case the transmitter keeps sending through calibration, and the
+model leaks max(``CAL_LEAK``, 1e-2) of its signal past cal_short, which is 1e-2. That is far
+more than the front end's 1.1e-4 on purpose, so that a calibration which the signal disturbs
+shows up. In the clean-clone sign-off run of commit 7e6a73d, 17 cases pass and the listed miss
+(``tap_over_cursor``) fails, for 290 CPU s. Run alone with two jobs (``benches/logic.py --jobs 2``
+under ``/usr/bin/time``) the bench took 244.4 CPU s, against 168.9 s before the wait and its
+cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what it checks
+   * - ``train_tt``, ``train_ss``, ``train_ff``
+     - training on the tt, ss and ff case files
+   * - ``sending_through_cal``
+     - PRBS7 from reset through training (seed 2): codes on the model's centre, trims within
+       0.7 code
+   * - ``quiet_after_cal``
+     - zero differential from 8-bit word 1600, in the last slicer's calibration: wait_timeout
+       set, h1_fail clear, calibrated set
+   * - ``never_sends``
+     - static logic 0 from reset: the same flags as ``quiet_after_cal``
+   * - ``late_start``
+     - quiet until 8-bit word 5000, late in the wait: trains to within one code
+   * - ``polarity_swap``
+     - P and N swapped on the board and the polarity bit set: trains to within one code
+   * - ``large_h1``
+     - h1 larger than half the eye (finding R1)
+   * - ``stuck_coarse``
+     - a stuck coarse code (case S2)
+   * - ``rail_cut``
+     - runs cut by the DAC's rail (finding R2)
+   * - ``cal_fail``
+     - a calibration that can't succeed
+   * - ``no_h1_code``
+     - no error-free h1 code
+   * - ``lock_timeout``
+     - PRBS31 sent to the PRBS7 check, so the reference never locks
+   * - ``prbs31_injected``
+     - PRBS31 with 48 injected errors, counted exactly by phase and class
+   * - ``registers``
+     - register access
+   * - ``reset``
+     - fails on any unknown output bit
+   * - ``tap_over_cursor``
+     - listed miss: h0 40 mV and h1 70 mV
+
+With the polarity bit clear, a swapped board ends with h1_fail on all four slicers. In
+``tap_over_cursor`` the logic trains 23 codes off without a flag, because the coarse step locks
+onto the pattern one UI late. The case stays in the bench as a listed miss. The channel's h1 is
+7 to 13 mV.
 
 The figure below traces one bring-up in Icarus against the model at tt (the tt case file, seed
 1, PRBS7), from ``make training-trace`` (``benches/training_trace.py``). Calibration trims each
 slicer in turn while the other phase is parked at a rail, the coarse search sweeps +c and -c
 from the trims, and after the lock the fine search sweeps every slicer and leaves the codes at
-+1, +6, +7 and -10, the model's centre, 3968 words after the start.
++1, +6, +7 and -10, the model's centre, 3968 words after the start. The plot was made at
+commit 4e05235, before the wait for transitions, so it shows no wait between calibration and
+the coarse search.
 
 .. image:: training_trace.png
 
@@ -1061,6 +1371,10 @@ after a route. A design stopped before routing gets ``routed = 0`` and the slack
 the placed design under the routed figures' names, so its timing rows fail with a figure and its
 router violations have no value.
 
+The flow runs one thread a core (``NUM_CORES`` is the machine's core count unless
+``FLOW_THREADS`` is set), because fewer threads save little CPU and take several times as long.
+On a loaded machine a whole flow run cost 3,062 CPU s with one thread and 3,193 CPU s with two.
+
 The SDC (``flow/rx_logic.sdc``, in ps and fF) holds these constraints:
 
 .. list-table::
@@ -1071,14 +1385,15 @@ The SDC (``flow/rx_logic.sdc``, in ps and fF) holds these constraints:
      - reason
    * - ck2
      - 500 ps clock at the ck2 port
-     - the demux's 2 GHz word clock
+     - the slice's ck2_logic, 2 GHz
    * - ck_word
      - generated from ck2, edges 2, 6 and 10 (2000 ps), on the gate behind its register
      - the gearbox divides ck2 by four on falling edges
    * - d
-     - input delay 12.5 ps (min) and 31.5 ps (max) from ck2's rising edge at the port
-     - the transistor lane's ck2-to-d delays at ff and at ss 105 C (review S1); the tree's
-       latency to the falling-edge capture flops is added by the propagated clock
+     - input delay 140.3 ps (min) and 158.2 ps (max) from ck2's rising edge at the port
+     - the transistor lane's delays from ck2_logic's rise to d at ff and at ss 105 C (review
+       S1). The propagated clock adds the tree's latency to the falling-edge capture flops,
+       which leaves about 90 ps for setup and 390 ps for hold.
    * - packed_word to rx_word
      - setup multicycle 2 and hold multicycle 2, both from the launch clock
      - the gearbox loads the packed word two ck2 periods before ck_word takes it, and the
@@ -1097,8 +1412,10 @@ The SDC (``flow/rx_logic.sdc``, in ps and fF) holds these constraints:
      - 5 % on-chip variation at every corner
 
 The figures below come from the routed logic, in a run of ``signoff sim signoff/moori.toml
-flow`` on this revision that took 2532 CPU s and 11 minutes on 8 cores. The clean-clone sign-off
-run of commit d3a1b71 gave the same figures. The kit's slow corner is SS at 0.63 V and 100 C,
+flow`` that took 2532 CPU s and 11 minutes on 8 cores, and the clean-clone sign-off run of
+commit d3a1b71 gave the same figures. Both were made with the former d input delays (12.5 and
+31.5 ps from the rise of ck2, captured on ck2's falling edge), so they are not yet the figures
+of the SDC above. The kit's slow corner is SS at 0.63 V and 100 C,
 and its fast corner FF at 0.77 V and 25 C.
 
 .. list-table::
