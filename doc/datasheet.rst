@@ -1343,12 +1343,12 @@ onto the pattern one UI late. The case stays in the bench as a listed miss. The 
 7 to 13 mV.
 
 The figure below traces one bring-up in Icarus against the model at tt (the tt case file, seed
-1, PRBS7), from ``make training-trace`` (``benches/training_trace.py``). Calibration trims each
-slicer in turn while the other phase is parked at a rail, the coarse search sweeps +c and -c
-from the trims, and after the lock the fine search sweeps every slicer and leaves the codes at
-+1, +6, +7 and -10, the model's centre, 3968 words after the start. The plot was made at
-commit 4e05235, before the wait for transitions, so it shows no wait between calibration and
-the coarse search.
+1, PRBS7), from ``make training-trace`` (``benches/training_trace.py``) on commit dfc0587.
+Calibration trims each slicer in turn while the other phase is parked at a rail, the sequencer
+then waits 21 words for transitions (words 453 to 474), the coarse search sweeps +c and -c from
+the trims, and after the lock the fine search sweeps every slicer and leaves the codes at +1, +5,
++7 and -10 at word 3988, done 40 words later. The model's centre for me is +6, so me ends one
+code under it, within the one code that the logic bench allows.
 
 .. image:: training_trace.png
 

@@ -54,67 +54,79 @@ figures printed and its eye plot written to `doc/lane_eye_tt.png`. `make check` 
 
 ## Results
 
-Each figure below, the routed logic's aside, is the worst over its row's corners in the sign-off
-run of commit 2976598, made on a clean clone, which ended SIGNOFF OPEN with only the logic's flow rows failed, as
-pending rows. The schematic figures come from ngspice on the ASAP7 models, with junction areas
-on every device and 0.15 fF of wire on every net. Each corner's lane first runs its own block
-runs (the pulse response, the clock insertion delay, and each slicer's offset and DAC step with
-the seed-1 mismatch draw), feeds them to the model and trains `rx_logic` on the model in Icarus.
-The transistor lane then runs with the codes that the logic found and the same draw. A short run
-proves no low error rate, and ngspice's devices are silent in transient, so the PRBS figures are
-counts of bits. The datasheet, `doc/datasheet.rst`, gives every row with its run and source, the
-lane at each corner, and the block figures behind them.
+Each figure below is the worst over its row's corners in the clean-clone sign-off run of
+commit ea652f3 (`bash .ci/run` with an empty HOME). The schematic figures come from ngspice on
+the ASAP7 models, with junction areas on every device and 0.15 fF of wire on every net. Each
+corner's lane first runs its own block runs (the pulse response, the clock insertion delays of
+ck and ckb, and each slicer's offset and DAC step with the seed-1 mismatch draw), feeds them to
+the model and trains `rx_logic` on the model in Icarus, with the transmitter sending through
+calibration. The transistor lane then runs with the codes that the logic found and the same
+draw, reads each bit at its own phase's recorded clock edge, and bisects each slicer's
+threshold on transistors at its trained code. A short run proves no low error rate, and
+ngspice's devices are silent in transient, so the PRBS figures are counts of bits. The
+datasheet, `doc/datasheet.rst`, gives every row with its run and source, the lane at each
+corner, and the block figures behind them.
 
 | row | limit | worst figure (corner) | source |
 |---|---|---|---|
-| conditional eye height at the slicer input | at least 40 mVppd | 253.2 mVppd (ss) | schematic |
-| eye width there, at the trained thresholds | at least 0.35 UI | 0.8986 UI (ss_cold) | schematic |
+| conditional eye height at the slicer input, worse phase | at least 40 mVppd | 251.8 mVppd (ss) | schematic |
+| eye width there, at the trained thresholds, worse phase | at least 0.35 UI | 0.8923 UI (ss_cold) | schematic |
 | slicer resolve time for a 20 mV input | at most 45 ps | 36.02 ps (ss) | schematic |
-| slicer offset after trim, 32 draws of 15 mV sigma a device | at most 10 mV | 4.162 mV (ss) | schematic |
-| slicer offset before trim, same draws | printed | 73.18 mV (ss) | schematic |
-| latency, pad to the ck2 edge | at most 16 UI | 11.95 UI (ss) | schematic |
-| energy, clock buffer included | at most 0.6 pJ/bit at tt | 0.09632 pJ/bit (tt) | schematic |
-| model eye height against the lane's | at most 20 % apart | 3.646 % (ss_cold) | model against schematic |
-| error-rate estimate, log10, 1 mV rms noise and 1 ps rms jitter | stretch: at most -15 | -409.2 (ss) | model |
-| eye height with every wire load doubled | stretch: at least 30 mVppd | 253.1 mVppd (ss, wire_ff 0.3) | schematic |
-| PRBS7 errors / bits compared | 0 / at least 127 | 0 / 160 (every corner) | schematic |
+| slicer offset after trim, 32 draws of 15 mV sigma a device, transmitter sending | at most 10 mV | 4.169 mV (ss) | schematic |
+| slicer offset before trim, same draws | printed | 73.58 mV (ss) | schematic |
+| latency, pad to the ck2_logic edge at which rx_logic captures the byte | at most 16 UI | 14.01 UI (ss) | schematic |
+| the same latency, our own row for clock recovery's room | at most 15 UI at every corner | 14.01 UI (ss) | schematic |
+| energy, clock buffer included | at most 0.6 pJ/bit at tt | 0.09669 pJ/bit (tt) | schematic |
+| model eye height against the lane's | at most 20 % apart | 3.860 % (ss_cold) | model against schematic |
+| slicer threshold at the trained code, transistors against the model | at most 3 mV at every corner | 2.66 mV (ss_cold) | schematic against model |
+| error-rate estimate, log10, 1 mV rms noise and 1 ps rms jitter | stretch: at most -15 | -401.2 (ss) | model |
+| eye height with every wire load doubled | stretch: at least 30 mVppd | 251.6 mVppd (ss, wire_ff 0.3) | schematic |
+| PRBS7 errors / bits compared | 0 / at least 127 | 0 / 144 (every corner, 136 with doubled wire) | schematic |
 | slicers that failed training | 0 | 0 (every corner) | RTL trained on the model |
-| logic bench: failed cases / cases run, unknown output bits after reset | 0 / at least 5, 0 | 0 / 13, 0 | RTL in Icarus on the model |
+| logic bench: failed cases / cases run, unknown output bits after reset | 0 / at least 5, 0 | 0 / 18, 0 | RTL in Icarus on the model |
 | DAC step, codes -32 to +31 | at most 3 mV | 2.728 mV (ff) | schematic |
 | DAC reach, smaller of codes +63 and -64 | at least 150 mV | 193.4 mV (ss) | schematic |
-| differential left at the slicer inputs, cal_short high, transmitter at static 0 or PRBS7 | at most 1 mV | 0.012 mV (ss) | schematic |
+| differential left at the slicer inputs, cal_short high, transmitter at static 0 or sending PRBS7 | at most 1 mV | 0.0122 mV (ss) | schematic |
 | draws where the logic's trim is more than a code from the transistors' | 0 | 0 (ss and ss_cold) | schematic against RTL on the model |
-| loop slack of the unrolled tap | at least 5 ps | 24.12 ps (ss) | schematic |
-| smallest setup or hold margin, select latch to ck2 | at least 5 ps | 26.9 ps (ss) | schematic |
-| worst setup / hold slack of the routed logic, 5 % derate, slow corner | at least 0 ns | 84.3 / 49.1 ps | routed logic |
-| worst setup / hold slack of the routed logic, 5 % derate, fast corner | at least 0 ns | 192.4 / 13.5 ps | routed logic |
-| detailed router violations, derate applied | 0, at least 5 % | 0, 5 % | routed logic |
+| loop slack of the unrolled tap | at least 5 ps | 24.10 ps (ss) | schematic |
+| smallest setup or hold margin, select latch to the logic's capture edge | at least 5 ps | 26.90 ps (ss) | schematic |
+| slicers that failed training on the model at tt (the DAC fault's short bench) | 0 | 0 (tt) | RTL trained on the model |
+@FLOWROWS@
 
-The logic bench runs 13 cases in Icarus against the model. One of them is a listed miss that
-stands in `signoff/pending` (h1 larger than the cursor), and the reset test leaves no output bit
-unknown. At ff 0 C, outside the offset rows' corners, one mismatch draw's logic trim lands more
-than a code from the transistors', also an open item in `signoff/pending`.
+The logic bench runs 18 cases in Icarus against the model, each with the transmitter sending
+through calibration and a leak past the isolation (1e-2, far above the front end's 1.1e-4).
+One of them is a listed miss that stands in `signoff/pending` (h1 larger than the cursor), and
+the reset test leaves no output bit unknown. At ff 0 C, outside the offset rows' corners, one
+mismatch draw's logic trim lands more than a code from the transistors', also an open item in
+`signoff/pending`.
+
+Calibration needs nothing from the far end. While `cal_short` is high, `rx_term` cuts the pads
+off the CTLE with series transmission gates and ties both CTLE inputs to the termination's
+centre tap, so the line keeps its 50 ohm termination. With the transmitter at static logic 0 or
+sending PRBS7 straight into the pads, at most 0.0122 mV reaches the slicers (ss 105 C). The
+switches cost the lane's eye 0.1 to 0.6 % over the corners. After calibration the sequencer
+waits for 16 words with transitions before its h1 search and flags `wait_timeout` after 1024
+words without them, and a polarity bit inverts the received data for a P/N swap on the board.
 
 Nothing analog is drawn, so every net carries an estimated 0.15 fF of wire. `make wire-study`
-runs every bench again with it doubled and writes [doc/wire_load_study.rst](doc/wire_load_study.rst).
-With doubled wire the lane makes no error at any corner, and the smallest eye is 184.8 mVppd.
-`make tolerances` runs the lane at ss 105 C and ff 0 C with the transmitter's common mode
-50 mV either side, 20 mVpp of 500 MHz ripple on the supply and a 45 or 55 % clock duty cycle,
-with no error in any run. `make margin-scan` draws the model's bathtubs with the lane's errors
-at shifted phases (below).
+runs every bench again with it doubled and writes [doc/wire_load_study.rst](doc/wire_load_study.rst)
+(last run before this round's changes). `make tolerances` runs the lane at ss 105 C and ff 0 C
+with the transmitter's common mode 50 mV either side, 20 mVpp of 500 MHz ripple on the supply
+and a 45 or 55 % clock duty cycle, and prints the latency too: lanes at ss 105 C with a 45 and
+55 % duty cycle gave 13.89 and 14.08 UI to the capture edge with no error. `make margin-scan`
+draws the model's bathtubs with the lane's errors at shifted phases (below).
 
-The routed logic's figures come from the flow bench (`signoff sim signoff/moori.toml flow` on this revision), which takes
-`rx_logic` through the stock OpenROAD flow for ASAP7 and times the routed layout at the slow
-and fast corners, one at a time. It holds 7816 standard cells in 990 um² and draws an
-estimated 3.25 mW at the typical corner. The datasheet's Logic layout section gives its
-constraints. The sign-off run of commit 2976598 had no flow yet, so the flow rows failed there
-as pending rows. Beyond the specification, the model's eye at ss 105 C falls to 40 mVppd at a
-channel loss of 28.1 dB at 8 GHz, and one transistor lane at 28 dB confirms it with no error in
-160 bits (`make channel-reach`). `signoff/pending` lists each open item, among them the lane's
-cost against its 300 CPU s goal and CI's time against 30 minutes, and CI prints it.
+The routed logic's figures come from the flow bench in the same sign-off run, which takes
+`rx_logic` through the stock OpenROAD flow for ASAP7, times the placed design with its clock
+tree at the slow and fast corners, routes it only when no slack is negative, and times the
+routed layout one corner at a time. @FLOWTEXT@ Beyond the specification, the model's eye at
+ss 105 C falls to 40 mVppd at a channel loss of 28.1 dB at 8 GHz, and one transistor lane at
+28 dB confirms it with no error in 160 bits (`make channel-reach`, before this round).
+`signoff/pending` lists each open item, among them the benches' CPU against their shares and
+CI's CPU and time, and CI prints it.
 
 The eyes at the slicer input of the trained transistor lane (schematic) at tt, from `make lane`,
-and at ss 105 C, from `make lane CORNER=ss`:
+and at ss 105 C, from `make lane CORNER=ss`, both on commit dfc0587:
 
 ![eye at tt](doc/lane_eye_tt.png) ![eye at ss 105 C](doc/lane_eye_ss.png)
 
