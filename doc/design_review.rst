@@ -54,10 +54,11 @@ First review
      - 175 UI less the channel, the latency and a word leaves only 105 to 121 bits.
      - blocks the bits rows
      - 240 UI, comparing only bits that left the demux after 48 UI of start-up at the pad.
-       Since the lane's cost was cut it runs 208 UI and starts comparing 16 UI after data
-       reaches the pads, still 160 bits.
-     - The lane's ``prbs_bits`` (rows prbs_typical_bits and prbs_corners_bits): 160 bits at
-       every corner.
+       Since the lane's cost was cut it runs 184 UI and starts comparing 16 UI after data
+       reaches the pads, which leaves 17 or 18 words.
+     - The lane's ``prbs_bits`` (rows prbs_typical_bits and prbs_corners_bits): 144 bits at
+       every corner and 136 with doubled wire in the clean-clone sign-off run of commit
+       ea652f3.
    * - R5
      - 45 + 12 + 5 ps closed the unrolled tap's loop with 0.5 ps to spare.
      - risks prbs_corners at ss
