@@ -18,13 +18,11 @@ sign-off run that its row names. Stretch rows are printed and gate nothing. A ro
 stays in the table with its figure, and its reason stands in ``signoff/pending``. The six
 ``flow_`` rows are measured on the routed logic and are given under Logic layout.
 
-The table below is from the run of commit 2976598, before the isolating switches, ck2_logic and
-the wait for transitions. The sections below cite the clean-clone sign-off run of commit 7e6a73d
-for their bench figures. In that run every row but the six ``flow_`` rows passed, and the flow
-gave no figures because its detailed route was ended by a terminate signal (exit code -15), so
-the run has no complete report for this table.
+The table below is from the clean-clone sign-off run of commit ea652f3 (``bash .ci/run`` with an
+empty HOME), which ended SIGNOFF PASS with every row met and the four faults caught. The
+sections below cite the same run for their bench figures.
 
-The lane now compares 136 to 144 bits of PRBS7 at each corner (160 in the table's run), so the
+The lane now compares 144 bits of PRBS7 at each corner (136 with doubled wire), so the
 PRBS rows show that the trained lane closes, not a low error rate. The error-rate estimate is
 the model's, with 1 mV rms noise and 1 ps rms jitter.
 
@@ -47,7 +45,7 @@ them to the model and trains ``rx_logic`` on the model in Icarus. The transistor
 carries 184 UI of PRBS7 through the transmitter, channel, pads and ``rx_slice`` with the trained
 codes and the same draw. It compares the bits of every word that leaves the demux more than
 16 UI after the data reaches the pads. That is 17 or 18 words, depending on the corner's
-delays, and the clean-clone sign-off run of commit 7e6a73d compared 144 bits at each corner and
+delays, and the clean-clone sign-off run of commit ea652f3 compared 144 bits at each corner and
 136 bits with doubled wire.
 
 The eye is read on the lane's slicer input, conditioned on the previous bit, once for each phase.
@@ -79,7 +77,7 @@ the table below), so the row has about 0.3 mV to spare. The check costs 22 to 28
 .. list-table::
    :header-rows: 1
 
-   * - figure (lane bench in the clean-clone sign-off run of commit 7e6a73d)
+   * - figure (lane bench in the clean-clone sign-off run of commit ea652f3)
      - source
      - tt
      - ss 0 C
@@ -208,7 +206,7 @@ corner, which stands open in ``signoff/pending``.
 
 The parts were timed on the same loaded machine and do not add up exactly to the whole
 bench's figures. The threshold check on transistors is not among them. In the clean-clone
-sign-off run of commit 7e6a73d, with the check, the lane cost 619 to 652 CPU s a corner.
+sign-off run of commit ea652f3, with the check, the lane cost 552 to 627 CPU s a corner.
 
 Operating conditions
 --------------------
@@ -626,7 +624,7 @@ In this kit a positive delvtrand strengthens a device, so a slicer's input offse
 dvt_n - dvt_p. For the seed-1 draw (``moori.mismatch.draw(1)``) the lane's block runs find the
 offsets pe +6.8 to +7.5, me -24.9 to -24.1, po -7.3 to -6.5 and mo +16.4 to +17.2 mV over the
 corners, a spread within the 0.8 mV resolution of their bisection (clean-clone sign-off run of
-commit 7e6a73d).
+commit ea652f3).
 
 Offset trim
 -----------
@@ -690,8 +688,8 @@ which gave the same trims as 1 ps, and elsewhere at 1 ps.
 
 With the switches in and the transmitter sending, the offset bench
 (``signoff sim signoff/moori.toml offset --corner NAME``, schematic) gave the figures below. The
-clean-clone sign-off run of commit 7e6a73d gave the same figures and cost 1078 CPU s at ss 0 C
-and 875 CPU s at ss 105 C.
+clean-clone sign-off run of commit ea652f3 gave the same figures and cost 1004 CPU s at ss 0 C
+and 854 CPU s at ss 105 C.
 
 .. list-table::
    :header-rows: 1
@@ -748,7 +746,7 @@ after the launch, and at 40 fF ck2_logic lost edges. The logic's clock port must
 small buffer placed next to the slice, which then drives the logic's clock tree.
 
 The margins come from the timing testbench, ``benches/timing.py`` (a command bench), on the
-schematic. The ss and ff columns are from the clean-clone sign-off run of commit 7e6a73d, which
+schematic. The ss and ff columns are from the clean-clone sign-off run of commit ea652f3, which
 runs the bench at ss 0 C, ss 105 C and ff only because tt never binds. At tt the last row and
 the smallest margin are from one run of ``signoff sim signoff/moori.toml timing --corner tt -j 1``
 with ck2_logic, and the other rows from an earlier run. At the other corners those rows moved by
@@ -828,7 +826,7 @@ supply both select pairs conduct alike).
      - 38.1 ps
 
 The row asks at least 5 ps at every corner. The figures are from ``make wire-study`` (timing
-bench, schematic), and the clean-clone sign-off run of commit 7e6a73d gave the same figures at
+bench, schematic), and the clean-clone sign-off run of commit ea652f3 gave the same figures at
 0.15 fF. The select latch's NMOS followers stop a threshold below vdd, so its rising
 output is slow, but it only has to beat the other phase's decision, which comes 34.6 ps or more
 after that phase's clock.
@@ -840,7 +838,7 @@ each data bit on its own waveforms. The logic's SDC takes the input delays on d 
 .. list-table::
    :header-rows: 1
 
-   * - lane bench, clean-clone sign-off run of commit 7e6a73d
+   * - lane bench, clean-clone sign-off run of commit ea652f3
      - tt
      - ss 0 C
      - ss 105 C
@@ -883,7 +881,7 @@ swap P and N on the board.
 .. list-table::
    :header-rows: 1
 
-   * - figure (lane bench in the clean-clone sign-off run of commit 7e6a73d, model)
+   * - figure (lane bench in the clean-clone sign-off run of commit ea652f3, model)
      - tt
      - ss 0 C
      - ss 105 C
@@ -1292,7 +1290,7 @@ The logic bench (``benches/logic.py``, Icarus with cocotb, the model as the anal
 18 cases, listed below. In every case the transmitter keeps sending through calibration, and the
 model leaks max(``CAL_LEAK``, 1e-2) of its signal past cal_short, which is 1e-2. That is far
 more than the front end's 1.1e-4 on purpose, so that a calibration which the signal disturbs
-shows up. In the clean-clone sign-off run of commit 7e6a73d, 17 cases pass and the listed miss
+shows up. In the clean-clone sign-off run of commit ea652f3, 17 cases pass and the listed miss
 (``tap_over_cursor``) fails, for 290 CPU s. Run alone with two jobs (``benches/logic.py --jobs 2``
 under ``/usr/bin/time``) the bench took 244.4 CPU s, against 168.9 s before the wait and its
 cases.
@@ -1411,12 +1409,10 @@ The SDC (``flow/rx_logic.sdc``, in ps and fF) holds these constraints:
      - 0.95 early and 1.05 late on cell and net delays
      - 5 % on-chip variation at every corner
 
-The figures below come from the routed logic, in a run of ``signoff sim signoff/moori.toml
-flow`` that took 2532 CPU s and 11 minutes on 8 cores, and the clean-clone sign-off run of
-commit d3a1b71 gave the same figures. Both were made with the former d input delays (12.5 and
-31.5 ps from the rise of ck2, captured on ck2's falling edge), so they are not yet the figures
-of the SDC above. The kit's slow corner is SS at 0.63 V and 100 C,
-and its fast corner FF at 0.77 V and 25 C.
+The figures below come from the routed logic in the clean-clone sign-off run of commit ea652f3,
+whose flow bench took 4006 CPU s with eight threads. Its timing gate saw 39.2 / 34.2 ps (setup /
+hold) at the slow corner and 65.8 / 10.9 ps at the fast corner before routing, in 30 CPU s. The
+kit's slow corner is SS at 0.63 V and 100 C, and its fast corner FF at 0.77 V and 25 C.
 
 .. list-table::
    :header-rows: 1
@@ -1426,12 +1422,12 @@ and its fast corner FF at 0.77 V and 25 C.
      - fast
      - limit
    * - worst setup slack
-     - 84.3 ps
-     - 192.4 ps
+     - 43.5 ps
+     - 67.3 ps
      - at least 0
    * - worst hold slack
-     - 49.1 ps
-     - 13.5 ps
+     - 51.6 ps
+     - 14.4 ps
      - at least 0
    * - detailed router violations
      - 0
@@ -1442,8 +1438,12 @@ and its fast corner FF at 0.77 V and 25 C.
      - 5 %
      - at least 5 %
 
-The routed logic holds 7816 standard cells (fill and tap cells left out) in 990 um² of
-cell area, 40 % of its core. Its power at the typical corner is 3.25 mW, with ck2 at
+The setup slack fell from the 84.3 and 192.4 ps of the former constraints (d 12.5 to 31.5 ps
+after ck2's rise, captured 250 ps later) because d now arrives 140.3 to 158.2 ps after the rise
+of ck2_logic and is captured on its falling edge, so the input paths into the gearbox set it.
+
+The routed logic holds 8084 standard cells (fill and tap cells left out) in 1028 um² of
+cell area, 39 % of its core. Its power at the typical corner is 3.69 mW, with ck2 at
 2 GHz, ck_word at 500 MHz, d at an activity of 0.5 and every other input at OpenSTA's default
 activity, so it is an estimate. The flow's ``make lvs`` fails as installed, so no LVS
 was run on the logic, and no DRC was run beyond the detailed router's own check. The layout
@@ -1456,7 +1456,7 @@ The layout fault (``tests/faults/flow_d_delay_from_demux_clock.patch``) counts d
 from the rise of the slice's demux clock instead of ck2_logic's, which adds 125 ps to both. The
 placed design then fails setup from d into the gearbox (-73.2 ps at slow and -54.0 ps at fast),
 the logic is not routed, and the ``flow_setup_slow`` row fails. The patched copy's flow bench
-took 344 CPU s with two threads.
+took 344 CPU s with two threads, and the sign-off run's fault check caught it at -73.2 ps.
 
 Beyond the specification
 ------------------------

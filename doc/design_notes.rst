@@ -757,6 +757,17 @@ Fewer flow threads saved little CPU
    cells). The flow now takes one thread a core (``nproc``), which is eight here and two on a
    2-core machine, because one thread would keep the flow alone past CI's 30 minutes.
 
+The flow ran on one thread under sign-off
+   The first clean-clone CI run of this round (commit 7e6a73d) routed on one thread and was
+   stopped after 34 minutes in the router's second pass, with every other bench done. The
+   sign-off command sets OMP_NUM_THREADS=1 for the benches it starts, and ``nproc`` follows
+   that variable, so ``flow/run.sh`` handed the flow one core. The script now counts the cores
+   with the variable taken out of nproc's environment, so the machine's CPU affinity still
+   sets the count. The clean-clone run of commit ea652f3 then routed on eight threads, and
+   its flow bench took 4006 CPU s, against 2532 CPU s for the smaller design of the former
+   constraints (7816 cells, 8084 now). The whole ``.ci/run`` took 32.4 minutes and
+   12,728 CPU s, which stays open as ``ci_time`` in ``signoff/pending``.
+
 Netlist reading
 ---------------
 

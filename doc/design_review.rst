@@ -386,7 +386,7 @@ with one operating-point run of the front end at ss 105 C. The review found B1 t
 change the front end, the sequencer, the latency's definition and the lane's measurements.
 C2 comes from the review of the clock-recovery plan and is taken here because that plan needs
 CI's cost brought down first. The sign-off figures below come from the clean-clone sign-off
-run of commit 7e6a73d (schematic unless named).
+run of commit ea652f3 (schematic unless named).
 
 .. list-table::
    :header-rows: 1
@@ -463,4 +463,6 @@ run of commit 7e6a73d (schematic unless named).
        fault caught by a timing gate before routing, the lane's DAC block runs started at
        guessed thresholds and its run cut to 184 UI, the offset bench's bisection narrowed.
      - The sign-off report's CPU and the whole ``.ci/run`` under ``/usr/bin/time``
-       (@CPU@). Pending row ``ci_time``.
+       (12,728 CPU s and 32.4 minutes on 8 cores for the clean-clone run of commit ea652f3, against
+       9,000 CPU s and 30 minutes: lane 552 to 627 CPU s a corner, offset 854 and 1004, timing
+       426 to 443, model bench 113, logic bench 308, flow 4006 with eight threads). Pending row ``ci_time``.

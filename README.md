@@ -91,7 +91,9 @@ corner, and the block figures behind them.
 | loop slack of the unrolled tap | at least 5 ps | 24.10 ps (ss) | schematic |
 | smallest setup or hold margin, select latch to the logic's capture edge | at least 5 ps | 26.90 ps (ss) | schematic |
 | slicers that failed training on the model at tt (the DAC fault's short bench) | 0 | 0 (tt) | RTL trained on the model |
-@FLOWROWS@
+| worst setup / hold slack of the routed logic, 5 % derate, slow corner | at least 0 ns | 43.5 / 51.6 ps | routed logic |
+| worst setup / hold slack of the routed logic, 5 % derate, fast corner | at least 0 ns | 67.3 / 14.4 ps | routed logic |
+| detailed router violations, derate applied | 0, at least 5 % | 0, 5 % | routed logic |
 
 The logic bench runs 18 cases in Icarus against the model, each with the transmitter sending
 through calibration and a leak past the isolation (1e-2, far above the front end's 1.1e-4).
@@ -119,7 +121,7 @@ draws the model's bathtubs with the lane's errors at shifted phases (below).
 The routed logic's figures come from the flow bench in the same sign-off run, which takes
 `rx_logic` through the stock OpenROAD flow for ASAP7, times the placed design with its clock
 tree at the slow and fast corners, routes it only when no slack is negative, and times the
-routed layout one corner at a time. @FLOWTEXT@ Beyond the specification, the model's eye at
+routed layout one corner at a time. It holds 8084 standard cells in 1028 um² (39 % of its core) and draws an estimated 3.69 mW at the typical corner. Before routing, its timing gate saw 39.2 / 34.2 ps (setup / hold) at the slow corner and 65.8 / 10.9 ps at the fast one. The datasheet's Logic layout section gives its constraints. Beyond the specification, the model's eye at
 ss 105 C falls to 40 mVppd at a channel loss of 28.1 dB at 8 GHz, and one transistor lane at
 28 dB confirms it with no error in 160 bits (`make channel-reach`, before this round).
 `signoff/pending` lists each open item, among them the benches' CPU against their shares and
