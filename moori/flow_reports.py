@@ -122,15 +122,21 @@ def _folders(work):
     return [Path(work, kind, *base) for kind in ("reports", "logs", "results")]
 
 
+def _corner_slacks(reports, prefix):
+    """Setup and hold slack at the slow and fast corners from the reports PREFIX_CORNER.rpt."""
+    out = {}
+    for corner in ("slow", "fast"):
+        slack = sta_slack(_read(reports / f"{prefix}_{corner}.rpt"), corner)
+        out[f"setup_slack_{corner}_ns"] = slack["setup_ns"]
+        out[f"hold_slack_{corner}_ns"] = slack["hold_ns"]
+    return out
+
+
 def gate_figures(work):
     """Slack per corner and derate of the placed design with its clock tree, from the timing
     that flow/run.sh runs before routing."""
     reports, _, results = _folders(work)
-    out = {}
-    for corner in ("slow", "fast"):
-        slack = sta_slack(_read(reports / f"sta_cts_{corner}.rpt"), corner)
-        out[f"setup_slack_{corner}_ns"] = slack["setup_ns"]
-        out[f"hold_slack_{corner}_ns"] = slack["hold_ns"]
+    out = _corner_slacks(reports, "sta_cts")
     out["derate_pct"] = derate_pct(_read(results / "4_cts.sdc"))
     return out
 
@@ -144,11 +150,7 @@ def figures(work):
     """Every figure of the routed layout from the run folder that flow/run.sh filled."""
     reports, logs, results = _folders(work)
 
-    out = {}
-    for corner in ("slow", "fast"):
-        slack = sta_slack(_read(reports / f"sta_{corner}.rpt"), corner)
-        out[f"setup_slack_{corner}_ns"] = slack["setup_ns"]
-        out[f"hold_slack_{corner}_ns"] = slack["hold_ns"]
+    out = _corner_slacks(reports, "sta")
     typical = _read(reports / "sta_typical.rpt")
     sta_slack(typical, "typical")
     out["power_typical_mw"] = sta_power_mw(typical)
