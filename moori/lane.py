@@ -19,8 +19,8 @@ BIT_RATE = 1 / UI
 LEAVES = ["rx_term", "ctle_stage1", "ctle_stage2", "bias_gen", "clock_buffer", "slicer",
           "offset_dac", "select_latch", "clock_divider", "demux_1to2", "retimer"]
 # The first words still carry the zero start 8 UI after data reaches the pads at tt and ss
-# 105 C, so we wait 16. The 168 UI after that hold 17 whole words (136 bits) with the pad delay
-# of about 26 UI, and never fewer than 16 while the pad delay stays under 32 UI.
+# 105 C, so we wait 16. The 168 UI after that hold 17 or 18 whole words (136 or 144 bits) with
+# the pad delay of about 26 UI, and never fewer than 16 while the pad delay stays under 32 UI.
 LANE_UI = 184
 START_UI = 16
 TX_SWING = 0.5            # open circuit, differential peak to peak
