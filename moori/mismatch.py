@@ -5,6 +5,9 @@ import numpy as np
 SIGMA_V = 0.015
 SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
 
+# The edge slicer's draw comes after the four, so a seed gives the four the same values with it
+ALL_SLICERS = SLICERS + ("ed",)
+
 
 def draw(seed=1, sigma=SIGMA_V, slicers=SLICERS):
     """delvtrand of (inp device, inn device) for each slicer, in volts.

@@ -14,11 +14,18 @@ from moori.prbs import prbs7, prbs31, seed_of
 
 UI = 62.5e-12
 SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
+EDGE = "ed"
+ALL_SLICERS = SLICERS + (EDGE,)
 PLUS = {"pe": True, "me": False, "po": True, "mo": False}
 CODES = np.arange(-64, 64)
 PHASE_STEP = 0.1e-12
 PATTERNS = ("prbs7", "prbs31", "zeros")
 IDLE_LEVELS = ("zero", "low")
+
+# Phase interpolator: 64 codes over the 8 GHz period
+PERIOD = 2 * UI
+PI_CODES = 64
+PI_STEP = PERIOD / PI_CODES
 
 # Share of the far end's signal that still reaches the slicers with cal_short high: the largest
 # cal_leak_ratio of the front-end bench over the corners (1.1e-4 at ss 105 C, schematic, so a
@@ -97,6 +104,51 @@ def _slicer_table(table, name):
     return out
 
 
+def _params_table(table, name):
+    """A table of the four data slicers, and of the edge slicer where it is given."""
+    if not isinstance(table, dict) or not set(SLICERS) <= set(table) <= set(ALL_SLICERS):
+        raise ModelError(f"{name} must name the slicers {', '.join(SLICERS)}, and may name {EDGE}")
+    out = {}
+    for s in ALL_SLICERS:
+        if s not in table:
+            continue
+        if not _is_number(table[s]):
+            raise ModelError(f"{name}[{s}] = {table[s]!r} is not a finite number")
+        out[s] = float(table[s])
+    return out
+
+
+def ideal_interpolator(clock_delay_s):
+    """Phase table of a perfect interpolator: c steps plus the clock's insertion delay."""
+    ps = [(c * PI_STEP + clock_delay_s) * 1e12 for c in range(PI_CODES)]
+    return {"data_ps": ps, "edge_ps": list(ps)}
+
+
+def _interpolator_table(table, clock_delay_s):
+    if table is None:
+        return ideal_interpolator(clock_delay_s)
+    if not isinstance(table, dict) or not {"data_ps", "edge_ps"} <= set(table) \
+            or not set(table) <= {"data_ps", "edge_ps", "source"}:
+        raise ModelError("interpolator must hold data_ps and edge_ps (and at most a source)")
+    out = {}
+    for name in ("data_ps", "edge_ps"):
+        values = table[name]
+        if not isinstance(values, (list, tuple, np.ndarray)) or len(values) != PI_CODES \
+                or not all(_is_number(value) for value in values):
+            raise ModelError(f"interpolator {name} must hold {PI_CODES} finite numbers")
+        values = [float(value) for value in values]
+
+        # The table is unwrapped, so code 0 one period on must come after code 63
+        span = values[-1] - values[0]
+        if not 0 < span < PERIOD * 1e12:
+            raise ModelError(f"interpolator {name} spans {span:.3f} ps from code 0 to 63, "
+                             f"not within one period")
+        out[name] = values
+    if "source" in table:
+        out["source"] = str(table["source"])
+    return out
+
+
 @dataclass
 class ModelParams:
     pulse_t: np.ndarray
@@ -110,11 +162,16 @@ class ModelParams:
     measured_noise_mv: float | None = None
     source: str = ""
     cal_leak: float = CAL_LEAK
+    interpolator: dict | None = None
 
     def __post_init__(self):
         self.pulse_t, self.pulse_v = _check_pulse(self.pulse_t, self.pulse_v, "pulse")
-        self.offset_mv = _slicer_table(self.offset_mv, "offset_mv")
-        self.step_mv = _slicer_table(self.step_mv, "step_mv")
+        self.offset_mv = _params_table(self.offset_mv, "offset_mv")
+        self.step_mv = _params_table(self.step_mv, "step_mv")
+
+        # Files from before the edge slicer name only the four data slicers
+        self.offset_mv.setdefault(EDGE, 0.0)
+        self.step_mv.setdefault(EDGE, float(np.mean([self.step_mv[s] for s in SLICERS])))
         if any(step == 0 for step in self.step_mv.values()):
             raise ModelError("a DAC step of zero leaves the threshold fixed")
         for name in ("clock_delay_s", "noise_mv", "jitter_ps", "measured_noise_mv"):
@@ -131,6 +188,12 @@ class ModelParams:
         self.cal_leak = float(self.cal_leak)
         self.corner = str(self.corner)
         self.source = str(self.source)
+        self.interpolator = _interpolator_table(self.interpolator, self.clock_delay_s)
+
+    def phase_tables_s(self):
+        """Data and edge interpolator phase against code, in seconds."""
+        return (np.array(self.interpolator["data_ps"]) * 1e-12,
+                np.array(self.interpolator["edge_ps"]) * 1e-12)
 
     def threshold_mv(self, slicer, code):
         return self.offset_mv[slicer] + self.step_mv[slicer] * code
@@ -140,6 +203,7 @@ class ModelParams:
                 "noise_mv": self.noise_mv, "jitter_ps": self.jitter_ps,
                 "measured_noise_mv": self.measured_noise_mv, "cal_leak": self.cal_leak,
                 "offset_mv": self.offset_mv, "step_mv": self.step_mv,
+                "interpolator": self.interpolator,
                 "pulse_t": self.pulse_t.tolist(), "pulse_v": self.pulse_v.tolist()}
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
@@ -157,8 +221,8 @@ class ModelParams:
             raise ModelError(f"parameter file {path} does not hold an object")
 
         allowed = {"corner", "source", "clock_delay_s", "noise_mv", "jitter_ps",
-                   "measured_noise_mv", "cal_leak", "offset_mv", "step_mv", "pulse_t", "pulse_v",
-                   "pulse_file"}
+                   "measured_noise_mv", "cal_leak", "offset_mv", "step_mv", "interpolator",
+                   "pulse_t", "pulse_v", "pulse_file"}
         unknown = set(data) - allowed
         if unknown:
             raise ModelError(f"parameter file {path} has unknown keys {sorted(unknown)}")
@@ -571,13 +635,24 @@ class AnalogSide:
     transitions over the received words [idle_from, idle_until), either at zero differential
     (idle "zero") or as a static 0 (idle "low"), and those sent bits read as 0. With swapped
     set, P and N are crossed on the board, so every level at the slicers is inverted.
+
+    Without clock_phase_s every bit is sampled at phase_s after its own launch. With it, the
+    receiver's clock is free running: clock_phase_s is the time from bit 0's launch to the start
+    of the cki source's ramp, the interpolator tables place each word's edges at the codes given
+    to word(), and the transmitter's UI is UI / (1 + ppm 1e-6). Each instant then carries the
+    sinusoidal jitter (sj_uipp peak to peak at sj_hz) and seeded random jitter of rj_ps rms.
     """
 
     CHUNK = 4096
+    CLOCKED_CHUNK = 1024
 
     def __init__(self, params, pattern="prbs7", seed=1, phase_s=None, stuck=None, idle_from=None,
-                 idle_until=None, idle="zero", swapped=False):
+                 idle_until=None, idle="zero", swapped=False, clock_phase_s=None, ppm=0.0,
+                 sj_uipp=0.0, sj_hz=0.0, rj_ps=None):
         self.params = params
+        self.clocked = clock_phase_s is not None
+        if self.clocked and phase_s is not None:
+            raise ValueError("phase_s and clock_phase_s exclude each other")
         self.phase_s = best_phase(params) if phase_s is None else float(phase_s)
         self.pattern = pattern
         self._source = _Pattern(pattern)
@@ -585,7 +660,7 @@ class AnalogSide:
 
         self.stuck = {}
         for s, codes in (stuck or {}).items():
-            if s not in SLICERS:
+            if s not in ALL_SLICERS:
                 raise ValueError(f"no slicer named {s!r}")
             self.stuck[s] = {int(c) for c in codes}
 
@@ -599,7 +674,17 @@ class AnalogSide:
         if idle_from is not None and idle_until is not None and idle_until <= idle_from:
             raise ValueError(f"idle words {idle_from}..{idle_until} hold no word")
         self.idle = idle
+        self._idle_words = (idle_from, idle_until)
         self.swapped = bool(swapped)
+
+        self._bits = np.zeros(0, dtype=np.int8)
+        self._sent = np.zeros(0)
+        self._decided = 0
+        self._previous = 0
+        self.last_input_mv = np.zeros(8)
+        if self.clocked:
+            self._setup_clock(clock_phase_s, ppm, sj_uipp, sj_hz, rj_ps)
+            return
 
         k, h = taps(params.pulse_t, params.pulse_v, self.phase_s)
         _, slope = tap_slopes(params.pulse_t, params.pulse_v, self.phase_s)
@@ -608,20 +693,18 @@ class AnalogSide:
         self._slope = slope
         self.lag_bits = max(self._kmax, 0)
         self._lead = max(-self._kmin, 0)
+        self._set_idle_bits()
 
-        # Idle span in sent bits, so that word idle_from is the first whose cursors are idle
-        self._idle_bits = (None if idle_from is None else 8 * int(idle_from) + self.lag_bits,
-                           None if idle_until is None else 8 * int(idle_until) + self.lag_bits)
-
-        self._bits = np.zeros(0, dtype=np.int8)
-        self._sent = np.zeros(0)
         self._signal = np.zeros(0)
         self._noise = np.zeros(0)
         self._start = 0
         self._used = 0
-        self._decided = 0
-        self._previous = 0
-        self.last_input_mv = np.zeros(8)
+
+    def _set_idle_bits(self):
+        # Idle span in sent bits, so that word idle_from is the first whose cursors are idle
+        idle_from, idle_until = self._idle_words
+        self._idle_bits = (None if idle_from is None else 8 * int(idle_from) + self.lag_bits,
+                           None if idle_until is None else 8 * int(idle_until) + self.lag_bits)
 
     def _extend(self, count):
         first = len(self._bits)
@@ -662,26 +745,16 @@ class AnalogSide:
         self._start += self._used
         self._used = 0
 
-    def word(self, codes, cal_short):
-        """The next 8 received bits, d0 earliest, for the given DAC codes."""
-        if not isinstance(codes, dict) or set(codes) != set(SLICERS):
-            raise ValueError(f"codes must name exactly the slicers {', '.join(SLICERS)}")
+    def _thresholds(self, codes, names):
         thresholds = {}
-        for s in SLICERS:
+        for s in names:
             code = codes[s]
-            if int(code) != code or not -64 <= code <= 63:
+            if isinstance(code, bool) or int(code) != code or not -64 <= code <= 63:
                 raise ValueError(f"code {code!r} of {s} is outside -64..63")
             thresholds[s] = self.params.threshold_mv(s, int(code))
+        return thresholds
 
-        if self._used + 8 > len(self._signal):
-            self._refill()
-        span = slice(self._used, self._used + 8)
-        gain = self.params.cal_leak if cal_short else 1.0
-        levels = gain * self._signal[span] + self._noise[span]
-        self._used += 8
-        self._decided += 8
-        self.last_input_mv = levels
-
+    def _decide(self, levels, codes, thresholds):
         even, odd = levels[0::2], levels[1::2]
         plus = np.empty(8, dtype=bool)
         minus = np.empty(8, dtype=bool)
@@ -700,14 +773,163 @@ class AnalogSide:
         self._previous = previous
         return out
 
+    def word(self, codes, cal_short, data_code=None, edge_code=None):
+        """The next 8 received bits, d0 earliest, for the given DAC codes.
+
+        A side with a clock also takes the interpolators' codes and returns (bits, edges), with
+        edges[k] the edge slicer's decision between bits 2k and 2k+1.
+        """
+        if self.clocked:
+            return self._clocked_word(codes, cal_short, data_code, edge_code)
+        if data_code is not None or edge_code is not None:
+            raise ValueError("interpolator codes need a side made with clock_phase_s")
+
+        # The edge slicer's code may come along, but nothing samples with it here
+        if not isinstance(codes, dict) or not set(SLICERS) <= set(codes) <= set(ALL_SLICERS):
+            raise ValueError(f"codes must name exactly the slicers {', '.join(SLICERS)}")
+        thresholds = self._thresholds(codes, codes)
+
+        if self._used + 8 > len(self._signal):
+            self._refill()
+        span = slice(self._used, self._used + 8)
+        gain = self.params.cal_leak if cal_short else 1.0
+        levels = gain * self._signal[span] + self._noise[span]
+        self._used += 8
+        self._decided += 8
+        self.last_input_mv = levels
+        return self._decide(levels, codes, thresholds)
+
+    # Clocked sampling
+
+    def _setup_clock(self, clock_phase_s, ppm, sj_uipp, sj_hz, rj_ps):
+        rj_ps = self.params.jitter_ps if rj_ps is None else rj_ps
+        for name, value in (("clock_phase_s", clock_phase_s), ("ppm", ppm), ("sj_uipp", sj_uipp),
+                            ("sj_hz", sj_hz), ("rj_ps", rj_ps)):
+            if not _is_number(value):
+                raise ValueError(f"{name} = {value!r} is not a finite number")
+            if name in ("sj_uipp", "sj_hz", "rj_ps") and value < 0:
+                raise ValueError(f"{name} = {value} is negative")
+        if not -1e5 < ppm < 1e5:
+            raise ValueError(f"a frequency offset of {ppm} ppm is out of range")
+        self.clock_phase_s = float(clock_phase_s)
+        self.ppm, self.sj_uipp, self.sj_hz = float(ppm), float(sj_uipp), float(sj_hz)
+        self.rj_ps = float(rj_ps)
+        self.tx_ui = UI / (1 + self.ppm * 1e-6)
+        self._data_table, self._edge_table = self.params.phase_tables_s()
+
+        # The first edge comes once the whole pulse of bit 0 has passed, as in the fixed-phase
+        # side, so that every sample sees a full history of sent bits
+        t = self.params.pulse_t
+        earliest = self.clock_phase_s + self._data_table.min()
+        self._first_edge = max(int(np.ceil((t[-1] - earliest) / PERIOD)), 0)
+        self._span = (float(t[0]), float(t[-1]))
+        self.lag_bits = None
+        self._words = 0
+        self._unwrapped = None
+        self._draws = np.zeros((0, 24))
+        self.last_edge_mv = np.zeros(4)
+        self.last_instants_s = np.zeros(12)
+        self.last_phase_s = np.zeros(8)
+        self.last_edge_phase_s = np.zeros(4)
+
+    def _interpolator_code(self, code, name):
+        if isinstance(code, bool) or code is None or int(code) != code or not 0 <= code < PI_CODES:
+            raise ValueError(f"{name} {code!r} is outside 0..{PI_CODES - 1}")
+        return int(code)
+
+    def _data_phase(self, code):
+        # Unwrap the code by its shortest step, so that 63 to 0 moves on by one step
+        if self._unwrapped is None:
+            self._unwrapped = code
+        else:
+            self._unwrapped += (code - self._unwrapped + PI_CODES // 2) % PI_CODES - PI_CODES // 2
+        turns = (self._unwrapped - code) // PI_CODES
+        return self._data_table[code] + turns * PERIOD
+
+    def _edge_offset(self, data_code, edge_code):
+        """Edge instant after the even bit's: the edge clock's rise nearest half a UI on."""
+        gap = self._edge_table[edge_code] - self._data_table[data_code]
+        return gap - PERIOD * np.round((gap - UI / 2) / PERIOD)
+
+    def _levels_at(self, instants):
+        """Noise-free slicer input (mV) at absolute instants, superposed over the sent bits."""
+        t, v = self.params.pulse_t, self.params.pulse_v
+        low = max(int(np.floor((instants.min() - self._span[1]) / self.tx_ui)), 0)
+        high = int(np.ceil((instants.max() - self._span[0]) / self.tx_ui))
+        if high < 0:
+            return np.zeros(len(instants))
+        if len(self._bits) <= high:
+            self._extend(high + 1 + 8 * self.CLOCKED_CHUNK - len(self._bits))
+        index = np.arange(low, high + 1)
+        pulse = np.interp(instants[:, None] - index[None, :] * self.tx_ui, t, v,
+                          left=0.0, right=0.0)
+        return pulse @ self._sent[low:high + 1] * 1e3
+
+    def _clocked_word(self, codes, cal_short, data_code, edge_code):
+        if not isinstance(codes, dict) or set(codes) != set(ALL_SLICERS):
+            raise ValueError(f"codes must name exactly the slicers {', '.join(ALL_SLICERS)}")
+        thresholds = self._thresholds(codes, ALL_SLICERS)
+        data_code = self._interpolator_code(data_code, "data code")
+        edge_code = self._interpolator_code(edge_code, "edge code")
+
+        # Instants: d0..d7, then the four edges
+        phase = self._data_phase(data_code)
+        edge_index = self._first_edge + 4 * self._words + np.arange(4)
+        even = self.clock_phase_s + phase + edge_index * PERIOD
+        instants = np.concatenate([np.stack([even, even + UI], axis=1).reshape(-1),
+                                   even + self._edge_offset(data_code, edge_code)])
+        if self.lag_bits is None:
+            # Received bit 0 is the sent bit whose best phase lies nearest the first instant
+            self.lag_bits = int(np.round((instants[0] - self.phase_s) / self.tx_ui))
+            self._set_idle_bits()
+
+        if self._words % self.CLOCKED_CHUNK == 0:
+            self._draws = self._rng.standard_normal((self.CLOCKED_CHUNK, 24))
+        draws = self._draws[self._words % self.CLOCKED_CHUNK]
+        if self.sj_uipp:
+            instants = instants + self.sj_uipp / 2 * UI * np.sin(2 * np.pi * self.sj_hz * instants)
+        instants = instants + draws[12:] * self.rj_ps * 1e-12
+
+        signal = self._levels_at(instants)
+        if self.swapped:
+            signal = -signal
+        gain = self.params.cal_leak if cal_short else 1.0
+        levels = gain * signal + draws[:12] * self.params.noise_mv
+
+        # Phases against the launch of each bit's own cursor bit, for the checks
+        cursor = self.lag_bits + 8 * self._words + np.arange(8)
+        self.last_instants_s = instants
+        self.last_phase_s = instants[:8] - cursor * self.tx_ui
+        self.last_edge_phase_s = instants[8:] - cursor[0::2] * self.tx_ui
+        self.last_input_mv = levels[:8]
+        self.last_edge_mv = levels[8:]
+        self._words += 1
+        self._decided += 8
+
+        bits = self._decide(levels[:8], codes, thresholds)
+        edges = levels[8:] > thresholds[EDGE]
+        if codes[EDGE] in self.stuck.get(EDGE, ()):
+            edges[:] = False
+        return bits, [int(e) for e in edges]
+
     @property
     def sent_bits(self):
         """Every transmitted bit up to the newest one decided."""
+        if self.lag_bits is None:
+            return np.zeros(0, dtype=np.int8)
+        self._cover(self._decided + self.lag_bits)
         return self._bits[:self._decided + self.lag_bits].copy()
 
     @property
     def aligned_sent(self):
+        if self.lag_bits is None:
+            return np.zeros(0, dtype=np.int8)
+        self._cover(self._decided + self.lag_bits)
         return self._bits[self.lag_bits:self._decided + self.lag_bits].copy()
+
+    def _cover(self, count):
+        if len(self._bits) < count:
+            self._extend(count - len(self._bits))
 
 
 # Command line

@@ -732,3 +732,62 @@ def test_bathtub_without_noise_or_jitter_fails():
     t, v = skewed_pulse()[0].pulse_t, skewed_pulse()[0].pulse_v
     with pytest.raises(ModelError):
         model.voltage_bathtub(params_for(t, v), ZERO, 4 * UI, [0.0])
+
+
+# Clocked sampling
+
+# The cursor is the pulse's peak, so the side's best phase lies near PHASE
+CLOCKED = {0: 80.0, 1: 40.0, 2: 15.0, 3: -10.0}
+
+
+def clock_side(t, v, clock_phase_s=0.0, **kwargs):
+    params = kwargs.pop("params", None) or params_for(t, v, step=3.0)
+    return AnalogSide(params, clock_phase_s=clock_phase_s, **kwargs)
+
+
+def code_at(params, clock_phase_s, instant_s):
+    """Data code whose even instant lies on instant_s, modulo the period, ideal table."""
+    return int(round((instant_s - clock_phase_s - params.clock_delay_s) % model.PERIOD
+                     / model.PI_STEP)) % 64
+
+
+def test_clocked_side_returns_bits_and_edges():
+    t, v = tap_pulse(CLOCKED, PHASE)
+    side = clock_side(t, v)
+    centres = model.error_free_codes(side.params, phase_s=PHASE)
+    codes = {s: centres[s]["code"] for s in SLICERS}
+    codes["ed"] = 0
+    code = code_at(side.params, 0.0, PHASE)
+    received = []
+    for _ in range(300):
+        bits, edges = side.word(codes, False, code, (code + 16) % 64)
+        assert len(bits) == 8 and len(edges) == 4
+        received += bits
+    assert np.array_equal(np.array(received), side.aligned_sent)
+    assert np.allclose(side.last_phase_s % UI, PHASE % UI, atol=model.PI_STEP)
+
+
+def test_clocked_side_needs_its_codes():
+    t, v = tap_pulse(CLOCKED, PHASE)
+    side = clock_side(t, v)
+    codes = {s: 0 for s in model.ALL_SLICERS}
+    with pytest.raises(ValueError):
+        side.word(codes, False)
+    with pytest.raises(ValueError):
+        side.word(codes, False, 64, 0)
+    with pytest.raises(ValueError):
+        side.word({s: 0 for s in SLICERS}, False, 0, 16)
+    with pytest.raises(ValueError):
+        AnalogSide(side.params).word({s: 0 for s in SLICERS}, False, 0, 16)
+    with pytest.raises(ValueError):
+        AnalogSide(side.params, phase_s=PHASE, clock_phase_s=0.0)
+
+
+def test_edge_slicer_draw_leaves_the_four_alone():
+    from moori import mismatch
+
+    four = mismatch.draw(1)
+    five = mismatch.draw(1, slicers=mismatch.ALL_SLICERS)
+    assert set(five) == set(SLICERS) | {"ed"}
+    assert all(five[s] == four[s] for s in SLICERS)
+    assert five["ed"][0] != five["ed"][1]
