@@ -44,7 +44,7 @@ clean:
 	rm -rf build
 
 # rx_logic
-RTL := rtl/rx_prbs_pkg.sv rtl/rx_checker.sv rtl/rx_train.sv rtl/rx_regs.sv rtl/rx_logic.sv
+RTL := rtl/rx_prbs_pkg.sv rtl/rx_checker.sv rtl/rx_train.sv rtl/rx_cdr.sv rtl/rx_regs.sv rtl/rx_logic.sv
 
 .PHONY: lint logic crossed
 

@@ -9,29 +9,40 @@ import sys
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / name for name in
-           ("rx_prbs_pkg.sv", "rx_checker.sv", "rx_train.sv", "rx_regs.sv", "rx_logic.sv")]
+           ("rx_prbs_pkg.sv", "rx_checker.sv", "rx_train.sv", "rx_cdr.sv", "rx_regs.sv",
+            "rx_logic.sv")]
 TOP = "rx_logic"
 ICARUS_MAJOR = 13
 CK2_PS = 500
 SLICERS = ("pe", "me", "po", "mo")
+EDGE = "ed"
+PI_CODES = 64
 
 # Register map
 CONTROL, STATUS, TRIM, H1, CODES, OVERRIDE, COARSE, RUNS = range(8)
-SYNC_ERRORS, ERRORS_PE, ERRORS_ME, ERRORS_PO, ERRORS_MO, WORDS = range(8, 14)
+SYNC_ERRORS, ERRORS_PE, ERRORS_ME, ERRORS_PO, ERRORS_MO, WORDS, CDR_CONTROL, CDR_STATUS = \
+    range(8, 16)
 START, PRBS31, SKIP_CALIBRATION, CODE_OVERRIDE, CLEAR, CAL_SHORT_FORCE, INVERT = \
     (1 << i for i in range(7))
+
+# CDR_CONTROL fields
+CDR_OVERRIDE, CDR_FREEZE, EDGE_TRIM_LOAD = 1 << 8, 1 << 9, 1 << 24
 
 # Words from start to done, far above what a bring-up with the default counts takes
 MAX_WORDS = 40000
 
-# rx_train's calibration state, and words for one calibration, about twice its time-out
-CALIBRATE_STATE = 1
-CALIBRATION_WORDS = 2000
+# rx_train's states, and words for one calibration, about twice its time-out
+CALIBRATE_STATE, WAIT_STATE, CDR_LOCK_STATE, DONE_STATE = 1, 2, 3, 9
+CALIBRATION_WORDS = 2500
+
+# Words kept after done for the mean code, many limit cycles long
+HOLD_WORDS = 256
 
 
 class RtlSimError(RuntimeError):
@@ -117,28 +128,51 @@ def simulate(folder, module, testcase, config, parameters=None, python_path=()):
 
 def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, parameters=None,
           trace=False, idle_from=None, idle_until=None, idle="zero", swapped=False, invert=False,
-          checked=None):
+          checked=None, clock_phase_s=None, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, rj_ps=None,
+          hold_words=HOLD_WORDS):
     """Bring-up of rx_logic against AnalogSide(params): final codes, trims, h1 codes and flags.
 
     cal_fail and h1_fail are the status flags, and cal_fail_slicers and h1_fail_slicers hold them
-    per slicer. training_failures counts the slicers whose calibration or h1 search did not
-    converge, and a wait, lock or state time-out fails all four. With trace set, the result
-    also holds the Harness.record rows from reset on (trace) and the words recorded (trace_words).
-    idle_from, idle_until, idle and swapped go to AnalogSide, and invert sets the polarity bit
-    with the start. The logic checks the transmitter's pattern unless checked names another.
+    per slicer (cal_fail_ed for the edge slicer). training_failures counts the slicers whose
+    calibration or h1 search did not converge, and a wait, lock, clock-recovery or state time-out
+    fails all of them. With trace set, the result also holds the Harness.record rows from reset
+    on (trace) and the words recorded (trace_words). idle_from, idle_until, idle, swapped and the
+    clock's arguments go to AnalogSide, and invert sets the polarity bit with the start. The logic
+    checks the transmitter's pattern unless checked names another.
+
+    With clock_phase_s set the analog side samples at the interpolators' codes. The run then goes
+    on for hold_words after done, and pi_code_mean and pi_code_peak_to_peak come from the data
+    code over those words (model.mean_lock_code). pi_code_trace holds the data code of every word
+    from reset, and pi_done_word the trace index at which done was seen.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params_path = folder / "params.json"
     params.to_json(params_path)
+    clock = None
+    if clock_phase_s is not None:
+        clock = {"clock_phase_s": float(clock_phase_s), "ppm": float(ppm),
+                 "sj_uipp": float(sj_uipp), "sj_hz": float(sj_hz),
+                 "rj_ps": None if rj_ps is None else float(rj_ps)}
     config = {"params": str(params_path), "seed": int(seed), "pattern": pattern,
               "phase_s": phase_s, "stuck": {s: sorted(int(c) for c in codes)
                                             for s, codes in (stuck or {}).items()},
               "trace": bool(trace), "idle_from": idle_from, "idle_until": idle_until,
               "idle": idle, "swapped": bool(swapped), "invert": bool(invert),
-              "checked": checked or pattern}
+              "checked": checked or pattern, "clock": clock,
+              "hold_words": int(hold_words) if clock else 0}
     result = simulate(folder, "moori.rtl_sim", "bring_up", config, parameters)
-    return summarize(result)
+    out = summarize(result)
+    if clock:
+        from moori import model
+
+        done = result["pi_done_word"]
+        held = result["pi_code_trace"][done:] if done is not None else []
+        if not out["cdr_locked"] or len(held) < hold_words:
+            out["pi_code_mean"], out["pi_code_peak_to_peak"] = None, None
+        else:
+            out["pi_code_mean"], out["pi_code_peak_to_peak"] = model.mean_lock_code(held)
+    return out
 
 
 def calibrate(params_list, folder, seeds, parameters=None):
@@ -170,9 +204,11 @@ def calibrate(params_list, folder, seeds, parameters=None):
 
 def summarize(result):
     failed = {s for s in SLICERS if result["cal_fail_slicers"][s] or result["h1_fail_slicers"][s]}
+    if result["cal_fail_ed"]:
+        failed.add(EDGE)
     if result["wait_timeout"] or result["lock_timeout"] or result["state_timeout"] \
-            or not result["done"]:
-        failed = set(SLICERS)
+            or result["cdr_timeout"] or not result["done"]:
+        failed = {*SLICERS, EDGE}
     out = dict(result)
     out["training_failures"] = len(failed)
     return out
@@ -193,10 +229,38 @@ def pack(codes):
     return sum((int(codes[s]) & 0xFF) << (8 * i) for i, s in enumerate(SLICERS))
 
 
+# Interpolator lines
+
+def code_lines(code):
+    """(select, thermometer) of one interpolator code: select is {s1, s0}, bit k-1 is t_k."""
+    if isinstance(code, bool) or int(code) != code or not 0 <= code < PI_CODES:
+        raise ValueError(f"interpolator code {code!r} is outside 0..{PI_CODES - 1}")
+    quadrant, step = divmod(int(code), 16)
+    units = 16 - step if quadrant % 2 else step
+    s0 = int(quadrant in (1, 2))
+    s1 = int(quadrant >= 2)
+    return s1 << 1 | s0, (1 << units) - 1
+
+
+def line_code(select, thermometer):
+    """The code that a select and thermometer pair stands for, or RtlSimError if none does."""
+    if not 0 <= select < 4 or not 0 <= thermometer < 1 << 16:
+        raise RtlSimError(f"select {select} or thermometer {thermometer:#x} is out of range")
+    units = thermometer.bit_count()
+    if thermometer != (1 << units) - 1:
+        raise RtlSimError(f"thermometer {thermometer:#06x} is not a run of ones from t1")
+    s1, s0 = select >> 1, select & 1
+    quadrant = {(0, 0): 0, (1, 0): 1, (1, 1): 2, (0, 1): 3}[(s0, s1)]
+    step = 16 - units if quadrant % 2 else units
+    if step == 16:
+        raise RtlSimError(f"select {select:02b} with {units} units is no code")
+    return (16 * quadrant + step) % PI_CODES
+
+
 class Harness:
     """Clock, reset, register access and the analog side's words for one rx_logic."""
 
-    def __init__(self, dut, analog=None):
+    def __init__(self, dut, analog=None, seed=1):
         self.dut = dut
         self.analog = analog
         self.count = 0
@@ -204,8 +268,11 @@ class Harness:
         self.injected = {s: 0 for s in SLICERS}
         self.trace = []
         self.trace_words = 0
+        self.code_trace = []
+        self.edge_code_trace = []
         self._previous_bit = 0
         self._codes = [getattr(dut, f"code_{s}") for s in SLICERS]
+        self._edge_rng = np.random.default_rng(seed)
 
     async def reset(self, cycles=8):
         dut = self.dut
@@ -214,6 +281,7 @@ class Harness:
         dut.reg_address.value = 0
         dut.reg_write_data.value = 0
         dut.d.value = 0
+        dut.e.value = 0
         Clock(dut.ck2, CK2_PS, unit="ps", impl="gpi").start()
         await ClockCycles(dut.ck2, cycles)
         dut.rst_n.value = 1
@@ -222,26 +290,43 @@ class Harness:
             cocotb.start_soon(self._feed())
 
     def _outputs(self):
+        dut = self.dut
         codes = {s: handle.value.to_signed() for s, handle in zip(SLICERS, self._codes)}
-        return codes, int(self.dut.cal_short.value)
+        codes[EDGE] = dut.code_ed.value.to_signed()
+        data_code = line_code(int(dut.pi_data_select.value), int(dut.pi_data_thermometer.value))
+        edge_code = line_code(int(dut.pi_edge_select.value), int(dut.pi_edge_thermometer.value))
+        return codes, int(dut.cal_short.value), data_code, edge_code
+
+    def _edges(self, bits):
+        # A side without a clock has no edge slicer, so each edge sample falls on either bit at
+        # random, as a clock centred on the crossing would give
+        pick = self._edge_rng.random(4) < 0.5
+        return [bits[2 * k] if pick[k] else bits[2 * k + 1] for k in range(4)]
 
     async def _feed(self):
         dut = self.dut
         edge = RisingEdge(dut.ck2)
         word_clock = dut.ck_word
-        codes, cal_short = self._outputs()
+        codes, cal_short, data_code, edge_code = self._outputs()
+        clocked = getattr(self.analog, "clocked", False)
         was_high = True
         while True:
             await edge
 
-            # Codes and cal_short only change on the word clock's rising edge, so they are read
-            # again on the first ck2 edge after it
+            # Codes, lines and cal_short only change on the word clock's rising edge, so they
+            # are read again on the first ck2 edge after it
             high = int(word_clock.value) == 1
             if high and not was_high:
-                codes, cal_short = self._outputs()
+                codes, cal_short, data_code, edge_code = self._outputs()
+                self.code_trace.append(data_code)
+                self.edge_code_trace.append(edge_code)
             was_high = high
 
-            bits = self.analog.word(codes, cal_short)
+            if clocked:
+                bits, edges = self.analog.word(codes, cal_short, data_code, edge_code)
+            else:
+                bits = self.analog.word(codes, cal_short)
+                edges = self._edges(bits)
             flip = self.flips.pop(self.count, 0)
 
             # A flipped bit is classed by the received bit before it, which is the reference's
@@ -254,6 +339,7 @@ class Harness:
                 previous = bit
             self._previous_bit = bits[-1]
             dut.d.value = sum(b << i for i, b in enumerate(bits)) ^ flip
+            dut.e.value = sum(b << k for k, b in enumerate(edges))
             self.count += 1
 
     async def record(self):
@@ -311,16 +397,28 @@ class Harness:
                "state": status >> 8 & 15, "wait_timeout": bool(status >> 20 & 1),
                "cal_fail": bool(status >> 1 & 1), "h1_fail": bool(status >> 2 & 1),
                "cal_fail_slicers": {s: bool(status >> (12 + i) & 1) for i, s in enumerate(SLICERS)},
-               "h1_fail_slicers": {s: bool(status >> (16 + i) & 1) for i, s in enumerate(SLICERS)}}
+               "h1_fail_slicers": {s: bool(status >> (16 + i) & 1) for i, s in enumerate(SLICERS)},
+               "cal_fail_ed": bool(status >> 21 & 1), "cdr_locked": bool(status >> 22 & 1),
+               "cdr_timeout": bool(status >> 23 & 1)}
         out["trims"] = unpack(await self.read(TRIM))
         out["h1_codes"] = unpack(await self.read(H1))
         out["codes"] = unpack(await self.read(CODES))
         out["pins"] = {s: handle.value.to_signed() for s, handle in zip(SLICERS, self._codes)}
+        out["code_ed"] = self.dut.code_ed.value.to_signed()
+        out.update(await self.cdr())
         out["coarse"] = await self.read(COARSE)
         runs = await self.read(RUNS)
         out["run_lengths"] = {s: runs >> (8 * i) & 0xFF for i, s in enumerate(SLICERS)}
         out["counters"] = await self.counters()
         return out
+
+    async def cdr(self):
+        control = await self.read(CDR_CONTROL)
+        status = await self.read(CDR_STATUS)
+        return {"trim_ed": signed_byte(control >> 16 & 0xFF), "cdr_code": status & 63,
+                "cdr_data_code": status >> 8 & 63, "cdr_frequency": (status >> 16) - (
+                    1 << 16 if status >> 31 else 0),
+                "cdr_offset": (control >> 12 & 15) - (16 if control >> 15 & 1 else 0)}
 
     async def counters(self):
         out = {"sync_errors": await self.read(SYNC_ERRORS), "words": await self.read(WORDS)}
@@ -347,7 +445,8 @@ def analog_side(config):
     return AnalogSide(params, pattern=config.get("pattern", "prbs7"), seed=config.get("seed", 1),
                       phase_s=config.get("phase_s"), stuck=config.get("stuck") or None,
                       idle_from=config.get("idle_from"), idle_until=config.get("idle_until"),
-                      idle=config.get("idle", "zero"), swapped=config.get("swapped", False))
+                      idle=config.get("idle", "zero"), swapped=config.get("swapped", False),
+                      **(config.get("clock") or {}))
 
 
 async def calibrate_once(bench, limit=CALIBRATION_WORDS, poll=8):
@@ -378,14 +477,22 @@ async def start_bring_up(bench, pattern, invert=False):
 async def bring_up(dut):
     """Reset, start, and the registers once done."""
     config = load_config()
-    bench = Harness(dut, analog_side(config))
+    bench = Harness(dut, analog_side(config), seed=config.get("seed", 1))
     if config.get("trace"):
         cocotb.start_soon(bench.record())
     await bench.reset()
     checked = config.get("checked") or config.get("pattern", "prbs7")
     words = await start_bring_up(bench, checked, config.get("invert", False))
+    done_word = len(bench.code_trace) if words is not None else None
+    if words is not None and config.get("hold_words"):
+        await bench.write(CONTROL, CLEAR | (PRBS31 if checked == "prbs31" else 0)
+                          | (INVERT if config.get("invert") else 0))
+        await bench.words(int(config["hold_words"]))
     result = await bench.snapshot()
     result["words_to_done"] = words
+    result["pi_code_trace"] = bench.code_trace
+    result["pi_edge_code_trace"] = bench.edge_code_trace
+    result["pi_done_word"] = done_word
     if config.get("trace"):
         result["trace"] = bench.trace
         result["trace_words"] = bench.trace_words

@@ -7,6 +7,7 @@ module rx_checker (
   input  logic        clk,
   input  logic        reset_n,
   input  logic [31:0] rx_word,
+  input  logic [15:0] rx_edges,
   input  logic        prbs31,
   input  logic        invert,
   input  logic        seed,
@@ -16,11 +17,16 @@ module rx_checker (
   // per-word results, registered
   output logic [4:0]  ones_even,
   output logic [4:0]  ones_odd,
+  output logic [4:0]  ones_edge,
   output logic [5:0]  sync_errors,
   output logic        flat,
   output logic        reference_zero,
   output logic [19:0] class_errors,
   output logic [19:0] class_bits,
+
+  // the word now in rx_word: the reference's bits as sliced, and no error or flat word seen
+  output logic [31:0] reference_sliced,
+  output logic        clean,
 
   // running counts for the registers
   output logic [31:0] sync_count,
@@ -50,6 +56,8 @@ module rx_checker (
   assign wrong = data ^ expected;
   assign previous = {expected[30:0], ref_history[30]};
   assign previous_sliced = previous ^ {32{invert}};
+  assign reference_sliced = expected ^ {32{invert}};
+  assign clean = self_sync_errors(data, rx_history, prbs31) == '0 && rx_word != '0 && rx_word != '1;
   assign class_mask[0] = phase_bits(previous_sliced, 1'b0);
   assign class_mask[1] = ~phase_bits(previous_sliced, 1'b0);
   assign class_mask[2] = phase_bits(previous_sliced, 1'b1);
@@ -72,6 +80,7 @@ module rx_checker (
       ref_history <= '0;
       ones_even <= '0;
       ones_odd <= '0;
+      ones_edge <= '0;
       sync_errors <= '0;
       flat <= 1'b0;
       reference_zero <= 1'b1;
@@ -84,6 +93,7 @@ module rx_checker (
       // Calibration trims the slicers themselves, so their ones are counted before the inversion
       ones_even <= count16(phase_bits(rx_word, 1'b0));
       ones_odd <= count16(phase_bits(rx_word, 1'b1));
+      ones_edge <= count16(rx_edges);
 
       sync_errors <= popcount(self_sync_errors(data, rx_history, prbs31));
       flat <= (rx_word == '0) || (rx_word == '1);

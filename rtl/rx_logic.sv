@@ -1,8 +1,9 @@
-// Receiver logic behind the demux: gearbox, pattern checks, training and registers.
-// The 8-bit word is captured on the falling edge of ck2, which the slice drives with its demux
-// clock inverted and one 8 GHz period late, so the capture comes 2 UI after the demux launches the
-// word. Four words are packed into a 32-bit word for the 500 MHz domain. The word clock is ck2
-// divided by four, and it rises two ck2 periods after the packed word settles.
+// Receiver logic behind the demux: gearbox, pattern checks, training, clock recovery and registers.
+// The 8-bit word and its 4 edge samples are captured on the falling edge of ck2, which the slice
+// drives with its demux clock inverted and one 8 GHz period late, so the capture comes 2 UI after
+// the demux launches the word. Four words are packed into a 32-bit word and a 16-bit edge word for
+// the 500 MHz domain. The word clock is ck2 divided by four, and it rises two ck2 periods after the
+// packed word settles.
 module rx_logic #(
   // New codes reach the first clean word four words after the sequencer moves, and the PRBS31
   // check also looks 31 bits into the word before, so counting starts at the fifth word
@@ -16,17 +17,31 @@ module rx_logic #(
   parameter int LOCK_TIMEOUT_WORDS = 512,
   parameter int FINE_WORDS = 12,
   parameter int MIN_CONDITIONED = 48,
-  parameter int MIN_RUN = 17
+  parameter int MIN_RUN = 17,
+  parameter int COARSE_PAST = 4,
+  parameter int CDR_ACQUIRE_GAIN = 4,
+  parameter int CDR_TRACK_GAIN = 1,
+  parameter int CDR_LOCK_WINDOW = 128,
+  parameter int CDR_LOCK_BOUND = 12,
+  parameter int CDR_LOCK_MIN_VOTES = 64,
+  parameter int CDR_TIMEOUT_WORDS = 2048
 ) (
   input  logic        ck2,
   input  logic        rst_n,
   input  logic [7:0]  d,
+  input  logic [3:0]  e,
 
   output logic [6:0]  code_pe,
   output logic [6:0]  code_me,
   output logic [6:0]  code_po,
   output logic [6:0]  code_mo,
+  output logic [6:0]  code_ed,
   output logic        cal_short,
+
+  output logic [1:0]  pi_data_select,
+  output logic [15:0] pi_data_thermometer,
+  output logic [1:0]  pi_edge_select,
+  output logic [15:0] pi_edge_thermometer,
 
   output logic        ck_word,
   input  logic        reg_write,
@@ -39,7 +54,9 @@ module rx_logic #(
   output logic        cal_fail,
   output logic        wait_timeout,
   output logic        h1_fail,
-  output logic        lock_timeout
+  output logic        lock_timeout,
+  output logic        cdr_locked,
+  output logic        cdr_timeout
 );
 
   // ck2 domain reset, released on a falling edge
@@ -57,6 +74,8 @@ module rx_logic #(
   logic [1:0]  slot;
   logic [23:0] packing;
   logic [31:0] packed_word;
+  logic [11:0] edge_packing;
+  logic [15:0] packed_edges;
 
   // The word clock has a register of its own, which drives nothing but its own toggle, clock pins
   // and the port, because slot[1] also feeds the gearbox's logic. It holds the same value as
@@ -69,14 +88,28 @@ module rx_logic #(
       word_clock <= 1'b0;
       packing <= '0;
       packed_word <= '0;
+      edge_packing <= '0;
+      packed_edges <= '0;
     end else begin
       slot <= slot + 2'd1;
       word_clock <= word_clock ^ slot[0];
       case (slot)
-        2'd0: packing[7:0] <= d;
-        2'd1: packing[15:8] <= d;
-        2'd2: packing[23:16] <= d;
-        default: packed_word <= {d, packing};
+        2'd0: begin
+          packing[7:0] <= d;
+          edge_packing[3:0] <= e;
+        end
+        2'd1: begin
+          packing[15:8] <= d;
+          edge_packing[7:4] <= e;
+        end
+        2'd2: begin
+          packing[23:16] <= d;
+          edge_packing[11:8] <= e;
+        end
+        default: begin
+          packed_word <= {d, packing};
+          packed_edges <= {e, edge_packing};
+        end
       endcase
     end
   end
@@ -97,11 +130,18 @@ module rx_logic #(
 
   assign reset_n = word_reset_sync[1];
 
+  // Edge bit k of a word lies between its data bits 2k and 2k + 1
   logic [31:0] rx_word;
+  logic [15:0] rx_edges;
 
   always_ff @(posedge ck_word or negedge reset_n) begin
-    if (!reset_n) rx_word <= '0;
-    else rx_word <= packed_word;
+    if (!reset_n) begin
+      rx_word <= '0;
+      rx_edges <= '0;
+    end else begin
+      rx_word <= packed_word;
+      rx_edges <= packed_edges;
+    end
   end
 
   // Checker
@@ -113,6 +153,7 @@ module rx_logic #(
   logic        clear;
   logic [4:0]  ones_even;
   logic [4:0]  ones_odd;
+  logic [4:0]  ones_edge;
   logic [5:0]  sync_errors;
   logic        flat;
   logic        reference_zero;
@@ -121,11 +162,14 @@ module rx_logic #(
   logic [31:0] sync_count;
   logic [127:0] class_count;
   logic [31:0] word_count;
+  logic [31:0] reference_sliced;
+  logic        word_clean;
 
   rx_checker check (
     .clk(ck_word),
     .reset_n,
     .rx_word,
+    .rx_edges,
     .prbs31,
     .invert,
     .seed,
@@ -133,11 +177,14 @@ module rx_logic #(
     .clear(clear || clear_counters),
     .ones_even,
     .ones_odd,
+    .ones_edge,
     .sync_errors,
     .flat,
     .reference_zero,
     .class_errors,
     .class_bits,
+    .reference_sliced,
+    .clean(word_clean),
     .sync_count,
     .class_count,
     .word_count
@@ -147,10 +194,16 @@ module rx_logic #(
   logic        start;
   logic        skip_calibration;
   logic        trim_write;
+  logic        edge_trim_write;
   logic        h1_write;
   logic [27:0] codes;
+  logic [6:0]  training_code_ed;
   logic        training_cal_short;
+  logic        cdr_run;
+  logic        cdr_acquire;
+  logic        search_open;
   logic [27:0] trims;
+  logic [6:0]  trim_ed;
   logic [31:0] h1_codes;
   logic [5:0]  coarse_code;
   logic [31:0] run_lengths;
@@ -159,7 +212,7 @@ module rx_logic #(
   logic        locked;
   logic        state_timeout;
   logic        coarse_fail;
-  logic [3:0]  slicer_cal_fail;
+  logic [4:0]  slicer_cal_fail;
   logic [3:0]  slicer_h1_fail;
 
   rx_train #(
@@ -173,7 +226,9 @@ module rx_logic #(
     .LOCK_TIMEOUT_WORDS(LOCK_TIMEOUT_WORDS),
     .FINE_WORDS(FINE_WORDS),
     .MIN_CONDITIONED(MIN_CONDITIONED),
-    .MIN_RUN(MIN_RUN)
+    .MIN_RUN(MIN_RUN),
+    .COARSE_PAST(COARSE_PAST),
+    .CDR_LOCK_TIMEOUT_WORDS(CDR_TIMEOUT_WORDS)
   ) train (
     .clk(ck_word),
     .reset_n,
@@ -182,21 +237,31 @@ module rx_logic #(
     .trim_write,
     .trim_data({reg_write_data[30:24], reg_write_data[22:16], reg_write_data[14:8],
                 reg_write_data[6:0]}),
+    .edge_trim_write,
+    .edge_trim_data(reg_write_data[22:16]),
     .h1_write,
     .h1_data(reg_write_data),
     .ones_even,
     .ones_odd,
+    .ones_edge,
     .sync_errors,
     .flat,
     .reference_zero,
     .class_errors,
     .class_bits,
+    .cdr_locked,
+    .cdr_timeout,
     .seed,
     .count_enable,
     .clear_counters,
     .codes,
+    .code_ed(training_code_ed),
     .cal_short(training_cal_short),
+    .cdr_run,
+    .cdr_acquire,
+    .search_open,
     .trims,
+    .trim_ed,
     .h1_codes,
     .coarse_code,
     .run_lengths,
@@ -210,6 +275,50 @@ module rx_logic #(
     .coarse_fail,
     .cal_fail(slicer_cal_fail),
     .h1_fail(slicer_h1_fail)
+  );
+
+  // Clock recovery. Once the reference has locked, the phase detector takes its data bits from
+  // the reference, because the fine sweep moves every slicer out of its run. Before that, a
+  // dirty word in the h1 search gives no vote.
+  logic        cdr_freeze;
+  logic        cdr_override;
+  logic [5:0]  cdr_override_code;
+  logic signed [3:0] data_code_offset;
+  logic [5:0]  cdr_code;
+  logic [5:0]  data_code;
+  logic signed [11:0] cdr_frequency;
+
+  rx_cdr #(
+    .FRACTION_BITS(10),
+    .FREQUENCY_BITS(12),
+    .ACQUIRE_GAIN(CDR_ACQUIRE_GAIN),
+    .TRACK_GAIN(CDR_TRACK_GAIN),
+    .LOCK_WINDOW(CDR_LOCK_WINDOW),
+    .LOCK_BOUND(CDR_LOCK_BOUND),
+    .LOCK_MIN_VOTES(CDR_LOCK_MIN_VOTES),
+    .TIMEOUT_WORDS(CDR_TIMEOUT_WORDS)
+  ) cdr (
+    .clk(ck_word),
+    .reset_n,
+    .data(locked ? reference_sliced : rx_word),
+    .edges(rx_edges),
+    .run(cdr_run),
+    .acquire(cdr_acquire),
+    .ignore(search_open && !word_clean),
+    .restart(start),
+    .freeze(cdr_freeze),
+    .override(cdr_override),
+    .override_code(cdr_override_code),
+    .offset(data_code_offset),
+    .code(cdr_code),
+    .data_code,
+    .data_select(pi_data_select),
+    .data_thermometer(pi_data_thermometer),
+    .edge_select(pi_edge_select),
+    .edge_thermometer(pi_edge_thermometer),
+    .frequency(cdr_frequency),
+    .locked(cdr_locked),
+    .timeout(cdr_timeout)
   );
 
   // Registers
@@ -234,7 +343,12 @@ module rx_logic #(
     .clear,
     .trim_write,
     .h1_write,
+    .edge_trim_write,
     .override_codes,
+    .cdr_freeze,
+    .cdr_override,
+    .cdr_override_code,
+    .data_code_offset,
     .state_code,
     .done(training_done),
     .calibrated,
@@ -246,18 +360,25 @@ module rx_logic #(
     .cal_fail(slicer_cal_fail),
     .h1_fail(slicer_h1_fail),
     .trims,
+    .trim_ed,
     .h1_codes,
     .codes(driven_codes),
     .coarse_code,
     .run_lengths,
     .sync_count,
     .class_count,
-    .word_count
+    .word_count,
+    .cdr_code,
+    .data_code,
+    .cdr_frequency,
+    .cdr_locked,
+    .cdr_timeout
   );
 
   // Outputs
   assign driven_codes = code_override ? override_codes : codes;
   assign {code_mo, code_po, code_me, code_pe} = driven_codes;
+  assign code_ed = training_code_ed;
   assign cal_fail = |slicer_cal_fail;
   assign h1_fail = |slicer_h1_fail;
 

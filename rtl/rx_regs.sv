@@ -17,7 +17,12 @@ module rx_regs (
   output logic         clear,
   output logic         trim_write,
   output logic         h1_write,
+  output logic         edge_trim_write,
   output logic [27:0]  override_codes,
+  output logic         cdr_freeze,
+  output logic         cdr_override,
+  output logic [5:0]   cdr_override_code,
+  output logic signed [3:0] data_code_offset,
 
   // status and results
   input  logic [3:0]   state_code,
@@ -28,20 +33,28 @@ module rx_regs (
   input  logic         lock_timeout,
   input  logic         state_timeout,
   input  logic         coarse_fail,
-  input  logic [3:0]   cal_fail,
+  input  logic [4:0]   cal_fail,
   input  logic [3:0]   h1_fail,
   input  logic [27:0]  trims,
+  input  logic [6:0]   trim_ed,
   input  logic [31:0]  h1_codes,
   input  logic [27:0]  codes,
   input  logic [5:0]   coarse_code,
   input  logic [31:0]  run_lengths,
   input  logic [31:0]  sync_count,
   input  logic [127:0] class_count,
-  input  logic [31:0]  word_count
+  input  logic [31:0]  word_count,
+  input  logic [5:0]   cdr_code,
+  input  logic [5:0]   data_code,
+  input  logic signed [11:0] cdr_frequency,
+  input  logic         cdr_locked,
+  input  logic         cdr_timeout
 );
 
   logic [31:0] status;
   logic [31:0] control;
+  logic [31:0] cdr_control;
+  logic [31:0] cdr_status;
 
   // A code written as a byte keeps its low 7 bits, and its sign bit is dropped on purpose
   /* verilator lint_off UNUSEDSIGNAL */
@@ -53,6 +66,7 @@ module rx_regs (
   // them are already in place.
   assign trim_write = write && address == 4'h2;
   assign h1_write = write && address == 4'h3;
+  assign edge_trim_write = write && address == 4'he && write_data[24];
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -72,6 +86,10 @@ module rx_regs (
       code_override <= 1'b0;
       cal_short_force <= 1'b0;
       override_codes <= '0;
+      cdr_freeze <= 1'b0;
+      cdr_override <= 1'b0;
+      cdr_override_code <= '0;
+      data_code_offset <= '0;
     end else if (write) begin
       if (address == 4'h0) begin
         prbs31 <= write_data[1];
@@ -82,13 +100,24 @@ module rx_regs (
       end
       if (address == 4'h5) override_codes <= {write_data[30:24], write_data[22:16],
                                               write_data[14:8], write_data[6:0]};
+      if (address == 4'he) begin
+        cdr_override_code <= write_data[5:0];
+        cdr_override <= write_data[8];
+        cdr_freeze <= write_data[9];
+        data_code_offset <= write_data[15:12];
+      end
     end
   end
 
   assign control = {25'b0, invert, cal_short_force, 1'b0, code_override, skip_calibration, prbs31,
                     1'b0};
-  assign status = {11'b0, wait_timeout, h1_fail, cal_fail, state_code, calibrated, coarse_fail,
-                   state_timeout, locked, lock_timeout, |h1_fail, |cal_fail, done};
+  assign status = {8'b0, cdr_timeout, cdr_locked, cal_fail[4], wait_timeout, h1_fail,
+                   cal_fail[3:0], state_code, calibrated, coarse_fail, state_timeout, locked,
+                   lock_timeout, |h1_fail, |cal_fail, done};
+  assign cdr_control = {8'b0, trim_ed[6], trim_ed, data_code_offset, 2'b0, cdr_freeze, cdr_override,
+                        2'b0, cdr_override_code};
+  assign cdr_status = {{4{cdr_frequency[11]}}, cdr_frequency, 2'b0, data_code, cdr_timeout,
+                       cdr_locked, cdr_code};
 
   // Codes are sign-extended to bytes, pe in the low byte
   function automatic logic [31:0] bytes(input logic [27:0] packed_codes);
@@ -115,7 +144,8 @@ module rx_regs (
         4'hb: read_data <= class_count[95:64];
         4'hc: read_data <= class_count[127:96];
         4'hd: read_data <= word_count;
-        default: read_data <= '0;
+        4'he: read_data <= cdr_control;
+        default: read_data <= cdr_status;
       endcase
     end
   end

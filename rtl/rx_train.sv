@@ -1,11 +1,12 @@
-// Bring-up sequencer: offset calibration, wait for the far end, h1 search and the codes it drives.
-// Calibration shorts the inputs and sets each slicer's trim by successive approximation, with the
-// other phase parked at a full-scale code so that the select is constant. We then wait for a run
-// of words with transitions, with every threshold a few codes above zero so that noise alone
-// makes none, before the h1 search sweeps +c and -c with the unrolled tap live, locks the
-// free-running reference at the centre of the clean run, then sweeps one code on every slicer and
-// scores each one only on the bits whose previous bit selects it. Every state is bounded by a
-// count of words.
+// Bring-up sequencer: offset calibration, wait for the far end, clock recovery, h1 search and the
+// codes it drives. Calibration shorts the inputs and sets each slicer's trim by successive
+// approximation, with the other phase parked at a full-scale code so that the select is constant,
+// and the edge slicer last on its own decisions. We then wait for a run of words with transitions,
+// with every threshold a few codes above zero so that noise alone makes none, and let the clock
+// recovery lock with every h1 code at zero. The h1 search then sweeps +c and -c with the unrolled
+// tap live, locks the free-running reference at the centre of the clean run, then sweeps one code
+// on every slicer and scores each one only on the bits whose previous bit selects it. Every state
+// is bounded by a count of words.
 module rx_train #(
   parameter int SETTLE_WORDS = 5,
   parameter int CAL_DECISIONS = 128,
@@ -17,7 +18,9 @@ module rx_train #(
   parameter int LOCK_TIMEOUT_WORDS = 512,
   parameter int FINE_WORDS = 12,
   parameter int MIN_CONDITIONED = 48,
-  parameter int MIN_RUN = 17
+  parameter int MIN_RUN = 17,
+  parameter int COARSE_PAST = 4,
+  parameter int CDR_LOCK_TIMEOUT_WORDS = 2048
 ) (
   input  logic        clk,
   input  logic        reset_n,
@@ -25,24 +28,34 @@ module rx_train #(
   input  logic        skip_calibration,
   input  logic        trim_write,
   input  logic [27:0] trim_data,
+  input  logic        edge_trim_write,
+  input  logic [6:0]  edge_trim_data,
   input  logic        h1_write,
   input  logic [31:0] h1_data,
 
   // checker results, registered one word after the word they describe
   input  logic [4:0]  ones_even,
   input  logic [4:0]  ones_odd,
+  input  logic [4:0]  ones_edge,
   input  logic [5:0]  sync_errors,
   input  logic        flat,
   input  logic        reference_zero,
   input  logic [19:0] class_errors,
   input  logic [19:0] class_bits,
+  input  logic        cdr_locked,
+  input  logic        cdr_timeout,
 
   output logic        seed,
   output logic        count_enable,
   output logic        clear_counters,
   output logic [27:0] codes,
+  output logic [6:0]  code_ed,
   output logic        cal_short,
+  output logic        cdr_run,
+  output logic        cdr_acquire,
+  output logic        search_open,
   output logic [27:0] trims,
+  output logic [6:0]  trim_ed,
   output logic [31:0] h1_codes,
   output logic [5:0]  coarse_code,
   output logic [31:0] run_lengths,
@@ -54,13 +67,13 @@ module rx_train #(
   output logic        lock_timeout,
   output logic        state_timeout,
   output logic        coarse_fail,
-  output logic [3:0]  cal_fail,
+  output logic [4:0]  cal_fail,
   output logic [3:0]  h1_fail
 );
   import rx_prbs_pkg::*;
 
   localparam int CAL_WORDS = CAL_DECISIONS / 16;
-  localparam int CAL_LIMIT = 2 * 4 * 8 * (SETTLE_WORDS + CAL_WORDS + 1);
+  localparam int CAL_LIMIT = 2 * 5 * 8 * (SETTLE_WORDS + CAL_WORDS + 1);
   localparam int COARSE_LIMIT = 2 * 64 * (SETTLE_WORDS + COARSE_WORDS + 1);
   localparam int FINE_LIMIT = 2 * 256 * (SETTLE_WORDS + FINE_WORDS + 1);
   localparam int LOCK_START = SETTLE_WORDS + 2;
@@ -70,12 +83,13 @@ module rx_train #(
     IDLE = 4'd0,
     CALIBRATE = 4'd1,
     WAIT = 4'd2,
-    COARSE = 4'd3,
-    COARSE_PICK = 4'd4,
-    LOCK = 4'd5,
-    FINE = 4'd6,
-    FINE_PICK = 4'd7,
-    DONE = 4'd8
+    CDR_LOCK = 4'd3,
+    COARSE = 4'd4,
+    COARSE_PICK = 4'd5,
+    LOCK = 4'd6,
+    FINE = 4'd7,
+    FINE_PICK = 4'd8,
+    DONE = 4'd9
   } state_t;
 
   state_t state;
@@ -83,12 +97,13 @@ module rx_train #(
   logic [15:0] word_index;
   logic timed_out;
 
-  // Slicer order everywhere: 0 pe, 1 me, 2 po, 3 mo
+  // Slicer order everywhere: 0 pe, 1 me, 2 po, 3 mo, and the edge slicer 4 in calibration
   logic signed [6:0] trim [4];
+  logic signed [6:0] edge_trim;
   logic signed [7:0] h1 [4];
 
   // Calibration
-  logic [1:0]  cal_slicer;
+  logic [2:0]  cal_slicer;
   logic [2:0]  cal_step;
   logic [6:0]  cal_level;
   logic [6:0]  cal_trial;
@@ -106,6 +121,8 @@ module rx_train #(
   logic [6:0]  coarse_run_length;
   logic [6:0]  coarse_best_start;
   logic [6:0]  coarse_best_length;
+  logic [6:0]  coarse_dirty_codes;
+  logic        coarse_stop;
 
   // Fine sweep
   logic signed [8:0] sweep;
@@ -158,6 +175,11 @@ module rx_train #(
   assign coarse_length = dirty ? 7'd0 : coarse_run_length + 7'd1;
   assign coarse_first = (coarse_length == 7'd1) ? coarse : coarse_run_start;
 
+  // The sweep ends a few dirty codes past a clean run, because the clock recovery hears nothing
+  // from a dirty word and runs on its frequency term alone
+  assign coarse_stop = coarse == 7'd63 || (dirty && coarse_best_length >= 7'd2
+      && coarse_dirty_codes >= 7'(COARSE_PAST - 1));
+
   // Fine sweep limits cover the whole code range of every slicer
   always_comb begin
     trim_high = trim[0];
@@ -189,11 +211,13 @@ module rx_train #(
     for (int k = 0; k < 4; k++) begin
       case (state)
         CALIBRATE: begin
-          if (cal_slicer[1] != (k >= 2)) code[k] = cal_slicer[0] ? 7'h3f : 7'h40;
-          else if (cal_slicer == 2'(k)) code[k] = cal_trial ^ 7'h40;
+          if (cal_slicer[2]) code[k] = 7'h00;
+          else if (cal_slicer[1] != (k >= 2)) code[k] = cal_slicer[0] ? 7'h3f : 7'h40;
+          else if (cal_slicer == 3'(k)) code[k] = cal_trial ^ 7'h40;
           else code[k] = 7'h00;
         end
         WAIT: code[k] = saturate(10'(trim[k]) + 10'(WAIT_CODE));
+        CDR_LOCK: code[k] = trim[k];
         COARSE, COARSE_PICK, LOCK: begin
           if (k % 2 == 0) code[k] = saturate(10'(trim[k]) + 10'(coarse));
           else code[k] = saturate(10'(trim[k]) - 10'(coarse));
@@ -205,8 +229,13 @@ module rx_train #(
   end
 
   always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) codes <= '0;
-    else codes <= {code[3], code[2], code[1], code[0]};
+    if (!reset_n) begin
+      codes <= '0;
+      code_ed <= '0;
+    end else begin
+      codes <= {code[3], code[2], code[1], code[0]};
+      code_ed <= (state == CALIBRATE && cal_slicer[2]) ? cal_trial ^ 7'h40 : edge_trim;
+    end
   end
 
   // Time-outs
@@ -214,6 +243,7 @@ module rx_train #(
     case (state)
       CALIBRATE: timed_out = state_words >= 24'(CAL_LIMIT);
       WAIT: timed_out = state_words >= 24'(WAIT_TIMEOUT_WORDS);
+      CDR_LOCK: timed_out = state_words >= 24'(CDR_LOCK_TIMEOUT_WORDS);
       COARSE: timed_out = state_words >= 24'(COARSE_LIMIT);
       LOCK: timed_out = state_words >= 24'(LOCK_TIMEOUT_WORDS);
       FINE: timed_out = state_words >= 24'(FINE_LIMIT);
@@ -238,6 +268,7 @@ module rx_train #(
       coarse_run_length <= '0;
       coarse_best_start <= '0;
       coarse_best_length <= '0;
+      coarse_dirty_codes <= '0;
       sweep <= '0;
       class_dirty <= '0;
       calibrated <= 1'b0;
@@ -249,6 +280,7 @@ module rx_train #(
       cal_fail <= '0;
       h1_fail <= '0;
       clear_counters <= 1'b0;
+      edge_trim <= '0;
       for (int k = 0; k < 4; k++) begin
         trim[k] <= '0;
         h1[k] <= '0;
@@ -270,6 +302,10 @@ module rx_train #(
         for (int k = 0; k < 4; k++) trim[k] <= trim_data[7*k +: 7];
         calibrated <= 1'b0;
       end
+      if (edge_trim_write) begin
+        edge_trim <= edge_trim_data;
+        calibrated <= 1'b0;
+      end
       if (h1_write)
         for (int k = 0; k < 4; k++) h1[k] <= h1_data[8*k +: 8];
 
@@ -282,6 +318,7 @@ module rx_train #(
           class_total[k] <= class_total[k] + 16'(class_bits[5*k +: 5]);
         end
       end
+      if (measuring && cal_slicer == 3'd4) ones_total <= ones_total + 16'(ones_edge);
 
       if (start) begin
         if (skip_calibration) state <= WAIT;
@@ -298,6 +335,7 @@ module rx_train #(
         coarse_run_length <= '0;
         coarse_best_start <= '0;
         coarse_best_length <= '0;
+        coarse_dirty_codes <= '0;
         class_dirty <= '0;
         for (int k = 0; k < 4; k++) class_total[k] <= '0;
         wait_timeout <= 1'b0;
@@ -339,14 +377,25 @@ module rx_train #(
           if (flat) begin
             transition_words <= '0;
           end else if (transition_words == 16'(WAIT_WORDS - 1)) begin
-            state <= COARSE;
+            state <= CDR_LOCK;
             state_words <= '0;
             word_index <= '0;
-            coarse <= '0;
-            dirty <= 1'b0;
           end else begin
             transition_words <= transition_words + 16'd1;
           end
+        end
+      end else if (state == CDR_LOCK) begin
+        if (cdr_timeout) begin
+          state <= DONE;
+          word_index <= '0;
+          clear_counters <= 1'b1;
+        end else if (cdr_locked) begin
+          state <= COARSE;
+          state_words <= '0;
+          word_index <= '0;
+          coarse <= '0;
+          dirty <= 1'b0;
+          coarse_dirty_codes <= '0;
         end
       end else if (state == FINE_PICK) begin
         for (int k = 0; k < 4; k++) begin
@@ -375,11 +424,13 @@ module rx_train #(
               if ((cal_level == 7'h7f && ones_total > HALF) ||
                   (cal_level == 7'h00 && ones_total <= HALF))
                 cal_fail[cal_slicer] <= 1'b1;
-              trim[cal_slicer] <= cal_level ^ 7'h40;
+              if (cal_slicer[2]) edge_trim <= cal_level ^ 7'h40;
+              else trim[cal_slicer[1:0]] <= cal_level ^ 7'h40;
               cal_level <= '0;
               cal_step <= '0;
-              cal_slicer <= cal_slicer + 2'd1;
-              if (cal_slicer == 2'd3) begin
+              cal_slicer <= cal_slicer + 3'd1;
+              if (cal_slicer == 3'd4) begin
+                cal_slicer <= '0;
                 state <= WAIT;
                 state_words <= '0;
                 transition_words <= '0;
@@ -396,7 +447,8 @@ module rx_train #(
               coarse_best_length <= coarse_length;
               coarse_best_start <= coarse_first;
             end
-            if (coarse == 7'd63) state <= COARSE_PICK;
+            coarse_dirty_codes <= dirty ? coarse_dirty_codes + 7'd1 : 7'd0;
+            if (coarse_stop) state <= COARSE_PICK;
             else coarse <= coarse + 7'd1;
           end
 
@@ -437,9 +489,16 @@ module rx_train #(
   // Counting starts once the final codes have reached the words
   assign count_enable = state == DONE && word_index >= 16'(LOCK_START);
   assign cal_short = state == CALIBRATE;
+
+  // The loop runs once the slicers see the line, and learns its rate faster until it first locks.
+  // The h1 search ignores the votes of dirty words until the reference has locked.
+  assign cdr_run = state != IDLE && state != CALIBRATE;
+  assign cdr_acquire = state == WAIT || state == CDR_LOCK;
+  assign search_open = state == COARSE || state == COARSE_PICK || (state == LOCK && !locked);
   assign done = state == DONE;
   assign state_code = state;
   assign coarse_code = coarse[5:0];
+  assign trim_ed = edge_trim;
 
   always_comb begin
     for (int k = 0; k < 4; k++) begin

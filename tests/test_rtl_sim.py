@@ -40,15 +40,19 @@ def test_codes_pack_and_unpack_signed_bytes():
 
 def test_failures_counted_per_slicer():
     base = {"cal_fail_slicers": {s: False for s in SLICERS},
-            "h1_fail_slicers": {s: False for s in SLICERS},
-            "wait_timeout": False, "lock_timeout": False, "state_timeout": False, "done": True}
+            "h1_fail_slicers": {s: False for s in SLICERS}, "cal_fail_ed": False,
+            "wait_timeout": False, "lock_timeout": False, "state_timeout": False,
+            "cdr_timeout": False, "done": True}
     assert rtl_sim.summarize(base)["training_failures"] == 0
     one = dict(base, cal_fail_slicers={"pe": True, "me": False, "po": False, "mo": False},
                h1_fail_slicers={"pe": True, "me": False, "po": False, "mo": True})
     assert rtl_sim.summarize(one)["training_failures"] == 2
-    assert rtl_sim.summarize(dict(base, lock_timeout=True))["training_failures"] == 4
-    assert rtl_sim.summarize(dict(base, wait_timeout=True))["training_failures"] == 4
-    assert rtl_sim.summarize(dict(base, done=False))["training_failures"] == 4
+    assert rtl_sim.summarize(dict(one, cal_fail_ed=True))["training_failures"] == 3
+    for flag in ("lock_timeout", "wait_timeout", "cdr_timeout", "state_timeout"):
+        assert rtl_sim.summarize(dict(base, **{flag: True}))["training_failures"] == 5
+    assert rtl_sim.summarize(dict(base, done=False))["training_failures"] == 5
+    with pytest.raises(KeyError):
+        rtl_sim.summarize({k: v for k, v in base.items() if k != "cdr_timeout"})
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
@@ -123,11 +127,11 @@ def test_trace_follows_the_sequencer(tmp_path):
     # Every state once, in order, from the reset state to done
     states = [row[1] for row in rows]
     visited = [s for i, s in enumerate(states) if i == 0 or s != states[i - 1]]
-    assert visited == list(range(9))
+    assert visited == list(range(10))
 
     # Words counted on ck_word: start to done as wait_done saw it, which polls every 16 words
     start = words[states.index(1)]
-    done = words[states.index(8)]
+    done = words[states.index(9)]
     assert 0 <= result["words_to_done"] - (done - start) <= 20
 
     # Calibration parks the odd pair at -64 while pe is trimmed, and the pins end at the codes

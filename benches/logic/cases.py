@@ -114,7 +114,7 @@ async def registers(dut):
            "calibrated": 0, "wait_timeout": 1})
     check("status pins", pins_flags(), {"done": 1, "calibrated": 0, "cal_fail": 0,
                                         "wait_timeout": 1, "h1_fail": 0, "lock_timeout": 0})
-    check("state after the wait's time-out", status >> 8 & 15, 8)
+    check("state after the wait's time-out", status >> 8 & 15, 9)
     check("trims kept", unpack(await bench.read(TRIM)), trims)
     check("h1 codes kept", unpack(await bench.read(H1)), h1)
     check("coarse code untouched", await bench.read(COARSE), 0)
@@ -122,7 +122,7 @@ async def registers(dut):
     # With d at 0 every trim runs to a rail, but calibration finishes and says so
     await bench.write(CONTROL, START)
     waited = 0
-    while (await bench.read(STATUS)) >> 8 & 15 in (0, 1, 8) and waited < 2000:
+    while (await bench.read(STATUS)) >> 8 & 15 in (0, 1, 9) and waited < 2500:
         await bench.words(16)
         waited += 16
     status = await bench.read(STATUS)

@@ -1,0 +1,171 @@
+// Clock recovery: Alexander phase detector, bang-bang loop filter and the interpolator decode.
+// Every even-to-odd transition in a word gives one early or late vote from the edge sample
+// between the two bits, and the majority moves a phase accumulator by one code. An integrator of
+// the same votes adds its learned rate to the accumulator every word, so a frequency offset is
+// followed without a standing phase error. The top six bits of the accumulator are the code, and
+// the interpolator lines are decoded into registers from the next code, so a sample moves the
+// lines at the second word clock edge after its word reaches rx_word.
+module rx_cdr #(
+  parameter int FRACTION_BITS = 10,
+  parameter int FREQUENCY_BITS = 12,
+  parameter int ACQUIRE_GAIN = 4,
+  parameter int TRACK_GAIN = 1,
+  parameter int LOCK_WINDOW = 128,
+  parameter int LOCK_BOUND = 12,
+  parameter int LOCK_MIN_VOTES = 64,
+  parameter int TIMEOUT_WORDS = 2048
+) (
+  input  logic        clk,
+  input  logic        reset_n,
+
+  input  logic [31:0] data,
+  input  logic [15:0] edges,
+  input  logic        run,
+  input  logic        acquire,
+  input  logic        ignore,
+  input  logic        restart,
+
+  input  logic        freeze,
+  input  logic        override,
+  input  logic [5:0]  override_code,
+  input  logic signed [3:0] offset,
+
+  output logic [5:0]  code,
+  output logic [5:0]  data_code,
+  output logic [1:0]  data_select,
+  output logic [15:0] data_thermometer,
+  output logic [1:0]  edge_select,
+  output logic [15:0] edge_thermometer,
+  output logic signed [FREQUENCY_BITS-1:0] frequency,
+  output logic        locked,
+  output logic        timeout
+);
+  import rx_prbs_pkg::*;
+
+  localparam int PHASE_BITS = 6 + FRACTION_BITS;
+  localparam int WINDOW_BITS = $clog2(LOCK_WINDOW + 1);
+  localparam int TIMER_BITS = $clog2(TIMEOUT_WORDS + 1);
+  localparam logic signed [FREQUENCY_BITS-1:0] FREQUENCY_MAX = {1'b0, {(FREQUENCY_BITS-1){1'b1}}};
+
+  // Quadrant selects and thermometer of one code
+  function automatic logic [17:0] decode(input logic [5:0] value);
+    logic [4:0] units;
+    units = value[4] ? 5'd16 - {1'b0, value[3:0]} : {1'b0, value[3:0]};
+    return {value[5], value[5] ^ value[4], 16'((17'd1 << units) - 17'd1)};
+  endfunction
+
+  // Votes
+  logic [15:0] even_bits;
+  logic [15:0] odd_bits;
+  logic [15:0] transition;
+  logic [4:0]  early;
+  logic [4:0]  late;
+  logic signed [1:0] vote;
+  logic signed [1:0] step;
+
+  assign even_bits = phase_bits(data, 1'b0);
+  assign odd_bits = phase_bits(data, 1'b1);
+  assign transition = even_bits ^ odd_bits;
+
+  // An edge sample that still shows the earlier bit was taken before the crossing
+  assign early = count16(transition & ~(edges ^ even_bits));
+  assign late = count16(transition & ~(edges ^ odd_bits));
+  assign vote = (early > late) ? 2'sd1 : (late > early) ? -2'sd1 : 2'sd0;
+  assign step = (run && !ignore) ? vote : 2'sd0;
+
+  // Loop filter
+  logic [PHASE_BITS-1:0] phase;
+  logic [PHASE_BITS-1:0] phase_next;
+  logic signed [FREQUENCY_BITS:0] frequency_sum;
+  logic signed [FREQUENCY_BITS-1:0] frequency_next;
+  logic signed [FREQUENCY_BITS-1:0] gain;
+  logic [5:0] code_next;
+
+  assign gain = FREQUENCY_BITS'(acquire ? ACQUIRE_GAIN : TRACK_GAIN);
+  assign frequency_sum = (step > 0) ? frequency + gain : (step < 0) ? frequency - gain
+                                                                     : (FREQUENCY_BITS+1)'(frequency);
+
+  always_comb begin
+    if (frequency_sum > (FREQUENCY_BITS+1)'(FREQUENCY_MAX)) frequency_next = FREQUENCY_MAX;
+    else if (frequency_sum < -(FREQUENCY_BITS+1)'(FREQUENCY_MAX)) frequency_next = -FREQUENCY_MAX;
+    else frequency_next = frequency_sum[FREQUENCY_BITS-1:0];
+
+    if (override) phase_next = {override_code, FRACTION_BITS'(0)};
+    else if (!run || freeze) phase_next = phase;
+    else phase_next = phase + PHASE_BITS'(step) * PHASE_BITS'(1 << FRACTION_BITS)
+                      + PHASE_BITS'(frequency);
+  end
+
+  assign code_next = phase_next[PHASE_BITS-1 -: 6];
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      phase <= '0;
+      frequency <= '0;
+      code <= '0;
+      data_code <= '0;
+      {data_select, data_thermometer} <= decode(6'd0);
+      {edge_select, edge_thermometer} <= decode(6'd16);
+    end else begin
+      phase <= phase_next;
+      if (run && !freeze && !override) frequency <= frequency_next;
+      code <= code_next;
+      data_code <= code_next + 6'(offset);
+      {data_select, data_thermometer} <= decode(code_next + 6'(offset));
+      {edge_select, edge_thermometer} <= decode(code_next + 6'd16);
+    end
+  end
+
+  // Lock detection. With one step of gain a vote, the integrator moves by the window's balance
+  // times its gain, so a small balance also says the frequency term has settled.
+  logic [WINDOW_BITS-1:0] window_words;
+  logic [WINDOW_BITS-1:0] voted_words;
+  logic signed [WINDOW_BITS+1:0] balance;
+  logic signed [WINDOW_BITS+1:0] balance_next;
+  logic [TIMER_BITS-1:0] timer;
+  logic ever_locked;
+
+  assign balance_next = balance + (WINDOW_BITS+2)'(step);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      window_words <= '0;
+      voted_words <= '0;
+      balance <= '0;
+      timer <= '0;
+      ever_locked <= 1'b0;
+      locked <= 1'b0;
+      timeout <= 1'b0;
+    end else if (restart || !run) begin
+      window_words <= '0;
+      voted_words <= '0;
+      balance <= '0;
+      if (restart) begin
+        timer <= '0;
+        ever_locked <= 1'b0;
+        locked <= 1'b0;
+        timeout <= 1'b0;
+      end
+    end else begin
+      if (window_words == WINDOW_BITS'(LOCK_WINDOW - 1)) begin
+        locked <= (balance_next <= (WINDOW_BITS+2)'(LOCK_BOUND))
+                  && (balance_next >= -(WINDOW_BITS+2)'(LOCK_BOUND))
+                  && voted_words + WINDOW_BITS'(step != 0) >= WINDOW_BITS'(LOCK_MIN_VOTES);
+        window_words <= '0;
+        voted_words <= '0;
+        balance <= '0;
+      end else begin
+        window_words <= window_words + 1'b1;
+        voted_words <= voted_words + WINDOW_BITS'(step != 0);
+        balance <= balance_next;
+      end
+
+      if (locked) ever_locked <= 1'b1;
+      if (!ever_locked && !locked) begin
+        if (timer == TIMER_BITS'(TIMEOUT_WORDS - 1)) timeout <= 1'b1;
+        if (timer != TIMER_BITS'(TIMEOUT_WORDS - 1)) timer <= timer + 1'b1;
+      end
+    end
+  end
+
+endmodule
