@@ -681,6 +681,7 @@ class AnalogSide:
         self._sent = np.zeros(0)
         self._decided = 0
         self._previous = 0
+        self._last_codes = (None, None)
         self.last_input_mv = np.zeros(8)
         if self.clocked:
             self._setup_clock(clock_phase_s, ppm, sj_uipp, sj_hz, rj_ps)
@@ -746,29 +747,26 @@ class AnalogSide:
         self._used = 0
 
     def _thresholds(self, codes, names):
+        key = tuple(codes[s] for s in names)
+        if key == self._last_codes[0]:
+            return self._last_codes[1]
         thresholds = {}
         for s in names:
             code = codes[s]
             if isinstance(code, bool) or int(code) != code or not -64 <= code <= 63:
                 raise ValueError(f"code {code!r} of {s} is outside -64..63")
             thresholds[s] = self.params.threshold_mv(s, int(code))
+        self._last_codes = (key, thresholds)
         return thresholds
 
     def _decide(self, levels, codes, thresholds):
-        even, odd = levels[0::2], levels[1::2]
-        plus = np.empty(8, dtype=bool)
-        minus = np.empty(8, dtype=bool)
-        plus[0::2], minus[0::2] = even > thresholds["pe"], even > thresholds["me"]
-        plus[1::2], minus[1::2] = odd > thresholds["po"], odd > thresholds["mo"]
-        for s, rows, where in (("pe", plus, slice(0, None, 2)), ("me", minus, slice(0, None, 2)),
-                               ("po", plus, slice(1, None, 2)), ("mo", minus, slice(1, None, 2))):
-            if codes[s] in self.stuck.get(s, ()):
-                rows[where] = False
-
+        # The select takes each slicer by the bit decided before it
         out = []
         previous = self._previous
-        for j in range(8):
-            previous = int(plus[j] if previous else minus[j])
+        for j, level in enumerate(levels.tolist()):
+            plus, minus = ("pe", "me") if j % 2 == 0 else ("po", "mo")
+            s = plus if previous else minus
+            previous = int(level > thresholds[s] and codes[s] not in self.stuck.get(s, ()))
             out.append(previous)
         self._previous = previous
         return out
@@ -815,22 +813,22 @@ class AnalogSide:
         self.ppm, self.sj_uipp, self.sj_hz = float(ppm), float(sj_uipp), float(sj_hz)
         self.rj_ps = float(rj_ps)
         self.tx_ui = UI / (1 + self.ppm * 1e-6)
-        self._data_table, self._edge_table = self.params.phase_tables_s()
+        data_table, edge_table = self.params.phase_tables_s()
+        self._data_list, self._edge_list = data_table.tolist(), edge_table.tolist()
+        self._offsets = np.concatenate([np.arange(8) * UI, np.arange(4) * PERIOD])
 
         # The first edge comes once the whole pulse of bit 0 has passed, as in the fixed-phase
         # side, so that every sample sees a full history of sent bits
         t = self.params.pulse_t
-        earliest = self.clock_phase_s + self._data_table.min()
+        earliest = self.clock_phase_s + data_table.min()
         self._first_edge = max(int(np.ceil((t[-1] - earliest) / PERIOD)), 0)
-        self._span = (float(t[0]), float(t[-1]))
+        self._tap_grid()
+        self._padded = np.zeros(self._pad)
         self.lag_bits = None
         self._words = 0
         self._unwrapped = None
-        self._draws = np.zeros((0, 24))
         self.last_edge_mv = np.zeros(4)
         self.last_instants_s = np.zeros(12)
-        self.last_phase_s = np.zeros(8)
-        self.last_edge_phase_s = np.zeros(4)
 
     def _interpolator_code(self, code, name):
         if isinstance(code, bool) or code is None or int(code) != code or not 0 <= code < PI_CODES:
@@ -844,26 +842,50 @@ class AnalogSide:
         else:
             self._unwrapped += (code - self._unwrapped + PI_CODES // 2) % PI_CODES - PI_CODES // 2
         turns = (self._unwrapped - code) // PI_CODES
-        return self._data_table[code] + turns * PERIOD
+        return self._data_list[code] + turns * PERIOD
 
     def _edge_offset(self, data_code, edge_code):
         """Edge instant after the even bit's: the edge clock's rise nearest half a UI on."""
-        gap = self._edge_table[edge_code] - self._data_table[data_code]
-        return gap - PERIOD * np.round((gap - UI / 2) / PERIOD)
+        gap = self._edge_list[edge_code] - self._data_list[data_code]
+        return gap - PERIOD * round((gap - UI / 2) / PERIOD)
+
+    def _tap_grid(self):
+        """Taps of the transmitter's UI at every PHASE_STEP of the phase within one UI.
+
+        Row i holds the pulse at i PHASE_STEP + k tx_ui for k in taps, so that a level at any
+        instant is two rows, interpolated, against the symbols before it.
+        """
+        t, v = self.params.pulse_t, self.params.pulse_v
+        rows = int(np.ceil(self.tx_ui / PHASE_STEP)) + 1
+        self._rows_per_ui = rows - 1
+        first = int(np.floor(t[0] / self.tx_ui)) - 1
+        last = int(np.ceil(t[-1] / self.tx_ui)) + 1
+        taps = np.arange(first, last + 1)
+        times = np.arange(rows)[:, None] * (self.tx_ui / (rows - 1)) + taps[None, :] * self.tx_ui
+        self._grid = np.interp(times, t, v, left=0.0, right=0.0) * 1e3
+        self._grid_slope = np.diff(self._grid, axis=0)
+        self._latest_tap = int(first)
+
+        # Symbols are stored from _pad on, so that bits before bit 0 read as idle
+        self._pad = max(last, 0)
+        self._tap_index = self._pad - taps
 
     def _levels_at(self, instants):
         """Noise-free slicer input (mV) at absolute instants, superposed over the sent bits."""
-        t, v = self.params.pulse_t, self.params.pulse_v
-        low = max(int(np.floor((instants.min() - self._span[1]) / self.tx_ui)), 0)
-        high = int(np.ceil((instants.max() - self._span[0]) / self.tx_ui))
-        if high < 0:
-            return np.zeros(len(instants))
+        position = instants / self.tx_ui
+        launch = np.floor(position).astype(int)
+        fraction = (position - launch) * self._rows_per_ui
+        row = np.minimum(fraction.astype(int), self._rows_per_ui - 1)
+        taps = self._grid[row] + self._grid_slope[row] * (fraction - row)[:, None]
+
+        high = int(launch.max()) - self._latest_tap
         if len(self._bits) <= high:
             self._extend(high + 1 + 8 * self.CLOCKED_CHUNK - len(self._bits))
-        index = np.arange(low, high + 1)
-        pulse = np.interp(instants[:, None] - index[None, :] * self.tx_ui, t, v,
-                          left=0.0, right=0.0)
-        return pulse @ self._sent[low:high + 1] * 1e3
+            self._padded = np.concatenate([np.zeros(self._pad), self._sent])
+        index = launch[:, None] + self._tap_index
+        if index[:, -1].min() < 0:
+            raise ModelError("an instant lies before the transmitter's first bit")
+        return np.einsum("ij,ij->i", taps, self._padded[index])
 
     def _clocked_word(self, codes, cal_short, data_code, edge_code):
         if not isinstance(codes, dict) or set(codes) != set(ALL_SLICERS):
@@ -873,44 +895,54 @@ class AnalogSide:
         edge_code = self._interpolator_code(edge_code, "edge code")
 
         # Instants: d0..d7, then the four edges
-        phase = self._data_phase(data_code)
-        edge_index = self._first_edge + 4 * self._words + np.arange(4)
-        even = self.clock_phase_s + phase + edge_index * PERIOD
-        instants = np.concatenate([np.stack([even, even + UI], axis=1).reshape(-1),
-                                   even + self._edge_offset(data_code, edge_code)])
+        start = self.clock_phase_s + self._data_phase(data_code) \
+            + (self._first_edge + 4 * self._words) * PERIOD
+        instants = self._offsets + start
+        instants[8:] += self._edge_offset(data_code, edge_code)
         if self.lag_bits is None:
             # Received bit 0 is the sent bit whose best phase lies nearest the first instant
             self.lag_bits = int(np.round((instants[0] - self.phase_s) / self.tx_ui))
             self._set_idle_bits()
 
-        if self._words % self.CLOCKED_CHUNK == 0:
-            self._draws = self._rng.standard_normal((self.CLOCKED_CHUNK, 24))
-        draws = self._draws[self._words % self.CLOCKED_CHUNK]
+        row = self._words % self.CLOCKED_CHUNK
+        if row == 0:
+            draws = self._rng.standard_normal((self.CLOCKED_CHUNK, 24))
+            self._noise_draws = draws[:, :12] * self.params.noise_mv
+            self._jitter_draws = draws[:, 12:] * self.rj_ps * 1e-12
         if self.sj_uipp:
-            instants = instants + self.sj_uipp / 2 * UI * np.sin(2 * np.pi * self.sj_hz * instants)
-        instants = instants + draws[12:] * self.rj_ps * 1e-12
+            instants += self.sj_uipp / 2 * UI * np.sin(2 * np.pi * self.sj_hz * instants)
+        instants += self._jitter_draws[row]
 
         signal = self._levels_at(instants)
         if self.swapped:
             signal = -signal
-        gain = self.params.cal_leak if cal_short else 1.0
-        levels = gain * signal + draws[:12] * self.params.noise_mv
+        if cal_short:
+            signal *= self.params.cal_leak
+        levels = signal + self._noise_draws[row]
 
-        # Phases against the launch of each bit's own cursor bit, for the checks
-        cursor = self.lag_bits + 8 * self._words + np.arange(8)
         self.last_instants_s = instants
-        self.last_phase_s = instants[:8] - cursor * self.tx_ui
-        self.last_edge_phase_s = instants[8:] - cursor[0::2] * self.tx_ui
         self.last_input_mv = levels[:8]
         self.last_edge_mv = levels[8:]
         self._words += 1
         self._decided += 8
 
         bits = self._decide(levels[:8], codes, thresholds)
-        edges = levels[8:] > thresholds[EDGE]
         if codes[EDGE] in self.stuck.get(EDGE, ()):
-            edges[:] = False
-        return bits, [int(e) for e in edges]
+            return bits, [0, 0, 0, 0]
+        edge = thresholds[EDGE]
+        return bits, [int(level > edge) for level in levels[8:].tolist()]
+
+    @property
+    def last_phase_s(self):
+        """The last word's data instants after the launch of each bit's own sent bit."""
+        cursor = self.lag_bits + 8 * (self._words - 1) + np.arange(8)
+        return self.last_instants_s[:8] - cursor * self.tx_ui
+
+    @property
+    def last_edge_phase_s(self):
+        """The last word's edge instants after the launch of the even bit before each."""
+        cursor = self.lag_bits + 8 * (self._words - 1) + np.arange(0, 8, 2)
+        return self.last_instants_s[8:] - cursor * self.tx_ui
 
     @property
     def sent_bits(self):
