@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.special import log_ndtr
+from scipy.special import log_ndtr, logsumexp
 
 from moori import measure
 from moori.prbs import prbs7, prbs31, seed_of
@@ -596,13 +596,122 @@ def voltage_bathtub(params, thresholds_mv, phase_s, offsets_mv):
                      for d in offsets])
 
 
-def timing_bathtub(params, thresholds_mv, phases_s):
-    """Error-rate estimate (log10, worst slicer) at each sampling phase, thresholds held."""
+def timing_bathtub(params, thresholds_mv, phases_s, dither_codes=0, code_step_s=PI_STEP):
+    """Error-rate estimate (log10, worst slicer) at each sampling phase, thresholds held.
+
+    With dither_codes p the locked loop's limit cycle spreads the instant evenly over the 2p + 1
+    codes around each phase, and the estimate is the mean error rate over them.
+    """
     thresholds = _slicer_table(thresholds_mv, "thresholds_mv")
     phases = _finite_values(phases_s, "phases_s")
     if params.noise_mv == 0 and params.jitter_ps == 0:
         raise ModelError("a bathtub needs noise or jitter")
-    return np.array([_worst_ber_log10(params, p, thresholds) for p in phases])
+    if isinstance(dither_codes, bool) or not isinstance(dither_codes, (int, np.integer)) \
+            or dither_codes < 0:
+        raise ModelError(f"dither of {dither_codes!r} codes is not a whole number from 0 up")
+    if not _is_number(code_step_s) or code_step_s <= 0:
+        raise ModelError(f"code step {code_step_s!r} s is not a positive number")
+    spread = np.arange(-dither_codes, dither_codes + 1) * code_step_s
+    out = []
+    for phase in phases:
+        logs = np.array([_worst_ber_log10(params, phase + d, thresholds) for d in spread])
+        out.append(float(logsumexp(logs * math.log(10)) / math.log(10) - math.log10(len(logs))))
+    return np.array(out)
+
+
+# Clock recovery
+
+def _unwrap_codes(codes):
+    try:
+        codes = np.asarray(codes, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("the code trace holds values that are not numbers") from None
+    if codes.ndim != 1 or len(codes) < 2:
+        raise ModelError("the code trace must be a list of two codes at least")
+    if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)) \
+            or np.any((codes < 0) | (codes >= PI_CODES)):
+        raise ModelError(f"the code trace holds values that are not codes 0..{PI_CODES - 1}")
+    step = (np.diff(codes) + PI_CODES // 2) % PI_CODES - PI_CODES // 2
+    return codes[0] + np.concatenate([[0.0], np.cumsum(step)])
+
+
+def mean_lock_code(codes):
+    """Mean code and peak-to-peak over the whole limit cycles of a locked code trace.
+
+    The trace is unwrapped through 63 to 0, and its peaks (the last word before a fall that
+    follows a rise) mark the cycles, so the whole cycles run from the first peak to the last.
+    A frequency offset's ramp is the rise from the first peak to the last, and peak_to_peak is
+    the largest swing within one cycle once that ramp is taken out. A trace that never moves
+    has its own code as mean and no cycle.
+    """
+    unwrapped = _unwrap_codes(codes)
+    moving = np.flatnonzero(np.diff(unwrapped))
+    if len(moving) == 0:
+        return {"mean": float(unwrapped[0]), "peak_to_peak": 0.0, "cycles": 0, "first": 0,
+                "last": len(unwrapped) - 1, "slope": 0.0}
+
+    rising = np.diff(unwrapped)[moving] > 0
+    peaks = moving[1:][rising[:-1] & ~rising[1:]]
+    if len(peaks) < 2:
+        raise ModelError("the code trace holds no whole limit cycle")
+    first, last = int(peaks[0]), int(peaks[-1])
+    slope = (unwrapped[last] - unwrapped[first]) / (last - first)
+    residual = unwrapped - slope * np.arange(len(unwrapped))
+    swings = [np.ptp(residual[a:b + 1]) for a, b in zip(peaks[:-1], peaks[1:])]
+    return {"mean": float(unwrapped[first:last].mean()) % PI_CODES,
+            "peak_to_peak": float(max(swings)), "cycles": len(peaks) - 1, "first": first,
+            "last": last, "slope": float(slope)}
+
+
+def median_crossing(params, pattern_bits=None):
+    """Median zero crossing of the slicer input after a launch, over a pattern's transitions.
+
+    Each transition's crossing is searched for over the UI after the first bit's best phase and
+    interpolated between steps of PHASE_STEP. Returns seconds after the earlier bit's launch.
+    """
+    bits = prbs7(127) if pattern_bits is None else np.asarray(pattern_bits)
+    start = best_phase(params)
+    phases = start + PHASE_STEP * np.arange(int(round(UI / PHASE_STEP)) + 1)
+    k, h, _ = tap_matrix(params.pulse_t, params.pulse_v, phases)
+    levels = h @ pattern_matrix(k, bits)
+    crossings = []
+    for n in np.flatnonzero(bits != np.roll(bits, -1)):
+        sign = 1.0 if bits[(n + 1) % len(bits)] else -1.0
+        trace = levels[:, n] * sign
+        after = np.flatnonzero(trace > 0)
+        if len(after) == 0 or after[0] == 0:
+            continue
+        i = after[0]
+        crossings.append(phases[i - 1] + PHASE_STEP * trace[i - 1] / (trace[i - 1] - trace[i]))
+    if not crossings:
+        raise ModelError("the pattern has no transition that crosses zero")
+    return float(np.median(crossings))
+
+
+def _code_at(table_s, instant_s):
+    """Fractional codes at which an unwrapped phase table reaches instant_s, modulo one UI."""
+    extended = np.append(table_s, table_s[0] + PERIOD)
+    out = []
+    for shift in (0.0, UI):
+        target = table_s[0] + (instant_s + shift - table_s[0]) % PERIOD
+        out.append(float(np.interp(target, extended, np.arange(PI_CODES + 1))) % PI_CODES)
+    return sorted(out)
+
+
+def expected_lock_code(params, clock_phase_s, pattern_bits=None):
+    """Data codes at which an ideal bang-bang loop settles, and the crossing they follow.
+
+    The edge interpolator runs at the data code plus 16, and the loop settles where its instant
+    lies on the median crossing. Crossings come every UI, so two data codes about 32 apart
+    qualify, and the loop takes the one nearer its start.
+    """
+    if not _is_number(clock_phase_s):
+        raise ModelError(f"clock phase {clock_phase_s!r} is not a finite number")
+    crossing = median_crossing(params, pattern_bits)
+    _, edge_table = params.phase_tables_s()
+    edge_codes = _code_at(edge_table, crossing - clock_phase_s)
+    return {"codes": sorted((c - PI_CODES // 4) % PI_CODES for c in edge_codes),
+            "crossing_s": crossing}
 
 
 # The logic bench's analog side
