@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.special import logsumexp
 
 from moori import model
 from moori.model import AnalogSide, ModelError, ModelParams
@@ -736,8 +737,12 @@ def test_bathtub_without_noise_or_jitter_fails():
 
 # Clocked sampling
 
-# The cursor is the pulse's peak, so the side's best phase lies near PHASE
+# The cursor is the pulse's peak, so the side's best phase lies near CURSOR, and the pulse starts
+# from zero, since a step at its start would be smeared by the side's phase grid
 CLOCKED = {0: 80.0, 1: 40.0, 2: 15.0, 3: -10.0}
+CURSOR = 2 * UI + 10e-12
+ALL = model.ALL_SLICERS
+STEP = model.PI_STEP
 
 
 def clock_side(t, v, clock_phase_s=0.0, **kwargs):
@@ -748,39 +753,248 @@ def clock_side(t, v, clock_phase_s=0.0, **kwargs):
 def code_at(params, clock_phase_s, instant_s):
     """Data code whose even instant lies on instant_s, modulo the period, ideal table."""
     return int(round((instant_s - clock_phase_s - params.clock_delay_s) % model.PERIOD
-                     / model.PI_STEP)) % 64
+                     / STEP)) % 64
+
+
+def centre_codes(params, phase_s=CURSOR):
+    centres = model.error_free_codes(params, phase_s=phase_s)
+    return dict({s: centres[s]["code"] for s in SLICERS}, ed=0)
+
+
+def run_clocked(side, codes, data_codes, edge_shift=16, cal_short=False):
+    """Bits, edges, data instants (after each bit's launch) and levels over a code trace."""
+    bits, edges, phases, levels = [], [], [], []
+    for code in data_codes:
+        word, edge = side.word(codes, cal_short, code, (code + edge_shift) % 64)
+        bits.append(word)
+        edges.append(edge)
+        phases.append(side.last_phase_s)
+        levels.append(side.last_input_mv.copy())
+    return (np.array(bits).reshape(-1), np.array(edges), np.array(phases).reshape(-1),
+            np.concatenate(levels))
 
 
 def test_clocked_side_returns_bits_and_edges():
-    t, v = tap_pulse(CLOCKED, PHASE)
+    t, v = tap_pulse(CLOCKED, CURSOR)
     side = clock_side(t, v)
-    centres = model.error_free_codes(side.params, phase_s=PHASE)
-    codes = {s: centres[s]["code"] for s in SLICERS}
-    codes["ed"] = 0
-    code = code_at(side.params, 0.0, PHASE)
-    received = []
-    for _ in range(300):
-        bits, edges = side.word(codes, False, code, (code + 16) % 64)
-        assert len(bits) == 8 and len(edges) == 4
-        received += bits
-    assert np.array_equal(np.array(received), side.aligned_sent)
-    assert np.allclose(side.last_phase_s % UI, PHASE % UI, atol=model.PI_STEP)
+    code = code_at(side.params, 0.0, CURSOR)
+    bits, edges, phases, _ = run_clocked(side, centre_codes(side.params), [code] * 300)
+    assert edges.shape == (300, 4)
+    assert np.array_equal(bits, side.aligned_sent)
+    assert np.allclose(phases, CURSOR, atol=STEP / 2)
+
+
+def test_linear_table_places_every_instant():
+    # 1.9 ps a code, edge table 0.5 ps after the data table
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    data = [7.0 + 1.9 * c for c in range(64)]
+    table = {"data_ps": data, "edge_ps": [d + 0.5 for d in data]}
+    side = clock_side(t, v, 3e-12, params=params_for(t, v, step=3.0, jitter=0.0,
+                                                        interpolator=table))
+    side.word(centre_codes(side.params), False, 5, 21)
+    first = side.last_instants_s[0]
+    assert (first - 3e-12 - 16.5e-12 + UI) % model.PERIOD == pytest.approx(UI, abs=1e-18)
+    assert np.allclose(np.diff(side.last_instants_s[:8]), UI, rtol=0, atol=1e-18)
+    edge_gap = (0.5 + 1.9 * 16) * 1e-12
+    assert np.allclose(side.last_instants_s[8:] - side.last_instants_s[0:8:2], edge_gap,
+                       rtol=0, atol=1e-18)
+
+    side.word(centre_codes(side.params), False, 6, 22)
+    assert side.last_instants_s[0] - first == pytest.approx(4 * model.PERIOD + 1.9e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("trace, step", [([62, 63, 0, 1], STEP), ([1, 0, 63, 62], -STEP)])
+def test_code_wraps_without_a_jump(trace, step):
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    side = clock_side(t, v, rj_ps=0.0)
+    _, _, phases, _ = run_clocked(side, centre_codes(side.params), trace)
+    assert np.allclose(np.diff(phases.reshape(-1, 8)[:, 0]), step, rtol=0, atol=1e-18)
+
+
+@pytest.mark.parametrize("ppm", [200.0, -200.0])
+def test_frequency_offset_drifts_the_instant(ppm):
+    # a fast transmitter (ppm > 0) puts a fixed code later on the data, 0.0002 UI every UI
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    side = clock_side(t, v, ppm=ppm, rj_ps=0.0)
+    _, _, phases, _ = run_clocked(side, centre_codes(side.params), [10] * 20)
+    drift = np.diff(phases) / UI
+    assert np.allclose(drift, ppm * 1e-6 / (1 + ppm * 1e-6), rtol=1e-6, atol=0)
+    assert side.tx_ui == pytest.approx(UI / (1 + ppm * 1e-6), rel=1e-12)
+
+
+def test_levels_are_the_superposition_at_each_instant():
+    # against a direct sum over every sent bit at the jittered, drifting instants
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    side = clock_side(t, v, 11e-12, ppm=150.0, sj_uipp=0.3, sj_hz=60e6, rj_ps=2.0)
+    codes = centre_codes(side.params)
+    instants, levels = [], []
+    for code in [3, 4, 5, 4, 3, 2, 1, 0, 63, 62] * 3:
+        side.word(codes, False, code, (code + 16) % 64)
+        instants.append(side.last_instants_s)
+        levels.append(np.concatenate([side.last_input_mv, side.last_edge_mv]))
+
+    # one word more, so that sent_bits holds every bit launched before the last instant
+    side.word(codes, False, 62, 14)
+    sent = 2.0 * side.sent_bits - 1
+    launches = np.arange(len(sent)) * side.tx_ui
+    assert launches[-1] > np.max(instants)
+    direct = [np.sum(sent * np.interp(x - launches, t, v, left=0, right=0)) * 1e3
+              for x in np.concatenate(instants)]
+    assert np.allclose(np.concatenate(levels), direct, rtol=0, atol=0.05)
+
+
+def test_sinusoidal_and_random_jitter_move_the_instants():
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    codes = centre_codes(params_for(t, v, step=3.0))
+    quiet = clock_side(t, v, rj_ps=0.0)
+    shaken = clock_side(t, v, sj_uipp=0.4, sj_hz=100e6, rj_ps=0.0)
+    noisy = clock_side(t, v, rj_ps=2.0, seed=7)
+    moved, spread = [], []
+    for _ in range(2000):
+        for side in (quiet, shaken, noisy):
+            side.word(codes, False, 20, 36)
+        nominal = quiet.last_instants_s
+        expected = 0.2 * UI * np.sin(2 * np.pi * 100e6 * nominal)
+        assert np.allclose(shaken.last_instants_s - nominal, expected, rtol=0, atol=1e-18)
+        moved.append(shaken.last_instants_s - nominal)
+        spread.append(noisy.last_instants_s - nominal)
+    assert np.ptp(moved) == pytest.approx(0.4 * UI, rel=1e-3)
+    assert np.std(spread) == pytest.approx(2e-12, rel=0.05)
+
+    # random jitter defaults to the parameters' own
+    assert clock_side(t, v, params=params_for(t, v, jitter=1.5)).rj_ps == 1.5
+
+
+def symmetric_pulse(peak_s=4 * UI, height=0.1):
+    """A triangle one UI each side of its peak, so every transition crosses zero mid-UI."""
+    t = np.array([0.0, peak_s - UI, peak_s, peak_s + UI, 40 * UI])
+    return t, np.array([0.0, 0.0, height, 0.0, 0.0])
+
+
+def crossing_side(code_offset, **kwargs):
+    # clock phase that puts the edge of data code 10 on the crossing, 4.5 UI after a launch
+    t, v = symmetric_pulse()
+    params = params_for(t, v, step=3.0, noise=1.0)
+    clock_phase_s = 4.5 * UI - params.clock_delay_s - 26 * STEP
+    side = AnalogSide(params, clock_phase_s=clock_phase_s, rj_ps=0.0, **kwargs)
+    bits, edges, _, _ = run_clocked(side, centre_codes(params, 4 * UI), [10 + code_offset] * 500)
+    later = bits.reshape(-1, 4, 2)[:, :, 1]
+    earlier = bits.reshape(-1, 4, 2)[:, :, 0]
+    moved = earlier != later
+    return edges[moved], later[moved], side
+
+
+def test_edge_at_the_crossing_splits():
+    edges, later, side = crossing_side(0)
+    assert np.allclose(side.last_edge_phase_s % UI, UI / 2, atol=1e-15)
+    assert len(edges) > 500
+    assert np.mean(edges == later) == pytest.approx(0.5, abs=0.06)
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+@pytest.mark.parametrize("code_offset, follows_later", [(1, True), (-1, False)])
+def test_edge_sense_of_a_code_step(code_offset, follows_later, swapped):
+    # one code late the edge sees 6.25 mV of the later bit against 1 mV of noise
+    # a swapped channel inverts the received bits and the edges alike
+    edges, later, _ = crossing_side(code_offset, swapped=swapped)
+    agree = np.mean(edges == later)
+    assert agree > 0.99 if follows_later else agree < 0.01
+
+
+def test_edge_threshold_and_stuck_code():
+    t, v = symmetric_pulse()
+    params = params_for(t, v, step=3.0)
+    codes = dict(centre_codes(params, 4 * UI), ed=63)
+    side = AnalogSide(params, clock_phase_s=0.0, rj_ps=0.0)
+    _, edges, _, _ = run_clocked(side, codes, [10] * 50)
+    assert not edges.any()
+    codes["ed"] = -64
+    _, edges, _, _ = run_clocked(side, codes, [10] * 50)
+    assert edges.all()
+    side = AnalogSide(params, clock_phase_s=0.0, rj_ps=0.0, stuck={"ed": {-64}})
+    _, edges, _, _ = run_clocked(side, codes, [10] * 50)
+    assert not edges.any()
+
+
+def test_clocked_options_keep_working():
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    params = params_for(t, v, step=3.0, cal_leak=0.25)
+    codes = centre_codes(params)
+    trace = [code_at(params, 0.0, CURSOR)] * 200
+
+    # leak, swap
+    _, _, _, straight = run_clocked(clock_side(t, v, params=params), codes, trace)
+    _, _, _, shorted = run_clocked(clock_side(t, v, params=params), codes, trace, cal_short=True)
+    _, _, _, swapped = run_clocked(clock_side(t, v, params=params, swapped=True), codes, trace)
+    assert np.abs(straight).max() > 50
+    assert np.allclose(shorted, 0.25 * straight, rtol=0, atol=1e-12)
+    assert np.allclose(swapped, -straight, rtol=0, atol=1e-12)
+
+    # idle words read 0 at 15 mV, a stuck code sticks
+    side = clock_side(t, v, params=params, idle_from=40, idle_until=100)
+    bits, _, _, levels = run_clocked(side, dict.fromkeys(ALL, 5), trace)
+    assert not bits.reshape(-1, 8)[41:100].any() and bits[:320].any()
+    assert np.allclose(levels.reshape(-1, 8)[41:100], 0.0, atol=1e-9)
+    side = clock_side(t, v, params=params, stuck={"pe": {codes["pe"]}, "me": {codes["me"]}})
+    bits, _, _, _ = run_clocked(side, codes, trace)
+    assert not bits[0::2].any() and bits[1::2].any()
+
+
+def test_clocked_noise_is_seeded():
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    params = params_for(t, v, step=3.0, noise=1.0, jitter=1.0)
+    codes = centre_codes(params)
+    first, again, other = [run_clocked(clock_side(t, v, params=params, seed=seed), codes,
+                                       [12] * 50)[3] for seed in (5, 5, 6)]
+    assert np.array_equal(first, again) and not np.array_equal(first, other)
 
 
 def test_clocked_side_needs_its_codes():
-    t, v = tap_pulse(CLOCKED, PHASE)
+    t, v = tap_pulse(CLOCKED, CURSOR)
     side = clock_side(t, v)
-    codes = {s: 0 for s in model.ALL_SLICERS}
+    codes = {s: 0 for s in ALL}
     with pytest.raises(ValueError):
         side.word(codes, False)
-    with pytest.raises(ValueError):
-        side.word(codes, False, 64, 0)
+    for data_code, edge_code in ((64, 0), (0, -1), (1.5, 17), (True, 16), (0, None)):
+        with pytest.raises(ValueError):
+            side.word(codes, False, data_code, edge_code)
     with pytest.raises(ValueError):
         side.word({s: 0 for s in SLICERS}, False, 0, 16)
     with pytest.raises(ValueError):
+        side.word(dict(codes, ed=64), False, 0, 16)
+    with pytest.raises(ValueError):
         AnalogSide(side.params).word({s: 0 for s in SLICERS}, False, 0, 16)
     with pytest.raises(ValueError):
-        AnalogSide(side.params, phase_s=PHASE, clock_phase_s=0.0)
+        AnalogSide(side.params, phase_s=CURSOR, clock_phase_s=0.0)
+
+
+@pytest.mark.parametrize("kwargs", [{"clock_phase_s": float("nan")}, {"clock_phase_s": "0"},
+                                    {"ppm": float("inf")}, {"ppm": 2e6}, {"sj_uipp": -0.1},
+                                    {"sj_hz": -1.0}, {"rj_ps": -1.0}, {"stuck": {"ex": {0}}}])
+def test_garbled_clock_fails(kwargs):
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    kwargs = dict({"clock_phase_s": 0.0}, **kwargs)
+    with pytest.raises(ValueError):
+        AnalogSide(params_for(t, v), **kwargs)
+
+
+def test_fixed_phase_side_takes_the_edge_code_along():
+    side = big_h1_side()
+    codes = dict(centre_codes(side.params, PHASE), ed=5)
+    first = run_words(side, {s: codes[s] for s in SLICERS}, 20)
+    again = big_h1_side()
+    assert np.array_equal(run_words(again, codes, 20), first)
+
+
+def test_forty_thousand_clocked_words_are_fast():
+    params = ModelParams.from_json(CASES / "tt_params.json")
+    side = AnalogSide(params, pattern="prbs31", clock_phase_s=0.0, sj_uipp=0.2, sj_hz=4e6)
+    codes = dict(model.ideal_codes(params), ed=0)
+    started = time.process_time()
+    for k in range(40000):
+        code = (17 + (k // 3) % 5) % 64
+        side.word(codes, k % 7 == 0, code, (code + 16) % 64)
+    assert time.process_time() - started < 12.0
 
 
 def test_edge_slicer_draw_leaves_the_four_alone():
@@ -791,3 +1005,207 @@ def test_edge_slicer_draw_leaves_the_four_alone():
     assert set(five) == set(SLICERS) | {"ed"}
     assert all(five[s] == four[s] for s in SLICERS)
     assert five["ed"][0] != five["ed"][1]
+
+
+# Lock code
+
+def triangle_trace(low, high, count):
+    cycle = list(range(low, high)) + list(range(high, low, -1))
+    return (np.resize(cycle, count)) % 64
+
+
+@pytest.mark.parametrize("trace, mean, swing", [
+    (triangle_trace(30, 36, 125), 33.0, 6.0),
+    (np.resize([40, 40, 40, 46, 46, 46], 100), 43.0, 6.0),
+    (triangle_trace(61, 67, 125), 0.0, 6.0),
+    (np.resize([62, 62, 3, 3], 41), 0.5, 5.0),
+])
+def test_mean_lock_code_of_known_dithers(trace, mean, swing):
+    found = model.mean_lock_code(list(trace))
+    assert found["mean"] == pytest.approx(mean, abs=1e-12)
+    assert found["peak_to_peak"] == pytest.approx(swing, abs=1e-12)
+    assert found["cycles"] >= 8 and found["slope"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_mean_lock_code_keeps_whole_cycles_only():
+    # a partial cycle at either end would pull the plain mean off 33
+    trace = np.concatenate([[36] * 6, triangle_trace(30, 36, 61)])
+    assert np.mean(trace) != pytest.approx(33.0, abs=0.1)
+    assert model.mean_lock_code(trace)["mean"] == pytest.approx(33.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("start", [20, 50])
+def test_mean_lock_code_follows_a_ramp(start):
+    # one code up every cycle of six words, through 63 to 0 from 50
+    unwrapped = start + np.resize([0, 1, 2, 3, 2, 1], 240) + np.arange(240) // 6
+    found = model.mean_lock_code(unwrapped % 64)
+    first, last = found["first"], found["last"]
+    assert found["slope"] == pytest.approx(1 / 6, rel=1e-12)
+    assert found["mean"] == pytest.approx(np.mean(unwrapped[first:last]) % 64, abs=1e-12)
+    assert (last - first) % 6 == 0 and found["cycles"] == (last - first) // 6
+    assert 2.0 <= found["peak_to_peak"] <= 3.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mean_lock_code_takes_the_largest_swing(order):
+    trace = np.concatenate([triangle_trace(30, 34, 40), triangle_trace(28, 34, 60)][::order])
+    assert model.mean_lock_code(trace)["peak_to_peak"] == 6.0
+
+
+def test_still_code_is_its_own_mean():
+    found = model.mean_lock_code([12] * 10)
+    assert found["mean"] == 12.0 and found["peak_to_peak"] == 0.0 and found["cycles"] == 0
+
+
+@pytest.mark.parametrize("trace", [[], [5], "abc", [1, 2, None], [1, 2, 64], [3, -1, 2],
+                                   [1, 1.5, 2], [1, float("nan"), 2], [[1, 2], [3, 4]],
+                                   list(range(30)), [5, 6, 7, 6, 5]])
+def test_garbled_code_trace_fails(trace):
+    with pytest.raises(ModelError):
+        model.mean_lock_code(trace)
+
+
+def test_median_crossing_of_known_pulses():
+    # symmetric: every transition crosses at half a UI; a fall over half a UI after the
+    # peak moves the crossing to a third of a UI
+    t, v = symmetric_pulse()
+    params = params_for(t, v)
+    assert model.median_crossing(params) == pytest.approx(4.5 * UI, abs=1e-16)
+    skewed, phase = skewed_pulse()
+    assert model.median_crossing(skewed) == pytest.approx(phase + UI / 3, abs=1e-16)
+
+
+def test_median_crossing_takes_the_median():
+    # 100 mV cursor and a 50 mV tap two UI on: 0011 crosses 0.75 UI after the peak, 0101 at
+    # 0.5 UI, and 1101 at 0.25 UI, so 00011101 has 0.75, 0.75, 0.25 and 0.5 (median 0.625)
+    t = np.array([0.0, 3 * UI, 4 * UI, 5 * UI, 6 * UI, 7 * UI, 40 * UI])
+    v = np.array([0.0, 0.0, 0.1, 0.0, 0.05, 0.0, 0.0])
+    params = params_for(t, v)
+    for bits, crossing in (([0, 0, 0, 1, 1, 1], 0.75), ([0, 1], 0.5),
+                           ([0, 0, 0, 1, 1, 1, 0, 1], 0.625)):
+        assert model.median_crossing(params, bits) == pytest.approx((4 + crossing) * UI,
+                                                                   abs=1e-16), bits
+
+
+@pytest.mark.parametrize("clock_code", [10, 40, 60])
+def test_expected_lock_code_puts_the_edge_on_the_crossing(clock_code):
+    t, v = symmetric_pulse()
+    params = params_for(t, v)
+    clock_phase_s = 4.5 * UI - params.clock_delay_s - (clock_code + 16) * STEP
+    found = model.expected_lock_code(params, clock_phase_s)
+    assert found["codes"] == pytest.approx(sorted([clock_code % 32, clock_code % 32 + 32]),
+                                           abs=1e-9)
+    assert found["crossing_s"] == pytest.approx(4.5 * UI, abs=1e-16)
+
+
+def test_expected_lock_code_reads_the_edge_table():
+    # the edge table 0.5 code's worth later than the data's moves the lock half a code early
+    t, v = symmetric_pulse()
+    ideal = model.ideal_interpolator(15e-12)
+    table = {"data_ps": ideal["data_ps"], "edge_ps": [x + STEP * 0.5e12 for x in ideal["data_ps"]]}
+    params = params_for(t, v, interpolator=table)
+    clock_phase_s = 4.5 * UI - 15e-12 - 26 * STEP
+    assert model.expected_lock_code(params, clock_phase_s)["codes"][0] == pytest.approx(9.5)
+
+
+def test_expected_lock_code_fails_on_garbled_input():
+    t, v = symmetric_pulse()
+    with pytest.raises(ModelError):
+        model.expected_lock_code(params_for(t, v), float("nan"))
+    with pytest.raises(ModelError):
+        model.median_crossing(params_for(t, v), [1, 1, 1])
+
+
+# Dithered timing bathtub
+
+def test_dither_of_zero_is_the_plain_bathtub():
+    params, phase = skewed_pulse()
+    phases = phase + np.array([-20e-12, 0.0, 15e-12])
+    assert np.array_equal(model.timing_bathtub(params, ZERO, phases, dither_codes=0),
+                          model.timing_bathtub(params, ZERO, phases))
+
+
+@pytest.mark.parametrize("offset", [0.0, 17e-12, -35e-12])
+def test_dither_averages_the_error_rate_over_its_codes(offset):
+    params, phase = skewed_pulse()
+    centre = phase + offset
+    spread = centre + np.arange(-3, 4) * STEP
+    plain = model.timing_bathtub(params, ZERO, spread)
+    dithered = model.timing_bathtub(params, ZERO, [centre], dither_codes=3)[0]
+    mean = (logsumexp(plain * np.log(10)) - np.log(7)) / np.log(10)
+    assert dithered == pytest.approx(mean, rel=1e-9)
+    assert dithered >= plain[3]
+
+
+def test_dither_near_the_late_edge_costs_margin():
+    # two codes before the late edge at UI/3 the last of five codes sits on it (0.5), and the
+    # next one in has 5.6 mV of margin against 1 mV of noise
+    params, phase = skewed_pulse()
+    at = phase + UI / 3 - 2 * STEP
+    plain = model.timing_bathtub(params, ZERO, [at])[0]
+    dithered = model.timing_bathtub(params, ZERO, [at], dither_codes=2)[0]
+    assert plain < -20
+    assert dithered == pytest.approx(np.log10(0.5 / 5), abs=1e-6)
+
+
+@pytest.mark.parametrize("kwargs", [{"dither_codes": -1}, {"dither_codes": 1.5},
+                                    {"dither_codes": True}, {"code_step_s": 0.0},
+                                    {"code_step_s": float("nan")}])
+def test_garbled_dither_fails(kwargs):
+    params, phase = skewed_pulse()
+    with pytest.raises(ModelError):
+        model.timing_bathtub(params, ZERO, [phase], **kwargs)
+
+
+# Edge slicer and interpolator in the parameters
+
+def test_old_params_get_an_edge_slicer_and_an_ideal_table():
+    params = ModelParams.from_json(CASES / "params_known.json")
+    steps = [params.step_mv[s] for s in SLICERS]
+    assert params.offset_mv["ed"] == 0.0
+    assert params.step_mv["ed"] == pytest.approx(np.mean(steps))
+    data, edge = params.phase_tables_s()
+    assert data[0] == pytest.approx(params.clock_delay_s, abs=1e-18)
+    assert data[32] - data[0] == pytest.approx(UI, abs=1e-18)
+    assert np.array_equal(data, edge)
+
+
+def test_edge_slicer_and_table_round_trip(tmp_path):
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    table = {"data_ps": [20.0 + 1.9 * c for c in range(64)],
+             "edge_ps": [50.0 + 1.95 * c for c in range(64)], "source": "schematic, test"}
+    params = ModelParams(pulse_t=t, pulse_v=v, offset_mv=dict.fromkeys(ALL, 1.5),
+                         step_mv=dict(dict.fromkeys(SLICERS, 2.0), ed=2.5), clock_delay_s=15e-12,
+                         interpolator=table)
+    params.to_json(tmp_path / "params.json")
+    again = ModelParams.from_json(tmp_path / "params.json")
+    assert again.offset_mv == params.offset_mv and again.step_mv["ed"] == 2.5
+    assert again.interpolator == table
+    assert again.threshold_mv("ed", -4) == pytest.approx(1.5 - 10.0)
+
+
+@pytest.mark.parametrize("table", [
+    {"data_ps": [1.0] * 64},
+    {"data_ps": list(range(63)), "edge_ps": list(range(64))},
+    {"data_ps": list(range(64)), "edge_ps": list(range(63)) + ["x"]},
+    {"data_ps": list(range(64)), "edge_ps": list(range(63)) + [float("nan")]},
+    {"data_ps": list(range(64)), "edge_ps": [0.0] * 64},
+    {"data_ps": list(range(64)), "edge_ps": [2.0 * c for c in range(64)]},
+    {"data_ps": list(range(64)), "edge_ps": list(range(64)), "corner": "tt"},
+    [1.0] * 64,
+])
+def test_garbled_interpolator_table_fails(table):
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    with pytest.raises(ModelError):
+        params_for(t, v, interpolator=table)
+
+
+@pytest.mark.parametrize("tables", [{"offset_mv": dict.fromkeys(ALL + ("ex",), 0.0)},
+                                    {"step_mv": dict(dict.fromkeys(SLICERS, 1.0), ed=0.0)},
+                                    {"offset_mv": dict(dict.fromkeys(SLICERS, 0.0), ed="1")}])
+def test_garbled_edge_slicer_entry_fails(tables):
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    kwargs = dict(offset_mv=dict.fromkeys(SLICERS, 0.0), step_mv=dict.fromkeys(SLICERS, 1.0))
+    kwargs.update(tables)
+    with pytest.raises(ModelError):
+        ModelParams(pulse_t=t, pulse_v=v, clock_delay_s=0.0, **kwargs)
