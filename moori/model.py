@@ -635,8 +635,8 @@ def _unwrap_codes(codes):
     return codes[0] + np.concatenate([[0.0], np.cumsum(step)])
 
 
-def mean_lock_code(codes):
-    """Mean code and peak-to-peak over the whole limit cycles of a locked code trace.
+def limit_cycles(codes):
+    """The whole limit cycles of a locked code trace: mean code, peak-to-peak, span and ramp.
 
     The trace is unwrapped through 63 to 0, and its peaks (the last word before a fall that
     follows a rise) mark the cycles, so the whole cycles run from the first peak to the last.
@@ -661,6 +661,12 @@ def mean_lock_code(codes):
     return {"mean": float(unwrapped[first:last].mean()) % PI_CODES,
             "peak_to_peak": float(max(swings)), "cycles": len(peaks) - 1, "first": first,
             "last": last, "slope": float(slope)}
+
+
+def mean_lock_code(codes):
+    """Mean code (0 to 64) and peak-to-peak over the whole limit cycles of a locked trace."""
+    cycles = limit_cycles(codes)
+    return cycles["mean"], cycles["peak_to_peak"]
 
 
 def median_crossing(params, pattern_bits=None):

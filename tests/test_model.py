@@ -1021,7 +1021,8 @@ def triangle_trace(low, high, count):
     (np.resize([62, 62, 3, 3], 41), 0.5, 5.0),
 ])
 def test_mean_lock_code_of_known_dithers(trace, mean, swing):
-    found = model.mean_lock_code(list(trace))
+    found = model.limit_cycles(list(trace))
+    assert model.mean_lock_code(list(trace)) == (found["mean"], found["peak_to_peak"])
     assert found["mean"] == pytest.approx(mean, abs=1e-12)
     assert found["peak_to_peak"] == pytest.approx(swing, abs=1e-12)
     assert found["cycles"] >= 8 and found["slope"] == pytest.approx(0.0, abs=1e-12)
@@ -1031,14 +1032,14 @@ def test_mean_lock_code_keeps_whole_cycles_only():
     # a partial cycle at either end would pull the plain mean off 33
     trace = np.concatenate([[36] * 6, triangle_trace(30, 36, 61)])
     assert np.mean(trace) != pytest.approx(33.0, abs=0.1)
-    assert model.mean_lock_code(trace)["mean"] == pytest.approx(33.0, abs=1e-12)
+    assert model.mean_lock_code(trace)[0] == pytest.approx(33.0, abs=1e-12)
 
 
 @pytest.mark.parametrize("start", [20, 50])
 def test_mean_lock_code_follows_a_ramp(start):
     # one code up every cycle of six words, through 63 to 0 from 50
     unwrapped = start + np.resize([0, 1, 2, 3, 2, 1], 240) + np.arange(240) // 6
-    found = model.mean_lock_code(unwrapped % 64)
+    found = model.limit_cycles(unwrapped % 64)
     first, last = found["first"], found["last"]
     assert found["slope"] == pytest.approx(1 / 6, rel=1e-12)
     assert found["mean"] == pytest.approx(np.mean(unwrapped[first:last]) % 64, abs=1e-12)
@@ -1049,12 +1050,12 @@ def test_mean_lock_code_follows_a_ramp(start):
 @pytest.mark.parametrize("order", [1, -1])
 def test_mean_lock_code_takes_the_largest_swing(order):
     trace = np.concatenate([triangle_trace(30, 34, 40), triangle_trace(28, 34, 60)][::order])
-    assert model.mean_lock_code(trace)["peak_to_peak"] == 6.0
+    assert model.mean_lock_code(trace)[1] == 6.0
 
 
 def test_still_code_is_its_own_mean():
-    found = model.mean_lock_code([12] * 10)
-    assert found["mean"] == 12.0 and found["peak_to_peak"] == 0.0 and found["cycles"] == 0
+    assert model.mean_lock_code([12] * 10) == (12.0, 0.0)
+    assert model.limit_cycles([12] * 10)["cycles"] == 0
 
 
 @pytest.mark.parametrize("trace", [[], [5], "abc", [1, 2, None], [1, 2, 64], [3, -1, 2],
