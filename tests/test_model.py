@@ -1099,6 +1099,31 @@ def test_expected_lock_code_puts_the_edge_on_the_crossing(clock_code):
     assert found["crossing_s"] == pytest.approx(4.5 * UI, abs=1e-16)
 
 
+def bang_bang(side, codes, start, words, delay=2):
+    """A proportional bang-bang loop of one code a word on the side's edge votes."""
+    code, trace, pending = start, [], [0] * delay
+    for _ in range(words):
+        bits, edges = side.word(codes, False, code % 64, (code + 16) % 64)
+        votes = sum((1 if edges[k] == bits[2 * k + 1] else -1)
+                    for k in range(4) if bits[2 * k] != bits[2 * k + 1])
+        pending.append(votes)
+        code -= int(np.sign(pending.pop(0)))
+        trace.append(code % 64)
+    return trace
+
+
+@pytest.mark.parametrize("clock_phase_s, start", [(0.0, 0), (20e-12, 40), (10e-12, 30)])
+def test_bang_bang_loop_settles_at_the_expected_code(clock_phase_s, start):
+    # the tt pulse with 1 mV and 1 ps rms; a late edge sees the later bit, so the code falls
+    params = ModelParams.from_json(CASES / "tt_params.json")
+    side = AnalogSide(params, clock_phase_s=clock_phase_s, seed=3)
+    trace = bang_bang(side, dict(model.ideal_codes(params), ed=0), start, 2000)
+    mean, swing = model.mean_lock_code(trace[1000:])
+    expected = model.expected_lock_code(params, clock_phase_s)["codes"]
+    assert min(abs((mean - c + 32) % 64 - 32) for c in expected) < 0.5
+    assert 2 <= swing <= 8
+
+
 def test_expected_lock_code_reads_the_edge_table():
     # the edge table 0.5 code's worth later than the data's moves the lock half a code early
     t, v = symmetric_pulse()
