@@ -339,6 +339,23 @@ The worst slicer was picked by order when noise and jitter were zero
    Margin over a zero sigma made every slicer's figure infinite, so the first slicer won (45 mV
    reported where 35 mV was right). With a zero sigma the slicers are now ranked by margin.
 
+The clocked analog side first cost 0.36 s every 1,000 words
+   Each word interpolated the whole tt pulse (3,250 samples) at twelve instants times every
+   tap. The side now builds a table of the taps at every 0.1 ps of phase once, and each instant
+   interpolates two rows of it against its window of sent symbols, which gives 0.10 s every
+   1,000 words (0.14 s with sinusoidal jitter), CPU time on the tt logic case.
+
+The tap grid smeared a step at the pulse's start
+   A test pulse that jumped from 0 to 42 mV at its first sample read 7.4 mV where the direct
+   sum gave 25.4 mV, because an instant within 0.1 ps of the step interpolated across it. A
+   pulse from the block runs starts at the idle level, so only the tests changed, and their
+   pulses for the clocked side now start from zero.
+
+The first clocked words were one bit off the sent bits
+   The clocked side names the sent bit of each received bit by the best phase, and the test
+   pulse with h1 above h0 put the best phase a UI late, so aligned_sent lagged by one bit. The
+   clocked tests use pulses whose peak is the cursor.
+
 Logic
 -----
 
