@@ -695,12 +695,20 @@ def median_crossing(params, pattern_bits=None):
 
 
 def _code_at(table_s, instant_s):
-    """Fractional codes at which an unwrapped phase table reaches instant_s, modulo one UI."""
+    """Fractional codes at which an unwrapped phase table reaches instant_s, modulo one UI.
+
+    A table that is not monotonic can pass a phase more than once, and then the lowest code
+    that reaches it is taken.
+    """
     extended = np.append(table_s, table_s[0] + PERIOD)
     out = []
     for shift in (0.0, UI):
         target = table_s[0] + (instant_s + shift - table_s[0]) % PERIOD
-        out.append(float(np.interp(target, extended, np.arange(PI_CODES + 1))) % PI_CODES)
+        low, high = np.minimum(extended[:-1], extended[1:]), np.maximum(extended[:-1], extended[1:])
+        code = int(np.flatnonzero((low <= target) & (target <= high))[0])
+        step = extended[code + 1] - extended[code]
+        fraction = 0.0 if step == 0 else (target - extended[code]) / step
+        out.append((code + fraction) % PI_CODES)
     return sorted(out)
 
 

@@ -1235,3 +1235,14 @@ def test_garbled_edge_slicer_entry_fails(tables):
     kwargs.update(tables)
     with pytest.raises(ModelError):
         ModelParams(pulse_t=t, pulse_v=v, clock_delay_s=0.0, **kwargs)
+
+
+def test_expected_lock_code_on_a_table_that_turns_back():
+    # codes 20 to 22 step back by 1 ps; the crossing lies past them, so the code is unchanged
+    t, v = symmetric_pulse()
+    ideal = model.ideal_interpolator(15e-12)["data_ps"]
+    bent = list(ideal)
+    bent[21] = bent[20] - 1.0
+    params = params_for(t, v, interpolator={"data_ps": bent, "edge_ps": bent})
+    clock_phase_s = 4.5 * UI - 15e-12 - 50 * STEP
+    assert model.expected_lock_code(params, clock_phase_s)["codes"] == pytest.approx([2.0, 34.0])
