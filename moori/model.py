@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.special import log_ndtr
+from scipy.special import log_ndtr, logsumexp
 
 from moori import measure
 from moori.prbs import prbs7, prbs31, seed_of
@@ -596,13 +596,136 @@ def voltage_bathtub(params, thresholds_mv, phase_s, offsets_mv):
                      for d in offsets])
 
 
-def timing_bathtub(params, thresholds_mv, phases_s):
-    """Error-rate estimate (log10, worst slicer) at each sampling phase, thresholds held."""
+def timing_bathtub(params, thresholds_mv, phases_s, dither_codes=0, code_step_s=PI_STEP):
+    """Error-rate estimate (log10, worst slicer) at each sampling phase, thresholds held.
+
+    With dither_codes p the locked loop's limit cycle spreads the instant evenly over the 2p + 1
+    codes around each phase, and the estimate is the mean error rate over them.
+    """
     thresholds = _slicer_table(thresholds_mv, "thresholds_mv")
     phases = _finite_values(phases_s, "phases_s")
     if params.noise_mv == 0 and params.jitter_ps == 0:
         raise ModelError("a bathtub needs noise or jitter")
-    return np.array([_worst_ber_log10(params, p, thresholds) for p in phases])
+    if isinstance(dither_codes, bool) or not isinstance(dither_codes, (int, np.integer)) \
+            or dither_codes < 0:
+        raise ModelError(f"dither of {dither_codes!r} codes is not a whole number from 0 up")
+    if not _is_number(code_step_s) or code_step_s <= 0:
+        raise ModelError(f"code step {code_step_s!r} s is not a positive number")
+    spread = np.arange(-dither_codes, dither_codes + 1) * code_step_s
+    out = []
+    for phase in phases:
+        logs = np.array([_worst_ber_log10(params, phase + d, thresholds) for d in spread])
+        out.append(float(logsumexp(logs * math.log(10)) / math.log(10) - math.log10(len(logs))))
+    return np.array(out)
+
+
+# Clock recovery
+
+def _unwrap_codes(codes):
+    try:
+        codes = np.asarray(codes, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("the code trace holds values that are not numbers") from None
+    if codes.ndim != 1 or len(codes) < 2:
+        raise ModelError("the code trace must be a list of two codes at least")
+    if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)) \
+            or np.any((codes < 0) | (codes >= PI_CODES)):
+        raise ModelError(f"the code trace holds values that are not codes 0..{PI_CODES - 1}")
+    step = (np.diff(codes) + PI_CODES // 2) % PI_CODES - PI_CODES // 2
+    return codes[0] + np.concatenate([[0.0], np.cumsum(step)])
+
+
+def limit_cycles(codes):
+    """The whole limit cycles of a locked code trace: mean code, peak-to-peak, span and ramp.
+
+    The trace is unwrapped through 63 to 0, and its peaks (the last word before a fall that
+    follows a rise) mark the cycles, so the whole cycles run from the first peak to the last.
+    A frequency offset's ramp is the rise from the first peak to the last, and peak_to_peak is
+    the largest swing within one cycle once that ramp is taken out. A trace that never moves
+    has its own code as mean and no cycle.
+    """
+    unwrapped = _unwrap_codes(codes)
+    moving = np.flatnonzero(np.diff(unwrapped))
+    if len(moving) == 0:
+        return {"mean": float(unwrapped[0]), "peak_to_peak": 0.0, "cycles": 0, "first": 0,
+                "last": len(unwrapped) - 1, "slope": 0.0}
+
+    rising = np.diff(unwrapped)[moving] > 0
+    peaks = moving[1:][rising[:-1] & ~rising[1:]]
+    if len(peaks) < 2:
+        raise ModelError("the code trace holds no whole limit cycle")
+    first, last = int(peaks[0]), int(peaks[-1])
+    slope = (unwrapped[last] - unwrapped[first]) / (last - first)
+    residual = unwrapped - slope * np.arange(len(unwrapped))
+    swings = [np.ptp(residual[a:b + 1]) for a, b in zip(peaks[:-1], peaks[1:])]
+    return {"mean": float(unwrapped[first:last].mean()) % PI_CODES,
+            "peak_to_peak": float(max(swings)), "cycles": len(peaks) - 1, "first": first,
+            "last": last, "slope": float(slope)}
+
+
+def mean_lock_code(codes):
+    """Mean code (0 to 64) and peak-to-peak over the whole limit cycles of a locked trace."""
+    cycles = limit_cycles(codes)
+    return cycles["mean"], cycles["peak_to_peak"]
+
+
+def median_crossing(params, pattern_bits=None):
+    """Median zero crossing of the slicer input after a launch, over a pattern's transitions.
+
+    Each transition's crossing is searched for over the UI after the first bit's best phase and
+    interpolated between steps of PHASE_STEP. Returns seconds after the earlier bit's launch.
+    """
+    bits = prbs7(127) if pattern_bits is None else np.asarray(pattern_bits)
+    start = best_phase(params)
+    phases = start + PHASE_STEP * np.arange(int(round(UI / PHASE_STEP)) + 1)
+    k, h, _ = tap_matrix(params.pulse_t, params.pulse_v, phases)
+    levels = h @ pattern_matrix(k, bits)
+    crossings = []
+    for n in np.flatnonzero(bits != np.roll(bits, -1)):
+        sign = 1.0 if bits[(n + 1) % len(bits)] else -1.0
+        trace = levels[:, n] * sign
+        after = np.flatnonzero(trace > 0)
+        if len(after) == 0 or after[0] == 0:
+            continue
+        i = after[0]
+        crossings.append(phases[i - 1] + PHASE_STEP * trace[i - 1] / (trace[i - 1] - trace[i]))
+    if not crossings:
+        raise ModelError("the pattern has no transition that crosses zero")
+    return float(np.median(crossings))
+
+
+def _code_at(table_s, instant_s):
+    """Fractional codes at which an unwrapped phase table reaches instant_s, modulo one UI.
+
+    A table that is not monotonic can pass a phase more than once, and then the lowest code
+    that reaches it is taken.
+    """
+    extended = np.append(table_s, table_s[0] + PERIOD)
+    out = []
+    for shift in (0.0, UI):
+        target = table_s[0] + (instant_s + shift - table_s[0]) % PERIOD
+        low, high = np.minimum(extended[:-1], extended[1:]), np.maximum(extended[:-1], extended[1:])
+        code = int(np.flatnonzero((low <= target) & (target <= high))[0])
+        step = extended[code + 1] - extended[code]
+        fraction = 0.0 if step == 0 else (target - extended[code]) / step
+        out.append((code + fraction) % PI_CODES)
+    return sorted(out)
+
+
+def expected_lock_code(params, clock_phase_s, pattern_bits=None):
+    """Data codes at which an ideal bang-bang loop settles, and the crossing they follow.
+
+    The edge interpolator runs at the data code plus 16, and the loop settles where its instant
+    lies on the median crossing. Crossings come every UI, so two data codes about 32 apart
+    qualify, and the loop takes the one nearer its start.
+    """
+    if not _is_number(clock_phase_s):
+        raise ModelError(f"clock phase {clock_phase_s!r} is not a finite number")
+    crossing = median_crossing(params, pattern_bits)
+    _, edge_table = params.phase_tables_s()
+    edge_codes = _code_at(edge_table, crossing - clock_phase_s)
+    return {"codes": sorted((c - PI_CODES // 4) % PI_CODES for c in edge_codes),
+            "crossing_s": crossing}
 
 
 # The logic bench's analog side
@@ -681,6 +804,7 @@ class AnalogSide:
         self._sent = np.zeros(0)
         self._decided = 0
         self._previous = 0
+        self._last_codes = (None, None)
         self.last_input_mv = np.zeros(8)
         if self.clocked:
             self._setup_clock(clock_phase_s, ppm, sj_uipp, sj_hz, rj_ps)
@@ -746,29 +870,26 @@ class AnalogSide:
         self._used = 0
 
     def _thresholds(self, codes, names):
+        key = tuple(codes[s] for s in names)
+        if key == self._last_codes[0]:
+            return self._last_codes[1]
         thresholds = {}
         for s in names:
             code = codes[s]
             if isinstance(code, bool) or int(code) != code or not -64 <= code <= 63:
                 raise ValueError(f"code {code!r} of {s} is outside -64..63")
             thresholds[s] = self.params.threshold_mv(s, int(code))
+        self._last_codes = (key, thresholds)
         return thresholds
 
     def _decide(self, levels, codes, thresholds):
-        even, odd = levels[0::2], levels[1::2]
-        plus = np.empty(8, dtype=bool)
-        minus = np.empty(8, dtype=bool)
-        plus[0::2], minus[0::2] = even > thresholds["pe"], even > thresholds["me"]
-        plus[1::2], minus[1::2] = odd > thresholds["po"], odd > thresholds["mo"]
-        for s, rows, where in (("pe", plus, slice(0, None, 2)), ("me", minus, slice(0, None, 2)),
-                               ("po", plus, slice(1, None, 2)), ("mo", minus, slice(1, None, 2))):
-            if codes[s] in self.stuck.get(s, ()):
-                rows[where] = False
-
+        # The select takes each slicer by the bit decided before it
         out = []
         previous = self._previous
-        for j in range(8):
-            previous = int(plus[j] if previous else minus[j])
+        for j, level in enumerate(levels.tolist()):
+            plus, minus = ("pe", "me") if j % 2 == 0 else ("po", "mo")
+            s = plus if previous else minus
+            previous = int(level > thresholds[s] and codes[s] not in self.stuck.get(s, ()))
             out.append(previous)
         self._previous = previous
         return out
@@ -815,22 +936,22 @@ class AnalogSide:
         self.ppm, self.sj_uipp, self.sj_hz = float(ppm), float(sj_uipp), float(sj_hz)
         self.rj_ps = float(rj_ps)
         self.tx_ui = UI / (1 + self.ppm * 1e-6)
-        self._data_table, self._edge_table = self.params.phase_tables_s()
+        data_table, edge_table = self.params.phase_tables_s()
+        self._data_list, self._edge_list = data_table.tolist(), edge_table.tolist()
+        self._offsets = np.concatenate([np.arange(8) * UI, np.arange(4) * PERIOD])
 
         # The first edge comes once the whole pulse of bit 0 has passed, as in the fixed-phase
         # side, so that every sample sees a full history of sent bits
         t = self.params.pulse_t
-        earliest = self.clock_phase_s + self._data_table.min()
+        earliest = self.clock_phase_s + data_table.min()
         self._first_edge = max(int(np.ceil((t[-1] - earliest) / PERIOD)), 0)
-        self._span = (float(t[0]), float(t[-1]))
+        self._tap_grid()
+        self._padded = np.zeros(self._pad)
         self.lag_bits = None
         self._words = 0
         self._unwrapped = None
-        self._draws = np.zeros((0, 24))
         self.last_edge_mv = np.zeros(4)
         self.last_instants_s = np.zeros(12)
-        self.last_phase_s = np.zeros(8)
-        self.last_edge_phase_s = np.zeros(4)
 
     def _interpolator_code(self, code, name):
         if isinstance(code, bool) or code is None or int(code) != code or not 0 <= code < PI_CODES:
@@ -844,26 +965,50 @@ class AnalogSide:
         else:
             self._unwrapped += (code - self._unwrapped + PI_CODES // 2) % PI_CODES - PI_CODES // 2
         turns = (self._unwrapped - code) // PI_CODES
-        return self._data_table[code] + turns * PERIOD
+        return self._data_list[code] + turns * PERIOD
 
     def _edge_offset(self, data_code, edge_code):
         """Edge instant after the even bit's: the edge clock's rise nearest half a UI on."""
-        gap = self._edge_table[edge_code] - self._data_table[data_code]
-        return gap - PERIOD * np.round((gap - UI / 2) / PERIOD)
+        gap = self._edge_list[edge_code] - self._data_list[data_code]
+        return gap - PERIOD * round((gap - UI / 2) / PERIOD)
+
+    def _tap_grid(self):
+        """Taps of the transmitter's UI at every PHASE_STEP of the phase within one UI.
+
+        Row i holds the pulse at i PHASE_STEP + k tx_ui for k in taps, so that a level at any
+        instant is two rows, interpolated, against the symbols before it.
+        """
+        t, v = self.params.pulse_t, self.params.pulse_v
+        rows = int(np.ceil(self.tx_ui / PHASE_STEP)) + 1
+        self._rows_per_ui = rows - 1
+        first = int(np.floor(t[0] / self.tx_ui)) - 1
+        last = int(np.ceil(t[-1] / self.tx_ui)) + 1
+        taps = np.arange(first, last + 1)
+        times = np.arange(rows)[:, None] * (self.tx_ui / (rows - 1)) + taps[None, :] * self.tx_ui
+        self._grid = np.interp(times, t, v, left=0.0, right=0.0) * 1e3
+        self._grid_slope = np.diff(self._grid, axis=0)
+        self._latest_tap = int(first)
+
+        # Symbols are stored from _pad on, so that bits before bit 0 read as idle
+        self._pad = max(last, 0)
+        self._tap_index = self._pad - taps
 
     def _levels_at(self, instants):
         """Noise-free slicer input (mV) at absolute instants, superposed over the sent bits."""
-        t, v = self.params.pulse_t, self.params.pulse_v
-        low = max(int(np.floor((instants.min() - self._span[1]) / self.tx_ui)), 0)
-        high = int(np.ceil((instants.max() - self._span[0]) / self.tx_ui))
-        if high < 0:
-            return np.zeros(len(instants))
+        position = instants / self.tx_ui
+        launch = np.floor(position).astype(int)
+        fraction = (position - launch) * self._rows_per_ui
+        row = np.minimum(fraction.astype(int), self._rows_per_ui - 1)
+        taps = self._grid[row] + self._grid_slope[row] * (fraction - row)[:, None]
+
+        high = int(launch.max()) - self._latest_tap
         if len(self._bits) <= high:
             self._extend(high + 1 + 8 * self.CLOCKED_CHUNK - len(self._bits))
-        index = np.arange(low, high + 1)
-        pulse = np.interp(instants[:, None] - index[None, :] * self.tx_ui, t, v,
-                          left=0.0, right=0.0)
-        return pulse @ self._sent[low:high + 1] * 1e3
+            self._padded = np.concatenate([np.zeros(self._pad), self._sent])
+        index = launch[:, None] + self._tap_index
+        if index[:, -1].min() < 0:
+            raise ModelError("an instant lies before the transmitter's first bit")
+        return np.einsum("ij,ij->i", taps, self._padded[index])
 
     def _clocked_word(self, codes, cal_short, data_code, edge_code):
         if not isinstance(codes, dict) or set(codes) != set(ALL_SLICERS):
@@ -873,44 +1018,54 @@ class AnalogSide:
         edge_code = self._interpolator_code(edge_code, "edge code")
 
         # Instants: d0..d7, then the four edges
-        phase = self._data_phase(data_code)
-        edge_index = self._first_edge + 4 * self._words + np.arange(4)
-        even = self.clock_phase_s + phase + edge_index * PERIOD
-        instants = np.concatenate([np.stack([even, even + UI], axis=1).reshape(-1),
-                                   even + self._edge_offset(data_code, edge_code)])
+        start = self.clock_phase_s + self._data_phase(data_code) \
+            + (self._first_edge + 4 * self._words) * PERIOD
+        instants = self._offsets + start
+        instants[8:] += self._edge_offset(data_code, edge_code)
         if self.lag_bits is None:
             # Received bit 0 is the sent bit whose best phase lies nearest the first instant
             self.lag_bits = int(np.round((instants[0] - self.phase_s) / self.tx_ui))
             self._set_idle_bits()
 
-        if self._words % self.CLOCKED_CHUNK == 0:
-            self._draws = self._rng.standard_normal((self.CLOCKED_CHUNK, 24))
-        draws = self._draws[self._words % self.CLOCKED_CHUNK]
+        row = self._words % self.CLOCKED_CHUNK
+        if row == 0:
+            draws = self._rng.standard_normal((self.CLOCKED_CHUNK, 24))
+            self._noise_draws = draws[:, :12] * self.params.noise_mv
+            self._jitter_draws = draws[:, 12:] * self.rj_ps * 1e-12
         if self.sj_uipp:
-            instants = instants + self.sj_uipp / 2 * UI * np.sin(2 * np.pi * self.sj_hz * instants)
-        instants = instants + draws[12:] * self.rj_ps * 1e-12
+            instants += self.sj_uipp / 2 * UI * np.sin(2 * np.pi * self.sj_hz * instants)
+        instants += self._jitter_draws[row]
 
         signal = self._levels_at(instants)
         if self.swapped:
             signal = -signal
-        gain = self.params.cal_leak if cal_short else 1.0
-        levels = gain * signal + draws[:12] * self.params.noise_mv
+        if cal_short:
+            signal *= self.params.cal_leak
+        levels = signal + self._noise_draws[row]
 
-        # Phases against the launch of each bit's own cursor bit, for the checks
-        cursor = self.lag_bits + 8 * self._words + np.arange(8)
         self.last_instants_s = instants
-        self.last_phase_s = instants[:8] - cursor * self.tx_ui
-        self.last_edge_phase_s = instants[8:] - cursor[0::2] * self.tx_ui
         self.last_input_mv = levels[:8]
         self.last_edge_mv = levels[8:]
         self._words += 1
         self._decided += 8
 
         bits = self._decide(levels[:8], codes, thresholds)
-        edges = levels[8:] > thresholds[EDGE]
         if codes[EDGE] in self.stuck.get(EDGE, ()):
-            edges[:] = False
-        return bits, [int(e) for e in edges]
+            return bits, [0, 0, 0, 0]
+        edge = thresholds[EDGE]
+        return bits, [int(level > edge) for level in levels[8:].tolist()]
+
+    @property
+    def last_phase_s(self):
+        """The last word's data instants after the launch of each bit's own sent bit."""
+        cursor = self.lag_bits + 8 * (self._words - 1) + np.arange(8)
+        return self.last_instants_s[:8] - cursor * self.tx_ui
+
+    @property
+    def last_edge_phase_s(self):
+        """The last word's edge instants after the launch of the even bit before each."""
+        cursor = self.lag_bits + 8 * (self._words - 1) + np.arange(0, 8, 2)
+        return self.last_instants_s[8:] - cursor * self.tx_ui
 
     @property
     def sent_bits(self):
