@@ -1,11 +1,12 @@
 """The logic bench: rx_logic in Icarus with the model as its analog side."""
 
 import argparse
+import multiprocessing
 import os
 import resource
 import sys
 import traceback
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,12 +28,22 @@ INJECTED_ERRORS = 48
 # calibration that the signal disturbs shows up.
 LEAK = max(model.CAL_LEAK, 1e-2)
 
-# Received words before the transmitter goes quiet or starts. Calibration ends about 1800 words
-# after reset and the wait gives up about 4100 words later, so 1600 falls in the last slicer's
-# calibration and 5000 late in the wait, where a search that did not wait would have swept
-# most of its coarse codes on a flat input.
-QUIET_FROM = 1600
+# Received words before the transmitter goes quiet or starts. Calibration ends about 2260 words
+# after reset and the wait gives up about 4100 words later, so 2000 falls in the last slicer's
+# calibration (the edge slicer's) and 5000 in the wait, where a search that did not wait would
+# have swept most of its coarse codes on a flat input.
+QUIET_FROM = 2000
 SENDING_FROM = 5000
+
+# Clock recovery: start phases a quarter UI apart, the frequency offset, and the jitter mask of
+# 0.1 UIpp from 10 MHz up, rising 20 dB a decade below. Word clock period 2 ns.
+START_PHASES = 8
+PPM = 200.0
+WORD_S = 2e-9
+JITTER_HZ = (80e6, 40e6, 10e6, 4e6, 400e3)
+JITTER_STEP = {80e6: 1.25, 40e6: 1.25, 10e6: 1.25, 4e6: 1.4, 400e3: 1.6}
+JITTER_STEPS = 8
+JITTER_MIN_WORDS = 64
 
 
 def corner_params(corner):
@@ -100,12 +111,14 @@ def case_sending_through_cal(folder):
 
 def quiet_flags(result, params, label, input_mv=0.0):
     off = trims_off(result, params, input_mv)
-    ok = (result["wait_timeout"] and result["done"] and result["calibrated"]
+    ok = (result["wait_timeout"] and result["cdr_timeout"] and not result["cdr_locked"]
+          and result["done"] and result["calibrated"]
           and not (result["h1_fail"] or result["cal_fail"] or result["coarse_fail"]
                    or result["lock_timeout"] or result["state_timeout"])
           and not any(result["h1_fail_slicers"].values())
           and all(abs(v) <= 1 for v in off.values()))
-    return ok, (f"{label}: wait time-out {result['wait_timeout']}, h1_fail "
+    return ok, (f"{label}: wait time-out {result['wait_timeout']}, clock-recovery time-out "
+                f"{result['cdr_timeout']}, h1_fail "
                 f"{result['h1_fail_slicers']}, calibrated {result['calibrated']}, trims off by "
                 f"{off} codes, {result['words_to_done']} words")
 
@@ -272,6 +285,104 @@ def case_registers(folder):
     return not missed and len(result["checks"]) > 0, note
 
 
+def case_cdr_registers(folder):
+    result = rtl_sim.simulate(folder, "cases", "clock_recovery", {}, python_path=[BENCH_DIR])
+    missed = [c for c in result["checks"] if not c["ok"]]
+    note = f"{len(result['checks'])} checks, {result['delay_words']} words from a sample to its code"
+    if missed:
+        note += "; missed: " + "; ".join(f"{c['name']} (got {c['got']}, want {c['want']})"
+                                          for c in missed)
+    return not missed and len(result["checks"]) > 0, note
+
+
+# Clock recovery on the clocked model
+
+def link_errors(result):
+    counts = result["counters"]
+    return sum(counts[s] for s in SLICERS), counts["sync_errors"], counts["words"]
+
+
+def clock_note(result):
+    errors, sync, words = link_errors(result)
+    mean, spread = result["pi_code_mean"], result["pi_code_peak_to_peak"]
+    return (f"failures {result['training_failures']}, {result['words_to_done']} words to done, "
+            f"clock recovery locked {result['cdr_locked']}, time-out {result['cdr_timeout']}, "
+            f"{errors} errors and {sync} sync errors in {words} words, mean code "
+            f"{'none' if mean is None else f'{mean:.2f}'}, limit cycle "
+            f"{'none' if spread is None else f'{spread:g}'} codes peak to peak, "
+            f"frequency term {result['cdr_frequency']}")
+
+
+def locked_clean(result):
+    errors, sync, words = link_errors(result)
+    return (result["training_failures"] == 0 and result["cdr_locked"] and not result["cdr_timeout"]
+            and errors == 0 and sync == 0 and words >= 128 and result["pins"] == result["codes"]
+            and result["pi_code_mean"] is not None)
+
+
+def case_start_phase(index, folder):
+    params = corner_params("tt")
+    phase = index * UI / 4
+    result = rtl_sim.train(params, folder, clock_phase_s=phase)
+    return locked_clean(result), f"tt, clock {phase * 1e12:.2f} ps: {clock_note(result)}", result
+
+
+def frequency_ppm(lsb):
+    """The frequency term in ppm of the receiver's clock: 2^-10 code a word, 1024 codes a word."""
+    return -lsb / 1024 / (32 * 32) * 1e6
+
+
+def case_ppm(ppm, folder):
+    # A faster transmitter needs the code to fall, so the frequency term reads negative
+    result = rtl_sim.train(corner_params("ss"), folder, clock_phase_s=0.0, ppm=ppm)
+    learned = frequency_ppm(result["cdr_frequency"])
+    ok = locked_clean(result) and abs(learned - ppm) <= 0.25 * abs(ppm)
+    return ok, f"ss, {ppm:+g} ppm, learned {learned:+.1f} ppm: {clock_note(result)}", result
+
+
+def jitter_mask(hz):
+    return 0.1 * max(1.0, 10e6 / hz)
+
+
+def jitter_points():
+    points = []
+    for hz in JITTER_HZ:
+        period = 1 / (hz * WORD_S)
+        hold = int(np.ceil(np.ceil(JITTER_MIN_WORDS / period) * period))
+        mask = jitter_mask(hz)
+        points.append({"hz": hz, "mask_uipp": mask, "hold_words": hold,
+                       "amplitudes": [round(mask * JITTER_STEP[hz] ** k, 4)
+                                      for k in range(1, JITTER_STEPS + 1)]})
+    return points
+
+
+def case_jitter(folder):
+    params = corner_params("ss")
+    path = Path(folder).resolve()
+    path.mkdir(parents=True, exist_ok=True)
+    params.to_json(path / "params.json")
+    config = {"params": str(path / "params.json"), "seed": 1, "pattern": "prbs7",
+              "clock": {"clock_phase_s": 0.0, "rj_ps": 1.0}, "points": jitter_points()}
+    result = rtl_sim.simulate(path, "cases", "jitter_tolerance", config, python_path=[BENCH_DIR])
+    trained = rtl_sim.summarize(result)
+    ok = trained["training_failures"] == 0 and len(result["frequencies"]) == len(JITTER_HZ)
+    notes, tolerance = [], {}
+    for found in result["frequencies"]:
+        steps = found["steps"]
+        clean = [step["uipp"] for step in steps if step["sync_errors"] == 0]
+        at_mask = steps[0]["sync_errors"] == 0
+        ok &= at_mask
+        ran_out = len(clean) == len(steps)
+        tolerance[found["hz"]] = (max(clean) if clean else 0.0, ran_out)
+        notes.append(f"{found['hz'] / 1e6:g} MHz: mask {found['mask_uipp']:g} UIpp "
+                     f"{'clean' if at_mask else str(steps[0]['sync_errors']) + ' sync errors'}, "
+                     f"tolerated {tolerance[found['hz']][0]:g} UIpp"
+                     f"{' (largest step tried)' if ran_out else ''}"
+                     f"{', brought up again' if found['brought_up_again'] else ''}")
+    note = f"ss, 1 ps rms: " + "; ".join(notes)
+    return ok, note, tolerance
+
+
 def case_reset(folder):
     result = rtl_sim.simulate(folder, "cases", "reset_outputs", {}, python_path=[BENCH_DIR])
     unknown = int(result["unknown_bits"])
@@ -296,6 +407,11 @@ CASES = {
     "lock_timeout": case_lock_timeout,
     "prbs31_injected": case_injected,
     "registers": case_registers,
+    "cdr_registers": case_cdr_registers,
+    **{f"cdr_start_{k}": (lambda f, k=k: case_start_phase(k, f)) for k in range(START_PHASES)},
+    "cdr_ppm_plus": lambda f: case_ppm(PPM, f),
+    "cdr_ppm_minus": lambda f: case_ppm(-PPM, f),
+    "cdr_jitter": case_jitter,
     "reset": case_reset,
     "tap_over_cursor": case_tap_over_cursor,
 }
@@ -312,13 +428,43 @@ def cpu_seconds():
 
 
 def run_case(name, folder):
-    """(name, passed, note, unknown reset bits or None, error text or None)."""
+    """(name, passed, note, the case's figures or None, error text or None, CPU seconds).
+
+    Each case runs in a process of its own, so that its CPU time is its own and its
+    simulators'.
+    """
+    start = cpu_seconds()
     try:
         out = CASES[name](Path(folder) / name)
     except Exception as exc:  # a crash is reported by the caller, never counted as a pass
-        return name, False, "", None, f"{type(exc).__name__}: {exc}\n{traceback.format_exc()}"
-    unknown = out[2] if len(out) > 2 else None
-    return name, bool(out[0]), out[1], unknown, None
+        return (name, False, "", None, f"{type(exc).__name__}: {exc}\n{traceback.format_exc()}",
+                cpu_seconds() - start)
+    figures = out[2] if len(out) > 2 else None
+    return name, bool(out[0]), out[1], figures, None, cpu_seconds() - start
+
+
+def jitter_label(hz):
+    return f"{hz / 1e6:g}m" if hz >= 1e6 else f"{hz / 1e3:g}k"
+
+
+def clock_figures(outcomes):
+    """Lines of the clock-recovery figures from the cases that ran, each case's own or none."""
+    found = {o[0]: o[3] for o in outcomes if o[3] is not None and not o[4]}
+    lines = []
+    starts = [found[f"cdr_start_{k}"] for k in range(START_PHASES) if f"cdr_start_{k}" in found]
+    means = [r["pi_code_mean"] for r in starts if r["pi_code_mean"] is not None]
+    spreads = [r["pi_code_peak_to_peak"] for r in starts if r["pi_code_peak_to_peak"] is not None]
+    if "cdr_start_0" in found and found["cdr_start_0"]["pi_code_mean"] is not None:
+        lines.append(f"cdr_mean_code_tt = {found['cdr_start_0']['pi_code_mean']:.2f}")
+    if means:
+        unwrapped = np.unwrap(np.array(means) * 2 * np.pi / 64) * 64 / (2 * np.pi)
+        lines.append(f"cdr_mean_code_spread_codes = {np.ptp(unwrapped):.2f}")
+    if spreads:
+        lines.append(f"cdr_limit_cycle_codes = {max(spreads):g}")
+    if "cdr_jitter" in found:
+        for hz, (uipp, _) in found["cdr_jitter"].items():
+            lines.append(f"jitter_tolerance_uipp_{jitter_label(float(hz))} = {uipp:g}")
+    return lines
 
 
 def main(argv=None):
@@ -332,18 +478,18 @@ def main(argv=None):
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Threads are enough, because every case runs in its own simulator process
     start = cpu_seconds()
-    with ThreadPoolExecutor(max(1, args.jobs)) as pool:
+    with ProcessPoolExecutor(max(1, args.jobs), mp_context=multiprocessing.get_context("spawn"),
+                             max_tasks_per_child=1) as pool:
         outcomes = list(pool.map(run_case, names, [folder] * len(names)))
     print(f"logic bench: {cpu_seconds() - start:.1f} s CPU in all")
 
     crashed = [o for o in outcomes if o[4]]
-    for name, passed, note, _, error in outcomes:
+    for name, passed, note, _, error, cpu in outcomes:
         if error:
-            print(f"CRASH {name}: {error}", file=sys.stderr)
+            print(f"CRASH {name} ({cpu:.1f} s CPU): {error}", file=sys.stderr)
         else:
-            print(f"{'pass' if passed else 'MISS'}  {name:19s} {note}")
+            print(f"{'pass' if passed else 'MISS'}  {name:19s} {cpu:6.1f} s CPU  {note}")
     if crashed:
         print(f"logic bench: {len(crashed)} case(s) could not run", file=sys.stderr)
         return 1
@@ -361,6 +507,8 @@ def main(argv=None):
     print(f"cases = {len(outcomes)}")
     if reset and reset[0] is not None:
         print(f"reset_unknown_bits = {reset[0]}")
+    for line in clock_figures(outcomes):
+        print(line)
     return 0
 
 

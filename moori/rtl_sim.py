@@ -273,6 +273,8 @@ class Harness:
         self._previous_bit = 0
         self._codes = [getattr(dut, f"code_{s}") for s in SLICERS]
         self._edge_rng = np.random.default_rng(seed)
+        self._jitter_next = None
+        self._jitter_cycle = None
 
     async def reset(self, cycles=8):
         dut = self.dut
@@ -297,11 +299,45 @@ class Harness:
         edge_code = line_code(int(dut.pi_edge_select.value), int(dut.pi_edge_thermometer.value))
         return codes, int(dut.cal_short.value), data_code, edge_code
 
-    def _edges(self, bits):
-        # A side without a clock has no edge slicer, so each edge sample falls on either bit at
-        # random, as a clock centred on the crossing would give
+    def _edges(self, bits, code, cal_short):
+        # A side without a clock has no edge instant. With cal_short high the edge slicer takes
+        # the mean of its two bits' inputs against its own threshold, so that its calibration
+        # sees the noise. Otherwise each edge sample falls on either bit at random, as a clock
+        # centred on the crossing would give.
+        if cal_short:
+            levels = self.analog.last_input_mv
+            threshold = self.analog.params.threshold_mv(EDGE, code)
+            return [int((levels[2 * k] + levels[2 * k + 1]) / 2 > threshold) for k in range(4)]
         pick = self._edge_rng.random(4) < 0.5
         return [bits[2 * k] if pick[k] else bits[2 * k + 1] for k in range(4)]
+
+    def set_jitter(self, uipp, hz):
+        """Sinusoidal jitter of the clocked analog side from the next upward zero crossing.
+
+        The side's jitter is sin(2 pi hz t) of the absolute instant, so a change of amplitude or
+        frequency is made where that sine is at zero, to avoid a jump of the phase. A change of
+        frequency must go through amplitude 0 at the old one.
+        """
+        if uipp and self.analog.sj_uipp and hz != self.analog.sj_hz:
+            raise ValueError("change the jitter's frequency through amplitude 0")
+        self._jitter_next = (float(uipp), float(hz))
+        self._jitter_cycle = None
+
+    async def jitter_applied(self, limit):
+        """Words until the change asked of set_jitter has been made, or None past the limit."""
+        for waited in range(limit):
+            if self._jitter_next is None:
+                return waited
+            await self.words(1)
+        return None
+
+    def _jitter_step(self):
+        uipp, hz = self._jitter_next
+        cycle = int(hz * self.analog.last_instants_s[0]) if hz else 0
+        if self._jitter_cycle is not None and cycle != self._jitter_cycle:
+            self.analog.sj_uipp, self.analog.sj_hz = uipp, hz
+            self._jitter_next = None
+        self._jitter_cycle = cycle
 
     async def _feed(self):
         dut = self.dut
@@ -324,15 +360,17 @@ class Harness:
 
             if clocked:
                 bits, edges = self.analog.word(codes, cal_short, data_code, edge_code)
+                if self._jitter_next is not None:
+                    self._jitter_step()
             else:
                 bits = self.analog.word(codes, cal_short)
-                edges = self._edges(bits)
+                edges = self._edges(bits, codes[EDGE], cal_short)
             flip = self.flips.pop(self.count, 0)
 
             # A flipped bit is classed by the received bit before it, which is the reference's
             # own bit as long as the link makes no errors of its own
             previous = self._previous_bit
-            for i, bit in enumerate(bits):
+            for i, bit in enumerate(bits if flip else ()):
                 if flip >> i & 1:
                     plus, minus = ("pe", "me") if i % 2 == 0 else ("po", "mo")
                     self.injected[plus if previous else minus] += 1

@@ -13,7 +13,7 @@ module rx_cdr #(
   parameter int LOCK_WINDOW = 128,
   parameter int LOCK_BOUND = 12,
   parameter int LOCK_MIN_VOTES = 64,
-  parameter int TIMEOUT_WORDS = 2048
+  parameter int TIMEOUT_WORDS = 1024
 ) (
   input  logic        clk,
   input  logic        reset_n,

@@ -24,7 +24,7 @@ module rx_logic #(
   parameter int CDR_LOCK_WINDOW = 128,
   parameter int CDR_LOCK_BOUND = 12,
   parameter int CDR_LOCK_MIN_VOTES = 64,
-  parameter int CDR_TIMEOUT_WORDS = 2048
+  parameter int CDR_TIMEOUT_WORDS = 1024
 ) (
   input  logic        ck2,
   input  logic        rst_n,
@@ -200,6 +200,7 @@ module rx_logic #(
   logic [6:0]  training_code_ed;
   logic        training_cal_short;
   logic        cdr_run;
+  logic        cdr_restart;
   logic        cdr_acquire;
   logic        search_open;
   logic [27:0] trims;
@@ -228,7 +229,7 @@ module rx_logic #(
     .MIN_CONDITIONED(MIN_CONDITIONED),
     .MIN_RUN(MIN_RUN),
     .COARSE_PAST(COARSE_PAST),
-    .CDR_LOCK_TIMEOUT_WORDS(CDR_TIMEOUT_WORDS)
+    .CDR_LOCK_TIMEOUT_WORDS(2 * CDR_TIMEOUT_WORDS)
   ) train (
     .clk(ck_word),
     .reset_n,
@@ -258,6 +259,7 @@ module rx_logic #(
     .code_ed(training_code_ed),
     .cal_short(training_cal_short),
     .cdr_run,
+    .cdr_restart,
     .cdr_acquire,
     .search_open,
     .trims,
@@ -305,7 +307,7 @@ module rx_logic #(
     .run(cdr_run),
     .acquire(cdr_acquire),
     .ignore(search_open && !word_clean),
-    .restart(start),
+    .restart(start || cdr_restart),
     .freeze(cdr_freeze),
     .override(cdr_override),
     .override_code(cdr_override_code),

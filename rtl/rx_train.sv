@@ -52,6 +52,7 @@ module rx_train #(
   output logic [6:0]  code_ed,
   output logic        cal_short,
   output logic        cdr_run,
+  output logic        cdr_restart,
   output logic        cdr_acquire,
   output logic        search_open,
   output logic [27:0] trims,
@@ -280,6 +281,7 @@ module rx_train #(
       cal_fail <= '0;
       h1_fail <= '0;
       clear_counters <= 1'b0;
+      cdr_restart <= 1'b0;
       edge_trim <= '0;
       for (int k = 0; k < 4; k++) begin
         trim[k] <= '0;
@@ -292,6 +294,7 @@ module rx_train #(
       end
     end else begin
       clear_counters <= 1'b0;
+      cdr_restart <= 1'b0;
       if (state_words != '1) state_words <= state_words + 24'd1;
       if (active || state == WAIT || (state == DONE && !count_enable))
         word_index <= word_index + 16'd1;
@@ -377,9 +380,11 @@ module rx_train #(
           if (flat) begin
             transition_words <= '0;
           end else if (transition_words == 16'(WAIT_WORDS - 1)) begin
+            // The clock recovery's lock time-out starts again from here
             state <= CDR_LOCK;
             state_words <= '0;
             word_index <= '0;
+            cdr_restart <= 1'b1;
           end else begin
             transition_words <= transition_words + 16'd1;
           end

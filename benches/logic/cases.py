@@ -2,15 +2,18 @@
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles
+from cocotb.triggers import ClockCycles, RisingEdge
 
 from moori import rtl_sim
-from moori.rtl_sim import (CAL_SHORT_FORCE, CLEAR, CODE_OVERRIDE, CODES, CONTROL, COARSE, H1,
+from moori.rtl_sim import (CAL_SHORT_FORCE, CDR_CONTROL, CDR_FREEZE, CDR_OVERRIDE, CDR_STATUS,
+                           CLEAR, CODE_OVERRIDE, CODES, CONTROL, COARSE, EDGE_TRIM_LOAD, H1,
                            INVERT, OVERRIDE, PRBS31, SKIP_CALIBRATION, SLICERS, START, STATUS,
-                           TRIM, Harness, pack, unpack)
+                           SYNC_ERRORS, TRIM, Harness, pack, unpack)
 
-OUTPUTS = ("code_pe", "code_me", "code_po", "code_mo", "cal_short", "ck_word", "reg_read_data",
-           "done", "calibrated", "cal_fail", "wait_timeout", "h1_fail", "lock_timeout")
+OUTPUTS = ("code_pe", "code_me", "code_po", "code_mo", "code_ed", "cal_short", "ck_word",
+           "reg_read_data", "done", "calibrated", "cal_fail", "wait_timeout", "h1_fail",
+           "lock_timeout", "pi_data_select", "pi_data_thermometer", "pi_edge_select",
+           "pi_edge_thermometer", "cdr_locked", "cdr_timeout")
 ERROR_SPACING_WORDS = 5
 
 
@@ -159,4 +162,153 @@ async def injected_errors(dut):
     result["after"] = await bench.counters()
     result["injected"] = dict(bench.injected)
     result["flips_left"] = len(bench.flips)
+    rtl_sim.save_result(result)
+
+
+@cocotb.test()
+async def clock_recovery(dut):
+    """Decode of every code, the data-code offset, override, freeze and the loop's delay."""
+    bench = Harness(dut)
+    await bench.reset()
+    checks = []
+
+    def check(name, got, want):
+        checks.append({"name": name, "ok": got == want, "got": got, "want": want})
+
+    def lines():
+        return ((int(dut.pi_data_select.value), int(dut.pi_data_thermometer.value)),
+                (int(dut.pi_edge_select.value), int(dut.pi_edge_thermometer.value)))
+
+    # Every code through the override, with its edge code a quarter period on
+    wrong = []
+    for code in range(rtl_sim.PI_CODES):
+        await bench.write(CDR_CONTROL, CDR_OVERRIDE | code)
+        await bench.words(2)
+        want = (rtl_sim.code_lines(code), rtl_sim.code_lines((code + 16) % rtl_sim.PI_CODES))
+        if lines() != want or (await bench.read(CDR_STATUS)) & 63 != code:
+            wrong.append(code)
+    check("codes whose lines or read-back are wrong", wrong, [])
+
+    await bench.write(CDR_CONTROL, CDR_OVERRIDE | 1 | (-3 & 15) << 12)
+    await bench.words(2)
+    check("offset -3 at code 1", lines(), (rtl_sim.code_lines(62), rtl_sim.code_lines(17)))
+    status = await bench.read(CDR_STATUS)
+    check("status code and data code", (status & 63, status >> 8 & 63), (1, 62))
+    check("control read-back", (await bench.read(CDR_CONTROL)) & 0xFFFF,
+          CDR_OVERRIDE | 1 | (-3 & 15) << 12)
+
+    # Edge trim load, and a write without the load bit keeps it
+    await bench.write(CDR_CONTROL, EDGE_TRIM_LOAD | (-5 & 0x7F) << 16)
+    check("edge trim read-back", (await bench.read(CDR_CONTROL)) >> 16 & 0xFF, -5 & 0xFF)
+    await bench.words(2)
+    check("edge trim on the pin", dut.code_ed.value.to_signed(), -5)
+    await bench.write(CDR_CONTROL, CDR_OVERRIDE | 10)
+    check("edge trim kept", dut.code_ed.value.to_signed(), -5)
+
+    # Every pair sends an early vote: d[2k] = 1, d[2k + 1] = 0 and each edge sample still 1
+    votes = {"edges": 0xF}
+
+    async def drive():
+        while True:
+            await RisingEdge(dut.ck2)
+            dut.d.value = 0x55
+            dut.e.value = votes["edges"]
+
+    cocotb.start_soon(drive())
+    await bench.write(CONTROL, START | SKIP_CALIBRATION)
+    await bench.words(4)
+    await bench.write(CDR_CONTROL, CDR_FREEZE | 10)
+    await bench.words(8)
+    check("frozen code", (await bench.read(CDR_STATUS)) & 63, 10)
+    await bench.write(CDR_CONTROL, 0)
+    await bench.words(8)
+    moved = ((await bench.read(CDR_STATUS)) & 63) - 10
+    check("early votes move the code up by about a code a word", 8 <= moved <= 14, True)
+
+    # Late votes, then early ones from a known ck2 edge: words until the code turns up
+    votes["edges"] = 0x0
+    await bench.words(8)
+    turned = await loop_delay(dut, votes)
+    check("words from the first early sample to a later code, at most 4", turned is not None
+          and turned <= 4, True)
+    rtl_sim.save_result({"checks": checks, "delay_words": turned})
+
+
+async def loop_delay(dut, votes, limit=64):
+    """ck2 periods from the first early sample to the first code above the lowest, in words.
+
+    The code is read where the harness reads it for the analog side, on the first ck2 edge after
+    the word clock rises.
+    """
+    edge = RisingEdge(dut.ck2)
+    await edge
+    votes["edges"] = 0xF
+    lowest = None
+    was_high = int(dut.ck_word.value) == 1
+    for count in range(1, limit):
+        await edge
+        high = int(dut.ck_word.value) == 1
+        if high and not was_high:
+            code = rtl_sim.line_code(int(dut.pi_data_select.value),
+                                     int(dut.pi_data_thermometer.value))
+            if lowest is not None and (code - lowest) % rtl_sim.PI_CODES in range(1, 8):
+                return count / 4
+            lowest = code if lowest is None or (lowest - code) % rtl_sim.PI_CODES in range(1, 8) \
+                else lowest
+        was_high = high
+    return None
+
+
+async def sync_errors(bench, words):
+    """Errors of the self-synchronising check over the next words, from cleared counters.
+
+    Every bit error gives at least one. The clear and the read take two words each, and the
+    count ends two words early so that the next change of the jitter comes at the end of the
+    words and not a period later.
+    """
+    await bench.write(CONTROL, CLEAR | PRBS31 * (bench.analog.pattern == "prbs31"))
+    await bench.words(max(words - 6, 1))
+    return await bench.read(SYNC_ERRORS)
+
+
+@cocotb.test()
+async def jitter_tolerance(dut):
+    """Bring-up, then for each frequency the mask held, and the amplitude raised to an error.
+
+    Each amplitude starts at an upward zero crossing of the jitter and is held for whole jitter
+    periods (hold_words). The frequencies run from high to low, and after the first error the
+    jitter is turned off and the link must run clean again before the next frequency, else it is
+    brought up again.
+    """
+    config = rtl_sim.load_config()
+    bench = Harness(dut, rtl_sim.analog_side(config), seed=config.get("seed", 1))
+    await bench.reset()
+    pattern = config.get("pattern", "prbs7")
+    words = await rtl_sim.start_bring_up(bench, pattern)
+    result = await bench.snapshot()
+    result["words_to_done"] = words
+    result["frequencies"] = []
+    if words is None:
+        rtl_sim.save_result(result)
+        return
+
+    for point in config["points"]:
+        hz, hold = point["hz"], int(point["hold_words"])
+        found = {"hz": hz, "mask_uipp": point["mask_uipp"], "steps": [], "brought_up_again": False}
+        for uipp in [point["mask_uipp"], *point["amplitudes"]]:
+            bench.set_jitter(uipp, hz)
+            if await bench.jitter_applied(hold + 8) is None:
+                raise rtl_sim.RtlSimError(f"jitter of {uipp} UIpp at {hz} Hz was never applied")
+            errors = await sync_errors(bench, hold)
+            found["steps"].append({"uipp": uipp, "sync_errors": errors})
+            if errors:
+                break
+        bench.set_jitter(0.0, hz)
+        if await bench.jitter_applied(hold + 8) is None:
+            raise rtl_sim.RtlSimError(f"jitter at {hz} Hz was never turned off")
+        await bench.words(64)
+        if await sync_errors(bench, 64):
+            found["brought_up_again"] = True
+            await rtl_sim.start_bring_up(bench, pattern)
+        result["frequencies"].append(found)
     rtl_sim.save_result(result)
