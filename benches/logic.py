@@ -41,8 +41,9 @@ START_PHASES = 8
 PPM = 200.0
 WORD_S = 2e-9
 JITTER_HZ = (80e6, 40e6, 10e6, 4e6, 400e3)
-JITTER_STEP = {80e6: 1.25, 40e6: 1.25, 10e6: 1.25, 4e6: 1.4, 400e3: 1.6}
-JITTER_STEPS = 8
+# Each frequency's amplitudes rise by its factor from the mask up to its cap
+JITTER_STEP = {80e6: 1.2, 40e6: 1.2, 10e6: 1.2, 4e6: 1.25, 400e3: 1.4}
+JITTER_CAP_UIPP = {80e6: 1.5, 40e6: 1.5, 10e6: 1.5, 4e6: 4.0, 400e3: 30.0}
 JITTER_MIN_WORDS = 64
 
 
@@ -350,9 +351,10 @@ def jitter_points():
         period = 1 / (hz * WORD_S)
         hold = int(np.ceil(np.ceil(JITTER_MIN_WORDS / period) * period))
         mask = jitter_mask(hz)
+        count = int(np.log(JITTER_CAP_UIPP[hz] / mask) / np.log(JITTER_STEP[hz]))
         points.append({"hz": hz, "mask_uipp": mask, "hold_words": hold,
                        "amplitudes": [round(mask * JITTER_STEP[hz] ** k, 4)
-                                      for k in range(1, JITTER_STEPS + 1)]})
+                                      for k in range(1, count + 1)]})
     return points
 
 

@@ -138,3 +138,54 @@ def test_trace_follows_the_sequencer(tmp_path):
     first_cal = rows[states.index(1) + 1]
     assert first_cal[4:] == [-64, -64]
     assert dict(zip(SLICERS, rows[-1][2:])) == result["codes"]
+
+
+def test_interpolator_lines_known_codes():
+    # select is {s1, s0}: 0 = I, 16 = Q, 32 = I inverted, 48 = Q inverted
+    assert rtl_sim.code_lines(0) == (0b00, 0)
+    assert rtl_sim.code_lines(5) == (0b00, 0x001F)
+    assert rtl_sim.code_lines(16) == (0b01, 0xFFFF)
+    assert rtl_sim.code_lines(20) == (0b01, 0x0FFF)
+    assert rtl_sim.code_lines(32) == (0b11, 0)
+    assert rtl_sim.code_lines(48) == (0b10, 0xFFFF)
+    assert rtl_sim.code_lines(63) == (0b10, 0x0001)
+    for bad in (-1, 64, 2.5):
+        with pytest.raises(ValueError):
+            rtl_sim.code_lines(bad)
+
+
+def test_interpolator_lines_round_trip_and_steps():
+    lines = [rtl_sim.code_lines(c) for c in range(64)]
+    assert [rtl_sim.line_code(*pair) for pair in lines] == list(range(64))
+    for c in range(64):
+        (select, units), (next_select, next_units) = lines[c], lines[(c + 1) % 64]
+        count, next_count = units.bit_count(), next_units.bit_count()
+
+        # One unit a step, through 63 to 0 as well
+        assert abs(count - next_count) == 1, c
+
+        # s0 picks the I slot's phase, so it may change only where every unit drives from Q,
+        # and s1 only where none does
+        if (select ^ next_select) & 1:
+            assert 16 in (count, next_count), c
+        if (select ^ next_select) & 2:
+            assert 0 in (count, next_count), c
+
+
+def test_garbled_interpolator_lines_fail():
+    for select, thermometer in ((0, 0b1011), (0, 0x8000), (0b00, 0xFFFF), (0b01, 0),
+                                (0b11, 0xFFFF), (0b10, 0), (4, 0), (0, 1 << 16)):
+        with pytest.raises(RtlSimError):
+            rtl_sim.line_code(select, thermometer)
+
+
+def test_harness_rejects_a_garbled_thermometer(tmp_path):
+    result = rtl_sim.simulate(tmp_path, "cases", "garbled_thermometer", {}, python_path=[BENCH])
+    assert result["raised"] and "0x000b" in result["message"]
+
+
+def test_rtl_decode_registers_and_loop_delay(tmp_path):
+    result = rtl_sim.simulate(tmp_path, "cases", "clock_recovery", {}, python_path=[BENCH])
+    missed = [c for c in result["checks"] if not c["ok"]]
+    assert not missed and len(result["checks"]) >= 10
+    assert 1 <= result["delay_words"] <= 4

@@ -312,3 +312,20 @@ async def jitter_tolerance(dut):
             await rtl_sim.start_bring_up(bench, pattern)
         result["frequencies"].append(found)
     rtl_sim.save_result(result)
+
+
+@cocotb.test()
+async def garbled_thermometer(dut):
+    """The harness's decode of a thermometer with a hole in it, forced on the pins."""
+    from cocotb.handle import Force
+
+    bench = Harness(dut)
+    await bench.reset()
+    dut.pi_data_thermometer.value = Force(0b1011)
+    await bench.words(1)
+    try:
+        bench._outputs()
+    except rtl_sim.RtlSimError as exc:
+        rtl_sim.save_result({"raised": True, "message": str(exc)})
+        return
+    rtl_sim.save_result({"raised": False, "message": ""})
