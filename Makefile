@@ -68,11 +68,15 @@ logic: venv
 training-trace: venv
 	$(PY) benches/training_trace.py --folder build/trace/train_tt --out doc/training_trace.png
 
+# the clock recovery's code through a bring-up on the model at tt, without and with 200 ppm
+cdr-trace: venv
+	$(PY) benches/cdr_trace.py --folder build/trace/cdr_tt --out doc/cdr_trace.png
+
 # rx_logic through the stock ORFS flow, timed at the slow, fast and typical corners; then the
 # routed layout as a PNG, drawn by KLayout from the flow's GDS
 PYTHON_EXE ?= python3
 
-.PHONY: flow layout-png datasheet-table training-trace channel-reach
+.PHONY: flow layout-png datasheet-table training-trace cdr-trace channel-reach
 
 flow: venv
 	$(PY) benches/flow.py --folder build/flow/run

@@ -432,8 +432,8 @@ def cpu_seconds():
 def run_case(name, folder):
     """(name, passed, note, the case's figures or None, error text or None, CPU seconds).
 
-    Each case runs in a process of its own, so that its CPU time is its own and its
-    simulators'.
+    Cases run one at a time in each worker process, so the worker's CPU time over a case is
+    the case's own and its simulators'.
     """
     start = cpu_seconds()
     try:
@@ -453,14 +453,18 @@ def clock_figures(outcomes):
     """Lines of the clock-recovery figures from the cases that ran, each case's own or none."""
     found = {o[0]: o[3] for o in outcomes if o[3] is not None and not o[4]}
     lines = []
-    starts = [found[f"cdr_start_{k}"] for k in range(START_PHASES) if f"cdr_start_{k}" in found]
-    means = [r["pi_code_mean"] for r in starts if r["pi_code_mean"] is not None]
-    spreads = [r["pi_code_peak_to_peak"] for r in starts if r["pi_code_peak_to_peak"] is not None]
-    if "cdr_start_0" in found and found["cdr_start_0"]["pi_code_mean"] is not None:
-        lines.append(f"cdr_mean_code_tt = {found['cdr_start_0']['pi_code_mean']:.2f}")
-    if means:
-        unwrapped = np.unwrap(np.array(means) * 2 * np.pi / 64) * 64 / (2 * np.pi)
-        lines.append(f"cdr_mean_code_spread_codes = {np.ptp(unwrapped):.2f}")
+    starts = {k: found[f"cdr_start_{k}"] for k in range(START_PHASES)
+              if f"cdr_start_{k}" in found and found[f"cdr_start_{k}"]["pi_code_mean"] is not None}
+    spreads = [r["pi_code_peak_to_peak"] for r in starts.values()]
+    if 0 in starts:
+        lines.append(f"cdr_mean_code_tt = {starts[0]['pi_code_mean']:.2f}")
+
+    # A start a quarter UI later moves the code that holds the same instant down by 8, and a
+    # lock on the next crossing moves it by 32, so the lock point is compared modulo one UI
+    if len(starts) > 1:
+        points = [(r["pi_code_mean"] + 8 * k) % 32 for k, r in starts.items()]
+        offsets = [(p - points[0] + 16) % 32 - 16 for p in points]
+        lines.append(f"cdr_lock_point_spread_codes = {max(offsets) - min(offsets):.2f}")
     if spreads:
         lines.append(f"cdr_limit_cycle_codes = {max(spreads):g}")
     if "cdr_jitter" in found:
@@ -481,8 +485,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     start = cpu_seconds()
-    with ProcessPoolExecutor(max(1, args.jobs), mp_context=multiprocessing.get_context("spawn"),
-                             max_tasks_per_child=1) as pool:
+    with ProcessPoolExecutor(max(1, args.jobs), mp_context=multiprocessing.get_context("fork")) \
+            as pool:
         outcomes = list(pool.map(run_case, names, [folder] * len(names)))
     print(f"logic bench: {cpu_seconds() - start:.1f} s CPU in all")
 

@@ -18,8 +18,8 @@ from moori import model, rtl_sim  # noqa: E402
 from moori.rtl_sim import SLICERS  # noqa: E402
 
 # Sequencer states of rx_train, grouped as they are shown
-PHASES = (("calibration", (1,)), ("wait", (2,)),
-          ("coarse h1 search", (3, 4)), ("lock", (5,)), ("fine search", (6, 7)), ("done", (8,)))
+PHASES = (("calibration", (1,)), ("wait", (2,)), ("clock lock", (3,)),
+          ("coarse h1 search", (4, 5)), ("lock", (6,)), ("fine search", (7, 8)), ("done", (9,)))
 COLOURS = {"pe": "tab:blue", "me": "tab:orange", "po": "tab:green", "mo": "tab:red"}
 SHADES = ("#f2f2f2", "#ffffff")
 

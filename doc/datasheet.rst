@@ -1003,6 +1003,52 @@ checks, for a board that swaps P and N. The ones counts of calibration and the e
 each slicer stay on the bits as the slicers decided them, because the select latches act on
 those.
 
+Clock recovery
+~~~~~~~~~~~~~~
+
+The edge samples (e) come in with the data, one between the two bits of every even-to-odd
+pair, so a word carries up to 16 of them. Where the pair's bits differ, an edge sample that
+still shows the earlier bit says the clock is early, and one that shows the later bit says it
+is late. The majority over the word moves a phase accumulator by one code, later for early
+votes. An integrator of the same votes adds its learned rate to the accumulator every word, so
+a frequency offset is followed without a standing phase error. The accumulator's top six bits
+are the loop's code. The edge interpolator takes it plus 16 (half a UI later), and the data
+interpolator takes it plus the signed offset in CDR_CONTROL. The lines of both are decoded
+into registers from the next code, and a sample reaches the code that it moves 3 words later
+(the ``cdr_registers`` case). The loop then slews up to one code (1.95 ps) a word, about
+975 ppm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop parameter
+     - value
+   * - accumulator
+     - 6 code bits and 10 fraction bits
+   * - frequency term
+     - 12 bits, 2^-10 code a word a unit (0.954 ppm), saturating
+   * - integrator gain
+     - 4 units a vote until the clock lock ends, then 1
+   * - lock window and bound
+     - 128 words, votes balanced within 12, at least 64 words with votes
+   * - lock time-out
+     - 1024 words
+
+Because each vote moves the frequency term by one unit after the clock lock, a window's
+balance is also the term's change over it, so a small balance says the frequency has settled
+as well. cdr_locked follows the last window. The loop runs from the end of calibration. After
+the wait the sequencer holds every h1 code at zero until cdr_locked rises, and only then starts
+the h1 search, during which the loop keeps tracking. In the coarse sweep a word that the
+self-synchronising check finds dirty gives no vote, while the frequency term keeps turning the
+phase, and the sweep stops 4 dirty codes after a clean run of at least 2. Once the reference
+has locked, the phase detector takes its data bits from the reference, because the fine sweep
+moves every slicer out of its run.
+
+The edge slicer is calibrated fifth, after the four data slicers, on its own decisions with
+cal_short high, and its trim is the whole of its code (code_ed). A bring-up at tt now takes
+about 4,030 words, of which the clock lock takes about 110 words at 0 ppm and 360 words at
+200 ppm.
+
 The ports are listed below. ck_word is ck2 divided by four in a register of its own, clocked on
 ck2's falling edge, and it leaves through a gate that holds it low in reset. The flow declares it
 a generated clock on that gate. Every output in the ck_word domain comes from a flop
@@ -1033,6 +1079,11 @@ or an OR of four flags (cal_fail, h1_fail).
      - 8
      - ck2, falling edge
      - demux word, d[0] the earliest bit, even-phase bits at d[0], d[2], d[4] and d[6]
+   * - e
+     - in
+     - 4
+     - ck2, falling edge
+     - edge samples of the same word, e[k] between d[2k] and d[2k+1]
    * - ck_word
      - out
      - 1
@@ -1043,6 +1094,21 @@ or an OR of four flags (cal_fail, h1_fail).
      - 7 each
      - ck_word
      - two's complement DAC codes of the even +h1, even -h1, odd +h1 and odd -h1 slicers
+   * - code_ed
+     - out
+     - 7
+     - ck_word
+     - two's complement DAC code of the edge slicer, its trim alone
+   * - pi_data_select, pi_edge_select
+     - out
+     - 2 each
+     - ck_word
+     - {s1, s0} of the data and edge interpolators
+   * - pi_data_thermometer, pi_edge_thermometer
+     - out
+     - 16 each
+     - ck_word
+     - thermometer lines of the data and edge interpolators, bit k-1 is t_k
    * - cal_short
      - out
      - 1
@@ -1083,7 +1149,8 @@ or an OR of four flags (cal_fail, h1_fail).
      - out
      - 1
      - ck_word
-     - a slicer's trim ended at a rail with its ones count still one-sided
+     - a slicer's trim (the edge slicer's included) ended at a rail with its ones count still
+       one-sided
    * - wait_timeout
      - out
      - 1
@@ -1100,6 +1167,17 @@ or an OR of four flags (cal_fail, h1_fail).
      - 1
      - ck_word
      - the reference did not lock within 512 words, and the coarse code was kept as h1
+   * - cdr_locked
+     - out
+     - 1
+     - ck_word
+     - the clock recovery's votes balanced within 12 over the last 128-word window
+   * - cdr_timeout
+     - out
+     - 1
+     - ck_word
+     - the clock recovery did not lock within 1024 words, counted from the end of calibration
+       and again from the end of the wait
 
 Writes are sampled on ck_word's rising edge and there is no read strobe. reg_read_data is a
 register loaded every word from the address, so a read returns the value one word after the
@@ -1189,8 +1267,8 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      -
      -
      - [11:8]
-     - state: 0 idle, 1 calibrate, 2 wait, 3 coarse, 4 coarse pick, 5 lock, 6 fine, 7 fine pick,
-       8 done
+     - state: 0 idle, 1 calibrate, 2 wait, 3 clock lock, 4 coarse, 5 coarse pick, 6 lock, 7 fine,
+       8 fine pick, 9 done
    * -
      -
      -
@@ -1206,6 +1284,16 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      -
      - [20]
      - wait time-out (as the wait_timeout pin)
+   * -
+     -
+     -
+     - [21]
+     - cal_fail of the edge slicer
+   * -
+     -
+     -
+     - [22], [23]
+     - cdr_locked and cdr_timeout (as the pins)
    * - 2
      - TRIM
      - rw
@@ -1266,11 +1354,56 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      - ro
      - [31:0]
      - words counted
-   * - 14, 15
-     - none
+   * - 14
+     - CDR_CONTROL
+     - rw
+     - [5:0]
+     - override code
+   * -
+     -
+     -
+     - [8]
+     - drive the override code as the loop's code, which the loop then holds
+   * -
+     -
+     -
+     - [9]
+     - freeze the loop's code and frequency term
+   * -
+     -
+     -
+     - [15:12]
+     - signed offset of the data code against the loop's code, -8 to +7
+   * -
+     -
+     -
+     - [23:16]
+     - edge slicer's trim, written as its low 7 bits and read sign-extended
+   * -
+     -
+     -
+     - [24]
+     - load [22:16] as the edge slicer's trim (clears calibrated), read as 0
+   * - 15
+     - CDR_STATUS
      - ro
-     - [31:0]
-     - read as 0
+     - [5:0]
+     - the loop's code, which the edge interpolator takes plus 16
+   * -
+     -
+     -
+     - [6], [7]
+     - cdr_locked and cdr_timeout
+   * -
+     -
+     -
+     - [13:8]
+     - data interpolator's code, the loop's code plus the offset
+   * -
+     -
+     -
+     - [31:16]
+     - frequency term in units of 2^-10 code a word, sign-extended (1 unit is 0.954 ppm)
 
 A write to CONTROL sets every control bit at once, so a start must be written with the PRBS,
 skip, override and polarity bits that it needs. Start and clear act a word late, so that those
@@ -1281,7 +1414,8 @@ the words. They are cleared when it finishes and by CONTROL[4], and stop just sh
 scale.
 
 The calibrate, coarse and fine states each have a time-out of twice their nominal length, which
-sets STATUS[5]. Lock times out after 512 words and the wait after 1024, each with its own flag.
+sets STATUS[5]. Lock times out after 512 words, and the wait and the clock lock after 1024,
+each with its own flag.
 The counts are parameters: 128 decisions a calibration step, 16 words with transitions and a
 code 8 above the trims for the wait, 8 words a coarse code, 16 lock words, 12 words a fine code
 with at least 48 conditioned bits, and runs of at least 17 codes.

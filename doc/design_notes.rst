@@ -412,6 +412,19 @@ The trims followed a static 0 that leaked past the short
    The logic is right to do so. The case now expects each trim at the leaked level, and a
    static input adds its leak to every slicer's offset.
 
+The edge slicer's calibration ended at a rail on the fixed-phase side
+   The first harness for the clock recovery fed each edge sample from one of its two bits at
+   random whenever the analog side had no clock, with cal_short high as well. The edge
+   slicer's ones count then sat near half at every code, its trim ran to a rail, and every
+   case of the logic bench failed one slicer. With cal_short high the harness now decides the
+   mean of the two bits' inputs against the edge slicer's own threshold, so its calibration
+   sees the noise and the offset as the four others do.
+
+The registers case ran two tests
+   The runner picks cocotb tests by a pattern on their names, and a new test named
+   ``clock_recovery_registers`` matched the ``registers`` case as well, which then failed on
+   its count of tests. The new test is named ``clock_recovery``.
+
 Trained lane
 ------------
 

@@ -35,21 +35,22 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 set_load 2.0 [all_outputs]
 
 # The slice drives this block's ck2 pin with ck2_logic, its demux clock inverted and one 8 GHz
-# period (125 ps) late, so d changes about 2 UI after a rising edge and 2 UI before the falling
-# edge that follows. The delays are counted from that rising edge at the pin, where the transistor
+# period (125 ps) late, so d and e change about 2 UI after a rising edge and 2 UI before the
+# falling edge that follows. The edge samples leave the slice's demux with the data, so they take
+# the data's delays. The delays are counted from that rising edge at the pin, where the transistor
 # lane gives 140.3 ps (ff) to 158.2 ps (ss at 105 C) from ck2_logic's rise to the data bits.
 # The gearbox captures on the falling edge behind this block's own tree, whose latency the
 # propagated clocks add. That leaves about 90 ps for setup and about 390 ps for hold.
-set_input_delay -clock ck2 -min 140.3 [get_ports {d[*]}]
-set_input_delay -clock ck2 -max 158.2 [get_ports {d[*]}]
+set_input_delay -clock ck2 -min 140.3 [get_ports {d[*] e[*]}]
+set_input_delay -clock ck2 -max 158.2 [get_ports {d[*] e[*]}]
 
 # The gearbox loads packed_word only on the ck2 falling edge where ck_word falls, and ck_word
 # rises two ck2 periods later to take it into rx_word. The setup launch is moved back one ck2
 # period to that edge. The next word leaves a ck2 period after the capture edge at the earliest,
 # so the hold check is moved to it, one ck2 period after the capture. Without this the timer
 # checks hold at the capture edge itself, against the word clock's divider and tree latency.
-set gearbox_words [get_cells {packed_word*}]
-set word_inputs [get_cells {rx_word*}]
+set gearbox_words [get_cells {packed_word* packed_edges*}]
+set word_inputs [get_cells {rx_word* rx_edges*}]
 set_multicycle_path 2 -setup -start -from $gearbox_words -to $word_inputs
 set_multicycle_path 2 -hold -start -from $gearbox_words -to $word_inputs
 
@@ -59,16 +60,19 @@ set host_budget [expr {0.4 * $word_period}]
 set host_clock [list -clock ck_word -reference_pin [get_ports ck_word]]
 set host_inputs [get_ports {reg_write reg_address[*] reg_write_data[*]}]
 set host_outputs [get_ports {reg_read_data[*] done calibrated cal_fail wait_timeout h1_fail
-  lock_timeout}]
+  lock_timeout cdr_locked cdr_timeout}]
 set_input_delay {*}$host_clock -max $host_budget $host_inputs
 set_input_delay {*}$host_clock -min 0 $host_inputs
 set_output_delay {*}$host_clock -max $host_budget $host_outputs
 set_output_delay {*}$host_clock -min 0 $host_outputs
 
-# The DAC codes and cal_short drive static analog inputs. The slicer DACs are not clocked, and the
-# training waits several words after a change before it counts, so a code only has to settle
-# within one word period. No hold check applies at a static input.
-set analog_outputs [get_ports {code_pe* code_me* code_po* code_mo* cal_short}]
+# The DAC codes, the interpolator lines and cal_short drive static analog inputs. The slicer DACs
+# are not clocked, and the training waits several words after a change before it counts, so a
+# code only has to settle within one word period. An interpolator line moves the clock by one
+# step at most, at any time within the word, so its lines also have a word period. No hold
+# check applies at a static input.
+set analog_outputs [get_ports {code_pe* code_me* code_po* code_mo* code_ed* cal_short
+  pi_data_select* pi_data_thermometer* pi_edge_select* pi_edge_thermometer*}]
 set_max_delay $word_period -to $analog_outputs
 set_false_path -hold -to $analog_outputs
 

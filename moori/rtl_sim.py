@@ -101,7 +101,11 @@ def simulate(folder, module, testcase, config, parameters=None, python_path=()):
     config_path.write_text(json.dumps(config, indent=1) + "\n")
 
     runner = build(folder, parameters)
-    env = {"MOORI_RTL_CONFIG": str(config_path), "MOORI_RTL_RESULT": str(result_path)}
+    # cocotb's default runs pytest's assertion rewriting on every module imported in the
+    # simulator, numpy and scipy among them, which cost about 15 s of CPU a simulation. The
+    # tests here report through their result files and need none of it.
+    env = {"MOORI_RTL_CONFIG": str(config_path), "MOORI_RTL_RESULT": str(result_path),
+           "COCOTB_REWRITE_ASSERTION_FILES": ""}
     log = folder / "sim.log"
 
     # The runner hands its own sys.path to the simulator's Python as PYTHONPATH. Paths are only
@@ -136,9 +140,11 @@ def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, par
     per slicer (cal_fail_ed for the edge slicer). training_failures counts the slicers whose
     calibration or h1 search did not converge, and a wait, lock, clock-recovery or state time-out
     fails all of them. With trace set, the result also holds the Harness.record rows from reset
-    on (trace) and the words recorded (trace_words). idle_from, idle_until, idle, swapped and the
-    clock's arguments go to AnalogSide, and invert sets the polarity bit with the start. The logic
-    checks the transmitter's pattern unless checked names another.
+    on (trace), the words recorded (trace_words), and the data code and the loop's frequency
+    term of each (trace_codes, trace_frequency).
+    idle_from, idle_until, idle, swapped and the clock's arguments go to AnalogSide, and invert
+    sets the polarity bit with the start. The logic checks the transmitter's pattern unless
+    checked names another.
 
     With clock_phase_s set the analog side samples at the interpolators' codes. The run then goes
     on for hold_words after done, and pi_code_mean and pi_code_peak_to_peak come from the data
@@ -270,6 +276,8 @@ class Harness:
         self.trace_words = 0
         self.code_trace = []
         self.edge_code_trace = []
+        self.trace_codes = []
+        self.trace_frequency = []
         self._previous_bit = 0
         self._codes = [getattr(dut, f"code_{s}") for s in SLICERS]
         self._edge_rng = np.random.default_rng(seed)
@@ -384,7 +392,9 @@ class Harness:
         """Rows of [word, state, pe, me, po, mo] in self.trace, one each time a value changes.
 
         Start it before reset. Word 0 is the first falling edge of ck_word after rst_n rises,
-        and values are read on falling edges, where the state and the pins have settled.
+        and values are read on falling edges, where the state and the pins have settled. The
+        data interpolator's code and the loop's frequency term of every word go in
+        self.trace_codes and self.trace_frequency.
         """
         dut = self.dut
         await RisingEdge(dut.rst_n)
@@ -396,6 +406,9 @@ class Harness:
             if row != last:
                 self.trace.append([self.trace_words, *row])
                 last = row
+            self.trace_codes.append(line_code(int(dut.pi_data_select.value),
+                                              int(dut.pi_data_thermometer.value)))
+            self.trace_frequency.append(dut.cdr.frequency.value.to_signed())
             self.trace_words += 1
 
     async def write(self, address, data):
@@ -534,6 +547,8 @@ async def bring_up(dut):
     if config.get("trace"):
         result["trace"] = bench.trace
         result["trace_words"] = bench.trace_words
+        result["trace_codes"] = bench.trace_codes
+        result["trace_frequency"] = bench.trace_frequency
     save_result(result)
 
 

@@ -278,7 +278,7 @@ async def jitter_tolerance(dut):
     Each amplitude starts at an upward zero crossing of the jitter and is held for whole jitter
     periods (hold_words). The frequencies run from high to low, and after the first error the
     jitter is turned off and the link must run clean again before the next frequency, else it is
-    brought up again.
+    brought up again. The run ends at the last frequency's first error.
     """
     config = rtl_sim.load_config()
     bench = Harness(dut, rtl_sim.analog_side(config), seed=config.get("seed", 1))
@@ -292,7 +292,7 @@ async def jitter_tolerance(dut):
         rtl_sim.save_result(result)
         return
 
-    for point in config["points"]:
+    for index, point in enumerate(config["points"]):
         hz, hold = point["hz"], int(point["hold_words"])
         found = {"hz": hz, "mask_uipp": point["mask_uipp"], "steps": [], "brought_up_again": False}
         for uipp in [point["mask_uipp"], *point["amplitudes"]]:
@@ -303,6 +303,9 @@ async def jitter_tolerance(dut):
             found["steps"].append({"uipp": uipp, "sync_errors": errors})
             if errors:
                 break
+        result["frequencies"].append(found)
+        if index == len(config["points"]) - 1:
+            break
         bench.set_jitter(0.0, hz)
         if await bench.jitter_applied(hold + 8) is None:
             raise rtl_sim.RtlSimError(f"jitter at {hz} Hz was never turned off")
@@ -310,7 +313,6 @@ async def jitter_tolerance(dut):
         if await sync_errors(bench, 64):
             found["brought_up_again"] = True
             await rtl_sim.start_bring_up(bench, pattern)
-        result["frequencies"].append(found)
     rtl_sim.save_result(result)
 
 
