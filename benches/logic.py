@@ -305,20 +305,27 @@ def link_errors(result):
 
 def clock_note(result):
     errors, sync, words = link_errors(result)
-    mean, spread = result["pi_code_mean"], result["pi_code_peak_to_peak"]
+
+    def shown(value, form):
+        return "none" if value is None else format(value, form)
+
     return (f"failures {result['training_failures']}, {result['words_to_done']} words to done, "
             f"clock recovery locked {result['cdr_locked']}, time-out {result['cdr_timeout']}, "
-            f"{errors} errors and {sync} sync errors in {words} words, mean code "
-            f"{'none' if mean is None else f'{mean:.2f}'}, limit cycle "
-            f"{'none' if spread is None else f'{spread:g}'} codes peak to peak, "
-            f"frequency term {result['cdr_frequency']}")
+            f"{errors} errors and {sync} sync errors in {words} words, sampling phase moved "
+            f"{shown(result['phase_drift_ui'], '.2f')} UI after the clock lock, mean code "
+            f"{shown(result['pi_code_mean'], '.2f')}, limit cycle "
+            f"{shown(result['pi_code_peak_to_peak'], 'g')} codes peak to peak, frequency term "
+            f"{result['cdr_frequency']}")
 
 
 def locked_clean(result):
     errors, sync, words = link_errors(result)
+    # A slip of the clock by a bit during the h1 search can still train cleanly, so the sampling
+    # phase must stay within half a UI of where the clock lock left it
     return (result["training_failures"] == 0 and result["cdr_locked"] and not result["cdr_timeout"]
             and errors == 0 and sync == 0 and words >= 128 and result["pins"] == result["codes"]
-            and result["pi_code_mean"] is not None)
+            and result["pi_code_mean"] is not None and result["phase_drift_ui"] is not None
+            and result["phase_drift_ui"] < 0.5)
 
 
 def case_start_phase(index, folder):

@@ -1038,11 +1038,13 @@ Because each vote moves the frequency term by one unit after the clock lock, a w
 balance is also the term's change over it, so a small balance says the frequency has settled
 as well. cdr_locked follows the last window. The loop runs from the end of calibration. After
 the wait the sequencer holds every h1 code at zero until cdr_locked rises, and only then starts
-the h1 search, during which the loop keeps tracking. In the coarse sweep a word that the
-self-synchronising check finds dirty gives no vote, while the frequency term keeps turning the
-phase, and the sweep stops 4 dirty codes after a clean run of at least 2. Once the reference
-has locked, the phase detector takes its data bits from the reference, because the fine sweep
-moves every slicer out of its run.
+the h1 search, during which the loop keeps tracking. In the coarse sweep a word votes only if
+the self-synchronising check finds it clean and its coarse code continues a clean run, while the
+frequency term keeps turning the phase, and the sweep stops 4 dirty codes after a clean run of
+at least 2. The first rule matters because a code past the run can give clean words of the
+pattern one bit early, whose votes all say early. Once the reference has locked, the phase
+detector takes its data bits from the reference, because the fine sweep moves every slicer out
+of its run.
 
 The edge slicer is calibrated fifth, after the four data slicers, on its own decisions with
 cal_short high, and its trim is the whole of its code (code_ed). A bring-up at tt now takes

@@ -425,6 +425,16 @@ The registers case ran two tests
    ``clock_recovery_registers`` matched the ``registers`` case as well, which then failed on
    its count of tests. The new test is named ``clock_recovery``.
 
+The clock slipped a bit at the end of the coarse sweep
+   In the first trace of a bring-up at tt with +200 ppm (``make cdr-trace``), the sampling
+   phase moved by one UI between the coarse sweep and the lock, and the training still ended
+   clean on the shifted stream. Past the end of its clean run (c = 46 there, about 115 mV), a
+   coarse code turned the precursor into the decision, so the slicers gave the pattern one bit
+   early. Those words passed the self-synchronising check, so their votes counted, and every
+   one of them said early. The h1 search now lets a clean word vote only while its coarse code
+   continues a clean run, and the logic bench fails a clock-recovery case whose sampling phase
+   moves by half a UI or more from the start of the h1 search on.
+
 Trained lane
 ------------
 

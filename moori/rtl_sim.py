@@ -38,7 +38,7 @@ CDR_OVERRIDE, CDR_FREEZE, EDGE_TRIM_LOAD = 1 << 8, 1 << 9, 1 << 24
 MAX_WORDS = 40000
 
 # rx_train's states, and words for one calibration, about twice its time-out
-CALIBRATE_STATE, WAIT_STATE, CDR_LOCK_STATE, DONE_STATE = 1, 2, 3, 9
+CALIBRATE_STATE, WAIT_STATE, CDR_LOCK_STATE, SEARCH_STATE, DONE_STATE = 1, 2, 3, 4, 9
 CALIBRATION_WORDS = 2500
 
 # Words kept after done for the mean code, many limit cycles long
@@ -149,7 +149,9 @@ def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, par
     With clock_phase_s set the analog side samples at the interpolators' codes. The run then goes
     on for hold_words after done, and pi_code_mean and pi_code_peak_to_peak come from the data
     code over those words (model.mean_lock_code). pi_code_trace holds the data code of every word
-    from reset, and pi_done_word the trace index at which done was seen.
+    from reset, and pi_done_word the trace index at which done was seen. phase_drift_ui is the
+    largest move of the sampling phase against the sent bits from the start of the h1 search on,
+    so a clock that slipped a bit shows at least half a UI there.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -178,7 +180,24 @@ def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, par
             out["pi_code_mean"], out["pi_code_peak_to_peak"] = None, None
         else:
             out["pi_code_mean"], out["pi_code_peak_to_peak"] = model.mean_lock_code(held)
+        out["phase_drift_ui"] = phase_drift(result)
     return out
+
+
+def phase_drift(result):
+    """Largest move of the sampling phase against the transmitter's bits from the clock lock on.
+
+    The phase is the analog side's, each word's first instant less the launch of the bit it
+    decides, so a clock that slips by a bit moves it by a UI. In UI, or None without a lock.
+    """
+    first = result["search_word"]
+    phases = result["sampling_phase_trace"]
+    if first is None or first >= len(phases):
+        return None
+    from moori import model
+
+    after = np.array(phases[first:])
+    return float(np.max(np.abs(after - after[0])) / model.UI)
 
 
 def calibrate(params_list, folder, seeds, parameters=None):
@@ -276,6 +295,8 @@ class Harness:
         self.trace_words = 0
         self.code_trace = []
         self.edge_code_trace = []
+        self.phase_trace = []
+        self.search_word = None
         self.trace_codes = []
         self.trace_frequency = []
         self._previous_bit = 0
@@ -364,6 +385,10 @@ class Harness:
                 codes, cal_short, data_code, edge_code = self._outputs()
                 self.code_trace.append(data_code)
                 self.edge_code_trace.append(edge_code)
+                if clocked:
+                    self.phase_trace.append(float(self.analog.last_phase_s[0]))
+                    if self.search_word is None and int(dut.state_code.value) == SEARCH_STATE:
+                        self.search_word = len(self.code_trace) - 1
             was_high = high
 
             if clocked:
@@ -544,6 +569,8 @@ async def bring_up(dut):
     result["pi_code_trace"] = bench.code_trace
     result["pi_edge_code_trace"] = bench.edge_code_trace
     result["pi_done_word"] = done_word
+    result["sampling_phase_trace"] = bench.phase_trace
+    result["search_word"] = bench.search_word
     if config.get("trace"):
         result["trace"] = bench.trace
         result["trace_words"] = bench.trace_words

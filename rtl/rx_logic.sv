@@ -203,6 +203,7 @@ module rx_logic #(
   logic        cdr_restart;
   logic        cdr_acquire;
   logic        search_open;
+  logic        search_votes;
   logic [27:0] trims;
   logic [6:0]  trim_ed;
   logic [31:0] h1_codes;
@@ -262,6 +263,7 @@ module rx_logic #(
     .cdr_restart,
     .cdr_acquire,
     .search_open,
+    .search_votes,
     .trims,
     .trim_ed,
     .h1_codes,
@@ -280,8 +282,8 @@ module rx_logic #(
   );
 
   // Clock recovery. Once the reference has locked, the phase detector takes its data bits from
-  // the reference, because the fine sweep moves every slicer out of its run. Before that, a
-  // dirty word in the h1 search gives no vote.
+  // the reference, because the fine sweep moves every slicer out of its run. Before that, the
+  // h1 search lets only clean words inside the coarse run vote.
   logic        cdr_freeze;
   logic        cdr_override;
   logic [5:0]  cdr_override_code;
@@ -306,7 +308,7 @@ module rx_logic #(
     .edges(rx_edges),
     .run(cdr_run),
     .acquire(cdr_acquire),
-    .ignore(search_open && !word_clean),
+    .ignore(search_open && !(search_votes && word_clean)),
     .restart(start || cdr_restart),
     .freeze(cdr_freeze),
     .override(cdr_override),

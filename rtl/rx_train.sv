@@ -55,6 +55,7 @@ module rx_train #(
   output logic        cdr_restart,
   output logic        cdr_acquire,
   output logic        search_open,
+  output logic        search_votes,
   output logic [27:0] trims,
   output logic [6:0]  trim_ed,
   output logic [31:0] h1_codes,
@@ -496,10 +497,14 @@ module rx_train #(
   assign cal_short = state == CALIBRATE;
 
   // The loop runs once the slicers see the line, and learns its rate faster until it first locks.
-  // The h1 search ignores the votes of dirty words until the reference has locked.
+  // Until the reference has locked, the h1 search's words vote only where they are clean and
+  // their coarse code continues a clean run. A code before or after the run can give clean words
+  // of the pattern one bit early or late, whose votes would walk the clock away.
   assign cdr_run = state != IDLE && state != CALIBRATE;
   assign cdr_acquire = state == WAIT || state == CDR_LOCK;
   assign search_open = state == COARSE || state == COARSE_PICK || (state == LOCK && !locked);
+  assign search_votes = (state == COARSE && (coarse == '0 || coarse_run_length != '0))
+                        || state == LOCK;
   assign done = state == DONE;
   assign state_code = state;
   assign coarse_code = coarse[5:0];

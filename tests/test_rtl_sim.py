@@ -189,3 +189,19 @@ def test_rtl_decode_registers_and_loop_delay(tmp_path):
     missed = [c for c in result["checks"] if not c["ok"]]
     assert not missed and len(result["checks"]) >= 10
     assert 1 <= result["delay_words"] <= 4
+
+
+def test_phase_drift_counts_from_the_search_on():
+    ui = model.UI
+    steady = [1e-9 + 0.1 * ui * (k % 2) for k in range(40)]
+    slipped = steady[:20] + [p + ui for p in steady[20:]]
+    wander_first = [p + 3 * ui * (k < 10) for k, p in enumerate(steady)]
+    assert rtl_sim.phase_drift({"search_word": 10, "sampling_phase_trace": steady}) \
+        == pytest.approx(0.1)
+    assert rtl_sim.phase_drift({"search_word": 10, "sampling_phase_trace": slipped}) \
+        == pytest.approx(1.1)
+    assert rtl_sim.phase_drift({"search_word": 10, "sampling_phase_trace": wander_first}) \
+        == pytest.approx(0.1)
+    assert rtl_sim.phase_drift({"search_word": None, "sampling_phase_trace": steady}) is None
+    with pytest.raises(KeyError):
+        rtl_sim.phase_drift({"sampling_phase_trace": steady})
