@@ -1,4 +1,4 @@
-"""Clock-recovery trace plot: the data interpolator's code through one bring-up on the model at tt."""
+"""Clock-recovery trace plot: the data interpolator's code through a bring-up on the model at tt."""
 
 import argparse
 import sys
@@ -68,27 +68,32 @@ def plot(results, path, title):
     for axes, (ppm, result) in zip(np.atleast_1d(rows), results):
         end = result["trace_words"]
         spans = phase_spans(result["trace"], end)
+        after_narrow = False
         for i, (label, first, last) in enumerate(spans):
             axes.axvspan(first, last, color=SHADES[i % 2], zorder=0)
             axes.axvline(first, color="0.55", linewidth=0.7, zorder=1)
 
-            # The wait lasts a few dozen words, so its label sits beside the band
-            if last - first > 0.05 * end:
-                x, align = (first + last) / 2, "center"
+            # The wait and a short clock lock last a few dozen words, so their labels start at
+            # the band, and a label after a narrow band goes one line lower
+            y = 0.87 if after_narrow else 0.96
+            narrow = last - first < 0.05 * end
+            if narrow:
+                x, align = first, "left"
             else:
-                x, align = first, "right"
-            axes.text(x, 1.01, label, transform=axes.get_xaxis_transform(), fontsize=8,
-                      ha=align, va="bottom")
+                x, align = (first + last) / 2, "center"
+            after_narrow = narrow
+            axes.text(x, y, label, transform=axes.get_xaxis_transform(), fontsize=8, ha=align,
+                      va="top")
 
         codes = unwrap(np.array(result["trace_codes"]))
         axes.plot(np.arange(len(codes)), codes, linewidth=0.7, color="tab:blue",
                   label="data code, unwrapped")
         axes.set_ylabel("code (1.95 ps a step)")
         mean, spread = result["pi_code_mean"], result["pi_code_peak_to_peak"]
-        axes.set_title(f"{ppm:+g} ppm: mean code over the last limit cycles {mean:.1f}, "
-                       f"limit cycle {spread:g} codes peak to peak, frequency term "
+        axes.set_title(f"{ppm:+g} ppm: mean code over the last limit cycles {mean:.1f} "
+                       f"(mod 64), limit cycle {spread:.0f} codes peak to peak, frequency term "
                        f"{logic.frequency_ppm(result['cdr_frequency']):+.0f} ppm", fontsize=9,
-                       loc="left", pad=14)
+                       loc="left")
         axes.legend(loc="lower left", fontsize=8, framealpha=0.9)
         axes.set_xlim(0, end)
 

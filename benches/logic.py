@@ -289,7 +289,8 @@ def case_registers(folder):
 def case_cdr_registers(folder):
     result = rtl_sim.simulate(folder, "cases", "clock_recovery", {}, python_path=[BENCH_DIR])
     missed = [c for c in result["checks"] if not c["ok"]]
-    note = f"{len(result['checks'])} checks, {result['delay_words']} words from a sample to its code"
+    note = (f"{len(result['checks'])} checks, {result['delay_words']} words from a sample to "
+            f"its code")
     if missed:
         note += "; missed: " + "; ".join(f"{c['name']} (got {c['got']}, want {c['want']})"
                                           for c in missed)

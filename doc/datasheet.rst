@@ -1423,13 +1423,17 @@ code 8 above the trims for the wait, 8 words a coarse code, 16 lock words, 12 wo
 with at least 48 conditioned bits, and runs of at least 17 codes.
 
 The logic bench (``benches/logic.py``, Icarus with cocotb, the model as the analog side) has
-18 cases, listed below. In every case the transmitter keeps sending through calibration, and the
+30 cases, listed below. In every case the transmitter keeps sending through calibration, and the
 model leaks max(``CAL_LEAK``, 1e-2) of its signal past cal_short, which is 1e-2. That is far
 more than the front end's 1.1e-4 on purpose, so that a calibration which the signal disturbs
 shows up. In the clean-clone sign-off run of commit ea652f3, 17 cases pass and the listed miss
 (``tap_over_cursor``) fails, for 290 CPU s. Run alone with two jobs (``benches/logic.py --jobs 2``
 under ``/usr/bin/time``) the bench took 244.4 CPU s, against 168.9 s before the wait and its
-cases.
+cases. With clock recovery, the same run on commit 2d3a5ee passed all 30 cases but the listed
+miss, for 335.1 CPU s on a loaded machine (294.3 s in a run of the same cases before the last
+change to the coarse sweep's votes). The 18 former cases now cost about 140 s of that, because
+the harness no longer lets cocotb rewrite the assertions of every module that the simulator
+imports (about 15 s a simulation). The bench prints each case's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -1442,8 +1446,8 @@ cases.
      - PRBS7 from reset through training (seed 2): codes on the model's centre, trims within
        0.7 code
    * - ``quiet_after_cal``
-     - zero differential from 8-bit word 1600, in the last slicer's calibration: wait_timeout
-       set, h1_fail clear, calibrated set
+     - zero differential from 8-bit word 2000, in the edge slicer's calibration: wait_timeout
+       and cdr_timeout set, h1_fail clear, calibrated set
    * - ``never_sends``
      - static logic 0 from reset: the same flags as ``quiet_after_cal``
    * - ``late_start``
@@ -1468,6 +1472,19 @@ cases.
      - register access
    * - ``reset``
      - fails on any unknown output bit
+   * - ``cdr_registers``
+     - decode of every code through the override, data-code offset, edge trim, freeze, and
+       the words from a sample to the code that it moves (3, at most 4)
+   * - ``cdr_start_0`` to ``cdr_start_7``
+     - clocked model at tt from eight clock phases a quarter UI apart: locked, trained, no
+       error over the 256 words after done, and the sampling phase within half a UI of where
+       the clock lock left it
+   * - ``cdr_ppm_plus``, ``cdr_ppm_minus``
+     - the same at ss with the transmitter 200 ppm fast and slow, and the frequency term
+       within 25 % of the offset
+   * - ``cdr_jitter``
+     - ss, 1 ps rms random jitter: no error at the mask at 80, 40 and 10 MHz (0.1 UIpp),
+       4 MHz (0.25 UIpp) and 400 kHz (2.5 UIpp), then the amplitude raised to the first error
    * - ``tap_over_cursor``
      - listed miss: h0 40 mV and h1 70 mV
 
@@ -1475,6 +1492,45 @@ With the polarity bit clear, a swapped board ends with h1_fail on all four slice
 ``tap_over_cursor`` the logic trains 23 codes off without a flag, because the coarse step locks
 onto the pattern one UI late. The case stays in the bench as a listed miss. The channel's h1 is
 7 to 13 mV.
+
+The clock-recovery cases give the figures below, from the model (``benches/logic.py --jobs 2``
+on commit 2d3a5ee). Each jitter tolerance is the largest amplitude that ran clean, held for
+whole jitter periods, and the next step (1.2 times above 4 MHz, 1.25 times at 4 MHz and 1.4
+times at 400 kHz) made the first error. At 400 kHz the loop's slew of one code a word limits it,
+and above 10 MHz the eye does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - mean code at tt, clock phase 0 (``cdr_mean_code_tt``)
+     - 50.27
+   * - lock point over the eight start phases, modulo one UI (``cdr_lock_point_spread_codes``)
+     - within 0.15 codes
+   * - limit cycle, largest over the eight (``cdr_limit_cycle_codes``)
+     - 6 codes peak to peak
+   * - frequency term learned at +200 and -200 ppm, ss
+     - +199.3 and -199.3 ppm
+   * - sampling phase's largest move after the clock lock, every case
+     - 0.22 UI
+   * - jitter tolerance at 80, 40 and 10 MHz, ss (mask 0.1 UIpp)
+     - 0.74, 0.62 and 0.89 UIpp
+   * - jitter tolerance at 4 MHz, ss (mask 0.25 UIpp)
+     - 1.86 UIpp
+   * - jitter tolerance at 400 kHz, ss (mask 2.5 UIpp)
+     - 13.4 UIpp
+
+The figure below follows the data interpolator's code through a bring-up at tt without and with
+a transmitter 200 ppm fast (``make cdr-trace``, ``benches/cdr_trace.py``, with the RTL and
+harness of commit 2d3a5ee).
+After calibration and the wait the loop pulls in within about 20 words and locks. At 200 ppm
+the integrator learns the rate during the clock lock (about 360 words), and the code then falls
+by 0.205 codes a word through the h1 search and beyond. The frequency term swings by 5 units
+(4.8 ppm) within a limit cycle after done in both runs. The flat stretch in the upper trace is
+the end of the coarse sweep, where no word votes and the frequency term alone turns the phase.
+
+.. image:: cdr_trace.png
 
 The figure below traces one bring-up in Icarus against the model at tt (the tt case file, seed
 1, PRBS7), from ``make training-trace`` (``benches/training_trace.py``) on commit dfc0587.
