@@ -722,10 +722,54 @@ def expected_lock_code(params, clock_phase_s, pattern_bits=None):
     if not _is_number(clock_phase_s):
         raise ModelError(f"clock phase {clock_phase_s!r} is not a finite number")
     crossing = median_crossing(params, pattern_bits)
-    _, edge_table = params.phase_tables_s()
+    data_table, edge_table = params.phase_tables_s()
     edge_codes = _code_at(edge_table, crossing - clock_phase_s)
-    return {"codes": sorted((c - PI_CODES // 4) % PI_CODES for c in edge_codes),
-            "crossing_s": crossing}
+    codes = sorted(float((c - PI_CODES // 4) % PI_CODES) for c in edge_codes)
+
+    # The data instant follows the edge by the two tables' gap at those codes
+    phases = []
+    for code in codes:
+        gap = _table_at(edge_table, code + PI_CODES // 4) - _table_at(data_table, code)
+        phases.append(float(crossing - (gap - PERIOD * round((gap - UI / 2) / PERIOD))))
+    return {"codes": codes, "crossing_s": crossing, "data_phase_s": phases}
+
+
+def _table_at(table_s, code):
+    """Phase of an unwrapped table at a fractional code, a period on past code 63."""
+    turns, code = divmod(code, PI_CODES)
+    extended = np.append(table_s, table_s[0] + PERIOD)
+    return float(np.interp(code, np.arange(PI_CODES + 1), extended)) + turns * PERIOD
+
+
+def timing_margins(params, thresholds_mv, phase_s, dither_codes=0, target_log10=-12.0,
+                   code_step_s=PI_STEP):
+    """How far the sampling phase can move early and late (ps) before the dithered bathtub
+    reaches target_log10; zero on a side where phase_s itself is past it."""
+    if not _is_number(target_log10) or not target_log10 < 0:
+        raise ModelError(f"target error rate 10^{target_log10!r} is not below 1")
+
+    def worse(offset):
+        return timing_bathtub(params, thresholds_mv, [phase_s + offset], dither_codes,
+                              code_step_s)[0] > target_log10
+
+    if worse(0.0):
+        return {"early_ps": 0.0, "late_ps": 0.0}
+    out = {}
+    for name, sign in (("early_ps", -1.0), ("late_ps", 1.0)):
+        # 1 ps steps to the first failing phase, then halving to 0.01 ps
+        good, bad = 0.0, None
+        for steps in range(1, int(UI * 1e12) + 1):
+            if worse(sign * steps * 1e-12):
+                bad = steps * 1e-12
+                break
+            good = steps * 1e-12
+        if bad is None:
+            raise ModelError(f"the bathtub stays below 10^{target_log10} a UI {name[:-3]}")
+        while bad - good > 0.01e-12:
+            middle = 0.5 * (good + bad)
+            good, bad = (good, middle) if worse(sign * middle) else (middle, bad)
+        out[name] = 0.5 * (good + bad) * 1e12
+    return out
 
 
 # The logic bench's analog side

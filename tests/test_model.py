@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 from scipy.special import logsumexp
 
 from moori import model
@@ -1097,6 +1098,7 @@ def test_expected_lock_code_puts_the_edge_on_the_crossing(clock_code):
     assert found["codes"] == pytest.approx(sorted([clock_code % 32, clock_code % 32 + 32]),
                                            abs=1e-9)
     assert found["crossing_s"] == pytest.approx(4.5 * UI, abs=1e-16)
+    assert found["data_phase_s"] == pytest.approx([4 * UI, 4 * UI], abs=1e-16)
 
 
 def bang_bang(side, codes, start, words, delay=2):
@@ -1246,3 +1248,40 @@ def test_expected_lock_code_on_a_table_that_turns_back():
     params = params_for(t, v, interpolator={"data_ps": bent, "edge_ps": bent})
     clock_phase_s = 4.5 * UI - 15e-12 - 50 * STEP
     assert model.expected_lock_code(params, clock_phase_s)["codes"] == pytest.approx([2.0, 34.0])
+
+
+# Timing margins
+
+def q_at(target_log10):
+    return brentq(lambda q: model.ber_log10(q) - target_log10, 0.0, 40.0)
+
+
+@pytest.mark.parametrize("target", [-12.0, -6.0])
+def test_timing_margins_of_the_skewed_pulse(target):
+    # margin 60 - 180 d/UI late and 120 - 180 d/UI early, against q mV of noise
+    params, phase = skewed_pulse()
+    q = q_at(target)
+    found = model.timing_margins(params, ZERO, phase, target_log10=target)
+    assert found["late_ps"] == pytest.approx((60 - q) / 180 * UI * 1e12, abs=0.02)
+    assert found["early_ps"] == pytest.approx((120 - q) / 180 * UI * 1e12, abs=0.02)
+
+
+def test_dither_takes_its_codes_off_each_margin():
+    params, phase = skewed_pulse()
+    plain = model.timing_margins(params, ZERO, phase)
+    dithered = model.timing_margins(params, ZERO, phase, dither_codes=3)
+    for side in ("early_ps", "late_ps"):
+        assert dithered[side] == pytest.approx(plain[side] - 3 * STEP * 1e12, abs=0.2)
+
+
+def test_timing_margins_past_the_target_are_zero():
+    params, phase = skewed_pulse()
+    found = model.timing_margins(params, ZERO, phase + UI / 3)
+    assert found == {"early_ps": 0.0, "late_ps": 0.0}
+
+
+@pytest.mark.parametrize("target", [0.0, 1.0, float("nan"), "-12"])
+def test_garbled_margin_target_fails(target):
+    params, phase = skewed_pulse()
+    with pytest.raises(ModelError):
+        model.timing_margins(params, ZERO, phase, target_log10=target)
