@@ -3,8 +3,8 @@
 // between the two bits, and the majority moves a phase accumulator by one code. An integrator of
 // the same votes adds its learned rate to the accumulator every word, so a frequency offset is
 // followed without a standing phase error. The top six bits of the accumulator are the code, and
-// the interpolator lines are decoded into registers from the next code, so a sample moves the
-// lines at the second word clock edge after its word reaches rx_word.
+// the interpolator lines are decoded into registers from the next code, so they move on the word
+// clock edge after the one that loads the sample's word into rx_word.
 module rx_cdr #(
   parameter int FRACTION_BITS = 10,
   parameter int FREQUENCY_BITS = 12,
