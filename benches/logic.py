@@ -174,15 +174,17 @@ def case_tap_over_cursor(folder):
 
 
 def stuck_case():
-    """Narrow eye, and the -h1 slicers stuck at 0 below their clean runs.
+    """Narrow eye, and the -h1 slicers stuck at 0 from two codes below their clean runs.
 
     At those coarse steps the stream is all zeros, which passes the self-synchronising check,
-    and that stretch is longer than the clean run. Codes -64 and -32 stay live, because
-    calibration parks the other phase at -64 and tries -32 on its way.
+    and that stretch is longer than the clean run. It starts close enough to the run for the
+    sweep, which stops a few dirty codes past its run, to reach it. Codes -64 and -32 stay
+    live, because calibration parks the other phase at -64 and tries -32 on its way.
     """
-    params = tap_params(h0=45.0, h1=30.0, other=OTHER_ISI, source="narrow eye with stuck -h1 slicers")
+    params = tap_params(h0=45.0, h1=30.0, other=OTHER_ISI,
+                        source="narrow eye with stuck -h1 slicers")
     runs = model.error_free_codes(params, phase_s=CURSOR * UI)
-    stuck = {s: list(range(-63, min(runs[s]["low"] - 1, -32))) for s in ("me", "mo")}
+    stuck = {s: [c for c in range(-63, runs[s]["low"] - 1) if c != -32] for s in ("me", "mo")}
     return params, stuck
 
 
@@ -190,7 +192,8 @@ def case_stuck(folder):
     params, stuck = stuck_case()
     result = rtl_sim.train(params, folder, phase_s=CURSOR * UI, stuck=stuck)
     ideal = model.ideal_codes(params, phase_s=CURSOR * UI)
-    return clean_training(result, ideal, f"me and mo stuck at 0 up to code {max(stuck['me'])}")
+    return clean_training(result, ideal, f"me stuck at 0 up to code {max(stuck['me'])}, mo up to "
+                                         f"{max(stuck['mo'])}, -32 live")
 
 
 def case_rail(folder):

@@ -435,6 +435,13 @@ The clock slipped a bit at the end of the coarse sweep
    continues a clean run, and the logic bench fails a clock-recovery case whose sampling phase
    moves by half a UI or more from the start of the h1 search on.
 
+The stuck-code fault escaped once the coarse sweep stopped early
+   The stuck-code case held me and mo at 0 from code -33 down, far past the clean run, and the
+   sweep now stops 4 dirty codes after its run, so it never reached the flat stretch and the
+   planted fault (a flat word counted as clean) passed. The case now sticks both slicers from
+   two codes below their runs down to -63, with -32 still live. Without the fault it trains to
+   the model's centre, and with it the codes come out 21 to 22 codes off.
+
 Trained lane
 ------------
 
