@@ -35,14 +35,13 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 set_load 2.0 [all_outputs]
 
 # The slice drives this block's ck2 pin with ck2_logic, its demux clock inverted and one 8 GHz
-# period (125 ps) late, so d and e change about 2 UI after a rising edge and 2 UI before the
-# falling edge that follows. The edge samples leave the slice's demux with the data, so they take
-# the data's delays. The delays are counted from that rising edge at the pin, where the transistor
+# period (125 ps) late, so d changes about 2 UI after a rising edge and 2 UI before the falling
+# edge that follows. The delays are counted from that rising edge at the pin, where the transistor
 # lane gives 140.3 ps (ff) to 158.2 ps (ss at 105 C) from ck2_logic's rise to the data bits.
 # The gearbox captures on the falling edge behind this block's own tree, whose latency the
 # propagated clocks add. That leaves about 90 ps for setup and about 390 ps for hold.
-set_input_delay -clock ck2 -min 140.3 [get_ports {d[*] e[*]}]
-set_input_delay -clock ck2 -max 158.2 [get_ports {d[*] e[*]}]
+set_input_delay -clock ck2 -min 140.3 [get_ports {d[*]}]
+set_input_delay -clock ck2 -max 158.2 [get_ports {d[*]}]
 
 # The gearbox loads packed_word only on the ck2 falling edge where ck_word falls, and ck_word
 # rises two ck2 periods later to take it into rx_word. The setup launch is moved back one ck2
@@ -53,6 +52,10 @@ set gearbox_words [get_cells {packed_word* packed_edges*}]
 set word_inputs [get_cells {rx_word* rx_edges*}]
 set_multicycle_path 2 -setup -start -from $gearbox_words -to $word_inputs
 set_multicycle_path 2 -hold -start -from $gearbox_words -to $word_inputs
+
+# The edge samples leave the slice's demux beside the data bits, so they take the same delays
+set_input_delay -clock ck2 -min 140.3 [get_ports {e[*]}]
+set_input_delay -clock ck2 -max 158.2 [get_ports {e[*]}]
 
 # The register port belongs to a host that runs on ck_word as it leaves this block, so its
 # budgets, 40 % of the word period outside, count from the clock's arrival at that port
