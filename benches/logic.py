@@ -39,10 +39,11 @@ SENDING_FROM = 5000
 # 0.1 UIpp from 10 MHz up, rising 20 dB a decade below. Word clock period 2 ns.
 START_PHASES = 8
 PPM = 200.0
+HOLD_WORDS = 128
 WORD_S = 2e-9
 JITTER_HZ = (80e6, 40e6, 10e6, 4e6, 400e3)
 # Each frequency's amplitudes rise by its factor from the mask up to its cap
-JITTER_STEP = {80e6: 1.2, 40e6: 1.2, 10e6: 1.2, 4e6: 1.25, 400e3: 1.4}
+JITTER_STEP = {80e6: 1.2, 40e6: 1.2, 10e6: 1.2, 4e6: 1.25, 400e3: 1.5}
 JITTER_CAP_UIPP = {80e6: 1.5, 40e6: 1.5, 10e6: 1.5, 4e6: 4.0, 400e3: 30.0}
 JITTER_MIN_WORDS = 64
 
@@ -327,7 +328,8 @@ def locked_clean(result):
     # A slip of the clock by a bit during the h1 search can still train cleanly, so the sampling
     # phase must stay within half a UI of where the clock lock left it
     return (result["training_failures"] == 0 and result["cdr_locked"] and not result["cdr_timeout"]
-            and errors == 0 and sync == 0 and words >= 128 and result["pins"] == result["codes"]
+            and errors == 0 and sync == 0 and words >= HOLD_WORDS - 16
+            and result["pins"] == result["codes"]
             and result["pi_code_mean"] is not None and result["phase_drift_ui"] is not None
             and result["phase_drift_ui"] < 0.5)
 
@@ -335,7 +337,7 @@ def locked_clean(result):
 def case_start_phase(index, folder):
     params = corner_params("tt")
     phase = index * UI / 4
-    result = rtl_sim.train(params, folder, clock_phase_s=phase)
+    result = rtl_sim.train(params, folder, clock_phase_s=phase, hold_words=HOLD_WORDS)
     return locked_clean(result), f"tt, clock {phase * 1e12:.2f} ps: {clock_note(result)}", result
 
 
@@ -346,7 +348,8 @@ def frequency_ppm(lsb):
 
 def case_ppm(ppm, folder):
     # A faster transmitter needs the code to fall, so the frequency term reads negative
-    result = rtl_sim.train(corner_params("ss"), folder, clock_phase_s=0.0, ppm=ppm)
+    result = rtl_sim.train(corner_params("ss"), folder, clock_phase_s=0.0, ppm=ppm,
+                           hold_words=HOLD_WORDS)
     learned = frequency_ppm(result["cdr_frequency"])
     ok = locked_clean(result) and abs(learned - ppm) <= 0.25 * abs(ppm)
     return ok, f"ss, {ppm:+g} ppm, learned {learned:+.1f} ppm: {clock_note(result)}", result

@@ -1477,7 +1477,7 @@ imports (about 15 s a simulation). The bench prints each case's CPU time.
        the words from a sample to the code that it moves (3, at most 4)
    * - ``cdr_start_0`` to ``cdr_start_7``
      - clocked model at tt from eight clock phases a quarter UI apart: locked, trained, no
-       error over the 256 words after done, and the sampling phase within half a UI of where
+       error over the 128 words after done, and the sampling phase within half a UI of where
        the clock lock left it
    * - ``cdr_ppm_plus``, ``cdr_ppm_minus``
      - the same at ss with the transmitter 200 ppm fast and slow, and the frequency term
