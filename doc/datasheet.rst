@@ -1429,9 +1429,9 @@ more than the front end's 1.1e-4 on purpose, so that a calibration which the sig
 shows up. In the clean-clone sign-off run of commit ea652f3, 17 cases pass and the listed miss
 (``tap_over_cursor``) fails, for 290 CPU s. Run alone with two jobs (``benches/logic.py --jobs 2``
 under ``/usr/bin/time``) the bench took 244.4 CPU s, against 168.9 s before the wait and its
-cases. With clock recovery, the same run on commit 2d3a5ee passed all 30 cases but the listed
-miss, for 335.1 CPU s on a loaded machine (294.3 s in a run of the same cases before the last
-change to the coarse sweep's votes). The 18 former cases now cost about 140 s of that, because
+cases. With clock recovery, the same run on commit 16e7aa1 passed all 30 cases but the listed
+miss, for 323.4 CPU s on a machine shared with other runs, and 304.6 s on commit d421786, which
+held twice the words after done. The 18 former cases now cost about 137 to 145 s of that, because
 the harness no longer lets cocotb rewrite the assertions of every module that the simulator
 imports (about 15 s a simulation). The bench prints each case's CPU time.
 
@@ -1494,8 +1494,8 @@ onto the pattern one UI late. The case stays in the bench as a listed miss. The 
 7 to 13 mV.
 
 The clock-recovery cases give the figures below, from the model (``benches/logic.py --jobs 2``
-on commit 2d3a5ee). Each jitter tolerance is the largest amplitude that ran clean, held for
-whole jitter periods, and the next step (1.2 times above 4 MHz, 1.25 times at 4 MHz and 1.4
+on commit 16e7aa1). Each jitter tolerance is the largest amplitude that ran clean, held for
+whole jitter periods, and the next step (1.2 times above 4 MHz, 1.25 times at 4 MHz and 1.5
 times at 400 kHz) made the first error. At 400 kHz the loop's slew of one code a word limits it,
 and above 10 MHz the eye does.
 
@@ -1505,21 +1505,21 @@ and above 10 MHz the eye does.
    * - figure
      - value
    * - mean code at tt, clock phase 0 (``cdr_mean_code_tt``)
-     - 50.27
+     - 50.24
    * - lock point over the eight start phases, modulo one UI (``cdr_lock_point_spread_codes``)
-     - within 0.15 codes
+     - within 0.04 codes
    * - limit cycle, largest over the eight (``cdr_limit_cycle_codes``)
      - 6 codes peak to peak
    * - frequency term learned at +200 and -200 ppm, ss
-     - +199.3 and -199.3 ppm
+     - +197.4 and -199.3 ppm
    * - sampling phase's largest move after the clock lock, every case
-     - 0.22 UI
+     - 0.21 UI
    * - jitter tolerance at 80, 40 and 10 MHz, ss (mask 0.1 UIpp)
      - 0.74, 0.62 and 0.89 UIpp
    * - jitter tolerance at 4 MHz, ss (mask 0.25 UIpp)
      - 1.86 UIpp
    * - jitter tolerance at 400 kHz, ss (mask 2.5 UIpp)
-     - 13.4 UIpp
+     - 12.7 UIpp
 
 The figure below follows the data interpolator's code through a bring-up at tt without and with
 a transmitter 200 ppm fast (``make cdr-trace``, ``benches/cdr_trace.py``, with the RTL and
