@@ -52,15 +52,22 @@ def plot(result, path, title):
         axes.axvspan(first, last, color=SHADES[i % 2], zorder=0)
         axes.axvline(first, color="0.55", linewidth=0.7, zorder=1)
 
-        # Lock and done last a few dozen words, so their labels sit beside the band
+        # The wait, the clock lock, the lock and done last a few dozen words, so their labels
+        # sit beside the band. The wait's and the clock lock's go inside the plot, beside their
+        # neighbours' labels.
+        y = 1.01
         if last - first > 0.05 * end:
             x, align = (first + last) / 2, "center"
         elif last < end:
             x, align = first + 15, "left"
+            if label == "wait":
+                x, align, y = first, "right", 0.96
+            elif label == "clock lock":
+                y = 0.96
         else:
             x, align = last, "right"
-        axes.text(x, 1.01, label, transform=axes.get_xaxis_transform(), fontsize=8, ha=align,
-                  va="bottom")
+        axes.text(x, y, label, transform=axes.get_xaxis_transform(), fontsize=8, ha=align,
+                  va="top" if y < 1 else "bottom")
 
     for k, slicer in enumerate(SLICERS):
         codes = [row[2 + k] for row in rows]

@@ -1533,12 +1533,15 @@ the end of the coarse sweep, where no word votes and the frequency term alone tu
 .. image:: cdr_trace.png
 
 The figure below traces one bring-up in Icarus against the model at tt (the tt case file, seed
-1, PRBS7), from ``make training-trace`` (``benches/training_trace.py``) on commit dfc0587.
-Calibration trims each slicer in turn while the other phase is parked at a rail, the sequencer
-then waits 21 words for transitions (words 453 to 474), the coarse search sweeps +c and -c from
-the trims, and after the lock the fine search sweeps every slicer and leaves the codes at +1, +5,
-+7 and -10 at word 3988, done 40 words later. The model's centre for me is +6, so me ends one
-code under it, within the one code that the logic bench allows.
+1, PRBS7), from ``make training-trace`` (``benches/training_trace.py``) with the RTL and harness
+of commit 8ba0033. This side has no clock, so the harness gives the edge samples at random and
+the clock recovery's code moves nothing. Calibration trims each slicer in turn while the other
+phase is parked at a rail, and the edge slicer last (words 453 to 565, the four codes at 0). The
+sequencer then waits 21 words for transitions (words 565 to 586) and 130 words for the clock
+recovery to lock. The coarse search sweeps +c and -c from the trims and stops 4 dirty codes past
+its run, and after the lock the fine search sweeps every slicer and ends at word 4076 with the
+codes at +1, +6, +6 and -10. The model's centre for po is +7, so po ends one code under it,
+within the one code that the logic bench allows.
 
 .. image:: training_trace.png
 
