@@ -205,3 +205,38 @@ def test_phase_drift_counts_from_the_search_on():
     assert rtl_sim.phase_drift({"search_word": None, "sampling_phase_trace": steady}) is None
     with pytest.raises(KeyError):
         rtl_sim.phase_drift({"sampling_phase_trace": steady})
+
+
+def logic_bench():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("logic_bench", BENCH.parent / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_clock_figures():
+    bench = logic_bench()
+    assert [bench.jitter_mask(hz) for hz in (80e6, 10e6, 4e6, 400e3)] == \
+        pytest.approx([0.1, 0.1, 0.25, 2.5])
+
+    # A transmitter 200 ppm fast needs the code to fall by 0.2048 codes a word
+    assert bench.frequency_ppm(-0.2048 * 1024) == pytest.approx(200.0)
+    assert bench.frequency_ppm(105) == pytest.approx(-100.1, abs=0.1)
+
+    # Starts a quarter UI apart lock 8 codes lower each, some a UI (32 codes) on
+    def start(mean):
+        return {"pi_code_mean": mean, "pi_code_peak_to_peak": 5.0}
+
+    means = [(50.3 - 8 * k + 32 * (k % 3 == 1)) % 64 for k in range(8)]
+    outcomes = [(f"cdr_start_{k}", True, "", start(m), None, 1.0) for k, m in enumerate(means)]
+    lines = bench.clock_figures(outcomes)
+    assert "cdr_lock_point_spread_codes = 0.00" in lines
+    assert "cdr_mean_code_tt = 50.30" in lines
+    means[5] = (means[5] + 1.5) % 64
+    outcomes = [(f"cdr_start_{k}", True, "", start(m), None, 1.0) for k, m in enumerate(means)]
+    assert "cdr_lock_point_spread_codes = 1.50" in bench.clock_figures(outcomes)
+    means[2] = (means[2] - 1.0) % 64
+    outcomes = [(f"cdr_start_{k}", True, "", start(m), None, 1.0) for k, m in enumerate(means)]
+    assert "cdr_lock_point_spread_codes = 2.50" in bench.clock_figures(outcomes)
