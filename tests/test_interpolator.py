@@ -1,0 +1,245 @@
+import numpy as np
+import pytest
+
+from moori import interpolator as pi
+from moori import measure
+
+PS = 1e-12
+PERIOD = pi.PERIOD
+
+
+def linear_table(offset=40 * PS):
+    return offset + np.arange(64) * pi.STEP
+
+
+# Decode
+
+def test_decode_gives_the_quadrant_corners():
+    assert pi.decode(0) == (0, 0, [0] * 16)
+    assert pi.decode(16) == (1, 0, [1] * 16)
+    assert pi.decode(32) == (1, 1, [0] * 16)
+    assert pi.decode(48) == (0, 1, [1] * 16)
+
+
+def test_decode_counts_down_in_odd_quadrants():
+    assert pi.decode(3)[2] == [1] * 3 + [0] * 13
+    assert pi.decode(17)[2] == [1] * 15 + [0]
+    assert pi.decode(63) == (0, 1, [1] + [0] * 15)
+
+
+def test_selects_change_only_where_their_slot_has_no_weight():
+    for code in range(64):
+        before, after = pi.decode(code), pi.decode((code + 1) % 64)
+        if before[0] != after[0]:
+            assert sum(after[2]) == 16
+        if before[1] != after[1]:
+            assert sum(after[2]) == 0
+
+
+def test_decode_refuses_codes_outside_the_range():
+    for code in (-1, 64, 2.5):
+        with pytest.raises(ValueError):
+            pi.decode(code)
+
+
+# Steps
+
+def test_linear_table_steps_by_one_sixty_fourth_of_the_period():
+    table = linear_table()
+    assert pi.largest_step(table) == pytest.approx(1.953125 * PS)
+    assert pi.smallest_step(table) == pytest.approx(1.953125 * PS)
+
+
+def test_swapped_pair_gives_a_negative_smallest_step():
+    table = linear_table()
+    table[[20, 21]] = table[[21, 20]]
+    assert pi.smallest_step(table) == pytest.approx(-1.953125 * PS)
+    assert pi.largest_step(table) == pytest.approx(2 * 1.953125 * PS)
+
+
+def test_wrap_from_63_to_0_counts_as_a_step():
+    table = linear_table()
+    table[63] += 3 * PS
+    assert pi.smallest_step(table) == pytest.approx((1.953125 - 3) * PS)
+    assert pi.largest_step(table) == pytest.approx((1.953125 + 3) * PS)
+
+
+def test_largest_step_is_found_at_either_end():
+    for code in (1, 62):
+        table = linear_table()
+        table[code:] += 2 * PS
+        assert pi.largest_step(table) == pytest.approx((1.953125 + 2) * PS)
+
+
+def test_table_of_the_wrong_length_or_with_gaps_fails():
+    with pytest.raises(measure.MeasurementError):
+        pi.largest_step(linear_table()[:63])
+    table = linear_table()
+    table[5] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        pi.smallest_step(table)
+
+
+# Spacing
+
+def test_edge_a_quarter_period_later_has_no_spacing_error():
+    data = linear_table()
+    edge = linear_table(offset=40 * PS - 16 * pi.STEP + PERIOD / 4)
+    assert pi.spacing_error(data, edge) == pytest.approx(0, abs=1e-18)
+
+
+def test_offset_edge_gives_its_offset_as_spacing_error():
+    data = linear_table()
+    for shift in (3 * PS, -3 * PS):
+        edge = linear_table(offset=40 * PS + shift)
+        assert pi.spacing_error(data, edge) == pytest.approx(3 * PS)
+
+
+def test_spacing_error_is_taken_at_the_worst_code_in_both_orders():
+    data = linear_table()
+    for code, shift in ((2, 5 * PS), (60, -5 * PS)):
+        edge = linear_table()
+        edge[code] += shift
+        assert pi.spacing_error(data, edge) == pytest.approx(5 * PS)
+
+
+def test_spacing_reads_across_the_period_wrap():
+    data = linear_table(offset=120 * PS)
+    edge = linear_table(offset=120 * PS - PERIOD + 1 * PS)
+    assert pi.spacing_error(data, edge) == pytest.approx(1 * PS)
+
+
+# Unwrap and delays
+
+def test_unwrap_makes_the_table_rise_through_the_period():
+    table = linear_table(offset=100 * PS)
+    assert np.allclose(pi.unwrap(table % PERIOD), table)
+
+
+def test_unwrap_puts_the_first_value_inside_one_period():
+    table = pi.unwrap(linear_table(offset=130 * PS))
+    assert table[0] == pytest.approx(5 * PS)
+
+
+def test_unwrap_refuses_an_empty_list():
+    with pytest.raises(measure.MeasurementError):
+        pi.unwrap([])
+
+
+def square_clock(edges, stop, vdd=0.7, rise=10 * PS, width=60 * PS, low=0.0):
+    t = [0.0]
+    v = [low]
+    for edge in edges:
+        t += [edge - rise / 2, edge + rise / 2, edge + width - rise / 2, edge + width + rise / 2]
+        v += [low, low + vdd, low + vdd, low]
+    t.append(stop)
+    v.append(low)
+    return np.array(t), np.array(v)
+
+
+def test_code_delays_tie_each_clock_edge_to_its_mixing_edge():
+    starts = [1000 * PS, 1125 * PS]
+    # the clock edge of the code before lands after this code's start, and must be passed over
+    t = np.linspace(0, 1800 * PS, 18001)
+    mix = np.interp(t, *square_clock([1100 * PS, 1227 * PS], 1800 * PS, vdd=0.4, low=-0.2,
+                                     rise=20 * PS))
+    clock = np.interp(t, *square_clock([1015 * PS, 1140 * PS, 1267 * PS, 1394 * PS], 1800 * PS))
+    delays = pi.code_delays(t, clock, mix, 0.7, starts, source_delay=100 * PS)
+    assert delays == pytest.approx([(1140 - 100) % 125 * PS, (1267 - 100) % 125 * PS])
+
+
+def test_a_stopped_clock_fails():
+    t, mix = square_clock([1040 * PS, 1167 * PS], 1800 * PS, vdd=0.4, low=-0.2)
+    clock = np.zeros_like(t)
+    with pytest.raises(measure.MeasurementError):
+        pi.code_delays(t, clock, mix, 0.7, [1000 * PS, 1125 * PS], source_delay=100 * PS)
+
+
+def test_a_mixing_node_that_stops_fails():
+    t, clock = square_clock([1075 * PS, 1202 * PS], 1800 * PS)
+    mix = np.full_like(t, -0.1)
+    with pytest.raises(measure.MeasurementError):
+        pi.code_delays(t, clock, mix, 0.7, [1000 * PS, 1125 * PS], source_delay=100 * PS)
+
+
+def test_garbled_wave_fails():
+    t, clock = square_clock([1075 * PS, 1202 * PS], 1800 * PS)
+    mix = clock - 0.35
+    clock[3] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        pi.code_delays(t, clock, mix, 0.7, [1000 * PS], source_delay=100 * PS)
+
+
+# Transition time
+
+def ramp_wave(rise, fall):
+    t = np.linspace(0, 300 * PS, 3001)
+    v = np.interp(t, [0, 50 * PS, 50 * PS + rise, 180 * PS, 180 * PS + fall, 300 * PS],
+                  [0.1, 0.1, 0.6, 0.6, 0.1, 0.1])
+    return t, v
+
+
+def test_transition_is_ten_to_ninety_percent_of_the_own_swing():
+    t, v = ramp_wave(40 * PS, 40 * PS)
+    assert pi.transition_time(t, v, 0, 300 * PS) == pytest.approx(32 * PS, rel=1e-3)
+
+
+def test_transition_takes_the_faster_edge_in_both_orders():
+    for rise, fall in ((40 * PS, 20 * PS), (20 * PS, 40 * PS)):
+        t, v = ramp_wave(rise, fall)
+        assert pi.transition_time(t, v, 0, 300 * PS) == pytest.approx(16 * PS, rel=1e-3)
+
+
+def test_flat_node_fails():
+    t = np.linspace(0, 300 * PS, 101)
+    with pytest.raises(measure.MeasurementError):
+        pi.transition_time(t, np.full_like(t, 0.35), 0, 300 * PS)
+
+
+# Deck
+
+def test_line_sources_step_the_code_once_a_period():
+    text = pi.line_sources("d", 0)
+    t16 = next(line for line in text.splitlines() if line.startswith("Vdt16 "))
+    changes = pi.change_times()
+    # t16 is high at codes 16 and 48 alone, where every unit takes the Q slot
+    assert f"{changes[16]:.5e} 0 {changes[16] + pi.LINE_EDGE:.5e} {{vdd}}" in t16
+    assert f"{changes[17]:.5e} {{vdd}} {changes[17] + pi.LINE_EDGE:.5e} 0" in t16
+    assert t16.count("{vdd}") == 4
+
+
+def test_select_moves_after_the_unit_that_leaves_its_slot():
+    text = pi.line_sources("d", 0)
+    s0 = next(line for line in text.splitlines() if line.startswith("Vds0 "))
+    change = pi.change_times()[16] + pi.SELECT_LAG
+    assert f"{change:.5e} 0 {change + pi.LINE_EDGE:.5e} {{vdd}}" in s0
+
+
+def test_transitions_move_a_quarter_period_at_each_quadrant():
+    starts = pi.transition_starts()
+    assert starts[16] - starts[15] == pytest.approx(PERIOD + PERIOD / 4)
+    assert starts[15] - starts[14] == pytest.approx(PERIOD)
+    edge = pi.transition_starts(offset=pi.EDGE_OFFSET)
+    assert np.allclose(np.array(edge) - np.array(starts), PERIOD / 4)
+
+
+def test_a_quadrant_steps_in_while_the_old_slots_agree():
+    starts, changes = pi.transition_starts(), pi.change_times()
+    assert starts[15] - changes[15] == pytest.approx(pi.LINE_LEAD)
+    assert starts[16] - changes[16] == pytest.approx(pi.LINE_LEAD + PERIOD / 4)
+    assert starts[0] - changes[0] == pytest.approx(pi.LINE_LEAD + PERIOD / 4)
+
+
+def test_edge_lines_settle_at_code_15_and_step_to_16():
+    text = pi.line_sources("e", pi.EDGE_OFFSET)
+    s0 = next(line for line in text.splitlines() if line.startswith("Ves0 "))
+    change = pi.change_times(offset=pi.EDGE_OFFSET)[0] + pi.SELECT_LAG
+    assert s0.split("PWL(")[1].startswith(f"0.00000e+00 0 {change:.5e} 0 ")
+
+
+def test_data_lines_settle_at_code_63():
+    text = pi.line_sources("d", 0)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert lines["Vds1"].split("PWL(")[1].startswith("0.00000e+00 {vdd}")
+    assert lines["Vdt1"].split("PWL(")[1].startswith("0.00000e+00 {vdd}")
+    assert lines["Vdt2"].split("PWL(")[1].startswith("0.00000e+00 0 ")
