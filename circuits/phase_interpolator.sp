@@ -85,164 +85,164 @@ Nni1p u1p t1b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07
 Npi1p u1p t1 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ about 6 kohm, a tenth of the unit resistor
 Nnq1p u1p t1 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq1p u1p t1b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru1p u1p mix_p {68k*res_scale} $ sixteen in parallel set the mixing time constant with cmix_p
+Ru1p u1p mix_p {82k*res_scale} $ sixteen in parallel set the mixing time constant with cmix_p
 Nni2p u2p t2b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi2p u2p t2 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq2p u2p t2 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq2p u2p t2b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru2p u2p mix_p {68k*res_scale}
+Ru2p u2p mix_p {82k*res_scale}
 Nni3p u3p t3b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi3p u3p t3 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq3p u3p t3 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq3p u3p t3b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru3p u3p mix_p {68k*res_scale}
+Ru3p u3p mix_p {82k*res_scale}
 Nni4p u4p t4b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi4p u4p t4 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq4p u4p t4 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq4p u4p t4b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru4p u4p mix_p {68k*res_scale}
+Ru4p u4p mix_p {82k*res_scale}
 Nni5p u5p t5b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi5p u5p t5 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq5p u5p t5 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq5p u5p t5b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru5p u5p mix_p {68k*res_scale}
+Ru5p u5p mix_p {82k*res_scale}
 Nni6p u6p t6b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi6p u6p t6 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq6p u6p t6 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq6p u6p t6b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru6p u6p mix_p {68k*res_scale}
+Ru6p u6p mix_p {82k*res_scale}
 Nni7p u7p t7b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi7p u7p t7 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq7p u7p t7 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq7p u7p t7b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru7p u7p mix_p {68k*res_scale}
+Ru7p u7p mix_p {82k*res_scale}
 Nni8p u8p t8b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi8p u8p t8 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq8p u8p t8 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq8p u8p t8b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru8p u8p mix_p {68k*res_scale}
+Ru8p u8p mix_p {82k*res_scale}
 Nni9p u9p t9b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi9p u9p t9 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq9p u9p t9 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq9p u9p t9b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru9p u9p mix_p {68k*res_scale}
+Ru9p u9p mix_p {82k*res_scale}
 Nni10p u10p t10b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi10p u10p t10 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq10p u10p t10 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq10p u10p t10b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru10p u10p mix_p {68k*res_scale}
+Ru10p u10p mix_p {82k*res_scale}
 Nni11p u11p t11b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi11p u11p t11 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq11p u11p t11 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq11p u11p t11b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru11p u11p mix_p {68k*res_scale}
+Ru11p u11p mix_p {82k*res_scale}
 Nni12p u12p t12b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi12p u12p t12 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq12p u12p t12 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq12p u12p t12b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru12p u12p mix_p {68k*res_scale}
+Ru12p u12p mix_p {82k*res_scale}
 Nni13p u13p t13b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi13p u13p t13 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq13p u13p t13 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq13p u13p t13b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru13p u13p mix_p {68k*res_scale}
+Ru13p u13p mix_p {82k*res_scale}
 Nni14p u14p t14b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi14p u14p t14 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq14p u14p t14 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq14p u14p t14b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru14p u14p mix_p {68k*res_scale}
+Ru14p u14p mix_p {82k*res_scale}
 Nni15p u15p t15b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi15p u15p t15 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq15p u15p t15 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq15p u15p t15b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru15p u15p mix_p {68k*res_scale}
+Ru15p u15p mix_p {82k*res_scale}
 Nni16p u16p t16b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi16p u16p t16 si_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq16p u16p t16 sq_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq16p u16p t16b sq_p vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru16p u16p mix_p {68k*res_scale}
+Ru16p u16p mix_p {82k*res_scale}
 
 * units, n side: t low takes the I slot, t high the Q slot
 Nni1n u1n t1b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi1n u1n t1 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq1n u1n t1 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq1n u1n t1b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru1n u1n mix_n {68k*res_scale}
+Ru1n u1n mix_n {82k*res_scale}
 Nni2n u2n t2b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi2n u2n t2 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq2n u2n t2 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq2n u2n t2b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru2n u2n mix_n {68k*res_scale}
+Ru2n u2n mix_n {82k*res_scale}
 Nni3n u3n t3b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi3n u3n t3 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq3n u3n t3 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq3n u3n t3b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru3n u3n mix_n {68k*res_scale}
+Ru3n u3n mix_n {82k*res_scale}
 Nni4n u4n t4b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi4n u4n t4 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq4n u4n t4 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq4n u4n t4b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru4n u4n mix_n {68k*res_scale}
+Ru4n u4n mix_n {82k*res_scale}
 Nni5n u5n t5b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi5n u5n t5 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq5n u5n t5 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq5n u5n t5b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru5n u5n mix_n {68k*res_scale}
+Ru5n u5n mix_n {82k*res_scale}
 Nni6n u6n t6b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi6n u6n t6 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq6n u6n t6 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq6n u6n t6b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru6n u6n mix_n {68k*res_scale}
+Ru6n u6n mix_n {82k*res_scale}
 Nni7n u7n t7b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi7n u7n t7 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq7n u7n t7 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq7n u7n t7b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru7n u7n mix_n {68k*res_scale}
+Ru7n u7n mix_n {82k*res_scale}
 Nni8n u8n t8b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi8n u8n t8 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq8n u8n t8 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq8n u8n t8b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru8n u8n mix_n {68k*res_scale}
+Ru8n u8n mix_n {82k*res_scale}
 Nni9n u9n t9b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi9n u9n t9 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq9n u9n t9 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq9n u9n t9b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru9n u9n mix_n {68k*res_scale}
+Ru9n u9n mix_n {82k*res_scale}
 Nni10n u10n t10b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi10n u10n t10 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq10n u10n t10 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq10n u10n t10b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru10n u10n mix_n {68k*res_scale}
+Ru10n u10n mix_n {82k*res_scale}
 Nni11n u11n t11b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi11n u11n t11 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq11n u11n t11 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq11n u11n t11b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru11n u11n mix_n {68k*res_scale}
+Ru11n u11n mix_n {82k*res_scale}
 Nni12n u12n t12b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi12n u12n t12 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq12n u12n t12 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq12n u12n t12b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru12n u12n mix_n {68k*res_scale}
+Ru12n u12n mix_n {82k*res_scale}
 Nni13n u13n t13b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi13n u13n t13 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq13n u13n t13 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq13n u13n t13b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru13n u13n mix_n {68k*res_scale}
+Ru13n u13n mix_n {82k*res_scale}
 Nni14n u14n t14b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi14n u14n t14 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq14n u14n t14 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq14n u14n t14b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru14n u14n mix_n {68k*res_scale}
+Ru14n u14n mix_n {82k*res_scale}
 Nni15n u15n t15b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi15n u15n t15 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq15n u15n t15 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq15n u15n t15b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru15n u15n mix_n {68k*res_scale}
+Ru15n u15n mix_n {82k*res_scale}
 Nni16n u16n t16b si_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npi16n u16n t16 si_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnq16n u16n t16 sq_n vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npq16n u16n t16b sq_n vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ru16n u16n mix_n {68k*res_scale}
+Ru16n u16n mix_n {82k*res_scale}
 
 * mixing nodes
 * The node must settle slower than the 31.25 ps between the phases it mixes, or the codes bunch
@@ -255,10 +255,10 @@ Cmix_n mix_n vss {8f*cap_scale}
 * The mixing nodes swing as little as 0.1 V at the middle codes, and an inverter's threshold sits
 * tens of mV off vdd/2 at the corners, so each first inverter is coupled through a capacitor and
 * biased at its own threshold by a feedback resistor.
-Ccp mix_p g_p {4f*cap_scale} $ 16 times the inverter's gate, so the swing passes nearly whole
+Ccp mix_p g_p {4f*cap_scale} $ large against the inverter's gate, so the swing passes nearly whole
 Ccn mix_n g_n {4f*cap_scale}
-Rfp ra_p g_p {100k*res_scale} $ corner near 400 MHz, far under 8 GHz
-Rfn ra_n g_n {100k*res_scale}
+Rfp ra_p g_p {60k*res_scale} $ corner near 600 MHz, far under 8 GHz, and settled within 1.3 ns of power-up
+Rfn ra_n g_n {60k*res_scale}
 Npap ra_p g_p vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ small gate behind the coupling capacitor
 Nnap ra_p g_p vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as npap
 Npan ra_n g_n vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07

@@ -19,7 +19,9 @@ QUADRATURE = PERIOD / 4
 EDGE_OFFSET = 16                   # the edge interpolator runs a quarter period later
 CLOCK_EDGE = 12e-12
 SOURCE_DELAY = 100e-12
-SETTLE_PERIODS = 6
+# The restore's coupling capacitors settle from the run's zero start in about 0.3 ns at ss 0 C,
+# and six periods left the first codes 0.9 ps early there.
+SETTLE_PERIODS = 10
 # Each code runs for one period. Its lines change while the slots of the code before stand at
 # the same level, ahead of the falling transition that comes before the rising clock's own,
 # so the unit that moves drives the same way from either slot and both transitions belong to
@@ -33,6 +35,7 @@ LINE_EDGE = 4e-12
 # The last edge window ends 1.5 periods after its change plus the lag of its crossing, which
 # reaches about one period at ss.
 RUN_ON = 2.8 * PERIOD
+TIME_STEP = 2e-12
 SLICER_INPUT_OFFSET = 0.02         # a small differential so every slicer decides cleanly
 SLICER_INPUT_BELOW_VDD = 0.12      # the front end's output sits about this far below vdd
 CELLS = ("phase_interpolator", "clock_buffer", "slicer", "select_latch", "retimer",
@@ -157,6 +160,9 @@ def transition_time(t, v, start, stop):
     return min(times)
 
 
+SINGLE_PHASE_CODES = (0, 16, 32, 48)
+
+
 def figures_of(data, edge, transition_s, power_w):
     return {
         "interp_largest_step_ps": max(largest_step(data), largest_step(edge)) * 1e12,
@@ -270,10 +276,12 @@ def deck(corner, cells, count=CODES):
             + data_load() + edge_load()
             + _wires(["ckip", "ckin", "ckqp", "ckqn", "sp", "sn", "rstb"]
                      + [f"{p}{n}" for p in "de" for n in ["s0", "s1"] + [f"t{k}" for k in range(1, 17)]])
+            # A 2 ps ceiling moved the steps by at most 0.1 ps against 1 ps in a 20-code run at
+            # tt and took a quarter off its CPU.
             + ".options klu\n"
             + ".save v(ck) v(cke) v(xpi_d.mix_p) v(xpi_d.mix_n) v(xpi_e.mix_p) v(xpi_e.mix_n)"
             + " i(vpi)\n"
-            + f".tran 1p {stop:.5e} uic\n"
+            + f".tran {TIME_STEP:.3g} {stop:.5e} uic\n"
             + ".control\nset wr_singlescale\noption interp\nrun\nlet pi_current = -i(vpi)\n"
             + f"wrdata wave.txt {' '.join(vectors)}\necho {spice.DONE_MARK}\n.endc\n.end\n"), stop
 
@@ -307,12 +315,17 @@ def measure_interpolators(corner, cells, folder):
     edge = unwrap(np.roll(code_delays(t, wave["cke"], wave["mix_e"], corner.vdd, edge_starts),
                           EDGE_OFFSET))
 
-    # Each window holds its code's falling and rising transitions.
-    transition = min(
-        [transition_time(t, wave["node_d"], start - PERIOD / 2, start + PERIOD / 2)
-         for start in data_starts]
-        + [transition_time(t, wave["node_e"], start - PERIOD / 2, start + PERIOD / 2)
-           for start in edge_starts])
+    # Each window holds its code's falling and rising transitions. The node slews fastest
+    # where one phase drives it alone, so the transition time is taken at those codes. At the
+    # middle codes it swings less, and its own 10-90 % time reads shorter though it is slower.
+    transitions = {}
+    for name, starts, offset in (("node_d", data_starts, 0), ("node_e", edge_starts, EDGE_OFFSET)):
+        for n, start in enumerate(starts):
+            code = (n + offset) % CODES
+            transitions[name, code] = transition_time(t, wave[name], start - PERIOD / 2,
+                                                      start + PERIOD / 2)
+    transition = min(transitions[name, code] for name in ("node_d", "node_e")
+                     for code in SINGLE_PHASE_CODES)
     span = (t >= data_starts[0] - PERIOD) & (t <= data_starts[-1])
     if np.count_nonzero(span) < 2:
         raise measure.MeasurementError("the supply current holds no points in the code windows")
@@ -322,7 +335,9 @@ def measure_interpolators(corner, cells, folder):
     table = {"corner": corner.name, "source": SOURCE,
              "data_ps": [round(float(v) * 1e12, 4) for v in data],
              "edge_ps": [round(float(v) * 1e12, 4) for v in edge]}
-    return table, figures_of(data, edge, transition, power)
+    figures = figures_of(data, edge, transition, power)
+    figures["interp_mixing_transition_any_code_ps"] = min(transitions.values()) * 1e12
+    return table, figures
 
 
 def phase_table(corner, cells, folder):
