@@ -1,16 +1,25 @@
-* Moori receiver slice: pads to the 8-bit 2 GHz word
-.subckt rx_slice padp padn ckp ckn iref rstb cal_short
+* Moori receiver slice: pads to the 8-bit 2 GHz word and its 4 edge samples
+.subckt rx_slice padp padn ckip ckin ckqp ckqn iref rstb cal_short
++ ds0 ds1 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dt16
++ es0 es1 et1 et2 et3 et4 et5 et6 et7 et8 et9 et10 et11 et12 et13 et14 et15 et16
 + cpe0 cpe1 cpe2 cpe3 cpe4 cpe5 cpe6 cme0 cme1 cme2 cme3 cme4 cme5 cme6
 + cpo0 cpo1 cpo2 cpo3 cpo4 cpo5 cpo6 cmo0 cmo1 cmo2 cmo3 cmo4 cmo5 cmo6
-+ d0 d1 d2 d3 d4 d5 d6 d7 ck2_logic vdd vss
++ ced0 ced1 ced2 ced3 ced4 ced5 ced6
++ d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck2_logic vdd vss
 + dvt_pe_p=0 dvt_pe_n=0 dvt_me_p=0 dvt_me_n=0 dvt_po_p=0 dvt_po_n=0 dvt_mo_p=0 dvt_mo_n=0
++ dvt_ed_p=0 dvt_ed_n=0
 
 * front end
 Xterm padp padn tp tn cal_short vdd vss rx_term
 Xbias iref vbn1 vbn2 vbdac vdd vss bias_gen
 Xctle1 tp tn c1p c1n vbn1 vdd vss ctle_stage1
 Xctle2 c1p c1n sp sn vbn2 vdd vss ctle_stage2
-Xclk ckp ckn ck ckb vdd vss clock_buffer
+
+* clocks
+Xpid ckip ckin ckqp ckqn ds0 ds1 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dt16 pid_p pid_n vdd vss phase_interpolator
+Xpie ckip ckin ckqp ckqn es0 es1 et1 et2 et3 et4 et5 et6 et7 et8 et9 et10 et11 et12 et13 et14 et15 et16 pie_p pie_n vdd vss phase_interpolator
+Xclk pid_p pid_n ck ckb vdd vss clock_buffer
+Xclke pie_p pie_n cke ckeb vdd vss clock_buffer
 
 * even phase, sampled on ck
 Xspe sp sn ck pe_p pe_n ipe_p ipe_n vdd vss slicer dvt_p={dvt_pe_p} dvt_n={dvt_pe_n}
@@ -39,11 +48,25 @@ Xdm_o ro ck4o ck4ob oa ob vdd vss demux_1to2
 Xdm_oa oa ck2 ck2b d1 d5 vdd vss demux_1to2
 Xdm_ob ob ck2 ck2b d3 d7 vdd vss demux_1to2
 
+* edge sample between an even and the next odd bit, on cke
+* The retimer closes on cke's next rising edge, so the stream leaves on cke's falling edge whatever
+* the slicer's delay. The odd tree's ck4o takes it half a cke period later, beside the odd stream,
+* so e[k] comes out in the slot of d[2k+1].
+Xsed sp sn cke ed_p ed_n ied_p ied_n vdd vss slicer dvt_p={dvt_ed_p} dvt_n={dvt_ed_n}
+Xded ced0 ced1 ced2 ced3 ced4 ced5 ced6 vbdac ied_p ied_n vdd vss offset_dac
+Xel ed_p ed_n cke qed vdd vss edge_latch
+Xrt_ed qed cke ckeb red vdd vss retimer
+Xdm_ed red ck4o ck4ob eda edb vdd vss demux_1to2
+Xdm_eda eda ck2 ck2b e0 e2 vdd vss demux_1to2
+Xdm_edb edb ck2 ck2b e1 e3 vdd vss demux_1to2
+
 * wire loads on the nets between blocks
 Cw_padp padp vss {wire_ff*cap_scale*1f}
 Cw_padn padn vss {wire_ff*cap_scale*1f}
-Cw_ckp ckp vss {wire_ff*cap_scale*1f}
-Cw_ckn ckn vss {wire_ff*cap_scale*1f}
+Cw_ckip ckip vss {wire_ff*cap_scale*1f}
+Cw_ckin ckin vss {wire_ff*cap_scale*1f}
+Cw_ckqp ckqp vss {wire_ff*cap_scale*1f}
+Cw_ckqn ckqn vss {wire_ff*cap_scale*1f}
 Cw_iref iref vss {wire_ff*cap_scale*1f}
 Cw_rstb rstb vss {wire_ff*cap_scale*1f}
 Cw_cal cal_short vss {wire_ff*cap_scale*1f}
@@ -127,4 +150,65 @@ Cw_cmo3 cmo3 vss {wire_ff*cap_scale*1f}
 Cw_cmo4 cmo4 vss {wire_ff*cap_scale*1f}
 Cw_cmo5 cmo5 vss {wire_ff*cap_scale*1f}
 Cw_cmo6 cmo6 vss {wire_ff*cap_scale*1f}
+Cw_ds0 ds0 vss {wire_ff*cap_scale*1f}
+Cw_ds1 ds1 vss {wire_ff*cap_scale*1f}
+Cw_dt1 dt1 vss {wire_ff*cap_scale*1f}
+Cw_dt2 dt2 vss {wire_ff*cap_scale*1f}
+Cw_dt3 dt3 vss {wire_ff*cap_scale*1f}
+Cw_dt4 dt4 vss {wire_ff*cap_scale*1f}
+Cw_dt5 dt5 vss {wire_ff*cap_scale*1f}
+Cw_dt6 dt6 vss {wire_ff*cap_scale*1f}
+Cw_dt7 dt7 vss {wire_ff*cap_scale*1f}
+Cw_dt8 dt8 vss {wire_ff*cap_scale*1f}
+Cw_dt9 dt9 vss {wire_ff*cap_scale*1f}
+Cw_dt10 dt10 vss {wire_ff*cap_scale*1f}
+Cw_dt11 dt11 vss {wire_ff*cap_scale*1f}
+Cw_dt12 dt12 vss {wire_ff*cap_scale*1f}
+Cw_dt13 dt13 vss {wire_ff*cap_scale*1f}
+Cw_dt14 dt14 vss {wire_ff*cap_scale*1f}
+Cw_dt15 dt15 vss {wire_ff*cap_scale*1f}
+Cw_dt16 dt16 vss {wire_ff*cap_scale*1f}
+Cw_es0 es0 vss {wire_ff*cap_scale*1f}
+Cw_es1 es1 vss {wire_ff*cap_scale*1f}
+Cw_et1 et1 vss {wire_ff*cap_scale*1f}
+Cw_et2 et2 vss {wire_ff*cap_scale*1f}
+Cw_et3 et3 vss {wire_ff*cap_scale*1f}
+Cw_et4 et4 vss {wire_ff*cap_scale*1f}
+Cw_et5 et5 vss {wire_ff*cap_scale*1f}
+Cw_et6 et6 vss {wire_ff*cap_scale*1f}
+Cw_et7 et7 vss {wire_ff*cap_scale*1f}
+Cw_et8 et8 vss {wire_ff*cap_scale*1f}
+Cw_et9 et9 vss {wire_ff*cap_scale*1f}
+Cw_et10 et10 vss {wire_ff*cap_scale*1f}
+Cw_et11 et11 vss {wire_ff*cap_scale*1f}
+Cw_et12 et12 vss {wire_ff*cap_scale*1f}
+Cw_et13 et13 vss {wire_ff*cap_scale*1f}
+Cw_et14 et14 vss {wire_ff*cap_scale*1f}
+Cw_et15 et15 vss {wire_ff*cap_scale*1f}
+Cw_et16 et16 vss {wire_ff*cap_scale*1f}
+Cw_pid_p pid_p vss {wire_ff*cap_scale*1f}
+Cw_pid_n pid_n vss {wire_ff*cap_scale*1f}
+Cw_pie_p pie_p vss {wire_ff*cap_scale*1f}
+Cw_pie_n pie_n vss {wire_ff*cap_scale*1f}
+Cw_cke cke vss {wire_ff*cap_scale*1f}
+Cw_ckeb ckeb vss {wire_ff*cap_scale*1f}
+Cw_ed_p ed_p vss {wire_ff*cap_scale*1f}
+Cw_ed_n ed_n vss {wire_ff*cap_scale*1f}
+Cw_ied_p ied_p vss {wire_ff*cap_scale*1f}
+Cw_ied_n ied_n vss {wire_ff*cap_scale*1f}
+Cw_qed qed vss {wire_ff*cap_scale*1f}
+Cw_red red vss {wire_ff*cap_scale*1f}
+Cw_eda eda vss {wire_ff*cap_scale*1f}
+Cw_edb edb vss {wire_ff*cap_scale*1f}
+Cw_e0 e0 vss {wire_ff*cap_scale*1f}
+Cw_e1 e1 vss {wire_ff*cap_scale*1f}
+Cw_e2 e2 vss {wire_ff*cap_scale*1f}
+Cw_e3 e3 vss {wire_ff*cap_scale*1f}
+Cw_ced0 ced0 vss {wire_ff*cap_scale*1f}
+Cw_ced1 ced1 vss {wire_ff*cap_scale*1f}
+Cw_ced2 ced2 vss {wire_ff*cap_scale*1f}
+Cw_ced3 ced3 vss {wire_ff*cap_scale*1f}
+Cw_ced4 ced4 vss {wire_ff*cap_scale*1f}
+Cw_ced5 ced5 vss {wire_ff*cap_scale*1f}
+Cw_ced6 ced6 vss {wire_ff*cap_scale*1f}
 .ends rx_slice
