@@ -20,6 +20,13 @@ Nnkq q qn vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pde
 Npkn qn q vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ mirror of npkq
 Nnkn qn q vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ mirror of nnkq
 
+* clock load
+* cke carries about 55 gate fins fewer than ck, which put the edge clock buffer 1.7 ps ahead of
+* the data clock buffer at tt. We make up the difference on the latch's clock pin, so both buffers
+* see one load and the interpolators alone set the data-to-edge spacing.
+Nload_n vss clk vss vss nmos_slvt nfin=26 asej=2.387e-14 adej=2.387e-14 psej=1.47e-06 pdej=1.47e-06 $ gate load only, half of the missing fins
+Nload_p vdd clk vdd vdd pmos_slvt nfin=26 asej=2.387e-14 adej=2.387e-14 psej=1.47e-06 pdej=1.47e-06 $ gate load only, the other half
+
 Cw_foot foot vss {wire_ff*cap_scale*1f}
 Cw_qn qn vss {wire_ff*cap_scale*1f}
 .ends

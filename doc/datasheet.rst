@@ -257,9 +257,10 @@ Interface
    * - padp, padn
      - in
      - line input, DC coupled, common mode 0.45 V from the transmitter
-   * - ckp, ckn
+   * - ckip, ckin, ckqp, ckqn
      - in
-     - 8 GHz rail-to-rail differential clock
+     - 8 GHz rail-to-rail differential clocks in quadrature (I and Q, Q 31.25 ps behind I), into
+       both phase interpolators
    * - iref
      - in
      - 20 uA reference current into the pin
@@ -270,13 +271,26 @@ Interface
      - in
      - opens the series switches between the pads and the CTLE and ties both CTLE inputs to the
        termination's centre tap, for offset calibration
+   * - ds0, ds1, dt1..dt16
+     - in
+     - data phase interpolator's quadrant selects and thermometer lines, static levels
+   * - es0, es1, et1..et16
+     - in
+     - edge phase interpolator's quadrant selects and thermometer lines, set for the data code
+       plus 16
    * - cpe0..6, cme0..6, cpo0..6, cmo0..6
      - in
      - DAC codes of the even +h1, even -h1, odd +h1 and odd -h1 slicers, two's complement
+   * - ced0..6
+     - in
+     - trim code of the edge slicer's DAC, two's complement
    * - d0..d7
      - out
      - the word, d0 the earliest bit, changing together 140 to 158 ps after a rising edge of
        ck2_logic
+   * - e0..e3
+     - out
+     - edge samples, e[k] taken between d[2k] and d[2k+1] of the same word, changing with d
    * - ck2_logic
      - out
      - 2 GHz clock for ``rx_logic``'s ck2 port, falling 2 UI after the demux launches a word. It

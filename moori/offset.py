@@ -23,7 +23,9 @@ CLOCK_OF = {"pe": "ck", "me": "ck", "po": "ckb", "mo": "ckb"}
 TX_COMMON_MODE = dacstep.TX_COMMON_MODE
 
 # rx_slice instances that the calibration needs: the front end, the clocks, the slicers and
-# their DACs, and the select latches that load the slicers
+# their DACs, and the select latches that load the slicers. The bench drives the data clock
+# buffer's input nets (the interpolator's outputs) through 50 ohm with 12 ps edges, as it drove
+# the former clock pins, so the runs pay for no interpolator.
 KEEP = ("xterm", "xbias", "xctle1", "xctle2", "xclk", "xspe", "xsme", "xspo", "xsmo",
         "xdpe", "xdme", "xdpo", "xdmo", "xsle", "xslo")
 
@@ -199,7 +201,7 @@ def _sources(draw, vdd, transmitter, stop):
              f"{width:.4e} {PERIOD:.4e})",
              f"Vckn ckns 0 PULSE({{vdd}} 0 {CLOCK_DELAY:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
              f"{width:.4e} {PERIOD:.4e})",
-             "Rckp ckps ckp 50", "Rckn ckns ckn 50"]
+             "Rckp ckps pid_p 50", "Rckn ckns pid_n 50"]
     for s in SLICERS:
         lines += [f"V{CODE_NETS[s]}{i} {CODE_NETS[s]}{i} vss 0" for i in range(CODE_BITS)]
     return "\n".join(lines) + "\n"

@@ -1,5 +1,5 @@
-"""The timing bench: setup and hold margins from the select latches through the demux tree,
-and the unrolled tap's loop slack."""
+"""The timing bench: setup and hold margins from the select latches and the edge latch through
+the demux trees, and the unrolled tap's loop slack."""
 
 import argparse
 import os
@@ -33,13 +33,35 @@ WINDOW_SETTLE = 100e-12
 WINDOW_LENGTH = 1.0e-9
 FRONT_END = ("xterm", "xctle1", "xctle2")
 
+# The bench drives both clock buffers' inputs, the interpolators' outputs, through 50 ohm with
+# 12 ps edges like the former clock pins, so the runs pay for no interpolator. The edge buffer's
+# input comes half a UI after the data buffer's, where the data code plus 16 puts it.
+INTERPOLATORS = ("xpid", "xpie")
+EDGE_SPACING = UI / 2
+SPACING_ALLOWANCE = 4e-12
+EDGE_SLICER = "xsed"
+
+# The edge path's own blocks, which the arrivals run feeds from a supply of their own
+EDGE_PATH = ("xclke", "xsed", "xded", "xel", "xrt_ed", "xdm_ed", "xdm_eda", "xdm_edb")
+EDGE_SUPPLY = "vdd_edge"
+
 # Stages of the path: each data net and the clock whose edges capture it
 STAGES = {
     "select_to_retimer": {"qe": "ck", "qo": "ckb"},
     "retimer_to_demux": {"re": "ck4e", "ro": "ck4o"},
     "demux_to_demux": {"ea": "ck2", "eb": "ck2", "oa": "ck2", "ob": "ck2"},
     "demux_to_logic": {f"d{i}": "ck2_logic" for i in range(8)},
+    "edge_latch_to_retimer": {"qed": "cke"},
+    "edge_retimer_to_demux": {"red": "ck4o"},
+    "edge_demux_to_demux": {"eda": "ck2", "edb": "ck2"},
+    "edge_demux_to_logic": {f"e{i}": "ck2_logic" for i in range(4)},
 }
+EDGE_STAGES = [s for s in STAGES if s.startswith("edge_")]
+
+# The one hand-off from cke into the ck domain. Every edge of its data net is launched by cke,
+# so moving the edge clock moves them all alike, and the spacing allowance is judged by moving
+# the recorded edges.
+CROSSING = "edge_retimer_to_demux"
 
 # The latch that each edge of a capturing clock closes. The logic captures on the fall of
 # ck2_logic, the divider's clock for it.
@@ -50,12 +72,17 @@ CLOSING = {
     ("retimer_to_demux", "ck4o"): {"fall": "dm_o.early", "rise": "dm_o.late"},
     ("demux_to_demux", "ck2"): {"fall": "second.early", "rise": "second.late"},
     ("demux_to_logic", "ck2_logic"): {"fall": None},
+    ("edge_latch_to_retimer", "cke"): {"rise": "rt_ed"},
+    ("edge_retimer_to_demux", "ck4o"): {"fall": "dm_o.early", "rise": "dm_o.late"},
+    ("edge_demux_to_demux", "ck2"): {"fall": "second.early", "rise": "second.late"},
+    ("edge_demux_to_logic", "ck2_logic"): {"fall": None},
 }
 
 # Test cells of the window runs: cell, clock pair, first closing edge, and the events in order
 TEST_CELLS = {
     "rt_e": ("retimer", ("ck", "ckb"), "rise", [("rt_e", "rise"), ("rt_e", "fall")]),
     "rt_o": ("retimer", ("ckb", "ck"), "rise", [("rt_o", "rise"), ("rt_o", "fall")]),
+    "rt_ed": ("retimer", ("cke", "ckeb"), "rise", [("rt_ed", "rise"), ("rt_ed", "fall")]),
     "dm_e": ("demux_1to2", ("ck4e", "ck4eb"), "fall",
              [("dm_e.early", "rise"), ("dm_e.late", "fall"), ("dm_e.early", "fall"),
               ("dm_e.late", "rise")]),
@@ -68,9 +95,10 @@ TEST_CELLS = {
                  [("second.early", "fall"), ("second.late", "rise")]),
 }
 
-CLOCKS = ["ck", "ckb", "ck4e", "ck4eb", "ck4o", "ck4ob", "ck2", "ck2b"]
+CLOCKS = ["ck", "ckb", "ck4e", "ck4eb", "ck4o", "ck4ob", "ck2", "ck2b", "cke", "ckeb"]
 LOGIC_CLOCK = "ck2_logic"
-DATA = ["qe", "qo", "re", "ro", "ea", "eb", "oa", "ob"] + [f"d{i}" for i in range(8)]
+DATA = (["qe", "qo", "re", "ro", "ea", "eb", "oa", "ob"] + [f"d{i}" for i in range(8)]
+        + ["qed", "red", "eda", "edb"] + [f"e{i}" for i in range(4)])
 
 
 class BenchCorner:
@@ -87,11 +115,14 @@ class BenchCorner:
 
 # Netlist
 
-def back_end(slice_text, test_inputs=(), dropped=()):
-    """rx_slice's body at the top level without the front end, so the bench drives sp and sn.
+def back_end(slice_text, test_inputs=(), dropped=(), edge_input=False, edge_supply=False):
+    """rx_slice's body at the top level without the front end and the interpolators, so the
+    bench drives sp and sn and the clock buffers' inputs.
 
     An instance named in test_inputs takes its data input (its first node) from net t_<name>,
-    and an instance named in dropped is left out.
+    and an instance named in dropped is left out. With edge_input the edge slicer reads
+    sep and sen instead of sp and sn, and with edge_supply the edge path's blocks take vdd
+    from vdd_edge.
     Returns (netlist, parameter lines, DAC code nets).
     """
     lines = spice.logical_lines(slice_text)
@@ -104,7 +135,7 @@ def back_end(slice_text, test_inputs=(), dropped=()):
     kept, caps = [], []
     for line in spice.subckt_body(slice_text):
         key = line.split()[0].lower()
-        if key in FRONT_END or key in dropped:
+        if key in FRONT_END or key in INTERPOLATORS or key in dropped:
             continue
         if key.startswith("c"):
             caps.append(line)
@@ -112,16 +143,27 @@ def back_end(slice_text, test_inputs=(), dropped=()):
         parts = line.split()
         if key in test_inputs:
             parts[1] = f"t_{key[1:]}"
+        if edge_input and key == EDGE_SLICER:
+            parts[1:3] = ["sep", "sen"]
+        if edge_supply and key in EDGE_PATH:
+            parts = [EDGE_SUPPLY if n == "vdd" else n for n in parts]
         kept.append(" ".join(parts))
     used = {n for line in kept for n in line.split()[1:] if "=" not in n}
     used |= {"sp", "sn"}
+    if edge_input and not any(x.split()[0].lower() == EDGE_SLICER for x in kept):
+        raise spice.SimulationError("rx_slice has no edge slicer")
+    if edge_supply:
+        found = {x.split()[0].lower() for x in kept} & set(EDGE_PATH)
+        if found != set(EDGE_PATH):
+            raise spice.SimulationError(f"rx_slice lacks {', '.join(sorted(set(EDGE_PATH) - found))} "
+                                        f"of the edge path")
     for line in caps:
         if line.split()[1] in used:
             kept.append(line)
     missing = [k for k in test_inputs if not any(x.split()[0].lower() == k for x in kept)]
     if missing:
         raise spice.SimulationError(f"rx_slice has no instance {', '.join(missing)}")
-    codes = [p for p in ports if re.fullmatch(r"c[pm][eo]\d", p) and p in used]
+    codes = [p for p in ports if re.fullmatch(r"c(?:[pm][eo]|ed)\d", p) and p in used]
     if "iref" in used:
         codes.append("iref")
     return "\n".join(kept) + "\n", params, codes
@@ -131,16 +173,23 @@ def _pwl(times, values):
     return "PWL(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in zip(times, values)) + ")"
 
 
-def _sources(corner, codes):
+def _clock_pair(prefix, delay):
     period = 2 * UI
     width = UI - CLOCK_EDGE
+    return [
+        f"V{prefix}p {prefix}ps 0 PULSE(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})",
+        f"V{prefix}n {prefix}ns 0 PULSE({{vdd}} 0 {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})",
+        f"R{prefix}p {prefix}ps {prefix}_p 50",
+        f"R{prefix}n {prefix}ns {prefix}_n 50",
+    ]
+
+
+def _sources(corner, codes, spacing=EDGE_SPACING):
     lines = [
         "Vss vss 0 0",
         "Vdd vdd vss {vdd}",
-        f"Vckp ckps 0 PULSE(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})",
-        f"Vckn ckns 0 PULSE({{vdd}} 0 {CLOCK_DELAY:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})",
-        "Rckp ckps ckp 50",
-        "Rckn ckns ckn 50",
+        *_clock_pair("pid", CLOCK_DELAY),
+        *_clock_pair("pie", CLOCK_DELAY + spacing),
         f"Vrstb rstbs 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})",
         "Rrstb rstbs rstb 1k",
     ]
@@ -152,13 +201,15 @@ def _sources(corner, codes):
 
 def _control(stop, vectors):
     return (f".options klu\n.tran 1p {stop + 0.7e-12:.5e} uic\n.control\nset wr_singlescale\n"
-            f"option interp\nrun\nwrdata wave.txt {' '.join(f'v({v})' for v in vectors)}\n"
+            f"option interp\nrun\nwrdata wave.txt "
+            f"{' '.join(v if v.startswith('i(') else f'v({v})' for v in vectors)}\n"
             "echo moori_run_complete\n.endc\n.end\n")
 
 
-def _deck(corner, cells, body, params, codes, stimulus, stop, vectors, title):
+def _deck(corner, cells, body, params, codes, stimulus, stop, vectors, title,
+          spacing=EDGE_SPACING):
     return (f"* {title}\n" + corner.header + cells + "\n" + "\n".join(params) + "\n"
-            + _sources(corner, codes) + stimulus + body + _control(stop, vectors))
+            + _sources(corner, codes, spacing) + stimulus + body + _control(stop, vectors))
 
 
 TEST_DRIVER = """.subckt timing_driver in out vdd vss
@@ -433,24 +484,38 @@ def search_windows(corner, cells, folder, clocks, steps=SEARCH_STEPS):
 
 # The bench
 
-def _arrival_input(bits, amplitudes, vcm):
-    """Differential NRZ at the slicer input from ctle_stage2's output impedance, each bit
-    centred on its sampling clock edge."""
+def _nrz_input(positive, negative, bits, amplitudes, vcm, period):
+    """Differential NRZ from ctle_stage2's output impedance, one bit a period, the first
+    period starting half a UI before the first sampling clock edge."""
     start = CLOCK_DELAY + CLOCK_EDGE / 2 + INSERTION_GUESS - UI / 2
     levels = [(1.0 if b else -1.0) * a / 2 for b, a in zip(bits, amplitudes)]
     times, values = [0.0], [levels[0]]
     for n in range(1, len(bits)):
         if levels[n] != values[-1]:
-            edge = start + n * UI
+            edge = start + n * period
             times += [edge - DATA_EDGE / 2, edge + DATA_EDGE / 2]
             values += [values[-1], levels[n]]
-    times.append(start + len(bits) * UI + 1e-9)
+    times.append(start + len(bits) * period + 1e-9)
     values.append(values[-1])
-    return (f"Vsp sps 0 {_pwl(times, [vcm + v for v in values])}\n"
-            f"Vsn sns 0 {_pwl(times, [vcm - v for v in values])}\n"
-            f"Rsp sps sp {{{dacstep.SOURCE_OHMS}*res_scale}}\n"
-            f"Rsn sns sn {{{dacstep.SOURCE_OHMS}*res_scale}}\n"
-            f"Csp sp 0 {dacstep.SOURCE_FARADS:.4g}\nCsn sn 0 {dacstep.SOURCE_FARADS:.4g}\n")
+    p, n = positive, negative
+    return (f"V{p} {p}s 0 {_pwl(times, [vcm + v for v in values])}\n"
+            f"V{n} {n}s 0 {_pwl(times, [vcm - v for v in values])}\n"
+            f"R{p} {p}s {p} {{{dacstep.SOURCE_OHMS}*res_scale}}\n"
+            f"R{n} {n}s {n} {{{dacstep.SOURCE_OHMS}*res_scale}}\n"
+            f"C{p} {p} 0 {dacstep.SOURCE_FARADS:.4g}\nC{n} {n} 0 {dacstep.SOURCE_FARADS:.4g}\n")
+
+
+def _arrival_input(bits, amplitudes, vcm, edge_bits=None, edge_amplitudes=None):
+    """The slicer input, each bit centred on its sampling clock edge.
+
+    At the data's own crossings an edge sample is metastable by design, and a decision's timing
+    is only judged from 20 mV up, as for the data slicers. So the edge slicer gets its own
+    input, edge_bits[m] held over the two UI around the edge between bits 2m and 2m + 1.
+    """
+    text = _nrz_input("sp", "sn", bits, amplitudes, vcm, UI)
+    if edge_bits is not None:
+        text += _nrz_input("sep", "sen", edge_bits, edge_amplitudes, vcm, 2 * UI)
+    return text
 
 
 def arrival_pattern(count):
@@ -460,28 +525,100 @@ def arrival_pattern(count):
     return bits, amplitudes
 
 
+def edge_pattern(count):
+    """Edge samples from two further PRBS7 phases, for bits and amplitudes."""
+    bits = prbs7(count + 20)[20:]
+    amplitudes = np.where(prbs7(count + 70)[70:] == 1, SMALL_INPUT, LARGE_INPUT)
+    return bits, amplitudes
+
+
+def stage_margin(arrivals, windows, vdd, start, stage, shift=0.0):
+    """Worst setup and hold margin of one stage, with its data edges moved later by shift."""
+    t = arrivals["time"]
+    setup, hold = np.inf, np.inf
+    for net, clock in STAGES[stage].items():
+        table = {}
+        for clock_dir, latch in CLOSING[(stage, clock)].items():
+            for data_dir in ("rise", "fall"):
+                table[(clock_dir, data_dir)] = (0.0 if latch is None
+                                                else windows[latch][data_dir])
+        times, dirs = edges(t, arrivals[net], vdd)
+        found = stage_margins((times + shift, dirs), edges(t, arrivals[clock], vdd), table, start)
+        if found is None:
+            raise measure.MeasurementError(f"{net} has no transition between two capturing "
+                                           f"edges of {clock}")
+        setup, hold = min(setup, found[0]), min(hold, found[1])
+    if not np.isfinite(setup):
+        raise measure.MeasurementError(f"no data transition of {stage} between two capturing edges")
+    return setup, hold
+
+
 def margins(arrivals, windows, vdd, start):
     """Worst setup and hold margin of each stage, in seconds."""
+    return {stage: stage_margin(arrivals, windows, vdd, start, stage) for stage in STAGES}
+
+
+def spacing_margins(arrivals, windows, vdd, start, allowance=SPACING_ALLOWANCE):
+    """Worst setup and hold of the hand-off into the ck domain with the edge clock moved by
+    the interpolators' spacing allowance either way."""
+    found = [stage_margin(arrivals, windows, vdd, start, CROSSING, shift)
+             for shift in (-allowance, allowance)]
+    return min(f[0] for f in found), min(f[1] for f in found)
+
+
+def edge_spacing(arrivals, vdd, start):
+    """Mean delay from each rise of ck at the slicers to the next rise of cke."""
     t = arrivals["time"]
-    result = {}
-    for stage, nets in STAGES.items():
-        setup, hold = np.inf, np.inf
-        for net, clock in nets.items():
-            table = {}
-            for clock_dir, latch in CLOSING[(stage, clock)].items():
-                for data_dir in ("rise", "fall"):
-                    table[(clock_dir, data_dir)] = (0.0 if latch is None
-                                                    else windows[latch][data_dir])
-            found = stage_margins(edges(t, arrivals[net], vdd), edges(t, arrivals[clock], vdd),
-                                  table, start)
-            if found is None:
-                raise measure.MeasurementError(f"{net} has no transition between two capturing "
-                                               f"edges of {clock}")
-            setup, hold = min(setup, found[0]), min(hold, found[1])
-        if not np.isfinite(setup):
-            raise measure.MeasurementError(f"no data transition of {stage} between two capturing edges")
-        result[stage] = (setup, hold)
-    return result
+    ck = measure.crossings(t, arrivals["ck"], vdd / 2, rising=True)
+    cke = measure.crossings(t, arrivals["cke"], vdd / 2, rising=True)
+    gaps = [cke[cke > c][0] - c for c in ck[ck > start] if np.any(cke > c)]
+    if not gaps:
+        raise measure.MeasurementError("no rise of cke follows a rise of ck")
+    return float(np.mean(gaps))
+
+
+def supply_current(t, current, clock, vdd, start):
+    """Mean current drawn from a supply over the whole periods of clock after start.
+
+    current is the source's branch current, negative while the supply delivers.
+    """
+    rises = measure.crossings(t, clock, vdd / 2, rising=True)
+    rises = rises[rises > start]
+    if len(rises) < 2:
+        raise measure.MeasurementError("fewer than two clock periods to average the current over")
+    inside = (t >= rises[0]) & (t <= rises[-1])
+    if np.count_nonzero(inside) < 10:
+        raise measure.MeasurementError("too few samples of the supply current")
+    return -float(np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def edge_slots(arrivals, vdd, start, bits, edge_bits):
+    """Data words and edge bits as the logic captures them, checked against the sent patterns.
+
+    The data words are aligned on the sent bits at the even start with the fewest errors.
+    Then e[k] of a word must hold the edge sample between that word's d[2k] and d[2k + 1].
+    Returns (data bit errors, edge bit errors), a level away from both rails counting as one.
+    """
+    t = arrivals["time"]
+    clock = arrivals[LOGIC_CLOCK]
+    _, words = measure.sample_words(t, [arrivals[f"d{i}"] for i in range(8)], clock, vdd, start)
+    _, edge_words = measure.sample_words(t, [arrivals[f"e{k}"] for k in range(4)], clock, vdd,
+                                         start)
+    best = None
+    for first in range(0, len(bits) - 8 + 1, 2):
+        count = min(len(words), (len(bits) - first) // 8)
+        sent = np.asarray(bits[first:first + 8 * count]).reshape(count, 8)
+        wrong = int(np.count_nonzero(words[:count] != sent))
+        if best is None or wrong < best[1]:
+            best = (first, wrong, count)
+    if best is None or best[2] < 2:
+        raise measure.MeasurementError("fewer than two captured words lie inside the pattern")
+    first, wrong, count = best
+    sent_edges = np.asarray(edge_bits[first // 2:first // 2 + 4 * count])
+    if len(sent_edges) < 4 * count:
+        raise measure.MeasurementError("the edge pattern is shorter than the data pattern")
+    edge_wrong = int(np.count_nonzero(edge_words[:count] != sent_edges.reshape(count, 4)))
+    return wrong, edge_wrong
 
 
 # Loop slack of the unrolled tap
@@ -597,22 +734,26 @@ def loop_figures(arrivals, vdd, start):
             "loop_slack_odd_ps": slack["odd"] * 1e12}
 
 
-def run(corner, cells, folder, steps=SEARCH_STEPS):
+def run(corner, cells, folder, steps=SEARCH_STEPS, spacing=EDGE_SPACING):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    body, params, codes = back_end((ROOT / "circuits" / "rx_slice.sp").read_text())
+    body, params, codes = back_end((ROOT / "circuits" / "rx_slice.sp").read_text(),
+                                   edge_input=True, edge_supply=True)
     vdd = corner.vdd
 
     # arrivals through the real blocks, at the front end's own common mode
     vcm = dacstep.front_end_common_mode(corner.header, folder / "common_mode",
                                         split_cells(cells, folder / "cells"))
     bits, amplitudes = arrival_pattern(ARRIVAL_UI)
+    edge_bits, edge_amplitudes = edge_pattern(ARRIVAL_UI // 2)
     stop = CLOCK_DELAY + ARRIVAL_UI * UI
-    deck = _deck(corner, cells, body, params, codes, _arrival_input(bits, amplitudes, vcm),
-                 stop, CLOCKS + [LOGIC_CLOCK] + DATA + LOOP_NETS, "timing arrivals")
+    stimulus = (f"V{EDGE_SUPPLY} {EDGE_SUPPLY} vss {{vdd}}\n"
+                + _arrival_input(bits, amplitudes, vcm, edge_bits, edge_amplitudes))
+    vectors = CLOCKS + [LOGIC_CLOCK] + DATA + LOOP_NETS + [f"i(v{EDGE_SUPPLY})"]
+    deck = _deck(corner, cells, body, params, codes, stimulus, stop, vectors,
+                 "timing arrivals", spacing)
     spice.run(deck, folder / "arrivals", "arrivals")
-    arrivals = spice.read_wrdata(folder / "arrivals" / "wave.txt",
-                                 CLOCKS + [LOGIC_CLOCK] + DATA + LOOP_NETS, until=stop)
+    arrivals = spice.read_wrdata(folder / "arrivals" / "wave.txt", vectors, until=stop)
     loop = loop_figures(arrivals, vdd, START)
 
     # one period of every clock after the divider settled, replayed for the window runs
@@ -627,11 +768,22 @@ def run(corner, cells, folder, steps=SEARCH_STEPS):
 
     windows = search_windows(corner, cells, folder, clocks, steps)
     found = margins(arrivals, windows, vdd, START)
+    moved = spacing_margins(arrivals, windows, vdd, START)
     figures = {}
     for stage, (setup, hold) in found.items():
         figures[f"{stage}_setup_ps"] = setup * 1e12
         figures[f"{stage}_hold_ps"] = hold * 1e12
-    figures["margin_ps"] = min(min(v) for v in found.values()) * 1e12
+    figures["edge_spacing_allowance_setup_ps"] = moved[0] * 1e12
+    figures["edge_spacing_allowance_hold_ps"] = moved[1] * 1e12
+    edge = min(min(min(found[s]) for s in EDGE_STAGES), min(moved))
+    figures["margin_ps"] = min(min(min(v) for v in found.values()), edge) * 1e12
+    figures["edge_margin_ps"] = edge * 1e12
+    figures["edge_spacing_ps"] = edge_spacing(arrivals, vdd, START) * 1e12
+    figures["word_errors"], figures["edge_slot_errors"] = edge_slots(arrivals, vdd, START, bits,
+                                                                     edge_bits)
+    current = supply_current(t, arrivals[f"i(v{EDGE_SUPPLY})"], arrivals["ck2"], vdd, START)
+    figures["edge_path_current_ua"] = current * 1e6
+    figures["edge_path_power_uw"] = current * vdd * 1e6
     figures.update(loop)
     for latch, table in windows.items():
         for direction, offset in table.items():
@@ -683,7 +835,12 @@ def bench_main(bench, figures_of, argv=None, description=None, options=None, che
 
 
 def main(argv=None):
-    def figures_of(corner, folder, args, overrides):
-        return run(corner, cells_netlist(), folder)
+    def options(parser):
+        parser.add_argument("--edge-spacing-ps", type=float, default=EDGE_SPACING * 1e12,
+                            help="delay of the edge clock buffer's input after the data's")
 
-    return bench_main("timing", figures_of, argv, __doc__, errors=(measure.MeasurementError,))
+    def figures_of(corner, folder, args, overrides):
+        return run(corner, cells_netlist(), folder, spacing=args.edge_spacing_ps * 1e-12)
+
+    return bench_main("timing", figures_of, argv, __doc__, options,
+                      errors=(measure.MeasurementError,))

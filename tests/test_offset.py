@@ -181,7 +181,7 @@ def test_replay_catches_a_run_that_applied_another_code():
 def behavioural_body(offsets_mv, step_mv, vdd, input_mv=0.0):
     """Clock buffer and slicers as ideal sources: each slicer's outputs follow its clock and
     the sign of offset + step x code. The slicer inputs hold input_mv apart."""
-    lines = ["Bck ck 0 V = v(ckp)", "Bckb ckb 0 V = v(ckn)", "Riref iref 0 1k",
+    lines = ["Bck ck 0 V = v(pid_p)", "Bckb ckb 0 V = v(pid_n)", "Riref iref 0 1k",
              "Vsp sp 0 0.45", f"Vsn sn 0 {0.45 - input_mv * 1e-3:.6g}"]
     for s in SLICERS:
         net = offset.CODE_NETS[s]

@@ -7,6 +7,7 @@ from moori import measure, spice, timing
 
 CASES = Path(__file__).parent / "cases" / "timing"
 PS = 1e-12
+LATCHES = sorted({latch for cell in timing.TEST_CELLS.values() for latch, _ in cell[3]})
 
 
 def clock(first, period, count, rising_first=True):
@@ -204,9 +205,7 @@ def test_margins_fail_when_a_stage_never_switches():
         arrivals[net] = square
     for net in timing.DATA:
         arrivals[net] = flat
-    windows = {latch: {"rise": 0.0, "fall": 0.0} for latch in
-               ("rt_e", "rt_o", "dm_e.early", "dm_e.late", "dm_o.early", "dm_o.late",
-                "second.early", "second.late")}
+    windows = {latch: {"rise": 0.0, "fall": 0.0} for latch in LATCHES}
     with pytest.raises(measure.MeasurementError):
         timing.margins(arrivals, windows, 0.7, 0.0)
 
@@ -220,13 +219,157 @@ def test_margins_fail_when_one_net_never_switches():
         arrivals[net] = clock
     for net in timing.DATA:
         arrivals[net] = data
-    windows = {latch: {"rise": 0.0, "fall": 0.0} for latch in
-               ("rt_e", "rt_o", "dm_e.early", "dm_e.late", "dm_o.early", "dm_o.late",
-                "second.early", "second.late")}
+    windows = {latch: {"rise": 0.0, "fall": 0.0} for latch in LATCHES}
     timing.margins(arrivals, windows, 0.7, 0.0)
     arrivals["d1"] = np.zeros_like(t)
     with pytest.raises(measure.MeasurementError, match="d1"):
         timing.margins(arrivals, windows, 0.7, 0.0)
+
+
+def test_the_real_slice_gives_the_edge_slicer_its_own_input():
+    text = (Path(timing.ROOT) / "circuits" / "rx_slice.sp").read_text()
+    body, params, codes = timing.back_end(text, edge_input=True)
+    lines = {line.split()[0].lower(): line.split() for line in body.splitlines()}
+    assert lines["xsed"][1:3] == ["sep", "sen"]
+    assert lines["xspe"][1:3] == ["sp", "sn"]
+    assert "xpid" not in lines and "xpie" not in lines and "xclke" in lines
+    assert lines["xclk"][1:3] == ["pid_p", "pid_n"] and lines["xclke"][1:3] == ["pie_p", "pie_n"]
+    assert [c for c in codes if c.startswith("ced")] == [f"ced{i}" for i in range(7)]
+    assert ".param dvt_ed_p=0" in params
+    assert "Cw_pid_p pid_p" in body and "Cw_ckip" not in body
+
+
+def test_edge_supply_feeds_exactly_the_edge_path():
+    text = (Path(timing.ROOT) / "circuits" / "rx_slice.sp").read_text()
+    body, _, _ = timing.back_end(text, edge_input=True, edge_supply=True)
+    for line in body.splitlines():
+        words = line.split()
+        edge = words[0].lower() in timing.EDGE_PATH
+        assert ("vdd_edge" in words) == edge and ("vdd" in words) == (not edge
+                                                                      and words[0][0] in "Xx")
+    with pytest.raises(spice.SimulationError, match="edge path"):
+        timing.back_end(text, edge_supply=True, dropped=("xel",))
+
+
+def test_supply_current_over_whole_periods():
+    t = np.arange(0, 1000, 0.5) * PS
+    clock = _square(t, 100 * PS, 0.0)
+    # 30 uA while the clock is high, 10 uA while it is low, drawn from the supply
+    current = -np.where(clock > VDD / 2, 30e-6, 10e-6)
+    assert timing.supply_current(t, current, clock, VDD, 50 * PS) == pytest.approx(20e-6, rel=0.02)
+    assert timing.supply_current(t, 2 * current, clock, VDD, 50 * PS) == pytest.approx(40e-6,
+                                                                                       rel=0.02)
+    with pytest.raises(measure.MeasurementError):
+        timing.supply_current(t, current, np.zeros_like(t), VDD, 0.0)
+
+
+def test_edge_input_needs_an_edge_slicer():
+    with pytest.raises(spice.SimulationError, match="edge slicer"):
+        timing.back_end((CASES / "small_slice.sp").read_text(), edge_input=True)
+
+
+def test_edge_clock_source_lags_the_data_clock_by_the_spacing():
+    text = timing._sources(None, [], spacing=35e-12)
+    delays = {line.split()[0]: float(line.split()[5]) for line in text.splitlines()
+              if "PULSE" in line}
+    assert delays["Vpiep"] - delays["Vpidp"] == pytest.approx(35e-12)
+    assert delays["Vpien"] == delays["Vpiep"] and delays["Vpidn"] == delays["Vpidp"]
+    assert "Rpidp pidps pid_p 50" in text and "Rpien piens pie_n 50" in text
+
+
+def _pwl_of(text, source):
+    line = next(x for x in text.splitlines() if x.startswith(source + " "))
+    numbers = [float(x) for x in line[line.index("PWL(") + 4:line.rindex(")")].split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_edge_input_holds_each_edge_bit_across_its_sample():
+    bits, amplitudes = [1, 0, 1, 1, 0, 0, 1, 0], [0.15] * 8
+    edge_bits, edge_amplitudes = [1, 0, 0, 1], [0.02, 0.15, 0.02, 0.15]
+    text = timing._arrival_input(bits, amplitudes, 0.4, edge_bits, edge_amplitudes)
+    centre = timing.CLOCK_DELAY + timing.CLOCK_EDGE / 2 + timing.INSERTION_GUESS
+    for m, (bit, amplitude) in enumerate(zip(edge_bits, edge_amplitudes)):
+        sample = centre + (2 * m + 0.5) * timing.UI
+        for lag in (-timing.UI / 2, 0.0, timing.UI / 2):
+            p = np.interp(sample + lag, *_pwl_of(text, "Vsep"))
+            n = np.interp(sample + lag, *_pwl_of(text, "Vsen"))
+            assert p - n == pytest.approx((1 if bit else -1) * amplitude)
+    data = np.interp(centre + timing.UI, *_pwl_of(text, "Vsp"))
+    assert data == pytest.approx(0.4 - 0.075)
+
+
+def _square(t, period, delay):
+    return np.where(((t - delay) % period) < period / 2, VDD, 0.0)
+
+
+def test_edge_spacing_of_known_clocks():
+    t = np.arange(0, 2000, 0.5) * PS
+    arrivals = {"time": t, "ck": _square(t, 125 * PS, 20 * PS), "cke": _square(t, 125 * PS, 53 * PS)}
+    assert timing.edge_spacing(arrivals, VDD, 100 * PS) == pytest.approx(33 * PS, abs=0.1 * PS)
+    arrivals["cke"] = np.zeros_like(t)
+    with pytest.raises(measure.MeasurementError):
+        timing.edge_spacing(arrivals, VDD, 100 * PS)
+
+
+def test_spacing_allowance_takes_the_worse_side_of_the_crossing():
+    t = np.arange(0, 4000, 0.5) * PS
+    arrivals = {"time": t, "ck4o": _square(t, 250 * PS, 0.0),
+                "red": _square(t, 250 * PS, 40 * PS)}
+    windows = {latch: {"rise": 0.0, "fall": 0.0} for latch in LATCHES}
+    setup, hold = timing.stage_margin(arrivals, windows, VDD, 0.0, timing.CROSSING)
+    assert setup == pytest.approx(85 * PS, abs=0.5 * PS)
+    assert hold == pytest.approx(40 * PS, abs=0.5 * PS)
+    moved = timing.spacing_margins(arrivals, windows, VDD, 0.0, 4 * PS)
+    assert moved == pytest.approx((81 * PS, 36 * PS), abs=0.5 * PS)
+
+
+def _words(t, clock_falls, words):
+    """Waveforms of each word bit, word n held from 100 ps before clock_falls[n]."""
+    waves = []
+    for bit in range(words.shape[1]):
+        wave = np.zeros_like(t)
+        for fall, word in zip(clock_falls, words):
+            wave[t >= fall - 100 * PS] = VDD * word[bit]
+        waves.append(wave)
+    return waves
+
+
+def _slot_arrivals(first, edge_shift=0, swap=False):
+    bits = np.array(timing.prbs7(80))
+    edge_bits = np.array(timing.prbs7(60)[7:47])
+    t = np.arange(0, 4000) * PS
+    period = 500 * PS
+    falls = 300 * PS + np.arange(8) * period
+    words = np.array([bits[first + 8 * w:first + 8 * w + 8] for w in range(8)])
+    edges = np.array([edge_bits[(first + 8 * w) // 2 + edge_shift:][:4] for w in range(8)])
+    if swap:
+        edges = edges[:, [1, 0, 2, 3]]
+    arrivals = {"time": t, "ck2_logic": np.where(((t - 300 * PS) % period) < period / 2, 0.0, VDD)}
+    for i, wave in enumerate(_words(t, falls, words)):
+        arrivals[f"d{i}"] = wave
+    for k, wave in enumerate(_words(t, falls, edges)):
+        arrivals[f"e{k}"] = wave
+    return arrivals, bits, edge_bits
+
+
+def test_edge_slots_of_aligned_words():
+    arrivals, bits, edge_bits = _slot_arrivals(6)
+    assert timing.edge_slots(arrivals, VDD, 0.0, bits, edge_bits) == (0, 0)
+
+
+@pytest.mark.parametrize("case", [{"edge_shift": 1}, {"edge_shift": -1}, {"swap": True}])
+def test_edge_slots_catch_a_word_or_a_slot_out_of_place(case):
+    arrivals, bits, edge_bits = _slot_arrivals(6, **case)
+    data_errors, edge_errors = timing.edge_slots(arrivals, VDD, 0.0, bits, edge_bits)
+    assert data_errors == 0 and edge_errors > 0
+
+
+def test_edge_slots_count_a_level_between_the_rails():
+    arrivals, bits, edge_bits = _slot_arrivals(6)
+    arrivals["e2"] = np.full_like(arrivals["time"], VDD / 2)
+    assert timing.edge_slots(arrivals, VDD, 0.0, bits, edge_bits)[1] >= 7
+    with pytest.raises(measure.MeasurementError):
+        timing.edge_slots(arrivals, VDD, 0.0, bits[:8], edge_bits)
 
 
 # Loop slack
@@ -455,7 +598,7 @@ def test_bench_main_reports_a_failure(outside_signoff, tmp_path, capsys):
 
 def test_timing_main_fails_on_a_failed_measurement(outside_signoff, monkeypatch, tmp_path,
                                                    capsys):
-    def run(corner, cells, folder):
+    def run(corner, cells, folder, spacing):
         raise measure.MeasurementError("ck2 did not settle")
 
     monkeypatch.setattr(timing, "run", run)
