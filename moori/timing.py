@@ -41,9 +41,9 @@ EDGE_SPACING = UI / 2
 SPACING_ALLOWANCE = 4e-12
 EDGE_SLICER = "xsed"
 
-# The edge path's own blocks, which the arrivals run feeds from a supply of their own
+# The edge path's own blocks, which the current run takes out for its reference
 EDGE_PATH = ("xclke", "xsed", "xded", "xel", "xrt_ed", "xdm_ed", "xdm_eda", "xdm_edb")
-EDGE_SUPPLY = "vdd_edge"
+CURRENT_WORDS = 2
 
 # Stages of the path: each data net and the clock whose edges capture it
 STAGES = {
@@ -115,14 +115,13 @@ class BenchCorner:
 
 # Netlist
 
-def back_end(slice_text, test_inputs=(), dropped=(), edge_input=False, edge_supply=False):
+def back_end(slice_text, test_inputs=(), dropped=(), edge_input=False):
     """rx_slice's body at the top level without the front end and the interpolators, so the
     bench drives sp and sn and the clock buffers' inputs.
 
     An instance named in test_inputs takes its data input (its first node) from net t_<name>,
     and an instance named in dropped is left out. With edge_input the edge slicer reads
-    sep and sen instead of sp and sn, and with edge_supply the edge path's blocks take vdd
-    from vdd_edge.
+    sep and sen instead of sp and sn.
     Returns (netlist, parameter lines, DAC code nets).
     """
     lines = spice.logical_lines(slice_text)
@@ -145,18 +144,12 @@ def back_end(slice_text, test_inputs=(), dropped=(), edge_input=False, edge_supp
             parts[1] = f"t_{key[1:]}"
         if edge_input and key == EDGE_SLICER:
             parts[1:3] = ["sep", "sen"]
-        if edge_supply and key in EDGE_PATH:
-            parts = [EDGE_SUPPLY if n == "vdd" else n for n in parts]
         kept.append(" ".join(parts))
     used = {n for line in kept for n in line.split()[1:] if "=" not in n}
     used |= {"sp", "sn"}
     if edge_input and not any(x.split()[0].lower() == EDGE_SLICER for x in kept):
         raise spice.SimulationError("rx_slice has no edge slicer")
-    if edge_supply:
-        found = {x.split()[0].lower() for x in kept} & set(EDGE_PATH)
-        if found != set(EDGE_PATH):
-            raise spice.SimulationError(f"rx_slice lacks {', '.join(sorted(set(EDGE_PATH) - found))} "
-                                        f"of the edge path")
+
     for line in caps:
         if line.split()[1] in used:
             kept.append(line)
@@ -738,7 +731,7 @@ def run(corner, cells, folder, steps=SEARCH_STEPS, spacing=EDGE_SPACING):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     body, params, codes = back_end((ROOT / "circuits" / "rx_slice.sp").read_text(),
-                                   edge_input=True, edge_supply=True)
+                                   edge_input=True)
     vdd = corner.vdd
 
     # arrivals through the real blocks, at the front end's own common mode
@@ -747,9 +740,8 @@ def run(corner, cells, folder, steps=SEARCH_STEPS, spacing=EDGE_SPACING):
     bits, amplitudes = arrival_pattern(ARRIVAL_UI)
     edge_bits, edge_amplitudes = edge_pattern(ARRIVAL_UI // 2)
     stop = CLOCK_DELAY + ARRIVAL_UI * UI
-    stimulus = (f"V{EDGE_SUPPLY} {EDGE_SUPPLY} vss {{vdd}}\n"
-                + _arrival_input(bits, amplitudes, vcm, edge_bits, edge_amplitudes))
-    vectors = CLOCKS + [LOGIC_CLOCK] + DATA + LOOP_NETS + [f"i(v{EDGE_SUPPLY})"]
+    stimulus = _arrival_input(bits, amplitudes, vcm, edge_bits, edge_amplitudes)
+    vectors = CLOCKS + [LOGIC_CLOCK] + DATA + LOOP_NETS
     deck = _deck(corner, cells, body, params, codes, stimulus, stop, vectors,
                  "timing arrivals", spacing)
     spice.run(deck, folder / "arrivals", "arrivals")
@@ -781,14 +773,43 @@ def run(corner, cells, folder, steps=SEARCH_STEPS, spacing=EDGE_SPACING):
     figures["edge_spacing_ps"] = edge_spacing(arrivals, vdd, START) * 1e12
     figures["word_errors"], figures["edge_slot_errors"] = edge_slots(arrivals, vdd, START, bits,
                                                                      edge_bits)
-    current = supply_current(t, arrivals[f"i(v{EDGE_SUPPLY})"], arrivals["ck2"], vdd, START)
-    figures["edge_path_current_ua"] = current * 1e6
-    figures["edge_path_power_uw"] = current * vdd * 1e6
     figures.update(loop)
     for latch, table in windows.items():
         for direction, offset in table.items():
             figures[f"{latch.replace('.', '_')}_{direction}_offset_ps"] = offset * 1e12
     return figures
+
+
+# Supply current of the edge path
+
+def edge_current(corner, cells, folder, spacing=EDGE_SPACING, words=CURRENT_WORDS):
+    """The back end's supply current with and without the edge path, from two short runs of
+    the arrivals' stimulus, each averaged over the same whole words after START.
+
+    Returns figures in uA and uW. The difference holds the edge path's blocks and the extra
+    clock load that its demux puts on the divider.
+    """
+    folder = Path(folder).resolve()
+    text = (ROOT / "circuits" / "rx_slice.sp").read_text()
+    vcm = dacstep.front_end_common_mode(corner.header, folder / "common_mode",
+                                        split_cells(cells, folder / "cells"))
+    bits, amplitudes = arrival_pattern(ARRIVAL_UI)
+    edge_bits, edge_amplitudes = edge_pattern(ARRIVAL_UI // 2)
+    stimulus = _arrival_input(bits, amplitudes, vcm, edge_bits, edge_amplitudes)
+    stop = START + (words + 1) * 8 * UI
+    vectors = ["ck2", "i(vdd)"]
+    found = {}
+    for name, dropped in (("with", ()), ("without", EDGE_PATH)):
+        body, params, codes = back_end(text, dropped=dropped, edge_input=not dropped)
+        deck = _deck(corner, cells, body, params, codes, stimulus, stop, vectors,
+                     f"back end supply current, {name} the edge path", spacing)
+        spice.run(deck, folder / name, "current")
+        wave = spice.read_wrdata(folder / name / "wave.txt", vectors, until=stop)
+        found[name] = supply_current(wave["time"], wave["i(vdd)"], wave["ck2"], corner.vdd, START)
+    added = found["with"] - found["without"]
+    return {"back_end_current_ua": found["with"] * 1e6,
+            "edge_path_current_ua": added * 1e6,
+            "edge_path_power_uw": added * corner.vdd * 1e6}
 
 
 # Command line
@@ -838,9 +859,14 @@ def main(argv=None):
     def options(parser):
         parser.add_argument("--edge-spacing-ps", type=float, default=EDGE_SPACING * 1e12,
                             help="delay of the edge clock buffer's input after the data's")
+        parser.add_argument("--edge-current", action="store_true",
+                            help="only the edge path's supply current, from two short runs")
 
     def figures_of(corner, folder, args, overrides):
-        return run(corner, cells_netlist(), folder, spacing=args.edge_spacing_ps * 1e-12)
+        spacing = args.edge_spacing_ps * 1e-12
+        if args.edge_current:
+            return edge_current(corner, cells_netlist(), folder, spacing)
+        return run(corner, cells_netlist(), folder, spacing=spacing)
 
     return bench_main("timing", figures_of, argv, __doc__, options,
                       errors=(measure.MeasurementError,))

@@ -239,16 +239,18 @@ def test_the_real_slice_gives_the_edge_slicer_its_own_input():
     assert "Cw_pid_p pid_p" in body and "Cw_ckip" not in body
 
 
-def test_edge_supply_feeds_exactly_the_edge_path():
+def test_the_reference_without_the_edge_path_keeps_the_rest():
     text = (Path(timing.ROOT) / "circuits" / "rx_slice.sp").read_text()
-    body, _, _ = timing.back_end(text, edge_input=True, edge_supply=True)
-    for line in body.splitlines():
-        words = line.split()
-        edge = words[0].lower() in timing.EDGE_PATH
-        assert ("vdd_edge" in words) == edge and ("vdd" in words) == (not edge
-                                                                      and words[0][0] in "Xx")
-    with pytest.raises(spice.SimulationError, match="edge path"):
-        timing.back_end(text, edge_supply=True, dropped=("xel",))
+    full, _, full_codes = timing.back_end(text, edge_input=True)
+    bare, _, codes = timing.back_end(text, dropped=timing.EDGE_PATH)
+    names = {line.split()[0].lower() for line in full.splitlines()}
+    kept = {line.split()[0].lower() for line in bare.splitlines()}
+    assert names - kept == set(timing.EDGE_PATH) | {f"cw_{n}" for n in
+                                                    ("cke", "ckeb", "pie_p", "pie_n", "ed_p", "ed_n",
+                                                     "ied_p", "ied_n", "qed", "red", "eda", "edb",
+                                                     "e0", "e1", "e2", "e3")
+                                                    + tuple(f"ced{i}" for i in range(7))}
+    assert codes == [c for c in full_codes if not c.startswith("ced")]
 
 
 def test_supply_current_over_whole_periods():
