@@ -777,3 +777,54 @@ A continuation after a comment was lost
    parameters were dropped without an error. One joiner (``moori.spice.logical_lines``) now
    joins the last statement above, as ngspice does, and a continuation with nothing above it
    is an error. No circuit had the pattern, so no figure changed.
+
+Phase interpolator
+------------------
+
+The runs named here are interpolator bench runs (``moori.interpolator``), some of them cut to
+the first 6 or 20 codes.
+
+Inverter units mixed too fast and bunched the codes
+   The first cut drove a 10 fF node per side from 16 one-fin rvt inverters, each fed from the
+   I or Q slot by a transmission-gate mux. The node's 10-90 % time was 29 ps at tt, and the
+   first five steps of quadrant 0 came to 0.1 to 1.0 ps against 1.95 ps, because the node had
+   crossed before the second phase switched (finding C3 of the design review). A device's
+   drive also sets the slew to within a factor of 2.2 over the corners (one-fin rvt nmos at
+   half supply: 45 uA at ff, 21 uA at ss 105 C). The units now reach the node through 82 kohm
+   resistors, so the resistors and the mixing capacitor set its time constant within about
+   30 %, and the first cut's two interpolators drew 540 uW, which fell to 400 uW.
+
+The restore's cross-coupled pair latched at the middle codes
+   With the pair across the first restore inverters, the mixing node swung only 0.15 V at the
+   middle codes at tt, and the clock stopped from code 7 to code 15. The inverters, driven
+   75 mV either side of their threshold, could not flip the pair. Each first inverter is now
+   coupled through 4 fF and biased at its own threshold by a feedback resistor, and the pair
+   moved to the second stage. This also keeps the corners' shift of the inverter threshold out
+   of the crossing.
+
+Codes 0 and 16 read about 1 ps early
+   The bench changes the code once a period while the slots stand at the same level, so that
+   the unit that moves drives the same way from either slot. We first timed a quadrant's first
+   code to the new quadrant's slots, which is mid-transition for the old ones, and the steps
+   into codes 0 and 16 read 3.0 and 2.7 ps with 1.3 ps before them. The change now follows
+   the old quadrant's slots there, and both steps read 1.9 ps. The sweep also starts one code
+   below its first window, because the code held from the start stood 0.23 ps off the same
+   code read after a step.
+
+The first codes read 0.9 ps early at ss 0 C
+   With a 100 kohm feedback resistor and six settling periods, the restore's coupling
+   capacitors had not settled from the run's zero start, and the wrap from code 63 to code 0
+   (the last window against the first) was 1.05 ps against 1.9 ps at the other quadrant
+   boundaries. The resistor is now 60 kohm and the bench settles for ten periods, and the wrap
+   reads 1.6 ps.
+
+The bench costs 270 CPU s a corner
+   Two periods a code with both interpolators (424 devices) and the real leaves on ck and cke
+   would have taken about 660 CPU s at tt, from a 6-code run. One period a code halves the
+   simulated time. A 2 ps step ceiling took a quarter off and moved the steps by at most
+   0.1 ps against 1 ps in a 20-code run at tt, and 3 ps moved them by up to 0.3 ps. A relative
+   tolerance of 3e-3 and Gear integration saved nothing. The loads take about 40 % of the CPU
+   (20-code runs at tt with and without them, 120 and 73 CPU s). A single mixing node with a
+   phase splitter would save a third of the interpolator's devices, but the restore's
+   difference between rise and fall would then reach the ck/ckb duty cycle, so it was not
+   taken.

@@ -39,7 +39,7 @@ TIME_STEP = 2e-12
 SLICER_INPUT_OFFSET = 0.02         # a small differential so every slicer decides cleanly
 SLICER_INPUT_BELOW_VDD = 0.12      # the front end's output sits about this far below vdd
 CELLS = ("phase_interpolator", "clock_buffer", "slicer", "select_latch", "retimer",
-         "clock_divider")
+         "clock_divider", "edge_latch")
 SOURCE = "schematic, interpolator bench"
 
 
@@ -245,11 +245,13 @@ def data_load():
 
 
 def edge_load():
-    """The edge clock buffer with one slicer and the retimer of the edge stream."""
+    """The edge clock buffer with its load in rx_slice: the edge slicer, the edge latch and the
+    retimer of the edge stream. Its demux hangs on the data divider's outputs."""
     return ("Xclk_e ep en cke ckeb vdd 0 clock_buffer\n"
             "Xsed sp sn cke ed_p ed_n ied_p ied_n vdd 0 slicer\n"
-            "Xrt_ed ed_p cke ckeb red vdd 0 retimer\n"
-            + _wires(["ep", "en", "cke", "ckeb", "ed_p", "ed_n", "ied_p", "ied_n", "red"]))
+            "Xel ed_p ed_n cke qed vdd 0 edge_latch\n"
+            "Xrt_ed qed cke ckeb red vdd 0 retimer\n"
+            + _wires(["ep", "en", "cke", "ckeb", "ed_p", "ed_n", "ied_p", "ied_n", "qed", "red"]))
 
 
 def deck(corner, cells, count=CODES):
