@@ -198,8 +198,12 @@ def _pwl(times, values):
 
 def line_sources(prefix, offset, count=CODES):
     """Select and thermometer sources stepping the code up by one a period, from the code
-    below offset during the settling to offset + count - 1."""
-    changes = change_times(count, offset)
+    below offset during the settling to offset + count, one past the last window read.
+
+    A change couples a little into the mixing node of the code before, whose crossing comes
+    after it, so the last code read is followed by a change like every other.
+    """
+    changes = change_times(count + 1, offset)
     out = []
     for name in ["s0", "s1"] + [f"t{k}" for k in range(1, 17)]:
         lag = SELECT_LAG if name.startswith("s") else 0.0

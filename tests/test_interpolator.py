@@ -243,3 +243,10 @@ def test_data_lines_settle_at_code_63():
     assert lines["Vds1"].split("PWL(")[1].startswith("0.00000e+00 {vdd}")
     assert lines["Vdt1"].split("PWL(")[1].startswith("0.00000e+00 {vdd}")
     assert lines["Vdt2"].split("PWL(")[1].startswith("0.00000e+00 0 ")
+
+
+def test_the_sweep_steps_once_past_its_last_window():
+    text = pi.line_sources("d", 0)
+    s1 = next(line for line in text.splitlines() if line.startswith("Vds1 "))
+    change = pi.change_times(pi.CODES + 1)[pi.CODES] + pi.SELECT_LAG
+    assert f"{change:.5e} {{vdd}} {change + pi.LINE_EDGE:.5e} 0" in s1
