@@ -38,14 +38,14 @@ Nnxqn1 xq_n s1 qp_b vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e
 Npxqn1 xq_n s1b qp_b vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as xip0
 
 * slot drivers
-Npsip si_p xi_p vdd vdd pmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ well under the 5 kohm of sixteen units, so the slot holds near its rail
-Nnsip si_p xi_p vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ as npsip
-Npsin si_n xi_n vdd vdd pmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ as npsip
-Nnsin si_n xi_n vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ as nnsip
-Npsqp sq_p xq_p vdd vdd pmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ as npsip
-Nnsqp sq_p xq_p vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ as nnsip
-Npsqn sq_n xq_n vdd vdd pmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ as npsip
-Nnsqn sq_n xq_n vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ as nnsip
+Npsip si_p xi_p vdd vdd pmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ well under the 5 kohm of sixteen units, so the slot holds near its rail
+Nnsip si_p xi_p vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as npsip
+Npsin si_n xi_n vdd vdd pmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as npsip
+Nnsin si_n xi_n vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as nnsip
+Npsqp sq_p xq_p vdd vdd pmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as npsip
+Nnsqp sq_p xq_p vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as nnsip
+Npsqn sq_n xq_n vdd vdd pmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as npsip
+Nnsqn sq_n xq_n vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as nnsip
 
 * thermometer complements
 Npt1b t1b t1 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static line, one fin
@@ -260,14 +260,14 @@ Ccp mix_p g_p {4f*cap_scale} $ large against the inverter's gate, so the swing p
 Ccn mix_n g_n {4f*cap_scale} $ as ccp
 Rfp ra_p g_p {60k*res_scale} $ corner near 600 MHz, far under 8 GHz, and settled within 1.3 ns of power-up
 Rfn ra_n g_n {60k*res_scale} $ as rfp
-Npap ra_p g_p vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin, so its self-biased crowbar current stays small
-Nnap ra_p g_p vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npap
-Npan ra_n g_n vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npap
-Nnan ra_n g_n vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnap
-Npbp rb_p ra_p vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ two fins lift the first stage's swing to near the rails
-Nnbp rb_p ra_p vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as npbp
-Npbn rb_n ra_n vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as npbp
-Nnbn rb_n ra_n vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as nnbp
+Npap ra_p g_p vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ two fins, a small gate behind the coupling capacitor and a modest current at its own threshold
+Nnap ra_p g_p vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as npap
+Npan ra_n g_n vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as npap
+Nnan ra_n g_n vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as nnap
+Npbp rb_p ra_p vdd vdd pmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ three fins lift the first stage's swing to near the rails
+Nnbp rb_p ra_p vss vss nmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ as npbp
+Npbn rb_n ra_n vdd vdd pmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ as npbp
+Nnbn rb_n ra_n vss vss nmos_lvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ as nnbp
 Npxp rb_n rb_p vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ holds the two sides complementary, weaker than npbp
 Nnxp rb_n rb_p vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npxp
 Npxn rb_p rb_n vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npxp

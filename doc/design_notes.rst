@@ -818,6 +818,17 @@ The first codes read 0.9 ps early at ss 0 C
    boundaries. The resistor is now 60 kohm and the bench settles for ten periods, and the wrap
    reads 1.6 ps.
 
+The sweep reads a code up to 0.75 ps off the same code held
+   At ss 0 C the mixing node does not settle within a half period (it swings 0.175 V at
+   code 0), so each transition carries part of the one before, and in the sweep that one
+   belongs to the code before. Runs with the lines held at codes 13 to 16 at ss 0 C gave 40.28,
+   42.01, 43.39 and 44.45 ps, against 40.4, 41.8, 42.9 and 45.2 ps from the sweep, so the step
+   into code 16 read 2.25 ps where the held codes give 1.05 ps. The codes before it, which follow
+   a code one unit away, read within 0.5 ps. Two periods a code would give the node one more
+   period to forget, at twice the bench's CPU, so the bench keeps one and its tables carry this
+   error at the slow corners. Without a change after it, the last window (code 63) read 1.2 ps
+   late and the wrap step 0.41 ps, so the sweep now steps once past its last window.
+
 The bench costs 270 CPU s a corner
    Two periods a code with both interpolators (424 devices) and the real leaves on ck and cke
    would have taken about 660 CPU s at tt, from a 6-code run. One period a code halves the
