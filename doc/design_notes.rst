@@ -818,6 +818,12 @@ The first codes read 0.9 ps early at ss 0 C
    boundaries. The resistor is now 60 kohm and the bench settles for ten periods, and the wrap
    reads 1.6 ps.
 
+Smaller restore stages raised the steps into each quadrant at ss
+   One-fin self-biased inverters, two-fin second stages and six-fin slot drivers took the two
+   interpolators from 400 to 368 uW at tt with the steps unchanged there, but at ss 105 C the
+   steps into codes 1, 16 and 17 read 3.0, 2.5 and 2.6 ps, against 1.9, 2.0 and 1.8 ps with
+   the two- and three-fin stages and eight-fin drivers. The larger stages were kept.
+
 The sweep reads a code up to 0.75 ps off the same code held
    At ss 0 C the mixing node does not settle within a half period (it swings 0.175 V at
    code 0), so each transition carries part of the one before, and in the sweep that one

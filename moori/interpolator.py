@@ -19,8 +19,8 @@ QUADRATURE = PERIOD / 4
 EDGE_OFFSET = 16                   # the edge interpolator runs a quarter period later
 CLOCK_EDGE = 12e-12
 SOURCE_DELAY = 100e-12
-# The restore's coupling capacitors settle from the run's zero start in about 0.3 ns at ss 0 C,
-# and six periods left the first codes 0.9 ps early there.
+# The restore's coupling capacitors settle from the run's zero start through their feedback
+# resistors, and six periods with 100 kohm left the first codes 0.9 ps early at ss 0 C.
 SETTLE_PERIODS = 10
 # Each code runs for one period. Its lines change while the slots of the code before stand at
 # the same level, ahead of the falling transition that comes before the rising clock's own,
@@ -32,8 +32,8 @@ SETTLE_PERIODS = 10
 LINE_LEAD = 74.5e-12
 SELECT_LAG = 6e-12                 # a select moves after the unit that leaves its slot
 LINE_EDGE = 4e-12
-# The last edge window ends 1.5 periods after its change plus the lag of its crossing, which
-# reaches about one period at ss.
+# The last edge code's clock edge is read up to two periods after its transition starts, which
+# comes LINE_LEAD after its change.
 RUN_ON = 2.8 * PERIOD
 TIME_STEP = 2e-12
 SLICER_INPUT_OFFSET = 0.02         # a small differential so every slicer decides cleanly
@@ -41,10 +41,6 @@ SLICER_INPUT_BELOW_VDD = 0.12      # the front end's output sits about this far 
 CELLS = ("phase_interpolator", "clock_buffer", "slicer", "select_latch", "retimer",
          "clock_divider", "edge_latch")
 SOURCE = "schematic, interpolator bench"
-
-
-class InterpolatorError(RuntimeError):
-    """A phase table that could not be made or read."""
 
 
 # Code decode
@@ -90,7 +86,8 @@ def code_delays(t, clock, mix, vdd, starts, source_delay=SOURCE_DELAY, period=PE
             raise measure.MeasurementError(f"the mixing node did not switch for code {n}")
         after = rising[(rising > own[0]) & (rising < own[0] + period)]
         if len(after) == 0:
-            raise measure.MeasurementError(f"no rising clock edge after the mixing edge of code {n}")
+            raise measure.MeasurementError(
+                f"no rising clock edge after the mixing edge of code {n}")
         delays.append(float((after[0] - source_delay) % period))
     return np.array(delays)
 
@@ -222,7 +219,8 @@ def line_sources(prefix, offset, count=CODES):
 
 def _interpolator(prefix, out_p, out_n, supply):
     pins = " ".join([f"{prefix}s0", f"{prefix}s1"] + [f"{prefix}t{k}" for k in range(1, 17)])
-    return f"Xpi_{prefix} ckip ckin ckqp ckqn {pins} {out_p} {out_n} {supply} 0 phase_interpolator\n"
+    return (f"Xpi_{prefix} ckip ckin ckqp ckqn {pins} {out_p} {out_n} {supply} 0 "
+            "phase_interpolator\n")
 
 
 def _wires(nets):
@@ -281,7 +279,7 @@ def deck(corner, cells, count=CODES):
             + _interpolator("d", "dp", "dn", "vpi") + _interpolator("e", "ep", "en", "vpi")
             + data_load() + edge_load()
             + _wires(["ckip", "ckin", "ckqp", "ckqn", "sp", "sn", "rstb"]
-                     + [f"{p}{n}" for p in "de" for n in ["s0", "s1"] + [f"t{k}" for k in range(1, 17)]])
+                     + [f"{p}{n}" for p in "de" for n in _levels(0)])
             # A 2 ps ceiling moved the steps by at most 0.1 ps against 1 ps in a 20-code run at
             # tt and took a quarter off its CPU.
             + ".options klu\n"
@@ -325,7 +323,8 @@ def measure_interpolators(corner, cells, folder):
     # where one phase drives it alone, so the transition time is taken at those codes. At the
     # middle codes it swings less, and its own 10-90 % time reads shorter though it is slower.
     transitions = {}
-    for name, starts, offset in (("node_d", data_starts, 0), ("node_e", edge_starts, EDGE_OFFSET)):
+    for name, starts, offset in (("node_d", data_starts, 0),
+                                 ("node_e", edge_starts, EDGE_OFFSET)):
         for n, start in enumerate(starts):
             code = (n + offset) % CODES
             transitions[name, code] = transition_time(t, wave[name], start - PERIOD / 2,
