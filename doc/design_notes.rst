@@ -788,11 +788,12 @@ Inverter units mixed too fast and bunched the codes
    The first cut drove a 10 fF node per side from 16 one-fin rvt inverters, each fed from the
    I or Q slot by a transmission-gate mux. The node's 10-90 % time was 29 ps at tt, and the
    first five steps of quadrant 0 came to 0.1 to 1.0 ps against 1.95 ps, because the node had
-   crossed before the second phase switched (finding C3 of the design review). A device's
-   drive also sets the slew to within a factor of 2.2 over the corners (one-fin rvt nmos at
-   half supply: 45 uA at ff, 21 uA at ss 105 C). The units now reach the node through 82 kohm
-   resistors, so the resistors and the mixing capacitor set its time constant within about
-   30 %, and the first cut's two interpolators drew 540 uW, which fell to 400 uW.
+   crossed before the second phase switched (finding C3 of the design review). A slew set by
+   device drive also moves by a factor of 2.2 over the corners (a one-fin rvt nmos with vdd on
+   its gate and half of it across: 45 uA at ff, 21 uA at ss 105 C). The units now reach the
+   node through 82 kohm resistors, so the resistors and the mixing capacitor set its time
+   constant. The first cut's two interpolators drew 540 uW at tt, and the present ones draw
+   400 uW.
 
 The restore's cross-coupled pair latched at the middle codes
    With the pair across the first restore inverters, the mixing node swung only 0.15 V at the
@@ -835,13 +836,15 @@ The sweep reads a code up to 0.75 ps off the same code held
    error at the slow corners. Without a change after it, the last window (code 63) read 1.2 ps
    late and the wrap step 0.41 ps, so the sweep now steps once past its last window.
 
-The bench costs 270 CPU s a corner
-   Two periods a code with both interpolators (424 devices) and the real leaves on ck and cke
-   would have taken about 660 CPU s at tt, from a 6-code run. One period a code halves the
-   simulated time. A 2 ps step ceiling took a quarter off and moved the steps by at most
-   0.1 ps against 1 ps in a 20-code run at tt, and 3 ps moved them by up to 0.3 ps. A relative
-   tolerance of 3e-3 and Gear integration saved nothing. The loads take about 40 % of the CPU
-   (20-code runs at tt with and without them, 120 and 73 CPU s). A single mixing node with a
-   phase splitter would save a third of the interpolator's devices, but the restore's
-   difference between rise and fall would then reach the ck/ckb duty cycle, so it was not
-   taken.
+The bench costs about 270 CPU s a corner
+   The final runs took 268 to 282 CPU s a corner on a loaded machine, against the 400 CPU s
+   that the slicer, front-end and interpolator benches share. Two periods a code with the
+   first cut's interpolators (552 devices, 424 now) and the real leaves on ck and cke (about
+   290 devices) would have taken about 660 CPU s at tt, from a 6-code run. One period a code
+   halves the simulated time. A 2 ps step ceiling took a quarter off and moved the steps by
+   at most 0.1 ps against 1 ps in a 20-code run at tt, and 3 ps moved them by up to 0.3 ps.
+   A relative tolerance of 3e-3 and Gear integration saved nothing. The loads take about 40 %
+   of the CPU (20-code runs at tt with and without them, 120 and 73 CPU s). A single mixing
+   node with a phase splitter would save a third of the interpolator's devices, but the
+   restore's difference between rise and fall would then reach the ck/ckb duty cycle, so it
+   was not taken.

@@ -1,8 +1,10 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from moori import interpolator as pi
-from moori import measure
+from moori import measure, spice
 
 PS = 1e-12
 PERIOD = pi.PERIOD
@@ -250,3 +252,38 @@ def test_the_sweep_steps_once_past_its_last_window():
     s1 = next(line for line in text.splitlines() if line.startswith("Vds1 "))
     change = pi.change_times(pi.CODES + 1)[pi.CODES] + pi.SELECT_LAG
     assert f"{change:.5e} {{vdd}} {change + pi.LINE_EDGE:.5e} 0" in s1
+
+
+def test_figures_take_the_worse_interpolator_in_both_orders():
+    plain, bumped = linear_table(), linear_table()
+    bumped[30:] += 1 * PS
+    quarter = linear_table(offset=40 * PS - 16 * pi.STEP + PERIOD / 4)
+    for data, edge in ((bumped, quarter), (plain, quarter + (bumped - plain))):
+        figures = pi.figures_of(data, edge, 35 * PS, 300e-6)
+        assert figures["interp_largest_step_ps"] == pytest.approx(1.953125 + 1)
+        assert figures["interp_smallest_step_ps"] == pytest.approx(1.953125 - 1)
+    assert figures["interp_mixing_transition_ps"] == pytest.approx(35)
+    assert figures["interp_power_uw"] == pytest.approx(300)
+
+
+def test_smallest_step_is_found_at_either_end():
+    for code in (1, 62):
+        table = linear_table()
+        table[code:] -= 1.5 * PS
+        assert pi.smallest_step(table) == pytest.approx((1.953125 - 1.5) * PS)
+
+
+def test_a_run_without_its_waveform_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pi.spice, "run", lambda text, folder, name: ({}, ""))
+    corner = SimpleNamespace(name="tt", header="", vdd=0.7)
+    with pytest.raises(spice.SimulationError):
+        pi.measure_interpolators(corner, "", tmp_path)
+
+
+def test_a_run_that_stopped_early_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pi.spice, "run", lambda text, folder, name: ({}, ""))
+    rows = np.column_stack([np.linspace(0, 2e-9, 50)] + [np.zeros(50)] * 7)
+    np.savetxt(tmp_path / "wave.txt", rows)
+    corner = SimpleNamespace(name="tt", header="", vdd=0.7)
+    with pytest.raises(spice.SimulationError):
+        pi.measure_interpolators(corner, "", tmp_path)
