@@ -19,6 +19,7 @@ SOURCES = {
     "frontend": "schematic",
     "timing": "schematic",
     "offset": "schematic",
+    "interpolator": "schematic",
     "model": "model",
     "logic": "RTL in Icarus on the model",
     "flow": "routed logic",
