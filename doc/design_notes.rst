@@ -777,3 +777,22 @@ A continuation after a comment was lost
    parameters were dropped without an error. One joiner (``moori.spice.logical_lines``) now
    joins the last statement above, as ngspice does, and a continuation with nothing above it
    is an error. No circuit had the pattern, so no figure changed.
+
+Edge path
+---------
+
+The edge clock buffer ran 1.7 ps ahead of the data clock buffer
+   The edge path loads cke with one slicer, the edge latch's foot and one retimer, about 35
+   gate fins against about 105 on ck, so at tt cke reached its slicer 29.59 ps after ck for
+   inputs 31.25 ps apart (timing bench, schematic). That error would have counted against the
+   interpolators' 4 ps spacing allowance. A clock buffer driving gate caps moved by about
+   0.031 ps a fin at tt, so the edge latch now carries 26 nmos and 26 pmos fins of gate load on
+   its clock pin, and the bench sees cke 31.05 to 31.16 ps after ck at every corner.
+
+A second supply node stopped the arrivals run
+   We first fed the edge path from its own 0 V source off vdd, to read its current in the
+   timing bench's arrivals run. That run then stopped at 0.71 ns with a time step too small (at
+   nodes ck, ipe_p or the even retimer's stored node), both with a second supply source and
+   with the 0 V source, and with or without the clock load above. With one supply node it runs
+   through. The edge path's current now comes from two short runs of the same stimulus, with
+   and without the edge path (``--edge-current``).
