@@ -845,6 +845,101 @@ bench, schematic), and the clean-clone sign-off run of commit ea652f3 gave the s
 output is slow, but it only has to beat the other phase's decision, which comes 34.6 ps or more
 after that phase's clock.
 
+The edge path samples the slicer input on cke, the clock of the edge interpolator, which the
+logic sets to the data code plus 16, so cke rises half a UI after ck. The edge slicer is the
+data slicers' cell, and its offset DAC holds a trim only. The edge latch holds its
+return-to-zero decision, a retimer passes it on cke's falling edge, and the odd tree's ck4o
+stage takes it half a cke period later. From there the edge stream runs beside the odd stream,
+so e[k] leaves the second stage in the slot of d[2k+1] and holds the sample between d[2k] and
+d[2k+1] of the same word. Because the retimer launches the stream from a cke edge and not from
+the slicer's decision, the hand-off into the ck domain does not depend on how long the slicer
+takes. It moves only with the spacing of the two clocks.
+
+The edge latch also carries 52 fins of gate load on its clock pin, so that cke sees the same
+load as ck and both clock buffers have the same delay. Without it, cke reached its slicer
+1.7 ps early at tt. The spacing that remains is the interpolators' own.
+
+In the timing bench the inputs of both clock buffers are driven through 50 ohm with 12 ps
+edges, the edge one 31.25 ps after the data one. The edge slicer gets its own input, held at
+20 or 150 mVppd over the 2 UI around each edge sample, because at the data's crossings an edge
+decision is metastable by design, and a decision's timing is judged from 20 mV up as for the
+data slicers. Every edge of the retimed edge stream is launched by cke, so the interpolators'
+spacing allowance of 4 ps moves all of them alike. The bench judges the hand-off into the ck
+domain with its recorded edges moved 4 ps either way, and both ``margin_ps`` and
+``edge_margin_ps`` include that figure. A check run at tt with the buffers' inputs 27.25 ps
+apart gave 33.95 / 76.34 ps at that hand-off, against 33.94 / 76.35 ps predicted from the
+nominal run. The bench also checks that every captured e[k] holds the edge sample between the
+same word's d[2k] and d[2k+1] (``edge_slot_errors``), and the ``edge_slots`` row asks for none.
+The figures below are from ``signoff sim signoff/moori.toml timing --corner NAME`` at commit
+27708a0's circuits (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge path, setup / hold margin
+     - tt
+     - ss 0 C
+     - ss 105 C
+     - ff 0 C
+   * - edge latch to retimer
+     - 73.2 / 47.2 ps
+     - 59.9 / 57.5 ps
+     - 51.7 / 64.7 ps
+     - 84.0 / 36.6 ps
+   * - retimer to the ck4o stage, into the ck domain
+     - 72.3 / 37.9 ps
+     - 65.8 / 39.3 ps
+     - 61.2 / 39.0 ps
+     - 78.3 / 36.2 ps
+   * - the same with the edge clock 4 ps late / early
+     - 68.3 / 33.9 ps
+     - 61.8 / 35.3 ps
+     - 57.2 / 35.0 ps
+     - 74.3 / 32.2 ps
+   * - first to second demux stage
+     - 79.2 / 157.0 ps
+     - 65.0 / 165.7 ps
+     - 57.4 / 168.1 ps
+     - 91.5 / 149.6 ps
+   * - e to ck2_logic's falling edge, into the logic
+     - 101.2 / 394.6 ps
+     - 95.3 / 398.6 ps
+     - 92.4 / 399.8 ps
+     - 106.4 / 391.1 ps
+   * - smallest of the edge path (``edge_margin_ps``)
+     - 33.9 ps
+     - 35.3 ps
+     - 35.0 ps
+     - 32.2 ps
+   * - smallest of all (``margin_ps``)
+     - 33.9 ps
+     - 33.0 ps
+     - 27.6 ps
+     - 32.2 ps
+   * - cke after ck at the slicers, inputs 31.25 ps apart
+     - 31.11 ps
+     - 31.06 ps
+     - 31.05 ps
+     - 31.16 ps
+
+In the same runs the data path's margins moved by up to 3.7 ps from the table above, because
+ck4o and ck2 now also clock the edge stream's demux. The largest change is into the logic. The
+words now reach rx_logic 2.2 to 3.3 ps later against ck2_logic, since ck2 drives six second
+stages instead of four, and the SDC's input delays on d and e need that much more. Every
+captured word and edge bit was right at every corner.
+
+The edge path adds 221 uA (155 uW) at tt to the back end's supply, interpolators not included,
+from ``benches/timing.py --corner tt --edge-current``. That option runs the back end twice for
+1.9 ns on the timing bench's stimulus, with and without the edge path's blocks, and takes the
+difference over the same two words, so it includes the load that the edge demux puts on ck4o
+and ck2. The back end drew 920 uA in all.
+
+The timing bench cost 699 to 763 CPU s a corner in the runs above, on a loaded machine. Run
+beside the former bench at tt, it cost 711 CPU s against 524, or 36 % more, which puts it near
+580 to 600 CPU s at the sign-off corners against 426 to 443 before and its share of 380. The
+edge path's blocks and the interleaved cke edges make the arrivals run about 45 % longer, and
+the retimer on cke adds a test cell and two recorded clocks to every window run.
+
 The lane measures the delay from the rise of ck2_logic, the clock at the logic's ck2 port, to
 each data bit on its own waveforms. The logic's SDC takes the input delays on d from these
 (see Logic layout). The lane also gives the clock insertion delay of each phase.
