@@ -936,9 +936,10 @@ and ck2. The back end drew 920 uA in all.
 
 The timing bench cost 699 to 763 CPU s a corner in the runs above, on a loaded machine. Run
 beside the former bench at tt, it cost 711 CPU s against 524, or 36 % more, which puts it near
-580 to 600 CPU s at the sign-off corners against 426 to 443 before and its share of 380. The
-edge path's blocks and the interleaved cke edges make the arrivals run about 45 % longer, and
-the retimer on cke adds a test cell and two recorded clocks to every window run.
+580 to 600 CPU s at the sign-off corners against 426 to 443 before and its share of 380. In
+that pair of runs the arrivals run took 31 % longer with the edge path's blocks and the cke
+edges between the ck edges, and the seven window runs 55 % longer with the retimer on cke as a
+seventh test cell and two more recorded clocks.
 
 The lane measures the delay from the rise of ck2_logic, the clock at the logic's ck2 port, to
 each data bit on its own waveforms. The logic's SDC takes the input delays on d from these
