@@ -867,7 +867,7 @@ data slicers. Every edge of the retimed edge stream is launched by cke, so the i
 spacing allowance of 4 ps moves all of them alike. The bench judges the hand-off into the ck
 domain with its recorded edges moved 4 ps either way, and both ``margin_ps`` and
 ``edge_margin_ps`` include that figure. A check run at tt with the buffers' inputs 27.25 ps
-apart gave 33.95 / 76.34 ps at that hand-off, against 33.94 / 76.35 ps predicted from the
+apart gave 76.34 / 33.95 ps at that hand-off, against 76.35 / 33.94 ps predicted from the
 nominal run. The bench also checks that every captured e[k] holds the edge sample between the
 same word's d[2k] and d[2k+1] (``edge_slot_errors``), and the ``edge_slots`` row asks for none.
 The figures below are from ``signoff sim signoff/moori.toml timing --corner NAME`` at commit

@@ -149,7 +149,6 @@ def back_end(slice_text, test_inputs=(), dropped=(), edge_input=False):
     used |= {"sp", "sn"}
     if edge_input and not any(x.split()[0].lower() == EDGE_SLICER for x in kept):
         raise spice.SimulationError("rx_slice has no edge slicer")
-
     for line in caps:
         if line.split()[1] in used:
             kept.append(line)
