@@ -928,6 +928,11 @@ words now reach rx_logic 2.2 to 3.3 ps later against ck2_logic, since ck2 drives
 stages instead of four, and the SDC's input delays on d and e need that much more. Every
 captured word and edge bit was right at every corner.
 
+With every wire load doubled (``--at wire_ff=0.3``) the edge path's smallest margin was 38.1 ps
+at ss 105 C and 34.4 ps at ff 0 C, and cke still came 31.05 and 31.15 ps after ck. The smallest
+margin of all there was 8.6 ps at ss 105 C, the data path's setup from retimer to first demux
+stage, against 11.7 ps in the wire-load study made before ck2_logic.
+
 The edge path adds 221 uA (155 uW) at tt to the back end's supply, interpolators not included,
 from ``benches/timing.py --corner tt --edge-current``. That option runs the back end twice for
 1.9 ns on the timing bench's stimulus, with and without the edge path's blocks, and takes the
