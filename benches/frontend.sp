@@ -1,4 +1,4 @@
-Moori front end: termination and CTLE into four slicer inputs
+Moori front end: termination and CTLE into five slicer inputs
 
 .param vcm=0.45 calon=0
 
@@ -29,6 +29,7 @@ Xbias iref vbn1 vbn2 vbdac vdd 0 bias_gen
 Xctle1 tp tn c1p c1n vbn1 vdd 0 ctle_stage1
 Xctle2 c1p c1n sp sn vbn2 vdd 0 ctle_stage2
 Xclk ckp ckn ck ckb vdd 0 clock_buffer
+Xclke ckp ckn cke ckeb vdd 0 clock_buffer
 
 * slicers
 * The DACs are left out. They hang on the slicers' integration nodes, which the reset holds, and
@@ -38,6 +39,7 @@ Xspe sp sn ck pe_p pe_n ipe_p ipe_n vdd 0 slicer
 Xsme sp sn ck me_p me_n ime_p ime_n vdd 0 slicer
 Xspo sp sn ckb po_p po_n ipo_p ipo_n vdd 0 slicer
 Xsmo sp sn ckb mo_p mo_n imo_p imo_n vdd 0 slicer
+Xsed sp sn cke ed_p ed_n ied_p ied_n vdd 0 slicer
 
 * wire on the nets between blocks
 Cw_padp padp 0 {wire_ff*cap_scale*1f}
@@ -57,6 +59,8 @@ Cw_ckp ckp 0 {wire_ff*cap_scale*1f}
 Cw_ckn ckn 0 {wire_ff*cap_scale*1f}
 Cw_ck ck 0 {wire_ff*cap_scale*1f}
 Cw_ckb ckb 0 {wire_ff*cap_scale*1f}
+Cw_cke cke 0 {wire_ff*cap_scale*1f}
+Cw_ckeb ckeb 0 {wire_ff*cap_scale*1f}
 Cw_pe_p pe_p 0 {wire_ff*cap_scale*1f}
 Cw_pe_n pe_n 0 {wire_ff*cap_scale*1f}
 Cw_me_p me_p 0 {wire_ff*cap_scale*1f}
@@ -65,6 +69,8 @@ Cw_po_p po_p 0 {wire_ff*cap_scale*1f}
 Cw_po_n po_n 0 {wire_ff*cap_scale*1f}
 Cw_mo_p mo_p 0 {wire_ff*cap_scale*1f}
 Cw_mo_n mo_n 0 {wire_ff*cap_scale*1f}
+Cw_ed_p ed_p 0 {wire_ff*cap_scale*1f}
+Cw_ed_n ed_n 0 {wire_ff*cap_scale*1f}
 Cw_ipe_p ipe_p 0 {wire_ff*cap_scale*1f}
 Cw_ipe_n ipe_n 0 {wire_ff*cap_scale*1f}
 Cw_ime_p ime_p 0 {wire_ff*cap_scale*1f}
@@ -73,6 +79,8 @@ Cw_ipo_p ipo_p 0 {wire_ff*cap_scale*1f}
 Cw_ipo_n ipo_n 0 {wire_ff*cap_scale*1f}
 Cw_imo_p imo_p 0 {wire_ff*cap_scale*1f}
 Cw_imo_n imo_n 0 {wire_ff*cap_scale*1f}
+Cw_ied_p ied_p 0 {wire_ff*cap_scale*1f}
+Cw_ied_n ied_n 0 {wire_ff*cap_scale*1f}
 
 * ngspice refuses .noise under KLU, so the deck asks for Sparse.
 .options sparse
