@@ -30,6 +30,8 @@ export PLACE_DENSITY = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+export FASTROUTE_TCL = $(MOORI_ROOT)/flow/fastroute.tcl
+
 # Hold is repaired 10 ps past zero, so that the sign-off corners run one at a time keep it
 export HOLD_SLACK_MARGIN = 10
 export SETUP_SLACK_MARGIN = 5
