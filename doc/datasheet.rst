@@ -1003,6 +1003,54 @@ checks, for a board that swaps P and N. The ones counts of calibration and the e
 each slicer stay on the bits as the slicers decided them, because the select latches act on
 those.
 
+Clock recovery
+~~~~~~~~~~~~~~
+
+The edge samples (e) come in with the data, one between the two bits of every even-to-odd
+pair, so a word carries up to 16 of them. Where the pair's bits differ, an edge sample that
+still shows the earlier bit says the clock is early, and one that shows the later bit says it
+is late. The majority over the word moves a phase accumulator by one code, later for early
+votes. An integrator of the same votes adds its learned rate to the accumulator every word, so
+a frequency offset is followed without a standing phase error. The accumulator's top six bits
+are the loop's code. The edge interpolator takes it plus 16 (half a UI later), and the data
+interpolator takes it plus the signed offset in CDR_CONTROL. The lines of both are decoded
+into registers from the next code, and a sample reaches the code that it moves 3 words later
+(the ``cdr_registers`` case). The loop then slews up to one code (1.95 ps) a word, about
+975 ppm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop parameter
+     - value
+   * - accumulator
+     - 6 code bits and 10 fraction bits
+   * - frequency term
+     - 12 bits, 2^-10 code a word a unit (0.954 ppm), saturating
+   * - integrator gain
+     - 4 units a vote until the clock lock ends, then 1
+   * - lock window and bound
+     - 128 words, votes balanced within 12, at least 64 words with votes
+   * - lock time-out
+     - 1024 words
+
+Because each vote moves the frequency term by one unit after the clock lock, a window's
+balance is also the term's change over it, so a small balance says the frequency has settled
+as well. cdr_locked follows the last window. The loop runs from the end of calibration. After
+the wait the sequencer holds every h1 code at zero until cdr_locked rises, and only then starts
+the h1 search, during which the loop keeps tracking. In the coarse sweep a word votes only if
+the self-synchronising check finds it clean and its coarse code continues a clean run, while the
+frequency term keeps turning the phase, and the sweep stops 4 dirty codes after a clean run of
+at least 2. The first rule matters because a code past the run can give clean words of the
+pattern one bit early, whose votes all say early. Once the reference has locked, the phase
+detector takes its data bits from the reference, because the fine sweep moves every slicer out
+of its run.
+
+The edge slicer is calibrated fifth, after the four data slicers, on its own decisions with
+cal_short high, and its trim is the whole of its code (code_ed). A bring-up at tt now takes
+about 4,030 words, of which the clock lock takes about 110 words at 0 ppm and 360 words at
+200 ppm.
+
 The ports are listed below. ck_word is ck2 divided by four in a register of its own, clocked on
 ck2's falling edge, and it leaves through a gate that holds it low in reset. The flow declares it
 a generated clock on that gate. Every output in the ck_word domain comes from a flop
@@ -1033,6 +1081,11 @@ or an OR of four flags (cal_fail, h1_fail).
      - 8
      - ck2, falling edge
      - demux word, d[0] the earliest bit, even-phase bits at d[0], d[2], d[4] and d[6]
+   * - e
+     - in
+     - 4
+     - ck2, falling edge
+     - edge samples of the same word, e[k] between d[2k] and d[2k+1]
    * - ck_word
      - out
      - 1
@@ -1043,6 +1096,21 @@ or an OR of four flags (cal_fail, h1_fail).
      - 7 each
      - ck_word
      - two's complement DAC codes of the even +h1, even -h1, odd +h1 and odd -h1 slicers
+   * - code_ed
+     - out
+     - 7
+     - ck_word
+     - two's complement DAC code of the edge slicer, its trim alone
+   * - pi_data_select, pi_edge_select
+     - out
+     - 2 each
+     - ck_word
+     - {s1, s0} of the data and edge interpolators
+   * - pi_data_thermometer, pi_edge_thermometer
+     - out
+     - 16 each
+     - ck_word
+     - thermometer lines of the data and edge interpolators, bit k-1 is t_k
    * - cal_short
      - out
      - 1
@@ -1083,7 +1151,8 @@ or an OR of four flags (cal_fail, h1_fail).
      - out
      - 1
      - ck_word
-     - a slicer's trim ended at a rail with its ones count still one-sided
+     - a slicer's trim (the edge slicer's included) ended at a rail with its ones count still
+       one-sided
    * - wait_timeout
      - out
      - 1
@@ -1100,6 +1169,17 @@ or an OR of four flags (cal_fail, h1_fail).
      - 1
      - ck_word
      - the reference did not lock within 512 words, and the coarse code was kept as h1
+   * - cdr_locked
+     - out
+     - 1
+     - ck_word
+     - the clock recovery's votes balanced within 12 over the last 128-word window
+   * - cdr_timeout
+     - out
+     - 1
+     - ck_word
+     - the clock recovery did not lock within 1024 words, counted from the end of calibration
+       and again from the end of the wait
 
 Writes are sampled on ck_word's rising edge and there is no read strobe. reg_read_data is a
 register loaded every word from the address, so a read returns the value one word after the
@@ -1189,8 +1269,8 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      -
      -
      - [11:8]
-     - state: 0 idle, 1 calibrate, 2 wait, 3 coarse, 4 coarse pick, 5 lock, 6 fine, 7 fine pick,
-       8 done
+     - state: 0 idle, 1 calibrate, 2 wait, 3 clock lock, 4 coarse, 5 coarse pick, 6 lock, 7 fine,
+       8 fine pick, 9 done
    * -
      -
      -
@@ -1206,6 +1286,16 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      -
      - [20]
      - wait time-out (as the wait_timeout pin)
+   * -
+     -
+     -
+     - [21]
+     - cal_fail of the edge slicer
+   * -
+     -
+     -
+     - [22], [23]
+     - cdr_locked and cdr_timeout (as the pins)
    * - 2
      - TRIM
      - rw
@@ -1266,11 +1356,56 @@ or override written as a byte keeps its low 7 bits, and 7-bit codes read back si
      - ro
      - [31:0]
      - words counted
-   * - 14, 15
-     - none
+   * - 14
+     - CDR_CONTROL
+     - rw
+     - [5:0]
+     - override code
+   * -
+     -
+     -
+     - [8]
+     - drive the override code as the loop's code, which the loop then holds
+   * -
+     -
+     -
+     - [9]
+     - freeze the loop's code and frequency term
+   * -
+     -
+     -
+     - [15:12]
+     - signed offset of the data code against the loop's code, -8 to +7
+   * -
+     -
+     -
+     - [23:16]
+     - edge slicer's trim, written as its low 7 bits and read sign-extended
+   * -
+     -
+     -
+     - [24]
+     - load [22:16] as the edge slicer's trim (clears calibrated), read as 0
+   * - 15
+     - CDR_STATUS
      - ro
-     - [31:0]
-     - read as 0
+     - [5:0]
+     - the loop's code, which the edge interpolator takes plus 16
+   * -
+     -
+     -
+     - [6], [7]
+     - cdr_locked and cdr_timeout
+   * -
+     -
+     -
+     - [13:8]
+     - data interpolator's code, the loop's code plus the offset
+   * -
+     -
+     -
+     - [31:16]
+     - frequency term in units of 2^-10 code a word, sign-extended (1 unit is 0.954 ppm)
 
 A write to CONTROL sets every control bit at once, so a start must be written with the PRBS,
 skip, override and polarity bits that it needs. Start and clear act a word late, so that those
@@ -1281,19 +1416,24 @@ the words. They are cleared when it finishes and by CONTROL[4], and stop just sh
 scale.
 
 The calibrate, coarse and fine states each have a time-out of twice their nominal length, which
-sets STATUS[5]. Lock times out after 512 words and the wait after 1024, each with its own flag.
+sets STATUS[5]. Lock times out after 512 words, and the wait and the clock lock after 1024,
+each with its own flag.
 The counts are parameters: 128 decisions a calibration step, 16 words with transitions and a
 code 8 above the trims for the wait, 8 words a coarse code, 16 lock words, 12 words a fine code
 with at least 48 conditioned bits, and runs of at least 17 codes.
 
 The logic bench (``benches/logic.py``, Icarus with cocotb, the model as the analog side) has
-18 cases, listed below. In every case the transmitter keeps sending through calibration, and the
+30 cases, listed below. In every case the transmitter keeps sending through calibration, and the
 model leaks max(``CAL_LEAK``, 1e-2) of its signal past cal_short, which is 1e-2. That is far
 more than the front end's 1.1e-4 on purpose, so that a calibration which the signal disturbs
 shows up. In the clean-clone sign-off run of commit ea652f3, 17 cases pass and the listed miss
 (``tap_over_cursor``) fails, for 290 CPU s. Run alone with two jobs (``benches/logic.py --jobs 2``
 under ``/usr/bin/time``) the bench took 244.4 CPU s, against 168.9 s before the wait and its
-cases.
+cases. With clock recovery, the same run on commit 16e7aa1 passed all 30 cases but the listed
+miss, for 323.4 CPU s on a machine shared with other runs, and 304.6 s on commit d421786, which
+held twice the words after done. The 18 former cases now cost about 137 to 145 s of that, because
+the harness no longer lets cocotb rewrite the assertions of every module that the simulator
+imports (about 15 s a simulation). The bench prints each case's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -1306,8 +1446,8 @@ cases.
      - PRBS7 from reset through training (seed 2): codes on the model's centre, trims within
        0.7 code
    * - ``quiet_after_cal``
-     - zero differential from 8-bit word 1600, in the last slicer's calibration: wait_timeout
-       set, h1_fail clear, calibrated set
+     - zero differential from 8-bit word 2000, in the edge slicer's calibration: wait_timeout
+       and cdr_timeout set, h1_fail clear, calibrated set
    * - ``never_sends``
      - static logic 0 from reset: the same flags as ``quiet_after_cal``
    * - ``late_start``
@@ -1332,6 +1472,19 @@ cases.
      - register access
    * - ``reset``
      - fails on any unknown output bit
+   * - ``cdr_registers``
+     - decode of every code through the override, data-code offset, edge trim, freeze, and
+       the words from a sample to the code that it moves (3, at most 4)
+   * - ``cdr_start_0`` to ``cdr_start_7``
+     - clocked model at tt from eight clock phases a quarter UI apart: locked, trained, no
+       error over the 128 words after done, and the sampling phase within half a UI of where
+       the clock lock left it
+   * - ``cdr_ppm_plus``, ``cdr_ppm_minus``
+     - the same at ss with the transmitter 200 ppm fast and slow, and the frequency term
+       within 25 % of the offset
+   * - ``cdr_jitter``
+     - ss, 1 ps rms random jitter: no error at the mask at 80, 40 and 10 MHz (0.1 UIpp),
+       4 MHz (0.25 UIpp) and 400 kHz (2.5 UIpp), then the amplitude raised to the first error
    * - ``tap_over_cursor``
      - listed miss: h0 40 mV and h1 70 mV
 
@@ -1340,13 +1493,55 @@ With the polarity bit clear, a swapped board ends with h1_fail on all four slice
 onto the pattern one UI late. The case stays in the bench as a listed miss. The channel's h1 is
 7 to 13 mV.
 
+The clock-recovery cases give the figures below, from the model (``benches/logic.py --jobs 2``
+on commit 16e7aa1). Each jitter tolerance is the largest amplitude that ran clean, held for
+whole jitter periods, and the next step (1.2 times above 4 MHz, 1.25 times at 4 MHz and 1.5
+times at 400 kHz) made the first error. At 400 kHz the loop's slew of one code a word limits it,
+and above 10 MHz the eye does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - mean code at tt, clock phase 0 (``cdr_mean_code_tt``)
+     - 50.24
+   * - lock point over the eight start phases, modulo one UI (``cdr_lock_point_spread_codes``)
+     - within 0.04 codes
+   * - limit cycle, largest over the eight (``cdr_limit_cycle_codes``)
+     - 6 codes peak to peak
+   * - frequency term learned at +200 and -200 ppm, ss
+     - +197.4 and -199.3 ppm
+   * - sampling phase's largest move after the clock lock, every case
+     - 0.21 UI
+   * - jitter tolerance at 80, 40 and 10 MHz, ss (mask 0.1 UIpp)
+     - 0.74, 0.62 and 0.89 UIpp
+   * - jitter tolerance at 4 MHz, ss (mask 0.25 UIpp)
+     - 1.86 UIpp
+   * - jitter tolerance at 400 kHz, ss (mask 2.5 UIpp)
+     - 12.7 UIpp
+
+The figure below follows the data interpolator's code through a bring-up at tt without and with
+a transmitter 200 ppm fast (``make cdr-trace``, ``benches/cdr_trace.py``, with the RTL and
+harness of commit 2d3a5ee).
+After calibration and the wait the loop pulls in within about 20 words and locks. At 200 ppm
+the integrator learns the rate during the clock lock (about 360 words), and the code then falls
+by 0.205 codes a word through the h1 search and beyond. The frequency term swings by 5 units
+(4.8 ppm) within a limit cycle after done in both runs. The flat stretch in the upper trace is
+the end of the coarse sweep, where no word votes and the frequency term alone turns the phase.
+
+.. image:: cdr_trace.png
+
 The figure below traces one bring-up in Icarus against the model at tt (the tt case file, seed
-1, PRBS7), from ``make training-trace`` (``benches/training_trace.py``) on commit dfc0587.
-Calibration trims each slicer in turn while the other phase is parked at a rail, the sequencer
-then waits 21 words for transitions (words 453 to 474), the coarse search sweeps +c and -c from
-the trims, and after the lock the fine search sweeps every slicer and leaves the codes at +1, +5,
-+7 and -10 at word 3988, done 40 words later. The model's centre for me is +6, so me ends one
-code under it, within the one code that the logic bench allows.
+1, PRBS7), from ``make training-trace`` (``benches/training_trace.py``) with the RTL and harness
+of commit 8ba0033. This side has no clock, so the harness gives the edge samples at random and
+the clock recovery's code moves nothing. Calibration trims each slicer in turn while the other
+phase is parked at a rail, and the edge slicer last (words 453 to 565, the four codes at 0). The
+sequencer then waits 21 words for transitions (words 565 to 586) and 130 words for the clock
+recovery to lock. The coarse search sweeps +c and -c from the trims and stops 4 dirty codes past
+its run, and after the lock the fine search sweeps every slicer and ends at word 4076 with the
+codes at +1, +6, +6 and -10. The model's centre for po is +7, so po ends one code under it,
+within the one code that the logic bench allows.
 
 .. image:: training_trace.png
 

@@ -339,6 +339,23 @@ The worst slicer was picked by order when noise and jitter were zero
    Margin over a zero sigma made every slicer's figure infinite, so the first slicer won (45 mV
    reported where 35 mV was right). With a zero sigma the slicers are now ranked by margin.
 
+The clocked analog side first cost 0.36 s every 1,000 words
+   Each word interpolated the whole tt pulse (3,250 samples) at twelve instants times every
+   tap. The side now builds a table of the taps at every 0.1 ps of phase once, and each instant
+   interpolates two rows of it against its window of sent symbols, which gives 0.10 s every
+   1,000 words (0.14 s with sinusoidal jitter), CPU time on the tt logic case.
+
+The tap grid smeared a step at the pulse's start
+   A test pulse that jumped from 0 to 42 mV at its first sample read 7.4 mV where the direct
+   sum gave 25.4 mV, because an instant within 0.1 ps of the step interpolated across it. A
+   pulse from the block runs starts at the idle level, so only the tests changed, and their
+   pulses for the clocked side now start from zero.
+
+The first clocked words were one bit off the sent bits
+   The clocked side names the sent bit of each received bit by the best phase, and the test
+   pulse with h1 above h0 put the best phase a UI late, so aligned_sent lagged by one bit. The
+   clocked tests use pulses whose peak is the cursor.
+
 Logic
 -----
 
@@ -394,6 +411,36 @@ The trims followed a static 0 that leaked past the short
    the offset, so the trims sat up to 1.35 codes from the offset alone and the case missed.
    The logic is right to do so. The case now expects each trim at the leaked level, and a
    static input adds its leak to every slicer's offset.
+
+The edge slicer's calibration ended at a rail on the fixed-phase side
+   The first harness for the clock recovery fed each edge sample from one of its two bits at
+   random whenever the analog side had no clock, with cal_short high as well. The edge
+   slicer's ones count then sat near half at every code, its trim ran to a rail, and every
+   case of the logic bench failed one slicer. With cal_short high the harness now decides the
+   mean of the two bits' inputs against the edge slicer's own threshold, so its calibration
+   sees the noise and the offset as the four others do.
+
+The registers case ran two tests
+   The runner picks cocotb tests by a pattern on their names, and a new test named
+   ``clock_recovery_registers`` matched the ``registers`` case as well, which then failed on
+   its count of tests. The new test is named ``clock_recovery``.
+
+The clock slipped a bit at the end of the coarse sweep
+   In the first trace of a bring-up at tt with +200 ppm (``make cdr-trace``), the sampling
+   phase moved by one UI between the coarse sweep and the lock, and the training still ended
+   clean on the shifted stream. Past the end of its clean run (c = 46 there, about 115 mV), a
+   coarse code turned the precursor into the decision, so the slicers gave the pattern one bit
+   early. Those words passed the self-synchronising check, so their votes counted, and every
+   one of them said early. The h1 search now lets a clean word vote only while its coarse code
+   continues a clean run, and the logic bench fails a clock-recovery case whose sampling phase
+   moves by half a UI or more from the start of the h1 search on.
+
+The stuck-code fault escaped once the coarse sweep stopped early
+   The stuck-code case held me and mo at 0 from code -33 down, far past the clean run, and the
+   sweep now stops 4 dirty codes after its run, so it never reached the flat stretch and the
+   planted fault (a flat word counted as clean) passed. The case now sticks both slicers from
+   two codes below their runs down to -63, with -32 still live. Without the fault it trains to
+   the model's centre, and with it the codes come out 21 to 22 codes off.
 
 Trained lane
 ------------

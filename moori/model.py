@@ -7,18 +7,25 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.special import log_ndtr
+from scipy.special import log_ndtr, logsumexp
 
 from moori import measure
 from moori.prbs import prbs7, prbs31, seed_of
 
 UI = 62.5e-12
 SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
+EDGE = "ed"
+ALL_SLICERS = SLICERS + (EDGE,)
 PLUS = {"pe": True, "me": False, "po": True, "mo": False}
 CODES = np.arange(-64, 64)
 PHASE_STEP = 0.1e-12
 PATTERNS = ("prbs7", "prbs31", "zeros")
 IDLE_LEVELS = ("zero", "low")
+
+# Phase interpolator: 64 codes over the 8 GHz period
+PERIOD = 2 * UI
+PI_CODES = 64
+PI_STEP = PERIOD / PI_CODES
 
 # Share of the far end's signal that still reaches the slicers with cal_short high: the largest
 # cal_leak_ratio of the front-end bench over the corners (1.1e-4 at ss 105 C, schematic, so a
@@ -97,6 +104,51 @@ def _slicer_table(table, name):
     return out
 
 
+def _params_table(table, name):
+    """A table of the four data slicers, and of the edge slicer where it is given."""
+    if not isinstance(table, dict) or not set(SLICERS) <= set(table) <= set(ALL_SLICERS):
+        raise ModelError(f"{name} must name the slicers {', '.join(SLICERS)}, and may name {EDGE}")
+    out = {}
+    for s in ALL_SLICERS:
+        if s not in table:
+            continue
+        if not _is_number(table[s]):
+            raise ModelError(f"{name}[{s}] = {table[s]!r} is not a finite number")
+        out[s] = float(table[s])
+    return out
+
+
+def ideal_interpolator(clock_delay_s):
+    """Phase table of a perfect interpolator: c steps plus the clock's insertion delay."""
+    ps = [(c * PI_STEP + clock_delay_s) * 1e12 for c in range(PI_CODES)]
+    return {"data_ps": ps, "edge_ps": list(ps)}
+
+
+def _interpolator_table(table, clock_delay_s):
+    if table is None:
+        return ideal_interpolator(clock_delay_s)
+    if not isinstance(table, dict) or not {"data_ps", "edge_ps"} <= set(table) \
+            or not set(table) <= {"data_ps", "edge_ps", "source"}:
+        raise ModelError("interpolator must hold data_ps and edge_ps (and at most a source)")
+    out = {}
+    for name in ("data_ps", "edge_ps"):
+        values = table[name]
+        if not isinstance(values, (list, tuple, np.ndarray)) or len(values) != PI_CODES \
+                or not all(_is_number(value) for value in values):
+            raise ModelError(f"interpolator {name} must hold {PI_CODES} finite numbers")
+        values = [float(value) for value in values]
+
+        # The table is unwrapped, so code 0 one period on must come after code 63
+        span = values[-1] - values[0]
+        if not 0 < span < PERIOD * 1e12:
+            raise ModelError(f"interpolator {name} spans {span:.3f} ps from code 0 to 63, "
+                             f"not within one period")
+        out[name] = values
+    if "source" in table:
+        out["source"] = str(table["source"])
+    return out
+
+
 @dataclass
 class ModelParams:
     pulse_t: np.ndarray
@@ -110,11 +162,16 @@ class ModelParams:
     measured_noise_mv: float | None = None
     source: str = ""
     cal_leak: float = CAL_LEAK
+    interpolator: dict | None = None
 
     def __post_init__(self):
         self.pulse_t, self.pulse_v = _check_pulse(self.pulse_t, self.pulse_v, "pulse")
-        self.offset_mv = _slicer_table(self.offset_mv, "offset_mv")
-        self.step_mv = _slicer_table(self.step_mv, "step_mv")
+        self.offset_mv = _params_table(self.offset_mv, "offset_mv")
+        self.step_mv = _params_table(self.step_mv, "step_mv")
+
+        # Files from before the edge slicer name only the four data slicers
+        self.offset_mv.setdefault(EDGE, 0.0)
+        self.step_mv.setdefault(EDGE, float(np.mean([self.step_mv[s] for s in SLICERS])))
         if any(step == 0 for step in self.step_mv.values()):
             raise ModelError("a DAC step of zero leaves the threshold fixed")
         for name in ("clock_delay_s", "noise_mv", "jitter_ps", "measured_noise_mv"):
@@ -131,6 +188,12 @@ class ModelParams:
         self.cal_leak = float(self.cal_leak)
         self.corner = str(self.corner)
         self.source = str(self.source)
+        self.interpolator = _interpolator_table(self.interpolator, self.clock_delay_s)
+
+    def phase_tables_s(self):
+        """Data and edge interpolator phase against code, in seconds."""
+        return (np.array(self.interpolator["data_ps"]) * 1e-12,
+                np.array(self.interpolator["edge_ps"]) * 1e-12)
 
     def threshold_mv(self, slicer, code):
         return self.offset_mv[slicer] + self.step_mv[slicer] * code
@@ -140,6 +203,7 @@ class ModelParams:
                 "noise_mv": self.noise_mv, "jitter_ps": self.jitter_ps,
                 "measured_noise_mv": self.measured_noise_mv, "cal_leak": self.cal_leak,
                 "offset_mv": self.offset_mv, "step_mv": self.step_mv,
+                "interpolator": self.interpolator,
                 "pulse_t": self.pulse_t.tolist(), "pulse_v": self.pulse_v.tolist()}
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
@@ -157,8 +221,8 @@ class ModelParams:
             raise ModelError(f"parameter file {path} does not hold an object")
 
         allowed = {"corner", "source", "clock_delay_s", "noise_mv", "jitter_ps",
-                   "measured_noise_mv", "cal_leak", "offset_mv", "step_mv", "pulse_t", "pulse_v",
-                   "pulse_file"}
+                   "measured_noise_mv", "cal_leak", "offset_mv", "step_mv", "interpolator",
+                   "pulse_t", "pulse_v", "pulse_file"}
         unknown = set(data) - allowed
         if unknown:
             raise ModelError(f"parameter file {path} has unknown keys {sorted(unknown)}")
@@ -532,13 +596,180 @@ def voltage_bathtub(params, thresholds_mv, phase_s, offsets_mv):
                      for d in offsets])
 
 
-def timing_bathtub(params, thresholds_mv, phases_s):
-    """Error-rate estimate (log10, worst slicer) at each sampling phase, thresholds held."""
+def timing_bathtub(params, thresholds_mv, phases_s, dither_codes=0, code_step_s=PI_STEP):
+    """Error-rate estimate (log10, worst slicer) at each sampling phase, thresholds held.
+
+    With dither_codes p the locked loop's limit cycle spreads the instant evenly over the 2p + 1
+    codes around each phase, and the estimate is the mean error rate over them.
+    """
     thresholds = _slicer_table(thresholds_mv, "thresholds_mv")
     phases = _finite_values(phases_s, "phases_s")
     if params.noise_mv == 0 and params.jitter_ps == 0:
         raise ModelError("a bathtub needs noise or jitter")
-    return np.array([_worst_ber_log10(params, p, thresholds) for p in phases])
+    if isinstance(dither_codes, bool) or not isinstance(dither_codes, (int, np.integer)) \
+            or dither_codes < 0:
+        raise ModelError(f"dither of {dither_codes!r} codes is not a whole number from 0 up")
+    if not _is_number(code_step_s) or code_step_s <= 0:
+        raise ModelError(f"code step {code_step_s!r} s is not a positive number")
+    spread = np.arange(-dither_codes, dither_codes + 1) * code_step_s
+    out = []
+    for phase in phases:
+        logs = np.array([_worst_ber_log10(params, phase + d, thresholds) for d in spread])
+        out.append(float(logsumexp(logs * math.log(10)) / math.log(10) - math.log10(len(logs))))
+    return np.array(out)
+
+
+# Clock recovery
+
+def _unwrap_codes(codes):
+    try:
+        codes = np.asarray(codes, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("the code trace holds values that are not numbers") from None
+    if codes.ndim != 1 or len(codes) < 2:
+        raise ModelError("the code trace must be a list of two codes at least")
+    if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)) \
+            or np.any((codes < 0) | (codes >= PI_CODES)):
+        raise ModelError(f"the code trace holds values that are not codes 0..{PI_CODES - 1}")
+    step = (np.diff(codes) + PI_CODES // 2) % PI_CODES - PI_CODES // 2
+    return codes[0] + np.concatenate([[0.0], np.cumsum(step)])
+
+
+def limit_cycles(codes):
+    """The whole limit cycles of a locked code trace: mean code, peak-to-peak, span and ramp.
+
+    The trace is unwrapped through 63 to 0, and its peaks (the last word before a fall that
+    follows a rise) mark the cycles, so the whole cycles run from the first peak to the last.
+    A frequency offset's ramp is the rise from the first peak to the last, and peak_to_peak is
+    the largest swing within one cycle once that ramp is taken out. A trace that never moves
+    has its own code as mean and no cycle.
+    """
+    unwrapped = _unwrap_codes(codes)
+    moving = np.flatnonzero(np.diff(unwrapped))
+    if len(moving) == 0:
+        return {"mean": float(unwrapped[0]), "peak_to_peak": 0.0, "cycles": 0, "first": 0,
+                "last": len(unwrapped) - 1, "slope": 0.0}
+
+    rising = np.diff(unwrapped)[moving] > 0
+    peaks = moving[1:][rising[:-1] & ~rising[1:]]
+    if len(peaks) < 2:
+        raise ModelError("the code trace holds no whole limit cycle")
+    first, last = int(peaks[0]), int(peaks[-1])
+    slope = (unwrapped[last] - unwrapped[first]) / (last - first)
+    residual = unwrapped - slope * np.arange(len(unwrapped))
+    swings = [np.ptp(residual[a:b + 1]) for a, b in zip(peaks[:-1], peaks[1:])]
+    return {"mean": float(unwrapped[first:last].mean()) % PI_CODES,
+            "peak_to_peak": float(max(swings)), "cycles": len(peaks) - 1, "first": first,
+            "last": last, "slope": float(slope)}
+
+
+def mean_lock_code(codes):
+    """Mean code (0 to 64) and peak-to-peak over the whole limit cycles of a locked trace."""
+    cycles = limit_cycles(codes)
+    return cycles["mean"], cycles["peak_to_peak"]
+
+
+def median_crossing(params, pattern_bits=None):
+    """Median zero crossing of the slicer input after a launch, over a pattern's transitions.
+
+    Each transition's crossing is searched for over the UI after the first bit's best phase and
+    interpolated between steps of PHASE_STEP. Returns seconds after the earlier bit's launch.
+    """
+    bits = prbs7(127) if pattern_bits is None else np.asarray(pattern_bits)
+    start = best_phase(params)
+    phases = start + PHASE_STEP * np.arange(int(round(UI / PHASE_STEP)) + 1)
+    k, h, _ = tap_matrix(params.pulse_t, params.pulse_v, phases)
+    levels = h @ pattern_matrix(k, bits)
+    crossings = []
+    for n in np.flatnonzero(bits != np.roll(bits, -1)):
+        sign = 1.0 if bits[(n + 1) % len(bits)] else -1.0
+        trace = levels[:, n] * sign
+        after = np.flatnonzero(trace > 0)
+        if len(after) == 0 or after[0] == 0:
+            continue
+        i = after[0]
+        crossings.append(phases[i - 1] + PHASE_STEP * trace[i - 1] / (trace[i - 1] - trace[i]))
+    if not crossings:
+        raise ModelError("the pattern has no transition that crosses zero")
+    return float(np.median(crossings))
+
+
+def _code_at(table_s, instant_s):
+    """Fractional codes at which an unwrapped phase table reaches instant_s, modulo one UI.
+
+    A table that is not monotonic can pass a phase more than once, and then the lowest code
+    that reaches it is taken.
+    """
+    extended = np.append(table_s, table_s[0] + PERIOD)
+    out = []
+    for shift in (0.0, UI):
+        target = table_s[0] + (instant_s + shift - table_s[0]) % PERIOD
+        low, high = np.minimum(extended[:-1], extended[1:]), np.maximum(extended[:-1], extended[1:])
+        code = int(np.flatnonzero((low <= target) & (target <= high))[0])
+        step = extended[code + 1] - extended[code]
+        fraction = 0.0 if step == 0 else (target - extended[code]) / step
+        out.append((code + fraction) % PI_CODES)
+    return sorted(out)
+
+
+def expected_lock_code(params, clock_phase_s, pattern_bits=None):
+    """Data codes at which an ideal bang-bang loop settles, and the crossing they follow.
+
+    The edge interpolator runs at the data code plus 16, and the loop settles where its instant
+    lies on the median crossing. Crossings come every UI, so two data codes about 32 apart
+    qualify, and the loop takes the one nearer its start.
+    """
+    if not _is_number(clock_phase_s):
+        raise ModelError(f"clock phase {clock_phase_s!r} is not a finite number")
+    crossing = median_crossing(params, pattern_bits)
+    data_table, edge_table = params.phase_tables_s()
+    edge_codes = _code_at(edge_table, crossing - clock_phase_s)
+    codes = sorted(float((c - PI_CODES // 4) % PI_CODES) for c in edge_codes)
+
+    # The data instant follows the edge by the two tables' gap at those codes
+    phases = []
+    for code in codes:
+        gap = _table_at(edge_table, code + PI_CODES // 4) - _table_at(data_table, code)
+        phases.append(float(crossing - (gap - PERIOD * round((gap - UI / 2) / PERIOD))))
+    return {"codes": codes, "crossing_s": crossing, "data_phase_s": phases}
+
+
+def _table_at(table_s, code):
+    """Phase of an unwrapped table at a fractional code, a period on past code 63."""
+    turns, code = divmod(code, PI_CODES)
+    extended = np.append(table_s, table_s[0] + PERIOD)
+    return float(np.interp(code, np.arange(PI_CODES + 1), extended)) + turns * PERIOD
+
+
+def timing_margins(params, thresholds_mv, phase_s, dither_codes=0, target_log10=-12.0,
+                   code_step_s=PI_STEP):
+    """How far the sampling phase can move early and late (ps) before the dithered bathtub
+    reaches target_log10; zero on a side where phase_s itself is past it."""
+    if not _is_number(target_log10) or not target_log10 < 0:
+        raise ModelError(f"target error rate 10^{target_log10!r} is not below 1")
+
+    def worse(offset):
+        return timing_bathtub(params, thresholds_mv, [phase_s + offset], dither_codes,
+                              code_step_s)[0] > target_log10
+
+    if worse(0.0):
+        return {"early_ps": 0.0, "late_ps": 0.0}
+    out = {}
+    for name, sign in (("early_ps", -1.0), ("late_ps", 1.0)):
+        # 1 ps steps to the first failing phase, then halving to 0.01 ps
+        good, bad = 0.0, None
+        for steps in range(1, int(UI * 1e12) + 1):
+            if worse(sign * steps * 1e-12):
+                bad = steps * 1e-12
+                break
+            good = steps * 1e-12
+        if bad is None:
+            raise ModelError(f"the bathtub stays below 10^{target_log10} a UI {name[:-3]}")
+        while bad - good > 0.01e-12:
+            middle = 0.5 * (good + bad)
+            good, bad = (good, middle) if worse(sign * middle) else (middle, bad)
+        out[name] = 0.5 * (good + bad) * 1e12
+    return out
 
 
 # The logic bench's analog side
@@ -571,13 +802,24 @@ class AnalogSide:
     transitions over the received words [idle_from, idle_until), either at zero differential
     (idle "zero") or as a static 0 (idle "low"), and those sent bits read as 0. With swapped
     set, P and N are crossed on the board, so every level at the slicers is inverted.
+
+    Without clock_phase_s every bit is sampled at phase_s after its own launch. With it, the
+    receiver's clock is free running: clock_phase_s is the time from bit 0's launch to the start
+    of the cki source's ramp, the interpolator tables place each word's edges at the codes given
+    to word(), and the transmitter's UI is UI / (1 + ppm 1e-6). Each instant then carries the
+    sinusoidal jitter (sj_uipp peak to peak at sj_hz) and seeded random jitter of rj_ps rms.
     """
 
     CHUNK = 4096
+    CLOCKED_CHUNK = 1024
 
     def __init__(self, params, pattern="prbs7", seed=1, phase_s=None, stuck=None, idle_from=None,
-                 idle_until=None, idle="zero", swapped=False):
+                 idle_until=None, idle="zero", swapped=False, clock_phase_s=None, ppm=0.0,
+                 sj_uipp=0.0, sj_hz=0.0, rj_ps=None):
         self.params = params
+        self.clocked = clock_phase_s is not None
+        if self.clocked and phase_s is not None:
+            raise ValueError("phase_s and clock_phase_s exclude each other")
         self.phase_s = best_phase(params) if phase_s is None else float(phase_s)
         self.pattern = pattern
         self._source = _Pattern(pattern)
@@ -585,7 +827,7 @@ class AnalogSide:
 
         self.stuck = {}
         for s, codes in (stuck or {}).items():
-            if s not in SLICERS:
+            if s not in ALL_SLICERS:
                 raise ValueError(f"no slicer named {s!r}")
             self.stuck[s] = {int(c) for c in codes}
 
@@ -599,7 +841,18 @@ class AnalogSide:
         if idle_from is not None and idle_until is not None and idle_until <= idle_from:
             raise ValueError(f"idle words {idle_from}..{idle_until} hold no word")
         self.idle = idle
+        self._idle_words = (idle_from, idle_until)
         self.swapped = bool(swapped)
+
+        self._bits = np.zeros(0, dtype=np.int8)
+        self._sent = np.zeros(0)
+        self._decided = 0
+        self._previous = 0
+        self._last_codes = (None, None)
+        self.last_input_mv = np.zeros(8)
+        if self.clocked:
+            self._setup_clock(clock_phase_s, ppm, sj_uipp, sj_hz, rj_ps)
+            return
 
         k, h = taps(params.pulse_t, params.pulse_v, self.phase_s)
         _, slope = tap_slopes(params.pulse_t, params.pulse_v, self.phase_s)
@@ -608,20 +861,18 @@ class AnalogSide:
         self._slope = slope
         self.lag_bits = max(self._kmax, 0)
         self._lead = max(-self._kmin, 0)
+        self._set_idle_bits()
 
-        # Idle span in sent bits, so that word idle_from is the first whose cursors are idle
-        self._idle_bits = (None if idle_from is None else 8 * int(idle_from) + self.lag_bits,
-                           None if idle_until is None else 8 * int(idle_until) + self.lag_bits)
-
-        self._bits = np.zeros(0, dtype=np.int8)
-        self._sent = np.zeros(0)
         self._signal = np.zeros(0)
         self._noise = np.zeros(0)
         self._start = 0
         self._used = 0
-        self._decided = 0
-        self._previous = 0
-        self.last_input_mv = np.zeros(8)
+
+    def _set_idle_bits(self):
+        # Idle span in sent bits, so that word idle_from is the first whose cursors are idle
+        idle_from, idle_until = self._idle_words
+        self._idle_bits = (None if idle_from is None else 8 * int(idle_from) + self.lag_bits,
+                           None if idle_until is None else 8 * int(idle_until) + self.lag_bits)
 
     def _extend(self, count):
         first = len(self._bits)
@@ -662,16 +913,46 @@ class AnalogSide:
         self._start += self._used
         self._used = 0
 
-    def word(self, codes, cal_short):
-        """The next 8 received bits, d0 earliest, for the given DAC codes."""
-        if not isinstance(codes, dict) or set(codes) != set(SLICERS):
-            raise ValueError(f"codes must name exactly the slicers {', '.join(SLICERS)}")
+    def _thresholds(self, codes, names):
+        key = tuple(codes[s] for s in names)
+        if key == self._last_codes[0]:
+            return self._last_codes[1]
         thresholds = {}
-        for s in SLICERS:
+        for s in names:
             code = codes[s]
-            if int(code) != code or not -64 <= code <= 63:
+            if isinstance(code, bool) or int(code) != code or not -64 <= code <= 63:
                 raise ValueError(f"code {code!r} of {s} is outside -64..63")
             thresholds[s] = self.params.threshold_mv(s, int(code))
+        self._last_codes = (key, thresholds)
+        return thresholds
+
+    def _decide(self, levels, codes, thresholds):
+        # The select takes each slicer by the bit decided before it
+        out = []
+        previous = self._previous
+        for j, level in enumerate(levels.tolist()):
+            plus, minus = ("pe", "me") if j % 2 == 0 else ("po", "mo")
+            s = plus if previous else minus
+            previous = int(level > thresholds[s] and codes[s] not in self.stuck.get(s, ()))
+            out.append(previous)
+        self._previous = previous
+        return out
+
+    def word(self, codes, cal_short, data_code=None, edge_code=None):
+        """The next 8 received bits, d0 earliest, for the given DAC codes.
+
+        A side with a clock also takes the interpolators' codes and returns (bits, edges), with
+        edges[k] the edge slicer's decision between bits 2k and 2k+1.
+        """
+        if self.clocked:
+            return self._clocked_word(codes, cal_short, data_code, edge_code)
+        if data_code is not None or edge_code is not None:
+            raise ValueError("interpolator codes need a side made with clock_phase_s")
+
+        # The edge slicer's code may come along, but nothing samples with it here
+        if not isinstance(codes, dict) or not set(SLICERS) <= set(codes) <= set(ALL_SLICERS):
+            raise ValueError(f"codes must name exactly the slicers {', '.join(SLICERS)}")
+        thresholds = self._thresholds(codes, codes)
 
         if self._used + 8 > len(self._signal):
             self._refill()
@@ -681,33 +962,173 @@ class AnalogSide:
         self._used += 8
         self._decided += 8
         self.last_input_mv = levels
+        return self._decide(levels, codes, thresholds)
 
-        even, odd = levels[0::2], levels[1::2]
-        plus = np.empty(8, dtype=bool)
-        minus = np.empty(8, dtype=bool)
-        plus[0::2], minus[0::2] = even > thresholds["pe"], even > thresholds["me"]
-        plus[1::2], minus[1::2] = odd > thresholds["po"], odd > thresholds["mo"]
-        for s, rows, where in (("pe", plus, slice(0, None, 2)), ("me", minus, slice(0, None, 2)),
-                               ("po", plus, slice(1, None, 2)), ("mo", minus, slice(1, None, 2))):
-            if codes[s] in self.stuck.get(s, ()):
-                rows[where] = False
+    # Clocked sampling
 
-        out = []
-        previous = self._previous
-        for j in range(8):
-            previous = int(plus[j] if previous else minus[j])
-            out.append(previous)
-        self._previous = previous
-        return out
+    def _setup_clock(self, clock_phase_s, ppm, sj_uipp, sj_hz, rj_ps):
+        rj_ps = self.params.jitter_ps if rj_ps is None else rj_ps
+        for name, value in (("clock_phase_s", clock_phase_s), ("ppm", ppm), ("sj_uipp", sj_uipp),
+                            ("sj_hz", sj_hz), ("rj_ps", rj_ps)):
+            if not _is_number(value):
+                raise ValueError(f"{name} = {value!r} is not a finite number")
+            if name in ("sj_uipp", "sj_hz", "rj_ps") and value < 0:
+                raise ValueError(f"{name} = {value} is negative")
+        if not -1e5 < ppm < 1e5:
+            raise ValueError(f"a frequency offset of {ppm} ppm is out of range")
+        self.clock_phase_s = float(clock_phase_s)
+        self.ppm, self.sj_uipp, self.sj_hz = float(ppm), float(sj_uipp), float(sj_hz)
+        self.rj_ps = float(rj_ps)
+        self.tx_ui = UI / (1 + self.ppm * 1e-6)
+        data_table, edge_table = self.params.phase_tables_s()
+        self._data_list, self._edge_list = data_table.tolist(), edge_table.tolist()
+        self._offsets = np.concatenate([np.arange(8) * UI, np.arange(4) * PERIOD])
+
+        # The first edge comes once the whole pulse of bit 0 has passed, as in the fixed-phase
+        # side, so that every sample sees a full history of sent bits
+        t = self.params.pulse_t
+        earliest = self.clock_phase_s + data_table.min()
+        self._first_edge = max(int(np.ceil((t[-1] - earliest) / PERIOD)), 0)
+        self._tap_grid()
+        self._padded = np.zeros(self._pad)
+        self.lag_bits = None
+        self._words = 0
+        self._unwrapped = None
+        self.last_edge_mv = np.zeros(4)
+        self.last_instants_s = np.zeros(12)
+
+    def _interpolator_code(self, code, name):
+        if isinstance(code, bool) or code is None or int(code) != code or not 0 <= code < PI_CODES:
+            raise ValueError(f"{name} {code!r} is outside 0..{PI_CODES - 1}")
+        return int(code)
+
+    def _data_phase(self, code):
+        # Unwrap the code by its shortest step, so that 63 to 0 moves on by one step
+        if self._unwrapped is None:
+            self._unwrapped = code
+        else:
+            self._unwrapped += (code - self._unwrapped + PI_CODES // 2) % PI_CODES - PI_CODES // 2
+        turns = (self._unwrapped - code) // PI_CODES
+        return self._data_list[code] + turns * PERIOD
+
+    def _edge_offset(self, data_code, edge_code):
+        """Edge instant after the even bit's: the edge clock's rise nearest half a UI on."""
+        gap = self._edge_list[edge_code] - self._data_list[data_code]
+        return gap - PERIOD * round((gap - UI / 2) / PERIOD)
+
+    def _tap_grid(self):
+        """Taps of the transmitter's UI at every PHASE_STEP of the phase within one UI.
+
+        Row i holds the pulse at i PHASE_STEP + k tx_ui for k in taps, so that a level at any
+        instant is two rows, interpolated, against the symbols before it.
+        """
+        t, v = self.params.pulse_t, self.params.pulse_v
+        rows = int(np.ceil(self.tx_ui / PHASE_STEP)) + 1
+        self._rows_per_ui = rows - 1
+        first = int(np.floor(t[0] / self.tx_ui)) - 1
+        last = int(np.ceil(t[-1] / self.tx_ui)) + 1
+        taps = np.arange(first, last + 1)
+        times = np.arange(rows)[:, None] * (self.tx_ui / (rows - 1)) + taps[None, :] * self.tx_ui
+        self._grid = np.interp(times, t, v, left=0.0, right=0.0) * 1e3
+        self._grid_slope = np.diff(self._grid, axis=0)
+        self._latest_tap = int(first)
+
+        # Symbols are stored from _pad on, so that bits before bit 0 read as idle
+        self._pad = max(last, 0)
+        self._tap_index = self._pad - taps
+
+    def _levels_at(self, instants):
+        """Noise-free slicer input (mV) at absolute instants, superposed over the sent bits."""
+        position = instants / self.tx_ui
+        launch = np.floor(position).astype(int)
+        fraction = (position - launch) * self._rows_per_ui
+        row = np.minimum(fraction.astype(int), self._rows_per_ui - 1)
+        taps = self._grid[row] + self._grid_slope[row] * (fraction - row)[:, None]
+
+        high = int(launch.max()) - self._latest_tap
+        if len(self._bits) <= high:
+            self._extend(high + 1 + 8 * self.CLOCKED_CHUNK - len(self._bits))
+            self._padded = np.concatenate([np.zeros(self._pad), self._sent])
+        index = launch[:, None] + self._tap_index
+        if index[:, -1].min() < 0:
+            raise ModelError("an instant lies before the transmitter's first bit")
+        return np.einsum("ij,ij->i", taps, self._padded[index])
+
+    def _clocked_word(self, codes, cal_short, data_code, edge_code):
+        if not isinstance(codes, dict) or set(codes) != set(ALL_SLICERS):
+            raise ValueError(f"codes must name exactly the slicers {', '.join(ALL_SLICERS)}")
+        thresholds = self._thresholds(codes, ALL_SLICERS)
+        data_code = self._interpolator_code(data_code, "data code")
+        edge_code = self._interpolator_code(edge_code, "edge code")
+
+        # Instants: d0..d7, then the four edges
+        start = self.clock_phase_s + self._data_phase(data_code) \
+            + (self._first_edge + 4 * self._words) * PERIOD
+        instants = self._offsets + start
+        instants[8:] += self._edge_offset(data_code, edge_code)
+        if self.lag_bits is None:
+            # Received bit 0 is the sent bit whose best phase lies nearest the first instant
+            self.lag_bits = int(np.round((instants[0] - self.phase_s) / self.tx_ui))
+            self._set_idle_bits()
+
+        row = self._words % self.CLOCKED_CHUNK
+        if row == 0:
+            draws = self._rng.standard_normal((self.CLOCKED_CHUNK, 24))
+            self._noise_draws = draws[:, :12] * self.params.noise_mv
+            self._jitter_draws = draws[:, 12:] * self.rj_ps * 1e-12
+        if self.sj_uipp:
+            instants += self.sj_uipp / 2 * UI * np.sin(2 * np.pi * self.sj_hz * instants)
+        instants += self._jitter_draws[row]
+
+        signal = self._levels_at(instants)
+        if self.swapped:
+            signal = -signal
+        if cal_short:
+            signal *= self.params.cal_leak
+        levels = signal + self._noise_draws[row]
+
+        self.last_instants_s = instants
+        self.last_input_mv = levels[:8]
+        self.last_edge_mv = levels[8:]
+        self._words += 1
+        self._decided += 8
+
+        bits = self._decide(levels[:8], codes, thresholds)
+        if codes[EDGE] in self.stuck.get(EDGE, ()):
+            return bits, [0, 0, 0, 0]
+        edge = thresholds[EDGE]
+        return bits, [int(level > edge) for level in levels[8:].tolist()]
+
+    @property
+    def last_phase_s(self):
+        """The last word's data instants after the launch of each bit's own sent bit."""
+        cursor = self.lag_bits + 8 * (self._words - 1) + np.arange(8)
+        return self.last_instants_s[:8] - cursor * self.tx_ui
+
+    @property
+    def last_edge_phase_s(self):
+        """The last word's edge instants after the launch of the even bit before each."""
+        cursor = self.lag_bits + 8 * (self._words - 1) + np.arange(0, 8, 2)
+        return self.last_instants_s[8:] - cursor * self.tx_ui
 
     @property
     def sent_bits(self):
         """Every transmitted bit up to the newest one decided."""
+        if self.lag_bits is None:
+            return np.zeros(0, dtype=np.int8)
+        self._cover(self._decided + self.lag_bits)
         return self._bits[:self._decided + self.lag_bits].copy()
 
     @property
     def aligned_sent(self):
+        if self.lag_bits is None:
+            return np.zeros(0, dtype=np.int8)
+        self._cover(self._decided + self.lag_bits)
         return self._bits[self.lag_bits:self._decided + self.lag_bits].copy()
+
+    def _cover(self, count):
+        if len(self._bits) < count:
+            self._extend(count - len(self._bits))
 
 
 # Command line

@@ -40,15 +40,19 @@ def test_codes_pack_and_unpack_signed_bytes():
 
 def test_failures_counted_per_slicer():
     base = {"cal_fail_slicers": {s: False for s in SLICERS},
-            "h1_fail_slicers": {s: False for s in SLICERS},
-            "wait_timeout": False, "lock_timeout": False, "state_timeout": False, "done": True}
+            "h1_fail_slicers": {s: False for s in SLICERS}, "cal_fail_ed": False,
+            "wait_timeout": False, "lock_timeout": False, "state_timeout": False,
+            "cdr_timeout": False, "done": True}
     assert rtl_sim.summarize(base)["training_failures"] == 0
     one = dict(base, cal_fail_slicers={"pe": True, "me": False, "po": False, "mo": False},
                h1_fail_slicers={"pe": True, "me": False, "po": False, "mo": True})
     assert rtl_sim.summarize(one)["training_failures"] == 2
-    assert rtl_sim.summarize(dict(base, lock_timeout=True))["training_failures"] == 4
-    assert rtl_sim.summarize(dict(base, wait_timeout=True))["training_failures"] == 4
-    assert rtl_sim.summarize(dict(base, done=False))["training_failures"] == 4
+    assert rtl_sim.summarize(dict(one, cal_fail_ed=True))["training_failures"] == 3
+    for flag in ("lock_timeout", "wait_timeout", "cdr_timeout", "state_timeout"):
+        assert rtl_sim.summarize(dict(base, **{flag: True}))["training_failures"] == 5
+    assert rtl_sim.summarize(dict(base, done=False))["training_failures"] == 5
+    with pytest.raises(KeyError):
+        rtl_sim.summarize({k: v for k, v in base.items() if k != "cdr_timeout"})
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
@@ -123,14 +127,116 @@ def test_trace_follows_the_sequencer(tmp_path):
     # Every state once, in order, from the reset state to done
     states = [row[1] for row in rows]
     visited = [s for i, s in enumerate(states) if i == 0 or s != states[i - 1]]
-    assert visited == list(range(9))
+    assert visited == list(range(10))
 
     # Words counted on ck_word: start to done as wait_done saw it, which polls every 16 words
     start = words[states.index(1)]
-    done = words[states.index(8)]
+    done = words[states.index(9)]
     assert 0 <= result["words_to_done"] - (done - start) <= 20
 
     # Calibration parks the odd pair at -64 while pe is trimmed, and the pins end at the codes
     first_cal = rows[states.index(1) + 1]
     assert first_cal[4:] == [-64, -64]
     assert dict(zip(SLICERS, rows[-1][2:])) == result["codes"]
+
+
+def test_interpolator_lines_known_codes():
+    # select is {s1, s0}: 0 = I, 16 = Q, 32 = I inverted, 48 = Q inverted
+    assert rtl_sim.code_lines(0) == (0b00, 0)
+    assert rtl_sim.code_lines(5) == (0b00, 0x001F)
+    assert rtl_sim.code_lines(16) == (0b01, 0xFFFF)
+    assert rtl_sim.code_lines(20) == (0b01, 0x0FFF)
+    assert rtl_sim.code_lines(32) == (0b11, 0)
+    assert rtl_sim.code_lines(48) == (0b10, 0xFFFF)
+    assert rtl_sim.code_lines(63) == (0b10, 0x0001)
+    for bad in (-1, 64, 2.5):
+        with pytest.raises(ValueError):
+            rtl_sim.code_lines(bad)
+
+
+def test_interpolator_lines_round_trip_and_steps():
+    lines = [rtl_sim.code_lines(c) for c in range(64)]
+    assert [rtl_sim.line_code(*pair) for pair in lines] == list(range(64))
+    for c in range(64):
+        (select, units), (next_select, next_units) = lines[c], lines[(c + 1) % 64]
+        count, next_count = units.bit_count(), next_units.bit_count()
+
+        # One unit a step, through 63 to 0 as well
+        assert abs(count - next_count) == 1, c
+
+        # s0 picks the I slot's phase, so it may change only where every unit drives from Q,
+        # and s1 only where none does
+        if (select ^ next_select) & 1:
+            assert 16 in (count, next_count), c
+        if (select ^ next_select) & 2:
+            assert 0 in (count, next_count), c
+
+
+def test_garbled_interpolator_lines_fail():
+    for select, thermometer in ((0, 0b1011), (0, 0x8000), (0b00, 0xFFFF), (0b01, 0),
+                                (0b11, 0xFFFF), (0b10, 0), (4, 0), (0, 1 << 16)):
+        with pytest.raises(RtlSimError):
+            rtl_sim.line_code(select, thermometer)
+
+
+def test_harness_rejects_a_garbled_thermometer(tmp_path):
+    result = rtl_sim.simulate(tmp_path, "cases", "garbled_thermometer", {}, python_path=[BENCH])
+    assert result["raised"] and "0x000b" in result["message"]
+
+
+def test_rtl_decode_registers_and_loop_delay(tmp_path):
+    result = rtl_sim.simulate(tmp_path, "cases", "clock_recovery", {}, python_path=[BENCH])
+    missed = [c for c in result["checks"] if not c["ok"]]
+    assert not missed and len(result["checks"]) >= 10
+    assert 1 <= result["delay_words"] <= 4
+
+
+def test_phase_drift_counts_from_the_search_on():
+    ui = model.UI
+    steady = [1e-9 + 0.1 * ui * (k % 2) for k in range(40)]
+    slipped = steady[:20] + [p + ui for p in steady[20:]]
+    wander_first = [p + 3 * ui * (k < 10) for k, p in enumerate(steady)]
+    assert rtl_sim.phase_drift({"search_word": 10, "sampling_phase_trace": steady}) \
+        == pytest.approx(0.1)
+    assert rtl_sim.phase_drift({"search_word": 10, "sampling_phase_trace": slipped}) \
+        == pytest.approx(1.1)
+    assert rtl_sim.phase_drift({"search_word": 10, "sampling_phase_trace": wander_first}) \
+        == pytest.approx(0.1)
+    assert rtl_sim.phase_drift({"search_word": None, "sampling_phase_trace": steady}) is None
+    with pytest.raises(KeyError):
+        rtl_sim.phase_drift({"sampling_phase_trace": steady})
+
+
+def logic_bench():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("logic_bench", BENCH.parent / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_clock_figures():
+    bench = logic_bench()
+    assert [bench.jitter_mask(hz) for hz in (80e6, 10e6, 4e6, 400e3)] == \
+        pytest.approx([0.1, 0.1, 0.25, 2.5])
+
+    # A transmitter 200 ppm fast needs the code to fall by 0.2048 codes a word
+    assert bench.frequency_ppm(-0.2048 * 1024) == pytest.approx(200.0)
+    assert bench.frequency_ppm(105) == pytest.approx(-100.1, abs=0.1)
+
+    # Starts a quarter UI apart lock 8 codes lower each, some a UI (32 codes) on
+    def start(mean):
+        return {"pi_code_mean": mean, "pi_code_peak_to_peak": 5.0}
+
+    means = [(50.3 - 8 * k + 32 * (k % 3 == 1)) % 64 for k in range(8)]
+    outcomes = [(f"cdr_start_{k}", True, "", start(m), None, 1.0) for k, m in enumerate(means)]
+    lines = bench.clock_figures(outcomes)
+    assert "cdr_lock_point_spread_codes = 0.00" in lines
+    assert "cdr_mean_code_tt = 50.30" in lines
+    means[5] = (means[5] + 1.5) % 64
+    outcomes = [(f"cdr_start_{k}", True, "", start(m), None, 1.0) for k, m in enumerate(means)]
+    assert "cdr_lock_point_spread_codes = 1.50" in bench.clock_figures(outcomes)
+    means[2] = (means[2] - 1.0) % 64
+    outcomes = [(f"cdr_start_{k}", True, "", start(m), None, 1.0) for k, m in enumerate(means)]
+    assert "cdr_lock_point_spread_codes = 2.50" in bench.clock_figures(outcomes)
