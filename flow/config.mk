@@ -4,6 +4,7 @@ export DESIGN_NAME = rx_logic
 export DESIGN_NICKNAME = rx_logic
 
 export VERILOG_FILES = $(MOORI_ROOT)/rtl/rx_prbs_pkg.sv $(MOORI_ROOT)/rtl/rx_checker.sv \
+                       $(MOORI_ROOT)/rtl/rx_cdr.sv \
                        $(MOORI_ROOT)/rtl/rx_train.sv $(MOORI_ROOT)/rtl/rx_regs.sv \
                        $(MOORI_ROOT)/rtl/rx_logic.sv
 export SYNTH_HDL_FRONTEND = slang
