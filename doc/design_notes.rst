@@ -815,6 +815,65 @@ The flow ran on one thread under sign-off
    constraints (7816 cells, 8084 now). The whole ``.ci/run`` took 32.4 minutes and
    12,728 CPU s, which stays open as ``ci_time`` in ``signoff/pending``.
 
+The router's three full passes set its cost
+   The detailed router rips up and reroutes every net of every tile that holds a violation in
+   its first three passes, and only then works on the violations alone. Each full pass costs 15
+   to 19 CPU minutes on ``rx_logic``, so its cost only falls when a pass leaves fewer violations
+   behind, and the last few violations decide whether the small-tile passes run. The clean-clone
+   run of commit 5a318d2 spent 2878 of the flow's 3553 stage CPU s in ``5_2_route`` with eight
+   threads: 1589, 142 and 79 violations after the full passes, then 8 violations that took a
+   stubborn-tile pass of 10 CPU minutes. Global routing had put nearly all wire on M2 and M3 (29
+   and 27 % of their capacity, 4 % on M4 and nothing above M5), and most violations of the first
+   pass were end-of-line keep-outs, rechecks and shorts on M2, the layer that also carries the
+   pin access. A 40 s profile of the first pass showed the tiles' setup (grid graph, design-rule
+   engine, memory allocation) taking about as much time as the maze search itself.
+
+   We routed copies of that run's clock-tree database again on one thread each, changing one
+   setting at a time, with the machine fully loaded. The CPU figures are the router's own
+   per-pass lines:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - global routing setting
+        - violations after each pass
+        - router CPU per pass (min:s)
+        - outcome
+      * - platform (25 % off M2 to M7), the baseline
+        - 1589, 142
+        - 17:23, 18:17
+        - stopped in the third pass
+      * - top routing layer M5 instead of M7
+        - (first pass only)
+        - 5 % less time to 30 % of the first pass
+        - stopped, too small to tell from the load
+      * - M2 80 % and M3 50 % off, M4 to M7 25 %
+        - 1182, 91, 16, 0
+        - 14:35, 18:13, 3:41, 0:32
+        - routed with no violation, 37:02 in all
+      * - M2 90 % and M3 70 % off, M4 to M7 25 %
+        - 1069
+        - 15:20
+        - stopped after the first pass
+
+   The flow now derates M2 and M3 (``flow/fastroute.tcl``). Global routing then lifts wire to M4
+   and M5 (M2 demand falls from 22,767 to 9,348 and M4 demand rises from 3,455 to 15,684), and
+   the router leaves 16 violations after its full passes, which one guide-tile pass clears, so
+   the stubborn-tile pass no longer runs. The placement did not change, since the placer's
+   routability mode stops at its first check either way, and the whole flow's global routing
+   gave the copies' demand on every layer. ``FLOW_THREADS=2 signoff sim signoff/moori.toml
+   flow`` then took 3236 CPU s (2496 of them in ``5_2_route``) and 38.7 minutes on the loaded
+   machine. The run met every flow row (0 violations, setup slack 44.0 and 67.5 ps and hold
+   slack 36.0 and 4.8 ps at slow and fast, 5 % derate, 8085 cells), against 3651 CPU s for the
+   eight-thread clean-clone run. The full passes still cost what they did, and pass times moved
+   by up to 40 % with the machine's load, so the saving is the stubborn-tile pass and part of
+   the first pass.
+
+   Placement costs less with fewer threads. Global placement took 112 CPU s with two threads
+   against 331 CPU s with eight in the clean-clone run, most likely because idle threads spin
+   between its many short parallel loops. With ``OMP_WAIT_POLICY=PASSIVE`` the two-thread
+   placement took 109 CPU s in place of 116 and wrote the same database.
+
 Netlist reading
 ---------------
 
