@@ -874,6 +874,23 @@ The router's three full passes set its cost
    between its many short parallel loops. With ``OMP_WAIT_POLICY=PASSIVE`` the two-thread
    placement took 109 CPU s in place of 116 and wrote the same database.
 
+Clock recovery failed the timing gate
+   With the clock recovery merged (placement sees 9888 instances in place of 8025, on a core of
+   3193 in place of 2612 um2), the gate found -247.5 ps of setup slack at the slow corner, on a
+   word-clock path from ``check.ref_history[24]`` to ``cdr.locked`` whose logic takes 2.2 ns of
+   the 2 ns word period. Setup at fast (71.6 ps) and hold at both corners (39.0 and 11.4 ps)
+   passed, and the flow stopped before routing, as it should. Post-tree repair spent over 500
+   passes on that endpoint without moving it past -241 ps, so ``4_1_cts`` took 2220 CPU s and
+   the bench 2625 CPU s in 28.9 minutes with two threads (``FLOW_THREADS=2 signoff sim
+   signoff/moori.toml flow``). The lock detector needs fewer logic levels, or a register
+   between the history and ``locked``, before the routed layout of the merged logic can be
+   measured.
+
+   The layout fault, run on a patched copy of the merged tree, failed its gate at -237.2 ps at
+   slow on that same path, with its own path (``d[2]`` into ``packing[18]``) at -58.3 ps, so it
+   will still be caught once the design passes. Its repair churned the same way and the bench
+   took 1423 CPU s, against 344 CPU s before the merge.
+
 Netlist reading
 ---------------
 
