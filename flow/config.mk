@@ -4,6 +4,7 @@ export DESIGN_NAME = rx_logic
 export DESIGN_NICKNAME = rx_logic
 
 export VERILOG_FILES = $(MOORI_ROOT)/rtl/rx_prbs_pkg.sv $(MOORI_ROOT)/rtl/rx_checker.sv \
+                       $(MOORI_ROOT)/rtl/rx_cdr.sv \
                        $(MOORI_ROOT)/rtl/rx_train.sv $(MOORI_ROOT)/rtl/rx_regs.sv \
                        $(MOORI_ROOT)/rtl/rx_logic.sv
 export SYNTH_HDL_FRONTEND = slang
@@ -29,6 +30,8 @@ export PLACE_DENSITY = 0.50
 # a minute to seconds
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+export FASTROUTE_TCL = $(MOORI_ROOT)/flow/fastroute.tcl
 
 # Hold is repaired 10 ps past zero, so that the sign-off corners run one at a time keep it
 export HOLD_SLACK_MARGIN = 10
