@@ -1128,9 +1128,9 @@ is late. The majority over the word moves a phase accumulator by one code, later
 votes. An integrator of the same votes adds its learned rate to the accumulator every word, so
 a frequency offset is followed without a standing phase error. The accumulator's top six bits
 are the loop's code. The edge interpolator takes it plus 16 (half a UI later), and the data
-interpolator takes it plus the signed offset in CDR_CONTROL. The lines of both are decoded
-into registers from the next code, and a sample reaches the code that it moves 3 words later
-(the ``cdr_registers`` case). The loop then slews up to one code (1.95 ps) a word, about
+interpolator takes it plus the signed offset in CDR_CONTROL. The vote is registered, the lines
+of both are decoded into registers from the next code, and a sample reaches the code that it
+moves 4 words later (the ``cdr_registers`` case). The loop then slews up to one code (1.95 ps) a word, about
 975 ppm.
 
 .. list-table::

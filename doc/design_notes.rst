@@ -698,6 +698,16 @@ Logic flow
 
 The runs named here are ``flow/run.sh`` runs of the stock ORFS flow for ASAP7 on ``rx_logic``.
 
+The clock-recovery loop missed the word period by 247 ps
+   With the loop added, the flow stopped at its timing gate after the clock tree with -247.5 ps
+   of setup slack at the slow corner, on the path from the PRBS reference's history through the
+   phase detector's counts, the vote and the lock count into ``cdr.locked`` (2.2 ns of logic in
+   the 2 ns word period). The timing repair after the tree ran more than 500 passes without
+   closing it and cost 2,220 CPU s. The vote is now registered ahead of the loop filter and the
+   lock count. The loop's delay from a sample to its code went from 3 to 4 words, the plan's
+   limit, and the logic bench's clock-recovery cases still pass (tolerances 0.62 to 12.7 UIpp
+   against 0.62 to 12.7 before, 1.49 against 1.86 UIpp at 4 MHz).
+
 The word clock was also gearbox data
    ``ck_word`` was ``slot[1]`` of the gearbox counter, so the net that the word clock was
    created on also fed the counter's adder, and the timer saw clock-as-data paths into the ck2

@@ -3,8 +3,9 @@
 // between the two bits, and the majority moves a phase accumulator by one code. An integrator of
 // the same votes adds its learned rate to the accumulator every word, so a frequency offset is
 // followed without a standing phase error. The top six bits of the accumulator are the code, and
-// the interpolator lines are decoded into registers from the next code, so they move on the word
-// clock edge after the one that loads the sample's word into rx_word.
+// the interpolator lines are decoded into registers from the next code. The vote is registered
+// first, so the lines move on the second word clock edge after the one that loads the sample's
+// word into rx_word.
 module rx_cdr #(
   parameter int FRACTION_BITS = 10,
   parameter int FREQUENCY_BITS = 12,
@@ -71,7 +72,14 @@ module rx_cdr #(
   assign early = count16(transition & ~(edges ^ even_bits));
   assign late = count16(transition & ~(edges ^ odd_bits));
   assign vote = (early > late) ? 2'sd1 : (late > early) ? -2'sd1 : 2'sd0;
-  assign step = (run && !ignore) ? vote : 2'sd0;
+
+  // The vote is registered before the filter and the lock count, because the reference's bits,
+  // the counts and the filter's adders together took 2.2 ns against the 2 ns word period at the
+  // slow corner. The loop's delay from a sample to its code is then 4 words.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) step <= 2'sd0;
+    else step <= (run && !ignore) ? vote : 2'sd0;
+  end
 
   // Loop filter
   logic [PHASE_BITS-1:0] phase;
