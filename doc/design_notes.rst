@@ -705,8 +705,9 @@ The clock-recovery loop missed the word period by 247 ps
    the 2 ns word period). The timing repair after the tree ran more than 500 passes without
    closing it and cost 2,220 CPU s. The vote is now registered ahead of the loop filter and the
    lock count. The loop's delay from a sample to its code went from 3 to 4 words, the plan's
-   limit, and the logic bench's clock-recovery cases still pass (tolerances 0.62 to 12.7 UIpp
-   against 0.62 to 12.7 before, 1.49 against 1.86 UIpp at 4 MHz).
+   limit, and the logic bench's clock-recovery cases still pass. The tolerated jitter at ss fell
+   from 0.74, 0.62, 0.89, 1.86 and 12.7 UIpp to 0.62, 0.62, 0.74, 1.49 and 12.7 UIpp at 80, 40
+   and 10 MHz, 4 MHz and 400 kHz, all well above the mask.
 
 The word clock was also gearbox data
    ``ck_word`` was ``slot[1]`` of the gearbox counter, so the net that the word clock was
