@@ -50,6 +50,12 @@ CLOCK_CELLS = PULSE_CELLS + ("select_latch", "retimer", "clock_divider")
 GROUND_NETS = ("vss", "0", "gnd")
 
 
+def cpu_seconds():
+    """CPU time of this process and of every simulator run it has waited for."""
+    own = os.times()
+    return own.user + own.system + own.children_user + own.children_system
+
+
 class Corner:
     """What signoff tells a command bench about its corner, or our own table with overrides."""
 
@@ -425,20 +431,25 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
 def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
     """The model's parameters from the corner's own block runs, with the seed-1 draw."""
     folder = Path(folder)
+    cpu = {}
+    start = cpu_seconds()
     channel = channel_netlist(folder, loss_db)
     t, pulse = pulse_response(corner, cells, channel, vcm, folder / "pulse")
     model.write_pulse(folder / "pulse.txt", t, pulse,
                       f"pulse response at {corner.name}, schematic")
+    cpu["pulse"], start = cpu_seconds() - start, cpu_seconds()
     insertion, lead, insertion_ckb = clock_timing(corner, cells, channel, vcm, folder / "clock")
+    cpu["clock"], start = cpu_seconds() - start, cpu_seconds()
     cells_folder = split_cells(cells, folder / "cells")
     slicers = dacstep.slicer_offsets(corner.header, folder / "dac", mismatch.draw(SEED),
                                      cells_folder, workers=dac_workers or DAC_WORKERS)
+    cpu["dac"] = cpu_seconds() - start
     params = model.ModelParams(pulse_t=t, pulse_v=pulse,
                                offset_mv={s: slicers[s]["offset_mv"] for s in SLICERS},
                                step_mv={s: slicers[s]["step_mv"] for s in SLICERS},
                                clock_delay_s=insertion, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
                                corner=corner.name, source="schematic block runs")
-    return params, channel, {"lead": lead, "insertion_ckb": insertion_ckb}
+    return params, channel, {"lead": lead, "insertion_ckb": insertion_ckb, "cpu": cpu}
 
 
 def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
@@ -447,7 +458,9 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
     folder.mkdir(parents=True, exist_ok=True)
     params, channel, clock = block_runs(corner, cells, folder, vcm, loss_db, dac_workers)
     phase = model.best_phase(params)
+    start = cpu_seconds()
     trained = rtl_sim.train(params, folder / "train", seed=SEED, phase_s=phase)
+    training_cpu = cpu_seconds() - start
     codes = {s: int(trained["codes"][s]) for s in SLICERS}
     analysis = model.analyse(params, codes, phase)
 
@@ -468,6 +481,9 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
     for s in SLICERS:
         figures[f"offset_{s}_mv"] = params.offset_mv[s]
         figures[f"step_{s}_mv"] = params.step_mv[s]
+    for stage, seconds in clock["cpu"].items():
+        figures[f"{stage}_cpu_s"] = seconds
+    figures["training_cpu_s"] = training_cpu
     return figures, dict(params=params, channel=channel, lead=clock["lead"], phase=phase,
                          codes=codes)
 
@@ -508,7 +524,7 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
     thresholds = {s: params.threshold_mv(s, codes[s]) * 1e-3 for s in SLICERS}
 
     # thresholds on transistors at the trained codes
-    children = os.times().children_user
+    start = cpu_seconds()
     expected = {s: params.threshold_mv(s, codes[s]) for s in SLICERS}
     bisected = transistor_thresholds(corner, cells, folder / "thresholds", codes, expected,
                                      dac_workers)
@@ -517,16 +533,18 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
     for s in SLICERS:
         figures[f"threshold_{s}_mv"] = bisected[s]
         figures[f"threshold_error_{s}_mv"] = errors[s]
-    figures["threshold_cpu_s"] = os.times().children_user - children
+    figures["threshold_cpu_s"] = cpu_seconds() - start
 
     # Bit n leaves the transmitter at t0 + n UI and is sampled at t0 + n UI + phase
     t0 = 100e-12
     bits = prbs7(LANE_UI)
     source_delay = clock_start(t0, phase + stress.phase_shift_s, params.clock_delay_s,
                                trained["lead"])
+    start = cpu_seconds()
     deck = lane_deck(corner, cells, trained["channel"], source_delay, codes,
                      mismatch.draw(SEED), bits, t0, stress)
     spice.run(deck, folder / "lane", "lane")
+    figures["transient_cpu_s"] = cpu_seconds() - start
     names = (["pad", "slicer_in", "ck2", "ck2_logic"] + [f"d{i}" for i in range(8)]
              + ["idd", "ck", "ckb"])
     wave = spice.read_wrdata(folder / "lane" / "wave.txt", names, until=t0 + LANE_UI * UI)

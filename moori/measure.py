@@ -439,3 +439,92 @@ def energy_pj_per_bit(t, supply_current, vdd, start, stop, bit_rate):
         raise MeasurementError("the supply delivered no charge; is the current's sign swapped?")
     power = vdd * charge / (t[keep][-1] - t[keep][0])
     return power / bit_rate * 1e12
+
+
+# Clock recovery
+
+def transition_crossings(t, v, cursor, bits, even):
+    """Zero crossings of the input at the even-to-odd transitions, one per transition.
+
+    cursor holds each bit's sampling instant from its own phase's recorded clock, and the
+    crossing of a transition from an even bit to the odd bit after it is looked for between
+    their two instants, in the direction of the transition. Transitions from an odd bit to
+    the even bit after it are never counted. A transition without exactly one such crossing
+    fails.
+    """
+    t, v = _check_wave(t, v, "slicer input")
+    cursor = np.asarray(cursor, dtype=float)
+    bits = np.asarray(bits)
+    even = np.asarray(even, dtype=bool)
+    if not (cursor.shape == bits.shape == even.shape) or cursor.ndim != 1:
+        raise MeasurementError("every bit needs a sampling instant and a phase")
+    if not np.all(np.isfinite(cursor)):
+        raise MeasurementError("a sampling instant is not a number")
+    pairs = np.nonzero(even[:-1] & ~even[1:] & (bits[:-1] != bits[1:]))[0]
+    if len(pairs) == 0:
+        raise MeasurementError("no even-to-odd transition among the bits")
+    if cursor[0] < t[0] or cursor[-1] > t[-1]:
+        raise MeasurementError("the sampling instants fall outside the input's waveform")
+    rising = crossings(t, v, 0.0, rising=True)
+    falling = crossings(t, v, 0.0, rising=False)
+    found = np.empty(len(pairs))
+    for k, n in enumerate(pairs):
+        if cursor[n + 1] <= cursor[n]:
+            raise MeasurementError(f"bit {n + 1}'s instant does not follow bit {n}'s")
+        candidates = rising if bits[n + 1] > bits[n] else falling
+        inside = candidates[(candidates > cursor[n]) & (candidates < cursor[n + 1])]
+        if len(inside) != 1:
+            raise MeasurementError(f"the input crosses zero {len(inside)} times in the "
+                                   f"transition after {cursor[n] * 1e12:.1f} ps")
+        found[k] = inside[0]
+    return found
+
+
+def crossing_offset(t, v, edge_clock, vdd, cursor, bits, even):
+    """Mean time of the input's even-to-odd zero crossings after the edge clock's sampling
+    instant (its rising vdd/2 crossing) nearest each, in seconds, and the crossings counted.
+
+    A positive offset means that the data cross zero after the edge slicer has sampled.
+    """
+    found = transition_crossings(t, v, cursor, bits, even)
+    t, edge_clock = _check_wave(t, edge_clock, "edge clock")
+    edges = crossings(t, edge_clock, vdd / 2, rising=True)
+    if len(edges) < 2:
+        raise MeasurementError("the edge clock rises fewer than twice")
+    period = np.median(np.diff(edges))
+    if found.min() < edges[0] - period / 2 or found.max() > edges[-1] + period / 2:
+        raise MeasurementError("a crossing lies outside the recorded edge clock")
+    after = np.clip(np.searchsorted(edges, found), 1, len(edges) - 1)
+    before = edges[after - 1]
+    later = edges[after]
+    nearest = np.where(found - before < later - found, before, later)
+    return float(np.mean(found - nearest)), len(found)
+
+
+def edge_errors(sent, words, data_words):
+    """Edge samples that differ from both data bits around them where the data don't change.
+
+    sent holds the sent bits aligned on the data stream, words the captured edge words (e[0]
+    first) and data_words the captured data words (d0 first), one row per word. e[k] lies
+    between d[2k] and d[2k+1], so with no transition there it must equal both. At a
+    transition either value is a valid vote, and an edge bit read as -1 counts as an error.
+    Returns (errors, transitions seen, late votes), a late vote being an edge sample equal
+    to the later bit.
+    """
+    sent = np.asarray(sent)
+    words = np.asarray(words)
+    data_words = np.asarray(data_words)
+    if words.ndim != 2 or data_words.ndim != 2 or len(words) != len(data_words):
+        raise MeasurementError("every data word needs its edge word")
+    if data_words.shape[1] != 2 * words.shape[1]:
+        raise MeasurementError("an edge word holds one bit for each pair of data bits")
+    if sent.shape != (data_words.size,):
+        raise MeasurementError("the sent bits must match the captured data bits")
+    pairs = sent.reshape(len(words), -1, 2)
+    first, second = pairs[:, :, 0], pairs[:, :, 1]
+    steady = first == second
+    moving = ~steady
+    errors = int(np.count_nonzero(steady & (words != first))
+                 + np.count_nonzero(moving & (words != first) & (words != second)))
+    late = int(np.count_nonzero(moving & (words == second)))
+    return errors, int(np.count_nonzero(moving)), late

@@ -535,3 +535,111 @@ def test_waveform_that_stops_early_fails():
     with pytest.raises(spice.SimulationError):
         spice.read_wrdata(CASES / "two_signals.txt", ["a", "b"], until=5e-12)
     spice.read_wrdata(CASES / "two_signals.txt", ["a", "b"], until=1e-12)
+
+
+# Crossing offset and edge samples
+
+def _crossing_wave(bits, even_to_odd, odd_to_even, t0=100e-12, edge=20e-12, step=0.25e-12):
+    """NRZ of +-0.1 V whose zero crossings sit the given times after each bit boundary, by
+    the kind of the transition. Bit n is centred at t0 + (n + 0.5) UI."""
+    t = np.arange(0, t0 + (len(bits) + 1) * UI, step)
+    levels = np.where(np.asarray(bits) > 0, 0.1, -0.1)
+    times, values = [0.0], [levels[0]]
+    for n in range(1, len(bits)):
+        if levels[n] == levels[n - 1]:
+            continue
+        middle = t0 + n * UI + (even_to_odd if n % 2 == 1 else odd_to_even)
+        times += [middle - edge / 2, middle + edge / 2]
+        values += [levels[n - 1], levels[n]]
+    return t, np.interp(t, times, values)
+
+
+def _edge_clock(t, shift, t0=100e-12, count=80):
+    # rises at each even-to-odd bit boundary, moved by shift
+    rises = t0 + UI + shift + 2 * UI * np.arange(count)
+    return _clock(t, rises, rises + UI)
+
+
+def _crossing_offset(t, v, clock, bits, cursor=None):
+    index = np.arange(len(bits))
+    if cursor is None:
+        cursor = 100e-12 + (index + 0.5) * UI
+    return measure.crossing_offset(t, v, clock, 0.7, cursor, bits, index % 2 == 0)
+
+
+@pytest.mark.parametrize("late, clock_shift", [(7e-12, 0.0), (-5e-12, 0.0), (2e-12, 6e-12)])
+def test_crossing_offset_known_answer(late, clock_shift):
+    bits = prbs7(120)
+    t, v = _crossing_wave(bits, late, 0.0)
+    offset, count = _crossing_offset(t, v, _edge_clock(t, clock_shift), bits)
+    transitions = sum(1 for n in range(0, 119, 2) if bits[n] != bits[n + 1])
+    assert count == transitions > 20
+    assert offset == pytest.approx(late - clock_shift, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("ours, other", [(3e-12, -20e-12), (-20e-12, 3e-12)])
+def test_crossing_offset_ignores_odd_to_even_transitions(ours, other):
+    bits = prbs7(120)
+    t, v = _crossing_wave(bits, ours, other)
+    offset, _ = _crossing_offset(t, v, _edge_clock(t, 0.0), bits)
+    assert offset == pytest.approx(ours, abs=0.05e-12)
+
+
+def test_crossing_offset_follows_the_recorded_instants():
+    # odd instants 10 ps late still bracket every even-to-odd crossing
+    bits = prbs7(120)
+    t, v = _crossing_wave(bits, 4e-12, 0.0)
+    index = np.arange(len(bits))
+    cursor = 100e-12 + (index + 0.5) * UI + np.where(index % 2 == 1, 10e-12, 0.0)
+    offset, _ = _crossing_offset(t, v, _edge_clock(t, 0.0), bits, cursor)
+    assert offset == pytest.approx(4e-12, abs=0.05e-12)
+
+
+def test_crossing_offset_refuses_missing_crossings_or_garbled_waves():
+    bits = prbs7(120)
+    t, v = _crossing_wave(bits, 0.0, 0.0)
+    clock = _edge_clock(t, 0.0)
+    with pytest.raises(measure.MeasurementError, match="crosses zero 0 times"):
+        _crossing_offset(t, np.full_like(v, 0.1), clock, bits)
+    with pytest.raises(measure.MeasurementError, match="crosses zero 0 times"):
+        _crossing_offset(t, -v, clock, bits)
+    glitch = v.copy()
+    first = 100e-12 + UI + UI * next(n for n in range(0, 118, 2) if bits[n] != bits[n + 1])
+    glitch[(t > first + 10e-12) & (t < first + 14e-12)] *= -1
+    with pytest.raises(measure.MeasurementError, match="crosses zero"):
+        _crossing_offset(t, glitch, clock, bits)
+    garbled = v.copy()
+    garbled[500] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        _crossing_offset(t, garbled, clock, bits)
+    with pytest.raises(measure.MeasurementError, match="edge clock"):
+        _crossing_offset(t, v, np.zeros_like(t), bits)
+    with pytest.raises(measure.MeasurementError, match="no even-to-odd"):
+        _crossing_offset(t, v, clock, np.ones(120, dtype=int))
+    with pytest.raises(measure.MeasurementError, match="every bit"):
+        _crossing_offset(t, v, clock, bits, 100e-12 + UI * np.arange(119))
+
+
+def test_edge_errors_count_steady_pairs_and_unreadable_bits():
+    sent = np.array([0, 0, 0, 1, 1, 0, 1, 1,
+                     1, 0, 0, 0, 1, 1, 0, 1])
+    data = sent.reshape(2, 8)
+    right = np.array([[0, 1, 0, 1], [0, 0, 1, 1]])     # a late vote at every transition
+    assert measure.edge_errors(sent, right, data) == (0, 4, 4)
+    early = np.array([[0, 0, 1, 1], [1, 0, 1, 0]])
+    assert measure.edge_errors(sent, early, data) == (0, 4, 0)
+    wrong = right.copy()
+    wrong[0, 0] = 1                                      # steady 0 pair read as 1
+    wrong[1, 0] = -1                                     # unreadable at a transition
+    assert measure.edge_errors(sent, wrong, data)[0] == 2
+
+
+def test_edge_errors_refuse_mismatched_words():
+    sent = prbs7(16)
+    data = sent.reshape(2, 8)
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_errors(sent, np.zeros((1, 4)), data)
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_errors(sent, np.zeros((2, 3)), data)
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_errors(sent[:-1], np.zeros((2, 4)), data)
