@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moori import dacstep, measure, mismatch, model, rtl_sim, spice
+from moori import dacstep, interpolator, measure, mismatch, model, rtl_sim, spice
 from moori.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,17 +36,26 @@ SEED = 1
 CTLE_INPUT_CM = 0.45               # the transmitter's common mode
 WORD_ORDER = list(range(8))          # d0 holds a word's earliest bit
 SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
+EDGE = "ed"                          # the edge slicer, whose DAC holds a trim alone
+DAC_SLICERS = SLICERS + (EDGE,)
+
+# Clock recovery. The bench's quadrature clocks keep one arbitrary phase against the
+# transmitter, the start of cki's rising ramp this long after bit 0 leaves, and the loop
+# must find the sampling phase from there.
+CLOCK_PHASE = 40e-12
+QUADRATURE = UI / 2                  # ckq lags cki by a quarter of the 8 GHz period
+CODES = 64
+EDGE_OFFSET = 16                     # the edge interpolator runs half a UI later
 
 # The DAC block runs take about a tenth of the bench, so one worker keeps the bench to one
 # simulator process, and CI's two cores run two benches side by side.
 DAC_WORKERS = 1
 
-# Blocks kept in the pulse and clock runs. Nothing behind the slicers loads the slicer input,
-# the demux hangs on ck4 and ck2 alone, and the DACs sit on slicer nodes that the reset holds
-# near vdd. Leaving them out moves the tt pulse by 11 uV and the insertion delay by 0.006 ps,
-# and cuts the devices that every time step evaluates from 897 to 99 and 257.
-PULSE_CELLS = ("rx_term", "bias_gen", "ctle_stage1", "ctle_stage2", "clock_buffer", "slicer")
-CLOCK_CELLS = PULSE_CELLS + ("select_latch", "retimer", "clock_divider")
+# Blocks kept in the pulse run. Nothing behind the slicers loads the slicer input, and the
+# DACs sit on slicer nodes that the reset holds near vdd. The slicers' clocks are tied low in
+# place of the clock path, so every slicer rests in reset and none kicks back into the CTLE.
+PULSE_CELLS = ("rx_term", "bias_gen", "ctle_stage1", "ctle_stage2", "slicer")
+PULSE_GROUNDED = ("ck", "ckb", "cke", "ckeb")
 GROUND_NETS = ("vss", "0", "gnd")
 
 
@@ -125,11 +134,12 @@ def split_cells(cells, folder):
     return folder
 
 
-def trimmed_slice(text, cells, name):
+def trimmed_slice(text, cells, name, grounded=()):
     """rx_slice with only the instances of the given cells, as subcircuit `name`.
 
     A wire load or other two-terminal element stays when a kept instance reaches every net it
-    touches, and the ports shrink to the nets still in use. Returns (netlist, ports).
+    touches, and the ports shrink to the nets still in use. The grounded nets are tied to vss
+    in the kept instances, and an element left between grounds goes. Returns (netlist, ports).
     """
     lines = spice.logical_lines(text)
     heads = [n for n, line in enumerate(lines) if line.lower().startswith(".subckt")]
@@ -139,6 +149,7 @@ def trimmed_slice(text, cells, name):
     words = lines[heads[0]].split()
     ports = [w for w in words[2:] if "=" not in w]
     params = [w for w in words[2:] if "=" in w]
+    ground = next((p for p in ports if p in GROUND_NETS), "0")
 
     kept, others, found = [], [], set()
     for line in spice.subckt_body(text):
@@ -155,19 +166,34 @@ def trimmed_slice(text, cells, name):
     missing = [c for c in cells if c not in found]
     if missing:
         raise spice.SimulationError(f"rx_slice has no instance of {', '.join(missing)}")
+    absent = [n for n in grounded if n in ports]
+    if absent:
+        raise spice.SimulationError(f"port {', '.join(absent)} can't be tied to ground")
 
+    if grounded:
+        tied = []
+        for line in kept:
+            nodes = [w for w in line.split() if "=" not in w]
+            values = [w for w in line.split() if "=" in w]
+            pins = [ground if n in grounded else n for n in nodes[1:-1]]
+            tied.append(" ".join([nodes[0]] + pins + [nodes[-1]] + values))
+        kept = tied
     used = {n for line in kept for n in [w for w in line.split() if "=" not in w][1:-1]}
     for line in others:
-        if all(n in used or n in GROUND_NETS for n in line.split()[1:3]):
+        pins = line.split()[1:3]
+        if all(n in GROUND_NETS or n in grounded for n in pins):
+            continue
+        if all(n in used or n in GROUND_NETS for n in pins):
             kept.append(line)
     ports = [p for p in ports if p in used or p in ("vdd", "vss")]
     netlist = "\n".join([f".subckt {name} {' '.join(ports + params)}"] + kept + [f".ends {name}", ""])
     return netlist, ports
 
 
-def block_slice(folder, cells, name):
+def block_slice(folder, cells, name, grounded=()):
     """Write a trimmed rx_slice into folder and return its path and ports."""
-    text, ports = trimmed_slice((ROOT / "circuits" / "rx_slice.sp").read_text(), cells, name)
+    text, ports = trimmed_slice((ROOT / "circuits" / "rx_slice.sp").read_text(), cells, name,
+                                grounded)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -200,21 +226,33 @@ def _common(corner, cells, channel, vcm, ripple_vpp=0.0, ripple_hz=500e6,
             "Xch txp txn padp padn channel\n")
 
 
-def _slice_instance(codes, draw, ports=None, cell="rx_slice"):
-    """Xrx with its DAC code sources. ports names a trimmed slice's ports, which the bench's
-    nets follow by name."""
+def phase_lines(prefix, code):
+    """Select and thermometer line names of one interpolator and their levels (0 or 1)."""
+    s0, s1, thermometer = interpolator.decode(code)
+    names = [f"{prefix}s0", f"{prefix}s1"] + [f"{prefix}t{k}" for k in range(1, 17)]
+    return dict(zip(names, [s0, s1] + list(thermometer)))
+
+
+def _slice_instance(codes, draw, data_code, ports=None, cell="rx_slice"):
+    """Xrx with its DAC code and phase line sources. ports names a trimmed slice's ports,
+    which the bench's nets follow by name."""
     lines = []
-    nets = "padp padn ckp ckn iref rstb cal_short"
-    names = {"pe": "cpe", "me": "cme", "po": "cpo", "mo": "cmo"}
-    for s in SLICERS:
-        nets += " " + " ".join(f"{names[s]}{i}" for i in range(7))
+    nets = ["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "iref", "rstb", "cal_short"]
+    edge_code = (data_code + EDGE_OFFSET) % CODES
+    for prefix, code in (("d", data_code), ("e", edge_code)):
+        for name, level in phase_lines(prefix, code).items():
+            nets.append(name)
+            lines.append(f"V{name} {name} 0 {{{'vdd' if level else '0'}}}")
+    for s in DAC_SLICERS:
         for i, bit in enumerate(dacstep.code_bits(codes[s])):
-            lines.append(f"V{names[s]}{i} {names[s]}{i} 0 {{{'vdd' if bit else '0'}}}")
-    nets += " d0 d1 d2 d3 d4 d5 d6 d7 ck2_logic vdd 0"
+            nets.append(f"c{s}{i}")
+            lines.append(f"Vc{s}{i} c{s}{i} 0 {{{'vdd' if bit else '0'}}}")
+    nets += [f"d{i}" for i in range(8)] + [f"e{i}" for i in range(4)] + ["ck2_logic", "vdd", "0"]
     if ports is not None:
-        nets = " ".join("0" if p == "vss" else p for p in ports)
-    params = " ".join(f"dvt_{s}_p={draw[s][0]} dvt_{s}_n={draw[s][1]}" for s in SLICERS)
-    return "\n".join(lines) + f"\nXrx {nets} {cell} {params}\n"
+        nets = ["0" if p == "vss" else p for p in ports]
+        lines = [line for line in lines if line.split()[1] in ports]
+    params = " ".join(f"dvt_{s}_p={draw[s][0]} dvt_{s}_n={draw[s][1]}" for s in DAC_SLICERS)
+    return "\n".join(lines) + f"\nXrx {' '.join(nets)} {cell} {params}\n"
 
 
 def _pwl(times, values):
@@ -238,14 +276,19 @@ def _tx_sources(levels, t0):
     return f"Vtxp txsp txcm {p}\nVtxn txsn txcm {n}\nVtxcm txcm 0 {{vcm}}\n"
 
 
-def _clock_sources(delay, run_clock=True, duty=0.5):
-    if not run_clock:
-        return "Vckp ckps 0 0\nVckn ckns 0 0\nRckp ckps ckp 50\nRckn ckns ckn 50\n"
+def _clock_sources(delay, duty=0.5):
+    """cki and ckq, each differential behind 50 ohm a side, ckq a quarter period after cki.
+
+    delay is the start of cki's rising ramp. The duty cycle applies to all four."""
     period = 2 * UI
     width = duty * period - CLOCK_EDGE
-    return (f"Vckp ckps 0 PULSE(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})\n"
-            f"Vckn ckns 0 PULSE({{vdd}} 0 {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})\n"
-            "Rckp ckps ckp 50\nRckn ckns ckn 50\n")
+    lines = []
+    for name, late, levels in (("ckip", 0.0, "0 {vdd}"), ("ckin", 0.0, "{vdd} 0"),
+                               ("ckqp", QUADRATURE, "0 {vdd}"), ("ckqn", QUADRATURE, "{vdd} 0")):
+        lines.append(f"V{name} {name}s 0 PULSE({levels} {delay + late:.4e} {CLOCK_EDGE} "
+                     f"{CLOCK_EDGE} {width:.4e} {period:.4e})")
+        lines.append(f"R{name} {name}s {name} 50")
+    return "\n".join(lines) + "\n"
 
 
 def saved_vectors(vectors):
@@ -277,23 +320,22 @@ def _control(stop, vectors, extra="", saves=()):
 def pulse_response(corner, cells, channel, vcm, folder):
     """Response at the slicer input to one 1 UI pulse at the real swing, minus the idle level.
 
-    Both clocks stand low, so every slicer rests in reset and none kicks back into the CTLE.
-    The pulse leaves after 2.5 ns, when the line, the pads and the bias have settled from the
-    run's zero start.
+    Every slicer's clock is tied low, so the slicers rest in reset and load the CTLE as they
+    do between decisions. The pulse leaves after 2.5 ns, when the line, the pads and the bias
+    have settled from the run's zero start.
     """
     t0 = 2.5e-9
     stop = t0 + 48 * UI
     times = [0.0, t0, t0 + TX_EDGE, t0 + UI, t0 + UI + TX_EDGE, stop + 1e-9]
     vals = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0]
     half = TX_SWING / 4
-    front, ports = block_slice(folder, PULSE_CELLS, "rx_front")
+    front, ports = block_slice(folder, PULSE_CELLS, "rx_front", PULSE_GROUNDED)
     deck = (_common(corner, cells, channel, vcm, slice_path=front)
             + f"Vtxp txsp txcm {_pwl(times, [half * v for v in vals])}\n"
             + f"Vtxn txsn txcm {_pwl(times, [-half * v for v in vals])}\nVtxcm txcm 0 {{vcm}}\n"
-            + _clock_sources(0, run_clock=False)
-            + "Vrstb rstb 0 0\nVcal cal_short 0 0\n"
-            + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS}, ports,
-                              "rx_front")
+            + "Vcal cal_short 0 0\n"
+            + _slice_instance({s: 0 for s in DAC_SLICERS}, {s: (0, 0) for s in DAC_SLICERS}, 0,
+                              ports, "rx_front")
             + _control(stop, ["v(padp,padn)", "v(xrx.sp,xrx.sn)"]))
     spice.run(deck, folder, "pulse")
     wave = spice.read_wrdata(Path(folder) / "wave.txt", ["pad", "slicer_in"], until=stop)
@@ -302,52 +344,50 @@ def pulse_response(corner, cells, channel, vcm, folder):
     return t, wave["slicer_in"] - idle
 
 
-def clock_timing(corner, cells, channel, vcm, folder):
-    """Clock insertion delays of ck and ckb and the pin's lead on its source, in seconds.
+# The lock point
 
-    The insertion delay runs from the bench's clock pin to the even slicers' clock, rising at
-    vdd/2, through the real load, and ckb's runs from the ckn pin's rise to the odd slicers'
-    clock. The lead is the time from the start of the source's rising ramp to the pin's vdd/2
-    crossing, which the lane must take off its source delay to put the slicers' edge where the
-    model wants it. The divider stays in reset here, which moves the insertion delay by 0.02 ps
-    at tt. Returns (insertion, lead, insertion of ckb).
+def table_seconds(table, key, code):
+    """A phase table's entry for one code, in seconds."""
+    values = table[key]
+    if len(values) != CODES or not 0 <= code < CODES:
+        raise model.ModelError(f"the phase table's {key} has no entry for code {code}")
+    return float(values[code]) * 1e-12
+
+
+def nearest_code(table, best_phase):
+    """The data code whose ck edge lies nearest the model's best sampling instant.
+
+    ck rises CLOCK_PHASE plus the table's delay after a bit leaves, give or take whole UIs,
+    so the distance is taken modulo one UI. Two codes half a period apart fit equally well,
+    and the lower wins.
     """
-    delay = 100e-12
-    settle = delay + 8 * UI
-    stop = settle + 4 * UI
-    clocked, ports = block_slice(folder, CLOCK_CELLS, "rx_clocked")
-    deck = (_common(corner, cells, channel, vcm, slice_path=clocked)
-            + "Vtxp txsp txcm 0\nVtxn txsn txcm 0\nVtxcm txcm 0 {vcm}\n"
-            + _clock_sources(delay)
-            + "Vrstb rstb 0 0\nVcal cal_short 0 0\n"
-            + _slice_instance({s: 0 for s in SLICERS}, {s: (0, 0) for s in SLICERS}, ports,
-                              "rx_clocked")
-            + _control(stop, ["v(ckp)", "v(xrx.ck)", "v(ckn)", "v(xrx.ckb)"]))
-    spice.run(deck, folder, "clock")
-    wave = spice.read_wrdata(Path(folder) / "wave.txt", ["ckp", "ck", "ckn", "ckb"], until=stop)
-
-    def insertion_of(pin_name, slicer_name):
-        pin = measure.crossings(wave["time"], wave[pin_name], corner.vdd / 2, rising=True)
-        slicer = measure.crossings(wave["time"], wave[slicer_name], corner.vdd / 2, rising=True)
-        pin, slicer = pin[pin > settle], slicer[slicer > settle]
-        if len(pin) == 0 or len(slicer) == 0 or slicer[-1] <= pin[0]:
-            raise measure.MeasurementError(f"the clock did not reach the slicers' {slicer_name}")
-        return float(slicer[slicer > pin[0]][0] - pin[0]), float(pin[0])
-
-    insertion, pin_rise = insertion_of("ckp", "ck")
-    insertion_ckb, _ = insertion_of("ckn", "ckb")
-    lead = float((pin_rise - delay) % (2 * UI))
-    return insertion, lead, insertion_ckb
+    distance = [abs(((CLOCK_PHASE + table_seconds(table, "data_ps", c) - best_phase + UI / 2)
+                     % UI) - UI / 2) for c in range(CODES)]
+    return int(np.argmin(distance))
 
 
-def clock_start(t0, phase, insertion, lead):
-    """Source delay of the 8 GHz clock that puts the slicers' rising ck at t0 + phase."""
-    return (t0 + phase - insertion - lead) % (2 * UI)
+def sampling_instant(table, code, best_phase):
+    """The instant after a bit leaves at which ck samples it, and the parity of those bits.
+
+    ck rises at CLOCK_PHASE plus the table's delay, plus whole periods, after bit 0 leaves.
+    The sampled bit is the one whose best instant lies within half a UI of that edge.
+    """
+    raw = CLOCK_PHASE + table_seconds(table, "data_ps", code)
+    shift = int(round((best_phase - raw) / UI))
+    return raw + shift * UI, shift % 2
 
 
 # The lane
 
-def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, stress=NOMINAL):
+LANE_VECTORS = (["v(padp,padn)", "v(xrx.sp,xrx.sn)", "v(xrx.ck2)", "v(ck2_logic)"]
+                + [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(4)]
+                + ["idd", "v(xrx.ck)", "v(xrx.ckb)", "v(xrx.cke)"])
+LANE_NAMES = (["pad", "slicer_in", "ck2", "ck2_logic"] + [f"d{i}" for i in range(8)]
+              + [f"e{i}" for i in range(4)] + ["idd", "ck", "ckb", "cke"])
+
+
+def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, data_code,
+              stress=NOMINAL):
     stop = t0 + len(bits) * UI
     return (_common(corner, cells, channel, stress.common_mode_v, stress.ripple_vpp,
                     stress.ripple_hz)
@@ -355,18 +395,17 @@ def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, stres
             + _clock_sources(source_delay, duty=stress.duty)
             + f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})\n"
             + "Vcal cal_short 0 0\n"
-            + _slice_instance(codes, draw)
-            + _control(stop, ["v(padp,padn)", "v(xrx.sp,xrx.sn)", "v(xrx.ck2)", "v(ck2_logic)"]
-                       + [f"v(d{i})" for i in range(8)] + ["idd", "v(xrx.ck)", "v(xrx.ckb)"],
-                       "let idd = -i(vdd)\n", ["i(vdd)"]))
+            + _slice_instance(codes, draw, data_code)
+            + _control(stop, LANE_VECTORS, "let idd = -i(vdd)\n", ["i(vdd)"]))
 
 
-def measure_lane(wave, bits, t0, offset, thresholds, vdd):
+def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0):
     """The lane's figures from its waveforms, bit n having left the transmitter at t0 + n UI.
 
-    offset is the slicers' sampling instant after a bit leaves, and thresholds holds each
-    slicer's threshold in volts at the slicer input. The eye reads each bit at its own phase's
-    recorded clock edge nearest that instant, even bits on ck and odd bits on ckb.
+    offset is the instant after a bit leaves at which its slicers sample it, and the bits
+    of the given parity are the even phase's, sampled on ck. thresholds holds each data
+    slicer's threshold in volts at the slicer input. The eye reads each bit at its own
+    phase's recorded clock edge nearest that instant, even bits on ck and odd bits on ckb.
     """
     t = wave["time"]
     delay = measure.pad_delay(t, wave["pad"], bits, t0, UI, TX_EDGE, LONGEST_PAD_DELAY)
@@ -378,11 +417,18 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
     stream, capture, place = measure.words_to_stream(edges, words, WORD_ORDER)
 
     # d0 is an even bit, and the clocks put even bits on ck
-    starts = measure.aligned_starts(capture[0], t0, delay, offset - delay, UI)
+    starts = measure.aligned_starts(capture[0], t0, delay, offset - delay, UI, parity=parity)
     start, errors, wrong = measure.compare(bits, stream, starts)
     sent_index = start + np.arange(len(stream))
     first_pad = t0 + sent_index[place == 0] * UI + delay
     latency = measure.latency_ui(capture[place == 0], first_pad, UI)
+
+    # edge samples of the same words
+    _, edge_words = measure.sample_words(t, [wave[f"e{i}"] for i in range(4)],
+                                         wave["ck2_logic"], vdd, after=start_time)
+    edge_errors, transitions, late = measure.edge_errors(bits[sent_index], edge_words, words)
+    if transitions == 0:
+        raise measure.MeasurementError("no even-to-odd transition reached the edge slicer")
 
     # the demux launched each word on the last rise of ck2 before its capture
     launches = measure.crossings(t, wave["ck2"], vdd / 2, rising=True)
@@ -396,12 +442,16 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
     index = np.arange(len(bits))
     nominal = t0 + index * UI + offset
     usable = (nominal > start_time) & (nominal + UI < t[-1])
-    even = index[usable] % 2 == 0
+    even = index[usable] % 2 == parity
     cursor = measure.phase_instants(t, wave["ck"], wave["ckb"], vdd, nominal[usable], even, UI)
     eyes = measure.phase_eyes(t, wave["slicer_in"], cursor, bits[usable], UI, thresholds, even)
     height, width = measure.worse_phase(eyes)
-    late = cursor - nominal[usable]
-    ckb_skew = float(late[~even].mean() - late[even].mean())
+    lateness = cursor - nominal[usable]
+    ckb_skew = float(lateness[~even].mean() - lateness[even].mean())
+
+    # even-to-odd crossings against the edge slicer's clock
+    crossing, crossing_count = measure.crossing_offset(t, wave["slicer_in"], wave["cke"], vdd,
+                                                       cursor, bits[usable], even)
 
     # d from the rise of ck2_logic, which reaches rx_logic's ck2 port, for the logic's SDC
     ck2_min, ck2_max = measure.ck2_to_d(t, wave["ck2_logic"], data, vdd, start_time)
@@ -423,13 +473,23 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd):
         "ck2_to_d_min_ps": ck2_min * 1e12,
         "ck2_to_d_max_ps": ck2_max * 1e12,
         "pad_delay_ui": delay / UI,
+        "crossing_offset_ps": crossing * 1e12,
+        "crossing_offset_abs_ps": abs(crossing) * 1e12,
+        "crossing_count": crossing_count,
+        "edge_errors": edge_errors,
+        "edge_transitions": transitions,
+        "edge_late_share": late / transitions,
     }
     return figures, dict(t=t, wave=wave, cursor=cursor, bits=bits[usable], eyes=eyes,
                          wrong=wrong)
 
 
 def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
-    """The model's parameters from the corner's own block runs, with the seed-1 draw."""
+    """The model's parameters from the corner's own block runs, with the seed-1 draw.
+
+    The interpolators' phase table gives the model its sampling instants at every code.
+    Returns (params, channel netlist, the CPU seconds of each run).
+    """
     folder = Path(folder)
     cpu = {}
     start = cpu_seconds()
@@ -438,54 +498,77 @@ def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worke
     model.write_pulse(folder / "pulse.txt", t, pulse,
                       f"pulse response at {corner.name}, schematic")
     cpu["pulse"], start = cpu_seconds() - start, cpu_seconds()
-    insertion, lead, insertion_ckb = clock_timing(corner, cells, channel, vcm, folder / "clock")
-    cpu["clock"], start = cpu_seconds() - start, cpu_seconds()
+    table = interpolator.phase_table(corner, cells, folder / "interpolator")
+    cpu["table"], start = cpu_seconds() - start, cpu_seconds()
     cells_folder = split_cells(cells, folder / "cells")
     slicers = dacstep.slicer_offsets(corner.header, folder / "dac", mismatch.draw(SEED),
                                      cells_folder, workers=dac_workers or DAC_WORKERS)
     cpu["dac"] = cpu_seconds() - start
     params = model.ModelParams(pulse_t=t, pulse_v=pulse,
-                               offset_mv={s: slicers[s]["offset_mv"] for s in SLICERS},
-                               step_mv={s: slicers[s]["step_mv"] for s in SLICERS},
-                               clock_delay_s=insertion, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
+                               offset_mv={s: slicers[s]["offset_mv"] for s in DAC_SLICERS},
+                               step_mv={s: slicers[s]["step_mv"] for s in DAC_SLICERS},
+                               clock_delay_s=table_seconds(table, "data_ps", 0),
+                               noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
+                               interpolator={k: list(table[k]) for k in ("data_ps", "edge_ps")},
                                corner=corner.name, source="schematic block runs")
-    return params, channel, {"lead": lead, "insertion_ckb": insertion_ckb, "cpu": cpu}
+    return params, channel, cpu
+
+
+def lock_point(params, trained):
+    """The data code that the lane runs at, and where it came from.
+
+    The loop's mean code over whole limit cycles, rounded, is the one to use. Without it the
+    model's expected lock code stands in, and without that the code whose ck edge lies
+    nearest the model's best instant.
+    """
+    if trained.get("pi_code_mean") is not None:
+        return int(round(float(trained["pi_code_mean"]))) % CODES, "training"
+    expected = getattr(model, "expected_lock_code", None)
+    if expected is not None:
+        return int(round(float(expected(params, CLOCK_PHASE)))) % CODES, "model"
+    return nearest_code(params.interpolator, model.best_phase(params)), "table"
 
 
 def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
-    """Block runs, the model, and rx_logic trained on it in Icarus."""
+    """Block runs, the model, and rx_logic trained on it in Icarus with its loop closed from
+    the bench's clock phase."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    params, channel, clock = block_runs(corner, cells, folder, vcm, loss_db, dac_workers)
-    phase = model.best_phase(params)
+    params, channel, cpu = block_runs(corner, cells, folder, vcm, loss_db, dac_workers)
     start = cpu_seconds()
-    trained = rtl_sim.train(params, folder / "train", seed=SEED, phase_s=phase)
-    training_cpu = cpu_seconds() - start
+    trained = rtl_sim.train(params, folder / "train", seed=SEED, clock_phase_s=CLOCK_PHASE)
+    cpu["training"] = cpu_seconds() - start
     codes = {s: int(trained["codes"][s]) for s in SLICERS}
+    codes[EDGE] = int(trained["code_ed"])
+    code, source = lock_point(params, trained)
+    phase, parity = sampling_instant(params.interpolator, code, model.best_phase(params))
     analysis = model.analyse(params, codes, phase)
 
     figures = {"training_failures": trained["training_failures"]}
-    figures.update({f"code_{s}": codes[s] for s in SLICERS})
+    figures.update({f"code_{s}": codes[s] for s in DAC_SLICERS})
     figures.update({
+        "pi_code": code,
         "model_eye_height_mv": analysis["eye_height_mv"],
         "model_eye_width_ui": analysis["eye_width_held_ui"],
         "ber_log10": analysis["ber_log10"],
-        "clock_insertion_ps": params.clock_delay_s * 1e12,
-        "clock_insertion_ckb_ps": clock["insertion_ckb"] * 1e12,
         "sampling_phase_ps": phase * 1e12,
+        "clock_table_ps": table_seconds(params.interpolator, "data_ps", code) * 1e12,
+        "edge_table_ps": table_seconds(params.interpolator, "edge_ps",
+                                       (code + EDGE_OFFSET) % CODES) * 1e12,
         "pulse_h0_mv": analysis["h0_mv"],
         "pulse_h1_mv": analysis["h1_mv"],
         "residual_isi_mv": analysis["isi_mv"],
         "pd_eye_height_mv": analysis["pd_eye_height_mv"],
     })
-    for s in SLICERS:
+    if trained.get("pi_code_mean") is not None:
+        figures["pi_code_mean"] = float(trained["pi_code_mean"])
+    for s in DAC_SLICERS:
         figures[f"offset_{s}_mv"] = params.offset_mv[s]
         figures[f"step_{s}_mv"] = params.step_mv[s]
-    for stage, seconds in clock["cpu"].items():
+    for stage, seconds in cpu.items():
         figures[f"{stage}_cpu_s"] = seconds
-    figures["training_cpu_s"] = training_cpu
-    return figures, dict(params=params, channel=channel, lead=clock["lead"], phase=phase,
-                         codes=codes)
+    return figures, dict(params=params, channel=channel, phase=phase, parity=parity,
+                         codes=codes, pi_code=code, lock_code_source=source)
 
 
 def transistor_thresholds(corner, cells, folder, codes, expected_mv, dac_workers=None):
@@ -513,9 +596,10 @@ def transistor_thresholds(corner, cells, folder, codes, expected_mv, dac_workers
 
 
 def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=None):
-    """The model bench, then the transistor lane with the trained codes and the same draw.
+    """The model bench, then the transistor lane at the trained phase code and DAC codes with
+    the same draw.
 
-    A phase shift moves the slicers' clock against the data after training, and the bit
+    A phase shift moves the bench's clocks against the data after training, and the bit
     comparison and the eye follow the shifted sampling instant.
     """
     folder = Path(folder).resolve()
@@ -535,21 +619,19 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
         figures[f"threshold_error_{s}_mv"] = errors[s]
     figures["threshold_cpu_s"] = cpu_seconds() - start
 
-    # Bit n leaves the transmitter at t0 + n UI and is sampled at t0 + n UI + phase
+    # Bit n leaves the transmitter at t0 + n UI, and cki's rising ramp starts CLOCK_PHASE
+    # after bit 0 leaves
     t0 = 100e-12
     bits = prbs7(LANE_UI)
-    source_delay = clock_start(t0, phase + stress.phase_shift_s, params.clock_delay_s,
-                               trained["lead"])
+    source_delay = (t0 + CLOCK_PHASE + stress.phase_shift_s) % (2 * UI)
     start = cpu_seconds()
     deck = lane_deck(corner, cells, trained["channel"], source_delay, codes,
-                     mismatch.draw(SEED), bits, t0, stress)
+                     mismatch.draw(SEED), bits, t0, trained["pi_code"], stress)
     spice.run(deck, folder / "lane", "lane")
     figures["transient_cpu_s"] = cpu_seconds() - start
-    names = (["pad", "slicer_in", "ck2", "ck2_logic"] + [f"d{i}" for i in range(8)]
-             + ["idd", "ck", "ckb"])
-    wave = spice.read_wrdata(folder / "lane" / "wave.txt", names, until=t0 + LANE_UI * UI)
+    wave = spice.read_wrdata(folder / "lane" / "wave.txt", LANE_NAMES, until=t0 + LANE_UI * UI)
     lane_figures, result = measure_lane(wave, bits, t0, phase + stress.phase_shift_s,
-                                        thresholds, corner.vdd)
+                                        thresholds, corner.vdd, trained["parity"])
 
     figures.update(lane_figures)
 
