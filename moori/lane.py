@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 UI = 62.5e-12
 BIT_RATE = 1 / UI
 LEAVES = ["rx_term", "ctle_stage1", "ctle_stage2", "bias_gen", "clock_buffer", "slicer",
-          "offset_dac", "select_latch", "clock_divider", "demux_1to2", "retimer"]
+          "offset_dac", "select_latch", "clock_divider", "demux_1to2", "retimer",
+          "phase_interpolator", "edge_latch"]
 # The first words still carry the zero start 8 UI after data reaches the pads at tt and ss
 # 105 C, so we wait 16. The 168 UI after that hold 17 or 18 whole words (136 or 144 bits) with
 # the pad delay of about 26 UI, and never fewer than 16 while the pad delay stays under 32 UI.
@@ -363,7 +364,8 @@ def nearest_code(table, best_phase):
     """
     distance = [abs(((CLOCK_PHASE + table_seconds(table, "data_ps", c) - best_phase + UI / 2)
                      % UI) - UI / 2) for c in range(CODES)]
-    return int(np.argmin(distance))
+    # to the femtosecond, so that rounding never splits a tie
+    return int(np.argmin(np.round(np.array(distance) * 1e15)))
 
 
 def sampling_instant(table, code, best_phase):
@@ -501,12 +503,16 @@ def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worke
     table = interpolator.phase_table(corner, cells, folder / "interpolator")
     cpu["table"], start = cpu_seconds() - start, cpu_seconds()
     cells_folder = split_cells(cells, folder / "cells")
-    slicers = dacstep.slicer_offsets(corner.header, folder / "dac", mismatch.draw(SEED),
-                                     cells_folder, workers=dac_workers or DAC_WORKERS)
+    draw = slicer_draw()
+    slicers = dacstep.slicer_offsets(corner.header, folder / "dac",
+                                     {s: draw[s] for s in SLICERS}, cells_folder,
+                                     workers=dac_workers or DAC_WORKERS)
+    offsets = {s: slicers[s]["offset_mv"] for s in SLICERS}
+    offsets[EDGE] = edge_offset(corner, cells_folder, folder / "dac" / EDGE,
+                                slicers[SLICERS[0]].get("common_mode_v"))
     cpu["dac"] = cpu_seconds() - start
-    params = model.ModelParams(pulse_t=t, pulse_v=pulse,
-                               offset_mv={s: slicers[s]["offset_mv"] for s in DAC_SLICERS},
-                               step_mv={s: slicers[s]["step_mv"] for s in DAC_SLICERS},
+    params = model.ModelParams(pulse_t=t, pulse_v=pulse, offset_mv=offsets,
+                               step_mv={s: slicers[s]["step_mv"] for s in SLICERS},
                                clock_delay_s=table_seconds(table, "data_ps", 0),
                                noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
                                interpolator={k: list(table[k]) for k in ("data_ps", "edge_ps")},
@@ -514,19 +520,32 @@ def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worke
     return params, channel, cpu
 
 
-def lock_point(params, trained):
-    """The data code that the lane runs at, and where it came from.
+def lock_code(trained):
+    """The data code that the lane runs at: the loop's mean code over whole limit cycles on
+    the model, rounded."""
+    mean = trained.get("pi_code_mean")
+    if mean is None:
+        raise model.ModelError("the loop did not lock on the model, so the lane has no code")
+    return int(round(float(mean))) % CODES
 
-    The loop's mean code over whole limit cycles, rounded, is the one to use. Without it the
-    model's expected lock code stands in, and without that the code whose ck edge lies
-    nearest the model's best instant.
+
+def edge_offset(corner, cells_folder, folder, level=None):
+    """The edge slicer's threshold (mV) at code 0 with the seed-1 draw.
+
+    Its DAC holds a trim alone, a few codes from 0, so the model takes its step as the mean
+    of the data slicers' and we skip the outer codes' runs.
     """
-    if trained.get("pi_code_mean") is not None:
-        return int(round(float(trained["pi_code_mean"]))) % CODES, "training"
-    expected = getattr(model, "expected_lock_code", None)
-    if expected is not None:
-        return int(round(float(expected(params, CLOCK_PHASE)))) % CODES, "model"
-    return nearest_code(params.interpolator, model.best_phase(params)), "table"
+    if level is None:
+        level = dacstep.front_end_common_mode(corner.header, folder, cells_folder)
+    dvt = tuple(slicer_draw()[EDGE])
+    found = dacstep.thresholds(corner.header, [0], folder, cells_folder, level, dvt,
+                               dacstep.OFFSET_RESOLUTION, {0: 1e3 * (dvt[1] - dvt[0])})
+    return found["threshold_mv"][0]
+
+
+def slicer_draw():
+    """The seed-1 draw of every slicer, the edge slicer's after the four data slicers'."""
+    return mismatch.draw(SEED, slicers=mismatch.ALL_SLICERS)
 
 
 def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
@@ -540,14 +559,17 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
     cpu["training"] = cpu_seconds() - start
     codes = {s: int(trained["codes"][s]) for s in SLICERS}
     codes[EDGE] = int(trained["code_ed"])
-    code, source = lock_point(params, trained)
-    phase, parity = sampling_instant(params.interpolator, code, model.best_phase(params))
+    code = lock_code(trained)
+    best = model.best_phase(params)
+    phase, parity = sampling_instant(params.interpolator, code, best)
     analysis = model.analyse(params, codes, phase)
 
     figures = {"training_failures": trained["training_failures"]}
     figures.update({f"code_{s}": codes[s] for s in DAC_SLICERS})
     figures.update({
         "pi_code": code,
+        "pi_code_mean": float(trained["pi_code_mean"]),
+        "best_phase_code": nearest_code(params.interpolator, best),
         "model_eye_height_mv": analysis["eye_height_mv"],
         "model_eye_width_ui": analysis["eye_width_held_ui"],
         "ber_log10": analysis["ber_log10"],
@@ -560,15 +582,13 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
         "residual_isi_mv": analysis["isi_mv"],
         "pd_eye_height_mv": analysis["pd_eye_height_mv"],
     })
-    if trained.get("pi_code_mean") is not None:
-        figures["pi_code_mean"] = float(trained["pi_code_mean"])
     for s in DAC_SLICERS:
         figures[f"offset_{s}_mv"] = params.offset_mv[s]
         figures[f"step_{s}_mv"] = params.step_mv[s]
     for stage, seconds in cpu.items():
         figures[f"{stage}_cpu_s"] = seconds
     return figures, dict(params=params, channel=channel, phase=phase, parity=parity,
-                         codes=codes, pi_code=code, lock_code_source=source)
+                         codes=codes, pi_code=code)
 
 
 def transistor_thresholds(corner, cells, folder, codes, expected_mv, dac_workers=None):
@@ -582,7 +602,7 @@ def transistor_thresholds(corner, cells, folder, codes, expected_mv, dac_workers
     folder = Path(folder)
     cells_folder = split_cells(cells, folder / "cells")
     level = dacstep.front_end_common_mode(corner.header, folder, cells_folder)
-    draw = mismatch.draw(SEED)
+    draw = slicer_draw()
 
     def one(slicer):
         code = codes[slicer]
@@ -592,7 +612,7 @@ def transistor_thresholds(corner, cells, folder, codes, expected_mv, dac_workers
         return slicer, found["threshold_mv"][code]
 
     with ThreadPoolExecutor(max_workers=dac_workers or 2) as pool:
-        return dict(pool.map(one, SLICERS))
+        return dict(pool.map(one, DAC_SLICERS))
 
 
 def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=None):
@@ -609,12 +629,12 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
 
     # thresholds on transistors at the trained codes
     start = cpu_seconds()
-    expected = {s: params.threshold_mv(s, codes[s]) for s in SLICERS}
+    expected = {s: params.threshold_mv(s, codes[s]) for s in DAC_SLICERS}
     bisected = transistor_thresholds(corner, cells, folder / "thresholds", codes, expected,
                                      dac_workers)
-    worst, errors = measure.threshold_errors(expected, bisected)
+    worst, errors = measure.threshold_errors(expected, bisected, DAC_SLICERS)
     figures["threshold_error_mv"] = worst
-    for s in SLICERS:
+    for s in DAC_SLICERS:
         figures[f"threshold_{s}_mv"] = bisected[s]
         figures[f"threshold_error_{s}_mv"] = errors[s]
     figures["threshold_cpu_s"] = cpu_seconds() - start
@@ -625,8 +645,8 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
     bits = prbs7(LANE_UI)
     source_delay = (t0 + CLOCK_PHASE + stress.phase_shift_s) % (2 * UI)
     start = cpu_seconds()
-    deck = lane_deck(corner, cells, trained["channel"], source_delay, codes,
-                     mismatch.draw(SEED), bits, t0, trained["pi_code"], stress)
+    deck = lane_deck(corner, cells, trained["channel"], source_delay, codes, slicer_draw(),
+                     bits, t0, trained["pi_code"], stress)
     spice.run(deck, folder / "lane", "lane")
     figures["transient_cpu_s"] = cpu_seconds() - start
     wave = spice.read_wrdata(folder / "lane" / "wave.txt", LANE_NAMES, until=t0 + LANE_UI * UI)

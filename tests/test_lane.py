@@ -51,23 +51,31 @@ def test_trimmed_slice_refuses_a_missing_cell_or_a_garbled_slice():
                            ("amp",), "front")
 
 
-def test_block_runs_cells_are_in_the_slice(tmp_path):
-    for cells in (lane.PULSE_CELLS, lane.CLOCK_CELLS):
-        path, ports = lane.block_slice(tmp_path, cells, "trimmed")
-        assert path.is_file()
-        assert {"padp", "padn", "ckp", "ckn", "vdd", "vss"} <= set(ports)
-        assert "d0" not in ports
-    front = lane.block_slice(tmp_path, lane.PULSE_CELLS, "front")[1]
-    assert "rstb" not in front and "ck2" not in front
+def test_trimmed_slice_ties_the_named_nets_to_ground():
+    text = (CASES / "small_slice.sp").read_text()
+    netlist, ports = lane.trimmed_slice(text, ("amp", "slicer"), "front", ("c",))
+    assert "Xlatch a b clk vss vdd vss slicer dvt_p={dvt}" in netlist
+    assert "Cw_c" not in netlist and "Rlink a c" not in netlist
+    with pytest.raises(lane.spice.SimulationError, match="clk"):
+        lane.trimmed_slice(text, ("amp", "slicer"), "front", ("clk",))
+
+
+def test_pulse_slice_keeps_every_slicer_in_reset(tmp_path):
+    path, ports = lane.block_slice(tmp_path, lane.PULSE_CELLS, "front", lane.PULSE_GROUNDED)
+    assert ports == ["padp", "padn", "iref", "cal_short", "vdd", "vss"]
+    instances = [line.split() for line in path.read_text().splitlines() if line.startswith("X")]
+    slicers = [words for words in instances if [w for w in words if "=" not in w][-1] == "slicer"]
+    assert len(slicers) == 5
+    assert all(words[3] == "vss" for words in slicers)       # each slicer's clock pin
+    assert "phase_interpolator" not in path.read_text()
 
 
 def test_trimmed_instance_follows_the_ports():
-    codes = {s: 0 for s in lane.SLICERS}
-    draw = {s: (0.0, 0.0) for s in lane.SLICERS}
-    line = lane._slice_instance(codes, draw, ["padp", "padn", "cpe0", "vdd", "vss"], "front")
-    assert "\nXrx padp padn cpe0 vdd 0 front dvt_pe_p=0.0" in line
-    full = lane._slice_instance(codes, draw)
-    assert " d7 ck2_logic vdd 0 rx_slice " in full
+    codes = {s: 0 for s in lane.DAC_SLICERS}
+    draw = {s: (0.0, 0.0) for s in lane.DAC_SLICERS}
+    text = lane._slice_instance(codes, draw, 0, ["padp", "padn", "cpe0", "vdd", "vss"], "front")
+    assert "\nXrx padp padn cpe0 vdd 0 front dvt_pe_p=0.0" in text
+    assert "Vcpe0 cpe0 0 {0}" in text and "Vds0" not in text and "Vcme0" not in text
 
 
 def test_saved_vectors_cover_every_written_vector():
@@ -102,10 +110,13 @@ def _clock(t, rises, duty, edge=12e-12):
     return np.interp(t, times, values, left=0.0, right=0.0)
 
 
-def _lane_waves(bits, shift=0, launch_delay=25e-12, duty=0.5):
+def _lane_waves(bits, shift=0, launch_delay=25e-12, duty=0.5, parity=0, edge_late=0.0,
+                late_votes=False):
     """Pad and slicer input of a smoothed NRZ, and words captured LATENCY UI after their first
-    bit crosses the pad, each carrying sent bits from `shift` later. ck rises at the even
-    bits' centres and ckb where ck falls."""
+    bit crosses the pad, each carrying sent bits from `shift` later. ck rises at the centres
+    of the bits of the given parity and ckb where ck falls. cke rises edge_late after the
+    input's crossing from each ck bit to the next, and e[k] holds the earlier bit of its pair
+    (the later one with late_votes)."""
     step = 0.5e-12
     t = np.arange(0, T0 + len(bits) * UI + 1e-12, step)
 
@@ -114,7 +125,7 @@ def _lane_waves(bits, shift=0, launch_delay=25e-12, duty=0.5):
                                  12e-12 / step)
 
     wave = {"time": t, "pad": 0.1 * sent(DELAY), "slicer_in": 0.1 * sent(DELAY + 40e-12)}
-    first = np.arange(2, len(bits) - 8, 8)
+    first = np.arange(2 + parity, len(bits) - 8, 8)
     captures = T0 + DELAY + (first + LATENCY) * UI
     edges = captures - CAPTURE_UI * UI
     wave["ck2"] = np.zeros_like(t)
@@ -127,16 +138,24 @@ def _lane_waves(bits, shift=0, launch_delay=25e-12, duty=0.5):
         for n, edge in zip(first, edges):
             d[t >= edge + launch_delay] = VDD * bits[min(n + i + shift, len(bits) - 1)]
         wave[f"d{i}"] = d
+    for k in range(4):
+        e = np.zeros_like(t)
+        for n, edge in zip(first, edges):
+            e[t >= edge + launch_delay] = VDD * bits[min(n + 2 * k + late_votes + shift,
+                                                         len(bits) - 1)]
+        wave[f"e{k}"] = e
     wave["idd"] = np.full_like(t, 5e-3)
-    rises = T0 + OFFSET + 2 * UI * np.arange(-1, len(bits) // 2 + 1)
+    rises = T0 + OFFSET + parity * UI + 2 * UI * np.arange(-1, len(bits) // 2 + 1)
     wave["ck"] = _clock(t, rises, duty)
     wave["ckb"] = _clock(t, rises + duty * 2 * UI, 1 - duty)
+    # the smoothed NRZ crosses zero 10 ps after each bit boundary
+    wave["cke"] = _clock(t, rises + UI / 2 + 10e-12 + edge_late, 0.5)
     return wave
 
 
-def _figures(wave, bits, thresholds=None):
+def _figures(wave, bits, thresholds=None, parity=0):
     thresholds = thresholds or {s: 0.0 for s in lane.SLICERS}
-    return lane.measure_lane(wave, bits, T0, OFFSET, thresholds, VDD)[0]
+    return lane.measure_lane(wave, bits, T0, OFFSET, thresholds, VDD, parity)[0]
 
 
 @pytest.mark.parametrize("pattern", ["prbs9", "rotated prbs7"])
@@ -210,10 +229,97 @@ def test_lane_refuses_a_stopped_or_garbled_clock():
             _figures(wave, bits)
 
 
-def test_clock_start_takes_off_insertion_and_lead():
-    assert lane.clock_start(100e-12, 1.6735e-9, 15e-12, 6e-12) == pytest.approx(2.5e-12, abs=1e-16)
-    assert lane.clock_start(100e-12, 1.6735e-9, 15e-12, 0.0) == pytest.approx(8.5e-12, abs=1e-16)
-    assert lane.clock_start(100e-12, 1.6735e-9, 20e-12, 6e-12) == pytest.approx(122.5e-12, abs=1e-16)
+@pytest.mark.parametrize("parity", [0, 1])
+@pytest.mark.parametrize("edge_late", [-6e-12, 0.0, 9e-12])
+def test_lane_crossing_offset_against_the_edge_clock(parity, edge_late):
+    bits = prbs7(lane.LANE_UI)
+    figures = _figures(_lane_waves(bits, parity=parity, edge_late=edge_late), bits,
+                       parity=parity)
+    assert figures["prbs_errors"] == 0
+    assert figures["latency_ui"] == pytest.approx(LATENCY, abs=0.02)
+    assert figures["crossing_offset_ps"] == pytest.approx(-edge_late * 1e12, abs=0.1)
+    assert figures["crossing_offset_abs_ps"] == pytest.approx(abs(edge_late) * 1e12, abs=0.1)
+    assert figures["crossing_count"] > 30
+
+
+def test_lane_refuses_the_wrong_parity():
+    bits = prbs7(lane.LANE_UI)
+    wave = _lane_waves(bits, parity=1)
+    with pytest.raises(measure.MeasurementError):
+        _figures(wave, bits, parity=0)
+
+
+@pytest.mark.parametrize("late_votes", [False, True])
+def test_lane_edge_samples_are_votes(late_votes):
+    bits = prbs7(lane.LANE_UI)
+    figures = _figures(_lane_waves(bits, late_votes=late_votes), bits)
+    assert figures["edge_errors"] == 0
+    assert figures["edge_transitions"] > 30
+    assert figures["edge_late_share"] == (1.0 if late_votes else 0.0)
+
+
+def test_lane_counts_edge_samples_of_the_wrong_word():
+    bits = prbs7(lane.LANE_UI)
+    wave = _lane_waves(bits)
+    shifted = _lane_waves(bits, shift=8)
+    for k in range(4):
+        wave[f"e{k}"] = shifted[f"e{k}"]
+    assert _figures(wave, bits)["edge_errors"] > 10
+
+
+def test_lane_refuses_a_missing_edge_clock():
+    bits = prbs7(lane.LANE_UI)
+    wave = _lane_waves(bits)
+    wave["cke"] = np.zeros_like(wave["cke"])
+    with pytest.raises(measure.MeasurementError, match="edge clock"):
+        _figures(wave, bits)
+
+
+def _table(first_ps=20.0, step_ps=125 / 64):
+    data = [first_ps + step_ps * c for c in range(64)]
+    return {"data_ps": data, "edge_ps": [v + 31.25 for v in data]}
+
+
+def test_nearest_code_takes_the_ck_edge_nearest_the_best_instant():
+    # ck rises CLOCK_PHASE + 20 ps + c steps after a bit leaves, whole UIs aside
+    best = lane.CLOCK_PHASE + 20e-12 + 26 * UI + 10 * 125e-12 / 64
+    assert lane.nearest_code(_table(), best) == 10
+    assert lane.nearest_code(_table(), best + 0.4 * 125e-12 / 64) == 10
+    assert lane.nearest_code(_table(), best + 0.6 * 125e-12 / 64) == 11
+    # half a period later fits code 42 as well, and the lower code wins
+    assert lane.nearest_code(_table(), best + UI) == 10
+    assert lane.nearest_code(_table(), lane.CLOCK_PHASE + 20e-12 - 125e-12 / 64) == 31
+
+
+@pytest.mark.parametrize("ui_later, parity", [(26, 0), (27, 1), (-3, 1)])
+def test_sampling_instant_and_parity(ui_later, parity):
+    table = _table()
+    raw = lane.CLOCK_PHASE + (20 + 10 * 125 / 64) * 1e-12
+    instant, found = lane.sampling_instant(table, 10, raw + ui_later * UI + 5e-12)
+    assert instant == pytest.approx(raw + ui_later * UI, abs=1e-16)
+    assert found == parity
+    with pytest.raises(lane.model.ModelError):
+        lane.sampling_instant({"data_ps": [0.0] * 63}, 10, raw)
+    with pytest.raises(lane.model.ModelError):
+        lane.sampling_instant(table, 64, raw)
+
+
+def test_lock_code_rounds_the_mean_and_wraps():
+    assert lane.lock_code({"pi_code_mean": 63.6}) == 0
+    assert lane.lock_code({"pi_code_mean": 12.4}) == 12
+    assert lane.lock_code({"pi_code_mean": 12.6}) == 13
+    for trained in ({"pi_code_mean": None}, {}):
+        with pytest.raises(lane.model.ModelError, match="lock"):
+            lane.lock_code(trained)
+
+
+def test_phase_lines_follow_the_decode():
+    lines = lane.phase_lines("d", 20)        # Q slot inverted I, 12 units on Q
+    assert lines["ds0"] == 1 and lines["ds1"] == 0
+    assert [lines[f"dt{k}"] for k in range(1, 17)] == [1] * 12 + [0] * 4
+    lines = lane.phase_lines("e", 36)        # inverted I and inverted Q, 4 units on Q
+    assert lines["es0"] == 1 and lines["es1"] == 1
+    assert [lines[f"et{k}"] for k in range(1, 17)] == [1] * 4 + [0] * 12
 
 
 def test_model_error_is_a_share_of_the_transistors():
@@ -230,7 +336,14 @@ TAPS_MV = {0: 130.0, 1: 10.0, 2: 4.0, 3: -2.0}
 PHASE = 1.67e-9
 
 
-def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}):
+# The table puts ck CLOCK_PHASE + 20 ps + c steps after a bit leaves, so code 24 samples
+# at 1669.4 ps, 25 UI after the bit's launch plus 106.9 ps, and the bits it samples are odd
+LOCK_MEAN = 24.3
+OFFSETS_MV = {"pe": 4.0, "ed": 3.0}
+LOCK_PHASE = lane.CLOCK_PHASE + (20 + 24 * 125 / 64) * 1e-12 + 25 * UI
+
+
+def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}, mean=LOCK_MEAN):
     def pulse(corner, cells, channel, vcm, folder):
         t = np.arange(-0.5e-9, 3e-9, 0.5e-12)
         k = np.arange(-3, 30)
@@ -241,17 +354,24 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}):
         assert set(draw) == set(lane.SLICERS)
         return {s: {"offset_mv": 4.0 if s == "pe" else -2.0, "step_mv": 2.0} for s in draw}
 
-    def train(params, folder, seed=1, phase_s=None, **_):
-        codes = trained_codes or lane.model.ideal_codes(params, phase_s)
-        return {"codes": codes, "training_failures": failures}
+    def edge_offset(corner, cells_folder, folder, level=None):
+        return OFFSETS_MV["ed"]
+
+    def train(params, folder, seed=1, clock_phase_s=None, **_):
+        assert clock_phase_s == lane.CLOCK_PHASE
+        assert params.interpolator["data_ps"][0] == 20.0
+        codes = trained_codes or lane.model.ideal_codes(params, PHASE)
+        return {"codes": codes, "training_failures": failures, "code_ed": -2,
+                "pi_code_mean": mean}
+
+    def bisected(corner, cells, folder, codes, expected_mv, dac_workers=None):
+        return {s: OFFSETS_MV.get(s, -2.0) + 2.0 * codes[s] + errors_mv.get(s, 0.0)
+                for s in lane.DAC_SLICERS}
 
     monkeypatch.setattr(lane, "pulse_response", pulse)
-    def bisected(corner, cells, folder, codes, expected_mv, dac_workers=None):
-        return {s: (4.0 if s == "pe" else -2.0) + 2.0 * codes[s] + errors_mv.get(s, 0.0)
-                for s in lane.SLICERS}
-
-    monkeypatch.setattr(lane, "clock_timing", lambda *args: (15e-12, 6e-12, 17e-12))
+    monkeypatch.setattr(lane.interpolator, "phase_table", lambda *args: _table())
     monkeypatch.setattr(lane.dacstep, "slicer_offsets", offsets)
+    monkeypatch.setattr(lane, "edge_offset", edge_offset)
     monkeypatch.setattr(lane.rtl_sim, "train", train)
     monkeypatch.setattr(lane, "transistor_thresholds", bisected)
 
@@ -262,18 +382,34 @@ class _Corner:
 
 def test_model_bench_figures(monkeypatch, tmp_path):
     _fake_runs(monkeypatch)
-    figures, _ = lane.run_model(_Corner(), "", tmp_path)
+    figures, trained = lane.run_model(_Corner(), "", tmp_path)
     assert figures["training_failures"] == 0
-    assert figures["clock_insertion_ps"] == pytest.approx(15.0)
-    assert figures["clock_insertion_ckb_ps"] == pytest.approx(17.0)
-    assert figures["sampling_phase_ps"] == pytest.approx(PHASE * 1e12, abs=0.5)
+    assert figures["pi_code"] == 24 and figures["pi_code_mean"] == LOCK_MEAN
+    assert trained["parity"] == 1
+    assert figures["sampling_phase_ps"] == pytest.approx(LOCK_PHASE * 1e12, abs=1e-6)
+    assert figures["clock_table_ps"] == pytest.approx(20 + 24 * 125 / 64)
+    assert figures["edge_table_ps"] == pytest.approx(20 + 40 * 125 / 64 + 31.25)
     # pe after a 1 sees 130 + 10 +- 6 mV, centred at 140 mV: (140 - 4) / 2 = 68, cut at 63
-    assert figures["code_pe"] <= 63 and figures["code_me"] < 0
+    assert figures["code_pe"] <= 63 and figures["code_me"] < 0 and figures["code_ed"] == -2
     assert figures["step_mo_mv"] == 2.0 and figures["offset_pe_mv"] == 4.0
+    assert figures["offset_ed_mv"] == 3.0 and figures["step_ed_mv"] == 2.0
     # PRBS7 reaches the worst pattern of three taps: 2 * (130 - 6)
     assert figures["model_eye_height_mv"] == pytest.approx(248.0, abs=0.5)
     assert figures["ber_log10"] < -15
     assert lane.model.read_pulse(tmp_path / "pulse.txt")[0][0] == pytest.approx(-0.5e-9)
+
+
+def test_model_bench_wraps_the_mean_code(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch, mean=63.7)
+    figures, _ = lane.run_model(_Corner(), "", tmp_path)
+    assert figures["pi_code"] == 0
+    assert figures["edge_table_ps"] == pytest.approx(20 + 16 * 125 / 64 + 31.25)
+
+
+def test_model_bench_without_a_lock_fails(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch, mean=None)
+    with pytest.raises(lane.model.ModelError, match="lock"):
+        lane.run_model(_Corner(), "", tmp_path)
 
 
 def test_model_bench_passes_training_failures_on(monkeypatch, tmp_path):
@@ -312,30 +448,63 @@ def test_lane_refuses_a_bad_waveform_file(monkeypatch, tmp_path, name):
 
 def test_stress_reaches_the_lane_deck():
     bits = np.array([1, 0, 1, 1])
-    codes = {s: 0 for s in lane.SLICERS}
-    draw = {s: (0.0, 0.0) for s in lane.SLICERS}
-    nominal = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12)
+    codes = {s: 0 for s in lane.DAC_SLICERS}
+    draw = {s: (0.0, 0.0) for s in lane.DAC_SLICERS}
+    nominal = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12, 20)
     assert "Vdd vdd 0 {vdd}" in nominal and ".param vcm=0.45" in nominal
     assert f"{50.5e-12:.4e} {125e-12:.4e}" in nominal
     stress = lane.Stress(common_mode_v=0.5, ripple_vpp=0.02, duty=0.45)
-    deck = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12, stress)
+    deck = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12, 20,
+                          stress)
     assert "Vdd vdd 0 SIN({vdd} 0.01 5e+08)" in deck and ".param vcm=0.5" in deck
     assert f"{44.25e-12:.4e} {125e-12:.4e}" in deck
-    wide = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12,
+    wide = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12, 20,
                           lane.Stress(duty=0.55))
     assert f"{56.75e-12:.4e} {125e-12:.4e}" in wide
+
+
+def test_lane_deck_clocks_lines_and_edge_path():
+    bits = np.array([1, 0, 1, 1])
+    codes = {"pe": 20, "me": -18, "po": 21, "mo": -17, "ed": -3}
+    draw = {s: (0.001 * n, -0.001 * n) for n, s in enumerate(lane.DAC_SLICERS)}
+    deck = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12, 20)
+    # cki from 5 ps, ckq a quarter period later, each side behind 50 ohm
+    assert "Vckip ckips 0 PULSE(0 {vdd} 5.0000e-12 " in deck
+    assert "Vckin ckins 0 PULSE({vdd} 0 5.0000e-12 " in deck
+    assert "Vckqp ckqps 0 PULSE(0 {vdd} 3.6250e-11 " in deck
+    assert "Vckqn ckqns 0 PULSE({vdd} 0 3.6250e-11 " in deck
+    for name in ("ckip", "ckin", "ckqp", "ckqn"):
+        assert f"R{name} {name}s {name} 50\n" in deck
+    # data code 20 and edge code 36
+    assert "Vds0 ds0 0 {vdd}\nVds1 ds1 0 {0}\n" in deck
+    assert "Vdt12 dt12 0 {vdd}\nVdt13 dt13 0 {0}\n" in deck
+    assert "Ves0 es0 0 {vdd}\nVes1 es1 0 {vdd}\n" in deck
+    assert "Vet4 et4 0 {vdd}\nVet5 et5 0 {0}\n" in deck
+    # -3 is 1111101 from b0
+    assert [f"Vced{i} ced{i} 0 {{{level}}}" in deck
+            for i, level in enumerate(["vdd", "0", "vdd", "vdd", "vdd", "vdd", "vdd"])] == [True] * 7
+    instance = next(line for line in deck.splitlines() if line.startswith("Xrx "))
+    ports = instance.split()[1:-11]
+    assert ports[:11] == ["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "iref", "rstb",
+                          "cal_short", "ds0", "ds1"]
+    assert ports[27:29] == ["es0", "es1"] and ports[45:47] == ["cpe0", "cpe1"]
+    assert ports[73:] == ["ced0", "ced1", "ced2", "ced3", "ced4", "ced5", "ced6", "d0", "d1",
+                          "d2", "d3", "d4", "d5", "d6", "d7", "e0", "e1", "e2", "e3",
+                          "ck2_logic", "vdd", "0"]
+    assert instance.endswith("dvt_ed_p=0.004 dvt_ed_n=-0.004")
+    assert "v(xrx.cke)" in deck and "v(e3)" in deck
 
 
 def test_phase_shift_moves_the_clock_and_the_comparison(monkeypatch, tmp_path):
     _fake_runs(monkeypatch)
     seen = {}
 
-    def deck(corner, cells, channel, source_delay, codes, draw, bits, t0, stress):
-        seen["delay"] = source_delay
+    def deck(corner, cells, channel, source_delay, codes, draw, bits, t0, data_code, stress):
+        seen.update(delay=source_delay, code=data_code, ed=codes["ed"], draw=set(draw))
         return ""
 
-    def measure_lane(wave, bits, t0, offset, thresholds, vdd):
-        seen["offset"] = offset
+    def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity):
+        seen.update(offset=offset, parity=parity)
         return {"eye_height_mv": 100.0}, {}
 
     monkeypatch.setattr(lane, "lane_deck", deck)
@@ -344,9 +513,14 @@ def test_phase_shift_moves_the_clock_and_the_comparison(monkeypatch, tmp_path):
     monkeypatch.setattr(lane.spice, "read_wrdata", lambda *args, **kw: {})
     lane.run_lane(_Corner(), "", tmp_path)
     base = dict(seen)
+    assert base["delay"] == pytest.approx((100e-12 + lane.CLOCK_PHASE) % (2 * UI), abs=1e-16)
+    assert base["offset"] == pytest.approx(LOCK_PHASE, abs=1e-16)
+    assert base["parity"] == 1 and base["code"] == 24 and base["ed"] == -2
+    assert base["draw"] == set(lane.DAC_SLICERS)
     lane.run_lane(_Corner(), "", tmp_path, lane.Stress(phase_shift_s=10e-12))
     assert seen["offset"] - base["offset"] == pytest.approx(10e-12)
     assert (seen["delay"] - base["delay"]) % (2 * lane.UI) == pytest.approx(10e-12)
+    assert seen["parity"] == 1
 
 
 def test_closed_eye_prints_the_lane_but_no_agreement(monkeypatch, tmp_path):
@@ -362,7 +536,8 @@ def test_closed_eye_prints_the_lane_but_no_agreement(monkeypatch, tmp_path):
         assert ("model_eye_error_pct" in figures) == shown
 
 
-@pytest.mark.parametrize("errors_mv", [{"me": -1.5, "po": 0.5}, {"me": 0.5, "po": -1.5}])
+@pytest.mark.parametrize("errors_mv", [{"me": -1.5, "po": 0.5}, {"me": 0.5, "po": -1.5},
+                                       {"ed": -1.5, "pe": 0.5}])
 def test_lane_prints_the_largest_threshold_error(monkeypatch, tmp_path, errors_mv):
     _fake_runs(monkeypatch, errors_mv=errors_mv)
     monkeypatch.setattr(lane, "lane_deck", lambda *args: "")
@@ -371,9 +546,9 @@ def test_lane_prints_the_largest_threshold_error(monkeypatch, tmp_path, errors_m
     monkeypatch.setattr(lane, "measure_lane", lambda *args: ({"eye_height_mv": 80.0}, {}))
     figures, _ = lane.run_lane(_Corner(), "", tmp_path)
     assert figures["threshold_error_mv"] == pytest.approx(1.5)
-    for s in lane.SLICERS:
+    for s in lane.DAC_SLICERS:
         assert figures[f"threshold_error_{s}_mv"] == pytest.approx(errors_mv.get(s, 0.0))
-        model_mv = (4.0 if s == "pe" else -2.0) + 2.0 * figures[f"code_{s}"]
+        model_mv = OFFSETS_MV.get(s, -2.0) + 2.0 * figures[f"code_{s}"]
         assert figures[f"threshold_{s}_mv"] == pytest.approx(model_mv + errors_mv.get(s, 0.0))
 
 
@@ -395,29 +570,11 @@ def test_transistor_thresholds_bisect_each_trained_code(monkeypatch, tmp_path):
 
     monkeypatch.setattr(lane.dacstep, "front_end_common_mode", lambda *args: 0.47)
     monkeypatch.setattr(lane.dacstep, "thresholds", thresholds)
-    codes = {"pe": 20, "me": -18, "po": 21, "mo": -17}
-    expected = {"pe": 11.0, "me": -9.0, "po": 10.0, "mo": -8.0}
+    codes = {"pe": 20, "me": -18, "po": 21, "mo": -17, "ed": 3}
+    expected = {"pe": 11.0, "me": -9.0, "po": 10.0, "mo": -8.0, "ed": 1.0}
     found = lane.transistor_thresholds(_Corner(), "", tmp_path, codes, expected, dac_workers=1)
-    assert found == {s: 0.5 * codes[s] for s in lane.SLICERS}
-    draw = lane.mismatch.draw(1)
-    for s in lane.SLICERS:
+    assert found == {s: 0.5 * codes[s] for s in lane.DAC_SLICERS}
+    draw = lane.mismatch.draw(1, slicers=lane.DAC_SLICERS)
+    for s in lane.DAC_SLICERS:
         assert seen[s] == ([codes[s]], 0.47, tuple(draw[s]), lane.dacstep.OFFSET_RESOLUTION,
                            {codes[s]: expected[s]})
-
-
-def test_clock_timing_reads_both_insertion_delays(monkeypatch, tmp_path):
-    def read(path, names, until):
-        t = np.arange(0, until, 0.25e-12)
-        ckp = _clock(t, 100e-12 + 6e-12 + 2 * UI * np.arange(8), 0.5)
-        ckn = _clock(t, 100e-12 + 6e-12 + UI + 2 * UI * np.arange(8), 0.5)
-        ck = _clock(t, 100e-12 + 21e-12 + 2 * UI * np.arange(8), 0.5)
-        ckb = _clock(t, 100e-12 + 23e-12 + UI + 2 * UI * np.arange(8), 0.5)
-        waves = {"ckp": ckp, "ck": ck, "ckn": ckn, "ckb": ckb}
-        return dict({"time": t}, **{name: waves[name] for name in names})
-
-    monkeypatch.setattr(lane.spice, "run", lambda *args: ({}, ""))
-    monkeypatch.setattr(lane.spice, "read_wrdata", read)
-    insertion, lead, insertion_ckb = lane.clock_timing(_Corner(), "", "channel.sp", 0.45, tmp_path)
-    assert insertion == pytest.approx(15e-12, abs=0.01e-12)
-    assert insertion_ckb == pytest.approx(17e-12, abs=0.01e-12)
-    assert lead == pytest.approx(6e-12, abs=0.01e-12)
