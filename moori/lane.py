@@ -611,7 +611,7 @@ def transistor_thresholds(corner, cells, folder, codes, expected_mv, dac_workers
                                    {code: expected_mv[slicer]})
         return slicer, found["threshold_mv"][code]
 
-    with ThreadPoolExecutor(max_workers=dac_workers or 2) as pool:
+    with ThreadPoolExecutor(max_workers=dac_workers or DAC_WORKERS) as pool:
         return dict(pool.map(one, DAC_SLICERS))
 
 
