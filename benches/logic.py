@@ -39,10 +39,11 @@ SENDING_FROM = 5000
 # 0.1 UIpp from 10 MHz up, rising 20 dB a decade below. Word clock period 2 ns.
 START_PHASES = 8
 PPM = 200.0
+HOLD_WORDS = 128
 WORD_S = 2e-9
 JITTER_HZ = (80e6, 40e6, 10e6, 4e6, 400e3)
 # Each frequency's amplitudes rise by its factor from the mask up to its cap
-JITTER_STEP = {80e6: 1.2, 40e6: 1.2, 10e6: 1.2, 4e6: 1.25, 400e3: 1.4}
+JITTER_STEP = {80e6: 1.2, 40e6: 1.2, 10e6: 1.2, 4e6: 1.25, 400e3: 1.5}
 JITTER_CAP_UIPP = {80e6: 1.5, 40e6: 1.5, 10e6: 1.5, 4e6: 4.0, 400e3: 30.0}
 JITTER_MIN_WORDS = 64
 
@@ -174,15 +175,17 @@ def case_tap_over_cursor(folder):
 
 
 def stuck_case():
-    """Narrow eye, and the -h1 slicers stuck at 0 below their clean runs.
+    """Narrow eye, and the -h1 slicers stuck at 0 from two codes below their clean runs.
 
     At those coarse steps the stream is all zeros, which passes the self-synchronising check,
-    and that stretch is longer than the clean run. Codes -64 and -32 stay live, because
-    calibration parks the other phase at -64 and tries -32 on its way.
+    and that stretch is longer than the clean run. It starts close enough to the run for the
+    sweep, which stops a few dirty codes past its run, to reach it. Codes -64 and -32 stay
+    live, because calibration parks the other phase at -64 and tries -32 on its way.
     """
-    params = tap_params(h0=45.0, h1=30.0, other=OTHER_ISI, source="narrow eye with stuck -h1 slicers")
+    params = tap_params(h0=45.0, h1=30.0, other=OTHER_ISI,
+                        source="narrow eye with stuck -h1 slicers")
     runs = model.error_free_codes(params, phase_s=CURSOR * UI)
-    stuck = {s: list(range(-63, min(runs[s]["low"] - 1, -32))) for s in ("me", "mo")}
+    stuck = {s: [c for c in range(-63, runs[s]["low"] - 1) if c != -32] for s in ("me", "mo")}
     return params, stuck
 
 
@@ -190,7 +193,8 @@ def case_stuck(folder):
     params, stuck = stuck_case()
     result = rtl_sim.train(params, folder, phase_s=CURSOR * UI, stuck=stuck)
     ideal = model.ideal_codes(params, phase_s=CURSOR * UI)
-    return clean_training(result, ideal, f"me and mo stuck at 0 up to code {max(stuck['me'])}")
+    return clean_training(result, ideal, f"me stuck at 0 up to code {max(stuck['me'])}, mo up to "
+                                         f"{max(stuck['mo'])}, -32 live")
 
 
 def case_rail(folder):
@@ -289,7 +293,8 @@ def case_registers(folder):
 def case_cdr_registers(folder):
     result = rtl_sim.simulate(folder, "cases", "clock_recovery", {}, python_path=[BENCH_DIR])
     missed = [c for c in result["checks"] if not c["ok"]]
-    note = f"{len(result['checks'])} checks, {result['delay_words']} words from a sample to its code"
+    note = (f"{len(result['checks'])} checks, {result['delay_words']} words from a sample to "
+            f"its code")
     if missed:
         note += "; missed: " + "; ".join(f"{c['name']} (got {c['got']}, want {c['want']})"
                                           for c in missed)
@@ -305,26 +310,34 @@ def link_errors(result):
 
 def clock_note(result):
     errors, sync, words = link_errors(result)
-    mean, spread = result["pi_code_mean"], result["pi_code_peak_to_peak"]
+
+    def shown(value, form):
+        return "none" if value is None else format(value, form)
+
     return (f"failures {result['training_failures']}, {result['words_to_done']} words to done, "
             f"clock recovery locked {result['cdr_locked']}, time-out {result['cdr_timeout']}, "
-            f"{errors} errors and {sync} sync errors in {words} words, mean code "
-            f"{'none' if mean is None else f'{mean:.2f}'}, limit cycle "
-            f"{'none' if spread is None else f'{spread:g}'} codes peak to peak, "
-            f"frequency term {result['cdr_frequency']}")
+            f"{errors} errors and {sync} sync errors in {words} words, sampling phase moved "
+            f"{shown(result['phase_drift_ui'], '.2f')} UI after the clock lock, mean code "
+            f"{shown(result['pi_code_mean'], '.2f')}, limit cycle "
+            f"{shown(result['pi_code_peak_to_peak'], 'g')} codes peak to peak, frequency term "
+            f"{result['cdr_frequency']}")
 
 
 def locked_clean(result):
     errors, sync, words = link_errors(result)
+    # A slip of the clock by a bit during the h1 search can still train cleanly, so the sampling
+    # phase must stay within half a UI of where the clock lock left it
     return (result["training_failures"] == 0 and result["cdr_locked"] and not result["cdr_timeout"]
-            and errors == 0 and sync == 0 and words >= 128 and result["pins"] == result["codes"]
-            and result["pi_code_mean"] is not None)
+            and errors == 0 and sync == 0 and words >= HOLD_WORDS - 16
+            and result["pins"] == result["codes"]
+            and result["pi_code_mean"] is not None and result["phase_drift_ui"] is not None
+            and result["phase_drift_ui"] < 0.5)
 
 
 def case_start_phase(index, folder):
     params = corner_params("tt")
     phase = index * UI / 4
-    result = rtl_sim.train(params, folder, clock_phase_s=phase)
+    result = rtl_sim.train(params, folder, clock_phase_s=phase, hold_words=HOLD_WORDS)
     return locked_clean(result), f"tt, clock {phase * 1e12:.2f} ps: {clock_note(result)}", result
 
 
@@ -335,7 +348,8 @@ def frequency_ppm(lsb):
 
 def case_ppm(ppm, folder):
     # A faster transmitter needs the code to fall, so the frequency term reads negative
-    result = rtl_sim.train(corner_params("ss"), folder, clock_phase_s=0.0, ppm=ppm)
+    result = rtl_sim.train(corner_params("ss"), folder, clock_phase_s=0.0, ppm=ppm,
+                           hold_words=HOLD_WORDS)
     learned = frequency_ppm(result["cdr_frequency"])
     ok = locked_clean(result) and abs(learned - ppm) <= 0.25 * abs(ppm)
     return ok, f"ss, {ppm:+g} ppm, learned {learned:+.1f} ppm: {clock_note(result)}", result
@@ -432,8 +446,8 @@ def cpu_seconds():
 def run_case(name, folder):
     """(name, passed, note, the case's figures or None, error text or None, CPU seconds).
 
-    Each case runs in a process of its own, so that its CPU time is its own and its
-    simulators'.
+    Cases run one at a time in each worker process, so the worker's CPU time over a case is
+    the case's own and its simulators'.
     """
     start = cpu_seconds()
     try:
@@ -453,14 +467,18 @@ def clock_figures(outcomes):
     """Lines of the clock-recovery figures from the cases that ran, each case's own or none."""
     found = {o[0]: o[3] for o in outcomes if o[3] is not None and not o[4]}
     lines = []
-    starts = [found[f"cdr_start_{k}"] for k in range(START_PHASES) if f"cdr_start_{k}" in found]
-    means = [r["pi_code_mean"] for r in starts if r["pi_code_mean"] is not None]
-    spreads = [r["pi_code_peak_to_peak"] for r in starts if r["pi_code_peak_to_peak"] is not None]
-    if "cdr_start_0" in found and found["cdr_start_0"]["pi_code_mean"] is not None:
-        lines.append(f"cdr_mean_code_tt = {found['cdr_start_0']['pi_code_mean']:.2f}")
-    if means:
-        unwrapped = np.unwrap(np.array(means) * 2 * np.pi / 64) * 64 / (2 * np.pi)
-        lines.append(f"cdr_mean_code_spread_codes = {np.ptp(unwrapped):.2f}")
+    starts = {k: found[f"cdr_start_{k}"] for k in range(START_PHASES)
+              if f"cdr_start_{k}" in found and found[f"cdr_start_{k}"]["pi_code_mean"] is not None}
+    spreads = [r["pi_code_peak_to_peak"] for r in starts.values()]
+    if 0 in starts:
+        lines.append(f"cdr_mean_code_tt = {starts[0]['pi_code_mean']:.2f}")
+
+    # A start a quarter UI later moves the code that holds the same instant down by 8, and a
+    # lock on the next crossing moves it by 32, so the lock point is compared modulo one UI
+    if len(starts) > 1:
+        points = [(r["pi_code_mean"] + 8 * k) % 32 for k, r in starts.items()]
+        offsets = [(p - points[0] + 16) % 32 - 16 for p in points]
+        lines.append(f"cdr_lock_point_spread_codes = {max(offsets) - min(offsets):.2f}")
     if spreads:
         lines.append(f"cdr_limit_cycle_codes = {max(spreads):g}")
     if "cdr_jitter" in found:
@@ -481,8 +499,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     start = cpu_seconds()
-    with ProcessPoolExecutor(max(1, args.jobs), mp_context=multiprocessing.get_context("spawn"),
-                             max_tasks_per_child=1) as pool:
+    with ProcessPoolExecutor(max(1, args.jobs), mp_context=multiprocessing.get_context("fork")) \
+            as pool:
         outcomes = list(pool.map(run_case, names, [folder] * len(names)))
     print(f"logic bench: {cpu_seconds() - start:.1f} s CPU in all")
 

@@ -412,6 +412,36 @@ The trims followed a static 0 that leaked past the short
    The logic is right to do so. The case now expects each trim at the leaked level, and a
    static input adds its leak to every slicer's offset.
 
+The edge slicer's calibration ended at a rail on the fixed-phase side
+   The first harness for the clock recovery fed each edge sample from one of its two bits at
+   random whenever the analog side had no clock, with cal_short high as well. The edge
+   slicer's ones count then sat near half at every code, its trim ran to a rail, and every
+   case of the logic bench failed one slicer. With cal_short high the harness now decides the
+   mean of the two bits' inputs against the edge slicer's own threshold, so its calibration
+   sees the noise and the offset as the four others do.
+
+The registers case ran two tests
+   The runner picks cocotb tests by a pattern on their names, and a new test named
+   ``clock_recovery_registers`` matched the ``registers`` case as well, which then failed on
+   its count of tests. The new test is named ``clock_recovery``.
+
+The clock slipped a bit at the end of the coarse sweep
+   In the first trace of a bring-up at tt with +200 ppm (``make cdr-trace``), the sampling
+   phase moved by one UI between the coarse sweep and the lock, and the training still ended
+   clean on the shifted stream. Past the end of its clean run (c = 46 there, about 115 mV), a
+   coarse code turned the precursor into the decision, so the slicers gave the pattern one bit
+   early. Those words passed the self-synchronising check, so their votes counted, and every
+   one of them said early. The h1 search now lets a clean word vote only while its coarse code
+   continues a clean run, and the logic bench fails a clock-recovery case whose sampling phase
+   moves by half a UI or more from the start of the h1 search on.
+
+The stuck-code fault escaped once the coarse sweep stopped early
+   The stuck-code case held me and mo at 0 from code -33 down, far past the clean run, and the
+   sweep now stops 4 dirty codes after its run, so it never reached the flat stretch and the
+   planted fault (a flat word counted as clean) passed. The case now sticks both slicers from
+   two codes below their runs down to -63, with -32 still live. Without the fault it trains to
+   the model's centre, and with it the codes come out 21 to 22 codes off.
+
 Trained lane
 ------------
 

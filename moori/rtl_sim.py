@@ -38,7 +38,7 @@ CDR_OVERRIDE, CDR_FREEZE, EDGE_TRIM_LOAD = 1 << 8, 1 << 9, 1 << 24
 MAX_WORDS = 40000
 
 # rx_train's states, and words for one calibration, about twice its time-out
-CALIBRATE_STATE, WAIT_STATE, CDR_LOCK_STATE, DONE_STATE = 1, 2, 3, 9
+CALIBRATE_STATE, WAIT_STATE, CDR_LOCK_STATE, SEARCH_STATE, DONE_STATE = 1, 2, 3, 4, 9
 CALIBRATION_WORDS = 2500
 
 # Words kept after done for the mean code, many limit cycles long
@@ -101,7 +101,11 @@ def simulate(folder, module, testcase, config, parameters=None, python_path=()):
     config_path.write_text(json.dumps(config, indent=1) + "\n")
 
     runner = build(folder, parameters)
-    env = {"MOORI_RTL_CONFIG": str(config_path), "MOORI_RTL_RESULT": str(result_path)}
+    # cocotb's default runs pytest's assertion rewriting on every module imported in the
+    # simulator, numpy and scipy among them, which cost about 15 s of CPU a simulation. The
+    # tests here report through their result files and need none of it.
+    env = {"MOORI_RTL_CONFIG": str(config_path), "MOORI_RTL_RESULT": str(result_path),
+           "COCOTB_REWRITE_ASSERTION_FILES": ""}
     log = folder / "sim.log"
 
     # The runner hands its own sys.path to the simulator's Python as PYTHONPATH. Paths are only
@@ -136,14 +140,18 @@ def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, par
     per slicer (cal_fail_ed for the edge slicer). training_failures counts the slicers whose
     calibration or h1 search did not converge, and a wait, lock, clock-recovery or state time-out
     fails all of them. With trace set, the result also holds the Harness.record rows from reset
-    on (trace) and the words recorded (trace_words). idle_from, idle_until, idle, swapped and the
-    clock's arguments go to AnalogSide, and invert sets the polarity bit with the start. The logic
-    checks the transmitter's pattern unless checked names another.
+    on (trace), the words recorded (trace_words), and the data code and the loop's frequency
+    term of each (trace_codes, trace_frequency).
+    idle_from, idle_until, idle, swapped and the clock's arguments go to AnalogSide, and invert
+    sets the polarity bit with the start. The logic checks the transmitter's pattern unless
+    checked names another.
 
     With clock_phase_s set the analog side samples at the interpolators' codes. The run then goes
     on for hold_words after done, and pi_code_mean and pi_code_peak_to_peak come from the data
     code over those words (model.mean_lock_code). pi_code_trace holds the data code of every word
-    from reset, and pi_done_word the trace index at which done was seen.
+    from reset, and pi_done_word the trace index at which done was seen. phase_drift_ui is the
+    largest move of the sampling phase against the sent bits from the start of the h1 search on,
+    so a clock that slipped a bit shows at least half a UI there.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -172,7 +180,24 @@ def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, par
             out["pi_code_mean"], out["pi_code_peak_to_peak"] = None, None
         else:
             out["pi_code_mean"], out["pi_code_peak_to_peak"] = model.mean_lock_code(held)
+        out["phase_drift_ui"] = phase_drift(result)
     return out
+
+
+def phase_drift(result):
+    """Largest move of the sampling phase against the transmitter's bits from the clock lock on.
+
+    The phase is the analog side's, each word's first instant less the launch of the bit it
+    decides, so a clock that slips by a bit moves it by a UI. In UI, or None without a lock.
+    """
+    first = result["search_word"]
+    phases = result["sampling_phase_trace"]
+    if first is None or first >= len(phases):
+        return None
+    from moori import model
+
+    after = np.array(phases[first:])
+    return float(np.max(np.abs(after - after[0])) / model.UI)
 
 
 def calibrate(params_list, folder, seeds, parameters=None):
@@ -270,6 +295,10 @@ class Harness:
         self.trace_words = 0
         self.code_trace = []
         self.edge_code_trace = []
+        self.phase_trace = []
+        self.search_word = None
+        self.trace_codes = []
+        self.trace_frequency = []
         self._previous_bit = 0
         self._codes = [getattr(dut, f"code_{s}") for s in SLICERS]
         self._edge_rng = np.random.default_rng(seed)
@@ -356,6 +385,10 @@ class Harness:
                 codes, cal_short, data_code, edge_code = self._outputs()
                 self.code_trace.append(data_code)
                 self.edge_code_trace.append(edge_code)
+                if clocked:
+                    self.phase_trace.append(float(self.analog.last_phase_s[0]))
+                    if self.search_word is None and int(dut.state_code.value) == SEARCH_STATE:
+                        self.search_word = len(self.code_trace) - 1
             was_high = high
 
             if clocked:
@@ -384,7 +417,9 @@ class Harness:
         """Rows of [word, state, pe, me, po, mo] in self.trace, one each time a value changes.
 
         Start it before reset. Word 0 is the first falling edge of ck_word after rst_n rises,
-        and values are read on falling edges, where the state and the pins have settled.
+        and values are read on falling edges, where the state and the pins have settled. The
+        data interpolator's code and the loop's frequency term of every word go in
+        self.trace_codes and self.trace_frequency.
         """
         dut = self.dut
         await RisingEdge(dut.rst_n)
@@ -396,6 +431,9 @@ class Harness:
             if row != last:
                 self.trace.append([self.trace_words, *row])
                 last = row
+            self.trace_codes.append(line_code(int(dut.pi_data_select.value),
+                                              int(dut.pi_data_thermometer.value)))
+            self.trace_frequency.append(dut.cdr.frequency.value.to_signed())
             self.trace_words += 1
 
     async def write(self, address, data):
@@ -531,9 +569,13 @@ async def bring_up(dut):
     result["pi_code_trace"] = bench.code_trace
     result["pi_edge_code_trace"] = bench.edge_code_trace
     result["pi_done_word"] = done_word
+    result["sampling_phase_trace"] = bench.phase_trace
+    result["search_word"] = bench.search_word
     if config.get("trace"):
         result["trace"] = bench.trace
         result["trace_words"] = bench.trace_words
+        result["trace_codes"] = bench.trace_codes
+        result["trace_frequency"] = bench.trace_frequency
     save_result(result)
 
 
