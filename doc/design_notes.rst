@@ -103,6 +103,15 @@ ck2_logic's start-up edges stopped the word reading
    and the check for a steady clock period refused it. Words are now read only at capture
    edges after the lane's start (16 UI after data reaches the pads).
 
+The lane with clock recovery ran past its 30-minute time-out
+   The first tt run with both phase interpolators and the edge path was stopped in its
+   transient by the bench's 30-minute time-out. The slice now holds 1756 devices against 923
+   (the interpolators 552 of them and the edge path 281), so a 3 ns stretch of the lane deck
+   took 275 CPU s against 132 s before, with about the same number of time points (3695
+   against 3415). A 4 ps maximum step took a third of the time points but garbled the clocks
+   (21 V on ck) and ended early, as the 2 ps step did before. The bench's time-out is now 60
+   minutes.
+
 Channel
 -------
 
