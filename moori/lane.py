@@ -355,17 +355,20 @@ def table_seconds(table, key, code):
     return float(values[code]) * 1e-12
 
 
-def nearest_code(table, best_phase):
+def nearest_code(table, best_phase, near=0):
     """The data code whose ck edge lies nearest the model's best sampling instant.
 
     ck rises CLOCK_PHASE plus the table's delay after a bit leaves, give or take whole UIs,
-    so the distance is taken modulo one UI. Two codes half a period apart fit equally well,
-    and the lower wins.
+    so the distance is taken modulo one UI. Two codes about half a period apart fit, and the
+    one within a quarter period of `near` is taken.
     """
-    distance = [abs(((CLOCK_PHASE + table_seconds(table, "data_ps", c) - best_phase + UI / 2)
-                     % UI) - UI / 2) for c in range(CODES)]
-    # to the femtosecond, so that rounding never splits a tie
-    return int(np.argmin(np.round(np.array(distance) * 1e15)))
+    def distance(c):
+        late = CLOCK_PHASE + table_seconds(table, "data_ps", c) - best_phase
+        return abs((late + UI / 2) % UI - UI / 2)
+
+    candidates = [c for c in range(CODES) if abs((c - near + CODES // 2) % CODES - CODES // 2)
+                  <= CODES // 4]
+    return min(candidates, key=distance)
 
 
 def sampling_instant(table, code, best_phase):
@@ -569,7 +572,7 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
     figures.update({
         "pi_code": code,
         "pi_code_mean": float(trained["pi_code_mean"]),
-        "best_phase_code": nearest_code(params.interpolator, best),
+        "best_phase_code": nearest_code(params.interpolator, best, code),
         "model_eye_height_mv": analysis["eye_height_mv"],
         "model_eye_width_ui": analysis["eye_width_held_ui"],
         "ber_log10": analysis["ber_log10"],

@@ -282,13 +282,16 @@ def _table(first_ps=20.0, step_ps=125 / 64):
 
 def test_nearest_code_takes_the_ck_edge_nearest_the_best_instant():
     # ck rises CLOCK_PHASE + 20 ps + c steps after a bit leaves, whole UIs aside
-    best = lane.CLOCK_PHASE + 20e-12 + 26 * UI + 10 * 125e-12 / 64
+    step = 125e-12 / 64
+    best = lane.CLOCK_PHASE + 20e-12 + 26 * UI + 10 * step
     assert lane.nearest_code(_table(), best) == 10
-    assert lane.nearest_code(_table(), best + 0.4 * 125e-12 / 64) == 10
-    assert lane.nearest_code(_table(), best + 0.6 * 125e-12 / 64) == 11
-    # half a period later fits code 42 as well, and the lower code wins
+    assert lane.nearest_code(_table(), best + 0.4 * step) == 10
+    assert lane.nearest_code(_table(), best + 0.6 * step) == 11
+    # half a period later fits code 42 as well, and the one near the lock code is taken
     assert lane.nearest_code(_table(), best + UI) == 10
-    assert lane.nearest_code(_table(), lane.CLOCK_PHASE + 20e-12 - 125e-12 / 64) == 31
+    assert lane.nearest_code(_table(), best, near=40) == 42
+    assert lane.nearest_code(_table(), best - 11 * step, near=60) == 63
+    assert lane.nearest_code(_table(), best - 11 * step, near=20) == 31
 
 
 @pytest.mark.parametrize("ui_later, parity", [(26, 0), (27, 1), (-3, 1)])
