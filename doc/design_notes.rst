@@ -105,8 +105,8 @@ ck2_logic's start-up edges stopped the word reading
 
 The lane with clock recovery ran past its 30-minute time-out
    The first tt run with both phase interpolators and the edge path was stopped in its
-   transient by the bench's 30-minute time-out. The slice now holds 1756 devices against 923
-   (the interpolators 552 of them and the edge path 281), so a 3 ns stretch of the lane deck
+   transient by the bench's 30-minute time-out. The slice now holds 1630 devices against 923
+   (the interpolators 424 of them and the edge path 283), so a 3 ns stretch of the lane deck
    took 275 CPU s against 132 s before, with about the same number of time points (3695
    against 3415). A 4 ps maximum step took a third of the time points but garbled the clocks
    (21 V on ck) and ended early, as the 2 ps step did before. The bench's time-out is now 60
