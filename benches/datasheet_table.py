@@ -22,6 +22,7 @@ SOURCES = {
     "interpolator": "schematic",
     "model": "model",
     "logic": "RTL in Icarus on the model",
+    "cdr": "RTL in Icarus on the model",
     "flow": "routed logic",
 }
 
