@@ -4,8 +4,9 @@ Design review
 The plan was reviewed against the specification before design work (findings R1 to R8), a
 second reading of the plan added five cases (S1 to S5), a review of the first transistor
 lane added seven more (L1 to L7), the wire-load study and margin work added W1 to W9, the
-logic's flow added F1 to F6, and a review of the built receiver found B1 to B5. C2, from the
-review of the clock-recovery plan, is the CI cost that this round also covers.
+logic's flow added F1 to F6, a review of the built receiver found B1 to B5, and a review of
+the clock-recovery plan found C1 to C5. C2, CI's cost, sits with the B findings because it was
+taken first.
 These tables keep each finding with its failing case, its severity, the fix and the test or
 run that covers it. A finding that stays open stands in ``signoff/pending`` with its reason.
 
@@ -466,3 +467,68 @@ run of commit ea652f3 (schematic unless named).
        (12,728 CPU s and 32.4 minutes on 8 cores for the clean-clone run of commit ea652f3, against
        9,000 CPU s and 30 minutes: lane 552 to 627 CPU s a corner, offset 854 and 1004, timing
        426 to 443, model bench 113, logic bench 308, flow 4006 with eight threads). Pending row ``ci_time``.
+
+Review of the clock-recovery plan
+---------------------------------
+
+The plan for clock recovery was read by itself, by reading and arithmetic, before any of it was
+built. Its findings are C1 to C5. C2 (CI's cost) is in the table above. The figures below name
+their run: the logic bench and the cdr bench run rx_logic in Icarus against the model, the
+interpolator bench and the lane run the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - At ss 0 C with 200 ppm the fine sweep holds every slicer outside its run for 380 to 880
+       words. With only the frequency term turning the phase, an 18 ppm residual drifts 0.5 UI,
+       a 1 UI slip breaks the locked reference, and every slicer flags h1_fail.
+     - blocked training with any frequency offset
+     - Once the reference locks, the phase detector takes its data bits from the reference. In
+       the coarse sweep only clean words whose code continues a clean run vote, and the sweep
+       stops 4 dirty codes past its run. The integrator moves by at most 4.8 ppm over a limit
+       cycle.
+     - Logic bench cases ``cdr_ppm_plus`` and ``cdr_ppm_minus`` at ss: trained with 0 errors,
+       the frequency term at +197.4 and -199.3 ppm, the sampling phase within 0.21 UI of its
+       lock point after the lock. The first cut slipped one UI at +200 ppm at the end of the
+       coarse sweep (design notes), and the bench now fails any case whose phase moves half a
+       UI after the lock.
+   * - C3
+     - An interpolator mixing 12 ps edges on phases 31.25 ps apart is not linear. At ff 0 C
+       codes 0 to 7 shared 5.8 ps while codes 7 to 9 spanned 19.6 ps.
+     - blocked the interpolator's step and the loop's dither
+     - Sixteen resistor units mix the two selected slots on a node slowed to a 10-90 time of
+       36.7 to 40.1 ps at the single-phase codes (27.96 ps at ff is the shortest over all
+       codes, where the node swings less), then a self-biased restore brings it back to the
+       rails.
+       The bench measures each code at the slicers' clock pins through the clock buffer and its
+       real load, so the buffer's code-dependent delay is in the step.
+     - Interpolator bench rows ``interp_monotonic``, ``interp_largest_step`` and
+       ``interp_spacing`` at every corner: largest step 2.30 to 2.42 ps, smallest 1.30 to
+       1.56 ps, spacing error at most 0.35 ps.
+   * - C4
+     - With 6 words from a sample to the code it moves, a bang-bang loop lags a 1 UIpp, 4 MHz
+       jitter by about 12 codes (23 ps) against a 28 ps half eye at ss 0 C.
+     - blocked the jitter row at the slow corner
+     - 4 words from a sample to its code (measured in the ``cdr_registers`` case), one code a
+       word, and the mask of 0.1 UIpp from 10 to 80 MHz rising 20 dB a decade below.
+     - Logic bench case ``cdr_jitter`` at ss with 1 ps rms random jitter: no error at the mask
+       at 0.4, 4, 10, 40 and 80 MHz, and the tolerance printed at each (12.7, 1.49, 0.74, 0.62
+       and 0.62 UIpp with the registered vote).
+   * - C5
+     - One snapshot of a dithering code cannot compare the model's lock point with the
+       transistors'. The trained code is one point of a limit cycle of about 7 codes, so the
+       crossing offset moves by up to 13.7 ps with where the run stopped.
+     - left the model-to-transistor comparison empty
+     - rx_logic's training on the model reports the mean code over whole limit cycles, and the
+       lane runs both interpolators there with the trained DAC codes.
+     - Lane row ``crossing_offset``, at most one code plus 4 ps (5.95 ps) at every corner:
+       1.48 ps at tt (loop's mean code 53.36, lane at 53) and 0.44 ps at ss 0 C (9.83, lane at
+       10), each from 32 to 38 even-to-odd crossings of the slicer input against the edge
+       clock at the edge slicer (lane runs of the clock-recovery branch, schematic).
