@@ -734,6 +734,75 @@ not met. The calibration transients alone take 14 to 16 CPU s a draw, or 450 to 
 instead of two moved the trims, a clock without breakpoints gave wrong decisions at the 8 ps
 step, and the solver options we tried changed nothing.
 
+Phase interpolators
+-------------------
+
+The bench supplies two 8 GHz clocks in quadrature, cki and ckq, each through 50 ohm with 12 ps
+edges at one fixed phase against the transmitter. Two phase interpolators make the data clock
+(through the clock buffer to ck and ckb) and the edge clock (to cke and ckeb) from them. Each
+one selects an I slot (I or I inverted, by s0) and a Q slot (Q or Q inverted, by s1), and 16
+units of 82 kohm sum the two slots on a mixing node of about 12 fF, whose transition is slowed
+past the 31.25 ps spacing of the phases it mixes. A self-biased inverter, a cross-coupled
+stage and an output inverter restore it to the rails. A code c of 0 to 63 turns on c mod 16
+units of the Q slot in quadrants 0 and 2 and 16 - (c mod 16) in quadrants 1 and 3, so each
+select changes only where its slot has no weight and the code wraps from 63 to 0 by one step.
+The edge interpolator takes the data code plus 16, a quarter period later.
+
+The interpolator bench runs both interpolators through their clock buffers into their real
+loads (four slicers, two select latches, two retimers and the divider on ck, the edge slicer,
+edge latch and retimer on cke) and steps the code once a period through all 64 codes. Each
+code's phase is taken from the start of the cki source's ramp to the clock at its slicer pins,
+so the buffer's code-dependent delay is part of every step. The figures below come from
+``signoff sim signoff/moori.toml interpolator`` at each corner on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest step (ps)
+     - smallest step (ps)
+     - spacing error (ps)
+     - mixing 10-90, single-phase codes / any code (ps)
+     - two interpolators (uW)
+     - bench CPU (s)
+   * - tt
+     - 2.363
+     - 1.470
+     - 0.215
+     - 38.83 / 30.31
+     - 400.2
+     - 274.0
+   * - ss (105 C)
+     - 2.349
+     - 1.556
+     - 0.353
+     - 36.72 / 34.24
+     - 328.4
+     - 267.5
+   * - ss (0 C)
+     - 2.417
+     - 1.543
+     - 0.332
+     - 37.19 / 33.47
+     - 321.5
+     - 272.8
+   * - ff
+     - 2.304
+     - 1.302
+     - 0.160
+     - 40.07 / 27.96
+     - 492.7
+     - 281.6
+
+The rows hold the largest step to 3.9 ps, the smallest to 0 or more (monotonic, the wrap from
+63 to 0 included) and the spacing error, the largest |edge(c + 16) - data(c) - 31.25 ps|, to
+4 ps at every corner. The mixing node swings less at the codes between the single phases, so
+its 10-90 time over its own swing reads shorter there (27.96 ps at ff). At ss 0 C the node does
+not settle within half a period, and the sweep reads a code near a quadrant boundary up to
+0.75 ps off the same code held alone (design notes). The code-0 delay from the cki ramp to ck
+is 97.25, 0.85, 120.92 and 76.92 ps (mod 125 ps) at tt, ss, ss 0 C and ff. The lane and the logic
+bench's case files take each corner's table into the model.
+
 Clocking and demux
 ------------------
 
