@@ -39,11 +39,15 @@ limits file, so it is never edited by hand:
 Lane
 ----
 
-Each corner's lane bench first runs its own block runs (the pulse response, the clock insertion
-delay of ck and ckb, and each slicer's offset and DAC step with the seed-1 mismatch draw), feeds
-them to the model and trains ``rx_logic`` on the model in Icarus. The transistor lane then
-carries 184 UI of PRBS7 through the transmitter, channel, pads and ``rx_slice`` with the trained
-codes and the same draw. It compares the bits of every word that leaves the demux more than
+Each corner's lane bench first runs its own block runs (the pulse response, the phase table of
+both interpolators at every code, and each slicer's offset and DAC step with the seed-1 mismatch
+draw), feeds them to the model and trains ``rx_logic`` on the model in Icarus with its clock
+recovery running. The bench's quadrature clocks sit at one fixed phase (``CLOCK_PHASE``, 40 ps
+after the transmitter's bit 0), and nothing in the bench moves them. The loop's code over the
+words after training, averaged over whole limit cycles (``pi_code_mean``), is rounded to
+``pi_code``. The transistor lane then carries 184 UI of PRBS7 through the transmitter, channel,
+pads and ``rx_slice`` with both interpolators' lines at that code (the edge at code + 16), the
+trained DAC codes of all five slicers and the same draw. It compares the bits of every word that leaves the demux more than
 16 UI after the data reaches the pads. That is 17 or 18 words, depending on the corner's
 delays, and the clean-clone sign-off run of commit ea652f3 compared 144 bits at each corner and
 136 bits with doubled wire.
@@ -54,9 +58,67 @@ phase's clock, so a skew or duty-cycle error between the phases shows up in that
 The ``eye_height`` and ``eye_width`` rows read the worse phase, and both phases are printed
 (``eye_height_even_mv``, ``eye_height_odd_mv``, ``eye_width_even_ui``, ``eye_width_odd_ui``).
 The eye width holds each slicer's threshold where its trained code puts it by the block runs'
-offset and step. ``ckb_skew_ps`` is the skew of ckb against ck in the lane's record, and
-``clock_insertion_ckb_ps`` is the clock block run's delay from the ckn pin's rise to ckb at the
-slicers.
+offset and step. ``ckb_skew_ps`` is the skew of ckb against ck in the lane's record.
+
+The lane also shows whether the model's lock point is the transistors'. ``crossing_offset_ps`` is
+the mean time of the slicer input's zero crossings at even-to-odd transitions after the nearest
+rising edge of cke at the edge slicer, and our ``crossing_offset`` row holds it within one code
+and the interpolators' 4 ps spacing allowance (5.95 ps) either way at every corner. The edge
+samples e[3:0] are compared with the data bits around them (``edge_errors``). The runs below are
+``benches/lane.py --corner C`` at commit 548c547 of the clock-recovery work, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loop's mean code (lane at)
+     - crossing offset (ps)
+     - errors / bits
+     - eye height (mVppd)
+     - eye width (UI)
+     - latency (UI)
+     - lane CPU (s)
+   * - tt
+     - 53.36 (53)
+     - +1.48
+     - 0 / 144
+     - 245.0
+     - 0.959
+     - 13.84
+     - 1,640
+   * - ss (105 C)
+     - 8.18 (8)
+     - +1.84
+     - 0 / 144
+     - 252.1
+     - 0.919
+     - 14.03
+     - 1,637
+   * - ss (0 C)
+     - 9.83 (10)
+     - +0.44
+     - 0 / 144
+     - 309.8
+     - 0.890
+     - 13.97
+     - 1,614
+   * - ff
+     - 61.72 (62)
+     - +0.09
+     - 0 / 144
+     - 184.9
+     - 0.954
+     - 13.75
+     - 1,693
+
+Every edge sample in those runs read the later bit (``edge_late_share`` of 1), although the
+crossings lie 0.09 to 1.84 ps after cke's mid-rail crossing. The slicer resolves its input a few
+ps after its clock crosses mid-rail, while the model samples at that crossing, so on transistors
+the loop would settle earlier than the model's lock point by about that aperture. The crossing
+offset row does not see this, and it stands as an open item. Energy at tt is 0.132 pJ/bit with
+the interpolators and the edge path (0.099 before). The lane costs 1,614 to 1,693 CPU s a corner,
+of which about 1,200 s is the transient (the slice holds 1,630 devices against 923) and about
+255 s the phase table.
 
 ``latency_ui`` runs from the pad crossing of a byte's first bit to the falling edge of ck2_logic
 at which ``rx_logic`` captures it. ``launch_latency_ui``, to the ck2 edge at which the demux
@@ -1613,11 +1675,11 @@ more than the front end's 1.1e-4 on purpose, so that a calibration which the sig
 shows up. In the clean-clone sign-off run of commit ea652f3, 17 cases pass and the listed miss
 (``tap_over_cursor``) fails, for 290 CPU s. Run alone with two jobs (``benches/logic.py --jobs 2``
 under ``/usr/bin/time``) the bench took 244.4 CPU s, against 168.9 s before the wait and its
-cases. With clock recovery, the same run on commit 16e7aa1 passed all 30 cases but the listed
-miss, for 323.4 CPU s on a machine shared with other runs, and 304.6 s on commit d421786, which
-held twice the words after done. The 18 former cases now cost about 137 to 145 s of that, because
-the harness no longer lets cocotb rewrite the assertions of every module that the simulator
-imports (about 15 s a simulation). The bench prints each case's CPU time.
+cases. With clock recovery and the case files made again with each corner's interpolator table
+and edge slicer, the bench on commit e2adbe5 (``benches/logic.py``, eight jobs) passes 27 of its
+30 cases and fails its three listed misses, for 296 CPU s. The 18 former cases cost about 137 to
+145 s of that, because the harness no longer lets cocotb rewrite the assertions of every module
+that the simulator imports (about 15 s a simulation). The bench prints each case's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -1658,7 +1720,7 @@ imports (about 15 s a simulation). The bench prints each case's CPU time.
      - fails on any unknown output bit
    * - ``cdr_registers``
      - decode of every code through the override, data-code offset, edge trim, freeze, and
-       the words from a sample to the code that it moves (3, at most 4)
+       the words from a sample to the code that it moves (4, at most 4)
    * - ``cdr_start_0`` to ``cdr_start_7``
      - clocked model at tt from eight clock phases a quarter UI apart: locked, trained, no
        error over the 128 words after done, and the sampling phase within half a UI of where
@@ -1677,11 +1739,19 @@ With the polarity bit clear, a swapped board ends with h1_fail on all four slice
 onto the pattern one UI late. The case stays in the bench as a listed miss. The channel's h1 is
 7 to 13 mV.
 
-The clock-recovery cases give the figures below, from the model (``benches/logic.py --jobs 2``
-on commit 16e7aa1). Each jitter tolerance is the largest amplitude that ran clean, held for
-whole jitter periods, and the next step (1.2 times above 4 MHz, 1.25 times at 4 MHz and 1.5
-times at 400 kHz) made the first error. At 400 kHz the loop's slew of one code a word limits it,
-and above 10 MHz the eye does.
+Two of the start phases, ``cdr_start_0`` and ``cdr_start_4`` (clock at 0 and 62.5 ps, the
+same phase modulo one UI), are listed misses. With the tt table from the block runs the loop
+there slips one UI at the end of the coarse sweep: at coarse codes 45 to 47, past the end of the
+run, the words are clean copies of the pattern one bit early, they vote early, and the code
+walks from 13 to 41 in 30 words. Training still ends with no error, but the case fails on the
+phase's move. Letting only the frequency term turn the phase through the coarse sweep made four
+other cases slip and was not kept (design notes).
+
+The clock-recovery cases give the figures below, from the model (the bench run of commit
+e2adbe5). Each jitter tolerance is the largest amplitude that ran clean, held for whole jitter
+periods, and the next step (1.2 times above 4 MHz, 1.25 times at 4 MHz and 1.5 times at
+400 kHz) made the first error. At 400 kHz the loop's slew of one code a word limits it, and
+above 10 MHz the eye does.
 
 .. list-table::
    :header-rows: 1
@@ -1689,19 +1759,19 @@ and above 10 MHz the eye does.
    * - figure
      - value
    * - mean code at tt, clock phase 0 (``cdr_mean_code_tt``)
-     - 50.24
+     - 41.79
    * - lock point over the eight start phases, modulo one UI (``cdr_lock_point_spread_codes``)
-     - within 0.04 codes
+     - within 0.65 codes
    * - limit cycle, largest over the eight (``cdr_limit_cycle_codes``)
-     - 6 codes peak to peak
+     - 7.95 codes peak to peak
    * - frequency term learned at +200 and -200 ppm, ss
-     - +197.4 and -199.3 ppm
-   * - sampling phase's largest move after the clock lock, every case
-     - 0.21 UI
+     - +195.5 and -199.3 ppm
+   * - sampling phase's largest move after the clock lock, cases that pass
+     - 0.29 UI (1.16 and 1.17 UI in the two listed misses)
    * - jitter tolerance at 80, 40 and 10 MHz, ss (mask 0.1 UIpp)
-     - 0.74, 0.62 and 0.89 UIpp
+     - 0.62, 0.62 and 0.74 UIpp
    * - jitter tolerance at 4 MHz, ss (mask 0.25 UIpp)
-     - 1.86 UIpp
+     - 1.49 UIpp
    * - jitter tolerance at 400 kHz, ss (mask 2.5 UIpp)
      - 12.7 UIpp
 
