@@ -451,6 +451,17 @@ The stuck-code fault escaped once the coarse sweep stopped early
    two codes below their runs down to -63, with -32 still live. Without the fault it trains to
    the model's centre, and with it the codes come out 21 to 22 codes off.
 
+The clock still slips a UI at two start phases with the transistors' interpolator table
+   With the case files made again from the block runs (each corner's interpolator table and
+   edge slicer), ``cdr_start_0`` and ``cdr_start_4`` (clock at 0 and 62.5 ps at tt) moved by
+   1.17 and 1.16 UI after the clock lock. A traced bring-up at clock 0 showed the code walking
+   from 13 to 41 in about 30 words at coarse codes 45 to 47, where the self-synchronising check
+   still found the words clean and the run seemed to go on, so the rule above let them vote.
+   Training still ended with no error and the codes on the model's centre. A first attempt let
+   no coarse word vote at all, leaving the frequency term alone to turn the phase through the
+   sweep, and then ``cdr_start_3``, ``cdr_start_7`` and both 200 ppm cases slipped by 1.0 to
+   2.2 UI, so it was not kept. The two cases stay in the logic bench as listed misses.
+
 Trained lane
 ------------
 
