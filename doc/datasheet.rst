@@ -1777,7 +1777,10 @@ above 10 MHz the eye does.
 
 The figure below follows the data interpolator's code through a bring-up at tt without and with
 a transmitter 200 ppm fast (``make cdr-trace``, ``benches/cdr_trace.py``, with the RTL and
-harness of commit 2d3a5ee).
+harness of commit 2d3a5ee and the case files of that commit, whose interpolator table was the
+ideal one). With the tt table from the block runs the bring-up at clock phase 0 slips a UI in the
+coarse sweep (the listed miss above), so the generator now refuses to plot it, and at the lane's
+clock phase (40 ps) the run at 200 ppm slips too.
 After calibration and the wait the loop pulls in within about 20 words and locks. At 200 ppm
 the integrator learns the rate during the clock lock (about 360 words), and the code then falls
 by 0.205 codes a word through the h1 search and beyond. The frequency term swings by 5 units
