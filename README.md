@@ -116,6 +116,19 @@ switches cost the lane's eye 0.1 to 0.6 % over the corners. After calibration th
 waits for 16 words with transitions before its h1 search and flags `wait_timeout` after 1024
 words without them, and a polarity bit inverts the received data for a P/N swap on the board.
 
+The receiver places its own sampling clocks. The bench supplies 8 GHz clocks in quadrature at
+one fixed phase, two phase interpolators on transistors make the data and edge clocks in 64
+steps of 1.95 ps (largest step 2.30 to 2.42 ps, spacing error at most 0.35 ps over the corners,
+interpolator bench), an edge slicer samples each even-to-odd transition, and `rx_logic` runs an
+Alexander phase detector and a loop filter with a frequency term. On the model the loop locks
+from eight start phases, trains with a transmitter 200 ppm fast or slow, and passes the jitter
+mask with 1.49 UIpp tolerated at 4 MHz and 0.62 UIpp above 10 MHz (logic bench run of commit
+e2adbe5). Two of the eight start phases slip a UI during the h1 search and stand in
+`signoff/pending` as listed misses. The lane runs the interpolators at the loop's mean code
+from training on the model and finds the slicer input's crossings 0.09 to 1.84 ps after the
+edge clock at every corner, with 0 errors in 144 bits (lane runs of commit 548c547). Clock
+recovery takes the energy at tt from 0.099 to 0.132 pJ/bit.
+
 Nothing analog is drawn, so every net carries an estimated 0.15 fF of wire. `make wire-study`
 runs every bench again with it doubled and writes [doc/wire_load_study.rst](doc/wire_load_study.rst)
 (last run before this round's changes). `make tolerances` runs the lane at ss 105 C and ff 0 C
