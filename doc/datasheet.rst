@@ -64,8 +64,10 @@ The lane also shows whether the model's lock point is the transistors'. ``crossi
 the mean time of the slicer input's zero crossings at even-to-odd transitions after the nearest
 rising edge of cke at the edge slicer, and our ``crossing_offset`` row holds it within one code
 and the interpolators' 4 ps spacing allowance (5.95 ps) either way at every corner. The edge
-samples e[3:0] are compared with the data bits around them (``edge_errors``). The runs below are
-``benches/lane.py --corner C`` at commit 548c547 of the clock-recovery work, on the schematic.
+samples e[3:0] are compared with the data bits around them (``edge_errors``). The figures below
+come from the lane benches of the clean-clone sign-off run of commit cc25f55 (schematic). That
+run's model bench stopped on a cell missing from its list, which the next commit adds, and
+the lane's figures do not depend on it.
 
 .. list-table::
    :header-rows: 1
@@ -79,46 +81,54 @@ samples e[3:0] are compared with the data bits around them (``edge_errors``). Th
      - latency (UI)
      - lane CPU (s)
    * - tt
-     - 53.36 (53)
+     - 53.39 (53)
      - +1.48
      - 0 / 144
      - 245.0
-     - 0.959
+     - 0.952
      - 13.84
-     - 1,640
+     - 1,406
    * - ss (105 C)
-     - 8.18 (8)
+     - 8.30 (8)
      - +1.84
      - 0 / 144
      - 252.1
-     - 0.919
+     - 0.904
      - 14.03
-     - 1,637
+     - 1,294
    * - ss (0 C)
-     - 9.83 (10)
+     - 9.90 (10)
      - +0.44
      - 0 / 144
      - 309.8
-     - 0.890
+     - 0.897
      - 13.97
-     - 1,614
+     - 1,369
    * - ff
-     - 61.72 (62)
+     - 61.62 (62)
      - +0.09
      - 0 / 144
      - 184.9
      - 0.954
      - 13.75
-     - 1,693
+     - 1,422
+   * - ss, doubled wire
+     - 0.75 (1)
+     - +0.26
+     - 0 / 144
+     - 252.0
+     - 0.915
+     - 14.18
+     - 1,316
 
 Every edge sample in those runs read the later bit (``edge_late_share`` of 1), although the
 crossings lie 0.09 to 1.84 ps after cke's mid-rail crossing. The slicer resolves its input a few
 ps after its clock crosses mid-rail, while the model samples at that crossing, so on transistors
 the loop would settle earlier than the model's lock point by about that aperture. The crossing
 offset row does not see this, and it stands as an open item. Energy at tt is 0.132 pJ/bit with
-the interpolators and the edge path (0.099 before). The lane costs 1,614 to 1,693 CPU s a corner,
-of which about 1,200 s is the transient (the slice holds 1,630 devices against 923) and about
-255 s the phase table.
+the interpolators and the edge path (0.099 before), and 0.156 pJ/bit at ff. The lane costs 1,294
+to 1,422 CPU s a corner in that run, of which 871 to 1,009 s is the transient (the slice holds
+1,630 devices against 923) and 257 to 275 s the phase table.
 
 ``latency_ui`` runs from the pad crossing of a byte's first bit to the falling edge of ck2_logic
 at which ``rx_logic`` captures it. ``launch_latency_ui``, to the ck2 edge at which the demux

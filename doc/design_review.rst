@@ -531,4 +531,7 @@ interpolator bench and the lane run the schematic.
      - Lane row ``crossing_offset``, at most one code plus 4 ps (5.95 ps) at every corner:
        1.48 ps at tt (loop's mean code 53.36, lane at 53) and 0.44 ps at ss 0 C (9.83, lane at
        10), each from 32 to 38 even-to-odd crossings of the slicer input against the edge
-       clock at the edge slicer (lane runs of the clock-recovery branch, schematic).
+       clock at the edge slicer (lane runs of the clock-recovery branch, schematic). The
+       clean-clone sign-off run of commit cc25f55 gave +0.09 to +1.84 ps over the four corners
+       and +0.26 ps with doubled wire. Every edge vote there read late, so the edge slicer's
+       aperture is not in the model (pending row ``cdr_aperture``).
