@@ -562,6 +562,14 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
     cpu["training"] = cpu_seconds() - start
     codes = {s: int(trained["codes"][s]) for s in SLICERS}
     codes[EDGE] = int(trained["code_ed"])
+
+    # A loop that never locked leaves the lane no code, but the training's own figures still
+    # print, so that the model bench's row reads the failure instead of a bench that stopped
+    if trained.get("pi_code_mean") is None:
+        figures = {"training_failures": trained["training_failures"]}
+        figures.update({f"code_{s}": codes[s] for s in DAC_SLICERS})
+        return figures, dict(params=params, channel=channel, phase=None, parity=None,
+                             codes=codes, pi_code=None)
     code = lock_code(trained)
     best = model.best_phase(params)
     phase, parity = sampling_instant(params.interpolator, code, best)
@@ -627,6 +635,8 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
     """
     folder = Path(folder).resolve()
     figures, trained = run_model(corner, cells, folder, stress.common_mode_v, loss_db, dac_workers)
+    if trained["pi_code"] is None:
+        raise model.ModelError("the loop did not lock on the model, so the lane has no code")
     params, phase, codes = trained["params"], trained["phase"], trained["codes"]
     thresholds = {s: params.threshold_mv(s, codes[s]) * 1e-3 for s in SLICERS}
 
