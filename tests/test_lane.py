@@ -409,10 +409,19 @@ def test_model_bench_wraps_the_mean_code(monkeypatch, tmp_path):
     assert figures["edge_table_ps"] == pytest.approx(20 + 16 * 125 / 64 + 31.25)
 
 
-def test_model_bench_without_a_lock_fails(monkeypatch, tmp_path):
+def test_model_bench_without_a_lock_prints_training_and_no_code(monkeypatch, tmp_path):
     _fake_runs(monkeypatch, mean=None)
+    figures, trained = lane.run_model(_Corner(), "", tmp_path)
+    assert "training_failures" in figures
+    assert "pi_code" not in figures
+    assert trained["pi_code"] is None
+
+
+def test_lane_without_a_lock_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(lane, "run_model", lambda *args: ({"training_failures": 5},
+                                                          {"pi_code": None}))
     with pytest.raises(lane.model.ModelError, match="lock"):
-        lane.run_model(_Corner(), "", tmp_path)
+        lane.run_lane(_Corner(), "", tmp_path)
 
 
 def test_model_bench_passes_training_failures_on(monkeypatch, tmp_path):
