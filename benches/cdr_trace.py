@@ -15,35 +15,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
-from moori import rtl_sim  # noqa: E402
+import training_trace  # noqa: E402
+from moori import model, rtl_sim  # noqa: E402
 
 PHASES = (("calibration", (1,)), ("wait", (2,)), ("clock lock", (3,)),
           ("h1 search", (4, 5, 6, 7, 8)), ("done", (9,)))
 SHADES = ("#f2f2f2", "#ffffff")
 PPM = (0.0, 200.0)
-
-
-def phase_spans(rows, end):
-    """(label, first word, end word) of each phase, which must follow each other in order."""
-    starts = {}
-    for word, state, *_ in rows:
-        for label, states in PHASES:
-            if state in states and label not in starts:
-                starts[label] = word
-    labels = [label for label, _ in PHASES]
-    missing = [label for label in labels if label not in starts]
-    if missing:
-        raise RuntimeError(f"the trace never reached {', '.join(missing)}")
-    words = [starts[label] for label in labels] + [end]
-    if any(a >= b for a, b in zip(words, words[1:])):
-        raise RuntimeError(f"phases out of order: {starts}")
-    return [(label, words[i], words[i + 1]) for i, label in enumerate(labels)]
-
-
-def unwrap(codes):
-    """Codes through 63 to 0 as one continuous line."""
-    steps = (np.diff(codes) + 32) % 64 - 32
-    return np.concatenate([[codes[0]], codes[0] + np.cumsum(steps)])
 
 
 def frequency_swing(result):
@@ -53,7 +31,7 @@ def frequency_swing(result):
     the next, as model.limit_cycles takes them.
     """
     done = min(row[0] for row in result["trace"] if row[1] == 9)
-    codes = unwrap(np.array(result["trace_codes"][done:]))
+    codes = model.unwrap_codes(np.array(result["trace_codes"][done:]))
     frequency = np.array(result["trace_frequency"][done:])
     moving = np.flatnonzero(np.diff(codes))
     rising = np.diff(codes)[moving] > 0
@@ -67,7 +45,7 @@ def plot(results, path, title):
     fig, rows = plt.subplots(len(results), 1, figsize=(9, 3 * len(results)), dpi=100, sharex=True)
     for axes, (ppm, result) in zip(np.atleast_1d(rows), results):
         end = result["trace_words"]
-        spans = phase_spans(result["trace"], end)
+        spans = training_trace.phase_spans(result["trace"], end, PHASES)
         after_narrow = False
         for i, (label, first, last) in enumerate(spans):
             axes.axvspan(first, last, color=SHADES[i % 2], zorder=0)
@@ -85,7 +63,7 @@ def plot(results, path, title):
             axes.text(x, y, label, transform=axes.get_xaxis_transform(), fontsize=8, ha=align,
                       va="top")
 
-        codes = unwrap(np.array(result["trace_codes"]))
+        codes = model.unwrap_codes(np.array(result["trace_codes"]))
         axes.plot(np.arange(len(codes)), codes, linewidth=0.7, color="tab:blue",
                   label="data code, unwrapped")
         axes.set_ylabel("code (1.95 ps a step)")

@@ -24,14 +24,14 @@ COLOURS = {"pe": "tab:blue", "me": "tab:orange", "po": "tab:green", "mo": "tab:r
 SHADES = ("#f2f2f2", "#ffffff")
 
 
-def phase_spans(rows, end):
+def phase_spans(rows, end, phases=PHASES):
     """(label, first word, end word) of each phase, which must follow each other in order."""
     starts = {}
     for word, state, *_ in rows:
-        for label, states in PHASES:
+        for label, states in phases:
             if state in states and label not in starts:
                 starts[label] = word
-    labels = [label for label, _ in PHASES]
+    labels = [label for label, _ in phases]
     missing = [label for label in labels if label not in starts]
     if missing:
         raise RuntimeError(f"the trace never reached {', '.join(missing)}")

@@ -621,7 +621,8 @@ def timing_bathtub(params, thresholds_mv, phases_s, dither_codes=0, code_step_s=
 
 # Clock recovery
 
-def _unwrap_codes(codes):
+def unwrap_codes(codes):
+    """A code trace through 63 to 0 as one continuous line, each step taken the short way."""
     try:
         codes = np.asarray(codes, dtype=float)
     except (TypeError, ValueError):
@@ -644,7 +645,7 @@ def limit_cycles(codes):
     the largest swing within one cycle once that ramp is taken out. A trace that never moves
     has its own code as mean and no cycle.
     """
-    unwrapped = _unwrap_codes(codes)
+    unwrapped = unwrap_codes(codes)
     moving = np.flatnonzero(np.diff(unwrapped))
     if len(moving) == 0:
         return {"mean": float(unwrapped[0]), "peak_to_peak": 0.0, "cycles": 0, "first": 0,
