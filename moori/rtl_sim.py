@@ -185,7 +185,7 @@ def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, par
 
 
 def phase_drift(result):
-    """Largest move of the sampling phase against the transmitter's bits from the clock lock on.
+    """Largest move of the sampling phase against the transmitter's bits from the h1 search on.
 
     The phase is the analog side's, each word's first instant less the launch of the bit it
     decides, so a clock that slips by a bit moves it by a UI. In UI, or None without a lock.
