@@ -479,6 +479,15 @@ One pad correlation took 65 s
    ``np.correlate`` on the whole waveform was replaced by an FFT correlation with running sums
    for the normalisation.
 
+The model bench stopped on the interpolator it was not given
+   Once the block runs took the phase table, the model bench's run in the clean-clone sign-off
+   of commit cc25f55 stopped with "unknown subckt phase_interpolator", because that bench's cell
+   list in ``signoff/moori.toml`` still named the leaves before clock recovery. Its row went
+   unmeasured and the DAC fault aimed at it could not be caught. The list now names the
+   interpolator and the edge latch. With the fault, the loop then never locked and the bench
+   stopped again, which counts as no catch, so a loop without a lock now prints the training's
+   figures (5 slicers failed) and only the lane stops.
+
 The pulse had not settled at 2.5 ns
    Starting the pulse at 1 ns saved 20 s a run but moved h1 at tt from 10.40 to 10.65 mV (and
    10.21 mV at 4 ns). The pulse stays at 2.5 ns.
