@@ -433,10 +433,8 @@ CASES = {
 }
 
 # Cases that fail today. They run and print, and stand in signoff/pending, but don't count
-# in failures. With h1 over the cursor the coarse step locks onto the pattern one UI late. At
-# clock phases 0 and 62.5 ps with the tt interpolator table the loop slips a UI at the end of
-# the coarse sweep.
-LISTED_MISSES = {"tap_over_cursor", "cdr_start_0", "cdr_start_4"}
+# in failures. With h1 over the cursor the coarse step locks onto the pattern one UI late.
+LISTED_MISSES = {"tap_over_cursor"}
 
 
 def cpu_seconds():

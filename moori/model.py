@@ -7,9 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.special import log_ndtr, logsumexp
 
-from moori import measure
 from moori.prbs import prbs7, prbs31, seed_of
 
 UI = 62.5e-12
@@ -355,6 +353,11 @@ def superposition_levels(k, h, inverted=False):
     cursor = np.arange(128) * UI
     wrapped = np.concatenate([[bits[-1]], bits])
     samples = np.concatenate([[levels[-1]], levels])
+
+    # scipy is imported where it is used, because the logic bench loads this module in every
+    # simulator it starts and scipy's import alone took 2.5 s of CPU there
+    from moori import measure
+
     openings, middles = measure.conditional_openings(cursor, samples, cursor, wrapped, [0.0])
     out = {}
     for column, prev in enumerate((1, 0)):
@@ -473,6 +476,8 @@ def slicer_margins(k, h, slope, thresholds, noise_mv, jitter_ps):
 
 def ber_log10(q):
     """log10 of 0.5 erfc(q / sqrt 2), which holds its precision far past 1e-300."""
+    from scipy.special import log_ndtr
+
     return float(log_ndtr(-q) / math.log(10))
 
 
@@ -611,6 +616,8 @@ def timing_bathtub(params, thresholds_mv, phases_s, dither_codes=0, code_step_s=
         raise ModelError(f"dither of {dither_codes!r} codes is not a whole number from 0 up")
     if not _is_number(code_step_s) or code_step_s <= 0:
         raise ModelError(f"code step {code_step_s!r} s is not a positive number")
+    from scipy.special import logsumexp
+
     spread = np.arange(-dither_codes, dither_codes + 1) * code_step_s
     out = []
     for phase in phases:

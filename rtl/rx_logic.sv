@@ -283,7 +283,7 @@ module rx_logic #(
 
   // Clock recovery. Once the reference has locked, the phase detector takes its data bits from
   // the reference, because the fine sweep moves every slicer out of its run. Before that, the
-  // h1 search lets only clean words inside the coarse run vote.
+  // h1 search lets only clean words inside its first coarse run vote.
   logic        cdr_freeze;
   logic        cdr_override;
   logic [5:0]  cdr_override_code;

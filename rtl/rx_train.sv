@@ -125,6 +125,7 @@ module rx_train #(
   logic [6:0]  coarse_best_length;
   logic [6:0]  coarse_dirty_codes;
   logic        coarse_stop;
+  logic        coarse_passed;
 
   // Fine sweep
   logic signed [8:0] sweep;
@@ -271,6 +272,7 @@ module rx_train #(
       coarse_best_start <= '0;
       coarse_best_length <= '0;
       coarse_dirty_codes <= '0;
+      coarse_passed <= 1'b0;
       sweep <= '0;
       class_dirty <= '0;
       calibrated <= 1'b0;
@@ -340,6 +342,7 @@ module rx_train #(
         coarse_best_start <= '0;
         coarse_best_length <= '0;
         coarse_dirty_codes <= '0;
+        coarse_passed <= 1'b0;
         class_dirty <= '0;
         for (int k = 0; k < 4; k++) class_total[k] <= '0;
         wait_timeout <= 1'b0;
@@ -402,6 +405,7 @@ module rx_train #(
           coarse <= '0;
           dirty <= 1'b0;
           coarse_dirty_codes <= '0;
+          coarse_passed <= 1'b0;
         end
       end else if (state == FINE_PICK) begin
         for (int k = 0; k < 4; k++) begin
@@ -454,6 +458,7 @@ module rx_train #(
               coarse_best_start <= coarse_first;
             end
             coarse_dirty_codes <= dirty ? coarse_dirty_codes + 7'd1 : 7'd0;
+            if (dirty && coarse_run_length >= 7'd2) coarse_passed <= 1'b1;
             if (coarse_stop) state <= COARSE_PICK;
             else coarse <= coarse + 7'd1;
           end
@@ -498,12 +503,14 @@ module rx_train #(
 
   // The loop runs once the slicers see the line, and learns its rate faster until it first locks.
   // Until the reference has locked, the h1 search's words vote only where they are clean and
-  // their coarse code continues a clean run. A code before or after the run can give clean words
-  // of the pattern one bit early or late, whose votes would walk the clock away.
+  // their coarse code continues the sweep's first clean run of two codes or more. A few codes
+  // past that run the slicers can give a second clean run of the pattern one bit early, whose
+  // votes all say early and walk the clock a UI within 30 words.
   assign cdr_run = state != IDLE && state != CALIBRATE;
   assign cdr_acquire = state == WAIT || state == CDR_LOCK;
   assign search_open = state == COARSE || state == COARSE_PICK || (state == LOCK && !locked);
-  assign search_votes = (state == COARSE && (coarse == '0 || coarse_run_length != '0))
+  assign search_votes = (state == COARSE && !coarse_passed
+                         && (coarse == '0 || coarse_run_length != '0))
                         || state == LOCK;
   assign done = state == DONE;
   assign state_code = state;
