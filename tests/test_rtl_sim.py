@@ -1,5 +1,9 @@
 """rx_logic in Icarus: a training with a known answer, register packing, and runs that can't work."""
 
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -240,3 +244,14 @@ def test_bench_clock_figures():
     means[2] = (means[2] - 1.0) % 64
     outcomes = [(f"cdr_start_{k}", True, "", start(m), None, 1.0) for k, m in enumerate(means)]
     assert "cdr_lock_point_spread_codes = 2.50" in bench.clock_figures(outcomes)
+
+
+def test_analog_side_loads_without_scipy():
+    # Every simulator that the logic bench starts loads the model, and scipy's import alone
+    # cost about 2.5 s of CPU there
+    code = ("import sys, moori.model, moori.rtl_sim; "
+            "print(sorted(m for m in sys.modules if m.split('.')[0] == 'scipy'))")
+    env = dict(os.environ, PYTHONPATH=str(rtl_sim.ROOT))
+    out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, env=env,
+                         check=True)
+    assert out.stdout.strip() == "[]"
