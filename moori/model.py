@@ -1062,50 +1062,74 @@ class AnalogSide:
             raise ModelError("an instant lies before the transmitter's first bit")
         return np.einsum("ij,ij->i", taps, self._padded[index])
 
+    def words(self, count, codes, cal_short, data_code, edge_code):
+        """The next count words of a side with a clock, all at the same codes.
+
+        Each is (bits, edges, instant), where instant is the word's first data instant. They are
+        the words that count calls of word() would give.
+        """
+        if not self.clocked:
+            raise ValueError("words() needs a side made with clock_phase_s")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"{count!r} words is not a whole number from 1 up")
+        return self._clocked_words(count, codes, cal_short, data_code, edge_code)
+
     def _clocked_word(self, codes, cal_short, data_code, edge_code):
+        bits, edges, _ = self._clocked_words(1, codes, cal_short, data_code, edge_code)[0]
+        return bits, edges
+
+    def _clocked_words(self, count, codes, cal_short, data_code, edge_code):
         if not isinstance(codes, dict) or set(codes) != set(ALL_SLICERS):
             raise ValueError(f"codes must name exactly the slicers {', '.join(ALL_SLICERS)}")
         thresholds = self._thresholds(codes, ALL_SLICERS)
         data_code = self._interpolator_code(data_code, "data code")
         edge_code = self._interpolator_code(edge_code, "edge code")
 
-        # Instants: d0..d7, then the four edges
-        start = self.clock_phase_s + self._data_phase(data_code) \
-            + (self._first_edge + 4 * self._words) * PERIOD
-        instants = self._offsets + start
-        instants[8:] += self._edge_offset(data_code, edge_code)
+        # Instants: d0..d7, then the four edges, a row for each word
+        indices = self._words + np.arange(count)
+        starts = self.clock_phase_s + self._data_phase(data_code) \
+            + (self._first_edge + 4 * indices) * PERIOD
+        instants = self._offsets[None, :] + starts[:, None]
+        instants[:, 8:] += self._edge_offset(data_code, edge_code)
         if self.lag_bits is None:
             # Received bit 0 is the sent bit whose best phase lies nearest the first instant
-            self.lag_bits = int(np.round((instants[0] - self.phase_s) / self.tx_ui))
+            self.lag_bits = int(np.round((instants[0, 0] - self.phase_s) / self.tx_ui))
             self._set_idle_bits()
 
-        row = self._words % self.CLOCKED_CHUNK
-        if row == 0:
-            draws = self._rng.standard_normal((self.CLOCKED_CHUNK, 24))
-            self._noise_draws = draws[:, :12] * self.params.noise_mv
-            self._jitter_draws = draws[:, 12:] * self.rj_ps * 1e-12
+        noise, jitter = [], []
+        for index in indices.tolist():
+            row = index % self.CLOCKED_CHUNK
+            if row == 0:
+                draws = self._rng.standard_normal((self.CLOCKED_CHUNK, 24))
+                self._noise_draws = draws[:, :12] * self.params.noise_mv
+                self._jitter_draws = draws[:, 12:] * self.rj_ps * 1e-12
+            noise.append(self._noise_draws[row])
+            jitter.append(self._jitter_draws[row])
         if self.sj_uipp:
             instants += self.sj_uipp / 2 * UI * np.sin(2 * np.pi * self.sj_hz * instants)
-        instants += self._jitter_draws[row]
+        instants += np.array(jitter)
 
-        signal = self._levels_at(instants)
+        signal = self._levels_at(instants.ravel()).reshape(count, 12)
         if self.swapped:
             signal = -signal
         if cal_short:
             signal *= self.params.cal_leak
-        levels = signal + self._noise_draws[row]
+        levels = signal + np.array(noise)
 
-        self.last_instants_s = instants
-        self.last_input_mv = levels[:8]
-        self.last_edge_mv = levels[8:]
-        self._words += 1
-        self._decided += 8
+        self.last_instants_s = instants[-1]
+        self.last_input_mv = levels[-1, :8]
+        self.last_edge_mv = levels[-1, 8:]
+        self._words += count
+        self._decided += 8 * count
 
-        bits = self._decide(levels[:8], codes, thresholds)
-        if codes[EDGE] in self.stuck.get(EDGE, ()):
-            return bits, [0, 0, 0, 0]
+        out = []
+        stuck_edge = codes[EDGE] in self.stuck.get(EDGE, ())
         edge = thresholds[EDGE]
-        return bits, [int(level > edge) for level in levels[8:].tolist()]
+        for k in range(count):
+            bits = self._decide(levels[k, :8], codes, thresholds)
+            edges = [0, 0, 0, 0] if stuck_edge else [int(v > edge) for v in levels[k, 8:].tolist()]
+            out.append((bits, edges, float(instants[k, 0])))
+        return out
 
     @property
     def last_phase_s(self):

@@ -304,6 +304,7 @@ class Harness:
         self._edge_rng = np.random.default_rng(seed)
         self._jitter_next = None
         self._jitter_cycle = None
+        self._ahead = []
 
     async def reset(self, cycles=8):
         dut = self.dut
@@ -360,10 +361,13 @@ class Harness:
             await self.words(1)
         return None
 
-    def _jitter_step(self):
+    def _jitter_step(self, instant):
         uipp, hz = self._jitter_next
-        cycle = int(hz * self.analog.last_instants_s[0]) if hz else 0
+        cycle = int(hz * instant) if hz else 0
         if self._jitter_cycle is not None and cycle != self._jitter_cycle:
+            # The words made ahead were sampled with the old jitter
+            if self._ahead:
+                raise RtlSimError("a change of the jitter fell on a word already made")
             self.analog.sj_uipp, self.analog.sj_hz = uipp, hz
             self._jitter_next = None
         self._jitter_cycle = cycle
@@ -381,7 +385,8 @@ class Harness:
             # Codes, lines and cal_short only change on the word clock's rising edge, so they
             # are read again on the first ck2 edge after it
             high = int(word_clock.value) == 1
-            if high and not was_high:
+            rising = high and not was_high
+            if rising:
                 codes, cal_short, data_code, edge_code = self._outputs()
                 self.code_trace.append(data_code)
                 self.edge_code_trace.append(edge_code)
@@ -392,9 +397,18 @@ class Harness:
             was_high = high
 
             if clocked:
-                bits, edges = self.analog.word(codes, cal_short, data_code, edge_code)
+                # The four words of a word clock period share its codes, so the model makes
+                # them in one call. While a change of the jitter is pending, words are made one
+                # at a time, so that the change lands on the word where it falls.
+                if rising and self._ahead:
+                    raise RtlSimError(f"{len(self._ahead)} words made ahead were never sent")
+                if not self._ahead:
+                    count = 4 if rising and self._jitter_next is None else 1
+                    self._ahead = self.analog.words(count, codes, cal_short, data_code,
+                                                    edge_code)
+                bits, edges, instant = self._ahead.pop(0)
                 if self._jitter_next is not None:
-                    self._jitter_step()
+                    self._jitter_step(instant)
             else:
                 bits = self.analog.word(codes, cal_short)
                 edges = self._edges(bits, codes[EDGE], cal_short)

@@ -998,6 +998,35 @@ def test_forty_thousand_clocked_words_are_fast():
     assert time.process_time() - started < 12.0
 
 
+def test_words_at_once_are_the_words_one_at_a_time():
+    # Batches across the 1024-word noise chunk, with jitter, drift, a stuck edge code and the
+    # short, must give exactly the bits, edges and instants of single words
+    params = ModelParams.from_json(CASES / "tt_params.json")
+    kwargs = dict(pattern="prbs31", clock_phase_s=7e-12, ppm=-150.0, sj_uipp=0.3, sj_hz=40e6,
+                  seed=3, stuck={"ed": [5]})
+    single, batched = AnalogSide(params, **kwargs), AnalogSide(params, **kwargs)
+    codes = dict(model.ideal_codes(params), ed=0)
+    counts = [1, 3] + [4] * 300
+    for k, count in enumerate(counts):
+        code = (20 + k % 9) % 64
+        shared = (dict(codes, ed=5 if k % 11 == 0 else 0), k % 13 == 0, code, (code + 16) % 64)
+        made = batched.words(count, *shared)
+        assert len(made) == count
+        for bits, edges, instant in made:
+            assert (bits, edges) == single.word(*shared)
+            assert instant == single.last_instants_s[0]
+    assert sum(counts) > AnalogSide.CLOCKED_CHUNK
+    assert np.array_equal(batched.last_instants_s, single.last_instants_s)
+    assert np.array_equal(batched.last_input_mv, single.last_input_mv)
+    assert np.array_equal(batched.aligned_sent, single.aligned_sent)
+
+    for count in (0, 2.0, True):
+        with pytest.raises(ValueError):
+            batched.words(count, codes, False, 20, 36)
+    with pytest.raises(ValueError):
+        AnalogSide(params).words(4, codes, False, 20, 36)
+
+
 def test_edge_slicer_draw_leaves_the_four_alone():
     from moori import mismatch
 
