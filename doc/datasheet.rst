@@ -1689,7 +1689,10 @@ cases. With clock recovery and the case files made again with each corner's inte
 and edge slicer, the bench on commit e2adbe5 (``benches/logic.py``, eight jobs) passes 27 of its
 30 cases and fails its three listed misses, for 296 CPU s. The 18 former cases cost about 137 to
 145 s of that, because the harness no longer lets cocotb rewrite the assertions of every module
-that the simulator imports (about 15 s a simulation). The bench prints each case's CPU time.
+that the simulator imports (about 15 s a simulation). On commit 996e2a3 the bench passes 29
+cases and fails its one listed miss, for 188 CPU s with two jobs, because the simulator no
+longer imports scipy and the clocked model makes a word clock period's four words in one call.
+The bench prints each case's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -1749,16 +1752,15 @@ With the polarity bit clear, a swapped board ends with h1_fail on all four slice
 onto the pattern one UI late. The case stays in the bench as a listed miss. The channel's h1 is
 7 to 13 mV.
 
-Two of the start phases, ``cdr_start_0`` and ``cdr_start_4`` (clock at 0 and 62.5 ps, the
-same phase modulo one UI), are listed misses. With the tt table from the block runs the loop
-there slips one UI at the end of the coarse sweep: at coarse codes 45 to 47, past the end of the
-run, the words are clean copies of the pattern one bit early, they vote early, and the code
-walks from 13 to 41 in 30 words. Training still ends with no error, but the case fails on the
-phase's move. Letting only the frequency term turn the phase through the coarse sweep made four
-other cases slip and was not kept (design notes).
+At two of the start phases, ``cdr_start_0`` and ``cdr_start_4`` (clock at 0 and 62.5 ps, the
+same phase modulo one UI), the loop once slipped one UI at the end of the coarse sweep. A few
+dirty codes past the end of the run the slicers gave a second clean run of the pattern one bit
+early, whose words all voted early, and the code walked from 13 to 41 in 30 words. The coarse
+words now vote only within the sweep's first clean run of two codes or more, and both cases
+pass (design notes).
 
 The clock-recovery cases give the figures below, from the model (the bench run of commit
-e2adbe5). Each jitter tolerance is the largest amplitude that ran clean, held for whole jitter
+996e2a3). Each jitter tolerance is the largest amplitude that ran clean, held for whole jitter
 periods, and the next step (1.2 times above 4 MHz, 1.25 times at 4 MHz and 1.5 times at
 400 kHz) made the first error. At 400 kHz the loop's slew of one code a word limits it, and
 above 10 MHz the eye does.
@@ -1769,15 +1771,15 @@ above 10 MHz the eye does.
    * - figure
      - value
    * - mean code at tt, clock phase 0 (``cdr_mean_code_tt``)
-     - 41.79
+     - 9.74
    * - lock point over the eight start phases, modulo one UI (``cdr_lock_point_spread_codes``)
-     - within 0.65 codes
+     - within 0.60 codes
    * - limit cycle, largest over the eight (``cdr_limit_cycle_codes``)
-     - 7.95 codes peak to peak
+     - 7.05 codes peak to peak
    * - frequency term learned at +200 and -200 ppm, ss
-     - +195.5 and -199.3 ppm
-   * - sampling phase's largest move after the clock lock, cases that pass
-     - 0.29 UI (1.16 and 1.17 UI in the two listed misses)
+     - +197.4 and -196.5 ppm
+   * - sampling phase's largest move after the clock lock
+     - 0.29 UI
    * - jitter tolerance at 80, 40 and 10 MHz, ss (mask 0.1 UIpp)
      - 0.62, 0.62 and 0.74 UIpp
    * - jitter tolerance at 4 MHz, ss (mask 0.25 UIpp)
@@ -1786,15 +1788,12 @@ above 10 MHz the eye does.
      - 12.7 UIpp
 
 The figure below follows the data interpolator's code through a bring-up at tt without and with
-a transmitter 200 ppm fast (``make cdr-trace``, ``benches/cdr_trace.py``, with the RTL and
-harness of commit 2d3a5ee and the case files of that commit, whose interpolator table was the
-ideal one). With the tt table from the block runs the bring-up at clock phase 0 slips a UI in the
-coarse sweep (the listed miss above), so the generator now refuses to plot it, and at the lane's
-clock phase (40 ps) the run at 200 ppm slips too.
+a transmitter 200 ppm fast (``make cdr-trace``, ``benches/cdr_trace.py``, commit 996e2a3 with
+the tt case file and its interpolator table from the block runs).
 After calibration and the wait the loop pulls in within about 20 words and locks. At 200 ppm
-the integrator learns the rate during the clock lock (about 360 words), and the code then falls
-by 0.205 codes a word through the h1 search and beyond. The frequency term swings by 5 units
-(4.8 ppm) within a limit cycle after done in both runs. The flat stretch in the upper trace is
+the integrator learns the rate during the clock lock (about 390 words), and the code then falls
+by 0.205 codes a word through the h1 search and beyond. The frequency term swings by 7 and 8
+units (6.7 and 7.6 ppm) within a limit cycle after done. The flat stretch in the upper trace is
 the end of the coarse sweep, where no word votes and the frequency term alone turns the phase.
 
 .. image:: cdr_trace.png

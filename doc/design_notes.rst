@@ -462,6 +462,42 @@ The clock still slips a UI at two start phases with the transistors' interpolato
    sweep, and then ``cdr_start_3``, ``cdr_start_7`` and both 200 ppm cases slipped by 1.0 to
    2.2 UI, so it was not kept. The two cases stay in the logic bench as listed misses.
 
+The slip came from a second clean run past the coarse run
+   A probe of every word of the bring-up at clock 0 ps showed the coarse run ending at c = 44,
+   codes 45 to 47 dirty, and codes 48 to 50 clean again. There the slicers gave the pattern
+   one bit early and every edge sample read the even bit, so the words gave about 8 early votes
+   each and almost never a late one. Code 48 also reset the sweep's count of dirty codes, so
+   the sweep ran on to code 54, and the words at 49 and 50 voted because their code continued
+   a clean run.
+   The coarse words now vote only up to the end of the sweep's first clean run of two codes or
+   more, and the cdr bench runs starts 0 and 4.
+
+   We first bounded the proportional path to a few codes from where it stood when the search
+   opened, with the integrator still taking every vote. At 8 codes ``cdr_start_4`` and the
+   +200 ppm case still slipped, because the integrator took the votes that the clamp refused
+   (it ran from -1 to +77 units). Bounding the integrator as well made both 200 ppm cases slip,
+   because the frequency term is not settled at the clock lock (at +200 ppm it stood at -116 of
+   the -205 units it needs), and the proportional path must make up the rest through the
+   search. Together with the first-run rule, a bound of 12 codes passed every case but moved
+   the +200 ppm bring-up at the lane's 40 ps clock by 0.34 UI against 0.20 UI without it, so no
+   bound was kept.
+
+   With the first-run rule the logic bench passes all eight start phases and both 200 ppm cases
+   with the phase moving 0.16 to 0.29 UI, and the same bring-ups on the ss and ff case files
+   from all eight starts, and at 40 ps with +200 and -200 ppm at tt, move 0.17 to 0.29 UI
+   (Icarus against the model, seed 1).
+
+The logic bench cost 359 CPU s in CI
+   Every case starts its own simulator, which loads the model, and the model imported scipy
+   for three functions that the analog side never calls. That import alone took about 2.5 s of
+   CPU a case. The model now imports scipy where it is used. The clocked model also made each
+   8-bit word in its own call, with a dozen small numpy operations each, although the four
+   words of a word clock period share their codes. The harness now asks for the four in one
+   call and gets the same words. With two workers the bench took 315 CPU s before, 236 s with
+   the import moved and 188 s with both (``/usr/bin/time`` around ``benches/logic.py --jobs 2``
+   on a loaded 8-core machine). Every case's result file came out the same with the four words
+   in one call as with one call a word.
+
 Trained lane
 ------------
 

@@ -491,14 +491,15 @@ interpolator bench and the lane run the schematic.
        a 1 UI slip breaks the locked reference, and every slicer flags h1_fail.
      - blocked training with any frequency offset
      - Once the reference locks, the phase detector takes its data bits from the reference. In
-       the coarse sweep only clean words whose code continues a clean run vote, and the sweep
-       stops 4 dirty codes past its run. The integrator moves by at most 4.8 ppm over a limit
-       cycle.
+       the coarse sweep only clean words whose code continues the sweep's first clean run vote,
+       and the sweep stops 4 dirty codes past its run. The integrator moves by at most 7.6 ppm
+       over a limit cycle (``make cdr-trace``).
      - Logic bench cases ``cdr_ppm_plus`` and ``cdr_ppm_minus`` at ss: trained with 0 errors,
-       the frequency term at +197.4 and -199.3 ppm, the sampling phase within 0.21 UI of its
+       the frequency term at +197.4 and -196.5 ppm, the sampling phase within 0.25 UI of its
        lock point after the lock. The first cut slipped one UI at +200 ppm at the end of the
-       coarse sweep (design notes), and the bench now fails any case whose phase moves half a
-       UI after the lock.
+       coarse sweep, and a later one at start phases 0 and 62.5 ps, on a second clean run past
+       the first (design notes). The bench fails any case whose phase moves half a UI after
+       the lock, and the cdr bench runs those two start phases.
    * - C3
      - An interpolator mixing 12 ps edges on phases 31.25 ps apart is not linear. At ff 0 C
        codes 0 to 7 shared 5.8 ps while codes 7 to 9 spanned 19.6 ps.

@@ -123,8 +123,7 @@ interpolator bench), an edge slicer samples each even-to-odd transition, and `rx
 Alexander phase detector and a loop filter with a frequency term. On the model the loop locks
 from eight start phases, trains with a transmitter 200 ppm fast or slow, and passes the jitter
 mask with 1.49 UIpp tolerated at 4 MHz and 0.62 UIpp above 10 MHz (logic bench run of commit
-e2adbe5). Two of the eight start phases slip a UI during the h1 search and stand in
-`signoff/pending` as listed misses. The lane runs the interpolators at the loop's mean code
+996e2a3). The lane runs the interpolators at the loop's mean code
 from training on the model and finds the slicer input's crossings 0.09 to 1.84 ps after the
 edge clock at every corner, with 0 errors in 144 bits (lane runs of commit 548c547). Clock
 recovery takes the energy at tt from 0.099 to 0.132 pJ/bit.
