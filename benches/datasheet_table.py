@@ -23,6 +23,7 @@ SOURCES = {
     "model": "model",
     "logic": "RTL in Icarus on the model",
     "cdr": "RTL in Icarus on the model",
+    "search": "RTL in Icarus on the model",
     "flow": "routed logic",
 }
 
