@@ -1690,9 +1690,9 @@ and edge slicer, the bench on commit e2adbe5 (``benches/logic.py``, eight jobs) 
 30 cases and fails its three listed misses, for 296 CPU s. The 18 former cases cost about 137 to
 145 s of that, because the harness no longer lets cocotb rewrite the assertions of every module
 that the simulator imports (about 15 s a simulation). On commit 996e2a3 the bench passes 29
-cases and fails its one listed miss, for 188 CPU s with two jobs, because the simulator no
-longer imports scipy and the clocked model makes a word clock period's four words in one call.
-The bench prints each case's CPU time.
+cases and fails its one listed miss, for 188 and 210 CPU s in two runs with two jobs on a
+loaded machine, because the simulator no longer imports scipy and the clocked model makes a
+word clock period's four words in one call. The bench prints each case's CPU time.
 
 .. list-table::
    :header-rows: 1

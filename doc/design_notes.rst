@@ -494,9 +494,9 @@ The logic bench cost 359 CPU s in CI
    8-bit word in its own call, with a dozen small numpy operations each, although the four
    words of a word clock period share their codes. The harness now asks for the four in one
    call and gets the same words. With two workers the bench took 315 CPU s before, 236 s with
-   the import moved and 188 s with both (``/usr/bin/time`` around ``benches/logic.py --jobs 2``
-   on a loaded 8-core machine). Every case's result file came out the same with the four words
-   in one call as with one call a word.
+   the import moved, and 188 and 210 s in two runs with both (``/usr/bin/time`` around
+   ``benches/logic.py --jobs 2`` on an 8-core machine loaded to about 9). Every case's result
+   file came out the same with the four words in one call as with one call a word.
 
 Trained lane
 ------------
