@@ -114,15 +114,20 @@ def front_end_common_mode(header_text, folder, circuits=ROOT / "circuits"):
 
 
 def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=None, dvt=(0.0, 0.0),
-         smooth=False):
+         smooth=False, dvts=None):
     """One transient that tries every input level of every code, one level per clock period.
 
     plan is a list of (code, levels in volts). Each entry gets its own slicer, DAC and load on one
     shared bias, and the first level is held through the warm-up so that every tried level follows
-    a real decision. With smooth, the levels move along tanh steps instead of PWL ramps.
+    a real decision. With smooth, the levels move along tanh steps instead of PWL ramps. dvts
+    gives each entry's slicer its own (dvt_p, dvt_n) in place of dvt.
     """
     if common_mode is None:
         raise ValueError("a slicer deck needs the input common mode")
+    if dvts is None:
+        dvts = [dvt] * len(plan)
+    if len(dvts) != len(plan):
+        raise ValueError(f"{len(dvts)} mismatch pairs for {len(plan)} entries")
     circuits = Path(circuits).resolve()
     for name in ("slicer.sp", "offset_dac.sp"):
         if not (circuits / name).is_file():
@@ -146,7 +151,7 @@ def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=None, dvt=(0
               f"Vclk clks 0 pulse(0 {{vdd}} {FIRST_EDGE - CLOCK_EDGE / 2:.5e} {CLOCK_EDGE:.5e} "
               f"{CLOCK_EDGE:.5e} {PERIOD / 2 - CLOCK_EDGE:.5e} {PERIOD:.5e})"]
 
-    for j, (code, levels) in enumerate(plan):
+    for j, ((code, levels), (dvt_p, dvt_n)) in enumerate(zip(plan, dvts)):
         tried = [levels[0]] * WARMUP + list(levels)
         lines.append(f"* code {code}")
         positive = [common_mode + v / 2 for v in tried]
@@ -166,7 +171,7 @@ def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=None, dvt=(0
             lines.append(f"Vb{j}_{i} b{j}_{i} 0 {{{'vdd' if b else '0'}}}")
         bits = " ".join(f"b{j}_{i}" for i in range(7))
         lines.append(f"Xs{j} inp{j} inn{j} clk{j} outp{j} outn{j} dacp{j} dacn{j} vdd 0 slicer "
-                     f"dvt_p={dvt[0]} dvt_n={dvt[1]}")
+                     f"dvt_p={dvt_p} dvt_n={dvt_n}")
         lines.append(f"Xd{j} {bits} vbdac dacp{j} dacn{j} vdd 0 offset_dac")
         if latch_file.is_file():
             lines.append(f"Xl{j} outp{j} outn{j} 0 0 vdd 0 clk{j} loadp{j} loadn{j} vdd 0 select_latch")
@@ -323,6 +328,64 @@ def bisect(decide, codes, span=SPAN, resolution=RESOLUTION, points=POINTS):
         raise DecisionError(f"brackets still wider than {min(resolution.values()) * 1e3} mV "
                             f"after {MAX_ROUNDS} rounds")
     return {c: 0.25 * sum(edges[c]) for c in codes}
+
+
+def bisect_each(decide, guesses, windows, resolution=RESOLUTION):
+    """Threshold in volts of each entry of guesses {key: guess in volts}, all entries side by side.
+
+    windows lists the searches tried in turn as (half span, levels, around the guess or else
+    around zero). Every entry starts in the first window, and an entry whose first round there
+    finds no flip moves on to the next window alone while the others carry on, so one far guess
+    costs the other entries nothing. decide(plan) takes [(key, ascending levels)] and returns a
+    row of decisions per entry, as for bisect.
+    """
+    if not windows:
+        raise ValueError("no search window")
+
+    def start(key, number):
+        span, points, around_guess = windows[number]
+        return {"window": number, "centre": guesses[key] if around_guess else 0.0,
+                "span": span, "points": points, "edges": None, "rounds": 0}
+
+    searches = {key: start(key, 0) for key in guesses}
+    while True:
+        open_keys = [k for k, s in searches.items() if s["edges"] is None
+                     or _needed(max(s["edges"][1] - s["edges"][0], s["edges"][3] - s["edges"][2]),
+                                resolution) > 0]
+        if not open_keys:
+            break
+        plan = []
+        for key in open_keys:
+            search = searches[key]
+            if search["rounds"] == MAX_ROUNDS:
+                raise DecisionError(f"{key}: bracket still wider than {resolution * 1e3} mV after "
+                                    f"{MAX_ROUNDS} rounds")
+            if search["edges"] is None:
+                levels = np.linspace(-search["span"], search["span"], search["points"])
+            else:
+                levels = _levels(search["edges"], search["points"], resolution)
+            plan.append((key, levels))
+        rows = decide([(key, search_levels + searches[key]["centre"])
+                       for key, search_levels in plan])
+        if len(rows) != len(plan):
+            raise DecisionError(f"{len(rows)} decision rows for {len(plan)} entries")
+        for (key, levels), row in zip(plan, rows):
+            search = searches[key]
+            if len(row) != len(levels):
+                raise DecisionError(f"{key}: {len(row)} decisions for {len(levels)} levels")
+            search["rounds"] += 1
+            if search["edges"] is None:
+                if row[0] != -1 or row[-1] != 1:
+                    if search["window"] + 1 == len(windows):
+                        raise NoFlip(f"{key}: the decision does not flip between "
+                                     f"{(levels[0] + search['centre']) * 1e3:.2f} and "
+                                     f"{(levels[-1] + search['centre']) * 1e3:.2f} mV")
+                    searches[key] = start(key, search["window"] + 1)
+                    continue
+                span = search["span"]
+                search["edges"] = (-span, span, -span, span)
+            search["edges"] = _update(search["edges"], levels, row, key)
+    return {k: s["centre"] + 0.25 * sum(s["edges"]) for k, s in searches.items()}
 
 
 def guess_window(resolution, points=POINTS):

@@ -55,6 +55,11 @@ LONGEST_INSERTION = 30e-12
 MAX_STEP = 8e-12
 STEP_OF_PROCESS = {"SS": MAX_STEP}
 
+# The direct Newton solve of the operating point failed on every deck before gmin stepping
+# found it, which cost a tenth of a slicer deck's iterations, so the decks start with gmin
+# stepping. The figures came out the same to the last printed digit.
+OPERATING_POINT = "noopiter"
+
 # The calibration deck and a slicer deck with two codes miss their operating point at ss 0 C
 # (iref, padp) unless every node has a path to ground. 1 Gohm takes under 1 nA, a thousandth
 # of a DAC unit. Some draws still miss it with one shunt and find it with another, so a run
@@ -67,13 +72,22 @@ SHUNTS = (1e9, 3e9, 1e8)
 FINE_STEP = 1e-12
 
 # Bisection around the expected threshold, one round of 0.8 mV when the guess holds. The
-# resolution sits above the grid so that float rounding can't ask for a second round.
+# resolution sits above the grid so that float rounding can't ask for a second round. A
+# window that finds no flip hands its entry on to the next, around the guess and last around
+# zero.
 GUESS_SPAN = 2.8e-3
 WIDER_SPAN = 16e-3
 POINTS = 8
 RESOLUTION = 0.85e-3
+TRIM_WINDOWS = ((GUESS_SPAN, POINTS, True), (WIDER_SPAN, POINTS, True),
+                (dacstep.SPAN, POINTS, False))
+WHOLE_SPAN = ((dacstep.SPAN, POINTS, False),)
 STEP_CODES = (-32, 31)
 SECANT_CODES = 4
+
+# At code 0 the threshold sat within 0.4 mV of dvt_n - dvt_p for every slicer at ss, so two
+# levels 0.8 mV apart find it at the grid of the 8-level window in a third of the periods.
+ZERO_WINDOWS = ((0.4e-3, 2, True),) + TRIM_WINDOWS
 
 # The calibration sees the idle input alone, so the model's pulse is a bare cursor
 CURSOR_MV = 100.0
@@ -84,10 +98,6 @@ TRANSMITTER = ("static_zero", "prbs7", "idle")
 
 class OffsetError(dacstep.DecisionError):
     """A calibration or offset result that is missing, garbled or inconsistent."""
-
-
-class OutsideGuess(dacstep.DecisionError):
-    """The first bisection round did not bracket the threshold."""
 
 
 # Successive approximation
@@ -285,7 +295,8 @@ def calibration_deck(header, cells, body, draw, vdd, max_step=MAX_STEP, settle=S
     operating point once. The check step runs only when a slicer sits at a rail, and
     otherwise the transient ends with the last bit's step.
     """
-    lines = [".options klu", ".control", f"stop when time > {boundary(1, settle):.5e}",
+    lines = [f".options klu {OPERATING_POINT}", ".control",
+             f"stop when time > {boundary(1, settle):.5e}",
              f"tran 1p {stop_time(settle):.5e} 0 {max_step:.3g}", "delete all",
              f"meas tran clock_insertion when v(ck)={vdd / 2:.5g} rise=1"]
     for step in range(STEPS):
@@ -366,7 +377,7 @@ def replay(steps, slicer):
 
 
 def with_shunt(deck, shunt):
-    deck, count = re.subn(r"^\.options klu$", f".options klu rshunt={shunt:.0e}", deck,
+    deck, count = re.subn(r"^(\.options klu\b.*)$", rf"\1 rshunt={shunt:.0e}", deck,
                           flags=re.MULTILINE)
     if count != 1:
         raise spice.SimulationError("the deck has no single '.options klu' line")
@@ -414,91 +425,70 @@ def run_calibration(header, cells, body, draw, vdd, folder, max_step=MAX_STEP,
 # Bisection in the slicer bench
 
 def prepared(deck, max_step=MAX_STEP):
-    """A dacstep slicer deck with our maximum step."""
+    """A dacstep slicer deck with our maximum step and operating point options."""
     deck, count = re.subn(r"^\.tran 1p (\S+)$", rf".tran 1p \1 0 {max_step:.3g}", deck,
                           flags=re.MULTILINE)
     if count != 1:
         raise spice.SimulationError("the slicer deck has no single '.tran 1p stop' line")
+    deck, count = re.subn(r"^\.options klu$", f".options klu {OPERATING_POINT}", deck,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise spice.SimulationError("the slicer deck has no single '.options klu' line")
     return deck
 
 
-def bisect_around(run_entries, guessed, span=GUESS_SPAN):
-    """Threshold (mV) at each code in guessed {code: guess in mV}.
+def thresholds(header, folder, circuits, common_mode, draw, guessed, windows,
+               max_step=MAX_STEP, name="bisect"):
+    """Threshold (mV) of each (slicer, code) in guessed {(slicer, code): guess in mV}, and the
+    decks it took.
 
-    run_entries([(code, levels in volts)]) returns a row of decisions for each entry. The codes
-    are bisected within span of their guesses, and a first round that does not bracket a
-    threshold starts again wider, and last over dacstep's whole span.
-    """
-    def attempt(centres, width):
-        def decide(plan):
-            rows = run_entries([(code, np.asarray(levels) + centres[code] * 1e-3)
-                                for code, levels in plan])
-            if len(plan) == len(centres) and all(levels[0] == -width and levels[-1] == width
-                                                 for _, levels in plan):
-                for (code, _), row in zip(plan, rows):
-                    if row[0] != -1 or row[-1] != 1:
-                        raise OutsideGuess(f"code {code}: no flip within {width * 1e3:.1f} mV "
-                                           f"of {centres[code]:.1f} mV")
-            return rows
-
-        found = dacstep.bisect(decide, list(centres), span=width, resolution=RESOLUTION,
-                               points=POINTS)
-        return {c: found[c] * 1e3 + centres[c] for c in centres}
-
-    tries = [(dict(guessed), span)]
-    if span < WIDER_SPAN:
-        tries += [(dict(guessed), WIDER_SPAN), ({c: 0.0 for c in guessed}, dacstep.SPAN)]
-    for number, (centres, width) in enumerate(tries, 1):
-        try:
-            return attempt(centres, width)
-        except OutsideGuess:
-            if number == len(tries):
-                raise
-
-
-def slicer_thresholds(header, folder, circuits, common_mode, dvt, guessed, span=GUESS_SPAN,
-                      max_step=MAX_STEP):
-    """Threshold (mV) of one slicer at each guessed code, and the decks it took.
-
-    The codes run side by side in one slicer deck of dacstep's. Its input levels move along
-    tanh steps, because the PWL ramps' breakpoints cost a fifth of the CPU and fall in the
-    reset phase, where they bought no accuracy (the same decisions at ss).
+    draw maps each slicer to its (dvt_p, dvt_n). Every round puts the open entries of all
+    slicers side by side in one slicer deck of dacstep's. Its input levels move along tanh
+    steps, because the PWL ramps' breakpoints cost a fifth of the CPU and fall in the reset
+    phase, where they bought no accuracy (the same decisions at ss).
     """
     folder = Path(folder)
     runs = []
 
-    def run_entries(entries):
+    def decide(entries):
         if any(len(levels) == 0 for _, levels in entries):
             raise OffsetError("the bisection asks for a code with no levels")
 
         # The deck wants as many levels for every code, so a short row repeats its last
         longest = max(len(levels) for _, levels in entries)
         padded = [(code, np.concatenate([levels, np.full(longest - len(levels), levels[-1])]))
-                  for code, levels in entries]
-        name = f"bisect_{len(runs)}"
-        deck = prepared(dacstep.deck(header, padded, circuits, common_mode, dvt, smooth=True),
-                        max_step)
-        _, log = run_shunted(deck, folder, name)
-        runs.append(name)
+                  for (_, code), levels in entries]
+        deck = prepared(dacstep.deck(header, padded, circuits, common_mode, smooth=True,
+                                     dvts=[draw[s] for (s, _), _ in entries]), max_step)
+        _, log = run_shunted(deck, folder, f"{name}_{len(runs)}")
+        runs.append(len(runs))
         return [row[:len(levels)] for row, (_, levels)
                 in zip(dacstep.read_decisions(log, padded), entries)]
 
+    def search():
+        found = dacstep.bisect_each(decide, {k: g * 1e-3 for k, g in guessed.items()}, windows,
+                                    RESOLUTION)
+        return {k: v * 1e3 for k, v in found.items()}
+
+    if not guessed:
+        return {}, 0
     try:
-        return bisect_around(run_entries, guessed, span), len(runs)
-    except OutsideGuess:
+        return search(), len(runs)
+    except dacstep.NoFlip:
         raise
     except spice.SimulationError:
         if max_step <= FINE_STEP:
             raise
         max_step = FINE_STEP
-        return bisect_around(run_entries, guessed, span), len(runs)
+        return search(), len(runs)
 
 
 def nominal_step(header, folder, circuits, common_mode, max_step=MAX_STEP):
     """DAC step (mV per code) of a slicer without mismatch, over codes -32..31."""
-    found, _ = slicer_thresholds(header, folder, circuits, common_mode, (0.0, 0.0),
-                                 {c: 0.0 for c in STEP_CODES}, dacstep.SPAN, max_step)
-    return (found[STEP_CODES[1]] - found[STEP_CODES[0]]) / (STEP_CODES[1] - STEP_CODES[0])
+    found, _ = thresholds(header, folder, circuits, common_mode, {"nominal": (0.0, 0.0)},
+                          {("nominal", c): 0.0 for c in STEP_CODES}, WHOLE_SPAN, max_step)
+    low, high = (found[("nominal", c)] for c in STEP_CODES)
+    return (high - low) / (STEP_CODES[1] - STEP_CODES[0])
 
 
 def threshold_guesses(trim, step_mv, dvt):
@@ -532,17 +522,28 @@ def run_draw(seed, corner, cells, body, circuits, common_mode, step_mv, folder,
     draw = mismatch.draw(seed)
     found = run_calibration(corner.header, cells, body, draw, corner.vdd, folder, max_step,
                             transmitter=transmitter)
-    result = {"seed": seed, "input_mv": found["input_mv"], "slicers": {}}
+    trims = {s: found[s]["trim"] for s in SLICERS}
+    guesses = {s: threshold_guesses(trims[s], step_mv, draw[s]) for s in SLICERS}
+
+    # code 0 and the trims in decks of their own, because a deck runs as many periods as its
+    # longest row
+    at_zero, zero_runs = thresholds(corner.header, folder, circuits, common_mode, draw,
+                                   {(s, 0): guesses[s][0] for s in SLICERS}, ZERO_WINDOWS,
+                                   max_step, "code_0")
+    at_trim, trim_runs = thresholds(corner.header, folder, circuits, common_mode, draw,
+                                  {(s, trims[s]): guesses[s][trims[s]] for s in SLICERS
+                                   if trims[s] != 0}, TRIM_WINDOWS, max_step, "trim")
+    at_trim.update(at_zero)
+
+    result = {"seed": seed, "input_mv": found["input_mv"], "bisection_runs": zero_runs + trim_runs,
+              "slicers": {}}
     for s in SLICERS:
-        trim = found[s]["trim"]
-        thresholds, runs = slicer_thresholds(corner.header, folder / s, circuits, common_mode,
-                                             draw[s], threshold_guesses(trim, step_mv, draw[s]),
-                                             max_step=max_step)
-        before, after = thresholds[0], thresholds[trim]
+        trim = trims[s]
+        before, after = at_zero[(s, 0)], at_trim[(s, trim)]
         result["slicers"][s] = {
             "dvt_mv": [1e3 * v for v in draw[s]], "trim": trim,
             "cal_fail": found[s]["cal_fail"], "tried": found[s]["tried"],
-            "before_mv": before, "residual_mv": after, "bisection_runs": runs,
+            "before_mv": before, "residual_mv": after,
             "step_mv": secant_step(trim, before, after, step_mv)}
     return result
 

@@ -133,6 +133,44 @@ def test_a_guess_outside_the_whole_span_fails():
         dacstep.bisect_near(decide, 63, 0.0, 2e-3)
 
 
+# entries side by side, each with its own windows
+
+WINDOWS = ((2.8e-3, 8, True), (16e-3, 8, True), (dacstep.SPAN, 8, False))
+
+
+@pytest.mark.parametrize("step", [2.6, -2.6])
+def test_entries_side_by_side_find_known_thresholds(step):
+    decide, calls = comparator(offset_mv=7.14, step_mv=step)
+    guesses = {c: (7.14 + c * step + 0.5) * 1e-3 for c in (-3, 0, 5)}
+    found = dacstep.bisect_each(decide, guesses, WINDOWS, 0.85e-3)
+    for code, volts in found.items():
+        assert volts * 1e3 == pytest.approx(7.14 + code * step, abs=0.4)
+    assert len(calls) == 1 and [code for code, _ in calls[0]] == [-3, 0, 5]
+
+
+def test_an_entry_outside_its_window_moves_on_alone():
+    decide, calls = comparator(offset_mv=7.14, step_mv=2.6)
+    found = dacstep.bisect_each(decide, {0: 7.3e-3, 4: 30e-3}, WINDOWS, 0.85e-3)
+    assert found[4] * 1e3 == pytest.approx(17.54, abs=0.4)
+    assert found[0] * 1e3 == pytest.approx(7.14, abs=0.4)
+    assert [code for code, _ in calls[0]] == [0, 4]
+    assert all([code for code, _ in plan] == [4] for plan in calls[1:])
+    assert calls[1][0][1][0] == pytest.approx(30e-3 - 16e-3)
+
+
+def test_the_last_window_sits_around_zero_and_then_fails():
+    decide, calls = comparator(offset_mv=0.0, step_mv=5.0)
+    with pytest.raises(dacstep.NoFlip, match="-300.00 and 300.00"):
+        dacstep.bisect_each(decide, {63: 0.1}, WINDOWS, 2e-3)
+    assert len(calls) == 3
+
+
+def test_entries_need_a_window():
+    decide, _ = comparator(offset_mv=0.0, step_mv=2.6)
+    with pytest.raises(ValueError, match="window"):
+        dacstep.bisect_each(decide, {0: 0.0}, (), 0.85e-3)
+
+
 def test_scrambled_decisions_around_a_guess_fail_at_once():
     calls = []
 
@@ -299,6 +337,18 @@ def test_smooth_deck_has_no_pwl_sources(tmp_path):
     assert "pwl(" not in text
     assert len([line for line in text.splitlines() if line.startswith(("Bp", "Bn"))]) == 4
     assert "pwl(" in dacstep.deck("* nokit\n", plan, tmp_path, 0.55)
+
+
+def test_each_entry_takes_its_own_mismatch(tmp_path):
+    for name in ("slicer.sp", "offset_dac.sp"):
+        (tmp_path / name).write_text("* stand-in\n")
+    plan = [(0, [0.0, 1e-3]), (4, [-1e-3, 0.0])]
+    text = dacstep.deck("* nokit\n", plan, tmp_path, 0.55, dvts=[(0.002, -0.001), (0.0, 0.004)])
+    slicers = [line for line in text.splitlines() if line.startswith("Xs")]
+    assert slicers[0].endswith("slicer dvt_p=0.002 dvt_n=-0.001")
+    assert slicers[1].endswith("slicer dvt_p=0.0 dvt_n=0.004")
+    with pytest.raises(ValueError, match="1 mismatch pairs for 2 entries"):
+        dacstep.deck("* nokit\n", plan, tmp_path, 0.55, dvts=[(0.0, 0.0)])
 
 
 # one short run on the ASAP7 models

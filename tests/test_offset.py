@@ -300,9 +300,11 @@ def test_prepared_deck_sets_the_step_and_the_shunt():
     deck = ".options klu\n.tran 1p 1.5e-09\n.control\n"
     out = offset.with_shunt(offset.prepared(deck, 8e-12), 3e9)
     assert ".tran 1p 1.5e-09 0 8e-12" in out
-    assert ".options klu rshunt=3e+09" in out
+    assert ".options klu noopiter rshunt=3e+09" in out
     with pytest.raises(Exception, match="tran"):
         offset.prepared(".options klu\n.control\n")
+    with pytest.raises(Exception, match="options"):
+        offset.prepared(".tran 1p 1n\n.control\n")
     with pytest.raises(Exception, match="options"):
         offset.with_shunt(".tran 1p 1n\n", 1e9)
 
@@ -310,34 +312,104 @@ def test_prepared_deck_sets_the_step_and_the_shunt():
 # Bisection around a guess
 
 def comparator(thresholds_mv):
+    """decide() for ideal slicers keyed (slicer, code), and the plans it was given."""
     calls = []
 
-    def run_entries(entries):
+    def decide(entries):
         calls.append(entries)
-        return [[1 if v * 1e3 > thresholds_mv[code] else -1 for v in levels]
-                for code, levels in entries]
-    return run_entries, calls
+        return [[1 if v * 1e3 > thresholds_mv[key] else -1 for v in levels]
+                for key, levels in entries]
+    return decide, calls
+
+
+def search(thresholds_mv, guessed, windows):
+    decide, calls = comparator(thresholds_mv)
+    found = dacstep.bisect_each(decide, {k: g * 1e-3 for k, g in guessed.items()}, windows,
+                                offset.RESOLUTION)
+    return {k: v * 1e3 for k, v in found.items()}, calls
 
 
 def test_bisection_around_good_guesses_takes_one_round():
-    run_entries, calls = comparator({0: 11.3, 4: -1.1})
-    found = offset.bisect_around(run_entries, {0: 10.0, 4: -1.2})
-    assert found[0] == pytest.approx(11.3, abs=0.45)
-    assert found[4] == pytest.approx(-1.1, abs=0.45)
-    assert len(calls) == 1
+    found, calls = search({("pe", 0): 11.3, ("pe", 4): -1.1, ("mo", 4): -2.9},
+                          {("pe", 0): 10.0, ("pe", 4): -1.2, ("mo", 4): -1.2},
+                          offset.TRIM_WINDOWS)
+    assert found[("pe", 0)] == pytest.approx(11.3, abs=0.45)
+    assert found[("pe", 4)] == pytest.approx(-1.1, abs=0.45)
+    assert found[("mo", 4)] == pytest.approx(-2.9, abs=0.45)
+    assert len(calls) == 1 and all(len(levels) == offset.POINTS for _, levels in calls[0])
 
 
-def test_bisection_widens_after_a_bad_guess():
-    run_entries, calls = comparator({0: -40.0})
-    found = offset.bisect_around(run_entries, {0: 5.0})
-    assert found[0] == pytest.approx(-40.0, abs=0.45)
+@pytest.mark.parametrize("threshold", [7.2, 6.6, 7.7])
+def test_code_0_takes_two_levels_when_the_guess_holds(threshold):
+    found, calls = search({("me", 0): threshold}, {("me", 0): 7.1}, offset.ZERO_WINDOWS)
+    assert found[("me", 0)] == pytest.approx(7.1 if abs(threshold - 7.1) < 0.4 else threshold,
+                                             abs=0.45)
+    assert len(calls[0][0][1]) == 2
+    assert len(calls) == (1 if abs(threshold - 7.1) < 0.4 else 2)
+
+
+def test_a_wrong_guess_widens_that_entry_alone():
+    found, calls = search({("pe", 0): -40.0, ("po", 0): 3.0},
+                          {("pe", 0): 5.0, ("po", 0): 3.1}, offset.ZERO_WINDOWS)
+    assert found[("pe", 0)] == pytest.approx(-40.0, abs=0.45)
+    assert found[("po", 0)] == pytest.approx(3.1)
+    assert [key for key, _ in calls[0]] == [("pe", 0), ("po", 0)]
+    assert all(key == ("pe", 0) for call in calls[1:] for key, _ in call)
     assert len(calls) > 2
 
 
+def test_a_wrong_guess_in_either_order_leaves_the_other_entry_alone():
+    for order in ([("pe", 0), ("po", 0)], [("po", 0), ("pe", 0)]):
+        found, _ = search({("pe", 0): -40.0, ("po", 0): 3.0},
+                          {key: {"pe": 5.0, "po": 3.1}[key[0]] for key in order},
+                          offset.ZERO_WINDOWS)
+        assert found == {("pe", 0): pytest.approx(-40.0, abs=0.45), ("po", 0): pytest.approx(3.1)}
+
+
 def test_bisection_out_of_every_span_fails():
-    run_entries, _ = comparator({0: 400.0})
-    with pytest.raises(dacstep.DecisionError):
-        offset.bisect_around(run_entries, {0: 0.0})
+    with pytest.raises(dacstep.NoFlip):
+        search({("pe", 0): 400.0, ("me", 0): 1.0}, {("pe", 0): 0.0, ("me", 0): 1.0},
+               offset.ZERO_WINDOWS)
+
+
+def test_a_garbled_row_fails():
+    def decide(entries):
+        return [[-1, 1, -1, -1] + [1] * (len(levels) - 4) for _, levels in entries]
+
+    with pytest.raises(dacstep.DecisionError, match="not monotonic"):
+        dacstep.bisect_each(decide, {("pe", 3): 0.0}, offset.TRIM_WINDOWS, offset.RESOLUTION)
+
+
+def test_a_missing_row_fails():
+    with pytest.raises(dacstep.DecisionError, match="1 decision rows for 2"):
+        dacstep.bisect_each(lambda entries: [[-1, 1]], {("pe", 0): 0.0, ("me", 0): 0.0},
+                            offset.ZERO_WINDOWS, offset.RESOLUTION)
+
+
+def test_draw_bisection_puts_every_slicer_in_one_deck(monkeypatch, tmp_path):
+    thresholds_mv = {(0.001, 0.008): 7.0, (0.004, 0.001): -3.0}
+    draw = {"pe": (0.001, 0.008), "me": (0.004, 0.001)}
+    decks = []
+
+    def deck(header, plan, circuits, common_mode, smooth, dvts):
+        decks.append((plan, dvts))
+        return ".options klu\n.tran 1p 1.2e-09\n"
+
+    def read_decisions(log, plan):
+        _, dvts = decks[-1]
+        return [[1 if v * 1e3 > thresholds_mv[dvt] else -1 for v in levels]
+                for (_, levels), dvt in zip(plan, dvts)]
+
+    ran = []
+    monkeypatch.setattr(offset.dacstep, "deck", deck)
+    monkeypatch.setattr(offset.dacstep, "read_decisions", read_decisions)
+    monkeypatch.setattr(offset, "run_shunted", lambda text, folder, name: ran.append(text) or ({}, ""))
+    found, runs = offset.thresholds("* header\n", tmp_path, ROOT / "circuits", 0.45, draw,
+                                    {("me", 0): -3.1, ("pe", 0): 7.1}, offset.ZERO_WINDOWS)
+    assert runs == 1 and len(decks) == 1
+    assert found == {("pe", 0): pytest.approx(7.1), ("me", 0): pytest.approx(-3.1)}
+    assert decks[0][1] == [draw["me"], draw["pe"]]
+    assert ".options klu noopiter" in ran[0] and ".tran 1p 1.2e-09 0 8e-12" in ran[0]
 
 
 def test_guesses_follow_the_mismatch_sign():
