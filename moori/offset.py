@@ -460,8 +460,9 @@ def thresholds(header, folder, circuits, common_mode, draw, guessed, windows,
                   for (_, code), levels in entries]
         deck = prepared(dacstep.deck(header, padded, circuits, common_mode, smooth=True,
                                      dvts=[draw[s] for (s, _), _ in entries]), max_step)
-        _, log = run_shunted(deck, folder, f"{name}_{len(runs)}")
-        runs.append(len(runs))
+        deck_name = f"{name}_{len(runs)}"
+        _, log = run_shunted(deck, folder, deck_name)
+        runs.append(deck_name)
         return [row[:len(levels)] for row, (_, levels)
                 in zip(dacstep.read_decisions(log, padded), entries)]
 
