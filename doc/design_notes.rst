@@ -722,6 +722,125 @@ A clock without breakpoints made the 8 ps step wrong
    from its threshold, while the tanh clock at a 1 ps step gave the PULSE clock's trims. The
    PULSE clock's breakpoints keep the 8 ps step right at the slicers' clock edges, so it stays.
 
+The residual bisection took four decks a draw
+   Each draw bisected every slicer in a deck of its own, with code 0 and the trim side by side
+   over eight levels, so a draw took four slicer decks of 249 devices. At code 0 the threshold
+   came out within 0.4 mV of dvt_n - dvt_p for every slicer at ss and at ss 0 C, so two levels
+   0.4 mV either side of that guess find it on the same 0.8 mV grid. A deck runs as many
+   periods as its longest row, so code 0 now gets a deck of its own, three periods long, and
+   the trims get another. Each holds all four slicers (483 devices), and an entry whose window
+   finds no flip goes on to the wider window alone. Four slicers in one deck cost nothing
+   extra in time points. For seed 1 at ss the trim deck took 944 Newton iterations and 256
+   time points, against 932 and 256 for one slicer with two codes. None of the 64 four-slicer
+   decks at ss 0 C needed more than the first shunt to find its operating point.
+
+   Over the 32 draws at ss and at ss 0 C no trim and no residual moved. Three thresholds at
+   code 0 at ss and six at ss 0 C moved by 0.38 mV, within the grid. Those were the slicers
+   whose trim had missed its window, which used to send code 0 to the wider search as well.
+   A draw's bisection now costs about 8 CPU s at ss and 11 s at ss 0 C, against 13 and 15 s.
+
+Every offset deck failed its direct operating point
+   The calibration deck and the slicer decks spent 100 Newton iterations on the direct solve
+   of the operating point, which never converged, before dynamic gmin stepping found it. That
+   was a tenth of a slicer deck's iterations and 4 % of a calibration's at ss. The decks now go
+   straight to gmin stepping (``noopiter``). For seed 1 at ss every printed figure of the
+   calibration and of a slicer deck came out the same to the last digit, and no trim moved
+   over the 32 draws at either slow corner. At ss 0 C gmin stepping itself still takes 512
+   iterations of the calibration's 3285 and 155 of a slicer deck's 462 to 1088.
+
+Source stepping, a longer step and Gear integration moved the calibration
+   We tried four other ways to cut the calibration's iterations on seed 1, and kept none.
+   Source stepping for the operating point (``gminsteps=0``) cut the calibration at ss 0 C
+   from 3285 to 2888 iterations, but at ss it took 1783 iterations for the operating point
+   alone. It also left the first step's decided outputs up to 8 mV away, because the select
+   latches can start in either state. A gmin factor of 3, 30 or 100 in place of 10 cut the
+   operating point at ss 0 C to 296 to 381 iterations and moved those outputs by 6.7 mV in the
+   same way. A 10 ps step ceiling took 2887 iterations for 523 time points against 2436 for
+   585 and flipped the last decision of pe and mo, and at 12 ps the run stopped early. Gear
+   integration flipped me's last two decisions. The time points follow the clock's
+   breakpoints. 175 of the 584 steps sit at the 8 ps ceiling and about 200 lie under 2 ps,
+   where ngspice restarts after each of the clock's four corners a period.
+
+One settling period at the first or the last bit moved trims
+   The calibration transient is 20 clock periods, two settling periods and one counted period
+   a bit, with one settling period at the first. With one settling period at the last bit,
+   seeds 9, 10, 12, 14 and 20 of the first 20 at ss came out a code off at one slicer each,
+   and one period at the last two bits moved the same slicers and one of seed 27. Counting
+   the first bit's first period, since the operating point already holds code 0, moved one
+   slicer of seeds 13, 15 and 18 by a code. Each would have saved 5 % of the calibration, and
+   all were dropped.
+
+The offset bench still costs more than its 500 CPU s
+   With the bisection in two decks a draw and gmin stepping first, the bench took 754 CPU s at
+   ss and 1007 at ss 0 C. The trims, the residuals and the logic's trims were those of the
+   bench before, and three and six thresholds at code 0 moved by 0.38 mV. The runs below were
+   made one after the other on the same loaded machine, where the same bench at ss 0 C took
+   964 CPU s with one worker and 1007 with two. Newton iterations times devices are steadier,
+   and by them a draw's bisection costs 40 % less at ss and 36 % less at ss 0 C.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run (32 draws)
+        - corner
+        - CPU s
+        - residual after trim
+        - before trim
+        - logic disagreements
+      * - ``signoff sim signoff/moori.toml offset``, bench before (commit f12ed8e)
+        - ss
+        - 977.0
+        - 4.17 mV
+        - 73.6 mV
+        - 0
+      * - the same
+        - ss 0 C
+        - 1078.8
+        - 4.09 mV
+        - 73.6 mV
+        - 0
+      * - ``signoff sim signoff/moori.toml offset``, bench after
+        - ss
+        - 753.6
+        - 4.17 mV
+        - 73.6 mV
+        - 0
+      * - the same
+        - ss 0 C
+        - 1006.6
+        - 4.09 mV
+        - 73.6 mV
+        - 0
+
+   What is left is mostly the calibration transient, which the trims depend on in every
+   detail that we tried to change. For seed 1 one draw cost the following (ngspice ``rusage``,
+   CPU s on the same machine).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - deck
+        - devices
+        - ss
+        - ss 0 C
+      * - calibration transient, 2.57 ns
+        - 473
+        - 14.9 (2436 iterations)
+        - 16.1 (3285 iterations)
+      * - code 0, four slicers, two levels
+        - 483
+        - 2.0 (338 iterations)
+        - 3.2 (462 iterations)
+      * - trims, four slicers, eight levels
+        - 483
+        - 6.2 (944 iterations)
+        - 7.8 (1088 iterations)
+
+   The 32 calibration transients alone take about 480 CPU s at ss and 515 at ss 0 C, so the
+   share of 500 s a corner can't be met while the bench runs 32 draws through the same
+   transient at each slow corner. The nominal step (four decks, about 12 s) and the logic's
+   calibrations in Icarus (about 17 s) were left as they were.
+
 Logic flow
 ----------
 

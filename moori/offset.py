@@ -85,8 +85,8 @@ WHOLE_SPAN = ((dacstep.SPAN, POINTS, False),)
 STEP_CODES = (-32, 31)
 SECANT_CODES = 4
 
-# At code 0 the threshold sat within 0.4 mV of dvt_n - dvt_p for every slicer at ss, so two
-# levels 0.8 mV apart find it at the grid of the 8-level window in a third of the periods.
+# At code 0 the threshold sat within 0.4 mV of dvt_n - dvt_p for every slicer at ss and ss 0 C,
+# so two levels 0.8 mV apart find it on the 8-level window's grid in a third of the periods.
 ZERO_WINDOWS = ((0.4e-3, 2, True),) + TRIM_WINDOWS
 
 # The calibration sees the idle input alone, so the model's pulse is a bare cursor
