@@ -31,6 +31,12 @@ SEARCH_STEPS = 7
 CHECK_GUARD = 5e-12
 WINDOW_SETTLE = 100e-12
 WINDOW_LENGTH = 1.0e-9
+
+# The window decks loosen the current tolerance to 100 pA. At the default 1 pA the test cells
+# took about eight Newton iterations a time point and three times the CPU, and the looser
+# tolerance moved no edge by more than 0.01 ps.
+WINDOW_OPTIONS = "klu abstol=1e-10"
+
 FRONT_END = ("xterm", "xctle1", "xctle2")
 
 # The bench drives both clock buffers' inputs, the interpolators' outputs, through 50 ohm with
@@ -191,8 +197,8 @@ def _sources(corner, codes, spacing=EDGE_SPACING):
     return "\n".join(lines) + "\n"
 
 
-def _control(stop, vectors):
-    return (f".options klu\n.tran 1p {stop + 0.7e-12:.5e} uic\n.control\nset wr_singlescale\n"
+def _control(stop, vectors, options="klu"):
+    return (f".options {options}\n.tran 1p {stop + 0.7e-12:.5e} uic\n.control\nset wr_singlescale\n"
             f"option interp\nrun\nwrdata wave.txt "
             f"{' '.join(v if v.startswith('i(') else f'v({v})' for v in vectors)}\n"
             "echo moori_run_complete\n.endc\n.end\n")
@@ -295,8 +301,7 @@ def simplify(times, values, tolerance):
 def replay(t, v, start, period, stop, step=1e-12, tolerance=8e-3):
     """One period of a recorded clock from start, repeated from time zero to stop.
 
-    The PWL keeps only the points needed within tolerance, because a breakpoint every
-    picosecond slows the window runs several times over.
+    Only the points needed within tolerance are kept, which keeps the window decks short.
     """
     times = np.arange(0.0, stop + step, step)
     return simplify(times, np.interp(start + np.mod(times, period), t, v), tolerance)
@@ -313,7 +318,10 @@ def quiet_point(edge_lists, start, span):
 
 
 def _clock_source(name, times, values):
-    return f"V{name} {name} vss {_pwl(times, values)}\n"
+    """A replayed clock as a B source's pwl(), which sets no breakpoints. A PWL source's corner
+    every picosecond or so tripled the window runs' time points."""
+    points = ", ".join(f"{t:.5e}, {v:.6g}" for t, v in zip(times, values))
+    return f"B{name} {name} vss V=pwl(time, {points})\n"
 
 
 def plan_cell(clock_edges, first, events, offsets, begin):
@@ -456,7 +464,7 @@ def search_windows(corner, cells, folder, clocks, steps=SEARCH_STEPS):
         stimulus = fixed + "".join(_test_source(name, plans[name][0], vdd) for name in plans)
         deck = (f"* timing windows, step {step}\n" + corner.header + cells + "\n"
                 + "Vss vss 0 0\nVdd vdd vss {vdd}\n" + stimulus
-                + _control(end, probes))
+                + _control(end, probes, WINDOW_OPTIONS))
         spice.run(deck, folder / "windows", f"step{step}")
         wave = spice.read_wrdata(folder / "windows" / "wave.txt", probes, until=end)
         t = wave["time"]

@@ -160,6 +160,13 @@ def test_replay_repeats_one_period():
     assert np.interp(260 * PS, times, values) == pytest.approx(np.interp(110 * PS, t, v), abs=1e-3)
 
 
+def test_replayed_clock_is_a_source_without_breakpoints():
+    line = timing._clock_source("ck4e", np.array([0.0, 12 * PS, 30 * PS]), np.array([0.0, 0.7, 0.35]))
+    assert line.startswith("Bck4e ck4e vss V=pwl(time, ")
+    numbers = [float(x) for x in line[line.index("time,") + 5:line.rindex(")")].split(",")]
+    assert numbers == pytest.approx([0.0, 0.0, 12 * PS, 0.7, 30 * PS, 0.35])
+
+
 # Netlist
 
 def test_back_end_drops_the_front_end_and_feeds_the_test_inputs():
