@@ -171,39 +171,23 @@ def _pwl(times, values):
     return "PWL(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in zip(times, values)) + ")"
 
 
-def _smooth_source(name, plus, minus, times, values):
-    """A B source along the points, which unlike a PWL or PULSE source sets no breakpoints.
-    A value can be a number or a parameter such as {vdd}."""
-    text = ", ".join(f"{t:.5e}, {v if isinstance(v, str) else f'{v:.6g}'}"
-                     for t, v in zip(times, values))
-    return f"B{name} {plus} {minus} V=pwl(time, {text})"
-
-
-def _clock_pair(prefix, delay, stop):
-    """The clock pair with 12 ps edges. The breakpoints of PULSE sources cost the arrivals run
-    a quarter of its time points."""
-    times, high = [0.0], [False]
-    start = delay
-    while start <= stop:
-        times += [start, start + CLOCK_EDGE, start + UI, start + UI + CLOCK_EDGE]
-        high += [False, True, True, False]
-        start += 2 * UI
+def _clock_pair(prefix, delay):
+    period = 2 * UI
+    width = UI - CLOCK_EDGE
     return [
-        _smooth_source(f"{prefix}p", f"{prefix}ps", "0", times,
-                       ["{vdd}" if h else "0" for h in high]),
-        _smooth_source(f"{prefix}n", f"{prefix}ns", "0", times,
-                       ["0" if h else "{vdd}" for h in high]),
+        f"V{prefix}p {prefix}ps 0 PULSE(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})",
+        f"V{prefix}n {prefix}ns 0 PULSE({{vdd}} 0 {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.4e} {period:.4e})",
         f"R{prefix}p {prefix}ps {prefix}_p 50",
         f"R{prefix}n {prefix}ns {prefix}_n 50",
     ]
 
 
-def _sources(corner, codes, stop, spacing=EDGE_SPACING):
+def _sources(corner, codes, spacing=EDGE_SPACING):
     lines = [
         "Vss vss 0 0",
         "Vdd vdd vss {vdd}",
-        *_clock_pair("pid", CLOCK_DELAY, stop),
-        *_clock_pair("pie", CLOCK_DELAY + spacing, stop),
+        *_clock_pair("pid", CLOCK_DELAY),
+        *_clock_pair("pie", CLOCK_DELAY + spacing),
         f"Vrstb rstbs 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})",
         "Rrstb rstbs rstb 1k",
     ]
@@ -223,7 +207,7 @@ def _control(stop, vectors, options="klu"):
 def _deck(corner, cells, body, params, codes, stimulus, stop, vectors, title,
           spacing=EDGE_SPACING):
     return (f"* {title}\n" + corner.header + cells + "\n" + "\n".join(params) + "\n"
-            + _sources(corner, codes, stop, spacing) + stimulus + body + _control(stop, vectors))
+            + _sources(corner, codes, spacing) + stimulus + body + _control(stop, vectors))
 
 
 TEST_DRIVER = """.subckt timing_driver in out vdd vss
@@ -334,9 +318,10 @@ def quiet_point(edge_lists, start, span):
 
 
 def _clock_source(name, times, values):
-    """A replayed clock. As a PWL source its corner every picosecond or so tripled the window
-    runs' time points."""
-    return _smooth_source(name, name, "vss", times, values) + "\n"
+    """A replayed clock as a B source's pwl(), which sets no breakpoints. A PWL source's corner
+    every picosecond or so tripled the window runs' time points."""
+    points = ", ".join(f"{t:.5e}, {v:.6g}" for t, v in zip(times, values))
+    return f"B{name} {name} vss V=pwl(time, {points})\n"
 
 
 def plan_cell(clock_edges, first, events, offsets, begin):
@@ -513,8 +498,8 @@ def _nrz_input(positive, negative, bits, amplitudes, vcm, period):
     times.append(start + len(bits) * period + 1e-9)
     values.append(values[-1])
     p, n = positive, negative
-    return (_smooth_source(p, f"{p}s", "0", times, [vcm + v for v in values]) + "\n"
-            + _smooth_source(n, f"{n}s", "0", times, [vcm - v for v in values]) + "\n"
+    return (f"V{p} {p}s 0 {_pwl(times, [vcm + v for v in values])}\n"
+            f"V{n} {n}s 0 {_pwl(times, [vcm - v for v in values])}\n"
             f"R{p} {p}s {p} {{{dacstep.SOURCE_OHMS}*res_scale}}\n"
             f"R{n} {n}s {n} {{{dacstep.SOURCE_OHMS}*res_scale}}\n"
             f"C{p} {p} 0 {dacstep.SOURCE_FARADS:.4g}\nC{n} {n} 0 {dacstep.SOURCE_FARADS:.4g}\n")

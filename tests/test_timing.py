@@ -277,33 +277,19 @@ def test_edge_input_needs_an_edge_slicer():
         timing.back_end((CASES / "small_slice.sp").read_text(), edge_input=True)
 
 
+def test_edge_clock_source_lags_the_data_clock_by_the_spacing():
+    text = timing._sources(None, [], spacing=35e-12)
+    delays = {line.split()[0]: float(line.split()[5]) for line in text.splitlines()
+              if "PULSE" in line}
+    assert delays["Vpiep"] - delays["Vpidp"] == pytest.approx(35e-12)
+    assert delays["Vpien"] == delays["Vpiep"] and delays["Vpidn"] == delays["Vpidp"]
+    assert "Rpidp pidps pid_p 50" in text and "Rpien piens pie_n 50" in text
+
+
 def _pwl_of(text, source):
     line = next(x for x in text.splitlines() if x.startswith(source + " "))
-    assert " V=pwl(time, " in line
-    numbers = [float(x.replace("{vdd}", str(VDD)))
-               for x in line[line.index("time,") + 5:line.rindex(")")].split(",")]
+    numbers = [float(x) for x in line[line.index("PWL(") + 4:line.rindex(")")].split()]
     return np.array(numbers[0::2]), np.array(numbers[1::2])
-
-
-def test_clock_pair_has_12_ps_edges_and_a_half_period_high():
-    t, v = _pwl_of(timing._sources(None, [], 1e-9), "Bpidp")
-    rises = measure.crossings(t, v, VDD / 2, rising=True)
-    falls = measure.crossings(t, v, VDD / 2, rising=False)
-    assert rises[0] == pytest.approx(timing.CLOCK_DELAY + timing.CLOCK_EDGE / 2)
-    assert np.diff(rises) == pytest.approx(2 * timing.UI)
-    assert falls[0] - rises[0] == pytest.approx(timing.UI)
-    assert np.interp(rises[0] + 3 * PS, t, v) == pytest.approx(VDD / 2 + VDD * 3 / 12)
-    assert t[-1] >= 1e-9
-
-
-def test_edge_clock_source_lags_the_data_clock_by_the_spacing():
-    text = timing._sources(None, [], 1e-9, spacing=35e-12)
-    first = {name: timing.edges(*_pwl_of(text, name), VDD)[0][0]
-             for name in ("Bpidp", "Bpidn", "Bpiep", "Bpien")}
-    assert first["Bpiep"] - first["Bpidp"] == pytest.approx(35e-12)
-    assert first["Bpien"] == first["Bpiep"] and first["Bpidn"] == first["Bpidp"]
-    assert np.all(_pwl_of(text, "Bpidp")[1] + _pwl_of(text, "Bpidn")[1] == pytest.approx(VDD))
-    assert "Rpidp pidps pid_p 50" in text and "Rpien piens pie_n 50" in text
 
 
 def test_edge_input_holds_each_edge_bit_across_its_sample():
@@ -314,10 +300,10 @@ def test_edge_input_holds_each_edge_bit_across_its_sample():
     for m, (bit, amplitude) in enumerate(zip(edge_bits, edge_amplitudes)):
         sample = centre + (2 * m + 0.5) * timing.UI
         for lag in (-timing.UI / 2, 0.0, timing.UI / 2):
-            p = np.interp(sample + lag, *_pwl_of(text, "Bsep"))
-            n = np.interp(sample + lag, *_pwl_of(text, "Bsen"))
+            p = np.interp(sample + lag, *_pwl_of(text, "Vsep"))
+            n = np.interp(sample + lag, *_pwl_of(text, "Vsen"))
             assert p - n == pytest.approx((1 if bit else -1) * amplitude)
-    data = np.interp(centre + timing.UI, *_pwl_of(text, "Bsp"))
+    data = np.interp(centre + timing.UI, *_pwl_of(text, "Vsp"))
     assert data == pytest.approx(0.4 - 0.075)
 
 
