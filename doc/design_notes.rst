@@ -722,6 +722,103 @@ A clock without breakpoints made the 8 ps step wrong
    from its threshold, while the tanh clock at a 1 ps step gave the PULSE clock's trims. The
    PULSE clock's breakpoints keep the 8 ps step right at the slicers' clock edges, so it stays.
 
+The timing bench spent 60 % of its CPU in the window decks
+   The bench took 683, 646 and 629 CPU s at ss, ss 0 C and ff (``signoff sim
+   signoff/moori.toml timing --corner NAME`` at commit f12ed8e on a loaded machine), against
+   its share of 380 s a corner. We reran copies of the ss decks with ngspice's ``rusage``.
+   The arrivals run (about 1,240 devices for 4.1 ns) took 265 CPU s in 5,355 time points at
+   three Newton iterations each. Each of the seven window decks holds 244 devices for 0.75 ns
+   and still took about 60 CPU s, 2,883 time points at seven iterations each. The ten
+   replayed clocks were PWL sources with about 1,100 corners in all, one every 0.7 ps, and
+   ngspice puts a time point on every corner and shortens the step after it.
+
+The replayed clocks are B sources
+   A B source's ``pwl()`` follows the same points and sets no breakpoints. The first window
+   deck at ss then took 919 time points and 21.4 CPU s against 59.7. A whole search at ss
+   with the B sources found every offset within 0.011 ps of the PWL clocks' result.
+
+A 100 pA current tolerance cut the window decks' Newton iterations
+   With the B sources a window deck still took 7.7 iterations a time point. A 1 Tohm shunt on
+   every node, a gmin of 1e-10, a vntol of 10 uV and a chgtol of 1e-13 left them where they
+   were. An abstol of 100 pA (the default is 1 pA) brought the deck to 2.9 iterations a time
+   point and 6.6 CPU s, and moved no edge by more than 0.01 ps. An abstol of 1 nA saved
+   nothing more. The arrivals run took 16,144 iterations against 16,408 with 100 pA (258
+   against 265 CPU s), so only the window decks loosen it.
+
+A step ceiling above 1 ps garbled the window decks
+   With a 2 ps ceiling the first window deck ran in 539 time points, but a retimer output
+   reached 4 V and the run stopped at 0.52 ns, as the lane did at 2 ps. A 1.5 ps ceiling and
+   2 ps with Gear integration put 3.8 and 9.7 V on the test nets. Gear integration at 1 ps
+   saved nothing. The decks keep the 1 ps step.
+
+A narrower first bracket saved no deck at ss
+   We started each bisection on (0, 40) ps instead of (-20, 60) ps, on the same 0.625 ps
+   grid, so that six decks would give the answer of seven. It did so at ss 0 C and ff. At ss
+   the fall offsets ran off the top of the bracket, because the search moves the edge at the
+   test driver's input, which reaches the cell 8 to 15 ps later. The search planned edges
+   near 50 ps there (34.7 ps at the pins), so the widened bracket cost more decks than it
+   saved, and one widened deck with an edge near 60 ps stopped with "timestep too small" in
+   the second stage's hold latch, at the default tolerance too. A deck costs about 8 CPU s
+   now, so the search keeps its range and seven decks.
+
+Shortening the arrivals run moved the margins
+   With cheap window decks the arrivals run is most of the bench. Cut at 3.85 ns (4 UI less)
+   the ss waveforms gave the first-to-second demux hold margin 0.20 ps higher, and cut at
+   3.1 ns the edge hand-off's hold margin moved by 0.56 ps, because the worst transitions are
+   spread over the whole pattern. The run keeps its 64 UI.
+
+B sources in the arrivals run moved offsets by a bisection step
+   The PULSE clocks and the PWL slicer inputs put about 1,250 time points beyond the 1 ps
+   ceiling into the arrivals run. Drawn as the same trapezoids by B sources (commit 3ed71c8),
+   the ss run took 4,119 time points and 190 CPU s against 5,355 and 265, and moved no edge of
+   the recorded nets by more than 0.04 ps. B sources for the slicer inputs alone saved 9 %.
+   The whole bench then took 248, 270 and 285 CPU s at ss, ss 0 C and ff, and the rows'
+   figures moved by at most 0.04 ps. At ss 0 C, though, four of the 18 sampling offsets moved
+   by one 0.625 ps step of the bisection, and the select latch to retimer setup margin with
+   them (57.14 to 57.78 ps), although the recorded clocks had moved by about 0.02 ps. The
+   bench went back to the PULSE and PWL sources.
+
+The replayed clocks' 8 mV simplification moves offsets by a step
+   The replay keeps only the points of a recorded clock needed within 8 mV, and an edge
+   rises about 55 mV a picosecond, so which points are kept moves parts of an edge by up to
+   0.15 ps when the recording changes a little. We reran the window search at ss 0 C with a
+   0.5 mV tolerance on both recordings above. They then agreed within 0.04 ps in every
+   figure, and each differed from its own 8 mV search by one step in two to four offsets.
+   The tighter tolerance costs the search about 10 % more CPU (74 against 65 s). It was not
+   taken here, because it moves figures by a step against the present bench.
+
+The timing bench costs about 310 CPU s a corner
+   With the B sources and the looser current tolerance in the window decks the bench met its
+   share at every corner. The figures are from ``signoff sim signoff/moori.toml timing
+   --corner NAME`` before and after, on the same loaded machine (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - before (CPU s)
+        - after (CPU s)
+        - ``margin_ps`` before / after
+        - largest change of any figure
+      * - ss
+        - 683.3
+        - 302.9
+        - 27.557 / 27.559 ps
+        - 0.011 ps
+      * - ss 0 C
+        - 645.6
+        - 319.6
+        - 33.012 / 33.022 ps
+        - 0.010 ps
+      * - ff
+        - 629.4
+        - 310.6
+        - 32.193 / 32.187 ps
+        - 0.015 ps
+
+   The arrivals run is now about 85 % of the bench (258 to 265 CPU s at ss), and the seven
+   window decks take 54 to 65 CPU s.
+
 Logic flow
 ----------
 
