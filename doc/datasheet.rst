@@ -1080,12 +1080,11 @@ from ``benches/timing.py --corner tt --edge-current``. That option runs the back
 difference over the same two words, so it includes the load that the edge demux puts on ck4o
 and ck2. The back end drew 920 uA in all.
 
-The timing bench cost 699 to 763 CPU s a corner in the runs above, on a loaded machine. Run
-beside the former bench at tt, it cost 711 CPU s against 524, or 36 % more, which puts it near
-580 to 600 CPU s at the sign-off corners against 426 to 443 before and its share of 380. In
-that pair of runs the arrivals run took 31 % longer with the edge path's blocks and the cke
-edges between the ck edges, and the seven window runs 55 % longer with the retimer on cke as a
-seventh test cell and two more recorded clocks.
+The timing bench costs 303, 320 and 311 CPU s at ss 105 C, ss 0 C and ff (``signoff sim
+signoff/moori.toml timing --corner NAME`` on a loaded machine), against its share of 380. The
+arrivals run takes about 85 % of that. The seven window runs replay the recorded clocks from
+B sources, which set no breakpoints, with a current tolerance of 100 pA, and take 54 to 65 CPU s
+in all. Both changes moved no figure of the bench by more than 0.015 ps.
 
 The lane measures the delay from the rise of ck2_logic, the clock at the logic's ck2 port, to
 each data bit on its own waveforms. The logic's SDC takes the input delays on d from these
