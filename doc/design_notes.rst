@@ -817,7 +817,12 @@ The timing bench costs about 310 CPU s a corner
         - 0.015 ps
 
    The arrivals run is now about 85 % of the bench (258 to 265 CPU s at ss), and the seven
-   window decks take 54 to 65 CPU s.
+   window decks take 54 to 65 CPU s. At tt the bench took 279.7 CPU s against 595.2, with no
+   figure moved by more than 0.017 ps. At ss with every wire load doubled (``--at
+   wire_ff=0.3``) we ran the former window search on the new bench's arrivals. All figures
+   agreed within 0.006 ps but one offset, rt_ed's for a falling edge, which moved by one
+   bisection step (36.54 to 35.89 ps), and the edge latch to retimer setup margin with it
+   (38.72 to 39.36 ps). ``margin_ps`` stayed at 8.56 ps.
 
 Logic flow
 ----------
