@@ -1082,9 +1082,9 @@ and ck2. The back end drew 920 uA in all.
 
 The timing bench costs 303, 320 and 311 CPU s at ss 105 C, ss 0 C and ff (``signoff sim
 signoff/moori.toml timing --corner NAME`` on a loaded machine), against its share of 380. The
-arrivals run takes about 85 % of that. The seven window runs replay the recorded clocks from
-B sources, which set no breakpoints, with a current tolerance of 100 pA, and take 54 to 65 CPU s
-in all. Both changes moved no figure of the bench by more than 0.015 ps.
+arrivals run takes about 85 % of that. The seven window runs take 54 to 65 CPU s in all,
+because they replay the recorded clocks from B sources, which set no breakpoints, and loosen
+the current tolerance to 100 pA.
 
 The lane measures the delay from the rise of ck2_logic, the clock at the logic's ck2 port, to
 each data bit on its own waveforms. The logic's SDC takes the input delays on d from these
