@@ -14,6 +14,9 @@ export MOORI_ROOT="$root"
 # times as long. The sign-off command sets OMP_NUM_THREADS=1 for its simulators, and nproc
 # follows it, so the count is taken without it (the machine's CPU affinity still applies).
 threads="${FLOW_THREADS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}"
+# Idle OpenMP threads sleep at once instead of spinning. With eight threads global placement
+# spent two thirds of its CPU spinning, and the result is the same either way.
+export OMP_WAIT_POLICY=PASSIVE
 orfs=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk"
       WORK_HOME="$work" NUM_CORES="$threads")
 
