@@ -931,6 +931,82 @@ Clock recovery failed the timing gate
    will still be caught once the design passes. Its repair churned the same way and the bench
    took 1423 CPU s, against 344 CPU s before the merge.
 
+The flow's cost with clock recovery
+   With the registered vote, ``FLOW_THREADS=2 signoff sim signoff/moori.toml flow`` on commit
+   f12ed8e took 3556 CPU s in 41.9 minutes on the loaded machine and gave the figures of the
+   clean-clone run of commit cc25f55 exactly (0 violations, setup slack 53.1 and 77.2 ps and
+   hold slack 27.8 and 9.1 ps at slow and fast, 10,133 cells). The detailed router took 2781
+   CPU s of it:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - router step
+        - violations after it
+        - CPU s
+      * - pin access
+        -
+        - 44
+      * - first full pass
+        - 1357
+        - 1114
+      * - second full pass
+        - 106
+        - 1252
+      * - third full pass
+        - 27
+        - 259
+      * - two guide-tile passes
+        - 0
+        - 44
+
+   The other flow steps took 638 CPU s, most of it in placement (176), global routing with its
+   repair (157) and the clock tree (119), and the timing sessions and the script's own calls
+   took 137 s. Every OpenROAD step spends about 10 s reading the Liberty files, so even the
+   floorplan's macro step, which has no macro to place, costs 11 s.
+
+A repair pass costs as much as a full pass
+   The first pass leaves violations in nearly every one of the router's tiles of 7 by 7 gcells
+   (1357 violations over 256 tiles), and a tile that holds one costs about as much whatever the
+   next pass does in it. We routed that run's global route again in the router's single-step
+   mode and ran the first repair row of its schedule (rip-up of the nets with violations only,
+   up to eight maze passes) in place of the second and third full passes. That pass took 1290
+   CPU s on one thread and left 119 violations, against 1252 s and 106 violations for the
+   second full pass. The targeted repair pass of later OpenROAD versions (tiles of 5 by 5
+   gcells, nets with violations only, guides followed) ran a little slower than the first pass
+   on two threads and was stopped at 40 % of its tiles. The router keeps its own schedule.
+
+Routing only up to M5 gave no cheaper pass
+   Global routing put 0.4 % of the wire on M6 and none on M7, so we stopped routing at M5
+   (``MAX_ROUTING_LAYER``), which takes the two upper layers out of every tile that the router
+   works on. From the same clock tree the first pass took 1067 CPU s in place of 1114 s on two
+   threads, with 1310 violations. A whole run on a copy with M5 as the top layer and the
+   passive threads of the next note took 3387 CPU s and met every row (setup slack 61.8 and
+   76.9 ps, hold slack 38.7 and 9.4 ps at slow and fast, 10,118 cells). Its full passes took
+   1053, 1276 and 216 CPU s. The two runs without it routed the same layout, yet their second
+   passes took 1252 and 1442 CPU s, so the load alone moves a pass by 15 %. Most of the
+   saving came from a shorter tail (19 violations after the third pass and one guide-tile
+   pass), which a slightly different placement can give either way. M6 and M7 stay in use.
+
+Idle threads spun in global placement
+   The flow script now sets ``OMP_WAIT_POLICY=PASSIVE``, so idle OpenMP threads sleep at once
+   instead of spinning. With eight threads, global placement of the same design took 86 CPU s
+   in place of 249 and wrote the same database, while the clock tree (103 and 99 s) and global
+   routing (146 and 154 s) barely moved. With two threads the whole flow took 3589 CPU s in
+   34.5 minutes and gave the figures above exactly. The steps outside the detailed router took
+   586 CPU s in place of 638, but the router's identical passes took 2876 CPU s in place of
+   2781 under a different load.
+
+   The layout fault on a patched copy with passive threads still stopped at the gate, at
+   -49.6 ps of setup slack at slow (``d[6]`` into ``packing[14]``) and -39.6 ps at fast
+   (``d[1]`` into ``packed_word[25]``), and its bench took 430 CPU s in 6.0 minutes.
+
+   The plan's 3000 CPU s are out of reach with this router. Its first two full passes cost
+   about 1100 and 1250 CPU s whatever we changed, and the rest of the flow about 800 s, so the
+   flow costs about 3400 to 3600 CPU s on a loaded machine. With eight threads we expect about
+   3600 CPU s, the 3767 s of the clean-clone run less the placer's spinning. Only fewer cells or
+   a router that repairs the first pass's violations for less than a full pass would meet it.
+
 Netlist reading
 ---------------
 
