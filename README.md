@@ -101,7 +101,7 @@ corner, and the block figures behind them.
 | worst setup / hold slack of the routed logic, 5 % derate, fast corner | at least 0 ns | 67.3 / 14.4 ps | routed logic |
 | detailed router violations, derate applied | 0, at least 5 % | 0, 5 % | routed logic |
 
-The logic bench runs 18 cases in Icarus against the model, each with the transmitter sending
+The logic bench runs 30 cases in Icarus against the model, each with the transmitter sending
 through calibration and a leak past the isolation (1e-2, far above the front end's 1.1e-4).
 One of them is a listed miss that stands in `signoff/pending` (h1 larger than the cursor), and
 the reset test leaves no output bit unknown. At ff 0 C, outside the offset rows' corners, one
