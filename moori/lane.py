@@ -303,16 +303,23 @@ def saved_vectors(vectors):
     return saved
 
 
-def _control(stop, vectors, extra="", saves=()):
-    # KLU runs the lane about a fifth faster than Sparse with the same waveforms. A maximum step
-    # above 1 ps ends ASAP7 runs early with exit code 0, so the step stays at 1 ps.
+def _control(stop, vectors, extra="", saves=(), ceiling=None):
+    # KLU runs the lane about a fifth faster than Sparse with the same waveforms.
     # A stop time on a source breakpoint can end in "timestep too small" at the very last step,
     # so every run goes on 0.7 ps past its stop. The operating point of the whole slice fails
     # at ss 0 C and ff whatever the solver and stepping, so every run starts from zero (uic)
     # and its benches leave the circuit time to settle.
+    # With a step ceiling above the 1 ps output step, `option interp` writes one grid point for
+    # each time point taken, so the file's times run ahead of its data. Such a run writes the
+    # simulator's own time points instead.
     save = " ".join(saved_vectors(vectors) + list(saves))
-    return (f".options klu\n.save {save}\n.tran 1p {stop + 0.7e-12:.5e} uic\n.control\n"
-            f"set wr_singlescale\noption interp\nrun\n{extra}"
+    stop_text = f"{stop + 0.7e-12:.5e}"
+    if ceiling is None:
+        tran, interp = f".tran 1p {stop_text} uic", "option interp\n"
+    else:
+        tran, interp = f".tran 1p {stop_text} 0 {ceiling:.3g} uic", ""
+    return (f".options klu\n.save {save}\n{tran}\n.control\n"
+            f"set wr_singlescale\n{interp}run\n{extra}"
             f"wrdata wave.txt {' '.join(vectors)}\necho moori_run_complete\n.endc\n.end\n")
 
 
@@ -384,6 +391,9 @@ def sampling_instant(table, code, best_phase):
 
 # The lane
 
+# A 2 ps ceiling took 0.31 of the transient's CPU off at tt and ss and moved the eye by under
+# 0.5 mV and the clock edges by under 0.15 ps against 1 ps.
+LANE_CEILING = 2e-12
 LANE_VECTORS = (["v(padp,padn)", "v(xrx.sp,xrx.sn)", "v(xrx.ck2)", "v(ck2_logic)"]
                 + [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(4)]
                 + ["idd", "v(xrx.ck)", "v(xrx.ckb)", "v(xrx.cke)"])
@@ -401,7 +411,7 @@ def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, data_
             + f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})\n"
             + "Vcal cal_short 0 0\n"
             + _slice_instance(codes, draw, data_code)
-            + _control(stop, LANE_VECTORS, "let idd = -i(vdd)\n", ["i(vdd)"]))
+            + _control(stop, LANE_VECTORS, "let idd = -i(vdd)\n", ["i(vdd)"], LANE_CEILING))
 
 
 def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0):
@@ -662,7 +672,8 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
                      bits, t0, trained["pi_code"], stress)
     spice.run(deck, folder / "lane", "lane")
     figures["transient_cpu_s"] = cpu_seconds() - start
-    wave = spice.read_wrdata(folder / "lane" / "wave.txt", LANE_NAMES, until=t0 + LANE_UI * UI)
+    wave = spice.read_wrdata(folder / "lane" / "wave.txt", LANE_NAMES, until=t0 + LANE_UI * UI,
+                             longest_step=LANE_CEILING)
     lane_figures, result = measure_lane(wave, bits, t0, phase + stress.phase_shift_s,
                                         thresholds, corner.vdd, trained["parity"])
 

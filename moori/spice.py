@@ -136,11 +136,12 @@ def run(deck, folder, name="deck", timeout=3600):
     return parse_figures(text), text
 
 
-def read_wrdata(path, names, until=None):
+def read_wrdata(path, names, until=None, longest_step=None):
     """Read an ngspice wrdata file written with `set wr_singlescale` into a dict of arrays.
 
     With until, the file must reach that time: an ASAP7 run can stop early, print its
-    completion and exit 0, and only the short waveform shows it.
+    completion and exit 0, and only the short waveform shows it. With longest_step, no two
+    rows may lie further apart, which catches interpolated output that fell behind the run.
     """
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
@@ -157,6 +158,12 @@ def read_wrdata(path, names, until=None):
     if until is not None and data[-1, 0] < until - 1e-12:
         raise SimulationError(f"waveform file {path} ends at {data[-1, 0]:.4e} s, "
                               f"before the run's stop time {until:.4e} s")
+    if longest_step is not None and len(data) > 1:
+        gaps = np.diff(data[:, 0])
+        if gaps.max() > longest_step * 1.001:
+            at = data[int(np.argmax(gaps)), 0]
+            raise SimulationError(f"waveform file {path} jumps {gaps.max():.4e} s at {at:.4e} s, "
+                                  f"past the run's step ceiling {longest_step:.4e} s")
     out = {"time": data[:, 0]}
     for i, n in enumerate(names):
         out[n] = data[:, i + 1]

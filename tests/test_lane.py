@@ -85,6 +85,16 @@ def test_saved_vectors_cover_every_written_vector():
     assert ".save v(a) v(b) i(vdd)\n" in control
 
 
+def test_a_step_ceiling_writes_the_simulators_own_points():
+    plain = lane._control(1e-9, ["v(a)"])
+    assert ".tran 1p 1.00070e-09 uic\n" in plain and "option interp\n" in plain
+    ceiling = lane._control(1e-9, ["v(a)"], ceiling=2e-12)
+    assert ".tran 1p 1.00070e-09 0 2e-12 uic\n" in ceiling and "interp" not in ceiling
+    deck = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, {s: 0 for s in lane.DAC_SLICERS},
+                          {s: (0, 0) for s in lane.DAC_SLICERS}, np.array([1, 0]), 100e-12, 0)
+    assert f" 0 {lane.LANE_CEILING:.3g} uic\n" in deck and "interp" not in deck
+
+
 # Lane figures from synthetic waveforms
 
 def _prbs9(count):

@@ -537,6 +537,15 @@ def test_waveform_that_stops_early_fails():
     spice.read_wrdata(CASES / "two_signals.txt", ["a", "b"], until=1e-12)
 
 
+def test_waveform_whose_rows_jump_past_the_step_ceiling_fails():
+    with pytest.raises(spice.SimulationError, match="jumps"):
+        spice.read_wrdata(CASES / "fell_behind.txt", ["a", "b"], until=2.8e-9, longest_step=2e-12)
+    assert len(spice.read_wrdata(CASES / "fell_behind.txt", ["a", "b"], until=2.8e-9)["a"]) == 5
+    spice.read_wrdata(CASES / "two_signals.txt", ["a", "b"], longest_step=1e-12)
+    with pytest.raises(spice.SimulationError, match="jumps"):
+        spice.read_wrdata(CASES / "two_signals.txt", ["a", "b"], longest_step=0.5e-12)
+
+
 # Crossing offset and edge samples
 
 def _crossing_wave(bits, even_to_odd, odd_to_even, t0=100e-12, edge=20e-12, step=0.25e-12):
