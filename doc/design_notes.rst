@@ -112,6 +112,103 @@ The lane with clock recovery ran past its 30-minute time-out
    (21 V on ck) and ended early, as the 2 ps step did before. The bench's time-out is now 60
    minutes.
 
+A step ceiling above 1 ps garbled the lane's waveform file
+   We tried ``.tran 1p 11.6n 0 2p uic`` on the lane decks of commit f12ed8e at tt and ss,
+   first with trapezoidal integration and then with Gear. Both took about 8800 time points at
+   tt, where 15046 were counted at 1 ps for a 13.1 ns lane before, but the file showed ck
+   swinging to 250 V and its last row jumped 2.8 ns to the stop time. The simulation itself was sound. With ``option interp`` ngspice
+   writes one row on the 1 ps output grid for each time point it takes, so once it takes
+   fewer points than the grid holds the time column runs ahead of the data. This is very
+   likely what ended the earlier 2 ps run early and put 21 V on ck at 4 ps. The lane now
+   runs with a 2 ps ceiling and writes the simulator's own time points, and the reader
+   refuses a file whose rows lie further apart than the ceiling.
+
+   The table compares the 2 ps run with the 1 ps run of the same deck (schematic, same
+   trained codes, lane bench outside signoff).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt, 1 ps
+        - tt, 2 ps
+        - ss, 1 ps
+        - ss, 2 ps
+      * - transient CPU (s)
+        - 1004.9
+        - 694.4
+        - 961.9
+        - 667.0
+      * - errors / bits
+        - 0 / 144
+        - 0 / 144
+        - 0 / 144
+        - 0 / 144
+      * - eye height (mVppd), even / odd
+        - 245.03 / 246.95
+        - 244.56 / 246.52
+        - 252.15 / 252.24
+        - 251.81 / 251.84
+      * - eye width (UI), even / odd
+        - 0.9521 / 0.9654
+        - 0.9524 / 0.9653
+        - 0.9042 / 0.9060
+        - 0.9043 / 0.9058
+      * - crossing offset (ps)
+        - 1.483
+        - 1.414
+        - 1.841
+        - 1.829
+      * - latency (UI)
+        - 13.8378
+        - 13.8385
+        - 14.0303
+        - 14.0315
+      * - energy (pJ/bit)
+        - 0.13181
+        - 0.13192
+        - 0.11494
+        - 0.11498
+
+   The recorded clock edges (141 of them) moved by at most 0.14 ps at tt and 0.07 ps at ss,
+   and ck2 to d by at most 0.03 ps.
+
+   A 3 ps ceiling took the transient to 503.9 and 482.1 CPU s (6845 time points at tt) and
+   moved the eye by up to 0.73 mV, but it moved the recorded clock edges by up to 0.32 ps at tt
+   and the latency by 0.21 ps, more than the 0.2 ps that we allow a timing figure, so the
+   ceiling stays at 2 ps.
+
+Comparing 128 bits would have moved the eye
+   The lane compares 144 bits, and its rows ask for 127. Cutting the run from 184 to 172 UI
+   would keep 16 whole words at tt and ss, with the last capture 4.9 and 5.7 UI inside the
+   stop and the next 3.1 and 2.3 UI past it, and would save about 6.5 % of the transient. The
+   eye and the crossing offset read the same stretch, though. Reading the 1 ps runs only up to
+   172 UI raised the tt eye height by 1.93 mV (the even phase by 2.45 mV) and the ss odd eye
+   by 1.86 mV, and moved the crossing offset by 0.09 and -0.10 ps, because the worst patterns
+   fell in the words cut off. The lane keeps 184 UI.
+
+The model and interpolator benches repeated the lane's block runs, and a run cache was not kept
+   In the clean-clone CI run of commit cc25f55 the interpolator deck ran twice at each corner,
+   once in the interpolator bench and once for the lane's phase table (257 to 275 CPU s each),
+   and the model bench at tt repeated the lane's pulse run, phase table and DAC block runs
+   (about 406 CPU s). We tried a run cache in the build folder, keyed by a digest of each deck
+   with its included files, the simulator and the OSDI model, and locked per key so that one
+   bench simulated while another waited. With the cache filled by the model bench at tt, the
+   lane at tt cost 696.5 CPU s with the same figures, the model bench cost 13.1 CPU s and the
+   interpolator bench read its run back in 0.3 CPU s. It was not kept, because our benches
+   share no results: a bench's figures must come from the simulations that the bench itself
+   ran, and the interpolator bench would then print figures that no run of its own made. Each
+   bench simulates its own block runs again.
+
+The lane still costs about 1,000 CPU s a corner at the 2 ps ceiling
+   ``signoff sim signoff/moori.toml lane`` (schematic, 2 ps ceiling) met every lane row at tt
+   and ss. The bench cost 1078.3 CPU s at tt, 1053.9 at tt with doubled wire, 990.3 at ss and
+   1017.6 at ss with doubled wire. Of the tt run, the transistor lane took 651.4 CPU s, the
+   phase table 260.2, the DAC block runs 94.7, the thresholds 36.9, the pulse run 23.1 and the
+   training in Icarus 13.5. A 2 ps ceiling alone gives 5,800 time points over 11.6 ns, and the
+   rest of the 8,805 are taken below it, so what is left follows devices times simulated time,
+   as before. The lane's share of 600 CPU s is not met.
+
 Channel
 -------
 
