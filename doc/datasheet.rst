@@ -18,9 +18,9 @@ sign-off run that its row names. Stretch rows are printed and gate nothing. A ro
 stays in the table with its figure, and its reason stands in ``signoff/pending``. The six
 ``flow_`` rows are measured on the routed logic and are given under Logic layout.
 
-The table below is from the clean-clone sign-off run of commit ea652f3 (``bash .ci/run`` with an
-empty HOME), which ended SIGNOFF PASS with every row met and the four faults caught. The
-sections below cite the same run for their bench figures.
+The table below is from the clean-clone sign-off run of commit e64b84c (``bash .ci/run`` with an
+empty HOME), which ended SIGNOFF PASS with every row met and the five faults caught. Sections
+that cite an earlier run name it.
 
 The lane now compares 144 bits of PRBS7 at each corner (136 with doubled wire), so the
 PRBS rows show that the trained lane closes, not a low error rate. The error-rate estimate is
@@ -65,9 +65,8 @@ the mean time of the slicer input's zero crossings at even-to-odd transitions af
 rising edge of cke at the edge slicer, and our ``crossing_offset`` row holds it within one code
 and the interpolators' 4 ps spacing allowance (5.95 ps) either way at every corner. The edge
 samples e[3:0] are compared with the data bits around them (``edge_errors``). The figures below
-come from the lane benches of the clean-clone sign-off run of commit cc25f55 (schematic). That
-run's model bench stopped on a cell missing from its list, which the next commit adds, and
-the lane's figures do not depend on it.
+come from the lane benches of the clean-clone sign-off run of commit e64b84c (schematic), in
+which the transistor lane runs at a 2 ps step ceiling.
 
 .. list-table::
    :header-rows: 1
@@ -82,53 +81,53 @@ the lane's figures do not depend on it.
      - lane CPU (s)
    * - tt
      - 53.39 (53)
-     - +1.48
+     - +1.41
      - 0 / 144
-     - 245.0
+     - 244.6
      - 0.952
      - 13.84
-     - 1,406
+     - 1,086
    * - ss (105 C)
      - 8.30 (8)
-     - +1.84
+     - +1.83
      - 0 / 144
-     - 252.1
+     - 251.8
      - 0.904
      - 14.03
-     - 1,294
+     - 1,029
    * - ss (0 C)
-     - 9.90 (10)
+     - 9.87 (10)
      - +0.44
      - 0 / 144
-     - 309.8
+     - 309.5
      - 0.897
      - 13.97
-     - 1,369
+     - 1,046
    * - ff
      - 61.62 (62)
-     - +0.09
+     - -0.04
      - 0 / 144
-     - 184.9
-     - 0.954
+     - 184.7
+     - 0.953
      - 13.75
-     - 1,422
+     - 1,106
    * - ss, doubled wire
      - 0.75 (1)
-     - +0.26
+     - +0.27
      - 0 / 144
-     - 252.0
+     - 251.7
      - 0.915
      - 14.18
-     - 1,316
+     - 1,028
 
 Every edge sample in those runs read the later bit (``edge_late_share`` of 1), although the
-crossings lie 0.09 to 1.84 ps after cke's mid-rail crossing. The slicer resolves its input a few
+crossings lie -0.04 to 1.83 ps from cke's mid-rail crossing. The slicer resolves its input a few
 ps after its clock crosses mid-rail, while the model samples at that crossing, so on transistors
 the loop would settle earlier than the model's lock point by about that aperture. The crossing
 offset row does not see this, and it stands as an open item. Energy at tt is 0.132 pJ/bit with
-the interpolators and the edge path (0.099 before), and 0.156 pJ/bit at ff. The lane costs 1,294
-to 1,422 CPU s a corner in that run, of which 871 to 1,009 s is the transient (the slice holds
-1,630 devices against 923) and 257 to 275 s the phase table.
+the interpolators and the edge path (0.099 before), and 0.156 pJ/bit at ff. The lane costs 1,028
+to 1,106 CPU s a corner in that run, of which 652 to 721 s is the transient (the slice holds
+1,630 devices against 923) and 228 to 246 s the phase table.
 
 ``latency_ui`` runs from the pad crossing of a byte's first bit to the falling edge of ck2_logic
 at which ``rx_logic`` captures it. ``launch_latency_ui``, to the ck2 edge at which the demux
@@ -1869,9 +1868,9 @@ The SDC (``flow/rx_logic.sdc``, in ps and fF) holds these constraints:
      - 0.95 early and 1.05 late on cell and net delays
      - 5 % on-chip variation at every corner
 
-The figures below come from the routed logic in the clean-clone sign-off run of commit ea652f3,
-whose flow bench took 4006 CPU s with eight threads. Its timing gate saw 39.2 / 34.2 ps (setup /
-hold) at the slow corner and 65.8 / 10.9 ps at the fast corner before routing, in 30 CPU s. The
+The figures below come from the routed logic in the clean-clone sign-off run of commit e64b84c,
+whose flow bench took 3468 CPU s with eight threads. Its timing gate saw 44.7 / 35.0 ps (setup /
+hold) at the slow corner and 70.7 / 11.2 ps at the fast corner before routing, in 36 CPU s. The
 kit's slow corner is SS at 0.63 V and 100 C, and its fast corner FF at 0.77 V and 25 C.
 
 .. list-table::
@@ -1882,12 +1881,12 @@ kit's slow corner is SS at 0.63 V and 100 C, and its fast corner FF at 0.77 V an
      - fast
      - limit
    * - worst setup slack
-     - 43.5 ps
-     - 67.3 ps
+     - 44.4 ps
+     - 69.4 ps
      - at least 0
    * - worst hold slack
-     - 51.6 ps
-     - 14.4 ps
+     - 35.1 ps
+     - 10.6 ps
      - at least 0
    * - detailed router violations
      - 0
@@ -1902,8 +1901,9 @@ The setup slack fell from the 84.3 and 192.4 ps of the former constraints (d 12.
 after ck2's rise, captured 250 ps later) because d now arrives 140.3 to 158.2 ps after the rise
 of ck2_logic and is captured on its falling edge, so the input paths into the gearbox set it.
 
-The routed logic holds 8084 standard cells (fill and tap cells left out) in 1028 um² of
-cell area, 39 % of its core. Its power at the typical corner is 3.69 mW, with ck2 at
+The routed logic holds 10,138 standard cells (fill and tap cells left out) in 1264 um² of
+cell area, 40 % of its core, the clock-recovery loop included. Its power at the typical corner
+is 3.97 mW, with ck2 at
 2 GHz, ck_word at 500 MHz, d at an activity of 0.5 and every other input at OpenSTA's default
 activity, so it is an estimate. The flow's ``make lvs`` fails as installed, so no LVS
 was run on the logic, and no DRC was run beyond the detailed router's own check. The layout

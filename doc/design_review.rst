@@ -466,7 +466,10 @@ run of commit ea652f3 (schematic unless named).
      - The sign-off report's CPU and the whole ``.ci/run`` under ``/usr/bin/time``
        (12,728 CPU s and 32.4 minutes on 8 cores for the clean-clone run of commit ea652f3, against
        9,000 CPU s and 30 minutes: lane 552 to 627 CPU s a corner, offset 854 and 1004, timing
-       426 to 443, model bench 113, logic bench 308, flow 4006 with eight threads). Pending row ``ci_time``.
+       426 to 443, model bench 113, logic bench 308, flow 4006 with eight threads). With clock
+       recovery the clean-clone run of commit e64b84c took 15,321 CPU s and 39.9 minutes on 8
+       cores (lane 1,028 to 1,106 CPU s a corner, interpolator 243 to 251, offset 740 and 934,
+       timing 317 to 333, model bench 369, flow 3468), against 10,500 CPU s. Pending row ``ci_time``.
 
 Review of the clock-recovery plan
 ---------------------------------
@@ -533,6 +536,6 @@ interpolator bench and the lane run the schematic.
        1.48 ps at tt (loop's mean code 53.36, lane at 53) and 0.44 ps at ss 0 C (9.83, lane at
        10), each from 32 to 38 even-to-odd crossings of the slicer input against the edge
        clock at the edge slicer (lane runs of the clock-recovery branch, schematic). The
-       clean-clone sign-off run of commit cc25f55 gave +0.09 to +1.84 ps over the four corners
-       and +0.26 ps with doubled wire. Every edge vote there read late, so the edge slicer's
+       clean-clone sign-off run of commit e64b84c gave -0.04 to +1.83 ps over the four corners
+       and +0.27 ps with doubled wire. Every edge vote there read late, so the edge slicer's
        aperture is not in the model (pending row ``cdr_aperture``).

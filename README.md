@@ -61,7 +61,7 @@ figures printed and its eye plot written to `doc/lane_eye_tt.png`. `make check` 
 ## Results
 
 Each figure below is the worst over its row's corners in the clean-clone sign-off run of
-commit ea652f3 (`bash .ci/run` with an empty HOME). The schematic figures come from ngspice on
+commit e64b84c (`bash .ci/run` with an empty HOME). The schematic figures come from ngspice on
 the ASAP7 models, with junction areas on every device and 0.15 fF of wire on every net. Each
 corner's lane first runs its own block runs (the pulse response, the clock insertion delays of
 ck and ckb, and each slicer's offset and DAC step with the seed-1 mismatch draw), feeds them to
@@ -76,29 +76,35 @@ corner, and the block figures behind them.
 | row | limit | worst figure (corner) | source |
 |---|---|---|---|
 | conditional eye height at the slicer input, worse phase | at least 40 mVppd | 251.8 mVppd (ss) | schematic |
-| eye width there, at the trained thresholds, worse phase | at least 0.35 UI | 0.8923 UI (ss_cold) | schematic |
+| eye width there, at the trained thresholds, worse phase | at least 0.35 UI | 0.8967 UI (ss_cold) | schematic |
 | slicer resolve time for a 20 mV input | at most 45 ps | 36.02 ps (ss) | schematic |
 | slicer offset after trim, 32 draws of 15 mV sigma a device, transmitter sending | at most 10 mV | 4.169 mV (ss) | schematic |
 | slicer offset before trim, same draws | printed | 73.58 mV (ss) | schematic |
-| latency, pad to the ck2_logic edge at which rx_logic captures the byte | at most 16 UI | 14.01 UI (ss) | schematic |
-| the same latency, our own row for clock recovery's room | at most 15 UI at every corner | 14.01 UI (ss) | schematic |
-| energy, clock buffer included | at most 0.6 pJ/bit at tt | 0.09669 pJ/bit (tt) | schematic |
-| model eye height against the lane's | at most 20 % apart | 3.860 % (ss_cold) | model against schematic |
-| slicer threshold at the trained code, transistors against the model | at most 3 mV at every corner | 2.66 mV (ss_cold) | schematic against model |
-| error-rate estimate, log10, 1 mV rms noise and 1 ps rms jitter | stretch: at most -15 | -401.2 (ss) | model |
-| eye height with every wire load doubled | stretch: at least 30 mVppd | 251.6 mVppd (ss, wire_ff 0.3) | schematic |
-| PRBS7 errors / bits compared | 0 / at least 127 | 0 / 144 (every corner, 136 with doubled wire) | schematic |
+| latency, pad to the ck2_logic edge at which rx_logic captures the byte | at most 16 UI | 14.03 UI (ss) | schematic |
+| the same latency, our own row for clock recovery's room | at most 15 UI at every corner | 14.03 UI (ss) | schematic |
+| energy, clock buffers and clock recovery included | at most 0.6 pJ/bit at tt | 0.1319 pJ/bit (tt) | schematic |
+| model eye height against the lane's | at most 20 % apart | 3.901 % (ss_cold) | model against schematic |
+| slicer threshold at the trained code, transistors against the model | at most 3 mV at every corner | 2.66 mV (tt) | schematic against model |
+| error-rate estimate, log10, 1 mV rms noise and 1 ps rms jitter | stretch: at most -15 | -428.8 (ss) | model |
+| eye height with every wire load doubled | stretch: at least 30 mVppd | 251.7 mVppd (ss, wire_ff 0.3) | schematic |
+| PRBS7 errors / bits compared | 0 / at least 127 | 0 / 144 (every corner and with doubled wire) | schematic |
 | slicers that failed training | 0 | 0 (every corner) | RTL trained on the model |
-| logic bench: failed cases / cases run, unknown output bits after reset | 0 / at least 5, 0 | 0 / 18, 0 | RTL in Icarus on the model |
+| logic bench: failed cases / cases run, unknown output bits after reset | 0 / at least 5, 0 | 0 / 30, 0 (one listed miss) | RTL in Icarus on the model |
 | DAC step, codes -32 to +31 | at most 3 mV | 2.728 mV (ff) | schematic |
 | DAC reach, smaller of codes +63 and -64 | at least 150 mV | 193.4 mV (ss) | schematic |
 | differential left at the slicer inputs, cal_short high, transmitter at static 0 or sending PRBS7 | at most 1 mV | 0.0122 mV (ss) | schematic |
 | draws where the logic's trim is more than a code from the transistors' | 0 | 0 (ss and ss_cold) | schematic against RTL on the model |
 | loop slack of the unrolled tap | at least 5 ps | 24.10 ps (ss) | schematic |
-| smallest setup or hold margin, select latch to the logic's capture edge | at least 5 ps | 26.90 ps (ss) | schematic |
+| smallest setup or hold margin, select latches and edge latch to the logic's capture edge | at least 5 ps | 27.56 ps (ss) | schematic |
+| edge bits captured away from their slot between d[2k] and d[2k+1] | 0 | 0 (ss, ss_cold, ff) | schematic |
+| interpolator steps over 64 codes, smallest and largest | at least 0, at most 3.9 ps | 1.302 ps (ff), 2.417 ps (ss_cold) | schematic |
+| data-to-edge spacing error against 31.25 ps | at most 4 ps | 0.353 ps (ss) | schematic |
+| mean crossing time at the edge slicer after the edge clock, lane at the loop's mean code | within 5.95 ps | 1.829 ps (ss) | schematic |
+| start-phase cases that do not lock, train and hold (the loop's fault bench) | 0 | 0 | RTL in Icarus on the model |
+| coarse-step cases that do not train (the stuck-code fault's bench) | 0 | 0 | RTL in Icarus on the model |
 | slicers that failed training on the model at tt (the DAC fault's short bench) | 0 | 0 (tt) | RTL trained on the model |
-| worst setup / hold slack of the routed logic, 5 % derate, slow corner | at least 0 ns | 43.5 / 51.6 ps | routed logic |
-| worst setup / hold slack of the routed logic, 5 % derate, fast corner | at least 0 ns | 67.3 / 14.4 ps | routed logic |
+| worst setup / hold slack of the routed logic, 5 % derate, slow corner | at least 0 ns | 44.4 / 35.1 ps | routed logic |
+| worst setup / hold slack of the routed logic, 5 % derate, fast corner | at least 0 ns | 69.4 / 10.6 ps | routed logic |
 | detailed router violations, derate applied | 0, at least 5 % | 0, 5 % | routed logic |
 
 The logic bench runs 30 cases in Icarus against the model, each with the transmitter sending
@@ -122,11 +128,11 @@ steps of 1.95 ps (largest step 2.30 to 2.42 ps, spacing error at most 0.35 ps ov
 interpolator bench), an edge slicer samples each even-to-odd transition, and `rx_logic` runs an
 Alexander phase detector and a loop filter with a frequency term. On the model the loop locks
 from eight start phases, trains with a transmitter 200 ppm fast or slow, and passes the jitter
-mask with 1.49 UIpp tolerated at 4 MHz and 0.62 UIpp above 10 MHz (logic bench run of commit
-996e2a3). The lane runs the interpolators at the loop's mean code
-from training on the model and finds the slicer input's crossings 0.09 to 1.84 ps after the
-edge clock at every corner, with 0 errors in 144 bits (lane runs of commit 548c547). Clock
-recovery takes the energy at tt from 0.099 to 0.132 pJ/bit.
+mask with 1.49 UIpp tolerated at 4 MHz and 0.62 UIpp above 10 MHz. The lane runs the
+interpolators at the loop's mean code from training on the model and finds the slicer input's
+crossings -0.04 to 1.83 ps after the edge clock over the corners, with 0 errors in 144 bits.
+Clock recovery takes the energy at tt from 0.099 to 0.132 pJ/bit. These figures are from the
+logic and lane benches of the clean-clone sign-off run of commit e64b84c.
 
 Nothing analog is drawn, so every net carries an estimated 0.15 fF of wire. `make wire-study`
 runs every bench again with it doubled and writes [doc/wire_load_study.rst](doc/wire_load_study.rst)
@@ -139,7 +145,7 @@ draws the model's bathtubs with the lane's errors at shifted phases (below).
 The routed logic's figures come from the flow bench in the same sign-off run, which takes
 `rx_logic` through the stock OpenROAD flow for ASAP7, times the placed design with its clock
 tree at the slow and fast corners, routes it only when no slack is negative, and times the
-routed layout one corner at a time. It holds 8084 standard cells in 1028 um² (39 % of its core) and draws an estimated 3.69 mW at the typical corner. Before routing, its timing gate saw 39.2 / 34.2 ps (setup / hold) at the slow corner and 65.8 / 10.9 ps at the fast one. The datasheet's Logic layout section gives its constraints. Beyond the specification, the model's eye at
+routed layout one corner at a time. It holds 10,138 standard cells in 1264 um² (40 % of its core) and draws an estimated 3.97 mW at the typical corner. Before routing, its timing gate saw 44.7 / 35.0 ps (setup / hold) at the slow corner and 70.7 / 11.2 ps at the fast one. The datasheet's Logic layout section gives its constraints. Beyond the specification, the model's eye at
 ss 105 C falls to 40 mVppd at a channel loss of 28.1 dB at 8 GHz, and one transistor lane at
 28 dB confirms it with no error in 160 bits (`make channel-reach`, before this round).
 `signoff/pending` lists each open item, among them the benches' CPU against their shares and
