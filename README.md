@@ -124,15 +124,17 @@ words without them, and a polarity bit inverts the received data for a P/N swap 
 
 The receiver places its own sampling clocks. The bench supplies 8 GHz clocks in quadrature at
 one fixed phase, two phase interpolators on transistors make the data and edge clocks in 64
-steps of 1.95 ps (largest step 2.30 to 2.42 ps, spacing error at most 0.35 ps over the corners,
-interpolator bench), an edge slicer samples each even-to-odd transition, and `rx_logic` runs an
+steps of 1.95 ps (largest step 2.30 to 2.42 ps, spacing error at most 0.35 ps over the corners),
+an edge slicer samples each even-to-odd transition, and `rx_logic` runs an
 Alexander phase detector and a loop filter with a frequency term. On the model the loop locks
 from eight start phases, trains with a transmitter 200 ppm fast or slow, and passes the jitter
 mask with 1.49 UIpp tolerated at 4 MHz and 0.62 UIpp above 10 MHz. The lane runs the
 interpolators at the loop's mean code from training on the model and finds the slicer input's
 crossings -0.04 to 1.83 ps after the edge clock over the corners, with 0 errors in 144 bits.
 Clock recovery takes the energy at tt from 0.099 to 0.132 pJ/bit. These figures are from the
-logic and lane benches of the clean-clone sign-off run of commit e64b84c.
+interpolator, logic and lane benches of the clean-clone sign-off run of commit e64b84c: the
+steps, crossings and energy from the schematic, the loop's lock and jitter tolerance from the
+RTL in Icarus on the model.
 
 Nothing analog is drawn, so every net carries an estimated 0.15 fF of wire. `make wire-study`
 runs every bench again with it doubled and writes [doc/wire_load_study.rst](doc/wire_load_study.rst)
