@@ -48,7 +48,6 @@ def phase_lines(code):
     """Every line of one interpolator for a phase code, complements included."""
     s0, s1, thermometer = phase_select(code)
     lines = {"s0": s0, "s0b": 1 - s0, "s1": s1, "s1b": 1 - s1}
-    for k, bit in enumerate(thermometer, start=1):
-        lines[f"t{k}"] = bit
-        lines[f"t{k}b"] = 1 - bit
+    lines.update({f"t{k}": bit for k, bit in enumerate(thermometer, start=1)})
+    lines.update({f"t{k}b": 1 - bit for k, bit in enumerate(thermometer, start=1)})
     return lines
