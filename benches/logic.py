@@ -301,6 +301,19 @@ def case_cdr_registers(folder):
     return not missed and len(result["checks"]) > 0, note
 
 
+def case_control_lines(folder):
+    result = rtl_sim.simulate(folder, "cases", "control_lines", {}, python_path=[BENCH_DIR])
+    wrong = result["wrong"]
+    covered = (result["dac_codes"] == 4 * 128 and result["edge_dac_codes"] == 128
+               and result["phase_codes"] == 64)
+    note = (f"{result['steps']} steps, {result['dac_codes']} slicer and {result['edge_dac_codes']} "
+            f"edge DAC codes, {result['phase_codes']} phase codes")
+    for kind, found in wrong.items():
+        if found:
+            note += f"; {len(found)} wrong {kind} lines, first {found[0]}"
+    return covered and not any(wrong.values()), note
+
+
 # Clock recovery on the clocked model
 
 def link_errors(result):
@@ -424,6 +437,7 @@ CASES = {
     "prbs31_injected": case_injected,
     "registers": case_registers,
     "cdr_registers": case_cdr_registers,
+    "control_lines": case_control_lines,
     **{f"cdr_start_{k}": (lambda f, k=k: case_start_phase(k, f)) for k in range(START_PHASES)},
     "cdr_ppm_plus": lambda f: case_ppm(PPM, f),
     "cdr_ppm_minus": lambda f: case_ppm(-PPM, f),

@@ -36,12 +36,14 @@ set_load 2.0 [all_outputs]
 
 # The slice drives this block's ck2 pin with ck2_logic, its demux clock inverted and one 8 GHz
 # period (125 ps) late, so d changes about 2 UI after a rising edge and 2 UI before the falling
-# edge that follows. The delays are counted from that rising edge at the pin, where the transistor
-# lane gives 140.3 ps (ff) to 158.2 ps (ss at 105 C) from ck2_logic's rise to the data bits.
+# edge that follows. The delays are counted from that rising edge at the pin. Before the edge
+# path the transistor lane gave 140.3 ps (ff) to 158.2 ps (ss at 105 C) from ck2_logic's rise to
+# the data bits. Since ck2 and ck4o also clock the edge stream's demux, the timing bench shows
+# the words 2.2 ps later at ff and 3.3 ps later at ss 105 C, which gives 142.5 and 161.5 ps.
 # The gearbox captures on the falling edge behind this block's own tree, whose latency the
-# propagated clocks add. That leaves about 90 ps for setup and about 390 ps for hold.
-set_input_delay -clock ck2 -min 140.3 [get_ports {d[*]}]
-set_input_delay -clock ck2 -max 158.2 [get_ports {d[*]}]
+# propagated clocks add. That leaves about 85 ps for setup and about 390 ps for hold.
+set_input_delay -clock ck2 -min 142.5 [get_ports {d[*]}]
+set_input_delay -clock ck2 -max 161.5 [get_ports {d[*]}]
 
 # The gearbox loads packed_word only on the ck2 falling edge where ck_word falls, and ck_word
 # rises two ck2 periods later to take it into rx_word. The setup launch is moved back one ck2
@@ -53,9 +55,10 @@ set word_inputs [get_cells {rx_word* rx_edges*}]
 set_multicycle_path 2 -setup -start -from $gearbox_words -to $word_inputs
 set_multicycle_path 2 -hold -start -from $gearbox_words -to $word_inputs
 
-# The edge samples leave the slice's demux beside the data bits, so they take the same delays
-set_input_delay -clock ck2 -min 140.3 [get_ports {e[*]}]
-set_input_delay -clock ck2 -max 158.2 [get_ports {e[*]}]
+# The edge samples leave the slice's demux beside the odd data bits, and the timing bench gives
+# them the same margins into this block as the words, so they take the same delays
+set_input_delay -clock ck2 -min 142.5 [get_ports {e[*]}]
+set_input_delay -clock ck2 -max 161.5 [get_ports {e[*]}]
 
 # The register port belongs to a host that runs on ck_word as it leaves this block, so its
 # budgets, 40 % of the word period outside, count from the clock's arrival at that port
@@ -69,12 +72,12 @@ set_input_delay {*}$host_clock -min 0 $host_inputs
 set_output_delay {*}$host_clock -max $host_budget $host_outputs
 set_output_delay {*}$host_clock -min 0 $host_outputs
 
-# The DAC codes, the interpolator lines and cal_short drive static analog inputs. The slicer DACs
-# are not clocked, and the training waits several words after a change before it counts, so a
-# code only has to settle within one word period. An interpolator line moves the clock by one
-# step at most, at any time within the word, so its lines also have a word period. No hold
-# check applies at a static input.
-set analog_outputs [get_ports {code_pe* code_me* code_po* code_mo* code_ed* cal_short
+# The DAC codes and unit enables, the interpolator lines and their complements, and cal_short
+# drive static analog inputs. The slicer DACs are not clocked, and the training waits several
+# words after a change before it counts, so a line only has to settle within one word period.
+# An interpolator line moves the clock by one step at most, at any time within the word, so its
+# lines also have a word period. No hold check applies at a static input.
+set analog_outputs [get_ports {code_pe* code_me* code_po* code_mo* code_ed* cal_short dac_*
   pi_data_select* pi_data_thermometer* pi_edge_select* pi_edge_thermometer*}]
 set_max_delay $word_period -to $analog_outputs
 set_false_path -hold -to $analog_outputs

@@ -43,6 +43,22 @@ module rx_logic #(
   output logic [1:0]  pi_edge_select,
   output logic [15:0] pi_edge_thermometer,
 
+  // Decoded lines of the analog leaves
+  output logic [6:0]  dac_pe_p,
+  output logic [5:0]  dac_pe_n,
+  output logic [6:0]  dac_me_p,
+  output logic [5:0]  dac_me_n,
+  output logic [6:0]  dac_po_p,
+  output logic [5:0]  dac_po_n,
+  output logic [6:0]  dac_mo_p,
+  output logic [5:0]  dac_mo_n,
+  output logic [6:0]  dac_ed_p,
+  output logic [5:0]  dac_ed_n,
+  output logic [1:0]  pi_data_select_b,
+  output logic [15:0] pi_data_thermometer_b,
+  output logic [1:0]  pi_edge_select_b,
+  output logic [15:0] pi_edge_thermometer_b,
+
   output logic        ck_word,
   input  logic        reg_write,
   input  logic [3:0]  reg_address,
@@ -198,6 +214,8 @@ module rx_logic #(
   logic        h1_write;
   logic [27:0] codes;
   logic [6:0]  training_code_ed;
+  logic [27:0] next_codes;
+  logic [6:0]  next_code_ed;
   logic        training_cal_short;
   logic        cdr_run;
   logic        cdr_restart;
@@ -258,6 +276,8 @@ module rx_logic #(
     .clear_counters,
     .codes,
     .code_ed(training_code_ed),
+    .next_codes,
+    .next_code_ed,
     .cal_short(training_cal_short),
     .cdr_run,
     .cdr_restart,
@@ -385,6 +405,44 @@ module rx_logic #(
   assign code_ed = training_code_ed;
   assign cal_fail = |slicer_cal_fail;
   assign h1_fail = |slicer_h1_fail;
+
+  // Control decode. Each DAC code becomes sign and magnitude, and the magnitude enables the
+  // binary-weighted units of one side only: dacn for a positive code and dacp for a negative one,
+  // p6 alone for -64. The lines are registered from the next codes, so they change on the same
+  // word clock edge as code_*. An override from the registers reaches them one word later, which
+  // only the host sees.
+  function automatic logic [12:0] dac_lines(input logic [6:0] code);
+    logic [6:0] magnitude;
+    magnitude = code[6] ? 7'(-code) : code;
+    return code[6] ? {6'd0, magnitude} : {magnitude[5:0], 7'd0};
+  endfunction
+
+  logic [27:0] line_codes;
+
+  assign line_codes = code_override ? override_codes : next_codes;
+
+  always_ff @(posedge ck_word or negedge reset_n) begin
+    if (!reset_n) begin
+      {dac_pe_n, dac_pe_p} <= '0;
+      {dac_me_n, dac_me_p} <= '0;
+      {dac_po_n, dac_po_p} <= '0;
+      {dac_mo_n, dac_mo_p} <= '0;
+      {dac_ed_n, dac_ed_p} <= '0;
+    end else begin
+      {dac_pe_n, dac_pe_p} <= dac_lines(line_codes[6:0]);
+      {dac_me_n, dac_me_p} <= dac_lines(line_codes[13:7]);
+      {dac_po_n, dac_po_p} <= dac_lines(line_codes[20:14]);
+      {dac_mo_n, dac_mo_p} <= dac_lines(line_codes[27:21]);
+      {dac_ed_n, dac_ed_p} <= dac_lines(next_code_ed);
+    end
+  end
+
+  // The interpolator lines come from rx_cdr's registers, so each complement is one inverter
+  // behind its register and can't glitch
+  assign pi_data_select_b = ~pi_data_select;
+  assign pi_data_thermometer_b = ~pi_data_thermometer;
+  assign pi_edge_select_b = ~pi_edge_select;
+  assign pi_edge_thermometer_b = ~pi_edge_thermometer;
 
   // Registered like the codes, so that no pin glitches while the state changes
   always_ff @(posedge ck_word or negedge reset_n) begin

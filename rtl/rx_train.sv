@@ -50,6 +50,8 @@ module rx_train #(
   output logic        clear_counters,
   output logic [27:0] codes,
   output logic [6:0]  code_ed,
+  output logic [27:0] next_codes,
+  output logic [6:0]  next_code_ed,
   output logic        cal_short,
   output logic        cdr_run,
   output logic        cdr_restart,
@@ -231,13 +233,18 @@ module rx_train #(
     end
   end
 
+  // The next codes also go out, so that rx_logic can register its decoded DAC lines on the same
+  // edge as the codes
+  assign next_codes = {code[3], code[2], code[1], code[0]};
+  assign next_code_ed = (state == CALIBRATE && cal_slicer[2]) ? cal_trial ^ 7'h40 : edge_trim;
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       codes <= '0;
       code_ed <= '0;
     end else begin
-      codes <= {code[3], code[2], code[1], code[0]};
-      code_ed <= (state == CALIBRATE && cal_slicer[2]) ? cal_trial ^ 7'h40 : edge_trim;
+      codes <= next_codes;
+      code_ed <= next_code_ed;
     end
   end
 

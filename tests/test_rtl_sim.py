@@ -195,6 +195,24 @@ def test_rtl_decode_registers_and_loop_delay(tmp_path):
     assert 1 <= result["delay_words"] <= 4
 
 
+def test_rtl_control_lines_match_the_decode(tmp_path):
+    result = rtl_sim.simulate(tmp_path, "cases", "control_lines", {}, python_path=[BENCH])
+    assert result["wrong"] == {"dac": [], "phase": [], "same_word": []}
+    assert (result["dac_codes"], result["edge_dac_codes"], result["phase_codes"]) == (512, 128, 64)
+
+
+def test_control_lines_check_finds_a_stuck_port(tmp_path):
+    # me's code is -1 - c, so its n side is lit for c from -64 to -2 and at the jumps to -64
+    result = rtl_sim.simulate(tmp_path, "cases", "control_lines", {"force": ["dac_me_n", 0]},
+                              python_path=[BENCH])
+    sweep = list(range(-64, 64)) + [-1, 1, -1, 0, 63, -64, 63, 0, -64]
+    lit = [c for c in sweep if -1 - c > 0]
+    assert {tuple(w) for w in result["wrong"]["dac"]} == {("me", -1 - c) for c in lit} | {
+        ("me", 63), ("me", 39)}
+    assert result["wrong"]["phase"] == []
+    assert {w[0] for w in result["wrong"]["same_word"]} == {"me"}
+
+
 def test_phase_drift_counts_from_the_search_on():
     ui = model.UI
     steady = [1e-9 + 0.1 * ui * (k % 2) for k in range(40)]

@@ -4,7 +4,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, RisingEdge
 
-from moori import rtl_sim
+from moori import decode, rtl_sim
 from moori.rtl_sim import (CAL_SHORT_FORCE, CDR_CONTROL, CDR_FREEZE, CDR_OVERRIDE, CDR_STATUS,
                            CLEAR, CODE_OVERRIDE, CODES, CONTROL, COARSE, EDGE_TRIM_LOAD, H1,
                            INVERT, OVERRIDE, PRBS31, SKIP_CALIBRATION, SLICERS, START, STATUS,
@@ -13,7 +13,10 @@ from moori.rtl_sim import (CAL_SHORT_FORCE, CDR_CONTROL, CDR_FREEZE, CDR_OVERRID
 OUTPUTS = ("code_pe", "code_me", "code_po", "code_mo", "code_ed", "cal_short", "ck_word",
            "reg_read_data", "done", "calibrated", "cal_fail", "wait_timeout", "h1_fail",
            "lock_timeout", "pi_data_select", "pi_data_thermometer", "pi_edge_select",
-           "pi_edge_thermometer", "cdr_locked", "cdr_timeout")
+           "pi_edge_thermometer", "cdr_locked", "cdr_timeout",
+           *(f"dac_{s}_{side}" for s in (*SLICERS, "ed") for side in "pn"),
+           "pi_data_select_b", "pi_data_thermometer_b", "pi_edge_select_b",
+           "pi_edge_thermometer_b")
 ERROR_SPACING_WORDS = 5
 
 
@@ -232,6 +235,111 @@ async def clock_recovery(dut):
     check("words from the first early sample to a later code, at most 4", turned is not None
           and turned <= 4, True)
     rtl_sim.save_result({"checks": checks, "delay_words": turned})
+
+
+def dac_pins(dut, slicer):
+    p = int(getattr(dut, f"dac_{slicer}_p").value)
+    n = int(getattr(dut, f"dac_{slicer}_n").value)
+    lines = {name: p >> k & 1 for k, name in enumerate(decode.DAC_P_LINES)}
+    lines.update({name: n >> k & 1 for k, name in enumerate(decode.DAC_N_LINES)})
+    return lines
+
+
+def phase_pins(dut, side):
+    select = int(getattr(dut, f"pi_{side}_select").value)
+    select_b = int(getattr(dut, f"pi_{side}_select_b").value)
+    thermometer = int(getattr(dut, f"pi_{side}_thermometer").value)
+    thermometer_b = int(getattr(dut, f"pi_{side}_thermometer_b").value)
+    lines = {"s0": select & 1, "s0b": select_b & 1, "s1": select >> 1 & 1, "s1b": select_b >> 1 & 1}
+    lines.update({f"t{k}": thermometer >> (k - 1) & 1 for k in range(1, 17)})
+    lines.update({f"t{k}b": thermometer_b >> (k - 1) & 1 for k in range(1, 17)})
+    return lines
+
+
+def wrapped(code):
+    return (code + 64) % 128 - 64
+
+
+@cocotb.test()
+async def control_lines(dut):
+    """Every DAC and interpolator line against moori.decode, over every code.
+
+    The slicer codes go through the trims, which the idle sequencer drives, and then through the
+    override. The edge trim and the interpolator override share one write. Between writes every
+    word's DAC lines must match code_* on the same word. A config may force one port to a value,
+    to show that the check finds it.
+    """
+    from cocotb.handle import Force
+
+    config = rtl_sim.load_config()
+    bench = Harness(dut)
+    await bench.reset()
+    if config.get("force"):
+        name, value = config["force"]
+        getattr(dut, name).value = Force(int(value))
+    wrong = {"dac": [], "phase": [], "same_word": []}
+    seen = {"dac": set(), "phase": set(), "edge_dac": set()}
+
+    def slicer_codes(code):
+        return {"pe": code, "me": -1 - code, "po": wrapped(code + 32), "mo": wrapped(code - 32)}
+
+    def compare(codes, edge_code, phase):
+        for s, code in codes.items():
+            if dac_pins(dut, s) != decode.dac_lines(code):
+                wrong["dac"].append([s, code])
+            seen["dac"].add((s, code))
+        if edge_code is not None:
+            if dac_pins(dut, "ed") != decode.dac_lines(edge_code):
+                wrong["dac"].append(["ed", edge_code])
+            seen["edge_dac"].add(edge_code)
+        if phase is not None:
+            for side, code in (("data", phase), ("edge", (phase + 16) % 64)):
+                if phase_pins(dut, side) != decode.phase_lines(code):
+                    wrong["phase"].append([side, code])
+            seen["phase"].add(phase)
+
+    def same_word():
+        for s in (*SLICERS, "ed"):
+            code = getattr(dut, f"code_{s}").value.to_signed()
+            if dac_pins(dut, s) != decode.dac_lines(code):
+                wrong["same_word"].append([s, code])
+
+    # Trims in order over both rails, then jumps across zero and from rail to rail, with the edge
+    # trim and the interpolator code on the same steps. The phase code runs 0 to 63 twice, so it
+    # wraps from 63 to 0 once.
+    sweep = list(range(-64, 64)) + [-1, 1, -1, 0, 63, -64, 63, 0, -64]
+    for step, code in enumerate(sweep):
+        edge_code = wrapped(code + 17)
+        phase = step % 64
+        await bench.write(TRIM, pack(slicer_codes(code)))
+        await bench.write(CDR_CONTROL, EDGE_TRIM_LOAD | (edge_code & 0x7F) << 16
+                          | CDR_OVERRIDE | phase)
+        await bench.words(1)
+        same_word()
+        await bench.words(1)
+        compare(slicer_codes(code), edge_code, phase)
+        same_word()
+
+    # The override, and its release back to the trims
+    last = slicer_codes(sweep[-1])
+    await bench.write(CONTROL, CODE_OVERRIDE)
+    for code in (-64, -1, 0, 1, 63, 40, -40):
+        await bench.write(OVERRIDE, pack(slicer_codes(code)))
+        await bench.words(2)
+        compare(slicer_codes(code), None, None)
+        same_word()
+    await bench.write(CONTROL, 0)
+    await bench.words(2)
+    compare(last, None, None)
+    same_word()
+
+    rtl_sim.save_result({
+        "wrong": wrong,
+        "dac_codes": len(seen["dac"]),
+        "edge_dac_codes": len(seen["edge_dac"]),
+        "phase_codes": len(seen["phase"]),
+        "steps": len(sweep),
+    })
 
 
 async def loop_delay(dut, votes, limit=64):
