@@ -536,8 +536,8 @@ DAC lines registered behind code_* would reach the slicers a word late
    code_* to the model on the word that it changes. A register of the decoded lines behind
    code_* would have given the slicers every code one word after the bench. rx_train now also
    gives out its next codes, and the lines are registered from them, so they change on the
-   same word clock edge as code_*. The ``control_lines`` case checks that on every word. Only
-   a code written through the override reaches the lines a word after code_*.
+   same word clock edge as code_*, which the ``control_lines`` case checks at every step of its
+   sweep. Only a code written through the override reaches the lines a word after code_*.
 
 The clock slipped a bit at the end of the coarse sweep
    In the first trace of a bring-up at tt with +200 ppm (``make cdr-trace``), the sampling

@@ -265,9 +265,9 @@ async def control_lines(dut):
     """Every DAC and interpolator line against moori.decode, over every code.
 
     The slicer codes go through the trims, which the idle sequencer drives, and then through the
-    override. The edge trim and the interpolator override share one write. Between writes every
-    word's DAC lines must match code_* on the same word. A config may force one port to a value,
-    to show that the check finds it.
+    override. The edge trim and the interpolator override share one write. On two words of each
+    step the DAC lines must also match code_* on the same word. A config may force one port to a
+    value, to show that the check finds it.
     """
     from cocotb.handle import Force
 
