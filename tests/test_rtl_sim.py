@@ -202,7 +202,7 @@ def test_rtl_control_lines_match_the_decode(tmp_path):
 
 
 def test_control_lines_check_finds_a_stuck_port(tmp_path):
-    # me's code is -1 - c, so its n side is lit for c from -64 to -2 and at the jumps to -64
+    # me's code is -1 - c, so its n side is lit for c up to -2, and at -64 and -40 in the override
     result = rtl_sim.simulate(tmp_path, "cases", "control_lines", {"force": ["dac_me_n", 0]},
                               python_path=[BENCH])
     sweep = list(range(-64, 64)) + [-1, 1, -1, 0, 63, -64, 63, 0, -64]
