@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv tables sizes channel lane check test signoff clean
+.PHONY: all venv tables sizes channel interpolator lane check test signoff clean
 
 all: tables channel sizes
 
@@ -25,6 +25,11 @@ sizes: tables
 
 channel: venv
 	$(PY) -m moori.channel --out build/channel --plot build/channel/channel_loss.png
+
+# both interpolators through all 64 codes at one corner, outside signoff; the lane runs the
+# same phase table and prints the same figures
+interpolator: venv
+	$(PY) benches/interpolator.py --corner $(CORNER) --folder build/interpolator/$(CORNER)
 
 # the lane at one corner; its eye plot goes to doc/
 lane: venv

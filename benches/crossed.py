@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from moori import lane, model, spice, timing  # noqa: E402
+from moori.bench import Corner  # noqa: E402
 
 CROSSINGS = {
     "ss_cold_low_rc": ("ss_cold", dict(res_scale=0.8, cap_scale=0.9)),
@@ -73,7 +74,7 @@ def run(name, folder):
     for bench in DECKS:
         figures.update(run_deck(bench, corner, cells, folder))
 
-    bench_corner = timing.BenchCorner(corner.base, **corner.overrides)
+    bench_corner = Corner(corner.base, **corner.overrides)
     figures["timing_margin_ps"] = timing.run(bench_corner, cells, folder / "timing")["margin_ps"]
 
     # The eye by superposition doesn't depend on the thresholds, so the slicers are ideal here

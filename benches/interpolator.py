@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Interpolator bench entry for signoff and make."""
+"""Stand-alone phase-table run of both interpolators, for make."""
 
 import sys
 from pathlib import Path

@@ -1,15 +1,13 @@
 """Phase interpolators on transistors: the phase table against code, and its figures."""
 
-import argparse
 import json
 import os
-import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 from moori import measure, spice
+from moori.bench import bench_main
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 125e-12
@@ -40,7 +38,7 @@ SLICER_INPUT_OFFSET = 0.02         # a small differential so every slicer decide
 SLICER_INPUT_BELOW_VDD = 0.12      # the front end's output sits about this far below vdd
 CELLS = ("phase_interpolator", "clock_buffer", "slicer", "select_latch", "retimer",
          "clock_divider", "edge_latch")
-SOURCE = "schematic, interpolator bench"
+SOURCE = "schematic, phase-table run"
 
 
 # Code decode
@@ -345,37 +343,15 @@ def measure_interpolators(corner, cells, folder):
     return table, figures
 
 
-def phase_table(corner, cells, folder):
-    """The corner's phase table for the model and the lane (keys as in phase_table.json)."""
-    if isinstance(corner, str):
-        from moori.lane import Corner
-        corner = Corner(corner)
-    table, _ = measure_interpolators(corner, cells, folder)
-    return table
-
-
 def write_table(table, path):
     Path(path).write_text(json.dumps(table, indent=1) + "\n")
 
 
 def main(argv=None):
-    from moori.lane import Corner
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder", default=None)
-    args = parser.parse_args(argv)
-    corner = Corner(args.corner)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
-                  or ROOT / "build" / "interpolator" / corner.name)
-    started = time.process_time()
-    children = os.times().children_user
-    try:
+    def figures_of(corner, folder, args, overrides):
         table, figures = measure_interpolators(corner, cells_netlist(), folder)
-    except (spice.SimulationError, measure.MeasurementError) as exc:
-        print(f"interpolator failed: {exc}", file=sys.stderr)
-        return 1
-    write_table(table, folder / "phase_table.json")
-    figures["cpu_s"] = time.process_time() - started + os.times().children_user - children
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        write_table(table, folder / "phase_table.json")
+        return figures
+
+    return bench_main("interpolator", figures_of, argv, __doc__,
+                      errors=(measure.MeasurementError,))

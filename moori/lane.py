@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from moori import dacstep, interpolator, measure, mismatch, model, rtl_sim, spice
+from moori.bench import Corner
 from moori.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,22 +65,6 @@ def cpu_seconds():
     """CPU time of this process and of every simulator run it has waited for."""
     own = os.times()
     return own.user + own.system + own.children_user + own.children_system
-
-
-class Corner:
-    """What signoff tells a command bench about its corner, or our own table with overrides."""
-
-    def __init__(self, name, **overrides):
-        env = os.environ
-        self.name = env.get("SIGNOFF_CORNER", name)
-        self.header = spice.header(self.name, **overrides)
-        if "SIGNOFF_HEADER" in env and not overrides:
-            self.vdd = float(env["SIGNOFF_VDD"])
-            self.temp = float(env["SIGNOFF_TEMP"])
-        else:
-            conditions = dict(spice.CORNERS[self.name], **overrides)
-            self.vdd = conditions["vdd"]
-            self.temp = conditions["temp"]
 
 
 class Stress:
@@ -499,22 +484,28 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0):
                          wrong=wrong)
 
 
-def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
+def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None,
+               phase_table=True):
     """The model's parameters from the corner's own block runs, with the seed-1 draw.
 
-    The interpolators' phase table gives the model its sampling instants at every code.
-    Returns (params, channel netlist, the CPU seconds of each run).
+    The interpolators' phase table gives the model its sampling instants at every code, and its
+    run also gives the interpolators' own figures. Without it the model takes an ideal table.
+    Returns (params, channel netlist, figures of the runs and their CPU seconds).
     """
     folder = Path(folder)
-    cpu = {}
+    runs = {}
     start = cpu_seconds()
     channel = channel_netlist(folder, loss_db)
     t, pulse = pulse_response(corner, cells, channel, vcm, folder / "pulse")
     model.write_pulse(folder / "pulse.txt", t, pulse,
                       f"pulse response at {corner.name}, schematic")
-    cpu["pulse"], start = cpu_seconds() - start, cpu_seconds()
-    table = interpolator.phase_table(corner, cells, folder / "interpolator")
-    cpu["table"], start = cpu_seconds() - start, cpu_seconds()
+    runs["pulse_cpu_s"], start = cpu_seconds() - start, cpu_seconds()
+    table = None
+    if phase_table:
+        table, figures = interpolator.measure_interpolators(corner, cells,
+                                                            folder / "interpolator")
+        runs.update(figures)
+        runs["table_cpu_s"], start = cpu_seconds() - start, cpu_seconds()
     cells_folder = split_cells(cells, folder / "cells")
     draw = slicer_draw()
     slicers = dacstep.slicer_offsets(corner.header, folder / "dac",
@@ -523,14 +514,15 @@ def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worke
     offsets = {s: slicers[s]["offset_mv"] for s in SLICERS}
     offsets[EDGE] = edge_offset(corner, cells_folder, folder / "dac" / EDGE,
                                 slicers[SLICERS[0]].get("common_mode_v"))
-    cpu["dac"] = cpu_seconds() - start
-    params = model.ModelParams(pulse_t=t, pulse_v=pulse, offset_mv=offsets,
-                               step_mv={s: slicers[s]["step_mv"] for s in SLICERS},
-                               clock_delay_s=table_seconds(table, "data_ps", 0),
-                               noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
-                               interpolator={k: list(table[k]) for k in ("data_ps", "edge_ps")},
-                               corner=corner.name, source="schematic block runs")
-    return params, channel, cpu
+    runs["dac_cpu_s"] = cpu_seconds() - start
+    params = model.ModelParams(
+        pulse_t=t, pulse_v=pulse, offset_mv=offsets,
+        step_mv={s: slicers[s]["step_mv"] for s in SLICERS},
+        clock_delay_s=table_seconds(table, "data_ps", 0) if table else 0.0,
+        noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
+        interpolator={k: list(table[k]) for k in ("data_ps", "edge_ps")} if table else None,
+        corner=corner.name, source="schematic block runs")
+    return params, channel, runs
 
 
 def lock_code(trained):
@@ -561,55 +553,72 @@ def slicer_draw():
     return mismatch.draw(SEED, slicers=mismatch.ALL_SLICERS)
 
 
-def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
+def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None,
+              frozen=False):
     """Block runs, the model, and rx_logic trained on it in Icarus with its loop closed from
-    the bench's clock phase."""
+    the bench's clock phase.
+
+    A frozen run trains with every sample at the model's best phase, whatever code the loop
+    asks for, so it needs no phase table.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    params, channel, cpu = block_runs(corner, cells, folder, vcm, loss_db, dac_workers)
+    params, channel, runs = block_runs(corner, cells, folder, vcm, loss_db, dac_workers,
+                                       phase_table=not frozen)
+    best = model.best_phase(params)
     start = cpu_seconds()
-    trained = rtl_sim.train(params, folder / "train", seed=SEED, clock_phase_s=CLOCK_PHASE)
-    cpu["training"] = cpu_seconds() - start
+    if frozen:
+        trained = rtl_sim.train(params, folder / "train", seed=SEED, phase_s=best)
+    else:
+        trained = rtl_sim.train(params, folder / "train", seed=SEED, clock_phase_s=CLOCK_PHASE)
+    runs["training_cpu_s"] = cpu_seconds() - start
     codes = {s: int(trained["codes"][s]) for s in SLICERS}
     codes[EDGE] = int(trained["code_ed"])
+    figures = {"training_failures": trained["training_failures"]}
+    figures.update({f"code_{s}": codes[s] for s in DAC_SLICERS})
 
     # A loop that never locked leaves the lane no code, but the training's own figures still
     # print, so that the model bench's row reads the failure instead of a bench that stopped
-    if trained.get("pi_code_mean") is None:
-        figures = {"training_failures": trained["training_failures"]}
-        figures.update({f"code_{s}": codes[s] for s in DAC_SLICERS})
-        return figures, dict(params=params, channel=channel, phase=None, parity=None,
-                             codes=codes, pi_code=None)
+    if frozen or trained.get("pi_code_mean") is None:
+        if frozen:
+            figures.update(_model_figures(params, codes, best))
+            figures.update(runs)
+        return figures, dict(params=params, channel=channel, phase=best if frozen else None,
+                             parity=None, codes=codes, pi_code=None)
     code = lock_code(trained)
-    best = model.best_phase(params)
     phase, parity = sampling_instant(params.interpolator, code, best)
-    analysis = model.analyse(params, codes, phase)
-
-    figures = {"training_failures": trained["training_failures"]}
-    figures.update({f"code_{s}": codes[s] for s in DAC_SLICERS})
     figures.update({
         "pi_code": code,
         "pi_code_mean": float(trained["pi_code_mean"]),
         "best_phase_code": nearest_code(params.interpolator, best, code),
+    })
+    figures.update(_model_figures(params, codes, phase))
+    figures.update({
+        "clock_table_ps": table_seconds(params.interpolator, "data_ps", code) * 1e12,
+        "edge_table_ps": table_seconds(params.interpolator, "edge_ps",
+                                       (code + EDGE_OFFSET) % CODES) * 1e12,
+    })
+    figures.update(runs)
+    return figures, dict(params=params, channel=channel, phase=phase, parity=parity,
+                         codes=codes, pi_code=code)
+
+
+def _model_figures(params, codes, phase):
+    analysis = model.analyse(params, codes, phase)
+    figures = {
         "model_eye_height_mv": analysis["eye_height_mv"],
         "model_eye_width_ui": analysis["eye_width_held_ui"],
         "ber_log10": analysis["ber_log10"],
         "sampling_phase_ps": phase * 1e12,
-        "clock_table_ps": table_seconds(params.interpolator, "data_ps", code) * 1e12,
-        "edge_table_ps": table_seconds(params.interpolator, "edge_ps",
-                                       (code + EDGE_OFFSET) % CODES) * 1e12,
         "pulse_h0_mv": analysis["h0_mv"],
         "pulse_h1_mv": analysis["h1_mv"],
         "residual_isi_mv": analysis["isi_mv"],
         "pd_eye_height_mv": analysis["pd_eye_height_mv"],
-    })
+    }
     for s in DAC_SLICERS:
         figures[f"offset_{s}_mv"] = params.offset_mv[s]
         figures[f"step_{s}_mv"] = params.step_mv[s]
-    for stage, seconds in cpu.items():
-        figures[f"{stage}_cpu_s"] = seconds
-    return figures, dict(params=params, channel=channel, phase=phase, parity=parity,
-                         codes=codes, pi_code=code)
+    return figures
 
 
 def transistor_thresholds(corner, cells, folder, codes, expected_mv, dac_workers=None):
@@ -741,7 +750,7 @@ def main(argv=None, bench="lane"):
     try:
         cells = cells_netlist(standins)
         if bench == "model":
-            figures, result = run_model(corner, cells, folder, stress.common_mode_v)
+            figures, result = run_model(corner, cells, folder, stress.common_mode_v, frozen=True)
         else:
             figures, result = run_lane(corner, cells, folder, stress)
     except (spice.SimulationError, measure.MeasurementError, model.ModelError,

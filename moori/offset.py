@@ -12,7 +12,7 @@ from moori import dacstep, mismatch, model, rtl_sim, spice
 from moori.lane import (IREF, JITTER_PS, NOISE_MV, PAD_CAP, TX_EDGE, TX_SWING, UI, cells_netlist,
                         split_cells)
 from moori.prbs import prbs7
-from moori.timing import bench_main
+from moori.bench import bench_main
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAWS = 32

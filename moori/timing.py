@@ -1,16 +1,13 @@
 """The timing bench: setup and hold margins from the select latches and the edge latch through
 the demux trees, and the unrolled tap's loop slack."""
 
-import argparse
-import os
 import re
-import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 from moori import dacstep, measure, spice
+from moori.bench import bench_main
 from moori.lane import cells_netlist, split_cells
 from moori.prbs import prbs7
 
@@ -105,18 +102,6 @@ CLOCKS = ["ck", "ckb", "ck4e", "ck4eb", "ck4o", "ck4ob", "ck2", "ck2b", "cke", "
 LOGIC_CLOCK = "ck2_logic"
 DATA = (["qe", "qo", "re", "ro", "ea", "eb", "oa", "ob"] + [f"d{i}" for i in range(8)]
         + ["qed", "red", "eda", "edb"] + [f"e{i}" for i in range(4)])
-
-
-class BenchCorner:
-    """The corner's header and supply, from signoff or from our own table with overrides."""
-
-    def __init__(self, name, **overrides):
-        self.name = os.environ.get("SIGNOFF_CORNER", name)
-        self.header = spice.header(self.name, **overrides)
-        if "SIGNOFF_HEADER" in os.environ and not overrides:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        else:
-            self.vdd = overrides.get("vdd", spice.CORNERS[self.name]["vdd"])
 
 
 # Netlist
@@ -820,47 +805,6 @@ def edge_current(corner, cells, folder, spacing=EDGE_SPACING, words=CURRENT_WORD
 
 
 # Command line
-
-OVERRIDES = ("process", "vdd", "temp", "res_scale", "cap_scale", "wire_ff")
-
-
-def bench_main(bench, figures_of, argv=None, description=None, options=None, check=None,
-               errors=()):
-    """Run a corner bench from its command line and print its figures and CPU time.
-
-    options(parser) adds the bench's own arguments after --folder, check(args) raises on
-    arguments it can't use, and figures_of(corner, folder, args, overrides) runs the bench.
-    A SimulationError, a KeyError (an unknown corner) or one of errors prints
-    '<bench> failed: ...' and returns 1.
-    """
-    parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder", default=None)
-    if options:
-        options(parser)
-    parser.add_argument("--process", default=None, help="TT, SS or FF, for a crossed corner")
-    for name in ("vdd", "temp", "res-scale", "cap-scale", "wire-ff"):
-        parser.add_argument(f"--{name}", type=float, default=None)
-    args = parser.parse_args(argv)
-    overrides = {k: getattr(args, k) for k in OVERRIDES if getattr(args, k) is not None}
-    started = time.process_time()
-    children = os.times()
-    try:
-        if check:
-            check(args)
-        corner = BenchCorner(args.corner, **overrides)
-        folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
-                      or ROOT / "build" / bench / corner.name)
-        figures = figures_of(corner, folder, args, overrides)
-    except (spice.SimulationError, KeyError, *errors) as exc:
-        print(f"{bench} failed: {exc}", file=sys.stderr)
-        return 1
-    figures["cpu_s"] = time.process_time() - started + (os.times().children_user
-                                                        - children.children_user)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
 
 def main(argv=None):
     def options(parser):

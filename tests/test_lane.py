@@ -370,19 +370,25 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}, mean=L
     def edge_offset(corner, cells_folder, folder, level=None):
         return OFFSETS_MV["ed"]
 
-    def train(params, folder, seed=1, clock_phase_s=None, **_):
-        assert clock_phase_s == lane.CLOCK_PHASE
-        assert params.interpolator["data_ps"][0] == 20.0
+    def train(params, folder, seed=1, clock_phase_s=None, phase_s=None, **_):
+        if phase_s is None:
+            assert clock_phase_s == lane.CLOCK_PHASE
+            assert params.interpolator["data_ps"][0] == 20.0
+        else:
+            assert clock_phase_s is None and phase_s == pytest.approx(PHASE, abs=1e-12)
         codes = trained_codes or lane.model.ideal_codes(params, PHASE)
         return {"codes": codes, "training_failures": failures, "code_ed": -2,
-                "pi_code_mean": mean}
+                "pi_code_mean": None if phase_s is not None else mean}
+
+    def interpolators(corner, cells, folder):
+        return _table(), {"interp_largest_step_ps": 2.5, "interp_spacing_error_ps": 0.3}
 
     def bisected(corner, cells, folder, codes, expected_mv, dac_workers=None):
         return {s: OFFSETS_MV.get(s, -2.0) + 2.0 * codes[s] + errors_mv.get(s, 0.0)
                 for s in lane.DAC_SLICERS}
 
     monkeypatch.setattr(lane, "pulse_response", pulse)
-    monkeypatch.setattr(lane.interpolator, "phase_table", lambda *args: _table())
+    monkeypatch.setattr(lane.interpolator, "measure_interpolators", interpolators)
     monkeypatch.setattr(lane.dacstep, "slicer_offsets", offsets)
     monkeypatch.setattr(lane, "edge_offset", edge_offset)
     monkeypatch.setattr(lane.rtl_sim, "train", train)
@@ -410,6 +416,36 @@ def test_model_bench_figures(monkeypatch, tmp_path):
     assert figures["model_eye_height_mv"] == pytest.approx(248.0, abs=0.5)
     assert figures["ber_log10"] < -15
     assert lane.model.read_pulse(tmp_path / "pulse.txt")[0][0] == pytest.approx(-0.5e-9)
+
+
+def test_lane_prints_the_interpolator_figures_of_its_phase_table(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch)
+    figures, _ = lane.run_model(_Corner(), "", tmp_path)
+    assert figures["interp_largest_step_ps"] == 2.5 and figures["interp_spacing_error_ps"] == 0.3
+    assert {"pulse_cpu_s", "table_cpu_s", "dac_cpu_s", "training_cpu_s"} <= set(figures)
+
+
+def test_frozen_model_bench_trains_at_the_best_phase_without_a_table(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch)
+
+    def no_table(*args):
+        raise AssertionError("the frozen model bench ran the phase table")
+
+    monkeypatch.setattr(lane.interpolator, "measure_interpolators", no_table)
+    figures, trained = lane.run_model(_Corner(), "", tmp_path, frozen=True)
+    assert figures["training_failures"] == 0
+    assert figures["sampling_phase_ps"] == pytest.approx(PHASE * 1e12, abs=1e-3)
+    assert figures["model_eye_height_mv"] == pytest.approx(248.0, abs=0.5)
+    assert "pi_code" not in figures and "table_cpu_s" not in figures
+    assert "interp_largest_step_ps" not in figures
+    assert trained["pi_code"] is None
+
+
+def test_frozen_model_bench_passes_training_failures_on(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch, {"pe": 0, "me": 0, "po": 0, "mo": 0}, failures=3)
+    figures, _ = lane.run_model(_Corner(), "", tmp_path, frozen=True)
+    assert figures["training_failures"] == 3
+    assert [figures[f"code_{s}"] for s in lane.SLICERS] == [0, 0, 0, 0]
 
 
 def test_model_bench_wraps_the_mean_code(monkeypatch, tmp_path):
