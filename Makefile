@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv tables sizes channel interpolator lane check test signoff clean
+.PHONY: all venv tables sizes channel interpolator bulk-delay lane check test signoff clean
 
 all: tables channel sizes
 
@@ -30,6 +30,11 @@ channel: venv
 # same phase table and prints the same figures
 interpolator: venv
 	$(PY) benches/interpolator.py --corner $(CORNER) --folder build/interpolator/$(CORNER)
+
+# pulse responses with and without the channel's bulk delay at every corner; the taps go to
+# tests/cases/bulk_delay/
+bulk-delay: venv
+	$(PY) benches/bulk_delay.py --folder build/bulk_delay
 
 # the lane at one corner; its eye plot goes to doc/
 lane: venv

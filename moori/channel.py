@@ -318,7 +318,7 @@ def _shunt_lines(index, a, shunt, tag):
     return lines
 
 
-def _side_lines(side, start, end, e):
+def _side_lines(side, start, end, e, shortened_by=0.0):
     lines = [f"* {side} side",
              f"Lpkg{side}1 {start} {side}p1 {_num(PACKAGE_L)}",
              f"Cpkg{side}1 {side}p1 0 {_num(PACKAGE_C)}"]
@@ -330,23 +330,30 @@ def _side_lines(side, start, end, e):
         lines += _shunt_lines(i, a, e["shunt"], f"p{side}")
         scale = 0.5 if i == n - 1 else 1.0
         lines += _series_lines(i + 1, a, b, e["series"], scale, f"s{side}")
-    lines.append(f"T{side} {side}n{n} 0 {side}p2 0 z0={Z0:g} td={_num(e['tline_delay'])} rel=10")
+    lines.append(f"T{side} {side}n{n} 0 {side}p2 0 z0={Z0:g} "
+                 f"td={_num(e['tline_delay'] - shortened_by)} rel=10")
     lines += [f"Cpkg{side}2 {side}p2 0 {_num(PACKAGE_C)}",
               f"Lpkg{side}2 {side}p2 {end} {_num(PACKAGE_L)}"]
     return lines
 
 
-def netlist(elements=None, loss=LOSS_TARGET_DB):
+def netlist(elements=None, loss=LOSS_TARGET_DB, shortened_by=0.0):
+    """The channel's subcircuit, its lossless T line shorter by shortened_by seconds."""
     e = elements or ladder_elements(loss)
+    if not 0 <= shortened_by < e["tline_delay"]:
+        raise ChannelError(f"the T line holds {e['tline_delay'] * 1e12:.1f} ps, so it can't be "
+                           f"shortened by {shortened_by * 1e12:.1f} ps")
     lines = ["* Moori bench channel: 25 cm stripline and package, RLGC ladder and lossless T line",
              f"* loss {loss:.1f} dB at {F_REF / 1e9:g} GHz between 50 ohm ports, pads excluded",
              f"* package {PACKAGE_L * 1e9:g} nH series and {PACKAGE_C * 1e12:g} pF shunt at each end",
              f"* {e['sections']} balanced sections of {SECTION_DELAY * 1e12:g} ps,"
              " T line for the rest of the delay",
              "* Bench element, not IP, so nothing here scales with res_scale or cap_scale.",
+             *([f"* T line shortened by {shortened_by * 1e12:g} ps of bulk delay"]
+               if shortened_by else []),
              ".subckt channel inp inn outp outn"]
-    lines += _side_lines("a", "inp", "outp", e)
-    lines += _side_lines("b", "inn", "outn", e)
+    lines += _side_lines("a", "inp", "outp", e, shortened_by)
+    lines += _side_lines("b", "inn", "outn", e, shortened_by)
     lines.append(".ends channel")
     return "\n".join(lines) + "\n"
 

@@ -20,10 +20,15 @@ BIT_RATE = 1 / UI
 LEAVES = ["rx_term", "ctle_stage1", "ctle_stage2", "bias_gen", "clock_buffer", "slicer",
           "offset_dac", "select_latch", "clock_divider", "demux_1to2", "retimer",
           "phase_interpolator", "edge_latch"]
+# The receiver only idles while the first bit travels the channel's lossless bulk delay, so the
+# lane and the pulse run take 24 UI of it out of the T line. That is a whole number of 8 GHz
+# periods, so every phase against the bench's clocks stays as it was. The pulse responses with
+# and without it agree within 0.3 mV at every tap at every corner (design notes, lane bench).
+BULK_DELAY = 24 * UI
 # The first words still carry the zero start 8 UI after data reaches the pads at tt and ss
-# 105 C, so we wait 16. The 168 UI after that hold 17 or 18 whole words (136 or 144 bits) with
-# the pad delay of about 26 UI, and never fewer than 16 while the pad delay stays under 32 UI.
-LANE_UI = 184
+# 105 C, so we wait 16. The 142 UI after that hold 17 whole words (136 bits) with the pad delay
+# of about 2 UI, and never fewer than 16 while the pad delay stays under 14 UI.
+LANE_UI = 160
 START_UI = 16
 TX_SWING = 0.5            # open circuit, differential peak to peak
 TX_EDGE = 20e-12
@@ -31,7 +36,7 @@ PAD_CAP = 150e-15
 IREF = 20e-6
 CLOCK_EDGE = 12e-12
 RESET_RELEASE = 600e-12
-LONGEST_PAD_DELAY = 64 * UI        # the channel alone takes about 25 UI
+LONGEST_PAD_DELAY = 32 * UI        # about 2 UI without the bulk delay, 26 UI with it
 NOISE_MV = 1.0                     # the error-rate estimate's noise and jitter, rms
 JITTER_PS = 1.0
 SEED = 1
@@ -187,11 +192,13 @@ def block_slice(folder, cells, name, grounded=()):
     return path, ports
 
 
-def channel_netlist(folder, loss_db=None):
-    """The bench channel, or the same line at another loss in dB at 8 GHz."""
+def channel_netlist(folder, loss_db=None, shortened_by=BULK_DELAY):
+    """The bench channel without its bulk delay, or the same line at another loss in dB at
+    8 GHz."""
     from moori import channel
     path = Path(folder) / "channel.sp"
-    path.write_text(channel.netlist() if loss_db is None else channel.netlist(loss=loss_db))
+    loss = channel.LOSS_TARGET_DB if loss_db is None else loss_db
+    path.write_text(channel.netlist(loss=loss, shortened_by=shortened_by))
     return path
 
 
@@ -310,15 +317,15 @@ def _control(stop, vectors, extra="", saves=(), ceiling=None):
 
 # Block runs
 
-def pulse_response(corner, cells, channel, vcm, folder):
+def pulse_response(corner, cells, channel, vcm, folder, span=48 * UI - BULK_DELAY):
     """Response at the slicer input to one 1 UI pulse at the real swing, minus the idle level.
 
     Every slicer's clock is tied low, so the slicers rest in reset and load the CTLE as they
     do between decisions. The pulse leaves after 2.5 ns, when the line, the pads and the bias
-    have settled from the run's zero start.
+    have settled from the run's zero start, and the run goes on for span after that.
     """
     t0 = 2.5e-9
-    stop = t0 + 48 * UI
+    stop = t0 + span
     times = [0.0, t0, t0 + TX_EDGE, t0 + UI, t0 + UI + TX_EDGE, stop + 1e-9]
     vals = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0]
     half = TX_SWING / 4
@@ -335,6 +342,26 @@ def pulse_response(corner, cells, channel, vcm, folder):
     t = wave["time"] - t0
     idle = np.interp(-20e-12, t, wave["slicer_in"])
     return t, wave["slicer_in"] - idle
+
+
+def bulk_delay_error_mv(full, short, removed, phase):
+    """Largest difference (mV) between two pulse responses, each a (t, v) pair, at the taps one
+    UI apart about the cursor at phase in full and at phase - removed in short.
+
+    Only the taps that both responses hold are compared. Returns (error, taps compared).
+    """
+    try:
+        k_full, h_full = model.taps(*full, phase)
+        k_short, h_short = model.taps(*short, phase - removed)
+    except model.ModelError as exc:
+        raise measure.MeasurementError(f"the pulse responses share no cursor: {exc}") from None
+    common = np.intersect1d(k_full, k_short)
+    if len(common) < 8:
+        raise measure.MeasurementError(f"the pulse responses share {len(common)} taps")
+    difference = h_full[np.isin(k_full, common)] - h_short[np.isin(k_short, common)]
+    if not np.all(np.isfinite(difference)):
+        raise measure.MeasurementError("a pulse response holds values that are not numbers")
+    return float(np.max(np.abs(difference))), len(common)
 
 
 # The lock point

@@ -2,6 +2,7 @@ import json
 import tempfile
 from pathlib import Path
 
+import numpy as np
 import pytest
 from conftest import load_bench
 
@@ -90,7 +91,24 @@ def test_channel_at_another_loss(run_folder):
         pytest.approx(22.0, abs=0.1)
     path = lane.channel_netlist(run_folder, 22.0)
     assert "* loss 22.0 dB at 8 GHz" in path.read_text()
-    assert lane.channel_netlist(run_folder).read_text() == channel.netlist()
+    assert lane.channel_netlist(run_folder).read_text() == \
+        channel.netlist(shortened_by=lane.BULK_DELAY)
+    assert lane.channel_netlist(run_folder, shortened_by=0.0).read_text() == channel.netlist()
+
+
+def test_a_shortened_channel_keeps_the_rest_of_its_t_line():
+    def delays(text):
+        return [float(line.split("td=")[1].split()[0]) for line in text.splitlines()
+                if line.startswith("T")]
+
+    full, short = channel.netlist(), channel.netlist(shortened_by=lane.BULK_DELAY)
+    assert len(delays(full)) == 2
+    assert np.allclose(np.array(delays(full)) - delays(short), lane.BULK_DELAY)
+    assert min(delays(short)) > 0
+    with pytest.raises(channel.ChannelError):
+        channel.netlist(shortened_by=max(delays(full)) + 1e-12)
+    with pytest.raises(channel.ChannelError):
+        channel.netlist(shortened_by=-lane.UI)
 
 
 # Generated outputs

@@ -104,7 +104,7 @@ def _prbs9(count):
     return np.array(bits[:count], dtype=np.int8)
 
 
-T0, DELAY, LATENCY, VDD = 100e-12, 1.6e-9, 10.3, 0.7
+T0, DELAY, LATENCY, VDD = 100e-12, 1.6e-9 - lane.BULK_DELAY, 10.3, 0.7
 CAPTURE_UI = 2                            # from the demux's launch to the logic's capture
 OFFSET = DELAY + 40e-12 + UI / 2          # bit centres at the slicer input
 
@@ -636,3 +636,60 @@ def test_transistor_thresholds_bisect_each_trained_code(monkeypatch, tmp_path):
     for s in lane.DAC_SLICERS:
         assert seen[s] == ([codes[s]], 0.47, tuple(draw[s]), lane.dacstep.OFFSET_RESOLUTION,
                            {codes[s]: expected[s]})
+
+
+# Bulk delay
+
+def _pulse(shift=0.0, bump_mv=0.0, scale=1.0):
+    t = np.arange(-1e-9, 2e-9, 0.5e-12)
+    k = np.arange(-8, 24)
+    points = np.array([TAPS_MV.get(int(i), 0.0) for i in k]) * 1e-3 * scale
+    points[k == 3] += bump_mv * 1e-3
+    return t, np.interp(t, PHASE - 1.0e-9 - shift + k * UI, points, left=0.0, right=0.0)
+
+
+def test_bulk_delay_error_is_zero_for_the_same_pulse_earlier():
+    error, count = lane.bulk_delay_error_mv(_pulse(), _pulse(shift=4 * UI), 4 * UI, PHASE - 1e-9)
+    assert error == pytest.approx(0.0, abs=1e-9) and count >= 8
+
+
+def test_bulk_delay_error_reads_a_bump_at_one_tap_in_both_orders():
+    plain, bumped = _pulse(shift=4 * UI), _pulse(shift=4 * UI, bump_mv=0.5)
+    assert lane.bulk_delay_error_mv(_pulse(), bumped, 4 * UI, PHASE - 1e-9)[0] == \
+        pytest.approx(0.5, abs=1e-6)
+    assert lane.bulk_delay_error_mv(_pulse(bump_mv=0.5), plain, 4 * UI, PHASE - 1e-9)[0] == \
+        pytest.approx(0.5, abs=1e-6)
+
+
+def test_bulk_delay_error_catches_a_halved_pulse_and_a_wrong_shift():
+    halved = _pulse(shift=4 * UI, scale=0.5)
+    assert lane.bulk_delay_error_mv(_pulse(), halved, 4 * UI, PHASE - 1e-9)[0] == \
+        pytest.approx(65.0, abs=1e-6)
+    late = lane.bulk_delay_error_mv(_pulse(), _pulse(shift=4 * UI), -4 * UI, PHASE - 1e-9)[0]
+    assert late > 100
+
+
+def test_bulk_delay_error_refuses_short_or_garbled_pulses():
+    t, v = _pulse(shift=4 * UI)
+    with pytest.raises(measure.MeasurementError, match="share"):
+        lane.bulk_delay_error_mv(_pulse(), (t[:30], v[:30]), 4 * UI, PHASE - 1e-9)
+    with pytest.raises(measure.MeasurementError, match="share 3 taps"):
+        lane.bulk_delay_error_mv(_pulse(), (t[2660:3040], v[2660:3040]), 4 * UI, PHASE - 1e-9)
+    v = v.copy()
+    v[100:] = np.nan
+    with pytest.raises(measure.MeasurementError, match="not numbers"):
+        lane.bulk_delay_error_mv(_pulse(), (t, v), 4 * UI, PHASE - 1e-9)
+
+
+def test_recorded_pulses_agree_without_the_bulk_delay_at_every_corner():
+    import json
+    recorded = json.loads((Path(__file__).parent / "cases" / "bulk_delay" / "taps.json")
+                          .read_text())
+    assert recorded["removed_s"] == pytest.approx(lane.BULK_DELAY)
+    assert sorted(recorded["corners"]) == ["ff", "ss", "ss_cold", "tt"]
+    for name, run in recorded["corners"].items():
+        full = np.array(run["full"]["k"]) * UI, np.array(run["full"]["mv"]) * 1e-3
+        short = np.array(run["short"]["k"]) * UI, np.array(run["short"]["mv"]) * 1e-3
+        error, count = lane.bulk_delay_error_mv(full, short, 0.0, 0.0)
+        assert count >= 40, name
+        assert error <= 0.3, name
