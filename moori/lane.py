@@ -26,8 +26,9 @@ LEAVES = ["rx_term", "ctle_stage1", "ctle_stage2", "bias_gen", "clock_buffer", "
 # and without it agree within 0.3 mV at every tap at every corner (design notes, lane bench).
 BULK_DELAY = 24 * UI
 # The first words still carry the zero start 8 UI after data reaches the pads at tt and ss
-# 105 C, so we wait 16. The 142 UI after that hold 17 whole words (136 bits) with the pad delay
-# of about 2 UI, and never fewer than 16 while the pad delay stays under 14 UI.
+# 105 C, so we wait 16. The 142 UI after that hold 17 or 18 whole words (136 or 144 bits) with
+# the pad delay of about 2 UI, and never fewer than 16 while the pad delay stays under 8 UI.
+# The bits compared are the same as with the bulk delay in, because the lane ends 24 UI earlier.
 LANE_UI = 160
 START_UI = 16
 TX_SWING = 0.5            # open circuit, differential peak to peak
