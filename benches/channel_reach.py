@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from moori import channel, lane, measure, model, rtl_sim, spice  # noqa: E402
+from moori.bench import Corner  # noqa: E402
 
 CORNER = "ss"
 LOSSES_DB = (14.0, 18.0, 22.0, 26.0, 30.0, 34.0)
@@ -232,7 +233,7 @@ def main(argv=None):
     children = os.times().children_user
 
     try:
-        corner = lane.Corner(CORNER)
+        corner = Corner(CORNER)
         cells = lane.cells_netlist()
         points = sweep(corner, cells, folder, LOSSES_DB, args.jobs)
         for p in points:

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from moori import lane, model  # noqa: E402
+from moori.bench import Corner  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CORNERS = ("tt", "ss", "ff")
@@ -24,7 +25,7 @@ KEEP_FROM_S = -4 * lane.UI
 def make(corner_name, work):
     folder = Path(work) / corner_name
     folder.mkdir(parents=True, exist_ok=True)
-    corner = lane.Corner(corner_name)
+    corner = Corner(corner_name)
     params, _, _ = lane.block_runs(corner, lane.cells_netlist(), folder)
     if params.interpolator == model.ideal_interpolator(params.clock_delay_s):
         raise SystemExit(f"{corner_name}: the block runs gave no interpolator table")
@@ -35,7 +36,7 @@ def make(corner_name, work):
     model.write_pulse(HERE / f"{corner_name}_pulse.txt", params.pulse_t[keep],
                       params.pulse_v[keep], note=origin)
     source = (f"{origin}; offsets and DAC steps measured with the seed-1 draw, interpolator "
-              f"table from the interpolator bench")
+              f"table from the lane's phase-table run")
     fields = [("source", source), ("corner", corner_name), ("pulse_file", f"{corner_name}_pulse.txt"),
               ("clock_delay_s", params.clock_delay_s), ("noise_mv", params.noise_mv),
               ("jitter_ps", params.jitter_ps),
