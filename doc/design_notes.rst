@@ -633,6 +633,15 @@ The threshold check first searched the whole DAC span
    nine levels within 6 mV of the model's threshold and closes the 0.8 mV bracket with one
    more level, and a threshold outside that window is searched again over the whole span.
 
+The model bench trains at the model's best phase
+   The model bench exists for the DAC fault that must move ``model_training``, and it ran the
+   lane's whole bring-up with the phase table, 369 CPU s at tt in the clean-clone sign-off run
+   of commit e64b84c. It now skips the phase table, and the analog side samples every bit at
+   the model's best phase whatever code the loop asks for. ``signoff sim`` of the model bench at
+   tt (schematic, RTL on the model) cost 120.4 CPU s (``cpu_s`` 114.0: pulse 19.5, DAC block runs
+   89.0, training 6.4), trained every slicer (codes 2, 6, 7 and -10) and printed a model eye of
+   242.7 mVppd. With the DAC ports swapped on a copy, all five slicers failed to train.
+
 Wire-load study and margins
 ---------------------------
 
@@ -1441,6 +1450,31 @@ The bench costs about 270 CPU s a corner
    node with a phase splitter would save a third of the interpolator's devices, but the
    restore's difference between rise and fall would then reach the ck/ckb duty cycle, so it
    was not taken.
+
+The phase table did not start from an operating point
+   We tried to start the phase-table deck from an operating point instead of ten settling
+   periods. ngspice found none at tt. Gmin stepping, source stepping and the transient
+   operating point all failed, with KLU and with Sparse, with a 10 Gohm shunt on every node
+   and with nodesets at mid-rail on the restores' nodes, and KLU reported singular matrices at
+   the restore's coupling node, at cke and inside a slicer. The restores' self-biased
+   inverters and their cross-coupled pairs sit at their own thresholds in DC. The failed
+   attempts cost about 1,300 CPU s (four operating-point runs stopped after 300 s each). The
+   deck keeps its zero start and its ten periods.
+
+Five settling periods left the first codes 0.4 ps early at ss 0 C
+   From the zero start with five settling periods instead of ten, the phase-table run at ss 0 C
+   cost 233.3 CPU s against 255.6 (user time), but data code 0 read 0.31 ps and edge code 16
+   0.40 ps earlier than with ten periods (next worst 0.26 ps), against the 0.1 ps that we allow
+   a code. The deck keeps ten periods.
+
+The interpolator bench left the configuration
+   The interpolator bench ran the same deck as the lane's phase table at every corner (243 to
+   251 CPU s each in the clean-clone sign-off run of commit e64b84c). The lane now prints the
+   figures of its own phase-table run (``interp_largest_step_ps``, ``interp_smallest_step_ps``,
+   ``interp_spacing_error_ps``, ``interp_mixing_transition_ps`` and the rest), and the
+   interpolator rows read the lane. ``make interpolator`` still runs the deck alone. At tt the
+   lane's run printed the same figures as the interpolator bench's run of the same commit
+   (largest step 2.363 ps, smallest 1.470 ps, spacing error 0.215 ps, mixing node 38.83 ps).
 
 Edge path
 ---------
