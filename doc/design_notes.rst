@@ -209,6 +209,56 @@ The lane still costs about 1,000 CPU s a corner at the 2 ps ceiling
    rest of the 8,805 are taken below it, so what is left follows devices times simulated time,
    as before. The lane's share of 600 CPU s is not met.
 
+The receiver idled while the first bit crossed the channel
+   The channel's T line carries about 25 UI of lossless delay, and the lane ran 26 UI before
+   data reached the pads. The lane and its pulse run now take 24 UI (1.5 ns) out of the T line.
+   That is twelve 8 GHz periods and three word-clock periods, so every phase against the bench's
+   clocks stays as it was, and the lane runs 160 UI instead of 184 while comparing the same
+   bits. ``make bulk-delay`` runs the pulse at each corner with and without the 24 UI
+   (schematic, 146 CPU s for the eight runs). The taps differ by at most 0.138 mV at tt, 0.122 mV
+   at ss 105 C, 0.209 mV at ss 0 C and 0.102 mV at ff, against the 0.3 mV that we allow, and the
+   taps are kept with the tests. The table compares lane runs of the same commit at tt
+   (schematic, the full line from ``moori.lane`` with the delay put back, the shortened line
+   from ``signoff sim``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - full line, 184 UI
+        - shortened line, 160 UI
+      * - lane CPU, transient CPU (s)
+        - 1066.0, 670.1
+        - 968.5, 572.2
+      * - loop's mean code (lane at), trained codes pe / me / po / mo
+        - 53.39 (53), 0 / 8 / 5 / -8
+        - 53.18 (53), -1 / 7 / 5 / -7
+      * - errors / bits
+        - 0 / 144
+        - 0 / 144
+      * - eye height (mVppd), even / odd
+        - 244.56 / 246.52
+        - 244.98 / 246.55
+      * - eye width (UI), even / odd
+        - 0.9524 / 0.9653
+        - 0.9587 / 0.9591
+      * - pad delay, latency (UI)
+        - 26.2849, 13.8385
+        - 2.2926, 13.8310
+      * - crossing offset (ps)
+        - 1.414
+        - 1.406
+      * - energy (pJ/bit), threshold error (mV), model agreement
+        - 0.13192, 2.66, 0.90 %
+        - 0.13196, 2.66, 0.94 %
+
+   The training on the shortened pulse ends one code away on three slicers, which moves the eye
+   widths at the trained thresholds by about 0.006 UI. The capture edge stands where it stood.
+   The transmitter-to-capture time, pad delay plus latency less the 24 UI, differs by 0.0002 UI
+   (0.01 ps). The pad crossing itself reads 0.48 ps later, most likely because the line's
+   reflections now reach the pads within the compared bits, so the latency reads 0.0075 UI
+   shorter.
+
 Channel
 -------
 
