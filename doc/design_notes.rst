@@ -1506,10 +1506,10 @@ The phase table did not start from an operating point
    periods. ngspice found none at tt or at ss 0 C. Gmin stepping, source stepping and the
    transient operating point all failed, with KLU and with Sparse, with a 10 Gohm shunt on
    every node and with nodesets at mid-rail on the restores' nodes, and KLU reported singular
-   matrices at the restore's coupling node, at cke and inside a slicer. The restores' self-
-   biased inverters and their cross-coupled pairs sit at their own thresholds in DC. The failed
-   attempts cost about 1,340 CPU s (four operating-point runs at tt stopped after 300 s each).
-   The deck keeps its zero start and its ten periods.
+   matrices at the restore's coupling node, at cke and inside a slicer. The restores'
+   self-biased inverters and their cross-coupled pairs sit at their own thresholds in DC. The
+   failed attempts cost about 1,340 CPU s (four operating-point runs at tt stopped after 300 s
+   each). The deck keeps its zero start and its ten periods.
 
 Five settling periods left the first codes 0.4 ps early at ss 0 C
    From the zero start with five settling periods instead of ten, the phase-table run at ss 0 C
