@@ -209,6 +209,56 @@ The lane still costs about 1,000 CPU s a corner at the 2 ps ceiling
    rest of the 8,805 are taken below it, so what is left follows devices times simulated time,
    as before. The lane's share of 600 CPU s is not met.
 
+The receiver idled while the first bit crossed the channel
+   The channel's T line carries about 25 UI of lossless delay, and the lane ran 26 UI before
+   data reached the pads. The lane and its pulse run now take 24 UI (1.5 ns) out of the T line.
+   That is twelve 8 GHz periods and three word-clock periods, so every phase against the bench's
+   clocks stays as it was, and the lane runs 160 UI instead of 184 while comparing the same
+   bits. ``make bulk-delay`` runs the pulse at each corner with and without the 24 UI
+   (schematic, 146 CPU s for the eight runs). The taps differ by at most 0.138 mV at tt, 0.122 mV
+   at ss 105 C, 0.209 mV at ss 0 C and 0.102 mV at ff, against the 0.3 mV that we allow, and the
+   taps are kept with the tests. The table compares lane runs of the same commit at tt
+   (schematic, the full line from ``moori.lane`` with the delay put back, the shortened line
+   from ``signoff sim``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - full line, 184 UI
+        - shortened line, 160 UI
+      * - lane CPU, transient CPU (s)
+        - 1066.0, 670.1
+        - 968.5, 572.2
+      * - loop's mean code (lane at), trained codes pe / me / po / mo
+        - 53.39 (53), 0 / 8 / 5 / -8
+        - 53.18 (53), -1 / 7 / 5 / -7
+      * - errors / bits
+        - 0 / 144
+        - 0 / 144
+      * - eye height (mVppd), even / odd
+        - 244.56 / 246.52
+        - 244.98 / 246.55
+      * - eye width (UI), even / odd
+        - 0.9524 / 0.9653
+        - 0.9587 / 0.9591
+      * - pad delay, latency (UI)
+        - 26.2849, 13.8385
+        - 2.2926, 13.8310
+      * - crossing offset (ps)
+        - 1.414
+        - 1.406
+      * - energy (pJ/bit), threshold error (mV), model agreement
+        - 0.13192, 2.66, 0.90 %
+        - 0.13196, 2.66, 0.94 %
+
+   The training on the shortened pulse ends one code away on three slicers, which moves the eye
+   widths at the trained thresholds by about 0.006 UI. The capture edge stands where it stood.
+   The transmitter-to-capture time, pad delay plus latency less the 24 UI, differs by 0.0002 UI
+   (0.01 ps). The pad crossing itself reads 0.48 ps later, most likely because the line's
+   reflections now reach the pads within the compared bits, so the latency reads 0.0075 UI
+   shorter.
+
 Channel
 -------
 
@@ -640,6 +690,15 @@ The threshold check first searched the whole DAC span
    under 0.5 s of a deck, so its cost follows its simulated periods. The check now starts with
    nine levels within 6 mV of the model's threshold and closes the 0.8 mV bracket with one
    more level, and a threshold outside that window is searched again over the whole span.
+
+The model bench trains at the model's best phase
+   The model bench exists for the DAC fault that must move ``model_training``, and it ran the
+   lane's whole bring-up with the phase table, 369 CPU s at tt in the clean-clone sign-off run
+   of commit e64b84c. It now skips the phase table, and the analog side samples every bit at
+   the model's best phase whatever code the loop asks for. ``signoff sim`` of the model bench at
+   tt (schematic, RTL on the model) cost 120.4 CPU s (``cpu_s`` 114.0: pulse 19.5, DAC block runs
+   89.0, training 6.4), trained every slicer (codes 2, 6, 7 and -10) and printed a model eye of
+   242.7 mVppd. With the DAC ports swapped on a copy, all five slicers failed to train.
 
 Wire-load study and margins
 ---------------------------
@@ -1449,6 +1508,31 @@ The bench costs about 270 CPU s a corner
    node with a phase splitter would save a third of the interpolator's devices, but the
    restore's difference between rise and fall would then reach the ck/ckb duty cycle, so it
    was not taken.
+
+The phase table did not start from an operating point
+   We tried to start the phase-table deck from an operating point instead of ten settling
+   periods. ngspice found none at tt or at ss 0 C. Gmin stepping, source stepping and the
+   transient operating point all failed, with KLU and with Sparse, with a 10 Gohm shunt on
+   every node and with nodesets at mid-rail on the restores' nodes, and KLU reported singular
+   matrices at the restore's coupling node, at cke and inside a slicer. The restores'
+   self-biased inverters and their cross-coupled pairs sit at their own thresholds in DC. The
+   failed attempts cost about 1,340 CPU s (four operating-point runs at tt stopped after 300 s
+   each). The deck keeps its zero start and its ten periods.
+
+Five settling periods left the first codes 0.4 ps early at ss 0 C
+   From the zero start with five settling periods instead of ten, the phase-table run at ss 0 C
+   cost 233.3 CPU s against 255.6 (user time), but data code 0 read 0.31 ps and edge code 16
+   0.40 ps earlier than with ten periods (next worst 0.26 ps), against the 0.1 ps that we allow
+   a code. The deck keeps ten periods.
+
+The interpolator bench left the configuration
+   The interpolator bench ran the same deck as the lane's phase table at every corner (243 to
+   251 CPU s each in the clean-clone sign-off run of commit e64b84c). The lane now prints the
+   figures of its own phase-table run (``interp_largest_step_ps``, ``interp_smallest_step_ps``,
+   ``interp_spacing_error_ps``, ``interp_mixing_transition_ps`` and the rest), and the
+   interpolator rows read the lane. ``make interpolator`` still runs the deck alone. At tt the
+   lane's run printed the same figures as the interpolator bench's run of the same commit
+   (largest step 2.363 ps, smallest 1.470 ps, spacing error 0.215 ps, mixing node 38.83 ps).
 
 Edge path
 ---------

@@ -104,7 +104,7 @@ def _prbs9(count):
     return np.array(bits[:count], dtype=np.int8)
 
 
-T0, DELAY, LATENCY, VDD = 100e-12, 1.6e-9, 10.3, 0.7
+T0, DELAY, LATENCY, VDD = 100e-12, 1.6e-9 - lane.BULK_DELAY, 10.3, 0.7
 CAPTURE_UI = 2                            # from the demux's launch to the logic's capture
 OFFSET = DELAY + 40e-12 + UI / 2          # bit centres at the slicer input
 
@@ -370,19 +370,25 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}, mean=L
     def edge_offset(corner, cells_folder, folder, level=None):
         return OFFSETS_MV["ed"]
 
-    def train(params, folder, seed=1, clock_phase_s=None, **_):
-        assert clock_phase_s == lane.CLOCK_PHASE
-        assert params.interpolator["data_ps"][0] == 20.0
+    def train(params, folder, seed=1, clock_phase_s=None, phase_s=None, **_):
+        if phase_s is None:
+            assert clock_phase_s == lane.CLOCK_PHASE
+            assert params.interpolator["data_ps"][0] == 20.0
+        else:
+            assert clock_phase_s is None and phase_s == pytest.approx(PHASE, abs=1e-12)
         codes = trained_codes or lane.model.ideal_codes(params, PHASE)
         return {"codes": codes, "training_failures": failures, "code_ed": -2,
-                "pi_code_mean": mean}
+                "pi_code_mean": None if phase_s is not None else mean}
+
+    def interpolators(corner, cells, folder):
+        return _table(), {"interp_largest_step_ps": 2.5, "interp_spacing_error_ps": 0.3}
 
     def bisected(corner, cells, folder, codes, expected_mv, dac_workers=None):
         return {s: OFFSETS_MV.get(s, -2.0) + 2.0 * codes[s] + errors_mv.get(s, 0.0)
                 for s in lane.DAC_SLICERS}
 
     monkeypatch.setattr(lane, "pulse_response", pulse)
-    monkeypatch.setattr(lane.interpolator, "phase_table", lambda *args: _table())
+    monkeypatch.setattr(lane.interpolator, "measure_interpolators", interpolators)
     monkeypatch.setattr(lane.dacstep, "slicer_offsets", offsets)
     monkeypatch.setattr(lane, "edge_offset", edge_offset)
     monkeypatch.setattr(lane.rtl_sim, "train", train)
@@ -410,6 +416,36 @@ def test_model_bench_figures(monkeypatch, tmp_path):
     assert figures["model_eye_height_mv"] == pytest.approx(248.0, abs=0.5)
     assert figures["ber_log10"] < -15
     assert lane.model.read_pulse(tmp_path / "pulse.txt")[0][0] == pytest.approx(-0.5e-9)
+
+
+def test_lane_prints_the_interpolator_figures_of_its_phase_table(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch)
+    figures, _ = lane.run_model(_Corner(), "", tmp_path)
+    assert figures["interp_largest_step_ps"] == 2.5 and figures["interp_spacing_error_ps"] == 0.3
+    assert {"pulse_cpu_s", "table_cpu_s", "dac_cpu_s", "training_cpu_s"} <= set(figures)
+
+
+def test_frozen_model_bench_trains_at_the_best_phase_without_a_table(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch)
+
+    def no_table(*args):
+        raise AssertionError("the frozen model bench ran the phase table")
+
+    monkeypatch.setattr(lane.interpolator, "measure_interpolators", no_table)
+    figures, trained = lane.run_model(_Corner(), "", tmp_path, frozen=True)
+    assert figures["training_failures"] == 0
+    assert figures["sampling_phase_ps"] == pytest.approx(PHASE * 1e12, abs=1e-3)
+    assert figures["model_eye_height_mv"] == pytest.approx(248.0, abs=0.5)
+    assert "pi_code" not in figures and "table_cpu_s" not in figures
+    assert "interp_largest_step_ps" not in figures
+    assert trained["pi_code"] is None
+
+
+def test_frozen_model_bench_passes_training_failures_on(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch, {"pe": 0, "me": 0, "po": 0, "mo": 0}, failures=3)
+    figures, _ = lane.run_model(_Corner(), "", tmp_path, frozen=True)
+    assert figures["training_failures"] == 3
+    assert [figures[f"code_{s}"] for s in lane.SLICERS] == [0, 0, 0, 0]
 
 
 def test_model_bench_wraps_the_mean_code(monkeypatch, tmp_path):
@@ -600,3 +636,60 @@ def test_transistor_thresholds_bisect_each_trained_code(monkeypatch, tmp_path):
     for s in lane.DAC_SLICERS:
         assert seen[s] == ([codes[s]], 0.47, tuple(draw[s]), lane.dacstep.OFFSET_RESOLUTION,
                            {codes[s]: expected[s]})
+
+
+# Bulk delay
+
+def _pulse(shift=0.0, bump_mv=0.0, scale=1.0):
+    t = np.arange(-1e-9, 2e-9, 0.5e-12)
+    k = np.arange(-8, 24)
+    points = np.array([TAPS_MV.get(int(i), 0.0) for i in k]) * 1e-3 * scale
+    points[k == 3] += bump_mv * 1e-3
+    return t, np.interp(t, PHASE - 1.0e-9 - shift + k * UI, points, left=0.0, right=0.0)
+
+
+def test_bulk_delay_error_is_zero_for_the_same_pulse_earlier():
+    error, count = lane.bulk_delay_error_mv(_pulse(), _pulse(shift=4 * UI), 4 * UI, PHASE - 1e-9)
+    assert error == pytest.approx(0.0, abs=1e-9) and count >= 8
+
+
+def test_bulk_delay_error_reads_a_bump_at_one_tap_in_both_orders():
+    plain, bumped = _pulse(shift=4 * UI), _pulse(shift=4 * UI, bump_mv=0.5)
+    assert lane.bulk_delay_error_mv(_pulse(), bumped, 4 * UI, PHASE - 1e-9)[0] == \
+        pytest.approx(0.5, abs=1e-6)
+    assert lane.bulk_delay_error_mv(_pulse(bump_mv=0.5), plain, 4 * UI, PHASE - 1e-9)[0] == \
+        pytest.approx(0.5, abs=1e-6)
+
+
+def test_bulk_delay_error_catches_a_halved_pulse_and_a_wrong_shift():
+    halved = _pulse(shift=4 * UI, scale=0.5)
+    assert lane.bulk_delay_error_mv(_pulse(), halved, 4 * UI, PHASE - 1e-9)[0] == \
+        pytest.approx(65.0, abs=1e-6)
+    late = lane.bulk_delay_error_mv(_pulse(), _pulse(shift=4 * UI), -4 * UI, PHASE - 1e-9)[0]
+    assert late > 100
+
+
+def test_bulk_delay_error_refuses_short_or_garbled_pulses():
+    t, v = _pulse(shift=4 * UI)
+    with pytest.raises(measure.MeasurementError, match="share"):
+        lane.bulk_delay_error_mv(_pulse(), (t[:30], v[:30]), 4 * UI, PHASE - 1e-9)
+    with pytest.raises(measure.MeasurementError, match="share 3 taps"):
+        lane.bulk_delay_error_mv(_pulse(), (t[2660:3040], v[2660:3040]), 4 * UI, PHASE - 1e-9)
+    v = v.copy()
+    v[100:] = np.nan
+    with pytest.raises(measure.MeasurementError, match="not numbers"):
+        lane.bulk_delay_error_mv(_pulse(), (t, v), 4 * UI, PHASE - 1e-9)
+
+
+def test_recorded_pulses_agree_without_the_bulk_delay_at_every_corner():
+    import json
+    recorded = json.loads((Path(__file__).parent / "cases" / "bulk_delay" / "taps.json")
+                          .read_text())
+    assert recorded["removed_s"] == pytest.approx(lane.BULK_DELAY)
+    assert sorted(recorded["corners"]) == ["ff", "ss", "ss_cold", "tt"]
+    for name, run in recorded["corners"].items():
+        full = np.array(run["full"]["k"]) * UI, np.array(run["full"]["mv"]) * 1e-3
+        short = np.array(run["short"]["k"]) * UI, np.array(run["short"]["mv"]) * 1e-3
+        error, count = lane.bulk_delay_error_mv(full, short, 0.0, 0.0)
+        assert count >= 40, name
+        assert error <= 0.3, name
