@@ -47,6 +47,22 @@ JITTER_STEP = {80e6: 1.2, 40e6: 1.2, 10e6: 1.2, 4e6: 1.25, 400e3: 1.5}
 JITTER_CAP_UIPP = {80e6: 1.5, 40e6: 1.5, 10e6: 1.5, 4e6: 4.0, 400e3: 30.0}
 JITTER_MIN_WORDS = 64
 
+# The frequency term at the lock word within this share of the offset or these ppm
+LOCK_FREQUENCY_SHARE = 0.1
+LOCK_FREQUENCY_PPM = 20.0
+
+# The far end's changes after bring-up: PRBS7 restarted half its period on, and the polarity
+# bit set some words after the far end turns its polarity. The phase stays within a quarter UI
+# of where it stood before the change.
+FAR_END_SHIFT_BITS = 64
+POLARITY_AFTER_WORDS = 32
+FAR_END_SETTLE_WORDS = 64
+FAR_END_HOLD_WORDS = 4000
+FAR_END_PHASE_UI = 0.25
+
+# Bring-up with the mask's jitter from reset, held for whole jitter periods
+SJ_RESET_MIN_WORDS = 128
+
 
 def corner_params(corner):
     params = model.ModelParams.from_json(CASES_DIR / f"{corner}.json")
@@ -346,17 +362,63 @@ def frequency_ppm(lsb):
     return -lsb / 1024 / (32 * 32) * 1e6
 
 
+def lock_note(result):
+    if result["lock_word"] is None:
+        return "no lock word"
+    return (f"lock after {result['lock_word']} words with the frequency term at "
+            f"{frequency_ppm(result['lock_frequency']):+.1f} ppm")
+
+
 def case_ppm(ppm, folder):
     # A faster transmitter needs the code to fall, so the frequency term reads negative
     result = rtl_sim.train(corner_params("ss"), folder, clock_phase_s=0.0, ppm=ppm,
                            hold_words=HOLD_WORDS)
     learned = frequency_ppm(result["cdr_frequency"])
-    ok = locked_clean(result) and abs(learned - ppm) <= 0.25 * abs(ppm)
-    return ok, f"ss, {ppm:+g} ppm, learned {learned:+.1f} ppm: {clock_note(result)}", result
+    at_lock = None if result["lock_frequency"] is None else frequency_ppm(result["lock_frequency"])
+    ok = (locked_clean(result) and abs(learned - ppm) <= 0.25 * abs(ppm) and at_lock is not None
+          and abs(at_lock - ppm) <= max(LOCK_FREQUENCY_SHARE * abs(ppm), LOCK_FREQUENCY_PPM))
+    return ok, (f"ss, {ppm:+g} ppm, {lock_note(result)}, learned {learned:+.1f} ppm: "
+                f"{clock_note(result)}"), result
+
+
+def case_far_end(change, folder):
+    """Trained at ss with +200 ppm on PRBS7, then the far end changes and the link runs on."""
+    params = corner_params("ss")
+    path = Path(folder).resolve()
+    path.mkdir(parents=True, exist_ok=True)
+    params.to_json(path / "params.json")
+    config = {"params": str(path / "params.json"), "seed": 1, "pattern": "prbs7",
+              "clock": {"clock_phase_s": 0.0, "ppm": PPM}, "change": change,
+              "shift_bits": FAR_END_SHIFT_BITS, "polarity_after_words": POLARITY_AFTER_WORDS,
+              "before_words": HOLD_WORDS, "settle_words": FAR_END_SETTLE_WORDS,
+              "hold_words": FAR_END_HOLD_WORDS}
+    result = rtl_sim.simulate(path, "cases", "far_end_change", config, python_path=[BENCH_DIR])
+    trained = rtl_sim.summarize(result)
+    if result["words_to_done"] is None:
+        return False, f"{change}: no done, failures {trained['training_failures']}", None
+    reference = float(np.mean(result["reference_phases"]))
+    phases = np.array(result["phases"])
+    moved = float(np.max(np.abs(phases - reference)) / UI)
+    sync, words = result["after"]["sync_errors"], result["after"]["words"]
+    held = len(phases)
+    ok = (trained["training_failures"] == 0 and result["cdr_locked"] and sync == 0
+          and held >= FAR_END_HOLD_WORDS and moved < FAR_END_PHASE_UI)
+    labels = {"prbs31": "far end and checker to PRBS31",
+              "restart": f"far end restarts PRBS7 {FAR_END_SHIFT_BITS} bits on",
+              "swap": f"far end swapped, polarity bit {POLARITY_AFTER_WORDS} words later"}
+    return ok, (f"ss, {PPM:+g} ppm, {labels[change]}: failures {trained['training_failures']}, "
+                f"{result['words_to_done']} words to done, {held} words held, {sync} sync errors "
+                f"in the last {words} words, sampling phase within {moved:.2f} UI of its mean "
+                f"before the change, clock recovery locked {result['cdr_locked']}, frequency term "
+                f"{frequency_ppm(result['cdr_frequency']):+.1f} ppm"), None
 
 
 def jitter_mask(hz):
     return 0.1 * max(1.0, 10e6 / hz)
+
+
+def jitter_label(hz):
+    return f"{hz / 1e6:g}m" if hz >= 1e6 else f"{hz / 1e3:g}k"
 
 
 def jitter_points():
@@ -399,6 +461,27 @@ def case_jitter(folder):
     return ok, note, tolerance
 
 
+def jitter_hold_words(hz):
+    period = 1 / (hz * WORD_S)
+    return int(np.ceil(np.ceil(SJ_RESET_MIN_WORDS / period) * period))
+
+
+def case_jitter_from_reset(corner, hz, folder):
+    mask = jitter_mask(hz)
+    hold = jitter_hold_words(hz)
+    result = rtl_sim.train(corner_params(corner), folder, clock_phase_s=0.0, sj_uipp=mask,
+                           sj_hz=hz, rj_ps=1.0, hold_words=hold)
+    errors, sync, words = link_errors(result)
+    ok = (result["training_failures"] == 0 and result["cdr_locked"] and not result["cdr_timeout"]
+          and errors == 0 and sync == 0 and words >= hold - 16
+          and result["pins"] == result["codes"])
+    return ok, (f"{corner}, {mask:g} UIpp at {hz / 1e6:g} MHz from reset: failures "
+                f"{result['training_failures']}, {result['words_to_done']} words to done, "
+                f"{lock_note(result)}, clock recovery locked {result['cdr_locked']}, time-out "
+                f"{result['cdr_timeout']}, {errors} errors and {sync} sync errors in {words} "
+                f"words"), None
+
+
 def case_reset(folder):
     result = rtl_sim.simulate(folder, "cases", "reset_outputs", {}, python_path=[BENCH_DIR])
     unknown = int(result["unknown_bits"])
@@ -428,6 +511,11 @@ CASES = {
     "cdr_ppm_plus": lambda f: case_ppm(PPM, f),
     "cdr_ppm_minus": lambda f: case_ppm(-PPM, f),
     "cdr_jitter": case_jitter,
+    **{f"cdr_far_{change}": (lambda f, c=change: case_far_end(c, f))
+       for change in ("prbs31", "restart", "swap")},
+    **{f"cdr_sj_reset_{corner}_{jitter_label(hz)}": (lambda f, c=corner, h=hz:
+                                                     case_jitter_from_reset(c, h, f))
+       for corner in ("tt", "ss", "ff") for hz in JITTER_HZ},
     "reset": case_reset,
     "tap_over_cursor": case_tap_over_cursor,
 }
@@ -457,10 +545,6 @@ def run_case(name, folder):
                 cpu_seconds() - start)
     figures = out[2] if len(out) > 2 else None
     return name, bool(out[0]), out[1], figures, None, cpu_seconds() - start
-
-
-def jitter_label(hz):
-    return f"{hz / 1e6:g}m" if hz >= 1e6 else f"{hz / 1e3:g}k"
 
 
 def clock_figures(outcomes):

@@ -1162,6 +1162,26 @@ class AnalogSide:
         if len(self._bits) < count:
             self._extend(count - len(self._bits))
 
+    def switch_pattern(self, pattern, shift=0):
+        """The transmitter sends pattern from the next word's first bit on.
+
+        The new pattern stands where one started at bit 0 would, moved shift bits on, so
+        "prbs7" with a shift that is no multiple of 127 restarts PRBS7 at another phase.
+        Only a side with a clock that has made a word can switch.
+        """
+        if not self.clocked or self.lag_bits is None:
+            raise ValueError("switch_pattern needs a side with a clock that has made a word")
+        if isinstance(shift, bool) or int(shift) != shift or shift < 0:
+            raise ValueError(f"shift = {shift!r} is not a bit count")
+        first = self.lag_bits + 8 * self._words
+        source = _Pattern(pattern)
+        source.next(first + int(shift))
+        self._source = source
+        self.pattern = pattern
+        self._bits = self._bits[:first]
+        self._sent = self._sent[:first]
+        return first
+
 
 # Command line
 

@@ -297,6 +297,9 @@ class Harness:
         self.edge_code_trace = []
         self.phase_trace = []
         self.search_word = None
+        self.lock_word = None
+        self.lock_frequency = None
+        self._lock_start = None
         self.trace_codes = []
         self.trace_frequency = []
         self._previous_bit = 0
@@ -340,6 +343,21 @@ class Harness:
             return [int((levels[2 * k] + levels[2 * k + 1]) / 2 > threshold) for k in range(4)]
         pick = self._edge_rng.random(4) < 0.5
         return [bits[2 * k] if pick[k] else bits[2 * k + 1] for k in range(4)]
+
+    def _watch_lock(self):
+        # The frequency term on the word at which the clock recovery first declares lock, and
+        # the words it took from the start of the sequencer's clock-lock state
+        if self.lock_word is not None:
+            return
+        dut = self.dut
+        if int(dut.state_code.value) != CDR_LOCK_STATE:
+            return
+        word = len(self.code_trace) - 1
+        if self._lock_start is None:
+            self._lock_start = word
+        if int(dut.cdr_locked.value):
+            self.lock_word = word - self._lock_start
+            self.lock_frequency = dut.cdr.frequency.value.to_signed()
 
     def set_jitter(self, uipp, hz):
         """Sinusoidal jitter of the clocked analog side from the next upward zero crossing.
@@ -394,6 +412,7 @@ class Harness:
                     self.phase_trace.append(float(self.analog.last_phase_s[0]))
                     if self.search_word is None and int(dut.state_code.value) == SEARCH_STATE:
                         self.search_word = len(self.code_trace) - 1
+                    self._watch_lock()
             was_high = high
 
             if clocked:
@@ -585,6 +604,8 @@ async def bring_up(dut):
     result["pi_done_word"] = done_word
     result["sampling_phase_trace"] = bench.phase_trace
     result["search_word"] = bench.search_word
+    result["lock_word"] = bench.lock_word
+    result["lock_frequency"] = bench.lock_frequency
     if config.get("trace"):
         result["trace"] = bench.trace
         result["trace_words"] = bench.trace_words

@@ -331,3 +331,55 @@ async def garbled_thermometer(dut):
         rtl_sim.save_result({"raised": True, "message": str(exc)})
         return
     rtl_sim.save_result({"raised": False, "message": ""})
+
+
+@cocotb.test()
+async def far_end_change(dut):
+    """Bring-up, then the far end changes its pattern or its polarity and the link runs on.
+
+    The sampling phase of every word after the change is kept, with the phases of the words
+    just before it as the reference. The self-synchronising check counts the errors from
+    settle_words after the last change to the end of hold_words.
+    """
+    config = rtl_sim.load_config()
+    bench = Harness(dut, rtl_sim.analog_side(config), seed=config.get("seed", 1))
+    await bench.reset()
+    words = await rtl_sim.start_bring_up(bench, "prbs7")
+    result = await bench.snapshot()
+    result["words_to_done"] = words
+    if words is None:
+        rtl_sim.save_result(result)
+        return
+
+    before = int(config["before_words"])
+    await bench.write(CONTROL, CLEAR)
+    await bench.words(before)
+    result["before"] = await bench.counters()
+    start = len(bench.phase_trace)
+    result["reference_phases"] = bench.phase_trace[start - before:start]
+
+    change, control = config["change"], 0
+    if change == "prbs31":
+        bench.analog.switch_pattern("prbs31")
+        control = PRBS31
+        await bench.write(CONTROL, control)
+    elif change == "restart":
+        bench.analog.switch_pattern("prbs7", shift=int(config["shift_bits"]))
+    elif change == "swap":
+        # The far end turns its polarity, and the polarity bit follows once the errors are seen
+        bench.analog.swapped = not bench.analog.swapped
+        await bench.words(int(config["polarity_after_words"]))
+        control = INVERT
+        await bench.write(CONTROL, control)
+    else:
+        raise rtl_sim.RtlSimError(f"no far-end change named {change!r}")
+
+    await bench.words(int(config["settle_words"]))
+    await bench.write(CONTROL, CLEAR | control)
+    remaining = int(config["hold_words"]) - (len(bench.phase_trace) - start)
+    await bench.words(max(remaining, 1))
+    result["after"] = await bench.counters()
+    result.update(await bench.cdr())
+    result["cdr_locked"] = bool(dut.cdr_locked.value)
+    result["phases"] = bench.phase_trace[start:]
+    rtl_sim.save_result(result)
