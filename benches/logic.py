@@ -1,6 +1,7 @@
 """The logic bench: rx_logic in Icarus with the model as its analog side."""
 
 import argparse
+import json
 import multiprocessing
 import os
 import resource
@@ -19,6 +20,7 @@ from moori.rtl_sim import SLICERS  # noqa: E402
 
 CASES_DIR = ROOT / "tests" / "cases" / "logic"
 BENCH_DIR = Path(__file__).resolve().parent / "logic"
+ANALOG_PATH = CASES_DIR / "analog_path.json"
 UI = model.UI
 CURSOR = 3
 INJECTED_ERRORS = 48
@@ -29,12 +31,11 @@ INJECTED_ERRORS = 48
 LEAK = max(model.CAL_LEAK, 1e-2)
 
 # Received words before the transmitter goes quiet or starts. Calibration ends about 2260 words
-# after reset and the wait gives up about 4100 words later, so 2000 falls in the last slicer's
+# after reset and the wait gives up about 10,200 words later, so 2000 falls in the last slicer's
 # calibration (the edge slicer's) and 5000 in the wait, where a search that did not wait would
 # have swept most of its coarse codes on a flat input.
 QUIET_FROM = 2000
 SENDING_FROM = 5000
-
 # Clock recovery: start phases a quarter UI apart, the frequency offset, and the jitter mask of
 # 0.1 UIpp from 10 MHz up, rising 20 dB a decade below. Word clock period 2 ns.
 START_PHASES = 8
@@ -62,6 +63,22 @@ FAR_END_PHASE_UI = 0.25
 
 # Bring-up with the mask's jitter from reset, held for whole jitter periods
 SJ_RESET_MIN_WORDS = 128
+
+
+def analog_delays(corner):
+    """The Harness's delays: a sample's path to its capture edge, and a code's to the clock.
+
+    A corner without a path of its own (the tap-built cases) takes the longest.
+    """
+    path = json.loads(ANALOG_PATH.read_text())
+    by_corner = path["capture_path_ui"]
+    ui = by_corner.get(corner, max(by_corner.values()))
+    return {"path_ps": ui * UI * 1e12,
+            "apply_ps": path["line_delay_ps"] + path["interpolator_settling_ps"]}
+
+
+def train(params, folder, **options):
+    return rtl_sim.train(params, folder, delays=analog_delays(params.corner), **options)
 
 
 def corner_params(corner):
@@ -108,7 +125,7 @@ def clean_training(result, ideal, label):
 
 def case_training(corner, folder):
     params = corner_params(corner)
-    result = rtl_sim.train(params, folder)
+    result = train(params, folder)
     return clean_training(result, model.ideal_codes(params), f"{corner} case file")
 
 
@@ -120,7 +137,7 @@ def trims_off(result, params, input_mv=0.0):
 
 def case_sending_through_cal(folder):
     params = corner_params("tt")
-    result = rtl_sim.train(params, folder, seed=2)
+    result = train(params, folder, seed=2)
     ok, note = clean_training(result, model.ideal_codes(params), f"tt, leak {LEAK:g}, seed 2")
     off = trims_off(result, params)
     ok &= result["calibrated"] and all(abs(v) <= 1 for v in off.values())
@@ -143,7 +160,7 @@ def quiet_flags(result, params, label, input_mv=0.0):
 
 def case_quiet_after_cal(folder):
     params = corner_params("tt")
-    result = rtl_sim.train(params, folder, idle_from=QUIET_FROM, idle="zero")
+    result = train(params, folder, idle_from=QUIET_FROM, idle="zero")
     return quiet_flags(result, params, f"electrical idle from word {QUIET_FROM}")
 
 
@@ -152,13 +169,13 @@ def case_never_sends(folder):
     params = corner_params("tt")
     _, h = model.taps(params.pulse_t, params.pulse_v, model.best_phase(params))
     leaked = -LEAK * float(h.sum())
-    result = rtl_sim.train(params, folder, idle_from=0, idle="low")
+    result = train(params, folder, idle_from=0, idle="low")
     return quiet_flags(result, params, f"static 0 from reset, {leaked:.2f} mV leaked", leaked)
 
 
 def case_late_start(folder):
     params = corner_params("tt")
-    result = rtl_sim.train(params, folder, idle_from=0, idle_until=SENDING_FROM, idle="zero")
+    result = train(params, folder, idle_from=0, idle_until=SENDING_FROM, idle="zero")
     ok, note = clean_training(result, model.ideal_codes(params),
                               f"electrical idle up to word {SENDING_FROM}")
     return ok and result["calibrated"], note
@@ -166,7 +183,7 @@ def case_late_start(folder):
 
 def case_polarity(folder):
     params = corner_params("tt")
-    result = rtl_sim.train(params, folder, swapped=True, invert=True)
+    result = train(params, folder, swapped=True, invert=True)
     ok, note = clean_training(result, model.ideal_codes(params, inverted=True),
                               "P and N swapped, polarity bit set")
     return ok and result["calibrated"], note
@@ -178,14 +195,14 @@ OTHER_ISI = {-1: -5.0, 2: 10.0, 3: 6.0, 4: 4.0}
 
 def case_large_h1(folder):
     params = tap_params(h0=60.0, h1=70.0, other=OTHER_ISI, source="h1 larger than half the eye")
-    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI)
+    result = train(params, folder, phase_s=CURSOR * UI)
     ideal = model.ideal_codes(params, phase_s=CURSOR * UI)
     return clean_training(result, ideal, "h0 60, h1 70, ISI 25 mV")
 
 
 def case_tap_over_cursor(folder):
     params = tap_params(h0=40.0, h1=70.0, other=OTHER_ISI, source="h1 larger than the cursor")
-    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI)
+    result = train(params, folder, phase_s=CURSOR * UI)
     ideal = model.ideal_codes(params, phase_s=CURSOR * UI)
     return clean_training(result, ideal, "h0 40, h1 70, ISI 25 mV")
 
@@ -207,7 +224,7 @@ def stuck_case():
 
 def case_stuck(folder):
     params, stuck = stuck_case()
-    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI, stuck=stuck)
+    result = train(params, folder, phase_s=CURSOR * UI, stuck=stuck)
     ideal = model.ideal_codes(params, phase_s=CURSOR * UI)
     return clean_training(result, ideal, f"me stuck at 0 up to code {max(stuck['me'])}, mo up to "
                                          f"{max(stuck['mo'])}, -32 live")
@@ -223,7 +240,7 @@ def case_rail(folder):
     offsets.update(pe=-30.0, po=-75.0)
     params = tap_params(h0=80.0, h1=70.0, other=OTHER_ISI, step=1.8, offsets=offsets,
                         source="runs cut by the DAC's rail", noise_mv=0.2, jitter_ps=0.2)
-    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI)
+    result = train(params, folder, phase_s=CURSOR * UI)
     runs = model.error_free_codes(params, phase_s=CURSOR * UI)
     notes, ok = [], not (result["lock_timeout"] or result["state_timeout"])
     for s in SLICERS:
@@ -244,7 +261,7 @@ def case_rail(folder):
 def case_cal_fail(folder):
     params = corner_params("tt")
     params.offset_mv["pe"] = 250.0
-    result = rtl_sim.train(params, folder)
+    result = train(params, folder)
     flags = result["cal_fail_slicers"]
 
     # po can't be observed here: it needs both even slicers forced to 1 at -64, and pe can't be.
@@ -258,7 +275,7 @@ def case_cal_fail(folder):
 def case_no_h1(folder):
     params = tap_params(h0=30.0, h1=10.0, other={-1: -10.0, 2: 20.0, 3: 10.0, 4: 5.0},
                         source="closed eye")
-    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI)
+    result = train(params, folder, phase_s=CURSOR * UI)
     ok = all(result["h1_fail_slicers"].values()) and result["h1_fail"] and result["done"] \
         and not result["state_timeout"]
     return ok, (f"closed eye: h1_fail {result['h1_fail_slicers']}, coarse_fail "
@@ -268,7 +285,7 @@ def case_no_h1(folder):
 def case_lock_timeout(folder):
     # A transmitter stuck at 0 ends in the wait, so this one sends PRBS31 to the PRBS7 check.
     # That has transitions but no clean word, and the search reaches the lock and stays there.
-    result = rtl_sim.train(corner_params("tt"), folder, pattern="prbs31", checked="prbs7")
+    result = train(corner_params("tt"), folder, pattern="prbs31", checked="prbs7")
     ok = result["lock_timeout"] and result["done"] and not result["state_timeout"] \
         and not result["locked"] and not result["wait_timeout"]
     return ok, (f"PRBS31 sent, PRBS7 checked: lock time-out {result['lock_timeout']}, locked "
@@ -282,6 +299,7 @@ def case_injected(folder):
     path.mkdir(parents=True, exist_ok=True)
     params.to_json(path / "params.json")
     config = {"params": str(path / "params.json"), "seed": 1, "pattern": "prbs31",
+              "delays": analog_delays(params.corner),
               "errors": INJECTED_ERRORS}
     result = rtl_sim.simulate(path, "cases", "injected_errors", config, python_path=[BENCH_DIR])
     trained = rtl_sim.summarize(result)
@@ -307,14 +325,17 @@ def case_registers(folder):
 
 
 def case_cdr_registers(folder):
-    result = rtl_sim.simulate(folder, "cases", "clock_recovery", {}, python_path=[BENCH_DIR])
+    config = {"delays": analog_delays(None)}
+    result = rtl_sim.simulate(folder, "cases", "clock_recovery", config, python_path=[BENCH_DIR])
     missed = [c for c in result["checks"] if not c["ok"]]
-    note = (f"{len(result['checks'])} checks, {result['delay_words']} words from a sample to "
-            f"its code")
+    note = (f"{len(result['checks'])} checks, {result['delay_words']} words from an early word on "
+            f"d to its code, {result['loop_delay_words']:.2f} words from a sample at the slicer to "
+            f"the clock at its code (capture path {result['path_ps']:.1f} ps, lines and "
+            f"interpolator {result['apply_ps']:.0f} ps), alignments {result['alignments']}")
     if missed:
         note += "; missed: " + "; ".join(f"{c['name']} (got {c['got']}, want {c['want']})"
                                           for c in missed)
-    return not missed and len(result["checks"]) > 0, note
+    return not missed and len(result["checks"]) > 0, note, result
 
 
 # Clock recovery on the clocked model
@@ -353,7 +374,7 @@ def locked_clean(result):
 def case_start_phase(index, folder):
     params = corner_params("tt")
     phase = index * UI / 4
-    result = rtl_sim.train(params, folder, clock_phase_s=phase, hold_words=HOLD_WORDS)
+    result = train(params, folder, clock_phase_s=phase, hold_words=HOLD_WORDS)
     return locked_clean(result), f"tt, clock {phase * 1e12:.2f} ps: {clock_note(result)}", result
 
 
@@ -371,7 +392,7 @@ def lock_note(result):
 
 def case_ppm(ppm, folder):
     # A faster transmitter needs the code to fall, so the frequency term reads negative
-    result = rtl_sim.train(corner_params("ss"), folder, clock_phase_s=0.0, ppm=ppm,
+    result = train(corner_params("ss"), folder, clock_phase_s=0.0, ppm=ppm,
                            hold_words=HOLD_WORDS)
     learned = frequency_ppm(result["cdr_frequency"])
     at_lock = None if result["lock_frequency"] is None else frequency_ppm(result["lock_frequency"])
@@ -389,6 +410,7 @@ def case_far_end(change, folder):
     params.to_json(path / "params.json")
     config = {"params": str(path / "params.json"), "seed": 1, "pattern": "prbs7",
               "clock": {"clock_phase_s": 0.0, "ppm": PPM}, "change": change,
+              "delays": analog_delays(params.corner),
               "shift_bits": FAR_END_SHIFT_BITS, "polarity_after_words": POLARITY_AFTER_WORDS,
               "before_words": HOLD_WORDS, "settle_words": FAR_END_SETTLE_WORDS,
               "hold_words": FAR_END_HOLD_WORDS}
@@ -440,7 +462,8 @@ def case_jitter(folder):
     path.mkdir(parents=True, exist_ok=True)
     params.to_json(path / "params.json")
     config = {"params": str(path / "params.json"), "seed": 1, "pattern": "prbs7",
-              "clock": {"clock_phase_s": 0.0, "rj_ps": 1.0}, "points": jitter_points()}
+              "clock": {"clock_phase_s": 0.0, "rj_ps": 1.0}, "points": jitter_points(),
+              "delays": analog_delays(params.corner)}
     result = rtl_sim.simulate(path, "cases", "jitter_tolerance", config, python_path=[BENCH_DIR])
     trained = rtl_sim.summarize(result)
     ok = trained["training_failures"] == 0 and len(result["frequencies"]) == len(JITTER_HZ)
@@ -469,7 +492,7 @@ def jitter_hold_words(hz):
 def case_jitter_from_reset(corner, hz, folder):
     mask = jitter_mask(hz)
     hold = jitter_hold_words(hz)
-    result = rtl_sim.train(corner_params(corner), folder, clock_phase_s=0.0, sj_uipp=mask,
+    result = train(corner_params(corner), folder, clock_phase_s=0.0, sj_uipp=mask,
                            sj_hz=hz, rj_ps=1.0, hold_words=hold)
     errors, sync, words = link_errors(result)
     ok = (result["training_failures"] == 0 and result["cdr_locked"] and not result["cdr_timeout"]
@@ -565,6 +588,13 @@ def clock_figures(outcomes):
         lines.append(f"cdr_lock_point_spread_codes = {max(offsets) - min(offsets):.2f}")
     if spreads:
         lines.append(f"cdr_limit_cycle_codes = {max(spreads):g}")
+    if "cdr_registers" in found and found["cdr_registers"]["loop_delay_words"] is not None:
+        lines.append(f"cdr_loop_delay_words = {found['cdr_registers']['loop_delay_words']:.2f}")
+    for name, sign in (("plus", "+"), ("minus", "-")):
+        result = found.get(f"cdr_ppm_{name}")
+        if result is not None and result["lock_frequency"] is not None:
+            lines.append(f"cdr_lock_frequency_ppm_{name} = "
+                         f"{frequency_ppm(result['lock_frequency']):.1f}")
     if "cdr_jitter" in found:
         for hz, (uipp, _) in found["cdr_jitter"].items():
             lines.append(f"jitter_tolerance_uipp_{jitter_label(float(hz))} = {uipp:g}")

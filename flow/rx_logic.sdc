@@ -44,12 +44,13 @@ set_input_delay -clock ck2 -min 140.3 [get_ports {d[*]}]
 set_input_delay -clock ck2 -max 158.2 [get_ports {d[*]}]
 
 # The gearbox loads packed_word only on the ck2 falling edge where ck_word falls, and ck_word
-# rises two ck2 periods later to take it into rx_word. The setup launch is moved back one ck2
-# period to that edge. The next word leaves a ck2 period after the capture edge at the earliest,
-# so the hold check is moved to it, one ck2 period after the capture. Without this the timer
-# checks hold at the capture edge itself, against the word clock's divider and tree latency.
+# rises two ck2 periods later to take it into rx_word, and the clock recovery's vote from it into
+# cdr.step. The setup launch is moved back one ck2 period to that edge. The next word leaves a
+# ck2 period after the capture edge at the earliest, so the hold check is moved to it, one ck2
+# period after the capture. Without this the timer checks hold at the capture edge itself,
+# against the word clock's divider and tree latency.
 set gearbox_words [get_cells {packed_word* packed_edges*}]
-set word_inputs [get_cells {rx_word* rx_edges*}]
+set word_inputs [get_cells {rx_word* rx_edges* cdr.step*}]
 set_multicycle_path 2 -setup -start -from $gearbox_words -to $word_inputs
 set_multicycle_path 2 -hold -start -from $gearbox_words -to $word_inputs
 
@@ -71,13 +72,16 @@ set_output_delay {*}$host_clock -min 0 $host_outputs
 
 # The DAC codes, the interpolator lines and cal_short drive static analog inputs. The slicer DACs
 # are not clocked, and the training waits several words after a change before it counts, so a
-# code only has to settle within one word period. An interpolator line moves the clock by one
-# step at most, at any time within the word, so its lines also have a word period. No hold
-# check applies at a static input.
-set analog_outputs [get_ports {code_pe* code_me* code_po* code_mo* code_ed* cal_short
-  pi_data_select* pi_data_thermometer* pi_edge_select* pi_edge_thermometer*}]
+# code only has to settle within one word period. No hold check applies at a static input.
+set analog_outputs [get_ports {code_pe* code_me* code_po* code_mo* code_ed* cal_short}]
 set_max_delay $word_period -to $analog_outputs
 set_false_path -hold -to $analog_outputs
+# The interpolator lines get a quarter of the word period, because the clock recovery's delay
+# counts their clock-to-output and the logic bench takes it as this bound
+set line_outputs [get_ports {pi_data_select* pi_data_thermometer* pi_edge_select*
+  pi_edge_thermometer*}]
+set_max_delay [expr {$word_period / 4}] -to $line_outputs
+set_false_path -hold -to $line_outputs
 
 # rst_n is asynchronous and is released through a two-stage synchroniser in each domain, so it
 # keeps only a bound of one ck2 period to the synchronisers' clear pins

@@ -12,6 +12,7 @@ import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / name for name in
@@ -20,6 +21,11 @@ SOURCES = [ROOT / "rtl" / name for name in
 TOP = "rx_logic"
 ICARUS_MAJOR = 13
 CK2_PS = 500
+WORD_PS = 4 * CK2_PS
+
+# Without delays of its own the analog side samples a word as the word is driven, half a ck2
+# period before its capture, and applies new outputs from the first ck2 edge after the word clock's
+UNDELAYED_PS = CK2_PS / 2
 SLICERS = ("pe", "me", "po", "mo")
 EDGE = "ed"
 PI_CODES = 64
@@ -133,7 +139,7 @@ def simulate(folder, module, testcase, config, parameters=None, python_path=()):
 def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, parameters=None,
           trace=False, idle_from=None, idle_until=None, idle="zero", swapped=False, invert=False,
           checked=None, clock_phase_s=None, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, rj_ps=None,
-          hold_words=HOLD_WORDS):
+          hold_words=None, delays=None):
     """Bring-up of rx_logic against AnalogSide(params): final codes, trims, h1 codes and flags.
 
     cal_fail and h1_fail are the status flags, and cal_fail_slicers and h1_fail_slicers hold them
@@ -144,10 +150,11 @@ def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, par
     term of each (trace_codes, trace_frequency).
     idle_from, idle_until, idle, swapped and the clock's arguments go to AnalogSide, and invert
     sets the polarity bit with the start. The logic checks the transmitter's pattern unless
-    checked names another.
+    checked names another. delays holds the Harness's path_ps and apply_ps.
 
-    With clock_phase_s set the analog side samples at the interpolators' codes. The run then goes
-    on for hold_words after done, and pi_code_mean and pi_code_peak_to_peak come from the data
+    The run goes on for hold_words after done before the registers are read (HOLD_WORDS with a
+    clock and none without, unless given). With clock_phase_s set the analog side samples at the
+    interpolators' codes, and pi_code_mean and pi_code_peak_to_peak come from the data
     code over those words (model.mean_lock_code). pi_code_trace holds the data code of every word
     from reset, and pi_done_word the trace index at which done was seen. phase_drift_ui is the
     largest move of the sampling phase against the sent bits from the start of the h1 search on,
@@ -167,8 +174,9 @@ def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, par
                                             for s, codes in (stuck or {}).items()},
               "trace": bool(trace), "idle_from": idle_from, "idle_until": idle_until,
               "idle": idle, "swapped": bool(swapped), "invert": bool(invert),
-              "checked": checked or pattern, "clock": clock,
-              "hold_words": int(hold_words) if clock else 0}
+              "checked": checked or pattern, "clock": clock, "delays": delays,
+              "hold_words": int(hold_words if hold_words is not None
+                                else HOLD_WORDS if clock else 0)}
     result = simulate(folder, "moori.rtl_sim", "bring_up", config, parameters)
     out = summarize(result)
     if clock:
@@ -176,7 +184,7 @@ def train(params, folder, seed=1, pattern="prbs7", phase_s=None, stuck=None, par
 
         done = result["pi_done_word"]
         held = result["pi_code_trace"][done:] if done is not None else []
-        if not out["cdr_locked"] or len(held) < hold_words:
+        if not out["cdr_locked"] or len(held) < config["hold_words"]:
             out["pi_code_mean"], out["pi_code_peak_to_peak"] = None, None
         else:
             out["pi_code_mean"], out["pi_code_peak_to_peak"] = model.mean_lock_code(held)
@@ -283,11 +291,19 @@ def line_code(select, thermometer):
 
 
 class Harness:
-    """Clock, reset, register access and the analog side's words for one rx_logic."""
+    """Clock, reset, register access and the analog side's words for one rx_logic.
 
-    def __init__(self, dut, analog=None, seed=1):
+    A word's first bit is sampled path_ps before the ck2 falling edge that captures it, and the
+    codes, lines and cal_short apply to samples from apply_ps after the word clock edge that
+    sets them.
+    """
+
+    def __init__(self, dut, analog=None, seed=1, path_ps=None, apply_ps=None):
         self.dut = dut
         self.analog = analog
+        self.path_ps = UNDELAYED_PS if path_ps is None else float(path_ps)
+        self.apply_ps = UNDELAYED_PS if apply_ps is None else float(apply_ps)
+        self._now = 0
         self.count = 0
         self.flips = {}
         self.injected = {s: 0 for s in SLICERS}
@@ -380,34 +396,72 @@ class Harness:
         return None
 
     def _jitter_step(self, instant):
+        # Words are made in the order of their instants, so the change applies from the next one
         uipp, hz = self._jitter_next
         cycle = int(hz * instant) if hz else 0
         if self._jitter_cycle is not None and cycle != self._jitter_cycle:
-            # The words made ahead were sampled with the old jitter
-            if self._ahead:
-                raise RtlSimError("a change of the jitter fell on a word already made")
             self.analog.sj_uipp, self.analog.sj_hz = uipp, hz
             self._jitter_next = None
         self._jitter_cycle = cycle
+
+    def _outputs_at(self, instant):
+        """The outputs that apply at a sampling instant (ps), and the instant they stop applying.
+
+        The next change is at most one word clock period after the last one read, and no sooner
+        than the next word clock edge, so the end is known for every instant up to then.
+        """
+        records = self._records
+        while len(records) > 1 and records[1][0] <= instant:
+            records.pop(0)
+        if len(records) > 1:
+            return records[0][1], records[1][0]
+        if self._last_word_edge is None:
+            return records[0][1], self._now + CK2_PS / 2 + self.apply_ps
+        return records[0][1], self._last_word_edge + WORD_PS + self.apply_ps
+
+    def _make_words(self):
+        """Words for this ck2 edge on, each sampled path_ps before the edge that captures it."""
+        first = self._now + CK2_PS / 2 - self.path_ps
+        outputs, until = self._outputs_at(first)
+        codes, cal_short, data_code, edge_code = outputs
+        if not getattr(self.analog, "clocked", False):
+            bits = self.analog.word(codes, cal_short)
+            return [(bits, self._edges(bits, codes[EDGE], cal_short))]
+
+        # Words that share their outputs are made in one call, up to a word clock period of
+        # them. While a change of the jitter is pending, words are made one at a time, so that
+        # the change lands on the word where it falls.
+        count = 1
+        if self._jitter_next is None:
+            while count < 4 and first + count * CK2_PS < until:
+                count += 1
+        made = self.analog.words(count, codes, cal_short, data_code, edge_code)
+        if self._jitter_next is not None:
+            self._jitter_step(made[0][2])
+        return [(bits, edges) for bits, edges, _ in made]
 
     async def _feed(self):
         dut = self.dut
         edge = RisingEdge(dut.ck2)
         word_clock = dut.ck_word
-        codes, cal_short, data_code, edge_code = self._outputs()
+        self._records = [(-np.inf, self._outputs())]
+        self._last_word_edge = None
         clocked = getattr(self.analog, "clocked", False)
         was_high = True
         while True:
             await edge
+            self._now = get_sim_time("ps")
 
-            # Codes, lines and cal_short only change on the word clock's rising edge, so they
-            # are read again on the first ck2 edge after it
+            # Codes, lines and cal_short only change on the word clock's rising edge, half a ck2
+            # period before this edge, and they reach the slicers apply_ps after it
             high = int(word_clock.value) == 1
             rising = high and not was_high
             if rising:
-                codes, cal_short, data_code, edge_code = self._outputs()
-                self.code_trace.append(data_code)
-                self.edge_code_trace.append(edge_code)
+                outputs = self._outputs()
+                self._last_word_edge = self._now - CK2_PS / 2
+                self._records.append((self._last_word_edge + self.apply_ps, outputs))
+                self.code_trace.append(outputs[2])
+                self.edge_code_trace.append(outputs[3])
                 if clocked:
                     self.phase_trace.append(float(self.analog.last_phase_s[0]))
                     if self.search_word is None and int(dut.state_code.value) == SEARCH_STATE:
@@ -415,22 +469,9 @@ class Harness:
                     self._watch_lock()
             was_high = high
 
-            if clocked:
-                # The four words of a word clock period share its codes, so the model makes
-                # them in one call. While a change of the jitter is pending, words are made one
-                # at a time, so that the change lands on the word where it falls.
-                if rising and self._ahead:
-                    raise RtlSimError(f"{len(self._ahead)} words made ahead were never sent")
-                if not self._ahead:
-                    count = 4 if rising and self._jitter_next is None else 1
-                    self._ahead = self.analog.words(count, codes, cal_short, data_code,
-                                                    edge_code)
-                bits, edges, instant = self._ahead.pop(0)
-                if self._jitter_next is not None:
-                    self._jitter_step(instant)
-            else:
-                bits = self.analog.word(codes, cal_short)
-                edges = self._edges(bits, codes[EDGE], cal_short)
+            if not self._ahead:
+                self._ahead = self._make_words()
+            bits, edges = self._ahead.pop(0)
             flip = self.flips.pop(self.count, 0)
 
             # A flipped bit is classed by the received bit before it, which is the reference's
@@ -547,6 +588,11 @@ def save_result(result):
     Path(os.environ["MOORI_RTL_RESULT"]).write_text(json.dumps(result, indent=1) + "\n")
 
 
+def harness_delays(config):
+    delays = config.get("delays") or {}
+    return {"path_ps": delays.get("path_ps"), "apply_ps": delays.get("apply_ps")}
+
+
 def analog_side(config):
     from moori.model import AnalogSide, ModelParams
 
@@ -586,7 +632,8 @@ async def start_bring_up(bench, pattern, invert=False):
 async def bring_up(dut):
     """Reset, start, and the registers once done."""
     config = load_config()
-    bench = Harness(dut, analog_side(config), seed=config.get("seed", 1))
+    bench = Harness(dut, analog_side(config), seed=config.get("seed", 1),
+                    **harness_delays(config))
     if config.get("trace"):
         cocotb.start_soon(bench.record())
     await bench.reset()

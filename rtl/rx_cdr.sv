@@ -3,9 +3,9 @@
 // between the two bits, and the majority moves a phase accumulator by one code. An integrator of
 // the same votes adds its learned rate to the accumulator every word, so a frequency offset is
 // followed without a standing phase error. The top six bits of the accumulator are the code, and
-// the interpolator lines are decoded into registers from the next code. The vote is registered
-// first, so the lines move on the second word clock edge after the one that loads the sample's
-// word into rx_word.
+// the interpolator lines are decoded into registers from the next code. Lock is declared on a
+// window's vote balance, but only once the integrator has had a few windows at the acquisition
+// gain after the first balanced one, so that the frequency term has settled.
 module rx_cdr #(
   parameter int FRACTION_BITS = 10,
   parameter int FREQUENCY_BITS = 12,
@@ -14,13 +14,18 @@ module rx_cdr #(
   parameter int LOCK_WINDOW = 128,
   parameter int LOCK_BOUND = 12,
   parameter int LOCK_MIN_VOTES = 64,
-  parameter int TIMEOUT_WORDS = 1024
+  parameter int LOCK_SETTLE_WINDOWS = 6,
+  parameter int HOLD_BOUND = 40,
+  parameter int TIMEOUT_WORDS = 2560
 ) (
   input  logic        clk,
   input  logic        reset_n,
 
   input  logic [31:0] data,
   input  logic [15:0] edges,
+  input  logic [31:0] next_data,
+  input  logic [15:0] next_edges,
+  input  logic        next_votes,
   input  logic        run,
   input  logic        acquire,
   input  logic        ignore,
@@ -55,7 +60,11 @@ module rx_cdr #(
     return {value[5], value[5] ^ value[4], 16'((17'd1 << units) - 17'd1)};
   endfunction
 
-  // Votes
+  // Votes. With next_votes set they come from the packed word that the word register takes on
+  // this edge, which saves the loop a word. The packed word has settled two ck2 periods before
+  // the edge, and the SDC gives that path the same two periods as the word register's.
+  logic [31:0] voted_data;
+  logic [15:0] voted_edges;
   logic [15:0] even_bits;
   logic [15:0] odd_bits;
   logic [15:0] transition;
@@ -64,18 +73,20 @@ module rx_cdr #(
   logic signed [1:0] vote;
   logic signed [1:0] step;
 
-  assign even_bits = phase_bits(data, 1'b0);
-  assign odd_bits = phase_bits(data, 1'b1);
+  assign voted_data = next_votes ? next_data : data;
+  assign voted_edges = next_votes ? next_edges : edges;
+  assign even_bits = phase_bits(voted_data, 1'b0);
+  assign odd_bits = phase_bits(voted_data, 1'b1);
   assign transition = even_bits ^ odd_bits;
 
   // An edge sample that still shows the earlier bit was taken before the crossing
-  assign early = count16(transition & ~(edges ^ even_bits));
-  assign late = count16(transition & ~(edges ^ odd_bits));
+  assign early = count16(transition & ~(voted_edges ^ even_bits));
+  assign late = count16(transition & ~(voted_edges ^ odd_bits));
   assign vote = (early > late) ? 2'sd1 : (late > early) ? -2'sd1 : 2'sd0;
 
   // The vote is registered before the filter and the lock count, because the reference's bits,
   // the counts and the filter's adders together took 2.2 ns against the 2 ns word period at the
-  // slow corner. The loop's delay from a sample to its code is then 4 words.
+  // slow corner
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) step <= 2'sd0;
     else step <= (run && !ignore) ? vote : 2'sd0;
@@ -124,22 +135,38 @@ module rx_cdr #(
     end
   end
 
-  // Lock detection. With one step of gain a vote, the integrator moves by the window's balance
-  // times its gain, so a small balance also says the frequency term has settled.
+  // Lock detection. A window's balance is the phase that the proportional path had to make up
+  // over it, so a bound of 12 in 128 words still admits about 90 ppm that the integrator has not
+  // learned. After the first balanced window the integrator gets LOCK_SETTLE_WINDOWS more windows
+  // at the acquisition gain, whose time constant is about two windows, and lock then needs one
+  // more balanced window. Once locked, a wider bound holds the lock, because below 10 MHz the
+  // jitter mask is a frequency modulation of up to 196 ppm that the tracking gain follows only
+  // in part.
+  localparam int SETTLE_BITS = $clog2(LOCK_SETTLE_WINDOWS + 1);
+
   logic [WINDOW_BITS-1:0] window_words;
   logic [WINDOW_BITS-1:0] voted_words;
   logic signed [WINDOW_BITS+1:0] balance;
   logic signed [WINDOW_BITS+1:0] balance_next;
+  logic signed [WINDOW_BITS+1:0] bound;
+  logic [SETTLE_BITS-1:0] settle_windows;
+  logic balanced;
+  logic balance_seen;
   logic [TIMER_BITS-1:0] timer;
   logic ever_locked;
 
   assign balance_next = balance + (WINDOW_BITS+2)'(step);
+  assign bound = (WINDOW_BITS+2)'(locked ? HOLD_BOUND : LOCK_BOUND);
+  assign balanced = balance_next <= bound && balance_next >= -bound
+                    && voted_words + WINDOW_BITS'(step != 0) >= WINDOW_BITS'(LOCK_MIN_VOTES);
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       window_words <= '0;
       voted_words <= '0;
       balance <= '0;
+      settle_windows <= '0;
+      balance_seen <= 1'b0;
       timer <= '0;
       ever_locked <= 1'b0;
       locked <= 1'b0;
@@ -149,6 +176,8 @@ module rx_cdr #(
       voted_words <= '0;
       balance <= '0;
       if (restart) begin
+        settle_windows <= '0;
+        balance_seen <= 1'b0;
         timer <= '0;
         ever_locked <= 1'b0;
         locked <= 1'b0;
@@ -156,9 +185,10 @@ module rx_cdr #(
       end
     end else begin
       if (window_words == WINDOW_BITS'(LOCK_WINDOW - 1)) begin
-        locked <= (balance_next <= (WINDOW_BITS+2)'(LOCK_BOUND))
-                  && (balance_next >= -(WINDOW_BITS+2)'(LOCK_BOUND))
-                  && voted_words + WINDOW_BITS'(step != 0) >= WINDOW_BITS'(LOCK_MIN_VOTES);
+        if (balanced) balance_seen <= 1'b1;
+        if ((balanced || balance_seen) && settle_windows != SETTLE_BITS'(LOCK_SETTLE_WINDOWS))
+          settle_windows <= settle_windows + 1'b1;
+        locked <= balanced && settle_windows == SETTLE_BITS'(LOCK_SETTLE_WINDOWS);
         window_words <= '0;
         voted_words <= '0;
         balance <= '0;

@@ -11,7 +11,7 @@ module rx_logic #(
   parameter int CAL_DECISIONS = 128,
   parameter int WAIT_CODE = 8,
   parameter int WAIT_WORDS = 16,
-  parameter int WAIT_TIMEOUT_WORDS = 1024,
+  parameter int WAIT_TIMEOUT_WORDS = 2560,
   parameter int COARSE_WORDS = 8,
   parameter int LOCK_WORDS = 16,
   parameter int LOCK_TIMEOUT_WORDS = 512,
@@ -24,7 +24,7 @@ module rx_logic #(
   parameter int CDR_LOCK_WINDOW = 128,
   parameter int CDR_LOCK_BOUND = 12,
   parameter int CDR_LOCK_MIN_VOTES = 64,
-  parameter int CDR_TIMEOUT_WORDS = 1024
+  parameter int CDR_TIMEOUT_WORDS = 2560
 ) (
   input  logic        ck2,
   input  logic        rst_n,
@@ -204,6 +204,7 @@ module rx_logic #(
   logic        cdr_acquire;
   logic        search_open;
   logic        search_votes;
+  logic        reference_votes;
   logic [27:0] trims;
   logic [6:0]  trim_ed;
   logic [31:0] h1_codes;
@@ -264,6 +265,7 @@ module rx_logic #(
     .cdr_acquire,
     .search_open,
     .search_votes,
+    .reference_votes,
     .trims,
     .trim_ed,
     .h1_codes,
@@ -281,9 +283,10 @@ module rx_logic #(
     .h1_fail(slicer_h1_fail)
   );
 
-  // Clock recovery. Once the reference has locked, the phase detector takes its data bits from
-  // the reference, because the fine sweep moves every slicer out of its run. Before that, the
-  // h1 search lets only clean words inside its first coarse run vote.
+  // Clock recovery. During the fine sweep and its pick the phase detector takes its data bits
+  // from the locked reference, and otherwise from the received words. Before the reference
+  // locks, the h1 search lets only clean words inside its first coarse run vote. Outside the h1
+  // search the votes come from the packed word, a word earlier.
   logic        cdr_freeze;
   logic        cdr_override;
   logic [5:0]  cdr_override_code;
@@ -304,8 +307,11 @@ module rx_logic #(
   ) cdr (
     .clk(ck_word),
     .reset_n,
-    .data(locked ? reference_sliced : rx_word),
+    .data(reference_votes ? reference_sliced : rx_word),
     .edges(rx_edges),
+    .next_data(packed_word),
+    .next_edges(packed_edges),
+    .next_votes(!search_open && !reference_votes),
     .run(cdr_run),
     .acquire(cdr_acquire),
     .ignore(search_open && !(search_votes && word_clean)),

@@ -12,7 +12,7 @@ module rx_train #(
   parameter int CAL_DECISIONS = 128,
   parameter int WAIT_CODE = 8,
   parameter int WAIT_WORDS = 16,
-  parameter int WAIT_TIMEOUT_WORDS = 1024,
+  parameter int WAIT_TIMEOUT_WORDS = 2560,
   parameter int COARSE_WORDS = 8,
   parameter int LOCK_WORDS = 16,
   parameter int LOCK_TIMEOUT_WORDS = 512,
@@ -20,7 +20,7 @@ module rx_train #(
   parameter int MIN_CONDITIONED = 48,
   parameter int MIN_RUN = 17,
   parameter int COARSE_PAST = 4,
-  parameter int CDR_LOCK_TIMEOUT_WORDS = 2048
+  parameter int CDR_LOCK_TIMEOUT_WORDS = 5120
 ) (
   input  logic        clk,
   input  logic        reset_n,
@@ -56,6 +56,7 @@ module rx_train #(
   output logic        cdr_acquire,
   output logic        search_open,
   output logic        search_votes,
+  output logic        reference_votes,
   output logic [27:0] trims,
   output logic [6:0]  trim_ed,
   output logic [31:0] h1_codes,
@@ -508,10 +509,17 @@ module rx_train #(
   // votes all say early and walk the clock a UI within 30 words.
   assign cdr_run = state != IDLE && state != CALIBRATE;
   assign cdr_acquire = state == WAIT || state == CDR_LOCK;
-  assign search_open = state == COARSE || state == COARSE_PICK || (state == LOCK && !locked);
+  // The first words of done still come from the sweep's last codes, so they do not vote.
+  assign search_open = state == COARSE || state == COARSE_PICK || (state == LOCK && !locked)
+                       || (state == DONE && !count_enable);
   assign search_votes = (state == COARSE && !coarse_passed
                          && (coarse == '0 || coarse_run_length != '0))
                         || state == LOCK;
+
+  // The fine sweep moves every slicer out of its run, so the locked reference gives the phase
+  // detector its data bits until the pick. After that the received words do, because the far
+  // end may change its pattern, its phase or its polarity once the link is up.
+  assign reference_votes = locked && (state == FINE || state == FINE_PICK);
   assign done = state == DONE;
   assign state_code = state;
   assign coarse_code = coarse[5:0];

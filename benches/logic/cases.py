@@ -142,7 +142,7 @@ async def registers(dut):
 async def injected_errors(dut):
     """Bring-up on PRBS31, then single-bit errors flipped into d at known places."""
     config = rtl_sim.load_config()
-    bench = Harness(dut, rtl_sim.analog_side(config))
+    bench = Harness(dut, rtl_sim.analog_side(config), **rtl_sim.harness_delays(config))
     await bench.reset()
     words = await rtl_sim.start_bring_up(bench, "prbs31")
     result = await bench.snapshot()
@@ -225,13 +225,30 @@ async def clock_recovery(dut):
     moved = ((await bench.read(CDR_STATUS)) & 63) - 10
     check("early votes move the code up by about a code a word", 8 <= moved <= 14, True)
 
-    # Late votes, then early ones from a known ck2 edge: words until the code turns up
-    votes["edges"] = 0x0
-    await bench.words(8)
-    turned = await loop_delay(dut, votes)
-    check("words from the first early sample to a later code, at most 4", turned is not None
-          and turned <= 4, True)
-    rtl_sim.save_result({"checks": checks, "delay_words": turned})
+    # Late votes, then early ones from each of the four ck2 edges of a word: words from the
+    # first early sample to a later code
+    turns = []
+    for shift in range(4):
+        votes["edges"] = 0x0
+        await bench.words(8)
+        for _ in range(shift):
+            await RisingEdge(dut.ck2)
+        turns.append(await loop_delay(dut, votes))
+    check("every alignment turns the code", None in turns, False)
+    turned = max(turns) if None not in turns else None
+
+    # The same with the analog side's delays: a sample path_ps before its capture edge, and the
+    # code in place apply_ps after its word clock edge. The delays of the harness without delays
+    # of its own give the ck2 periods counted above.
+    delays = rtl_sim.harness_delays(rtl_sim.load_config())
+    path = rtl_sim.UNDELAYED_PS if delays["path_ps"] is None else delays["path_ps"]
+    apply = rtl_sim.UNDELAYED_PS if delays["apply_ps"] is None else delays["apply_ps"]
+    loop = None if turned is None else (
+        turned * rtl_sim.WORD_PS - 2 * rtl_sim.UNDELAYED_PS + path + apply) / rtl_sim.WORD_PS
+    check("words from a sample at the slicer to the code that it moves, at most 4",
+          loop is not None and loop <= 4, True)
+    rtl_sim.save_result({"checks": checks, "delay_words": turned, "loop_delay_words": loop,
+                         "alignments": turns, "path_ps": path, "apply_ps": apply})
 
 
 async def loop_delay(dut, votes, limit=64):
@@ -281,7 +298,8 @@ async def jitter_tolerance(dut):
     brought up again. The run ends at the last frequency's first error.
     """
     config = rtl_sim.load_config()
-    bench = Harness(dut, rtl_sim.analog_side(config), seed=config.get("seed", 1))
+    bench = Harness(dut, rtl_sim.analog_side(config), seed=config.get("seed", 1),
+                    **rtl_sim.harness_delays(config))
     await bench.reset()
     pattern = config.get("pattern", "prbs7")
     words = await rtl_sim.start_bring_up(bench, pattern)
@@ -342,7 +360,8 @@ async def far_end_change(dut):
     settle_words after the last change to the end of hold_words.
     """
     config = rtl_sim.load_config()
-    bench = Harness(dut, rtl_sim.analog_side(config), seed=config.get("seed", 1))
+    bench = Harness(dut, rtl_sim.analog_side(config), seed=config.get("seed", 1),
+                    **rtl_sim.harness_delays(config))
     await bench.reset()
     words = await rtl_sim.start_bring_up(bench, "prbs7")
     result = await bench.snapshot()
