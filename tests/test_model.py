@@ -1314,3 +1314,40 @@ def test_garbled_margin_target_fails(target):
     params, phase = skewed_pulse()
     with pytest.raises(ModelError):
         model.timing_margins(params, ZERO, phase, target_log10=target)
+
+
+@pytest.mark.parametrize("pattern, shift", [("prbs31", 0), ("prbs7", 64)])
+def test_switch_pattern_from_the_next_word(pattern, shift):
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    side = clock_side(t, v)
+    codes = centre_codes(side.params)
+    code = code_at(side.params, 0.0, CURSOR)
+    run_clocked(side, codes, [code] * 100)
+    old = side.sent_bits.copy()
+    first = side.switch_pattern(pattern, shift=shift)
+    bits, _, _, _ = run_clocked(side, codes, [code] * 200)
+    assert first == side.lag_bits + 800
+    sent = side.sent_bits
+    generate = model.prbs31 if pattern == "prbs31" else model.prbs7
+    assert np.array_equal(sent[:first], old[:first])
+    assert np.array_equal(sent[first:], generate(len(sent) + shift)[first + shift:])
+    assert np.array_equal(bits[-1000:], side.aligned_sent[-1000:])
+
+    # PRBS7 restarted 64 bits on differs from the old stream, which would have gone on
+    if pattern == "prbs7":
+        assert not np.array_equal(sent[first:first + 127], model.prbs7(first + 127)[first:])
+
+
+def test_switch_pattern_refuses_a_side_it_cannot_switch():
+    t, v = tap_pulse(CLOCKED, CURSOR)
+    with pytest.raises(ValueError):
+        clock_side(t, v).switch_pattern("prbs31")
+    with pytest.raises(ValueError):
+        AnalogSide(params_for(t, v), phase_s=PHASE).switch_pattern("prbs31")
+    side = clock_side(t, v)
+    run_clocked(side, centre_codes(side.params), [code_at(side.params, 0.0, CURSOR)] * 4)
+    for bad in (-1, 2.5, True):
+        with pytest.raises(ValueError):
+            side.switch_pattern("prbs7", shift=bad)
+    with pytest.raises(ValueError):
+        side.switch_pattern("prbs9")

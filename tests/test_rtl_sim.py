@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -191,8 +192,17 @@ def test_harness_rejects_a_garbled_thermometer(tmp_path):
 def test_rtl_decode_registers_and_loop_delay(tmp_path):
     result = rtl_sim.simulate(tmp_path, "cases", "clock_recovery", {}, python_path=[BENCH])
     missed = [c for c in result["checks"] if not c["ok"]]
-    assert not missed and len(result["checks"]) >= 10
+    assert not missed and len(result["checks"]) >= 11
     assert 1 <= result["delay_words"] <= 4
+    assert result["delay_words"] == max(result["alignments"])
+    assert len(set(result["alignments"])) == 4
+    assert result["loop_delay_words"] == pytest.approx(result["delay_words"])
+
+    # 833 ps to the capture edge and 625 ps to the clock add 958 ps to the harness's own 500
+    delays = {"path_ps": 833.0, "apply_ps": 625.0}
+    delayed = rtl_sim.simulate(tmp_path / "delayed", "cases", "clock_recovery",
+                               {"delays": delays}, python_path=[BENCH])
+    assert delayed["loop_delay_words"] == pytest.approx(delayed["delay_words"] + 958 / 2000)
 
 
 def test_phase_drift_counts_from_the_search_on():
@@ -255,3 +265,54 @@ def test_analog_side_loads_without_scipy():
     out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, env=env,
                          check=True)
     assert out.stdout.strip() == "[]"
+
+
+def bare_harness(path_ps=None, apply_ps=None):
+    pins = {f"code_{s}": None for s in SLICERS}
+    return rtl_sim.Harness(SimpleNamespace(**pins), path_ps=path_ps, apply_ps=apply_ps)
+
+
+def test_outputs_apply_from_their_instant_on():
+    bench = bare_harness(path_ps=833.0, apply_ps=625.0)
+    bench._records = [(-np.inf, "reset"), (1000.0, "first"), (3000.0, "second")]
+    bench._last_word_edge = 2375.0
+    assert bench._outputs_at(999.0) == ("reset", 1000.0)
+    assert bench._outputs_at(1000.0) == ("first", 3000.0)
+
+    # Past the last change read, the next comes a word clock period after it at the earliest
+    assert bench._outputs_at(3500.0) == ("second", 2375.0 + 2000.0 + 625.0)
+
+
+def test_undelayed_harness_samples_as_it_drives():
+    bench = bare_harness()
+    assert bench.path_ps == bench.apply_ps == rtl_sim.CK2_PS / 2
+    bench._records = [(-np.inf, "reset")]
+    bench._last_word_edge = None
+    bench._now = 10000.0
+    assert bench._outputs_at(10000.0) == ("reset", 10000.0 + rtl_sim.CK2_PS)
+
+
+def test_harness_delays_from_the_config():
+    assert rtl_sim.harness_delays({}) == {"path_ps": None, "apply_ps": None}
+    assert rtl_sim.harness_delays({"delays": {"path_ps": 821.25, "apply_ps": 625.0}}) == \
+        {"path_ps": 821.25, "apply_ps": 625.0}
+
+
+def test_bench_analog_delays(tmp_path, monkeypatch):
+    bench = logic_bench()
+    tt, ss = bench.analog_delays("tt"), bench.analog_delays("ss")
+    assert tt["path_ps"] == pytest.approx(13.14 * 62.5)
+    assert ss["path_ps"] == pytest.approx(13.33 * 62.5)
+    assert tt["apply_ps"] == pytest.approx(625.0)
+
+    # A case built of taps takes the longest path, whichever corner holds it
+    assert bench.analog_delays("taps") == ss
+    assert bench.analog_delays(None) == ss
+
+    monkeypatch.setattr(bench, "ANALOG_PATH", tmp_path / "missing.json")
+    with pytest.raises(OSError):
+        bench.analog_delays("tt")
+    (tmp_path / "garbled.json").write_text('{"capture_path_ui": {"tt": 13.1}}')
+    monkeypatch.setattr(bench, "ANALOG_PATH", tmp_path / "garbled.json")
+    with pytest.raises(KeyError):
+        bench.analog_delays("tt")
