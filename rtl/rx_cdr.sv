@@ -14,7 +14,7 @@ module rx_cdr #(
   parameter int LOCK_WINDOW = 128,
   parameter int LOCK_BOUND = 12,
   parameter int LOCK_MIN_VOTES = 64,
-  parameter int LOCK_SETTLE_WINDOWS = 6,
+  parameter int LOCK_SETTLE_WINDOWS = 5,
   parameter int HOLD_BOUND = 40,
   parameter int TIMEOUT_WORDS = 2560
 ) (
