@@ -595,6 +595,63 @@ The logic bench cost 359 CPU s in CI
    ``benches/logic.py --jobs 2`` on an 8-core machine loaded to about 9). Every case's result
    file came out the same with the four words in one call as with one call a word.
 
+The phase detector kept the reference's bits after training
+   Once the reference locked, the phase detector took its data bits from it for good, so any
+   change at the far end after done turned every vote into a coin toss. We trained at ss with
+   +200 ppm on PRBS7 and held the link for 4,000 words after one change. With the far end and
+   the checker switched to PRBS31 the sampling phase walked 2.98 UI and the self-synchronising
+   check counted 3,088 errors, with PRBS7 restarted 64 bits on it walked 1.41 UI with 179
+   errors, and with the far end's polarity turned and the polarity bit set 32 words later it
+   slipped 0.88 UI (the ``cdr_far_*`` cases). The reference now feeds the detector during the
+   fine sweep and its pick only, and the first words of done, which still come from the
+   sweep's last codes, do not vote. All three cases then hold the phase within 0.17 UI of where
+   it stood before the change, with no error.
+
+Lock was declared with the frequency term at 57 % of the offset
+   A window of 128 words balanced within 12 votes admits about 90 ppm that the integrator has
+   not learned. At ss the +200 ppm case declared lock after 257 words with the term at
+   +114.4 ppm, and the -200 ppm case after 385 words at -137.3 ppm. The lock detector now waits
+   a few more windows at the acquisition gain after the first balanced one, and then needs one
+   more balanced window. With four windows the +200 ppm case locked at +179.3 ppm, 0.7 ppm
+   outside its 20 ppm allowance. With five it locks at +190.7 ppm after 897 words and at
+   -202.2 ppm after 1,025 words, and the bring-ups at tt take about 770 words longer.
+
+The lock dropped under the mask's 400 kHz jitter
+   With 2.5 UIpp at 400 kHz from reset on the ff case file, bring-up trained cleanly, but
+   ``cdr_locked`` read 0 at the end of the following jitter period. At the tracking gain the
+   integrator follows the mask's frequency modulation of 196 ppm only in part, and a window's
+   balance then reaches about 25 votes against the bound of 12. Once locked, the detector now
+   holds lock up to a balance of 40, which only an unlearned offset above about 300 ppm exceeds.
+
+The loop's delay was 4.5 words with the analog path
+   The logic bench's analog side used to sample a word as the logic received it and move the
+   clock on the next ck2 edge. With the sample taken 13.3 UI before its capture edge (the
+   lane's latency at ss less the CTLE and the sampling point) and the code in place 625 ps
+   after its word clock edge (the lines' 500 ps bound and one 8 GHz period of interpolator
+   settling), the worst of the four word alignments gave 4.48 words against the budget of 4.
+   Outside the h1 search the vote now comes from the packed word that rx_word takes on the same
+   edge, one word earlier, and the SDC gives that path the packed word's two ck2 periods. The
+   loop then takes 3.73 words.
+
+The quiet-line cases lost their clock-recovery time-out
+   The clock recovery's time-out grew from 1,024 to 2,560 words, two periods of the mask's
+   lowest frequency, while the wait for transitions still gave up after 1,024, so the quiet
+   cases read done before the loop had timed out. Reading them 1,600 words later instead found
+   the loop locked, because after a wait time-out the slicers sit at their trims and noise gives
+   the detector random votes whose balance passes. The wait's time-out is now 2,560 words as
+   well, so both end together as before.
+
+The logic bench doubled its CPU with the clock-recovery cases
+   The three far-end cases (4,000 words held each) and the fifteen bring-ups with the mask's
+   jitter from reset (tt, ss and ff at five frequencies, each held one jitter period or at
+   least 128 words) add 18 cases of 15 to 18 and 9 to 13 CPU s. The lock's settling windows
+   add about 770 words to every bring-up. With two workers the whole bench took 220 CPU s
+   before and 456 CPU s after (``/usr/bin/time`` around ``benches/logic.py --jobs 2``). Five
+   settling windows instead of six saved 128 words a bring-up. A profile of one clocked
+   bring-up put about 30 % of its Python time in the model's words, 18 % in reading the logic's
+   outputs once a word and most of the rest in cocotb's ck2-edge callbacks and writes, so the
+   next saving is a bench wrapper that takes a whole word clock's d and e in one write.
+
 Trained lane
 ------------
 
