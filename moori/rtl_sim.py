@@ -447,6 +447,7 @@ class Harness:
         self._records = [(-np.inf, self._outputs())]
         self._last_word_edge = None
         clocked = getattr(self.analog, "clocked", False)
+        d_pin, e_pin = dut.d, dut.e
         was_high = True
         while True:
             await edge
@@ -483,8 +484,8 @@ class Harness:
                     self.injected[plus if previous else minus] += 1
                 previous = bit
             self._previous_bit = bits[-1]
-            dut.d.value = sum(b << i for i, b in enumerate(bits)) ^ flip
-            dut.e.value = sum(b << k for k, b in enumerate(edges))
+            d_pin.value = sum(b << i for i, b in enumerate(bits)) ^ flip
+            e_pin.value = sum(b << k for k, b in enumerate(edges))
             self.count += 1
 
     async def record(self):
