@@ -646,8 +646,9 @@ The logic bench doubled its CPU with the clock-recovery cases
    jitter from reset (tt, ss and ff at five frequencies, each held one jitter period or at
    least 128 words) add 18 cases of 15 to 18 and 9 to 13 CPU s. The lock's settling windows
    add about 770 words to every bring-up. With two workers the whole bench took 220 CPU s
-   before and 456 CPU s after (``/usr/bin/time`` around ``benches/logic.py --jobs 2``). Five
-   settling windows instead of six saved 128 words a bring-up. A profile of one clocked
+   before and 440 CPU s after (``/usr/bin/time`` around ``benches/logic.py --jobs 2``). Five
+   settling windows instead of six saved 128 words a bring-up, and looking the pins' handles up
+   once saved a few per cent. A profile of one clocked
    bring-up put about 30 % of its Python time in the model's words, 18 % in reading the logic's
    outputs once a word and most of the rest in cocotb's ck2-edge callbacks and writes, so the
    next saving is a bench wrapper that takes a whole word clock's d and e in one write.
