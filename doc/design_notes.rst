@@ -614,7 +614,8 @@ Lock was declared with the frequency term at 57 % of the offset
    a few more windows at the acquisition gain after the first balanced one, and then needs one
    more balanced window. With four windows the +200 ppm case locked at +179.3 ppm, 0.7 ppm
    outside its 20 ppm allowance. With five it locks at +190.7 ppm after 897 words and at
-   -202.2 ppm after 1,025 words, and the bring-ups at tt take about 770 words longer.
+   -202.2 ppm after 1,025 words, and a bring-up at tt takes about 650 words longer (4,704
+   words against 4,048).
 
 The lock dropped under the mask's 400 kHz jitter
    With 2.5 UIpp at 400 kHz from reset on the ff case file, bring-up trained cleanly, but
@@ -645,13 +646,13 @@ The logic bench doubled its CPU with the clock-recovery cases
    The three far-end cases (4,000 words held each) and the fifteen bring-ups with the mask's
    jitter from reset (tt, ss and ff at five frequencies, each held one jitter period or at
    least 128 words) add 18 cases of 15 to 18 and 9 to 13 CPU s. The lock's settling windows
-   add about 770 words to every bring-up. With two workers the whole bench took 220 CPU s
+   add about 650 words to every bring-up. With two workers the whole bench took 220 CPU s
    before and 440 CPU s after (``/usr/bin/time`` around ``benches/logic.py --jobs 2``). Five
    settling windows instead of six saved 128 words a bring-up, and looking the pins' handles up
-   once saved a few per cent. A profile of one clocked
-   bring-up put about 30 % of its Python time in the model's words, 18 % in reading the logic's
-   outputs once a word and most of the rest in cocotb's ck2-edge callbacks and writes, so the
-   next saving is a bench wrapper that takes a whole word clock's d and e in one write.
+   once saved a few per cent. A profile of one clocked bring-up put about 30 % of its Python
+   time in the model's words, 18 % in reading the logic's outputs once a word and most of the
+   rest in cocotb's ck2-edge callbacks and writes, so the next saving is a bench wrapper that
+   takes a whole word clock's d and e in one write.
 
 Trained lane
 ------------
