@@ -60,29 +60,35 @@ module rx_cdr #(
     return {value[5], value[5] ^ value[4], 16'((17'd1 << units) - 17'd1)};
   endfunction
 
+  // Early and late counts of one word
+  function automatic logic [9:0] count_votes(input logic [31:0] bits, input logic [15:0] samples);
+    logic [15:0] even_bits;
+    logic [15:0] odd_bits;
+    logic [15:0] transition;
+    even_bits = phase_bits(bits, 1'b0);
+    odd_bits = phase_bits(bits, 1'b1);
+    transition = even_bits ^ odd_bits;
+
+    // An edge sample that still shows the earlier bit was taken before the crossing
+    return {count16(transition & ~(samples ^ even_bits)),
+            count16(transition & ~(samples ^ odd_bits))};
+  endfunction
+
+  function automatic logic signed [1:0] majority(input logic [9:0] counts);
+    return (counts[9:5] > counts[4:0]) ? 2'sd1 : (counts[4:0] > counts[9:5]) ? -2'sd1 : 2'sd0;
+  endfunction
+
   // Votes. With next_votes set they come from the packed word that the word register takes on
   // this edge, which saves the loop a word. The packed word has settled two ck2 periods before
-  // the edge, and the SDC gives that path the same two periods as the word register's.
-  logic [31:0] voted_data;
-  logic [15:0] voted_edges;
-  logic [15:0] even_bits;
-  logic [15:0] odd_bits;
-  logic [15:0] transition;
-  logic [4:0]  early;
-  logic [4:0]  late;
+  // the edge, and the SDC gives that path the same two periods as the word register's. Each
+  // source is counted on its own and the mux takes the votes, because with the mux ahead of one
+  // count the path from the packed word came out 190 ps past its 1 ns in synthesis at the slow
+  // corner, against 45 ps this way, before any timing repair.
   logic signed [1:0] vote;
   logic signed [1:0] step;
 
-  assign voted_data = next_votes ? next_data : data;
-  assign voted_edges = next_votes ? next_edges : edges;
-  assign even_bits = phase_bits(voted_data, 1'b0);
-  assign odd_bits = phase_bits(voted_data, 1'b1);
-  assign transition = even_bits ^ odd_bits;
-
-  // An edge sample that still shows the earlier bit was taken before the crossing
-  assign early = count16(transition & ~(voted_edges ^ even_bits));
-  assign late = count16(transition & ~(voted_edges ^ odd_bits));
-  assign vote = (early > late) ? 2'sd1 : (late > early) ? -2'sd1 : 2'sd0;
+  assign vote = next_votes ? majority(count_votes(next_data, next_edges))
+                           : majority(count_votes(data, edges));
 
   // The vote is registered before the filter and the lock count, because the reference's bits,
   // the counts and the filter's adders together took 2.2 ns against the 2 ns word period at the
