@@ -634,6 +634,14 @@ The loop's delay was 4.5 words with the analog path
    edge, one word earlier, and the SDC gives that path the packed word's two ck2 periods. The
    loop then takes 3.73 words.
 
+   In a synthesis by the stock flow, timed at the slow corner with ideal clocks and before any
+   repair, that path first took 1,143 ps against its 1,000 ps, with the mux between rx_word and
+   the packed word ahead of one shared count. Summing the counts in the ck2 domain as the 8-bit
+   words arrive missed the 500 ps ck2 period by 133 ps (the count and the sum of one 8-bit word)
+   and was not kept. Counting each source on its own and muxing the two votes left the path
+   45 ps over, before the word clock's own latency and the flow's repair, which have not run on
+   it yet.
+
 The quiet-line cases lost their clock-recovery time-out
    The clock recovery's time-out grew from 1,024 to 2,560 words, two periods of the mask's
    lowest frequency, while the wait for transitions still gave up after 1,024, so the quiet
