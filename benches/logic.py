@@ -1,6 +1,7 @@
 """The logic bench: rx_logic in Icarus with the model as its analog side."""
 
 import argparse
+import json
 import multiprocessing
 import os
 import resource
@@ -19,6 +20,7 @@ from moori.rtl_sim import SLICERS  # noqa: E402
 
 CASES_DIR = ROOT / "tests" / "cases" / "logic"
 BENCH_DIR = Path(__file__).resolve().parent / "logic"
+ANALOG_PATH = CASES_DIR / "analog_path.json"
 UI = model.UI
 CURSOR = 3
 INJECTED_ERRORS = 48
@@ -29,12 +31,11 @@ INJECTED_ERRORS = 48
 LEAK = max(model.CAL_LEAK, 1e-2)
 
 # Received words before the transmitter goes quiet or starts. Calibration ends about 2260 words
-# after reset and the wait gives up about 4100 words later, so 2000 falls in the last slicer's
+# after reset and the wait gives up about 10,200 words later, so 2000 falls in the last slicer's
 # calibration (the edge slicer's) and 5000 in the wait, where a search that did not wait would
 # have swept most of its coarse codes on a flat input.
 QUIET_FROM = 2000
 SENDING_FROM = 5000
-
 # Clock recovery: start phases a quarter UI apart, the frequency offset, and the jitter mask of
 # 0.1 UIpp from 10 MHz up, rising 20 dB a decade below. Word clock period 2 ns.
 START_PHASES = 8
@@ -46,6 +47,38 @@ JITTER_HZ = (80e6, 40e6, 10e6, 4e6, 400e3)
 JITTER_STEP = {80e6: 1.2, 40e6: 1.2, 10e6: 1.2, 4e6: 1.25, 400e3: 1.5}
 JITTER_CAP_UIPP = {80e6: 1.5, 40e6: 1.5, 10e6: 1.5, 4e6: 4.0, 400e3: 30.0}
 JITTER_MIN_WORDS = 64
+
+# The frequency term at the lock word within this share of the offset or these ppm
+LOCK_FREQUENCY_SHARE = 0.1
+LOCK_FREQUENCY_PPM = 20.0
+
+# The far end's changes after bring-up: PRBS7 restarted half its period on, and the polarity
+# bit set some words after the far end turns its polarity. The phase stays within a quarter UI
+# of where it stood before the change.
+FAR_END_SHIFT_BITS = 64
+POLARITY_AFTER_WORDS = 32
+FAR_END_SETTLE_WORDS = 64
+FAR_END_HOLD_WORDS = 4000
+FAR_END_PHASE_UI = 0.25
+
+# Bring-up with the mask's jitter from reset, held for whole jitter periods
+SJ_RESET_MIN_WORDS = 128
+
+
+def analog_delays(corner):
+    """The Harness's delays: a sample's path to its capture edge, and a code's to the clock.
+
+    A corner without a path of its own (the tap-built cases) takes the longest.
+    """
+    path = json.loads(ANALOG_PATH.read_text())
+    by_corner = path["capture_path_ui"]
+    ui = by_corner.get(corner, max(by_corner.values()))
+    return {"path_ps": ui * UI * 1e12,
+            "apply_ps": path["line_delay_ps"] + path["interpolator_settling_ps"]}
+
+
+def train(params, folder, **options):
+    return rtl_sim.train(params, folder, delays=analog_delays(params.corner), **options)
 
 
 def corner_params(corner):
@@ -92,7 +125,7 @@ def clean_training(result, ideal, label):
 
 def case_training(corner, folder):
     params = corner_params(corner)
-    result = rtl_sim.train(params, folder)
+    result = train(params, folder)
     return clean_training(result, model.ideal_codes(params), f"{corner} case file")
 
 
@@ -104,7 +137,7 @@ def trims_off(result, params, input_mv=0.0):
 
 def case_sending_through_cal(folder):
     params = corner_params("tt")
-    result = rtl_sim.train(params, folder, seed=2)
+    result = train(params, folder, seed=2)
     ok, note = clean_training(result, model.ideal_codes(params), f"tt, leak {LEAK:g}, seed 2")
     off = trims_off(result, params)
     ok &= result["calibrated"] and all(abs(v) <= 1 for v in off.values())
@@ -127,7 +160,7 @@ def quiet_flags(result, params, label, input_mv=0.0):
 
 def case_quiet_after_cal(folder):
     params = corner_params("tt")
-    result = rtl_sim.train(params, folder, idle_from=QUIET_FROM, idle="zero")
+    result = train(params, folder, idle_from=QUIET_FROM, idle="zero")
     return quiet_flags(result, params, f"electrical idle from word {QUIET_FROM}")
 
 
@@ -136,13 +169,13 @@ def case_never_sends(folder):
     params = corner_params("tt")
     _, h = model.taps(params.pulse_t, params.pulse_v, model.best_phase(params))
     leaked = -LEAK * float(h.sum())
-    result = rtl_sim.train(params, folder, idle_from=0, idle="low")
+    result = train(params, folder, idle_from=0, idle="low")
     return quiet_flags(result, params, f"static 0 from reset, {leaked:.2f} mV leaked", leaked)
 
 
 def case_late_start(folder):
     params = corner_params("tt")
-    result = rtl_sim.train(params, folder, idle_from=0, idle_until=SENDING_FROM, idle="zero")
+    result = train(params, folder, idle_from=0, idle_until=SENDING_FROM, idle="zero")
     ok, note = clean_training(result, model.ideal_codes(params),
                               f"electrical idle up to word {SENDING_FROM}")
     return ok and result["calibrated"], note
@@ -150,7 +183,7 @@ def case_late_start(folder):
 
 def case_polarity(folder):
     params = corner_params("tt")
-    result = rtl_sim.train(params, folder, swapped=True, invert=True)
+    result = train(params, folder, swapped=True, invert=True)
     ok, note = clean_training(result, model.ideal_codes(params, inverted=True),
                               "P and N swapped, polarity bit set")
     return ok and result["calibrated"], note
@@ -162,14 +195,14 @@ OTHER_ISI = {-1: -5.0, 2: 10.0, 3: 6.0, 4: 4.0}
 
 def case_large_h1(folder):
     params = tap_params(h0=60.0, h1=70.0, other=OTHER_ISI, source="h1 larger than half the eye")
-    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI)
+    result = train(params, folder, phase_s=CURSOR * UI)
     ideal = model.ideal_codes(params, phase_s=CURSOR * UI)
     return clean_training(result, ideal, "h0 60, h1 70, ISI 25 mV")
 
 
 def case_tap_over_cursor(folder):
     params = tap_params(h0=40.0, h1=70.0, other=OTHER_ISI, source="h1 larger than the cursor")
-    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI)
+    result = train(params, folder, phase_s=CURSOR * UI)
     ideal = model.ideal_codes(params, phase_s=CURSOR * UI)
     return clean_training(result, ideal, "h0 40, h1 70, ISI 25 mV")
 
@@ -191,7 +224,7 @@ def stuck_case():
 
 def case_stuck(folder):
     params, stuck = stuck_case()
-    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI, stuck=stuck)
+    result = train(params, folder, phase_s=CURSOR * UI, stuck=stuck)
     ideal = model.ideal_codes(params, phase_s=CURSOR * UI)
     return clean_training(result, ideal, f"me stuck at 0 up to code {max(stuck['me'])}, mo up to "
                                          f"{max(stuck['mo'])}, -32 live")
@@ -207,7 +240,7 @@ def case_rail(folder):
     offsets.update(pe=-30.0, po=-75.0)
     params = tap_params(h0=80.0, h1=70.0, other=OTHER_ISI, step=1.8, offsets=offsets,
                         source="runs cut by the DAC's rail", noise_mv=0.2, jitter_ps=0.2)
-    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI)
+    result = train(params, folder, phase_s=CURSOR * UI)
     runs = model.error_free_codes(params, phase_s=CURSOR * UI)
     notes, ok = [], not (result["lock_timeout"] or result["state_timeout"])
     for s in SLICERS:
@@ -228,7 +261,7 @@ def case_rail(folder):
 def case_cal_fail(folder):
     params = corner_params("tt")
     params.offset_mv["pe"] = 250.0
-    result = rtl_sim.train(params, folder)
+    result = train(params, folder)
     flags = result["cal_fail_slicers"]
 
     # po can't be observed here: it needs both even slicers forced to 1 at -64, and pe can't be.
@@ -242,7 +275,7 @@ def case_cal_fail(folder):
 def case_no_h1(folder):
     params = tap_params(h0=30.0, h1=10.0, other={-1: -10.0, 2: 20.0, 3: 10.0, 4: 5.0},
                         source="closed eye")
-    result = rtl_sim.train(params, folder, phase_s=CURSOR * UI)
+    result = train(params, folder, phase_s=CURSOR * UI)
     ok = all(result["h1_fail_slicers"].values()) and result["h1_fail"] and result["done"] \
         and not result["state_timeout"]
     return ok, (f"closed eye: h1_fail {result['h1_fail_slicers']}, coarse_fail "
@@ -252,7 +285,7 @@ def case_no_h1(folder):
 def case_lock_timeout(folder):
     # A transmitter stuck at 0 ends in the wait, so this one sends PRBS31 to the PRBS7 check.
     # That has transitions but no clean word, and the search reaches the lock and stays there.
-    result = rtl_sim.train(corner_params("tt"), folder, pattern="prbs31", checked="prbs7")
+    result = train(corner_params("tt"), folder, pattern="prbs31", checked="prbs7")
     ok = result["lock_timeout"] and result["done"] and not result["state_timeout"] \
         and not result["locked"] and not result["wait_timeout"]
     return ok, (f"PRBS31 sent, PRBS7 checked: lock time-out {result['lock_timeout']}, locked "
@@ -266,6 +299,7 @@ def case_injected(folder):
     path.mkdir(parents=True, exist_ok=True)
     params.to_json(path / "params.json")
     config = {"params": str(path / "params.json"), "seed": 1, "pattern": "prbs31",
+              "delays": analog_delays(params.corner),
               "errors": INJECTED_ERRORS}
     result = rtl_sim.simulate(path, "cases", "injected_errors", config, python_path=[BENCH_DIR])
     trained = rtl_sim.summarize(result)
@@ -291,14 +325,17 @@ def case_registers(folder):
 
 
 def case_cdr_registers(folder):
-    result = rtl_sim.simulate(folder, "cases", "clock_recovery", {}, python_path=[BENCH_DIR])
+    config = {"delays": analog_delays(None)}
+    result = rtl_sim.simulate(folder, "cases", "clock_recovery", config, python_path=[BENCH_DIR])
     missed = [c for c in result["checks"] if not c["ok"]]
-    note = (f"{len(result['checks'])} checks, {result['delay_words']} words from a sample to "
-            f"its code")
+    note = (f"{len(result['checks'])} checks, {result['delay_words']} words from an early word on "
+            f"d to its code, {result['loop_delay_words']:.2f} words from a sample at the slicer to "
+            f"the clock at its code (capture path {result['path_ps']:.1f} ps, lines and "
+            f"interpolator {result['apply_ps']:.0f} ps), alignments {result['alignments']}")
     if missed:
         note += "; missed: " + "; ".join(f"{c['name']} (got {c['got']}, want {c['want']})"
                                           for c in missed)
-    return not missed and len(result["checks"]) > 0, note
+    return not missed and len(result["checks"]) > 0, note, result
 
 
 def case_control_lines(folder):
@@ -350,7 +387,7 @@ def locked_clean(result):
 def case_start_phase(index, folder):
     params = corner_params("tt")
     phase = index * UI / 4
-    result = rtl_sim.train(params, folder, clock_phase_s=phase, hold_words=HOLD_WORDS)
+    result = train(params, folder, clock_phase_s=phase, hold_words=HOLD_WORDS)
     return locked_clean(result), f"tt, clock {phase * 1e12:.2f} ps: {clock_note(result)}", result
 
 
@@ -359,17 +396,64 @@ def frequency_ppm(lsb):
     return -lsb / 1024 / (32 * 32) * 1e6
 
 
+def lock_note(result):
+    if result["lock_word"] is None:
+        return "no lock word"
+    return (f"lock after {result['lock_word']} words with the frequency term at "
+            f"{frequency_ppm(result['lock_frequency']):+.1f} ppm")
+
+
 def case_ppm(ppm, folder):
     # A faster transmitter needs the code to fall, so the frequency term reads negative
-    result = rtl_sim.train(corner_params("ss"), folder, clock_phase_s=0.0, ppm=ppm,
+    result = train(corner_params("ss"), folder, clock_phase_s=0.0, ppm=ppm,
                            hold_words=HOLD_WORDS)
     learned = frequency_ppm(result["cdr_frequency"])
-    ok = locked_clean(result) and abs(learned - ppm) <= 0.25 * abs(ppm)
-    return ok, f"ss, {ppm:+g} ppm, learned {learned:+.1f} ppm: {clock_note(result)}", result
+    at_lock = None if result["lock_frequency"] is None else frequency_ppm(result["lock_frequency"])
+    ok = (locked_clean(result) and abs(learned - ppm) <= 0.25 * abs(ppm) and at_lock is not None
+          and abs(at_lock - ppm) <= max(LOCK_FREQUENCY_SHARE * abs(ppm), LOCK_FREQUENCY_PPM))
+    return ok, (f"ss, {ppm:+g} ppm, {lock_note(result)}, learned {learned:+.1f} ppm: "
+                f"{clock_note(result)}"), result
+
+
+def case_far_end(change, folder):
+    """Trained at ss with +200 ppm on PRBS7, then the far end changes and the link runs on."""
+    params = corner_params("ss")
+    path = Path(folder).resolve()
+    path.mkdir(parents=True, exist_ok=True)
+    params.to_json(path / "params.json")
+    config = {"params": str(path / "params.json"), "seed": 1, "pattern": "prbs7",
+              "clock": {"clock_phase_s": 0.0, "ppm": PPM}, "change": change,
+              "delays": analog_delays(params.corner),
+              "shift_bits": FAR_END_SHIFT_BITS, "polarity_after_words": POLARITY_AFTER_WORDS,
+              "before_words": HOLD_WORDS, "settle_words": FAR_END_SETTLE_WORDS,
+              "hold_words": FAR_END_HOLD_WORDS}
+    result = rtl_sim.simulate(path, "cases", "far_end_change", config, python_path=[BENCH_DIR])
+    trained = rtl_sim.summarize(result)
+    if result["words_to_done"] is None:
+        return False, f"{change}: no done, failures {trained['training_failures']}", None
+    reference = float(np.mean(result["reference_phases"]))
+    phases = np.array(result["phases"])
+    moved = float(np.max(np.abs(phases - reference)) / UI)
+    sync, words = result["after"]["sync_errors"], result["after"]["words"]
+    held = len(phases)
+    ok = (trained["training_failures"] == 0 and result["cdr_locked"] and sync == 0
+          and held >= FAR_END_HOLD_WORDS and moved < FAR_END_PHASE_UI)
+    labels = {"prbs31": "far end and checker to PRBS31",
+              "restart": f"far end restarts PRBS7 {FAR_END_SHIFT_BITS} bits on",
+              "swap": f"far end swapped, polarity bit {POLARITY_AFTER_WORDS} words later"}
+    return ok, (f"ss, {PPM:+g} ppm, {labels[change]}: failures {trained['training_failures']}, "
+                f"{result['words_to_done']} words to done, {held} words held, {sync} sync errors "
+                f"in the last {words} words, sampling phase within {moved:.2f} UI of its mean "
+                f"before the change, clock recovery locked {result['cdr_locked']}, frequency term "
+                f"{frequency_ppm(result['cdr_frequency']):+.1f} ppm"), None
 
 
 def jitter_mask(hz):
     return 0.1 * max(1.0, 10e6 / hz)
+
+
+def jitter_label(hz):
+    return f"{hz / 1e6:g}m" if hz >= 1e6 else f"{hz / 1e3:g}k"
 
 
 def jitter_points():
@@ -391,7 +475,8 @@ def case_jitter(folder):
     path.mkdir(parents=True, exist_ok=True)
     params.to_json(path / "params.json")
     config = {"params": str(path / "params.json"), "seed": 1, "pattern": "prbs7",
-              "clock": {"clock_phase_s": 0.0, "rj_ps": 1.0}, "points": jitter_points()}
+              "clock": {"clock_phase_s": 0.0, "rj_ps": 1.0}, "points": jitter_points(),
+              "delays": analog_delays(params.corner)}
     result = rtl_sim.simulate(path, "cases", "jitter_tolerance", config, python_path=[BENCH_DIR])
     trained = rtl_sim.summarize(result)
     ok = trained["training_failures"] == 0 and len(result["frequencies"]) == len(JITTER_HZ)
@@ -410,6 +495,27 @@ def case_jitter(folder):
                      f"{', brought up again' if found['brought_up_again'] else ''}")
     note = f"ss, 1 ps rms: " + "; ".join(notes)
     return ok, note, tolerance
+
+
+def jitter_hold_words(hz):
+    period = 1 / (hz * WORD_S)
+    return int(np.ceil(np.ceil(SJ_RESET_MIN_WORDS / period) * period))
+
+
+def case_jitter_from_reset(corner, hz, folder):
+    mask = jitter_mask(hz)
+    hold = jitter_hold_words(hz)
+    result = train(corner_params(corner), folder, clock_phase_s=0.0, sj_uipp=mask,
+                           sj_hz=hz, rj_ps=1.0, hold_words=hold)
+    errors, sync, words = link_errors(result)
+    ok = (result["training_failures"] == 0 and result["cdr_locked"] and not result["cdr_timeout"]
+          and errors == 0 and sync == 0 and words >= hold - 16
+          and result["pins"] == result["codes"])
+    return ok, (f"{corner}, {mask:g} UIpp at {hz / 1e6:g} MHz from reset: failures "
+                f"{result['training_failures']}, {result['words_to_done']} words to done, "
+                f"{lock_note(result)}, clock recovery locked {result['cdr_locked']}, time-out "
+                f"{result['cdr_timeout']}, {errors} errors and {sync} sync errors in {words} "
+                f"words"), None
 
 
 def case_reset(folder):
@@ -442,6 +548,11 @@ CASES = {
     "cdr_ppm_plus": lambda f: case_ppm(PPM, f),
     "cdr_ppm_minus": lambda f: case_ppm(-PPM, f),
     "cdr_jitter": case_jitter,
+    **{f"cdr_far_{change}": (lambda f, c=change: case_far_end(c, f))
+       for change in ("prbs31", "restart", "swap")},
+    **{f"cdr_sj_reset_{corner}_{jitter_label(hz)}": (lambda f, c=corner, h=hz:
+                                                     case_jitter_from_reset(c, h, f))
+       for corner in ("tt", "ss", "ff") for hz in JITTER_HZ},
     "reset": case_reset,
     "tap_over_cursor": case_tap_over_cursor,
 }
@@ -473,10 +584,6 @@ def run_case(name, folder):
     return name, bool(out[0]), out[1], figures, None, cpu_seconds() - start
 
 
-def jitter_label(hz):
-    return f"{hz / 1e6:g}m" if hz >= 1e6 else f"{hz / 1e3:g}k"
-
-
 def clock_figures(outcomes):
     """Lines of the clock-recovery figures from the cases that ran, each case's own or none."""
     found = {o[0]: o[3] for o in outcomes if o[3] is not None and not o[4]}
@@ -495,6 +602,13 @@ def clock_figures(outcomes):
         lines.append(f"cdr_lock_point_spread_codes = {max(offsets) - min(offsets):.2f}")
     if spreads:
         lines.append(f"cdr_limit_cycle_codes = {max(spreads):g}")
+    if "cdr_registers" in found and found["cdr_registers"]["loop_delay_words"] is not None:
+        lines.append(f"cdr_loop_delay_words = {found['cdr_registers']['loop_delay_words']:.2f}")
+    for name, sign in (("plus", "+"), ("minus", "-")):
+        result = found.get(f"cdr_ppm_{name}")
+        if result is not None and result["lock_frequency"] is not None:
+            lines.append(f"cdr_lock_frequency_ppm_{name} = "
+                         f"{frequency_ppm(result['lock_frequency']):.1f}")
     if "cdr_jitter" in found:
         for hz, (uipp, _) in found["cdr_jitter"].items():
             lines.append(f"jitter_tolerance_uipp_{jitter_label(float(hz))} = {uipp:g}")
