@@ -14,6 +14,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 from cocotb.utils import get_sim_time
 
+from moori import decode
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / name for name in
            ("rx_prbs_pkg.sv", "rx_checker.sv", "rx_train.sv", "rx_cdr.sv", "rx_regs.sv",
@@ -265,14 +267,12 @@ def pack(codes):
 # Interpolator lines
 
 def code_lines(code):
-    """(select, thermometer) of one interpolator code: select is {s1, s0}, bit k-1 is t_k."""
+    """(select, thermometer) of one interpolator code as the RTL's buses hold them: select is
+    {s1, s0}, bit k-1 is t_k."""
     if isinstance(code, bool) or int(code) != code or not 0 <= code < PI_CODES:
         raise ValueError(f"interpolator code {code!r} is outside 0..{PI_CODES - 1}")
-    quadrant, step = divmod(int(code), 16)
-    units = 16 - step if quadrant % 2 else step
-    s0 = int(quadrant in (1, 2))
-    s1 = int(quadrant >= 2)
-    return s1 << 1 | s0, (1 << units) - 1
+    s0, s1, thermometer = decode.phase_select(int(code))
+    return s1 << 1 | s0, sum(bit << k for k, bit in enumerate(thermometer))
 
 
 def line_code(select, thermometer):
