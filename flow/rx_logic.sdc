@@ -79,11 +79,13 @@ set_output_delay {*}$host_clock -min 0 $host_outputs
 set analog_outputs [get_ports {code_pe* code_me* code_po* code_mo* code_ed* cal_short dac_*}]
 set_max_delay $word_period -to $analog_outputs
 set_false_path -hold -to $analog_outputs
-# The interpolator lines and their complements get a quarter of the word period, because the
-# clock recovery's delay counts their clock-to-output and the logic bench takes it as this bound
+# The interpolator lines and their complements get 900 ps from the word clock's edge at the ck2
+# pin, because the clock recovery's delay counts their clock-to-output and the logic bench takes
+# it as this bound. The word clock's divider and tree alone take about 620 ps at the slow corner,
+# so a quarter of the word period (500 ps) failed at the placed design's timing gate.
 set line_outputs [get_ports {pi_data_select* pi_data_thermometer* pi_edge_select*
   pi_edge_thermometer*}]
-set_max_delay [expr {$word_period / 4}] -to $line_outputs
+set_max_delay 900 -to $line_outputs
 set_false_path -hold -to $line_outputs
 
 # rst_n is asynchronous and is released through a two-stage synchroniser in each domain, so it
