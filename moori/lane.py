@@ -1,6 +1,7 @@
 """The model and lane benches: block runs, the model, training on it, and PRBS7 through the lane."""
 
 import argparse
+import dataclasses
 import os
 import re
 import sys
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moori import dacstep, interpolator, measure, mismatch, model, rtl_sim, spice
+from moori import aperture, dacstep, interpolator, measure, mismatch, model, rtl_sim, spice
 from moori.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,6 +40,7 @@ WORD_ORDER = list(range(8))          # d0 holds a word's earliest bit
 SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
 EDGE = "ed"                          # the edge slicer, whose DAC holds a trim alone
 DAC_SLICERS = SLICERS + (EDGE,)
+APERTURE_SLICER = "pe"               # the data slicer whose aperture the model takes
 
 # Clock recovery. The bench's quadrature clocks keep one arbitrary phase against the
 # transmitter, the start of cki's rising ramp this long after bit 0 leaves, and the loop
@@ -378,13 +380,15 @@ def nearest_code(table, best_phase, near=0):
     return min(candidates, key=distance)
 
 
-def sampling_instant(table, code, best_phase):
-    """The instant after a bit leaves at which ck samples it, and the parity of those bits.
+def sampling_instant(table, code, best_phase, aperture_s=0.0):
+    """The instant after a bit leaves at which ck's slicers sample it, and the parity of those
+    bits.
 
-    ck rises at CLOCK_PHASE plus the table's delay, plus whole periods, after bit 0 leaves.
-    The sampled bit is the one whose best instant lies within half a UI of that edge.
+    ck rises at CLOCK_PHASE plus the table's delay, plus whole periods, after bit 0 leaves,
+    and its slicers take the input an aperture later. The sampled bit is the one whose best
+    instant lies within half a UI of that instant.
     """
-    raw = CLOCK_PHASE + table_seconds(table, "data_ps", code)
+    raw = CLOCK_PHASE + table_seconds(table, "data_ps", code) + aperture_s
     shift = int(round((best_phase - raw) / UI))
     return raw + shift * UI, shift % 2
 
@@ -414,13 +418,15 @@ def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, data_
             + _control(stop, LANE_VECTORS, "let idd = -i(vdd)\n", ["i(vdd)"], LANE_CEILING))
 
 
-def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0):
+def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0, aperture_s=0.0):
     """The lane's figures from its waveforms, bit n having left the transmitter at t0 + n UI.
 
-    offset is the instant after a bit leaves at which its slicers sample it, and the bits
-    of the given parity are the even phase's, sampled on ck. thresholds holds each data
-    slicer's threshold in volts at the slicer input. The eye reads each bit at its own
-    phase's recorded clock edge nearest that instant, even bits on ck and odd bits on ckb.
+    offset is the instant after a bit leaves at which its slicers sample it, an aperture
+    after their clock's mid-rail crossing, and the bits of the given parity are the even
+    phase's, sampled on ck. thresholds holds each data slicer's threshold in volts at the
+    slicer input. The eye reads each bit an aperture after its own phase's recorded clock
+    edge nearest the clock's instant, even bits on ck and odd bits on ckb. The crossings are
+    timed against the edge clock's own edges, apertures aside.
     """
     t = wave["time"]
     delay = measure.pad_delay(t, wave["pad"], bits, t0, UI, TX_EDGE, LONGEST_PAD_DELAY)
@@ -455,18 +461,19 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0):
 
     # eye per phase at the recorded clock edges
     index = np.arange(len(bits))
-    nominal = t0 + index * UI + offset
+    nominal = t0 + index * UI + offset - aperture_s
     usable = (nominal > start_time) & (nominal + UI < t[-1])
     even = index[usable] % 2 == parity
-    cursor = measure.phase_instants(t, wave["ck"], wave["ckb"], vdd, nominal[usable], even, UI)
+    clocked = measure.phase_instants(t, wave["ck"], wave["ckb"], vdd, nominal[usable], even, UI)
+    cursor = clocked + aperture_s
     eyes = measure.phase_eyes(t, wave["slicer_in"], cursor, bits[usable], UI, thresholds, even)
     height, width = measure.worse_phase(eyes)
-    lateness = cursor - nominal[usable]
+    lateness = clocked - nominal[usable]
     ckb_skew = float(lateness[~even].mean() - lateness[even].mean())
 
     # even-to-odd crossings against the edge slicer's clock
     crossing, crossing_count = measure.crossing_offset(t, wave["slicer_in"], wave["cke"], vdd,
-                                                       cursor, bits[usable], even)
+                                                       clocked, bits[usable], even)
 
     # d from the rise of ck2_logic, which reaches rx_logic's ck2 port, for the logic's SDC
     ck2_min, ck2_max = measure.ck2_to_d(t, wave["ck2_logic"], data, vdd, start_time)
@@ -499,11 +506,13 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0):
                          wrong=wrong)
 
 
-def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
+def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None,
+               apertures=True, details=None):
     """The model's parameters from the corner's own block runs, with the seed-1 draw.
 
-    The interpolators' phase table gives the model its sampling instants at every code.
-    Returns (params, channel netlist, the CPU seconds of each run).
+    The interpolators' phase table and the slicers' apertures give the model its sampling
+    instants at every code. Returns (params, channel netlist, the CPU seconds of each run),
+    and puts the aperture runs' own figures in details when it is given.
     """
     folder = Path(folder)
     cpu = {}
@@ -530,7 +539,64 @@ def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worke
                                noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
                                interpolator={k: list(table[k]) for k in ("data_ps", "edge_ps")},
                                corner=corner.name, source="schematic block runs")
+    if apertures:
+        start = cpu_seconds()
+        found = slicer_apertures(corner, cells, folder / "aperture", params,
+                                 slicers[SLICERS[0]].get("common_mode_v"))
+        params = dataclasses.replace(params, aperture_edge_s=found["edge"]["aperture_s"],
+                                     aperture_data_s=found["data"]["aperture_s"])
+        if details is not None:
+            details["apertures"] = found
+        cpu["aperture"] = cpu_seconds() - start
     return params, channel, cpu
+
+
+def aperture_codes(params):
+    """The DAC codes at which the aperture runs take the edge slicer and the data slicer.
+
+    The model needs the apertures before rx_logic trains on it, so we take the codes that the
+    calibration and the h1 search will reach: the edge slicer's trim, and the data slicer's
+    centre code at the model's best phase.
+    """
+    step = params.step_mv[EDGE]
+    trim = int(np.clip(np.round(-params.offset_mv[EDGE] / step), -64, 63))
+    data = model.ideal_codes(params)[APERTURE_SLICER]
+    return {EDGE: trim, APERTURE_SLICER: int(data)}
+
+
+def slicer_apertures(corner, cells, folder, params, common_mode):
+    """Apertures of the edge slicer and of a data slicer, each with the seed-1 draw and at
+    the code it will train to. Returns {role: figures} as moori.aperture gives them, with
+    each slicer's name and code."""
+    codes = aperture_codes(params)
+    draw = slicer_draw()
+    if common_mode is None:
+        common_mode = dacstep.front_end_common_mode(corner.header, folder,
+                                                    split_cells(cells, Path(folder) / "cells"))
+    under = [aperture.Slicer("edge", codes[EDGE], tuple(draw[EDGE]),
+                             params.threshold_mv(EDGE, codes[EDGE]) * 1e-3),
+             aperture.Slicer("data", codes[APERTURE_SLICER], tuple(draw[APERTURE_SLICER]),
+                             params.threshold_mv(APERTURE_SLICER, codes[APERTURE_SLICER]) * 1e-3)]
+    found, runs = aperture.measure_apertures(corner.header, cells, folder, under, common_mode,
+                                             corner.vdd)
+    for slicer, name in zip(under, (EDGE, APERTURE_SLICER)):
+        found[slicer.role].update(slicer=name, code=slicer.code, runs=runs)
+    return found
+
+
+def aperture_figures(found):
+    """The aperture runs' figures in ps, or none when the bench ran without them."""
+    if found is None:
+        return {}
+    figures = {}
+    for role in ("edge", "data"):
+        entry = found[role]
+        figures[f"aperture_{role}_ps"] = entry["aperture_s"] * 1e12
+        figures[f"aperture_{role}_spread_ps"] = entry["spread_s"] * 1e12
+        figures[f"aperture_{role}_code"] = entry["code"]
+        figures[f"aperture_{role}_slope_mv_per_ps"] = entry["slope"] * 1e-9
+    figures["aperture_runs"] = found["edge"]["runs"]
+    return figures
 
 
 def lock_code(trained):
@@ -561,12 +627,15 @@ def slicer_draw():
     return mismatch.draw(SEED, slicers=mismatch.ALL_SLICERS)
 
 
-def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None):
+def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None,
+              apertures=True):
     """Block runs, the model, and rx_logic trained on it in Icarus with its loop closed from
     the bench's clock phase."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    params, channel, cpu = block_runs(corner, cells, folder, vcm, loss_db, dac_workers)
+    details = {}
+    params, channel, cpu = block_runs(corner, cells, folder, vcm, loss_db, dac_workers,
+                                      apertures, details)
     start = cpu_seconds()
     trained = rtl_sim.train(params, folder / "train", seed=SEED, clock_phase_s=CLOCK_PHASE)
     cpu["training"] = cpu_seconds() - start
@@ -582,7 +651,7 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
                              codes=codes, pi_code=None)
     code = lock_code(trained)
     best = model.best_phase(params)
-    phase, parity = sampling_instant(params.interpolator, code, best)
+    phase, parity = sampling_instant(params.interpolator, code, best, params.aperture_data_s)
     analysis = model.analyse(params, codes, phase)
 
     figures = {"training_failures": trained["training_failures"]}
@@ -590,7 +659,8 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
     figures.update({
         "pi_code": code,
         "pi_code_mean": float(trained["pi_code_mean"]),
-        "best_phase_code": nearest_code(params.interpolator, best, code),
+        "best_phase_code": nearest_code(params.interpolator, best - params.aperture_data_s,
+                                        code),
         "model_eye_height_mv": analysis["eye_height_mv"],
         "model_eye_width_ui": analysis["eye_width_held_ui"],
         "ber_log10": analysis["ber_log10"],
@@ -606,6 +676,7 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
     for s in DAC_SLICERS:
         figures[f"offset_{s}_mv"] = params.offset_mv[s]
         figures[f"step_{s}_mv"] = params.step_mv[s]
+    figures.update(aperture_figures(details.get("apertures")))
     for stage, seconds in cpu.items():
         figures[f"{stage}_cpu_s"] = seconds
     return figures, dict(params=params, channel=channel, phase=phase, parity=parity,
@@ -661,6 +732,8 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
         figures[f"threshold_{s}_mv"] = bisected[s]
         figures[f"threshold_error_{s}_mv"] = errors[s]
     figures["threshold_cpu_s"] = cpu_seconds() - start
+    figures["block_runs_cpu_s"] = sum(figures.get(f"{stage}_cpu_s", 0.0) for stage in
+                                      ("pulse", "table", "dac", "aperture", "threshold"))
 
     # Bit n leaves the transmitter at t0 + n UI, and cki's rising ramp starts CLOCK_PHASE
     # after bit 0 leaves
@@ -675,7 +748,8 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
     wave = spice.read_wrdata(folder / "lane" / "wave.txt", LANE_NAMES, until=t0 + LANE_UI * UI,
                              longest_step=LANE_CEILING)
     lane_figures, result = measure_lane(wave, bits, t0, phase + stress.phase_shift_s,
-                                        thresholds, corner.vdd, trained["parity"])
+                                        thresholds, corner.vdd, trained["parity"],
+                                        params.aperture_data_s)
 
     figures.update(lane_figures)
 
@@ -741,7 +815,8 @@ def main(argv=None, bench="lane"):
     try:
         cells = cells_netlist(standins)
         if bench == "model":
-            figures, result = run_model(corner, cells, folder, stress.common_mode_v)
+            figures, result = run_model(corner, cells, folder, stress.common_mode_v,
+                                        apertures=False)
         else:
             figures, result = run_lane(corner, cells, folder, stress)
     except (spice.SimulationError, measure.MeasurementError, model.ModelError,

@@ -161,6 +161,8 @@ class ModelParams:
     source: str = ""
     cal_leak: float = CAL_LEAK
     interpolator: dict | None = None
+    aperture_data_s: float = 0.0
+    aperture_edge_s: float = 0.0
 
     def __post_init__(self):
         self.pulse_t, self.pulse_v = _check_pulse(self.pulse_t, self.pulse_v, "pulse")
@@ -188,10 +190,18 @@ class ModelParams:
         self.source = str(self.source)
         self.interpolator = _interpolator_table(self.interpolator, self.clock_delay_s)
 
+        # Files without apertures sample at the clocks' mid-rail crossings
+        for name in ("aperture_data_s", "aperture_edge_s"):
+            value = getattr(self, name)
+            if not _is_number(value) or abs(value) >= UI / 2:
+                raise ModelError(f"{name} = {value!r} is not a time within half a UI")
+            setattr(self, name, float(value))
+
     def phase_tables_s(self):
-        """Data and edge interpolator phase against code, in seconds."""
-        return (np.array(self.interpolator["data_ps"]) * 1e-12,
-                np.array(self.interpolator["edge_ps"]) * 1e-12)
+        """Effective sampling instants of the data and edge slicers against code, in seconds:
+        each interpolator's clock at its slicer pins plus that slicer's aperture."""
+        return (np.array(self.interpolator["data_ps"]) * 1e-12 + self.aperture_data_s,
+                np.array(self.interpolator["edge_ps"]) * 1e-12 + self.aperture_edge_s)
 
     def threshold_mv(self, slicer, code):
         return self.offset_mv[slicer] + self.step_mv[slicer] * code
@@ -202,6 +212,7 @@ class ModelParams:
                 "measured_noise_mv": self.measured_noise_mv, "cal_leak": self.cal_leak,
                 "offset_mv": self.offset_mv, "step_mv": self.step_mv,
                 "interpolator": self.interpolator,
+                "aperture_data_s": self.aperture_data_s, "aperture_edge_s": self.aperture_edge_s,
                 "pulse_t": self.pulse_t.tolist(), "pulse_v": self.pulse_v.tolist()}
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
@@ -220,7 +231,7 @@ class ModelParams:
 
         allowed = {"corner", "source", "clock_delay_s", "noise_mv", "jitter_ps",
                    "measured_noise_mv", "cal_leak", "offset_mv", "step_mv", "interpolator",
-                   "pulse_t", "pulse_v", "pulse_file"}
+                   "aperture_data_s", "aperture_edge_s", "pulse_t", "pulse_v", "pulse_file"}
         unknown = set(data) - allowed
         if unknown:
             raise ModelError(f"parameter file {path} has unknown keys {sorted(unknown)}")

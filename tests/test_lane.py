@@ -356,7 +356,8 @@ OFFSETS_MV = {"pe": 4.0, "ed": 3.0}
 LOCK_PHASE = lane.CLOCK_PHASE + (20 + 24 * 125 / 64) * 1e-12 + 25 * UI
 
 
-def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}, mean=LOCK_MEAN):
+def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}, mean=LOCK_MEAN,
+               apertures_ps=(0.0, 0.0)):
     def pulse(corner, cells, channel, vcm, folder):
         t = np.arange(-0.5e-9, 3e-9, 0.5e-12)
         k = np.arange(-3, 30)
@@ -370,9 +371,17 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}, mean=L
     def edge_offset(corner, cells_folder, folder, level=None):
         return OFFSETS_MV["ed"]
 
+    def apertures(corner, cells, folder, params, common_mode):
+        codes = lane.aperture_codes(params)
+        return {role: {"aperture_s": value * 1e-12, "spread_s": 0.2e-12, "slope": 6.6e9,
+                       "rounds": 3, "runs": 3, "code": codes[name], "slicer": name}
+                for role, name, value in zip(("edge", "data"), ("ed", "pe"), apertures_ps)}
+
     def train(params, folder, seed=1, clock_phase_s=None, **_):
         assert clock_phase_s == lane.CLOCK_PHASE
         assert params.interpolator["data_ps"][0] == 20.0
+        assert params.aperture_edge_s == apertures_ps[0] * 1e-12
+        assert params.aperture_data_s == apertures_ps[1] * 1e-12
         codes = trained_codes or lane.model.ideal_codes(params, PHASE)
         return {"codes": codes, "training_failures": failures, "code_ed": -2,
                 "pi_code_mean": mean}
@@ -387,6 +396,7 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}, mean=L
     monkeypatch.setattr(lane, "edge_offset", edge_offset)
     monkeypatch.setattr(lane.rtl_sim, "train", train)
     monkeypatch.setattr(lane, "transistor_thresholds", bisected)
+    monkeypatch.setattr(lane, "slicer_apertures", apertures)
 
 
 class _Corner:
@@ -410,6 +420,29 @@ def test_model_bench_figures(monkeypatch, tmp_path):
     assert figures["model_eye_height_mv"] == pytest.approx(248.0, abs=0.5)
     assert figures["ber_log10"] < -15
     assert lane.model.read_pulse(tmp_path / "pulse.txt")[0][0] == pytest.approx(-0.5e-9)
+
+
+def test_model_bench_samples_an_aperture_after_ck(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch, apertures_ps=(9.0, 7.0))
+    figures, trained = lane.run_model(_Corner(), "", tmp_path)
+    assert figures["pi_code"] == 24
+    assert figures["sampling_phase_ps"] == pytest.approx(LOCK_PHASE * 1e12 + 7.0, abs=1e-6)
+    assert trained["phase"] == pytest.approx(LOCK_PHASE + 7e-12, abs=1e-18)
+    assert figures["clock_table_ps"] == pytest.approx(20 + 24 * 125 / 64)
+    assert figures["aperture_edge_ps"] == pytest.approx(9.0)
+    assert figures["aperture_data_ps"] == pytest.approx(7.0)
+    assert figures["aperture_edge_code"] == -2   # 3 mV of offset over a 2 mV step
+    assert "aperture_cpu_s" in figures
+
+
+def test_model_bench_runs_without_apertures(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch)
+
+    def refuse(*args):
+        raise AssertionError("the model bench ran the aperture runs")
+    monkeypatch.setattr(lane, "slicer_apertures", refuse)
+    figures, _ = lane.run_model(_Corner(), "", tmp_path, apertures=False)
+    assert "aperture_edge_ps" not in figures and "aperture_cpu_s" not in figures
 
 
 def test_model_bench_wraps_the_mean_code(monkeypatch, tmp_path):
@@ -525,8 +558,8 @@ def test_phase_shift_moves_the_clock_and_the_comparison(monkeypatch, tmp_path):
         seen.update(delay=source_delay, code=data_code, ed=codes["ed"], draw=set(draw))
         return ""
 
-    def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity):
-        seen.update(offset=offset, parity=parity)
+    def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity, aperture_s=0.0):
+        seen.update(offset=offset, parity=parity, aperture=aperture_s)
         return {"eye_height_mv": 100.0}, {}
 
     monkeypatch.setattr(lane, "lane_deck", deck)
