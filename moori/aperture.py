@@ -22,7 +22,8 @@ WINDOW = (-2e-12, 16e-12)
 FIRST_TRIALS = 4                # a direction's trials in the first round, ends included
 TRIALS = 3                      # a direction's trials in each later round, inside the bracket
 ROUNDS = 5
-RESOLUTION = 0.5e-12
+RESOLUTION = 0.6e-12            # a closed bracket, two trials' landing error above the aim
+AIM = 0.5e-12
 FUZZ = 0.3e-12                  # a pair of votes swapped by less than this is taken as a tie
 
 # First guesses of the clock buffer's delay and of the pins' lag behind the ramp source. Each
@@ -302,13 +303,18 @@ def bracket(pairs, window):
         return "later", None, None
     if not early and not undecided:
         return "earlier", None, None
-    low = max(early) if early else min(undecided)
-    high = min(late) if late else max(undecided)
-    if undecided:
-        low, high = min(low, min(undecided)), max(high, max(undecided))
+    low = max(early) if early else -np.inf
+    high = min(late) if late else np.inf
     if low > high + FUZZ:
         raise ApertureError(f"the decisions do not flip once: read the ramp's end at "
                             f"{low * 1e12:.2f} ps and its start at {high * 1e12:.2f} ps")
+
+    # A slicer still undecided at the read saw next to nothing at its aperture
+    if undecided:
+        if min(undecided) < low - FUZZ or max(undecided) > high + FUZZ:
+            raise ApertureError("the decisions do not flip once: an undecided trial lies "
+                                "beyond a decided one")
+        return "inside", min(undecided), max(undecided)
     return "inside", min(low, high), max(low, high)
 
 
@@ -319,7 +325,7 @@ def next_trials(state):
         low, high = state["window"]
         return list(np.linspace(low, high, FIRST_TRIALS))
     low, high = state["bracket"]
-    count = min(TRIALS, max(int(np.ceil((high - low) / RESOLUTION - 1e-9)) - 1, 1))
+    count = min(TRIALS, max(int(np.ceil((high - low) / AIM - 1e-9)) - 1, 1))
     return list(np.linspace(low, high, count + 2)[1:-1])
 
 
@@ -328,7 +334,8 @@ def search(simulate, roles, rounds=ROUNDS, window=WINDOW):
 
     simulate(plans) takes {role: [(direction, delta)]} and returns {role: [(direction, delta,
     decision)]}, the deltas as they came out. A direction whose first window holds no flip moves
-    one window width towards it. Returns {role: {"rising": s, "falling": s, "rounds": n}}.
+    window width on from the furthest trial towards it. Returns {role: {"rising": s,
+    "falling": s, "rounds": n}}.
     """
     width = window[1] - window[0]
     states = {(r, d): {"window": window, "bracket": None, "pairs": []}
@@ -356,8 +363,9 @@ def search(simulate, roles, rounds=ROUNDS, window=WINDOW):
                 if where == "inside":
                     state["bracket"] = (low, high)
                 elif state["bracket"] is None:
-                    shift = width if where == "later" else -width
-                    state["window"] = (state["window"][0] + shift, state["window"][1] + shift)
+                    tried = [d for d, _ in state["pairs"]]
+                    state["window"] = ((max(tried), max(tried) + width) if where == "later"
+                                       else (min(tried) - width, min(tried)))
                     state["pairs"] = []
                 else:
                     raise ApertureError(f"{role}: a later round lost the flip")
@@ -396,7 +404,10 @@ def measure_apertures(header, cells, folder, slicers, common_mode, vdd):
 
     def simulate(plans):
         name = f"aperture_{len(runs)}"
-        text, stop, names = deck(header, cells, slicers, plans, estimates, common_mode)
+        try:
+            text, stop, names = deck(header, cells, slicers, plans, estimates, common_mode)
+        except ValueError as exc:
+            raise ApertureError(f"no deck for the trials: {exc}") from None
         spice.run(text, folder, name)
         runs.append(name)
         wave = spice.read_wrdata(folder / "wave.txt", names, until=stop)

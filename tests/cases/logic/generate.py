@@ -34,15 +34,17 @@ def make(corner_name, work):
               f"{corner_name}")
     model.write_pulse(HERE / f"{corner_name}_pulse.txt", params.pulse_t[keep],
                       params.pulse_v[keep], note=origin)
-    source = (f"{origin}; offsets and DAC steps measured with the seed-1 draw, interpolator "
-              f"table from the interpolator bench")
+    source = (f"{origin}; offsets, DAC steps and apertures measured with the seed-1 draw, "
+              f"interpolator table from the interpolator bench")
     fields = [("source", source), ("corner", corner_name), ("pulse_file", f"{corner_name}_pulse.txt"),
               ("clock_delay_s", params.clock_delay_s), ("noise_mv", params.noise_mv),
               ("jitter_ps", params.jitter_ps),
               ("offset_mv", {s: round(float(v), 3) for s, v in params.offset_mv.items()}),
               ("step_mv", {s: round(float(v), 4) for s, v in params.step_mv.items()}),
               ("interpolator", {name: [round(float(x), 3) for x in params.interpolator[name]]
-                                for name in ("data_ps", "edge_ps")})]
+                                for name in ("data_ps", "edge_ps")}),
+              ("aperture_data_s", float(f"{params.aperture_data_s:.5g}")),
+              ("aperture_edge_s", float(f"{params.aperture_edge_s:.5g}"))]
     body = ",\n".join(f" {json.dumps(k)}: {json.dumps(v)}" for k, v in fields[1:])
     text = "{" + f"{json.dumps(fields[0][0])}: {json.dumps(fields[0][1])},\n" + body + "\n}\n"
     path = HERE / f"{corner_name}.json"
