@@ -426,7 +426,7 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0, aperture_s=0
     phase's, sampled on ck. thresholds holds each data slicer's threshold in volts at the
     slicer input. The eye reads each bit an aperture after its own phase's recorded clock
     edge nearest the clock's instant, even bits on ck and odd bits on ckb. The crossings are
-    timed against the edge clock's own edges, apertures aside.
+    timed against the edge clock's own edges, without the edge slicer's aperture.
     """
     t = wave["time"]
     delay = measure.pad_delay(t, wave["pad"], bits, t0, UI, TX_EDGE, LONGEST_PAD_DELAY)
@@ -473,7 +473,7 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0, aperture_s=0
 
     # even-to-odd crossings against the edge slicer's clock
     crossing, crossing_count = measure.crossing_offset(t, wave["slicer_in"], wave["cke"], vdd,
-                                                       clocked, bits[usable], even)
+                                                       cursor, bits[usable], even)
 
     # d from the rise of ck2_logic, which reaches rx_logic's ck2 port, for the logic's SDC
     ck2_min, ck2_max = measure.ck2_to_d(t, wave["ck2_logic"], data, vdd, start_time)
@@ -752,6 +752,8 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
                                         params.aperture_data_s)
 
     figures.update(lane_figures)
+    figures["crossing_after_aperture_ps"] = (lane_figures["crossing_offset_ps"]
+                                             - params.aperture_edge_s * 1e12)
 
     # A closed transistor eye leaves the agreement unprinted, so its row fails on the missing
     # figure while the errors and the eye still reach the tolerance runs and the margin scan.

@@ -121,7 +121,7 @@ def _clock(t, rises, duty, edge=12e-12):
 
 
 def _lane_waves(bits, shift=0, launch_delay=25e-12, duty=0.5, parity=0, edge_late=0.0,
-                late_votes=False):
+                late_votes=False, clock_early=0.0):
     """Pad and slicer input of a smoothed NRZ, and words captured LATENCY UI after their first
     bit crosses the pad, each carrying sent bits from `shift` later. ck rises at the centres
     of the bits of the given parity and ckb where ck falls. cke rises edge_late after the
@@ -156,8 +156,8 @@ def _lane_waves(bits, shift=0, launch_delay=25e-12, duty=0.5, parity=0, edge_lat
         wave[f"e{k}"] = e
     wave["idd"] = np.full_like(t, 5e-3)
     rises = T0 + OFFSET + parity * UI + 2 * UI * np.arange(-1, len(bits) // 2 + 1)
-    wave["ck"] = _clock(t, rises, duty)
-    wave["ckb"] = _clock(t, rises + duty * 2 * UI, 1 - duty)
+    wave["ck"] = _clock(t, rises - clock_early, duty)
+    wave["ckb"] = _clock(t, rises - clock_early + duty * 2 * UI, 1 - duty)
     # the smoothed NRZ crosses zero 10 ps after each bit boundary
     wave["cke"] = _clock(t, rises + UI / 2 + 10e-12 + edge_late, 0.5)
     return wave
@@ -250,6 +250,30 @@ def test_lane_crossing_offset_against_the_edge_clock(parity, edge_late):
     assert figures["crossing_offset_ps"] == pytest.approx(-edge_late * 1e12, abs=0.1)
     assert figures["crossing_offset_abs_ps"] == pytest.approx(abs(edge_late) * 1e12, abs=0.1)
     assert figures["crossing_count"] > 30
+
+
+@pytest.mark.parametrize("aperture_ps", [8.0, 15.0])
+def test_lane_reads_the_eye_an_aperture_after_the_clock(aperture_ps):
+    # ck rises an aperture before the bit centres. Read at ck alone, the width loses the
+    # aperture, because the search stops half a UI late. The crossings keep their place
+    # against cke.
+    bits = prbs7(lane.LANE_UI)
+    wave = _lane_waves(bits, clock_early=aperture_ps * 1e-12)
+    thresholds = {s: 0.0 for s in lane.SLICERS}
+    centred = _figures(_lane_waves(bits), bits)
+    figures, result = lane.measure_lane(wave, bits, T0, OFFSET, thresholds, VDD, 0,
+                                        aperture_ps * 1e-12)
+    at_clock = lane.measure_lane(wave, bits, T0, OFFSET - aperture_ps * 1e-12, thresholds,
+                                 VDD, 0)[0]
+    assert figures["prbs_errors"] == 0
+    assert figures["eye_height_mv"] == pytest.approx(centred["eye_height_mv"], abs=0.5)
+    assert figures["eye_width_ui"] == pytest.approx(centred["eye_width_ui"], abs=0.005)
+    assert at_clock["eye_width_ui"] == pytest.approx(
+        centred["eye_width_ui"] - aperture_ps * 1e-12 / UI, abs=0.005)
+    assert figures["crossing_offset_ps"] == pytest.approx(centred["crossing_offset_ps"],
+                                                          abs=0.1)
+    assert figures["ckb_skew_ps"] == pytest.approx(0.0, abs=0.01)
+    assert np.all(np.abs((result["cursor"] - T0 - OFFSET + UI / 2) % UI - UI / 2) < 0.3e-12)
 
 
 def test_lane_refuses_the_wrong_parity():
@@ -560,7 +584,7 @@ def test_phase_shift_moves_the_clock_and_the_comparison(monkeypatch, tmp_path):
 
     def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity, aperture_s=0.0):
         seen.update(offset=offset, parity=parity, aperture=aperture_s)
-        return {"eye_height_mv": 100.0}, {}
+        return {"eye_height_mv": 100.0, "crossing_offset_ps": 9.0}, {}
 
     monkeypatch.setattr(lane, "lane_deck", deck)
     monkeypatch.setattr(lane, "measure_lane", measure_lane)
@@ -578,6 +602,27 @@ def test_phase_shift_moves_the_clock_and_the_comparison(monkeypatch, tmp_path):
     assert seen["parity"] == 1
 
 
+def test_lane_takes_the_data_aperture_and_prints_the_crossing_after_the_edge_one(
+        monkeypatch, tmp_path):
+    _fake_runs(monkeypatch, apertures_ps=(9.5, 7.0))
+    seen = {}
+
+    def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity, aperture_s=0.0):
+        seen.update(offset=offset, aperture=aperture_s)
+        return {"eye_height_mv": 100.0, "crossing_offset_ps": 9.0}, {}
+
+    monkeypatch.setattr(lane, "lane_deck", lambda *args: "")
+    monkeypatch.setattr(lane, "measure_lane", measure_lane)
+    monkeypatch.setattr(lane.spice, "run", lambda *args: ({}, ""))
+    monkeypatch.setattr(lane.spice, "read_wrdata", lambda *args, **kw: {})
+    figures, _ = lane.run_lane(_Corner(), "", tmp_path)
+    assert seen["aperture"] == pytest.approx(7e-12)
+    assert seen["offset"] == pytest.approx(LOCK_PHASE + 7e-12, abs=1e-16)
+    assert figures["crossing_offset_ps"] == 9.0
+    assert figures["crossing_after_aperture_ps"] == pytest.approx(-0.5)
+    assert figures["aperture_edge_ps"] == pytest.approx(9.5)
+
+
 def test_closed_eye_prints_the_lane_but_no_agreement(monkeypatch, tmp_path):
     _fake_runs(monkeypatch)
     monkeypatch.setattr(lane, "lane_deck", lambda *args: "")
@@ -585,7 +630,8 @@ def test_closed_eye_prints_the_lane_but_no_agreement(monkeypatch, tmp_path):
     monkeypatch.setattr(lane.spice, "read_wrdata", lambda *args, **kw: {})
     for eye, shown in ((-12.0, False), (80.0, True)):
         monkeypatch.setattr(lane, "measure_lane",
-                            lambda *args, eye=eye: ({"eye_height_mv": eye, "prbs_errors": 9}, {}))
+                            lambda *args, eye=eye: ({"eye_height_mv": eye, "prbs_errors": 9,
+                                                     "crossing_offset_ps": 9.0}, {}))
         figures, _ = lane.run_lane(_Corner(), "", tmp_path)
         assert figures["prbs_errors"] == 9 and figures["eye_height_mv"] == eye
         assert ("model_eye_error_pct" in figures) == shown
@@ -598,7 +644,8 @@ def test_lane_prints_the_largest_threshold_error(monkeypatch, tmp_path, errors_m
     monkeypatch.setattr(lane, "lane_deck", lambda *args: "")
     monkeypatch.setattr(lane.spice, "run", lambda *args: ({}, ""))
     monkeypatch.setattr(lane.spice, "read_wrdata", lambda *args, **kw: {})
-    monkeypatch.setattr(lane, "measure_lane", lambda *args: ({"eye_height_mv": 80.0}, {}))
+    monkeypatch.setattr(lane, "measure_lane", lambda *args: ({"eye_height_mv": 80.0,
+                                                                   "crossing_offset_ps": 9.0}, {}))
     figures, _ = lane.run_lane(_Corner(), "", tmp_path)
     assert figures["threshold_error_mv"] == pytest.approx(1.5)
     for s in lane.DAC_SLICERS:
