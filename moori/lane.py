@@ -570,6 +570,10 @@ def slicer_apertures(corner, cells, folder, params, common_mode):
     each slicer's name and code."""
     codes = aperture_codes(params)
     draw = slicer_draw()
+
+    # Each ramp passes the slicer's own threshold at its code, not 0 V. The slicer decides on
+    # the input less its threshold, so a ramp through 0 V would reach a +h1 slicer's
+    # threshold h1 / 6.7 mV/ps late, with unequal overdrive either side of it.
     if common_mode is None:
         common_mode = dacstep.front_end_common_mode(corner.header, folder,
                                                     split_cells(cells, Path(folder) / "cells"))
