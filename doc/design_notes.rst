@@ -1460,3 +1460,25 @@ A second supply node stopped the arrivals run
    with the 0 V source, and with or without the clock load above. With one supply node it runs
    through. The edge path's current now comes from two short runs of the same stimulus, with
    and without the edge path (``--edge-current``).
+
+Every edge vote at the lane's code read the later bit
+   The model sampled each bit at its clock's mid-rail crossing, but a StrongARM takes its
+   input somewhat later. A ramp of 6.7 mV/ps through the slicer's threshold, stepped against
+   its clock, flips the edge slicer's decision 6.48 ps after cke's mid-rail crossing at tt and
+   9.13 ps at ss 105 C, and a data slicer's 6.08 and 9.08 ps after ck's (lane block runs,
+   schematic). The loop trained on the model therefore put cke on the crossings, and every
+   edge sample on transistors came too late. Each slicer's aperture now comes from a block run
+   at the corner, with the clock buffer and its real load, and the model adds it to its
+   sampling instants. At tt 13 of the 31 edge votes at the lane's code read late (0.42).
+
+   The ramp passes the slicer's own threshold at its code, not 0 V, because the slicer decides
+   on its input less that threshold. Each aperture is the mean of a rising and a falling
+   ramp's flip, which cancels a threshold error, and their spread stays under 0.11 ps at tt.
+
+The aperture runs first cost 143 CPU s at tt
+   The first search stepped both slicers from -20 to +40 ps in 5 runs of up to 12 periods, with
+   a 1 ps step ceiling and a 0.25 ps bracket. A 2 ps ceiling moved the apertures by 0.006 and
+   0.07 ps, and a first window of -2 to 16 ps with four trials a direction, then trials aimed
+   at a 0.5 ps bracket, need 3 or 4 runs. The search now takes 52 CPU s in the lane at tt. The
+   clock divider, which sits on ck in reset, and the two DACs are 290 of the deck's 500
+   devices, and the DACs' share goes once they shed their decode.
