@@ -556,11 +556,14 @@ def aperture_codes(params):
 
     The model needs the apertures before rx_logic trains on it, so we take the codes that the
     calibration and the h1 search will reach: the edge slicer's trim, and the data slicer's
-    centre code at the model's best phase.
+    centre code where the loop will put the data instant. Both apertures move that instant
+    alike, so the instant is taken without them. At ss the best phase gave code 3 and the
+    lock instant code 1, against a trained code of -1.
     """
     step = params.step_mv[EDGE]
     trim = int(np.clip(np.round(-params.offset_mv[EDGE] / step), -64, 63))
-    data = model.ideal_codes(params)[APERTURE_SLICER]
+    instant = model.expected_lock_code(params, CLOCK_PHASE)["data_phase_s"][0]
+    data = model.ideal_codes(params, instant)[APERTURE_SLICER]
     return {EDGE: trim, APERTURE_SLICER: int(data)}
 
 

@@ -459,6 +459,23 @@ def test_model_bench_samples_an_aperture_after_ck(monkeypatch, tmp_path):
     assert "aperture_cpu_s" in figures
 
 
+@pytest.mark.parametrize("edge_mv, trim", [(5.3, -3), (-5.3, 3), (0.9, 0)])
+def test_aperture_codes_are_the_trim_and_the_code_at_the_lock_instant(edge_mv, trim):
+    t = np.arange(-0.5e-9, 3e-9, 0.5e-12)
+    k = np.arange(-3, 30)
+    points = np.array([TAPS_MV.get(int(i), 0.0) for i in k]) * 1e-3
+    params = lane.model.ModelParams(
+        pulse_t=t, pulse_v=np.interp(t, PHASE + k * UI, points, left=0.0, right=0.0),
+        offset_mv={"pe": 4.0, "me": -2.0, "po": -2.0, "mo": -2.0, "ed": edge_mv},
+        step_mv={s: 2.0 for s in lane.DAC_SLICERS}, clock_delay_s=20e-12,
+        interpolator=_table())
+    codes = lane.aperture_codes(params)
+    instant = lane.model.expected_lock_code(params, lane.CLOCK_PHASE)["data_phase_s"][0]
+    assert codes["ed"] == trim
+    assert codes["pe"] == lane.model.ideal_codes(params, instant)["pe"]
+    assert set(codes) == {"ed", "pe"}
+
+
 def test_model_bench_runs_without_apertures(monkeypatch, tmp_path):
     _fake_runs(monkeypatch)
 
