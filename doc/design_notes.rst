@@ -1469,16 +1469,18 @@ Every edge vote at the lane's code read the later bit
    schematic). The loop trained on the model therefore put cke on the crossings, and every
    edge sample on transistors came too late. Each slicer's aperture now comes from a block run
    at the corner, with the clock buffer and its real load, and the model adds it to its
-   sampling instants. At tt 13 of the 31 edge votes at the lane's code read late (0.42).
+   sampling instants. The loop's mean code moved from 53.39 to 49.55 at tt and from 8.30 to
+   3.69 at ss, and 13 of 31 edge votes read late at tt (0.42) and 19 of 38 at ss (0.50).
+   With doubled wire at ss, where no vote row runs, 11 of 37 read late (0.297).
 
    The ramp passes the slicer's own threshold at its code, not 0 V, because the slicer decides
    on its input less that threshold. Each aperture is the mean of a rising and a falling
-   ramp's flip, which cancels a threshold error, and their spread stays under 0.11 ps at tt.
+   ramp's flip, which cancels a threshold error, and their spread stays within 0.51 ps.
 
 The aperture runs first cost 143 CPU s at tt
    The first search stepped both slicers from -20 to +40 ps in 5 runs of up to 12 periods, with
    a 1 ps step ceiling and a 0.25 ps bracket. A 2 ps ceiling moved the apertures by 0.006 and
    0.07 ps, and a first window of -2 to 16 ps with four trials a direction, then trials aimed
-   at a 0.5 ps bracket, need 3 or 4 runs. The search now takes 52 CPU s in the lane at tt. The
-   clock divider, which sits on ck in reset, and the two DACs are 290 of the deck's 500
-   devices, and the DACs' share goes once they shed their decode.
+   at a 0.5 ps bracket, need 3 or 4 runs. The search now takes 52 and 48 CPU s in the lane at
+   tt and ss. The clock divider, which sits on ck in reset, and the two DACs are 290 of the
+   deck's 500 devices, and the DACs' share goes once they shed their decode.
