@@ -22,8 +22,8 @@ WINDOW = (-2e-12, 16e-12)
 FIRST_TRIALS = 4                # a direction's trials in the first round, ends included
 TRIALS = 3                      # a direction's trials in each later round, inside the bracket
 ROUNDS = 5
-RESOLUTION = 0.6e-12            # a closed bracket, two trials' landing error above the aim
-AIM = 0.5e-12
+AIM = 0.5e-12                   # bracket width that a round's trials aim at
+RESOLUTION = 0.6e-12            # widest bracket taken as closed, since trials land a little off
 FUZZ = 0.3e-12                  # a pair of votes swapped by less than this is taken as a tie
 
 # First guesses of the clock buffer's delay and of the pins' lag behind the ramp source. Each
@@ -185,7 +185,8 @@ def deck(header, cells, slicers, plans, estimates, common_mode):
     stop = source_mid(WARMUP + periods - 1) + PERIOD * 0.75
     width = PERIOD / 2 - CLOCK_EDGE
     start = FIRST_EDGE - CLOCK_EDGE / 2
-    lines = [header.rstrip(), cells, "Vdd vdd 0 {vdd}", "Vrstb rstb 0 0", f".param vcm={common_mode}"]
+    lines = [header.rstrip(), cells, "Vdd vdd 0 {vdd}", "Vrstb rstb 0 0",
+             f".param vcm={common_mode}"]
     vectors, names = [], []
     for slicer in slicers:
         p = f"{slicer.role[0]}_"
@@ -288,17 +289,17 @@ def votes(results):
     return [(delta, direction * decision) for direction, delta, decision in results]
 
 
-def bracket(pairs, window):
+def bracket(pairs):
     """(early, late) limits of the flip from (delta, vote) pairs, or the side it lies beyond.
 
     Returns ("inside", low, high), ("later", None, None) when every vote read the ramp's end,
     or ("earlier", None, None) when every vote read its start.
     """
+    if not pairs:
+        raise ApertureError("no trial to judge")
     early = [d for d, v in pairs if v > 0]
     late = [d for d, v in pairs if v < 0]
     undecided = [d for d, v in pairs if v == 0]
-    if not pairs:
-        raise ApertureError("no trial to judge")
     if not late and not undecided:
         return "later", None, None
     if not early and not undecided:
@@ -334,7 +335,7 @@ def search(simulate, roles, rounds=ROUNDS, window=WINDOW):
 
     simulate(plans) takes {role: [(direction, delta)]} and returns {role: [(direction, delta,
     decision)]}, the deltas as they came out. A direction whose first window holds no flip moves
-    window width on from the furthest trial towards it. Returns {role: {"rising": s,
+    a window width on from its furthest trial towards the flip. Returns {role: {"rising": s,
     "falling": s, "rounds": n}}.
     """
     width = window[1] - window[0]
@@ -359,7 +360,7 @@ def search(simulate, roles, rounds=ROUNDS, window=WINDOW):
             for direction in (1, -1):
                 state = states[role, direction]
                 state["pairs"] += votes([r for r in results[role] if r[0] == direction])
-                where, low, high = bracket(state["pairs"], state["window"])
+                where, low, high = bracket(state["pairs"])
                 if where == "inside":
                     state["bracket"] = (low, high)
                 elif state["bracket"] is None:

@@ -77,11 +77,11 @@ def test_search_fails_on_missing_results():
 
 
 def test_bracket_sides_and_undecided():
-    assert aperture.bracket([(0.0, 1), (5 * PS, 1)], None)[0] == "later"
-    assert aperture.bracket([(0.0, -1), (5 * PS, -1)], None)[0] == "earlier"
-    where, low, high = aperture.bracket([(0.0, 1), (4 * PS, 0), (8 * PS, -1)], None)
+    assert aperture.bracket([(0.0, 1), (5 * PS, 1)])[0] == "later"
+    assert aperture.bracket([(0.0, -1), (5 * PS, -1)])[0] == "earlier"
+    where, low, high = aperture.bracket([(0.0, 1), (4 * PS, 0), (8 * PS, -1)])
     assert where == "inside" and (low, high) == (4 * PS, 4 * PS)
-    where, low, high = aperture.bracket([(0.0, 1), (4 * PS, 1), (8 * PS, -1)], None)
+    where, low, high = aperture.bracket([(0.0, 1), (4 * PS, 1), (8 * PS, -1)])
     assert (low, high) == (4 * PS, 8 * PS)
 
 
