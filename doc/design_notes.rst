@@ -1481,6 +1481,6 @@ The aperture runs first cost 143 CPU s at tt
    The first search stepped both slicers from -20 to +40 ps in 5 runs of up to 12 periods, with
    a 1 ps step ceiling and a 0.25 ps bracket. A 2 ps ceiling moved the apertures by 0.006 and
    0.07 ps, and a first window of -2 to 16 ps with four trials a direction, then trials aimed
-   at a 0.5 ps bracket, need 3 or 4 runs. The search now takes 52 and 48 CPU s in the lane at
+   at a 0.5 ps bracket, need 3 or 4 runs. The search now takes 48 to 68 CPU s in the lane at
    tt and ss. The clock divider, which sits on ck in reset, and the two DACs are 290 of the
    deck's 500 devices, and the DACs' share goes once they shed their decode.
