@@ -1,6 +1,7 @@
 """The model and lane benches: block runs, the model, training on it, and PRBS7 through the lane."""
 
 import argparse
+import dataclasses
 import os
 import re
 import sys
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moori import dacstep, interpolator, measure, mismatch, model, rtl_sim, spice
+from moori import aperture, dacstep, interpolator, measure, mismatch, model, rtl_sim, spice
 from moori.bench import Corner
 from moori.prbs import prbs7
 
@@ -46,6 +47,7 @@ WORD_ORDER = list(range(8))          # d0 holds a word's earliest bit
 SLICERS = ("pe", "me", "po", "mo")   # +h1 even, -h1 even, +h1 odd, -h1 odd
 EDGE = "ed"                          # the edge slicer, whose DAC holds a trim alone
 DAC_SLICERS = SLICERS + (EDGE,)
+APERTURE_SLICER = "pe"               # the data slicer whose aperture the model takes
 
 # Clock recovery. The bench's quadrature clocks keep one arbitrary phase against the
 # transmitter, the start of cki's rising ramp this long after bit 0 leaves, and the loop
@@ -391,13 +393,15 @@ def nearest_code(table, best_phase, near=0):
     return min(candidates, key=distance)
 
 
-def sampling_instant(table, code, best_phase):
-    """The instant after a bit leaves at which ck samples it, and the parity of those bits.
+def sampling_instant(table, code, best_phase, aperture_s=0.0):
+    """The instant after a bit leaves at which ck's slicers sample it, and the parity of those
+    bits.
 
-    ck rises at CLOCK_PHASE plus the table's delay, plus whole periods, after bit 0 leaves.
-    The sampled bit is the one whose best instant lies within half a UI of that edge.
+    ck rises at CLOCK_PHASE plus the table's delay, plus whole periods, after bit 0 leaves,
+    and its slicers take the input an aperture later. The sampled bit is the one whose best
+    instant lies within half a UI of that instant.
     """
-    raw = CLOCK_PHASE + table_seconds(table, "data_ps", code)
+    raw = CLOCK_PHASE + table_seconds(table, "data_ps", code) + aperture_s
     shift = int(round((best_phase - raw) / UI))
     return raw + shift * UI, shift % 2
 
@@ -427,13 +431,15 @@ def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, data_
             + _control(stop, LANE_VECTORS, "let idd = -i(vdd)\n", ["i(vdd)"], LANE_CEILING))
 
 
-def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0):
+def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0, aperture_s=0.0):
     """The lane's figures from its waveforms, bit n having left the transmitter at t0 + n UI.
 
-    offset is the instant after a bit leaves at which its slicers sample it, and the bits
-    of the given parity are the even phase's, sampled on ck. thresholds holds each data
-    slicer's threshold in volts at the slicer input. The eye reads each bit at its own
-    phase's recorded clock edge nearest that instant, even bits on ck and odd bits on ckb.
+    offset is the instant after a bit leaves at which its slicers sample it, an aperture
+    after their clock's mid-rail crossing, and the bits of the given parity are the even
+    phase's, sampled on ck. thresholds holds each data slicer's threshold in volts at the
+    slicer input. The eye reads each bit an aperture after its own phase's recorded clock
+    edge nearest the clock's instant, even bits on ck and odd bits on ckb. The crossings are
+    timed against the edge clock's own edges, without the edge slicer's aperture.
     """
     t = wave["time"]
     delay = measure.pad_delay(t, wave["pad"], bits, t0, UI, TX_EDGE, LONGEST_PAD_DELAY)
@@ -468,13 +474,14 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0):
 
     # eye per phase at the recorded clock edges
     index = np.arange(len(bits))
-    nominal = t0 + index * UI + offset
+    nominal = t0 + index * UI + offset - aperture_s
     usable = (nominal > start_time) & (nominal + UI < t[-1])
     even = index[usable] % 2 == parity
-    cursor = measure.phase_instants(t, wave["ck"], wave["ckb"], vdd, nominal[usable], even, UI)
+    clocked = measure.phase_instants(t, wave["ck"], wave["ckb"], vdd, nominal[usable], even, UI)
+    cursor = clocked + aperture_s
     eyes = measure.phase_eyes(t, wave["slicer_in"], cursor, bits[usable], UI, thresholds, even)
     height, width = measure.worse_phase(eyes)
-    lateness = cursor - nominal[usable]
+    lateness = clocked - nominal[usable]
     ckb_skew = float(lateness[~even].mean() - lateness[even].mean())
 
     # even-to-odd crossings against the edge slicer's clock
@@ -513,12 +520,14 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0):
 
 
 def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_workers=None,
-               phase_table=True):
+               phase_table=True, apertures=True, details=None):
     """The model's parameters from the corner's own block runs, with the seed-1 draw.
 
-    The interpolators' phase table gives the model its sampling instants at every code, and its
-    run also gives the interpolators' own figures. Without it the model takes an ideal table.
-    Returns (params, channel netlist, figures of the runs and their CPU seconds).
+    The interpolators' phase table and the slicers' apertures give the model its sampling
+    instants at every code, and the table's run also gives the interpolators' own figures.
+    Without the table the model takes an ideal one and no apertures. Returns (params, channel
+    netlist, figures of the runs and their CPU seconds), and puts the aperture runs' own
+    figures in details when it is given.
     """
     folder = Path(folder)
     runs = {}
@@ -550,7 +559,71 @@ def block_runs(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worke
         noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
         interpolator={k: list(table[k]) for k in ("data_ps", "edge_ps")} if table else None,
         corner=corner.name, source="schematic block runs")
+    if apertures and table:
+        start = cpu_seconds()
+        found = slicer_apertures(corner, cells, folder / "aperture", params,
+                                 slicers[SLICERS[0]].get("common_mode_v"))
+        params = dataclasses.replace(params, aperture_edge_s=found["edge"]["aperture_s"],
+                                     aperture_data_s=found["data"]["aperture_s"])
+        if details is not None:
+            details["apertures"] = found
+        runs["aperture_cpu_s"] = cpu_seconds() - start
     return params, channel, runs
+
+
+def aperture_codes(params):
+    """The DAC codes at which the aperture runs take the edge slicer and the data slicer.
+
+    The model needs the apertures before rx_logic trains on it, so we take the codes that the
+    calibration and the h1 search will reach: the edge slicer's trim, and the data slicer's
+    centre code where the loop will put the data instant. Both apertures move that instant
+    alike, so the instant is taken without them. At ss the best phase gave code 3 and the
+    lock instant code 1, against a trained code of -1.
+    """
+    step = params.step_mv[EDGE]
+    trim = int(np.clip(np.round(-params.offset_mv[EDGE] / step), -64, 63))
+    instant = model.expected_lock_code(params, CLOCK_PHASE)["data_phase_s"][0]
+    data = model.ideal_codes(params, instant)[APERTURE_SLICER]
+    return {EDGE: trim, APERTURE_SLICER: int(data)}
+
+
+def slicer_apertures(corner, cells, folder, params, common_mode):
+    """Apertures of the edge slicer and of a data slicer, each with the seed-1 draw and at
+    the code it will train to. Returns {role: figures} as moori.aperture gives them, with
+    each slicer's name and code."""
+    codes = aperture_codes(params)
+    draw = slicer_draw()
+
+    # Each ramp passes the slicer's own threshold at its code, not 0 V. The slicer decides on
+    # the input less its threshold, so a ramp through 0 V would reach a +h1 slicer's
+    # threshold h1 / 6.7 mV/ps late, with unequal overdrive either side of it.
+    if common_mode is None:
+        common_mode = dacstep.front_end_common_mode(corner.header, folder,
+                                                    split_cells(cells, Path(folder) / "cells"))
+    under = [aperture.Slicer("edge", codes[EDGE], tuple(draw[EDGE]),
+                             params.threshold_mv(EDGE, codes[EDGE]) * 1e-3),
+             aperture.Slicer("data", codes[APERTURE_SLICER], tuple(draw[APERTURE_SLICER]),
+                             params.threshold_mv(APERTURE_SLICER, codes[APERTURE_SLICER]) * 1e-3)]
+    found, runs = aperture.measure_apertures(corner.header, cells, folder, under, common_mode,
+                                             corner.vdd)
+    for slicer, name in zip(under, (EDGE, APERTURE_SLICER)):
+        found[slicer.role].update(slicer=name, code=slicer.code, runs=runs)
+    return found
+
+
+def aperture_figures(found):
+    """The aperture runs' figures in ps, or none when the bench ran without them."""
+    if found is None:
+        return {}
+    figures = {}
+    for role in ("edge", "data"):
+        entry = found[role]
+        figures[f"aperture_{role}_ps"] = entry["aperture_s"] * 1e12
+        figures[f"aperture_{role}_spread_ps"] = entry["spread_s"] * 1e12
+        figures[f"aperture_{role}_code"] = entry["code"]
+        figures[f"aperture_{role}_slope_mv_per_ps"] = entry["slope"] * 1e-9
+    figures["aperture_runs"] = found["edge"]["runs"]
+    return figures
 
 
 def lock_code(trained):
@@ -591,8 +664,9 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    details = {}
     params, channel, runs = block_runs(corner, cells, folder, vcm, loss_db, dac_workers,
-                                       phase_table=not frozen)
+                                       phase_table=not frozen, details=details)
     best = model.best_phase(params)
     start = cpu_seconds()
     if frozen:
@@ -614,11 +688,12 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
         return figures, dict(params=params, channel=channel, phase=best if frozen else None,
                              parity=None, codes=codes, pi_code=None)
     code = lock_code(trained)
-    phase, parity = sampling_instant(params.interpolator, code, best)
+    phase, parity = sampling_instant(params.interpolator, code, best, params.aperture_data_s)
     figures.update({
         "pi_code": code,
         "pi_code_mean": float(trained["pi_code_mean"]),
-        "best_phase_code": nearest_code(params.interpolator, best, code),
+        "best_phase_code": nearest_code(params.interpolator, best - params.aperture_data_s,
+                                        code),
     })
     figures.update(_model_figures(params, codes, phase))
     figures.update({
@@ -626,6 +701,7 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
         "edge_table_ps": table_seconds(params.interpolator, "edge_ps",
                                        (code + EDGE_OFFSET) % CODES) * 1e12,
     })
+    figures.update(aperture_figures(details.get("apertures")))
     figures.update(runs)
     return figures, dict(params=params, channel=channel, phase=phase, parity=parity,
                          codes=codes, pi_code=code)
@@ -698,6 +774,8 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
         figures[f"threshold_{s}_mv"] = bisected[s]
         figures[f"threshold_error_{s}_mv"] = errors[s]
     figures["threshold_cpu_s"] = cpu_seconds() - start
+    figures["block_runs_cpu_s"] = sum(figures.get(f"{stage}_cpu_s", 0.0) for stage in
+                                      ("pulse", "table", "dac", "aperture", "threshold"))
 
     # Bit n leaves the transmitter at t0 + n UI, and cki's rising ramp starts CLOCK_PHASE
     # after bit 0 leaves
@@ -712,9 +790,12 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
     wave = spice.read_wrdata(folder / "lane" / "wave.txt", LANE_NAMES, until=t0 + LANE_UI * UI,
                              longest_step=LANE_CEILING)
     lane_figures, result = measure_lane(wave, bits, t0, phase + stress.phase_shift_s,
-                                        thresholds, corner.vdd, trained["parity"])
+                                        thresholds, corner.vdd, trained["parity"],
+                                        params.aperture_data_s)
 
     figures.update(lane_figures)
+    figures["crossing_after_aperture_ps"] = (lane_figures["crossing_offset_ps"]
+                                             - params.aperture_edge_s * 1e12)
 
     # A closed transistor eye leaves the agreement unprinted, so its row fails on the missing
     # figure while the errors and the eye still reach the tolerance runs and the margin scan.
