@@ -321,7 +321,7 @@ def test_bench_analog_delays(tmp_path, monkeypatch):
     tt, ss = bench.analog_delays("tt"), bench.analog_delays("ss")
     assert tt["path_ps"] == pytest.approx(13.14 * 62.5)
     assert ss["path_ps"] == pytest.approx(13.33 * 62.5)
-    assert tt["apply_ps"] == pytest.approx(625.0)
+    assert tt["apply_ps"] == pytest.approx(900.0 + 125.0)
 
     # A case built of taps takes the longest path, whichever corner holds it
     assert bench.analog_delays("taps") == ss
