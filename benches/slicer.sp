@@ -5,7 +5,8 @@ Moori slicer bench: resolve time and offset DAC step at the corner's own common 
 
 .param vcm=0.55
 .param level1=0 level2=0 level3=0 level4=0 level5=0
-.param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0
+.param dac_p0=0 dac_p1=0 dac_p2=0 dac_p3=0 dac_p4=0 dac_p5=0 dac_p6=0
+.param dac_n0=0 dac_n1=0 dac_n2=0 dac_n3=0 dac_n4=0 dac_n5=0
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -42,18 +43,24 @@ Rsrcn srcn inn {295*res_scale}
 Csrcp inp 0 12.6f
 Csrcn inn 0 12.6f
 
-* DAC code
-Vb0 b0 0 {vdd*code0}
-Vb1 b1 0 {vdd*code1}
-Vb2 b2 0 {vdd*code2}
-Vb3 b3 0 {vdd*code3}
-Vb4 b4 0 {vdd*code4}
-Vb5 b5 0 {vdd*code5}
-Vb6 b6 0 {vdd*code6}
+* DAC lines, one side enabled at a time
+Vp0 p0 0 {vdd*dac_p0}
+Vp1 p1 0 {vdd*dac_p1}
+Vp2 p2 0 {vdd*dac_p2}
+Vp3 p3 0 {vdd*dac_p3}
+Vp4 p4 0 {vdd*dac_p4}
+Vp5 p5 0 {vdd*dac_p5}
+Vp6 p6 0 {vdd*dac_p6}
+Vn0 n0 0 {vdd*dac_n0}
+Vn1 n1 0 {vdd*dac_n1}
+Vn2 n2 0 {vdd*dac_n2}
+Vn3 n3 0 {vdd*dac_n3}
+Vn4 n4 0 {vdd*dac_n4}
+Vn5 n5 0 {vdd*dac_n5}
 
 * slicer, DAC and select latch on the plus inputs
 Xslicer inp inn clk outp outn dacp dacn vdd 0 slicer
-Xdac b0 b1 b2 b3 b4 b5 b6 vbdac dacp dacn vdddac vssdac offset_dac
+Xdac p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 vbdac dacp dacn vdddac vssdac offset_dac
 Xlatch outp outn 0 0 vdd 0 clk qp qn vdd 0 select_latch
 
 * wire
@@ -96,24 +103,35 @@ destroy all
 * Ten halvings of +-320 mV leave 0.63 mV, and a threshold at the end of the span is an error.
 set found = 0
 foreach code 0 -32 31 63 -64
-  let u = $code
-  if u < 0
-    let u = u + 128
+  * lines p0 .. p6 n0 .. n5 of the code, as moori.decode gives them
+  if $code = 0
+    set lines = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 )
   end
-  let bit0 = u - 2 * floor(u / 2)
-  let bit1 = floor(u / 2) - 2 * floor(u / 4)
-  let bit2 = floor(u / 4) - 2 * floor(u / 8)
-  let bit3 = floor(u / 8) - 2 * floor(u / 16)
-  let bit4 = floor(u / 16) - 2 * floor(u / 32)
-  let bit5 = floor(u / 32) - 2 * floor(u / 64)
-  let bit6 = floor(u / 64)
-  alterparam code0 = $&bit0
-  alterparam code1 = $&bit1
-  alterparam code2 = $&bit2
-  alterparam code3 = $&bit3
-  alterparam code4 = $&bit4
-  alterparam code5 = $&bit5
-  alterparam code6 = $&bit6
+  if $code = -32
+    set lines = ( 0 0 0 0 0 1 0 0 0 0 0 0 0 )
+  end
+  if $code = 31
+    set lines = ( 0 0 0 0 0 0 0 1 1 1 1 1 0 )
+  end
+  if $code = 63
+    set lines = ( 0 0 0 0 0 0 0 1 1 1 1 1 1 )
+  end
+  if $code = -64
+    set lines = ( 0 0 0 0 0 0 1 0 0 0 0 0 0 )
+  end
+  alterparam dac_p0 = $lines[1]
+  alterparam dac_p1 = $lines[2]
+  alterparam dac_p2 = $lines[3]
+  alterparam dac_p3 = $lines[4]
+  alterparam dac_p4 = $lines[5]
+  alterparam dac_p5 = $lines[6]
+  alterparam dac_p6 = $lines[7]
+  alterparam dac_n0 = $lines[8]
+  alterparam dac_n1 = $lines[9]
+  alterparam dac_n2 = $lines[10]
+  alterparam dac_n3 = $lines[11]
+  alterparam dac_n4 = $lines[12]
+  alterparam dac_n5 = $lines[13]
   set low = -0.32
   set high = 0.32
   repeat 10
@@ -171,28 +189,29 @@ set right = 0
 foreach code 0 -64 63
   if $code = 0
     let threshold = $t0
-    alterparam code0 = 0
-    alterparam code1 = 0
-    alterparam code2 = 0
-    alterparam code3 = 0
-    alterparam code4 = 0
-    alterparam code5 = 0
-    alterparam code6 = 0
+    set lines = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 )
   end
   if $code = -64
     let threshold = $tm64
-    alterparam code6 = 1
+    set lines = ( 0 0 0 0 0 0 1 0 0 0 0 0 0 )
   end
   if $code = 63
     let threshold = $t63
-    alterparam code0 = 1
-    alterparam code1 = 1
-    alterparam code2 = 1
-    alterparam code3 = 1
-    alterparam code4 = 1
-    alterparam code5 = 1
-    alterparam code6 = 0
+    set lines = ( 0 0 0 0 0 0 0 1 1 1 1 1 1 )
   end
+  alterparam dac_p0 = $lines[1]
+  alterparam dac_p1 = $lines[2]
+  alterparam dac_p2 = $lines[3]
+  alterparam dac_p3 = $lines[4]
+  alterparam dac_p4 = $lines[5]
+  alterparam dac_p5 = $lines[6]
+  alterparam dac_p6 = $lines[7]
+  alterparam dac_n0 = $lines[8]
+  alterparam dac_n1 = $lines[9]
+  alterparam dac_n2 = $lines[10]
+  alterparam dac_n3 = $lines[11]
+  alterparam dac_n4 = $lines[12]
+  alterparam dac_n5 = $lines[13]
   let level = threshold - 0.02
   alterparam level1 = $&level
   let level = threshold + 0.02

@@ -1,6 +1,8 @@
 * demux_1to2
 .subckt demux_1to2 d ckdiv ckdivb q0 q1 vdd vss
 * q0 is d at the falling edge of ckdiv and q1 is d at the next rising edge, both shown from that rising edge for one period
+* The latches are dynamic. Each holds its node for at most half a 2 GHz period, where leakage moves it
+* by a few mV, and a keeper's four devices would only load the node.
 
 * later bit, closes on the rising edge
 Nlate_pin late_pu d vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ lvt and two fins sample 15 to 24 ps before the clock at tt, against about 30 ps with one rvt fin
@@ -9,10 +11,6 @@ Nlate_nck late_n ckdivb late_pd vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-1
 Nlate_nin late_pd d vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ lvt and two fins sample 15 to 24 ps before the clock at tt, against about 30 ps with one rvt fin
 Nlate_pout late late_n vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ drives one latch
 Nlate_nout late late_n vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ drives one latch
-Nlate_pfb late_fu late vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nlate_pfck late_n ckdivb late_fu vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nlate_nfck late_n ckdiv late_fd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nlate_nfb late_fd late vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 
 * q1 output, opens on the rising edge
 Nout1_pin out1_pu late vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ lvt and two fins, the odd stream's output has 125 ps to reach the next stage's sample
@@ -21,10 +19,6 @@ Nout1_nck q1_n ckdiv out1_pd vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 p
 Nout1_nin out1_pd late vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ lvt and two fins, the odd stream's output has 125 ps to reach the next stage's sample
 Nout1_pout q1 q1_n vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ drives the next stage and wire
 Nout1_nout q1 q1_n vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ drives the next stage and wire
-Nout1_pfb out1_fu q1 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nout1_pfck q1_n ckdiv out1_fu vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nout1_nfck q1_n ckdivb out1_fd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nout1_nfb out1_fd q1 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 
 * earlier bit, closes on the falling edge
 Nearly_pin early_pu d vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ lvt and two fins sample 15 to 24 ps before the clock at tt, against about 30 ps with one rvt fin
@@ -33,10 +27,6 @@ Nearly_nck early_n ckdiv early_pd vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e
 Nearly_nin early_pd d vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ lvt and two fins sample 15 to 24 ps before the clock at tt, against about 30 ps with one rvt fin
 Nearly_pout early early_n vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ drives one latch
 Nearly_nout early early_n vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ drives one latch
-Nearly_pfb early_fu early vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nearly_pfck early_n ckdiv early_fu vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nearly_nfck early_n ckdivb early_fd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nearly_nfb early_fd early vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 
 * hold the earlier bit over the rising edge
 Nhold_pin hold_pu early vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ input holds during the low phase
@@ -45,10 +35,6 @@ Nhold_nck hold_n ckdivb hold_pd vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 
 Nhold_nin hold_pd early vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ input holds during the low phase
 Nhold_pout hold hold_n vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ drives one latch
 Nhold_nout hold hold_n vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ drives one latch
-Nhold_pfb hold_fu hold vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nhold_pfck hold_n ckdivb hold_fu vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nhold_nfck hold_n ckdiv hold_fd vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nhold_nfb hold_fd hold vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 
 * q0 output, opens on the rising edge
 Nout0_pin out0_pu hold vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ lvt and two fins, the odd stream's output has 125 ps to reach the next stage's sample
@@ -57,37 +43,23 @@ Nout0_nck q0_n ckdiv out0_pd vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 p
 Nout0_nin out0_pd hold vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ lvt and two fins, the odd stream's output has 125 ps to reach the next stage's sample
 Nout0_pout q0 q0_n vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ drives the next stage and wire
 Nout0_nout q0 q0_n vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ drives the next stage and wire
-Nout0_pfb out0_fu q0 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nout0_pfck q0_n ckdiv out0_fu vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nout0_nfck q0_n ckdivb out0_fd vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
-Nout0_nfb out0_fd q0 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper only holds the node
 
 Cw_late_pu late_pu vss {wire_ff*cap_scale*1f}
 Cw_late_pd late_pd vss {wire_ff*cap_scale*1f}
-Cw_late_fu late_fu vss {wire_ff*cap_scale*1f}
-Cw_late_fd late_fd vss {wire_ff*cap_scale*1f}
 Cw_late_n late_n vss {wire_ff*cap_scale*1f}
 Cw_late late vss {wire_ff*cap_scale*1f}
 Cw_out1_pu out1_pu vss {wire_ff*cap_scale*1f}
 Cw_out1_pd out1_pd vss {wire_ff*cap_scale*1f}
-Cw_out1_fu out1_fu vss {wire_ff*cap_scale*1f}
-Cw_out1_fd out1_fd vss {wire_ff*cap_scale*1f}
 Cw_q1_n q1_n vss {wire_ff*cap_scale*1f}
 Cw_early_pu early_pu vss {wire_ff*cap_scale*1f}
 Cw_early_pd early_pd vss {wire_ff*cap_scale*1f}
-Cw_early_fu early_fu vss {wire_ff*cap_scale*1f}
-Cw_early_fd early_fd vss {wire_ff*cap_scale*1f}
 Cw_early_n early_n vss {wire_ff*cap_scale*1f}
 Cw_early early vss {wire_ff*cap_scale*1f}
 Cw_hold_pu hold_pu vss {wire_ff*cap_scale*1f}
 Cw_hold_pd hold_pd vss {wire_ff*cap_scale*1f}
-Cw_hold_fu hold_fu vss {wire_ff*cap_scale*1f}
-Cw_hold_fd hold_fd vss {wire_ff*cap_scale*1f}
 Cw_hold_n hold_n vss {wire_ff*cap_scale*1f}
 Cw_hold hold vss {wire_ff*cap_scale*1f}
 Cw_out0_pu out0_pu vss {wire_ff*cap_scale*1f}
 Cw_out0_pd out0_pd vss {wire_ff*cap_scale*1f}
-Cw_out0_fu out0_fu vss {wire_ff*cap_scale*1f}
-Cw_out0_fd out0_fd vss {wire_ff*cap_scale*1f}
 Cw_q0_n q0_n vss {wire_ff*cap_scale*1f}
 .ends

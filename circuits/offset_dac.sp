@@ -1,143 +1,66 @@
 * offset_dac
-.subckt offset_dac b0 b1 b2 b3 b4 b5 b6 vbdac dacp dacn vdd vss
+.subckt offset_dac p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 vbdac dacp dacn vdd vss
 
 * local bias lines, one coarse fin near eight fine units
 Nncopy mirror vbdac vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ copies the 2-fin unit diode in bias_gen, and only two gates on the shared vbdac line
-Npdiode mirror mirror vdd vdd pmos_lvt nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins against 9 for the copies give each line 1.8 times its current
-Npfine fine mirror vdd vdd pmos_lvt nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07 $ into the fine diode
+Npdiode mirror mirror vdd vdd pmos_lvt nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins against 10 for the copies give each line twice its current, which makes up for the source switches' drop
+Npfine fine mirror vdd vdd pmos_lvt nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 $ into the fine diode
 Nnfine fine fine vss vss nmos_lvt nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.04e-06 pdej=1.04e-06 $ 18 fins set about 0.8 uA per unit fin at tt
-Npcoarse coarse mirror vdd vdd pmos_lvt nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07 $ into the coarse diode
+Npcoarse coarse mirror vdd vdd pmos_lvt nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 $ into the coarse diode
 Nncoarse coarse coarse vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 9 times the fine density in fins gives about 7.7 fine units per coarse fin at tt
 
-* sign
-Npsign b6b b6 vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Nnsign b6b b6 vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
+* units on dacn and their source switches
+* The switches sit in the sources, so an enabled unit's drain is the integration node itself. A
+* drain switch leaves a node between switch and unit whose charge swamps a fine unit's current
+* within the evaluation (step 1.8 mV and reach 122 mV at tt).
+Nunitn0 dacn fine srcn0 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin of the fine line
+Nswn0 srcn0 n0 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin, the same drop per unit current as the fine diode's units
+Nunitn1 dacn fine srcn1 vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins of the fine line
+Nswn1 srcn1 n1 vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as nswn0, two fins for twice the current
+Nunitn2 dacn fine srcn2 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins of the fine line
+Nswn2 srcn2 n2 vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as nswn0, four fins
+Nunitn3 dacn coarse srcn3 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin of the coarse line
+Nswn3 srcn3 n3 vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ eight fins for about eight fine units, so coarse and fine bits lose alike
+Nunitn4 dacn coarse srcn4 vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins of the coarse line
+Nswn4 srcn4 n4 vss vss nmos_lvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ as nswn3, sixteen fins
+Nunitn5 dacn coarse srcn5 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins of the coarse line
+Nswn5 srcn5 n5 vss vss nmos_lvt nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ as nswn3, 32 fins
 
-* bit 0, 1 unit
-Npinv0 b0b b0 vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Nninv0 b0b b0 vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Npassn0a fine b0 passn0 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ carries no current, minimum size
-Npassn0b passn0 b6b gaten0 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ second input of the and, minimum size
-Nholdn0a gaten0 b0b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nholdn0b gaten0 b6 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nunitn0 dacn gaten0 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin of the fine line
-Npassp0a fine b0b passp0 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npassn0a
-Npassp0b passp0 b6 gatep0 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npassn0b
-Nholdp0a gatep0 b0 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nholdn0a
-Nholdp0b gatep0 b6b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nholdn0b
-Nunitp0 dacp gatep0 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin of the fine line
+* units on dacp, as on dacn
+Nunitp0 dacp fine srcp0 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nunitn0
+Nswp0 srcp0 p0 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nswn0
+Nunitp1 dacp fine srcp1 vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as nunitn1
+Nswp1 srcp1 p1 vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as nswn1
+Nunitp2 dacp fine srcp2 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as nunitn2
+Nswp2 srcp2 p2 vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as nswn2
+Nunitp3 dacp coarse srcp3 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nunitn3
+Nswp3 srcp3 p3 vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as nswn3
+Nunitp4 dacp coarse srcp4 vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as nunitn4
+Nswp4 srcp4 p4 vss vss nmos_lvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ as nswn4
+Nunitp5 dacp coarse srcp5 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as nunitn5
+Nswp5 srcp5 p5 vss vss nmos_lvt nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ as nswn5
 
-* bit 1, 2 units
-Npinv1 b1b b1 vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Nninv1 b1b b1 vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Npassn1a fine b1 passn1 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ carries no current, minimum size
-Npassn1b passn1 b6b gaten1 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ second input of the and, minimum size
-Nholdn1a gaten1 b1b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nholdn1b gaten1 b6 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nunitn1 dacn gaten1 vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins of the fine line
-Npassp1a fine b1b passp1 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npassn1a
-Npassp1b passp1 b6 gatep1 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npassn1b
-Nholdp1a gatep1 b1 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nholdn1a
-Nholdp1b gatep1 b6b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nholdn1b
-Nunitp1 dacp gatep1 vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins of the fine line
-
-* bit 2, 4 units
-Npinv2 b2b b2 vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Nninv2 b2b b2 vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Npassn2a fine b2 passn2 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ carries no current, minimum size
-Npassn2b passn2 b6b gaten2 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ second input of the and, minimum size
-Nholdn2a gaten2 b2b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nholdn2b gaten2 b6 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nunitn2 dacn gaten2 vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins of the fine line
-Npassp2a fine b2b passp2 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npassn2a
-Npassp2b passp2 b6 gatep2 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npassn2b
-Nholdp2a gatep2 b2 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nholdn2a
-Nholdp2b gatep2 b6b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nholdn2b
-Nunitp2 dacp gatep2 vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins of the fine line
-
-* bit 3, 8 units
-Npinv3 b3b b3 vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Nninv3 b3b b3 vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Npassn3a coarse b3 passn3 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ carries no current, minimum size
-Npassn3b passn3 b6b gaten3 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ second input of the and, minimum size
-Nholdn3a gaten3 b3b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nholdn3b gaten3 b6 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nunitn3 dacn gaten3 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin of the coarse line
-Npassp3a coarse b3b passp3 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npassn3a
-Npassp3b passp3 b6 gatep3 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npassn3b
-Nholdp3a gatep3 b3 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nholdn3a
-Nholdp3b gatep3 b6b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nholdn3b
-Nunitp3 dacp gatep3 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin of the coarse line
-
-* bit 4, 16 units
-Npinv4 b4b b4 vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Nninv4 b4b b4 vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Npassn4a coarse b4 passn4 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ carries no current, minimum size
-Npassn4b passn4 b6b gaten4 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ second input of the and, minimum size
-Nholdn4a gaten4 b4b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nholdn4b gaten4 b6 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nunitn4 dacn gaten4 vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins of the coarse line
-Npassp4a coarse b4b passp4 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npassn4a
-Npassp4b passp4 b6 gatep4 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npassn4b
-Nholdp4a gatep4 b4 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nholdn4a
-Nholdp4b gatep4 b6b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nholdn4b
-Nunitp4 dacp gatep4 vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins of the coarse line
-
-* bit 5, 32 units
-Npinv5 b5b b5 vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Nninv5 b5b b5 vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static, minimum size
-Npassn5a coarse b5 passn5 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ carries no current, minimum size
-Npassn5b passn5 b6b gaten5 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ second input of the and, minimum size
-Nholdn5a gaten5 b5b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nholdn5b gaten5 b6 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nunitn5 dacn gaten5 vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins of the coarse line
-Npassp5a coarse b5b passp5 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npassn5a
-Npassp5b passp5 b6 gatep5 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npassn5b
-Nholdp5a gatep5 b5 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nholdn5a
-Nholdp5b gatep5 b6b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nholdn5b
-Nunitp5 dacp gatep5 vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins of the coarse line
-
-* extra unit on dacp completes the negative codes
-Npassxa fine b6 passx vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as the bit paths
-Npassxb passx vdd gatex vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ always on, gives the same series drop as the bit paths
-Nholdx gatex b6b vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ turns the unit off, minimum size
-Nunitx dacp gatex vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fine unit
-Ndummy dacn vss vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ matches the drain load of nunitx on dacn
+* code -64 on dacp
+* Its unit would put 8 fins of drain on dacp alone, which sets a 28 mV offset at code 0, so it
+* takes a drain switch instead, whose smaller drain a capacitor on dacn balances.
+Nunitp6 up6 coarse vss vss nmos_lvt nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07 $ 64 units, the ninth fin making up for what the drain switch takes
+Nswp6 dacp p6 up6 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ four fins keep the unit saturated at 47 uA
+Cbal dacn vss 0.17f $ the off drain of nswp6 as an ac run finds it, and like a junction it takes no cap_scale
 
 Cw_mirror mirror vss {wire_ff*cap_scale*1f}
 Cw_fine fine vss {wire_ff*cap_scale*1f}
 Cw_coarse coarse vss {wire_ff*cap_scale*1f}
-Cw_b6b b6b vss {wire_ff*cap_scale*1f}
-Cw_gaten0 gaten0 vss {wire_ff*cap_scale*1f}
-Cw_passn0 passn0 vss {wire_ff*cap_scale*1f}
-Cw_gatep0 gatep0 vss {wire_ff*cap_scale*1f}
-Cw_passp0 passp0 vss {wire_ff*cap_scale*1f}
-Cw_b0b b0b vss {wire_ff*cap_scale*1f}
-Cw_gaten1 gaten1 vss {wire_ff*cap_scale*1f}
-Cw_passn1 passn1 vss {wire_ff*cap_scale*1f}
-Cw_gatep1 gatep1 vss {wire_ff*cap_scale*1f}
-Cw_passp1 passp1 vss {wire_ff*cap_scale*1f}
-Cw_b1b b1b vss {wire_ff*cap_scale*1f}
-Cw_gaten2 gaten2 vss {wire_ff*cap_scale*1f}
-Cw_passn2 passn2 vss {wire_ff*cap_scale*1f}
-Cw_gatep2 gatep2 vss {wire_ff*cap_scale*1f}
-Cw_passp2 passp2 vss {wire_ff*cap_scale*1f}
-Cw_b2b b2b vss {wire_ff*cap_scale*1f}
-Cw_gaten3 gaten3 vss {wire_ff*cap_scale*1f}
-Cw_passn3 passn3 vss {wire_ff*cap_scale*1f}
-Cw_gatep3 gatep3 vss {wire_ff*cap_scale*1f}
-Cw_passp3 passp3 vss {wire_ff*cap_scale*1f}
-Cw_b3b b3b vss {wire_ff*cap_scale*1f}
-Cw_gaten4 gaten4 vss {wire_ff*cap_scale*1f}
-Cw_passn4 passn4 vss {wire_ff*cap_scale*1f}
-Cw_gatep4 gatep4 vss {wire_ff*cap_scale*1f}
-Cw_passp4 passp4 vss {wire_ff*cap_scale*1f}
-Cw_b4b b4b vss {wire_ff*cap_scale*1f}
-Cw_gaten5 gaten5 vss {wire_ff*cap_scale*1f}
-Cw_passn5 passn5 vss {wire_ff*cap_scale*1f}
-Cw_gatep5 gatep5 vss {wire_ff*cap_scale*1f}
-Cw_passp5 passp5 vss {wire_ff*cap_scale*1f}
-Cw_b5b b5b vss {wire_ff*cap_scale*1f}
-Cw_gatex gatex vss {wire_ff*cap_scale*1f}
-Cw_passx passx vss {wire_ff*cap_scale*1f}
+Cw_srcn0 srcn0 vss {wire_ff*cap_scale*1f}
+Cw_srcn1 srcn1 vss {wire_ff*cap_scale*1f}
+Cw_srcn2 srcn2 vss {wire_ff*cap_scale*1f}
+Cw_srcn3 srcn3 vss {wire_ff*cap_scale*1f}
+Cw_srcn4 srcn4 vss {wire_ff*cap_scale*1f}
+Cw_srcn5 srcn5 vss {wire_ff*cap_scale*1f}
+Cw_srcp0 srcp0 vss {wire_ff*cap_scale*1f}
+Cw_srcp1 srcp1 vss {wire_ff*cap_scale*1f}
+Cw_srcp2 srcp2 vss {wire_ff*cap_scale*1f}
+Cw_srcp3 srcp3 vss {wire_ff*cap_scale*1f}
+Cw_srcp4 srcp4 vss {wire_ff*cap_scale*1f}
+Cw_srcp5 srcp5 vss {wire_ff*cap_scale*1f}
+Cw_up6 up6 vss {wire_ff*cap_scale*1f}
 .ends

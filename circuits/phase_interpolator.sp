@@ -1,6 +1,7 @@
 * phase_interpolator
-.subckt phase_interpolator ckip ckin ckqp ckqn s0 s1
+.subckt phase_interpolator ckip ckin ckqp ckqn s0 s0b s1 s1b
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t1b t2b t3b t4b t5b t6b t7b t8b t9b t10b t11b t12b t13b t14b t15b t16b
 + outp outn vdd vss
 
 * input inverters
@@ -12,12 +13,6 @@ Npqp qp_b ckqp vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-
 Nnqp qp_b ckqp vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror of nnip
 Npqn qn_b ckqn vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror of npip
 Nnqn qn_b ckqn vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ mirror of nnip
-
-* select complements
-Nps0b s0b s0 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static line, one fin
-Nns0b s0b s0 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static line, one fin
-Nps1b s1b s1 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nps0b
-Nns1b s1b s1 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nns0b
 
 * slot select: s0 takes ckin to the p side of the I slot, s1 takes ckqn to the p side of the Q slot
 Nnxip0 xi_p s0b ip_b vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ two fins pass the slot edge within a few ps into the driver's gate
@@ -46,40 +41,6 @@ Npsqp sq_p xq_p vdd vdd pmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07
 Nnsqp sq_p xq_p vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as nnsip
 Npsqn sq_n xq_n vdd vdd pmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as npsip
 Nnsqn sq_n xq_n vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as nnsip
-
-* thermometer complements
-Npt1b t1b t1 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static line, one fin
-Nnt1b t1b t1 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static line, one fin
-Npt2b t2b t2 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt2b t2b t2 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt3b t3b t3 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt3b t3b t3 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt4b t4b t4 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt4b t4b t4 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt5b t5b t5 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt5b t5b t5 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt6b t6b t6 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt6b t6b t6 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt7b t7b t7 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt7b t7b t7 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt8b t8b t8 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt8b t8b t8 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt9b t9b t9 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt9b t9b t9 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt10b t10b t10 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt10b t10b t10 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt11b t11b t11 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt11b t11b t11 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt12b t12b t12 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt12b t12b t12 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt13b t13b t13 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt13b t13b t13 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt14b t14b t14 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt14b t14b t14 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt15b t15b t15 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt15b t15b t15 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
-Npt16b t16b t16 vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as npt1b
-Nnt16b t16b t16 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nnt1b
 
 * units, p side: t low takes the I slot, t high the Q slot
 Nni1p u1p t1b si_p vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin, its on-resistance a small part of the unit resistor's
@@ -281,8 +242,6 @@ Cw_ip_b ip_b vss {wire_ff*cap_scale*1f}
 Cw_in_b in_b vss {wire_ff*cap_scale*1f}
 Cw_qp_b qp_b vss {wire_ff*cap_scale*1f}
 Cw_qn_b qn_b vss {wire_ff*cap_scale*1f}
-Cw_s0b s0b vss {wire_ff*cap_scale*1f}
-Cw_s1b s1b vss {wire_ff*cap_scale*1f}
 Cw_xi_p xi_p vss {wire_ff*cap_scale*1f}
 Cw_xi_n xi_n vss {wire_ff*cap_scale*1f}
 Cw_xq_p xq_p vss {wire_ff*cap_scale*1f}
@@ -291,22 +250,6 @@ Cw_si_p si_p vss {wire_ff*cap_scale*1f}
 Cw_si_n si_n vss {wire_ff*cap_scale*1f}
 Cw_sq_p sq_p vss {wire_ff*cap_scale*1f}
 Cw_sq_n sq_n vss {wire_ff*cap_scale*1f}
-Cw_t1b t1b vss {wire_ff*cap_scale*1f}
-Cw_t2b t2b vss {wire_ff*cap_scale*1f}
-Cw_t3b t3b vss {wire_ff*cap_scale*1f}
-Cw_t4b t4b vss {wire_ff*cap_scale*1f}
-Cw_t5b t5b vss {wire_ff*cap_scale*1f}
-Cw_t6b t6b vss {wire_ff*cap_scale*1f}
-Cw_t7b t7b vss {wire_ff*cap_scale*1f}
-Cw_t8b t8b vss {wire_ff*cap_scale*1f}
-Cw_t9b t9b vss {wire_ff*cap_scale*1f}
-Cw_t10b t10b vss {wire_ff*cap_scale*1f}
-Cw_t11b t11b vss {wire_ff*cap_scale*1f}
-Cw_t12b t12b vss {wire_ff*cap_scale*1f}
-Cw_t13b t13b vss {wire_ff*cap_scale*1f}
-Cw_t14b t14b vss {wire_ff*cap_scale*1f}
-Cw_t15b t15b vss {wire_ff*cap_scale*1f}
-Cw_t16b t16b vss {wire_ff*cap_scale*1f}
 Cw_u1p u1p vss {wire_ff*cap_scale*1f}
 Cw_u2p u2p vss {wire_ff*cap_scale*1f}
 Cw_u3p u3p vss {wire_ff*cap_scale*1f}

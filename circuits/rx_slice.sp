@@ -1,10 +1,16 @@
 * Moori receiver slice: pads to the 8-bit 2 GHz word and its 4 edge samples
 .subckt rx_slice padp padn ckip ckin ckqp ckqn iref rstb cal_short
-+ ds0 ds1 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dt16
-+ es0 es1 et1 et2 et3 et4 et5 et6 et7 et8 et9 et10 et11 et12 et13 et14 et15 et16
-+ cpe0 cpe1 cpe2 cpe3 cpe4 cpe5 cpe6 cme0 cme1 cme2 cme3 cme4 cme5 cme6
-+ cpo0 cpo1 cpo2 cpo3 cpo4 cpo5 cpo6 cmo0 cmo1 cmo2 cmo3 cmo4 cmo5 cmo6
-+ ced0 ced1 ced2 ced3 ced4 ced5 ced6
++ ds0 ds0b ds1 ds1b
++ dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dt16
++ dt1b dt2b dt3b dt4b dt5b dt6b dt7b dt8b dt9b dt10b dt11b dt12b dt13b dt14b dt15b dt16b
++ es0 es0b es1 es1b
++ et1 et2 et3 et4 et5 et6 et7 et8 et9 et10 et11 et12 et13 et14 et15 et16
++ et1b et2b et3b et4b et5b et6b et7b et8b et9b et10b et11b et12b et13b et14b et15b et16b
++ cpe_p0 cpe_p1 cpe_p2 cpe_p3 cpe_p4 cpe_p5 cpe_p6 cpe_n0 cpe_n1 cpe_n2 cpe_n3 cpe_n4 cpe_n5
++ cme_p0 cme_p1 cme_p2 cme_p3 cme_p4 cme_p5 cme_p6 cme_n0 cme_n1 cme_n2 cme_n3 cme_n4 cme_n5
++ cpo_p0 cpo_p1 cpo_p2 cpo_p3 cpo_p4 cpo_p5 cpo_p6 cpo_n0 cpo_n1 cpo_n2 cpo_n3 cpo_n4 cpo_n5
++ cmo_p0 cmo_p1 cmo_p2 cmo_p3 cmo_p4 cmo_p5 cmo_p6 cmo_n0 cmo_n1 cmo_n2 cmo_n3 cmo_n4 cmo_n5
++ ced_p0 ced_p1 ced_p2 ced_p3 ced_p4 ced_p5 ced_p6 ced_n0 ced_n1 ced_n2 ced_n3 ced_n4 ced_n5
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 ck2_logic vdd vss
 + dvt_pe_p=0 dvt_pe_n=0 dvt_me_p=0 dvt_me_n=0 dvt_po_p=0 dvt_po_n=0 dvt_mo_p=0 dvt_mo_n=0
 + dvt_ed_p=0 dvt_ed_n=0
@@ -16,23 +22,23 @@ Xctle1 tp tn c1p c1n vbn1 vdd vss ctle_stage1
 Xctle2 c1p c1n sp sn vbn2 vdd vss ctle_stage2
 
 * clocks
-Xpid ckip ckin ckqp ckqn ds0 ds1 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dt16 pid_p pid_n vdd vss phase_interpolator
-Xpie ckip ckin ckqp ckqn es0 es1 et1 et2 et3 et4 et5 et6 et7 et8 et9 et10 et11 et12 et13 et14 et15 et16 pie_p pie_n vdd vss phase_interpolator
+Xpid ckip ckin ckqp ckqn ds0 ds0b ds1 ds1b dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dt16 dt1b dt2b dt3b dt4b dt5b dt6b dt7b dt8b dt9b dt10b dt11b dt12b dt13b dt14b dt15b dt16b pid_p pid_n vdd vss phase_interpolator
+Xpie ckip ckin ckqp ckqn es0 es0b es1 es1b et1 et2 et3 et4 et5 et6 et7 et8 et9 et10 et11 et12 et13 et14 et15 et16 et1b et2b et3b et4b et5b et6b et7b et8b et9b et10b et11b et12b et13b et14b et15b et16b pie_p pie_n vdd vss phase_interpolator
 Xclk pid_p pid_n ck ckb vdd vss clock_buffer
 Xclke pie_p pie_n cke ckeb vdd vss clock_buffer
 
 * even phase, sampled on ck
 Xspe sp sn ck pe_p pe_n ipe_p ipe_n vdd vss slicer dvt_p={dvt_pe_p} dvt_n={dvt_pe_n}
 Xsme sp sn ck me_p me_n ime_p ime_n vdd vss slicer dvt_p={dvt_me_p} dvt_n={dvt_me_n}
-Xdpe cpe0 cpe1 cpe2 cpe3 cpe4 cpe5 cpe6 vbdac ipe_p ipe_n vdd vss offset_dac
-Xdme cme0 cme1 cme2 cme3 cme4 cme5 cme6 vbdac ime_p ime_n vdd vss offset_dac
+Xdpe cpe_p0 cpe_p1 cpe_p2 cpe_p3 cpe_p4 cpe_p5 cpe_p6 cpe_n0 cpe_n1 cpe_n2 cpe_n3 cpe_n4 cpe_n5 vbdac ipe_p ipe_n vdd vss offset_dac
+Xdme cme_p0 cme_p1 cme_p2 cme_p3 cme_p4 cme_p5 cme_p6 cme_n0 cme_n1 cme_n2 cme_n3 cme_n4 cme_n5 vbdac ime_p ime_n vdd vss offset_dac
 Xsle pe_p pe_n me_p me_n qo qob ck qe qeb vdd vss select_latch
 
 * odd phase, sampled on ckb
 Xspo sp sn ckb po_p po_n ipo_p ipo_n vdd vss slicer dvt_p={dvt_po_p} dvt_n={dvt_po_n}
 Xsmo sp sn ckb mo_p mo_n imo_p imo_n vdd vss slicer dvt_p={dvt_mo_p} dvt_n={dvt_mo_n}
-Xdpo cpo0 cpo1 cpo2 cpo3 cpo4 cpo5 cpo6 vbdac ipo_p ipo_n vdd vss offset_dac
-Xdmo cmo0 cmo1 cmo2 cmo3 cmo4 cmo5 cmo6 vbdac imo_p imo_n vdd vss offset_dac
+Xdpo cpo_p0 cpo_p1 cpo_p2 cpo_p3 cpo_p4 cpo_p5 cpo_p6 cpo_n0 cpo_n1 cpo_n2 cpo_n3 cpo_n4 cpo_n5 vbdac ipo_p ipo_n vdd vss offset_dac
+Xdmo cmo_p0 cmo_p1 cmo_p2 cmo_p3 cmo_p4 cmo_p5 cmo_p6 cmo_n0 cmo_n1 cmo_n2 cmo_n3 cmo_n4 cmo_n5 vbdac imo_p imo_n vdd vss offset_dac
 Xslo po_p po_n mo_p mo_n qe qeb ckb qo qob vdd vss select_latch
 
 * retimers, divider and demux tree
@@ -53,7 +59,7 @@ Xdm_ob ob ck2 ck2b d3 d7 vdd vss demux_1to2
 * the slicer's delay. The odd tree's ck4o takes it half a cke period later, beside the odd stream,
 * so e[k] comes out in the slot of d[2k+1].
 Xsed sp sn cke ed_p ed_n ied_p ied_n vdd vss slicer dvt_p={dvt_ed_p} dvt_n={dvt_ed_n}
-Xded ced0 ced1 ced2 ced3 ced4 ced5 ced6 vbdac ied_p ied_n vdd vss offset_dac
+Xded ced_p0 ced_p1 ced_p2 ced_p3 ced_p4 ced_p5 ced_p6 ced_n0 ced_n1 ced_n2 ced_n3 ced_n4 ced_n5 vbdac ied_p ied_n vdd vss offset_dac
 Xel ed_p ed_n cke qed vdd vss edge_latch
 Xrt_ed qed cke ckeb red vdd vss retimer
 Xdm_ed red ck4o ck4ob eda edb vdd vss demux_1to2
@@ -122,36 +128,62 @@ Cw_d4 d4 vss {wire_ff*cap_scale*1f}
 Cw_d5 d5 vss {wire_ff*cap_scale*1f}
 Cw_d6 d6 vss {wire_ff*cap_scale*1f}
 Cw_d7 d7 vss {wire_ff*cap_scale*1f}
-Cw_cpe0 cpe0 vss {wire_ff*cap_scale*1f}
-Cw_cpe1 cpe1 vss {wire_ff*cap_scale*1f}
-Cw_cpe2 cpe2 vss {wire_ff*cap_scale*1f}
-Cw_cpe3 cpe3 vss {wire_ff*cap_scale*1f}
-Cw_cpe4 cpe4 vss {wire_ff*cap_scale*1f}
-Cw_cpe5 cpe5 vss {wire_ff*cap_scale*1f}
-Cw_cpe6 cpe6 vss {wire_ff*cap_scale*1f}
-Cw_cme0 cme0 vss {wire_ff*cap_scale*1f}
-Cw_cme1 cme1 vss {wire_ff*cap_scale*1f}
-Cw_cme2 cme2 vss {wire_ff*cap_scale*1f}
-Cw_cme3 cme3 vss {wire_ff*cap_scale*1f}
-Cw_cme4 cme4 vss {wire_ff*cap_scale*1f}
-Cw_cme5 cme5 vss {wire_ff*cap_scale*1f}
-Cw_cme6 cme6 vss {wire_ff*cap_scale*1f}
-Cw_cpo0 cpo0 vss {wire_ff*cap_scale*1f}
-Cw_cpo1 cpo1 vss {wire_ff*cap_scale*1f}
-Cw_cpo2 cpo2 vss {wire_ff*cap_scale*1f}
-Cw_cpo3 cpo3 vss {wire_ff*cap_scale*1f}
-Cw_cpo4 cpo4 vss {wire_ff*cap_scale*1f}
-Cw_cpo5 cpo5 vss {wire_ff*cap_scale*1f}
-Cw_cpo6 cpo6 vss {wire_ff*cap_scale*1f}
-Cw_cmo0 cmo0 vss {wire_ff*cap_scale*1f}
-Cw_cmo1 cmo1 vss {wire_ff*cap_scale*1f}
-Cw_cmo2 cmo2 vss {wire_ff*cap_scale*1f}
-Cw_cmo3 cmo3 vss {wire_ff*cap_scale*1f}
-Cw_cmo4 cmo4 vss {wire_ff*cap_scale*1f}
-Cw_cmo5 cmo5 vss {wire_ff*cap_scale*1f}
-Cw_cmo6 cmo6 vss {wire_ff*cap_scale*1f}
+Cw_cpe_p0 cpe_p0 vss {wire_ff*cap_scale*1f}
+Cw_cpe_p1 cpe_p1 vss {wire_ff*cap_scale*1f}
+Cw_cpe_p2 cpe_p2 vss {wire_ff*cap_scale*1f}
+Cw_cpe_p3 cpe_p3 vss {wire_ff*cap_scale*1f}
+Cw_cpe_p4 cpe_p4 vss {wire_ff*cap_scale*1f}
+Cw_cpe_p5 cpe_p5 vss {wire_ff*cap_scale*1f}
+Cw_cpe_p6 cpe_p6 vss {wire_ff*cap_scale*1f}
+Cw_cpe_n0 cpe_n0 vss {wire_ff*cap_scale*1f}
+Cw_cpe_n1 cpe_n1 vss {wire_ff*cap_scale*1f}
+Cw_cpe_n2 cpe_n2 vss {wire_ff*cap_scale*1f}
+Cw_cpe_n3 cpe_n3 vss {wire_ff*cap_scale*1f}
+Cw_cpe_n4 cpe_n4 vss {wire_ff*cap_scale*1f}
+Cw_cpe_n5 cpe_n5 vss {wire_ff*cap_scale*1f}
+Cw_cme_p0 cme_p0 vss {wire_ff*cap_scale*1f}
+Cw_cme_p1 cme_p1 vss {wire_ff*cap_scale*1f}
+Cw_cme_p2 cme_p2 vss {wire_ff*cap_scale*1f}
+Cw_cme_p3 cme_p3 vss {wire_ff*cap_scale*1f}
+Cw_cme_p4 cme_p4 vss {wire_ff*cap_scale*1f}
+Cw_cme_p5 cme_p5 vss {wire_ff*cap_scale*1f}
+Cw_cme_p6 cme_p6 vss {wire_ff*cap_scale*1f}
+Cw_cme_n0 cme_n0 vss {wire_ff*cap_scale*1f}
+Cw_cme_n1 cme_n1 vss {wire_ff*cap_scale*1f}
+Cw_cme_n2 cme_n2 vss {wire_ff*cap_scale*1f}
+Cw_cme_n3 cme_n3 vss {wire_ff*cap_scale*1f}
+Cw_cme_n4 cme_n4 vss {wire_ff*cap_scale*1f}
+Cw_cme_n5 cme_n5 vss {wire_ff*cap_scale*1f}
+Cw_cpo_p0 cpo_p0 vss {wire_ff*cap_scale*1f}
+Cw_cpo_p1 cpo_p1 vss {wire_ff*cap_scale*1f}
+Cw_cpo_p2 cpo_p2 vss {wire_ff*cap_scale*1f}
+Cw_cpo_p3 cpo_p3 vss {wire_ff*cap_scale*1f}
+Cw_cpo_p4 cpo_p4 vss {wire_ff*cap_scale*1f}
+Cw_cpo_p5 cpo_p5 vss {wire_ff*cap_scale*1f}
+Cw_cpo_p6 cpo_p6 vss {wire_ff*cap_scale*1f}
+Cw_cpo_n0 cpo_n0 vss {wire_ff*cap_scale*1f}
+Cw_cpo_n1 cpo_n1 vss {wire_ff*cap_scale*1f}
+Cw_cpo_n2 cpo_n2 vss {wire_ff*cap_scale*1f}
+Cw_cpo_n3 cpo_n3 vss {wire_ff*cap_scale*1f}
+Cw_cpo_n4 cpo_n4 vss {wire_ff*cap_scale*1f}
+Cw_cpo_n5 cpo_n5 vss {wire_ff*cap_scale*1f}
+Cw_cmo_p0 cmo_p0 vss {wire_ff*cap_scale*1f}
+Cw_cmo_p1 cmo_p1 vss {wire_ff*cap_scale*1f}
+Cw_cmo_p2 cmo_p2 vss {wire_ff*cap_scale*1f}
+Cw_cmo_p3 cmo_p3 vss {wire_ff*cap_scale*1f}
+Cw_cmo_p4 cmo_p4 vss {wire_ff*cap_scale*1f}
+Cw_cmo_p5 cmo_p5 vss {wire_ff*cap_scale*1f}
+Cw_cmo_p6 cmo_p6 vss {wire_ff*cap_scale*1f}
+Cw_cmo_n0 cmo_n0 vss {wire_ff*cap_scale*1f}
+Cw_cmo_n1 cmo_n1 vss {wire_ff*cap_scale*1f}
+Cw_cmo_n2 cmo_n2 vss {wire_ff*cap_scale*1f}
+Cw_cmo_n3 cmo_n3 vss {wire_ff*cap_scale*1f}
+Cw_cmo_n4 cmo_n4 vss {wire_ff*cap_scale*1f}
+Cw_cmo_n5 cmo_n5 vss {wire_ff*cap_scale*1f}
 Cw_ds0 ds0 vss {wire_ff*cap_scale*1f}
+Cw_ds0b ds0b vss {wire_ff*cap_scale*1f}
 Cw_ds1 ds1 vss {wire_ff*cap_scale*1f}
+Cw_ds1b ds1b vss {wire_ff*cap_scale*1f}
 Cw_dt1 dt1 vss {wire_ff*cap_scale*1f}
 Cw_dt2 dt2 vss {wire_ff*cap_scale*1f}
 Cw_dt3 dt3 vss {wire_ff*cap_scale*1f}
@@ -168,8 +200,26 @@ Cw_dt13 dt13 vss {wire_ff*cap_scale*1f}
 Cw_dt14 dt14 vss {wire_ff*cap_scale*1f}
 Cw_dt15 dt15 vss {wire_ff*cap_scale*1f}
 Cw_dt16 dt16 vss {wire_ff*cap_scale*1f}
+Cw_dt1b dt1b vss {wire_ff*cap_scale*1f}
+Cw_dt2b dt2b vss {wire_ff*cap_scale*1f}
+Cw_dt3b dt3b vss {wire_ff*cap_scale*1f}
+Cw_dt4b dt4b vss {wire_ff*cap_scale*1f}
+Cw_dt5b dt5b vss {wire_ff*cap_scale*1f}
+Cw_dt6b dt6b vss {wire_ff*cap_scale*1f}
+Cw_dt7b dt7b vss {wire_ff*cap_scale*1f}
+Cw_dt8b dt8b vss {wire_ff*cap_scale*1f}
+Cw_dt9b dt9b vss {wire_ff*cap_scale*1f}
+Cw_dt10b dt10b vss {wire_ff*cap_scale*1f}
+Cw_dt11b dt11b vss {wire_ff*cap_scale*1f}
+Cw_dt12b dt12b vss {wire_ff*cap_scale*1f}
+Cw_dt13b dt13b vss {wire_ff*cap_scale*1f}
+Cw_dt14b dt14b vss {wire_ff*cap_scale*1f}
+Cw_dt15b dt15b vss {wire_ff*cap_scale*1f}
+Cw_dt16b dt16b vss {wire_ff*cap_scale*1f}
 Cw_es0 es0 vss {wire_ff*cap_scale*1f}
+Cw_es0b es0b vss {wire_ff*cap_scale*1f}
 Cw_es1 es1 vss {wire_ff*cap_scale*1f}
+Cw_es1b es1b vss {wire_ff*cap_scale*1f}
 Cw_et1 et1 vss {wire_ff*cap_scale*1f}
 Cw_et2 et2 vss {wire_ff*cap_scale*1f}
 Cw_et3 et3 vss {wire_ff*cap_scale*1f}
@@ -186,6 +236,22 @@ Cw_et13 et13 vss {wire_ff*cap_scale*1f}
 Cw_et14 et14 vss {wire_ff*cap_scale*1f}
 Cw_et15 et15 vss {wire_ff*cap_scale*1f}
 Cw_et16 et16 vss {wire_ff*cap_scale*1f}
+Cw_et1b et1b vss {wire_ff*cap_scale*1f}
+Cw_et2b et2b vss {wire_ff*cap_scale*1f}
+Cw_et3b et3b vss {wire_ff*cap_scale*1f}
+Cw_et4b et4b vss {wire_ff*cap_scale*1f}
+Cw_et5b et5b vss {wire_ff*cap_scale*1f}
+Cw_et6b et6b vss {wire_ff*cap_scale*1f}
+Cw_et7b et7b vss {wire_ff*cap_scale*1f}
+Cw_et8b et8b vss {wire_ff*cap_scale*1f}
+Cw_et9b et9b vss {wire_ff*cap_scale*1f}
+Cw_et10b et10b vss {wire_ff*cap_scale*1f}
+Cw_et11b et11b vss {wire_ff*cap_scale*1f}
+Cw_et12b et12b vss {wire_ff*cap_scale*1f}
+Cw_et13b et13b vss {wire_ff*cap_scale*1f}
+Cw_et14b et14b vss {wire_ff*cap_scale*1f}
+Cw_et15b et15b vss {wire_ff*cap_scale*1f}
+Cw_et16b et16b vss {wire_ff*cap_scale*1f}
 Cw_pid_p pid_p vss {wire_ff*cap_scale*1f}
 Cw_pid_n pid_n vss {wire_ff*cap_scale*1f}
 Cw_pie_p pie_p vss {wire_ff*cap_scale*1f}
@@ -204,11 +270,17 @@ Cw_e0 e0 vss {wire_ff*cap_scale*1f}
 Cw_e1 e1 vss {wire_ff*cap_scale*1f}
 Cw_e2 e2 vss {wire_ff*cap_scale*1f}
 Cw_e3 e3 vss {wire_ff*cap_scale*1f}
-Cw_ced0 ced0 vss {wire_ff*cap_scale*1f}
-Cw_ced1 ced1 vss {wire_ff*cap_scale*1f}
-Cw_ced2 ced2 vss {wire_ff*cap_scale*1f}
-Cw_ced3 ced3 vss {wire_ff*cap_scale*1f}
-Cw_ced4 ced4 vss {wire_ff*cap_scale*1f}
-Cw_ced5 ced5 vss {wire_ff*cap_scale*1f}
-Cw_ced6 ced6 vss {wire_ff*cap_scale*1f}
+Cw_ced_p0 ced_p0 vss {wire_ff*cap_scale*1f}
+Cw_ced_p1 ced_p1 vss {wire_ff*cap_scale*1f}
+Cw_ced_p2 ced_p2 vss {wire_ff*cap_scale*1f}
+Cw_ced_p3 ced_p3 vss {wire_ff*cap_scale*1f}
+Cw_ced_p4 ced_p4 vss {wire_ff*cap_scale*1f}
+Cw_ced_p5 ced_p5 vss {wire_ff*cap_scale*1f}
+Cw_ced_p6 ced_p6 vss {wire_ff*cap_scale*1f}
+Cw_ced_n0 ced_n0 vss {wire_ff*cap_scale*1f}
+Cw_ced_n1 ced_n1 vss {wire_ff*cap_scale*1f}
+Cw_ced_n2 ced_n2 vss {wire_ff*cap_scale*1f}
+Cw_ced_n3 ced_n3 vss {wire_ff*cap_scale*1f}
+Cw_ced_n4 ced_n4 vss {wire_ff*cap_scale*1f}
+Cw_ced_n5 ced_n5 vss {wire_ff*cap_scale*1f}
 .ends rx_slice

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moori import spice
+from moori import decode, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -60,13 +60,6 @@ class DecisionError(spice.SimulationError):
 
 class NoFlip(DecisionError):
     """A first round whose lowest level is not read low or whose highest is not read high."""
-
-
-def code_bits(code):
-    """Bits b0..b6 of a 7-bit two's complement code."""
-    if int(code) != code or not -64 <= code <= 63:
-        raise ValueError(f"DAC code {code} is outside -64..63")
-    return [(int(code) >> i) & 1 for i in range(7)]
 
 
 def _ladder(levels):
@@ -167,12 +160,12 @@ def deck(header_text, plan, circuits=ROOT / "circuits", common_mode=None, dvt=(0
         lines.append(f"Csp{j} inp{j} 0 {SOURCE_FARADS:.4g}")
         lines.append(f"Csn{j} inn{j} 0 {SOURCE_FARADS:.4g}")
         lines.append(f"Rclk{j} clks clk{j} 100")
-        for i, b in enumerate(code_bits(code)):
-            lines.append(f"Vb{j}_{i} b{j}_{i} 0 {{{'vdd' if b else '0'}}}")
-        bits = " ".join(f"b{j}_{i}" for i in range(7))
+        for name, level in decode.dac_lines(code).items():
+            lines.append(f"V{name}_{j} {name}_{j} 0 {{{'vdd' if level else '0'}}}")
+        dac_lines = " ".join(f"{name}_{j}" for name in decode.DAC_LINES)
         lines.append(f"Xs{j} inp{j} inn{j} clk{j} outp{j} outn{j} dacp{j} dacn{j} vdd 0 slicer "
                      f"dvt_p={dvt_p} dvt_n={dvt_n}")
-        lines.append(f"Xd{j} {bits} vbdac dacp{j} dacn{j} vdd 0 offset_dac")
+        lines.append(f"Xd{j} {dac_lines} vbdac dacp{j} dacn{j} vdd 0 offset_dac")
         if latch_file.is_file():
             lines.append(f"Xl{j} outp{j} outn{j} 0 0 vdd 0 clk{j} loadp{j} loadn{j} vdd 0 select_latch")
         else:
@@ -420,7 +413,7 @@ def thresholds(header_text, codes, folder, circuits=ROOT / "circuits", common_mo
     """
     codes = [int(c) for c in codes]
     for c in codes:
-        code_bits(c)
+        decode.dac_lines(c)
     if guesses is not None and set(guesses) != set(codes):
         raise ValueError(f"guesses for codes {sorted(guesses)} do not match {sorted(codes)}")
     folder = Path(folder)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moori import measure, spice
+from moori import decode, measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 125e-12
@@ -41,19 +41,6 @@ SLICER_INPUT_BELOW_VDD = 0.12      # the front end's output sits about this far 
 CELLS = ("phase_interpolator", "clock_buffer", "slicer", "select_latch", "retimer",
          "clock_divider", "edge_latch")
 SOURCE = "schematic, interpolator bench"
-
-
-# Code decode
-
-def decode(code):
-    """(s0, s1, thermometer) of a phase code, thermometer[k - 1] being line t_k."""
-    if not 0 <= code < CODES or int(code) != code:
-        raise ValueError(f"phase code {code} is outside 0..{CODES - 1}")
-    quadrant, position = divmod(int(code), 16)
-    s0 = 1 if 16 <= code <= 47 else 0
-    s1 = 1 if code >= 32 else 0
-    high = position if quadrant % 2 == 0 else 16 - position
-    return s0, s1, [1 if k < high else 0 for k in range(16)]
 
 
 # Measurements
@@ -185,8 +172,7 @@ def change_times(count=CODES, offset=0):
 
 
 def _levels(code):
-    s0, s1, thermometer = decode(code % CODES)
-    return dict(s0=s0, s1=s1, **{f"t{k + 1}": bit for k, bit in enumerate(thermometer)})
+    return decode.phase_lines(code % CODES)
 
 
 def _pwl(times, values):
@@ -202,7 +188,7 @@ def line_sources(prefix, offset, count=CODES):
     """
     changes = change_times(count + 1, offset)
     out = []
-    for name in ["s0", "s1"] + [f"t{k}" for k in range(1, 17)]:
+    for name in decode.PHASE_LINES:
         lag = SELECT_LAG if name.startswith("s") else 0.0
         times, values = [0.0], [_levels(offset - 1)[name]]
         for n, change in enumerate(changes):
@@ -218,7 +204,7 @@ def line_sources(prefix, offset, count=CODES):
 
 
 def _interpolator(prefix, out_p, out_n, supply):
-    pins = " ".join([f"{prefix}s0", f"{prefix}s1"] + [f"{prefix}t{k}" for k in range(1, 17)])
+    pins = " ".join(f"{prefix}{name}" for name in decode.PHASE_LINES)
     return (f"Xpi_{prefix} ckip ckin ckqp ckqn {pins} {out_p} {out_n} {supply} 0 "
             "phase_interpolator\n")
 
@@ -279,7 +265,7 @@ def deck(corner, cells, count=CODES):
             + _interpolator("d", "dp", "dn", "vpi") + _interpolator("e", "ep", "en", "vpi")
             + data_load() + edge_load()
             + _wires(["ckip", "ckin", "ckqp", "ckqn", "sp", "sn", "rstb"]
-                     + [f"{p}{n}" for p in "de" for n in _levels(0)])
+                     + [f"{p}{n}" for p in "de" for n in decode.PHASE_LINES])
             # A 2 ps ceiling moved the steps by at most 0.1 ps against 1 ps in a 20-code run at
             # tt and took a quarter off its CPU.
             + ".options klu\n"

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moori import dacstep, interpolator, measure, mismatch, model, rtl_sim, spice
+from moori import dacstep, decode, interpolator, measure, mismatch, model, rtl_sim, spice
 from moori.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -228,10 +228,14 @@ def _common(corner, cells, channel, vcm, ripple_vpp=0.0, ripple_hz=500e6,
 
 
 def phase_lines(prefix, code):
-    """Select and thermometer line names of one interpolator and their levels (0 or 1)."""
-    s0, s1, thermometer = interpolator.decode(code)
-    names = [f"{prefix}s0", f"{prefix}s1"] + [f"{prefix}t{k}" for k in range(1, 17)]
-    return dict(zip(names, [s0, s1] + list(thermometer)))
+    """Select and thermometer line names of one interpolator, complements included, and their
+    levels (0 or 1)."""
+    return {f"{prefix}{name}": level for name, level in decode.phase_lines(code).items()}
+
+
+def dac_lines(slicer, code):
+    """Unit enable line names of one slicer's DAC and their levels (0 or 1)."""
+    return {f"c{slicer}_{name}": level for name, level in decode.dac_lines(code).items()}
 
 
 def _slice_instance(codes, draw, data_code, ports=None, cell="rx_slice"):
@@ -245,9 +249,9 @@ def _slice_instance(codes, draw, data_code, ports=None, cell="rx_slice"):
             nets.append(name)
             lines.append(f"V{name} {name} 0 {{{'vdd' if level else '0'}}}")
     for s in DAC_SLICERS:
-        for i, bit in enumerate(dacstep.code_bits(codes[s])):
-            nets.append(f"c{s}{i}")
-            lines.append(f"Vc{s}{i} c{s}{i} 0 {{{'vdd' if bit else '0'}}}")
+        for name, level in dac_lines(s, codes[s]).items():
+            nets.append(name)
+            lines.append(f"V{name} {name} 0 {{{'vdd' if level else '0'}}}")
     nets += [f"d{i}" for i in range(8)] + [f"e{i}" for i in range(4)] + ["ck2_logic", "vdd", "0"]
     if ports is not None:
         nets = ["0" if p == "vss" else p for p in ports]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moori import dacstep, mismatch, model, rtl_sim, spice
+from moori import dacstep, decode, mismatch, model, rtl_sim, spice
 from moori.lane import (IREF, JITTER_PS, NOISE_MV, PAD_CAP, TX_EDGE, TX_SWING, UI, cells_netlist,
                         split_cells)
 from moori.prbs import prbs7
@@ -213,8 +213,34 @@ def _sources(draw, vdd, transmitter, stop):
              f"{width:.4e} {PERIOD:.4e})",
              "Rckp ckps pid_p 50", "Rckn ckns pid_n 50"]
     for s in SLICERS:
-        lines += [f"V{CODE_NETS[s]}{i} {CODE_NETS[s]}{i} vss 0" for i in range(CODE_BITS)]
+        lines += [f"V{line_net(s, name)} {line_net(s, name)} vss {{{'vdd' if level else 0}}}"
+                  for name, level in decode.dac_lines(0).items()]
     return "\n".join(lines) + "\n"
+
+
+def line_net(slicer, name):
+    """rx_slice's net of one DAC line of a slicer (cpe_p0 and so on)."""
+    return f"{CODE_NETS[slicer]}_{name}"
+
+
+def line_tables():
+    """Control script vectors of every DAC line's level at each offset-binary level 0..127,
+    so the run can set the lines of the code that the approximation reaches."""
+    return [f"compose line_{name} values "
+            + " ".join(str(decode.dac_lines(level - 64)[name]) for level in range(128))
+            for name in decode.DAC_LINES]
+
+
+def code_of_lines(levels):
+    """The DAC code that a slicer's lines ({name: 0 or 1}) stand for, one side only."""
+    n = sum(levels[name] << k for k, name in enumerate(decode.DAC_N_LINES))
+    p = sum(levels[name] << k for k, name in enumerate(decode.DAC_P_LINES))
+    if n and p:
+        raise OffsetError(f"DAC lines enable both sides: {levels}")
+    code = n - p
+    if decode.dac_lines(code) != levels:
+        raise OffsetError(f"DAC lines {levels} are no code's lines")
+    return code
 
 
 def evaluation_start(slicer, period):
@@ -251,28 +277,28 @@ def _measures(step, vdd, settle=SETTLE_PERIODS):
                 lines.append(f"meas tran r{side}_{step}_{s}_{n} find v({s}_{side}) "
                              f"when v({clock})={low:.5g} rise=1 td={start - PERIOD / 4:.5e}")
         settled = CLOCK_DELAY + counted * PERIOD
-        for i in range(CODE_BITS):
-            lines.append(f"meas tran bit_{step}_{s}_{i} find v({CODE_NETS[s]}{i}) "
+        for name in decode.DAC_LINES:
+            lines.append(f"meas tran line_{step}_{s}_{name} find v({line_net(s, name)}) "
                          f"at={settled:.5e}")
     return lines
 
 
 def _decide(step, vdd):
-    """Keep or clear the step's trial bit of every slicer, then set the next one.
+    """Keep the step's trial bit of every slicer or not, then set the lines of the next trial.
 
-    Offset binary becomes two's complement by inverting bit 6, so bit 6's source is high
-    when the offset-binary bit is clear.
+    level_<slicer> holds the offset-binary level kept so far, and the lines of the next trial
+    come from the line tables.
     """
     bit = CODE_BITS - 1 - step
-    clear = f"{vdd:.6g}" if bit == 6 else "0"
     lines = []
     for s in SLICERS:
         ones = " + ".join(f"(dp_{step}_{s}_{n} gt {vdd / 2:.6g})" for n in range(1, COUNTED + 1))
         lines += [f"let ones_{step}_{s} = {ones}",
-                  f"if ones_{step}_{s} le {COUNTED // 2}",
-                  f"alter v{CODE_NETS[s]}{bit} dc = {clear}", "end"]
-        if bit > 0:
-            lines.append(f"alter v{CODE_NETS[s]}{bit - 1} dc = {vdd:.6g}")
+                  f"let level_{s} = level_{s} + (ones_{step}_{s} gt {COUNTED // 2}) * {1 << bit}",
+                  f"let trial_{s} = level_{s} + {(1 << bit) >> 1}"]
+        for name in decode.DAC_LINES:
+            lines += [f"let line = {vdd:.6g} * line_{name}[trial_{s}]",
+                      f"alter v{line_net(s, name)} dc = $&line"]
     return lines
 
 
@@ -299,6 +325,7 @@ def calibration_deck(header, cells, body, draw, vdd, max_step=MAX_STEP, settle=S
              f"stop when time > {boundary(1, settle):.5e}",
              f"tran 1p {stop_time(settle):.5e} 0 {max_step:.3g}", "delete all",
              f"meas tran clock_insertion when v(ck)={vdd / 2:.5g} rise=1"]
+    lines += line_tables() + [f"let level_{s} = 0" for s in SLICERS]
     for step in range(STEPS):
         if step == CODE_BITS:
             lines += _rail_check()
@@ -335,15 +362,16 @@ def read_steps(figures, vdd):
         row = {}
         for s in SLICERS:
             try:
-                bits = [figures[f"bit_{step}_{s}_{i}"] for i in range(CODE_BITS)]
+                levels = {name: figures[f"line_{step}_{s}_{name}"] for name in decode.DAC_LINES}
                 outputs = [(figures[f"dp_{step}_{s}_{n}"], figures[f"dn_{step}_{s}_{n}"],
                             figures[f"rp_{step}_{s}_{n}"], figures[f"rn_{step}_{s}_{n}"])
                            for n in range(1, COUNTED + 1)]
             except KeyError as exc:
                 raise OffsetError(f"step {step} of {s}: {exc} is missing from the log") from None
-            if any(low < b < vdd - low for b in bits):
-                raise OffsetError(f"step {step} of {s}: a code bit sits at {bits}")
-            code = sum(1 << i for i, b in enumerate(bits[:6]) if b > half) - 64 * (bits[6] > half)
+            if any(low < v < vdd - low for v in levels.values()):
+                raise OffsetError(f"step {step} of {s}: a DAC line sits between the rails "
+                                  f"({levels})")
+            code = code_of_lines({name: int(v > half) for name, v in levels.items()})
             decisions = []
             for dp, dn, rp, rn in outputs:
                 if rp > low or rn > low:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moori import dacstep, measure, spice
+from moori import dacstep, decode, measure, spice
 from moori.lane import cells_netlist, split_cells
 from moori.prbs import prbs7
 
@@ -161,7 +161,7 @@ def back_end(slice_text, test_inputs=(), dropped=(), edge_input=False):
     missing = [k for k in test_inputs if not any(x.split()[0].lower() == k for x in kept)]
     if missing:
         raise spice.SimulationError(f"rx_slice has no instance {', '.join(missing)}")
-    codes = [p for p in ports if re.fullmatch(r"c(?:[pm][eo]|ed)\d", p) and p in used]
+    codes = [p for p in ports if re.fullmatch(r"c(?:[pm][eo]|ed)_[pn]\d", p) and p in used]
     if "iref" in used:
         codes.append("iref")
     return "\n".join(kept) + "\n", params, codes
@@ -191,7 +191,10 @@ def _sources(corner, codes, spacing=EDGE_SPACING):
         f"Vrstb rstbs 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})",
         "Rrstb rstbs rstb 1k",
     ]
-    lines += [f"V{c} {c} vss 0" for c in codes if c != "iref"]
+    # every DAC at code 0
+    levels = decode.dac_lines(0)
+    lines += [f"V{c} {c} vss {{{'vdd' if levels[c.split('_')[1]] else 0}}}"
+              for c in codes if c != "iref"]
     if "iref" in codes:
         lines.append("Iref vdd iref 20u")
     return "\n".join(lines) + "\n"

@@ -283,13 +283,28 @@ def test_outputs_not_reset_fails():
         dacstep.read_decisions(fake_log(plan, [[1]], reset=0.4), plan)
 
 
-def test_codes_outside_seven_bits_fail():
-    assert dacstep.code_bits(-64) == [0, 0, 0, 0, 0, 0, 1]
-    assert dacstep.code_bits(63) == [1, 1, 1, 1, 1, 1, 0]
-    assert dacstep.code_bits(-1) == [1] * 7
-    for bad in (64, -65, 2.5):
+def test_deck_drives_each_dac_with_its_code_lines(tmp_path):
+    for name in ("slicer.sp", "offset_dac.sp"):
+        (tmp_path / name).write_text(f"* {name}\n")
+    text = dacstep.deck("* nokit\n", [(-64, [0.0]), (63, [0.0]), (-5, [0.0])], circuits=tmp_path,
+                        common_mode=0.55)
+    assert "Vp6_0 p6_0 0 {vdd}" in text and "Vp5_0 p5_0 0 {0}" in text
+    assert all(f"Vn{k}_1 n{k}_1 0 {{vdd}}" in text for k in range(6))
+    assert "Vp6_1 p6_1 0 {0}" in text
+    assert "Vp0_2 p0_2 0 {vdd}" in text and "Vp1_2 p1_2 0 {0}" in text and "Vp2_2 p2_2 0 {vdd}" in text
+    assert "Vn0_2 n0_2 0 {0}" in text
+    lines = " ".join(f"{name}_2" for name in ("p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5".split()))
+    assert f"Xd2 {lines} vbdac dacp2 dacn2 vdd 0 offset_dac" in text
+
+
+def test_codes_outside_seven_bits_fail(tmp_path):
+    for bad in (64, -65):
         with pytest.raises(ValueError):
-            dacstep.code_bits(bad)
+            dacstep.thresholds("* nokit\n", [bad], tmp_path, common_mode=0.55)
+    for name in ("slicer.sp", "offset_dac.sp"):
+        (tmp_path / name).write_text(f"* {name}\n")
+    with pytest.raises(ValueError):
+        dacstep.deck("* nokit\n", [(2.5, [0.0])], circuits=tmp_path, common_mode=0.55)
 
 
 def test_missing_circuit_fails(tmp_path):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from moori import interpolator as pi
-from moori import measure, spice
+from moori import decode, measure, spice
 
 PS = 1e-12
 PERIOD = pi.PERIOD
@@ -16,32 +16,13 @@ def linear_table(offset=40 * PS):
 
 # Decode
 
-def test_decode_gives_the_quadrant_corners():
-    assert pi.decode(0) == (0, 0, [0] * 16)
-    assert pi.decode(16) == (1, 0, [1] * 16)
-    assert pi.decode(32) == (1, 1, [0] * 16)
-    assert pi.decode(48) == (0, 1, [1] * 16)
-
-
-def test_decode_counts_down_in_odd_quadrants():
-    assert pi.decode(3)[2] == [1] * 3 + [0] * 13
-    assert pi.decode(17)[2] == [1] * 15 + [0]
-    assert pi.decode(63) == (0, 1, [1] + [0] * 15)
-
-
 def test_selects_change_only_where_their_slot_has_no_weight():
     for code in range(64):
-        before, after = pi.decode(code), pi.decode((code + 1) % 64)
+        before, after = decode.phase_select(code), decode.phase_select((code + 1) % 64)
         if before[0] != after[0]:
             assert sum(after[2]) == 16
         if before[1] != after[1]:
             assert sum(after[2]) == 0
-
-
-def test_decode_refuses_codes_outside_the_range():
-    for code in (-1, 64, 2.5):
-        with pytest.raises(ValueError):
-            pi.decode(code)
 
 
 # Steps

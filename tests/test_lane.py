@@ -73,9 +73,9 @@ def test_pulse_slice_keeps_every_slicer_in_reset(tmp_path):
 def test_trimmed_instance_follows_the_ports():
     codes = {s: 0 for s in lane.DAC_SLICERS}
     draw = {s: (0.0, 0.0) for s in lane.DAC_SLICERS}
-    text = lane._slice_instance(codes, draw, 0, ["padp", "padn", "cpe0", "vdd", "vss"], "front")
-    assert "\nXrx padp padn cpe0 vdd 0 front dvt_pe_p=0.0" in text
-    assert "Vcpe0 cpe0 0 {0}" in text and "Vds0" not in text and "Vcme0" not in text
+    text = lane._slice_instance(codes, draw, 0, ["padp", "padn", "cpe_p0", "vdd", "vss"], "front")
+    assert "\nXrx padp padn cpe_p0 vdd 0 front dvt_pe_p=0.0" in text
+    assert "Vcpe_p0 cpe_p0 0 {0}" in text and "Vds0" not in text and "Vcme_p0" not in text
 
 
 def test_saved_vectors_cover_every_written_vector():
@@ -330,9 +330,20 @@ def test_phase_lines_follow_the_decode():
     lines = lane.phase_lines("d", 20)        # Q slot inverted I, 12 units on Q
     assert lines["ds0"] == 1 and lines["ds1"] == 0
     assert [lines[f"dt{k}"] for k in range(1, 17)] == [1] * 12 + [0] * 4
+    assert lines["ds0b"] == 0 and lines["ds1b"] == 1 and lines["dt12b"] == 0 and lines["dt13b"] == 1
     lines = lane.phase_lines("e", 36)        # inverted I and inverted Q, 4 units on Q
     assert lines["es0"] == 1 and lines["es1"] == 1
     assert [lines[f"et{k}"] for k in range(1, 17)] == [1] * 4 + [0] * 12
+    assert list(lines) == [f"e{name}" for name in lane.decode.PHASE_LINES]
+
+
+def test_dac_lines_enable_one_side_by_the_sign():
+    lines = lane.dac_lines("me", -18)        # 16 + 2 on the dacp side
+    assert [lines[f"cme_p{k}"] for k in range(7)] == [0, 1, 0, 0, 1, 0, 0]
+    assert not any(lines[f"cme_n{k}"] for k in range(6))
+    lines = lane.dac_lines("po", 21)         # 16 + 4 + 1 on the dacn side
+    assert [lines[f"cpo_n{k}"] for k in range(6)] == [1, 0, 1, 0, 1, 0]
+    assert not any(lines[f"cpo_p{k}"] for k in range(7))
 
 
 def test_model_error_is_a_share_of_the_transistors():
@@ -498,21 +509,25 @@ def test_lane_deck_clocks_lines_and_edge_path():
     for name in ("ckip", "ckin", "ckqp", "ckqn"):
         assert f"R{name} {name}s {name} 50\n" in deck
     # data code 20 and edge code 36
-    assert "Vds0 ds0 0 {vdd}\nVds1 ds1 0 {0}\n" in deck
+    assert "Vds0 ds0 0 {vdd}\nVds0b ds0b 0 {0}\nVds1 ds1 0 {0}\nVds1b ds1b 0 {vdd}\n" in deck
     assert "Vdt12 dt12 0 {vdd}\nVdt13 dt13 0 {0}\n" in deck
-    assert "Ves0 es0 0 {vdd}\nVes1 es1 0 {vdd}\n" in deck
+    assert "Ves0 es0 0 {vdd}\nVes0b es0b 0 {0}\nVes1 es1 0 {vdd}\n" in deck
     assert "Vet4 et4 0 {vdd}\nVet5 et5 0 {0}\n" in deck
-    # -3 is 1111101 from b0
-    assert [f"Vced{i} ced{i} 0 {{{level}}}" in deck
-            for i, level in enumerate(["vdd", "0", "vdd", "vdd", "vdd", "vdd", "vdd"])] == [True] * 7
+    assert "Vdt12b dt12b 0 {0}\nVdt13b dt13b 0 {vdd}\n" in deck
+    # -3 enables 2 + 1 on the dacp side of the edge DAC
+    assert [f"Vced_p{k} ced_p{k} 0 {{{level}}}" in deck
+            for k, level in enumerate(["vdd", "vdd", "0", "0", "0", "0", "0"])] == [True] * 7
+    assert all(f"Vced_n{k} ced_n{k} 0 {{0}}" in deck for k in range(6))
     instance = next(line for line in deck.splitlines() if line.startswith("Xrx "))
     ports = instance.split()[1:-11]
-    assert ports[:11] == ["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "iref", "rstb",
-                          "cal_short", "ds0", "ds1"]
-    assert ports[27:29] == ["es0", "es1"] and ports[45:47] == ["cpe0", "cpe1"]
-    assert ports[73:] == ["ced0", "ced1", "ced2", "ced3", "ced4", "ced5", "ced6", "d0", "d1",
-                          "d2", "d3", "d4", "d5", "d6", "d7", "e0", "e1", "e2", "e3",
-                          "ck2_logic", "vdd", "0"]
+    assert ports[:13] == ["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "iref", "rstb",
+                          "cal_short", "ds0", "ds0b", "ds1", "ds1b"]
+    assert ports[45:49] == ["es0", "es0b", "es1", "es1b"]
+    assert ports[81:84] == ["cpe_p0", "cpe_p1", "cpe_p2"] and ports[88:90] == ["cpe_n0", "cpe_n1"]
+    assert ports[133:] == ["ced_p0", "ced_p1", "ced_p2", "ced_p3", "ced_p4", "ced_p5", "ced_p6",
+                           "ced_n0", "ced_n1", "ced_n2", "ced_n3", "ced_n4", "ced_n5",
+                           "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "e0", "e1", "e2", "e3",
+                           "ck2_logic", "vdd", "0"]
     assert instance.endswith("dvt_ed_p=0.004 dvt_ed_n=-0.004")
     assert "v(xrx.cke)" in deck and "v(e3)" in deck
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from moori import dacstep, offset
+from moori import dacstep, decode, offset
 from moori.offset import CODE_BITS, SLICERS, STEPS, OffsetError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -93,8 +93,8 @@ def figures_for(codes, decisions, vdd=0.7, reset=0.0):
     figures = {}
     for step in range(STEPS):
         for s in SLICERS:
-            for i, bit in enumerate(dacstep.code_bits(codes[s])):
-                figures[f"bit_{step}_{s}_{i}"] = vdd if bit else 0.0
+            for name, level in decode.dac_lines(codes[s]).items():
+                figures[f"line_{step}_{s}_{name}"] = vdd if level else 0.0
             for n in range(1, offset.COUNTED + 1):
                 figures[f"dp_{step}_{s}_{n}"] = vdd if decisions[s] > 0 else 0.0
                 figures[f"dn_{step}_{s}_{n}"] = vdd if decisions[s] < 0 else 0.0
@@ -131,11 +131,33 @@ def test_outputs_not_reset_fail():
                                       reset=0.5), 0.7)
 
 
-def test_a_code_bit_between_the_rails_fails():
+def test_a_dac_line_between_the_rails_fails():
     figures = figures_for({s: 0 for s in SLICERS}, {s: 1 for s in SLICERS})
-    figures["bit_0_po_6"] = 0.35
-    with pytest.raises(OffsetError, match="code bit"):
+    figures["line_0_po_p6"] = 0.35
+    with pytest.raises(OffsetError, match="between the rails"):
         offset.read_steps(figures, 0.7)
+
+
+def test_lines_on_both_sides_fail():
+    figures = figures_for({s: 5 for s in SLICERS}, {s: 1 for s in SLICERS})
+    figures["line_2_me_p1"] = 0.7
+    with pytest.raises(OffsetError, match="both sides"):
+        offset.read_steps(figures, 0.7)
+
+
+def test_code_of_lines_reads_both_signs_and_the_rails():
+    for code in (-64, -37, -1, 0, 1, 37, 63):
+        assert offset.code_of_lines(decode.dac_lines(code)) == code
+
+
+def test_line_tables_hold_each_level_in_offset_binary():
+    tables = {line.split()[1]: line.split()[3:] for line in offset.line_tables()}
+    assert set(tables) == {f"line_{name}" for name in decode.DAC_LINES}
+    assert all(len(values) == 128 for values in tables.values())
+    assert tables["line_p6"][0] == "1" and tables["line_p6"].count("1") == 1
+    assert tables["line_n0"][65] == "1" and tables["line_p0"][65] == "0"
+    assert tables["line_p0"][63] == "1" and tables["line_n0"][63] == "0"
+    assert [tables[f"line_n{k}"][127] for k in range(6)] == ["1"] * 6
 
 
 def test_replay_follows_a_run_that_applied_the_right_codes():
@@ -184,9 +206,11 @@ def behavioural_body(offsets_mv, step_mv, vdd, input_mv=0.0):
     lines = ["Bck ck 0 V = v(pid_p)", "Bckb ckb 0 V = v(pid_n)", "Riref iref 0 1k",
              "Vsp sp 0 0.45", f"Vsn sn 0 {0.45 - input_mv * 1e-3:.6g}"]
     for s in SLICERS:
-        net = offset.CODE_NETS[s]
-        code = " + ".join(f"{1 << i}*u(v({net}{i})-{vdd / 2})" for i in range(6))
-        threshold = f"({offsets_mv[s]} + {step_mv}*({code} - 64*u(v({net}6)-{vdd / 2})))"
+        n = " + ".join(f"{1 << k}*u(v({offset.line_net(s, name)})-{vdd / 2})"
+                       for k, name in enumerate(decode.DAC_N_LINES))
+        p = " + ".join(f"{1 << k}*u(v({offset.line_net(s, name)})-{vdd / 2})"
+                       for k, name in enumerate(decode.DAC_P_LINES))
+        threshold = f"({offsets_mv[s]} + {step_mv}*({n} - ({p})))"
         clock = f"u(v({offset.CLOCK_OF[s]})-{vdd / 2})"
         lines.append(f"B{s}p {s}_p 0 V = {vdd}*{clock}*u(-{threshold})")
         lines.append(f"B{s}n {s}_n 0 V = {vdd}*{clock}*u({threshold})")
@@ -219,7 +243,7 @@ def test_control_script_runs_with_the_far_end_sending(tmp_path):
     assert {s: found[s]["trim"] for s in SLICERS} == {"pe": -4, "me": 3, "po": -1, "mo": 8}
     assert not any(found[s]["cal_fail"] for s in SLICERS)
     assert all(len(found[s]["tried"]) == CODE_BITS for s in SLICERS)
-    assert "bit_7_pe_0" not in (tmp_path / "calibration.log").read_text()
+    assert "line_7_pe_p0" not in (tmp_path / "calibration.log").read_text()
     assert found["input_mv"] == pytest.approx(0.4, abs=1e-6)
 
 
@@ -287,7 +311,7 @@ def test_calibration_body_keeps_the_front_end_and_slicers_alone():
     names = {line.split()[0].lower() for line in body.splitlines()}
     assert set(offset.KEEP) <= names
     assert not names & {"xrt_e", "xdiv", "xdm_e", "cw_d0", "cw_ck2", "cw_re"}
-    assert {"cw_sp", "cw_qe", "cw_ipe_p", "cw_cpe6", "cw_cal"} <= names
+    assert {"cw_sp", "cw_qe", "cw_ipe_p", "cw_cpe_p6", "cw_cal"} <= names
 
 
 def test_calibration_body_without_a_select_latch_fails():

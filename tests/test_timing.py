@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from moori import measure, spice, timing
+from moori import decode, measure, spice, timing
 
 CASES = Path(__file__).parent / "cases" / "timing"
 PS = 1e-12
@@ -179,7 +179,7 @@ def test_back_end_drops_the_front_end_and_feeds_the_test_inputs():
     assert "Cw_c1p" not in body and "Cw_padp" not in body
     assert "Cw_sp" in body and "Cw_re" in body
     assert params == [".param dvt_pe_p=0", ".param dvt_pe_n=0"]
-    assert codes == ["cpe0", "cpe1", "iref"]
+    assert codes == ["cpe_p0", "cpe_n0", "iref"]
 
 
 def test_back_end_without_the_bias_has_no_reference_current():
@@ -241,7 +241,7 @@ def test_the_real_slice_gives_the_edge_slicer_its_own_input():
     assert lines["xspe"][1:3] == ["sp", "sn"]
     assert "xpid" not in lines and "xpie" not in lines and "xclke" in lines
     assert lines["xclk"][1:3] == ["pid_p", "pid_n"] and lines["xclke"][1:3] == ["pie_p", "pie_n"]
-    assert [c for c in codes if c.startswith("ced")] == [f"ced{i}" for i in range(7)]
+    assert [c for c in codes if c.startswith("ced")] == [f"ced_{n}" for n in decode.DAC_LINES]
     assert ".param dvt_ed_p=0" in params
     assert "Cw_pid_p pid_p" in body and "Cw_ckip" not in body
 
@@ -256,7 +256,7 @@ def test_the_reference_without_the_edge_path_keeps_the_rest():
                                                     ("cke", "ckeb", "pie_p", "pie_n", "ed_p", "ed_n",
                                                      "ied_p", "ied_n", "qed", "red", "eda", "edb",
                                                      "e0", "e1", "e2", "e3")
-                                                    + tuple(f"ced{i}" for i in range(7))}
+                                                    + tuple(f"ced_{n}" for n in decode.DAC_LINES)}
     assert codes == [c for c in full_codes if not c.startswith("ced")]
 
 
