@@ -336,6 +336,24 @@ A slow slicer's undecided band stopped the threshold search
    order. The search now brackets both edges of the band and takes its centre, since
    regeneration time depends only on the input's distance from the threshold.
 
+Drain switches came back with the decoded lines
+   Once rx_logic drove unit enables, a first 27-device cut shared each unit between a dacp
+   and a dacn switch in its drain. The node between switch and unit carried more charge than
+   a fine unit delivers in an evaluation, as in the entry above, and the step fell to 1.81 mV
+   with 122 mV of reach at tt. The switches now sit in the units' sources, one unit a side, so
+   an enabled unit's drain is the integration node itself.
+
+The 64-unit branch set an offset on its own
+   With a source switch its 8 fins of drain sat on dacp with nothing on dacn, and code 0 read
+   +28 mV at tt. The branch now has a 4-fin drain switch, whose off drain (0.17 fF in an ac
+   run) a capacitor on dacn balances, and code 0 reads within the 0.31 mV bisection step at
+   every corner. The switch takes about a tenth of the branch's current, which a ninth fin
+   makes up (codes -64 and +63 at 197 to 205 and 178 to 190 mV).
+
+The source switches' drop took a fifth of the step
+   The step came to 2.05 mV at tt with the mirror's 5:9 copies. The copies went to 10 fins,
+   and the step is 2.45 to 2.60 mV over the corners.
+
 Clock buffer
 ------------
 
