@@ -354,6 +354,16 @@ The source switches' drop took a fifth of the step
    The step came to 2.05 mV at tt with the mirror's 5:9 copies. The copies went to 10 fins,
    and the step is 2.45 to 2.60 mV over the corners.
 
+The source-switched DAC remembers the last decision (open)
+   The block runs at ss 105 C read code -7's decisions as 0, 1, 0, 1, 0, 0, 1 over rising input
+   levels, and the offset bench at ss 105 C finds one draw in 32 whose logic trim lies two codes
+   from the transistors' (seed 9, slicer me, -14 against -16), with the residual after trim at
+   5.87 mV against 4.17 mV before the decode. We think the cause is the off units' sources,
+   which float where the unit's subthreshold current dies out and are pulled down through the
+   unit at each evaluation by an amount that depends on the decision. Switching the unit gates,
+   as before the decode, would remove the floating node, but a gate needs a complement of each
+   enable line to turn off, which the DAC's ports do not carry.
+
 Clock buffer
 ------------
 
