@@ -356,10 +356,10 @@ The source switches' drop took a fifth of the step
 
 The source-switched DAC remembers the last decision (open)
    The block runs at ss 105 C read code -7's decisions as 0, 1, 0, 1, 0, 0, 1 over rising input
-   levels, and the offset bench at ss 105 C finds one draw in 32 whose logic trim lies two codes
-   from the transistors' (seed 9, slicer me, -14 against -16), with the residual after trim at
-   5.87 mV against 4.17 mV before the decode. We think the cause is the off units' sources,
-   which float where the unit's subthreshold current dies out and are pulled down through the
+   levels. The offset bench finds draws whose logic trim lies two codes from the transistors',
+   one of 32 at ss 105 C and five at ss 0 C, with the residual after trim at 5.87 and 6.54 mV
+   against 4.17 and 4.09 mV before the decode. We think the cause is the off units' sources, which
+   float where the unit's subthreshold current dies out and are pulled down through the
    unit at each evaluation by an amount that depends on the decision. Switching the unit gates,
    as before the decode, would remove the floating node, but a gate needs a complement of each
    enable line to turn off, which the DAC's ports do not carry.
