@@ -1,8 +1,8 @@
 * demux_1to2
 .subckt demux_1to2 d ckdiv ckdivb q0 q1 vdd vss
 * q0 is d at the falling edge of ckdiv and q1 is d at the next rising edge, both shown from that rising edge for one period
-* The latches are dynamic. Each holds its node for at most half a 2 GHz period, where leakage moves it
-* by a few mV, and a keeper's four devices would only load the node.
+* The latches are dynamic. No clock leaves a node floating for more than half a 2 GHz period, and
+* the keepers' four devices a latch went for the slice's device budget.
 
 * later bit, closes on the rising edge
 Nlate_pin late_pu d vdd vdd pmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ lvt and two fins sample 15 to 24 ps before the clock at tt, against about 30 ps with one rvt fin

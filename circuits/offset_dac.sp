@@ -5,22 +5,22 @@
 Nncopy mirror vbdac vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ copies the 2-fin unit diode in bias_gen, and only two gates on the shared vbdac line
 Npdiode mirror mirror vdd vdd pmos_lvt nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins against 10 for the copies give each line twice its current, which makes up for the source switches' drop
 Npfine fine mirror vdd vdd pmos_lvt nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 $ into the fine diode
-Nnfine fine fine vss vss nmos_lvt nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.04e-06 pdej=1.04e-06 $ 18 fins set about 0.8 uA per unit fin at tt
+Nnfine fine fine vss vss nmos_lvt nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.04e-06 pdej=1.04e-06 $ 18 fins set just under 1 uA per unit fin at tt
 Npcoarse coarse mirror vdd vdd pmos_lvt nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 $ into the coarse diode
-Nncoarse coarse coarse vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 9 times the fine density in fins gives about 7.7 fine units per coarse fin at tt
+Nncoarse coarse coarse vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 9 times the fine density in fins gives about eight fine units per coarse fin (8.1 to 8.4 at ss 105 C)
 
 * units on dacn and their source switches
 * The switches sit in the sources, so an enabled unit's drain is the integration node itself. A
-* drain switch leaves a node between switch and unit whose charge swamps a fine unit's current
-* within the evaluation (step 1.8 mV and reach 122 mV at tt).
+* drain switch leaves a node between switch and unit whose charge takes much of a fine unit's
+* current in the evaluation (step 1.8 mV and reach 122 mV at tt).
 Nunitn0 dacn fine srcn0 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin of the fine line
-Nswn0 srcn0 n0 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin, the same drop per unit current as the fine diode's units
+Nswn0 srcn0 n0 vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one fin for one fine fin, just under 1 uA at tt
 Nunitn1 dacn fine srcn1 vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins of the fine line
 Nswn1 srcn1 n1 vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as nswn0, two fins for twice the current
 Nunitn2 dacn fine srcn2 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins of the fine line
 Nswn2 srcn2 n2 vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as nswn0, four fins
 Nunitn3 dacn coarse srcn3 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin of the coarse line
-Nswn3 srcn3 n3 vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ eight fins for about eight fine units, so coarse and fine bits lose alike
+Nswn3 srcn3 n3 vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ eight fins for about eight fine units, so every switch drops alike
 Nunitn4 dacn coarse srcn4 vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins of the coarse line
 Nswn4 srcn4 n4 vss vss nmos_lvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ as nswn3, sixteen fins
 Nunitn5 dacn coarse srcn5 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins of the coarse line
@@ -44,7 +44,7 @@ Nswp5 srcp5 p5 vss vss nmos_lvt nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796
 * Its unit would put 8 fins of drain on dacp alone, which sets a 28 mV offset at code 0, so it
 * takes a drain switch instead, whose smaller drain a capacitor on dacn balances.
 Nunitp6 up6 coarse vss vss nmos_lvt nfin=9 asej=8.262e-15 adej=8.262e-15 psej=5.54e-07 pdej=5.54e-07 $ 64 units, the ninth fin making up for what the drain switch takes
-Nswp6 dacp p6 up6 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ four fins keep the unit saturated at 47 uA
+Nswp6 dacp p6 up6 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ four fins, a small drain on dacp
 Cbal dacn vss 0.17f $ the off drain of nswp6 as an ac run finds it, and like a junction it takes no cap_scale
 
 Cw_mirror mirror vss {wire_ff*cap_scale*1f}
