@@ -7,7 +7,7 @@ Npdiode mirror mirror vdd vdd pmos_lvt nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3
 Npfine fine mirror vdd vdd pmos_lvt nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 $ into the fine diode
 Nnfine fine fine vss vss nmos_lvt nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.04e-06 pdej=1.04e-06 $ 18 fins set just under 1 uA per unit fin at tt
 Npcoarse coarse mirror vdd vdd pmos_lvt nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 $ into the coarse diode
-Nncoarse coarse coarse vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 9 times the fine density in fins gives about eight fine units per coarse fin (8.1 to 8.4 at ss 105 C)
+Nncoarse coarse coarse vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 9 times the fine density in fins gives about eight fine units per coarse fin (8.1 at ss 105 C)
 
 * units on dacn and their source switches
 * The switches sit in the sources, so an enabled unit's drain is the integration node itself. A
@@ -20,11 +20,11 @@ Nswn1 srcn1 n1 vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-
 Nunitn2 dacn fine srcn2 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins of the fine line
 Nswn2 srcn2 n2 vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as nswn0, four fins
 Nunitn3 dacn coarse srcn3 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin of the coarse line
-Nswn3 srcn3 n3 vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ eight fins for about eight fine units, so every switch drops alike
+Nswn3 srcn3 n3 vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ four fins, half the fine switches' density: a smaller floating source when off, and the drop brings a coarse fin to eight fine units
 Nunitn4 dacn coarse srcn4 vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins of the coarse line
-Nswn4 srcn4 n4 vss vss nmos_lvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ as nswn3, sixteen fins
+Nswn4 srcn4 n4 vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as nswn3, eight fins
 Nunitn5 dacn coarse srcn5 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins of the coarse line
-Nswn5 srcn5 n5 vss vss nmos_lvt nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ as nswn3, 32 fins
+Nswn5 srcn5 n5 vss vss nmos_lvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ as nswn3, 16 fins
 
 * units on dacp, as on dacn
 Nunitp0 dacp fine srcp0 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nunitn0
@@ -34,11 +34,11 @@ Nswp1 srcp1 p1 vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-
 Nunitp2 dacp fine srcp2 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as nunitn2
 Nswp2 srcp2 p2 vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as nswn2
 Nunitp3 dacp coarse srcp3 vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as nunitn3
-Nswp3 srcp3 p3 vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as nswn3
+Nswp3 srcp3 p3 vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as nswn3
 Nunitp4 dacp coarse srcp4 vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as nunitn4
-Nswp4 srcp4 p4 vss vss nmos_lvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ as nswn4
+Nswp4 srcp4 p4 vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ as nswn4
 Nunitp5 dacp coarse srcp5 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as nunitn5
-Nswp5 srcp5 p5 vss vss nmos_lvt nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1.796e-06 pdej=1.796e-06 $ as nswn5
+Nswp5 srcp5 p5 vss vss nmos_lvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ as nswn5
 
 * code -64 on dacp
 * Its unit would put 8 fins of drain on dacp alone, which sets a 28 mV offset at code 0, so it

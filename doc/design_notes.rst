@@ -348,21 +348,25 @@ The 64-unit branch set an offset on its own
    +28 mV at tt. The branch now has a 4-fin drain switch, whose off drain (0.17 fF in an ac
    run) a capacitor on dacn balances, and code 0 reads within the 0.31 mV bisection step at
    every corner. The switch takes about a tenth of the branch's current, which a ninth fin
-   makes up (codes -64 and +63 at 197 to 205 and 178 to 190 mV).
+   makes up (codes -64 and +63 at 198 to 204 and 167 to 179 mV).
 
 The source switches' drop took a fifth of the step
    The step came to 2.05 mV at tt with the mirror's 5:9 copies. The copies went to 10 fins,
-   and the step is 2.45 to 2.60 mV over the corners.
+   and the step is 2.32 to 2.48 mV over the corners with the final switches.
 
-The source-switched DAC remembers the last decision (open)
-   The block runs at ss 105 C read code -7's decisions as 0, 1, 0, 1, 0, 0, 1 over rising input
-   levels. The offset bench finds draws whose logic trim lies two codes from the transistors',
+The source-switched DAC remembered the last decision
+   With every source switch at the fine bits' density (8, 16 and 32 fins on the coarse bits),
+   the block runs at ss 105 C read code -7's decisions as 0, 1, 0, 1, 0, 0, 1 over rising input
+   levels. The offset bench found draws whose logic trim lay two codes from the transistors',
    one of 32 at ss 105 C and five at ss 0 C, with the residual after trim at 5.87 and 6.54 mV
-   against 4.17 and 4.09 mV before the decode. We think the cause is the off units' sources, which
-   float where the unit's subthreshold current dies out and are pulled down through the
-   unit at each evaluation by an amount that depends on the decision. Switching the unit gates,
-   as before the decode, would remove the floating node, but a gate needs a complement of each
-   enable line to turn off, which the DAC's ports do not carry.
+   against 4.17 and 4.09 mV before the decode. We think the cause is the off units' sources,
+   which float where the unit's subthreshold current dies out and are pulled down through the
+   unit at each evaluation by an amount that depends on the decision. The coarse switches went
+   to half that density (4, 8 and 16 fins), which shrinks the floating nodes and takes a coarse
+   fin from 8.1 to 8.4 fine units to 8.1 at ss 105 C. Code -7 then reads in order, and the residual is
+   4.03 and 3.92 mV at ss 105 C and ss 0 C, but one and two draws still disagree, so this stays
+   open. Switching the unit gates, as before the decode, would remove the floating node, but a
+   gate needs a complement of each enable line to turn off, which the DAC's ports do not carry.
 
 Clock buffer
 ------------
