@@ -386,6 +386,38 @@ A slow slicer's undecided band stopped the threshold search
    order. The search now brackets both edges of the band and takes its centre, since
    regeneration time depends only on the input's distance from the threshold.
 
+Drain switches came back with the decoded lines
+   Once rx_logic drove unit enables, a first 27-device cut shared each unit between a dacp
+   and a dacn switch in its drain. The node between switch and unit carried more charge than
+   a fine unit delivers in an evaluation, as in the entry above, and the step fell to 1.81 mV
+   with 122 mV of reach at tt. The switches now sit in the units' sources, one unit a side, so
+   an enabled unit's drain is the integration node itself.
+
+The 64-unit branch set an offset on its own
+   With a source switch its 8 fins of drain sat on dacp with nothing on dacn, and code 0 read
+   +28 mV at tt. The branch now has a 4-fin drain switch, whose off drain (0.17 fF in an ac
+   run) a capacitor on dacn balances, and code 0 reads within the 0.31 mV bisection step at
+   every corner. The switch takes about a tenth of the branch's current, which a ninth fin
+   makes up (codes -64 and +63 at 198 to 204 and 167 to 179 mV).
+
+The source switches' drop took a fifth of the step
+   The step came to 2.05 mV at tt with the mirror's 5:9 copies. The copies went to 10 fins,
+   and the step is 2.32 to 2.48 mV over the corners with the final switches.
+
+The source-switched DAC remembered the last decision
+   With every source switch at the fine bits' density (8, 16 and 32 fins on the coarse bits),
+   the block runs at ss 105 C read code -7's decisions as 0, 1, 0, 1, 0, 0, 1 over rising input
+   levels. The offset bench found draws whose logic trim lay two codes from the transistors',
+   one of 32 at ss 105 C and five at ss 0 C, with the residual after trim at 5.87 and 6.54 mV
+   against 4.17 and 4.09 mV before the decode. We think the cause is the off units' sources,
+   which float where the unit's subthreshold current dies out and are pulled down through the
+   unit at each evaluation by an amount that depends on the decision. The coarse switches went
+   to half that density (4, 8 and 16 fins), which shrinks the floating nodes and takes a coarse
+   fin from 8.1 to 8.4 fine units to 8.1 at ss 105 C. Code -7 then reads in order, and the residual is
+   4.03 and 3.92 mV at ss 105 C and ss 0 C, but one and two draws still disagree, so this stays
+   open. Switching the unit gates, as before the decode, would remove the floating node, but a
+   gate needs a complement of each enable line to turn off, which the DAC's ports do not carry.
+
 Clock buffer
 ------------
 

@@ -61,7 +61,7 @@ class Slicer:
     def __post_init__(self):
         if self.role not in ROLES:
             raise ValueError(f"slicer role {self.role!r} is not one of {', '.join(ROLES)}")
-        dacstep.code_bits(self.code)
+        decode.dac_lines(self.code)
         if not np.isfinite(self.threshold_v) or abs(self.threshold_v) > SWING:
             raise ValueError(f"threshold {self.threshold_v!r} V is not within the ramp's swing")
 
@@ -78,14 +78,9 @@ def dac_ports(cells):
 
 
 def dac_levels(ports, code):
-    """Level (0 or 1) of each control port of offset_dac for a code.
-
-    A DAC with ports b0 .. b6 takes the code in two's complement, one with unit enables takes
-    them from the decode that rx_logic drives.
-    """
+    """Level (0 or 1) of each unit enable of offset_dac for a code, from the decode that
+    rx_logic drives."""
     controls = [p for p in ports if p not in ("vbdac", "dacp", "dacn", "vdd", "vss")]
-    if controls == [f"b{i}" for i in range(7)]:
-        return dict(zip(controls, dacstep.code_bits(code)))
     lines = decode.dac_lines(code)
     unknown = [p for p in controls if p not in lines]
     if unknown:

@@ -176,14 +176,11 @@ def test_read_trials_fails_on_garbled_runs():
 
 # Deck
 
-CELLS_TWOS = ".subckt offset_dac b0 b1 b2 b3 b4 b5 b6 vbdac dacp dacn vdd vss\n.ends\n"
 CELLS_ENABLES = (".subckt offset_dac p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 vbdac dacp dacn "
                  "vdd vss\n.ends\n")
 
 
 def test_dac_levels_follow_the_ports():
-    assert aperture.dac_levels(aperture.dac_ports(CELLS_TWOS), -3) == \
-        {f"b{i}": b for i, b in enumerate([1, 0, 1, 1, 1, 1, 1])}
     levels = aperture.dac_levels(aperture.dac_ports(CELLS_ENABLES), -3)
     assert levels["p0"] == 1 and levels["p1"] == 1 and levels["p2"] == 0
     assert not any(levels[f"n{i}"] for i in range(6))
