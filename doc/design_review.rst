@@ -4,9 +4,10 @@ Design review
 The plan was reviewed against the specification before design work (findings R1 to R8), a
 second reading of the plan added five cases (S1 to S5), a review of the first transistor
 lane added seven more (L1 to L7), the wire-load study and margin work added W1 to W9, the
-logic's flow added F1 to F6, a review of the built receiver found B1 to B5, and a review of
-the clock-recovery plan found C1 to C5. C2, CI's cost, sits with the B findings because it was
-taken first.
+logic's flow added F1 to F6, a review of the built receiver found B1 to B5, a review of the
+clock-recovery plan found C1 to C5, a review of the built clock recovery found D1 to D5, and a
+review of the control-decode and second-tap plan found E1 to E5. C2, CI's cost, sits with the
+B findings because it was taken first.
 These tables keep each finding with its failing case, its severity, the fix and the test or
 run that covers it. A finding that stays open stands in ``signoff/pending`` with its reason.
 
@@ -539,3 +540,137 @@ interpolator bench and the lane run the schematic.
        clean-clone sign-off run of commit e64b84c gave -0.04 to +1.83 ps over the four corners
        and +0.27 ps with doubled wire. Every edge vote there read late, so the edge slicer's
        aperture is not in the model (pending row ``cdr_aperture``).
+
+Review of the built clock recovery
+----------------------------------
+
+The built clock recovery was read again with block runs of its edge path and bring-ups of
+``rx_logic`` on the model. Its findings are D1 to D5. The logic bench figures below come from
+its run on commit dbb424b (RTL in Icarus on the model, ``benches/logic.py --jobs 3``), the
+"before" column from the same cases on the RTL of commit 49b6b02, and the lane figures from
+lane runs of the aperture branch at tt and ss (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - After training the phase detector kept comparing the edge samples with the
+       free-running reference, so traffic, a restarted pattern or PRBS31 from the far end made
+       every word vote at random, and a polarity bit set after done reversed every vote.
+     - broke any link after bring-up
+     - The reference feeds the detector during the fine sweep and its pick alone. After that
+       the received words do, and the first 7 words of done, which still carry the sweep's
+       last codes, do not vote.
+     - Logic bench cases ``cdr_far_prbs31``, ``cdr_far_restart`` and ``cdr_far_swap``, each
+       trained at ss with +200 ppm and held 4,000 words after the change. On the former RTL
+       they failed with 3,088 and 179 sync errors and a phase that moved 2.98 and 1.41 UI,
+       and the swap case slipped 0.88 UI. After the fix each holds 0 sync errors over the last
+       3,903 to 3,936 words with the phase within 0.16 to 0.19 UI of where it stood. The swap
+       case sets the polarity bit 32 words after the far end swaps, because both on the same
+       word invert the reference and the edges together and the former RTL passed.
+   * - D2
+     - The edge slicer decides several ps after cke's mid-rail crossing, so at the model's
+       code every edge vote read the later bit (``edge_late_share`` 1) while the crossing row
+       read met, and the lane's eye was read 5 to 10 ps before the data slicers decide.
+     - took every transistor clock-recovery figure off the lock point
+     - A block run at each corner finds each slicer's aperture, the time after its clock's
+       mid-rail crossing at which a 6.7 mV/ps ramp through its threshold flips its decision,
+       both directions, for the edge slicer at its trim and a data slicer at its expected
+       code. The model adds them to its sampling instants, and the lane reads its eye at the
+       effective instants.
+     - Lane row ``edge_votes`` (30 to 70 % late) at every corner: 0.42 (13 of 31) at tt and
+       0.50 (19 of 38) at ss, against 1 before, with edge apertures of 6.48 and 9.13 ps and
+       data apertures of 6.08 and 9.08 ps. The loop's mean code moved 3.8 codes earlier at tt
+       and 4.6 at ss. The crossing row, kept as it was, now reads the edge aperture (6.43 ps
+       at tt, 9.58 ps at ss against 5.95 ps) and stands in ``signoff/pending``.
+   * - D3
+     - The logic bench handed each sample to the logic at once and applied a new code on the
+       next word clock edge, while on the chip a sample reaches the capture edge about 13 UI
+       later and the interpolator settles after its lines move.
+     - the loop's margins came from a faster loop than the chip's
+     - The bench's analog side samples a word 13.05 to 13.33 UI before its capture edge (the
+       lane's latency less 0.7 UI) and applies a code 900 ps after its word clock edge at the
+       ck2 pin (the SDC's bound on the interpolator lines) plus 125 ps of settling. Outside the
+       h1 search the vote comes from the packed word, a word earlier.
+     - Logic bench figure ``cdr_loop_delay_words`` 3.93 words with the analog path (case
+       ``cdr_registers``), the lock, ±200 ppm and jitter cases rerun with the delays in. The
+       flow's timing gate failed the 500 ps bound first tried on the lines (-286.8 ps at the
+       slow corner, the word clock's tree alone taking about 620 ps).
+   * - D4
+     - Lock was declared on a vote balance that admitted about 92 ppm unlearned, so at
+       +200 ppm the frequency term stood at 57 % of the offset at the lock word.
+     - risked a slip during bring-up with a frequency offset
+     - Lock is declared only after five more balanced windows at the acquisition gain,
+       once a window first balances. A wider bound (40) holds the lock once declared.
+     - Logic bench cases ``cdr_ppm_plus`` and ``cdr_ppm_minus`` at ss print the term at the
+       lock word and fail outside 10 % or 20 ppm: +194.5 and -202.2 ppm after 897 and 1,025
+       words, against +114.4 and -137.3 ppm on the former RTL.
+   * - D5
+     - Bring-up with the mask's low-frequency jitter present from reset never declared lock.
+     - blocked bring-up against a transmitter with ordinary wander
+     - As D4, with the lock time-out at 2,560 words and the wait for transitions at 2,560.
+     - Fifteen logic bench cases ``cdr_sj_reset_*``, the mask's sinusoidal jitter from reset
+       at 80, 40, 10, 4 and 0.4 MHz on the tt, ss and ff case files, each locked, trained and
+       error free. On the former RTL only ff at 0.4 MHz failed (lock lost by the end), so the
+       failure at ss that the finding describes was not reproduced by these cases.
+
+Review of the control-decode and second-tap plan
+------------------------------------------------
+
+The plan's control decode and second tap were read by themselves before they were built.
+Their findings are E1 to E5. E3 and E4 belong to this release. E1, E2 and E5 belong to the
+second tap, which is not built yet (``second_tap`` in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - Parking the other phase at full scale fixes the select latch but not an h2 pre-select,
+       so calibration loses the slicer under trim.
+     - would block bring-up with the second tap
+     - Park the same-h1 partner at the code that hands the next decision back.
+     - Not built: the second tap.
+   * - E2
+     - A two-bit class of PRBS7 rarely reaches the h1 search's minimum count per code.
+     - would place the h2 codes badly
+     - Minimum count scaled to the class's share, a minimum length on every run.
+     - Not built: the second tap.
+   * - E3
+     - With the mask's jitter present from reset the frequency term swings about ±120 ppm at
+       0.4 MHz, so a lock rule on the term at one word could never be met, and the 1,024-word
+       time-out was shorter than one 0.4 MHz period.
+     - a required bring-up case could not pass
+     - Lock on the vote balance with the settling windows of D4. The term is judged at the
+       lock word only with a plain offset, and the lock time-out is 2,560 words.
+     - The ``cdr_sj_reset_*`` cases (the term at their lock words reads -26.7 to +125.9 ppm
+       and is printed, not judged) and the ±200 ppm cases of D4.
+   * - E4
+     - The CI budget did not close: the lane's block runs alone cost about 330 CPU s, and the
+       1,150-device budget needed about 140 devices out of the demux trees.
+     - CI over its budget, at risk on 2 cores
+     - Lane budget as block runs plus 0.04 CPU s per device and ns. The DACs lose their
+       decode (85 to 32 devices), the interpolators their inverters (212 to 176) and the demux
+       latches their keepers (50 to 30), so rx_slice holds 1,113 devices. The interpolator
+       bench folds into the lane's phase-table run, the channel's bulk delay (24 UI) leaves
+       the lane's transient, and the model bench trains at the best phase without a table.
+     - The sign-off report's CPU per bench and the whole ``.ci/run`` under ``/usr/bin/time``
+       on a clean clone (pending rows ``bench_cpu_time`` and ``ci_time``).
+   * - E5
+     - The timing and DAC budget rows did not close as sums with the second tap.
+     - moderate
+     - The timing row as the loop relation that the timing bench measures, and the DAC sum
+       with the two-bit half eye.
+     - Not built: the second tap. The decoded DAC's reach is now 167 to 179 mV (slicer bench),
+       against the 197 mV that the second tap's sum asks.
