@@ -342,19 +342,21 @@ Interface
      - in
      - opens the series switches between the pads and the CTLE and ties both CTLE inputs to the
        termination's centre tap, for offset calibration
-   * - ds0, ds1, dt1..dt16
+   * - ds0, ds0b, ds1, ds1b, dt1..dt16, dt1b..dt16b
      - in
-     - data phase interpolator's quadrant selects and thermometer lines, static levels
-   * - es0, es1, et1..et16
+     - data phase interpolator's quadrant selects and thermometer lines with their
+       complements, static levels decoded by ``rx_logic``
+   * - es0, es0b, es1, es1b, et1..et16, et1b..et16b
      - in
-     - edge phase interpolator's quadrant selects and thermometer lines, set for the data code
-       plus 16
-   * - cpe0..6, cme0..6, cpo0..6, cmo0..6
+     - edge phase interpolator's lines, set for the data code plus 16
+   * - cpe_p0..6, cpe_n0..5 (and cme, cpo, cmo)
      - in
-     - DAC codes of the even +h1, even -h1, odd +h1 and odd -h1 slicers, two's complement
-   * - ced0..6
+     - unit enables of the even +h1, even -h1, odd +h1 and odd -h1 slicers' DACs, binary
+       weighted; a negative code lights the p side with its magnitude (p6 alone for -64), a
+       positive code the n side, zero neither
+   * - ced_p0..6, ced_n0..5
      - in
-     - trim code of the edge slicer's DAC, two's complement
+     - unit enables of the edge slicer's DAC, its trim alone
    * - d0..d7
      - out
      - the word, d0 the earliest bit, changing together 140 to 158 ps after a rising edge of
@@ -644,8 +646,10 @@ Slicer and DAC
 --------------
 
 Each slicer is a StrongARM latch whose offset DAC sinks current from one of its integration
-nodes, never from the input. The DAC's code is 7-bit two's complement, sign-magnitude inside,
-and a positive code raises the threshold. Its unit current comes from bias_gen, which adds a
+nodes, never from the input. ``rx_logic`` turns the 7-bit code into sign and magnitude and
+drives binary-weighted unit enables for one side only, so the DAC holds no logic (32 devices:
+its local mirror and one lvt unit with a switch for each bit and side). A positive code raises
+the threshold. Its unit current comes from bias_gen, which adds a
 replica of the slicer's clocked tail (one slvt fin with its gate at vdd, mirrored 1:12) to a
 share of iref and takes back an rvt copy of an iref diode. The replica makes the step follow
 the slicer's gain over process and supply, and the rvt copy, which grows with temperature,

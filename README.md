@@ -33,7 +33,7 @@ figures printed and its eye plot written to `doc/lane_eye_tt.png`. `make check` 
                                          +--> phase_interpolator (data code + 16) --> clock_buffer --> cke, ckeb
  ck, ckb --> slicers, select latches, retimers, clock_divider (ck4e, ck4o, ck2, ck2_logic)
  sp/sn --> edge slicer on cke (trim DAC) --> edge_latch --> retimer --> demux 1:4 beside the odd tree --> e[3:0] (2 GHz)
- iref 20 uA (bench)    --> bias_gen --> CTLE tails, DAC unit current (slicer tail replica)    offset_dac (7 b) x5 <-- code = trim + h1
+ iref 20 uA (bench)    --> bias_gen --> CTLE tails, DAC unit current (slicer tail replica)    offset_dac x5 <-- unit enables of trim + h1
 
  d[7:0], e[3:0], ck2_logic --> rx_logic: gearbox to 32 b at 500 MHz, polarity, PRBS7/PRBS31 checkers, offset calibration,
                                wait for transitions, clock recovery (phase detector, loop filter, interpolator lines),
@@ -46,17 +46,17 @@ figures printed and its eye plot written to `doc/lane_eye_tt.png`. `make check` 
 | ctle_stage1 | `circuits/ctle_stage1.sp` | source-degenerated slvt pair, 2 GHz zero, resistive load, split tail |
 | ctle_stage2 | `circuits/ctle_stage2.sp` | gain stage with a high-frequency zero and a 300 to 500 MHz shelf for the channel's long tail |
 | bias_gen | `circuits/bias_gen.sp` | mirrors 20 uA into the CTLE tails, and makes the DAC unit current from a replica of the slicer's clocked tail |
-| phase_interpolator | `circuits/phase_interpolator.sp` | quadrant select of the bench's I and Q clocks, then 16 resistor units mixing the two selected phases on a node slowed past the phase spacing, restored rail to rail; 64 codes of 1.95 ps |
+| phase_interpolator | `circuits/phase_interpolator.sp` | quadrant select of the bench's I and Q clocks, then 16 resistor units mixing the two selected phases on a node slowed past the phase spacing, restored rail to rail; 64 codes of 1.95 ps, its select and thermometer lines and their complements decoded by `rx_logic` |
 | clock_buffer | `circuits/clock_buffer.sp` | two inverters a side with a cross-coupled pair, rail-to-rail ck/ckb (and cke/ckeb for the edge slicer) |
 | slicer | `circuits/slicer.sp` | StrongARM with return-to-zero outputs, DAC on its integration nodes |
-| offset_dac | `circuits/offset_dac.sp` | 7-bit two's complement sink DAC, sign-magnitude inside |
+| offset_dac | `circuits/offset_dac.sp` | sink DAC of 32 devices, binary-weighted unit enables for its dacp and dacn sides from `rx_logic`, which turns each 7-bit code into sign and magnitude |
 | select_latch | `circuits/select_latch.sp` | speculative select of the +h1 or -h1 decision by the other phase's bit |
 | edge_latch | `circuits/edge_latch.sp` | holds the edge slicer's return-to-zero decision for its retimer, with a gate load that matches cke's delay to ck's |
 | retimer | `circuits/retimer.sp` | latch that retimes a select latch's stream on its phase's next rising edge |
 | clock_divider | `circuits/clock_divider.sp` | divides ck by 2 and 4 into ck4e, ck4o and ck2 with no delay line, synchronous reset, and makes ck2_logic for rx_logic, ck2 inverted one 8 GHz period late so that the logic captures a word 2 UI after the demux launches it |
-| demux_1to2 | `circuits/demux_1to2.sp` | latch pair and retiming latch, six of them form the 1:4 trees |
+| demux_1to2 | `circuits/demux_1to2.sp` | latch pair and retiming latch without keepers, nine of them form the data and edge 1:4 trees |
 | rx_slice | `circuits/rx_slice.sp` | wires the leaves and loads every net between them |
-| rx_logic | `rtl/rx_logic.sv` and the files beside it | gearbox, polarity, PRBS checkers, calibration, wait for transitions, clock recovery (`rtl/rx_cdr.sv`), h1 search, sequencer, registers |
+| rx_logic | `rtl/rx_logic.sv` and the files beside it | gearbox, polarity, PRBS checkers, calibration, wait for transitions, clock recovery (`rtl/rx_cdr.sv`), h1 search, sequencer, registers, and the decode of every DAC and interpolator line |
 
 ## Results
 
