@@ -181,6 +181,8 @@ make check       # pytest and the lint beside signoff run signoff/moori.toml
 make tolerances  # lane runs off nominal at ss and ff, into build/study/tolerances.json
 make wire-study  # every bench at both wire loads; writes doc/wire_load_study.rst
 make margin-scan # model bathtubs and shifted-phase lanes; writes doc/margin_scan.png
+make interpolator  # both interpolators through all 64 codes at CORNER, the lane's phase-table run alone
+make bulk-delay   # pulse responses with and without the channel's bulk delay at every corner
 make crossed     # block benches and the model at the crossed corners
 ```
 
