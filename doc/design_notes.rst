@@ -1527,6 +1527,18 @@ Idle threads spun in global placement
    3600 CPU s, the 3767 s of the clean-clone run less the placer's spinning. Only fewer cells or
    a router that repairs the first pass's violations for less than a full pass would meet it.
 
+The interpolator lines' 500 ps bound failed at the timing gate
+   With the loop delay counting the interpolator lines' clock-to-output, the SDC first bounded
+   them at a quarter of the word period (500 ps). A synthesis timed with ideal clocks put them
+   at 110 to 148 ps, but the placed design with its clock tree failed the gate at -286.8 ps of
+   setup slack at the slow corner (``cdr.data_thermometer[9]`` to ``pi_data_thermometer[9]``),
+   because the bound counts from the word clock's edge at the ck2 pin and the word clock's
+   divider and tree alone take about 620 ps. The bound is now 900 ps, the logic bench's analog
+   side applies a code 900 + 125 ps after its word clock edge, and the loop delay with the
+   analog path reads 3.93 words (logic bench on commit dbb424b). The flow on that RTL and SDC
+   then routed with 0 violations, 43.4 / 42.5 ps setup / hold at slow and 66.6 / 11.3 ps at
+   fast, 10,807 cells, in 3,277 CPU s with four threads (``benches/flow.py``, commit dbb424b).
+
 Netlist reading
 ---------------
 
