@@ -37,6 +37,9 @@ TX_SWING = 0.5            # open circuit, differential peak to peak
 TX_EDGE = 20e-12
 PAD_CAP = 150e-15
 IREF = 20e-6
+# ngspice turns a node named like a parameter into the parameter's value on a subcircuit call
+# of more than 100 nodes, which left the whole slice unpowered on a net called vdd
+SUPPLY_NET = "vsupply"
 CLOCK_EDGE = 12e-12
 RESET_RELEASE = 600e-12
 LONGEST_PAD_DELAY = 32 * UI        # about 2 UI without the bulk delay, 26 UI with it
@@ -216,8 +219,8 @@ def _common(corner, cells, channel, vcm, ripple_vpp=0.0, ripple_hz=500e6,
     return (corner.header + cells + f"\n.include {slice_path}\n"
             f".include {channel}\n"
             f".param vcm={vcm}\n"
-            f"Vdd vdd 0 {supply}\n"
-            f"Iref vdd iref {IREF}\n"
+            f"Vdd {SUPPLY_NET} 0 {supply}\n"
+            f"Iref {SUPPLY_NET} iref {IREF}\n"
             "* transmitter pads and channel\n"
             f"Rtxp txsp txp 50\nRtxn txsn txn 50\nCtxp txp 0 {PAD_CAP}\nCtxn txn 0 {PAD_CAP}\n"
             "Xch txp txn padp padn channel\n")
@@ -248,9 +251,10 @@ def _slice_instance(codes, draw, data_code, ports=None, cell="rx_slice"):
         for name, level in dac_lines(s, codes[s]).items():
             nets.append(name)
             lines.append(f"V{name} {name} 0 {{{'vdd' if level else '0'}}}")
-    nets += [f"d{i}" for i in range(8)] + [f"e{i}" for i in range(4)] + ["ck2_logic", "vdd", "0"]
+    nets += [f"d{i}" for i in range(8)] + [f"e{i}" for i in range(4)]
+    nets += ["ck2_logic", SUPPLY_NET, "0"]
     if ports is not None:
-        nets = ["0" if p == "vss" else p for p in ports]
+        nets = ["0" if p == "vss" else SUPPLY_NET if p == "vdd" else p for p in ports]
         lines = [line for line in lines if line.split()[1] in ports]
     params = " ".join(f"dvt_{s}_p={draw[s][0]} dvt_{s}_n={draw[s][1]}" for s in DAC_SLICERS)
     return "\n".join(lines) + f"\nXrx {' '.join(nets)} {cell} {params}\n"

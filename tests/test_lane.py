@@ -74,7 +74,7 @@ def test_trimmed_instance_follows_the_ports():
     codes = {s: 0 for s in lane.DAC_SLICERS}
     draw = {s: (0.0, 0.0) for s in lane.DAC_SLICERS}
     text = lane._slice_instance(codes, draw, 0, ["padp", "padn", "cpe_p0", "vdd", "vss"], "front")
-    assert "\nXrx padp padn cpe_p0 vdd 0 front dvt_pe_p=0.0" in text
+    assert "\nXrx padp padn cpe_p0 vsupply 0 front dvt_pe_p=0.0" in text
     assert "Vcpe_p0 cpe_p0 0 {0}" in text and "Vds0" not in text and "Vcme_p0" not in text
 
 
@@ -595,12 +595,12 @@ def test_stress_reaches_the_lane_deck():
     codes = {s: 0 for s in lane.DAC_SLICERS}
     draw = {s: (0.0, 0.0) for s in lane.DAC_SLICERS}
     nominal = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12, 20)
-    assert "Vdd vdd 0 {vdd}" in nominal and ".param vcm=0.45" in nominal
+    assert "Vdd vsupply 0 {vdd}" in nominal and ".param vcm=0.45" in nominal
     assert f"{50.5e-12:.4e} {125e-12:.4e}" in nominal
     stress = lane.Stress(common_mode_v=0.5, ripple_vpp=0.02, duty=0.45)
     deck = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12, 20,
                           stress)
-    assert "Vdd vdd 0 SIN({vdd} 0.01 5e+08)" in deck and ".param vcm=0.5" in deck
+    assert "Vdd vsupply 0 SIN({vdd} 0.01 5e+08)" in deck and ".param vcm=0.5" in deck
     assert f"{44.25e-12:.4e} {125e-12:.4e}" in deck
     wide = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, bits, 100e-12, 20,
                           lane.Stress(duty=0.55))
@@ -638,7 +638,7 @@ def test_lane_deck_clocks_lines_and_edge_path():
     assert ports[133:] == ["ced_p0", "ced_p1", "ced_p2", "ced_p3", "ced_p4", "ced_p5", "ced_p6",
                            "ced_n0", "ced_n1", "ced_n2", "ced_n3", "ced_n4", "ced_n5",
                            "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "e0", "e1", "e2", "e3",
-                           "ck2_logic", "vdd", "0"]
+                           "ck2_logic", "vsupply", "0"]
     assert instance.endswith("dvt_ed_p=0.004 dvt_ed_n=-0.004")
     assert "v(xrx.cke)" in deck and "v(e3)" in deck
 
@@ -806,3 +806,16 @@ def test_recorded_pulses_agree_without_the_bulk_delay_at_every_corner():
         error, count = lane.bulk_delay_error_mv(full, short, 0.0, 0.0)
         assert count >= 40, name
         assert error <= 0.3, name
+
+
+def test_slice_call_names_no_net_after_a_parameter():
+    # A call of more than 100 nodes turns such a net into the parameter's value in ngspice
+    codes = {"pe": 20, "me": -18, "po": 21, "mo": -17, "ed": -3}
+    draw = {s: (0.0, 0.0) for s in lane.DAC_SLICERS}
+    deck = lane.lane_deck(_Corner(), "", "channel.sp", 5e-12, codes, draw, np.array([1, 0]),
+                          100e-12, 20)
+    call = next(line for line in deck.splitlines() if line.startswith("Xrx "))
+    nets = [word for word in call.split()[1:] if "=" not in word]
+    assert len(nets) > 100
+    assert not {"vdd", "vcm", "res_scale", "cap_scale", "wire_ff"} & set(nets)
+    assert f"Vdd {lane.SUPPLY_NET} 0 {{vdd}}" in deck
