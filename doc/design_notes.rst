@@ -1549,6 +1549,16 @@ A continuation after a comment was lost
    joins the last statement above, as ngspice does, and a continuation with nothing above it
    is an error. No circuit had the pattern, so no figure changed.
 
+The decoded slice's supply turned into a parameter
+   With the decoded lines as ports, the lane's call of rx_slice passes 161 nodes. The first
+   lane at tt on the merged design ran in five minutes and failed with "the logic clock has
+   fewer than three falling edges": every node inside the slice sat near 50 mV and the supply
+   gave 20 uA, iref alone. ngspice's expanded listing showed every device's supply node
+   written as ``{vdd}``. On a subcircuit call of more than 100 nodes ngspice replaces a node
+   named like a parameter by the parameter's value (a call of 100 nodes was right, 101 was
+   wrong, with ``.param vdd`` in the deck), and the corner's header defines ``vdd``. The lane
+   now names its supply net ``vsupply``, and a test keeps every parameter name off the call.
+
 Phase interpolator
 ------------------
 
