@@ -418,6 +418,43 @@ The source-switched DAC remembered the last decision
    open. Switching the unit gates, as before the decode, would remove the floating node, but a
    gate needs a complement of each enable line to turn off, which the DAC's ports do not carry.
 
+Drain switches, one unit a side, traded the memory for uneven bit weights
+   We tried the switches in the drains again, this time with a unit of its own for each side
+   and bit (6 bias devices and 26 in the units, 32 in all). Every unit has its source on vss,
+   so an off unit holds its own drain at vss and no node floats between decisions. An on
+   switch must stay saturated while the integration node falls from vdd, or the drain between
+   switch and unit follows the node and takes over part of the unit's current, as with the
+   shared units above. A switch leaves saturation when the node comes within about 0.1 V of
+   its source, and the source sits lower the harder the switch is driven, so the weight of a
+   bit depends on its switch's current density. None of the attempts is in the DAC, which
+   still has its source switches.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - switches (fins, bits 0 to 5)
+        - result at ss 105 C
+      * - lvt 1, 1, 1, 1, 1, 2
+        - An lvt fin at a fine unit's 1 to 5 uA holds its source near 0.41 V, so code 7 read
+          3.8 mV against 19.5 mV for code 8, and the residual after trim was 18.3 mV with
+          every draw disagreeing.
+      * - sram 1, 1, 1, lvt 1, 1, 2
+        - The sram fins sit near 0.26 to 0.17 V and the fine bits worked, but bit 4 weighed
+          2.5 mV a unit against bit 3's 2.2 mV. Residual 7.46 mV, seven draws disagreeing.
+      * - sram 1, 1, 1, lvt 1, 2, 4
+        - The coarse bits weigh alike (codes 8 and 16 at 17.91 and 38.63 mV) and every slicer
+          row is met, but the fine bits differ. Codes 1 to 4 read 1.59, 4.41, 6.09 and
+          9.94 mV, so the step from 3 to 4 is 3.85 mV, as is the one from 11 to 12. Residual
+          5.90 mV, four draws disagreeing (7.40 mV and twelve draws at ss 0 C).
+
+   In the last attempt the mirror's copies are at 11 fins and the fine diode at 17, the 64-unit
+   branch has 8 fins behind its 4-fin switch, and the slicer bench gives a step of 2.53 to
+   2.62 mV, a reach of 182 to 192 mV and 35.7 ps to resolve 20 mV at ss 105 C. The fine bits'
+   weights follow their switches' source levels (about 0.26, 0.22 and 0.17 V for 1, 2 and
+   4 fine units on one sram fin), and no switch is smaller than a fin, so evening them out
+   needs a fine switch that can be driven harder at 1 uA than an sram fin. The issue stays
+   open.
+
 Clock buffer
 ------------
 
