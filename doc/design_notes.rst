@@ -446,14 +446,20 @@ Drain switches, one unit a side, traded the memory for uneven bit weights
           row is met, but the fine bits differ. Codes 1 to 4 read 1.59, 4.41, 6.09 and
           9.94 mV, so the step from 3 to 4 is 3.85 mV, as is the one from 11 to 12. Residual
           5.90 mV, four draws disagreeing (7.40 mV and twelve draws at ss 0 C).
+      * - sram 1, 2, 4, lvt 1, 2, 4, fine diode at 15 fins
+        - The fine bits come closer together (codes 1 to 4 at 2.16, 4.59, 6.84 and 9.66 mV),
+          but code 16 reads 39.09 mV against 35.1 mV for codes 8 and 7 together, so the step
+          from 15 to 16 is about 4 mV. Every slicer row is met. Residual 5.93 mV, three draws
+          disagreeing, two of them at 15 to 16.
 
-   In the last attempt the mirror's copies are at 11 fins and the fine diode at 17, the 64-unit
-   branch has 8 fins behind its 4-fin switch, and the slicer bench gives a step of 2.53 to
-   2.62 mV, a reach of 182 to 192 mV and 35.7 ps to resolve 20 mV at ss 105 C. The fine bits'
-   weights follow their switches' source levels (about 0.26, 0.22 and 0.17 V for 1, 2 and
-   4 fine units on one sram fin), and no switch is smaller than a fin, so evening them out
-   needs a fine switch that can be driven harder at 1 uA than an sram fin. The issue stays
-   open.
+   In the last two attempts the mirror's copies are at 11 fins, and the 64-unit branch has 8
+   fins behind its 4-fin switch. The slicer bench gives a step of 2.53 to 2.66 mV, a reach of
+   182 to 194 mV and 35.7 to 36.9 ps to resolve 20 mV at ss 105 C. A bit's weight follows its
+   switch's source level (about 0.26, 0.22 and 0.17 V for 1, 2 and 4 fine units on one sram
+   fin), and a switch can be no smaller than a fin, so the weights can be matched only
+   roughly, bit by bit, with fin counts and the diodes' ratio. The remaining steps of 1.5 to
+   2 units are enough for the logic's trim to land two codes from the transistors'. The issue
+   stays open.
 
 Clock buffer
 ------------
