@@ -1271,10 +1271,13 @@ is late. The majority over the word moves a phase accumulator by one code, later
 votes. An integrator of the same votes adds its learned rate to the accumulator every word, so
 a frequency offset is followed without a standing phase error. The accumulator's top six bits
 are the loop's code. The edge interpolator takes it plus 16 (half a UI later), and the data
-interpolator takes it plus the signed offset in CDR_CONTROL. The vote is registered, the lines
-of both are decoded into registers from the next code, and a sample reaches the code that it
-moves 4 words later (the ``cdr_registers`` case). The loop then slews up to one code (1.95 ps) a word, about
-975 ppm.
+interpolator takes it plus the signed offset in CDR_CONTROL. Outside the h1 search the vote is
+taken from the packed word, the lines of both interpolators are decoded into registers from the
+next code, and a sample reaches the code that it moves 3.25 words later in the RTL alone. With
+the chip's analog path in (a sample taken 13.05 to 13.33 UI before its capture edge, and a
+code applied 900 ps after its word clock edge plus 125 ps of interpolator settling) the logic
+bench measures 3.93 words (``cdr_registers`` case, logic bench on commit dbb424b, RTL on the
+model). The loop then slews up to one code (1.95 ps) a word, about 975 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -1289,8 +1292,14 @@ moves 4 words later (the ``cdr_registers`` case). The loop then slews up to one 
      - 4 units a vote until the clock lock ends, then 1
    * - lock window and bound
      - 128 words, votes balanced within 12, at least 64 words with votes
+   * - settling before lock
+     - 5 more windows at the acquisition gain after the first balanced one
+   * - hold bound once locked
+     - votes balanced within 40 a window
    * - lock time-out
-     - 1024 words
+     - 2,560 words (two periods of the jitter mask's 400 kHz), the sequencer's lock state 5,120
+   * - wait for transitions time-out
+     - 2,560 words
 
 Because each vote moves the frequency term by one unit after the clock lock, a window's
 balance is also the term's change over it, so a small balance says the frequency has settled
@@ -1302,7 +1311,19 @@ frequency term keeps turning the phase, and the sweep stops 4 dirty codes after 
 at least 2. The first rule matters because a code past the run can give clean words of the
 pattern one bit early, whose votes all say early. Once the reference has locked, the phase
 detector takes its data bits from the reference, because the fine sweep moves every slicer out
-of its run.
+of its run. It does so during the fine sweep and its pick alone. From done on, the received
+words feed the detector (the first 7 words of done, which still carry the sweep's last codes,
+do not vote), so traffic, a restarted pattern, PRBS31 or a polarity change after bring-up leave
+the loop locked (logic bench cases ``cdr_far_prbs31``, ``cdr_far_restart`` and
+``cdr_far_swap``: 0 sync errors over about 3,900 words, the phase within 0.16 to 0.19 UI).
+
+Lock is declared on the vote balance only after the frequency term has settled: the first
+balanced window starts five more at the acquisition gain. At ±200 ppm the term stands at
++194.5 and -202.2 ppm at the lock word, after 897 and 1,025 words (``cdr_ppm_plus`` and
+``cdr_ppm_minus`` at ss). With the jitter mask's sinusoidal jitter present from reset at 80,
+40, 10, 4 and 0.4 MHz, on the tt, ss and ff case files, every bring-up locks, trains and holds
+no error (fifteen ``cdr_sj_reset_*`` cases). There the term is not judged at the lock word,
+because below 10 MHz the mask itself swings the frequency by ±196 ppm.
 
 The edge slicer is calibrated fifth, after the four data slicers, on its own decisions with
 cal_short high, and its trim is the whole of its code (code_ed). A bring-up at tt now takes
@@ -1359,6 +1380,16 @@ or an OR of four flags (cal_fail, h1_fail).
      - 7
      - ck_word
      - two's complement DAC code of the edge slicer, its trim alone
+   * - dac_pe_p, dac_me_p, dac_po_p, dac_mo_p, dac_ed_p
+     - out
+     - 7 each
+     - ck_word
+     - p-side unit enables of each DAC, bit k is p_k, the magnitude of a negative code
+   * - dac_pe_n, dac_me_n, dac_po_n, dac_mo_n, dac_ed_n
+     - out
+     - 6 each
+     - ck_word
+     - n-side unit enables of each DAC, bit k is n_k, a positive code
    * - pi_data_select, pi_edge_select
      - out
      - 2 each
@@ -1369,6 +1400,11 @@ or an OR of four flags (cal_fail, h1_fail).
      - 16 each
      - ck_word
      - thermometer lines of the data and edge interpolators, bit k-1 is t_k
+   * - pi_data_select_b, pi_edge_select_b, pi_data_thermometer_b, pi_edge_thermometer_b
+     - out
+     - 2 and 16 each
+     - ck_word
+     - complements of the select and thermometer lines
    * - cal_short
      - out
      - 1
