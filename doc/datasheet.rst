@@ -1327,8 +1327,8 @@ because below 10 MHz the mask itself swings the frequency by ±196 ppm.
 
 The edge slicer is calibrated fifth, after the four data slicers, on its own decisions with
 cal_short high, and its trim is the whole of its code (code_ed). A bring-up at tt now takes
-about 4,030 words, of which the clock lock takes about 110 words at 0 ppm and 360 words at
-200 ppm.
+about 4,700 words, of which the clock lock takes 769 words at 0 ppm and 897 to 1,025 words at
+200 ppm, the settling windows included (logic bench on commit dbb424b).
 
 The ports are listed below. ck_word is ck2 divided by four in a register of its own, clocked on
 ck2's falling edge, and it leaves through a gate that holds it low in reset. The flow declares it
