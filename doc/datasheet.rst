@@ -40,94 +40,120 @@ Lane
 ----
 
 Each corner's lane bench first runs its own block runs (the pulse response, the phase table of
-both interpolators at every code, and each slicer's offset and DAC step with the seed-1 mismatch
-draw), feeds them to the model and trains ``rx_logic`` on the model in Icarus with its clock
-recovery running. The bench's quadrature clocks sit at one fixed phase (``CLOCK_PHASE``, 40 ps
-after the transmitter's bit 0), and nothing in the bench moves them. The loop's code over the
-words after training, averaged over whole limit cycles (``pi_code_mean``), is rounded to
-``pi_code``. The transistor lane then carries 184 UI of PRBS7 through the transmitter, channel,
-pads and ``rx_slice`` with both interpolators' lines at that code (the edge at code + 16), the
-trained DAC codes of all five slicers and the same draw. It compares the bits of every word that leaves the demux more than
-16 UI after the data reaches the pads. That is 17 or 18 words, depending on the corner's
-delays, and the clean-clone sign-off run of commit ea652f3 compared 144 bits at each corner and
-136 bits with doubled wire.
+both interpolators at every code, each slicer's offset and DAC step with the seed-1 mismatch
+draw, and the apertures of the edge slicer and of one data slicer), feeds them to the model and
+trains ``rx_logic`` on the model in Icarus with its clock recovery running. The bench's
+quadrature clocks sit at one fixed phase (``CLOCK_PHASE``, 40 ps after the transmitter's bit 0),
+and nothing in the bench moves them. The loop's code over the words after training, averaged
+over whole limit cycles (``pi_code_mean``), is rounded to ``pi_code``. The transistor lane then
+carries 160 UI of PRBS7 through the transmitter, channel, pads and ``rx_slice`` with both
+interpolators' lines at that code (the edge at code + 16), the trained DAC codes of all five
+slicers, each line decoded as ``rx_logic`` drives it, and the same draw. The channel's
+lossless bulk delay (24 UI, a whole number of clock and word periods) is left out of the lane
+and its pulse run, because the pulse response with and without it agrees within 0.21 mV at
+every tap at every corner (``make bulk-delay``). The lane compares the bits of every word that
+leaves the demux more than 16 UI after the data reaches the pads, 144 bits at each corner and
+136 with doubled wire.
 
 The eye is read on the lane's slicer input, conditioned on the previous bit, once for each phase.
-The lane records ck and ckb at the slicers and samples every bit at the rising edge of its own
-phase's clock, so a skew or duty-cycle error between the phases shows up in that phase's eye.
-The ``eye_height`` and ``eye_width`` rows read the worse phase, and both phases are printed
-(``eye_height_even_mv``, ``eye_height_odd_mv``, ``eye_width_even_ui``, ``eye_width_odd_ui``).
-The eye width holds each slicer's threshold where its trained code puts it by the block runs'
-offset and step. ``ckb_skew_ps`` is the skew of ckb against ck in the lane's record.
+The lane records ck and ckb at the slicers and samples every bit at its own phase's effective
+instant, the rising edge of its clock plus the data slicer's aperture, so a skew or duty-cycle
+error between the phases shows up in that phase's eye. The ``eye_height`` and ``eye_width``
+rows read the worse phase, and both phases are printed. The eye width holds each slicer's
+threshold where its trained code puts it by the block runs' offset and step.
 
-The lane also shows whether the model's lock point is the transistors'. ``crossing_offset_ps`` is
-the mean time of the slicer input's zero crossings at even-to-odd transitions after the nearest
-rising edge of cke at the edge slicer, and our ``crossing_offset`` row holds it within one code
-and the interpolators' 4 ps spacing allowance (5.95 ps) either way at every corner. The edge
-samples e[3:0] are compared with the data bits around them (``edge_errors``). The figures below
-come from the lane benches of the clean-clone sign-off run of commit e64b84c (schematic), in
-which the transistor lane runs at a 2 ps step ceiling.
+A slicer decides a few ps after its clock crosses mid-rail. Its aperture is the time after that
+crossing at which a 6.7 mV/ps ramp through its threshold flips its decision, the mean of a
+rising and a falling ramp, found by bisection in one ngspice run that holds the edge slicer on
+cke (at its trim) and a data slicer on ck (at its expected code), each with its clock buffer
+and real load (``moori/aperture.py``). The model adds the apertures to its sampling instants,
+so the loop trained on it locks where the edge slicer's decisions balance. The lane prints the
+share of its edge votes that read the later bit at its code (``edge_late_share``, our row
+``edge_votes`` asks 0.3 to 0.7), and the crossings' mean time after cke's mid-rail crossing
+(``crossing_offset_ps``, our ``crossing_offset`` row, kept as it was at ±5.95 ps) and after the
+effective edge instant (``crossing_after_aperture_ps``). The figures below come from the lane
+benches of the clean-clone sign-off run of commit 9f4afe3 (schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - loop's mean code (lane at)
-     - crossing offset (ps)
+     - apertures, edge / data (ps)
+     - crossing after cke / after the effective instant (ps)
+     - late edge votes
      - errors / bits
      - eye height (mVppd)
      - eye width (UI)
      - latency (UI)
      - lane CPU (s)
    * - tt
-     - 53.39 (53)
-     - +1.41
+     - 49.38 (49)
+     - 6.48 / 6.43
+     - 7.97 / 1.50
+     - 0 of 31
      - 0 / 144
-     - 244.6
-     - 0.952
-     - 13.84
-     - 1,086
+     - 246.2
+     - 0.950
+     - 13.73
+     - 786
    * - ss (105 C)
-     - 8.30 (8)
-     - +1.83
+     - 3.38 (3)
+     - 9.36 / 9.34
+     - 11.29 / 1.93
+     - 7 of 38 (0.18)
      - 0 / 144
-     - 251.8
-     - 0.904
-     - 14.03
-     - 1,029
+     - 251.9
+     - 0.916
+     - 13.87
+     - 772
    * - ss (0 C)
-     - 9.87 (10)
-     - +0.44
+     - 5.63 (6)
+     - 8.97 / 8.78
+     - 9.16 / 0.19
+     - 23 of 38 (0.61)
      - 0 / 144
-     - 309.5
-     - 0.897
-     - 13.97
-     - 1,046
+     - 309.6
+     - 0.891
+     - 13.83
+     - 809
    * - ff
-     - 61.62 (62)
-     - -0.04
+     - 59.22 (59)
+     - 4.73 / 4.55
+     - 6.19 / 1.46
+     - 0 of 31
      - 0 / 144
-     - 184.7
-     - 0.953
-     - 13.75
-     - 1,106
+     - 185.9
+     - 0.970
+     - 13.65
+     - 787
    * - ss, doubled wire
-     - 0.75 (1)
-     - +0.27
-     - 0 / 144
-     - 251.7
-     - 0.915
-     - 14.18
-     - 1,028
+     - 58.95 (59)
+     - 10.53 / 10.38
+     - 11.82 / 1.29
+     - 11 of 37 (0.30)
+     - 0 / 136
+     - 251.5
+     - 0.902
+     - 13.99
+     - 750
 
-Every edge sample in those runs read the later bit (``edge_late_share`` of 1), although the
-crossings lie -0.04 to 1.83 ps from cke's mid-rail crossing. The slicer resolves its input a few
-ps after its clock crosses mid-rail, while the model samples at that crossing, so on transistors
-the loop would settle earlier than the model's lock point by about that aperture. The crossing
-offset row does not see this, and it stands as an open item. Energy at tt is 0.132 pJ/bit with
-the interpolators and the edge path (0.099 before), and 0.156 pJ/bit at ff. The lane costs 1,028
-to 1,106 CPU s a corner in that run, of which 652 to 721 s is the transient (the slice holds
-1,630 devices against 923) and 228 to 246 s the phase table.
+The loop now locks 3.8 to 4.9 codes earlier than before the apertures (53.39, 8.30 and 61.62
+at tt, ss and ff in the run of commit e64b84c), as the review of the built clock recovery
+predicted. At the loop's mean code rather than the rounded one the crossings would lie 0.76 to
+1.19 ps after the effective edge instant, so the model's lock point sits about a ps early
+against the transistors'. With the crossings of a noiseless transient spread over about a ps,
+that ps and the rounding of the mean code (up to 0.98 ps) decide the edge votes, which meet
+their row at ss 0 C only. Both rows stand in ``signoff/pending``. Every lane carries its 144
+bits without error at every corner.
+
+Energy at tt is 0.132 pJ/bit (0.158 pJ/bit at ff). The slice holds 1,113 transistors (1,630
+before the control decode moved into ``rx_logic``), and a lane costs 750 to 809 CPU s a corner,
+of which 388 to 411 s is the transient and 353 to 403 s the block runs (phase table 218 to
+235 s, DAC runs 54 to 96 s, apertures 38 to 42 s, threshold check 20 to 23 s, pulse 21 s),
+against 1,028 to 1,106 CPU s (transient 652 to 721 s) before. The phase table still starts
+from ten settling periods, because no operating point of its deck converged and five periods
+moved codes 0 and 16 by 0.31 and 0.40 ps at ss 0 C against the 0.1 ps allowed (design notes).
 
 ``latency_ui`` runs from the pad crossing of a byte's first bit to the falling edge of ck2_logic
 at which ``rx_logic`` captures it. ``launch_latency_ui``, to the ck2 edge at which the demux
