@@ -61,80 +61,95 @@ figures printed and its eye plot written to `doc/lane_eye_tt.png`. `make check` 
 ## Results
 
 Each figure below is the worst over its row's corners in the clean-clone sign-off run of
-commit e64b84c (`bash .ci/run` with an empty HOME). The schematic figures come from ngspice on
-the ASAP7 models, with junction areas on every device and 0.15 fF of wire on every net. Each
-corner's lane first runs its own block runs (the pulse response, the clock insertion delays of
-ck and ckb, and each slicer's offset and DAC step with the seed-1 mismatch draw), feeds them to
-the model and trains `rx_logic` on the model in Icarus, with the transmitter sending through
-calibration. The transistor lane then runs with the codes that the logic found and the same
-draw, reads each bit at its own phase's recorded clock edge, and bisects each slicer's
-threshold on transistors at its trained code. A short run proves no low error rate, and
-ngspice's devices are silent in transient, so the PRBS figures are counts of bits. The
-datasheet, `doc/datasheet.rst`, gives every row with its run and source, the lane at each
-corner, and the block figures behind them.
+commit 9f4afe3 (`bash .ci/run` with an empty HOME), which ended SIGNOFF OPEN with three rows of
+our own unmet and listed in `signoff/pending`. The schematic figures come from ngspice on the
+ASAP7 models, with junction areas on every device and 0.15 fF of wire on every net. Each
+corner's lane first runs its own block runs (the pulse response, the interpolators' phase
+table, each slicer's offset and DAC step with the seed-1 mismatch draw, and the apertures of
+the edge slicer and a data slicer), feeds them to the model and trains `rx_logic` on the model
+in Icarus, with the transmitter sending through calibration. The transistor lane then runs
+with the codes and lines that the logic found and the same draw, reads each bit at its own
+phase's effective sampling instant, and bisects each slicer's threshold on transistors at its
+trained code. A short run proves no low error rate, and ngspice's devices are silent in
+transient, so the PRBS figures are counts of bits. The datasheet, `doc/datasheet.rst`, gives
+every row with its run and source, the lane at each corner, and the block figures behind them.
 
 | row | limit | worst figure (corner) | source |
 |---|---|---|---|
-| conditional eye height at the slicer input, worse phase | at least 40 mVppd | 251.8 mVppd (ss) | schematic |
-| eye width there, at the trained thresholds, worse phase | at least 0.35 UI | 0.8967 UI (ss_cold) | schematic |
-| slicer resolve time for a 20 mV input | at most 45 ps | 36.02 ps (ss) | schematic |
-| slicer offset after trim, 32 draws of 15 mV sigma a device, transmitter sending | at most 10 mV | 4.169 mV (ss) | schematic |
-| slicer offset before trim, same draws | printed | 73.58 mV (ss) | schematic |
-| latency, pad to the ck2_logic edge at which rx_logic captures the byte | at most 16 UI | 14.03 UI (ss) | schematic |
-| the same latency, our own row for clock recovery's room | at most 15 UI at every corner | 14.03 UI (ss) | schematic |
-| energy, clock buffers and clock recovery included | at most 0.6 pJ/bit at tt | 0.1319 pJ/bit (tt) | schematic |
-| model eye height against the lane's | at most 20 % apart | 3.901 % (ss_cold) | model against schematic |
-| slicer threshold at the trained code, transistors against the model | at most 3 mV at every corner | 2.66 mV (tt) | schematic against model |
-| error-rate estimate, log10, 1 mV rms noise and 1 ps rms jitter | stretch: at most -15 | -428.8 (ss) | model |
-| eye height with every wire load doubled | stretch: at least 30 mVppd | 251.7 mVppd (ss, wire_ff 0.3) | schematic |
-| PRBS7 errors / bits compared | 0 / at least 127 | 0 / 144 (every corner and with doubled wire) | schematic |
+| conditional eye height at the slicer input, worse phase | at least 40 mVppd | 251.9 mVppd (ss) | schematic |
+| eye width there, at the trained thresholds, worse phase | at least 0.35 UI | 0.8915 UI (ss_cold) | schematic |
+| slicer resolve time for a 20 mV input | at most 45 ps | 36.72 ps (ss) | schematic |
+| slicer offset after trim, 32 draws of 15 mV sigma a device, transmitter sending | at most 10 mV | 4.027 mV (ss) | schematic |
+| slicer offset before trim, same draws | printed | 73.98 mV (ss) | schematic |
+| latency, pad to the ck2_logic edge at which rx_logic captures the byte | at most 16 UI | 13.87 UI (ss) | schematic |
+| the same latency, our own row for clock recovery's room | at most 15 UI at every corner | 13.87 UI (ss) | schematic |
+| energy, clock buffers and clock recovery included | at most 0.6 pJ/bit at tt | 0.1323 pJ/bit (tt) | schematic |
+| model eye height against the lane's | at most 20 % apart | 3.926 % (ss_cold) | model against schematic |
+| slicer threshold at the trained code, transistors against the model | at most 3 mV at every corner | 1.90 mV (tt) | schematic against model |
+| error-rate estimate, log10, 1 mV rms noise and 1 ps rms jitter | stretch: at most -15 | -431.7 (ss) | model |
+| eye height with every wire load doubled | stretch: at least 30 mVppd | 251.5 mVppd (ss, wire_ff 0.3) | schematic |
+| PRBS7 errors / bits compared | 0 / at least 127 | 0 / 144 (every corner), 0 / 136 with doubled wire | schematic |
 | slicers that failed training | 0 | 0 (every corner) | RTL trained on the model |
-| logic bench: failed cases / cases run, unknown output bits after reset | 0 / at least 5, 0 | 0 / 30, 0 (one listed miss) | RTL in Icarus on the model |
-| DAC step, codes -32 to +31 | at most 3 mV | 2.728 mV (ff) | schematic |
-| DAC reach, smaller of codes +63 and -64 | at least 150 mV | 193.4 mV (ss) | schematic |
+| logic bench: failed cases / cases run, unknown output bits after reset | 0 / at least 5, 0 | 0 / 49, 0 (one listed miss) | RTL in Icarus on the model |
+| DAC step, codes -32 to +31 | at most 3 mV | 2.480 mV (ff) | schematic |
+| DAC reach, smaller of codes +63 and -64 | at least 150 mV | 167.2 mV (ss_cold) | schematic |
 | differential left at the slicer inputs, cal_short high, transmitter at static 0 or sending PRBS7 | at most 1 mV | 0.0122 mV (ss) | schematic |
-| draws where the logic's trim is more than a code from the transistors' | 0 | 0 (ss and ss_cold) | schematic against RTL on the model |
-| loop slack of the unrolled tap | at least 5 ps | 24.10 ps (ss) | schematic |
-| smallest setup or hold margin, select latches and edge latch to the logic's capture edge | at least 5 ps | 27.56 ps (ss) | schematic |
+| draws where the logic's trim is more than a code from the transistors' | 0 | 2 (ss_cold), 1 (ss), unmet | schematic against RTL on the model |
+| loop slack of the unrolled tap | at least 5 ps | 23.82 ps (ss) | schematic |
+| smallest setup or hold margin, select latches and edge latch to the logic's capture edge | at least 5 ps | 30.82 ps (ff) | schematic |
 | edge bits captured away from their slot between d[2k] and d[2k+1] | 0 | 0 (ss, ss_cold, ff) | schematic |
-| interpolator steps over 64 codes, smallest and largest | at least 0, at most 3.9 ps | 1.302 ps (ff), 2.417 ps (ss_cold) | schematic |
-| data-to-edge spacing error against 31.25 ps | at most 4 ps | 0.353 ps (ss) | schematic |
-| mean crossing time at the edge slicer after the edge clock, lane at the loop's mean code | within 5.95 ps | 1.829 ps (ss) | schematic |
+| interpolator steps over 64 codes, smallest and largest, from the lane's phase table | at least 0, at most 3.9 ps | 1.329 ps (ff), 2.422 ps (ss_cold) | schematic |
+| data-to-edge spacing error against 31.25 ps | at most 4 ps | 0.306 ps (ss_cold) | schematic |
+| mean crossing time at the edge slicer after the edge clock, lane at the loop's mean code | within 5.95 ps | 11.29 ps (ss), unmet at every corner | schematic |
+| share of edge votes that read the later bit, lane at the loop's mean code | 0.3 to 0.7 at every corner | 0 (tt and ff), 0.18 (ss), unmet; 0.61 (ss_cold) | schematic |
 | start-phase cases that do not lock, train and hold (the loop's fault bench) | 0 | 0 | RTL in Icarus on the model |
 | coarse-step cases that do not train (the stuck-code fault's bench) | 0 | 0 | RTL in Icarus on the model |
 | slicers that failed training on the model at tt (the DAC fault's short bench) | 0 | 0 (tt) | RTL trained on the model |
-| worst setup / hold slack of the routed logic, 5 % derate, slow corner | at least 0 ns | 44.4 / 35.1 ps | routed logic |
-| worst setup / hold slack of the routed logic, 5 % derate, fast corner | at least 0 ns | 69.4 / 10.6 ps | routed logic |
+| worst setup / hold slack of the routed logic, 5 % derate, slow corner | at least 0 ns | 43.4 / 42.5 ps | routed logic |
+| worst setup / hold slack of the routed logic, 5 % derate, fast corner | at least 0 ns | 66.6 / 11.3 ps | routed logic |
 | detailed router violations, derate applied | 0, at least 5 % | 0, 5 % | routed logic |
 
-The logic bench runs 30 cases in Icarus against the model, each with the transmitter sending
+The logic bench runs 49 cases in Icarus against the model, each with the transmitter sending
 through calibration and a leak past the isolation (1e-2, far above the front end's 1.1e-4).
 One of them is a listed miss that stands in `signoff/pending` (h1 larger than the cursor), and
-the reset test leaves no output bit unknown. At ff 0 C, outside the offset rows' corners, one
-mismatch draw's logic trim lands more than a code from the transistors', also an open item in
-`signoff/pending`.
+the reset test leaves no output bit unknown. One case sweeps every DAC code and every phase
+code through `rx_logic`'s decode and checks each line against the project's decode
+(`moori/decode.py`), which drives the same lines in every bench. The decoded DAC (32 devices,
+source-switched units) leaves one or two of 32 draws with the logic's trim more than a code
+from the transistors' at ss and ss_cold, an unmet row of our own in `signoff/pending`.
 
 Calibration needs nothing from the far end. While `cal_short` is high, `rx_term` cuts the pads
 off the CTLE with series transmission gates and ties both CTLE inputs to the termination's
 centre tap, so the line keeps its 50 ohm termination. With the transmitter at static logic 0 or
 sending PRBS7 straight into the pads, at most 0.0122 mV reaches the slicers (ss 105 C). The
 switches cost the lane's eye 0.1 to 0.6 % over the corners. After calibration the sequencer
-waits for 16 words with transitions before its h1 search and flags `wait_timeout` after 1024
+waits for 16 words with transitions before its h1 search and flags `wait_timeout` after 2,560
 words without them, and a polarity bit inverts the received data for a P/N swap on the board.
 
 The receiver places its own sampling clocks. The bench supplies 8 GHz clocks in quadrature at
 one fixed phase, two phase interpolators on transistors make the data and edge clocks in 64
 steps of 1.95 ps (largest step 2.30 to 2.42 ps, spacing error at most 0.35 ps over the corners),
 an edge slicer samples each even-to-odd transition, and `rx_logic` runs an
-Alexander phase detector and a loop filter with a frequency term. On the model the loop locks
-from eight start phases, trains with a transmitter 200 ppm fast or slow, and passes the jitter
-mask with 1.49 UIpp tolerated at 4 MHz and 0.62 UIpp above 10 MHz. The lane runs the
-interpolators at the loop's mean code from training on the model and finds the slicer input's
-crossings -0.04 to 1.83 ps after the edge clock over the corners, with 0 errors in 144 bits.
-Clock recovery takes the energy at tt from 0.099 to 0.132 pJ/bit. These figures are from the
-interpolator, logic and lane benches of the clean-clone sign-off run of commit e64b84c: the
-steps, crossings and energy from the schematic, the loop's lock and jitter tolerance from the
-RTL in Icarus on the model.
+Alexander phase detector and a loop filter with a frequency term. After training the phase
+detector takes its data from the received words, so PRBS31, a restarted pattern or a polarity
+change from the far end leave the loop locked, and lock is declared only once the frequency
+term has settled (+194.5 and -202.2 ppm at the lock word with a transmitter 200 ppm fast or
+slow). On the model the loop locks from eight start phases, brings the link up with the jitter
+mask present from reset at every mask frequency on the tt, ss and ff case files, and passes
+the mask with 1.49 UIpp tolerated at 4 MHz and 0.52 to 0.74 UIpp above 10 MHz. The logic
+bench's analog side holds each sample for the chip's path to the capture edge and applies each
+code after the lines' bound and the interpolator's settling, and measures 3.93 words from a
+sample to the code that it moves. Each slicer decides 4.5 to 10.5 ps after its clock crosses
+mid-rail, and the model adds these apertures, measured on transistors at each corner, to its
+sampling instants. The lane runs the interpolators at the loop's mean code and carries 144 bits
+without error at every corner, but its edge votes balance (0.61 late) only at ss 0 C: the
+crossings lie 0.2 to 1.9 ps after the effective edge instant, a ps of which is the model's
+lock point against the transistors', so the `edge_votes` row and the `crossing_offset` row
+(which still times the crossings against cke's mid-rail crossing) stand open in
+`signoff/pending`. Clock recovery takes the energy at tt from 0.099 to 0.132 pJ/bit. These
+figures come from the clean-clone sign-off run of commit 9f4afe3 (the lane, schematic; the
+logic bench, RTL in Icarus on the model), with the lock figures and the loop delay from the
+logic bench on commit dbb424b.
 
 Nothing analog is drawn, so every net carries an estimated 0.15 fF of wire. `make wire-study`
 runs every bench again with it doubled and writes [doc/wire_load_study.rst](doc/wire_load_study.rst)
@@ -147,7 +162,10 @@ draws the model's bathtubs with the lane's errors at shifted phases (below).
 The routed logic's figures come from the flow bench in the same sign-off run, which takes
 `rx_logic` through the stock OpenROAD flow for ASAP7, times the placed design with its clock
 tree at the slow and fast corners, routes it only when no slack is negative, and times the
-routed layout one corner at a time. It holds 10,138 standard cells in 1264 um² (40 % of its core) and draws an estimated 3.97 mW at the typical corner. Before routing, its timing gate saw 44.7 / 35.0 ps (setup / hold) at the slow corner and 70.7 / 11.2 ps at the fast one. The datasheet's Logic layout section gives its constraints. Beyond the specification, the model's eye at
+routed layout one corner at a time. It holds 10,807 standard cells in 1342 um² (40 % of its
+core), the decode of every DAC and interpolator line included, and draws an estimated 6.22 mW
+at the typical corner. Before routing, its timing gate saw 46.2 / 27.9 ps (setup / hold) at
+the slow corner and 69.7 / 10.6 ps at the fast one. The datasheet's Logic layout section gives its constraints. Beyond the specification, the model's eye at
 ss 105 C falls to 40 mVppd at a channel loss of 28.1 dB at 8 GHz, and one transistor lane at
 28 dB confirms it with no error in 160 bits (`make channel-reach`, before this round).
 `signoff/pending` lists each open item, among them the benches' CPU against their shares and
