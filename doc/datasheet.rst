@@ -704,29 +704,31 @@ the deck. The resolve time is the slowest clock-to-output (50 % to 50 %) for an 
      - 0.522 V
      - 0.625 V
    * - resolve time at 20 mV
-     - 26.1 ps
-     - 32.8 ps
-     - 36.0 ps
-     - 20.3 ps
-   * - resolve time at 10 mV
-     - 27.8 ps
-     - 35.0 ps
-     - 38.6 ps
-     - 21.6 ps
+     - 26.6 ps
+     - 33.5 ps
+     - 36.7 ps
+     - 20.6 ps
    * - DAC step (codes -32 to +31)
-     - 2.67 mV
-     - 2.58 mV
-     - 2.62 mV
-     - 2.73 mV
+     - 2.43 mV
+     - 2.32 mV
+     - 2.41 mV
+     - 2.48 mV
    * - DAC reach (smaller of codes +63 and -64)
-     - 198 mV
-     - 198 mV
-     - 193 mV
-     - 199 mV
+     - 176 mV
+     - 167 mV
+     - 172 mV
+     - 179 mV
 
-The row limits are 45 ps at 20 mV (design target 40 ps), at most 3.0 mV per code and at least
-150 mV of reach. The DAC reach covers a 3 sigma offset (64 mV), h1 and the far edge of the
-error-free run with room to spare. The lane bench's supply energy at tt, every block and the
+These figures are from the slicer bench runs of the circuits branch (commit 7fca8fc) on the
+decoded DAC, whose worst values the clean-clone sign-off run of commit 9f4afe3 repeated
+exactly (step 2.480 mV at ff, reach 167.2 mV at ss 0 C, resolve 36.72 ps at ss 105 C). The
+common modes and the 10 mV resolve times were not printed again. Before the decode the step was
+2.58 to 2.73 mV and the reach 193 to 199 mV. The source switches' drop took some of the unit
+current, which the mirror's copies (10 fins against 9) only partly restored, and a larger copy
+brought the step too near its limit at ff (design notes). The row limits are 45 ps at 20 mV
+(design target 40 ps), at most 3.0 mV per code and at least 150 mV of reach. The reach still
+covers a 3 sigma offset (64 mV), h1 and the far edge of the error-free run, but no longer the
+197 mV that the second tap's two-bit classes ask. The lane bench's supply energy at tt, every block and the
 clock buffer included, is 0.097 pJ/bit (1.55 mW at 16 Gb/s) against the 9.6 mW budget. The DACs'
 own share of it was not measured apart.
 
