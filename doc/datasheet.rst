@@ -851,12 +851,14 @@ units of the Q slot in quadrants 0 and 2 and 16 - (c mod 16) in quadrants 1 and 
 select changes only where its slot has no weight and the code wraps from 63 to 0 by one step.
 The edge interpolator takes the data code plus 16, a quarter period later.
 
-The interpolator bench runs both interpolators through their clock buffers into their real
-loads (four slicers, two select latches, two retimers and the divider on ck, the edge slicer,
-edge latch and retimer on cke) and steps the code once a period through all 64 codes. Each
-code's phase is taken from the start of the cki source's ramp to the clock at its slicer pins,
-so the buffer's code-dependent delay is part of every step. The figures below come from
-``signoff sim signoff/moori.toml interpolator`` at each corner on the schematic.
+The lane's phase-table run drives both interpolators through their clock buffers into their
+real loads (four slicers, two select latches, two retimers and the divider on ck, the edge
+slicer, edge latch and retimer on cke) and steps the code once a period through all 64 codes,
+every select and thermometer line with its complement as ``rx_logic`` drives them. Each code's
+phase is taken from the start of the cki source's ramp to the clock at its slicer pins, so the
+buffer's code-dependent delay is part of every step. The same run gives the model its table, and
+``make interpolator`` runs it alone. The figures below come from the lane benches of the
+clean-clone sign-off run of commit 9f4afe3 at each corner, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -865,42 +867,38 @@ so the buffer's code-dependent delay is part of every step. The figures below co
      - largest step (ps)
      - smallest step (ps)
      - spacing error (ps)
-     - mixing 10-90, single-phase codes / any code (ps)
-     - two interpolators (uW)
-     - bench CPU (s)
+     - mixing 10-90 at any code (ps)
+     - phase-table CPU (s)
    * - tt
-     - 2.363
-     - 1.470
-     - 0.215
-     - 38.83 / 30.31
-     - 400.2
-     - 274.0
+     - 2.365
+     - 1.501
+     - 0.195
+     - 30.25
+     - 228
    * - ss (105 C)
-     - 2.349
-     - 1.556
-     - 0.353
-     - 36.72 / 34.24
-     - 328.4
-     - 267.5
+     - 2.356
+     - 1.551
+     - 0.290
+     - 34.17
+     - 235
    * - ss (0 C)
-     - 2.417
-     - 1.543
-     - 0.332
-     - 37.19 / 33.47
-     - 321.5
-     - 272.8
+     - 2.422
+     - 1.549
+     - 0.306
+     - 33.48
+     - 224
    * - ff
-     - 2.304
-     - 1.302
-     - 0.160
-     - 40.07 / 27.96
-     - 492.7
-     - 281.6
+     - 2.333
+     - 1.329
+     - 0.158
+     - 27.91
+     - 230
 
 The rows hold the largest step to 3.9 ps, the smallest to 0 or more (monotonic, the wrap from
 63 to 0 included) and the spacing error, the largest |edge(c + 16) - data(c) - 31.25 ps|, to
 4 ps at every corner. The mixing node swings less at the codes between the single phases, so
-its 10-90 time over its own swing reads shorter there (27.96 ps at ff). At ss 0 C the node does
+its 10-90 time over its own swing reads shorter there (27.91 ps at ff). At the single-phase
+codes it takes 36.7 to 40.1 ps (interpolator runs of the circuits branch). At ss 0 C the node does
 not settle within half a period, and the sweep reads a code near a quadrant boundary up to
 0.75 ps off the same code held alone (design notes). The code-0 delay from the cki ramp to ck
 is 97.25, 0.85, 120.92 and 76.92 ps (mod 125 ps) at tt, ss, ss 0 C and ff. The lane and the logic
