@@ -766,6 +766,14 @@ bench runs it only when a slicer sits at one. The offset before and after trim i
 at codes 0 and the trim in the slicer bench's harness, and rx_logic calibrates the model set up
 with each draw's measured offsets and DAC step in Icarus.
 
+With the decoded DAC (32 devices, each unit with a switch in its source) the clean-clone
+sign-off run of commit 9f4afe3 gave a residual after trim of at most 4.027 mV at ss 105 C and
+3.923 mV at ss 0 C, and a worst offset before trim of 73.98 mV. In 1 draw at ss 105 C and 2 at
+ss 0 C the logic's trim on the model lands more than a code from the transistors', so the
+``offset_logic_agreement`` row is unmet and stands in ``signoff/pending``. An off unit's source
+floats and carries a memory of the last decision, which the model does not have. The bench cost
+612 and 714 CPU s. The table below is from the former 85-device DAC.
+
 .. list-table::
    :header-rows: 1
 
@@ -913,7 +921,11 @@ rising edge, so the even stream leaves on ck's falling edge and the odd stream o
 edge, whatever the slicer and select-latch delays. The divider gives ck4e on ck's rising edge,
 and ck4o and ck2 half an 8 GHz period later through latches that are open while ck is low. Every
 demux stage therefore samples half a bit or more after its data leaves, and the timing tracks
-over corners with no delay line. The word changes on the rising edge of ck2.
+over corners with no delay line. The word changes on the rising edge of ck2. The demux latches
+hold no keepers (30 devices a stage against 50), because no clock leaves a node floating for
+more than 250 ps. In the clean-clone sign-off run of commit 9f4afe3 the timing bench gave a
+smallest margin of 33.14, 33.14 and 30.82 ps and a loop slack of 23.82, 27.53 and 39.60 ps at
+ss 105 C, ss 0 C and ff, at 195 to 203 CPU s a corner, with no edge bit out of its slot.
 
 The logic does not take ck2 itself. The divider passes ck2 through a master-slave flop on ck and
 inverts it (22 devices), and this ck2_logic goes to ``rx_logic``'s ck2 port, which captures on
