@@ -584,11 +584,16 @@ lane runs of the aperture branch at tt and ss (schematic).
        both directions, for the edge slicer at its trim and a data slicer at its expected
        code. The model adds them to its sampling instants, and the lane reads its eye at the
        effective instants.
-     - Lane row ``edge_votes`` (30 to 70 % late) at every corner: 0.42 (13 of 31) at tt and
-       0.50 (19 of 38) at ss, against 1 before, with edge apertures of 6.48 and 9.13 ps and
-       data apertures of 6.08 and 9.08 ps. The loop's mean code moved 3.8 codes earlier at tt
-       and 4.6 at ss. The crossing row, kept as it was, now reads the edge aperture (6.43 ps
-       at tt, 9.58 ps at ss against 5.95 ps) and stands in ``signoff/pending``.
+     - Lane row ``edge_votes`` (30 to 70 % late) at every corner. In the clean-clone sign-off
+       run of commit 9f4afe3 (schematic) the edge apertures are 6.48, 9.36, 8.97 and 4.73 ps
+       at tt, ss 105 C, ss 0 C and ff, the loop locks 3.8 to 4.9 codes earlier than before,
+       and the late share is 0, 0.18, 0.61 and 0 against 1 before, so the row is met at ss
+       0 C only and stands in ``signoff/pending``. The crossings lie 0.2 to 1.9 ps after the
+       effective edge instant at the lane's rounded code, and 0.76 to 1.19 ps at the loop's
+       mean code, so about a ps of the model's lock point against the transistors' is still
+       unexplained. The aperture branch's lanes had read 0.42 at tt and 0.50 at ss, where the
+       rounding fell the other way. The crossing row, kept as it was, now reads the edge
+       aperture (6.19 to 11.29 ps against 5.95 ps) and stands in ``signoff/pending`` too.
    * - D3
      - The logic bench handed each sample to the logic at once and applied a new code on the
        next word clock edge, while on the chip a sample reaches the capture edge about 13 UI
@@ -665,8 +670,12 @@ second tap, which is not built yet (``second_tap`` in ``signoff/pending``).
        latches their keepers (50 to 30), so rx_slice holds 1,113 devices. The interpolator
        bench folds into the lane's phase-table run, the channel's bulk delay (24 UI) leaves
        the lane's transient, and the model bench trains at the best phase without a table.
-     - The sign-off report's CPU per bench and the whole ``.ci/run`` under ``/usr/bin/time``
-       on a clean clone (pending rows ``bench_cpu_time`` and ``ci_time``).
+     - The whole ``.ci/run`` on a clean clone of commit 9f4afe3 under ``/usr/bin/time``:
+       11,557 CPU s and 31.4 minutes on 8 cores, against 15,321 CPU s before and the plan's
+       10,500. Lane 750 to 809 CPU s a run (transient 388 to 411, phase table 218 to 235),
+       flow 3,480, offset 612 and 714, timing 195 to 203 a corner, model bench 83, logic
+       benches about 584. The lane's phase table and the offset and logic benches keep CI over
+       its budget (pending rows ``bench_cpu_time`` and ``ci_time``).
    * - E5
      - The timing and DAC budget rows did not close as sums with the second tap.
      - moderate
