@@ -1285,6 +1285,21 @@ The timing bench costs about 310 CPU s a corner
    bisection step (36.54 to 35.89 ps), and the edge latch to retimer setup margin with it
    (38.72 to 39.36 ps). ``margin_ps`` stayed at 8.56 ps.
 
+The lane's held clocks run earlier than the swept phase table
+   In the clean-clone sign-off run of commit 9f4afe3 the edge votes balanced at ss 0 C only
+   (late shares 0, 0.18, 0.61 and 0 at tt, ss, ss 0 C and ff), with the crossings 0.76 to
+   1.19 ps after the effective edge instant at the loop's mean code. Reading that run's lane
+   waveforms, the mid-rail crossings of ck and cke at the slicers come 0.52 and 0.67 ps (tt),
+   1.11 and 1.08 ps (ss), 1.10 and 1.15 ps (ss 0 C), 0.64 and 0.76 ps (ff) and 1.34 and 1.31 ps
+   (ss, doubled wire) earlier than the phase table places the same code from the cki ramp. The
+   table steps the code once a period, and a code read right after a step lands later than the
+   same code held, as noted for ss 0 C when the table was built. Less that offset, the model's
+   lock point lies within 0.3 ps of the transistors' at every corner. The fix is a table that
+   reads held codes, for example one code held for a few periods at the end of the sweep to
+   shift the whole table, but it was not built or run here. The rounding of the mean code to
+   the lane's one code (up to 0.98 ps) stays, and with the crossings of a noiseless transient
+   spread over about a ps it can still move the share outside 0.3 to 0.7.
+
 Logic flow
 ----------
 
