@@ -1289,7 +1289,7 @@ The far end may send or stay quiet while the slicers calibrate, and it may start
 calibration, and after a start that skips calibration, the sequencer waits for 16 consecutive
 words with transitions before it starts the h1 search. During the wait every slicer sits
 8 codes (about 21 mV) above its trim, so noise on an idle line makes no transitions. If no such
-run comes within 1024 words of the wait's start, the sequencer stops with wait_timeout set. The
+run comes within 2,560 words of the wait's start, the sequencer stops with wait_timeout set. The
 search has not run then, so h1_fail stays clear. Without the wait, a line that goes quiet after
 calibration sends the search through a flat input, and the former RTL ended that case with
 h1_fail on all four slicers.
@@ -1489,7 +1489,7 @@ or an OR of four flags (cal_fail, h1_fail).
      - out
      - 1
      - ck_word
-     - no run of 16 words with transitions within 1024 words of the wait's start, so the h1
+     - no run of 16 words with transitions within 2,560 words of the wait's start, so the h1
        search did not run
    * - h1_fail
      - out
@@ -1510,7 +1510,7 @@ or an OR of four flags (cal_fail, h1_fail).
      - out
      - 1
      - ck_word
-     - the clock recovery did not lock within 1024 words, counted from the end of calibration
+     - the clock recovery did not lock within 2,560 words, counted from the end of calibration
        and again from the end of the wait
 
 Writes are sampled on ck_word's rising edge and there is no read strobe. reg_read_data is a
