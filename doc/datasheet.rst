@@ -1946,9 +1946,11 @@ The SDC (``flow/rx_logic.sdc``, in ps and fF) holds these constraints:
      - 0.95 early and 1.05 late on cell and net delays
      - 5 % on-chip variation at every corner
 
-The figures below come from the routed logic in the clean-clone sign-off run of commit e64b84c,
-whose flow bench took 3468 CPU s with eight threads. Its timing gate saw 44.7 / 35.0 ps (setup /
-hold) at the slow corner and 70.7 / 11.2 ps at the fast corner before routing, in 36 CPU s. The
+The figures below come from the routed logic in the clean-clone sign-off run of commit 9f4afe3,
+whose flow bench took 3,480 CPU s with eight threads. Its timing gate saw 46.2 / 27.9 ps (setup /
+hold) at the slow corner and 69.7 / 10.6 ps at the fast corner before routing, in 41 CPU s. The
+interpolator lines and their complements have their own bound of 900 ps from the word clock's
+edge at the ck2 pin, which the logic bench's loop delay takes as their clock-to-output. The
 kit's slow corner is SS at 0.63 V and 100 C, and its fast corner FF at 0.77 V and 25 C.
 
 .. list-table::
@@ -1959,12 +1961,12 @@ kit's slow corner is SS at 0.63 V and 100 C, and its fast corner FF at 0.77 V an
      - fast
      - limit
    * - worst setup slack
-     - 44.4 ps
-     - 69.4 ps
+     - 43.4 ps
+     - 66.6 ps
      - at least 0
    * - worst hold slack
-     - 35.1 ps
-     - 10.6 ps
+     - 42.5 ps
+     - 11.3 ps
      - at least 0
    * - detailed router violations
      - 0
@@ -1979,9 +1981,9 @@ The setup slack fell from the 84.3 and 192.4 ps of the former constraints (d 12.
 after ck2's rise, captured 250 ps later) because d now arrives 140.3 to 158.2 ps after the rise
 of ck2_logic and is captured on its falling edge, so the input paths into the gearbox set it.
 
-The routed logic holds 10,138 standard cells (fill and tap cells left out) in 1264 um² of
-cell area, 40 % of its core, the clock-recovery loop included. Its power at the typical corner
-is 3.97 mW, with ck2 at
+The routed logic holds 10,807 standard cells (fill and tap cells left out) in 1342 um² of
+cell area, 40 % of its core, the clock-recovery loop and the decode of every DAC and
+interpolator line included. Its power at the typical corner is 6.22 mW, with ck2 at
 2 GHz, ck_word at 500 MHz, d at an activity of 0.5 and every other input at OpenSTA's default
 activity, so it is an estimate. The flow's ``make lvs`` fails as installed, so no LVS
 was run on the logic, and no DRC was run beyond the detailed router's own check. The layout
