@@ -1996,7 +1996,7 @@ The layout fault (``tests/faults/flow_d_delay_from_demux_clock.patch``) counts d
 from the rise of the slice's demux clock instead of ck2_logic's, which adds 125 ps to both. The
 placed design then fails setup from d into the gearbox (-61.9 ps at slow in the clean-clone sign-off run of commit 9f4afe3),
 the logic is not routed, and the ``flow_setup_slow`` row fails. The patched copy's flow bench
-took 344 CPU s with two threads, and the sign-off run's fault check caught it at -73.2 ps.
+took 344 CPU s with two threads before the edge path moved the input delays.
 
 Beyond the specification
 ------------------------
