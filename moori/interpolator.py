@@ -34,6 +34,11 @@ LINE_EDGE = 4e-12
 # comes LINE_LEAD after its change.
 RUN_ON = 2.8 * PERIOD
 TIME_STEP = 2e-12
+# A code read right after a step lands 0.4 to 1.2 ps later than the same code held, by an
+# amount that changes from code to code, so the lane also runs its lock code held. Over the
+# last three periods of such a run the clocks move by under 0.05 ps.
+HELD_PERIODS = 3
+HELD_SPREAD = 0.2e-12
 SLICER_INPUT_OFFSET = 0.02         # a small differential so every slicer decides cleanly
 SLICER_INPUT_BELOW_VDD = 0.12      # the front end's output sits about this far below vdd
 CELLS = ("phase_interpolator", "clock_buffer", "slicer", "select_latch", "retimer",
@@ -177,6 +182,29 @@ def _pwl(times, values):
     return "PWL(" + " ".join(f"{t:.5e} {v}" for t, v in zip(times, values)) + ")"
 
 
+def line_waves(first, changes, until):
+    """PWL text of every select and thermometer line, keyed by line name, for an interpolator
+    that starts at code `first` and moves to each (time, code) of changes in turn."""
+    out = {}
+    for name in decode.PHASE_LINES:
+        lag = SELECT_LAG if name.startswith("s") else 0.0
+        times, values = [0.0], [_levels(first)[name]]
+        for change, code in changes:
+            level = _levels(code)[name]
+            if level != values[-1]:
+                times += [change + lag, change + lag + LINE_EDGE]
+                values += [values[-1], level]
+        times.append(max(until, times[-1] + PERIOD))
+        values.append(values[-1])
+        out[name] = _pwl(times, ["{vdd}" if v else "0" for v in values])
+    return out
+
+
+def slot_change(slot_edge, code):
+    """When the lines must move for a code whose rising transition begins at slot_edge."""
+    return slot_edge - LINE_LEAD - (QUADRATURE if code % 16 == 0 else 0.0)
+
+
 def line_sources(prefix, offset, count=CODES):
     """Select and thermometer sources stepping the code up by one a period, from the code
     below offset during the settling to offset + count, one past the last window read.
@@ -184,21 +212,14 @@ def line_sources(prefix, offset, count=CODES):
     A change couples a little into the mixing node of the code before, whose crossing comes
     after it, so the last code read is followed by a change like every other.
     """
-    changes = change_times(count + 1, offset)
-    out = []
-    for name in decode.PHASE_LINES:
-        lag = SELECT_LAG if name.startswith("s") else 0.0
-        times, values = [0.0], [_levels(offset - 1)[name]]
-        for n, change in enumerate(changes):
-            level = _levels(offset + n)[name]
-            if level != values[-1]:
-                times += [change + lag, change + lag + LINE_EDGE]
-                values += [values[-1], level]
-        times.append(changes[-1] + 4 * PERIOD)
-        values.append(values[-1])
-        scaled = ["{vdd}" if v else "0" for v in values]
-        out.append(f"V{prefix}{name} {prefix}{name} 0 {_pwl(times, scaled)}")
-    return "\n".join(out) + "\n"
+    changes = list(zip(change_times(count + 1, offset), range(offset, offset + count + 1)))
+    waves = line_waves(offset - 1, changes, changes[-1][0] + 4 * PERIOD)
+    return "".join(f"V{prefix}{name} {prefix}{name} 0 {wave}\n" for name, wave in waves.items())
+
+
+def held_sources(prefix, code):
+    return "".join(f"V{prefix}{name} {prefix}{name} 0 {'{vdd}' if level else 0}\n"
+                   for name, level in _levels(code).items())
 
 
 def _interpolator(prefix, out_p, out_n, supply):
@@ -240,10 +261,17 @@ def edge_load():
             + _wires(["ep", "en", "cke", "ckeb", "ed_p", "ed_n", "ied_p", "ied_n", "qed", "red"]))
 
 
-def deck(corner, cells, count=CODES):
+def deck(corner, cells, count=CODES, held=None):
     """Both interpolators on the bench's quadrature clocks, the data one from code 0 and the
-    edge one from code 16, each stepping one code a period. Returns the deck and its stop."""
-    stop = change_times(count, EDGE_OFFSET)[-1] + RUN_ON
+    edge one from code 16, each stepping one code a period, or each held at one code (data
+    code `held`, edge code 16 on) for HELD_PERIODS after the settling. Returns the deck and
+    its stop."""
+    if held is None:
+        stop = change_times(count, EDGE_OFFSET)[-1] + RUN_ON
+        lines = line_sources("d", 0, count) + line_sources("e", EDGE_OFFSET, count)
+    else:
+        stop = SOURCE_DELAY + (SETTLE_PERIODS + HELD_PERIODS + 1) * PERIOD
+        lines = held_sources("d", held) + held_sources("e", held + EDGE_OFFSET)
     width = PERIOD / 2 - CLOCK_EDGE
     clocks = ""
     for name, delay, high in (("ckip", SOURCE_DELAY, True), ("ckin", SOURCE_DELAY, False),
@@ -259,7 +287,7 @@ def deck(corner, cells, count=CODES):
             + f"Vsp sp 0 {{vdd-{SLICER_INPUT_BELOW_VDD}+{SLICER_INPUT_OFFSET / 2}}}\n"
             + f"Vsn sn 0 {{vdd-{SLICER_INPUT_BELOW_VDD}-{SLICER_INPUT_OFFSET / 2}}}\n"
             + clocks
-            + line_sources("d", 0, count) + line_sources("e", EDGE_OFFSET, count)
+            + lines
             + _interpolator("d", "dp", "dn", "vpi") + _interpolator("e", "ep", "en", "vpi")
             + data_load() + edge_load()
             + _wires(["ckip", "ckin", "ckqp", "ckqn", "sp", "sn", "rstb"]
@@ -327,6 +355,53 @@ def measure_interpolators(corner, cells, folder):
     figures = figures_of(data, edge, transition, power)
     figures["interp_mixing_transition_any_code_ps"] = min(transitions.values()) * 1e12
     return table, figures
+
+
+def held_delay(t, clock, vdd, after, source_delay=SOURCE_DELAY, period=PERIOD):
+    """Delay in seconds from the source's rising ramp to a held clock's rising vdd/2
+    crossings after `after`, in [0, period), as the mean of the last HELD_PERIODS edges.
+
+    A clock still moving by more than HELD_SPREAD over those edges has not settled, and fails.
+    """
+    rising = measure.crossings(t, clock, vdd / 2, rising=True)
+    rising = rising[rising > after]
+    if len(rising) < HELD_PERIODS:
+        raise measure.MeasurementError(
+            f"the held clock rose {len(rising)} times, fewer than {HELD_PERIODS}")
+    delays = (rising[-HELD_PERIODS:] - source_delay) % period
+    delays = delays[0] + (delays - delays[0] + period / 2) % period - period / 2
+    if np.ptp(delays) > HELD_SPREAD:
+        raise measure.MeasurementError(
+            f"the held clock moved by {np.ptp(delays) * 1e12:.3f} ps over its last edges")
+    return float(np.mean(delays) % period)
+
+
+def measure_held(corner, cells, folder, code):
+    """Held delays (s) of the data interpolator at `code` and of the edge one 16 codes on."""
+    folder = Path(folder)
+    text, stop = deck(corner, cells, held=code)
+    spice.run(text, folder, "held")
+    wave = spice.read_wrdata(folder / "wave.txt", ["ck", "cke", "mix_d", "mix_e", "node_d",
+                                                   "node_e", "current"], until=stop)
+    settled = SOURCE_DELAY + SETTLE_PERIODS * PERIOD
+    return (held_delay(wave["time"], wave["ck"], corner.vdd, settled),
+            held_delay(wave["time"], wave["cke"], corner.vdd, settled))
+
+
+def held_table(table, code, data_s, edge_s, period=PERIOD):
+    """The table moved as a whole so that data code `code` and edge code `code` + 16 read their
+    held delays. Returns (table, data shift, edge shift), shifts in seconds, each within half
+    a period."""
+    out = dict(table)
+    shifts = []
+    for key, index, held in (("data_ps", code % CODES, data_s),
+                             ("edge_ps", (code + EDGE_OFFSET) % CODES, edge_s)):
+        values = np.asarray(_check_table(table[key], key), dtype=float)
+        shift = (held * 1e12 - values[index] + period * 1e12 / 2) % (period * 1e12) \
+            - period * 1e12 / 2
+        out[key] = [round(float(v + shift), 4) for v in values]
+        shifts.append(shift * 1e-12)
+    return out, shifts[0], shifts[1]
 
 
 def write_table(table, path):

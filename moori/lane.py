@@ -237,13 +237,20 @@ def dac_lines(slicer, code):
     return {f"c{slicer}_{name}": level for name, level in decode.dac_lines(code).items()}
 
 
-def _slice_instance(codes, draw, data_code, ports=None, cell="rx_slice"):
+def _slice_instance(codes, draw, data_code, ports=None, cell="rx_slice", edge_plan=None):
     """Xrx with its DAC code and phase line sources. ports names a trimmed slice's ports,
-    which the bench's nets follow by name."""
+    which the bench's nets follow by name, and edge_plan moves the edge interpolator through
+    the codes of an EdgePlan instead of holding it 16 codes after the data one."""
     lines = []
     nets = ["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "iref", "rstb", "cal_short"]
     edge_code = (data_code + EDGE_OFFSET) % CODES
     for prefix, code in (("d", data_code), ("e", edge_code)):
+        if prefix == "e" and edge_plan is not None:
+            waves = interpolator.line_waves(edge_plan.first, edge_plan.changes, edge_plan.stop)
+            for name, wave in waves.items():
+                nets.append(f"e{name}")
+                lines.append(f"Ve{name} e{name} 0 {wave}")
+            continue
         for name, level in phase_lines(prefix, code).items():
             nets.append(name)
             lines.append(f"V{name} {name} 0 {{{'vdd' if level else '0'}}}")
@@ -428,7 +435,7 @@ LANE_NAMES = (["pad", "slicer_in", "ck2", "ck2_logic"] + [f"d{i}" for i in range
 
 
 def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, data_code,
-              stress=NOMINAL):
+              stress=NOMINAL, edge_plan=None):
     stop = t0 + len(bits) * UI
     return (_common(corner, cells, channel, stress.common_mode_v, stress.ripple_vpp,
                     stress.ripple_hz)
@@ -436,11 +443,63 @@ def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, data_
             + _clock_sources(source_delay, duty=stress.duty)
             + f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})\n"
             + "Vcal cal_short 0 0\n"
-            + _slice_instance(codes, draw, data_code)
+            + _slice_instance(codes, draw, data_code, edge_plan=edge_plan)
             + _control(stop, LANE_VECTORS, "let idd = -i(vdd)\n", ["i(vdd)"], LANE_CEILING))
 
 
-def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0, aperture_s=0.0):
+# Edge votes over the loop's codes
+
+# A bang-bang loop never rests on one code. On the model it walks a limit cycle of four to
+# six codes, and on transistors its votes balance over those codes, not at their rounded
+# mean, where a noiseless lane reads every vote the same way unless the crossings happen to
+# straddle that one code. So the edge interpolator plays the loop's codes in the lane, each
+# for the share of the vote window that the loop spent on it, while ck holds the rounded
+# mean. The window leaves room for the start and for the last words' latency.
+VOTE_FROM_UI = 20
+VOTE_UNTIL_UI = 136
+
+
+@dataclasses.dataclass
+class EdgePlan:
+    first: int              # edge code from the start
+    changes: list           # (time, edge code) in turn
+    stop: float
+    window: tuple           # instants whose edge samples vote
+    lane_span: tuple        # where cke holds the lane's own edge code, settled
+
+
+def edge_plan(shares, lane_code, source_delay, t0, stop):
+    """The edge interpolator's codes over the vote window, lowest first, from the loop's
+    {data code: share of words}. Each change waits for its code's slot edge, as in the phase
+    table's sweep."""
+    if not shares or abs(sum(shares.values()) - 1) > 1e-6:
+        raise model.ModelError("the loop's code shares must add up to one")
+    lane_edge = (lane_code + EDGE_OFFSET) % CODES
+
+    def around(code):
+        return (code + EDGE_OFFSET - lane_edge + CODES // 2) % CODES - CODES // 2
+
+    order = sorted(shares, key=around)
+    if lane_code not in shares:
+        raise model.ModelError(f"the lane's code {lane_code} is not among the loop's codes")
+    begin, end = t0 + VOTE_FROM_UI * UI, t0 + VOTE_UNTIL_UI * UI
+    cumulative = np.cumsum([shares[c] for c in order])[:-1]
+    changes = []
+    for code, share_before in zip(order[1:], cumulative):
+        edge = (code + EDGE_OFFSET) % CODES
+        due = begin + share_before * (end - begin)
+        offset = source_delay + (edge // 16) * QUADRATURE
+        periods = np.ceil((due - interpolator.slot_change(offset, edge)) / (2 * UI))
+        changes.append((interpolator.slot_change(offset + periods * 2 * UI, edge), edge))
+    starts = [0.0] + [time for time, _ in changes]
+    ends = [time for time, _ in changes] + [stop]
+    index = order.index(lane_code)
+    span = (max(starts[index] + 2 * 2 * UI, begin), ends[index])
+    return EdgePlan((order[0] + EDGE_OFFSET) % CODES, changes, stop, (begin, end), span)
+
+
+def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0, aperture_s=0.0,
+                 plan=None):
     """The lane's figures from its waveforms, bit n having left the transmitter at t0 + n UI.
 
     offset is the instant after a bit leaves at which its slicers sample it, an aperture
@@ -448,7 +507,9 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0, aperture_s=0
     phase's, sampled on ck. thresholds holds each data slicer's threshold in volts at the
     slicer input. The eye reads each bit an aperture after its own phase's recorded clock
     edge nearest the clock's instant, even bits on ck and odd bits on ckb. The crossings are
-    timed against the edge clock's own edges, without the edge slicer's aperture.
+    timed against the edge clock's own edges, without the edge slicer's aperture. With an
+    EdgePlan only the edge samples within its window vote, and the crossings are timed
+    against cke's edges at the lane's own code, carried over the whole record.
     """
     t = wave["time"]
     delay = measure.pad_delay(t, wave["pad"], bits, t0, UI, TX_EDGE, LONGEST_PAD_DELAY)
@@ -469,7 +530,13 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0, aperture_s=0
     # edge samples of the same words
     _, edge_words = measure.sample_words(t, [wave[f"e{i}"] for i in range(4)],
                                          wave["ck2_logic"], vdd, after=start_time)
-    edge_errors, transitions, late = measure.edge_errors(bits[sent_index], edge_words, words)
+    keep = None
+    if plan is not None:
+        later = sent_index.reshape(len(words), -1, 2)[:, :, 1]
+        instant = t0 + later * UI + offset - UI / 2
+        keep = (instant >= plan.window[0]) & (instant <= plan.window[1])
+    edge_errors, transitions, late = measure.edge_errors(bits[sent_index], edge_words, words,
+                                                         keep)
     if transitions == 0:
         raise measure.MeasurementError("no even-to-odd transition reached the edge slicer")
 
@@ -494,8 +561,9 @@ def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity=0, aperture_s=0
     ckb_skew = float(lateness[~even].mean() - lateness[even].mean())
 
     # even-to-odd crossings against the edge slicer's clock
-    crossing, crossing_count = measure.crossing_offset(t, wave["slicer_in"], wave["cke"], vdd,
-                                                       cursor, bits[usable], even)
+    crossing, crossing_count = measure.crossing_offset(
+        t, wave["slicer_in"], wave["cke"], vdd, cursor, bits[usable], even,
+        plan.lane_span if plan is not None else None)
 
     # d from the rise of ck2_logic, which reaches rx_logic's ck2 port, for the logic's SDC
     ck2_min, ck2_max = measure.ck2_to_d(t, wave["ck2_logic"], data, vdd, start_time)
@@ -683,6 +751,26 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
     else:
         trained = rtl_sim.train(params, folder / "train", seed=SEED, clock_phase_s=CLOCK_PHASE)
     runs["training_cpu_s"] = cpu_seconds() - start
+
+    # The swept table reads each code right after a step, later than the lane will hold it,
+    # so the code where the loop first locks runs held and the table moves to it before the
+    # loop trains again.
+    if not frozen and trained.get("pi_code_mean") is not None:
+        start = cpu_seconds()
+        first = lock_code(trained)
+        held = interpolator.measure_held(corner, cells, folder / "held", first)
+        table, data_shift, edge_shift = interpolator.held_table(params.interpolator, first,
+                                                                *held)
+        params = dataclasses.replace(params, interpolator=table,
+                                     clock_delay_s=table_seconds(table, "data_ps", 0))
+        runs.update(held_code=first, held_data_shift_ps=data_shift * 1e12,
+                    held_edge_shift_ps=edge_shift * 1e12,
+                    first_pi_code_mean=float(trained["pi_code_mean"]))
+        runs["held_cpu_s"] = cpu_seconds() - start
+        start = cpu_seconds()
+        trained = rtl_sim.train(params, folder / "train_held", seed=SEED,
+                                clock_phase_s=CLOCK_PHASE)
+        runs["training_cpu_s"] += cpu_seconds() - start
     codes = {s: int(trained["codes"][s]) for s in SLICERS}
     codes[EDGE] = int(trained["code_ed"])
     figures = {"training_failures": trained["training_failures"]}
@@ -712,8 +800,9 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
     })
     figures.update(aperture_figures(details.get("apertures")))
     figures.update(runs)
+    held = trained["pi_code_trace"][trained["pi_done_word"]:]
     return figures, dict(params=params, channel=channel, phase=phase, parity=parity,
-                         codes=codes, pi_code=code)
+                         codes=codes, pi_code=code, shares=model.lock_shares(held))
 
 
 def _model_figures(params, codes, phase):
@@ -784,7 +873,8 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
         figures[f"threshold_error_{s}_mv"] = errors[s]
     figures["threshold_cpu_s"] = cpu_seconds() - start
     figures["block_runs_cpu_s"] = sum(figures.get(f"{stage}_cpu_s", 0.0) for stage in
-                                      ("pulse", "table", "dac", "aperture", "threshold"))
+                                      ("pulse", "table", "held", "dac", "aperture",
+                                       "threshold"))
 
     # Bit n leaves the transmitter at t0 + n UI, and cki's rising ramp starts CLOCK_PHASE
     # after bit 0 leaves
@@ -792,15 +882,18 @@ def run_lane(corner, cells, folder, stress=NOMINAL, loss_db=None, dac_workers=No
     bits = prbs7(LANE_UI)
     source_delay = (t0 + CLOCK_PHASE + stress.phase_shift_s) % (2 * UI)
     start = cpu_seconds()
+    plan = edge_plan(trained["shares"], trained["pi_code"], source_delay, t0,
+                     t0 + len(bits) * UI)
+    figures["edge_codes_played"] = len(trained["shares"])
     deck = lane_deck(corner, cells, trained["channel"], source_delay, codes, slicer_draw(),
-                     bits, t0, trained["pi_code"], stress)
+                     bits, t0, trained["pi_code"], stress, plan)
     spice.run(deck, folder / "lane", "lane")
     figures["transient_cpu_s"] = cpu_seconds() - start
     wave = spice.read_wrdata(folder / "lane" / "wave.txt", LANE_NAMES, until=t0 + LANE_UI * UI,
                              longest_step=LANE_CEILING)
     lane_figures, result = measure_lane(wave, bits, t0, phase + stress.phase_shift_s,
                                         thresholds, corner.vdd, trained["parity"],
-                                        params.aperture_data_s)
+                                        params.aperture_data_s, plan)
 
     figures.update(lane_figures)
     figures["crossing_after_aperture_ps"] = (lane_figures["crossing_offset_ps"]

@@ -480,11 +480,13 @@ def transition_crossings(t, v, cursor, bits, even):
     return found
 
 
-def crossing_offset(t, v, edge_clock, vdd, cursor, bits, even):
+def crossing_offset(t, v, edge_clock, vdd, cursor, bits, even, span=None):
     """Mean time of the input's even-to-odd zero crossings after the edge clock's sampling
     instant (its rising vdd/2 crossing) nearest each, in seconds, and the crossings counted.
 
-    A positive offset means that the data cross zero after the edge slicer has sampled.
+    A positive offset means that the data cross zero after the edge slicer has sampled. With
+    span (start, stop) the edge clock holds the code of interest only there, and its edges
+    are carried over the whole record at their mean place within the period.
     """
     found = transition_crossings(t, v, cursor, bits, even)
     t, edge_clock = _check_wave(t, edge_clock, "edge clock")
@@ -492,6 +494,8 @@ def crossing_offset(t, v, edge_clock, vdd, cursor, bits, even):
     if len(edges) < 2:
         raise MeasurementError("the edge clock rises fewer than twice")
     period = np.median(np.diff(edges))
+    if span is not None:
+        edges = periodic_edges(edges, span, period, t[0], t[-1])
     if found.min() < edges[0] - period / 2 or found.max() > edges[-1] + period / 2:
         raise MeasurementError("a crossing lies outside the recorded edge clock")
     after = np.clip(np.searchsorted(edges, found), 1, len(edges) - 1)
@@ -501,7 +505,17 @@ def crossing_offset(t, v, edge_clock, vdd, cursor, bits, even):
     return float(np.mean(found - nearest)), len(found)
 
 
-def edge_errors(sent, words, data_words):
+def periodic_edges(edges, span, period, start, stop):
+    """The edges within span, repeated every period from start to stop at their mean place."""
+    inside = np.asarray(edges)[(edges >= span[0]) & (edges <= span[1])]
+    if len(inside) < 2:
+        raise MeasurementError(f"the edge clock rises {len(inside)} times within its span")
+    phase = inside[0] + np.mean((inside - inside[0] + period / 2) % period - period / 2)
+    first = phase - np.ceil((phase - start) / period) * period
+    return np.arange(first, stop + period, period)
+
+
+def edge_errors(sent, words, data_words, keep=None):
     """Edge samples that differ from both data bits around them where the data don't change.
 
     sent holds the sent bits aligned on the data stream, words the captured edge words (e[0]
@@ -509,7 +523,8 @@ def edge_errors(sent, words, data_words):
     between d[2k] and d[2k+1], so with no transition there it must equal both. At a
     transition either value is a valid vote, and an edge bit read as -1 counts as an error.
     Returns (errors, transitions seen, late votes), a late vote being an edge sample equal
-    to the later bit.
+    to the later bit. keep, shaped as the edge words, leaves out the samples where it is
+    false.
     """
     sent = np.asarray(sent)
     words = np.asarray(words)
@@ -520,10 +535,13 @@ def edge_errors(sent, words, data_words):
         raise MeasurementError("an edge word holds one bit for each pair of data bits")
     if sent.shape != (data_words.size,):
         raise MeasurementError("the sent bits must match the captured data bits")
+    keep = np.ones(words.shape, dtype=bool) if keep is None else np.asarray(keep, dtype=bool)
+    if keep.shape != words.shape:
+        raise MeasurementError("the kept samples must be shaped as the edge words")
     pairs = sent.reshape(len(words), -1, 2)
     first, second = pairs[:, :, 0], pairs[:, :, 1]
-    steady = first == second
-    moving = ~steady
+    steady = (first == second) & keep
+    moving = (first != second) & keep
     errors = int(np.count_nonzero(steady & (words != first))
                  + np.count_nonzero(moving & (words != first) & (words != second)))
     late = int(np.count_nonzero(moving & (words == second)))

@@ -682,6 +682,16 @@ def limit_cycles(codes):
             "last": last, "slope": float(slope)}
 
 
+def lock_shares(codes):
+    """Share of the words at each code over the whole limit cycles of a locked trace, as
+    {code: share} with codes 0 to 63, over the same words as the mean code."""
+    cycles = limit_cycles(codes)
+    unwrapped = unwrap_codes(codes)
+    held = unwrapped[cycles["first"]:cycles["last"]] if cycles["cycles"] else unwrapped[:1]
+    values, counts = np.unique(held.astype(int) % PI_CODES, return_counts=True)
+    return {int(v): float(c) / len(held) for v, c in zip(values, counts)}
+
+
 def mean_lock_code(codes):
     """Mean code (0 to 64) and peak-to-peak over the whole limit cycles of a locked trace."""
     cycles = limit_cycles(codes)

@@ -268,3 +268,68 @@ def test_a_run_that_stopped_early_fails(tmp_path, monkeypatch):
     corner = SimpleNamespace(name="tt", header="", vdd=0.7)
     with pytest.raises(spice.SimulationError):
         pi.measure_interpolators(corner, "", tmp_path)
+
+
+# Held codes
+
+def _held_clock(delay, count=16, drift=0.0):
+    t = np.arange(0, pi.SOURCE_DELAY + count * pi.PERIOD, 0.25e-12)
+    rises = pi.SOURCE_DELAY + delay + pi.PERIOD * np.arange(count) + drift * np.arange(count)
+    points = [(r + d, v) for r in rises for d, v in ((-6e-12, 0.0), (6e-12, 0.7),
+                                                      (50e-12, 0.7), (62e-12, 0.0))]
+    times, values = zip(*points)
+    return t, np.interp(t, times, values, left=0.0, right=0.0)
+
+
+@pytest.mark.parametrize("delay", [3e-12, 67.19e-12, 124e-12])
+def test_held_delay_reads_the_settled_edges(delay):
+    t, clock = _held_clock(delay)
+    found = pi.held_delay(t, clock, 0.7, pi.SOURCE_DELAY + 10 * pi.PERIOD)
+    assert (found - delay + pi.PERIOD / 2) % pi.PERIOD - pi.PERIOD / 2 == \
+        pytest.approx(0.0, abs=0.02e-12)
+
+
+def test_held_delay_refuses_a_moving_or_missing_clock():
+    t, clock = _held_clock(40e-12, drift=0.2e-12)
+    with pytest.raises(measure.MeasurementError):
+        pi.held_delay(t, clock, 0.7, pi.SOURCE_DELAY + 10 * pi.PERIOD)
+    t, clock = _held_clock(40e-12, count=11)
+    with pytest.raises(measure.MeasurementError):
+        pi.held_delay(t, clock, 0.7, pi.SOURCE_DELAY + 10 * pi.PERIOD)
+
+
+def _swept(first=20.0):
+    data = [first + 125 / 64 * c for c in range(64)]
+    return {"data_ps": data, "edge_ps": [v + 31.25 for v in data]}
+
+
+@pytest.mark.parametrize("data_shift, edge_shift", [(-0.5, -0.63), (0.4, -1.1)])
+def test_held_table_moves_each_interpolator_by_its_own_shift(data_shift, edge_shift):
+    # code 49's unwrapped entry lies beyond the period, the held delay within it
+    swept = _swept(100.0)
+    code = 49
+    held_data = ((swept["data_ps"][code] + data_shift) % 125) * 1e-12
+    held_edge = ((swept["edge_ps"][(code + 16) % 64] + edge_shift) % 125) * 1e-12
+    table, data, edge = pi.held_table(swept, code, held_data, held_edge)
+    assert data == pytest.approx(data_shift * 1e-12, abs=1e-16)
+    assert edge == pytest.approx(edge_shift * 1e-12, abs=1e-16)
+    assert table["data_ps"][0] == pytest.approx(100.0 + data_shift, abs=1e-4)
+    assert table["edge_ps"][1] == pytest.approx(swept["edge_ps"][1] + edge_shift, abs=1e-4)
+    assert swept["data_ps"][0] == 100.0
+
+
+def test_held_table_refuses_a_short_table():
+    with pytest.raises(measure.MeasurementError):
+        pi.held_table({"data_ps": [1.0] * 63, "edge_ps": [1.0] * 64}, 3, 1e-12, 1e-12)
+
+
+def test_held_deck_holds_both_lines_and_stops_after_its_periods():
+    corner = SimpleNamespace(header="* tt\n")
+    text, stop = pi.deck(corner, "", held=49)
+    assert stop == pytest.approx(pi.SOURCE_DELAY + (pi.SETTLE_PERIODS + pi.HELD_PERIODS + 1)
+                                 * pi.PERIOD)
+    assert "PWL" not in text.split("Xpi_d")[0].split("Vckqn")[-1]
+    data, edge = decode.phase_lines(49), decode.phase_lines(1)
+    for prefix, levels in (("d", data), ("e", edge)):
+        for name, level in levels.items():
+            assert f"V{prefix}{name} {prefix}{name} 0 {'{vdd}' if level else 0}\n" in text

@@ -391,8 +391,11 @@ OFFSETS_MV = {"pe": 4.0, "ed": 3.0}
 LOCK_PHASE = lane.CLOCK_PHASE + (20 + 24 * 125 / 64) * 1e-12 + 25 * UI
 
 
+LOCK_TRACE = [23, 24, 25, 25, 24, 23] * 12
+
+
 def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}, mean=LOCK_MEAN,
-               apertures_ps=(0.0, 0.0)):
+               apertures_ps=(0.0, 0.0), held_early_ps=0.0):
     def pulse(corner, cells, channel, vcm, folder):
         t = np.arange(-0.5e-9, 3e-9, 0.5e-12)
         k = np.arange(-3, 30)
@@ -415,7 +418,9 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}, mean=L
     def train(params, folder, seed=1, clock_phase_s=None, phase_s=None, **_):
         if phase_s is None:
             assert clock_phase_s == lane.CLOCK_PHASE
-            assert params.interpolator["data_ps"][0] == 20.0
+            shift = -held_early_ps if Path(folder).name == "train_held" else 0.0
+            assert params.interpolator["data_ps"][0] == pytest.approx(20.0 + shift)
+            assert params.interpolator["edge_ps"][0] == pytest.approx(51.25 + shift)
             assert params.aperture_edge_s == apertures_ps[0] * 1e-12
             assert params.aperture_data_s == apertures_ps[1] * 1e-12
         else:
@@ -423,7 +428,13 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}, mean=L
             assert params.aperture_edge_s == 0 and params.aperture_data_s == 0
         codes = trained_codes or lane.model.ideal_codes(params, PHASE)
         return {"codes": codes, "training_failures": failures, "code_ed": -2,
-                "pi_code_mean": None if phase_s is not None else mean}
+                "pi_code_mean": None if phase_s is not None else mean,
+                "pi_code_trace": [40] * 5 + LOCK_TRACE, "pi_done_word": 5}
+
+    def held(corner, cells, folder, code):
+        table = _table()
+        return tuple(((table[key][(code + skip) % 64] - held_early_ps) % 125) * 1e-12
+                     for key, skip in (("data_ps", 0), ("edge_ps", 16)))
 
     def interpolators(corner, cells, folder):
         return _table(), {"interp_largest_step_ps": 2.5, "interp_spacing_error_ps": 0.3}
@@ -434,6 +445,7 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}, mean=L
 
     monkeypatch.setattr(lane, "pulse_response", pulse)
     monkeypatch.setattr(lane.interpolator, "measure_interpolators", interpolators)
+    monkeypatch.setattr(lane.interpolator, "measure_held", held)
     monkeypatch.setattr(lane.dacstep, "slicer_offsets", offsets)
     monkeypatch.setattr(lane, "edge_offset", edge_offset)
     monkeypatch.setattr(lane.rtl_sim, "train", train)
@@ -647,11 +659,14 @@ def test_phase_shift_moves_the_clock_and_the_comparison(monkeypatch, tmp_path):
     _fake_runs(monkeypatch)
     seen = {}
 
-    def deck(corner, cells, channel, source_delay, codes, draw, bits, t0, data_code, stress):
-        seen.update(delay=source_delay, code=data_code, ed=codes["ed"], draw=set(draw))
+    def deck(corner, cells, channel, source_delay, codes, draw, bits, t0, data_code, stress,
+             plan):
+        seen.update(delay=source_delay, code=data_code, ed=codes["ed"], draw=set(draw),
+                    plan=plan)
         return ""
 
-    def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity, aperture_s=0.0):
+    def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity, aperture_s=0.0,
+                     plan=None):
         seen.update(offset=offset, parity=parity, aperture=aperture_s)
         return {"eye_height_mv": 100.0, "crossing_offset_ps": 9.0}, {}
 
@@ -676,7 +691,8 @@ def test_lane_takes_the_data_aperture_and_prints_the_crossing_after_the_edge_one
     _fake_runs(monkeypatch, apertures_ps=(9.5, 7.0))
     seen = {}
 
-    def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity, aperture_s=0.0):
+    def measure_lane(wave, bits, t0, offset, thresholds, vdd, parity, aperture_s=0.0,
+                     plan=None):
         seen.update(offset=offset, aperture=aperture_s)
         return {"eye_height_mv": 100.0, "crossing_offset_ps": 9.0}, {}
 
@@ -819,3 +835,71 @@ def test_slice_call_names_no_net_after_a_parameter():
     assert len(nets) > 100
     assert not {"vdd", "vcm", "res_scale", "cap_scale", "wire_ff"} & set(nets)
     assert f"Vdd {lane.SUPPLY_NET} 0 {{vdd}}" in deck
+
+
+# Edge votes over the loop's codes
+
+def test_edge_plan_plays_each_code_for_its_share_lowest_first():
+    shares = {47: 0.1, 48: 0.2, 49: 0.4, 50: 0.2, 51: 0.1}
+    delay, t0 = 77e-12, 100e-12
+    stop = t0 + lane.LANE_UI * UI
+    plan = lane.edge_plan(shares, 49, delay, t0, stop)
+    begin, end = plan.window
+    assert plan.first == 63 and [code for _, code in plan.changes] == [0, 1, 2, 3]
+    due = begin + np.cumsum([0.1, 0.2, 0.4, 0.2])[:] * (end - begin)
+    times = np.array([time for time, _ in plan.changes])
+    assert np.all(times >= due) and np.all(times < due + 2 * UI)
+    for time, code in plan.changes:
+        # each change waits for its code's slot edge, as in the phase table's sweep
+        slot = time + lane.interpolator.LINE_LEAD + (lane.QUADRATURE if code % 16 == 0 else 0)
+        assert (slot - delay - (code // 16) * lane.QUADRATURE) / (2 * UI) == \
+            pytest.approx(round((slot - delay - (code // 16) * lane.QUADRATURE) / (2 * UI)),
+                          abs=1e-9)
+    assert plan.lane_span[0] >= times[1] + 4 * UI and plan.lane_span[1] == times[2]
+
+
+@pytest.mark.parametrize("shares, code", [({10: 0.5, 11: 0.4}, 10), ({10: 0.5, 11: 0.5}, 12)])
+def test_edge_plan_refuses_shares_that_miss(shares, code):
+    with pytest.raises(lane.model.ModelError):
+        lane.edge_plan(shares, code, 0.0, 100e-12, 10e-9)
+
+
+def test_edge_plan_wave_moves_the_edge_lines_only(monkeypatch):
+    plan = lane.edge_plan({20: 0.5, 21: 0.5}, 20, 0.0, 100e-12, 10e-9)
+    codes = {s: 0 for s in lane.DAC_SLICERS}
+    draw = {s: (0.0, 0.0) for s in lane.DAC_SLICERS}
+    text = lane._slice_instance(codes, draw, 20, edge_plan=plan)
+    edge_lines = [line for line in text.splitlines() if line.startswith("Ve")]
+    data_lines = [line for line in text.splitlines() if line.startswith("Vd")]
+    assert all("PWL" in line for line in edge_lines) and len(edge_lines) == 36
+    assert not any("PWL" in line for line in data_lines)
+    # edge code 36 to 37
+    before, after = lane.decode.phase_lines(36), lane.decode.phase_lines(37)
+    moved = sorted(f"Ve{name}" for name in before if before[name] != after[name])
+    levels = {line.split()[0]: set(line.split("(")[1].rstrip(")").split()[1::2])
+              for line in edge_lines}
+    assert len(moved) >= 2
+    assert sorted(name for name, seen in levels.items() if len(seen) > 1) == moved
+
+
+def test_lane_votes_only_within_the_plan_window():
+    bits = prbs7(lane.LANE_UI)
+    wave = _lane_waves(bits, late_votes=True)
+    whole = _figures(wave, bits)
+    plan = lane.EdgePlan(0, [], 0.0, (T0 + 40 * UI, T0 + 80 * UI), (0.0, T0 + 200 * UI))
+    part = lane.measure_lane(wave, bits, T0, OFFSET, {s: 0.0 for s in lane.SLICERS}, VDD, 0,
+                             0.0, plan)[0]
+    assert 5 < part["edge_transitions"] < whole["edge_transitions"] / 2
+    assert part["edge_late_share"] == 1.0 and part["edge_errors"] == 0
+    assert part["crossing_offset_ps"] == pytest.approx(whole["crossing_offset_ps"], abs=0.1)
+
+
+def test_lane_moves_the_table_to_the_held_code_before_training_again(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch, held_early_ps=0.8)
+    figures, trained = lane.run_model(_Corner(), "", tmp_path)
+    assert figures["held_code"] == 24
+    assert figures["held_data_shift_ps"] == pytest.approx(-0.8, abs=1e-6)
+    assert figures["held_edge_shift_ps"] == pytest.approx(-0.8, abs=1e-6)
+    assert trained["params"].interpolator["data_ps"][24] == pytest.approx(
+        20 + 24 * 125 / 64 - 0.8, abs=1e-4)
+    assert trained["shares"] == pytest.approx({23: 1 / 3, 24: 1 / 3, 25: 1 / 3})

@@ -652,3 +652,42 @@ def test_edge_errors_refuse_mismatched_words():
         measure.edge_errors(sent, np.zeros((2, 3)), data)
     with pytest.raises(measure.MeasurementError):
         measure.edge_errors(sent[:-1], np.zeros((2, 4)), data)
+
+
+def test_edge_errors_leave_out_the_samples_not_kept():
+    sent = np.array([0, 0, 0, 1, 1, 0, 1, 1,
+                     1, 0, 0, 0, 1, 1, 0, 1])
+    data = sent.reshape(2, 8)
+    mixed = np.array([[0, 1, 0, 1], [1, 0, 1, 0]])     # late in the first word, early after
+    keep = np.array([[True] * 4, [False] * 4])
+    assert measure.edge_errors(sent, mixed, data) == (0, 4, 2)
+    assert measure.edge_errors(sent, mixed, data, keep) == (0, 2, 2)
+    assert measure.edge_errors(sent, mixed, data, ~keep) == (0, 2, 0)
+    wrong = mixed.copy()
+    wrong[1, 1] = 1                                      # steady 0 pair read as 1
+    assert measure.edge_errors(sent, wrong, data, keep)[0] == 0
+    assert measure.edge_errors(sent, wrong, data, ~keep)[0] == 1
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_errors(sent, mixed, data, keep[:, :3])
+
+
+@pytest.mark.parametrize("elsewhere", [-6e-12, 5e-12])
+def test_crossing_offset_within_a_span_reads_that_span_edges(elsewhere):
+    # the edge clock sits 2 ps late within the span and elsewhere moves by `elsewhere`
+    bits = prbs7(120)
+    t, v = _crossing_wave(bits, 7e-12, 0.0)
+    rises = 100e-12 + UI + 2e-12 + 2 * UI * np.arange(80)
+    span = (100e-12 + 40 * UI, 100e-12 + 70 * UI)
+    inside = (rises >= span[0]) & (rises <= span[1])
+    moved = np.where(inside, rises, rises + elsewhere)
+    clock = _clock(t, moved, moved + UI)
+    index = np.arange(len(bits))
+    cursor = 100e-12 + (index + 0.5) * UI
+    offset, count = measure.crossing_offset(t, v, clock, 0.7, cursor, bits, index % 2 == 0,
+                                            span)
+    assert offset == pytest.approx(5e-12, abs=0.05e-12)
+    whole, _ = measure.crossing_offset(t, v, clock, 0.7, cursor, bits, index % 2 == 0)
+    assert abs(whole - 5e-12) > 1e-12
+    with pytest.raises(measure.MeasurementError, match="within its span"):
+        measure.crossing_offset(t, v, clock, 0.7, cursor, bits, index % 2 == 0,
+                                (span[0], span[0] + UI))

@@ -1351,3 +1351,21 @@ def test_switch_pattern_refuses_a_side_it_cannot_switch():
             side.switch_pattern("prbs7", shift=bad)
     with pytest.raises(ValueError):
         side.switch_pattern("prbs9")
+
+
+def test_lock_shares_count_the_words_of_whole_cycles():
+    # 30 31 32 33 34 35 36 35 34 33 32 31: the ends once a cycle, the others twice
+    shares = model.lock_shares(triangle_trace(30, 36, 125))
+    assert sorted(shares) == list(range(30, 37))
+    assert shares[30] == pytest.approx(1 / 12) and shares[36] == pytest.approx(1 / 12)
+    assert shares[33] == pytest.approx(2 / 12)
+    assert sum(shares.values()) == pytest.approx(1.0)
+
+
+def test_lock_shares_run_through_the_wrap():
+    shares = model.lock_shares(np.resize([62, 62, 3, 3], 41))
+    assert shares == pytest.approx({62: 0.5, 3: 0.5})
+    still = model.lock_shares([12] * 10)
+    assert still == {12: 1.0}
+    with pytest.raises(ModelError):
+        model.lock_shares([12, 70])
