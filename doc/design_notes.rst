@@ -1300,6 +1300,37 @@ The lane's held clocks run earlier than the swept phase table
    the lane's one code (up to 0.98 ps) stays, and with the crossings of a noiseless transient
    spread over about a ps it can still move the share outside 0.3 to 0.7.
 
+   The table runs held codes now, and the lane's votes follow the loop's codes. With the table
+   held at the code where the loop first locks (next entry), the loop's mean code moved up by
+   0.33 to 0.58 codes, but the noiseless lane at its one rounded code still read all but a few
+   votes the same way, because the crossings spread over less than a code step.
+
+One held code moves the table near the lock
+   A held-code run of the phase-table deck reproduces the lane's clocks. At tt code 49 held
+   for eight periods read 0.50 ps (data) and 0.63 ps (edge, code 1) earlier than the sweep, and
+   ss code 3 1.10 and 1.08 ps, as the lanes of commit 9f4afe3 had read. The offset is not the
+   same at every code (0.85 ps at tt code 8 and 0.94 ps at code 30, 0.36 ps at ff code 20), so
+   no single shift fits the whole table. The lane now runs the phase-table deck a second
+   time with both interpolators held at the code where the loop first locks on the model
+   (three periods after the ten settling ones, 32 to 34 CPU s), moves each table as a whole so
+   that it reads the held delay there, and trains again (10 CPU s). The loop walks within
+   three codes of its mean, where the offset changes by about a tenth of a ps.
+
+A bang-bang loop votes over its limit cycle, not at its mean
+   On the model the loop at lock walks a limit cycle of four to six codes, so on the chip the
+   edge votes balance over those codes and the mean code is only their average. A noiseless
+   lane held at the rounded mean reads every vote the same way unless the crossings straddle
+   that one code. The lane's edge interpolator now plays the loop's codes, lowest first, each
+   for the share of the vote window (UI 20 to 136 of the run) that the loop spent on it, with
+   each change timed to its code's slot edge as in the sweep. ck stays at the rounded mean,
+   so the data eye is read as before, and the crossing row times the crossings against cke's
+   edges at the lane's own code, carried over the whole run. Lanes run one corner at a time on
+   commit ae9d9a3 (schematic) gave late shares of 0.50 (26 votes), 0.43 (35), 0.49 (35) and
+   0.46 (26) at tt, ss 105 C, ss 0 C and ff, and 0.51 at ss with doubled wire, with the
+   crossings -0.09, 0.17, 0.19 and -0.67 ps after the effective edge instant (-0.94 ps with
+   doubled wire). The crossing row reads 6.39, 9.53, 9.15 and 4.06 ps, so it is met at ff
+   alone.
+
 Logic flow
 ----------
 
