@@ -1300,10 +1300,9 @@ The lane's held clocks run earlier than the swept phase table
    the lane's one code (up to 0.98 ps) stays, and with the crossings of a noiseless transient
    spread over about a ps it can still move the share outside 0.3 to 0.7.
 
-   The table runs held codes now, and the lane's votes follow the loop's codes. With the table
-   held at the code where the loop first locks (next entry), the loop's mean code moved up by
-   0.33 to 0.58 codes, but the noiseless lane at its one rounded code still read all but a few
-   votes the same way, because the crossings spread over less than a code step.
+   The table now reads the lock code held, and the lane's votes follow the loop's codes (the
+   next two entries). With the held table the loop's mean code moved up by 0.42 to 0.58 codes
+   (0.76 with doubled wire).
 
 One held code moves the table near the lock
    A held-code run of the phase-table deck reproduces the lane's clocks. At tt code 49 held
