@@ -20,7 +20,6 @@ from moori.rtl_sim import SLICERS  # noqa: E402
 
 CASES_DIR = ROOT / "tests" / "cases" / "logic"
 BENCH_DIR = Path(__file__).resolve().parent / "logic"
-ANALOG_PATH = CASES_DIR / "analog_path.json"
 UI = model.UI
 CURSOR = 3
 INJECTED_ERRORS = 48
@@ -65,20 +64,8 @@ FAR_END_PHASE_UI = 0.25
 SJ_RESET_MIN_WORDS = 128
 
 
-def analog_delays(corner):
-    """The Harness's delays: a sample's path to its capture edge, and a code's to the clock.
-
-    A corner without a path of its own (the tap-built cases) takes the longest.
-    """
-    path = json.loads(ANALOG_PATH.read_text())
-    by_corner = path["capture_path_ui"]
-    ui = by_corner.get(corner, max(by_corner.values()))
-    return {"path_ps": ui * UI * 1e12,
-            "apply_ps": path["line_delay_ps"] + path["interpolator_settling_ps"]}
-
-
 def train(params, folder, **options):
-    return rtl_sim.train(params, folder, delays=analog_delays(params.corner), **options)
+    return rtl_sim.train(params, folder, delays=rtl_sim.analog_delays(params.corner), **options)
 
 
 def corner_params(corner):
@@ -299,7 +286,7 @@ def case_injected(folder):
     path.mkdir(parents=True, exist_ok=True)
     params.to_json(path / "params.json")
     config = {"params": str(path / "params.json"), "seed": 1, "pattern": "prbs31",
-              "delays": analog_delays(params.corner),
+              "delays": rtl_sim.analog_delays(params.corner),
               "errors": INJECTED_ERRORS}
     result = rtl_sim.simulate(path, "cases", "injected_errors", config, python_path=[BENCH_DIR])
     trained = rtl_sim.summarize(result)
@@ -325,7 +312,7 @@ def case_registers(folder):
 
 
 def case_cdr_registers(folder):
-    config = {"delays": analog_delays(None)}
+    config = {"delays": rtl_sim.analog_delays(None)}
     result = rtl_sim.simulate(folder, "cases", "clock_recovery", config, python_path=[BENCH_DIR])
     missed = [c for c in result["checks"] if not c["ok"]]
     note = (f"{len(result['checks'])} checks, {result['delay_words']} words from an early word on "
@@ -423,7 +410,7 @@ def case_far_end(change, folder):
     params.to_json(path / "params.json")
     config = {"params": str(path / "params.json"), "seed": 1, "pattern": "prbs7",
               "clock": {"clock_phase_s": 0.0, "ppm": PPM}, "change": change,
-              "delays": analog_delays(params.corner),
+              "delays": rtl_sim.analog_delays(params.corner),
               "shift_bits": FAR_END_SHIFT_BITS, "polarity_after_words": POLARITY_AFTER_WORDS,
               "before_words": HOLD_WORDS, "settle_words": FAR_END_SETTLE_WORDS,
               "hold_words": FAR_END_HOLD_WORDS}
@@ -476,7 +463,7 @@ def case_jitter(folder):
     params.to_json(path / "params.json")
     config = {"params": str(path / "params.json"), "seed": 1, "pattern": "prbs7",
               "clock": {"clock_phase_s": 0.0, "rj_ps": 1.0}, "points": jitter_points(),
-              "delays": analog_delays(params.corner)}
+              "delays": rtl_sim.analog_delays(params.corner)}
     result = rtl_sim.simulate(path, "cases", "jitter_tolerance", config, python_path=[BENCH_DIR])
     trained = rtl_sim.summarize(result)
     ok = trained["training_failures"] == 0 and len(result["frequencies"]) == len(JITTER_HZ)

@@ -749,7 +749,8 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
     if frozen:
         trained = rtl_sim.train(params, folder / "train", seed=SEED, phase_s=best)
     else:
-        trained = rtl_sim.train(params, folder / "train", seed=SEED, clock_phase_s=CLOCK_PHASE)
+        trained = rtl_sim.train(params, folder / "train", seed=SEED, clock_phase_s=CLOCK_PHASE,
+                                delays=rtl_sim.analog_delays(corner.name))
     runs["training_cpu_s"] = cpu_seconds() - start
 
     # The swept table reads each code right after a step, later than the lane will hold it,
@@ -769,7 +770,8 @@ def run_model(corner, cells, folder, vcm=CTLE_INPUT_CM, loss_db=None, dac_worker
         runs["held_cpu_s"] = cpu_seconds() - start
         start = cpu_seconds()
         trained = rtl_sim.train(params, folder / "train_held", seed=SEED,
-                                clock_phase_s=CLOCK_PHASE)
+                                clock_phase_s=CLOCK_PHASE,
+                                delays=rtl_sim.analog_delays(corner.name))
         runs["training_cpu_s"] += cpu_seconds() - start
     codes = {s: int(trained["codes"][s]) for s in SLICERS}
     codes[EDGE] = int(trained["code_ed"])

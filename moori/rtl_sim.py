@@ -25,6 +25,23 @@ ICARUS_MAJOR = 13
 CK2_PS = 500
 WORD_PS = 4 * CK2_PS
 
+# The chip's own delays around the loop, for the Harness
+ANALOG_PATH = ROOT / "tests" / "cases" / "logic" / "analog_path.json"
+UI_PS = 62.5
+
+
+def analog_delays(corner):
+    """The Harness's delays: a sample's path to its capture edge, and a code's to the clock.
+
+    A corner without a path of its own (the tap-built cases and ss 0 C) takes the longest.
+    """
+    path = json.loads(ANALOG_PATH.read_text())
+    by_corner = path["capture_path_ui"]
+    ui = by_corner.get(corner, max(by_corner.values()))
+    return {"path_ps": ui * UI_PS,
+            "apply_ps": path["line_delay_ps"] + path["interpolator_settling_ps"]}
+
+
 # Without delays of its own the analog side samples a word as the word is driven, half a ck2
 # period before its capture, and applies new outputs from the first ck2 edge after the word clock's
 UNDELAYED_PS = CK2_PS / 2

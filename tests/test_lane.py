@@ -415,9 +415,10 @@ def _fake_runs(monkeypatch, trained_codes=None, failures=0, errors_mv={}, mean=L
                        "rounds": 3, "runs": 3, "code": codes[name], "slicer": name}
                 for role, name, value in zip(("edge", "data"), ("ed", "pe"), apertures_ps)}
 
-    def train(params, folder, seed=1, clock_phase_s=None, phase_s=None, **_):
+    def train(params, folder, seed=1, clock_phase_s=None, phase_s=None, delays=None, **_):
         if phase_s is None:
             assert clock_phase_s == lane.CLOCK_PHASE
+            assert delays == lane.rtl_sim.analog_delays("tt")
             shift = -held_early_ps if Path(folder).name == "train_held" else 0.0
             assert params.interpolator["data_ps"][0] == pytest.approx(20.0 + shift)
             assert params.interpolator["edge_ps"][0] == pytest.approx(51.25 + shift)

@@ -316,21 +316,21 @@ def test_harness_delays_from_the_config():
         {"path_ps": 821.25, "apply_ps": 625.0}
 
 
-def test_bench_analog_delays(tmp_path, monkeypatch):
-    bench = logic_bench()
-    tt, ss = bench.analog_delays("tt"), bench.analog_delays("ss")
+def test_analog_delays(tmp_path, monkeypatch):
+    tt, ss = rtl_sim.analog_delays("tt"), rtl_sim.analog_delays("ss")
     assert tt["path_ps"] == pytest.approx(13.14 * 62.5)
     assert ss["path_ps"] == pytest.approx(13.33 * 62.5)
     assert tt["apply_ps"] == pytest.approx(900.0 + 125.0)
 
     # A case built of taps takes the longest path, whichever corner holds it
-    assert bench.analog_delays("taps") == ss
-    assert bench.analog_delays(None) == ss
+    assert rtl_sim.analog_delays("taps") == ss
+    assert rtl_sim.analog_delays(None) == ss
+    assert rtl_sim.analog_delays("ss_cold") == ss
 
-    monkeypatch.setattr(bench, "ANALOG_PATH", tmp_path / "missing.json")
+    monkeypatch.setattr(rtl_sim, "ANALOG_PATH", tmp_path / "missing.json")
     with pytest.raises(OSError):
-        bench.analog_delays("tt")
+        rtl_sim.analog_delays("tt")
     (tmp_path / "garbled.json").write_text('{"capture_path_ui": {"tt": 13.1}}')
-    monkeypatch.setattr(bench, "ANALOG_PATH", tmp_path / "garbled.json")
+    monkeypatch.setattr(rtl_sim, "ANALOG_PATH", tmp_path / "garbled.json")
     with pytest.raises(KeyError):
-        bench.analog_delays("tt")
+        rtl_sim.analog_delays("tt")
