@@ -1323,12 +1323,15 @@ A bang-bang loop votes over its limit cycle, not at its mean
    for the share of the vote window (UI 20 to 136 of the run) that the loop spent on it, with
    each change timed to its code's slot edge as in the sweep. ck stays at the rounded mean,
    so the data eye is read as before, and the crossing row times the crossings against cke's
-   edges at the lane's own code, carried over the whole run. Lanes run one corner at a time on
-   commit ae9d9a3 (schematic) gave late shares of 0.50 (26 votes), 0.43 (35), 0.49 (35) and
-   0.46 (26) at tt, ss 105 C, ss 0 C and ff, and 0.51 at ss with doubled wire, with the
-   crossings -0.09, 0.17, 0.19 and -0.67 ps after the effective edge instant (-0.94 ps with
-   doubled wire). The crossing row reads 6.39, 9.53, 9.15 and 4.06 ps, so it is met at ff
-   alone.
+   edges at the lane's own code, carried over the whole run. The lane's loop also trains with
+   the chip's path and line delays now, as the logic bench's cases do, which widens its limit
+   cycle to seven to nine codes. Lanes run one corner at a time on commit a16d5f3 (schematic)
+   gave late shares of 0.50 (of 26 votes), 0.43 (35), 0.46 (35) and 0.46 (26) at tt, ss
+   105 C, ss 0 C and ff, and 0.51 (35) at ss with doubled wire, with the crossings -0.05, 0.16,
+   0.18 and -0.68 ps after the effective edge instant (-0.96 ps with doubled wire). The
+   crossing row reads 6.43, 9.52, 9.15 and 4.05 ps, so it is met at ff alone. On commit
+   ae9d9a3, with the loop trained without the delays, the shares were 0.50, 0.43, 0.49, 0.46
+   and 0.51.
 
 Logic flow
 ----------
