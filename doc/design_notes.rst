@@ -1324,8 +1324,8 @@ A bang-bang loop votes over its limit cycle, not at its mean
    each change timed to its code's slot edge as in the sweep. ck stays at the rounded mean,
    so the data eye is read as before, and the crossing row times the crossings against cke's
    edges at the lane's own code, carried over the whole run. The lane's loop also trains with
-   the chip's path and line delays now, as the logic bench's cases do, which widens its limit
-   cycle to seven to nine codes. Lanes run one corner at a time on commit a16d5f3 (schematic)
+   the chip's path and line delays now, as the logic bench's cases do, and the codes its
+   limit cycle visits went from six to eight to seven to nine. Lanes run one corner at a time on commit a16d5f3 (schematic)
    gave late shares of 0.50 (of 26 votes), 0.43 (35), 0.46 (35) and 0.46 (26) at tt, ss
    105 C, ss 0 C and ff, and 0.51 (35) at ss with doubled wire, with the crossings -0.05, 0.16,
    0.18 and -0.68 ps after the effective edge instant (-0.96 ps with doubled wire). The
