@@ -8,9 +8,11 @@ def prbs7(count, seed=0x7F):
     if not 0 < seed < 128:
         raise ValueError("a PRBS7 seed must be a nonzero 7-bit value")
     bits = [(seed >> (6 - i)) & 1 for i in range(7)]
-    while len(bits) < count:
+    while len(bits) < 127:
         bits.append(bits[-7] ^ bits[-6])
-    return np.array(bits[:count], dtype=np.int8)
+
+    # Every nonzero seed gives the whole 127-bit period, so one period is repeated
+    return np.resize(np.array(bits, dtype=np.int8), max(count, 0))
 
 
 def self_sync_errors(bits):

@@ -39,3 +39,33 @@ def test_prbs31_restarts_from_its_last_bits():
 def test_prbs31_refuses_a_bad_seed(seed):
     with pytest.raises(ValueError):
         prbs31(100, seed=seed)
+
+
+def reference_prbs7(count, state=0x7F):
+    """Fibonacci shift register, one bit a step: out = s6, new bit = s6 xor s5."""
+    out = []
+    for _ in range(count):
+        out.append((state >> 6) & 1)
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+    return np.array(out, dtype=np.int8)
+
+
+@pytest.mark.parametrize("seed", [0x7F, 0x01, 0x55])
+def test_prbs7_matches_a_shift_register(seed):
+    for count in (0, 5, 127, 128, 3000):
+        bits = prbs7(count, seed=seed)
+        assert bits.dtype == np.int8
+        assert np.array_equal(bits, reference_prbs7(count, seed))
+
+
+def test_prbs7_restarts_from_its_last_bits():
+    whole = prbs7(1000)
+    tail = prbs7(1000 - 600 + 7, seed=seed_of(whole[600 - 7:600]))
+    assert np.array_equal(tail[7:], whole[600:])
+
+
+@pytest.mark.parametrize("seed", [0, 128])
+def test_prbs7_refuses_a_bad_seed(seed):
+    with pytest.raises(ValueError):
+        prbs7(100, seed=seed)
