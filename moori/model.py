@@ -1158,6 +1158,11 @@ class AnalogSide:
         cursor = self.lag_bits + 8 * (self._words - 1) + np.arange(8)
         return self.last_instants_s[:8] - cursor * self.tx_ui
 
+    def first_phase_s(self):
+        """last_phase_s[0] alone, for a caller that reads it every word."""
+        cursor = self.lag_bits + 8 * (self._words - 1)
+        return float(self.last_instants_s[0]) - cursor * self.tx_ui
+
     @property
     def last_edge_phase_s(self):
         """The last word's edge instants after the launch of the even bit before each."""

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import cocotb
+import cocotb.simulator
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
@@ -30,6 +31,7 @@ WORD_PS = 4 * CK2_PS
 UNDELAYED_PS = CK2_PS / 2
 SLICERS = ("pe", "me", "po", "mo")
 EDGE = "ed"
+ALL_SLICERS = SLICERS + (EDGE,)
 PI_CODES = 64
 
 # Register map
@@ -290,6 +292,38 @@ def line_code(select, thermometer):
     return (16 * quadrant + step) % PI_CODES
 
 
+# The word loop reads and drives its pins through the simulator's own handles, which cost a tenth
+# of cocotb's value objects. A write goes straight in, where cocotb would hold it for the
+# ReadWrite phase of the same instant, and nothing in rx_logic takes d or e before ck2 falls.
+DEPOSIT = 0
+LINE_CODES = {}
+
+
+def raw_unsigned(handle):
+    text = handle.get_signal_val_binstr()
+    try:
+        return int(text, 2)
+    except ValueError:
+        raise RtlSimError(f"{handle.get_name_string()} holds {text}") from None
+
+
+def raw_signed(handle):
+    text = handle.get_signal_val_binstr()
+    try:
+        value = int(text, 2)
+    except ValueError:
+        raise RtlSimError(f"{handle.get_name_string()} holds {text}") from None
+    return value - (1 << len(text)) if text[0] == "1" else value
+
+
+def cached_line_code(select, thermometer):
+    key = (select, thermometer)
+    code = LINE_CODES.get(key)
+    if code is None:
+        code = LINE_CODES[key] = line_code(select, thermometer)
+    return code
+
+
 class Harness:
     """Clock, reset, register access and the analog side's words for one rx_logic.
 
@@ -324,6 +358,19 @@ class Harness:
         self._jitter_next = None
         self._jitter_cycle = None
         self._ahead = []
+        self._raw = None
+
+    def _raw_pins(self):
+        if self._raw is None:
+            dut = self.dut
+            names = {s: f"code_{s}" for s in ALL_SLICERS}
+            names.update(data_select="pi_data_select", data_thermometer="pi_data_thermometer",
+                         edge_select="pi_edge_select", edge_thermometer="pi_edge_thermometer",
+                         cal_short="cal_short", state="state_code", cdr_locked="cdr_locked",
+                         word_clock="ck_word", d="d", e="e")
+            self._raw = {key: getattr(dut, name)._handle for key, name in names.items()}
+            self._raw["frequency"] = dut.cdr.frequency._handle
+        return self._raw
 
     async def reset(self, cycles=8):
         dut = self.dut
@@ -341,12 +388,13 @@ class Harness:
             cocotb.start_soon(self._feed())
 
     def _outputs(self):
-        dut = self.dut
-        codes = {s: handle.value.to_signed() for s, handle in zip(SLICERS, self._codes)}
-        codes[EDGE] = dut.code_ed.value.to_signed()
-        data_code = line_code(int(dut.pi_data_select.value), int(dut.pi_data_thermometer.value))
-        edge_code = line_code(int(dut.pi_edge_select.value), int(dut.pi_edge_thermometer.value))
-        return codes, int(dut.cal_short.value), data_code, edge_code
+        pins = self._raw_pins()
+        codes = {s: raw_signed(pins[s]) for s in ALL_SLICERS}
+        data_code = cached_line_code(raw_unsigned(pins["data_select"]),
+                                     raw_unsigned(pins["data_thermometer"]))
+        edge_code = cached_line_code(raw_unsigned(pins["edge_select"]),
+                                     raw_unsigned(pins["edge_thermometer"]))
+        return codes, raw_unsigned(pins["cal_short"]), data_code, edge_code
 
     def _edges(self, bits, code, cal_short):
         # A side without a clock has no edge instant. With cal_short high the edge slicer takes
@@ -360,20 +408,18 @@ class Harness:
         pick = self._edge_rng.random(4) < 0.5
         return [bits[2 * k] if pick[k] else bits[2 * k + 1] for k in range(4)]
 
-    def _watch_lock(self):
+    def _watch_lock(self, state):
         # The frequency term on the word at which the clock recovery first declares lock, and
         # the words it took from the start of the sequencer's clock-lock state
-        if self.lock_word is not None:
-            return
-        dut = self.dut
-        if int(dut.state_code.value) != CDR_LOCK_STATE:
+        if self.lock_word is not None or state != CDR_LOCK_STATE:
             return
         word = len(self.code_trace) - 1
         if self._lock_start is None:
             self._lock_start = word
-        if int(dut.cdr_locked.value):
+        pins = self._raw_pins()
+        if raw_unsigned(pins["cdr_locked"]):
             self.lock_word = word - self._lock_start
-            self.lock_frequency = dut.cdr.frequency.value.to_signed()
+            self.lock_frequency = raw_signed(pins["frequency"])
 
     def set_jitter(self, uipp, hz):
         """Sinusoidal jitter of the clocked analog side from the next upward zero crossing.
@@ -443,19 +489,21 @@ class Harness:
     async def _feed(self):
         dut = self.dut
         edge = RisingEdge(dut.ck2)
-        word_clock = dut.ck_word
+        pins = self._raw_pins()
+        word_clock, state_pin, d_pin, e_pin = (pins[k] for k in ("word_clock", "state", "d", "e"))
+        if cocotb.simulator.get_precision() != -12:
+            raise RtlSimError("the simulation's time step is not 1 ps")
         self._records = [(-np.inf, self._outputs())]
         self._last_word_edge = None
         clocked = getattr(self.analog, "clocked", False)
-        d_pin, e_pin = dut.d, dut.e
         was_high = True
         while True:
             await edge
-            self._now = get_sim_time("ps")
+            self._now = float(get_sim_time("step"))
 
             # Codes, lines and cal_short only change on the word clock's rising edge, half a ck2
             # period before this edge, and they reach the slicers apply_ps after it
-            high = int(word_clock.value) == 1
+            high = raw_unsigned(word_clock) == 1
             rising = high and not was_high
             if rising:
                 outputs = self._outputs()
@@ -464,10 +512,11 @@ class Harness:
                 self.code_trace.append(outputs[2])
                 self.edge_code_trace.append(outputs[3])
                 if clocked:
-                    self.phase_trace.append(float(self.analog.last_phase_s[0]))
-                    if self.search_word is None and int(dut.state_code.value) == SEARCH_STATE:
+                    self.phase_trace.append(self.analog.first_phase_s())
+                    state = raw_unsigned(state_pin)
+                    if self.search_word is None and state == SEARCH_STATE:
                         self.search_word = len(self.code_trace) - 1
-                    self._watch_lock()
+                    self._watch_lock(state)
             was_high = high
 
             if not self._ahead:
@@ -484,8 +533,8 @@ class Harness:
                     self.injected[plus if previous else minus] += 1
                 previous = bit
             self._previous_bit = bits[-1]
-            d_pin.value = sum(b << i for i, b in enumerate(bits)) ^ flip
-            e_pin.value = sum(b << k for k, b in enumerate(edges))
+            d_pin.set_signal_val_int(DEPOSIT, sum(b << i for i, b in enumerate(bits)) ^ flip)
+            e_pin.set_signal_val_int(DEPOSIT, sum(b << k for k, b in enumerate(edges)))
             self.count += 1
 
     async def record(self):
