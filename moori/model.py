@@ -955,15 +955,28 @@ class AnalogSide:
         self._last_codes = (key, thresholds)
         return thresholds
 
-    def _decide(self, levels, codes, thresholds):
-        # The select takes each slicer by the bit decided before it
-        out = []
+    def _decide(self, rows, codes, thresholds):
+        """Bits of each row of 8 levels, the select taking each slicer by the bit before it.
+
+        A stuck slicer gets an infinite threshold, which no level passes.
+        """
+        if self.stuck:
+            pe, me, po, mo = (np.inf if codes[s] in self.stuck.get(s, ()) else thresholds[s]
+                              for s in SLICERS)
+        else:
+            pe, me, po, mo = thresholds["pe"], thresholds["me"], thresholds["po"], thresholds["mo"]
         previous = self._previous
-        for j, level in enumerate(levels.tolist()):
-            plus, minus = ("pe", "me") if j % 2 == 0 else ("po", "mo")
-            s = plus if previous else minus
-            previous = int(level > thresholds[s] and codes[s] not in self.stuck.get(s, ()))
-            out.append(previous)
+        out = []
+        for l0, l1, l2, l3, l4, l5, l6, l7 in rows:
+            b0 = 1 if l0 > (pe if previous else me) else 0
+            b1 = 1 if l1 > (po if b0 else mo) else 0
+            b2 = 1 if l2 > (pe if b1 else me) else 0
+            b3 = 1 if l3 > (po if b2 else mo) else 0
+            b4 = 1 if l4 > (pe if b3 else me) else 0
+            b5 = 1 if l5 > (po if b4 else mo) else 0
+            b6 = 1 if l6 > (pe if b5 else me) else 0
+            previous = 1 if l7 > (po if b6 else mo) else 0
+            out.append([b0, b1, b2, b3, b4, b5, b6, previous])
         self._previous = previous
         return out
 
@@ -991,7 +1004,7 @@ class AnalogSide:
         self._used += 8
         self._decided += 8
         self.last_input_mv = levels
-        return self._decide(levels, codes, thresholds)
+        return self._decide([levels.tolist()], codes, thresholds)[0]
 
     # Clocked sampling
 
@@ -1117,25 +1130,32 @@ class AnalogSide:
             self.lag_bits = int(np.round((instants[0, 0] - self.phase_s) / self.tx_ui))
             self._set_idle_bits()
 
-        noise, jitter = [], []
-        for index in indices.tolist():
-            row = index % self.CLOCKED_CHUNK
-            if row == 0:
-                draws = self._rng.standard_normal((self.CLOCKED_CHUNK, 24))
-                self._noise_draws = draws[:, :12] * self.params.noise_mv
-                self._jitter_draws = draws[:, 12:] * self.rj_ps * 1e-12
-            noise.append(self._noise_draws[row])
-            jitter.append(self._jitter_draws[row])
+        # A run of words inside one chunk of draws takes its rows as they stand
+        first_row = self._words % self.CLOCKED_CHUNK
+        if 0 < first_row and first_row + count <= self.CLOCKED_CHUNK:
+            noise = self._noise_draws[first_row:first_row + count]
+            jitter = self._jitter_draws[first_row:first_row + count]
+        else:
+            noise, jitter = [], []
+            for index in indices.tolist():
+                row = index % self.CLOCKED_CHUNK
+                if row == 0:
+                    draws = self._rng.standard_normal((self.CLOCKED_CHUNK, 24))
+                    self._noise_draws = draws[:, :12] * self.params.noise_mv
+                    self._jitter_draws = draws[:, 12:] * self.rj_ps * 1e-12
+                noise.append(self._noise_draws[row])
+                jitter.append(self._jitter_draws[row])
+            noise, jitter = np.array(noise), np.array(jitter)
         if self.sj_uipp:
             instants += self.sj_uipp / 2 * UI * np.sin(2 * np.pi * self.sj_hz * instants)
-        instants += np.array(jitter)
+        instants += jitter
 
         signal = self._levels_at(instants.ravel()).reshape(count, 12)
         if self.swapped:
             signal = -signal
         if cal_short:
             signal *= self.params.cal_leak
-        levels = signal + np.array(noise)
+        levels = signal + noise
 
         self.last_instants_s = instants[-1]
         self.last_input_mv = levels[-1, :8]
@@ -1143,13 +1163,15 @@ class AnalogSide:
         self._words += count
         self._decided += 8 * count
 
-        out = []
+        rows = levels.tolist()
+        words = self._decide([row[:8] for row in rows], codes, thresholds)
         stuck_edge = codes[EDGE] in self.stuck.get(EDGE, ())
         edge = thresholds[EDGE]
-        for k in range(count):
-            bits = self._decide(levels[k, :8], codes, thresholds)
-            edges = [0, 0, 0, 0] if stuck_edge else [int(v > edge) for v in levels[k, 8:].tolist()]
-            out.append((bits, edges, float(instants[k, 0])))
+        starts = instants[:, 0].tolist()
+        out = []
+        for bits, row, start in zip(words, rows, starts):
+            edges = [0, 0, 0, 0] if stuck_edge else [1 if v > edge else 0 for v in row[8:]]
+            out.append((bits, edges, start))
         return out
 
     @property
