@@ -12,7 +12,7 @@ import cocotb
 import cocotb.simulator
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+from cocotb.triggers import ClockCycles, Event, FallingEdge, RisingEdge
 from cocotb.utils import get_sim_time
 
 from moori import decode
@@ -487,25 +487,54 @@ class Harness:
         return [(bits, edges) for bits, edges, _ in made]
 
     async def _feed(self):
-        dut = self.dut
-        edge = RisingEdge(dut.ck2)
+        # Each ck2 rising edge runs the word step straight from the simulator's callback rather
+        # than by waking a task, which halves the cost per edge. The callback fires once, so the
+        # step registers the next one. An error in the step is raised here, in the task.
         pins = self._raw_pins()
-        word_clock, state_pin, d_pin, e_pin = (pins[k] for k in ("word_clock", "state", "d", "e"))
         if cocotb.simulator.get_precision() != -12:
             raise RtlSimError("the simulation's time step is not 1 ps")
         self._records = [(-np.inf, self._outputs())]
         self._last_word_edge = None
+        step = self._word_step(pins)
+        clock = self.dut.ck2._handle
+        failed = Event()
+        errors = []
+        pending = None
+
+        def on_edge():
+            nonlocal pending
+            pending = None
+            try:
+                step()
+            except Exception as exc:
+                errors.append(exc)
+                failed.set()
+                return
+            pending = cocotb.simulator.register_value_change_callback(
+                clock, on_edge, cocotb.simulator.RISING)
+
+        pending = cocotb.simulator.register_value_change_callback(
+            clock, on_edge, cocotb.simulator.RISING)
+        try:
+            await failed.wait()
+        finally:
+            if pending is not None:
+                pending.deregister()
+        raise errors[0]
+
+    def _word_step(self, pins):
+        word_clock, state_pin, d_pin, e_pin = (pins[k] for k in ("word_clock", "state", "d", "e"))
         clocked = getattr(self.analog, "clocked", False)
         was_high = True
-        while True:
-            await edge
+
+        def step():
+            nonlocal was_high
             self._now = float(get_sim_time("step"))
 
             # Codes, lines and cal_short only change on the word clock's rising edge, half a ck2
             # period before this edge, and they reach the slicers apply_ps after it
             high = raw_unsigned(word_clock) == 1
-            rising = high and not was_high
-            if rising:
+            if high and not was_high:
                 outputs = self._outputs()
                 self._last_word_edge = self._now - CK2_PS / 2
                 self._records.append((self._last_word_edge + self.apply_ps, outputs))
@@ -533,9 +562,14 @@ class Harness:
                     self.injected[plus if previous else minus] += 1
                 previous = bit
             self._previous_bit = bits[-1]
-            d_pin.set_signal_val_int(DEPOSIT, sum(b << i for i, b in enumerate(bits)) ^ flip)
-            e_pin.set_signal_val_int(DEPOSIT, sum(b << k for k, b in enumerate(edges)))
+            b0, b1, b2, b3, b4, b5, b6, b7 = bits
+            e0, e1, e2, e3 = edges
+            d_pin.set_signal_val_int(DEPOSIT, (b0 | b1 << 1 | b2 << 2 | b3 << 3 | b4 << 4
+                                               | b5 << 5 | b6 << 6 | b7 << 7) ^ flip)
+            e_pin.set_signal_val_int(DEPOSIT, e0 | e1 << 1 | e2 << 2 | e3 << 3)
             self.count += 1
+
+        return step
 
     async def record(self):
         """Rows of [word, state, pe, me, po, mo] in self.trace, one each time a value changes.

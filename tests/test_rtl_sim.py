@@ -334,3 +334,29 @@ def test_bench_analog_delays(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "ANALOG_PATH", tmp_path / "garbled.json")
     with pytest.raises(KeyError):
         bench.analog_delays("tt")
+
+
+HARNESS_CASES = rtl_sim.ROOT / "tests" / "cases" / "rtl_sim"
+
+
+def test_harness_drives_each_word_before_its_capture_edge(tmp_path):
+    seen = rtl_sim.simulate(tmp_path, "harness_cases", "counting_words", {},
+                            python_path=[HARNESS_CASES])["seen"]
+
+    # The first capture comes before the first word, and edge samples fall on either bit of
+    # their pair, as the harness's own generator picks
+    picks = np.random.default_rng(3)
+    assert [d for d, _, _ in seen] == list(range(len(seen)))
+    assert seen[0][1] == 0
+    for d, e, cal_short in seen[1:]:
+        assert cal_short == 0
+        pick = picks.random(4) < 0.5
+        bits = [(d >> i) & 1 for i in range(8)]
+        assert e == sum((bits[2 * k] if pick[k] else bits[2 * k + 1]) << k for k in range(4))
+
+
+def test_model_error_in_the_word_loop_fails_the_run(tmp_path):
+    with pytest.raises(RtlSimError, match="failing_side"):
+        rtl_sim.simulate(tmp_path, "harness_cases", "failing_side", {},
+                         python_path=[HARNESS_CASES])
+    assert "a planted model error" in (tmp_path / "sim.log").read_text()
