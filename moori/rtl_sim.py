@@ -114,8 +114,10 @@ def simulate(folder, module, testcase, config, parameters=None, python_path=()):
     # cocotb's default runs pytest's assertion rewriting on every module imported in the
     # simulator, numpy and scipy among them, which cost about 15 s of CPU a simulation. The
     # tests here report through their result files and need none of it.
+    # OpenBLAS's threads spin on every core for a while after numpy loads, about 0.2 s of CPU a
+    # simulation, and nothing in the simulator calls BLAS on arrays large enough to split
     env = {"MOORI_RTL_CONFIG": str(config_path), "MOORI_RTL_RESULT": str(result_path),
-           "COCOTB_REWRITE_ASSERTION_FILES": ""}
+           "COCOTB_REWRITE_ASSERTION_FILES": "", "OPENBLAS_NUM_THREADS": "1"}
     log = folder / "sim.log"
 
     # The runner hands its own sys.path to the simulator's Python as PYTHONPATH. Paths are only
