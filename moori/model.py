@@ -1032,7 +1032,7 @@ class AnalogSide:
         earliest = self.clock_phase_s + data_table.min()
         self._first_edge = max(int(np.ceil((t[-1] - earliest) / PERIOD)), 0)
         self._tap_grid()
-        self._padded = np.zeros(self._pad)
+        self._set_padded(np.zeros(self._pad))
         self.lag_bits = None
         self._words = 0
         self._unwrapped = None
@@ -1085,16 +1085,33 @@ class AnalogSide:
         launch = np.floor(position).astype(int)
         fraction = (position - launch) * self._rows_per_ui
         row = np.minimum(fraction.astype(int), self._rows_per_ui - 1)
-        taps = self._grid[row] + self._grid_slope[row] * (fraction - row)[:, None]
+        slope = self._grid_slope.take(row, axis=0)
+        slope *= (fraction - row)[:, None]
+        taps = self._grid.take(row, axis=0)
+        taps += slope
 
         high = int(launch.max()) - self._latest_tap
         if len(self._bits) <= high:
             self._extend(high + 1 + 8 * self.CLOCKED_CHUNK - len(self._bits))
-            self._padded = np.concatenate([np.zeros(self._pad), self._sent])
-        index = launch[:, None] + self._tap_index
-        if index[:, -1].min() < 0:
+            self._set_padded(np.concatenate([np.zeros(self._pad), self._sent]))
+        if int(launch.min()) + int(self._tap_index[-1]) < 0:
             raise ModelError("an instant lies before the transmitter's first bit")
-        return np.einsum("ij,ij->i", taps, self._padded[index])
+        rows = self._window_end - launch
+        if rows.min() < 0:
+            raise ModelError("an instant lies past the symbols kept for the taps")
+        return np.einsum("ij,ij->i", taps, self._windows[rows])
+
+    def _set_padded(self, padded):
+        # A sample's symbols, latest tap first, are one row of windows over the reversed
+        # history, so that the gather takes whole contiguous rows
+        self._padded = padded
+        taps = len(self._tap_index)
+        if len(padded) < taps:
+            self._windows = np.zeros((0, taps))
+        else:
+            reverse = padded[::-1].copy()
+            self._windows = np.lib.stride_tricks.sliding_window_view(reverse, taps)
+        self._window_end = len(padded) - 1 - int(self._tap_index[0])
 
     def words(self, count, codes, cal_short, data_code, edge_code):
         """The next count words of a side with a clock, all at the same codes.
