@@ -894,6 +894,7 @@ class AnalogSide:
 
         self._signal = np.zeros(0)
         self._noise = np.zeros(0)
+        self._signal_list, self._noise_list = [], []
         self._start = 0
         self._used = 0
 
@@ -939,6 +940,7 @@ class AnalogSide:
             signal = -signal
         self._signal = np.concatenate([self._signal[self._used:], signal])
         self._noise = np.concatenate([self._noise[self._used:], noise])
+        self._signal_list, self._noise_list = self._signal.tolist(), self._noise.tolist()
         self._start += self._used
         self._used = 0
 
@@ -996,15 +998,17 @@ class AnalogSide:
             raise ValueError(f"codes must name exactly the slicers {', '.join(SLICERS)}")
         thresholds = self._thresholds(codes, codes)
 
+        # Eight levels are too few for numpy to pay, and Python's float arithmetic is the same
         if self._used + 8 > len(self._signal):
             self._refill()
-        span = slice(self._used, self._used + 8)
+        first = self._used
         gain = self.params.cal_leak if cal_short else 1.0
-        levels = gain * self._signal[span] + self._noise[span]
+        levels = [gain * signal + noise for signal, noise in
+                  zip(self._signal_list[first:first + 8], self._noise_list[first:first + 8])]
         self._used += 8
         self._decided += 8
-        self.last_input_mv = levels
-        return self._decide([levels.tolist()], codes, thresholds)[0]
+        self.last_input_mv = np.array(levels)
+        return self._decide([levels], codes, thresholds)[0]
 
     # Clocked sampling
 

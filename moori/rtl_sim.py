@@ -298,6 +298,7 @@ def line_code(select, thermometer):
 # of cocotb's value objects. A write goes straight in, where cocotb would hold it for the
 # ReadWrite phase of the same instant, and nothing in rx_logic takes d or e before ck2 falls.
 DEPOSIT = 0
+EDGE_DRAWS = 4096
 LINE_CODES = {}
 
 
@@ -357,6 +358,8 @@ class Harness:
         self._previous_bit = 0
         self._codes = [getattr(dut, f"code_{s}") for s in SLICERS]
         self._edge_rng = np.random.default_rng(seed)
+        self._edge_picks = []
+        self._edge_next = 0
         self._jitter_next = None
         self._jitter_cycle = None
         self._ahead = []
@@ -407,7 +410,13 @@ class Harness:
             levels = self.analog.last_input_mv
             threshold = self.analog.params.threshold_mv(EDGE, code)
             return [int((levels[2 * k] + levels[2 * k + 1]) / 2 > threshold) for k in range(4)]
-        pick = self._edge_rng.random(4) < 0.5
+        # Draws are taken in blocks, which leaves the generator's sequence as it was
+        if self._edge_next == len(self._edge_picks):
+            self._edge_picks = (self._edge_rng.random(EDGE_DRAWS) < 0.5).tolist()
+            self._edge_next = 0
+        first = self._edge_next
+        self._edge_next += 4
+        pick = self._edge_picks[first:first + 4]
         return [bits[2 * k] if pick[k] else bits[2 * k + 1] for k in range(4)]
 
     def _watch_lock(self, state):

@@ -1,3 +1,5 @@
+import importlib.util
+import json
 import time
 from pathlib import Path
 
@@ -1369,3 +1371,14 @@ def test_lock_shares_run_through_the_wrap():
     assert still == {12: 1.0}
     with pytest.raises(ModelError):
         model.lock_shares([12, 70])
+
+
+def test_words_keep_their_recorded_digest():
+    # Every bit, edge, level and instant of fixed clocked and unclocked runs, as the model gave
+    # them before its word paths were rewritten for speed
+    folder = Path(__file__).parent / "cases" / "model"
+    spec = importlib.util.spec_from_file_location("words_digest", folder / "words_digest.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    recorded = json.loads((folder / "words_digest.json").read_text())["sha256"]
+    assert generator.digests() == recorded

@@ -301,6 +301,16 @@ def test_outputs_apply_from_their_instant_on():
     assert bench._outputs_at(3500.0) == ("second", 2375.0 + 2000.0 + 625.0)
 
 
+def test_edge_picks_follow_the_generator_across_blocks():
+    bench = bare_harness()
+    bench._edge_rng = np.random.default_rng(7)
+    reference = np.random.default_rng(7)
+    bits = [0, 1, 0, 1, 0, 1, 0, 1]
+    for _ in range(rtl_sim.EDGE_DRAWS // 4 + 9):
+        pick = reference.random(4) < 0.5
+        assert bench._edges(bits, 0, 0) == [int(not p) for p in pick]
+
+
 def test_undelayed_harness_samples_as_it_drives():
     bench = bare_harness()
     assert bench.path_ps == bench.apply_ps == rtl_sim.CK2_PS / 2
