@@ -795,6 +795,70 @@ The logic bench doubled its CPU with the clock-recovery cases
    rest in cocotb's ck2-edge callbacks and writes, so the next saving is a bench wrapper that
    takes a whole word clock's d and e in one write.
 
+The logic bench cost about 540 CPU s in CI
+   A perf profile of one clocked bring-up (``cdr_sj_reset_tt_400k``, 10.8 CPU s) put over half
+   of its samples in the simulator's Python and numpy, a quarter in Icarus's own code and a
+   tenth in the bench process. Under cocotb's profiler the model's words took a third of the
+   simulator's Python, the ck2-edge loop with its scheduled writes of d and e about 30 %, and
+   reading the logic's outputs once a word about 20 %. A short case showed one more cost.
+   numpy's OpenBLAS starts a thread on every core when it loads, and those threads spin for a
+   while, so every simulator spent about 0.5 CPU s on nothing, and the bench process a little.
+
+   We made these changes, with rx_logic and the model's equations as they were:
+
+   * OpenBLAS runs one thread in the bench and in every simulator that it starts
+     (``OPENBLAS_NUM_THREADS``), which took about 0.5 s off every case.
+   * The harness reads and drives the pins of its word loop through the simulator's own
+     handles instead of cocotb's value objects, and its writes of d and e go in at once instead
+     of in the ReadWrite phase. rx_logic takes d and e only on the falling edge of ck2, so the
+     logic sees the same values. The loop runs straight from a value-change callback on ck2,
+     which it registers again on every edge, instead of waking a task. An error in the loop is
+     raised in a task, which fails the test.
+   * The model decides each 8-bit word in unrolled Python, takes its clocked rows of noise and
+     jitter as slices, and gathers the taps' symbols as rows of windows over the reversed sent
+     history. The unclocked side computes its eight levels in Python floats, which give the same
+     sums. PRBS7 repeats its 127-bit period instead of running the register bit by bit, and the
+     harness draws its edge picks in blocks of 4,096.
+
+   Every printed line apart from the CPU seconds, and every case's result file, came out the
+   same byte for byte (the ``cdr`` and ``search`` benches' too). The model's word test compares
+   a digest of fixed clocked, jittered and unclocked runs with the one recorded before the
+   change. The figures below are user and system time from ``/usr/bin/time -v`` around
+   ``benches/logic.py --jobs 2``, with the two versions run one after the other on a machine
+   loaded to about 3 on 8 cores.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - before (CPU s)
+        - after (CPU s)
+      * - logic, 49 cases
+        - 391.2
+        - 260.7
+      * - cdr (``cdr_start_0`` and ``cdr_start_4``)
+        - 19.1
+        - 12.9
+      * - search (three coarse-step cases)
+        - 28.1
+        - 17.1
+      * - ``cdr_jitter`` alone, as the bench printed it
+        - 26.0
+        - 18.5
+
+   A long clocked case now costs about 5 CPU s, of which Icarus's own code takes about a third
+   and the simulator's start, mostly cocotb (which imports pytest) and numpy, about 0.6 s.
+
+   Three things did not pay. cocotb's ``COCOTB_TRUST_INERTIAL_WRITES`` skipped the ReadWrite
+   scheduling and saved about a quarter of the writes' cost, which the direct handle writes then
+   made moot. Building a clocked call's instants in Python and taking the floor as a float saved
+   4 % of the model's call (153 against 160 µs), about 1 s over the bench, and was not kept. A
+   wrapper that takes a word clock period's four d and e values in one write would save three
+   callbacks and six writes a word, about 0.25 CPU s a long case by our estimate. The model
+   would then make a word up to three ck2 periods before it is driven, so a side swapped in
+   mid-word (the calibration runs) or a flip that a case asks for on a falling word clock edge
+   would land later than today and change the results. It was not built.
+
 Trained lane
 ------------
 
