@@ -113,9 +113,9 @@ def simulate(folder, module, testcase, config, parameters=None, python_path=()):
     runner = build(folder, parameters)
     # cocotb's default runs pytest's assertion rewriting on every module imported in the
     # simulator, numpy and scipy among them, which cost about 15 s of CPU a simulation. The
-    # tests here report through their result files and need none of it.
-    # OpenBLAS's threads spin on every core for a while after numpy loads, about 0.2 s of CPU a
-    # simulation, and nothing in the simulator calls BLAS on arrays large enough to split
+    # tests here report through their result files and need none of it. OpenBLAS gets one
+    # thread, because its pool spins on every core for a while after numpy loads, about 0.5 s
+    # of CPU a simulation, and nothing here calls BLAS on arrays large enough to split.
     env = {"MOORI_RTL_CONFIG": str(config_path), "MOORI_RTL_RESULT": str(result_path),
            "COCOTB_REWRITE_ASSERTION_FILES": "", "OPENBLAS_NUM_THREADS": "1"}
     log = folder / "sim.log"
@@ -499,8 +499,9 @@ class Harness:
 
     async def _feed(self):
         # Each ck2 rising edge runs the word step straight from the simulator's callback rather
-        # than by waking a task, which halves the cost per edge. The callback fires once, so the
-        # step registers the next one. An error in the step is raised here, in the task.
+        # than by waking a task, which saves about a third of the cost per edge. The callback
+        # fires once, so the step registers the next one. An error in the step is raised here,
+        # in the task, and the task's end takes the last callback away.
         pins = self._raw_pins()
         if cocotb.simulator.get_precision() != -12:
             raise RtlSimError("the simulation's time step is not 1 ps")

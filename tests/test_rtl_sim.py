@@ -1,5 +1,6 @@
 """rx_logic in Icarus: a training with a known answer, register packing, and runs that can't work."""
 
+import json
 import os
 import subprocess
 import sys
@@ -370,3 +371,19 @@ def test_model_error_in_the_word_loop_fails_the_run(tmp_path):
         rtl_sim.simulate(tmp_path, "harness_cases", "failing_side", {},
                          python_path=[HARNESS_CASES])
     assert "a planted model error" in (tmp_path / "sim.log").read_text()
+
+
+def test_word_loop_stops_with_its_test(tmp_path):
+    from cocotb_tools.runner import get_results
+
+    runner = rtl_sim.build(tmp_path)
+    env = {"MOORI_RTL_RESULT": str(tmp_path / "result.json"), "OPENBLAS_NUM_THREADS": "1",
+           "COCOTB_REWRITE_ASSERTION_FILES": ""}
+    if str(HARNESS_CASES) not in sys.path:
+        sys.path.append(str(HARNESS_CASES))
+    runner.test(test_module="harness_cases", testcase=["feed_then_end", "quiet_after_feed"],
+                hdl_toplevel=rtl_sim.TOP, test_dir=tmp_path, extra_env=env,
+                log_file=tmp_path / "sim.log", results_xml=tmp_path / "results.xml")
+    assert get_results(tmp_path / "results.xml") == (2, 0)
+    seen = json.loads((tmp_path / "result.json").read_text())["seen"]
+    assert len(seen) == 40 and len(set(seen)) == 1

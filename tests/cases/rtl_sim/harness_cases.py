@@ -1,7 +1,7 @@
 """cocotb tests of the Harness's word loop on rx_logic, with analog sides of known output."""
 
 import cocotb
-import numpy as np
+from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
 from moori import rtl_sim
@@ -44,3 +44,21 @@ async def failing_side(dut):
     await bench.reset()
     await bench.words(8)
     rtl_sim.save_result({"finished": True})
+
+
+@cocotb.test()
+async def feed_then_end(dut):
+    bench = Harness(dut, CountingSide())
+    await bench.reset()
+    await bench.words(4)
+
+
+@cocotb.test()
+async def quiet_after_feed(dut):
+    """d as the next test finds it, with a clock of its own and no harness."""
+    Clock(dut.ck2, rtl_sim.CK2_PS, unit="ps", impl="gpi").start()
+    seen = []
+    for _ in range(EDGES):
+        await FallingEdge(dut.ck2)
+        seen.append(int(dut.d.value))
+    rtl_sim.save_result({"seen": seen})
