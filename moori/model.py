@@ -998,7 +998,7 @@ class AnalogSide:
             raise ValueError(f"codes must name exactly the slicers {', '.join(SLICERS)}")
         thresholds = self._thresholds(codes, codes)
 
-        # Eight levels are too few for numpy to pay, and Python's float arithmetic is the same
+        # Python floats give numpy's sums and cost less for eight levels
         if self._used + 8 > len(self._signal):
             self._refill()
         first = self._used
