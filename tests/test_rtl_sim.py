@@ -302,6 +302,30 @@ def test_outputs_apply_from_their_instant_on():
     assert bench._outputs_at(3500.0) == ("second", 2375.0 + 2000.0 + 625.0)
 
 
+class TextPin:
+    def __init__(self, text):
+        self.text = text
+
+    def get_signal_val_binstr(self):
+        return self.text
+
+    def get_name_string(self):
+        return "pin"
+
+
+def test_raw_pin_reads():
+    assert rtl_sim.raw_signed(TextPin("1000000")) == -64
+    assert rtl_sim.raw_signed(TextPin("0111111")) == 63
+    assert rtl_sim.raw_signed(TextPin("1111111")) == -1
+    assert rtl_sim.raw_unsigned(TextPin("1111111")) == 127
+    assert rtl_sim.raw_unsigned(TextPin("0110")) == 6
+    for text in ("10x1", "z000", ""):
+        with pytest.raises(RtlSimError):
+            rtl_sim.raw_unsigned(TextPin(text))
+        with pytest.raises(RtlSimError):
+            rtl_sim.raw_signed(TextPin(text))
+
+
 def test_edge_picks_follow_the_generator_across_blocks():
     bench = bare_harness()
     bench._edge_rng = np.random.default_rng(7)
