@@ -846,8 +846,8 @@ The logic bench cost about 540 CPU s in CI
         - 26.0
         - 18.5
 
-   Three more runs of the new code alone took 238.9, 252.4 and 227.4 CPU s, and an earlier run of
-   the old code 402.0 CPU s, so the machine's load moves a run by about 10 %.
+   Runs on their own took 238.9 CPU s before the last of these changes and 252.4 and 227.4 after
+   it, and 402.0 CPU s with none, so the machine's load moves a run by about 10 %.
 
    A long clocked case now costs about 5 CPU s, of which Icarus's own code takes about a third
    and the simulator's start, mostly cocotb (which imports pytest) and numpy, about 0.6 s.
