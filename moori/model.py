@@ -894,6 +894,7 @@ class AnalogSide:
 
         self._signal = np.zeros(0)
         self._noise = np.zeros(0)
+        self._signal_list, self._noise_list = [], []
         self._start = 0
         self._used = 0
 
@@ -939,6 +940,7 @@ class AnalogSide:
             signal = -signal
         self._signal = np.concatenate([self._signal[self._used:], signal])
         self._noise = np.concatenate([self._noise[self._used:], noise])
+        self._signal_list, self._noise_list = self._signal.tolist(), self._noise.tolist()
         self._start += self._used
         self._used = 0
 
@@ -955,15 +957,28 @@ class AnalogSide:
         self._last_codes = (key, thresholds)
         return thresholds
 
-    def _decide(self, levels, codes, thresholds):
-        # The select takes each slicer by the bit decided before it
-        out = []
+    def _decide(self, rows, codes, thresholds):
+        """Bits of each row of 8 levels, the select taking each slicer by the bit before it.
+
+        A stuck slicer gets an infinite threshold, which no level passes.
+        """
+        if self.stuck:
+            pe, me, po, mo = (np.inf if codes[s] in self.stuck.get(s, ()) else thresholds[s]
+                              for s in SLICERS)
+        else:
+            pe, me, po, mo = thresholds["pe"], thresholds["me"], thresholds["po"], thresholds["mo"]
         previous = self._previous
-        for j, level in enumerate(levels.tolist()):
-            plus, minus = ("pe", "me") if j % 2 == 0 else ("po", "mo")
-            s = plus if previous else minus
-            previous = int(level > thresholds[s] and codes[s] not in self.stuck.get(s, ()))
-            out.append(previous)
+        out = []
+        for l0, l1, l2, l3, l4, l5, l6, l7 in rows:
+            b0 = 1 if l0 > (pe if previous else me) else 0
+            b1 = 1 if l1 > (po if b0 else mo) else 0
+            b2 = 1 if l2 > (pe if b1 else me) else 0
+            b3 = 1 if l3 > (po if b2 else mo) else 0
+            b4 = 1 if l4 > (pe if b3 else me) else 0
+            b5 = 1 if l5 > (po if b4 else mo) else 0
+            b6 = 1 if l6 > (pe if b5 else me) else 0
+            previous = 1 if l7 > (po if b6 else mo) else 0
+            out.append([b0, b1, b2, b3, b4, b5, b6, previous])
         self._previous = previous
         return out
 
@@ -983,15 +998,17 @@ class AnalogSide:
             raise ValueError(f"codes must name exactly the slicers {', '.join(SLICERS)}")
         thresholds = self._thresholds(codes, codes)
 
+        # Python floats give numpy's sums and cost less for eight levels
         if self._used + 8 > len(self._signal):
             self._refill()
-        span = slice(self._used, self._used + 8)
+        first = self._used
         gain = self.params.cal_leak if cal_short else 1.0
-        levels = gain * self._signal[span] + self._noise[span]
+        levels = [gain * signal + noise for signal, noise in
+                  zip(self._signal_list[first:first + 8], self._noise_list[first:first + 8])]
         self._used += 8
         self._decided += 8
-        self.last_input_mv = levels
-        return self._decide(levels, codes, thresholds)
+        self.last_input_mv = np.array(levels)
+        return self._decide([levels], codes, thresholds)[0]
 
     # Clocked sampling
 
@@ -1019,7 +1036,7 @@ class AnalogSide:
         earliest = self.clock_phase_s + data_table.min()
         self._first_edge = max(int(np.ceil((t[-1] - earliest) / PERIOD)), 0)
         self._tap_grid()
-        self._padded = np.zeros(self._pad)
+        self._set_padded(np.zeros(self._pad))
         self.lag_bits = None
         self._words = 0
         self._unwrapped = None
@@ -1072,16 +1089,33 @@ class AnalogSide:
         launch = np.floor(position).astype(int)
         fraction = (position - launch) * self._rows_per_ui
         row = np.minimum(fraction.astype(int), self._rows_per_ui - 1)
-        taps = self._grid[row] + self._grid_slope[row] * (fraction - row)[:, None]
+        slope = self._grid_slope.take(row, axis=0)
+        slope *= (fraction - row)[:, None]
+        taps = self._grid.take(row, axis=0)
+        taps += slope
 
         high = int(launch.max()) - self._latest_tap
         if len(self._bits) <= high:
             self._extend(high + 1 + 8 * self.CLOCKED_CHUNK - len(self._bits))
-            self._padded = np.concatenate([np.zeros(self._pad), self._sent])
-        index = launch[:, None] + self._tap_index
-        if index[:, -1].min() < 0:
+            self._set_padded(np.concatenate([np.zeros(self._pad), self._sent]))
+        if int(launch.min()) + int(self._tap_index[-1]) < 0:
             raise ModelError("an instant lies before the transmitter's first bit")
-        return np.einsum("ij,ij->i", taps, self._padded[index])
+        rows = self._window_end - launch
+        if rows.min() < 0:
+            raise ModelError("an instant lies past the symbols kept for the taps")
+        return np.einsum("ij,ij->i", taps, self._windows[rows])
+
+    def _set_padded(self, padded):
+        # A sample's symbols, latest tap first, are one row of windows over the reversed
+        # history, so that the gather takes whole contiguous rows
+        self._padded = padded
+        taps = len(self._tap_index)
+        if len(padded) < taps:
+            self._windows = np.zeros((0, taps))
+        else:
+            reverse = padded[::-1].copy()
+            self._windows = np.lib.stride_tricks.sliding_window_view(reverse, taps)
+        self._window_end = len(padded) - 1 - int(self._tap_index[0])
 
     def words(self, count, codes, cal_short, data_code, edge_code):
         """The next count words of a side with a clock, all at the same codes.
@@ -1117,25 +1151,32 @@ class AnalogSide:
             self.lag_bits = int(np.round((instants[0, 0] - self.phase_s) / self.tx_ui))
             self._set_idle_bits()
 
-        noise, jitter = [], []
-        for index in indices.tolist():
-            row = index % self.CLOCKED_CHUNK
-            if row == 0:
-                draws = self._rng.standard_normal((self.CLOCKED_CHUNK, 24))
-                self._noise_draws = draws[:, :12] * self.params.noise_mv
-                self._jitter_draws = draws[:, 12:] * self.rj_ps * 1e-12
-            noise.append(self._noise_draws[row])
-            jitter.append(self._jitter_draws[row])
+        # A run of words inside one chunk of draws takes its rows as they stand
+        first_row = self._words % self.CLOCKED_CHUNK
+        if 0 < first_row and first_row + count <= self.CLOCKED_CHUNK:
+            noise = self._noise_draws[first_row:first_row + count]
+            jitter = self._jitter_draws[first_row:first_row + count]
+        else:
+            noise, jitter = [], []
+            for index in indices.tolist():
+                row = index % self.CLOCKED_CHUNK
+                if row == 0:
+                    draws = self._rng.standard_normal((self.CLOCKED_CHUNK, 24))
+                    self._noise_draws = draws[:, :12] * self.params.noise_mv
+                    self._jitter_draws = draws[:, 12:] * self.rj_ps * 1e-12
+                noise.append(self._noise_draws[row])
+                jitter.append(self._jitter_draws[row])
+            noise, jitter = np.array(noise), np.array(jitter)
         if self.sj_uipp:
             instants += self.sj_uipp / 2 * UI * np.sin(2 * np.pi * self.sj_hz * instants)
-        instants += np.array(jitter)
+        instants += jitter
 
         signal = self._levels_at(instants.ravel()).reshape(count, 12)
         if self.swapped:
             signal = -signal
         if cal_short:
             signal *= self.params.cal_leak
-        levels = signal + np.array(noise)
+        levels = signal + noise
 
         self.last_instants_s = instants[-1]
         self.last_input_mv = levels[-1, :8]
@@ -1143,13 +1184,15 @@ class AnalogSide:
         self._words += count
         self._decided += 8 * count
 
-        out = []
+        rows = levels.tolist()
+        words = self._decide([row[:8] for row in rows], codes, thresholds)
         stuck_edge = codes[EDGE] in self.stuck.get(EDGE, ())
         edge = thresholds[EDGE]
-        for k in range(count):
-            bits = self._decide(levels[k, :8], codes, thresholds)
-            edges = [0, 0, 0, 0] if stuck_edge else [int(v > edge) for v in levels[k, 8:].tolist()]
-            out.append((bits, edges, float(instants[k, 0])))
+        starts = instants[:, 0].tolist()
+        out = []
+        for bits, row, start in zip(words, rows, starts):
+            edges = [0, 0, 0, 0] if stuck_edge else [1 if v > edge else 0 for v in row[8:]]
+            out.append((bits, edges, start))
         return out
 
     @property
@@ -1157,6 +1200,11 @@ class AnalogSide:
         """The last word's data instants after the launch of each bit's own sent bit."""
         cursor = self.lag_bits + 8 * (self._words - 1) + np.arange(8)
         return self.last_instants_s[:8] - cursor * self.tx_ui
+
+    def first_phase_s(self):
+        """last_phase_s[0] alone, for a caller that reads it every word."""
+        cursor = self.lag_bits + 8 * (self._words - 1)
+        return float(self.last_instants_s[0]) - cursor * self.tx_ui
 
     @property
     def last_edge_phase_s(self):

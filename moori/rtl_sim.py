@@ -9,9 +9,10 @@ import sys
 from pathlib import Path
 
 import cocotb
+import cocotb.simulator
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+from cocotb.triggers import ClockCycles, Event, FallingEdge, RisingEdge
 from cocotb.utils import get_sim_time
 
 from moori import decode
@@ -47,6 +48,7 @@ def analog_delays(corner):
 UNDELAYED_PS = CK2_PS / 2
 SLICERS = ("pe", "me", "po", "mo")
 EDGE = "ed"
+ALL_SLICERS = SLICERS + (EDGE,)
 PI_CODES = 64
 
 # Register map
@@ -128,9 +130,11 @@ def simulate(folder, module, testcase, config, parameters=None, python_path=()):
     runner = build(folder, parameters)
     # cocotb's default runs pytest's assertion rewriting on every module imported in the
     # simulator, numpy and scipy among them, which cost about 15 s of CPU a simulation. The
-    # tests here report through their result files and need none of it.
+    # tests here report through their result files and need none of it. OpenBLAS gets one
+    # thread, because its pool spins on every core for a while after numpy loads, about 0.5 s
+    # of CPU a simulation, and nothing here calls BLAS on arrays large enough to split.
     env = {"MOORI_RTL_CONFIG": str(config_path), "MOORI_RTL_RESULT": str(result_path),
-           "COCOTB_REWRITE_ASSERTION_FILES": ""}
+           "COCOTB_REWRITE_ASSERTION_FILES": "", "OPENBLAS_NUM_THREADS": "1"}
     log = folder / "sim.log"
 
     # The runner hands its own sys.path to the simulator's Python as PYTHONPATH. Paths are only
@@ -307,6 +311,39 @@ def line_code(select, thermometer):
     return (16 * quadrant + step) % PI_CODES
 
 
+# The word loop reads and drives its pins through the simulator's own handles, which cost a tenth
+# of cocotb's value objects. A write goes straight in, where cocotb would hold it for the
+# ReadWrite phase of the same instant, and nothing in rx_logic takes d or e before ck2 falls.
+DEPOSIT = 0
+EDGE_DRAWS = 4096
+LINE_CODES = {}
+
+
+def raw_unsigned(handle):
+    text = handle.get_signal_val_binstr()
+    try:
+        return int(text, 2)
+    except ValueError:
+        raise RtlSimError(f"{handle.get_name_string()} holds {text}") from None
+
+
+def raw_signed(handle):
+    text = handle.get_signal_val_binstr()
+    try:
+        value = int(text, 2)
+    except ValueError:
+        raise RtlSimError(f"{handle.get_name_string()} holds {text}") from None
+    return value - (1 << len(text)) if text[0] == "1" else value
+
+
+def cached_line_code(select, thermometer):
+    key = (select, thermometer)
+    code = LINE_CODES.get(key)
+    if code is None:
+        code = LINE_CODES[key] = line_code(select, thermometer)
+    return code
+
+
 class Harness:
     """Clock, reset, register access and the analog side's words for one rx_logic.
 
@@ -338,9 +375,24 @@ class Harness:
         self._previous_bit = 0
         self._codes = [getattr(dut, f"code_{s}") for s in SLICERS]
         self._edge_rng = np.random.default_rng(seed)
+        self._edge_picks = []
+        self._edge_next = 0
         self._jitter_next = None
         self._jitter_cycle = None
         self._ahead = []
+        self._raw = None
+
+    def _raw_pins(self):
+        if self._raw is None:
+            dut = self.dut
+            names = {s: f"code_{s}" for s in ALL_SLICERS}
+            names.update(data_select="pi_data_select", data_thermometer="pi_data_thermometer",
+                         edge_select="pi_edge_select", edge_thermometer="pi_edge_thermometer",
+                         cal_short="cal_short", state="state_code", cdr_locked="cdr_locked",
+                         word_clock="ck_word", d="d", e="e")
+            self._raw = {key: getattr(dut, name)._handle for key, name in names.items()}
+            self._raw["frequency"] = dut.cdr.frequency._handle
+        return self._raw
 
     async def reset(self, cycles=8):
         dut = self.dut
@@ -358,12 +410,13 @@ class Harness:
             cocotb.start_soon(self._feed())
 
     def _outputs(self):
-        dut = self.dut
-        codes = {s: handle.value.to_signed() for s, handle in zip(SLICERS, self._codes)}
-        codes[EDGE] = dut.code_ed.value.to_signed()
-        data_code = line_code(int(dut.pi_data_select.value), int(dut.pi_data_thermometer.value))
-        edge_code = line_code(int(dut.pi_edge_select.value), int(dut.pi_edge_thermometer.value))
-        return codes, int(dut.cal_short.value), data_code, edge_code
+        pins = self._raw_pins()
+        codes = {s: raw_signed(pins[s]) for s in ALL_SLICERS}
+        data_code = cached_line_code(raw_unsigned(pins["data_select"]),
+                                     raw_unsigned(pins["data_thermometer"]))
+        edge_code = cached_line_code(raw_unsigned(pins["edge_select"]),
+                                     raw_unsigned(pins["edge_thermometer"]))
+        return codes, raw_unsigned(pins["cal_short"]), data_code, edge_code
 
     def _edges(self, bits, code, cal_short):
         # A side without a clock has no edge instant. With cal_short high the edge slicer takes
@@ -374,23 +427,27 @@ class Harness:
             levels = self.analog.last_input_mv
             threshold = self.analog.params.threshold_mv(EDGE, code)
             return [int((levels[2 * k] + levels[2 * k + 1]) / 2 > threshold) for k in range(4)]
-        pick = self._edge_rng.random(4) < 0.5
+        # Draws are taken in blocks, which leaves the generator's sequence as it was
+        if self._edge_next == len(self._edge_picks):
+            self._edge_picks = (self._edge_rng.random(EDGE_DRAWS) < 0.5).tolist()
+            self._edge_next = 0
+        first = self._edge_next
+        self._edge_next += 4
+        pick = self._edge_picks[first:first + 4]
         return [bits[2 * k] if pick[k] else bits[2 * k + 1] for k in range(4)]
 
-    def _watch_lock(self):
+    def _watch_lock(self, state):
         # The frequency term on the word at which the clock recovery first declares lock, and
         # the words it took from the start of the sequencer's clock-lock state
-        if self.lock_word is not None:
-            return
-        dut = self.dut
-        if int(dut.state_code.value) != CDR_LOCK_STATE:
+        if self.lock_word is not None or state != CDR_LOCK_STATE:
             return
         word = len(self.code_trace) - 1
         if self._lock_start is None:
             self._lock_start = word
-        if int(dut.cdr_locked.value):
+        pins = self._raw_pins()
+        if raw_unsigned(pins["cdr_locked"]):
             self.lock_word = word - self._lock_start
-            self.lock_frequency = dut.cdr.frequency.value.to_signed()
+            self.lock_frequency = raw_signed(pins["frequency"])
 
     def set_jitter(self, uipp, hz):
         """Sinusoidal jitter of the clocked analog side from the next upward zero crossing.
@@ -458,33 +515,66 @@ class Harness:
         return [(bits, edges) for bits, edges, _ in made]
 
     async def _feed(self):
-        dut = self.dut
-        edge = RisingEdge(dut.ck2)
-        word_clock = dut.ck_word
+        # Each ck2 rising edge runs the word step straight from the simulator's callback rather
+        # than by waking a task, which saves about a third of the cost per edge. The callback
+        # fires once, so the step registers the next one. An error in the step is raised here,
+        # in the task, and the task's end takes the last callback away.
+        pins = self._raw_pins()
+        if cocotb.simulator.get_precision() != -12:
+            raise RtlSimError("the simulation's time step is not 1 ps")
         self._records = [(-np.inf, self._outputs())]
         self._last_word_edge = None
+        step = self._word_step(pins)
+        clock = self.dut.ck2._handle
+        failed = Event()
+        errors = []
+        pending = None
+
+        def on_edge():
+            nonlocal pending
+            pending = None
+            try:
+                step()
+            except Exception as exc:
+                errors.append(exc)
+                failed.set()
+                return
+            pending = cocotb.simulator.register_value_change_callback(
+                clock, on_edge, cocotb.simulator.RISING)
+
+        pending = cocotb.simulator.register_value_change_callback(
+            clock, on_edge, cocotb.simulator.RISING)
+        try:
+            await failed.wait()
+        finally:
+            if pending is not None:
+                pending.deregister()
+        raise errors[0]
+
+    def _word_step(self, pins):
+        word_clock, state_pin, d_pin, e_pin = (pins[k] for k in ("word_clock", "state", "d", "e"))
         clocked = getattr(self.analog, "clocked", False)
-        d_pin, e_pin = dut.d, dut.e
         was_high = True
-        while True:
-            await edge
-            self._now = get_sim_time("ps")
+
+        def step():
+            nonlocal was_high
+            self._now = float(get_sim_time("step"))
 
             # Codes, lines and cal_short only change on the word clock's rising edge, half a ck2
             # period before this edge, and they reach the slicers apply_ps after it
-            high = int(word_clock.value) == 1
-            rising = high and not was_high
-            if rising:
+            high = raw_unsigned(word_clock) == 1
+            if high and not was_high:
                 outputs = self._outputs()
                 self._last_word_edge = self._now - CK2_PS / 2
                 self._records.append((self._last_word_edge + self.apply_ps, outputs))
                 self.code_trace.append(outputs[2])
                 self.edge_code_trace.append(outputs[3])
                 if clocked:
-                    self.phase_trace.append(float(self.analog.last_phase_s[0]))
-                    if self.search_word is None and int(dut.state_code.value) == SEARCH_STATE:
+                    self.phase_trace.append(self.analog.first_phase_s())
+                    state = raw_unsigned(state_pin)
+                    if self.search_word is None and state == SEARCH_STATE:
                         self.search_word = len(self.code_trace) - 1
-                    self._watch_lock()
+                    self._watch_lock(state)
             was_high = high
 
             if not self._ahead:
@@ -501,9 +591,14 @@ class Harness:
                     self.injected[plus if previous else minus] += 1
                 previous = bit
             self._previous_bit = bits[-1]
-            d_pin.value = sum(b << i for i, b in enumerate(bits)) ^ flip
-            e_pin.value = sum(b << k for k, b in enumerate(edges))
+            b0, b1, b2, b3, b4, b5, b6, b7 = bits
+            e0, e1, e2, e3 = edges
+            d_pin.set_signal_val_int(DEPOSIT, (b0 | b1 << 1 | b2 << 2 | b3 << 3 | b4 << 4
+                                               | b5 << 5 | b6 << 6 | b7 << 7) ^ flip)
+            e_pin.set_signal_val_int(DEPOSIT, e0 | e1 << 1 | e2 << 2 | e3 << 3)
             self.count += 1
+
+        return step
 
     async def record(self):
         """Rows of [word, state, pe, me, po, mo] in self.trace, one each time a value changes.

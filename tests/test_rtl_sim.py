@@ -1,5 +1,6 @@
 """rx_logic in Icarus: a training with a known answer, register packing, and runs that can't work."""
 
+import json
 import os
 import subprocess
 import sys
@@ -301,6 +302,40 @@ def test_outputs_apply_from_their_instant_on():
     assert bench._outputs_at(3500.0) == ("second", 2375.0 + 2000.0 + 625.0)
 
 
+class TextPin:
+    def __init__(self, text):
+        self.text = text
+
+    def get_signal_val_binstr(self):
+        return self.text
+
+    def get_name_string(self):
+        return "pin"
+
+
+def test_raw_pin_reads():
+    assert rtl_sim.raw_signed(TextPin("1000000")) == -64
+    assert rtl_sim.raw_signed(TextPin("0111111")) == 63
+    assert rtl_sim.raw_signed(TextPin("1111111")) == -1
+    assert rtl_sim.raw_unsigned(TextPin("1111111")) == 127
+    assert rtl_sim.raw_unsigned(TextPin("0110")) == 6
+    for text in ("10x1", "z000", ""):
+        with pytest.raises(RtlSimError):
+            rtl_sim.raw_unsigned(TextPin(text))
+        with pytest.raises(RtlSimError):
+            rtl_sim.raw_signed(TextPin(text))
+
+
+def test_edge_picks_follow_the_generator_across_blocks():
+    bench = bare_harness()
+    bench._edge_rng = np.random.default_rng(7)
+    reference = np.random.default_rng(7)
+    bits = [0, 1, 0, 1, 0, 1, 0, 1]
+    for _ in range(rtl_sim.EDGE_DRAWS // 4 + 9):
+        pick = reference.random(4) < 0.5
+        assert bench._edges(bits, 0, 0) == [int(not p) for p in pick]
+
+
 def test_undelayed_harness_samples_as_it_drives():
     bench = bare_harness()
     assert bench.path_ps == bench.apply_ps == rtl_sim.CK2_PS / 2
@@ -334,3 +369,45 @@ def test_analog_delays(tmp_path, monkeypatch):
     monkeypatch.setattr(rtl_sim, "ANALOG_PATH", tmp_path / "garbled.json")
     with pytest.raises(KeyError):
         rtl_sim.analog_delays("tt")
+
+
+HARNESS_CASES = rtl_sim.ROOT / "tests" / "cases" / "rtl_sim"
+
+
+def test_harness_drives_each_word_before_its_capture_edge(tmp_path):
+    seen = rtl_sim.simulate(tmp_path, "harness_cases", "counting_words", {},
+                            python_path=[HARNESS_CASES])["seen"]
+
+    # The first capture comes before the first word, and edge samples fall on either bit of
+    # their pair, as the harness's own generator picks
+    picks = np.random.default_rng(3)
+    assert [d for d, _, _ in seen] == list(range(len(seen)))
+    assert seen[0][1] == 0
+    for d, e, cal_short in seen[1:]:
+        assert cal_short == 0
+        pick = picks.random(4) < 0.5
+        bits = [(d >> i) & 1 for i in range(8)]
+        assert e == sum((bits[2 * k] if pick[k] else bits[2 * k + 1]) << k for k in range(4))
+
+
+def test_model_error_in_the_word_loop_fails_the_run(tmp_path):
+    with pytest.raises(RtlSimError, match="failing_side"):
+        rtl_sim.simulate(tmp_path, "harness_cases", "failing_side", {},
+                         python_path=[HARNESS_CASES])
+    assert "a planted model error" in (tmp_path / "sim.log").read_text()
+
+
+def test_word_loop_stops_with_its_test(tmp_path):
+    from cocotb_tools.runner import get_results
+
+    runner = rtl_sim.build(tmp_path)
+    env = {"MOORI_RTL_RESULT": str(tmp_path / "result.json"), "OPENBLAS_NUM_THREADS": "1",
+           "COCOTB_REWRITE_ASSERTION_FILES": ""}
+    if str(HARNESS_CASES) not in sys.path:
+        sys.path.append(str(HARNESS_CASES))
+    runner.test(test_module="harness_cases", testcase=["feed_then_end", "quiet_after_feed"],
+                hdl_toplevel=rtl_sim.TOP, test_dir=tmp_path, extra_env=env,
+                log_file=tmp_path / "sim.log", results_xml=tmp_path / "results.xml")
+    assert get_results(tmp_path / "results.xml") == (2, 0)
+    seen = json.loads((tmp_path / "result.json").read_text())["seen"]
+    assert len(seen) == 40 and len(set(seen)) == 1
