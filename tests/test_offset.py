@@ -433,7 +433,7 @@ def test_draw_bisection_puts_every_slicer_in_one_deck(monkeypatch, tmp_path):
     assert runs == 1 and len(decks) == 1
     assert found == {("pe", 0): pytest.approx(7.1), ("me", 0): pytest.approx(-3.1)}
     assert decks[0][1] == [draw["me"], draw["pe"]]
-    assert ".options klu noopiter" in ran[0] and ".tran 1p 1.2e-09 0 8e-12" in ran[0]
+    assert ".options klu noopiter" in ran[0] and ".tran 1p 1.2e-09 0 4e-12" in ran[0]
 
 
 def test_guesses_follow_the_mismatch_sign():
@@ -505,8 +505,8 @@ def test_a_run_that_fails_with_every_shunt_fails(monkeypatch):
 
 
 def test_step_ceiling_follows_the_models():
-    assert offset.max_step_of("ss", {}) == 8e-12
-    assert offset.max_step_of("ss_cold", {}) == 8e-12
+    assert offset.max_step_of("ss", {}) == 4e-12
+    assert offset.max_step_of("ss_cold", {}) == 4e-12
     assert offset.max_step_of("tt", {}) == 1e-12
     assert offset.max_step_of("ss", {"process": "FF"}) == 1e-12
     assert offset.max_step_of("nokit", {}) == 1e-12
@@ -525,10 +525,10 @@ def test_main_passes_its_own_options_and_prints_the_step(monkeypatch, tmp_path, 
     argv = ["--corner", "ss", "--folder", str(tmp_path), "--draws", "3", "--workers", "2"]
     assert offset.main(argv) == 0
     assert offset.main(argv + ["--max-step-ps", "2", "--transmitter", "prbs7"]) == 0
-    assert seen == [("ss", tmp_path, 3, 2, 8e-12, "static_zero"),
+    assert seen == [("ss", tmp_path, 3, 2, 4e-12, "static_zero"),
                     ("ss", tmp_path, 3, 2, 2e-12, "prbs7")]
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:2] == ["residual_mv = 0.4", "max_step_ps = 8"]
+    assert lines[:2] == ["residual_mv = 0.4", "max_step_ps = 4"]
     assert lines[3:5] == ["residual_mv = 0.4", "max_step_ps = 2"]
 
 
