@@ -7,7 +7,7 @@ Npdiode mirror mirror vdd vdd pmos_lvt nfin=10 asej=9.18e-15 adej=9.18e-15 psej=
 Npfine fine mirror vdd vdd pmos_lvt nfin=20 asej=1.836e-14 adej=1.836e-14 psej=1.148e-06 pdej=1.148e-06 $ twice the diode's current into the fine diode, which makes up for the source switches' drop
 Nnfine fine fine vss vss nmos_lvt nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.04e-06 pdej=1.04e-06 $ 18 fins set just under 1 uA per unit fin at tt
 Npcoarse coarse mirror vdd vdd pmos_lvt nfin=22 asej=2.02e-14 adej=2.02e-14 psej=1.256e-06 pdej=1.256e-06 $ 1.1 times the fine copy, which puts the coarse bits between their ss 105 C and ss 0 C weights
-Nncoarse coarse coarse vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 9 times the fine density in fins
+Nncoarse coarse coarse vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins on 1.1 times the fine current, so a coarse fin carries about ten fine units' current and weighs about eight
 
 * fine units on dacn behind source switches
 * An enabled unit's drain is the integration node itself, so the fine bits keep their weights.
@@ -23,7 +23,7 @@ Nswn2 srcn2 n2 vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-
 * decisions. The switches get lower densities as the bits grow, because a bit's weight rises with
 * its switch's density (the switch then stays saturated further down the integration).
 Nunitn3 un3 coarse vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin of the coarse line
-Nswn3 dacn n3 un3 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one slvt fin, the smallest switch; lvt and rvt switches here stopped the calibration runs on time steps too small
+Nswn3 dacn n3 un3 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one slvt fin, the smallest switch. lvt and rvt switches here stopped the calibration decks on time steps too small under KLU
 Nunitn4 un4 coarse vss vss nmos_lvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins of the coarse line
 Nswn4 dacn n4 un4 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ three fins bring bit 4 to twice bit 3
 Nunitn5 un5 coarse vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins of the coarse line

@@ -461,6 +461,88 @@ Drain switches, one unit a side, traded the memory for uneven bit weights
    2 units are enough for the logic's trim to land two codes from the transistors'. The issue
    stays open.
 
+Coarse drain switches in lvt or rvt stopped the calibration runs
+   We first kept the fine bits on their source switches and put the coarse bits behind lvt
+   drain switches. Three of the first four calibration decks at ss 105 C then stopped with
+   "timestep too small" (at iref or pid_p) under all three shunts. A ceiling of 1 or 4 ps,
+   Gear integration and a smaller gmin did not help, and rvt switches failed the same way.
+   The same deck ran through under Sparse, and any two of the three coarse bits on lvt drain
+   switches ran, so we take it for a KLU failure rather than a fault of the circuit. slvt
+   drain switches ran every deck, and the DAC uses them.
+
+Coarse drain switches at one density made the small bits light
+   With lvt switches of 1, 2 and 4 fins, one switch fin per coarse fin, bits 3, 4 and 5 read
+   16.2, 35.2 and 75.8 mV at ss 105 C, so the step from 31 to 32 was 6.8 mV against a mean of
+   2.3 mV. slvt switches at that density were worse, and code 8 read 14.0 mV against 15.0 mV
+   for code 7. We think the wire load on each node between switch and unit, which is the same
+   for every bit, takes a larger share from a small bit. A denser switch stays saturated
+   further into the integration and gives its bit more weight, so the larger bits got less
+   dense switches, 3 fins for bit 4 and 8 for bit 5. Bit 5 is sensitive to this: with 7 fins
+   the step from 31 to 32 was 5.6 mV, with 8 fins 2.7 mV.
+
+The coarse bits drift against the fine bits with temperature
+   The fine bits lose current in their source switches' drop and the coarse bits do not, so
+   from ss 105 C to ss 0 C the fine bits lose about 6 % of their weight while the coarse bits
+   hold. With a coarse copy of 23 fins against 20, codes 7 and 8 read 15.95 and 18.45 mV at
+   ss 105 C but 15.0 and 18.6 mV at ss 0 C, and the steps from 15 to 16 and from 31 to 32
+   were about 0.9 of a mean step too large at ss 0 C. The copy went to 22 fins, which splits
+   the drift between the two corners.
+
+Drain switches on the coarse bits alone brought the trims into agreement
+   The fine bits (0 to 2) keep their source switches, whose floating nodes are small (7 fins a
+   side), and the coarse units (bits 3 to 5) sit with their sources on vss behind slvt drain
+   switches of 1, 3 and 8 fins. An off coarse unit holds its own drain at vss, so no large
+   node floats between decisions. The mirror diode went to 10 fins with copies of 20 and 22,
+   which sets the coarse line at 1.1 times the fine one. Both sides carry the same switches,
+   so only the 64-unit branch still needs Cbal. Device count and ports are unchanged.
+
+   The offset bench (with the 4 ps ceiling described under "An 8 ps ceiling moved trims with
+   the coarse drain switches") finds no disagreeing draw at ss 105 C or ss 0 C, and the worst
+   residual after trim is 3.14 and 3.11 mV. Before, at 8 ps, it was 4.03 mV with one draw
+   disagreeing at ss 105 C. The slicers whose logic trim differs from the transistor trim by
+   one code went from 55 of 128 to 29 at ss 105 C (28 at ss 0 C). Seed 13's pe, which
+   disagreed before, now lands at 32 against 31 in the logic.
+
+   Each coarse transition now comes out 0.3 to 0.4 of a step small at ss 105 C, where codes 7,
+   8, 15, 16, 31 and 32 read 16.07, 17.66, 34.49, 35.95, 72.28 and 73.87 mV, and up to 0.6 of
+   a step large at ss 0 C (17.5, 33.2, 36.3, 71.4 and 75.1 mV for codes 8, 15, 16, 31 and 32).
+   The slicer bench gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - step (mV)
+        - codes +63 and -64 (mV)
+        - code 0 (mV)
+        - resolve 20 and 10 mV (ps)
+      * - tt
+        - 2.37
+        - 167.2 and -277.2
+        - +0.31
+        - 27.7 and 29.4
+      * - ss 105 C
+        - 2.32
+        - 161.6 and -257.8
+        - +0.31
+        - 38.3 and 40.9
+      * - ss 0 C
+        - 2.34
+        - 165.3 and -260.3
+        - -0.31
+        - 34.9 and 37.2
+      * - ff 0 C
+        - 2.37
+        - 166.6 and -288.4
+        - +0.31
+        - 21.4 and 22.7
+
+   The drains of 12 slvt fins on each integration node cost 1.6 ps of resolve time at
+   ss 105 C (36.7 ps before) and 1.0 ps at tt, and the DAC in the slicer bench draws 67.5 uW
+   at tt against 59.8 uW before. Code -64 reads beyond -250 mV because its 9-fin branch now
+   hangs on a coarse line 10 % stronger. Only the reach row uses that code, and it takes the
+   smaller magnitude, code +63.
+
 Clock buffer
 ------------
 
@@ -883,6 +965,15 @@ An 8 ps time step is right on SS models only
    slicer bisections then read decisions that went back on themselves and one run stopped with
    "timestep too small", and at 16 ps the decisions went wrong with no abort. The offset bench
    keeps 8 ps on SS and 1 ps on TT and FF, and reruns at 1 ps any bisection that fails at 8 ps.
+
+An 8 ps ceiling moved trims with the coarse drain switches
+   With drain switches on the coarse bits, four draws of 32 disagreed at ss 105 C. Rerun at
+   1 ps, the calibration decks of all four gave trims one code nearer the logic's, and all
+   four then agreed. A 4 ps ceiling gave the 1 ps trims, and a calibration deck at 4 ps took
+   about the CPU time it took at 8 ps (8.4 to 9.1 s against 9.1 s, and 29 s at 1 ps). The
+   offset bench now runs SS models at 4 ps. The whole bench at ss 105 C took 517 CPU s
+   against 508 s for the earlier DAC at 8 ps. The earlier DAC's disagreeing draw (seed 13, pe)
+   still disagreed at 1 ps, so its miss was the circuit's and not the time step's.
 
 A bracket within rounding of the resolution crashed the bisection
    ``dacstep.bisect`` kept a code open when its bracket was wider than the resolution by a
