@@ -498,10 +498,11 @@ Drain switches on the coarse bits alone brought the trims into agreement
 
    The offset bench (with the 4 ps ceiling described under "An 8 ps ceiling moved trims with
    the coarse drain switches") finds no disagreeing draw at ss 105 C or ss 0 C, and the worst
-   residual after trim is 3.14 and 3.11 mV. Before, at 8 ps, it was 4.03 mV with one draw
-   disagreeing at ss 105 C. The slicers whose logic trim differs from the transistor trim by
-   one code went from 55 of 128 to 29 at ss 105 C (28 at ss 0 C). Seed 13's pe, which
-   disagreed before, now lands at 32 against 31 in the logic.
+   residual after trim is 3.14 and 3.11 mV. The source-switched DAC gave 4.03 and 3.92 mV
+   with one and two draws disagreeing (at 8 ps). The slicers whose logic trim lies one code
+   from the transistor trim went from 55 of 128 to 29 at ss 105 C and from 64 to 28 at
+   ss 0 C. Seed 13's pe, which disagreed at ss 105 C before, now lands at 32 against 31 in
+   the logic.
 
    Each coarse transition now comes out 0.3 to 0.4 of a step small at ss 105 C, where codes 7,
    8, 15, 16, 31 and 32 read 16.07, 17.66, 34.49, 35.95, 72.28 and 73.87 mV, and up to 0.6 of
@@ -967,13 +968,16 @@ An 8 ps time step is right on SS models only
    keeps 8 ps on SS and 1 ps on TT and FF, and reruns at 1 ps any bisection that fails at 8 ps.
 
 An 8 ps ceiling moved trims with the coarse drain switches
-   With drain switches on the coarse bits, four draws of 32 disagreed at ss 105 C. Rerun at
-   1 ps, the calibration decks of all four gave trims one code nearer the logic's, and all
-   four then agreed. A 4 ps ceiling gave the 1 ps trims, and a calibration deck at 4 ps took
-   about the CPU time it took at 8 ps (8.4 to 9.1 s against 9.1 s, and 29 s at 1 ps). The
-   offset bench now runs SS models at 4 ps. The whole bench at ss 105 C took 517 CPU s
-   against 508 s for the earlier DAC at 8 ps. The earlier DAC's disagreeing draw (seed 13, pe)
-   still disagreed at 1 ps, so its miss was the circuit's and not the time step's.
+   With drain switches on the coarse bits, the offset bench at 8 ps found three draws
+   disagreeing at ss 105 C and eleven at ss 0 C, with residuals after trim of 5.00 and
+   6.47 mV. At 4 ps it found none at either corner (3.14 and 3.11 mV). On a first sizing with
+   four draws disagreeing at ss 105 C, the calibration decks of those four gave trims one code
+   nearer the logic's at 1 ps, and 4 ps gave the 1 ps trims. At ss 0 C, 4 ps and 1 ps gave the
+   same trims for 15 of 16 slicers in four draws, and the one that moved (seed 3, pe) went
+   from 30 to 29, the logic's own trim. The offset bench now runs SS models at 4 ps, which
+   costs 517 against 431 CPU s at ss 105 C and 637 against 493 s at ss 0 C. The earlier DAC's
+   disagreeing draw (seed 13, pe) still disagreed at 1 ps, so its miss was the circuit's and
+   not the time step's.
 
 A bracket within rounding of the resolution crashed the bisection
    ``dacstep.bisect`` kept a code open when its bracket was wider than the resolution by a

@@ -50,10 +50,10 @@ BOUNDARY = 40e-12
 LONGEST_INSERTION = 30e-12
 
 # On the SS models 8 ps served the DAC with source switches on every bit. With drain switches on
-# the coarse bits it moved a slicer's trim by a code in four draws of 32 at ss 105 C, where 4 ps
-# and 1 ps gave the same trims, and a calibration deck at 4 ps costs what it did at 8 ps (9 CPU s
-# against 29 at 1 ps). On TT half the slicers made decisions that went back on themselves at
-# 8 ps, so TT and FF keep 1 ps. At 16 ps the decisions go wrong with no abort.
+# the coarse bits it moved trims by a code, which made 3 and 11 draws of 32 disagree with the
+# logic at ss and ss 0 C, while 4 ps gave the 1 ps trims for 19 of the 20 slicers we compared. 4 ps costs
+# about a quarter more CPU than 8 ps. On TT half the slicers made decisions that went back on
+# themselves at 8 ps, so TT and FF keep 1 ps. At 16 ps the decisions go wrong with no abort.
 MAX_STEP = 4e-12
 STEP_OF_PROCESS = {"SS": MAX_STEP}
 
