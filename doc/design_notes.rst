@@ -478,7 +478,7 @@ Coarse drain switches at one density made the small bits light
    for every bit, takes a larger share from a small bit. A denser switch stays saturated
    further into the integration and gives its bit more weight, so the larger bits got less
    dense switches, 3 fins for bit 4 and 8 for bit 5. Bit 5 is sensitive to this: with 7 fins
-   the step from 31 to 32 was 5.6 mV, with 8 fins 2.7 mV.
+   the step from 31 to 32 was 5.6 mV, with 8 fins 2.7 mV (coarse copy at 23 fins).
 
 The coarse bits drift against the fine bits with temperature
    The fine bits lose current in their source switches' drop and the coarse bits do not, so
