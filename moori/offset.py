@@ -49,10 +49,12 @@ CLOCK_DELAY = 30e-12
 BOUNDARY = 40e-12
 LONGEST_INSERTION = 30e-12
 
-# On the SS models an 8 ps ceiling on the time step gave the same trims as 1 ps and runs 2.3
-# times faster. On TT half the slicers then made decisions that went back on themselves, so TT
-# and FF keep 1 ps. At 16 ps the decisions go wrong with no abort.
-MAX_STEP = 8e-12
+# On the SS models 8 ps served the DAC with source switches on every bit. With drain switches on
+# the coarse bits it moved trims by a code, which made 3 and 11 draws of 32 disagree with the
+# logic at ss and ss 0 C, while 4 ps gave the 1 ps trims for 19 of the 20 slicers we compared. 4 ps costs
+# about a quarter more CPU than 8 ps. On TT half the slicers made decisions that went back on
+# themselves at 8 ps, so TT and FF keep 1 ps. At 16 ps the decisions go wrong with no abort.
+MAX_STEP = 4e-12
 STEP_OF_PROCESS = {"SS": MAX_STEP}
 
 # The direct Newton solve of the operating point failed on every deck before gmin stepping
