@@ -466,8 +466,8 @@ Coarse drain switches in lvt or rvt stopped the calibration runs
    drain switches. Three of the first four calibration decks at ss 105 C then stopped with
    "timestep too small" (at iref or pid_p) under all three shunts. A ceiling of 1 or 4 ps,
    Gear integration and a smaller gmin did not help, and rvt switches failed the same way.
-   The same deck ran through under Sparse, and any two of the three coarse bits on lvt drain
-   switches ran, so we take it for a KLU failure rather than a fault of the circuit. slvt
+   The same deck ran through under Sparse, and so did bits 4 and 5, or 3 and 5, on lvt drain
+   switches, so we take it for a KLU failure rather than a fault of the circuit. slvt
    drain switches ran every deck, and the DAC uses them.
 
 Coarse drain switches at one density made the small bits light
