@@ -674,8 +674,10 @@ Slicer and DAC
 Each slicer is a StrongARM latch whose offset DAC sinks current from one of its integration
 nodes, never from the input. ``rx_logic`` turns the 7-bit code into sign and magnitude and
 drives binary-weighted unit enables for one side only, so the DAC holds no logic (32 devices:
-its local mirror and one lvt unit with a switch for each bit and side). A positive code raises
-the threshold. Its unit current comes from bias_gen, which adds a
+its local mirror and one lvt unit with a switch for each bit and side). The three fine bits
+switch their units' sources, and the coarse bits (and the 64-unit branch) switch their drains
+with the units' sources on vss, so an off coarse unit holds its own drain at vss and only the
+fine bits' small source nodes float between decisions. A positive code raises the threshold. Its unit current comes from bias_gen, which adds a
 replica of the slicer's clocked tail (one slvt fin with its gate at vdd, mirrored 1:12) to a
 share of iref and takes back an rvt copy of an iref diode. The replica makes the step follow
 the slicer's gain over process and supply, and the rvt copy, which grows with temperature,
@@ -704,28 +706,30 @@ the deck. The resolve time is the slowest clock-to-output (50 % to 50 %) for an 
      - 0.522 V
      - 0.625 V
    * - resolve time at 20 mV
-     - 26.6 ps
-     - 33.5 ps
-     - 36.7 ps
-     - 20.6 ps
+     - 27.7 ps
+     - 34.9 ps
+     - 38.3 ps
+     - 21.4 ps
    * - DAC step (codes -32 to +31)
-     - 2.43 mV
+     - 2.37 mV
+     - 2.34 mV
      - 2.32 mV
-     - 2.41 mV
-     - 2.48 mV
+     - 2.37 mV
    * - DAC reach (smaller of codes +63 and -64)
-     - 176 mV
      - 167 mV
-     - 172 mV
-     - 179 mV
+     - 165 mV
+     - 162 mV
+     - 167 mV
 
-These figures are from the slicer bench runs of the circuits branch (commit 7fca8fc) on the
-decoded DAC, whose worst values the clean-clone sign-off run of commit 9f4afe3 repeated
-exactly (step 2.480 mV at ff, reach 167.2 mV at ss 0 C, resolve 36.72 ps at ss 105 C). The
-common modes and the 10 mV resolve times were not printed again. Before the decode the step was
-2.58 to 2.73 mV and the reach 193 to 199 mV. The source switches' drop took some of the unit
-current, which the mirror's copies (10 fins against 9) only partly restored, and a larger copy
-brought the step too near its limit at ff (design notes). The row limits are 45 ps at 20 mV
+These figures are from slicer bench runs at each corner on the DAC with drain-switched coarse
+bits (branch dac2, commit aa69b08), and the clean-clone sign-off run of commit b2ab3fe repeated
+their worst values (step, reach and resolve time). The common modes were not printed again. The
+coarse bits' switches add 12 slvt fins of drain to each integration node, which costs 1.0 ps of
+resolve time at tt and 1.6 ps at ss 105 C against the source-switched DAC (26.6 and 36.7 ps), and
+the DAC's supply power in the slicer bench rose from 59.8 to 67.5 uW at tt. Code -64 reads
+-258 to -288 mV because the 64-unit branch sits on the coarse line, which runs 10 % above the
+fine one to weigh the coarse bits right, and the reach takes the smaller magnitude (code +63).
+Before the decode the step was 2.58 to 2.73 mV and the reach 193 to 199 mV. The row limits are 45 ps at 20 mV
 (design target 40 ps), at most 3.0 mV per code and at least 150 mV of reach. The reach still
 covers a 3 sigma offset (64 mV), h1 and the far edge of the error-free run, but no longer the
 197 mV that the second tap's two-bit classes ask. The lane bench's supply energy at tt, every block and the

@@ -136,6 +136,25 @@ def run(deck, folder, name="deck", timeout=3600):
     return parse_figures(text), text
 
 
+def run_either_solver(deck, folder, name="deck"):
+    """run() with the deck's KLU, and once more with the Sparse solver if that run fails.
+
+    KLU stopped the timing bench's arrivals deck with "timestep too small" 162 ps into the run
+    at ss 0 C and ff once the DAC's coarse units had drain switches, where Sparse runs it to
+    the end.
+    """
+    try:
+        return run(deck, folder, name)
+    except SimulationError as first:
+        sparse, count = re.subn(r"^\.options klu\b", ".options", deck, flags=re.MULTILINE)
+        if count != 1:
+            raise
+        try:
+            return run(sparse, folder, name)
+        except SimulationError as second:
+            raise SimulationError(f"{first}; with Sparse: {second}") from None
+
+
 def read_wrdata(path, names, until=None, longest_step=None):
     """Read an ngspice wrdata file written with `set wr_singlescale` into a dict of arrays.
 

@@ -453,7 +453,7 @@ def search_windows(corner, cells, folder, clocks, steps=SEARCH_STEPS):
         deck = (f"* timing windows, step {step}\n" + corner.header + cells + "\n"
                 + "Vss vss 0 0\nVdd vdd vss {vdd}\n" + stimulus
                 + _control(end, probes, WINDOW_OPTIONS))
-        spice.run(deck, folder / "windows", f"step{step}")
+        spice.run_either_solver(deck, folder / "windows", f"step{step}")
         wave = spice.read_wrdata(folder / "windows" / "wave.txt", probes, until=end)
         t = wave["time"]
         for name, (data, rows) in plans.items():
@@ -739,7 +739,7 @@ def run(corner, cells, folder, steps=SEARCH_STEPS, spacing=EDGE_SPACING):
     vectors = CLOCKS + [LOGIC_CLOCK] + DATA + LOOP_NETS
     deck = _deck(corner, cells, body, params, codes, stimulus, stop, vectors,
                  "timing arrivals", spacing)
-    spice.run(deck, folder / "arrivals", "arrivals")
+    spice.run_either_solver(deck, folder / "arrivals", "arrivals")
     arrivals = spice.read_wrdata(folder / "arrivals" / "wave.txt", vectors, until=stop)
     loop = loop_figures(arrivals, vdd, START)
 
@@ -798,7 +798,7 @@ def edge_current(corner, cells, folder, spacing=EDGE_SPACING, words=CURRENT_WORD
         body, params, codes = back_end(text, dropped=dropped, edge_input=not dropped)
         deck = _deck(corner, cells, body, params, codes, stimulus, stop, vectors,
                      f"back end supply current, {name} the edge path", spacing)
-        spice.run(deck, folder / name, "current")
+        spice.run_either_solver(deck, folder / name, "current")
         wave = spice.read_wrdata(folder / name / "wave.txt", vectors, until=stop)
         found[name] = supply_current(wave["time"], wave["i(vdd)"], wave["ck2"], corner.vdd, START)
     added = found["with"] - found["without"]

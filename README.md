@@ -114,9 +114,10 @@ through calibration and a leak past the isolation (1e-2, far above the front end
 One of them is a listed miss that stands in `signoff/pending` (h1 larger than the cursor), and
 the reset test leaves no output bit unknown. One case sweeps every DAC code and every phase
 code through `rx_logic`'s decode and checks each line against the project's decode
-(`moori/decode.py`), which drives the same lines in every bench. The decoded DAC (32 devices,
-source-switched units) leaves one or two of 32 draws with the logic's trim more than a code
-from the transistors' at ss and ss_cold, an unmet row of our own in `signoff/pending`.
+(`moori/decode.py`), which drives the same lines in every bench. The decoded DAC (32 devices)
+switches its fine units in their sources and its coarse units in their drains, so no coarse
+node floats between decisions, and the logic's trim on the model lands within a code of the
+transistors' in every one of the offset bench's 32 draws at ss and ss_cold.
 
 Calibration needs nothing from the far end. While `cal_short` is high, `rx_term` cuts the pads
 off the CTLE with series transmission gates and ties both CTLE inputs to the termination's
