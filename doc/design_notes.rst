@@ -1447,6 +1447,17 @@ The timing bench costs about 310 CPU s a corner
    bisection step (36.54 to 35.89 ps), and the edge latch to retimer setup margin with it
    (38.72 to 39.36 ps). ``margin_ps`` stayed at 8.56 ps.
 
+KLU stopped the arrivals run once the coarse DAC bits had drain switches
+   In the clean-clone sign-off run of commit b2ab3fe the timing bench's arrivals deck stopped
+   with "timestep too small" 162 ps into the run at ss 0 C and ff (trouble at pid_n and at an
+   edge DAC line), and the three timing rows had no value at those corners. A 1 Gohm shunt on
+   every node stopped at the same point. The same decks with the Sparse solver ran to the end
+   (117 and 127 CPU s for the arrivals run). The DAC's own bench had seen the same failure
+   with lvt and rvt coarse switches and none with slvt, so it met this only in the timing
+   deck. Every timing deck now runs with KLU first and again with Sparse if KLU stops, so the
+   corners where KLU runs keep their figures, and a deck that fails both ways still fails the
+   bench. With it the bench at ff reads 39.53 ps of loop slack and a 30.81 ps margin.
+
 The lane's held clocks run earlier than the swept phase table
    In the clean-clone sign-off run of commit 9f4afe3 the edge votes balanced at ss 0 C only
    (late shares 0, 0.18, 0.61 and 0 at tt, ss, ss 0 C and ff), with the crossings 0.76 to
