@@ -67,12 +67,21 @@ crossing at which a 6.7 mV/ps ramp through its threshold flips its decision, the
 rising and a falling ramp, found by bisection in one ngspice run that holds the edge slicer on
 cke (at its trim) and a data slicer on ck (at its expected code), each with its clock buffer
 and real load (``moori/aperture.py``). The model adds the apertures to its sampling instants,
-so the loop trained on it locks where the edge slicer's decisions balance. The lane prints the
-share of its edge votes that read the later bit at its code (``edge_late_share``, our row
-``edge_votes`` asks 0.3 to 0.7), and the crossings' mean time after cke's mid-rail crossing
+so the loop trained on it locks where the edge slicer's decisions balance.
+
+The phase table's sweep reads each code right after a step, and such a code lands 0.5 to
+1.3 ps later than the same code held, by an amount that changes from code to code. So once the
+loop has locked on the model, the lane runs the table's deck again with both interpolators
+held at that code, moves each table so that it reads the held delay there, and trains again.
+The loop trains with the chip's path and line delays, as in the logic bench. A bang-bang loop
+never rests on one code, so the lane holds ck at the loop's rounded mean code and steps the
+edge interpolator through the codes of the loop's limit cycle, lowest first, each for the
+share of words that the loop spent at it. It prints the share of the edge votes in that
+window that read the later bit (``edge_late_share``, our row ``edge_votes`` asks 0.3 to 0.7),
+and the crossings' mean time after cke's mid-rail crossing at the lane's own code
 (``crossing_offset_ps``, our ``crossing_offset`` row, kept as it was at ±5.95 ps) and after the
 effective edge instant (``crossing_after_aperture_ps``). The figures below come from the lane
-benches of the clean-clone sign-off run of commit 9f4afe3 (schematic).
+benches of the clean-clone sign-off run of commit 4d10a17 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -81,79 +90,77 @@ benches of the clean-clone sign-off run of commit 9f4afe3 (schematic).
      - loop's mean code (lane at)
      - apertures, edge / data (ps)
      - crossing after cke / after the effective instant (ps)
-     - late edge votes
+     - late edge votes, codes played
      - errors / bits
      - eye height (mVppd)
      - eye width (UI)
      - latency (UI)
      - lane CPU (s)
    * - tt
-     - 49.38 (49)
-     - 6.48 / 6.43
-     - 7.97 / 1.50
-     - 0 of 31
+     - 49.66 (50)
+     - 6.92 / 6.82
+     - 6.37 / -0.55
+     - 13 of 26 (0.50), 10 codes
      - 0 / 144
-     - 246.2
+     - 245.8
      - 0.950
-     - 13.73
-     - 786
+     - 13.75
+     - 606
    * - ss (105 C)
-     - 3.38 (3)
-     - 9.36 / 9.34
-     - 11.29 / 1.93
-     - 7 of 38 (0.18)
+     - 3.72 (4)
+     - 10.04 / 9.83
+     - 9.54 / -0.50
+     - 16 of 35 (0.46), 8 codes
      - 0 / 144
-     - 251.9
-     - 0.916
-     - 13.87
-     - 772
+     - 252.3
+     - 0.917
+     - 13.90
+     - 625
    * - ss (0 C)
-     - 5.63 (6)
-     - 8.97 / 8.78
-     - 9.16 / 0.19
-     - 23 of 38 (0.61)
+     - 5.91 (6)
+     - 9.44 / 9.41
+     - 9.16 / -0.28
+     - 16 of 35 (0.46), 8 codes
      - 0 / 144
-     - 309.6
-     - 0.891
+     - 309.8
+     - 0.896
      - 13.83
-     - 809
-   * - ff
-     - 59.22 (59)
-     - 4.73 / 4.55
-     - 6.19 / 1.46
-     - 0 of 31
+     - 621
+   * - ff (0 C)
+     - 59.52 (60)
+     - 4.76 / 4.78
+     - 4.04 / -0.73
+     - 14 of 26 (0.54), 8 codes
      - 0 / 144
-     - 185.9
-     - 0.970
-     - 13.65
-     - 787
+     - 184.9
+     - 0.940
+     - 13.68
+     - 643
    * - ss, doubled wire
-     - 58.95 (59)
-     - 10.53 / 10.38
-     - 11.82 / 1.29
-     - 11 of 37 (0.30)
+     - 59.16 (59)
+     - 11.26 / 11.07
+     - 11.82 / +0.56
+     - 14 of 35 (0.40), 9 codes
      - 0 / 136
-     - 251.5
-     - 0.902
+     - 251.9
+     - 0.907
      - 13.99
-     - 750
+     - 629
 
-The loop now locks 3.8 to 4.9 codes earlier than before the apertures (53.39, 8.30 and 61.62
-at tt, ss and ff in the run of commit e64b84c), as the review of the built clock recovery
-predicted. At the loop's mean code rather than the rounded one the crossings would lie 0.76 to
-1.19 ps after the effective edge instant, so the model's lock point sits about a ps early
-against the transistors'. With the crossings of a noiseless transient spread over about a ps,
-that ps and the rounding of the mean code (up to 0.98 ps) decide the edge votes, which meet
-their row at ss 0 C only. Both rows stand in ``signoff/pending``. Every lane carries its 144
-bits without error at every corner.
+The held code moved the tables by -0.50 to -1.33 ps (data) and -0.63 to -1.32 ps (edge). The
+edge votes balance at every corner, with the crossings within 0.73 ps of the effective edge
+instant, so the model's lock point and the transistors' agree to well under a code. The
+crossing row reads about one edge aperture and is met at ff alone, so it stands in
+``signoff/pending``. Every lane carries its 144 bits without error at every corner.
 
-Energy at tt is 0.132 pJ/bit (0.158 pJ/bit at ff). The slice holds 1,113 transistors (1,630
-before the control decode moved into ``rx_logic``), and a lane costs 750 to 809 CPU s a corner,
-of which 388 to 411 s is the transient and 353 to 403 s the block runs (phase table 218 to
-235 s, DAC runs 54 to 96 s, apertures 38 to 42 s, threshold check 20 to 23 s, pulse 21 s),
-against 1,028 to 1,106 CPU s (transient 652 to 721 s) before. The phase table still starts
-from ten settling periods, because no operating point of its deck converged and five periods
-moved codes 0 and 16 by 0.31 and 0.40 ps at ss 0 C against the 0.1 ps allowed (design notes).
+Energy at tt is 0.133 pJ/bit (0.158 pJ/bit at ff). The slice holds 1,113 transistors (1,630
+before the control decode moved into ``rx_logic``), and a lane costs 606 to 643 CPU s a corner,
+of which 299 to 320 s is the transient and 296 to 319 s the block runs (phase table 155 to
+164 s, held code 26 to 32 s, DAC runs 54 to 73 s, apertures 24 to 41 s, threshold check 13 to
+20 s, pulse 12 to 14 s), and 8 to 10 s for both trainings. The phase table still
+starts from ten settling periods, because no operating point of its deck converged and five
+periods moved codes 0 and 16 by 0.31 and 0.40 ps at ss 0 C against the 0.1 ps allowed (design
+notes).
 
 ``latency_ui`` runs from the pad crossing of a byte's first bit to the falling edge of ck2_logic
 at which ``rx_logic`` captures it. ``launch_latency_ui``, to the ck2 edge at which the demux
@@ -732,12 +739,12 @@ fine one to weigh the coarse bits right, and the reach takes the smaller magnitu
 Before the decode the step was 2.58 to 2.73 mV and the reach 193 to 199 mV. The row limits are 45 ps at 20 mV
 (design target 40 ps), at most 3.0 mV per code and at least 150 mV of reach. The reach still
 covers a 3 sigma offset (64 mV), h1 and the far edge of the error-free run, but no longer the
-197 mV that the second tap's two-bit classes ask. The lane bench's supply energy at tt, every block and the
-clock buffer included, is 0.097 pJ/bit (1.55 mW at 16 Gb/s) against the 9.6 mW budget. The DACs'
-own share of it was not measured apart.
+197 mV that the second tap's two-bit classes ask. The lane bench's supply energy at tt, every block, the
+clock buffer and the interpolators included, is 0.133 pJ/bit (2.12 mW at 16 Gb/s, against the 9.6 mW budget) in the
+clean-clone sign-off run of commit 4d10a17. The DACs' own share of it was not measured apart.
 
 At the crossings of supply, temperature and the passives' spread (``make crossed``, outside
-CI), the step stays within 2.54 to 2.72 mV, the reach at 185 mV or more and the resolve
+CI, last run on the 85-device DAC and not run since), the step stayed within 2.54 to 2.72 mV, the reach at 185 mV or more and the resolve
 time at 20 mV within 34.0 ps (ss 0 C 0.665 V with resistors -20 %, ff 105 C 0.665 V with
 resistors +20 %, ff 0 C 0.735 V with resistors +20 %, ss 105 C 0.665 V with resistors -20 %).
 
@@ -770,13 +777,16 @@ bench runs it only when a slicer sits at one. The offset before and after trim i
 at codes 0 and the trim in the slicer bench's harness, and rx_logic calibrates the model set up
 with each draw's measured offsets and DAC step in Icarus.
 
-With the decoded DAC (32 devices, each unit with a switch in its source) the clean-clone
-sign-off run of commit 9f4afe3 gave a residual after trim of at most 4.027 mV at ss 105 C and
-3.923 mV at ss 0 C, and a worst offset before trim of 73.98 mV. In 1 draw at ss 105 C and 2 at
-ss 0 C the logic's trim on the model lands more than a code from the transistors', so the
-``offset_logic_agreement`` row is unmet and stands in ``signoff/pending``. An off unit's source
-floats and carries a memory of the last decision, which the model does not have. The bench cost
-612 and 714 CPU s. The table below is from the former 85-device DAC.
+With the decoded DAC (32 devices, the coarse units behind drain switches) the clean-clone
+sign-off run of commit 4d10a17 gave a residual after trim of at most 3.137 mV at ss 105 C and
+3.107 mV at ss 0 C, and a worst offset before trim of 73.58 mV, and in none of the 32 draws
+does the logic's trim on the model land more than a code from the transistors'
+(``offset_logic_agreement``). With every unit behind a source switch, 1 draw at ss 105 C and 2
+at ss 0 C had disagreed, because an off unit's source floated and carried a memory of the last
+decision (design notes). The bench runs the SS models with a 4 ps ceiling on the time step,
+since 8 ps gave wrong trims with the drain switches, and cost 435 and 479 CPU s against the
+400 CPU s share (``bench_cpu_time`` in ``signoff/pending``). The table below is from the former
+85-device DAC.
 
 .. list-table::
    :header-rows: 1
@@ -927,9 +937,10 @@ and ck4o and ck2 half an 8 GHz period later through latches that are open while 
 demux stage therefore samples half a bit or more after its data leaves, and the timing tracks
 over corners with no delay line. The word changes on the rising edge of ck2. The demux latches
 hold no keepers (30 devices a stage against 50), because no clock leaves a node floating for
-more than 250 ps. In the clean-clone sign-off run of commit 9f4afe3 the timing bench gave a
-smallest margin of 33.14, 33.14 and 30.82 ps and a loop slack of 23.82, 27.53 and 39.60 ps at
-ss 105 C, ss 0 C and ff, at 195 to 203 CPU s a corner, with no edge bit out of its slot.
+more than 250 ps. In the clean-clone sign-off run of commit 4d10a17 the timing bench gave a
+smallest margin of 33.21, 33.13 and 30.81 ps and a loop slack of 23.34, 27.44 and 39.53 ps at
+ss 105 C, ss 0 C and ff, at 158 to 181 CPU s a corner, with no edge bit out of its slot. At
+ss 0 C and ff its arrivals deck ran with the Sparse solver after KLU stopped it (design notes).
 
 The logic does not take ck2 itself. The divider passes ck2 through a master-slave flop on ck and
 inverts it (22 devices), and this ck2_logic goes to ``rx_logic``'s ck2 port, which captures on

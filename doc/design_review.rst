@@ -585,15 +585,19 @@ lane runs of the aperture branch at tt and ss (schematic).
        code. The model adds them to its sampling instants, and the lane reads its eye at the
        effective instants.
      - Lane row ``edge_votes`` (30 to 70 % late) at every corner. In the clean-clone sign-off
-       run of commit 9f4afe3 (schematic) the edge apertures are 6.48, 9.36, 8.97 and 4.73 ps
-       at tt, ss 105 C, ss 0 C and ff, the loop locks 3.8 to 4.9 codes earlier than before,
-       and the late share is 0, 0.18, 0.61 and 0 against 1 before, so the row is met at ss
-       0 C only and stands in ``signoff/pending``. The crossings lie 0.2 to 1.9 ps after the
-       effective edge instant at the lane's rounded code, and 0.76 to 1.19 ps at the loop's
-       mean code, so about a ps of the model's lock point against the transistors' is still
-       unexplained. The aperture branch's lanes had read 0.42 at tt and 0.50 at ss, where the
-       rounding fell the other way. The crossing row, kept as it was, now reads the edge
-       aperture (6.19 to 11.29 ps against 5.95 ps) and stands in ``signoff/pending`` too.
+       run of commit 9f4afe3 the row was met at ss 0 C only (late shares 0, 0.18, 0.61 and 0),
+       for two reasons. The swept phase table reads each code right after a step, 0.5 to 1.3 ps
+       later than the same code held, and a noiseless lane held at the loop's rounded mean code
+       reads every vote the same way unless the crossings straddle that one code. The lane now
+       runs the table deck once more with the code of the first lock held, moves the table to
+       it and trains again, and its edge interpolator plays the codes of the loop's limit cycle
+       for the share of words the loop spent at each, while ck holds the rounded mean. In the
+       clean-clone sign-off run of commit 4d10a17 (schematic) the late shares are 0.50, 0.46,
+       0.46 and 0.54 at tt, ss 105 C, ss 0 C and ff, and 0.40 at ss with doubled wire, with
+       the crossings -0.55 to +0.56 ps from the effective edge instant, and the row is met at
+       every corner. The edge apertures are 6.92, 10.04, 9.44 and 4.76 ps. The crossing row,
+       kept as it was, reads 6.37, 9.54, 9.16 and 4.04 ps (11.82 ps with doubled wire), so it
+       is met at ff alone and stands in ``signoff/pending``.
    * - D3
      - The logic bench handed each sample to the logic at once and applied a new code on the
        next word clock edge, while on the chip a sample reaches the capture edge about 13 UI
@@ -681,5 +685,6 @@ second tap, which is not built yet (``second_tap`` in ``signoff/pending``).
      - moderate
      - The timing row as the loop relation that the timing bench measures, and the DAC sum
        with the two-bit half eye.
-     - Not built: the second tap. The decoded DAC's reach is now 167 to 179 mV (slicer bench),
-       against the 197 mV that the second tap's sum asks.
+     - Not built: the second tap. The decoded DAC's reach is now 162 to 167 mV (slicer bench,
+       clean-clone sign-off run of commit 4d10a17), against the 197 mV that the second tap's
+       sum asks.

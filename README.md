@@ -61,7 +61,7 @@ figures printed and its eye plot written to `doc/lane_eye_tt.png`. `make check` 
 ## Results
 
 Each figure below is the worst over its row's corners in the clean-clone sign-off run of
-commit 9f4afe3 (`bash .ci/run` with an empty HOME), which ended SIGNOFF OPEN with three rows of
+commit 4d10a17 (`bash .ci/run` with an empty HOME), which ended SIGNOFF OPEN with one row of
 our own unmet and listed in `signoff/pending`. The schematic figures come from ngspice on the
 ASAP7 models, with junction areas on every device and 0.15 fF of wire on every net. Each
 corner's lane first runs its own block runs (the pulse response, the interpolators' phase
@@ -76,32 +76,32 @@ every row with its run and source, the lane at each corner, and the block figure
 
 | row | limit | worst figure (corner) | source |
 |---|---|---|---|
-| conditional eye height at the slicer input, worse phase | at least 40 mVppd | 251.9 mVppd (ss) | schematic |
-| eye width there, at the trained thresholds, worse phase | at least 0.35 UI | 0.8915 UI (ss_cold) | schematic |
-| slicer resolve time for a 20 mV input | at most 45 ps | 36.72 ps (ss) | schematic |
-| slicer offset after trim, 32 draws of 15 mV sigma a device, transmitter sending | at most 10 mV | 4.027 mV (ss) | schematic |
-| slicer offset before trim, same draws | printed | 73.98 mV (ss) | schematic |
-| latency, pad to the ck2_logic edge at which rx_logic captures the byte | at most 16 UI | 13.87 UI (ss) | schematic |
-| the same latency, our own row for clock recovery's room | at most 15 UI at every corner | 13.87 UI (ss) | schematic |
-| energy, clock buffers and clock recovery included | at most 0.6 pJ/bit at tt | 0.1323 pJ/bit (tt) | schematic |
-| model eye height against the lane's | at most 20 % apart | 3.926 % (ss_cold) | model against schematic |
-| slicer threshold at the trained code, transistors against the model | at most 3 mV at every corner | 1.90 mV (tt) | schematic against model |
-| error-rate estimate, log10, 1 mV rms noise and 1 ps rms jitter | stretch: at most -15 | -431.7 (ss) | model |
-| eye height with every wire load doubled | stretch: at least 30 mVppd | 251.5 mVppd (ss, wire_ff 0.3) | schematic |
+| conditional eye height at the slicer input, worse phase | at least 40 mVppd | 252.3 mVppd (ss) | schematic |
+| eye width there, at the trained thresholds, worse phase | at least 0.35 UI | 0.8957 UI (ss_cold) | schematic |
+| slicer resolve time for a 20 mV input | at most 45 ps | 38.31 ps (ss) | schematic |
+| slicer offset after trim, 32 draws of 15 mV sigma a device, transmitter sending | at most 10 mV | 3.137 mV (ss) | schematic |
+| slicer offset before trim, same draws | printed | 73.58 mV (ss and ss_cold) | schematic |
+| latency, pad to the ck2_logic edge at which rx_logic captures the byte | at most 16 UI | 13.90 UI (ss) | schematic |
+| the same latency, our own row for clock recovery's room | at most 15 UI at every corner | 13.90 UI (ss) | schematic |
+| energy, clock buffers and clock recovery included | at most 0.6 pJ/bit at tt | 0.1327 pJ/bit (tt) | schematic |
+| model eye height against the lane's | at most 20 % apart | 3.989 % (ss_cold) | model against schematic |
+| slicer threshold at the trained code, transistors against the model | at most 3 mV at every corner | 1.90 mV (ss_cold) | schematic against model |
+| error-rate estimate, log10, 1 mV rms noise and 1 ps rms jitter | stretch: at most -15 | -491.9 (ss) | model |
+| eye height with every wire load doubled | stretch: at least 30 mVppd | 251.9 mVppd (ss, wire_ff 0.3) | schematic |
 | PRBS7 errors / bits compared | 0 / at least 127 | 0 / 144 (every corner), 0 / 136 with doubled wire | schematic |
 | slicers that failed training | 0 | 0 (every corner) | RTL trained on the model |
 | logic bench: failed cases / cases run, unknown output bits after reset | 0 / at least 5, 0 | 0 / 49, 0 (one listed miss) | RTL in Icarus on the model |
-| DAC step, codes -32 to +31 | at most 3 mV | 2.480 mV (ff) | schematic |
-| DAC reach, smaller of codes +63 and -64 | at least 150 mV | 167.2 mV (ss_cold) | schematic |
+| DAC step, codes -32 to +31 | at most 3 mV | 2.371 mV (tt) | schematic |
+| DAC reach, smaller of codes +63 and -64 | at least 150 mV | 161.6 mV (ss) | schematic |
 | differential left at the slicer inputs, cal_short high, transmitter at static 0 or sending PRBS7 | at most 1 mV | 0.0122 mV (ss) | schematic |
-| draws where the logic's trim is more than a code from the transistors' | 0 | 2 (ss_cold), 1 (ss), unmet | schematic against RTL on the model |
-| loop slack of the unrolled tap | at least 5 ps | 23.82 ps (ss) | schematic |
+| draws where the logic's trim is more than a code from the transistors' | 0 | 0 (ss and ss_cold) | schematic against RTL on the model |
+| loop slack of the unrolled tap | at least 5 ps | 23.34 ps (ss) | schematic |
 | smallest setup or hold margin, select latches and edge latch to the logic's capture edge | at least 5 ps | 30.82 ps (ff) | schematic |
 | edge bits captured away from their slot between d[2k] and d[2k+1] | 0 | 0 (ss, ss_cold, ff) | schematic |
 | interpolator steps over 64 codes, smallest and largest, from the lane's phase table | at least 0, at most 3.9 ps | 1.329 ps (ff), 2.422 ps (ss_cold) | schematic |
 | data-to-edge spacing error against 31.25 ps | at most 4 ps | 0.306 ps (ss_cold) | schematic |
-| mean crossing time at the edge slicer after the edge clock, lane at the loop's mean code | within 5.95 ps | 11.29 ps (ss), unmet at every corner | schematic |
-| share of edge votes that read the later bit, lane at the loop's mean code | 0.3 to 0.7 at every corner | 0 (tt and ff), 0.18 (ss), unmet; 0.61 (ss_cold) | schematic |
+| mean crossing time at the edge slicer after the edge clock, lane at the loop's mean code | within 5.95 ps | 9.54 ps (ss), unmet at tt, ss and ss_cold, met at ff (4.04 ps) | schematic |
+| share of edge votes that read the later bit, lane with cke over the loop's limit cycle | 0.3 to 0.7 at every corner | 0.46 (ss and ss_cold), 0.50 (tt), 0.54 (ff) | schematic |
 | start-phase cases that do not lock, train and hold (the loop's fault bench) | 0 | 0 | RTL in Icarus on the model |
 | coarse-step cases that do not train (the stuck-code fault's bench) | 0 | 0 | RTL in Icarus on the model |
 | slicers that failed training on the model at tt (the DAC fault's short bench) | 0 | 0 (tt) | RTL trained on the model |
@@ -140,17 +140,20 @@ mask present from reset at every mask frequency on the tt, ss and ff case files,
 the mask with 1.49 UIpp tolerated at 4 MHz and 0.52 to 0.74 UIpp above 10 MHz. The logic
 bench's analog side holds each sample for the chip's path to the capture edge and applies each
 code after the lines' bound and the interpolator's settling, and measures 3.93 words from a
-sample to the code that it moves. Each slicer decides 4.5 to 10.5 ps after its clock crosses
+sample to the code that it moves. Each slicer decides 4.8 to 10.0 ps after its clock crosses
 mid-rail, and the model adds these apertures, measured on transistors at each corner, to its
-sampling instants. The lane runs the interpolators at the loop's mean code and carries 144 bits
-without error at every corner, but its edge votes balance (0.61 late) only at ss 0 C: the
-crossings lie 0.2 to 1.9 ps after the effective edge instant, a ps of which is the model's
-lock point against the transistors', so the `edge_votes` row and the `crossing_offset` row
-(which still times the crossings against cke's mid-rail crossing) stand open in
-`signoff/pending`. Clock recovery takes the energy at tt from 0.099 to 0.132 pJ/bit. These
-figures come from the clean-clone sign-off run of commit 9f4afe3 (the lane, schematic; the
-logic bench, RTL in Icarus on the model), with the lock figures and the loop delay from the
-logic bench on commit dbb424b.
+sampling instants. The lane holds ck at the loop's rounded mean code, plays the codes of the
+loop's limit cycle on the edge interpolator for the share of words that the loop spent at
+each, and carries 144 bits without error at every corner. Its phase table is moved to the
+first lock code read held (the sweep reads a code right after a step, 0.5 to 1.3 ps late),
+and the loop trains with the chip's path and line delays. Its edge votes then balance at
+every corner (0.40 to 0.54 late, `edge_votes`), with the crossings within 0.73 ps of the
+effective edge instant. The `crossing_offset` row, which still times the crossings against
+cke's mid-rail crossing, reads about one edge aperture and is met at ff alone, so it stands
+open in `signoff/pending`. Clock recovery takes the energy at tt from 0.099 to 0.133 pJ/bit.
+These figures come from the clean-clone sign-off run of commit 4d10a17 (the lane,
+schematic; the logic bench, RTL in Icarus on the model), with the lock figures and the loop
+delay from the logic bench on commit dbb424b.
 
 Nothing analog is drawn, so every net carries an estimated 0.15 fF of wire. `make wire-study`
 runs every bench again with it doubled and writes [doc/wire_load_study.rst](doc/wire_load_study.rst)
@@ -169,8 +172,9 @@ at the typical corner. Before routing, its timing gate saw 46.2 / 27.9 ps (setup
 the slow corner and 69.7 / 10.6 ps at the fast one. The datasheet's Logic layout section gives its constraints. Beyond the specification, the model's eye at
 ss 105 C falls to 40 mVppd at a channel loss of 28.1 dB at 8 GHz, and one transistor lane at
 28 dB confirms it with no error in 160 bits (`make channel-reach`, before this round).
-`signoff/pending` lists each open item, among them the benches' CPU against their shares and
-CI's CPU and time, and CI prints it.
+`signoff/pending` lists each open item, among them the offset bench's CPU against its share,
+and CI prints it. The whole clean-clone `.ci/run` of commit 4d10a17 took 8,438 CPU s (user and
+system, `/usr/bin/time`) and 22.2 minutes on 8 cores, within the plan's 10,500 CPU s.
 
 The eyes at the slicer input of the trained transistor lane (schematic) at tt, from `make lane`,
 and at ss 105 C, from `make lane CORNER=ss`, both on commit dfc0587:
