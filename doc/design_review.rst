@@ -674,12 +674,15 @@ second tap, which is not built yet (``second_tap`` in ``signoff/pending``).
        latches their keepers (50 to 30), so rx_slice holds 1,113 devices. The interpolator
        bench folds into the lane's phase-table run, the channel's bulk delay (24 UI) leaves
        the lane's transient, and the model bench trains at the best phase without a table.
-     - The whole ``.ci/run`` on a clean clone of commit 9f4afe3 under ``/usr/bin/time``:
-       11,557 CPU s and 31.4 minutes on 8 cores, against 15,321 CPU s before and the plan's
-       10,500. Lane 750 to 809 CPU s a run (transient 388 to 411, phase table 218 to 235),
-       flow 3,480, offset 612 and 714, timing 195 to 203 a corner, model bench 83, logic
-       benches about 584. The lane's phase table and the offset and logic benches keep CI over
-       its budget (pending rows ``bench_cpu_time`` and ``ci_time``).
+     - The whole ``.ci/run`` on a clean clone of commit 4d10a17 under ``/usr/bin/time``:
+       8,438 CPU s (user 8,254, system 184) and 22.2 minutes on 8 cores, within the plan's
+       10,500 (11,557 for commit 9f4afe3 and 15,321 before the decode). Lane 606 to 643 CPU s
+       a run (transient 299 to 320, phase table 155 to 164), flow 2,527, offset 435 and 479,
+       timing 158 to 181 a corner, model bench 71, logic benches about 262. Besides the cuts
+       above, the logic bench's harness and model lost about 40 % of their CPU with no result
+       changed, and every bench runs with one OpenBLAS thread, where numpy had started a
+       spinning thread on every core. The offset bench alone stays over its share (pending row
+       ``bench_cpu_time``).
    * - E5
      - The timing and DAC budget rows did not close as sums with the second tap.
      - moderate
