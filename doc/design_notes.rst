@@ -1639,6 +1639,17 @@ The flow ran on one thread under sign-off
    constraints (7816 cells, 8084 now). The whole ``.ci/run`` took 32.4 minutes and
    12,728 CPU s, which stays open as ``ci_time`` in ``signoff/pending``.
 
+CI came within its 10,500 CPU s
+   The clean-clone run of commit 4d10a17 took 8,438 CPU s (user 8,254, system 184) and 22.2
+   minutes on 8 cores, and ``ci_time`` left ``signoff/pending``. Since commit 9f4afe3 (11,557
+   CPU s) the logic bench's harness and model lost about 40 % of their CPU with no result
+   changed, and ``.ci/run`` gives every bench one OpenBLAS thread, where numpy had started a
+   spinning thread on every core in every Python process. The figure depends on the machine's
+   load, though. The run of commit b2ab3fe, with the same benches bar the timing fix and with
+   other runs beside it on the machine, took 10,512 CPU s, its lanes 786 to 808 CPU s a run
+   against 606 to 643, and its flow 3,164 against 2,527. A 2-core machine running nothing else
+   should sit near the lower figure.
+
 The router's three full passes set its cost
    The detailed router rips up and reroutes every net of every tile that holds a violation in
    its first three passes, and only then works on the violations alone. Each full pass costs 15
