@@ -1647,8 +1647,8 @@ CI came within its 10,500 CPU s
    spinning thread on every core in every Python process. The figure depends on the machine's
    load, though. The run of commit b2ab3fe, with the same benches bar the timing fix and with
    other runs beside it on the machine, took 10,512 CPU s, its lanes 786 to 808 CPU s a run
-   against 606 to 643, and its flow 3,164 against 2,527. A 2-core machine running nothing else
-   should sit near the lower figure.
+   against 606 to 643, and its flow 3,164 against 2,527. The run was not repeated pinned to
+   2 cores this round.
 
 The router's three full passes set its cost
    The detailed router rips up and reroutes every net of every tile that holds a violation in
