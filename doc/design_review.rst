@@ -377,8 +377,9 @@ RTL and added constraints. These findings were met on the way, each with a faili
      - Pin access was cut to seconds by padding the cells. The layout fault is now a
        constraint slip caught by a timing gate before routing (finding C2), so the route runs
        once in CI.
-     - Flow bench in the sign-off run, and the fault ``flow_d_delay_from_demux_clock``.
-       Pending row ``ci_time``.
+     - Flow bench in the sign-off run, and the fault ``flow_d_delay_from_demux_clock``. The
+       flow took 2,527 CPU s in the clean-clone sign-off run of commit 4d10a17, and the whole
+       run came within its budget there (finding E4).
 
 Review of the built receiver
 ----------------------------
@@ -470,7 +471,8 @@ run of commit ea652f3 (schematic unless named).
        426 to 443, model bench 113, logic bench 308, flow 4006 with eight threads). With clock
        recovery the clean-clone run of commit e64b84c took 15,321 CPU s and 39.9 minutes on 8
        cores (lane 1,028 to 1,106 CPU s a corner, interpolator 243 to 251, offset 740 and 934,
-       timing 317 to 333, model bench 369, flow 3468), against 10,500 CPU s. Pending row ``ci_time``.
+       timing 317 to 333, model bench 369, flow 3468), against 10,500 CPU s. The clean-clone run
+       of commit 4d10a17 took 8,438 CPU s (finding E4).
 
 Review of the clock-recovery plan
 ---------------------------------
