@@ -729,7 +729,7 @@ the deck. The resolve time is the slowest clock-to-output (50 % to 50 %) for an 
      - 167 mV
 
 These figures are from slicer bench runs at each corner on the DAC with drain-switched coarse
-bits (branch dac2, commit aa69b08), and the clean-clone sign-off run of commit b2ab3fe repeated
+bits (branch dac2, commit aa69b08), and the clean-clone sign-off run of commit 4d10a17 repeated
 their worst values (step, reach and resolve time). The common modes were not printed again. The
 coarse bits' switches add 12 slvt fins of drain to each integration node, which costs 1.0 ps of
 resolve time at tt and 1.6 ps at ss 105 C against the source-switched DAC (26.6 and 36.7 ps), and
