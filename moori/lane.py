@@ -449,8 +449,8 @@ def lane_deck(corner, cells, channel, source_delay, codes, draw, bits, t0, data_
 
 # Edge votes over the loop's codes
 
-# A bang-bang loop never rests on one code. On the model it walks a limit cycle of four to
-# six codes, and on transistors its votes balance over those codes, not at their rounded
+# A bang-bang loop never rests on one code. On the model it walks a limit cycle of seven to
+# ten codes, and on transistors its votes balance over those codes, not at their rounded
 # mean, where a noiseless lane reads every vote the same way unless the crossings happen to
 # straddle that one code. So the edge interpolator plays the loop's codes in the lane, each
 # for the share of the vote window that the loop spent on it, while ck holds the rounded
