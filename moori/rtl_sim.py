@@ -28,7 +28,6 @@ WORD_PS = 4 * CK2_PS
 
 # The chip's own delays around the loop, for the Harness
 ANALOG_PATH = ROOT / "tests" / "cases" / "logic" / "analog_path.json"
-UI_PS = 62.5
 
 
 def analog_delays(corner):
@@ -36,10 +35,12 @@ def analog_delays(corner):
 
     A corner without a path of its own (the tap-built cases and ss 0 C) takes the longest.
     """
+    from moori import model
+
     path = json.loads(ANALOG_PATH.read_text())
     by_corner = path["capture_path_ui"]
     ui = by_corner.get(corner, max(by_corner.values()))
-    return {"path_ps": ui * UI_PS,
+    return {"path_ps": ui * model.UI * 1e12,
             "apply_ps": path["line_delay_ps"] + path["interpolator_settling_ps"]}
 
 
