@@ -153,8 +153,9 @@ instant, so the model's lock point and the transistors' agree to well under a co
 crossing row reads about one edge aperture and is met at ff alone, so it stands in
 ``signoff/pending``. Every lane carries its 144 bits without error at every corner.
 
-Energy at tt is 0.133 pJ/bit (0.158 pJ/bit at ff). The slice holds 1,113 transistors (1,630
-before the control decode moved into ``rx_logic``), and a lane costs 606 to 643 CPU s a corner,
+Energy of ``rx_slice`` at tt is 0.133 pJ/bit (0.158 pJ/bit at ff). ``rx_logic`` is not included,
+and its power is estimated at 6.22 mW at tt (see Logic layout). The slice holds 1,113 transistors
+(1,630 before the control decode moved into ``rx_logic``), and a lane costs 606 to 643 CPU s a corner,
 of which 299 to 320 s is the transient and 296 to 319 s the block runs (phase table 155 to
 164 s, held code 26 to 32 s, DAC runs 54 to 73 s, apertures 24 to 41 s, threshold check 13 to
 20 s, pulse 12 to 14 s), and 8 to 10 s for both trainings. The phase table still
@@ -223,12 +224,6 @@ the table below), so the row has about 0.3 mV to spare. The check costs 22 to 28
      - 2.66 mV
      - 1.52 mV
      - 1.90 mV
-   * - energy, clock buffer included
-     - schematic
-     - 0.097 pJ/bit
-     - 0.081 pJ/bit
-     - 0.086 pJ/bit
-     - 0.113 pJ/bit
    * - model eye height, and its error against the lane
      - model
      - 242.4 mVppd, 0.9 %
@@ -739,7 +734,7 @@ fine one to weigh the coarse bits right, and the reach takes the smaller magnitu
 Before the decode the step was 2.58 to 2.73 mV and the reach 193 to 199 mV. The row limits are 45 ps at 20 mV
 (design target 40 ps), at most 3.0 mV per code and at least 150 mV of reach. The reach still
 covers a 3 sigma offset (64 mV), h1 and the far edge of the error-free run, but no longer the
-197 mV that the second tap's two-bit classes ask. The lane bench's supply energy at tt, every block, the
+197 mV that the second tap's two-bit classes ask. The lane bench's supply energy at tt, every block of ``rx_slice``, the
 clock buffer and the interpolators included, is 0.133 pJ/bit (2.12 mW at 16 Gb/s, against the 9.6 mW budget) in the
 clean-clone sign-off run of commit 4d10a17. The DACs' own share of it was not measured apart.
 

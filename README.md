@@ -83,7 +83,7 @@ every row with its run and source, the lane at each corner, and the block figure
 | slicer offset before trim, same draws | printed | 73.58 mV (ss and ss_cold) | schematic |
 | latency, pad to the ck2_logic edge at which rx_logic captures the byte | at most 16 UI | 13.90 UI (ss) | schematic |
 | the same latency, our own row for clock recovery's room | at most 15 UI at every corner | 13.90 UI (ss) | schematic |
-| energy, clock buffers and clock recovery included | at most 0.6 pJ/bit at tt | 0.1327 pJ/bit (tt) | schematic |
+| energy of rx_slice, clock buffers and interpolators included (rx_logic not included) | at most 0.6 pJ/bit at tt | 0.1327 pJ/bit (tt) | schematic |
 | model eye height against the lane's | at most 20 % apart | 3.989 % (ss_cold) | model against schematic |
 | slicer threshold at the trained code, transistors against the model | at most 3 mV at every corner | 1.90 mV (ss_cold) | schematic against model |
 | error-rate estimate, log10, 1 mV rms noise and 1 ps rms jitter | stretch: at most -15 | -491.9 (ss) | model |
@@ -150,7 +150,8 @@ and the loop trains with the chip's path and line delays. Its edge votes then ba
 every corner (0.40 to 0.54 late, `edge_votes`), with the crossings within 0.73 ps of the
 effective edge instant. The `crossing_offset` row, which still times the crossings against
 cke's mid-rail crossing, reads about one edge aperture and is met at ff alone, so it stands
-open in `signoff/pending`. Clock recovery takes the energy at tt from 0.099 to 0.133 pJ/bit.
+open in `signoff/pending`. The slice's part of clock recovery (interpolators and edge path)
+takes the energy at tt from 0.099 to 0.133 pJ/bit.
 These figures come from the clean-clone sign-off run of commit 4d10a17 (the lane,
 schematic; the logic bench, RTL in Icarus on the model), with the lock figures and the loop
 delay from the logic bench on commit dbb424b.
