@@ -151,7 +151,8 @@ every corner (0.40 to 0.54 late, `edge_votes`), with the crossings within 0.73 p
 effective edge instant. The `crossing_offset` row, which still times the crossings against
 cke's mid-rail crossing, reads about one edge aperture and is met at ff alone, so it stands
 open in `signoff/pending`. The slice's part of clock recovery (interpolators and edge path)
-takes the energy at tt from 0.099 to 0.133 pJ/bit.
+takes the energy at tt from 0.097 pJ/bit, in the clean-clone sign-off run of commit ea652f3
+before clock recovery, to 0.133 pJ/bit.
 These figures come from the clean-clone sign-off run of commit 4d10a17 (the lane,
 schematic; the logic bench, RTL in Icarus on the model), with the lock figures and the loop
 delay from the logic bench on commit dbb424b.
